@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""cdac_charge: charge per code, gain and pulse timing of the cancellation charge DAC (cdac).
+
+Drives plain ngspice decks. Node A is held by an ideal source at 0.15 V, vmid and vdd-0.20 V;
+the charge the DAC puts into node A in each reference cycle is the integral of that source's
+current over the cycle, computed here from the waveform (wrdata), not from .meas.
+
+Stand-ins (bench only): win is a pulse source at 125 MHz (the PFD's first edge), ibias is an
+ideal 20 uA sink, d and g are ideal logic levels that change 4 ns after each win rise (where the
+residue logic changes them, on the reference falling edge).
+
+Prints, per node-A voltage: the net charge at codes 0, 16, 31, 32, 33, 48, 63 (g = 16), the
+charge per LSB (end-point fit), the worst deviation from that line at the printed codes, the
+charge error at d = 32, the gain at g = 0 and g = 63 relative to g = 16; then the DAC pulse
+width (from the current at d = 63), the samp rise, fall and width after the win rise, a check
+that a 3 ns win (acquisition) does not retrigger, that preset holds samp high, and the largest
+charge that reaches node A after samp has fallen (the loop sees it a cycle late).
+
+Header and netlist: --header/--netlist, else $HEADER/$NETLIST, else $SIGNOFF_HEADER/
+$SIGNOFF_NETLIST. One ngspice thread. Exits non-zero when a simulation fails or a figure
+cannot be formed.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+TREF = 8e-9          # reference period, 125 MHz
+T0 = 2e-9            # first win rise
+WIN_W = 0.30e-9      # win width in ordinary cycles (a pump pulse of ~1 VCO period)
+TR = 20e-12          # logic edge time
+
+# Cycle plan: (d, g, win width, preset). The first cycle only settles the bias.
+CODES_G16 = [32, 32, 0, 1, 16, 31, 32, 33, 48, 63, 1, 62, 0]
+PLAN = ([(d, 16, WIN_W, 0) for d in CODES_G16]
+        + [(0, 0, WIN_W, 0), (63, 0, WIN_W, 0), (0, 63, WIN_W, 0), (63, 63, WIN_W, 0)]
+        + [(63, 16, 3.0e-9, 0)]      # acquisition-length win: one pulse, one samp
+        + [(32, 16, 0.0, 1)])        # no win, preset high: samp must stay high
+
+
+def fail(msg):
+    print(f"FAIL: {msg}")
+    sys.exit(1)
+
+
+def read_vdd(header):
+    txt = open(header).read()
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", txt, re.M | re.I)
+    if not m:
+        fail(f"no '.param vdd=' in header {header}")
+    return float(m.group(1))
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def bit_source(name, node, bit, key, vdd):
+    """Logic level of bit 'bit' of field key (0 = d, 1 = g) per cycle, changed at win + 4 ns."""
+    pts = [(0.0, vdd * ((PLAN[0][key] >> bit) & 1))]
+    for k in range(1, len(PLAN)):
+        tc = T0 + (k - 1) * TREF + 4e-9
+        prev = vdd * ((PLAN[k - 1][key] >> bit) & 1)
+        new = vdd * ((PLAN[k][key] >> bit) & 1)
+        pts += [(tc, prev), (tc + TR, new)]
+    return f"V{name} {node} 0 {pwl(pts)}"
+
+
+def deck(header, netlist, va, vdd, outfile, tstop):
+    lines = [f"* cdac_charge bench, node A held at {va:.4f} V",
+             f".include {header}", f".include {netlist}",
+             "Vsup vdd 0 {vdd}",
+             "Vgnd vss 0 0",
+             "Iib ibias vss 20u",                       # stand-in for the bias block's sink
+             f"Va a 0 {va:.6f}"]
+    win = [(0.0, 0.0)]
+    pre = [(0.0, 0.0)]
+    for k, (_, _, w, p) in enumerate(PLAN):
+        t = T0 + k * TREF
+        if w > 0:
+            win += [(t, 0.0), (t + TR, vdd), (t + TR + w, vdd), (t + 2 * TR + w, 0.0)]
+        pre += [(t - 1e-9, pre[-1][1]), (t - 1e-9 + TR, vdd * p)]
+    lines.append(f"Vwin win 0 {pwl(win)}")
+    lines.append(f"Vpre preset 0 {pwl(pre)}")
+    for b in range(6):
+        lines.append(bit_source(f"d{b}", f"d{b}", b, 0, vdd))
+        lines.append(bit_source(f"g{b}", f"g{b}", b, 1, vdd))
+    lines.append("xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss cdac")
+    # rshunt: 10 GOhm from every node to ground; without it the operating point fails at ss_cold
+    # (found in these runs); it carries <= 74 pA a node, nothing against the uA being measured
+    lines += [".options method=trap reltol=5e-4 rshunt=1e10",
+              f".tran 1p {tstop:.4e} 0 2p",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              f"wrdata {outfile} i(Va) v(samp) v(win)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(workdir, name, text):
+    path = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    open(path, "w").write(text)
+    r = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    open(log, "w").write(r.stdout + r.stderr)
+    bad = [l for l in (r.stdout + r.stderr).splitlines()
+           if re.search(r"(?i)(error|abort|singular|timestep too small|no convergence)", l)
+           and "ignored" not in l]
+    if r.returncode != 0 or bad:
+        fail(f"ngspice run {name} failed (rc {r.returncode}): {bad[:3]} - see {log}")
+
+
+def load(outfile):
+    if not os.path.exists(outfile):
+        fail(f"no waveform {outfile}")
+    rows = []
+    with open(outfile) as f:
+        hdr = f.readline().split()
+        for line in f:
+            v = line.split()
+            if len(v) == len(hdr):
+                rows.append([float(x) for x in v])
+    if len(rows) < 100:
+        fail(f"waveform {outfile} has {len(rows)} points")
+    cols = list(zip(*rows))
+    return {h.lower(): c for h, c in zip(hdr, cols)}
+
+
+def integrate(t, y, t1, t2):
+    q = 0.0
+    for i in range(1, len(t)):
+        a, b = t[i - 1], t[i]
+        if b <= t1 or a >= t2:
+            continue
+        lo, hi = max(a, t1), min(b, t2)
+        ya = y[i - 1] + (y[i] - y[i - 1]) * (lo - a) / (b - a)
+        yb = y[i - 1] + (y[i] - y[i - 1]) * (hi - a) / (b - a)
+        q += 0.5 * (ya + yb) * (hi - lo)
+    return q
+
+
+def crossings(t, y, level, t1, t2):
+    """Rising and falling crossings of level in [t1, t2)."""
+    up, dn = [], []
+    for i in range(1, len(t)):
+        if t[i] < t1 or t[i - 1] >= t2:
+            continue
+        a, b = y[i - 1] - level, y[i] - level
+        if a < 0 <= b or a >= 0 > b:
+            tc = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
+            (up if b >= 0 else dn).append(tc)
+    return up, dn
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--header", default=os.environ.get("HEADER", os.environ.get("SIGNOFF_HEADER")))
+    ap.add_argument("--netlist", default=os.environ.get("NETLIST", os.environ.get("SIGNOFF_NETLIST")))
+    ap.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--reuse", action="store_true", help="analyse waveforms already in workdir")
+    a = ap.parse_args()
+    if not a.header or not a.netlist:
+        fail("header and netlist needed (--header/--netlist or HEADER/NETLIST)")
+    for f in (a.header, a.netlist):
+        if not os.path.isfile(f):
+            fail(f"missing file {f}")
+    header, netlist = os.path.abspath(a.header), os.path.abspath(a.netlist)
+    workdir = os.path.abspath(a.workdir) if a.workdir else tempfile.mkdtemp(prefix="cdac_charge_")
+    os.makedirs(workdir, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(osdi):
+        fail(f"missing {osdi}")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write(f"osdi {osdi}\nset num_threads=1\nset ngbehavior=hsa\n")
+
+    vdd = read_vdd(header)
+    vmid = vdd / 2 - 0.025
+    vas = [("lo", 0.15), ("mid", vmid), ("hi", vdd - 0.20)]
+    tstop = T0 + len(PLAN) * TREF
+    print(f"cdac_charge: header {header}")
+    print(f"vdd {vdd:.3f} V, vmid {vmid:.4f} V, win {WIN_W*1e9:.2f} ns at 125 MHz, ibias 20 uA ideal")
+    timing_done = False
+    worst = {"offset_fc": 0.0, "inl_lsb": 0.0}
+    for tag, va in vas:
+        out = os.path.join(workdir, f"cdac_{tag}.txt")
+        if not (a.reuse and os.path.exists(out)):
+            run_ngspice(workdir, f"cdac_{tag}", deck(header, netlist, va, vdd, out, tstop))
+        w = load(out)
+        t, ia = w["time"], w["i(va)"]
+        # charge INTO node A = current the holding source absorbs from node A
+        q = []
+        for k in range(len(PLAN)):
+            tk = T0 + k * TREF
+            q.append(integrate(t, ia, tk - 1e-9, tk + TREF - 1e-9) * 1e15)   # fC
+        byc = {}
+        for k, (d, g, wv, p) in enumerate(PLAN[:len(CODES_G16)]):
+            if k == 0:
+                continue
+            byc.setdefault(d, []).append(q[k])
+        qc = {d: sum(v) / len(v) for d, v in byc.items()}
+        lsb = (qc[63] - qc[0]) / 63
+        n0 = len(CODES_G16)
+        q0g0, q63g0, q0g63, q63g63 = q[n0:n0 + 4]
+        lsb_g0, lsb_g63 = (q63g0 - q0g0) / 63, (q63g63 - q0g63) / 63
+        rep = [v for d, v in byc.items() if len(v) > 1]
+        memory = max(max(v) - min(v) for v in rep)
+        inl = max(abs(qc[d] - (qc[0] + lsb * d)) for d in qc) / lsb
+        print(f"\n-- node A {va:.4f} V ({tag})")
+        print("code  " + " ".join(f"{d:>7d}" for d in sorted(qc)))
+        print("Q_fC  " + " ".join(f"{qc[d]:7.3f}" for d in sorted(qc)))
+        print(f"q_lsb_fc {lsb:.4f}")
+        print(f"offset_d32_fc {qc[32]:.4f}  ({qc[32]/lsb:+.3f} LSB)")
+        print(f"inl_lsb {inl:.3f}  (end-point line, codes above)")
+        print(f"memory_lsb {memory/lsb:.3f}  (spread of repeated codes 0, 1, 32 after other codes)")
+        print(f"dnl_31_32_33_lsb {(qc[32]-qc[31])/lsb-1:+.3f} {(qc[33]-qc[32])/lsb-1:+.3f}")
+        print(f"gain_g0 {lsb_g0/lsb:.4f}  gain_g63 {lsb_g63/lsb:.4f}  (relative to g = 16)")
+        print(f"q_lsb_g0_fc {lsb_g0:.4f}  q_lsb_g63_fc {lsb_g63:.4f}")
+        acq = q[n0 + 4]
+        print(f"acq_win3ns_d63_fc {acq:.3f}  (ordinary d = 63: {qc[63]:.3f})")
+        worst["offset_fc"] = max(worst["offset_fc"], abs(qc[32]))
+        worst["inl_lsb"] = max(worst["inl_lsb"], inl)
+        # timing, at every node-A voltage (it must not depend on it)
+        samp, ts = w["v(samp)"], t
+        lines, late = [], []
+        for k in range(1, len(PLAN) - 1):
+            tk = T0 + k * TREF
+            up, dn = crossings(ts, samp, vdd / 2, tk - 0.5e-9, tk + TREF - 1e-9)
+            if len(up) != 1 or len(dn) != 1:
+                fail(f"cycle {k} ({tag}): samp rose {len(up)} and fell {len(dn)} times")
+            lines.append((up[0] - tk - TR / 2, dn[0] - tk - TR / 2))
+            # charge reaching node A after samp has opened again: the loop sees it a cycle late
+            late.append(integrate(t, ia, dn[0], tk + TREF - 1e-9) * 1e15)
+        # DAC pulse width from the current at d = 63, g = 16
+        k63 = CODES_G16.index(63)
+        tk = T0 + k63 * TREF
+        seg = [(tt, ii) for tt, ii in zip(t, ia) if tk <= tt < tk + 4e-9]
+        mid = sorted(ii for tt, ii in seg if tk + 0.4e-9 <= tt <= tk + 0.9e-9)
+        plateau = mid[len(mid) // 2]
+        runs, start = [], None
+        for tt, ii in seg:                      # longest stretch above half the plateau
+            if ii > plateau / 2 and start is None:
+                start = tt
+            elif ii <= plateau / 2 and start is not None:
+                runs.append((start, tt)); start = None
+        if not runs:
+            fail(f"no DAC current pulse at d = 63 ({tag})")
+        p0, p1 = max(runs, key=lambda r: r[1] - r[0])
+        pw = p1 - p0
+        srise = sum(l[0] for l in lines) / len(lines)
+        sfall = sum(l[1] for l in lines) / len(lines)
+        spread = max(max(abs(l[0] - srise), abs(l[1] - sfall)) for l in lines)
+        print(f"dac_pulse_ns {pw*1e9:.3f} (d = 63 current above half its plateau "
+              f"{plateau*1e6:.1f} uA, from {(p0-tk)*1e12:.0f} ps to {(p1-tk)*1e9:.3f} ns after win)")
+        print(f"samp_rise_ns {srise*1e9:.3f}  samp_fall_ns {sfall*1e9:.3f}  samp_width_ns "
+              f"{(sfall-srise)*1e9:.3f}  (after the win rise; cycle spread {spread*1e12:.1f} ps)")
+        # preset cycle: samp high throughout
+        kp = len(PLAN) - 1
+        tk = T0 + kp * TREF
+        smin = min(v for tt, v in zip(ts, samp) if tk - 0.5e-9 <= tt <= tk + TREF - 1.5e-9)
+        if smin < 0.9 * vdd:
+            fail(f"preset high but samp fell to {smin:.3f} V")
+        print(f"preset_samp_min_v {smin:.3f}")
+        print(f"late_charge_fc {max(abs(x) for x in late):.4f}  (largest charge into node A after "
+              f"samp falls, any cycle; the loop samples it a cycle late)")
+    print(f"\nworst |offset_d32| {worst['offset_fc']:.4f} fC, worst INL {worst['inl_lsb']:.3f} LSB")
+    print("cdac_charge: done")
+
+
+if __name__ == "__main__":
+    main()

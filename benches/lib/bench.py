@@ -1,0 +1,95 @@
+"""Common plumbing of sabspread's command benches.
+
+A command bench is started by signoff in the project's root with SIGNOFF_HEADER (models,
+temperature, vdd, rfac, cfac, wl of the corner), SIGNOFF_NETLIST (the listed blocks) and
+SIGNOFF_DIR (its run folder). It writes its decks into SIGNOFF_DIR, runs ngspice there with one
+thread, and exits non-zero when a simulation fails: an ngspice error, an aborted or short
+transient, or a missing output is a BenchError, never a figure.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or cannot be read."""
+
+
+class Corner:
+    """The corner of this run, from signoff's environment."""
+
+    def __init__(self):
+        env = os.environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not env.get(k)]
+        if missing:
+            raise BenchError("not started by signoff: " + ", ".join(missing) + " unset")
+        self.header = pathlib.Path(env["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
+        self.dir = pathlib.Path(env["SIGNOFF_DIR"])
+        self.name = env.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.rfac = float(env.get("SIGNOFF_RFAC", "1"))
+        self.cfac = float(env.get("SIGNOFF_CFAC", "1"))
+        self.wl = float(env.get("SIGNOFF_WL", "1"))
+        for p in (self.header, self.netlist):
+            p.read_text()  # a header or netlist that cannot be read fails the bench here
+        self.dir.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.dir)
+
+
+def write_spiceinit(folder):
+    """ngspice start-up for a run folder: the BSIM-CMG OSDI model and one thread."""
+    pathlib.Path(folder, ".spiceinit").write_text(
+        f"osdi {OSDI}\nset num_threads=1\n")
+
+
+_ERR = re.compile(r"(^Error|error:|aborted|Timestep too small|"
+                  r"simulation interrupted|doAnalyses|run simulation\(s\) aborted|"
+                  r"could not find|unknown subckt|no such vector|Unable to find definition)",
+                  re.IGNORECASE | re.MULTILINE)
+
+
+def run_ngspice(folder, deck_name, log_name=None, outputs=()):
+    """Run `ngspice -b deck` in folder with one thread; raise BenchError on any failure.
+
+    A failed run can still exit 0, so the log is read for errors and each expected output file
+    must exist and be non-empty."""
+    folder = pathlib.Path(folder)
+    log_name = log_name or deck_name.rsplit(".", 1)[0] + ".log"
+    log = folder / log_name
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=fh,
+                            stderr=subprocess.STDOUT, env=env).returncode
+    text = log.read_text(errors="replace")
+    bad = _ERR.search(text)
+    if rc != 0 or bad:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice {deck_name} failed (exit {rc}"
+                         f"{', ' + bad.group(0) if bad else ''}); log {log}:\n{tail}")
+    for out in outputs:
+        p = folder / out
+        if not p.exists() or p.stat().st_size == 0:
+            raise BenchError(f"ngspice {deck_name} wrote no {out}; log {log}")
+    return text
+
+
+def emit(name, value, fmt="{:.6g}"):
+    """Print one figure as signoff reads it: `name = number`."""
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def main_guard(fn):
+    """Run a bench's main; any failure prints its reason and exits 1."""
+    try:
+        fn()
+    except Exception as exc:  # noqa: BLE001 - every failure fails the bench
+        print(f"bench failed: {type(exc).__name__}: {exc}", file=sys.stderr, flush=True)
+        sys.exit(1)

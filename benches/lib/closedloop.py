@@ -1,0 +1,204 @@
+"""The closed transistor loop benches, `loop` (integer, ratio 24) and `frac` (ratio 24.1).
+
+Both pick the band from the ring's measured curve at the corner, start the loop near lock and
+judge the last 0.5 us. `frac` runs the RTL modulator and residue (rtl/frac_top.sv) in d_cosim
+(Icarus) driving the divider bits and the CDAC code, and reports vtune ripple and node-A swing
+with the CDAC cancelling and, in a second run of the same length, with the CDAC held at its zero
+code (the modulator still stepping the divider).
+"""
+import concurrent.futures
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from bench import Corner, run_ngspice, emit, BenchError, ROOT
+import loopdeck
+import measure
+import ringcurve
+
+F_REF = loopdeck.F_REF
+T_REF = loopdeck.T_REF
+N_INT_WORD = 24
+FRAC_WORD = 1677722                # round(0.1 * 2^24): ratio 24.1
+DIV_LAT = 2                        # p written after fb edge m sets the division ending at edge
+                                   # m + 2 (the chain latches p on each cell's modout rise: a
+                                   # one-cycle pipeline); the residue code follows that edge
+G_WORD = 16                        # CDAC gain word: x1 (the LMS preset; no LMS yet)
+T_RST = 2.0e-9                     # divider reset falls (the ring has started by then)
+FIRST_EDGE_PERIODS = 16.0          # ring periods from the reset's fall to the first fb edge
+                                   # (measured in a 30 ns tt run of the loop, ratio 24, sel 1)
+WINDOW = 0.5e-6                    # judged window at the end of the run
+SPUR_PERIODS = 40
+POWER_PERIODS = 60
+T_OFF = 0.6e-6                     # the CDAC-off companion run of frac: ripple and swing only
+
+
+def pick(c, f_target):
+    """Band and predicted vtune at this corner from the ring's curve (band search rule).
+
+    A coarse pass measures every fourth band at vmid (frequency falls monotonically with the
+    code), the three bands nearest the target by interpolation are then measured at both ends
+    and the middle of the control window, and ringcurve.pick_band chooses among them as the
+    band search does (closest at vmid) and predicts vtune."""
+    vmid = c.vdd / 2 - 0.025
+    lo, hi = 0.15, c.vdd - 0.20
+    work = c.dir / "ring"
+    coarse_bands = list(range(0, 32, 4)) + [31]
+    coarse = ringcurve.curve(c.header, c.netlist, str(work), coarse_bands, [vmid],
+                             name="bands")
+    fc = np.array([coarse[b][1][0] for b in coarse_bands])
+    # log-frequency against code, interpolated to every code (fc falls with the code)
+    est = np.interp(np.arange(32), coarse_bands, np.log(fc))
+    near = sorted(np.argsort(abs(est - np.log(f_target)))[:3].tolist())
+    fine = ringcurve.curve(c.header, c.netlist, str(work), near, [lo, vmid, hi], name="fine")
+    band, vt = ringcurve.pick_band(fine, f_target, vmid)
+    vts, fs = fine[band]
+    kvco = (fs[-1] - fs[0]) / (vts[-1] - vts[0])
+    return band, vt, kvco, fine
+
+
+def build_cosim(c, n_int, frac):
+    """Compile the fractional path for d_cosim (Icarus) into the run folder; returns the .vvp."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import cosim_smoke
+    vvp = c.dir / "frac_top.vvp"
+    rtl = [str(ROOT / "rtl" / f) for f in ("mash111.sv", "residue.sv", "frac_top.sv")]
+    if shutil.which("iverilog") is None:
+        raise BenchError("iverilog not found")
+    subprocess.run(["iverilog", "-g2012", "-s", "frac_top", f"-Pfrac_top.N_INT={n_int}",
+                    f"-Pfrac_top.FRAC={frac}", f"-Pfrac_top.DIV_LAT={DIV_LAT}", "-o", str(vvp)] + rtl,
+                   check=True)
+    if not vvp.exists():
+        raise BenchError("iverilog wrote no frac_top.vvp")
+    return cosim_smoke.frac_subckt(str(vvp.resolve()), vdd=f"{c.vdd}")
+
+
+def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1):
+    """Write one closed-loop deck; returns what finish() needs."""
+    ratio = N_INT_WORD + FRAC_WORD / 2 ** 24 if ratio_p is None else 16 + ratio_p
+    f_target = ratio * F_REF
+    # first reference edge where the divider's first edge is due after the reset falls
+    t_ref0 = T_RST + FIRST_EDGE_PERIODS / f_target
+    # tap at 0: a TSPC divider on a mid-level AC-coupled tap has no DC solution at the cold
+    # corners (found by the ring bench); the ring is pushed apart so it starts at once
+    ic = {"xloop.vtune": vt0, "xloop.a": vt0, "xloop.ringp": c.vdd, "xloop.ringn": 0.0,
+          "xloop.tap": 0.0}
+    save = ["v(outp)", "v(outn)", "i(Vdd)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
+    text = loopdeck.deck(c, name, band=band, p=ratio_p, d=d, g=G_WORD, sel=sel,
+                         t_stop=t_stop, t_rst=T_RST, t_ref0=t_ref0, ic=ic, save=save,
+                         out=f"{name}.dat", extra=extra)
+    loopdeck.write(c.dir, f"{name}.sp", text)
+    return name, f_target, t_stop
+
+
+def finish(c, job, log):
+    """Check one finished run and read its waveforms."""
+    name, f_target, t_stop = job
+    for bad in ("Unable to open input file", "mismatched XSPICE"):
+        if bad in log:
+            raise BenchError(f"{name}: co-simulation did not load ({bad})")
+    w = measure.read_table(c.dir / f"{name}.dat")
+    if w["time"][-1] < t_stop * 0.999:
+        raise BenchError(f"{name}: transient ended at {w['time'][-1]:.4e} s of {t_stop:.4e} s")
+    return w, f_target
+
+
+def one_run(c, name, **kw):
+    """Write, run and read one closed-loop deck."""
+    job = prepare(c, name, **kw)
+    log = run_ngspice(c.dir, f"{name}.sp", outputs=[f"{name}.dat"])
+    return finish(c, job, log)
+
+
+def two_runs(c, jobs):
+    """Run two prepared decks side by side, one ngspice process (one thread) each."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        logs = list(ex.map(lambda j: run_ngspice(c.dir, f"{j[0]}.sp", outputs=[f"{j[0]}.dat"]),
+                           jobs))
+    return [finish(c, j, lg) for j, lg in zip(jobs, logs)]
+
+
+def figures(c, w, f_target, prefix=""):
+    """The judged and reported figures of one run."""
+    t = w["time"]
+    t_end = t[-1]
+    vout = w["v(outp)"] - w["v(outn)"]
+    edges = measure.crossings(t, vout, 0.0)
+    out = {}
+    out["lock_ppm"] = measure.lock_ppm(edges, f_target, t_end - WINDOW, t_end)
+    f0 = measure.mean_frequency(edges, t_end - SPUR_PERIODS * T_REF, t_end)
+    out["ref_spur_dbc"] = measure.spur_dbc(t, vout, f0, F_REF, t_end - SPUR_PERIODS * T_REF,
+                                           t_end)
+    out["power_mw"] = 1e3 * measure.mean_power(t, w["i(Vdd)"], c.vdd,
+                                               t_end - POWER_PERIODS * T_REF, t_end)
+    t0 = t_end - SPUR_PERIODS * T_REF
+    out["vtune_ripple_mv"] = 1e3 * measure.ripple_pp(t, w["v(xloop.vtune)"], t0, t_end)
+    out["node_a_swing_mv"] = 1e3 * measure.in_cycle_swing(t, w["v(xloop.a)"], T_REF, t0, t_end)
+    out["vtune_final_v"] = float(np.mean(w["v(xloop.vtune)"][t >= t0]))
+    # fb - ref edge offsets per reference cycle over the judged window
+    fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
+    rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
+    rf = rf[rf >= t_end - WINDOW]
+    e = [fb[np.argmin(abs(fb - r))] - r for r in rf if len(fb)]
+    out["fb_offset_ps"] = 1e12 * float(np.mean(e)) if e else float("nan")
+    out["fb_offset_pp_ps"] = 1e12 * float(np.ptp(e)) if e else float("nan")
+    return {prefix + k: v for k, v in out.items()}
+
+
+def save_trace(c, w, name):
+    """A small per-reference-cycle record (fb - ref offset, vtune) for the docs' plots."""
+    t = w["time"]
+    fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
+    rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
+    rows = []
+    for r in rf:
+        if len(fb):
+            k = np.argmin(abs(fb - r))
+            rows.append((r, fb[k] - r, float(np.interp(r, t, w["v(xloop.vtune)"]))))
+    np.savetxt(c.dir / f"{name}_cycles.csv", np.array(rows), delimiter=",",
+               header="t_ref_s,fb_minus_ref_s,vtune_v", comments="")
+
+
+def run(mode):
+    c = Corner()
+    if mode == "integer":
+        f_target = 24 * F_REF
+        band, vt, kvco, _ = pick(c, f_target)
+        emit("band", band)
+        emit("vtune_pred_v", vt)
+        emit("kvco_mhz_per_v", kvco / 1e6)
+        w, ft = one_run(c, "loop", band=band, vt0=vt, ratio_p=8, d=32, extra=(),
+                        t_stop=0.7e-6)
+        save_trace(c, w, "loop")
+        for k, v in figures(c, w, ft).items():
+            emit(k, v)
+    elif mode == "frac":
+        f_target = (N_INT_WORD + FRAC_WORD / 2 ** 24) * F_REF
+        band, vt, kvco, _ = pick(c, f_target)
+        emit("band", band)
+        emit("vtune_pred_v", vt)
+        sub = build_cosim(c, N_INT_WORD, FRAC_WORD)
+        xfrac = [sub, "xfrac fb ref rst p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 frac_cosim"]
+        # CDAC off: the RTL's code outputs go to dummy nodes, the CDAC sits at code 32
+        xoff = [sub, "xfrac fb ref rst p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 frac_cosim"]
+        xoff += [f"Vd{k} d{k} 0 {((32 >> k) & 1) * c.vdd}" for k in range(6)]
+        jobs = [prepare(c, "frac", band=band, vt0=vt, ratio_p=None, d=None, extra=xfrac,
+                        t_stop=1.0e-6),
+                prepare(c, "frac_off", band=band, vt0=vt, ratio_p=None, d=None, extra=xoff,
+                        t_stop=T_OFF)]
+        (w, ft), (w2, ft2) = two_runs(c, jobs)
+        save_trace(c, w, "frac")
+        save_trace(c, w2, "frac_off")
+        f = figures(c, w, ft)
+        emit("lock_ppm", f["lock_ppm"])
+        for k in ("ref_spur_dbc", "vtune_ripple_mv", "node_a_swing_mv", "fb_offset_ps",
+                  "fb_offset_pp_ps", "vtune_final_v"):
+            emit(k, f[k])
+        f2 = figures(c, w2, ft2, prefix="cdac_off_")
+        for k in ("cdac_off_lock_ppm", "cdac_off_vtune_ripple_mv", "cdac_off_node_a_swing_mv",
+                  "cdac_off_fb_offset_pp_ps"):
+            emit(k, f2[k])
+    else:
+        raise BenchError(f"unknown mode {mode}")

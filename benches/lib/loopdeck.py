@@ -1,0 +1,87 @@
+"""The closed transistor loop as an ngspice deck, for the loop and frac benches.
+
+The deck includes the corner's header, the listed blocks (SIGNOFF_NETLIST) and the loop as
+xschem netlisted it (build/netlist/sabspread.spice), and drives the loop's logic ports the way
+the RTL would after band search: band bits from the ring's measured curve at this corner,
+divider bits for the ratio, CDAC code and gain, retimer edge. It starts near lock: vtune, node A
+and the filter's integrating capacitor at the vtune predicted from the ring's curve, the divider
+released so that its first edge lands near a reference edge.
+"""
+import pathlib
+
+from bench import ROOT, BenchError
+
+LOOP_NETLIST = ROOT / "build" / "netlist" / "sabspread.spice"
+F_REF = 125e6
+T_REF = 1.0 / F_REF
+PORTS = ("ref en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 "
+         "g0 g1 g2 g3 g4 g5 fb early outp outn vdd vss").split()
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def logic_sources(vdd, band, p, d, g, sel):
+    """DC sources for the loop's static logic inputs (band, divider, CDAC code and gain, sel).
+
+    p, d may be None when the RTL drives them in co-simulation."""
+    lines = []
+    for k, b in enumerate(bits(band, 5)):
+        lines.append(f"Vb{k} b{k} 0 {b * vdd}")
+    if p is not None:
+        for k, b in enumerate(bits(p, 4)):
+            lines.append(f"Vp{k} p{k} 0 {b * vdd}")
+    if d is not None:
+        for k, b in enumerate(bits(d, 6)):
+            lines.append(f"Vd{k} d{k} 0 {b * vdd}")
+    for k, b in enumerate(bits(g, 6)):
+        lines.append(f"Vg{k} g{k} 0 {b * vdd}")
+    lines.append(f"Vsel sel 0 {sel * vdd}")
+    return lines
+
+
+def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, out,
+         extra=(), step="2p", maxstep="6p"):
+    """Text of a closed-loop deck.
+
+    t_rst: time the divider's reset falls; t_ref0: time of the first reference rising edge;
+    ic: {node: volts} initial conditions (hierarchical node names); save: vectors to write
+    into `out` with wrdata."""
+    if not LOOP_NETLIST.exists():
+        raise BenchError(f"{LOOP_NETLIST} is missing: run `make netlist` first")
+    vdd = corner.vdd
+    lines = [
+        f"* sabspread closed loop: {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {LOOP_NETLIST}",
+        f"Vdd vdd 0 {vdd}",
+        f"Vref ref 0 PULSE(0 {vdd} {t_ref0:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
+        f"Ven en 0 {vdd}",
+        "Vpre preset 0 0",
+        f"Vrst rst 0 PWL(0 {vdd} {t_rst:.6e} {vdd} {t_rst + 20e-12:.6e} 0)",
+    ]
+    lines += logic_sources(vdd, band, p, d, g, sel)
+    lines += list(extra)
+    lines.append("Xloop " + " ".join(PORTS[:-2]) + " vdd 0 sabspread")
+    if ic:
+        lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in ic.items()))
+    lines += [
+        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 rshunt=1e10",
+        f".tran {step} {t_stop:.6e} 0 {maxstep}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {out} " + " ".join(save),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, name, text):
+    path = pathlib.Path(folder) / name
+    path.write_text(text)
+    return path

@@ -1,0 +1,325 @@
+"""Band tuning curves of the sabspread ring oscillator (`vco` block), measured in ngspice.
+
+Used by the oscillator sign-off bench (benches/osc.py) and by the loop bench, which needs the
+curves f(band, vtune) to pick the band and predict vtune before it starts the transistor loop.
+
+One call of `measure_points` writes ONE ngspice deck that holds every requested (band, vtune) point in
+its `.control` section: for each point the band bits and vtune are set with `alter`, a short
+transient is run from the operating point (tap held at 0 for it, 1 GOhm rshunt on every node:
+the TSPC divider's operating point does not converge otherwise at the cold corners), the ring
+kicked apart by a 20 ps current pulse, and v(ringp), v(ringn), v(tap) and the ring's
+supply current are written with `wrdata`. ngspice runs once, with one thread (.spiceinit in the
+work folder). The log is checked for errors and aborts, and every point's waveform file must be
+there; any failure raises RingCurveError.
+
+Frequency of a point: mean frequency of the rising zero crossings of v(ringp) - v(ringn)
+(linearly interpolated between time points) after the start-up time `tsettle`. The tap is
+checked on the same window: it must swing rail to rail (below 10 % and above 90 % of vdd) and
+its rising vdd/2 crossings must give the same frequency within 0.5 %, else the point fails.
+
+Loads on the ring (`load`):
+- "loop": as in the loop (interfaces, "The loop"): `div23_tspc` (clk = tap, p = 0, modin = vdd,
+  rst = 0), `retime` (d = modout of the divider, clk = tap, sel = 0, q with its 4 fF wire),
+  `cml` (ringp/ringn; outp/outn each with 5 fF gate + 10 fF wire) with vbn/vcm from `bias`
+  (en = vdd; its current outputs into 2-fin diode-connected PMOS stand-ins of the consumers),
+  and the wire loads ringp, ringn, tap 2 fF each (x cfac x wl). Needs those subcircuits in the
+  netlist file.
+- "caps": stand-in capacitors for those blocks (used only before the blocks existed):
+  CAPS_TAP on tap and CAPS_RING on each of ringp/ringn, plus the same wire loads.
+
+Run length and step: band 0 runs 2.0 ns with a 2 ps maximum step (trap) and is measured from
+0.8 ns on; slower bands run proportionally longer (`time_scale`), with steps up to TMAX_CAP.
+Checked once (tt, loop loads, bands 0/15/31 at both window ends; the step cap was 4 ps then):
+against a 0.5 ps step the frequency differs by -53 .. -624 ppm, and against a 6 ns run measured
+from 2.5 ns by +2 .. +1599 ppm (the fast bands' start-up): under 0.2 % in all, against the
+percent-level margins of the range and overlap figures.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402  (the project's waveform measurements)
+
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+NBITS = 5
+CAPS_TAP = 3.0e-15    # stand-in: divider TSPC clock input + retimer clock input
+CAPS_RING = 3.0e-15   # stand-in: CML coupling capacitor in series with its input gate
+# Largest step of any point: with the loop's loads on the ring, 7 ps steps (band 31, tt) and
+# 4 ps steps (band 31, ff_cold) aborted with "timestep too small"; 3 ps ran at all five corners.
+TMAX_CAP = 3e-12
+
+ERROR_PATTERNS = re.compile(
+    r"(error|abort|timestep too small|singular matrix|no convergence|not found|"
+    r"unknown subckt|could not find|fatal|cannot|can't)", re.IGNORECASE)
+# ngspice chatter that contains one of the words above but is not a failure
+BENIGN = re.compile(r"(unrecognized parameter|warning: .* ignored|"
+                    r"Note: .*|Using SPARSE|Doing analysis)", re.IGNORECASE)
+
+
+class RingCurveError(RuntimeError):
+    """A ring-curve simulation that failed or could not be measured."""
+
+
+def header_param(header, name):
+    """Value of `.param name=value` in the corner header file (a plain number)."""
+    with open(header) as fh:
+        for line in fh:
+            m = re.match(r"\s*\.param\s+%s\s*=\s*([-+0-9.eE]+)" % name, line, re.IGNORECASE)
+            if m:
+                return float(m.group(1))
+    raise RingCurveError(f"{header}: no .param {name}")
+
+
+def write_spiceinit(workdir):
+    """The .spiceinit every run needs: the BSIM-CMG OSDI model and one thread."""
+    with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
+        fh.write(f"osdi {OSDI}\nset num_threads=1\n")
+
+
+def subckts_in(netlist):
+    """Names of the subcircuits defined in a netlist file (lower case)."""
+    names = set()
+    with open(netlist) as fh:
+        for line in fh:
+            m = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+            if m:
+                names.add(m.group(1).lower())
+    return names
+
+
+def _load_lines(load, netlist):
+    wire = ["Cw_ringp ringp 0 {2f*cfac*wl}", "Cw_ringn ringn 0 {2f*cfac*wl}",
+            "Cw_tap tap 0 {2f*cfac*wl}"]
+    if load == "caps":
+        return wire + [f"Cl_tap tap 0 {CAPS_TAP:.4g}",
+                       f"Cl_ringp ringp 0 {CAPS_RING:.4g}",
+                       f"Cl_ringn ringn 0 {CAPS_RING:.4g}"]
+    if load != "loop":
+        raise RingCurveError(f"unknown load option {load!r} (loop or caps)")
+    have = subckts_in(netlist)
+    need = {"div23_tspc", "retime", "cml", "bias"}
+    if not need <= have:
+        raise RingCurveError(f"load 'loop' needs subcircuits {sorted(need - have)} in {netlist}")
+    return wire + [
+        "* the loop's loads on the ring (interfaces, 'The loop')",
+        "Xbias vdd iref_cp iref_dac vbn vmid vcm vdd 0 bias",
+        "* bias current outputs sink from a diode-connected PMOS in the consumer; stand-in:",
+        "Nld_cp iref_cp iref_cp vdd vdd pmos_lvt nfin=2",
+        "Nld_dac iref_dac iref_dac vdd vdd pmos_lvt nfin=2",
+        "Xd1 tap vdd 0 0 mo1 o1 vdd 0 div23_tspc",
+        "Xrt mo1 tap 0 fb vdd 0 retime",
+        "Cw_fb fb 0 {4f*cfac*wl}",
+        "Cw_mo1 mo1 0 {1f*cfac*wl}",
+        "Cw_o1 o1 0 {1f*cfac*wl}",
+        "Xcml ringp ringn vbn vcm outp outn vdd 0 cml",
+        "Cg_outp outp 0 {5f*cfac}", "Cw_outp outp 0 {10f*cfac*wl}",
+        "Cg_outn outn 0 {5f*cfac}", "Cw_outn outn 0 {10f*cfac*wl}",
+        "Cw_vbn vbn 0 {10f*cfac*wl}", "Cw_vcm vcm 0 {10f*cfac*wl}",
+    ]
+
+
+def time_scale(band):
+    """Run-length factor of a band: its period relative to band 0, roughly (slower bands get
+    proportionally longer runs, start-up times and steps, so that every point has a similar
+    number of cycles and of time points)."""
+    return 1.0 + 0.12 * int(band)
+
+
+def write_deck(path, header, netlist, points, vdd, load="loop", tstop=2.0e-9, tmax=2e-12,
+               datadir="."):
+    """Write the deck for `points` = [(band, vtune), ...]; tstop and tmax are band 0's, scaled
+    by time_scale(band). Returns the data file names."""
+    lines = [
+        "* ringcurve: vco tuning points (generated by benches/lib/ringcurve.py)",
+        f".include {os.path.abspath(header)}",
+        f".include {os.path.abspath(netlist)}",
+        "Vdd vdd 0 {vdd}",
+        "* the ring and its tap buffer have their own supply source, to read their power",
+        "Vvco vddvco 0 {vdd}",
+        "Vtune vtune 0 0.3",
+    ]
+    lines += [f"Vb{k} b{k} 0 0" for k in range(NBITS)]
+    lines += ["Xvco vtune b0 b1 b2 b3 b4 ringp ringn tap vddvco 0 vco",
+              "Cw_vtune vtune 0 {6f*cfac*wl}"]
+    lines += [f"Cw_b{k} b{k} 0 {{20f*cfac*wl}}" for k in range(NBITS)]
+    lines += _load_lines(load, netlist)
+    lines += ["* kick: from its (metastable) operating point the ring is pushed apart by a 20 ps",
+              "* current pulse into ringp and out of ringn (an ideal source of the bench)",
+              "Ikickp 0 ringp PWL(0 0 5p 1m 15p 1m 20p 0)",
+              "Ikickn ringn 0 PWL(0 0 5p 1m 15p 1m 20p 0)",
+              "* operating point: the AC-coupled tap buffer sits at its threshold at DC, and the",
+              "* TSPC divider's operating point with its clock at mid-level (and its dynamic nodes",
+              "* without a DC path) does not converge at the cold corners: the tap is held at 0",
+              "* for the operating point only (released at t = 0), and every node gets 1 GOhm",
+              "* to ground (rshunt; 0.7 nA at most, nothing against the ring's mA)",
+              ".ic v(tap)=0",
+              ".options method=trap rshunt=1e9",
+              ".control"]
+    files = []
+    for i, (band, vt) in enumerate(points):
+        band = int(band)
+        if not 0 <= band < 2 ** NBITS:
+            raise RingCurveError(f"band {band} outside 0..{2 ** NBITS - 1}")
+        lines.append(f"alter @vtune[dc] = {vt:.6f}")
+        for k in range(NBITS):
+            lines.append(f"alter @vb{k}[dc] = {vdd if (band >> k) & 1 else 0.0:.6f}")
+        fname = os.path.join(datadir, f"pt{i:03d}.dat")
+        files.append(fname)
+        sc = time_scale(band)
+        step = min(tmax * sc, TMAX_CAP)
+        lines += [f"tran {step:.4g} {tstop * sc:.4g} 0 {step:.4g}",
+                  f"wrdata {fname} v(ringp) v(ringn) v(tap) i(vvco)",
+                  f"echo RINGCURVE_POINT {i} done",
+                  "destroy all"]
+    lines += ["echo RINGCURVE_ALL_DONE", "quit", ".endc", ".end", ""]
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines))
+    return files
+
+
+def check_log(log, npoints):
+    """Raise RingCurveError when the ngspice log shows an error, an abort or a missing point."""
+    with open(log, errors="replace") as fh:
+        text = fh.read()
+    bad = [ln for ln in text.splitlines()
+           if ERROR_PATTERNS.search(ln) and not BENIGN.search(ln)]
+    if bad:
+        raise RingCurveError(f"{log}: " + " | ".join(bad[:5]))
+    done = len(re.findall(r"RINGCURVE_POINT \d+ done", text))
+    if done != npoints or "RINGCURVE_ALL_DONE" not in text:
+        raise RingCurveError(f"{log}: {done} of {npoints} points finished")
+
+
+def analyse_point(fname, vdd, tsettle, tstop, strict=True):
+    """Frequency (Hz) and checks of one point's waveform file (strict=False: a failed tap check
+    is recorded in 'problem' instead of raising; for sizing sweeps only)."""
+    t, (vp, vn, vtap, ivco) = measure.read_wrdata(fname, 4)
+    if t[-1] < 0.999 * tstop:
+        raise RingCurveError(f"{fname}: run ended at {t[-1]:.4g} s of {tstop:.4g} s")
+    edges = measure.crossings(t, vp - vn, 0.0, rising=True)
+    f = measure.mean_frequency(edges, tsettle, tstop)
+    m = t >= tsettle
+    lo, hi = float(vtap[m].min()), float(vtap[m].max())
+    problem = ""
+    if lo > 0.1 * vdd or hi < 0.9 * vdd:
+        problem = f"{fname}: tap swings {lo:.3f}..{hi:.3f} V, not rail to rail"
+    try:
+        ftap = measure.mean_frequency(measure.crossings(t, vtap, vdd / 2, rising=True),
+                                      tsettle, tstop)
+    except measure.MeasureError as exc:
+        ftap = float("nan")
+        problem = problem or f"{fname}: tap: {exc}"
+    if not problem and abs(ftap / f - 1) > 5e-3:
+        problem = f"{fname}: tap at {ftap / 1e9:.4f} GHz, ring at {f / 1e9:.4f} GHz"
+    if problem and strict:
+        raise RingCurveError(problem)
+    # power of ring + tap over whole periods of the measured window
+    e = edges[edges >= tsettle]
+    p = measure.mean_power(t, ivco, vdd, e[0], e[-1])
+    swing = float(np.ptp(vp[m]))
+    # duty of the differential ring output (rising to falling crossing over the period)
+    fall = measure.crossings(t, vp - vn, 0.0, rising=False)
+    e, fl = edges[edges >= tsettle], fall[fall >= tsettle]
+    fl = fl[fl > e[0]]
+    k = min(len(e) - 1, len(fl))
+    duty = float(np.mean((fl[:k] - e[:k]) / np.diff(e)[:k])) if k > 0 else float("nan")
+    return {"f": f, "ftap": ftap, "power": p, "ring_swing": swing, "tap_lo": lo, "tap_hi": hi,
+            "duty": duty, "problem": problem}
+
+
+def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tstop=2.0e-9,
+                   tmax=2e-12, tsettle=0.8e-9, name="ringcurve", details=False, strict=True):
+    """Simulate every (band, vtune) point in one ngspice run; return their frequencies.
+
+    header   corner header file (.include of the models, .temp, .param vdd rfac cfac wl)
+    netlist  file with the blocks' .subckt definitions (vco; for load="loop" also div23_tspc,
+             retime, cml, bias)
+    workdir  folder to work in (deck, log, waveform files and .spiceinit go there)
+    points   list of (band 0..31, vtune in volts)
+    load     "loop" (the loop's blocks and wire loads) or "caps" (stand-in capacitors)
+    vdd      supply in volts; default: the header's .param vdd
+    tstop, tmax, tsettle  run length, maximum step and start-up time of band 0 (each scaled by
+             time_scale(band) for the slower bands); frequency from the window tsettle..tstop
+    Returns a numpy array of frequencies in Hz (details=True: a list of dicts with f, ftap,
+    power (W, ring + tap), ring_swing, tap_lo, tap_hi, duty of ringp - ringn, problem).
+    Raises RingCurveError on any failure (strict=False lets a tap that fails its check through,
+    noted in 'problem': for sizing sweeps, never for a figure).
+    """
+    if not points:
+        raise RingCurveError("no points")
+    os.makedirs(workdir, exist_ok=True)
+    if vdd is None:
+        vdd = header_param(header, "vdd")
+    write_spiceinit(workdir)
+    datadir = os.path.join(workdir, name + "_data")
+    os.makedirs(datadir, exist_ok=True)
+    for old in os.listdir(datadir):
+        os.remove(os.path.join(datadir, old))
+    deck = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    files = write_deck(deck, header, netlist, points, vdd, load, tstop, tmax,
+                       datadir=os.path.relpath(datadir, workdir))
+    try:
+        proc = subprocess.run(["ngspice", "-b", "-o", log, os.path.basename(deck)],
+                              cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                              text=True)
+    except OSError as exc:
+        raise RingCurveError(f"cannot run ngspice: {exc}") from exc
+    if proc.returncode != 0:
+        raise RingCurveError(f"ngspice exit {proc.returncode}: {proc.stderr.strip()[-500:]}")
+    check_log(log, len(points))
+    out = []
+    for (band, _), fname in zip(points, files):
+        sc = time_scale(band)
+        try:
+            out.append(analyse_point(os.path.join(workdir, fname), vdd, tsettle * sc,
+                                     tstop * sc, strict))
+        except measure.MeasureError as exc:
+            raise RingCurveError(str(exc)) from exc
+    if details:
+        return out
+    return np.array([d["f"] for d in out])
+
+
+def curve(header, netlist, workdir, bands, vtunes, load="loop", **kw):
+    """Tuning curves: {band: (vtunes array, frequencies array in Hz)} from one ngspice run."""
+    pts = [(b, v) for b in bands for v in vtunes]
+    f = measure_points(header, netlist, workdir, pts, load=load, **kw)
+    n = len(vtunes)
+    return {b: (np.array(vtunes, float), f[i * n:(i + 1) * n]) for i, b in enumerate(bands)}
+
+
+def pick_band(curve, f_target, vmid):
+    """Choose the band as the band search does and predict vtune.
+
+    curve    {band: (vtunes, freqs)} as returned by `curve` (at least two vtunes a band)
+    f_target frequency to reach (Hz, same unit as the curve)
+    vmid     vtune at which the search compares the bands (the window's middle)
+    The band is the one whose frequency at vmid (interpolated in its curve) is closest to the
+    target, from above or below; vtune is where that band's curve (linear between its points,
+    extended linearly beyond its ends) meets the target. Returns (band, vtune_predicted).
+    """
+    best, best_d = None, None
+    for band, (vt, f) in curve.items():
+        vt, f = np.asarray(vt, float), np.asarray(f, float)
+        order = np.argsort(vt)
+        fm = float(np.interp(vmid, vt[order], f[order]))
+        d = abs(fm - f_target)
+        if best_d is None or d < best_d:
+            best, best_d = band, d
+    vt, f = (np.asarray(a, float) for a in curve[best])
+    order = np.argsort(f)          # frequency rises as vtune falls (Kvco < 0)
+    vt, f = vt[order], f[order]
+    if f_target <= f[0]:
+        i0, i1 = 0, 1
+    elif f_target >= f[-1]:
+        i0, i1 = len(f) - 2, len(f) - 1
+    else:
+        i1 = int(np.searchsorted(f, f_target))
+        i0 = i1 - 1
+    v = vt[i0] + (f_target - f[i0]) * (vt[i1] - vt[i0]) / (f[i1] - f[i0])
+    return best, float(v)

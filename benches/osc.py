@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Oscillator sign-off bench of sabspread: tuning range and band overlap of the `vco` block.
+
+Command bench (signoff: `command = "python3 benches/osc.py"`). Reads the corner header
+$SIGNOFF_HEADER (models, .temp, .param vdd rfac cfac wl), the blocks' subcircuits
+$SIGNOFF_NETLIST, the supply $SIGNOFF_VDD, and works only in $SIGNOFF_DIR (.spiceinit with the
+BSIM-CMG OSDI line and one thread is written there).
+
+It measures all 32 bands at both ends of the control window (vtune = 0.15 V and vdd - 0.20 V)
+in one ngspice run (benches/lib/ringcurve.py): the ring loaded as in the loop (LOAD below),
+frequency from interpolated crossings of ringp - ringn after start-up, each point's tap checked
+rail to rail at the same frequency. Definitions (specification, section 2 "Figures"):
+- fmin_ghz: lowest frequency over all bands inside the window (slowest band, vtune = vdd-0.20)
+- fmax_ghz: highest (fastest band, vtune = 0.15)
+- overlap_pct: bands sorted by frequency (mid-span); for each adjacent pair,
+  100 x (top of the slower band - bottom of the faster band) / the wider of the two spans.
+Prints exactly `fmin_ghz = X`, `fmax_ghz = X` and 31 lines `overlap_pct = X` on stdout; the
+band table goes to osc_bands.txt in $SIGNOFF_DIR. Exits non-zero on any failure.
+"""
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import ringcurve  # noqa: E402
+
+VT_LOW = 0.15          # control window, specification "Stated conditions"
+VT_HIGH_BELOW = 0.20   # window top = vdd - 0.20 V
+NBANDS = 32
+# Ring loads: "loop" instantiates div23_tspc, retime, cml and bias from $SIGNOFF_NETLIST.
+LOAD = "loop"
+
+
+def env(name):
+    val = os.environ.get(name)
+    if not val:
+        raise RuntimeError(f"${name} is not set")
+    return val
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    workdir = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise RuntimeError(f"missing file {path}")
+    os.makedirs(workdir, exist_ok=True)
+    ringcurve.write_spiceinit(workdir)
+
+    vts = [VT_LOW, vdd - VT_HIGH_BELOW]
+    points = [(b, v) for b in range(NBANDS) for v in vts]
+    t0 = time.time()
+    res = ringcurve.measure_points(header, netlist, workdir, points, load=LOAD, vdd=vdd,
+                                   name="osc", details=True)
+    elapsed = time.time() - t0
+
+    bands = []
+    for b in range(NBANDS):
+        f_a, f_b = res[2 * b]["f"], res[2 * b + 1]["f"]
+        if not f_a > f_b:
+            raise RuntimeError(f"band {b}: {f_a / 1e9:.4f} GHz at {vts[0]} V not above "
+                               f"{f_b / 1e9:.4f} GHz at {vts[1]:.3f} V (Kvco must be < 0)")
+        bands.append((b, f_b / 1e9, f_a / 1e9))          # (band, bottom, top) in GHz
+    fmin = min(lo for _, lo, _ in bands)
+    fmax = max(hi for _, _, hi in bands)
+    order = sorted(bands, key=lambda x: 0.5 * (x[1] + x[2]))
+    overlaps = []
+    for slow, fast in zip(order[:-1], order[1:]):
+        wider = max(slow[2] - slow[1], fast[2] - fast[1])
+        overlaps.append((slow[0], fast[0], 100.0 * (slow[2] - fast[1]) / wider))
+
+    with open(os.path.join(workdir, "osc_bands.txt"), "w") as fh:
+        fh.write(f"# osc bench, corner {corner}, vdd {vdd} V, load {LOAD}, "
+                 f"{len(points)} points in {elapsed:.0f} s\n")
+        fh.write("# band  f(vtune=%.3f) GHz  f(vtune=%.3f) GHz  span GHz  P ring+tap mW "
+                 "(at %.3f V)\n" % (vts[1], vts[0], vts[0]))
+        for b, lo, hi in bands:
+            fh.write(f"{b:4d} {lo:10.4f} {hi:10.4f} {hi - lo:8.4f} "
+                     f"{res[2 * b]['power'] * 1e3:8.3f}\n")
+        fh.write("# adjacent pairs (slower band, faster band, overlap %)\n")
+        for s, f, o in overlaps:
+            fh.write(f"# {s:2d} {f:2d} {o:7.2f}\n")
+    print(f"osc: corner {corner}: {len(points)} points in {elapsed:.0f} s", file=sys.stderr)
+
+    print(f"fmin_ghz = {fmin:.4f}")
+    print(f"fmax_ghz = {fmax:.4f}")
+    for _, _, o in overlaps:
+        print(f"overlap_pct = {o:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:  # any failure: no figure, non-zero exit
+        print(f"osc: FAILED: {exc}", file=sys.stderr)
+        sys.exit(1)

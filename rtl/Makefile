@@ -1,0 +1,71 @@
+# Fractional path (mash111 + residue): benches, lint and the d_cosim builds.
+# Everything is built into $(BUILD) (default rtl/build/), which is never committed.
+#
+#   make sim        Icarus bench tb/tb_mash.sv, then the word-by-word check against model/mash.py
+#   make vsim       the same bench in Verilator (--binary --timing)
+#   make lint       verilator --lint-only -Wall on the RTL (top frac_top) and on the bench
+#   make cosim      $(BUILD)/frac_top.vvp for d_cosim simulation="ivlng" (Icarus)
+#   make cosim_vl   $(BUILD)/frac_top_vl.so for d_cosim through ngspice's vlnggen (Verilator)
+#   make smoke      benches/cosim_smoke.py in $(BUILD)/smoke (ngspice + Icarus, 200 ns)
+#   make logic      the sign-off command bench benches/logic.sh in $(BUILD)/logic
+#   make clean
+# Constants of the co-simulated block: N_INT, FRAC (ratio N_INT + FRAC/2^24), DIV_LAT.
+
+ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+BUILD   ?= $(ROOT)/rtl/build
+RTL     := $(ROOT)/rtl/mash111.sv $(ROOT)/rtl/residue.sv
+TOP     := $(ROOT)/rtl/frac_top.sv
+TB      := $(ROOT)/tb/tb_mash.sv
+N_INT   ?= 24
+FRAC    ?= 1677722
+DIV_LAT ?= 1
+
+.PHONY: sim vsim lint cosim cosim_vl smoke logic clean
+
+$(BUILD):
+	mkdir -p $@
+
+$(BUILD)/tb_mash.vvp: $(RTL) $(TB) | $(BUILD)
+	iverilog -g2012 -Wall -s tb_mash -Ptb_mash.DIV_LAT=$(DIV_LAT) -o $@ $(RTL) $(TB)
+
+sim: $(BUILD)/tb_mash.vvp
+	cd $(BUILD) && vvp -n tb_mash.vvp | tee sim.log
+	grep -q '^FAILURES 0$$' $(BUILD)/sim.log
+	python3 $(ROOT)/tb/check_mash.py $(BUILD)/mash_trace.txt | tee $(BUILD)/check.log
+	grep -q '^mash_mismatches = 0$$' $(BUILD)/check.log
+
+vsim: $(RTL) $(TB) | $(BUILD)
+	verilator --binary --timing -Wall --top-module tb_mash -GDIV_LAT=$(DIV_LAT) \
+	    -Mdir $(BUILD)/vobj -o Vtb_mash $(RTL) $(TB)
+	cd $(BUILD) && ./vobj/Vtb_mash | tee vsim.log
+	grep -q '^FAILURES 0$$' $(BUILD)/vsim.log
+	python3 $(ROOT)/tb/check_mash.py $(BUILD)/mash_trace.txt | tee $(BUILD)/vcheck.log
+	grep -q '^mash_mismatches = 0$$' $(BUILD)/vcheck.log
+
+lint:
+	verilator --lint-only -Wall --top-module frac_top -GDIV_LAT=$(DIV_LAT) $(RTL) $(TOP)
+	verilator --lint-only --timing -Wall --top-module tb_mash $(RTL) $(TB)
+
+cosim: $(BUILD)/frac_top.vvp
+
+$(BUILD)/frac_top.vvp: $(RTL) $(TOP) | $(BUILD)
+	iverilog -g2012 -s frac_top -Pfrac_top.N_INT=$(N_INT) -Pfrac_top.FRAC=$(FRAC) \
+	    -Pfrac_top.DIV_LAT=$(DIV_LAT) -o $@ $(RTL) $(TOP)
+
+cosim_vl: $(BUILD)/frac_top_vl.so
+
+$(BUILD)/frac_top_vl.so: $(RTL) $(TOP) $(ROOT)/benches/cosim_smoke.py | $(BUILD)
+	python3 -c "import sys; sys.path.insert(0, '$(ROOT)/benches'); import cosim_smoke; \
+	    open('$(BUILD)/frac_top_vl.v', 'w').write(cosim_smoke.ADAPTOR)"
+	cd $(BUILD) && ngspice vlnggen -- --top-module frac_top_vl -GN_INT=$(N_INT) \
+	    -GFRAC=$(FRAC) -GDIV_LAT=$(DIV_LAT) frac_top_vl.v $(RTL) $(TOP) > vlnggen.log 2>&1
+	test -f $@
+
+smoke:
+	python3 $(ROOT)/benches/cosim_smoke.py $(BUILD)/smoke
+
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic $(ROOT)/benches/logic.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,57 @@
+# sabspread
+
+sabspread is the spread-spectrum transmit clock generator of a 6 Gb/s SATA PHY: a fractional-N
+charge-pump PLL on ASAP7 at 0.7 V. A banded three-stage pseudo-differential ring runs at
+3.0 GHz (half the line rate) and clocks a half-rate serializer on both edges through a CML
+buffer; a MASH 1-1-1 modulator steps a four-cell 2/3 divider chain and a 6-bit charge-domain
+DAC beside the pump cancels its quantization noise. Pre-layout, on the kit's predictive models,
+with ideal resistors and capacitors (+-20 % over corners) and stated wire loads.
+
+## Block diagram
+
+```
+ ref ─┬─────────►┌─────┐ up/dn ┌──────┐  node A  ┌────────────┐ vtune ┌──────────────┐ ringp/n ┌─────┐ outp/n
+      │    fb ──►│ pfd ├──────►│  cp  ├────┬────►│ lf: R1C1,C2│──────►│ vco: ring,   ├────────►│ cml ├─► serializer
+      │          └─┬───┘       └──────┘    │     │ switch, C3 │       │ bands, header│         └─────┘
+      │            │ win         ┌──────┐  │     └─────▲──────┘       └──────┬───────┘
+      │            └────────────►│ cdac ├──┘      samp │                     │ tap (full swing)
+      │   ┌───────┐              └──▲───┴─────────────┘                     ▼
+      ├──►│ bbpd  │ early           │ d[5:0], g[5:0]            ┌─────────────────────┐   ┌────────┐
+      │   └───────┴──────┐          │                           │ div23_tspc, div23 x3 ├──►│ retime ├─► fb
+      │                  ▼          │                           └─────────▲───────────┘   └────────┘
+      │   ┌─────────────────────────┴───────────────┐  p[3:0], rst        │
+      └──►│ logic (SystemVerilog): mash111, residue ├─────────────────────┘
+          │ (built); seq, band_search, lock_det,    │  band[4:0], sel ──► vco, retime
+          │ regs, tri_gen, lms (not built yet)      │  bias (beta multiplier, start-up) ──► all
+          └─────────────────────────────────────────┘
+```
+
+Blocks (one hand-written SPICE subcircuit each in `blocks/`, ports in docs/interfaces.md), the
+loop drawn in xschem (`xschem/sabspread.sch`), the fractional path in `rtl/`, benches in
+`benches/`, the sign-off configuration in `signoff/`.
+
+## Results
+
+RESULTS_TABLE
+
+Rows not met or not built are on `signoff/pending` with their reasons; `.ci/run` prints it.
+
+## On a fresh machine
+
+```
+make          # netlist the loop, run the tt benches (osc, loop, frac, logic), write docs/results.md
+make test     # pytest, the RTL bench, then the whole sign-off: signoff run signoff/sabspread.toml
+```
+
+`.ci/run` installs what the project uses (pip: numpy, scipy, matplotlib, pytest; apt: make,
+patch where missing), runs `make test` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (`signoff help`); it is the project's
+sign-off, and the project writes no check of its own in its place. Its last line is the verdict:
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` (exit 0) means every failure is on
+`signoff/pending`. The locked limits are `signoff/sabspread.limits.toml` (never edited here);
+`signoff/sabspread.toml` adds the cells and the benches.
+
+SIMULATION_TIME

@@ -1,0 +1,69 @@
+# Design failures
+
+Each design failure met while building sabspread: what was seen, its cause, and the fix. Newest
+last. A failure that is not fixed yet says so and points to its row in signoff/pending.
+
+## Blocks (first cut, first slimming)
+
+- **Pump error amplifier out of range.** A single-output complementary OTA in the pump's
+  replica loop had an output range that followed node A, so its output device went into triode
+  at the window ends (8-40 % up/dn mismatch). Fixed in the first cut by folding the pairs into
+  mirrors; the replica loop was later removed to fit the device budget (next item).
+- **Transistor loop too slow.** The first-cut blocks came to about 420 devices; a 30 ns tt run
+  of the closed loop took 95 s (12.6 ms a time point), so one 0.7 us run would take about
+  40 minutes and the ten loop runs of CI could not fit. Cause: replica-bias pump (47 devices),
+  composite-source CDAC (70), static divider cells (35 each). Fix: the blocks were redrawn lean
+  (pump 20, PFD 32, sampler 15, CDAC and divider cells slimmed; see the blocks' headers).
+- **Pump match lost without the replica loop.** The 20-device pump matches up and down within
+  2.5 % over node A 0.25-0.45 V at tt but 6.7 % at ss_hot and about 7 % at the window ends
+  (cp_match). Cause: the mirrors' output conductance, no longer servoed. Not fixed: the plan's
+  3 % budget over the whole window needs a replica loop or a cascode bias line; it bears on the
+  spur and the jitter budget (pump mismatch folding) and is a model-time item.
+- **PFD reset delay spread.** Gate delay moves about 2.1-2.5x from ff_cold to ss_hot, so the
+  plan's 40-80 ps reset window cannot hold at both ends (41 ps at ff_cold, 103 ps at ss_hot).
+  Not fixed; the longer pulse at ss_hot costs only pump noise and is within the CDAC window.
+- **PFD forgot fb.** In the first closed-loop run the ring ran fast but vtune fell. The slimmed
+  PFD cell kept its state only while its clock was high (y = NAND(clk, x)); fb is a pulse about
+  one ring period wide, so the fb side reset itself 0.3 ns after the edge and the following
+  reference edge read as "ring slow". The open-loop pump bench had used a 50 % fb and did not
+  show it. Fix: each cell holds its output low through a keeper gated by its own output until
+  reset, and the precharge goes through a series PMOS gated by reset (32 devices).
+- **PFD active-low outputs straight from the flops** switched the two steering pairs in opposite
+  orders: -20 ps zero-charge offset. Fix: dn and dnb from two inverters (offset about +5 ps).
+- **Sampler hysteresis.** The first TSPC sampler decided 1-5 ps differently depending on its
+  previous decision (charge left under the last clocked device, an unclocked keeper). Fix:
+  clocked device on top, clocked keeper.
+- **CDAC sources drifted with node A.** Single 20 nm current sources gave 2.5 LSB of charge at
+  the zero code and 3.3 LSB of nonlinearity at vdd - 0.2 V. Fixed in the first cut with stacked
+  sources; the charge at the zero code still moves about 2.5 LSB over node A's window (steering
+  edges and source headroom).
+- **CDAC latch metastable at the operating point.** The pulse latch settles in its middle at
+  DC at tt, ss_hot and ff_hot and resolves within 1 ns of transient. Not a fault in the loop
+  (the first reference edge comes later); noted for benches that start from .ic.
+- **Divider cell false edges.** A TSPC input stage with the clock PMOS at the supply end let
+  the stack's charge (with its 0.15 fF wire loads) lift the input node while the clock was high;
+  cell 4 captured a false 1. Fix: the clock PMOS next to the output node in every input stage,
+  and an NMOS that empties the M-q stack node while M = 0.
+- **Retimer edge.** The tap-to-modout delay is 13-46 ps over corners, so sampling on the rising
+  tap edge leaves under 12 % of a period (R6). Fix: sel = 1 (falling edge) is used by the
+  benches (>= 39 % margin at every corner and wire load); the logic that sets sel is not built.
+- **CML tail squeezed.** The first CML cut gave 247 mV at ss_cold (tail in triode). Fix: wide
+  slvt pair, about 0.6 mA, 680 Ohm loads.
+- **Ring frequency at the rail far above plan.** The fastest band at vtune = 0 runs 4.0-11.0 GHz
+  over corners, not the planned ~4.6 GHz, so R4 asks up to 13.2 GHz of divider cell 1; the
+  chain meets it (divchain).
+
+## Logic
+
+- **Co-simulation could pass unloaded.** A wrong .vvp path makes ngspice warn, exit 0 and hold
+  the d_cosim outputs at 0. Fix: absolute paths, the file checked before the run, and the log
+  checked for "Unable to open input file" and "mismatched XSPICE" (benches/lib/closedloop.py).
+- **Wrong-edge crossing unseen.** With ideal fixed-phase clocks, taking the CDAC code on the
+  wrong reference edge passed. Fix: the RTL bench moves fb -800..+800 ps around ref.
+
+## Behavioural loop
+
+- **Stand-in flops without regeneration.** The first stand-in PFD re-set while fb was still high
+  and the divider stand-ins lost fb edges (47-56 tap cycles between fb edges instead of 24).
+  Fix in progress: the digital stand-ins are rebuilt from XSPICE digital primitives with ps
+  delays.

@@ -1,0 +1,95 @@
+# sabspread block interfaces
+
+The contract between blocks, benches and logic. Ports, polarity and budgets follow the plan
+(architecture, "Blocks, ports and budgets"); this page fixes what the plan leaves open.
+
+## Conventions for every block file (`blocks/NAME.sp`)
+
+- One `.subckt NAME ports... vdd vss` a file; buses are written LSB first (`d0 d1 ... d5`).
+- Devices are BSIM-CMG instances whose names start with `N` (`Nm1 d g s b nmos_lvt nfin=4`),
+  models `nmos_lvt|rvt|slvt`, `pmos_lvt|rvt|slvt`; the gate length is fixed by the kit; a longer
+  device is two in series. Every size carries a short comment saying why.
+- Every ideal resistor is `{VALUE*rfac}`, every ideal capacitor `{VALUE*cfac}`.
+- Wire load: every net inside the block (every internal node and every output the block drives)
+  carries `Cw_<net> <net> vss {0.15f*cfac*wl}`. Nets between blocks get their stated wire load
+  in the loop schematic, not in the block.
+- No behavioural element (no B, E, G, F, H source, no XSPICE `A` device) in any block file.
+  Stand-ins for the behavioural loop live in `benches/standins/` with the same ports.
+- `.param vdd rfac cfac wl` and the model include come from the corner header; a block never
+  includes models itself.
+
+## Ports
+
+| block | ports (subcircuit order) | notes |
+|---|---|---|
+| `pfd` | `ref fb up upb dn dnb win vdd vss` | up = ref leads; `win` = up OR dn |
+| `bbpd` | `ref fb early vdd vss` | early = 1 when fb leads ref |
+| `cp` | `up upb dn dnb a vmid preset ibias vdd vss` | `up` SINKS from `a` (vtune falls, ring faster); `dn` SOURCES |
+| `cdac` | `win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss` | offset binary: d = 32 is zero charge; samp also high while preset is high |
+| `lf` | `a samp vtune vdd vss` | samp = 1 closes node A onto the hold cap C3 |
+| `vco` | `vtune b0 b1 b2 b3 b4 ringp ringn tap vdd vss` | higher code = slower; vtune up = slower |
+| `div23_tspc` | `clk modin p rst modout out vdd vss` | first cell of the chain |
+| `div23` | `clk modin p rst modout out vdd vss` | cells 2-4 |
+| `retime` | `d clk sel q vdd vss` | sel = 0 samples on the rising tap edge, 1 on the falling |
+| `bias` | `en iref_cp iref_dac vbn vmid vcm vdd vss` | current outputs SINK from the consumer |
+| `cml` | `ringp ringn vbn vcm outp outn vdd vss` | loaded in the loop by 5 fF gate + 10 fF wire a side |
+
+Current reference: `iref_cp` and `iref_dac` are drains of NMOS mirror devices in `bias`; each
+sinks the block's reference current (20 uA at tt) from the consumer's `ibias` pin, where the
+consumer puts a diode-connected PMOS to vdd and mirrors from it.
+
+`vmid` is the middle of the control window, (0.15 + vdd - 0.20)/2 = vdd/2 - 0.025 V.
+
+Polarity (R1), one table for blocks, model and RTL:
+
+| event | PFD | pump on node A | vtune | ring |
+|---|---|---|---|---|
+| ref leads fb (ring slow) | `up` pulse | sinks Icp | falls | faster |
+| fb leads ref (ring fast) | `dn` pulse | sources Icp | rises | slower |
+| residue r > 0 (fb edge r VCO periods late) | extra `up` width | sinks r*Icp*Tvco extra | | |
+| CDAC code d > 32 | | sources (d-32)*q_lsb*gain | cancels the above | |
+
+`up` means "ask for a faster ring"; with the PMOS header that is a sinking pump.
+
+## The loop (`sabspread`, drawn in xschem)
+
+Ports of the loop subcircuit, in order:
+`ref en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 fb early
+outp outn vdd vss`
+
+| instance | block | connections (block port = loop net) |
+|---|---|---|
+| xbias | bias | en=en iref_cp=iref_cp iref_dac=iref_dac vbn=vbn vmid=vmid vcm=vcm |
+| xpfd | pfd | ref=ref fb=fb up=up upb=upb dn=dn dnb=dnb win=win |
+| xbb | bbpd | ref=ref fb=fb early=early |
+| xcp | cp | up upb dn dnb a=a vmid=vmid preset=preset ibias=iref_cp |
+| xdac | cdac | win=win d0..d5 g0..g5 a=a samp=samp preset=preset ibias=iref_dac |
+| xlf | lf | a=a samp=samp vtune=vtune |
+| xvco | vco | vtune=vtune b0..b4 ringp=ringp ringn=ringn tap=tap |
+| xd1 | div23_tspc | clk=tap modin=mo2 p=p0 rst=rst modout=mo1 out=o1 |
+| xd2 | div23 | clk=o1 modin=mo3 p=p1 rst=rst modout=mo2 out=o2 |
+| xd3 | div23 | clk=o2 modin=mo4 p=p2 rst=rst modout=mo3 out=o3 |
+| xd4 | div23 | clk=o3 modin=vdd p=p3 rst=rst modout=mo4 out=o4 |
+| xrt | retime | d=mo1 clk=tap sel=sel q=fb |
+| xcml | cml | ringp=ringp ringn=ringn vbn=vbn vcm=vcm outp=outp outn=outn |
+
+Ratio N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16..31). The chain's output is cell 1's `modout`,
+one pulse a division cycle, retimed by the ring tap into `fb`.
+
+Wire loads drawn in the loop (each a capacitor to vss of `{C*cfac*wl}`), from the stated
+lengths at 0.2 fF/um:
+
+| nets | length | C |
+|---|---|---|
+| ringp, ringn (ring to CML) | 10 um | 2 fF each |
+| tap (ring tap to divider and retimer) | 10 um | 2 fF |
+| fb (retimer to PFD and sampler) | 20 um | 4 fF |
+| ref (reference input) | 50 um | 10 fF |
+| a (pump output 30 um + CDAC to pump 20 um) | 50 um | 10 fF |
+| vtune (control line) | 30 um | 6 fF |
+| iref_cp, iref_dac, vbn, vmid, vcm (bias lines) | 50 um | 10 fF each |
+| en, preset, rst, sel, b0-4, p0-3, d0-5, g0-5, early (logic bits) | 100 um | 20 fF each |
+| up, upb, dn, dnb, win, samp, o1-o3, mo1-mo4 (abutting blocks; no stated length) | 5 um (estimate) | 1 fF each |
+
+Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of wire
+`{10f*cfac*wl}`.
