@@ -20,8 +20,8 @@ import measure  # noqa: E402
 LEAD = 100e-12
 T_REF = 8e-9
 CYCLES = 10
-BAND = 15
-T0 = 4e-9  # first reference edge; the ring runs free before it
+BAND = 10  # near 3.0 GHz at tt
+T0 = 8e-9  # first reference edge; the ring runs free (and settles from its kick) before it
 
 
 def main():
@@ -52,7 +52,9 @@ Xvco vtune b0 b1 b2 b3 b4 ringp ringn tap vdd 0 vco
 Ctap tap 0 {{4f*cfac*wl}}
 Cda a 0 {{10f*cfac*wl}}
 Cdv vtune 0 {{6f*cfac*wl}}
-.ic v(a)={vmid:.4f} v(vtune)={vmid:.4f}
+* the PFD starts idle (both cells precharged, no pulse): its operating point can settle with a
+* cell already set, which a fixed 100 ps lead then reads as fb leading by 7.9 ns
+.ic v(a)={vmid:.4f} v(vtune)={vmid:.4f} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(upb)={vdd} v(xpfd.yd)={vdd}
 .options method=trap reltol=1e-3
 .tran 2p {t_stop:.4e} 0 4p
 .control

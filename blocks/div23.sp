@@ -25,6 +25,7 @@
 * pull-downs force out = 0 and modout = 0 (and so the next cell's clk low). Release: the cell
 * moves on the first rising edge of its clk (A rises first). Dynamic nodes: out and modout
 * float while clk is low.
+* Measured: as cells 2-4 of the chain in benches/divchain.py (see div23_tspc).
 * Devices: 24 (was 35). Sizes: 1 fin (cells 2-4 see at most 1.2 f_rail / 2, 6.6 GHz at
 * ff_cold), 2 fins where a device must win a ratio or sinks both slaves.
 .subckt div23 clk modin p rst modout out vdd vss

@@ -37,8 +37,13 @@
 * Devices: 22 (was 34: no modin, A or M inverters, a one-device latch, shared slave foot).
 * Sizes: 2 fins in series stacks and on nodes that set the clock-to-out (this cell runs at the
 * ring rate), 1 fin for single devices and the latch.
-* Measured: see the block report (benches/divchain.py and benches/retime_margin.py, corner runs
-* of 2026-12-20 in the slim-divider scratch folder).
+* Measured (benches/divchain.py, chain of four with the retimer, ideal 20 ps-edge clock at
+* 1.2 f_rail, f_rail measured on the vco block at band 0, vtune 0, wl = 1; p = 0 and p = 15):
+* the chain divides 16 and 31 at tt (7.95 GHz), ss_hot (4.78), ss_cold (5.57), ff_cold
+* (13.23), ff_hot (11.34). benches/retime_margin.py: mo1 moves 11-54 ps after the rising tap
+* edge at tt, ss_hot, ff_cold, wire loads x1 and x2. p timing checked in transistors at tt,
+* 3.6 GHz, 11 cycles of mixed N, all four bits written 60 ps after t0(n), or 8 periods before
+* t0(n+1): every cycle had its intended length (scratch run, see the block report).
 .subckt div23_tspc clk modin p rst modout out vdd vss
 * --- p latch: PMOS pass, open while modout is low, closes on its rising edge
 Nq    p   modout q   vdd pmos_lvt nfin=1   $ minimum: drives only two gates

@@ -10,6 +10,10 @@
 * c low, y = NOT x on c high; output stage q = NOT y on c high, held while c low, so q = d
 * delayed to the sampling edge. d is a one-period pulse, so q never stays high across an edge
 * (no TSPC output dip). q drives fb (about 8 fF) directly and is held by it while c is low.
+* Measured (benches/retime_margin.py, 2.3 and 3.6 GHz, wire loads x1 and x2, chain at p = 0):
+* sel = 1 keeps 33.7-48.1 % of a tap period between the mo1 edges and the sampling edge at tt,
+* ss_hot and ff_cold (lowest: ss_hot, 3.6 GHz, x2), sel = 0 keeps 2.0-9.1 %; fb rose once per
+* division cycle in every run, sel = 0 and 1. The logic should choose sel = 1.
 * Devices: 13 (was 23: one-pass master instead of d inverter + input stage, 6-device clock
 * select instead of 8, no output buffer).
 .subckt retime d clk sel q vdd vss

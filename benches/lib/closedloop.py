@@ -27,11 +27,16 @@ DIV_LAT = 2                        # p written after fb edge m sets the division
                                    # one-cycle pipeline); the residue code follows that edge
 G_WORD = 16                        # CDAC gain word: x1 (the LMS preset; no LMS yet)
 T_RST = 2.0e-9                     # divider reset falls (the ring has started by then)
-FIRST_EDGE_PERIODS = 16.0          # ring periods from the reset's fall to the first fb edge
+T_RST_RTL = 20.5e-9                # the RTL's reset falls after two fb edges and two ref
+                                   # falling edges (its reset is synchronous to both clocks)
+FIRST_EDGE_PERIODS = 15.95         # ring periods from the reset's fall to the first fb edge
                                    # (measured in a 30 ns tt run of the loop, ratio 24, sel 1)
 WINDOW = 0.5e-6                    # judged window at the end of the run
 SPUR_PERIODS = 40
 POWER_PERIODS = 60
+# Largest time step: 5 ps (67 a ring period) in integer mode; 4 ps with the co-simulated RTL,
+# whose bridge events on fb stalled a 6 ps run ("timestep too small" at fb) in bring-up.
+MAXSTEP_FRAC = "4p"
 T_OFF = 0.6e-6                     # the CDAC-off companion run of frac: ripple and swing only
 
 
@@ -60,22 +65,52 @@ def pick(c, f_target):
 
 
 def build_cosim(c, n_int, frac):
-    """Compile the fractional path for d_cosim (Icarus) into the run folder; returns the .vvp."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import cosim_smoke
+    """Compile the fractional path for d_cosim (Icarus) into the run folder and return the
+    subcircuit `frac_cosim` (ports fb ref rst p0..p3 d0..d5) that runs it.
+
+    Until the RTL has seen its synchronous reset its outputs are not its reset values; until
+    its reset falls each output is held at the bit's reset value (p = n_int - 16, d = 32), so
+    the divider and the CDAC see the integer ratio and the zero code from the first cycle (the
+    bench's stand-in for the sequencer's reset, which is not built yet). Bridges: inputs switch at vdd/2
+    with 1 ps delay, d_cosim's output delay 20 ps (a flop's clock-to-q; XSPICE defaults to
+    1 ns), outputs 0..vdd with 20 ps edges. d_cosim connects Verilog ports in declaration
+    order, inputs then outputs, each vector MSB first."""
     vvp = c.dir / "frac_top.vvp"
     rtl = [str(ROOT / "rtl" / f) for f in ("mash111.sv", "residue.sv", "frac_top.sv")]
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog not found")
     subprocess.run(["iverilog", "-g2012", "-s", "frac_top", f"-Pfrac_top.N_INT={n_int}",
-                    f"-Pfrac_top.FRAC={frac}", f"-Pfrac_top.DIV_LAT={DIV_LAT}", "-o", str(vvp)] + rtl,
-                   check=True)
+                    f"-Pfrac_top.FRAC={frac}", f"-Pfrac_top.DIV_LAT={DIV_LAT}", "-o", str(vvp)]
+                   + rtl, check=True)
     if not vvp.exists():
         raise BenchError("iverilog wrote no frac_top.vvp")
-    return cosim_smoke.frac_subckt(str(vvp.resolve()), vdd=f"{c.vdd}")
+    vdd = c.vdd
+    reset_bits = {f"p{k}": ((n_int - 16) >> k) & 1 for k in range(4)}
+    reset_bits.update({f"d{k}": (32 >> k) & 1 for k in range(6)})
+    lines = [
+        ".subckt frac_cosim fb ref rst p0 p1 p2 p3 d0 d1 d2 d3 d4 d5",
+        "afrac_in [fb ref rst] [fb_d ref_d rst_d] frac_a2d",
+        "afrac_rtl [fb_d ref_d rst_d] [p3_d p2_d p1_d p0_d d5_d d4_d d3_d d2_d d1_d d0_d] frac_rtl",
+        "afrac_out [p0_d p1_d p2_d p3_d d0_d d1_d d2_d d3_d d4_d d5_d]",
+        "+ [r_p0 r_p1 r_p2 r_p3 r_d0 r_d1 r_d2 r_d3 r_d4 r_d5] frac_d2a",
+    ]
+    # Hand-over: until the RTL's synchronous reset has been clocked its registers hold no
+    # reset value (Icarus starts them unknown; d_cosim passes them as 0), so each output holds
+    # its reset value (p = n_int - 16, d = 32) until the RTL's reset falls, then follows the RTL.
+    for name, bit in reset_bits.items():
+        lines.append(f"B{name} {name} 0 V = (time < {T_RST_RTL:.4e}) ? {bit * vdd} : V(r_{name})")
+    lines += [
+        f".model frac_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p "
+        "fall_delay=1p",
+        f'.model frac_rtl d_cosim simulation="ivlng" sim_args=["{vvp.resolve()}"] delay=20p',
+        f".model frac_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p "
+        "t_fall=20p",
+        ".ends frac_cosim",
+    ]
+    return "\n".join(lines)
 
 
-def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1):
+def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep="5p"):
     """Write one closed-loop deck; returns what finish() needs."""
     ratio = N_INT_WORD + FRAC_WORD / 2 ** 24 if ratio_p is None else 16 + ratio_p
     f_target = ratio * F_REF
@@ -83,12 +118,15 @@ def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1):
     t_ref0 = T_RST + FIRST_EDGE_PERIODS / f_target
     # tap at 0: a TSPC divider on a mid-level AC-coupled tap has no DC solution at the cold
     # corners (found by the ring bench); the ring is pushed apart so it starts at once
+    # The PFD starts idle (both cells precharged, no pulse): its operating point can settle
+    # with a cell already set.
     ic = {"xloop.vtune": vt0, "xloop.a": vt0, "xloop.ringp": c.vdd, "xloop.ringn": 0.0,
-          "xloop.tap": 0.0}
+          "xloop.tap": 0.0, "xloop.xpfd.xu": c.vdd, "xloop.xpfd.xd": c.vdd,
+          "xloop.upb": c.vdd, "xloop.xpfd.yd": c.vdd}
     save = ["v(outp)", "v(outn)", "i(Vdd)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
     text = loopdeck.deck(c, name, band=band, p=ratio_p, d=d, g=G_WORD, sel=sel,
                          t_stop=t_stop, t_rst=T_RST, t_ref0=t_ref0, ic=ic, save=save,
-                         out=f"{name}.dat", extra=extra)
+                         out=f"{name}.dat", extra=extra, maxstep=maxstep)
     loopdeck.write(c.dir, f"{name}.sp", text)
     return name, f_target, t_stop
 
@@ -180,14 +218,15 @@ def run(mode):
         emit("band", band)
         emit("vtune_pred_v", vt)
         sub = build_cosim(c, N_INT_WORD, FRAC_WORD)
-        xfrac = [sub, "xfrac fb ref rst p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 frac_cosim"]
+        rst_rtl = f"Vrstr rst_rtl 0 PWL(0 {c.vdd} {T_RST_RTL:.4e} {c.vdd} {T_RST_RTL + 20e-12:.4e} 0)"
+        xfrac = [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 frac_cosim"]
         # CDAC off: the RTL's code outputs go to dummy nodes, the CDAC sits at code 32
-        xoff = [sub, "xfrac fb ref rst p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 frac_cosim"]
+        xoff = [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 frac_cosim"]
         xoff += [f"Vd{k} d{k} 0 {((32 >> k) & 1) * c.vdd}" for k in range(6)]
         jobs = [prepare(c, "frac", band=band, vt0=vt, ratio_p=None, d=None, extra=xfrac,
-                        t_stop=1.0e-6),
+                        t_stop=1.0e-6, maxstep=MAXSTEP_FRAC),
                 prepare(c, "frac_off", band=band, vt0=vt, ratio_p=None, d=None, extra=xoff,
-                        t_stop=T_OFF)]
+                        t_stop=T_OFF, maxstep=MAXSTEP_FRAC)]
         (w, ft), (w2, ft2) = two_runs(c, jobs)
         save_trace(c, w, "frac")
         save_trace(c, w2, "frac_off")

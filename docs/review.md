@@ -26,5 +26,5 @@ check exists and runs in `make test`; its latest figure is in docs/results.md.
 |---|---|---|
 | 1 lock detector keeps lock 2 % off | yes: +-1 per window cannot see a slow drift | not built yet: the rule is in the `lock_det` row of signoff/pending |
 | 2 static offset rails the LMS | yes: a constant `early` times sgn(r[n-1]) does not average to zero | not built yet: the rule is in the `lms` row of signoff/pending |
-| 3 retimer edge has nothing to choose from | yes: no block reports the chain delay | see below |
+| 3 retimer edge has nothing to choose from | yes: no block reports the chain delay | still open, listed: `benches/retime_margin.py` shows the rising tap edge never safe (< 12 % margin) and the falling one safe everywhere (>= 39 %), so the benches use sel = 1; the capture output the sequencer needs is on the `seq` row of signoff/pending |
 | 4 sixth comparison on the wrong side | yes: raising vtune slows the ring, so the slower neighbour is the cure | not built yet: the rule is in the `band_search` row of signoff/pending |
