@@ -11,9 +11,9 @@ Prints:
                            24.1 x 125 MHz (judged)
   ref_spur_dbc, vtune_ripple_mv, node_a_swing_mv, fb_offset_ps, fb_offset_pp_ps, vtune_final_v
                            the same run, reported (design review R7)
-  cdac_off_*               a second, shorter run (0.6 us, side by side with the first) with the
+  cdac_off_*               a second, shorter run (0.45 us, side by side with the first) with the
                            CDAC held at its zero code (the modulator still steps the divider):
-                           lock over its last 0.5 us, vtune ripple, node-A swing and fb - ref
+                           lock over its last 0.4 us, vtune ripple, node-A swing and fb - ref
                            spread, to set against the cancelling run (R7)
 """
 import pathlib

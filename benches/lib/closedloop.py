@@ -34,10 +34,11 @@ FIRST_EDGE_PERIODS = 15.95         # ring periods from the reset's fall to the f
 WINDOW = 0.5e-6                    # judged window at the end of the run
 SPUR_PERIODS = 40
 POWER_PERIODS = 60
-# Largest time step: 5 ps (67 a ring period) in integer mode; 4 ps with the co-simulated RTL,
-# whose bridge events on fb stalled a 6 ps run ("timestep too small" at fb) in bring-up.
-MAXSTEP_FRAC = "4p"
-T_OFF = 0.6e-6                     # the CDAC-off companion run of frac: ripple and swing only
+# Largest time step: 4 ps (83 a ring period). Larger steps stopped runs with "timestep too
+# small": at fb with the co-simulated RTL (6 ps, bring-up) and at the bias block's NMOS mirror
+# gate in three of the first CI run's loop runs (5 ps; a 95 ns rerun of one at 4 ps passed).
+MAXSTEP = "4p"
+T_OFF = 0.45e-6                    # the CDAC-off companion run of frac: ripple and swing only
 
 
 def pick(c, f_target):
@@ -110,7 +111,7 @@ def build_cosim(c, n_int, frac):
     return "\n".join(lines)
 
 
-def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep="5p"):
+def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=MAXSTEP):
     """Write one closed-loop deck; returns what finish() needs."""
     ratio = N_INT_WORD + FRAC_WORD / 2 ** 24 if ratio_p is None else 16 + ratio_p
     f_target = ratio * F_REF
@@ -158,14 +159,14 @@ def two_runs(c, jobs):
     return [finish(c, j, lg) for j, lg in zip(jobs, logs)]
 
 
-def figures(c, w, f_target, prefix=""):
+def figures(c, w, f_target, prefix="", window=WINDOW):
     """The judged and reported figures of one run."""
     t = w["time"]
     t_end = t[-1]
     vout = w["v(outp)"] - w["v(outn)"]
     edges = measure.crossings(t, vout, 0.0)
     out = {}
-    out["lock_ppm"] = measure.lock_ppm(edges, f_target, t_end - WINDOW, t_end)
+    out["lock_ppm"] = measure.lock_ppm(edges, f_target, t_end - window, t_end)
     f0 = measure.mean_frequency(edges, t_end - SPUR_PERIODS * T_REF, t_end)
     out["ref_spur_dbc"] = measure.spur_dbc(t, vout, f0, F_REF, t_end - SPUR_PERIODS * T_REF,
                                            t_end)
@@ -178,7 +179,7 @@ def figures(c, w, f_target, prefix=""):
     # fb - ref edge offsets per reference cycle over the judged window
     fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
     rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
-    rf = rf[rf >= t_end - WINDOW]
+    rf = rf[rf >= t_end - window]
     e = [fb[np.argmin(abs(fb - r))] - r for r in rf if len(fb)]
     out["fb_offset_ps"] = 1e12 * float(np.mean(e)) if e else float("nan")
     out["fb_offset_pp_ps"] = 1e12 * float(np.ptp(e)) if e else float("nan")
@@ -224,9 +225,9 @@ def run(mode):
         xoff = [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 frac_cosim"]
         xoff += [f"Vd{k} d{k} 0 {((32 >> k) & 1) * c.vdd}" for k in range(6)]
         jobs = [prepare(c, "frac", band=band, vt0=vt, ratio_p=None, d=None, extra=xfrac,
-                        t_stop=1.0e-6, maxstep=MAXSTEP_FRAC),
+                        t_stop=1.0e-6),
                 prepare(c, "frac_off", band=band, vt0=vt, ratio_p=None, d=None, extra=xoff,
-                        t_stop=T_OFF, maxstep=MAXSTEP_FRAC)]
+                        t_stop=T_OFF)]
         (w, ft), (w2, ft2) = two_runs(c, jobs)
         save_trace(c, w, "frac")
         save_trace(c, w2, "frac_off")
@@ -235,7 +236,7 @@ def run(mode):
         for k in ("ref_spur_dbc", "vtune_ripple_mv", "node_a_swing_mv", "fb_offset_ps",
                   "fb_offset_pp_ps", "vtune_final_v"):
             emit(k, f[k])
-        f2 = figures(c, w2, ft2, prefix="cdac_off_")
+        f2 = figures(c, w2, ft2, prefix="cdac_off_", window=T_OFF - 0.05e-6)
         for k in ("cdac_off_lock_ppm", "cdac_off_vtune_ripple_mv", "cdac_off_node_a_swing_mv",
                   "cdac_off_fb_offset_pp_ps"):
             emit(k, f2[k])

@@ -49,8 +49,11 @@ NBITS = 5
 CAPS_TAP = 3.0e-15    # stand-in: divider TSPC clock input + retimer clock input
 CAPS_RING = 3.0e-15   # stand-in: CML coupling capacitor in series with its input gate
 # Largest step of any point: with the loop's loads on the ring, 7 ps steps (band 31, tt) and
-# 4 ps steps (band 31, ff_cold) aborted with "timestep too small"; 3 ps ran at all five corners.
+# 4 ps steps (band 31, ff_cold) aborted with "timestep too small"; 3 ps ran at all five corners
+# with the first-cut divider. With the slimmed blocks the fast bands at ff_cold stopped at 2-3 ps
+# (CI run of the loop bench), hence the retries with halved steps in measure_points.
 TMAX_CAP = 3e-12
+RETRY_STEP_SCALES = (1.0, 0.5, 0.25)   # largest-step scale of each attempt (see measure_points)
 
 ERROR_PATTERNS = re.compile(
     r"(error|abort|timestep too small|singular matrix|no convergence|not found|"
@@ -130,7 +133,7 @@ def time_scale(band):
 
 
 def write_deck(path, header, netlist, points, vdd, load="loop", tstop=2.0e-9, tmax=2e-12,
-               datadir="."):
+               datadir=".", cap=None):
     """Write the deck for `points` = [(band, vtune), ...]; tstop and tmax are band 0's, scaled
     by time_scale(band). Returns the data file names."""
     lines = [
@@ -170,7 +173,7 @@ def write_deck(path, header, netlist, points, vdd, load="loop", tstop=2.0e-9, tm
         fname = os.path.join(datadir, f"pt{i:03d}.dat")
         files.append(fname)
         sc = time_scale(band)
-        step = min(tmax * sc, TMAX_CAP)
+        step = min(tmax * sc, TMAX_CAP if cap is None else cap)
         lines += [f"tran {step:.4g} {tstop * sc:.4g} 0 {step:.4g}",
                   f"wrdata {fname} v(ringp) v(ringn) v(tap) i(vvco)",
                   f"echo RINGCURVE_POINT {i} done",
@@ -261,17 +264,27 @@ def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tsto
         os.remove(os.path.join(datadir, old))
     deck = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
-    files = write_deck(deck, header, netlist, points, vdd, load, tstop, tmax,
-                       datadir=os.path.relpath(datadir, workdir))
-    try:
-        proc = subprocess.run(["ngspice", "-b", "-o", log, os.path.basename(deck)],
-                              cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
-                              text=True)
-    except OSError as exc:
-        raise RingCurveError(f"cannot run ngspice: {exc}") from exc
-    if proc.returncode != 0:
-        raise RingCurveError(f"ngspice exit {proc.returncode}: {proc.stderr.strip()[-500:]}")
-    check_log(log, len(points))
+    # A run that stops with "timestep too small" (seen on the fast bands at ff_cold, trouble
+    # node the ring's supply) is run again with the largest step halved, twice at most; any
+    # other failure, or a third stop, raises.
+    for attempt, scale in enumerate(RETRY_STEP_SCALES):
+        files = write_deck(deck, header, netlist, points, vdd, load, tstop, tmax * scale,
+                           datadir=os.path.relpath(datadir, workdir), cap=TMAX_CAP * scale)
+        try:
+            proc = subprocess.run(["ngspice", "-b", "-o", log, os.path.basename(deck)],
+                                  cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                                  text=True)
+        except OSError as exc:
+            raise RingCurveError(f"cannot run ngspice: {exc}") from exc
+        with open(log, errors="replace") as fh:
+            too_small = "timestep too small" in fh.read().lower()
+        if too_small and attempt + 1 < len(RETRY_STEP_SCALES):
+            os.replace(log, f"{log}.step{attempt}")
+            continue
+        if proc.returncode != 0:
+            raise RingCurveError(f"ngspice exit {proc.returncode}: {proc.stderr.strip()[-500:]}")
+        check_log(log, len(points))
+        break
     out = []
     for (band, _), fname in zip(points, files):
         sc = time_scale(band)

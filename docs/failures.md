@@ -67,3 +67,28 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   and the divider stand-ins lost fb edges (47-56 tap cycles between fb edges instead of 24).
   Fix in progress: the digital stand-ins are rebuilt from XSPICE digital primitives with ps
   delays.
+
+## Closed-loop bring-up
+
+- **Loop run stalled in the bias block.** A 300 ns tt run stopped at 255 ns with "timestep too
+  small" at the beta multiplier's NMOS mirror gate: the pump's and CDAC's mirror drains kick
+  that gate every cycle and it had only gate and wire capacitance. Fix: 1 pF decaps on the NMOS
+  mirror gate (to vss) and the PMOS mirror gate (to vdd) in blocks/bias.sp.
+- **PFD state at the operating point.** With cells that hold their state, the operating point
+  can settle with one cell already set; the open-loop polarity bench then read a 100 ps lead as
+  a 7.9 ns lag (the ring slowed). Fix: the benches start the PFD idle (.ic on its precharge
+  nodes and outputs); the ring runs 8 ns before the first reference edge so the start window is
+  past its kick.
+- **RTL outputs before its reset.** In the first fractional run the second division after the
+  divider's reset was eight periods short: the RTL's registers start unknown and d_cosim passed
+  them as 0 (p = 0, ratio 16) until its synchronous reset had been clocked. Fix in the bench:
+  the RTL's reset is held for two fb and two reference edges and, until it falls, each of its
+  outputs is held at its reset value (p = n_int - 16, d = 32). The logic's own reset sequencing
+  is part of `seq`, not built yet.
+- **Co-simulation stalls at 6 ps steps.** A fractional run stopped with "timestep too small" at
+  fb (and once at a CDAC code source) with 6 ps steps; at 4 ps the same runs finished. The frac
+  runs use 4 ps, the integer runs 5 ps.
+- **First fb edge against the reference.** The divider's first edge after its reset comes
+  16 ring periods after the reset falls, not 24: the bench's first reference edge is placed
+  there (15.95 periods with the slimmed chain, from a 30 ns tt run), so the loop starts with
+  under 20 ps of phase error.

@@ -93,3 +93,23 @@ lengths at 0.2 fF/um:
 
 Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of wire
 `{10f*cfac*wl}`.
+
+## Timing between the logic and the blocks
+
+- **Divider bits.** Each cell latches its p bit on the rise of its own modout: cell 1 at the
+  chain's output edge t0, cells 2-4 about 1, 3 and 7 ring periods before it. A p word written
+  just after the fb edge that follows t0(n) sets the division from t0(n+1) to t0(n+2): a
+  one-cycle pipeline, so the residue code follows the fb edge two divider edges later
+  (DIV_LAT = 2 in rtl/frac_top.sv as the frac bench compiles it). p may change from that fb
+  edge until 8 ring periods before t0(n+1) (a transistor check of 11 cycles of mixed ratios at
+  tt, 3.6 GHz, in the divider's design runs; not a CI bench).
+- **Retimer edge.** sel = 1 (falling tap edge) keeps 33.7-48 % of a period from the sampling
+  edge at tt, ss_hot and ff_cold, wire loads x1 and x2; sel = 0 under 12 % (retime_margin).
+  The benches use sel = 1 until the sequencer chooses it.
+- **Divider reset.** rst = 1 holds the chain; the first fb edge comes about 16 ring periods
+  after rst falls (the loop benches place the first reference edge there).
+- **CDAC code.** The code must hold from win's rise until the DAC pulse ends (at most about
+  2 ns after the reference edge, ss_hot); the residue changes it on the reference falling edge.
+- **RTL reset.** mash111 and residue reset synchronously (fb and the reference falling edge);
+  until that reset has been clocked their outputs are not defined, so the frac bench holds the
+  divider bits and the code at their reset values until the RTL's reset falls.

@@ -2,29 +2,32 @@
 
 Each finding of the design review of the plan (R1..R10, "Design review of the plan") and each
 case of the second review ("Cases from a second review of the plan", cases 1-4), with the test
-or run in this project that answers it, or the part that will. "Answered" means the named
-check exists and runs in `make test`; its latest figure is in docs/results.md.
+or run in this project that answers it, or the part that will. The latest figures are in
+docs/results.md, each with the run that made it.
 
 ## First review (R1..R10)
 
 | finding | answered by | state |
 |---|---|---|
-| R1 loop polarity | `benches/polarity.py` (open loop: reference leads by 100 ps, ring must speed up), row `r1_polarity` of signoff/sabspread.toml at tt; planted fault `tests/faults/cp_polarity_swap.patch` ([[fault]] `cp_polarity_swap`) swaps the pump's directions and must fail that row | answered |
-| R2 LMS gating and sign | RTL: `rtl/residue.sv` gives the abs(r) < 1/64 flag and sgn(r[n-1]); the LMS itself and its model convergence test are not built yet (pending `lms`) | open: lms and model |
-| R3 fractional search and lock | the model and seq/band_search are not built yet (pending `model`, `seq`, `band_search`) | open |
-| R4 divider at the rail | `benches/divchain.py`: the four-cell chain at 1.2 x the ring's rail frequency, p = 0 and p = 15 | see docs/results.md |
-| R5 bandwidth as -3 dB | model rows (pending `model`) | open |
-| R6 retimer window | `benches/retime_margin.py`: margin to the sampling edge at both band ends, sel = 0 and 1, wire loads x1 and x2 | see docs/results.md |
-| R7 in-cycle charge timing | `benches/frac.py` prints vtune ripple and node-A in-cycle swing with the CDAC on and off | see docs/results.md |
-| R8 jitter by source | model (pending `model`) | open |
-| R9 band search reach | band_search and model (pending) | open |
-| R10 simulation time | README "Simulation time": the measured speed of a 100 ns closed-loop run at tt, and each bench's `minutes` set from it | see README |
+| R1 loop polarity | `benches/polarity.py`: PFD, pump, CDAC at its zero code, loop filter, bias and ring in transistors, open loop, the reference leading an ideal feedback clock by 100 ps for ten cycles: vtune must fall and the ring speed up. Row `r1_polarity` (ring_df_mhz >= 0.5 MHz at tt) in signoff/sabspread.toml; the planted fault `cp_polarity_swap` (tests/faults/cp_polarity_swap.patch, a patch signoff applies to a copy) swaps the pump's directions and must fail that row. The behavioural loop (`make behav`) pulls in from 50 mV on either side. The model test that the canceller lowers in-band noise comes with the model (pending `model`). | answered in transistors; model part open |
+| R2 LMS gating and sign | `rtl/residue.sv` makes the abs(r) < 1/64 flag and sgn(r) the LMS needs, checked by the RTL bench (tb/tb_mash.sv); the LMS itself, its RTL test of the gating and the model's convergence from both rails are not built yet | open: `lms`, `model` on signoff/pending |
+| R3 fractional search and lock | the sequencer, band search and model cold starts are not built yet | open: `seq`, `band_search`, `model` on signoff/pending |
+| R4 divider at the rail | `benches/divchain.py`: the four-cell chain clocked at 1.2 x the ring's measured rail frequency (fastest band, vtune 0 V), p = 0 and p = 15, every output period checked; run at all five corners while the cells were designed (the block headers and the helper reports behind them give the table). Not in CI: it is a design bench, not a signoff row. | answered by a bench, run by hand |
+| R5 bandwidth as -3 dB | the model rows at 15 corner-frequency points and an RC sweep come with the model; the loop filter is sized from the measured Kvco (blocks/lf.sp) | open: `model` |
+| R6 retimer window | `benches/retime_margin.py`: delay from the tap edge to cell 1's modout and the margin to the sampling edge at 2.3 and 3.6 GHz, sel = 0 and 1, wire loads x1 and x2; the falling edge (sel = 1) keeps 33.7-48 % at tt, ss_hot and ff_cold, the rising edge under 12 %, so the loop benches use sel = 1 | answered by a bench, run by hand; the logic's choice of sel is open (`seq`) |
+| R7 in-cycle charge timing | `benches/frac.py` prints vtune ripple, node-A in-cycle swing and the fb - ref spread of the fractional run with the CDAC cancelling and, side by side, with the CDAC at its zero code | answered (figures in docs/results.md) |
+| R8 jitter by source | the model's jitter by source and a pytest of its integrator | open: `model` |
+| R9 band search reach | band search and a dense model sweep of targets | open: `band_search`, `model` |
+| R10 simulation time | `benches/speed.py` (`make speed`): a 100 ns closed-loop run at tt, timed; README "Simulation time" gives the figures and the `minutes` set from them; the loop, step and frac runs start near lock from .ic | answered |
 
 ## Second review (cases 1-4)
 
+Each case was read against the plan and held for it. None of the logic it concerns is built
+yet, except the retimer; each rule is written into the row of the part that will carry it.
+
 | case | held for the plan? | state |
 |---|---|---|
-| 1 lock detector keeps lock 2 % off | yes: +-1 per window cannot see a slow drift | not built yet: the rule is in the `lock_det` row of signoff/pending |
-| 2 static offset rails the LMS | yes: a constant `early` times sgn(r[n-1]) does not average to zero | not built yet: the rule is in the `lms` row of signoff/pending |
-| 3 retimer edge has nothing to choose from | yes: no block reports the chain delay | still open, listed: `benches/retime_margin.py` shows the rising tap edge never safe (< 12 % margin) and the falling one safe everywhere (>= 39 %), so the benches use sel = 1; the capture output the sequencer needs is on the `seq` row of signoff/pending |
-| 4 sixth comparison on the wrong side | yes: raising vtune slows the ring, so the slower neighbour is the cure | not built yet: the rule is in the `band_search` row of signoff/pending |
+| 1 lock detector keeps lock 2 % off | yes: counts restarted each window read 31 or 32 of 32 at -2 %, inside +-1, so loss never fires below ~3 % | not built yet: `lock_det` row of signoff/pending holds the rule (loss when the accumulated divider-minus-reference count moves by 2 from its value at lock; lock only after it holds still over a window long enough to resolve the allowed error) |
+| 2 static offset rails the LMS | yes: with a constant `early`, the update is a constant times sgn(r[n-1]), whose mean is not zero when r[n] is near 0 | not built yet: `lms` row holds the rule (a slow offset loop trims the sampler until `early` averages zero; the LMS uses only the corrected decision; model convergence with pump, CDAC and sampler offsets). The CDAC's charge at its zero code moves with node A (cdac_charge), and the sampler decides a few ps off the pump's lock point, so such offsets exist in this design |
+| 3 retimer edge has nothing to choose from | yes: no block reports the chain delay | still open, listed under `seq`: the margins show the rising edge never safe and the falling edge safe at every corner run, so a fixed sel = 1 serves today; the capture output that would let the sequencer choose is not built |
+| 4 sixth comparison on the wrong side | yes: raising vtune slows the ring, so a band fast at vmid may need the slower neighbour, and a three-quarter-point comparison of a slow band tells nothing | not built yet: `band_search` row holds the rule (end on the band just slow at vmid, compare again at the quarter point, take the faster neighbour if still slow; a select input and that voltage in `bias`) |
