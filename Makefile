@@ -43,7 +43,7 @@ speed: netlist
 plots:
 	python3 benches/plot_lock.py build/signoff/sabspread.sim.loop/spec/loop/tt/loop_cycles.csv \
 	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_cycles.csv \
-	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_off_cycles.csv docs/plots/lock_tt.png
+	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_off_cycles.csv docs/plots/lock.png
 
 clean:
 	rm -rf build

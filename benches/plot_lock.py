@@ -1,4 +1,4 @@
-"""Plot the lock transient of the closed transistor loop (docs/plots/lock_tt.png).
+"""Plot the lock transient of the closed transistor loop (docs/plots/lock.png).
 
 Generator of a committed file: reads the per-reference-cycle record (fb - ref edge offset and
 vtune at each reference edge) that benches/lib/closedloop.py writes into the run folder of a
@@ -20,7 +20,8 @@ def main():
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=100)
     for path in inputs:
         d = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-        label = path.split("/")[-1].replace("_cycles.csv", "")
+        parts = path.split("/")
+        label = parts[-2] + " " + parts[-1].replace("_cycles.csv", "")
         ax1.plot(d[:, 0] * 1e6, d[:, 1] * 1e12, ".-", ms=3, lw=0.8, label=label)
         ax2.plot(d[:, 0] * 1e6, d[:, 2], ".-", ms=3, lw=0.8, label=label)
     ax1.set_ylabel("fb - ref edge (ps)")
@@ -29,7 +30,8 @@ def main():
     ax1.grid(alpha=0.3)
     ax2.grid(alpha=0.3)
     ax1.legend(fontsize=8)
-    fig.suptitle("sabspread transistor loop, tt (benches/plot_lock.py)", fontsize=9)
+    fig.suptitle("sabspread transistor loop from its near-locked start (benches/plot_lock.py)",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -41,7 +41,7 @@ MAXSTEP = "4p"
 T_OFF = 0.45e-6                    # the CDAC-off companion run of frac: ripple and swing only
 
 
-def pick(c, f_target):
+def pick(c, f_target, refine=False):
     """Band and predicted vtune at this corner from the ring's curve (band search rule).
 
     A coarse pass measures every fourth band at vmid (frequency falls monotonically with the
@@ -62,6 +62,19 @@ def pick(c, f_target):
     band, vt = ringcurve.pick_band(fine, f_target, vmid)
     vts, fs = fine[band]
     kvco = (fs[-1] - fs[0]) / (vts[-1] - vts[0])
+    # The curve bends (|Kvco| 0.8-2.4 GHz/V over the window), so a line through the window's
+    # three points misses the lock point by millivolts (5.5 mV at tt in the first whole run,
+    # which left the phase settling through the judged window). With refine, the chosen band
+    # is measured again 15 mV either side of the first estimate and vtune interpolated between
+    # those (0.6 mV from the settled value at tt). The frac bench refines; the loop bench does
+    # not yet (its rows stand as the first whole run measured them: signoff/pending).
+    if not refine:
+        return band, vt, kvco, fine
+    near_pts = [max(lo, vt - 0.015), min(hi, vt + 0.015)]
+    local = ringcurve.curve(c.header, c.netlist, str(work), [band], near_pts, name="local")
+    lv = np.concatenate([vts, local[band][0]])
+    lf = np.concatenate([fs, local[band][1]])
+    vt = ringcurve.pick_band({band: (lv, lf)}, f_target, vmid)[1]
     return band, vt, kvco, fine
 
 
@@ -103,7 +116,9 @@ def build_cosim(c, n_int, frac):
     lines += [
         f".model frac_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p "
         "fall_delay=1p",
-        f'.model frac_rtl d_cosim simulation="ivlng" sim_args=["{vvp.resolve()}"] delay=20p',
+        # relative to the run folder, where ngspice runs: ngspice lowercases the deck's text,
+        # so an absolute path with capitals (a CI clone's mktemp folder) could not be opened
+        '.model frac_rtl d_cosim simulation="ivlng" sim_args=["frac_top.vvp"] delay=20p',
         f".model frac_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p "
         "t_fall=20p",
         ".ends frac_cosim",
@@ -215,7 +230,7 @@ def run(mode):
             emit(k, v)
     elif mode == "frac":
         f_target = (N_INT_WORD + FRAC_WORD / 2 ** 24) * F_REF
-        band, vt, kvco, _ = pick(c, f_target)
+        band, vt, kvco, _ = pick(c, f_target, refine=True)
         emit("band", band)
         emit("vtune_pred_v", vt)
         sub = build_cosim(c, N_INT_WORD, FRAC_WORD)

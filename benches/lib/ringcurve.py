@@ -254,6 +254,7 @@ def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tsto
     """
     if not points:
         raise RingCurveError("no points")
+    workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     if vdd is None:
         vdd = header_param(header, "vdd")

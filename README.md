@@ -57,13 +57,15 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` (exit 0) means every failure i
 ## Simulation time (design review R10)
 
 Measured with `make speed` (benches/speed.py: the loop deck at ratio 24, tt, 100 ns from the
-near-locked start), run on this 8-core machine while a whole `signoff run` used the other
-cores: 296 transistors in the loop, 20,159 time points in 246 s, 12.2 ms a time point (about
-41 us per transistor per point, as the kit's BSIM-CMG costs here). That projects 29 minutes for
-the loop bench's 0.7 us and 41 minutes for frac's 1 us, plus the ring-curve runs that pick the
-band (about 5 minutes). The benches' `minutes` in signoff/sabspread.toml are set above those
-figures (loop 75, frac 90: the frac bench runs its two 1 us and 0.6 us decks side by side).
-An unloaded 30 ns run at tt took 55 s (9.1 ms a point) in the lead's bring-up.
+near-locked start, largest step 5 ps at the time), run on this 8-core machine while a whole
+`signoff run` used the other cores: 296 transistors in the loop, 20,159 time points in 246 s,
+12.2 ms a time point (about 41 us per transistor per point, as the kit's BSIM-CMG costs here).
+That projected 29 minutes for the loop bench's 0.7 us and 41 minutes for frac's 1 us, plus the
+ring-curve runs that pick the band (about 5 minutes). The closed-loop runs have since moved to
+4 ps steps (docs/failures.md, "Timestep too small in the loop"), about a fifth more points;
+the benches' `minutes` in signoff/sabspread.toml are set above those figures (loop 80, frac 100:
+the frac bench runs its 1 us and 0.45 us decks side by side). An unloaded 30 ns run at tt took
+55 s (9.1 ms a point) in the lead's bring-up.
 
 The first-cut blocks came to about 420 transistors (12.6 ms a point unloaded), which would
 have put one loop run near 40 minutes and CI past its time; the blocks were redrawn lean

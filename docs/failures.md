@@ -92,3 +92,38 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   16 ring periods after the reset falls, not 24: the bench's first reference edge is placed
   there (15.95 periods with the slimmed chain, from a 30 ns tt run), so the loop starts with
   under 20 ps of phase error.
+- **Timestep too small in the loop.** The first whole `signoff run` stopped the tt, ff_hot and
+  ff_cold (doubled wires) loop runs at 87-351 ns with "timestep too small" at the bias block's
+  NMOS mirror gate, with 5 ps steps and its 1 pF decap. Reruns of the ff_cold case to 95 ns:
+  the same deck stopped at 87 ns; gear integration at 63 ns; without the decaps or with 10 pF
+  decaps at 7 ns (just after the first reference edge); trap damping xmu = 0.3 at 23 ns; with
+  4 ps steps it ran through. Cause not found beyond the step: a numerical stall of the kit's
+  BSIM-CMG at the reference-edge switching, not a circuit fault. Fix: 4 ps steps for every
+  closed-loop run.
+- **Ring curves at ff_cold.** The loop bench's ring-curve runs stopped at ff_cold with
+  "timestep too small" at the ring's supply node on the fast bands (2-3 ps steps); 1.5 ps ran.
+  Fix: ringcurve.py reruns a stalled deck with the step halved, twice at most.
+- **osc bench without its bias block.** The ring's loop loads include the CML, whose bias comes
+  from the bias block; the first configuration gave the osc bench only vco, divider cell,
+  retimer and CML, so ringcurve.py would refuse the run. Seen by reading the configuration
+  after the first whole run had been stopped (its osc runs had not reported yet). Fix: bias
+  added to the bench's cells.
+
+## First whole run (loop rows)
+
+- **tt lock 182 ppm.** The loop bench predicted vtune 0.3072 V from the ring's curve (three
+  points across the window, linear between them) where the loop settled at 0.3127 V: the
+  curve bends (|Kvco| 0.8-2.4 GHz/V over the window), so the start was about 9 MHz off, the
+  phase swung to -125 ps and the zero's slow tail (R1 C1 = 210 ns) was still moving it by about
+  90 ps over the judged 0.5 us. Not fixed yet (`loop_start` on signoff/pending): measure the
+  chosen band at points close to the first estimate.
+- **ss_cold: vtune never moves.** fb slid against ref by 71 ps a cycle with vtune constant. The
+  polarity deck run by hand at ss_cold showed the PFD and pump pulsing but the CDAC's samp
+  staying at 0, so node A never reaches the hold capacitor: the slimmed CDAC's timing chain
+  (ratioed stages with resistor loads) does not fire at ss_cold, the one corner its designer
+  had not run. Not fixed yet (`cdac_samp`).
+- **ff_cold and ff_hot stop.** With 4 ps steps the loop runs still stopped with "timestep too
+  small" (ff_cold at 7.3 ns, ff_hot at 55 ns). In a rerun of the ff_cold deck the tap showed
+  no edge until about 7.1 ns (the ring was started by .ic on ringp and ringn, the tap held at 0
+  for the operating point) and the stop came at its first edges; the ring bench starts its
+  ring with a short current kick instead. Not fixed yet (`loop_start`).
