@@ -32,7 +32,37 @@ loop drawn in xschem (`xschem/sabspread.sch`), the fractional path in `rtl/`, be
 
 ## Results
 
-RESULTS_TABLE
+Figures from the first whole `signoff run` of this design (`.ci/run` in a clean clone of commit
+"Robust closed-loop and ring-curve runs", 2026-12-20, 77 minutes on 8 cores; its planted fault
+`cp_polarity_swap` was caught); `docs/results.md` lists every
+figure with its run, written by benches/results.py. Rows of the model, duty, step and flow
+benches are not built yet and stand on `signoff/pending`.
+
+| row (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | state |
+|---|---|---|---|---|---|---|
+| range_low, osc.fmin_ghz (<= 2.5 GHz) | 1.212 | 0.723 | 0.784 | 2.153 | 1.953 | met |
+| range_high, osc.fmax_ghz (>= 3.3 GHz) | 6.468 | 3.879 | 4.521 | 10.821 | 9.238 | met |
+| band_overlap, osc.overlap_pct, least pair (>= 20 %) | 49.6 | 34.6 | 51.7 | 55.8 | 44.0 | met |
+| lock, loop.lock_ppm (<= 100 ppm) | 182 | 70.3 | 9086 | stopped | stopped | unmet: pending |
+| ref_spur, loop.ref_spur_dbc (<= -35 dBc) | -86.4 | -85.1 | -115.1 | stopped | stopped | pending (ff runs stop) |
+| power, loop.power_mw (<= 40 mW, tt) | 2.79 | | | | | met |
+| frac_lock, frac.lock_ppm (<= 100 ppm, tt) | FRAC_TT | | | | | FRAC_STATE |
+| r1_polarity, polarity.ring_df_mhz (>= 0.5 MHz, tt; project row, R1) | 5.66 | | | | | met |
+| logic, logic.failures (0) | 0 | | | | | met |
+| mash_bit_exact, logic.mash_mismatches (0) | 0 | | | | | met |
+
+"stopped": ngspice stopped the run with "timestep too small" before a figure (docs/failures.md).
+At tt the integer loop's lock error comes from its start (vtune predicted 5.5 mV off); ss_cold
+runs open loop because the CDAC makes no sample pulse there. Both are on `signoff/pending`
+(`loop_start`, `cdac_samp`) with the rows they hold back. The lock transient at tt and ss_hot:
+`docs/plots/lock.png` (benches/plot_lock.py); the ring's bands at tt: `docs/plots/tuning_tt.png`
+(benches/plot_tuning.py).
+
+With every wire load doubled (the `*_wl2` rows, reported, not gated) the ring's range and
+overlap hold (fmin 0.72-2.15 GHz, fmax 3.82-10.67 GHz, least overlap 36.2 %), but the integer
+loop did not lock where it ran: tt 4625 ppm (fb slipped a whole ring period against ref),
+ss_hot 16,500 ppm (vtune at 0.21 V), ss_cold 9380 ppm (the CDAC's missing sample pulse); the
+cause at tt and ss_hot is not found yet (pending `loop_start`).
 
 Rows not met or not built are on `signoff/pending` with their reasons; `.ci/run` prints it.
 
