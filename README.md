@@ -97,6 +97,9 @@ the benches' `minutes` in signoff/sabspread.toml are set above those figures (lo
 the frac bench runs its 1 us and 0.45 us decks side by side). An unloaded 30 ns run at tt took
 55 s (9.1 ms a point) in the lead's bring-up.
 
+The first whole `.ci/run` in a clean clone took 77 minutes on 8 cores (10 loop runs, 2 frac
+runs of two decks each, 10 osc runs, polarity with its planted fault, the logic benches).
+
 The first-cut blocks came to about 420 transistors (12.6 ms a point unloaded), which would
 have put one loop run near 40 minutes and CI past its time; the blocks were redrawn lean
 (docs/failures.md, "Transistor loop too slow").

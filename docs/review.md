@@ -18,7 +18,7 @@ docs/results.md, each with the run that made it.
 | R7 in-cycle charge timing | `benches/frac.py` prints vtune ripple, node-A in-cycle swing and the fb - ref spread of the fractional run with the CDAC cancelling and, side by side, with the CDAC at its zero code | answered (figures in docs/results.md) |
 | R8 jitter by source | the model's jitter by source and a pytest of its integrator | open: `model` |
 | R9 band search reach | band search and a dense model sweep of targets | open: `band_search`, `model` |
-| R10 simulation time | `benches/speed.py` (`make speed`): a 100 ns closed-loop run at tt, timed; README "Simulation time" gives the figures and the `minutes` set from them; the loop, step and frac runs start near lock from .ic | answered |
+| R10 simulation time | `benches/speed.py` (`make speed`): a 100 ns closed-loop run at tt, timed; README "Simulation time" gives the figures and the `minutes` set from them; the loop and frac runs start near lock from .ic; the first whole .ci/run took 77 minutes on 8 cores | answered |
 
 ## Second review (cases 1-4)
 
