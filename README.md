@@ -46,7 +46,7 @@ benches are not built yet and stand on `signoff/pending`.
 | lock, loop.lock_ppm (<= 100 ppm) | 182 | 70.3 | 9086 | stopped | stopped | unmet: pending |
 | ref_spur, loop.ref_spur_dbc (<= -35 dBc) | -86.4 | -85.1 | -115.1 | stopped | stopped | pending (ff runs stop) |
 | power, loop.power_mw (<= 40 mW, tt) | 2.79 | | | | | met |
-| frac_lock, frac.lock_ppm (<= 100 ppm, tt) | no value | | | | | pending: the cancelling run locked (48.5 ppm, read by hand), its CDAC-off companion run stopped (timestep too small) |
+| frac_lock, frac.lock_ppm (<= 100 ppm, tt) | no value | | | | | pending: the cancelling run locked (48.5 ppm, measured from its waveform in a one-off command), its CDAC-off companion run stopped (timestep too small) |
 | r1_polarity, polarity.ring_df_mhz (>= 0.5 MHz, tt; project row, R1) | 5.66 | | | | | met |
 | logic, logic.failures (0) | 0 | | | | | met |
 | mash_bit_exact, logic.mash_mismatches (0) | 0 | | | | | met |
