@@ -1,6 +1,6 @@
 # sabspread: netlists, benches, tests.
 #   make        netlist the loop, run the tt benches (osc, loop, frac, logic, polarity) and the
-#               behavioural loop, write docs/results.md
+#               behavioural loop, write doc/results.md
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 all: netlist
 	$(MAKE) -j5 tt behav
-	python3 benches/results.py > docs/results.md
+	python3 benches/results.py > doc/results.md
 
 include Makefile.xschem
 
@@ -43,7 +43,7 @@ speed: netlist
 plots:
 	python3 benches/plot_lock.py build/signoff/sabspread.sim.loop/spec/loop/tt/loop_cycles.csv \
 	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_cycles.csv \
-	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_off_cycles.csv docs/plots/lock.png
+	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_off_cycles.csv doc/plots/lock.png
 
 clean:
 	rm -rf build

@@ -172,7 +172,7 @@ def main():
     header, netlist = os.path.abspath(a.header), os.path.abspath(a.netlist)
     workdir = os.path.abspath(a.workdir) if a.workdir else tempfile.mkdtemp(prefix="cdac_charge_")
     os.makedirs(workdir, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ["PDK_ROOT"]
     osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
     if not os.path.isfile(osdi):
         fail(f"missing {osdi}")

@@ -17,8 +17,8 @@ the waveform (wrdata), decoded at every fb and ref edge:
   - the ngspice log has no error and the run reached 200 ns.
 Prints cosim_failures = N and the wall time; exits non-zero on a failed check or a failed run.
 
-How the lead instantiates it in the loop deck
----------------------------------------------
+How the loop deck instantiates it
+-----------------------------------
 Compile once (rtl/Makefile target `cosim`, or as here):
     iverilog -g2012 -s frac_top -o build/frac_top.vvp \
         [-Pfrac_top.N_INT=24 -Pfrac_top.FRAC=1677722 -Pfrac_top.DIV_LAT=1] \

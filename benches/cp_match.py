@@ -33,7 +33,7 @@ def setup(args, blocks, deck):
         p, v, t, rf, cf = CORNERS[args.corner]
         header = os.path.join(run, 'corner_header.sp')
         with open(header, 'w') as f:
-            f.write(f'.include /opt/pdk/asap7/models/ngspice/7nm_{p}.pm\n.temp {t}\n'
+            f.write(f'.include {os.environ["PDK_ROOT"]}/asap7/models/ngspice/7nm_{p}.pm\n.temp {t}\n'
                     f'.param vdd={v}\n.param rfac={rf}\n.param cfac={cf}\n.param wl=1\n')
     if not header or not os.path.isfile(header):
         fail('no corner header (HEADER, --header or --corner)')
@@ -48,7 +48,7 @@ def setup(args, blocks, deck):
     shutil.copy(header, os.path.join(run, 'header.sp'))
     shutil.copy(netlist, os.path.join(run, 'netlist.sp'))
     with open(os.path.join(run, '.spiceinit'), 'w') as f:
-        f.write('osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n')
+        f.write(f'osdi {os.environ["PDK_ROOT"]}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n')
     vdd = None
     for line in open(header):
         m = re.match(r'\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)', line)

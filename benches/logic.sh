@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # logic: sign-off command bench of the fractional path's logic (no corners).
 #
-# In $SIGNOFF_DIR (or a temp folder when run by hand) it
+# In $SIGNOFF_DIR (or a temporary folder when run outside signoff) it
 #   1. lints rtl/ with Verilator -Wall (a warning is one failed check),
 #   2. runs the Python model's self-test (model/mash.py; a failure is one failed check),
 #   3. builds and runs tb/tb_mash.sv in Icarus (iverilog -g2012 / vvp) and in Verilator

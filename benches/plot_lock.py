@@ -1,4 +1,4 @@
-"""Plot the lock transient of the closed transistor loop (docs/plots/lock.png).
+"""Plot the lock transient of the closed transistor loop (doc/plots/lock.png).
 
 Generator of a committed file: reads the per-reference-cycle record (fb - ref edge offset and
 vtune at each reference edge) that benches/lib/closedloop.py writes into the run folder of a

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of docs/plots/tuning_tt.png: the 32 band tuning curves of the `vco` block at tt.
+"""Generator of doc/plots/tuning_tt.png: the 32 band tuning curves of the `vco` block at tt.
 
 Builds the tt corner header (the kit's TT models, 25 C, vdd 0.7 V, rfac = cfac = wl = 1, as in
 the sign-off header) and a netlist of the blocks, measures every band at NPTS vtune points across
@@ -25,7 +25,7 @@ sys.path.insert(0, os.path.join(HERE, "lib"))
 import ringcurve  # noqa: E402
 
 VDD = 0.7
-HEADER = """.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+HEADER = f""".include {os.environ["PDK_ROOT"]}/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .param rfac=1.0

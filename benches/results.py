@@ -1,10 +1,10 @@
-"""Write the results table (docs/results.md) from signoff's own output of the last runs.
+"""Write the results table (doc/results.md) from signoff's own output of the last runs.
 
 Reads build/signoff/*/spec/values.csv (the judged figures) and every bench's command.log (all
 `name = number` lines, judged or not) under build/signoff/. Each figure is listed with the run
 that made it: the signoff output folder (a whole `signoff run` is `sabspread`, a single bench
 run by `signoff sim` is `sabspread.sim.BENCH`), the bench and the corner, and that folder's
-date. Generated file; do not edit docs/results.md by hand.
+date. Generated file; doc/results.md is rewritten by each run of this script.
 """
 import csv
 import datetime

@@ -29,7 +29,7 @@ os.chdir(WORK)
 if not (os.path.exists('.spiceinit') and 'osdi' in open('.spiceinit').read()
         and 'num_threads=1' in open('.spiceinit').read()):
     with open('.spiceinit', 'w') as f:
-        f.write('osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n')
+        f.write(f'osdi {os.environ["PDK_ROOT"]}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n')
 HDR = open(HEADER).read()
 VDD = float(re.search(r'\.param\s+vdd\s*=\s*([0-9.eE+-]+)', HDR).group(1))
 WL = float(re.search(r'\.param\s+wl\s*=\s*([0-9.eE+-]+)', HDR).group(1))

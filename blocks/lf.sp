@@ -3,7 +3,7 @@
 * Node A carries R1-C1 (the zero) and C2 (the first pole; it also keeps the in-cycle swing of
 * node A small); after the pump and CDAC pulses the CDAC's samp closes the transmission gate and
 * node A shares onto the hold cap C3, which alone sets vtune for the rest of the cycle.
-* Values from the measured ring (benches/lib/ringcurve.py at tt, bands 10-13, in the lead's
+* Values from the measured ring (benches/lib/ringcurve.py at tt, bands 10-13, in the first
 * loop bring-up): |Kvco| ~1.8 GHz/V at the lock point near vmid (0.8 .. 2.4 GHz/V over the
 * window, so the bandwidth moves about x0.45 .. x1.3 with the lock point), Icp 60 uA, N = 24:
 *   R1 = 4.2 kOhm: crossover fc = Icp R1 |Kvco| / (2 pi N) = 3.0 MHz (-3 dB ~5 MHz).

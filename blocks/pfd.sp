@@ -7,7 +7,7 @@
 *       output holds y low, and the clock's PMOS pull-up is cut by a series PMOS gated by the
 *       same output). The divider's fb is a pulse about one ring period wide, so a cell whose
 *       state lasted only while its clock was high lost the fb edge 0.3 ns after it came and
-*       read the following reference edge as "ring slow" (docs/failures.md, "PFD forgot fb").
+*       read the following reference edge as "ring slow" (doc/failures.md, "PFD forgot fb").
 * The precharge of x goes through a series PMOS gated by rst, so a clock that is already low
 * again cannot fight the clear device while rst is high.
 * Outputs, chosen for the current-steering pump (the d-side switch of each pair leads its

@@ -20,7 +20,7 @@
 // every hi in 0..319 (checked exhaustively in model/mash.py).
 //
 // Index convention (parameter DIV_LAT, the number of div edges from a p update to the fb
-// edge that closes the division p sets; the lead fixes it with a transistor bench):
+// edge that closes the division p sets; fixed by a transistor bench):
 //   after div edge m, mash111.p holds y[m-1]; the divider uses it for the division that ends
 //   DIV_LAT edges later, at fb edge n = m + DIV_LAT, which is then r[m-1] periods late.
 //   d_div after div edge m holds code(r[m-1]) (registered with p); it passes DIV_LAT-1 more

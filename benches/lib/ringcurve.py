@@ -44,7 +44,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402  (the project's waveform measurements)
 
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+OSDI = os.path.join(os.environ["PDK_ROOT"], "asap7/models/osdi/bsimcmg.osdi")
 NBITS = 5
 CAPS_TAP = 3.0e-15    # stand-in: divider TSPC clock input + retimer clock input
 CAPS_RING = 3.0e-15   # stand-in: CML coupling capacitor in series with its input gate

@@ -26,7 +26,7 @@ with ideal resistors and capacitors (+-20 % over corners) and stated wire loads.
           └─────────────────────────────────────────┘
 ```
 
-Blocks (one hand-written SPICE subcircuit each in `blocks/`, ports in docs/interfaces.md), the
+Blocks (one hand-written SPICE subcircuit each in `blocks/`, ports in doc/interfaces.md), the
 loop drawn in xschem (`xschem/sabspread.sch`), the fractional path in `rtl/`, benches in
 `benches/`, the sign-off configuration in `signoff/`.
 
@@ -34,7 +34,7 @@ loop drawn in xschem (`xschem/sabspread.sch`), the fractional path in `rtl/`, be
 
 Figures from the first whole `signoff run` of this design (`.ci/run` in a clean clone of commit
 "Robust closed-loop and ring-curve runs", 2026-12-20, 77 minutes on 8 cores; its planted fault
-`cp_polarity_swap` was caught); `docs/results.md` lists every
+`cp_polarity_swap` was caught); `doc/results.md` lists every
 figure with its run, written by benches/results.py. Rows of the model, duty, step and flow
 benches are not built yet and stand on `signoff/pending`.
 
@@ -51,11 +51,11 @@ benches are not built yet and stand on `signoff/pending`.
 | logic, logic.failures (0) | 0 | | | | | met |
 | mash_bit_exact, logic.mash_mismatches (0) | 0 | | | | | met |
 
-"stopped": ngspice stopped the run with "timestep too small" before a figure (docs/failures.md).
+"stopped": ngspice stopped the run with "timestep too small" before a figure (doc/failures.md).
 At tt the integer loop's lock error comes from its start (vtune predicted 5.5 mV off); ss_cold
 runs open loop because the CDAC makes no sample pulse there. Both are on `signoff/pending`
 (`loop_start`, `cdac_samp`) with the rows they hold back. The lock transient at tt and ss_hot:
-`docs/plots/lock.png` (benches/plot_lock.py); the ring's bands at tt: `docs/plots/tuning_tt.png`
+`doc/plots/lock.png` (benches/plot_lock.py); the ring's bands at tt: `doc/plots/tuning_tt.png`
 (benches/plot_tuning.py).
 
 With every wire load doubled (the `*_wl2` rows, reported, not gated) the ring's range and
@@ -69,7 +69,7 @@ Rows not met or not built are on `signoff/pending` with their reasons; `.ci/run`
 ## On a fresh machine
 
 ```
-make          # netlist the loop, run the tt benches (osc, loop, frac, logic), write docs/results.md
+make          # netlist the loop, run the tt benches (osc, loop, frac, logic), write doc/results.md
 make test     # pytest, the RTL bench, then the whole sign-off: signoff run signoff/sabspread.toml
 ```
 
@@ -92,14 +92,14 @@ near-locked start, largest step 5 ps at the time), run on this 8-core machine wh
 12.2 ms a time point (about 41 us per transistor per point, as the kit's BSIM-CMG costs here).
 That projected 29 minutes for the loop bench's 0.7 us and 41 minutes for frac's 1 us, plus the
 ring-curve runs that pick the band (about 5 minutes). The closed-loop runs have since moved to
-4 ps steps (docs/failures.md, "Timestep too small in the loop"), about a fifth more points;
+4 ps steps (doc/failures.md, "Timestep too small in the loop"), about a fifth more points;
 the benches' `minutes` in signoff/sabspread.toml are set above those figures (loop 80, frac 100:
 the frac bench runs its 1 us and 0.45 us decks side by side). An unloaded 30 ns run at tt took
-55 s (9.1 ms a point) in the lead's bring-up.
+55 s (9.1 ms a point) during the loop's bring-up.
 
 The first whole `.ci/run` in a clean clone took 77 minutes on 8 cores (10 loop runs, 2 frac
 runs of two decks each, 10 osc runs, polarity with its planted fault, the logic benches).
 
 The first-cut blocks came to about 420 transistors (12.6 ms a point unloaded), which would
 have put one loop run near 40 minutes and CI past its time; the blocks were redrawn lean
-(docs/failures.md, "Transistor loop too slow").
+(doc/failures.md, "Transistor loop too slow").

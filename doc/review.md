@@ -3,7 +3,7 @@
 Each finding of the design review of the plan (R1..R10, "Design review of the plan") and each
 case of the second review ("Cases from a second review of the plan", cases 1-4), with the test
 or run in this project that answers it, or the part that will. The latest figures are in
-docs/results.md, each with the run that made it.
+doc/results.md, each with the run that made it.
 
 ## First review (R1..R10)
 
@@ -15,7 +15,7 @@ docs/results.md, each with the run that made it.
 | R4 divider at the rail | `benches/divchain.py`: the four-cell chain clocked at 1.2 x the ring's measured rail frequency (fastest band, vtune 0 V), p = 0 and p = 15, every output period checked; run at all five corners while the cells were designed (the block headers and the helper reports behind them give the table). Not in CI: it is a design bench, not a signoff row. | answered by a bench, run by hand |
 | R5 bandwidth as -3 dB | the model rows at 15 corner-frequency points and an RC sweep come with the model; the loop filter is sized from the measured Kvco (blocks/lf.sp) | open: `model` |
 | R6 retimer window | `benches/retime_margin.py`: delay from the tap edge to cell 1's modout and the margin to the sampling edge at 2.3 and 3.6 GHz, sel = 0 and 1, wire loads x1 and x2; the falling edge (sel = 1) keeps 33.7-48 % at tt, ss_hot and ff_cold, the rising edge under 12 %, so the loop benches use sel = 1 | answered by a bench, run by hand; the logic's choice of sel is open (`seq`) |
-| R7 in-cycle charge timing | `benches/frac.py` prints vtune ripple, node-A in-cycle swing and the fb - ref spread of the fractional run with the CDAC cancelling and, side by side, with the CDAC at its zero code | answered (figures in docs/results.md) |
+| R7 in-cycle charge timing | `benches/frac.py` prints vtune ripple, node-A in-cycle swing and the fb - ref spread of the fractional run with the CDAC cancelling and, side by side, with the CDAC at its zero code | answered (figures in doc/results.md) |
 | R8 jitter by source | the model's jitter by source and a pytest of its integrator | open: `model` |
 | R9 band search reach | band search and a dense model sweep of targets | open: `band_search`, `model` |
 | R10 simulation time | `benches/speed.py` (`make speed`): a 100 ns closed-loop run at tt, timed; README "Simulation time" gives the figures and the `minutes` set from them; the loop and frac runs start near lock from .ic; the first whole .ci/run took 77 minutes on 8 cores | answered |

@@ -118,7 +118,7 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   90 ps over the judged 0.5 us. Not fixed yet (`loop_start` on signoff/pending): measure the
   chosen band at points close to the first estimate.
 - **ss_cold: vtune never moves.** fb slid against ref by 71 ps a cycle with vtune constant. The
-  polarity deck run by hand at ss_cold showed the PFD and pump pulsing but the CDAC's samp
+  polarity deck, run once at ss_cold outside CI, showed the PFD and pump pulsing but the CDAC's samp
   staying at 0, so node A never reaches the hold capacitor: the slimmed CDAC's timing chain
   (ratioed stages with resistor loads) does not fire at ss_cold, the one corner its designer
   had not run. Not fixed yet (`cdac_samp`).
