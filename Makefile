@@ -1,26 +1,36 @@
 # sabspread: netlists, benches, tests.
-#   make        netlist the loop, run the tt benches (osc, loop, frac, logic, polarity) and the
-#               behavioural loop, write doc/results.md
-#   make test   pytest, the RTL benches, then the whole sign-off (signoff run)
+#   make        netlist the loop, run every bench at tt and write doc/results.md; a missed row is
+#               shown in the table, and the job fails only when a bench cannot run
+#   make test   pytest, the RTL benches, then the whole sign-off (signoff run), the gate
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
-#   (make -j5 runs the tt benches side by side: about 40 minutes on 8 cores)
 .PHONY: all netlist tt test pytest rtl signoff speed plots behav clean
 
+TT_BENCHES := loop frac osc polarity logic
+
 all: netlist
-	$(MAKE) -j5 tt behav
-	python3 benches/results.py > doc/results.md
+	@status=0; $(MAKE) --no-print-directory -k -j6 tt || status=$$?; \
+	python3 benches/results.py > doc/results.md || status=1; \
+	echo "make: doc/results.md written from build/signoff"; \
+	grep -h -E "^row .*(missed|not measured)" build/sim_*.txt || true; \
+	exit $$status
 
 include Makefile.xschem
 
-TT_BENCHES := osc loop frac logic polarity
 tt: $(addprefix sim-,$(TT_BENCHES))
 
+# One bench at tt. signoff exits 1 both for a missed row and for a bench that could not run;
+# only the second fails this recipe, so every bench runs and the table shows each miss.
 sim-%: netlist
-	signoff sim $(CONFIG) $* --corner tt | tee build/sim_$*.txt
+	@mkdir -p build
+	@echo "[$$(date -u +%H:%M:%S)] $* started"
+	@signoff sim $(CONFIG) $* --corner tt > build/sim_$*.txt 2>&1; \
+	echo "[$$(date -u +%H:%M:%S)] $* ended (signoff exit $$?)"; cat build/sim_$*.txt; \
+	if grep -q -E "not measured|exited with|^[Ee]rror|ERROR" build/sim_$*.txt; then \
+	  echo "$*: the bench could not run" >&2; exit 1; fi
 
 test: netlist pytest rtl signoff
 
