@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the design: once before any circuit was drawn
+(R1-R10), once after the first transistor loop had run (R11-R15). Four further cases (C1-C4)
+were worked through the plan's logic sequences. Each row names the failing case, how bad it
+is, the fix or the reason there is none, and the test or run in this project that would fail
+if the fault came back. Severity is *high* where the loop cannot lock or a figure is false,
+*medium* where a row is lost at some corner, and *low* where margin only is lost.
+
+The state of every row is the last whole ``signoff run`` (doc/results.md names it). Parts not
+built yet are on ``signoff/pending`` under the key given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The PMOS header makes Kvco negative. With up/dn wired straight, a slow ring raises
+       vtune, slows further and the loop rails. The canceller's and the LMS's signs rest on
+       the same convention.
+     - high
+     - One polarity table for blocks, model and RTL (doc/interfaces.md): reference leads,
+       pump sinks, vtune falls, ring faster; residue r > 0 is cancelled by the CDAC sourcing.
+     - Row ``r1_polarity`` (benches/polarity.py, open loop, a 100 ps lead must raise the ring
+       frequency) and the planted fault ``cp_polarity_swap`` that must fail it. The model's
+       check that the canceller lowers in-band noise is in tests/test_model*.py (key
+       ``model`` while not built).
+   * - R2
+     - The sampler sees fb - ref = r Tvco + phi with r spanning 2 ring periods, so
+       sgn(early) = -sgn(r) on nearly every edge and a plain sign-sign LMS runs to a rail
+       within about 8 us.
+     - high
+     - The LMS updates only where abs(r[n]) < 1/64 period and correlates with sgn(r[n-1]);
+       frozen in integer mode; preset from the last converged code.
+     - The logic bench's LMS gating case and its convergence from both gain rails
+       (benches/logic.sh, row ``logic``); the model's convergence figures (bench ``model``).
+   * - R3
+     - Fractional targets were searched and locked as integers: the spread at 3.0 GHz
+       searched for 2.875 GHz and 3.3 GHz ended its start-up at 4.6-5.4 us.
+     - high
+     - The MASH runs at the target mean ratio from the first search comparison, the spread is
+       parked at the middle of its profile, MASH and CDAC are on at preset release.
+     - Row ``cold_start`` at ratios 20.0, 24.0 and 26.4 (bench ``model``); the logic bench's
+       cold starts.
+   * - R4
+     - Divider cell 2 toggles at f/2, up to 2 GHz on the fastest band at vtune 0 V, above its
+       first budget. A cell that drops pulses makes fb slow, and the loop rails.
+     - high
+     - Cell i divides f_rail x 1.2 / 2^(i-1) at every corner.
+     - benches/divchain.py (the chain at 1.2 x the measured rail frequency, p = 0 and 15),
+       run at the five corners while the cells were sized. It is a design bench, not a row.
+   * - R5
+     - Bandwidth was budgeted as crossover but is judged at -3 dB, about 1.6 x higher at
+       60 deg; RC spread moves zero and poles apart (peaking to 2.7 dB).
+     - medium
+     - Crossover near 3 MHz, zero at most fc/4, poles at least 4 fc, phase margin at least
+       52 deg at every corner and RC extreme.
+     - Rows ``bandwidth`` and ``peaking`` at 15 corner-frequency points and the RC sweep
+       x0.64-1.44 (bench ``model``).
+   * - R6
+     - The chain delay spreads about 2:1 over corners while the retimer's window is
+       109-208 ps, so some band and corner sample on the edge and fb slips a ring period.
+     - medium
+     - The retimer samples on the rising or falling ring edge by ``sel``.
+     - benches/retime_margin.py: margin at both band ends, both edges, wire loads x1 and x2
+       (the falling edge keeps at least 33.7 % at tt, ss_hot and ff_cold). ``sel`` is fixed
+       at 1 until the retimer reports a capture (case C3).
+   * - R7
+     - The pump's charge arrives at q Tvco / 2 after the edge and the CDAC's at a fixed time.
+       One ring period of charge on C2 is about 80 mV, a kick that no linear gain removes.
+     - medium
+     - Sample-hold loop filter: node A is shared onto the hold capacitor only after both
+       pulses; the CDAC pulse starts with the PFD's first edge.
+     - Bench ``frac``: vtune ripple, node-A swing and fb - ref spread with the CDAC cancelling
+       and, in a companion run, at its zero code.
+   * - R8
+     - Jitter lines were understated, and a reference-rate model has its Nyquist frequency at
+       62.5 MHz, below the 100 MHz end of the integral.
+     - medium
+     - Jitter from the continuous loop transfer driven by each source's spectrum, images
+       included to 100 MHz.
+     - Row ``jitter`` with the model's jitter by source (bench ``model``); the integrator's
+       known-answer test in tests/test_model*.py.
+   * - R9
+     - A binary search at vmid ends one-sided. At 20 % overlap 3/8 of targets leave vtune
+       railed, and a re-search picks the same band.
+     - medium
+     - A sixth comparison (case C4 fixes its side).
+     - The model's sweep of targets 2.5-3.3 GHz, each locking inside the window (bench
+       ``model``); the logic bench's cold starts.
+   * - R10
+     - Twelve closed-loop runs of 3.5 us on about 550 devices would take 1-3 h each.
+     - high
+     - Near-lock starts, lean blocks (296 devices in the loop), a measured speed and each
+       bench's ``minutes`` set from it.
+     - ``make speed`` (benches/speed.py); the CI time of the last whole run (README).
+   * - R11
+     - The sample switch hung on a ratioed gate inside the CDAC. At ss_cold it never fired
+       and the loop ran open (9086 ppm); with doubled wires at tt fb drifted 37 ps a cycle.
+     - high
+     - ``samp`` from a static, full-swing one-shot after the later of the pump and CDAC
+       pulses, buffered for the switch.
+     - Row ``r11_samp_ns`` (benches/samp_timing.py: real PFD on win, fb - ref 0, 20 ps, 1 ns
+       and 3 ns, every corner, wire loads x1 and x2, mismatch seeds); the closed-loop benches
+       fail a run in which node A pumps while vtune does not follow.
+   * - R12
+     - Code 32 gave +7 / +0.5 / -7 LSB over node A's window at tt. The pump parks the loop up
+       to 200 ps from the sampler's decision point, so ``early`` carries no gain information.
+     - medium
+     - Cascoded CDAC sources, then a small sampler trim (case C2).
+     - Row ``r12_zero_lsb`` (benches/cdac_charge.py at every corner); the model's LMS from
+       both rails with the measured offsets.
+   * - R13
+     - With C1 = 50 pF the zero sets the peaking: 2.1 dB at ff_cold, and -3 dB falls to
+       2.3 MHz at the window end where abs(Kvco) is 0.8 GHz/V.
+     - medium
+     - C1 toward 80 pF and a pump-current trim set from the search's measured Kvco.
+     - Rows ``bandwidth`` and ``peaking`` with the lock point's Kvco printed, and the RC sweep
+       (bench ``model``). The trim is not built yet (``signoff/pending``).
+   * - R14
+     - During band-search holds the PFD keeps up asserted, so node A sits 115-210 mV below
+       vmid; the first division after release is 16 ring periods, which biases a 32-cycle
+       count by 1.04 % at ratio 24.
+     - medium
+     - The pump is held off while the divider is held; the first N_int - 16 divisions after
+       release are lengthened by one ring period each, so fb edge k lands where a full first
+       division would put it, and the sampler decides at the 32nd pair.
+     - The logic bench's search cases and the model's search with the measured bias.
+       The transistor pump has no hold input yet (``signoff/pending``).
+   * - R15
+     - The lock figure took the mean frequency from the first and last crossings without
+       checking the window: an output stuck for the last 100 ns read 0.10 ppm.
+     - high
+     - Every measurement refuses a record whose crossings do not cover its window at the
+       expected count, any NaN, unequal arrays and a missing carrier; spur figures carry the
+       method's floor on the run's own time grid.
+     - tests/test_measure.py with the garbled cases in tests/cases/, each of which must raise.
+   * - C1
+     - A lock detector that counts each 32-cycle window afresh reads 31 or 32 at -2 %, inside
+       its +-1, so loss never fires below about 3 %.
+     - medium
+     - Loss when the accumulated divider-minus-reference count moves by 2 from its value at
+       lock; lock after it has held still for 96 reference cycles.
+     - The logic bench's loss-and-regain case.
+   * - C2
+     - A static charge offset makes ``early`` constant near the lock point; the update is then
+       a constant times sgn(r[n-1]) and the LMS drifts.
+     - medium
+     - A slow offset loop trims the sampler until ``early`` averages zero; the LMS uses the
+       trimmed decision. The transistor sampler has no trim input yet.
+     - The logic bench's LMS case with pump, CDAC and sampler offsets; the model's
+       convergence figures.
+   * - C3
+     - The sequencer is asked to choose the retimer edge but no block reports the chain delay.
+     - low
+     - None yet: the margins show the rising edge never safe and the falling edge safe at
+       every corner run, so ``sel`` = 1 is fixed. A capture output on the retimer is needed
+       before the choice can be made (``signoff/pending``, key ``seq``).
+     - benches/retime_margin.py.
+   * - C4
+     - Raising vtune slows the ring, so a band fast at vmid may need the slower neighbour, and
+       a comparison at the three-quarter point of a slow band tells nothing.
+     - medium
+     - End the search on the band just slow at vmid, compare again at the quarter point and
+       take the faster neighbour if it is still slow there.
+     - The model's target sweep; the logic bench's cold starts. The preset level select is
+       not in the transistor blocks yet (``signoff/pending``).
