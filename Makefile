@@ -1,6 +1,6 @@
 # sabspread: netlists, benches, tests.
-#   make        netlist the loop, run every bench at tt and write doc/results.md; a missed row is
-#               shown in the table, and the job fails only when a bench cannot run
+#   make        netlist and draw the loop, run every bench at tt and write doc/results.md; a
+#               missed row is shown in the table, and the job fails only when a bench cannot run
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run), the gate
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 TT_BENCHES := loop frac osc polarity logic
 
-all: netlist
+all: netlist schematic-png
 	@status=0; $(MAKE) --no-print-directory -k -j6 tt || status=$$?; \
 	python3 benches/results.py > doc/results.md || status=1; \
 	echo "make: doc/results.md written from build/signoff"; \
