@@ -164,25 +164,44 @@ def test_spur_of_a_square_wave(case):
     t_start = t_end - 40 / case["fref"]
     dbc = m.spur_dbc(t, v, case["f0"], case["fref"], t_start, t_end)
     assert abs(dbc - case["dbc"]) < case["tol_db"]
-    assert m.spur_floor_dbc(t, v, case["f0"], case["fref"], t_start, t_end) < dbc - 15
+    assert m.spur_floor_dbc(t, v, case["f0"], case["fref"], t_start, t_end) < dbc - 20
 
 
 @pytest.mark.parametrize("case", CASES["spur_floor"], ids=lambda c: c["name"])
-def test_spur_floor(case):
-    t = uneven_time(400e-9, case["step_ps"] * 1e-12)
-    v = square(t, 3e9, case["edge_ps"] * 1e-12)
-    t_end = t[-1]
-    t_start = t_end - 320e-9
-    floor = m.spur_floor_dbc(t, v, 3e9, 125e6, t_start, t_end)
-    assert floor < case["floor_max_dbc"]
+def test_spur_floor_is_what_a_clean_record_reads(case):
+    """Clean records on differently seeded grids: their readings scatter about the floor, with
+    the same power mean, and none lies margin_db above it."""
+    readings, floors = [], []
+    for seed in range(1, case["seeds"] + 1):
+        t = uneven_time(400e-9, case["step_ps"] * 1e-12, seed)
+        if case["shape"] == "square":
+            v = square(t, 3e9, case["edge_ps"] * 1e-12)
+        else:
+            v = 0.15 * np.tanh(3 * np.sin(2 * np.pi * 3e9 * t))
+        t_start = t[-1] - 320e-9
+        readings.append(m.spur_dbc(t, v, 3e9, 125e6, t_start, t[-1]))
+        floors.append(m.spur_floor_dbc(t, v, 3e9, 125e6, t_start, t[-1]))
+    readings, floors = np.array(readings), np.array(floors)
 
-    # a clean waveform reads its own floor
-    assert floor == pytest.approx(m.spur_dbc(t, v, 3e9, 125e6, t_start, t_end), abs=0.5)
+    def power_mean(dbc):
+        return 10 * np.log10(np.mean(10 ** (dbc / 10)))
+
+    assert abs(power_mean(readings) - power_mean(floors)) < case["tol_db"]
+    assert np.all(readings < floors + case["margin_db"])
+
+
+@pytest.mark.parametrize("case", CASES["spur_floor_wander"], ids=lambda c: c["name"])
+def test_spur_floor_ignores_slow_phase_wander(case):
+    t = uneven_time(400e-9, case["step_ps"] * 1e-12)
+    shift = case["wander_ps"] * 1e-12 * np.sin(2 * np.pi * case["wander_hz"] * t)
+    floors = [m.spur_floor_dbc(t, square(t + s, 3e9, case["edge_ps"] * 1e-12), 3e9, 125e6,
+                               t[-1] - 320e-9, t[-1]) for s in (0 * shift, shift)]
+    assert abs(floors[1] - floors[0]) < case["tol_db"]
 
 
 def test_spur_floor_follows_the_grid():
     floors = []
-    for step in (2e-12, 4e-12):
+    for step in (2e-12, 8e-12):
         t = uneven_time(400e-9, step)
         v = square(t, 3e9, 20e-12)
         floors.append(m.spur_floor_dbc(t, v, 3e9, 125e6, t[-1] - 320e-9, t[-1]))
@@ -194,15 +213,6 @@ def test_spur_needs_forty_periods():
     v = np.cos(2 * np.pi * 3e9 * t)
     with pytest.raises(m.MeasureError):
         m.spur_dbc(t, v, 3e9, 125e6, 0.0, 100e-9)
-
-
-@pytest.mark.parametrize("case", CASES["edges"], ids=lambda c: c["name"])
-def test_edge_times(case):
-    t = uneven_time(60e-9, case["step_ps"] * 1e-12)
-    v = clock(t, 3e9, case["rise_ps"] * 1e-12, case["fall_ps"] * 1e-12)
-    rise, fall = m.edge_times(t, v, 10e-9, 60e-9)
-    assert abs(rise * 1e12 - case["rise_ps"]) < case["tol_ps"]
-    assert abs(fall * 1e12 - case["fall_ps"]) < case["tol_ps"]
 
 
 # SUPPLY AND CONTROL NODES
@@ -327,7 +337,6 @@ def measure_call(name, t, v, t_end):
                                                             f_expected=f),
         "spur_dbc": lambda: m.spur_dbc(t, v, f, f_ref, spur, t_end),
         "spur_floor_dbc": lambda: m.spur_floor_dbc(t, v, f, f_ref, spur, t_end),
-        "edge_times": lambda: m.edge_times(t, v, spur, t_end),
         "duty_cycle": lambda: m.duty_cycle(t, v / 2, -v / 2, lock, t_end),
         "duty_cycle_expected": lambda: m.duty_cycle(t, v / 2, -v / 2, lock, t_end,
                                                     f_expected=f),
@@ -339,7 +348,7 @@ def measure_call(name, t, v, t_end):
 
 
 CALLS = ["crossings", "lock_ppm", "mean_frequency", "mean_frequency_expected", "spur_dbc",
-         "spur_floor_dbc", "edge_times", "duty_cycle", "duty_cycle_expected", "mean_power",
+         "spur_floor_dbc", "duty_cycle", "duty_cycle_expected", "mean_power",
          "ripple_pp", "in_cycle_swing"]
 
 

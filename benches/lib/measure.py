@@ -13,6 +13,8 @@ GAP_PERIODS = 2.0       # largest gap between neighbouring edges
 CHATTER_PERIODS = 0.5   # smallest gap between neighbouring edges
 CARRIER_MIN = 0.1       # carrier amplitude against half the waveform's swing
 SPUR_PERIODS = 40       # reference periods a spur window needs at least
+FLOOR_BINS = 512        # phase bins of the mean cycle behind the spur floor
+FLOOR_PHASES = 16       # carrier phases against the time grid tried for the spur floor
 
 
 # READERS
@@ -267,69 +269,47 @@ def spur_dbc(t, v, f0, f_ref, t_start, t_end):
     return 20.0 * np.log10(max(a[1], a[2]) / a[0])
 
 
-def edge_times(t, v, t_start, t_end):
-    """Rise and fall times of v in the window as full-swing linear ramps: the median 20-80 %
-    time of each edge, over 0.6. The swing is v's minimum to maximum in the window."""
-    t, (v,) = check_record(t, v)
-    check_window(t, t_start, t_end)
+def _mean_cycle(t, v, t_start, t_end):
+    """v's mean cycle over the window, as (phase, value) of FLOOR_BINS phase bins. Each sample
+    is placed by its phase within its own period, between rising mid-swing crossings, so the
+    loop's slow phase wander does not blur the edges."""
     m = (t >= t_start) & (t <= t_end)
-    lo, hi = float(v[m].min()), float(v[m].max())
-    if hi <= lo:
-        raise MeasureError("no swing in the window")
-    out = []
-    for rising in (True, False):
-        first, second = (0.2, 0.8) if rising else (0.8, 0.2)
-        a = crossings(t, v, lo + first * (hi - lo), rising)
-        b = crossings(t, v, lo + second * (hi - lo), rising)
-        a = a[(a >= t_start) & (a <= t_end)]
-        b = b[(b >= t_start) & (b <= t_end)]
-        if min(len(a), len(b)) < 3:
-            raise MeasureError(f"only {min(len(a), len(b))} {'rising' if rising else 'falling'} "
-                               "edges in the window")
-        k = np.searchsorted(b, a)
-        ok = k < len(b)
-        # an edge's second crossing must come before the next edge's first
-        ok[:-1] &= b[np.minimum(k[:-1], len(b) - 1)] < a[1:]
-        if ok.sum() < 3:
-            raise MeasureError(f"only {ok.sum()} whole {'rising' if rising else 'falling'} "
-                               "edges in the window")
-        out.append(float(np.median(b[k[ok]] - a[ok])) / 0.6)
-    return out[0], out[1]
-
-
-def _trapezoid(t, f0, rise, fall, lo, hi, t0):
-    period = 1.0 / f0
-    rise = min(rise, period / 2)
-    fall = min(fall, period / 2)
-    x = np.mod(t - t0 + rise / 2, period)
-    top = period / 2 + rise / 2 - fall / 2
-    v = np.where(x < rise, x / rise, 1.0)
-    v = np.where(x >= top, 1.0 - (x - top) / fall, v)
-    v = np.where(x >= top + fall, 0.0, v)
-    return lo + (hi - lo) * v
+    level = 0.5 * (v[m].min() + v[m].max())
+    e = check_edges(crossings(t, v, level), t_start, t_end)
+    k = np.searchsorted(e, t[m], side="right") - 1
+    inside = (k >= 0) & (k < len(e) - 1)
+    k = k[inside]
+    phase = (t[m][inside] - e[k]) / (e[k + 1] - e[k])
+    bins = np.minimum((phase * FLOOR_BINS).astype(int), FLOOR_BINS - 1)
+    count = np.bincount(bins, minlength=FLOOR_BINS)
+    total = np.bincount(bins, weights=v[m][inside], minlength=FLOOR_BINS)
+    full = count > 0
+    centres = (np.arange(FLOOR_BINS) + 0.5) / FLOOR_BINS
+    return centres[full], total[full] / count[full]
 
 
 def spur_floor_dbc(t, v, f0, f_ref, t_start, t_end):
     """The floor of spur_dbc on this record's own time grid, in dBc. The record must pass
     spur_dbc's own checks.
 
-    A clean trapezoid at exactly f0, with v's swing, rise and fall times (edge_times) and
-    first rising crossing, is sampled at v's time points and measured as v is. It has no
-    sidebands, so what it reads comes from the linear interpolation of its edges between
-    uneven time points. A spur figure near or below this floor is the method's, not the
-    circuit's.
+    v's mean cycle, repeated at exactly f0, is sampled at v's time points, resampled and
+    projected as v is. It has no sidebands, so what it reads comes from the linear
+    interpolation of its edges between uneven time points. One reading scatters by about 10 dB
+    either way with the carrier's phase against the grid, so the floor is the power mean of
+    both sidebands over FLOOR_PHASES phases. A spur figure less than 12 dB above this floor is
+    the method's and not the circuit's.
     """
     spur_dbc(t, v, f0, f_ref, t_start, t_end)
     t, (v,) = check_record(t, v)
-    rise, fall = edge_times(t, v, t_start, t_end)
-    m = (t >= t_start) & (t <= t_end)
-    lo, hi = float(v[m].min()), float(v[m].max())
-    up = crossings(t, v, 0.5 * (lo + hi))
-    up = up[(up >= t_start) & (up <= t_end)]
-    if not len(up):
-        raise MeasureError("no rising crossing in the spur window")
-    clean = _trapezoid(t, f0, rise, fall, lo, hi, up[0])
-    return spur_dbc(t, clean, f0, f_ref, t_start, t_end)
+    phase, shape = _mean_cycle(t, v, t_start, t_end)
+    freqs = [f0, f0 - f_ref, f0 + f_ref]
+    power = []
+    for k in range(FLOOR_PHASES):
+        cycles = np.mod((t - t_start) * f0 + k / FLOOR_PHASES, 1.0)
+        clean = np.interp(cycles, phase, shape, period=1.0)
+        a = _project(*_resample(t, clean, t_start, t_end, 1.0 / (40.0 * max(freqs))), freqs)
+        power += [(a[1] / a[0]) ** 2, (a[2] / a[0]) ** 2]
+    return 10.0 * np.log10(np.mean(power))
 
 
 # SUPPLY AND CONTROL NODES
