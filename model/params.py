@@ -1,0 +1,133 @@
+import json
+import math
+import pathlib
+
+import numpy as np
+
+SCALARS = (
+    "vdd", "temp", "rfac", "cfac", "wl", "f_ref",
+    "vmid", "v_lo", "v_hi", "v_quarter",
+    "icp_up", "icp_dn", "pfd_reset",
+    "cdac_lsb", "cdac_zero", "cdac_gain_lo", "cdac_gain_hi",
+    "r1", "c1", "c2", "c3",
+    "sampler_offset", "div_delay", "first_division",
+    "cdac_pulse", "bias_settle",
+)
+ARRAYS = ("ring_vtune", "noise_f", "ring_l_dbc", "pump_in2", "cdac_in2")
+BANDS = 32
+
+
+class ParamsError(ValueError):
+    pass
+
+
+class Params:
+    """One corner's fitted loop parameters, SI units, as the fit writes them."""
+
+    def __init__(self, record):
+        if not isinstance(record, dict):
+            raise ParamsError("parameters must be a JSON object")
+        missing = [k for k in ("corner",) + SCALARS + ARRAYS + ("ring_f",) if k not in record]
+        if missing:
+            raise ParamsError("missing keys: " + ", ".join(missing))
+        self.record = record
+        self.corner = str(record["corner"])
+
+        for key in SCALARS:
+            value = record[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ParamsError(f"{key} is not a number: {value!r}")
+            if not math.isfinite(value):
+                raise ParamsError(f"{key} is not finite: {value!r}")
+            setattr(self, key, float(value))
+        self.first_division = int(round(self.first_division))
+
+        for key in ARRAYS:
+            setattr(self, key, self._array(key, record[key]))
+        self.ring_f = self._array("ring_f", record["ring_f"])
+
+        self._check()
+
+    @staticmethod
+    def _array(key, value):
+        try:
+            arr = np.asarray(value, dtype=float)
+        except (TypeError, ValueError) as exc:
+            raise ParamsError(f"{key} is not numeric") from exc
+        if arr.size == 0 or not np.all(np.isfinite(arr)):
+            raise ParamsError(f"{key} is empty or holds a NaN or infinity")
+        return arr
+
+    def _check(self):
+        k = self.ring_vtune.size
+        if self.ring_vtune.ndim != 1 or k < 3 or np.any(np.diff(self.ring_vtune) <= 0):
+            raise ParamsError("ring_vtune must hold K >= 3 ascending points")
+        if self.ring_f.shape != (BANDS, k):
+            raise ParamsError(f"ring_f must be {BANDS} lists of {k} frequencies")
+        if np.any(self.ring_f <= 0):
+            raise ParamsError("ring_f holds a frequency <= 0")
+        n = self.noise_f.size
+        for key in ("ring_l_dbc", "pump_in2", "cdac_in2"):
+            if getattr(self, key).shape != (n,):
+                raise ParamsError(f"{key} must have one value per noise_f point")
+        if np.any(np.diff(self.noise_f) <= 0) or self.noise_f[0] <= 0:
+            raise ParamsError("noise_f must be positive and ascending")
+        positive = ("f_ref", "icp_up", "icp_dn", "cdac_lsb", "cdac_gain_lo", "cdac_gain_hi",
+                    "r1", "c1", "c2", "c3", "cdac_pulse", "pfd_reset", "vdd")
+        for key in positive:
+            if getattr(self, key) <= 0:
+                raise ParamsError(f"{key} must be positive")
+        if not self.v_lo < self.vmid < self.v_hi:
+            raise ParamsError("vmid must lie inside the control window")
+        if self.first_division < 2:
+            raise ParamsError("first_division must be at least 2")
+
+    # ---- derived quantities ----
+
+    def band_freq(self, band, vtune):
+        """Ring frequency of a band, linear between the fitted points, extended at the ends."""
+        v = self.ring_vtune
+        f = self.ring_f[band]
+        if vtune <= v[0]:
+            slope = (f[1] - f[0]) / (v[1] - v[0])
+            return f[0] + slope * (vtune - v[0])
+        if vtune >= v[-1]:
+            slope = (f[-1] - f[-2]) / (v[-1] - v[-2])
+            return f[-1] + slope * (vtune - v[-1])
+        return float(np.interp(vtune, v, f))
+
+    def kvco(self, band, vtune):
+        """Local dF/dV of a band (Hz/V, negative: vtune up slows the ring)."""
+        v = self.ring_vtune
+        i = int(np.clip(np.searchsorted(v, vtune) - 1, 0, v.size - 2))
+        return (self.ring_f[band][i + 1] - self.ring_f[band][i]) / (v[i + 1] - v[i])
+
+    def gain_factor(self, word):
+        """CDAC charge at gain word `word` relative to word 16, linear in each half."""
+        if word <= 16:
+            return self.cdac_gain_lo + (1.0 - self.cdac_gain_lo) * word / 16.0
+        return 1.0 + (self.cdac_gain_hi - 1.0) * (word - 16) / 47.0
+
+    @property
+    def icp(self):
+        return 0.5 * (self.icp_up + self.icp_dn)
+
+
+def load_params(source):
+    """Params from a path to the fit's JSON file, a JSON text already read, or a dict."""
+    if isinstance(source, Params):
+        return source
+    if isinstance(source, dict):
+        return Params(source)
+    path = pathlib.Path(source)
+    if not path.is_file():
+        raise ParamsError(f"no parameter file {path}")
+    try:
+        record = json.loads(path.read_text(), parse_constant=_refuse_constant)
+    except json.JSONDecodeError as exc:
+        raise ParamsError(f"{path}: not JSON ({exc})") from exc
+    return Params(record)
+
+
+def _refuse_constant(name):
+    raise ParamsError(f"parameter file holds {name}")

@@ -1,0 +1,281 @@
+import math
+
+import numpy as np
+
+from model.params import load_params
+
+INF = math.inf
+SAMPLE_DELAY = 50e-12   # samp one-shot after the later pulse ends
+TRIM_STEP = 1e-12       # sampler threshold per bb_trim step
+
+
+class Plant:
+    """The loop's analog blocks, advanced from one ref or fb rising edge to the next.
+
+    Node A carries C2 and R1-C1; pump and CDAC currents flow into it as rectangular pulses.
+    After both pulses end, node A shares its charge with the hold cap C3 (vtune), which then
+    holds until the next sample. Between events every state moves by its exact solution.
+    """
+
+    def __init__(self, params, seed=1):
+        self.p = load_params(params)
+        p = self.p
+        self.rng = np.random.default_rng(seed)
+        self.period = 1.0 / p.f_ref
+
+        # CONTROLS
+        self.bias_en = False
+        self.preset = False
+        self.preset_sel = 0
+        self.pump_en = False
+        self.div_hold = True
+        self.band = 16
+        self.cdac_code = 32
+        self.cdac_gain = 16
+        self.bb_trim = 0
+        self.ref_delay = 0.0       # extra reference delay (s): the phase-step input
+        self.freq_scale = 1.0      # ring frequency multiplier: a frequency disturbance
+        self.ring_jitter = 0.0     # rms ring timing noise added per reference period (s)
+
+        # STATE
+        self.t = 0.0
+        self.va = 0.0              # node A
+        self.v1 = 0.0              # C1 (behind R1)
+        self.vtune = 0.0           # hold cap C3
+        self.phase = self.rng.random()   # ring phase in periods
+        self.ring_on_at = INF
+        self.n_ref = 0
+
+        self.div_running = False
+        self.div_target = None     # ring edge (phase) that closes the running division
+        self.div_base = 0.0
+        self.modulus = 16
+        self.fb_at = INF           # retimed fb edge pending
+        self.fb_count = 0
+
+        self.up = False
+        self.dn = False
+        self.reset_end = INF
+        self.cdac_current = 0.0
+        self.cdac_end = INF
+        self.sample_at = INF
+
+        self.ref_queue = []
+        self.fb_queue = []
+        self.early = 0
+        self.error = 0.0           # fb - ref of the last pair (s)
+        self.pair_ref_time = 0.0
+        self.pairs = 0
+        self.charge = 0.0          # net charge into node A since the last sample (C)
+        self.last_charge = 0.0     # that charge at the last sample
+
+        self._applied = {}
+        self._apply_controls()
+
+    # ---- ring ----
+
+    def freq(self):
+        if self.t < self.ring_on_at:
+            return 0.0
+        return self.freq_scale * self.p.band_freq(self.band, self.vtune)
+
+    # ---- controls ----
+
+    def set_modulus(self, m):
+        m = int(m)
+        if not 16 <= m <= 31:
+            raise ValueError(f"modulus {m} outside 16..31")
+        self.modulus = m
+
+    def _apply_controls(self):
+        p = self.p
+        now = {k: getattr(self, k) for k in ("bias_en", "preset", "preset_sel", "pump_en",
+                                              "div_hold", "band", "cdac_gain")}
+        old = self._applied
+        if not 0 <= self.band <= 31:
+            raise ValueError(f"band {self.band} outside 0..31")
+
+        if now["bias_en"] and not old.get("bias_en", False):
+            self.ring_on_at = self.t + p.bias_settle
+        if not now["bias_en"]:
+            self.ring_on_at = INF
+
+        if not now["pump_en"]:
+            self.up = self.dn = False
+            self.reset_end = INF
+            self.cdac_end = INF
+            self.cdac_current = 0.0
+
+        if now["div_hold"]:
+            self.div_running = False
+            self.div_target = None
+            self.fb_at = INF
+            self.fb_queue.clear()
+        elif not self.div_running:
+            self.div_running = True
+            self.div_target = math.floor(self.phase) + p.first_division
+            self.fb_queue.clear()
+            self.ref_queue.clear()
+
+        if now["preset"]:
+            self.va = self.vtune = self._preset_level()
+        self._applied = now
+
+    def _preset_level(self):
+        return self.p.v_quarter if self.preset_sel else self.p.vmid
+
+    # ---- continuous evolution ----
+
+    def _node_current(self):
+        p = self.p
+        i = 0.0
+        if self.up:
+            i -= p.icp_up
+        if self.dn:
+            i += p.icp_dn
+        if self.cdac_end < INF:
+            i += self.cdac_current
+        return i
+
+    def _advance(self, t_new):
+        dt = t_new - self.t
+        if dt < 0:
+            raise RuntimeError("time ran backwards")
+        if dt == 0:
+            return
+        p = self.p
+        self.phase += self.freq() * dt
+
+        if self.preset:
+            level = self._preset_level()
+            self.v1 = level + (self.v1 - level) * math.exp(-dt / (p.r1 * p.c1))
+            self.va = self.vtune = level
+        else:
+            i = self._node_current()
+            self.charge += i * dt
+            ctot = p.c1 + p.c2
+            tau = p.r1 * p.c1 * p.c2 / ctot
+            mean = (p.c2 * self.va + p.c1 * self.v1) / ctot + i * dt / ctot
+            decay = math.exp(-dt / tau)
+            diff = (self.va - self.v1) * decay + i * tau / p.c2 * (1.0 - decay)
+            self.va = mean + p.c1 / ctot * diff
+            self.v1 = mean - p.c2 / ctot * diff
+        self.t = t_new
+
+    def _ring_edge_time(self, target):
+        f = self.freq()
+        if f <= 0.0:
+            return INF
+        return self.t + max(target - self.phase, 0.0) / f
+
+    # ---- edge handlers ----
+
+    def _pfd_edge(self, kind):
+        if not self.pump_en:
+            return
+        was_idle = not (self.up or self.dn)
+        if self.reset_end < INF:
+            return
+        if kind == "ref":
+            if self.dn:
+                self.up = True
+                self.reset_end = self.t + self.p.pfd_reset
+            else:
+                self.up = True
+        else:
+            if self.up:
+                self.dn = True
+                self.reset_end = self.t + self.p.pfd_reset
+            else:
+                self.dn = True
+        if was_idle:
+            self._start_cdac()
+        self.sample_at = INF
+
+    def _start_cdac(self):
+        p = self.p
+        gain = p.gain_factor(self.cdac_gain)
+        q = (p.cdac_zero + (self.cdac_code - 32) * p.cdac_lsb) * gain
+        self.cdac_current = q / p.cdac_pulse
+        self.cdac_end = self.t + p.cdac_pulse
+
+    def _pulses_over(self):
+        if self.up or self.dn:
+            return
+        end = self.t if self.cdac_end == INF else self.cdac_end
+        self.sample_at = end + SAMPLE_DELAY
+
+    def _sample(self):
+        p = self.p
+        if not self.preset:
+            v = (p.c2 * self.va + p.c3 * self.vtune) / (p.c2 + p.c3)
+            self.va = self.vtune = v
+        if self.ring_jitter > 0 and self.t >= self.ring_on_at:
+            self.phase += self.rng.normal() * self.ring_jitter * self.freq()
+        self.last_charge = self.charge
+        self.charge = 0.0
+        self.sample_at = INF
+
+    def _pair(self):
+        while self.ref_queue and self.fb_queue:
+            t_ref = self.ref_queue.pop(0)
+            t_fb = self.fb_queue.pop(0)
+            self.error = t_fb - t_ref
+            self.pair_ref_time = t_ref
+            threshold = self.p.sampler_offset + self.bb_trim * TRIM_STEP
+            self.early = 1 if self.error < threshold else 0
+            self.pairs += 1
+
+    # ---- event loop ----
+
+    def next_event(self):
+        """Advance to the next ref or fb rising edge; returns (kind, time)."""
+        self._apply_controls()
+        while True:
+            t_ref = self.n_ref * self.period + self.ref_delay
+            t_edge = INF
+            if self.div_running and self.div_target is None:
+                self.div_target = self.div_base + self.modulus
+            if self.div_running and self.fb_at == INF:
+                t_edge = self._ring_edge_time(self.div_target)
+            t_ring_on = self.ring_on_at if self.t < self.ring_on_at else INF
+            times = (
+                (t_ref, "ref"),
+                (self.fb_at, "fb"),
+                (t_edge, "edge"),
+                (self.reset_end, "reset"),
+                (self.cdac_end, "cdac"),
+                (self.sample_at, "sample"),
+                (t_ring_on, "ring"),
+            )
+            t_next, kind = min(times, key=lambda x: x[0])
+            self._advance(t_next)
+
+            if kind == "ref":
+                self.n_ref += 1
+                self.ref_queue = self.ref_queue[-1:] + [self.t]
+                self._pfd_edge("ref")
+                self._pair()
+                return "ref", self.t
+            if kind == "fb":
+                self.fb_at = INF
+                self.fb_count += 1
+                self.fb_queue = self.fb_queue[-1:] + [self.t]
+                self._pfd_edge("fb")
+                self._pair()
+                return "fb", self.t
+            if kind == "edge":
+                self.phase = self.div_target
+                self.div_base = self.div_target
+                self.div_target = None
+                self.fb_at = self.t + self.p.div_delay
+            elif kind == "reset":
+                self.up = self.dn = False
+                self.reset_end = INF
+                self._pulses_over()
+            elif kind == "cdac":
+                self.cdac_end = INF
+                self.cdac_current = 0.0
+                self._pulses_over()
+            elif kind == "sample":
+                self._sample()
