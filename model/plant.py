@@ -68,6 +68,7 @@ class Plant:
         self.pairs = 0
         self.charge = 0.0          # net charge into node A since the last sample (C)
         self.last_charge = 0.0     # that charge at the last sample
+        self.sample_log = None     # list of (time, charge, vtune) per sample when set
 
         self._applied = {}
         self._apply_controls()
@@ -116,6 +117,7 @@ class Plant:
             self.div_target = math.floor(self.phase) + p.first_division
             self.fb_queue.clear()
             self.ref_queue.clear()
+            self.pairs = 0
 
         if now["preset"]:
             self.va = self.vtune = self._preset_level()
@@ -213,10 +215,13 @@ class Plant:
         if self.ring_jitter > 0 and self.t >= self.ring_on_at:
             self.phase += self.rng.normal() * self.ring_jitter * self.freq()
         self.last_charge = self.charge
+        if self.sample_log is not None:
+            self.sample_log.append((self.t, self.charge, self.vtune))
         self.charge = 0.0
         self.sample_at = INF
 
     def _pair(self):
+        """A new edge pairs with the latest unpaired edge of the other input, as a PFD does."""
         while self.ref_queue and self.fb_queue:
             t_ref = self.ref_queue.pop(0)
             t_fb = self.fb_queue.pop(0)
@@ -234,7 +239,7 @@ class Plant:
         while True:
             t_ref = self.n_ref * self.period + self.ref_delay
             t_edge = INF
-            if self.div_running and self.div_target is None:
+            if self.div_running and self.div_target is None and self.fb_at == INF:
                 self.div_target = self.div_base + self.modulus
             if self.div_running and self.fb_at == INF:
                 t_edge = self._ring_edge_time(self.div_target)
@@ -253,14 +258,14 @@ class Plant:
 
             if kind == "ref":
                 self.n_ref += 1
-                self.ref_queue = self.ref_queue[-1:] + [self.t]
+                self.ref_queue = [self.t]
                 self._pfd_edge("ref")
                 self._pair()
                 return "ref", self.t
             if kind == "fb":
                 self.fb_at = INF
                 self.fb_count += 1
-                self.fb_queue = self.fb_queue[-1:] + [self.t]
+                self.fb_queue = [self.t]
                 self._pfd_edge("fb")
                 self._pair()
                 return "fb", self.t

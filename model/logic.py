@@ -1,0 +1,384 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import mash
+from model.plant import TRIM_STEP
+
+FRAC_ONE = 1 << mash.W
+G_MAX = 1023
+
+
+@dataclass
+class Registers:
+    n_int: int = 24
+    frac: int = 0
+    ssc_en: bool = False
+    ssc_top: int = 0
+    ssc_bottom: int = 0
+    ssc_step: int = 0
+    mu: int = 8
+    g_preset: int = 256              # gain word 16 (x1) in the top six bits
+    band_override: int = -1          # -1: band from the search
+
+    @property
+    def fractional(self):
+        return self.frac != 0 or self.ssc_en
+
+
+def registers_for_ratio(ratio, **extra):
+    n_int, frac = mash.frac_word(ratio)
+    return Registers(n_int=n_int, frac=frac, **extra)
+
+
+def registers_for_spread(top_ratio, bottom_ratio, f_triangle, f_ref, **extra):
+    """Down-spread between two ratios with a common integer part, as a triangle of f_triangle."""
+    n_int = int(np.floor(bottom_ratio))
+    top = int(round((top_ratio - n_int) * FRAC_ONE))
+    bottom = int(round((bottom_ratio - n_int) * FRAC_ONE))
+    step = int(round(2 * (top - bottom) * f_triangle / f_ref))
+    return Registers(n_int=n_int, frac=(top + bottom) // 2, ssc_en=True, ssc_top=top,
+                     ssc_bottom=bottom, ssc_step=step, **extra)
+
+
+# TRIANGLE
+
+def triangle_words(regs, start, count, index0=0):
+    """K for div cycles index0 .. index0 + count - 1 after the spread starts at K = start, down."""
+    span = regs.ssc_top - regs.ssc_bottom
+    path = (regs.ssc_top - start) + regs.ssc_step * (index0 + np.arange(count, dtype=np.int64))
+    fold = path % (2 * span)
+    return np.where(fold <= span, regs.ssc_top - fold, regs.ssc_bottom + fold - span)
+
+
+def parked_word(regs):
+    if regs.ssc_en:
+        return (regs.ssc_top + regs.ssc_bottom) // 2
+    return regs.frac
+
+
+# MODULATOR
+
+class Modulator:
+    """model/mash.py run on the frac words the divider has seen, extended on demand.
+
+    mash.run starts from reset, so a change of the word source keeps the words already used and
+    recomputes the run: the outputs already taken do not change.
+    """
+
+    def __init__(self, regs):
+        self.regs = regs
+        self.enable = regs.fractional
+        self.words = np.zeros(0, dtype=np.int64)
+        self.source_start = 0
+        self.source = lambda index0, count: np.full(count, parked_word(regs), dtype=np.int64)
+        self.out = None
+        self.k = 0
+
+    def start_spread(self):
+        regs = self.regs
+        start = self.k
+        self.words = self.words[:start]
+        self.source_start = start
+        self.source = lambda index0, count: triangle_words(regs, parked_word(regs), count, index0)
+        self.out = None
+
+    def _extend(self, need):
+        size = max(need + 1, 2 * self.words.size, 4096)
+        have = self.words.size
+        fresh = self.source(have - self.source_start, size - have)
+        self.words = np.concatenate([self.words, fresh.astype(np.int64)])
+        self.out = mash.run(self.regs.n_int, self.words, dither=True, enable=self.enable)
+
+    def step(self):
+        """Outputs of the next division: (y, r in periods, code, sgn r, |r| < 1/64)."""
+        k = self.k
+        if self.out is None or k >= self.out["y"].size:
+            self._extend(k)
+        out = self.out
+        self.k += 1
+        return (int(out["y"][k]), out["r"][k] / mash.M, int(out["d"][k]), int(out["sgn"][k]),
+                bool(out["small"][k]))
+
+    def word(self, k):
+        return int(self.words[k]) if k < self.words.size else parked_word(self.regs)
+
+
+# LOCK DETECTOR
+
+class LockDetector:
+    WINDOW = 96
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.count = None
+        self.still = 0
+        self.locked = False
+        self.lock_count = 0
+        self.lost = False
+
+    def update(self, count):
+        if self.locked:
+            if abs(count - self.lock_count) >= 2:
+                self.locked = False
+                self.lost = True
+            return
+        self.still = self.still + 1 if count == self.count else 0
+        self.count = count
+        if self.still >= self.WINDOW:
+            self.locked = True
+            self.lock_count = count
+
+
+# LMS AND SAMPLER OFFSET LOOP
+
+class Lms:
+    OFFSET_WINDOW = 256
+    OFFSET_LIMIT = 32
+    TRIM_MAX = 15
+    FAIL_UPDATES = 4096
+
+    def __init__(self, regs):
+        self.regs = regs
+        self.g = regs.g_preset
+        self.trim = 0
+        self.window_sum = 0
+        self.window_count = 0
+        self.rail_updates = 0
+        self.cal_fail = False
+        self.updates = 0
+
+    @property
+    def word(self):
+        return self.g >> 4
+
+    def update(self, early, small, sgn_previous):
+        e = 1 if early else -1
+        if small:
+            self.g = min(max(self.g + self.regs.mu * e * sgn_previous, 0), G_MAX)
+            self.updates += 1
+            self.rail_updates = self.rail_updates + 1 if self.g in (0, G_MAX) else 0
+            if self.rail_updates >= self.FAIL_UPDATES:
+                self.cal_fail = True
+
+        self.window_sum += e
+        self.window_count += 1
+        if self.window_count == self.OFFSET_WINDOW:
+            if self.window_sum > self.OFFSET_LIMIT:
+                self.trim = max(self.trim - 1, -self.TRIM_MAX - 1)
+            elif self.window_sum < -self.OFFSET_LIMIT:
+                self.trim = min(self.trim + 1, self.TRIM_MAX)
+            self.window_sum = 0
+            self.window_count = 0
+
+
+# SEQUENCER AND BAND SEARCH
+
+BIAS_CYCLES = 25
+HOLD_CYCLES = 4
+COUNT_CYCLES = 32
+SPARE_CYCLES = 4
+COMPARE_CYCLES = HOLD_CYCLES + COUNT_CYCLES + SPARE_CYCLES
+
+
+class Logic:
+    """The logic's algorithms, driven by the plant's edges (on_event after each next_event)."""
+
+    def __init__(self, regs, plant):
+        self.regs = regs
+        self.plant = plant
+        self.lms = Lms(regs)
+        self.lock = LockDetector()
+        self.state = "bias"
+        self.cycle = 0                  # ref cycles in the present state
+        self.searches = 0
+        self.band = 16
+        self.compare_log = []
+        self.locked_at = None
+        self.spread_on = False
+        self.pair_log = None            # list of (ref time, fb - ref, residue) when set
+
+        plant.bias_en = True
+        plant.preset = True
+        plant.preset_sel = 0
+        plant.div_hold = True
+        plant.pump_en = False
+        plant.cdac_code = 32
+        plant.cdac_gain = self.lms.word
+        self.modulator = None
+
+    # ---- divider side ----
+
+    def _release(self):
+        """Divider released on this ref edge: fresh modulator and lengthened first divisions."""
+        self.modulator = Modulator(self.regs)
+        self.div_index = 0
+        self.fb_times = []
+        self.fb_dropped = 0
+        self.ref_times = []
+        self.ref_since = 0
+        self.pairs_seen = 0
+        self.fb_flags = (0, True, 0.0)
+        self.next_flags = (0, True, 0.0)     # first division: no modulator step
+        self.sgn_previous = 0
+
+    def _step_divider(self):
+        plant = self.plant
+        self.div_index += 1
+        y, r, code, sgn, small = self.modulator.step()
+        extra = 1 if self.div_index <= self.regs.n_int - 16 else 0
+        plant.set_modulus(self.regs.n_int + y + extra)
+        self.next_flags = (sgn, small, r)
+        if self.state in ("lock", "locked"):
+            plant.cdac_code = code
+
+    def _on_pair(self):
+        """One sampler decision, on the latest fb edge: the LMS with that edge's residue flags."""
+        sgn, small, r = self.fb_flags
+        if self.state == "locked" and self.regs.fractional:
+            self.lms.update(self.plant.early, small, self.sgn_previous)
+            self.plant.bb_trim = self.lms.trim
+            self.plant.cdac_gain = self.lms.word
+        self.sgn_previous = sgn
+        if self.pair_log is not None:
+            self.pair_log.append((self.plant.pair_ref_time, self.plant.error, r))
+
+    # ---- events ----
+
+    def on_event(self, kind, t):
+        released = self.modulator is not None
+        if kind == "fb" and released:
+            self.fb_flags = self.next_flags
+            self.fb_times.append(t)
+        if kind == "ref" and released:
+            self.ref_since += 1
+            if self.ref_since <= COUNT_CYCLES:
+                self.ref_times.append(t)
+        if released and self.plant.pairs != self.pairs_seen:
+            self.pairs_seen = self.plant.pairs
+            self._on_pair()
+        if self.state == "search" and released:
+            self._search_race()
+        if kind == "fb":
+            if released:
+                self._step_divider()
+            return
+        self._on_ref(t)
+
+    def _count(self, t):
+        """fb edges minus ref edges since release, as sampled on the ref falling edge before t."""
+        t_fall = t - 0.5 * self.plant.period
+        fb = self.fb_dropped + np.searchsorted(self.fb_times, t_fall, side="right")
+        return int(fb) - (self.ref_since - 1)
+
+    def _on_ref(self, t):
+        plant = self.plant
+        self.cycle += 1
+
+        if self.state == "bias":
+            if self.cycle >= BIAS_CYCLES:
+                self._start_search()
+        elif self.state == "search":
+            self._search_step(t)
+        elif self.state in ("lock", "locked"):
+            self.lock.update(self._count(t))
+            if self.state == "lock" and self.lock.locked:
+                self.state = "locked"
+                self.locked_at = t
+                if self.regs.ssc_en:
+                    self.modulator.start_spread()
+                    self.spread_on = True
+            elif self.state == "locked" and self.lock.lost:
+                self._start_search()
+            if len(self.fb_times) > 4096:
+                del self.fb_times[:2048]
+                self.fb_dropped += 2048
+
+    # ---- band search ----
+
+    def _start_search(self):
+        plant = self.plant
+        self.searches += 1
+        self.state = "search"
+        self.spread_on = False
+        self.lock.reset()
+        self.modulator = None
+        plant.preset = True
+        plant.pump_en = False
+        plant.div_hold = True
+        plant.cdac_code = 32
+        if self.regs.band_override >= 0:
+            self.band = self.regs.band_override
+            self.steps = []
+            self._release_loop()
+            return
+        self.code = 0
+        self.steps = [("bit", b) for b in range(4, -1, -1)] + [("quarter", None)]
+        self._begin_compare()
+
+    def _begin_compare(self):
+        plant = self.plant
+        what, bit = self.steps[0]
+        if what == "bit":
+            self.trial = self.code | (1 << bit)
+            plant.preset_sel = 0
+        else:
+            self.trial = min(self.code + 1, 31)
+            plant.preset_sel = 1
+        plant.band = self.trial
+        plant.div_hold = True
+        plant.preset = True
+        plant.pump_en = False
+        self.compare_cycle = 0
+        self.decision = None
+
+    def _search_race(self):
+        """Sampler decision on the pair (ref edge 32, fb edge 32): fb first means a fast ring."""
+        if self.decision is not None:
+            return
+        fb_count = self.fb_dropped + len(self.fb_times)
+        if self.ref_since >= COUNT_CYCLES and fb_count >= COUNT_CYCLES:
+            error = self.fb_times[COUNT_CYCLES - 1] - self.ref_times[COUNT_CYCLES - 1]
+            plant = self.plant
+            threshold = plant.p.sampler_offset + plant.bb_trim * TRIM_STEP
+            self.decision = error < threshold
+
+    def _search_step(self, t):
+        plant = self.plant
+        self.compare_cycle += 1
+        c = self.compare_cycle
+        if c == HOLD_CYCLES:
+            plant.div_hold = False
+            self._release()
+            self.pairs_base = plant.pairs
+            return
+        if c == HOLD_CYCLES + COUNT_CYCLES + SPARE_CYCLES:
+            fast = bool(self.decision)
+            what, _ = self.steps.pop(0)
+            self.compare_log.append((self.trial, plant.preset_sel, fast))
+            plant.div_hold = True
+            self.modulator = None
+            if what == "bit":
+                if fast:
+                    self.code = self.trial
+            else:
+                self.band = self.trial if fast else max(self.trial - 1, 0)
+            if self.steps:
+                self._begin_compare()
+            else:
+                self._release_loop()
+
+    def _release_loop(self):
+        """Preset off, pump on and the divider released with the modulator and CDAC running."""
+        plant = self.plant
+        plant.band = self.band
+        plant.preset_sel = 0
+        plant.preset = False
+        plant.pump_en = True
+        plant.div_hold = False
+        plant.cdac_gain = self.lms.word
+        self.state = "lock"
+        self.lock.reset()
+        self._release()
