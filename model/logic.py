@@ -20,6 +20,10 @@ class Registers:
     mu: int = 8
     g_preset: int = 256              # gain word 16 (x1) in the top six bits
     band_override: int = -1          # -1: band from the search
+    offset_gated: bool = False       # sampler offset loop sums only the LMS's gated cycles
+    lms_regressor: str = "previous"  # "previous": sgn r[n-1]; "sum": sgn of the summed residue
+    offset_window: int = 256         # decisions summed by the sampler offset loop
+    offset_limit: int = 32           # |sum| above which the trim steps
 
     @property
     def fractional(self):
@@ -135,8 +139,6 @@ class LockDetector:
 # LMS AND SAMPLER OFFSET LOOP
 
 class Lms:
-    OFFSET_WINDOW = 256
-    OFFSET_LIMIT = 32
     TRIM_MAX = 15
     FAIL_UPDATES = 4096
 
@@ -163,12 +165,14 @@ class Lms:
             if self.rail_updates >= self.FAIL_UPDATES:
                 self.cal_fail = True
 
+        if self.regs.offset_gated and not small:
+            return
         self.window_sum += e
         self.window_count += 1
-        if self.window_count == self.OFFSET_WINDOW:
-            if self.window_sum > self.OFFSET_LIMIT:
+        if self.window_count == self.regs.offset_window:
+            if self.window_sum > self.regs.offset_limit:
                 self.trim = max(self.trim - 1, -self.TRIM_MAX - 1)
-            elif self.window_sum < -self.OFFSET_LIMIT:
+            elif self.window_sum < -self.regs.offset_limit:
                 self.trim = min(self.trim + 1, self.TRIM_MAX)
             self.window_sum = 0
             self.window_count = 0
@@ -223,6 +227,7 @@ class Logic:
         self.fb_flags = (0, True, 0.0)
         self.next_flags = (0, True, 0.0)     # first division: no modulator step
         self.sgn_previous = 0
+        self.residue_sum = 0.0
 
     def _step_divider(self):
         plant = self.plant
@@ -238,10 +243,15 @@ class Logic:
         """One sampler decision, on the latest fb edge: the LMS with that edge's residue flags."""
         sgn, small, r = self.fb_flags
         if self.state == "locked" and self.regs.fractional:
-            self.lms.update(self.plant.early, small, self.sgn_previous)
+            if self.regs.lms_regressor == "sum":
+                regressor = int(np.sign(self.residue_sum))
+            else:
+                regressor = self.sgn_previous
+            self.lms.update(self.plant.early, small, regressor)
             self.plant.bb_trim = self.lms.trim
             self.plant.cdac_gain = self.lms.word
         self.sgn_previous = sgn
+        self.residue_sum += r
         if self.pair_log is not None:
             self.pair_log.append((self.plant.pair_ref_time, self.plant.error, r))
 

@@ -94,3 +94,27 @@ def spread_loop(params, seed=1, **extra):
     p = load_params(params)
     regs = registers_for_spread(SSC_TOP, SSC_BOTTOM, SSC_FREQ, p.f_ref, **extra)
     return Loop(p, regs, seed=seed)
+
+
+def phase_step(params, ratio=24.0, step=100e-12, band=None, settle_cycles=1200, after=400,
+               seed=1):
+    """Reference edges delayed by `step` at once, from lock: e[n] = fb - ref per cycle.
+
+    Returns (ref times, e, time of the first delayed ref edge). band fixes the band (the transistor run's band);
+    otherwise the model's own search picks it.
+    """
+    extra = {} if band is None else {"band_override": int(band)}
+    loop = ratio_loop(params, ratio, seed=seed, **extra)
+    loop.run_until_locked(4000)
+    loop.run(settle_cycles)
+    loop.logic.pair_log = []
+    at = loop.cycles + 20
+    t_step = (at - 1) * loop.plant.period + step      # first delayed ref edge
+
+    def control(n, lp):
+        if n == at - 1:
+            lp.plant.ref_delay = step
+
+    loop.run(20 + after, control=control)
+    log = np.asarray(loop.logic.pair_log)
+    return log[:, 0], log[:, 1], t_step
