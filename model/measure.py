@@ -87,9 +87,9 @@ def settle_time(t, phase, target, window=32, ppm=100.0, t0=0.0, hold=None):
     if not np.all(np.isfinite(freq)) or target <= 0:
         raise MeasureError("settle_time: no usable frequency")
     bad = np.nonzero(np.abs(freq / target - 1) > ppm * 1e-6)[0]
-    settled = ends[bad[-1] + 1] if bad.size else ends[0]
     if bad.size and bad[-1] + 1 >= ends.size:
         raise MeasureError("settle_time: the record ends outside the band")
+    settled = ends[bad[-1] + 1] if bad.size else ends[0]
     if hold is None:
         hold = 32 * window * (t[1] - t[0])
     if t[-1] - settled < hold:
@@ -113,27 +113,26 @@ def spread_deviation(t, phase, f_nominal, window, span):
     return float(below.min()), float(below.max())
 
 
-def rbw_peak_db(t, phase, f_center, rbw, fs=None):
-    """Highest power within any rbw-wide band of the unit carrier exp(j 2 pi phase), in dB.
+def rbw_peak_db(t, phase, f_center, rbw):
+    """Highest power in a resolution bandwidth of the unit carrier exp(j 2 pi phase), in dB.
 
-    The carrier is taken to complex baseband around f_center from its phase at uniform times
-    t; the spectrum is a Hann-windowed FFT and each band sums the bins inside it.
+    A swept analyser is stood in for by averaged Hann-windowed segments whose noise bandwidth
+    equals the RBW (1.5 bins, so 1.5 / RBW long), half overlapped and zero-padded four times.
+    Each bin is scaled so that a tone reads its own power.
     """
     t, phase = _finite("rbw_peak_db", t, phase)
     dt = np.diff(t)
     if t.size < 64 or np.ptp(dt) > 1e-6 * dt.mean():
         raise MeasureError("rbw_peak_db: needs uniform times, 64 points or more")
-    duration = t[-1] - t[0]
-    if duration * rbw < 4:
-        raise MeasureError("rbw_peak_db: record shorter than four RBW periods")
+    segment = int(round(1.5 / (rbw * dt.mean())))
+    if t.size < 2 * segment:
+        raise MeasureError("rbw_peak_db: record shorter than two analyser segments")
     base = np.exp(2j * np.pi * (phase - f_center * t))
-    win = np.hanning(t.size)
-    spec = np.abs(np.fft.fft(base * win)) ** 2
-    spec = np.fft.fftshift(spec) / (t.size * np.sum(win ** 2))
-    df = 1.0 / (t.size * dt.mean())
-    width = max(int(round(rbw / df)), 1)
-    band = np.convolve(spec, np.ones(width), mode="same")
-    return 10 * np.log10(band.max())
+    win = np.hanning(segment)
+    starts = range(0, t.size - segment + 1, segment // 2)
+    power = np.mean([np.abs(np.fft.fft(base[s:s + segment] * win, 4 * segment)) ** 2
+                     for s in starts], axis=0)
+    return 10 * np.log10(power.max() / np.sum(win) ** 2)
 
 
 def peak_reduction(t, phase_spread, phase_plain, f_center, rbw=100e3, span=None):
@@ -160,6 +159,8 @@ def step_response(t, e, t_step, tol=5e-12):
     after = np.nonzero(t > t_step + half)[0]
     if before.size < 10 or after.size < 20:
         raise MeasureError("step_response: record does not cover the step")
+    if np.ptp(e[-20:]) > tol / 2:
+        raise MeasureError("step_response: e still moves at the end of the record")
     e_before = e[before[-10:]].mean()
     e_final = e[-10:].mean()
     peak = np.max(np.abs(e[after] - e_before))

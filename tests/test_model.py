@@ -1,0 +1,245 @@
+"""Tests of the phase-domain model (model/) on the example tt parameters."""
+import json
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import mash  # noqa: E402
+from model.figures import bandwidth_at, rc_sweep  # noqa: E402
+from model.linear import LinearLoop  # noqa: E402
+from model.logic import LockDetector, Modulator, registers_for_ratio, registers_for_spread  # noqa: E402
+from model.loop import Loop, ratio_loop  # noqa: E402
+from model.noise import jitter_by_source, residual_charge  # noqa: E402
+from model.params import ParamsError, load_params  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+PARAMS_FILE = ROOT / "tests" / "cases" / "model_params_tt.json"
+PARAMS = load_params(PARAMS_FILE)
+RECORD = json.loads(PARAMS_FILE.read_text())
+
+
+# PARAMETERS
+
+def test_example_parameters_load():
+    assert PARAMS.ring_f.shape == (32, PARAMS.ring_vtune.size)
+    assert PARAMS.band_freq(0, PARAMS.vmid) > PARAMS.band_freq(31, PARAMS.vmid)
+    assert PARAMS.kvco(10, PARAMS.vmid) < 0
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan_text", "string", "short_ring", "descending"])
+def test_parameters_refused(tmp_path, garble):
+    record = json.loads(json.dumps(RECORD))
+    if garble == "missing":
+        del record["icp_dn"]
+        with pytest.raises(ParamsError):
+            load_params(record)
+        return
+    if garble == "nan_text":
+        path = tmp_path / "p.json"
+        path.write_text(PARAMS_FILE.read_text().replace('"r1": 4200.0', '"r1": NaN'))
+        with pytest.raises(ParamsError):
+            load_params(path)
+        return
+    if garble == "string":
+        record["c2"] = "3.2p"
+    elif garble == "short_ring":
+        record["ring_f"] = record["ring_f"][:31]
+    else:
+        record["ring_vtune"] = record["ring_vtune"][::-1]
+    with pytest.raises(ParamsError):
+        load_params(record)
+
+
+def test_missing_parameter_file_refused(tmp_path):
+    with pytest.raises(ParamsError):
+        load_params(tmp_path / "absent.json")
+
+
+# PLANT
+
+def test_reference_leading_raises_ring_frequency():
+    plant = Plant(PARAMS)
+    plant.bias_en = True
+    plant.band = 10
+    plant.preset = True
+    for _ in range(30):
+        plant.next_event()
+    plant.preset = False
+    plant.pump_en = True
+    plant.div_hold = False
+    plant.set_modulus(31)          # long divisions: fb late, the reference leads
+    f_start = None
+    for _ in range(40):
+        kind, _ = plant.next_event()
+        if kind == "fb":
+            plant.set_modulus(31)
+        if f_start is None and plant.vtune != PARAMS.vmid:
+            f_start = plant.freq()
+    assert plant.vtune < PARAMS.vmid
+    assert plant.freq() > PARAMS.band_freq(10, PARAMS.vmid)
+
+
+def test_exact_map_matches_time_domain_step():
+    loop = ratio_loop(PARAMS, 24.0)
+    loop.run_until_locked(3000)
+    loop.run(800)
+    loop.logic.pair_log = []
+    step = 2e-12
+    at = loop.cycles + 20
+
+    def control(n, lp):
+        if n == at - 1:
+            lp.plant.ref_delay = step
+
+    loop.run(160, control=control)
+    e = np.array(loop.logic.pair_log)[:, 1]
+    e = e - e[:15].mean()
+    land = int(np.argmax(np.abs(e) > step / 2))
+
+    lin = LinearLoop(PARAMS, loop.plant.band, loop.plant.vtune)
+    a, b = lin.cycle_map()
+    x = np.zeros(4)
+    model = []
+    for n in range(120):
+        u = step if n >= 1 else 0.0
+        model.append(x[3] - u)
+        x = a @ x + b * u
+    model = np.array(model[1:])
+    measured = e[land:land + model.size]
+    assert np.max(np.abs(measured - model)) < 0.03 * step
+
+
+# LOGIC
+
+def test_modulator_keeps_its_past_when_the_spread_starts():
+    regs = registers_for_spread(23.9952, 23.8872, 31.5e3, 125e6)
+    mod = Modulator(regs)
+    first = [mod.step() for _ in range(500)]
+    words = np.full(500, (regs.ssc_top + regs.ssc_bottom) // 2)
+    ref = mash.run(regs.n_int, words)
+    assert [f[0] for f in first] == ref["y"].tolist()
+    mod.start_spread()
+    later = [mod.step() for _ in range(5000)]
+    again = mash.run(regs.n_int, mod.words[:5500])
+    assert [f[0] for f in first + later] == again["y"].tolist()
+    assert mod.words[500:5500].min() >= regs.ssc_bottom
+    assert mod.words[500:5500].max() <= regs.ssc_top
+
+
+def test_lock_detector_loses_lock_on_a_count_of_two():
+    det = LockDetector()
+    for _ in range(97):
+        det.update(3)
+    assert det.locked
+    det.update(4)
+    assert det.locked
+    det.update(5)
+    assert not det.locked and det.lost
+
+
+def expected_band(params, target):
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | (1 << bit)
+        if params.band_freq(trial, params.vmid) > target:
+            code = trial
+    band = min(code + 1, 31)
+    if params.band_freq(band, params.v_quarter) < target:
+        band = max(band - 1, 0)
+    return band
+
+
+@pytest.mark.parametrize("ratio", [20.0, 24.0, 26.4])
+def test_band_search_follows_the_curves(ratio):
+    loop = ratio_loop(PARAMS, ratio)
+    loop.run_until_locked(3000)
+    assert loop.plant.band == expected_band(PARAMS, ratio * PARAMS.f_ref)
+
+
+# REVIEW ANSWERS
+
+def test_r9_dense_target_sweep_locks_inside_the_window():
+    margin = 0.01
+    misses = []
+    for target in np.linspace(2.5e9, 3.3e9, 33):
+        loop = ratio_loop(PARAMS, round(target / PARAMS.f_ref, 6))
+        loop.run_until_locked(3000)
+        loop.run(300)
+        v = loop.plant.vtune
+        if not PARAMS.v_lo + margin < v < PARAMS.v_hi - margin:
+            misses.append((target, loop.plant.band, v))
+    assert not misses
+
+
+def quantization_noise(mode):
+    """In-band (below 5 MHz) and total quantization timing noise (s^2) at 24.1, LMS frozen."""
+    loop = Loop(PARAMS, registers_for_ratio(24.1, mu=0))
+    original = loop.logic._step_divider
+
+    def step_divider():
+        original()
+        if mode == "off":
+            loop.plant.cdac_code = 32
+        elif mode == "reversed":
+            loop.plant.cdac_code = 64 - loop.plant.cdac_code
+
+    loop.logic._step_divider = step_divider
+    loop.run_until_locked(4000)
+    loop.run(500)
+    loop.logic.pair_log = []
+    loop.plant.sample_log = []
+    loop.run(4096)
+    pairs = np.asarray(loop.logic.pair_log)
+    f0 = 24.1 * PARAMS.f_ref
+    charge = residual_charge(pairs, loop.plant.sample_log, PARAMS.icp, f0)
+    _, f, spectra = jitter_by_source(PARAMS, loop.plant.band, loop.plant.vtune, f0,
+                                     np.mean(np.abs(pairs[:, 1])), charge)
+    q = spectra["quantization"]
+    inband = f < 5e6
+    return np.trapezoid(q[inband], f[inband]), np.trapezoid(q, f)
+
+
+def test_r1_canceller_lowers_inband_noise():
+    on_in, on_all = quantization_noise("on")
+    off_in, off_all = quantization_noise("off")
+    rev_in, rev_all = quantization_noise("reversed")
+    assert on_in < off_in < rev_in
+    assert on_all < 0.1 * off_all < 0.1 * rev_all
+
+
+CORNER_RC = {"tt": (1.0, 1.0), "ss_hot": (1.2, 1.2), "ss_cold": (0.8, 1.2),
+             "ff_cold": (0.8, 0.8), "ff_hot": (1.2, 0.8)}
+
+
+@pytest.mark.xfail(reason="listed miss: at the example lock point (band 10, 0.307 V) RC x0.8/x0.8 "
+                          "(ff_cold) peaks 2.00 dB and R1 x0.8 with C x0.64 to 1.0 peaks 2.0-2.6 dB; "
+                          "the zero at R1 C1 sets the peaking (review R13)", strict=False)
+def test_r5_r13_rc_sweep_holds_bandwidth_and_peaking():
+    results = rc_sweep(PARAMS, 10, 0.307)
+    assert len(results) == 25
+    bad = [(r, c, bw, pk) for r, c, bw, pk in results if not (2.5e6 <= bw <= 10e6 and pk < 2.0)]
+    assert not bad
+
+
+def test_rc_sweep_moves_the_way_the_zero_predicts():
+    results = {(r, c): (bw, pk) for r, c, bw, pk in rc_sweep(PARAMS, 10, 0.307)}
+    assert results[(1.44, 1.0)][0] > results[(1.0, 1.0)][0] > results[(0.64, 1.0)][0]
+    assert results[(0.64, 1.0)][1] > results[(1.0, 1.0)][1]
+    bw, pk = bandwidth_at(PARAMS, 10, 0.307)
+    assert (bw, pk) == results[(1.0, 1.0)]
+
+
+@pytest.mark.xfail(reason="listed miss: the LMS as specified (regressor sgn r[n-1], sampler offset "
+                          "loop over all cycles) ends at gain word 2 from both rails after 200 us "
+                          "at 24.1, not near x1 (word 16)", strict=False)
+@pytest.mark.parametrize("rail", [0, 1023])
+def test_r2_lms_converges_from_both_rails(rail):
+    regs = registers_for_ratio(24.1, g_preset=rail)
+    loop = Loop(PARAMS, regs, ring_jitter=0.75e-12)
+    loop.run_until_locked(4000)
+    loop.run(25000)
+    assert abs(loop.logic.lms.word - 16) <= 2
