@@ -2,13 +2,14 @@
 #   make        netlist the loop, run the tt benches (osc, loop, frac, logic, polarity) and the
 #               behavioural loop, write doc/results.md
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run)
+#   make model-example   the model's figures on the example tt parameters (tests/cases)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
 #   (make -j5 runs the tt benches side by side: about 40 minutes on 8 cores)
-.PHONY: all netlist tt test pytest rtl signoff speed plots behav clean
+.PHONY: all netlist tt test pytest rtl signoff speed plots behav model-example clean
 
 all: netlist
 	$(MAKE) -j5 tt behav
@@ -36,6 +37,12 @@ signoff: netlist
 # The behavioural loop (stand-ins of benches/standins): lock and pull-in from both sides, tt.
 behav: netlist
 	python3 benches/loop_behav.py | tee build/behav.txt
+
+# The phase-domain model on the example parameters (not a corner's fit): about one minute.
+model-example:
+	mkdir -p build
+	python3 -m model.figures tests/cases/model_params_tt.json | tee build/model_example.txt
+	python3 -m model.plot_noise tests/cases/model_params_tt.json doc/plots/noise_example.png
 
 speed: netlist
 	signoff sim $(CONFIG) speed --corner tt | tee build/sim_speed.txt

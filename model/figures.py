@@ -73,8 +73,9 @@ def jitter(params, seed=1):
     f0 = JITTER_RATIO * params.f_ref
     on_time = np.mean(np.abs(pairs[:, 1])) + 2 * params.pfd_reset
     charge = residual_charge(pairs, loop.plant.sample_log, params.icp, f0)
-    rms, _, _ = jitter_by_source(params, loop.plant.band, loop.plant.vtune, f0, on_time, charge)
-    return rms, loop
+    rms, f, spectra = jitter_by_source(params, loop.plant.band, loop.plant.vtune, f0, on_time,
+                                       charge)
+    return rms, loop, f, spectra
 
 
 def spread(params, seed=1):
@@ -123,7 +124,7 @@ def all_figures(params, seed=1):
     for start in starts:
         rows.append(("peaking_db", start["peak"]))
 
-    rms, jitter_loop = jitter(p, seed)
+    rms, jitter_loop, _, _ = jitter(p, seed)
     rows.append(("jitter_ps", rms["total"] * 1e12))
 
     for start in starts:
@@ -149,3 +150,15 @@ def all_figures(params, seed=1):
         extra.append((f"lms_word_from_{rail >> 4}", loop.logic.lms.word))
         extra.append((f"lms_cal_fail_from_{rail >> 4}", int(loop.logic.lms.cal_fail)))
     return rows + extra
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m model.figures PARAMS.json")
+    for name, value in all_figures(argv[1]):
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv)
