@@ -3,13 +3,14 @@
 #               behavioural loop, write doc/results.md
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run)
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
+#   make model-study     loop forms, RC sweep and LMS study on the same parameters
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
 #   (make -j5 runs the tt benches side by side: about 40 minutes on 8 cores)
-.PHONY: all netlist tt test pytest rtl signoff speed plots behav model-example clean
+.PHONY: all netlist tt test pytest rtl signoff speed plots behav model-example model-study clean
 
 all: netlist
 	$(MAKE) -j5 tt behav
@@ -43,6 +44,11 @@ model-example:
 	mkdir -p build
 	python3 -m model.figures tests/cases/model_params_tt.json | tee build/model_example.txt
 	python3 -m model.plot_noise tests/cases/model_params_tt.json doc/plots/noise_example.png
+
+# About one minute on one core.
+model-study:
+	mkdir -p build
+	python3 -m model.study tests/cases/model_params_tt.json | tee build/model_study.txt
 
 speed: netlist
 	signoff sim $(CONFIG) speed --corner tt | tee build/sim_speed.txt

@@ -3,13 +3,14 @@ import numpy as np
 from model import measure
 from model.linear import LinearLoop
 from model.logic import registers_for_ratio
-from model.loop import SSC_FREQ, Loop, ratio_loop, spread_loop
+from model.loop import SSC_FREQ, Loop, join, ratio_loop, spread_loop
 from model.noise import jitter_by_source, residual_charge, ring_jitter_per_cycle
 from model.params import load_params
 
 RATIOS = (20.0, 24.0, 26.4)
 JITTER_RATIO = 24.1
-SETTLE_CYCLES = 1500          # 12 us from reset release
+SETTLE_CYCLES = 1500          # 12 us from reset release, extended up to SETTLE_LIMIT
+SETTLE_LIMIT = 5000
 SETTLE_HOLD = 2e-6            # settled state the record must show
 LMS_CYCLES = 25000            # 200 us of calibration
 NOISE_CYCLES = 8192
@@ -32,9 +33,17 @@ def bandwidth_at(params, band, vtune):
 def cold_start(params, ratio, seed=1):
     """Reset release to SETTLE_CYCLES: settle time, band, lock point, bandwidth and peaking."""
     loop = ratio_loop(params, ratio, seed=seed)
-    record = loop.run(SETTLE_CYCLES)
-    settle = measure.settle_time(record.t, record.phase, ratio * params.f_ref, window=32,
-                                 ppm=100.0, hold=SETTLE_HOLD)
+    records = [loop.run(SETTLE_CYCLES)]
+    while True:
+        record = join(records)
+        try:
+            settle = measure.settle_time(record.t, record.phase, ratio * params.f_ref,
+                                         window=32, ppm=100.0, hold=SETTLE_HOLD)
+            break
+        except measure.MeasureError:
+            if record.n >= SETTLE_LIMIT:
+                raise
+            records.append(loop.run(1000))
     if loop.logic.state != "locked":
         raise RuntimeError(f"ratio {ratio}: not locked at the end of the cold start")
     band, vtune = loop.plant.band, loop.plant.vtune

@@ -196,6 +196,10 @@ class Plant:
 
     def _start_cdac(self):
         p = self.p
+        for name in ("cdac_code", "cdac_gain"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, np.integer)) and 0 <= value <= 63):
+                raise ValueError(f"{name} {value!r} outside 0..63")
         gain = p.gain_factor(self.cdac_gain)
         q = (p.cdac_zero + (self.cdac_code - 32) * p.cdac_lsb) * gain
         self.cdac_current = q / p.cdac_pulse
