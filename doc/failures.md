@@ -127,3 +127,29 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   no edge until about 7.1 ns (the ring was started by .ic on ringp and ringn, the tap held at 0
   for the operating point) and the stop came at its first edges; the ring bench starts its
   ring with a short current kick instead. Not fixed yet (`loop_start`).
+
+## Model
+
+- **Modulus one division late.** In the first plant the next division's end was computed at the
+  ring edge that closed the previous one, before the fb event reached the logic, so every
+  modulus took effect one division late. The canceller then worked on the wrong edge and the
+  24.1 loop wandered by 60-130 ppm over 32-cycle windows. Found by correlating e[n] with the
+  residue at lags -2..2. Fix: the next division's end is computed only after the fb event has
+  been handed out.
+- **Sampler pairs slipped by a cycle.** The first sampler paired edges in order of arrival.
+  After a cycle slip during acquisition every later pair was one reference period off (fb -
+  ref near -8 ns at lock), and the residue flags went to the wrong pair. Fix: a new edge pairs
+  with the latest unpaired edge of the other input, as the PFD does. The band search takes its
+  decision from the times of edges 32.
+- **LMS as specified does not converge.** With the regressor sgn(r[n-1]) and the sampler offset
+  loop over all cycles, the gain word ends near 2 (gain x0.53) from both rails at 24.1 on the
+  example parameters, so the quantization noise is 2.2 ps of the 3.1 ps jitter. Cause: the
+  offset loop cannot see the gated cycles' phase offset, and the ring's integration makes
+  sgn(r[n-1]) carry the wrong sign (doc/model.md). Not fixed: the regressor and offset loop
+  are the logic's; a summed-residue regressor with a gated offset loop and a wider trim moves
+  toward x1 from both rails in the model but does not settle within 200 us (`lms` on
+  signoff/pending).
+- **Peaking above 2 dB at low R1.** On the example parameters the RC sweep peaks 2.0-2.6 dB
+  with R1 x0.64 (every C scale) and 2.00 dB at R1 and C x0.8 (ff_cold's rfac and cfac). Cause:
+  the zero at R1 C1 (review R13). Not fixed: C1 near 80 pF or the Icp trim from a measured
+  Kvco, as R13 names; the real figure per corner comes from the fit (`model` rows).
