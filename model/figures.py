@@ -73,8 +73,14 @@ def convergence_time(record, target_word, tolerance=1):
     return record.t[outside[-1] + 1] - record.t[0]
 
 
-def jitter(params, seed=1):
-    loop, _ = lms_run(params, registers_for_ratio(JITTER_RATIO).g_preset, seed=seed)
+def jitter(params, seed=1, calibrate=True):
+    """Jitter by source at 24.1 after the LMS has run LMS_CYCLES (or, with calibrate False,
+    with the gain frozen at its preset word 16)."""
+    regs = registers_for_ratio(JITTER_RATIO)
+    if calibrate:
+        loop, _ = lms_run(params, regs.g_preset, seed=seed)
+    else:
+        loop, _ = lms_run(params, regs.g_preset, cycles=1000, seed=seed, mu=0)
     loop.logic.pair_log = []
     loop.plant.sample_log = []
     loop.run(NOISE_CYCLES)
@@ -154,10 +160,17 @@ def all_figures(params, seed=1):
     extra.append(("lms_word_jitter_run", jitter_loop.logic.lms.word))
     extra.append(("bb_trim_jitter_run", jitter_loop.plant.bb_trim))
 
+    frozen, _, _, _ = jitter(p, seed, calibrate=False)
+    extra.append(("jitter_gain16_ps", frozen["total"] * 1e12))
+    extra.append(("jitter_quantization_gain16_ps", frozen["quantization"] * 1e12))
+
     for rail in (0, 1023):
         loop, record = lms_run(p, rail, seed=seed)
         extra.append((f"lms_word_from_{rail >> 4}", loop.logic.lms.word))
         extra.append((f"lms_cal_fail_from_{rail >> 4}", int(loop.logic.lms.cal_fail)))
+        converged = convergence_time(record, 16, tolerance=2)
+        if converged is not None:
+            extra.append((f"lms_converge_us_from_{rail >> 4}", converged * 1e6))
     return rows + extra
 
 

@@ -243,3 +243,22 @@ def test_r2_lms_converges_from_both_rails(rail):
     loop.run_until_locked(4000)
     loop.run(25000)
     assert abs(loop.logic.lms.word - 16) <= 2
+
+
+def test_loss_of_lock_searches_again_and_relocks():
+    loop = ratio_loop(PARAMS, 24.0)
+    loop.run_until_locked(3000)
+    loop.plant.freq_scale = 0.7
+    loop.run_while(lambda: loop.logic.state != "search", 400)
+    assert loop.logic.state == "search" and loop.logic.searches == 2
+    loop.plant.freq_scale = 1.0
+    loop.run_until_locked(3000)
+    assert abs(loop.plant.freq() / (24.0 * PARAMS.f_ref) - 1) < 100e-6
+
+
+def test_spread_cold_start_locks_inside_five_us():
+    from model.loop import spread_loop
+    loop = spread_loop(PARAMS)
+    loop.run_until_locked(3000)
+    assert loop.logic.locked_at < 5e-6
+    assert loop.logic.spread_on

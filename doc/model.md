@@ -107,7 +107,9 @@ repeats every 125 MHz and reaches 100 MHz through its images (R8).
 | peak_reduction_db | the same record against a ratio-24 run of the same length; averaged Hann segments of 1.5/RBW (noise bandwidth 100 kHz), zero-padded four times |
 
 Extra figures: the band, vtune and Kvco at each ratio, jitter by source, the LMS gain word
-and trim at the end of the jitter run, and the gain word after 200 us from each rail.
+and trim at the end of the jitter run, the jitter with the gain held at word 16 (x1), and the
+gain word after 200 us from each rail (with its convergence time when it ends within two words
+of 16).
 `loop.phase_step(params, band=...)` runs the 100 ps reference step from lock for the step
 comparison and returns e[n]; `measure.step_response` gives the peak and the 5 ps settling.
 
@@ -124,6 +126,7 @@ the commit that added this page:
 | ssc_down_ppm | 207 to 4695 ppm |
 | peak_reduction_db | 17.6 dB |
 | LMS gain word after 200 us | 1 (jitter run), 2 from word 0, 2 from word 63 |
+| jitter with the gain held at word 16 | 2.37 ps (quantization 0.91 ps) |
 
 ## Review answers in the model
 
