@@ -71,6 +71,7 @@ Rows not met or not built are on `signoff/pending` with their reasons; `.ci/run`
 ```
 make          # netlist the loop, run the tt benches (osc, loop, frac, logic), write doc/results.md
 make test     # pytest, the RTL bench, then the whole sign-off: signoff run signoff/sabspread.toml
+make model-example   # the phase-domain model's figures on the example tt parameters (doc/model.md)
 ```
 
 `.ci/run` installs what the project uses (pip: numpy, scipy, matplotlib, pytest; apt: make,
