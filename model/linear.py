@@ -8,7 +8,9 @@ class LinearLoop:
 
     Two forms of the same loop: the exact per-reference-cycle map of the sample-hold filter
     (charge at the cycle start, sharing onto C3 at ts, hold to the next sample), and the
-    continuous transfer that the noise sources are pushed through.
+    continuous open-loop paths. A noise source takes its continuous path to the output and the
+    loop's correction 1 - H from the exact map, which repeats every f_ref as a sampled loop's
+    does.
     """
 
     def __init__(self, params, band, vtune, f0=None):
@@ -48,26 +50,30 @@ class LinearLoop:
         g = self.open_loop(f)
         return g / (1 + g)
 
+    def correction(self, f):
+        """1 - H from the exact map: what of an output disturbance the loop leaves."""
+        return 1 - self.h_ref_exact(f)
+
     def h_ring(self, f):
-        return 1 / (1 + self.open_loop(f))
+        return self.correction(f)
 
     def h_current(self, f):
         """Node-A current (A) to output delay (s)."""
         s = 2j * np.pi * np.asarray(f, dtype=float)
         return (self.z_node(s) * self.hold(s) * abs(self.kvco) / (self.f0 * s)
-                / (1 + self.open_loop(f)))
+                * self.correction(f))
 
     def h_resistor(self, f):
         """Noise voltage in series with R1 to output delay (s)."""
         p = self.p
         s = 2j * np.pi * np.asarray(f, dtype=float)
         divider = (1 / (s * p.c2)) / (1 / (s * p.c2) + p.r1 + 1 / (s * p.c1))
-        return divider * self.hold(s) * abs(self.kvco) / (self.f0 * s) / (1 + self.open_loop(f))
+        return divider * self.hold(s) * abs(self.kvco) / (self.f0 * s) * self.correction(f)
 
     def h_vtune(self, f):
         """Held vtune noise to output delay (s)."""
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return abs(self.kvco) / (self.f0 * s) / (1 + self.open_loop(f))
+        return abs(self.kvco) / (self.f0 * s) * self.correction(f)
 
     # ---- exact per-cycle map ----
 
@@ -112,9 +118,7 @@ class LinearLoop:
     def h_ref_exact(self, f):
         """Reference delay to output delay from the per-cycle map, at z = exp(j 2 pi f T)."""
         a, b = self.cycle_map()
-        out = []
-        for fk in np.atleast_1d(f):
-            z = np.exp(2j * np.pi * fk * self.period)
-            x = np.linalg.solve(z * np.eye(4) - a, b)
-            out.append(x[3])
-        return np.array(out)
+        z = np.exp(2j * np.pi * np.atleast_1d(np.asarray(f, dtype=float)) * self.period)
+        systems = z[:, None, None] * np.eye(4) - a
+        rhs = np.broadcast_to(b.astype(complex), (z.size, 4))[..., None]
+        return np.linalg.solve(systems, rhs)[:, 3, 0]

@@ -143,7 +143,7 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   decision from the times of edges 32.
 - **LMS as specified does not converge.** With the regressor sgn(r[n-1]) and the sampler offset
   loop over all cycles, the gain word ends near 2 (gain x0.53) from both rails at 24.1 on the
-  example parameters, so the quantization noise is 2.2 ps of the 3.1 ps jitter. Cause: the
+  example parameters, so the quantization noise is 2.2 ps of the 2.9 ps jitter. Cause: the
   offset loop cannot see the gated cycles' phase offset, and the ring's integration makes
   sgn(r[n-1]) carry the wrong sign (doc/model.md). Not fixed: the regressor and offset loop
   are the logic's; a summed-residue regressor with a gated offset loop and a wider trim moves

@@ -71,11 +71,13 @@ At a lock point (band, vtune, Kvco from the curves) the loop is written two ways
   z = exp(j 2 pi f T). The bandwidth and peaking rows come from it. A 2 ps reference step in the
   time-domain plant follows the map within 3 % of the step
   (`test_exact_map_matches_time_domain_step`).
-- **Continuous form.** G(s) = Icp f_ref Z(s) S(s) |Kvco| / (f0 s), where Z is node A's
-  impedance and S the sample-hold (sharing pole, zero-order hold and the delay ts). The noise is
-  pushed through it. At the example's ratio-24 lock point it gives 4.38 MHz and 2.04 dB against
-  the exact map's 4.73 MHz and 1.51 dB (`make model-study`), so its noise peaking is
-  pessimistic.
+- **Continuous paths.** Each noise source reaches the output through its continuous
+  open-loop path: node A's impedance Z(s), the sample-hold S(s) (sharing pole, zero-order hold
+  and the delay ts) and the ring's |Kvco|/(f0 s). The loop's correction is 1 - H from the exact
+  map, which repeats every f_ref as a sampled loop's does. The purely continuous loop
+  G(s) = Icp f_ref Z(s) S(s) |Kvco| / (f0 s) gives 4.38 MHz and 2.04 dB at the example's
+  ratio-24 lock point against the exact map's 4.73 MHz and 1.51 dB (`make model-study`), which is
+  why it is not used for the loop's correction.
 
 ## Noise
 
@@ -83,7 +85,7 @@ Each source's output timing spectrum is integrated from 10 kHz to 100 MHz at 3.0
 
 | source | input spectrum | transfer to output |
 |---|---|---|
-| ring | 2 L(f) from `ring_l_dbc` | 1/(1 + G) |
+| ring | 2 L(f) from `ring_l_dbc` | 1 - H |
 | pump | `pump_in2` x the pump's on-time fraction (mean abs(e) + 2 pfd_reset) | node-A current |
 | CDAC | `cdac_in2` x cdac_pulse f_ref | node-A current |
 | R1 | 4kT R1 in series with R1 | divider onto node A, then the loop |
@@ -122,11 +124,11 @@ the commit that added this page:
 | bw_mhz (20.0, 24.0, 26.4) | 5.34, 4.73, 4.74 MHz |
 | peaking_db | 1.42, 1.51, 1.51 dB |
 | settle_us | 3.14, 3.13, 3.13 us |
-| jitter_ps | 3.10 ps (ring 1.83, quantization 2.19, CDAC 0.87, R1 0.62, pump 0.40, switch 0.35) |
+| jitter_ps | 2.94 ps (quantization 2.17, ring 1.66, CDAC 0.80, R1 0.56, pump 0.37, switch 0.31) |
 | ssc_down_ppm | 207 to 4695 ppm |
 | peak_reduction_db | 17.6 dB |
 | LMS gain word after 200 us | 1 (jitter run), 2 from word 0, 2 from word 63 |
-| jitter with the gain held at word 16 | 2.37 ps (quantization 0.91 ps) |
+| jitter with the gain held at word 16 | 2.16 ps (quantization 0.84 ps) |
 
 ## Review answers in the model
 
