@@ -171,7 +171,7 @@ def all_figures(params, seed=1):
         converged = convergence_time(record, 16, tolerance=2)
         if converged is not None:
             extra.append((f"lms_converge_us_from_{rail >> 4}", converged * 1e6))
-    return rows + extra
+    return [(name, float(value)) for name, value in rows + extra]
 
 
 def main(argv):

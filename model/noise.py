@@ -53,6 +53,8 @@ def jitter_by_source(params, band, vtune, f0, pump_on_time, residual_charge, poi
     residual_charge: per-cycle charge error sequence left by the canceller (C).
     """
     p = params
+    if p.noise_f[0] > F_LO or p.noise_f[-1] < F_HI:
+        raise MeasureError("jitter_by_source: the noise spectra do not cover 10 kHz - 100 MHz")
     loop = LinearLoop(p, band, vtune, f0)
     f = np.logspace(np.log10(F_LO), np.log10(F_HI), points)
     kelvin = p.temp + 273.15

@@ -262,3 +262,28 @@ def test_spread_cold_start_locks_inside_five_us():
     loop.run_until_locked(3000)
     assert loop.logic.locked_at < 5e-6
     assert loop.logic.spread_on
+
+
+def test_plant_refuses_values_outside_its_ports():
+    plant = Plant(PARAMS)
+    with pytest.raises(ValueError):
+        plant.set_modulus(32)
+    with pytest.raises(ValueError):
+        plant.set_modulus(15)
+    plant.bias_en = True
+    plant.pump_en = True
+    plant.div_hold = False
+    plant.cdac_code = 64
+    with pytest.raises(ValueError):
+        for _ in range(200):
+            plant.next_event()
+
+
+def test_noise_spectra_must_cover_the_band():
+    record = json.loads(json.dumps(RECORD))
+    keep = [i for i, f in enumerate(record["noise_f"]) if f >= 1e5]
+    for key in ("noise_f", "ring_l_dbc", "pump_in2", "cdac_in2"):
+        record[key] = [record[key][i] for i in keep]
+    narrow = load_params(record)
+    with pytest.raises(Exception, match="cover"):
+        jitter_by_source(narrow, 10, 0.307, 3.0125e9, 2e-10, np.zeros(4096))
