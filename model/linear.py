@@ -23,7 +23,7 @@ class LinearLoop:
         self.ts = p.cdac_pulse + SAMPLE_DELAY
         self.icp = p.icp
 
-    # ---- filter ----
+    # FILTER
 
     def z_node(self, s):
         """Impedance at node A: C2 against R1 in series with C1."""
@@ -44,7 +44,7 @@ class LinearLoop:
         return (self.icp * self.p.f_ref * self.z_node(s) * self.hold(s)
                 * abs(self.kvco) / (self.f0 * s))
 
-    # ---- closed-loop transfers (continuous) ----
+    # CLOSED-LOOP TRANSFERS (CONTINUOUS)
 
     def h_ref(self, f):
         g = self.open_loop(f)
@@ -75,7 +75,7 @@ class LinearLoop:
         s = 2j * np.pi * np.asarray(f, dtype=float)
         return abs(self.kvco) / (self.f0 * s) * self.correction(f)
 
-    # ---- exact per-cycle map ----
+    # EXACT PER-CYCLE MAP
 
     def cycle_map(self):
         """x[n+1] = A x[n] + B u[n], x = (vA, v1, vtune, output delay) at ref edge n, u = ref delay."""

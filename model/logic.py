@@ -213,7 +213,7 @@ class Logic:
         plant.cdac_gain = self.lms.word
         self.modulator = None
 
-    # ---- divider side ----
+    # DIVIDER SIDE
 
     def _release(self):
         """Divider released on this ref edge: fresh modulator and lengthened first divisions."""
@@ -255,7 +255,7 @@ class Logic:
         if self.pair_log is not None:
             self.pair_log.append((self.plant.pair_ref_time, self.plant.error, r))
 
-    # ---- events ----
+    # EVENTS
 
     def on_event(self, kind, t):
         released = self.modulator is not None
@@ -291,7 +291,7 @@ class Logic:
             if self.cycle >= BIAS_CYCLES:
                 self._start_search()
         elif self.state == "search":
-            self._search_step(t)
+            self._search_step()
         elif self.state in ("lock", "locked"):
             self.lock.update(self._count(t))
             if self.state == "lock" and self.lock.locked:
@@ -306,7 +306,7 @@ class Logic:
                 del self.fb_times[:2048]
                 self.fb_dropped += 2048
 
-    # ---- band search ----
+    # BAND SEARCH
 
     def _start_search(self):
         plant = self.plant
@@ -355,16 +355,15 @@ class Logic:
             threshold = plant.p.sampler_offset + plant.bb_trim * TRIM_STEP
             self.decision = error < threshold
 
-    def _search_step(self, t):
+    def _search_step(self):
         plant = self.plant
         self.compare_cycle += 1
         c = self.compare_cycle
         if c == HOLD_CYCLES:
             plant.div_hold = False
             self._release()
-            self.pairs_base = plant.pairs
             return
-        if c == HOLD_CYCLES + COUNT_CYCLES + SPARE_CYCLES:
+        if c == COMPARE_CYCLES:
             fast = bool(self.decision)
             what, _ = self.steps.pop(0)
             self.compare_log.append((self.trial, plant.preset_sel, fast))

@@ -82,7 +82,7 @@ class Params:
         if self.first_division < 2:
             raise ParamsError("first_division must be at least 2")
 
-    # ---- derived quantities ----
+    # DERIVED QUANTITIES
 
     def band_freq(self, band, vtune):
         """Ring frequency of a band, linear between the fitted points, extended at the ends."""

@@ -73,14 +73,14 @@ class Plant:
         self._applied = {}
         self._apply_controls()
 
-    # ---- ring ----
+    # RING
 
     def freq(self):
         if self.t < self.ring_on_at:
             return 0.0
         return self.freq_scale * self.p.band_freq(self.band, self.vtune)
 
-    # ---- controls ----
+    # CONTROLS
 
     def set_modulus(self, m):
         m = int(m)
@@ -126,7 +126,7 @@ class Plant:
     def _preset_level(self):
         return self.p.v_quarter if self.preset_sel else self.p.vmid
 
-    # ---- continuous evolution ----
+    # CONTINUOUS EVOLUTION
 
     def _node_current(self):
         p = self.p
@@ -170,7 +170,7 @@ class Plant:
             return INF
         return self.t + max(target - self.phase, 0.0) / f
 
-    # ---- edge handlers ----
+    # EDGE HANDLERS
 
     def _pfd_edge(self, kind):
         if not self.pump_en:
@@ -235,7 +235,7 @@ class Plant:
             self.early = 1 if self.error < threshold else 0
             self.pairs += 1
 
-    # ---- event loop ----
+    # EVENT LOOP
 
     def next_event(self):
         """Advance to the next ref or fb rising edge; returns (kind, time)."""

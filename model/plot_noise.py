@@ -1,7 +1,3 @@
-"""Writes a PNG of the model's output phase noise by source at ratio 24.1.
-
-    python3 -m model.plot_noise PARAMS.json OUT.png
-"""
 import sys
 
 import matplotlib

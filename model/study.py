@@ -1,8 +1,3 @@
-"""Prints the model's design studies on one parameter file: the continuous loop form against the
-exact map, the RC sweep and the LMS study.
-
-    python3 -m model.study PARAMS.json
-"""
 import sys
 
 import numpy as np
