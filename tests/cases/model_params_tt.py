@@ -31,9 +31,12 @@ PUMP_IN2 = 1.6e-23 * (1 + 1e6 / NOISE_F)
 CDAC_IN2 = 2.0e-23 * (1 + 1e6 / NOISE_F)
 
 record = {
-    "about": ("Example input assembled from the project's tt figures (loop bench band, vtune "
-              "and Kvco, block design values), not a measurement; written by "
-              "tests/cases/model_params_tt.py. The fit writes the real file per corner."),
+    "about": ("Example input for tests, not a measurement: ring curves shaped to the project's "
+              "tt figures (loop bench band 10 near 3.0 GHz at 0.31 V, Kvco -1.7 GHz/V, range "
+              "of the osc bench), loop filter and pump from the block design values, and round "
+              "placeholder values for the noise spectra, offsets, delays and pulse widths. "
+              "Written by tests/cases/model_params_tt.py; the fit writes the real file per "
+              "corner."),
     "corner": "tt", "vdd": VDD, "temp": 25.0, "rfac": 1.0, "cfac": 1.0, "wl": 1.0,
     "f_ref": 125e6,
     "vmid": VMID, "v_lo": V_LO, "v_hi": V_HI, "v_quarter": V_LO + 0.25 * (V_HI - V_LO),

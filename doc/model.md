@@ -115,9 +115,9 @@ of 16).
 `loop.phase_step(params, band=...)` runs the 100 ps reference step from lock for the step
 comparison and returns e[n]; `measure.step_response` gives the peak and the 5 ps settling.
 
-`make model-example` runs `all_figures` on the example parameters in tests/cases (assembled from
-the project's tt figures, not fitted) in about one minute on one core. Its output on
-the commit that added this page:
+`make model-example` runs `all_figures` on the example parameters in tests/cases (ring curves
+shaped to the project's tt figures, placeholder noise spectra, not a fit) in under a minute
+on one core, and writes `doc/plots/noise_example.png`. Its output at this revision:
 
 | figure | value |
 |---|---|
