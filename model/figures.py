@@ -3,7 +3,7 @@ import numpy as np
 from model import measure
 from model.linear import LinearLoop
 from model.logic import registers_for_ratio
-from model.loop import SSC_FREQ, Loop, join, ratio_loop, spread_loop
+from model.loop import SSC_FREQ, Loop, join, phase_step, ratio_loop, spread_loop
 from model.noise import jitter_by_source, residual_charge, ring_jitter_per_cycle
 from model.params import load_params
 
@@ -159,6 +159,11 @@ def all_figures(params, seed=1):
         extra.append((f"jitter_{name}_ps", rms[name] * 1e12))
     extra.append(("lms_word_jitter_run", jitter_loop.logic.lms.word))
     extra.append(("bb_trim_jitter_run", jitter_loop.plant.bb_trim))
+
+    t, e, t_step = phase_step(p, 24.0, 100e-12, seed=seed)
+    peak, settle = measure.step_response(t, e, t_step, tol=5e-12)
+    extra.append(("step_peak_ps", peak * 1e12))
+    extra.append(("step_settle_ns", settle * 1e9))
 
     frozen, _, _, _ = jitter(p, seed, calibrate=False)
     extra.append(("jitter_gain16_ps", frozen["total"] * 1e12))

@@ -109,7 +109,8 @@ repeats every 125 MHz and reaches 100 MHz through its images (R8).
 | peak_reduction_db | the same record against a ratio-24 run of the same length; averaged Hann segments of 1.5/RBW (noise bandwidth 100 kHz), zero-padded four times |
 
 Extra figures: the band, vtune and Kvco at each ratio, jitter by source, the LMS gain word
-and trim at the end of the jitter run, the jitter with the gain held at word 16 (x1), and the
+and trim at the end of the jitter run, the 100 ps step's peak and settling at ratio 24 from the
+model's own band, the jitter with the gain held at word 16 (x1), and the
 gain word after 200 us from each rail (with its convergence time when it ends within two words
 of 16).
 `loop.phase_step(params, band=...)` runs the 100 ps reference step from lock for the step
@@ -129,6 +130,7 @@ on one core, and writes `doc/plots/noise_example.png`. Its output at this revisi
 | peak_reduction_db | 17.6 dB |
 | LMS gain word after 200 us | 1 (jitter run), 2 from word 0, 2 from word 63 |
 | jitter with the gain held at word 16 | 2.16 ps (quantization 0.84 ps) |
+| 100 ps step at ratio 24: peak, settling to 5 ps | 95.4 ps, 432 ns |
 
 ## Review answers in the model
 
