@@ -133,12 +133,12 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **Modulus one division late.** In the first plant the next division's end was computed at the
   ring edge that closed the previous one, before the fb event reached the logic, so every
   modulus took effect one division late. The canceller then worked on the wrong edge and the
-  24.1 loop wandered by 60-130 ppm over 32-cycle windows. Found by correlating e[n] with the
-  residue at lags -2..2. Fix: the next division's end is computed only after the fb event has
+  fractional loop wandered instead of settling. Found by correlating e[n] with the residue at
+  lags -2..2. Fix: the next division's end is computed only after the fb event has
   been handed out.
 - **Sampler pairs slipped by a cycle.** The first sampler paired edges in order of arrival.
-  After a cycle slip during acquisition every later pair was one reference period off (fb -
-  ref near -8 ns at lock), and the residue flags went to the wrong pair. Fix: a new edge pairs
+  After a cycle slip during acquisition every later pair was one reference period off, and the
+  residue flags went to the wrong pair. Fix: a new edge pairs
   with the latest unpaired edge of the other input, as the PFD does. The band search takes its
   decision from the times of edges 32.
 - **LMS as specified does not converge.** With the regressor sgn(r[n-1]) and the sampler offset

@@ -50,7 +50,7 @@ keeps every output already taken. A few choices are the model's own:
 
 - The divider is released with the first (N_int - 16) divisions lengthened by one period at
   the loop release as well as in each comparison, so that the first fb edges land near the
-  reference edges. Without it the loop starts 8 - 10 ring periods out of phase.
+  reference edges. Without it the first fb edge comes N_int - 16 ring periods early.
 - The MASH restarts from reset at every release.
 - The comparison's decision is taken from the times of ref edge 32 and fb edge 32 against the
   sampler's threshold, which is what the sampler decides for that pair.
