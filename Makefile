@@ -2,12 +2,14 @@
 #   make        netlist and draw the loop, run every bench at tt and write doc/results.md; a
 #               missed row is shown in the table, and the job fails only when a bench cannot run
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run), the gate
+#   make model-example   the model's figures on the example tt parameters (tests/cases)
+#   make model-study     loop forms, RC sweep and LMS study on the same parameters
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist tt test pytest rtl signoff speed plots behav clean
+.PHONY: all netlist tt test pytest rtl signoff speed plots behav model-example model-study clean
 
 TT_BENCHES := loop frac osc polarity logic
 
@@ -46,6 +48,16 @@ signoff: netlist
 # The behavioural loop (stand-ins of benches/standins): lock and pull-in from both sides, tt.
 behav: netlist
 	python3 benches/loop_behav.py | tee build/behav.txt
+
+model-example:
+	mkdir -p build
+	python3 -m model.figures tests/cases/model_params_tt.json | tee build/model_example.txt
+	python3 -m model.plot_noise tests/cases/model_params_tt.json doc/plots/noise_example.png
+
+# About one minute on one core.
+model-study:
+	mkdir -p build
+	python3 -m model.study tests/cases/model_params_tt.json | tee build/model_study.txt
 
 speed: netlist
 	signoff sim $(CONFIG) speed --corner tt | tee build/sim_speed.txt
