@@ -28,9 +28,9 @@ built yet are on ``signoff/pending`` under the key given here.
      - One polarity table for blocks, model and RTL (doc/interfaces.md): reference leads,
        pump sinks, vtune falls, ring faster; residue r > 0 is cancelled by the CDAC sourcing.
      - Row ``r1_polarity`` (benches/polarity.py, open loop, a 100 ps lead must raise the ring
-       frequency) and the planted fault ``cp_polarity_swap`` that must fail it. The model's
-       check that the canceller lowers in-band noise is in tests/test_model*.py (key
-       ``model`` while not built).
+       frequency) and the planted fault ``cp_polarity_swap`` that must fail it;
+       ``test_r1_canceller_lowers_inband_noise`` (tests/test_model.py) requires the canceller
+       to lower the in-band quantization noise, and its reversed sign to raise it.
    * - R2
      - The sampler sees fb - ref = r Tvco + phi with r spanning 2 ring periods, so
        sgn(early) = -sgn(r) on nearly every edge and a plain sign-sign LMS runs to a rail
@@ -38,8 +38,11 @@ built yet are on ``signoff/pending`` under the key given here.
      - high
      - The LMS updates only where abs(r[n]) < 1/64 period and correlates with sgn(r[n-1]);
        frozen in integer mode; preset from the last converged code.
-     - The logic bench's LMS gating case and its convergence from both gain rails
-       (benches/logic.sh, row ``logic``); the model's convergence figures (bench ``model``).
+     - The logic bench's LMS gating case (benches/logic.sh, row ``logic``);
+       ``test_r2_lms_converges_from_both_rails`` (tests/test_model.py), a listed miss: the
+       rule as written ends near gain word 2 from both rails, because the ring integrates the
+       uncancelled charge of every earlier edge (doc/model.md). Open on ``signoff/pending``
+       (key ``lms``).
    * - R3
      - Fractional targets were searched and locked as integers: the spread at 3.0 GHz
        searched for 2.875 GHz and 3.3 GHz ended its start-up at 4.6-5.4 us.
@@ -61,8 +64,9 @@ built yet are on ``signoff/pending`` under the key given here.
      - medium
      - Crossover near 3 MHz, zero at most fc/4, poles at least 4 fc, phase margin at least
        52 deg at every corner and RC extreme.
-     - Rows ``bandwidth`` and ``peaking`` at 15 corner-frequency points and the RC sweep
-       x0.64-1.44 (bench ``model``).
+     - Rows ``bandwidth`` and ``peaking`` at 15 corner-frequency points (bench ``model``);
+       ``test_r5_r13_rc_sweep_holds_bandwidth_and_peaking`` and ``make model-study`` sweep R1
+       and C over x0.64-1.44 (a listed miss: up to 2.6 dB with R1 x0.64).
    * - R6
      - The chain delay spreads about 2:1 over corners while the retimer's window is
        109-208 ps, so some band and corner sample on the edge and fb slips a ring period.
@@ -92,8 +96,8 @@ built yet are on ``signoff/pending`` under the key given here.
        railed, and a re-search picks the same band.
      - medium
      - A sixth comparison (case C4 fixes its side).
-     - The model's sweep of targets 2.5-3.3 GHz, each locking inside the window (bench
-       ``model``); the logic bench's cold starts.
+     - ``test_r9_dense_target_sweep_locks_inside_the_window`` (33 targets 2.5-3.3 GHz, each
+       locking with vtune inside the window); the logic bench's cold starts.
    * - R10
      - Twelve closed-loop runs of 3.5 us on about 550 devices would take 1-3 h each.
      - high
