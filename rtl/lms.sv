@@ -3,7 +3,7 @@
 module lms (
     input  logic              clk,       // reference clock
     input  logic              rst,       // asynchronous, active high
-    input  logic              load,      // hold G at the preset
+    input  logic              load,      // G follows the preset until the first lock
     input  logic              run,       // locked, fraction or spread on
     input  logic [9:0]        g_preset,
     input  logic [3:0]        mu,

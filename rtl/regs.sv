@@ -42,8 +42,8 @@ module regs (
             ssc_en      <= 1'b0;
             ssc_top     <= 24'd16696685;      // 23.9952 with n_int 23
             ssc_bottom  <= 24'd14884732;      // 23.8872
-            ssc_step    <= 16'd911;           // 31.5 kHz at 3.0 GHz
-            mu          <= 4'd4;
+            ssc_step    <= 16'd913;           // 31.5 kHz, one step a reference period
+            mu          <= 4'd8;
             g_preset    <= 10'd256;           // gain word 16, x1
             band_ovr_en <= 1'b0;
             band_ovr    <= 5'd0;

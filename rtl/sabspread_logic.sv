@@ -145,8 +145,19 @@ module sabspread_logic #(
     assign cdac_code = pump_en ? d : 6'd32;
 
     // GAIN CALIBRATION
+    // G follows its preset register until the loop first locks and then keeps its value, also
+    // through a new band search after a loss of lock.
+    logic calibrated;
+
+    always_ff @(posedge clk_ref or posedge rst) begin
+        if (rst)
+            calibrated <= 1'b0;
+        else if (run)
+            calibrated <= 1'b1;
+    end
+
     lms u_lms (
-        .clk(clk_ref), .rst(rst), .load(!run), .run(run && frac_on), .g_preset(g_preset),
+        .clk(clk_ref), .rst(rst), .load(!run && !calibrated), .run(run && frac_on), .g_preset(g_preset),
         .mu(mu), .early(early_ref), .r_small(r_small), .r_sgn(r_sgn), .g(g), .gain(cdac_gain),
         .bb_trim(bb_trim), .cal_fail(cal_fail)
     );

@@ -26,13 +26,13 @@ module tri_gen (
     end
 
     // TRIANGLE
+    // At either end the step folds back, so the profile is an exact reflection of a ramp.
     logic        rising;                 // 1 while k moves up toward top
     logic [23:0] mid;
-    logic [24:0] up_next;
-    logic signed [25:0] down_next;
+    logic signed [25:0] up_next, down_next;
 
     assign mid       = 24'(({1'b0, top} + {1'b0, bottom}) >> 1);
-    assign up_next   = {1'b0, k} + {9'd0, step};
+    assign up_next   = $signed({2'b00, k}) + $signed({10'd0, step});
     assign down_next = $signed({2'b00, k}) - $signed({10'd0, step});
 
     always_ff @(posedge clk or posedge rst) begin
@@ -46,15 +46,15 @@ module tri_gen (
             k      <= mid;
             rising <= 1'b0;
         end else if (rising) begin
-            if (up_next >= {1'b0, top}) begin
-                k      <= top;
+            if (up_next >= $signed({2'b00, top})) begin
+                k      <= 24'($signed({1'b0, top, 1'b0}) - up_next);
                 rising <= 1'b0;
             end else begin
                 k      <= up_next[23:0];
             end
         end else begin
             if (down_next <= $signed({2'b00, bottom})) begin
-                k      <= bottom;
+                k      <= 24'($signed({1'b0, bottom, 1'b0}) - down_next);
                 rising <= 1'b1;
             end else begin
                 k      <= down_next[23:0];

@@ -1,0 +1,262 @@
+"""Closed-loop cases of sabspread_logic around the model's plant (cocotb).
+
+Every case writes its checks to $LOGIC_CHECKS, one line each: `CHECK case name PASS|FAIL detail`.
+A failed check does not stop the case; an exception does, and cocotb reports the case failed.
+"""
+import os
+
+import cocotb
+
+import loop_driver as ld
+
+LOCK_LIMIT = 5e-6                # cold start, release of reset to lock declared
+PPM_LIMIT = 100.0
+GAIN_TOLERANCE = 2               # gain words from the ideal after calibration
+
+
+class Checks:
+    def __init__(self, case):
+        self.case = case
+        self.lines = []
+
+    def check(self, name, ok, detail=""):
+        self.lines.append(f"CHECK {self.case} {name} {'PASS' if ok else 'FAIL'} {detail}".rstrip())
+        return ok
+
+    def close(self, dut):
+        with open(os.environ["LOGIC_CHECKS"], "a") as fh:
+            for line in self.lines:
+                fh.write(line + "\n")
+        for line in self.lines:
+            dut._log.info(line)
+
+
+_latency = {}
+
+
+def plant_latency(params):
+    key = id(params)
+    if key not in _latency:
+        _latency[key] = ld.modulus_latency(params)
+    return _latency[key]
+
+
+async def start(dut, record, writes):
+    latency = plant_latency(ld.PARAMS_FILE)
+    bench = ld.LoopBench(dut, record, latency=latency)
+    await bench.reset()
+    for addr, value in writes:
+        bench.write(addr, value)
+    return bench
+
+
+def ratio_writes(ratio):
+    n_int = int(ratio)
+    frac = int(round((ratio - n_int) * ld.FRAC_ONE))
+    return [(ld.N_INT, n_int), (ld.FRAC, frac)], n_int + frac / ld.FRAC_ONE
+
+
+def band_reaches(params, band, target):
+    """The target lies inside the band's span over the control window."""
+    f_lo = params.band_freq(band, params.v_hi)
+    f_hi = params.band_freq(band, params.v_lo)
+    return f_lo <= target <= f_hi, f_lo, f_hi
+
+
+def locked_now(bench):
+    return bench.out["locked"] == 1
+
+
+async def cold_start(dut, case, writes, ratio, settle=2e-6, spread=None):
+    checks = Checks(case)
+    record = ld.params_record()
+    bench = await start(dut, record, writes)
+    params = bench.params
+    target = bench.target(ratio)
+
+    await bench.run(int(LOCK_LIMIT * params.f_ref) + 200, stop=locked_now)
+    lock_t = bench.lock_times[0] if bench.lock_times else None
+    band = bench.release_band[0] if bench.release_band else None
+    checks.check("band_found", band is not None, f"band {band}")
+    if band is not None:
+        ok, f_lo, f_hi = band_reaches(params, band, target)
+        checks.check("band_reach", ok, f"target {target/1e9:.4f} GHz, band {band} spans "
+                     f"{f_lo/1e9:.4f}-{f_hi/1e9:.4f} GHz over the window")
+    checks.check("lock", lock_t is not None and lock_t <= LOCK_LIMIT,
+                 f"lock declared at {lock_t*1e6:.3f} us" if lock_t else "no lock")
+    if lock_t is None:
+        checks.close(dut)
+        return
+
+    if spread:
+        top_ratio, bottom_ratio = spread
+        # one whole triangle after lock: the mean ratio and the swing of the ring
+        cycles = int(round(params.f_ref / 31.5e3)) + 64
+        await bench.run(cycles)
+        t_end = bench.freq_log[-1][0]
+        window = [f for t, f in bench.freq_log if t > t_end - 1 / 31.5e3]
+        mean = sum(window) / len(window)
+        ppm = (mean / target - 1) * 1e6
+        checks.check("mean_freq", abs(ppm) <= PPM_LIMIT, f"{ppm:+.1f} ppm over one triangle")
+        blocks = [sum(window[i:i + 64]) / 64 for i in range(0, len(window) - 63, 64)]
+        swing = (max(blocks) - min(blocks)) / target * 1e6
+        programmed = (top_ratio - bottom_ratio) / ratio * 1e6
+        checks.check("spread_swing", abs(swing / programmed - 1) <= 0.1,
+                     f"{swing:.0f} ppm peak to peak in 64-cycle means, programmed "
+                     f"{programmed:.0f} ppm")
+    else:
+        await bench.run(int(settle * params.f_ref))
+        t_end = bench.freq_log[-1][0]
+        mean = bench.mean_freq(t_end - 1e-6, t_end)
+        ppm = (mean / target - 1) * 1e6
+        checks.check("freq", abs(ppm) <= PPM_LIMIT, f"{ppm:+.1f} ppm over the last 1 us")
+    checks.check("held_lock", not bench.loss_times, f"{len(bench.loss_times)} losses")
+    vt = bench.plant.vtune
+    checks.check("vtune_window", params.v_lo <= vt <= params.v_hi, f"vtune {vt:.3f} V")
+    checks.close(dut)
+
+
+@cocotb.test()
+async def cold_20_0(dut):
+    writes, ratio = ratio_writes(20.0)
+    await cold_start(dut, "cold_20_0", writes, ratio)
+
+
+@cocotb.test()
+async def cold_24_0(dut):
+    writes, ratio = ratio_writes(24.0)
+    await cold_start(dut, "cold_24_0", writes, ratio)
+
+
+@cocotb.test()
+async def cold_26_4(dut):
+    writes, ratio = ratio_writes(26.4)
+    await cold_start(dut, "cold_26_4", writes, ratio)
+
+
+@cocotb.test()
+async def cold_spread(dut):
+    # register reset values: 23.9952 -> 23.8872, 31.5 kHz
+    top, bottom = 16696685, 14884732
+    writes = [(ld.N_INT, 23), (ld.SSC_EN, 1)]
+    ratio = 23 + (top + bottom) // 2 / ld.FRAC_ONE
+    await cold_start(dut, "cold_spread", writes, ratio,
+                     spread=(23 + top / ld.FRAC_ONE, 23 + bottom / ld.FRAC_ONE))
+
+
+# ---- gain calibration ----
+
+def ideal_gain_word(params, ratio):
+    """Gain word whose CDAC LSB carries 5/64 of a ring period of mean pump charge."""
+    period = 1.0 / (ratio * params.f_ref)
+    factor = params.icp * period * 5 / 64 / params.cdac_lsb
+    if factor <= 1.0:
+        return 16 * (factor - params.cdac_gain_lo) / (1.0 - params.cdac_gain_lo)
+    return 16 + 47 * (factor - 1.0) / (params.cdac_gain_hi - 1.0)
+
+
+async def lms_case(dut, case, preset):
+    checks = Checks(case)
+    # the tt pump mismatch and CDAC zero-code charge, and a sampler offset raised to 6 ps
+    record = ld.params_record(sampler_offset=6e-12)
+    # the spread at 3.0 GHz (register reset values), the mode the calibration serves
+    writes = [(ld.N_INT, 23), (ld.SSC_EN, 1), (ld.G_PRESET, preset)]
+    ratio = 23 + (16696685 + 14884732) // 2 / ld.FRAC_ONE
+    bench = await start(dut, record, writes)
+    params = bench.params
+    ideal = ideal_gain_word(params, ratio)
+
+    await bench.run(int(LOCK_LIMIT * params.f_ref) + 200, stop=locked_now)
+    if not checks.check("lock", bool(bench.lock_times), "lock declared"):
+        checks.close(dut)
+        return
+    t_lock = bench.lock_times[0]
+    start_word = bench.out["cdac_gain"]
+    await bench.run(int(200e-6 * params.f_ref))
+
+    inside = None
+    for n, word in bench.gain_log:
+        if abs(word - ideal) <= GAIN_TOLERANCE:
+            inside = inside if inside is not None else n
+        else:
+            inside = None
+    final = bench.out["cdac_gain"]
+    detail = (f"word {start_word} at lock, {final} after 200 us, ideal {ideal:.1f}")
+    checks.check("converged", inside is not None, detail + (
+        f", within {GAIN_TOLERANCE} from {(inside / params.f_ref - t_lock) * 1e6:.1f} us after lock"
+        if inside is not None else ", not within tolerance at the end"))
+    trim = bench.out["bb_trim"]
+    checks.check("trim_inside", -16 < trim < 15, f"bb_trim {trim}")
+    checks.check("no_cal_fail", bench.out["cal_fail"] == 0, f"cal_fail {bench.out['cal_fail']}")
+    checks.check("held_lock", not bench.loss_times, f"{len(bench.loss_times)} losses")
+    checks.close(dut)
+
+
+@cocotb.test()
+async def lms_from_low(dut):
+    await lms_case(dut, "lms_from_low", 0)
+
+
+@cocotb.test()
+async def lms_from_high(dut):
+    await lms_case(dut, "lms_from_high", 1023)
+
+
+@cocotb.test()
+async def cal_fail(dut):
+    """CDAC gain range far too small for the pump: the LMS rails and must say so."""
+    checks = Checks("cal_fail")
+    record = ld.params_record(cdac_gain_lo=0.95, cdac_gain_hi=1.05)
+    record["cdac_lsb"] = record["cdac_lsb"] * 0.4
+    writes, ratio = ratio_writes(24.5)
+    bench = await start(dut, record, writes)
+    params = bench.params
+    await bench.run(int(LOCK_LIMIT * params.f_ref) + 200, stop=locked_now)
+    if not checks.check("lock", bool(bench.lock_times), "lock declared"):
+        checks.close(dut)
+        return
+    await bench.run(40000, stop=lambda b: b.out["cal_fail"] == 1)
+    t_fail = bench.freq_log[-1][0]
+    checks.check("cal_fail_set", bench.out["cal_fail"] == 1,
+                 f"cal_fail {bench.out['cal_fail']} at {t_fail * 1e6:.1f} us, gain word "
+                 f"{bench.out['cdac_gain']}")
+    checks.check("gain_railed", bench.out["cdac_gain"] == 63, f"gain word {bench.out['cdac_gain']}")
+    await bench.run(2000)
+    checks.check("cal_fail_sticky", bench.out["cal_fail"] == 1, "still set 16 us later")
+    checks.close(dut)
+
+
+# ---- loss and regain of lock ----
+
+@cocotb.test()
+async def lock_loss(dut):
+    """The ring is pushed six bands slow until the detector lets go, then released."""
+    checks = Checks("lock_loss")
+    writes, ratio = ratio_writes(24.1)
+    bench = await start(dut, ld.params_record(), writes)
+    params = bench.params
+    target = bench.target(ratio)
+    await bench.run(int(LOCK_LIMIT * params.f_ref) + 200, stop=locked_now)
+    if not checks.check("lock", bool(bench.lock_times), "first lock"):
+        checks.close(dut)
+        return
+    await bench.run(int(1e-6 * params.f_ref))
+
+    bench.band_offset = 6
+    t_push = bench.freq_log[-1][0]
+    lost = await bench.run(400, stop=lambda b: not locked_now(b))
+    bench.band_offset = 0
+    checks.check("loss", lost, f"lock lost {(bench.freq_log[-1][0] - t_push) * 1e9:.0f} ns "
+                 "after the push" if lost else "lock held through a six-band push")
+    regained = await bench.run(int(LOCK_LIMIT * params.f_ref), stop=locked_now)
+    searches = len(bench.release_band)
+    checks.check("research", searches >= 2, f"{searches} releases, bands {bench.release_band}")
+    t_back = bench.freq_log[-1][0] - bench.loss_times[0] if bench.loss_times else None
+    checks.check("regain", regained, f"lock again {t_back * 1e6:.2f} us after the loss"
+                 if regained and t_back is not None else "no lock after the loss")
+    if regained:
+        await bench.run(int(2e-6 * params.f_ref))
+        t_end = bench.freq_log[-1][0]
+        ppm = (bench.mean_freq(t_end - 1e-6, t_end) / target - 1) * 1e6
+        checks.check("freq", abs(ppm) <= PPM_LIMIT, f"{ppm:+.1f} ppm over the last 1 us")
+    checks.close(dut)
