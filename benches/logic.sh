@@ -1,16 +1,8 @@
 #!/usr/bin/env bash
-# logic: sign-off command bench of the fractional path's logic (no corners).
-#
-# In $SIGNOFF_DIR (or a temporary folder when run outside signoff) it
-#   1. lints rtl/ with Verilator -Wall (a warning is one failed check),
-#   2. runs the Python model's self-test (model/mash.py; a failure is one failed check),
-#   3. builds and runs tb/tb_mash.sv in Icarus (iverilog -g2012 / vvp) and in Verilator
-#      (--binary --timing), each with residue DIV_LAT = 1 and 2, adding up the bench's own
-#      self-checks ("FAILURES n"),
-#   4. compares every trace word by word with the Python MASH (tb/check_mash.py).
-# Prints `failures = N` (failed checks, both simulators together) and `mash_mismatches = N`
-# (trace words where the RTL differs from the Python MASH). Exits non-zero, without figures,
-# when a tool is missing or a build, a simulation or the comparison crashes or prints no result.
+# The logic's command bench: lint, the MASH benches against the Python MASH, the reset bench and
+# the cocotb benches around the model's plant, in Icarus and Verilator. Prints `failures = N`
+# (failed checks of both simulators) and `mash_mismatches = N`; a tool, build or run that cannot
+# finish ends the bench non-zero without figures.
 set -u -o pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
@@ -20,7 +12,7 @@ cd "$WORK" || exit 1
 
 die() { echo "logic: $*" >&2; exit 1; }
 
-for tool in iverilog vvp verilator python3; do
+for tool in iverilog vvp verilator yosys python3; do
     command -v "$tool" >/dev/null 2>&1 || die "missing tool: $tool"
 done
 
@@ -28,9 +20,17 @@ done
 # /usr/local/bin here; /usr/bin holds older ones, Icarus 12 cannot build the bench).
 echo "tools: $(iverilog -V 2>&1 | head -1) | $(verilator --version)"
 
+python3 -c "import cocotb, cocotb_tools.runner" 2>/dev/null || die "cocotb is not installed"
+echo "cocotb $(python3 -c 'import cocotb; print(cocotb.__version__)')"
+
 RTL=("$ROOT/rtl/mash111.sv" "$ROOT/rtl/residue.sv")
+LOGIC=("${RTL[@]}")
+for m in regs seq band_search lock_det tri_gen lms sabspread_logic; do
+    LOGIC+=("$ROOT/rtl/$m.sv")
+done
 TB="$ROOT/tb/tb_mash.sv"
-for f in "${RTL[@]}" "$ROOT/rtl/frac_top.sv" "$TB" "$ROOT/tb/check_mash.py" "$ROOT/model/mash.py"; do
+for f in "${LOGIC[@]}" "$ROOT/rtl/frac_top.sv" "$TB" "$ROOT/tb/check_mash.py" "$ROOT/model/mash.py" \
+         "$ROOT/tb/tb_reset.sv" "$ROOT/tb/run_logic.py"; do
     [ -f "$f" ] || die "missing file: $f"
 done
 
@@ -48,6 +48,15 @@ done
 if ! verilator --lint-only --timing -Wall --top-module tb_mash "${RTL[@]}" "$TB" \
         > lint_tb.log 2>&1; then
     echo "lint of the bench failed:"; sed -n 1,20p lint_tb.log
+    failures=$((failures + 1))
+fi
+if ! verilator --lint-only -Wall --top-module sabspread_logic "${LOGIC[@]}" > lint_logic.log 2>&1; then
+    echo "lint of sabspread_logic failed:"; sed -n 1,20p lint_logic.log
+    failures=$((failures + 1))
+fi
+if ! TMPDIR=/tmp yosys -q -p "read_slang ${LOGIC[*]}; hierarchy -top sabspread_logic; \
+        synth -top sabspread_logic" > yosys.log 2>&1; then
+    echo "Yosys could not synthesise sabspread_logic:"; tail -20 yosys.log
     failures=$((failures + 1))
 fi
 
@@ -99,6 +108,26 @@ python3 "$ROOT/tb/check_mash.py" "${traces[@]}" > check_mash.log 2>&1 \
 sed 's/^/    /' check_mash.log
 mm=$(sed -n 's/^mash_mismatches = \([0-9][0-9]*\)$/\1/p' check_mash.log | tail -1)
 [ -n "$mm" ] || die "check_mash.py printed no total"
+
+# ---- 5. reset bench (Icarus) ------------------------------------------------------------------
+mkdir -p reset
+iverilog -g2012 -Wall -s tb_reset -o reset/tb.vvp "${LOGIC[@]}" "$ROOT/tb/tb_reset.sv" \
+    > reset/build.log 2>&1 || die "Icarus build of the reset bench failed; see $WORK/reset/build.log"
+(cd reset && vvp -n tb.vvp > run.log 2>&1) || die "reset bench crashed; see $WORK/reset/run.log"
+n=$(bench_failures reset/run.log "reset bench") || exit 1
+grep '^reset bench' reset/run.log | sed 's/^/    /'
+failures=$((failures + n))
+
+# ---- 6. cocotb benches around the plant -------------------------------------------------------
+for sim in icarus verilator; do
+    python3 "$ROOT/tb/run_logic.py" "$sim" "cocotb_$sim" > "cocotb_$sim.log" 2>&1 \
+        || { tail -30 "cocotb_$sim.log"; die "cocotb bench in $sim could not run; see $WORK/cocotb_$sim.log"; }
+    n=$(sed -n 's/^cocotb_failures = \([0-9][0-9]*\)$/\1/p' "cocotb_$sim.log" | tail -1)
+    [ -n "$n" ] || die "cocotb bench in $sim printed no total"
+    echo "cocotb $sim: failed checks $n"
+    grep -E '^(CHECK .* FAIL|CASE )' "cocotb_$sim.log" | sed 's/^/    /'
+    failures=$((failures + n))
+done
 
 echo "work folder: $WORK"
 echo "failures = $failures"
