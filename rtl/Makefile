@@ -3,7 +3,10 @@
 #
 #   make sim        Icarus bench tb/tb_mash.sv, then the word-by-word check against model/mash.py
 #   make vsim       the same bench in Verilator (--binary --timing)
-#   make lint       verilator --lint-only -Wall on the RTL (top frac_top) and on the bench
+#   make lint       verilator --lint-only -Wall on the RTL (tops frac_top, sabspread_logic), the bench
+#   make reset      tb/tb_reset.sv in Icarus: no unknown output from reset on
+#   make cocotb     the cocotb benches around the plant in Icarus (cocotb_vl: in Verilator)
+#   make synth      Yosys reads and synthesises sabspread_logic
 #   make cosim      $(BUILD)/frac_top.vvp for d_cosim simulation="ivlng" (Icarus)
 #   make cosim_vl   $(BUILD)/frac_top_vl.so for d_cosim through ngspice's vlnggen (Verilator)
 #   make smoke      benches/cosim_smoke.py in $(BUILD)/smoke (ngspice + Icarus, 200 ns)
@@ -16,11 +19,13 @@ BUILD   ?= $(ROOT)/rtl/build
 RTL     := $(ROOT)/rtl/mash111.sv $(ROOT)/rtl/residue.sv
 TOP     := $(ROOT)/rtl/frac_top.sv
 TB      := $(ROOT)/tb/tb_mash.sv
+LOGIC   := $(RTL) $(addprefix $(ROOT)/rtl/,regs.sv seq.sv band_search.sv lock_det.sv tri_gen.sv \
+           lms.sv sabspread_logic.sv)
 N_INT   ?= 24
 FRAC    ?= 1677722
 DIV_LAT ?= 1
 
-.PHONY: sim vsim lint cosim cosim_vl smoke logic clean
+.PHONY: sim vsim lint reset cocotb cocotb_vl synth cosim cosim_vl smoke logic clean
 
 $(BUILD):
 	mkdir -p $@
@@ -45,6 +50,23 @@ vsim: $(RTL) $(TB) | $(BUILD)
 lint:
 	verilator --lint-only -Wall --top-module frac_top -GDIV_LAT=$(DIV_LAT) $(RTL) $(TOP)
 	verilator --lint-only --timing -Wall --top-module tb_mash $(RTL) $(TB)
+	verilator --lint-only -Wall --top-module sabspread_logic $(LOGIC)
+
+reset: | $(BUILD)
+	iverilog -g2012 -Wall -s tb_reset -o $(BUILD)/tb_reset.vvp $(LOGIC) $(ROOT)/tb/tb_reset.sv
+	cd $(BUILD) && vvp -n tb_reset.vvp | tee reset.log
+	grep -q '^FAILURES 0$$' $(BUILD)/reset.log
+
+cocotb:
+	python3 $(ROOT)/tb/run_logic.py icarus $(BUILD)/cocotb_icarus
+
+cocotb_vl:
+	python3 $(ROOT)/tb/run_logic.py verilator $(BUILD)/cocotb_verilator
+
+synth: | $(BUILD)
+	cd $(BUILD) && TMPDIR=/tmp yosys -p "read_slang $(LOGIC); hierarchy -top sabspread_logic; \
+	    synth -top sabspread_logic; stat" > synth.log
+	tail -5 $(BUILD)/synth.log
 
 cosim: $(BUILD)/frac_top.vvp
 

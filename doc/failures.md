@@ -60,6 +60,27 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   checked for "Unable to open input file" and "mismatched XSPICE" (benches/lib/closedloop.py).
 - **Wrong-edge crossing unseen.** With ideal fixed-phase clocks, taking the CDAC code on the
   wrong reference edge passed. Fix: the RTL bench moves fb -800..+800 ps around ref.
+- **Divider word unknown after reset.** `mash111` resets synchronously on fb, and no fb edge
+  comes while the divider is held, so its word stayed unknown until the first release. Fix: a
+  flop set by div_hold and cleared by the first fb edge resets the modulator and the residue, and
+  the top drives `n_int - 16` (plus the lengthening) until then. The reset bench
+  (tb/tb_reset.sv) checks every pin from the moment reset is asserted.
+- **Search result lost at the hand-over.** The first cut of the band search wrote its result one
+  edge after the sequencer latched the band, so the loop would have been released on the sixth
+  comparison's band. Found in a reading of the code before its first simulation. Fix: the result is
+  written at the sixth decision, three cycles before the search ends.
+- **LMS as specified does not converge.** Around the plant (tt example, spread at 3.0 GHz, 6 ps
+  sampler offset) the gain word stays at 0 from G_PRESET 0 and at 63 from 1023 for 200 us against
+  an ideal of 16.1, and with the CDAC range cut so that calibration cannot succeed it wanders near
+  1 instead of railing at 63, so cal_fail never rises (cases lms_from_low, lms_from_high and
+  cal_fail of the logic bench, both simulators). Cause: the rule G += MU e[n] sgn(r[n-1]) on
+  cycles with abs(r[n]) < 1/64. The ring integrates frequency, so edge n is moved by the
+  uncancelled charge of every earlier edge, and the residue is anticorrelated from one edge to the
+  next, so on the gated cycles sgn(r[n-1]) carries the wrong sign. The offset loop sums early on
+  every cycle, where fb - ref is the residue, so it cannot take out the static phase offset of
+  the gated cycles. model/logic.py mirrors the same rule and shows the same behaviour. Not fixed:
+  the RTL keeps the rule the model mirrors until a regressor and offset loop are chosen that
+  converge in the model (`lms` on signoff/pending); the failing cases stay in the bench.
 
 ## Behavioural loop
 

@@ -27,7 +27,7 @@ yet, except the retimer; each rule is written into the row of the part that will
 
 | case | held for the plan? | state |
 |---|---|---|
-| 1 lock detector keeps lock 2 % off | yes: counts restarted each window read 31 or 32 of 32 at -2 %, inside +-1, so loss never fires below ~3 % | not built yet: `lock_det` row of signoff/pending holds the rule (loss when the accumulated divider-minus-reference count moves by 2 from its value at lock; lock only after it holds still over a window long enough to resolve the allowed error) |
-| 2 static offset rails the LMS | yes: with a constant `early`, the update is a constant times sgn(r[n-1]), whose mean is not zero when r[n] is near 0 | not built yet: `lms` row holds the rule (a slow offset loop trims the sampler until `early` averages zero; the LMS uses only the corrected decision; model convergence with pump, CDAC and sampler offsets). The CDAC's charge at its zero code moves with node A (cdac_charge), and the sampler decides a few ps off the pump's lock point, so such offsets exist in this design |
-| 3 retimer edge has nothing to choose from | yes: no block reports the chain delay | still open, listed under `seq`: the margins show the rising edge never safe and the falling edge safe at every corner run, so a fixed sel = 1 serves today; the capture output that would let the sequencer choose is not built |
-| 4 sixth comparison on the wrong side | yes: raising vtune slows the ring, so a band fast at vmid may need the slower neighbour, and a three-quarter-point comparison of a slow band tells nothing | not built yet: `band_search` row holds the rule (end on the band just slow at vmid, compare again at the quarter point, take the faster neighbour if still slow; a select input and that voltage in `bias`) |
+| 1 lock detector keeps lock 2 % off | yes: counts restarted each window read 31 or 32 of 32 at -2 %, inside +-1, so loss never fires below ~3 % | answered in the RTL: `lock_det` keeps the accumulated divider-minus-reference count, locks after it holds still for 96 cycles and lets go when it moves by 2; its block test in the logic bench (tb/test_lock_det.py) holds lock through +-1 ns of fb wander and loses it 73 cycles after fb goes 2 % slow, and the closed-loop case lock_loss loses and regains lock around the plant |
+| 2 static offset rails the LMS | yes: with a constant `early`, the update is a constant times sgn(r[n-1]), whose mean is not zero when r[n] is near 0 | open (`lms`): the RTL has the offset loop as the rule states (256-cycle windows, limit 32, 5-bit trim, the LMS on the trimmed decision), and its block test passes; around the plant with pump, CDAC and a 6 ps sampler offset the gain stays at whichever rail it starts on (logic bench cases lms_from_low and lms_from_high, doc/failures.md), as in the model |
+| 3 retimer edge has nothing to choose from | yes: no block reports the chain delay | still open, listed under `seq`: the margins show the rising edge never safe and the falling edge safe at every corner run, so `seq` drives a fixed sel = 1; the capture output that would let it choose is not built |
+| 4 sixth comparison on the wrong side | yes: raising vtune slows the ring, so a band fast at vmid may need the slower neighbour, and a three-quarter-point comparison of a slow band tells nothing | answered in the RTL: `band_search` ends on the band just slow at vmid, compares it again at the quarter level (`preset_sel` = 1) and takes the faster neighbour if still slow; the logic bench's cold starts at 20.0, 24.0, 26.4 and with spread end on a band that spans the target. The select input and the quarter level in `bias` are not built in the blocks |

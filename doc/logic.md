@@ -1,0 +1,206 @@
+# Logic
+
+The logic runs the loop from reset to a calibrated, spreading clock. It is synthesisable
+SystemVerilog in `rtl/`, one module a file, under the top `sabspread_logic`. Two clocks drive it:
+the 125 MHz reference (`clk_ref`) and the retimed divider output (`clk_div`, fb). The sequencer,
+band search, lock detector, registers and LMS run on the reference. The triangle, the modulator
+and the divider side of the residue run on fb. Every signal that crosses to the reference is
+taken on its falling edge, half a period away from the fb edges of a locked loop.
+
+| module | clock | job |
+|---|---|---|
+| `seq` | ref | bias wait, band search, release, lock, then LMS and spread; re-search on loss of lock |
+| `band_search` | ref, fb | six frequency comparisons; lengthens the first divisions after every release |
+| `lock_det` | ref, fb | accumulated fb minus ref edge count since release; lock and loss |
+| `regs` | ref | register port |
+| `tri_gen` | fb | fractional word: fixed, parked at mid-profile, or the triangle |
+| `mash111` | fb | MASH 1-1-1 (unchanged, bit-exact with model/mash.py) |
+| `residue` | fb, ref | residue, 6-bit CDAC code and LMS flags (unchanged) |
+| `lms` | ref | sign-sign gain calibration, sampler offset loop, cal_fail |
+
+## Start-up
+
+Reset is asynchronous and active high. From reset the bias is on, node A and vtune are preset to
+vmid, the divider is held and the pump is off. After 25 reference cycles the band search runs
+(240 cycles), then the loop is released on a reference edge: the preset opens, the pump and CDAC
+start and the divider runs with the modulator already at the target mean ratio. The lock
+detector declares lock 96 cycles after the accumulated count last moved. From lock the LMS runs
+when the fraction or the spread is non-zero, and the triangle runs when the spread is enabled. A
+loss of lock sends the sequencer back to the band search.
+
+| state | code | bias_en | preset | pump_en | div_hold |
+|---|---|---|---|---|---|
+| bias wait | 0 | 1 | 1 | 0 | 1 |
+| band search | 1 | 1 | 1 | 0 | per comparison |
+| acquire | 2 | 1 | 0 | 1 | 0 |
+| locked | 3 | 1 | 0 | 1 | 0 |
+
+The pins are registered in `seq`, one cycle behind its state, so they never glitch. `sel` is tied
+to 1 (falling ring edge): the retimer has no capture output to choose from yet, and the falling
+edge is the one with margin at every corner run.
+
+## Band search
+
+Each comparison holds the divider for 4 cycles with the pump off and node A preset (vmid, or the
+quarter level for the sixth), releases it on a reference edge (edge 0), and takes the sampler's
+decision of the pair formed by reference edge 32 and the 32nd fb edge after release, on the
+falling edge that follows. `early` = 1 means the ring is fast at that band. Four spare cycles
+follow, so a comparison takes 40 cycles.
+
+The first five comparisons are a binary search for the slowest band that is fast at vmid
+(`code`). The band just slow at vmid is then `s = min(code + 1, 31)`. The sixth comparison runs
+`s` at the quarter level: if it is still slow there, the search ends on `s - 1` (not below 0),
+otherwise on `s`.
+
+The chain's first division after a release is 16 ring periods, whatever its word. To keep the
+32-edge race unbiased, the next `n_int - 16` divisions are each lengthened by one period on top
+of the modulator's word, so fb edge k lands where it would have with a first division of
+`n_int`. A word issued j div edges after release sets division j + DIV_LAT, so `band_search`
+counts words from the release and adds one while the division it sets is in 2 .. n_int - 15.
+This runs on every release, also the loop's own.
+
+## Lock detector
+
+A Gray-coded count of fb edges, cleared while the divider is held, is taken on the reference
+falling edge and compared with a count of reference edges since release. Their difference A is
+sampled every cycle. Lock is declared when A has not changed for 96 consecutive cycles, and A
+at that moment is kept. Lock is lost when A moves 2 from that value. A steady frequency error
+therefore always ends in a loss (2 % in about 100 cycles), unlike a count restarted each window.
+
+## Fractional path
+
+`tri_gen` gives the modulator its 24-bit word. With the spread off it is FRAC. With the spread on
+it is parked at (SSC_TOP + SSC_BOTTOM) / 2 until lock, and then moves down from there by SSC_STEP
+each division, folding back at either end, so the profile is an exact reflection of a ramp. The
+register defaults give 23.9952 to 23.8872 with N_INT = 23 at 31.5 kHz (913 a step at one step a
+reference period).
+
+The modulator runs whenever the fraction or the spread is non-zero. Its reset is synchronous and
+no fb edge comes while the divider is held, so the top clears it with a flop (`fresh`) that is
+set by `div_hold` and falls on the first fb edge after a release. Until then the divider word is
+the modulator's reset value, `n_int - 16`. The word on the pins is
+`p = clamp(p_mash + lengthen, 0, 15)`. The residue's code reaches the CDAC on the reference
+falling edge before the pair it cancels (DIV_LAT = 2, the transistor chain's pipeline), and the
+code is held at 32 while the pump is off.
+
+## Gain calibration
+
+The gain state G has 10 bits; the CDAC gain word is G[9:4]. G follows the G_PRESET register until
+the loop first locks and then keeps its value, also through a re-search. In the locked state,
+with the fraction or the spread on, a cycle whose residue flag says |r[n]| < 1/64 period updates
+G by MU e[n] sgn(r[n-1]), saturating at 0 and 1023, where e = +1 when fb led ref. The flags of fb
+edge n reach the reference one falling edge before that pair's decision, so the block delays
+them by one cycle and the sign of edge n-1 by two.
+
+The sampler offset loop sums e over windows of 256 cycles and steps `bb_trim` (5-bit signed,
+1 ps a step, saturating) down when the sum exceeds +32 and up when it is below -32. It runs with
+the LMS. `cal_fail` is set when G has been at 0 or 1023 for 4096 consecutive updates and is
+cleared only by reset.
+
+This is the rule that model/logic.py mirrors. It does not converge on the example parameters
+(see "Results").
+
+## Crossings and reset
+
+- The registers used on fb (N_INT, FRAC, SSC_*) are quasi-static: they must be written while the
+  loop is held (bias wait) or accepted with a disturbance. Their paths are false paths.
+- `run` reaches `tri_gen` through two flops on fb.
+- `early` is taken by one flop on the reference falling edge.
+- Every flop of the new modules resets asynchronously. `mash111` and `residue` reset
+  synchronously from `fresh`, and their outputs are masked (`p`) or parked (`cdac_code`) until
+  then, so no pin is unknown from reset on (reset bench).
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | reference, 125 MHz |
+| clk_div | in | 1 | fb, retimed divider output |
+| rst | in | 1 | asynchronous reset, active high |
+| reg_we, reg_addr, reg_wdata | in | 1, 4, 24 | register write, on the reference rising edge |
+| reg_rdata | out | 24 | register read, one cycle after reg_addr |
+| early | in | 1 | sampler: fb led ref |
+| bias_en | out | 1 | bias and ring on |
+| preset | out | 1 | node A and vtune held at the preset level |
+| preset_sel | out | 1 | preset level: 0 vmid, 1 quarter level |
+| pump_en | out | 1 | 0 holds the PFD in reset |
+| div_hold | out | 1 | divider chain reset |
+| band | out | 5 | ring band, higher is slower |
+| p | out | 4 | divider word, N = 16 + p, changes just after fb |
+| cdac_code | out | 6 | CDAC code, offset binary, changes on the reference falling edge |
+| cdac_gain | out | 6 | CDAC gain word, 16 = x1 |
+| bb_trim | out | 5 | sampler threshold trim, signed, 1 ps a step |
+| sel | out | 1 | retimer edge, 1 = falling |
+| locked, cal_fail | out | 1, 1 | status |
+
+Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
+
+## Register map
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x0 | N_INT | 4:0 | 24 | integer part of the ratio |
+| 0x1 | FRAC | 23:0 | 0 | fractional part, / 2^24 |
+| 0x2 | SSC_EN | 0 | 0 | spread on |
+| 0x3 | SSC_TOP | 23:0 | 16696685 | top of the triangle (0.9952) |
+| 0x4 | SSC_BOTTOM | 23:0 | 14884732 | bottom of the triangle (0.8872) |
+| 0x5 | SSC_STEP | 15:0 | 913 | triangle step a division |
+| 0x6 | MU | 3:0 | 8 | LMS step, in G units |
+| 0x7 | G_PRESET | 9:0 | 256 | LMS gain state until the first lock (word 16) |
+| 0x8 | BAND_OVR | 5, 4:0 | 0, 0 | bit 5 skips the search and uses bits 4:0 |
+| 0x9 | STATUS | 19:0 | | read only, below |
+
+| STATUS bits | field |
+|---|---|
+| 1:0 | state |
+| 6:2 | band |
+| 12:7 | CDAC gain word |
+| 13 | locked |
+| 14 | cal_fail |
+| 19:15 | bb_trim |
+
+## Benches
+
+`benches/logic.sh` (the `logic` command bench, `make logic` in rtl/) runs, in order: Verilator
+lint of both tops and the MASH bench, the Python MASH self-test, Yosys read-in and synthesis of
+`sabspread_logic`, the MASH bench in Icarus and Verilator with DIV_LAT 1 and 2 and its word-by-word
+comparison, the reset bench in Icarus, and the cocotb benches in Icarus and then Verilator. It
+prints `failures` (every failed check of both simulators) and `mash_mismatches`.
+
+The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have two block tests and eight
+closed-loop cases. The block tests drive `lms` with random flags and decisions against a
+cycle-by-cycle reference of its rules (the gating test), and `lock_det` with ideal clocks. The
+closed-loop cases put `sabspread_logic` around the model's plant (`model/plant.py`, parameters
+from tests/cases/model_params_tt.json): each ref and fb rising edge comes from the plant, the
+logic's pins go back to its controls after every edge, the divider words go back through
+`set_modulus` so that a word shapes the fb edge DIV_LAT edges later, and the plant's `early`
+goes to the logic. The plant takes the CDAC code at the first edge of a pair, so when a
+reference falling edge comes before the plant's next edge the bench clocks the logic with it
+first, using a copy of the plant to look ahead. At start-up the bench measures how many
+divisions the plant itself adds between `set_modulus` and its effect and shortens its own
+pipeline by that.
+
+| case | plant and setting | checks |
+|---|---|---|
+| cold_20_0, cold_24_0, cold_26_4 | tt example | band spans the target over the window, lock within 5 us, mean ring frequency within 100 ppm over the last 1 us of 2 us after lock, no loss, vtune in the window |
+| cold_spread | tt, spread at 3.0 GHz | the same, mean over one triangle, swing of 64-cycle means within 10 % of the programmed 4511 ppm |
+| lms_from_low, lms_from_high | tt with a 6 ps sampler offset, spread at 3.0 GHz, G_PRESET 0 and 1023 | gain word within 2 of the ideal at the end of 200 us and from then on, trim off its rails, no cal_fail, no loss |
+| lock_loss | tt, 24.1 | ring pushed six bands slow until lock is lost: loss, re-search, lock again, within 100 ppm |
+| cal_fail | tt with the CDAC gain range cut to x0.95..x1.05 and its LSB to 0.4, ratio 24.5 | cal_fail set with the gain word at 63, and kept |
+
+## Results
+
+From `make logic` on the example tt parameters, on the commit that added this page; both
+simulators give the same checks.
+
+| check | result |
+|---|---|
+| lint, Yosys, MASH bench, reset bench | pass; mash_mismatches = 0 |
+| block tests | pass: no gain move without a residue flag; lock on edge 96; lost 73 cycles after fb went 2 % slow |
+| cold starts | pass: bands 14, 10, 8 and 10; lock declared at 2.90 us; -0.2, -0.3, -4.6 ppm; spread -5.6 ppm, 4441 ppm swing |
+| lock_loss | pass: lost 72 ns after the push, lock again 2.71 us after the loss, -1.3 ppm |
+| lms_from_low, lms_from_high | fail: the gain word stays at 0 and at 63 for 200 us (ideal 16.1) |
+| cal_fail | fail: the gain word wanders near 1 instead of railing at 63; cal_fail stays 0 |
+
+failures = 10, five in each simulator, all from the LMS. The LMS follows the plan's rule, and
+the model's own mirror of it shows the same behaviour (doc/failures.md, "Logic").
