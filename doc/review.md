@@ -22,8 +22,9 @@ doc/results.md, each with the run that made it.
 
 ## Second review (cases 1-4)
 
-Each case was read against the plan and held for it. None of the logic it concerns is built
-yet, except the retimer; each rule is written into the row of the part that will carry it.
+Each case was read against the plan and held for it. The logic each case concerns is built in
+rtl/, except the retimer's capture output; what is still open is written into the row of the part
+that carries it.
 
 | case | held for the plan? | state |
 |---|---|---|
