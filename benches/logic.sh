@@ -1,8 +1,4 @@
 #!/usr/bin/env bash
-# The logic's command bench: lint, the MASH benches against the Python MASH, the reset bench and
-# the cocotb benches around the model's plant, in Icarus and Verilator. Prints `failures = N`
-# (failed checks of both simulators) and `mash_mismatches = N`; a tool, build or run that cannot
-# finish ends the bench non-zero without figures.
 set -u -o pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"

@@ -1,6 +1,5 @@
+// Band search by six races of 32 divider edges against 32 reference edges.
 `timescale 1ps/1ps
-// Band search: five binary comparisons at vmid and a sixth at the quarter level, each a race of
-// 32 divider edges against 32 reference edges.
 module band_search #(
     parameter int DIV_LAT = 2            // div edges from a p word to the fb edge it shapes
 ) (

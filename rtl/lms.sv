@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // Sign-sign LMS of the canceller gain, gated by the residue, with the sampler offset loop.
+`timescale 1ps/1ps
 module lms (
     input  logic              clk,       // reference clock
     input  logic              rst,       // asynchronous, active high

@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // Lock detector on the accumulated difference of divider and reference edges since release.
+`timescale 1ps/1ps
 module lock_det (
     input  logic       clk_ref,
     input  logic       clk_div,

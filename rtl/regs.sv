@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // Control and status registers of the loop, written and read on the reference clock.
+`timescale 1ps/1ps
 module regs (
     input  logic        clk,             // reference clock
     input  logic        rst,             // asynchronous, active high

@@ -1,5 +1,5 @@
+// Logic of the spread-spectrum clock, from reset to a calibrated, spreading loop.
 `timescale 1ps/1ps
-// Logic of the spread-spectrum clock: sequencer, band search, lock detector, registers, triangle, modulator, residue and gain calibration.
 module sabspread_logic #(
     parameter int DIV_LAT = 2            // div edges from a p word to the fb edge it shapes
 ) (

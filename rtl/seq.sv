@@ -1,5 +1,5 @@
+// Start-up sequencer that brings the loop from reset to lock, and back after a loss.
 `timescale 1ps/1ps
-// Start-up sequencer of the loop: bias wait, band search, release, lock, then calibration and spread.
 module seq (
     input  logic       clk,              // reference clock
     input  logic       rst,              // asynchronous, active high

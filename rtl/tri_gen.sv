@@ -1,5 +1,5 @@
-`timescale 1ps/1ps
 // Triangular down-spread of the fractional word, stepped once a division.
+`timescale 1ps/1ps
 module tri_gen (
     input  logic        clk,             // div clock
     input  logic        rst,             // asynchronous, active high

@@ -1,6 +1,3 @@
-"""Closes the loop between sabspread_logic (in the simulator, through cocotb) and the model's
-plant: every ref and fb rising edge comes from Plant.next_event(), the logic's pins go back to
-the plant's controls, and the sampler's decision goes to the logic."""
 import copy
 import os
 import pathlib
@@ -46,11 +43,9 @@ def clone(plant):
 
 
 def modulus_latency(params):
-    """Divisions between set_modulus() after an fb edge and the division it lengthens.
-
-    0 means the division that edge starts (the plant contract); the bench shortens its own
-    divider pipeline by what the plant adds, so that a p word shapes fb edge DIV_LAT edges later.
-    """
+    """Divisions the plant itself adds between set_modulus() after an fb edge and the division
+    it sets: 0 when it sets the division that edge starts. The bench shortens its own divider
+    pipeline by that, so that a p word shapes the fb edge DIV_LAT edges later."""
     plant = Plant(params, seed=1)
     plant.bias_en = True
     plant.preset = True
@@ -73,7 +68,9 @@ def modulus_latency(params):
 
 
 class LoopBench:
-    """One closed-loop run from reset."""
+    """sabspread_logic around the plant: every ref and fb rising edge comes from
+    Plant.next_event(), the logic's pins go to the plant's controls after each edge, the divider
+    words go back through set_modulus() and the plant's early goes to the logic."""
 
     def __init__(self, dut, params, seed=1, latency=0):
         self.dut = dut

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Builds and runs the cocotb benches of the logic in one simulator.
-
-Usage: run_logic.py icarus|verilator WORKDIR [CASE ...]
-
-Prints one line per check and `cocotb_failures = N`: failed checks plus cases that stopped on an
-error. Exits non-zero when the simulator or cocotb cannot build or run, or when a case is
-missing from the results.
-"""
 import os
 import pathlib
 import sys
@@ -25,12 +17,13 @@ BENCHES = [
     ("lms", "test_lms", [ROOT / "rtl" / "lms.sv"], ["lms_gating"]),
     ("lock_det", "test_lock_det", [ROOT / "rtl" / "lock_det.sv"], ["lock_detector"]),
     ("sabspread_logic", "test_logic", RTL,
-     ["cold_20_0", "cold_24_0", "cold_26_4", "cold_spread", "lms_from_low", "lms_from_high",
-      "lock_loss", "cal_fail"]),
+     ["cold_20_0", "cold_24_0", "cold_26_4", "cold_spread", "search_sweep", "lms_from_low",
+      "lms_from_high", "lock_loss", "cal_fail"]),
 ]
 
 
 def run(sim, work, only):
+    """Failed checks plus cases stopped on an error, or None when a bench could not run."""
     runner_lib.MAX_PARALLEL_BUILD_JOBS = 1
     work = pathlib.Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -88,7 +81,7 @@ def run(sim, work, only):
 
 def main(argv):
     if len(argv) < 3 or argv[1] not in ("icarus", "verilator"):
-        print(__doc__)
+        print("usage: run_logic.py icarus|verilator WORKDIR [CASE ...]")
         return 2
     n = run(argv[1], argv[2], set(argv[3:]))
     if n is None:

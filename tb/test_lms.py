@@ -1,5 +1,3 @@
-"""RTL test of the LMS block alone: the gain moves only on cycles whose residue flag is set,
-by the sign rule, and the sampler offset loop and cal_fail follow their counts."""
 import os
 import random
 

@@ -1,5 +1,3 @@
-"""RTL test of the lock detector alone, with ideal clocks: lock after 96 still cycles, held with
-fb wandering +-1 ns, and lost when fb runs 2 % slow (the second review's case 1)."""
 import os
 
 import cocotb

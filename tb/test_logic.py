@@ -1,8 +1,3 @@
-"""Closed-loop cases of sabspread_logic around the model's plant (cocotb).
-
-Every case writes its checks to $LOGIC_CHECKS, one line each: `CHECK case name PASS|FAIL detail`.
-A failed check does not stop the case; an exception does, and cocotb reports the case failed.
-"""
 import os
 
 import cocotb
@@ -15,6 +10,8 @@ GAIN_TOLERANCE = 2               # gain words from the ideal after calibration
 
 
 class Checks:
+    """One line a check in $LOGIC_CHECKS; a failed check does not stop the case."""
+
     def __init__(self, case):
         self.case = case
         self.lines = []
@@ -63,6 +60,14 @@ def band_reaches(params, band, target):
     return f_lo <= target <= f_hi, f_lo, f_hi
 
 
+def model_band(record, ratio=None):
+    """Band the Python mirror of the logic (model/logic.py) releases on, around the same plant."""
+    from model.loop import ratio_loop, spread_loop
+    loop = spread_loop(record) if ratio is None else ratio_loop(record, ratio)
+    loop.run_while(lambda: loop.logic.state in ("bias", "search"), 2000)
+    return loop.logic.band
+
+
 def locked_now(bench):
     return bench.out["locked"] == 1
 
@@ -70,6 +75,7 @@ def locked_now(bench):
 async def cold_start(dut, case, writes, ratio, settle=2e-6, spread=None):
     checks = Checks(case)
     record = ld.params_record()
+    mirror = model_band(record, None if spread else ratio)
     bench = await start(dut, record, writes)
     params = bench.params
     target = bench.target(ratio)
@@ -82,6 +88,7 @@ async def cold_start(dut, case, writes, ratio, settle=2e-6, spread=None):
         ok, f_lo, f_hi = band_reaches(params, band, target)
         checks.check("band_reach", ok, f"target {target/1e9:.4f} GHz, band {band} spans "
                      f"{f_lo/1e9:.4f}-{f_hi/1e9:.4f} GHz over the window")
+        checks.check("band_mirror", band == mirror, f"RTL band {band}, model/logic.py band {mirror}")
     checks.check("lock", lock_t is not None and lock_t <= LOCK_LIMIT,
                  f"lock declared at {lock_t*1e6:.3f} us" if lock_t else "no lock")
     if lock_t is None:
@@ -260,4 +267,27 @@ async def lock_loss(dut):
         t_end = bench.freq_log[-1][0]
         ppm = (bench.mean_freq(t_end - 1e-6, t_end) / target - 1) * 1e6
         checks.check("freq", abs(ppm) <= PPM_LIMIT, f"{ppm:+.1f} ppm over the last 1 us")
+    checks.close(dut)
+
+
+# ---- band search over the range ----
+
+@cocotb.test()
+async def search_sweep(dut):
+    """Nine targets over 2.5-3.3 GHz: the band the RTL releases on against the model's mirror."""
+    checks = Checks("search_sweep")
+    record = ld.params_record()
+    for ratio in (20.0, 20.9, 21.7, 22.6, 23.4, 24.3, 25.1, 26.0, 26.4):
+        writes, exact = ratio_writes(ratio)
+        bench = await start(dut, record, writes)
+        await bench.run(400, stop=lambda b: bool(b.release_band))
+        band = bench.release_band[0] if bench.release_band else None
+        mirror = model_band(record, exact)
+        if band is None:
+            checks.check(f"band_{ratio}", False, "no release within 400 cycles")
+            continue
+        ok, f_lo, f_hi = band_reaches(bench.params, band, bench.target(exact))
+        checks.check(f"band_{ratio}", ok and band == mirror,
+                     f"band {band} (model/logic.py {mirror}) spans {f_lo/1e9:.4f}-"
+                     f"{f_hi/1e9:.4f} GHz, target {bench.target(exact)/1e9:.4f} GHz")
     checks.close(dut)
