@@ -167,7 +167,7 @@ lint of both tops and the MASH bench, the Python MASH self-test, Yosys read-in a
 comparison, the reset bench in Icarus, and the cocotb benches in Icarus and then Verilator. It
 prints `failures` (every failed check of both simulators) and `mash_mismatches`.
 
-The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have two block tests and eight
+The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have two block tests and nine
 closed-loop cases. The block tests drive `lms` with random flags and decisions against a
 cycle-by-cycle reference of its rules (the gating test), and `lock_det` with ideal clocks. The
 closed-loop cases put `sabspread_logic` around the model's plant (`model/plant.py`, parameters
@@ -182,8 +182,9 @@ pipeline by that.
 
 | case | plant and setting | checks |
 |---|---|---|
-| cold_20_0, cold_24_0, cold_26_4 | tt example | band spans the target over the window, lock within 5 us, mean ring frequency within 100 ppm over the last 1 us of 2 us after lock, no loss, vtune in the window |
+| cold_20_0, cold_24_0, cold_26_4 | tt example | band spans the target over the window and equals the band of model/logic.py around the same plant, lock within 5 us, mean ring frequency within 100 ppm over the last 1 us of 2 us after lock, no loss, vtune in the window |
 | cold_spread | tt, spread at 3.0 GHz | the same, mean over one triangle, swing of 64-cycle means within 10 % of the programmed 4511 ppm |
+| search_sweep | tt, nine ratios 20.0 to 26.4 | band spans the target and equals the model's |
 | lms_from_low, lms_from_high | tt with a 6 ps sampler offset, spread at 3.0 GHz, G_PRESET 0 and 1023 | gain word within 2 of the ideal at the end of 200 us and from then on, trim off its rails, no cal_fail, no loss |
 | lock_loss | tt, 24.1 | ring pushed six bands slow until lock is lost: loss, re-search, lock again, within 100 ppm |
 | cal_fail | tt with the CDAC gain range cut to x0.95..x1.05 and its LSB to 0.4, ratio 24.5 | cal_fail set with the gain word at 63, and kept |
@@ -197,10 +198,12 @@ simulators give the same checks.
 |---|---|
 | lint, Yosys, MASH bench, reset bench | pass; mash_mismatches = 0 |
 | block tests | pass: no gain move without a residue flag; lock on edge 96; lost 73 cycles after fb went 2 % slow |
-| cold starts | pass: bands 14, 10, 8 and 10; lock declared at 2.90 us; -0.2, -0.3, -4.6 ppm; spread -5.6 ppm, 4441 ppm swing |
+| cold starts | pass: bands 14, 10, 8 and 10, as the model's; lock declared at 2.90 us; -0.2, -0.3, -4.6 ppm; spread -5.6 ppm, 4441 ppm swing |
+| search_sweep | pass: all nine bands span their target and equal the model's |
 | lock_loss | pass: lost 72 ns after the push, lock again 2.71 us after the loss, -1.3 ppm |
 | lms_from_low, lms_from_high | fail: the gain word stays at 0 and at 63 for 200 us (ideal 16.1) |
 | cal_fail | fail: the gain word wanders near 1 instead of railing at 63; cal_fail stays 0 |
 
-failures = 10, five in each simulator, all from the LMS. The LMS follows the plan's rule, and
-the model's own mirror of it shows the same behaviour (doc/failures.md, "Logic").
+failures = 8, four in each simulator, all from the LMS. The RTL follows the rule of
+model/logic.py, and the model shows the same behaviour (doc/failures.md, "Logic"). The whole
+bench took 3 min 50 s of one core.
