@@ -22,8 +22,9 @@ taken on its falling edge, half a period away from the fb edges of a locked loop
 
 Reset is asynchronous and active high. From reset the bias is on, node A and vtune are preset to
 vmid, the divider is held and the pump is off. After 25 reference cycles the band search runs
-(240 cycles), then the loop is released on a reference edge: the preset opens, the pump and CDAC
-start and the divider runs with the modulator already at the target mean ratio. The lock
+(240 cycles, and one more each to start it and to register the pins). The loop is then released
+on a reference edge. The preset opens, the pump and CDAC start and the divider runs with the
+modulator already at the target mean ratio. The lock
 detector declares lock 96 cycles after the accumulated count last moved. From lock the LMS runs
 when the fraction or the spread is non-zero, and the triangle runs when the spread is enabled. A
 loss of lock sends the sequencer back to the band search.
@@ -65,7 +66,8 @@ A Gray-coded count of fb edges, cleared while the divider is held, is taken on t
 falling edge and compared with a count of reference edges since release. Their difference A is
 sampled every cycle. Lock is declared when A has not changed for 96 consecutive cycles, and A
 at that moment is kept. Lock is lost when A moves 2 from that value. A steady frequency error
-therefore always ends in a loss (2 % in about 100 cycles), unlike a count restarted each window.
+therefore always ends in a loss (2 % in 73 cycles in the block test), unlike a count restarted
+each window.
 
 ## Fractional path
 
