@@ -25,9 +25,9 @@ vmid, the divider is held and the pump is off. After 25 reference cycles the ban
 (240 cycles, and one more each to start it and to register the pins). The loop is then released
 on a reference edge. The preset opens, the pump and CDAC start and the divider runs with the
 modulator already at the target mean ratio. The lock detector declares lock 96 cycles after the
-accumulated count last moved. From lock the LMS runs when the fraction or the spread is non-
-zero, and the triangle runs when the spread is enabled. A loss of lock sends the sequencer back
-to the band search.
+accumulated count last moved. From lock the LMS runs when the fraction or the spread is
+non-zero, and the triangle runs when the spread is enabled. A loss of lock sends the sequencer
+back to the band search.
 
 | state | code | bias_en | preset | pump_en | div_hold |
 |---|---|---|---|---|---|
