@@ -28,7 +28,7 @@ pytest:
 	python3 -m pytest -q tests
 
 rtl:
-	$(MAKE) -C rtl sim
+	$(MAKE) -C rtl sim reset
 
 signoff: netlist
 	signoff run $(CONFIG)
