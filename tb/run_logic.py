@@ -16,6 +16,7 @@ DIV_LAT = 2
 BENCHES = [
     ("lms", "test_lms", [ROOT / "rtl" / "lms.sv"], ["lms_gating"]),
     ("lock_det", "test_lock_det", [ROOT / "rtl" / "lock_det.sv"], ["lock_detector"]),
+    ("tri_gen", "test_tri_gen", [ROOT / "rtl" / "tri_gen.sv"], ["triangle"]),
     ("sabspread_logic", "test_logic", RTL,
      ["cold_20_0", "cold_24_0", "cold_26_4", "cold_spread", "search_sweep", "lms_from_low",
       "lms_from_high", "lock_loss", "cal_fail"]),

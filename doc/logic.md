@@ -169,9 +169,10 @@ lint of both tops and the MASH bench, the Python MASH self-test, Yosys read-in a
 comparison, the reset bench in Icarus, and the cocotb benches in Icarus and then Verilator. It
 prints `failures` (every failed check of both simulators) and `mash_mismatches`.
 
-The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have two block tests and nine
+The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have three block tests and nine
 closed-loop cases. The block tests drive `lms` with random flags and decisions against a
-cycle-by-cycle reference of its rules (the gating test), and `lock_det` with ideal clocks. The
+cycle-by-cycle reference of its rules (the gating test), `lock_det` with ideal clocks, and
+`tri_gen` against the triangle of model/logic.py word by word. The
 closed-loop cases put `sabspread_logic` around the model's plant (`model/plant.py`, parameters
 from tests/cases/model_params_tt.json): each ref and fb rising edge comes from the plant, the
 logic's pins go back to its controls after every edge, the divider words go back through
@@ -199,7 +200,7 @@ simulators give the same checks.
 | check | result |
 |---|---|
 | lint, Yosys, MASH bench, reset bench | pass; mash_mismatches = 0 |
-| block tests | pass: no gain move without a residue flag; lock on edge 96; lost 73 cycles after fb went 2 % slow |
+| block tests | pass: no gain move without a residue flag; lock on edge 96; lost 73 cycles after fb went 2 % slow; 9998 triangle words equal to the model's |
 | cold starts | pass: bands 14, 10, 8 and 10, as the model's; lock declared at 2.90 us; -0.2, -0.3, -4.6 ppm; spread -5.6 ppm, 4441 ppm swing |
 | search_sweep | pass: all nine bands span their target and equal the model's |
 | lock_loss | pass: lost 72 ns after the push, lock again 2.71 us after the loss, -1.3 ppm |
