@@ -209,4 +209,4 @@ simulators give the same checks.
 
 failures = 8, four in each simulator, all from the LMS. The RTL follows the rule of
 model/logic.py, and the model shows the same behaviour (doc/failures.md, "Logic"). The whole
-bench took 3 min 50 s of one core.
+bench took 4 min 26 s of CPU on one core (5 min 34 s of wall time on the shared machine).
