@@ -51,8 +51,10 @@ def modulus_latency(params):
     plant.preset = True
     plant.band = 16
     plant.set_modulus(16)
-    while plant.freq() == 0.0 or plant.t < 2 * plant.period + plant.p.bias_settle:
-        plant.next_event()
+    refs = 0
+    while plant.freq() == 0.0 or refs < 2:
+        if plant.next_event()[0] == "ref" and plant.freq() > 0.0:
+            refs += 1
     plant.div_hold = False
     times = []
     while len(times) < 6:
