@@ -151,7 +151,8 @@ built yet are on ``signoff/pending`` under the key given here.
      - medium
      - Loss when the accumulated divider-minus-reference count moves by 2 from its value at
        lock; lock after it has held still for 96 reference cycles.
-     - The logic bench's loss-and-regain case.
+     - The lock detector's block test (tb/test_lock_det.py: lock held through +-1 ns of fb
+       wander, lost after fb went 2 % slow) and the logic bench's loss-and-regain case.
    * - C2
      - A static charge offset makes ``early`` constant near the lock point; the update is then
        a constant times sgn(r[n-1]) and the LMS drifts.
@@ -173,5 +174,6 @@ built yet are on ``signoff/pending`` under the key given here.
      - medium
      - End the search on the band just slow at vmid, compare again at the quarter point and
        take the faster neighbour if it is still slow there.
-     - The model's target sweep; the logic bench's cold starts. The preset level select is
-       not in the transistor blocks yet (``signoff/pending``).
+     - The logic bench's nine-target band-search sweep and cold starts (tb/test_logic.py), the
+       model's target sweep. The preset level select is not in the transistor blocks yet
+       (``signoff/pending``).
