@@ -1,125 +1,101 @@
-#!/usr/bin/env python3
-"""cp_match: charge-pump up/dn currents and mismatch over node A's window plus swing.
+import pathlib
+import sys
 
-Usage: HEADER=corner_header.sp [NETLIST=netlist_with_cp.sp] python3 benches/cp_match.py
-       (or --header FILE --netlist FILE; --corner tt|ss_hot|ss_cold|ff_cold|ff_hot writes the
-       dev header of that corner). Runs ngspice (one thread) on benches/cp_match.sp in a fresh
-       folder, computes the currents from the wrdata output and exits 1 when a simulation fails
-       or the mismatch exceeds 3 %: settled (matching loop at node A's voltage) over
-       0.09 .. vdd-0.14 V, and held (loop at va0 in 0.15 .. vdd-0.20 V, node A at va0 +-60 mV).
-"""
-import argparse, os, re, shutil, subprocess, sys, tempfile
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-CORNERS = {  # process, vdd, temp, rfac, cfac (project rules)
-    'tt': ('TT', 0.700, 25, 1.0, 1.0), 'ss_hot': ('SS', 0.665, 125, 1.2, 1.2),
-    'ss_cold': ('SS', 0.665, -40, 0.8, 1.2), 'ff_cold': ('FF', 0.735, -40, 0.8, 0.8),
-    'ff_hot': ('FF', 0.735, 125, 1.2, 0.8)}
-LIMIT_PCT = 3.0
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+from bench import Corner, BenchError, run_ngspice, emit, main_guard  # noqa: E402
+import measure  # noqa: E402
+
+POINTS = 9       # settled points across the control window, ends and middle included
+SWING = 0.06     # node A's in-cycle swing beyond the window and within a cycle
+T_STOP = 5e-9
+
+# windows (s): idle, up alone, dn alone
+IDLE = (1.5e-9, 1.88e-9)
+UP = (2.3e-9, 2.6e-9)
+DN = (3.3e-9, 3.6e-9)
 
 
-def fail(msg):
-    print('FAIL:', msg)
-    sys.exit(1)
+def deck(c, settled, window):
+    """Node A sits at va0 from the operating point, steps by dv at 1.9 ns, then up alone
+    2.0-2.6 ns, dn alone 3.0-3.6 ns, both 4.0-4.6 ns. ibias is an ideal 20 uA sink."""
+    runs = [(v, 0.0) for v in settled] + [(v, d) for v in window for d in (-SWING, SWING)]
+    loop = "\n".join(
+        f"alterparam va0 = {v:.4f}\nalterparam dv = {d:.4f}\nreset\nrun\n"
+        f"wrdata cpm_{k}.txt i(va)" for k, (v, d) in enumerate(runs))
+    return runs, f"""* cp_match: pump up and dn currents over node A's window
+.include {c.header}
+.include {c.netlist}
+.param va0=0.3 dv=0
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ib ibias 0 20u
+vm vmid 0 {{vdd/2-0.025}}
+vpre preset 0 0
+va a 0 pwl(0 {{va0}} 1.9n {{va0}} 1.92n {{va0+dv}} 6n {{va0+dv}})
+vu up 0 pwl(0 0 2n 0 2.02n {{vdd}} 2.6n {{vdd}} 2.62n 0 4n 0 4.02n {{vdd}} 4.6n {{vdd}} 4.62n 0)
+vub upb 0 pwl(0 {{vdd}} 2n {{vdd}} 2.02n 0 2.6n 0 2.62n {{vdd}} 4n {{vdd}} 4.02n 0 4.6n 0 4.62n {{vdd}})
+vd dn 0 pwl(0 0 3n 0 3.02n {{vdd}} 3.6n {{vdd}} 3.62n 0 4n 0 4.02n {{vdd}} 4.6n {{vdd}} 4.62n 0)
+vdb dnb 0 pwl(0 {{vdd}} 3n {{vdd}} 3.02n 0 3.6n 0 3.62n {{vdd}} 4n {{vdd}} 4.02n 0 4.6n 0 4.62n {{vdd}})
+Xcp up upb dn dnb a vmid preset ibias vdd vss cp
+.tran 2p {T_STOP:.3e} 0 10p
+.control
+{loop}
+.endc
+.end
+"""
 
 
-def setup(args, blocks, deck):
-    run = args.dir or tempfile.mkdtemp(prefix=os.path.splitext(deck)[0] + '_')
-    os.makedirs(run, exist_ok=True)
-    header = args.header or os.environ.get('HEADER')
-    if not header and args.corner:
-        p, v, t, rf, cf = CORNERS[args.corner]
-        header = os.path.join(run, 'corner_header.sp')
-        with open(header, 'w') as f:
-            f.write(f'.include {os.environ["PDK_ROOT"]}/asap7/models/ngspice/7nm_{p}.pm\n.temp {t}\n'
-                    f'.param vdd={v}\n.param rfac={rf}\n.param cfac={cf}\n.param wl=1\n')
-    if not header or not os.path.isfile(header):
-        fail('no corner header (HEADER, --header or --corner)')
-    netlist = args.netlist or os.environ.get('NETLIST')
-    if not netlist:
-        netlist = os.path.join(run, 'blocks_netlist.sp')
-        with open(netlist, 'w') as f:
-            for b in blocks:
-                f.write(open(os.path.join(ROOT, 'blocks', b + '.sp')).read() + '\n')
-    if not os.path.isfile(netlist):
-        fail('netlist not found: ' + netlist)
-    shutil.copy(header, os.path.join(run, 'header.sp'))
-    shutil.copy(netlist, os.path.join(run, 'netlist.sp'))
-    with open(os.path.join(run, '.spiceinit'), 'w') as f:
-        f.write(f'osdi {os.environ["PDK_ROOT"]}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n')
-    vdd = None
-    for line in open(header):
-        m = re.match(r'\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)', line)
-        if m:
-            vdd = float(m.group(1))
-    if vdd is None:
-        fail('header has no .param vdd')
-    return run, vdd
+def currents(path):
+    t, (i,) = measure.read_wrdata(path, ncols=1)
+    if t[-1] < 0.999 * T_STOP or not np.all(np.isfinite(i)):
+        raise BenchError(f"{path.name}: the run does not cover {T_STOP:.1e} s or holds NaN")
 
+    def mean(window):
+        m = (t >= window[0]) & (t <= window[1])
+        return np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])
 
-def ngspice(run, deckfile):
-    r = subprocess.run(['ngspice', '-b', deckfile], cwd=run, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    open(os.path.join(run, deckfile + '.log'), 'w').write(log)
-    bad = [l for l in log.splitlines()
-           if re.search(r'(?i)(^error|fatal|abort|timestep too small|singular matrix|no such)', l)]
-    if r.returncode != 0 or bad:
-        fail(f'ngspice rc={r.returncode}: ' + '; '.join(bad[:5]))
-    return log
+    base = mean(IDLE)
+    i_up = -(mean(UP) - base)   # up sinks from node A
+    i_dn = mean(DN) - base      # dn sources into node A
+    if i_up <= 0 or i_dn <= 0:
+        raise BenchError(f"{path.name}: no pump current (up {i_up:.3g} A, dn {i_dn:.3g} A)")
+    return i_up, i_dn
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument('--header'); ap.add_argument('--netlist'); ap.add_argument('--corner')
-    ap.add_argument('--dir')
-    args = ap.parse_args()
-    run, vdd = setup(args, ['cp'], 'cp_match')
-    lo, hi = 0.15, vdd - 0.20
-    vlist = [round(x, 3) for x in np.linspace(lo, hi, 8)]
-    edges = [round(lo - 0.06, 3), round(hi + 0.06, 3)]  # swing extremes, matching loop settled there
-    deck = open(os.path.join(HERE, 'cp_match.sp')).read().replace('ELIST', ' '.join(map(str, edges))).replace('VLIST', ' '.join(map(str, vlist)))
-    open(os.path.join(run, 'cp_match.sp'), 'w').write(deck)
-    ngspice(run, 'cp_match.sp')
-    print(f'corner header vdd={vdd}; window {lo:.3f} .. {hi:.3f} V, swing +-60 mV; run dir {run}')
-    print('settled: matching loop settled at va (dv = 0); held: loop settled at va0, node A stepped')
-    print('by dv 0.1 ns before the pulses (the in-cycle swing, which the loop does not follow).')
-    print(' va0    dv     va     I_up(sink)  I_dn(source)  mismatch  both-on net  case')
-    worst_set, worst_held, icp = 0.0, 0.0, []
-    for v in edges + vlist:
-        for d in ((0,) if v in edges else (-0.06, 0, 0.06)):
-            fn = os.path.join(run, f'cpm_{v}_{d if d else 0}.txt')
-            if not os.path.isfile(fn):
-                fail('missing ' + fn)
-            x = np.loadtxt(fn)
-            if x.ndim != 2 or x.shape[0] < 100 or x[-1, 0] < 4.99e-9 or not np.all(np.isfinite(x)):
-                fail('short or broken run ' + fn)
-            t, i = x[:, 0], x[:, 1]
-            def avg(t0, t1):
-                m = (t >= t0) & (t <= t1)
-                return np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])
-            base = avg(1.5e-9, 1.88e-9)  # idle (leakage), removed from the pulse windows
-            iup = -(avg(2.3e-9, 2.6e-9) - base)   # up sinks: current out of node a
-            idn = avg(3.3e-9, 3.6e-9) - base      # dn sources
-            both = avg(4.3e-9, 4.6e-9) - base
-            mis = 200 * (idn - iup) / (idn + iup)
-            case = 'settled' if d == 0 else 'held'
-            if d == 0:
-                worst_set = max(worst_set, abs(mis))
-                icp += [iup, idn]
-            else:
-                worst_held = max(worst_held, abs(mis))
-            print(f'{v:.3f} {d:+.2f} {v+d:.3f}  {iup*1e6:8.2f} uA  {idn*1e6:8.2f} uA  {mis:+7.2f} %  {both*1e6:+7.2f} uA  {case}')
-    print(f'icp_min_ua {min(icp)*1e6:.2f}  icp_max_ua {max(icp)*1e6:.2f}  (settled, {edges[0]} .. {edges[1]} V)')
-    print(f'mismatch_settled_pct {worst_set:.2f}  ({edges[0]} .. {edges[1]} V, limit {LIMIT_PCT})')
-    print(f'mismatch_held_swing_pct {worst_held:.2f}  ({lo:.3f} .. {hi:.3f} V +-60 mV, limit {LIMIT_PCT})')
-    if not (np.isfinite(worst_set) and np.isfinite(worst_held)):
-        fail('no figure')
-    if worst_set > LIMIT_PCT or worst_held > LIMIT_PCT:
-        fail('mismatch above limit')
-    print('PASS')
+    c = Corner()
+    low, high = 0.15, c.vdd - 0.20
+    window = [round(v, 4) for v in np.linspace(low, high, POINTS)]
+    settled = [round(low - SWING, 4)] + window + [round(high + SWING, 4)]
+    runs, text = deck(c, settled, window)
+    (c.dir / "cp_match.sp").write_text(text)
+    run_ngspice(c.dir, "cp_match.sp", outputs=[f"cpm_{k}.txt" for k in range(len(runs))])
+
+    result = {}
+    for k, run in enumerate(runs):
+        result[run] = currents(c.dir / f"cpm_{k}.txt")
+
+    def mismatch(run):
+        i_up, i_dn = result[run]
+        return 200 * (i_dn - i_up) / (i_dn + i_up)
+
+    middle = window[POINTS // 2]
+    inner = window[POINTS // 4: POINTS - POINTS // 4]
+    emit("icp_up_mid_ua", result[(middle, 0.0)][0] * 1e6)
+    emit("icp_dn_mid_ua", result[(middle, 0.0)][1] * 1e6)
+    emit("icp_min_ua", min(min(result[(v, 0.0)]) for v in settled) * 1e6)
+    emit("icp_max_ua", max(max(result[(v, 0.0)]) for v in settled) * 1e6)
+    emit("mismatch_mid_pct", mismatch((middle, 0.0)))
+    emit("mismatch_low_pct", mismatch((window[0], 0.0)))
+    emit("mismatch_high_pct", mismatch((window[-1], 0.0)))
+    emit("mismatch_inner_max_pct", max(abs(mismatch((v, 0.0))) for v in inner))
+    emit("mismatch_window_max_pct", max(abs(mismatch((v, 0.0))) for v in window))
+    emit("mismatch_swing_ends_max_pct", max(abs(mismatch((v, 0.0))) for v in (settled[0], settled[-1])))
+    emit("mismatch_in_cycle_max_pct",
+         max(abs(mismatch((v, d))) for v in window for d in (-SWING, SWING)))
 
 
-if __name__ == '__main__':
-    main()
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,99 +1,113 @@
-#!/usr/bin/env python3
-"""pfd_deadzone: PFD + charge pump net charge against phase offset; reset delay; pulse widths.
+import pathlib
+import sys
 
-Usage: HEADER=corner_header.sp [NETLIST=netlist_with_pfd_and_cp.sp] python3 benches/pfd_deadzone.py
-       (or --header/--netlist, or --corner NAME for the dev header). Runs benches/pfd_deadzone.sp
-       (ngspice, one thread) for offsets -5..+5 ps (1 ps steps) and +-10, +-20, +-50, +-100 ps, and
-       computes from the wrdata output: the measured ref-to-fb offset, the net charge into node A
-       over the comparison, the up/dn pulse widths, the win pulse. Exits 1 when a simulation fails,
-       when the net charge is not strictly monotonic over the offsets, or when the local gain at
-       any 1 ps step in -5..+5 ps is below half the gain over +-100 ps (a dead zone), or when the
-       pulse width at zero offset is outside 40-80 ps.
-"""
-import argparse, os, sys
 import numpy as np
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cp_match import setup, ngspice, fail
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-OFFS = [-100, -50, -20, -10, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 10, 20, 50, 100]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+from bench import Corner, BenchError, run_ngspice, emit, main_guard  # noqa: E402
+import measure  # noqa: E402
+
+OFFSETS_PS = [-100, -50, -20, -10, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 10, 20, 50, 100]
+T_STOP = 3.5e-9
+VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(win)", "i(va)"]
 
 
-def cross(t, x, th, t0, t1, rise):
-    m = (t >= t0) & (t <= t1)
-    tt, xx = t[m], x[m]
-    s = (xx[:-1] < th) & (xx[1:] >= th) if rise else (xx[:-1] > th) & (xx[1:] <= th)
-    i = np.where(s)[0]
-    if len(i) == 0:
-        return None
-    i = i[0]
-    return tt[i] + (th - xx[i]) * (tt[i + 1] - tt[i]) / (xx[i + 1] - xx[i])
+def deck(c):
+    # fb comes from an inverter as from the retimer; the source leads by its delay (15.7 ps)
+    loop = "\n".join(f"alterparam toffps = {o}\nreset\nrun\nwrdata dz_{k}.txt {' '.join(VECTORS)}"
+                     for k, o in enumerate(OFFSETS_PS))
+    return f"""* pfd_deadzone: PFD and pump, net charge into node A against the ref-fb offset
+.include {c.header}
+.include {c.netlist}
+.param toffps=0
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vref ref 0 pulse(0 {{vdd}} 2n 20p 20p 3.98n 8n)
+vfbi fbi 0 pulse({{vdd}} 0 {{2n+toffps*1p-15.7p}} 20p 20p 3.98n 8n)
+Nfb1 fb fbi vdd vdd pmos_lvt nfin=4
+Nfb2 fb fbi vss vss nmos_lvt nfin=3
+Cref ref 0 {{10f*cfac*wl}}
+Cfb fb 0 {{4f*cfac*wl}}
+Xpfd ref fb up upb dn dnb win vdd vss pfd
+Cl1 up 0 {{1f*cfac*wl}}
+Cl2 upb 0 {{1f*cfac*wl}}
+Cl3 dn 0 {{1f*cfac*wl}}
+Cl4 dnb 0 {{1f*cfac*wl}}
+Cl5 win 0 {{1f*cfac*wl}}
+ib ibias 0 20u
+vm vmid 0 {{vdd/2-0.025}}
+vpre preset 0 0
+va a 0 {{vdd/2-0.025}}
+Xcp up upb dn dnb a vmid preset ibias vdd vss cp
+.tran 1p {T_STOP:.3e} 0 2p
+.control
+{loop}
+.endc
+.end
+"""
+
+
+def first(edges, start, what):
+    later = edges[edges >= start]
+    if len(later) == 0:
+        raise BenchError(f"no {what} edge after {start:.3e} s")
+    return later[0]
+
+
+def pulse_width(t, v, level):
+    """Width of the first pulse between 1.8 and 3.4 ns; 0 when none starts."""
+    rise = measure.crossings(t, v, level, rising=True)
+    rise = rise[(rise >= 1.8e-9) & (rise <= 3.0e-9)]
+    if len(rise) == 0:
+        return 0.0
+    fall = measure.crossings(t, v, level, rising=False)
+    return first(fall[fall <= 3.4e-9], rise[0], "pulse end") - rise[0]
+
+
+def one_offset(path, vdd):
+    t, (ref, fb, up, dn, win, i_a) = measure.read_wrdata(path, ncols=len(VECTORS))
+    if t[-1] < 0.999 * T_STOP or not all(np.all(np.isfinite(v)) for v in (ref, fb, i_a)):
+        raise BenchError(f"{path.name}: the run does not cover {T_STOP:.1e} s or holds NaN")
+    half = vdd / 2
+    t_ref = first(measure.crossings(t, ref, half), 1.5e-9, "ref")
+    t_fb = first(measure.crossings(t, fb, half), 1.5e-9, "fb")
+    idle = (t >= 1.5e-9) & (t <= 1.9e-9)
+    base = np.trapezoid(i_a[idle], t[idle]) / (t[idle][-1] - t[idle][0])
+    span = (t >= 1.9e-9) & (t <= 3.4e-9)
+    charge = np.trapezoid(i_a[span] - base, t[span])   # > 0: sourced into node A (dn)
+    widths = [pulse_width(t, v, half) for v in (up, dn, win)]
+    return t_fb - t_ref, charge, widths
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument('--header'); ap.add_argument('--netlist'); ap.add_argument('--corner')
-    ap.add_argument('--dir')
-    args = ap.parse_args()
-    run, vdd = setup(args, ['pfd', 'cp'], 'pfd_deadzone')
-    deck = open(os.path.join(HERE, 'pfd_deadzone.sp')).read().replace('OLIST', ' '.join(map(str, OFFS)))
-    open(os.path.join(run, 'pfd_deadzone.sp'), 'w').write(deck)
-    ngspice(run, 'pfd_deadzone.sp')
-    rows = []
-    print(' set_ps  fb-ref_ps  up_ps   dn_ps   win_ps  net_charge_fC')
-    for o in OFFS:
-        fn = os.path.join(run, f'dz_{o}.txt')
-        if not os.path.isfile(fn):
-            fail('missing ' + fn)
-        x = np.loadtxt(fn)
-        if x.ndim != 2 or x[-1, 0] < 3.49e-9 or not np.all(np.isfinite(x)):
-            fail('short or broken run ' + fn)
-        t = x[:, 0]
-        ref, fb, up, upb, dn, dnb, win, ia = (x[:, 2 * k + 1] for k in range(8))
-        h = vdd / 2
-        tr = cross(t, ref, h, 1.5e-9, 2.5e-9, True)
-        tf = cross(t, fb, h, 1.5e-9, 2.5e-9, True)
-        w = {}
-        for n, v in (('up', up), ('dn', dn), ('win', win)):
-            r = cross(t, v, h, 1.8e-9, 3.0e-9, True)
-            f = cross(t, v, h, r, 3.4e-9, False) if r is not None else None
-            w[n] = (f - r) if (r is not None and f is not None) else 0.0
-        m0 = (t >= 1.5e-9) & (t <= 1.9e-9)
-        base = np.trapezoid(ia[m0], t[m0]) / (t[m0][-1] - t[m0][0])
-        m = (t >= 1.9e-9) & (t <= 3.4e-9)
-        q = np.trapezoid(ia[m] - base, t[m])      # > 0: charge sourced into A (dn)
-        rows.append(((tf - tr) * 1e12, q * 1e15, w))
-        print(f'{o:6d}  {(tf-tr)*1e12:8.2f}  {w["up"]*1e12:6.1f}  {w["dn"]*1e12:6.1f}  {w["win"]*1e12:6.1f}  {q*1e15:+9.3f}')
-    dt = np.array([r[0] for r in rows]); q = np.array([r[1] for r in rows])
-    # ref leading (dt > 0) -> up -> the pump sinks: q must fall strictly as dt grows
-    dq = np.diff(q) / np.diff(dt)
-    gain_wide = (q[-1] - q[0]) / (dt[-1] - dt[0])          # fC/ps over +-100 ps (~ -Icp)
-    small = [i for i in range(len(OFFS) - 1) if -5 <= OFFS[i] and OFFS[i + 1] <= 5]
-    gmin = min(dq[i] / gain_wide for i in small)
-    wu = np.array([r[2]['up'] for r in rows]); wd = np.array([r[2]['dn'] for r in rows])
-    zero = {'up': np.interp(0.0, dt, wu), 'dn': np.interp(0.0, dt, wd)}  # at measured fb - ref = 0
-    q0 = np.interp(0.0, dt, q)
-    # offset where the net charge crosses zero (the loop's lock point)
-    z = np.interp(0.0, -q, dt)
-    print(f'gain over +-100 ps {gain_wide*1e3:.2f} uA-equivalent (fC/ps x 1000);'
-          f' smallest 1 ps step gain in -5..5 ps / wide gain: {gmin:.2f}')
-    print(f'pulse_zero_offset_ps up {zero["up"]*1e12:.1f} dn {zero["dn"]*1e12:.1f}'
-          f' (measured fb - ref = 0: the reset delay); min pulse width '
-          f'{min(r[2]["up"] for r in rows if r[2]["up"] > 0)*1e12:.1f} ps (up) '
-          f'{min(r[2]["dn"] for r in rows if r[2]["dn"] > 0)*1e12:.1f} ps (dn)')
-    print(f'net_charge_at_zero_fC {q0:+.3f}; zero-charge offset (fb-ref) {z:+.2f} ps')
-    ok = True
-    if not np.all(dq < 0):
-        print('FAIL: net charge not strictly monotonic'); ok = False
-    if gmin < 0.5:
-        print('FAIL: dead zone (local gain below half)'); ok = False
-    for n in ('up', 'dn'):
-        if not 40e-12 <= zero[n] <= 80e-12:
-            print(f'FAIL: {n} pulse at zero offset outside 40-80 ps'); ok = False
-    if not ok:
-        sys.exit(1)
-    print('PASS')
+    c = Corner()
+    (c.dir / "pfd_deadzone.sp").write_text(deck(c))
+    run_ngspice(c.dir, "pfd_deadzone.sp",
+                outputs=[f"dz_{k}.txt" for k in range(len(OFFSETS_PS))])
+    rows = [one_offset(c.dir / f"dz_{k}.txt", c.vdd) for k in range(len(OFFSETS_PS))]
+    lag = np.array([r[0] for r in rows])           # fb - ref, s
+    charge = np.array([r[1] for r in rows])        # C
+    up, dn, win = (np.array([r[2][k] for r in rows]) for k in range(3))
+    if not np.all(np.diff(lag) > 0):
+        raise BenchError("the measured offsets do not follow the set ones")
+
+    # ref leading (lag > 0) gives up, so the charge must fall as the lag grows
+    slope = np.diff(charge) / np.diff(lag)
+    wide = (charge[-1] - charge[0]) / (lag[-1] - lag[0])
+    small = [k for k in range(len(OFFSETS_PS) - 1)
+             if OFFSETS_PS[k] >= -5 and OFFSETS_PS[k + 1] <= 5]
+    if wide == 0:
+        raise BenchError("no net charge over +-100 ps")
+    emit("gain_ua", abs(wide) * 1e6)
+    emit("small_gain_ratio_min", min(slope[k] / wide for k in small))
+    emit("charge_monotonic", int(np.all(slope < 0)))
+    emit("up_pulse_zero_ps", np.interp(0.0, lag, up) * 1e12)
+    emit("dn_pulse_zero_ps", np.interp(0.0, lag, dn) * 1e12)
+    emit("win_pulse_zero_ps", np.interp(0.0, lag, win) * 1e12)
+    emit("charge_zero_fc", np.interp(0.0, lag, charge) * 1e15)
+    order = np.argsort(charge)
+    emit("zero_charge_lag_ps", np.interp(0.0, charge[order], lag[order]) * 1e12)
 
 
-if __name__ == '__main__':
-    main()
+if __name__ == "__main__":
+    main_guard(main)
