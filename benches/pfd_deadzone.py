@@ -39,6 +39,8 @@ vm vmid 0 {{vdd/2-0.025}}
 vpre preset 0 0
 va a 0 {{vdd/2-0.025}}
 Xcp up upb dn dnb a vmid preset ibias vdd vss cp
+* the PFD starts idle: its operating point can settle with a cell already set
+.ic v(xpfd.xu)={{vdd}} v(xpfd.xd)={{vdd}} v(upb)={{vdd}} v(xpfd.yd)={{vdd}}
 .tran 1p {T_STOP:.3e} 0 2p
 .control
 {loop}
@@ -69,9 +71,11 @@ def one_offset(path, vdd):
     if t[-1] < 0.999 * T_STOP or not all(np.all(np.isfinite(v)) for v in (ref, fb, i_a)):
         raise BenchError(f"{path.name}: the run does not cover {T_STOP:.1e} s or holds NaN")
     half = vdd / 2
+    idle = (t >= 1.5e-9) & (t <= 1.9e-9)
+    if max(up[idle].max(), dn[idle].max(), win[idle].max()) > 0.1 * vdd:
+        raise BenchError(f"{path.name}: the PFD is not idle before the first edge")
     t_ref = first(measure.crossings(t, ref, half), 1.5e-9, "ref")
     t_fb = first(measure.crossings(t, fb, half), 1.5e-9, "fb")
-    idle = (t >= 1.5e-9) & (t <= 1.9e-9)
     base = np.trapezoid(i_a[idle], t[idle]) / (t[idle][-1] - t[idle][0])
     span = (t >= 1.9e-9) & (t <= 3.4e-9)
     charge = np.trapezoid(i_a[span] - base, t[span])   # > 0: sourced into node A (dn)
