@@ -28,9 +28,11 @@ edge-triggered cell with its data input tied high.
   output holds y low, and a series PMOS gated by the same output cuts the clock's pull-up.
 
 The keeper is needed because fb is a pulse about one ring period wide. A cell that held its
-state only while its clock was high lost the fb edge 0.3 ns after it came (doc/failures.md,
-"PFD forgot fb"). The precharge of x also goes through a PMOS gated by reset, so a clock that
-is already low again cannot fight the clear device.
+state only while its clock was high lost the fb edge as soon as fb fell (doc/failures.md, "PFD
+forgot fb"). The precharge of x also goes through a PMOS gated by reset, so a clock that is
+already low again cannot fight the clear device. Because the cells hold their state, a DC
+operating point can settle with one of them set, and every bench with the PFD starts it idle
+with initial conditions on x and y (doc/failures.md, "PFD state at the operating point").
 
 The outputs are chosen for the current-steering pump. On the reference side upb is the cell
 node itself and up = NOT upb. On the feedback side dn = NOT y and dnb = NOT dn. The d-side
@@ -167,14 +169,14 @@ capacitance in and gives a slower band.
   curve stays monotonic over the whole window. A fixed lvt header with its gate at vss carries
   the ring's base current, so the tuning header only trims it and the gain stays low.
 - Each stage is a pair of inverter chains with a latch pair that holds the two outputs in
-  antiphase. The main inverters have 72 NMOS and 88 PMOS fins (the PMOS carries about 0.85 of
-  the NMOS current a fin). The devices, not the fixed wire loads of the CML and tap, set the
-  node. The latch inverters (40 and 48 fins) keep p and n in antiphase at every corner and are
-  weak enough to be overdriven.
+  antiphase. The main inverters have 72 NMOS and 88 PMOS fins, more on the PMOS side for equal
+  edges, so the devices and not the fixed wire loads of the CML and tap dominate each node. The
+  latch inverters (40 and 48 fins) keep p and n in antiphase at every corner and are weak
+  enough to be overdriven.
 - Every ring node carries a fixed 81.2 fF and a binary bank of 11.9 fF units (1 to 16 units).
   Each bank capacitor has an NMOS lvt switch at its ground side with 12 fins a unit, scaled with
-  the weight. The fixed part keeps the fastest band above the range at ss_hot without wasting
-  range above it, and the unit sets the band step and so the overlap.
+  the weight. The fixed part keeps the fastest band above the top of the range at ss_hot
+  without wasting range above it, and the unit sets the band step and so the overlap.
 - The tap is taken from s1p inside the ring, so ringp and ringn see the same load for the CML.
   The ring swings only to its header node, so the tap is coupled through 8 fF onto an inverter
   biased at its own threshold by a 50 kOhm feedback resistor, followed by a restoring inverter
@@ -247,7 +249,7 @@ less, so most devices have 1 fin.
   while the clock is low with A = 1 or M q = 1, and goes to 0 when the clock rises. This saves
   the PMOS logic stack of a static master.
 - The M master is a latch on the complement of A with full levels. xm gates the evaluate stack
-  for a whole clock-high phase, which is up to about 2 ns in cell 4. A low passed by a single
+  for a whole clock-high phase, which is longest in cell 4. A low passed by a single
   PMOS, as in div23_tspc, leaked enough through it to make cell 4 emit extra modout pulses at
   ff_hot.
 - modin, the p latch, the shared slave foot and the order of the A master's stack are as in
