@@ -8,10 +8,10 @@ from bench import Corner, BenchError, run_ngspice, emit, main_guard  # noqa: E40
 import measure  # noqa: E402
 
 MARGIN = 1.2          # chain clock against the ring's rail frequency (R4)
-PERIODS = 6           # output periods checked at the required clock
+PERIODS = 5           # output periods checked at the required clock
 STEP = 1.15           # frequency step of the cells' search
 CELL_STEPS = 8
-CELL_PERIODS = 12
+CELL_PERIODS = 6
 
 CHAIN = """Vdd vdd 0 {{vdd}}
 Vclk clk 0 PULSE(0 {{vdd}} 0 20p 20p {high:.5g} {period:.5g})

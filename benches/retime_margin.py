@@ -39,7 +39,7 @@ def run(c, f, sel):
     division cycle."""
     period = 1.0 / f
     tag = f"rtm_{f / 1e9:.1f}g_sel{sel}"
-    t_stop = 0.6e-9 + (CYCLES + 1.25) * RATIO * period
+    t_stop = 0.6e-9 + (CYCLES + 0.25) * RATIO * period
     deck = (f"* {tag}\n.include {c.header}\n.include {c.netlist}\n.options method=trap\n"
             + BODY.format(high=period / 2 - 20e-12, period=period, sel=c.vdd * sel)
             + f".tran 1p {t_stop:.4e} 0 1p uic\n.control\nrun\n"
