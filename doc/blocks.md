@@ -12,8 +12,9 @@ Measured figures come from two places, and each figure below names its bench:
   folder and date.
 - The CI benches (osc, loop, frac, polarity, logic), reported in doc/results.md.
 
-Figures quoted here are from the `make blocks` run of 2026-12-20 named in
-doc/blocks_measured.md, unless another bench is named. A block without such a bench says so.
+Figures quoted here are from the `make blocks` run of 2026-12-20, 16:37-17:04 UTC, that
+doc/blocks_measured.md reports, unless another bench is named. A block without such a bench
+says so.
 
 ## pfd
 
@@ -50,9 +51,13 @@ inverter, at offsets from -100 to +100 ps (1 ps steps within 5 ps), with node A 
 It prints the pump gain over +-100 ps (`gain_ua`), the smallest gain of a 1 ps step within
 +-5 ps relative to it (`small_gain_ratio_min`, below 0.5 would be a dead zone), whether the net
 charge falls at every step (`charge_monotonic`), the up, dn and win pulse widths at zero offset
-(the reset delay) and the offset of zero net charge (`zero_charge_lag_ps`). The plan asks for a
-reset pulse of 40-80 ps. Gate delay spreads too much between ff_cold and ss_hot to hold both
-ends, and the row stands on `signoff/pending` as `pfd_reset`.
+(the reset delay) and the offset of zero net charge (`zero_charge_lag_ps`). In the run the
+charge fell at every step at every corner, and the smallest local gain was 0.89 of the wide
+gain (ff_cold), so there is no dead zone. Zero net charge came at fb 4.0-6.9 ps after ref.
+
+The plan asks for a reset pulse of 40-80 ps. The up pulse at zero offset was 45 ps at ff_cold,
+70 ps at tt and 110 ps at ss_hot. Gate delay spreads too much between ff_cold and ss_hot to
+hold both ends, and the item stands on `signoff/pending` as `pfd_reset`.
 
 ## bbpd
 
@@ -116,8 +121,11 @@ does not follow.
 | `mismatch_swing_ends_max_pct` | at 60 mV beyond either end of the window |
 | `mismatch_in_cycle_max_pct` | node A stepped by +-60 mV before the pulses |
 
-The plan's budget is 3 % over the whole window. Without a replica loop the pump meets it only
-in the middle of the window, and the item stands on `signoff/pending` as `cp_match`.
+In the run the up and dn currents at vmid were 59.0-61.8 uA and their mismatch within 2.3 %
+at every corner. Over the middle half of the window it reached 3.7 % (ss_cold), over the whole
+window 11.9 % (ss_hot, at the bottom end), and 60 mV beyond the window 37 % (ss_hot). The
+plan's budget is 3 % over the whole window. Without a replica loop the pump meets it only near
+the middle of the window, and the item stands on `signoff/pending` as `cp_match`.
 
 ## cdac
 
@@ -187,7 +195,8 @@ The kit's corners move the ring frequency by nearly three times between ff_cold 
 plan's. The osc bench (CI) measures every band at both ends of the control window with the ring loaded as in the
 loop and prints `fmin_ghz`, `fmax_ghz` and the overlap of each pair of bands. Its figures and
 the run that made them are in doc/results.md. divchain measures the fastest band at vtune = 0
-(`f_rail_ghz`) to set the divider's clock.
+(`f_rail_ghz`) to set the divider's clock. In the `make blocks` run it was 3.98 GHz at ss_hot,
+6.62 GHz at tt and 11.0 GHz at ff_cold.
 
 ## div23_tspc
 
@@ -238,6 +247,10 @@ needs in the chain upwards in 15 % steps (`div23_tspc_fmax_ghz`, `div23_fmax_ghz
 search ends without a failure, at its step limit or where the source's 20 ps edges no longer
 fit the period, the `_lower_bound` figure is 1.
 
+In the run the chain divided by 16 and 31 at every corner, at clocks from 4.78 GHz (ss_hot) to
+13.2 GHz (ff_cold). No cell search found a failure. div23_tspc toggled at 12.7 GHz or more and
+div23 at 6.35 GHz or more at every corner, both least at ss_hot and both lower bounds.
+
 ## div23
 
 Cells 2-4 of the divider share div23_tspc's state table and p timing (24 devices). Cell 4 has
@@ -283,9 +296,12 @@ edge leaves little margin (doc/failures.md, "Retimer edge"). retime_margin clock
 p = 0 with the retimer from an ideal tap at both band ends (2.3 and 3.6 GHz). For each sel it
 prints the margin between modout's edges and the sampling edge in percent of a tap period
 (`margin_sel0_pct_2p3` and so on) and whether fb rose exactly once a division cycle, with the
-delays from the rising tap edge to modout's edges. Design review R6 asks for 25 %. The benches
-use sel = 1 until the sequencer chooses it. The doubled wire load is not part of the bench's
-corners, and `signoff sim ... --at wl=2` runs it so.
+delays from the rising tap edge to modout's edges. Design review R6 asks for 25 %.
+
+In the run modout rose 14.7-33.9 ps after the rising tap edge. sel = 1 kept 40.8 % (ss_hot,
+3.6 GHz) to 48.1 % of a period, sel = 0 only 2.0-5.7 %, and fb rose exactly once a division
+cycle in every run. The benches use sel = 1 until the sequencer chooses it. The doubled wire
+load is not among the bench's corners, and `signoff sim ... --at wl=2` runs it so.
 
 ## bias
 
@@ -307,7 +323,11 @@ stalled in the bias block"). The block is being redesigned.
 bias_start raises en from the off state, loads each current output with a consumer diode as in
 the pump and vbn with the CML's tail gate, and prints the time until iref_cp, iref_dac and vbn
 stay within 2 % of their final values (`startup_ns`), the output levels, the supply current on
-and off, and iref_cp 80-90 ns after en falls (`iref_cp_off_na`).
+and off, and iref_cp 80-90 ns after en falls (`iref_cp_off_na`). In the run the block started
+within 28-94 ns (ss_cold slowest) and gave 20.0-22.9 uA on each current output. 80-90 ns after
+en fell, iref_cp still carried 0.27-0.79 uA, and at tt it was still falling at the end of the
+run. The 1 pF decap on the NMOS mirror gate, which only its diode discharges, is the likely
+cause, and the redesign should turn the block off faster.
 
 ## cml
 
