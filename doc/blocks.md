@@ -324,10 +324,10 @@ bias_start raises en from the off state, loads each current output with a consum
 the pump and vbn with the CML's tail gate, and prints the time until iref_cp, iref_dac and vbn
 stay within 2 % of their final values (`startup_ns`), the output levels, the supply current on
 and off, and iref_cp 80-90 ns after en falls (`iref_cp_off_na`). In the run the block started
-within 28-94 ns (ss_cold slowest) and gave 20.0-22.9 uA on each current output. 80-90 ns after
-en fell, iref_cp still carried 0.27-0.79 uA, and at tt it was still falling at the end of the
-run. The 1 pF decap on the NMOS mirror gate, which only its diode discharges, is the likely
-cause, and the redesign should turn the block off faster.
+within 28-94 ns (ss_cold slowest) and gave 20.0-22.9 uA on each current output. Between 80 and
+90 ns after en fell, iref_cp still carried 0.27-0.79 uA, and at tt it was still falling at the
+end of the run. The 1 pF decap on the NMOS mirror gate, which only its diode discharges, is the
+likely cause, and the redesign should turn the block off faster.
 
 ## cml
 
