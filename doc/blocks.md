@@ -192,8 +192,8 @@ capacitance in and gives a slower band.
 
 The kit's corners move the ring frequency by nearly three times between ff_cold and ss_hot
 (osc, doc/results.md), so the bands are wide and the gain at the lock point is above the loop
-plan's. The osc bench (CI) measures every band at both ends of the control window with the ring loaded as in the
-loop and prints `fmin_ghz`, `fmax_ghz` and the overlap of each pair of bands. Its figures and
+plan's. The osc bench (CI) measures every band at both ends of the control window with the
+ring loaded as in the loop and prints `fmin_ghz`, `fmax_ghz` and the overlap of each pair of bands. Its figures and
 the run that made them are in doc/results.md. divchain measures the fastest band at vtune = 0
 (`f_rail_ghz`) to set the divider's clock. In the `make blocks` run it was 3.98 GHz at ss_hot,
 6.62 GHz at tt and 11.0 GHz at ff_cold.
