@@ -135,7 +135,6 @@ def main():
     emit("chain_ok_n16", int(ok_16))
     emit("chain_ok_n31", int(ok_31))
 
-
     # each cell alone, /2 and /3, from the rate it needs in the chain up
     for cell, needed in (("div23_tspc", required), ("div23", required / 2)):
         best, f, lower_bound = 0.0, needed, 1
