@@ -2,6 +2,7 @@
 #   make        netlist and draw the loop, run every bench at tt and write doc/results.md; a
 #               missed row is shown in the table, and the job fails only when a bench cannot run
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run), the gate
+#   make blocks  the block benches at the five corners, into doc/blocks_measured.md
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
 #   make model-study     loop forms, RC sweep and LMS study on the same parameters
 SHELL := /bin/bash
@@ -21,6 +22,7 @@ all: netlist schematic-png
 	exit $$status
 
 include Makefile.xschem
+include Makefile.blocks
 
 tt: $(addprefix sim-,$(TT_BENCHES))
 

@@ -56,8 +56,9 @@ built yet are on ``signoff/pending`` under the key given here.
        first budget. A cell that drops pulses makes fb slow, and the loop rails.
      - high
      - Cell i divides f_rail x 1.2 / 2^(i-1) at every corner.
-     - benches/divchain.py (the chain at 1.2 x the measured rail frequency, p = 0 and 15),
-       run at the five corners while the cells were sized. It is a design bench, not a row.
+     - benches/divchain.py (the chain at 1.2 x the measured rail frequency, p = 0 and 15), run
+       at the five corners by ``make blocks`` (doc/blocks_measured.md). It is a design bench,
+       not a row.
    * - R5
      - Bandwidth was budgeted as crossover but is judged at -3 dB, about 1.6 x higher at
        60 deg; RC spread moves zero and poles apart (peaking to 2.7 dB).
@@ -72,9 +73,9 @@ built yet are on ``signoff/pending`` under the key given here.
        109-208 ps, so some band and corner sample on the edge and fb slips a ring period.
      - medium
      - The retimer samples on the rising or falling ring edge by ``sel``.
-     - benches/retime_margin.py: margin at both band ends, both edges, wire loads x1 and x2
-       (the falling edge keeps at least 33.7 % at tt, ss_hot and ff_cold). ``sel`` is fixed
-       at 1 until the retimer reports a capture (case C3).
+     - benches/retime_margin.py at the five corners by ``make blocks``
+       (doc/blocks_measured.md: margin at both band ends and both edges). ``sel`` is fixed at 1
+       until the retimer reports a capture (case C3).
    * - R7
      - The pump's charge arrives at q Tvco / 2 after the edge and the CDAC's at a fixed time.
        One ring period of charge on C2 is about 80 mV, a kick that no linear gain removes.
@@ -167,7 +168,7 @@ built yet are on ``signoff/pending`` under the key given here.
      - None yet: the margins show the rising edge never safe and the falling edge safe at
        every corner run, so ``sel`` = 1 is fixed. A capture output on the retimer is needed
        before the choice can be made (``signoff/pending``, key ``seq``).
-     - benches/retime_margin.py.
+     - benches/retime_margin.py (``make blocks``).
    * - C4
      - Raising vtune slows the ring, so a band fast at vmid may need the slower neighbour, and
        a comparison at the three-quarter point of a slow band tells nothing.
