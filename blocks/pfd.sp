@@ -1,28 +1,3 @@
-* pfd: tri-state phase-frequency detector, NOR reset (32 devices).
-* Each side is a resettable edge-triggered cell with D = 1:
-*   x = 1 after its clock has been low (precharged through the clock PMOS), x = 0 while rst = 1,
-*       and x stays 0 until the clock goes low again (edge triggering);
-*   y = NAND(clk, x) with a keeper: falls on the clock's rising edge if x = 1 and then STAYS
-*       low, whatever the clock does, until reset clears x (an NMOS gated by the cell's own
-*       output holds y low, and the clock's PMOS pull-up is cut by a series PMOS gated by the
-*       same output). The divider's fb is a pulse about one ring period wide, so a cell whose
-*       state lasted only while its clock was high lost the fb edge 0.3 ns after it came and
-*       read the following reference edge as "ring slow" (doc/failures.md, "PFD forgot fb").
-* The precharge of x goes through a series PMOS gated by rst, so a clock that is already low
-* again cannot fight the clear device while rst is high.
-* Outputs, chosen for the current-steering pump (the d-side switch of each pair leads its
-* a-side switch by one stage on both pairs, so both pairs switch alike and the charge each
-* comparison leaves on node a is nearly balanced; zero-charge offset in pfd_deadzone):
-*   ref side: upb = y (the cell node itself), up = NOT upb;
-*   fb side:  dn = NOT y, dnb = NOT dn.
-* Reset: rst = up AND dn = NOR(upb, yd), straight onto the two clear devices: no delay chain.
-* The reset delay comes from the NOR's two series PMOS (one fin each, rvt), the one-fin rvt
-* clear devices and 0.45 fF on rst. rvt because at 0.7 V its delay rises less from ff_cold to
-* ss_hot than slvt or lvt (its threshold rises in the cold): run-folder sweeps gave a
-* ss_hot/ff_cold pulse ratio of ~1.95 with rvt here against ~2.2 with slvt/lvt; the 0.45 fF
-* (which scales with cfac) brings it back to ~2.1.
-* win = up OR dn = NAND(upb, yd): high from the first edge of a cycle until reset.
-* Polarity (interface contract): up = ref leads; dn = fb leads.
 .subckt pfd ref fb up upb dn dnb win vdd vss
 * --- ref side
 Nxu2 xu ref xup vdd pmos_slvt nfin=1        $ precharges x only while ref is low (the edge-trigger memory); minimum size

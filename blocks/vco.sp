@@ -1,35 +1,12 @@
-* vco -- sabspread ring oscillator: three pseudo-differential stages on a PMOS-header supply,
-* a 5-bit binary switched-capacitor band bank on every ring node, and a full-swing tap buffer.
-*
-* Ports (interfaces, "Ports"): vtune b0 b1 b2 b3 b4 ringp ringn tap vdd vss
-*   vtune  gate of the tuning header: vtune up -> less header current -> lower ring supply
-*          -> slower ring (Kvco < 0). Control window 0.15 V .. vdd - 0.20 V.
-*   b0..b4 band code, LSB first, logic levels 0 / vdd; b = 1 switches a capacitor in, so a
-*          higher code is a slower band.
-*   ringp, ringn  outputs of the third stage (swing 0 .. ring supply), to the CML buffer, which
-*          couples them in through its own capacitors.
-*   tap    rail-to-rail (0 .. vdd) square wave at the ring frequency, for divider and retimer.
-*
-* Sizing targets (the plan, "Blocks, ports and budgets"): at every corner, inside the control
-* window, slowest band bottom <= 2.3 GHz, fastest band top >= 3.6 GHz, adjacent bands
-* overlapping by >= 20 % (design ~40 %); ring + tap within 6 mW at tt; <= 60 devices.
-* The kit's corners move the ring frequency by ~2.9x between ff_cold and ss_hot (device current
-* ~2.2x, ideal capacitors x0.8..x1.2 on top), so at tt the bands span 1.21 .. 6.47 GHz and
-* each band tunes by ~18-20 % of its frequency over the window: |Kvco| 1.6 GHz/V at 3.0 GHz
-* (band 10, vtune 0.31 V; 0.8 .. 2.4 GHz/V across the window), above the loop plan's
-* 0.3-0.8 GHz/V, which cannot give >= 20 % overlap with this range (benches/osc.py at all five
-* corners and benches/plot_tuning.py at tt, ring loaded as in the loop).
-* Devices: 60 (ring 24, headers 2, band switches 30, tap buffer 4).
-*
 .subckt vco vtune b0 b1 b2 b3 b4 ringp ringn tap vdd vss
 *
 * ---- ring supply: PMOS header ------------------------------------------------------------
 * Tuning header, slvt (lowest threshold): still conducts at the window top (Vgs = -0.20 V), so
 * the curve stays monotonic over the whole window; 260 fins give the tuned share of the ring
-* current (~18 % frequency span a band at tt), needed for >= 20 % overlap at ss_hot.
+* current, which sets each band's span and so the overlap at ss_hot.
 Nhdr_t vring vtune vdd vdd pmos_slvt nfin=260
 * Fixed header, gate at vss: carries the base current of the ring, so the tuning header only
-* trims it (keeps |Kvco| down); lvt, 120 fins: ring supply ~0.62 V at vtune = 0.15 V, tt.
+* trims it (keeps |Kvco| down).
 Nhdr_f vring vss vdd vdd pmos_lvt nfin=120
 Cw_vring vring vss {0.15f*cfac*wl}
 *
@@ -37,8 +14,8 @@ Cw_vring vring vss {0.15f*cfac*wl}
 * Each path (p: ringp -> s1p -> s2p -> ringp; n alike) is an inverter chain; the latch pair of
 * each stage holds its two outputs in antiphase. Main inverters: n 72 / p 88 fins (PMOS ~0.85x
 * the NMOS current a fin, so ~1.2x the fins for equal edges); sized so that the devices, not
-* the fixed wire loads of the CML input and tap, set the node (ring + tap 2.1 mW at tt, for
-* low phase noise, within the 6 mW budget). Latch inverters: 40 / 48 fins (~0.55x the main
+* the fixed wire loads of the CML input and tap, set the node (low phase noise, within the
+* 6 mW budget). Latch inverters: 40 / 48 fins (~0.55x the main
 * ones): strong enough to keep p/n in antiphase at every corner, weak enough to be overdriven.
 
 * stage 1: ringp/ringn -> s1p/s1n
@@ -70,16 +47,16 @@ Nlp3n ringn ringp vring vring pmos_lvt nfin=48
 Nln3n ringn ringp vss vss nmos_lvt nfin=40
 *
 * ---- node capacitance: fixed part and band bank ------------------------------------------
-* Fixed 81.2 fF a node: brings the fastest band (code 0) down to ~6.5 GHz at tt so that it
-* still reaches >= 3.6 GHz at ss_hot (x0.6; 3.88 GHz measured) without wasting range above.
+* Fixed 81.2 fF a node: sets the fastest band (code 0) so that it still reaches 3.6 GHz at
+* ss_hot without wasting range above (osc bench: fmax at every corner).
 * Bank: unit 11.9 fF, binary 1/2/4/8/16 units on every node; code 31 adds 369 fF a node and
-* takes the slowest band to ~1.21 GHz at tt (<= 2.3 GHz at ff_cold, x1.8; 2.15 GHz measured).
-* The unit sets the fastest step (~9 %), which against a ~15-18 % band span gives the >= 34 %
-* overlap (worst pair: bands 0/1 at ss_hot).
+* takes the slowest band below 2.3 GHz at ff_cold (osc bench: fmin).
+* The unit sets the fastest step, which against the band span sets the overlap of the worst
+* pair, bands 0/1 at ss_hot (osc bench: overlap_pct).
 * Switches: NMOS lvt at the ground side (full vdd gate drive), 12 fins a unit, scaled with the
 * weight (12..192 fins): on-resistance x capacitance ~5 ps (estimate), small against the
 * period, while the off switch keeps only a small part of the unit through its drain
-* capacitance (the measured range, code 0 to 31, is 5.3x at tt).
+* capacitance.
 * node s1p
 Cfix_s1p s1p vss {81.2f*cfac}
 Cb0_s1p s1p s1p_c0 {11.9f*cfac}
@@ -191,7 +168,7 @@ Cw_ringn_c4 ringn_c4 vss {0.15f*cfac*wl}
 * Inverter 1: 3 / 3 fins (lvt), small so that its input barely loads the ring.
 * Inverter 2: n 4 / p 5 fins, drives tap: the divider's TSPC clock input, the retimer clock
 * and 2 fF of wire; benches/osc.py checks at every point that tap swings below 10 % and above
-* 90 % of vdd at the ring frequency (met at all five corners, all 32 bands, both window ends).
+* 90 % of vdd at the ring frequency.
 Cc_tap s1p ti {8f*cfac}
 Rf_tap ti to {50k*rfac}
 Nt1p to ti vdd vdd pmos_lvt nfin=3
