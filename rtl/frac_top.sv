@@ -21,10 +21,13 @@ module frac_top #(
 ) (
     input  logic        fb,        // div clock (retimed divider output)
     input  logic        ref_clk,   // reference clock
-    input  logic        rst,       // synchronous, active high
+    input  logic        rst,       // active high; asynchronous on the outputs
     output logic [3:0]  p,         // divider code, N = 16 + p, changes right after fb rises
     output logic [5:0]  d          // CDAC code, offset binary, changes on the ref falling edge
 );
+
+    localparam logic [3:0] P_RESET = 4'(N_INT - 16);
+    localparam logic [5:0] D_RESET = 6'd32;
 
     logic signed [3:0]  y;
     logic               p_sat, dith;
@@ -33,17 +36,40 @@ module frac_top #(
     logic [5:0]         d_div;
     logic signed [1:0]  r_sgn;
     logic               r_small;
+    logic [3:0]         p_core;
+    logic [5:0]         d_core;
+    logic               hold_p, hold_d;
 
     mash111 #(.W(24)) u_mash (
         .clk(fb), .rst(rst), .enable(ENABLE), .dither_en(DITHER),
         .n_int(5'(N_INT)), .frac(24'(FRAC)),
-        .y(y), .p(p), .p_sat(p_sat), .dith(dith), .q3(q3)
+        .y(y), .p(p_core), .p_sat(p_sat), .dith(dith), .q3(q3)
     );
 
     residue #(.W(24), .DIV_LAT(DIV_LAT)) u_res (
         .clk_div(fb), .clk_ref(ref_clk), .rst(rst), .enable(ENABLE), .q3(q3),
-        .r_div(r_div), .d_div(d_div), .d(d), .r_sgn(r_sgn), .r_small(r_small)
+        .r_div(r_div), .d_div(d_div), .d(d_core), .r_sgn(r_sgn), .r_small(r_small)
     );
+
+    // ---- outputs at their reset values from the start ------------------------------------------
+    // The modulator and residue reset synchronously, so until their clocks have run in reset
+    // their registers hold nothing defined. Each output shows its reset value from the moment
+    // rst is high until the first edge of its own clock after rst falls. rst is asynchronous only
+    // here; the modulator and residue take it synchronously.
+    /* verilator lint_off SYNCASYNCNET */
+    always_ff @(posedge fb or posedge rst) begin
+        if (rst) hold_p <= 1'b1;
+        else     hold_p <= 1'b0;
+    end
+
+    always_ff @(negedge ref_clk or posedge rst) begin
+        if (rst) hold_d <= 1'b1;
+        else     hold_d <= 1'b0;
+    end
+    /* verilator lint_on SYNCASYNCNET */
+
+    assign p = (rst || hold_p) ? P_RESET : p_core;
+    assign d = (rst || hold_d) ? D_RESET : d_core;
 
     // Outputs the loop does not take here (the LMS and the bench read them inside the RTL).
     logic unused;

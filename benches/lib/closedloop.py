@@ -29,15 +29,22 @@ G_WORD = 16                        # CDAC gain word: x1 (the LMS preset; no LMS 
 T_RST = 2.0e-9                     # divider reset falls (the ring has started by then)
 T_RST_RTL = 20.5e-9                # the RTL's reset falls after two fb edges and two ref
                                    # falling edges (its reset is synchronous to both clocks)
-FIRST_EDGE_PERIODS = 15.95         # ring periods from the reset's fall to the first fb edge
-                                   # (measured in a 30 ns tt run of the loop, ratio 24, sel 1)
+FIRST_EDGE_PERIODS = 15.85         # ring periods from the reset source's fall to the first
+                                   # reference source edge: the divider's first edge comes 15.94
+                                   # periods after it, less the 29 ps of the reference driver
+                                   # (first edges of a 10 ns tt run of this deck, ratio 24, sel 1)
 WINDOW = 0.5e-6                    # judged window at the end of the run
 SPUR_PERIODS = 40
 POWER_PERIODS = 60
-# Largest time step: 4 ps (83 a ring period). Larger steps stopped runs with "timestep too
-# small": at fb with the co-simulated RTL (6 ps, bring-up) and at the bias block's NMOS mirror
-# gate in three of the first CI run's loop runs (5 ps; a 95 ns rerun of one at 4 ps passed).
+# Largest time step: 4 ps (83 a ring period), 3 ps at the ff corners. Larger steps stopped
+# runs with "timestep too small": at fb with the co-simulated RTL (6 ps, bring-up), in three of
+# the first CI run's loop runs (5 ps), and at ff_cold with 4 ps at the retimer's clock edges
+# (doc/failures.md, "Loop start").
 MAXSTEP = "4p"
+MAXSTEP_FF = "3p"
+KICK = ["Ikickp 0 xloop.ringp PWL(0 0 5p 1m 15p 1m 20p 0)",
+        "Ikickn xloop.ringn 0 PWL(0 0 5p 1m 15p 1m 20p 0)"]
+GUARD_FLOOR = 3e-3                 # sample guard: least node A - vtune distance allowed
 T_OFF = 0.45e-6                    # the CDAC-off companion run of frac: ripple and swing only
 
 
@@ -66,8 +73,7 @@ def pick(c, f_target, refine=False):
     # three points misses the lock point by millivolts (5.5 mV at tt in the first whole run,
     # which left the phase settling through the judged window). With refine, the chosen band
     # is measured again 15 mV either side of the first estimate and vtune interpolated between
-    # those (0.6 mV from the settled value at tt). The frac bench refines; the loop bench does
-    # not yet (its rows stand as the first whole run measured them: signoff/pending).
+    # those.
     if not refine:
         return band, vt, kvco, fine
     near_pts = [max(lo, vt - 0.015), min(hi, vt + 0.015)]
@@ -80,15 +86,13 @@ def pick(c, f_target, refine=False):
 
 def build_cosim(c, n_int, frac):
     """Compile the fractional path for d_cosim (Icarus) into the run folder and return the
-    subcircuit `frac_cosim` (ports fb ref rst p0..p3 d0..d5) that runs it.
+    subcircuit `frac_cosim` (ports fb ref rst p0..p3 d0..d5 vdrv) that runs it.
 
-    Until the RTL has seen its synchronous reset its outputs are not its reset values; until
-    its reset falls each output is held at the bit's reset value (p = n_int - 16, d = 32), so
-    the divider and the CDAC see the integer ratio and the zero code from the first cycle (the
-    bench's stand-in for the sequencer's reset, which is not built yet). Bridges: inputs switch at vdd/2
-    with 1 ps delay, d_cosim's output delay 20 ps (a flop's clock-to-q; XSPICE defaults to
-    1 ns), outputs 0..vdd with 20 ps edges. d_cosim connects Verilog ports in declaration
-    order, inputs then outputs, each vector MSB first."""
+    The RTL's outputs hold their reset values (p = n_int - 16, d = 32) from time zero while its
+    reset is high. Bridges: inputs switch at vdd/2 with 1 ps delay, d_cosim's output delay
+    20 ps (a flop's clock-to-q; XSPICE defaults to 1 ns), outputs 0..vdd with 20 ps edges, each
+    onto the loop through a bench driver. d_cosim connects Verilog ports in declaration order,
+    inputs then outputs, each vector MSB first."""
     vvp = c.dir / "frac_top.vvp"
     rtl = [str(ROOT / "rtl" / f) for f in ("mash111.sv", "residue.sv", "frac_top.sv")]
     if shutil.which("iverilog") is None:
@@ -99,20 +103,15 @@ def build_cosim(c, n_int, frac):
     if not vvp.exists():
         raise BenchError("iverilog wrote no frac_top.vvp")
     vdd = c.vdd
-    reset_bits = {f"p{k}": ((n_int - 16) >> k) & 1 for k in range(4)}
-    reset_bits.update({f"d{k}": (32 >> k) & 1 for k in range(6)})
+    outs = [f"p{k}" for k in range(4)] + [f"d{k}" for k in range(6)]
     lines = [
-        ".subckt frac_cosim fb ref rst p0 p1 p2 p3 d0 d1 d2 d3 d4 d5",
+        ".subckt frac_cosim fb ref rst " + " ".join(outs) + " vdrv",
         "afrac_in [fb ref rst] [fb_d ref_d rst_d] frac_a2d",
         "afrac_rtl [fb_d ref_d rst_d] [p3_d p2_d p1_d p0_d d5_d d4_d d3_d d2_d d1_d d0_d] frac_rtl",
-        "afrac_out [p0_d p1_d p2_d p3_d d0_d d1_d d2_d d3_d d4_d d5_d]",
-        "+ [r_p0 r_p1 r_p2 r_p3 r_d0 r_d1 r_d2 r_d3 r_d4 r_d5] frac_d2a",
+        "afrac_out [" + " ".join(f"{n}_d" for n in outs) + "]",
+        "+ [" + " ".join(f"{n}_s" for n in outs) + "] frac_d2a",
     ]
-    # Hand-over: until the RTL's synchronous reset has been clocked its registers hold no
-    # reset value (Icarus starts them unknown; d_cosim passes them as 0), so each output holds
-    # its reset value (p = n_int - 16, d = 32) until the RTL's reset falls, then follows the RTL.
-    for name, bit in reset_bits.items():
-        lines.append(f"B{name} {name} 0 V = (time < {T_RST_RTL:.4e}) ? {bit * vdd} : V(r_{name})")
+    lines += [f"Xdrv_{n} {n}_s {n} vdrv 0 bench_drv" for n in outs]
     lines += [
         f".model frac_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p "
         "fall_delay=1p",
@@ -126,19 +125,25 @@ def build_cosim(c, n_int, frac):
     return "\n".join(lines)
 
 
-def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=MAXSTEP):
+def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=None):
     """Write one closed-loop deck; returns what finish() needs."""
+    if maxstep is None:
+        maxstep = MAXSTEP_FF if c.name.startswith("ff") else MAXSTEP
     ratio = N_INT_WORD + FRAC_WORD / 2 ** 24 if ratio_p is None else 16 + ratio_p
     f_target = ratio * F_REF
     # first reference edge where the divider's first edge is due after the reset falls
     t_ref0 = T_RST + FIRST_EDGE_PERIODS / f_target
-    # tap at 0: a TSPC divider on a mid-level AC-coupled tap has no DC solution at the cold
-    # corners (found by the ring bench); the ring is pushed apart so it starts at once
-    # The PFD starts idle (both cells precharged, no pulse): its operating point can settle
-    # with a cell already set.
-    ic = {"xloop.vtune": vt0, "xloop.a": vt0, "xloop.ringp": c.vdd, "xloop.ringn": 0.0,
-          "xloop.tap": 0.0, "xloop.xpfd.xu": c.vdd, "xloop.xpfd.xd": c.vdd,
-          "xloop.upb": c.vdd, "xloop.xpfd.yd": c.vdd}
+    # The tap is held at 0 for the operating point only: a TSPC divider on a mid-level
+    # AC-coupled tap has no DC solution at the cold corners. The ring starts from its own
+    # operating point, pushed apart by a 20 ps current kick as in the ring bench.
+    # The PFD starts idle. Its ref cell is armed (x high, ref low), but fb sits high at the
+    # operating point (the retimer in reset), so the fb cell starts disarmed (x low) and arms
+    # when fb first falls. With x high against a high fb, the cell set dn at t = 0 and the
+    # pump ran until the first reference edge (7 ns, 120 mV on node A at ff_cold).
+    ic = {"xloop.vtune": vt0, "xloop.a": vt0, "xloop.tap": 0.0,
+          "xloop.xpfd.xu": c.vdd, "xloop.upb": c.vdd,
+          "xloop.xpfd.xd": 0.0, "xloop.xpfd.yd": c.vdd}
+    extra = list(extra) + KICK
     save = ["v(outp)", "v(outn)", "i(Vdd)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
     text = loopdeck.deck(c, name, band=band, p=ratio_p, d=d, g=G_WORD, sel=sel,
                          t_stop=t_stop, t_rst=T_RST, t_ref0=t_ref0, ic=ic, save=save,
@@ -174,10 +179,54 @@ def two_runs(c, jobs):
     return [finish(c, j, lg) for j, lg in zip(jobs, logs)]
 
 
-def figures(c, w, f_target, prefix="", window=WINDOW):
+def sample_guard(c, w, t_start, t_end, name):
+    """Fail a run whose node A pumps while vtune does not follow.
+
+    While the sample switch is closed, node A and vtune share charge until they are equal, so
+    in every cycle of a working loop the two meet to within the switch's residue (under 1 mV
+    near lock). With the switch never closing, vtune keeps its start value while the pump walks
+    node A away from it. The test takes, in each reference cycle, the least distance between
+    the two and fails on the median over the window when it exceeds both 3 mV and a third of
+    node A's median in-cycle swing (a locked loop with a small swing passes on the floor)."""
+    t = w["time"]
+    rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
+    rf = rf[(rf >= t_start) & (rf <= t_end)]
+    if len(rf) < 10:
+        raise BenchError(f"{name}: {len(rf)} reference edges in the guard's window")
+    gap, swing = [], []
+    for r0, r1 in zip(rf[:-1], rf[1:]):
+        m = (t >= r0) & (t < r1)
+        a, vt = w["v(xloop.a)"][m], w["v(xloop.vtune)"][m]
+        gap.append(float(np.min(abs(a - vt))))
+        swing.append(float(np.ptp(a)))
+    gap, swing = float(np.median(gap)), float(np.median(swing))
+    if gap > max(GUARD_FLOOR, swing / 3):
+        raise BenchError(f"{name}: vtune does not follow node A (median least distance "
+                         f"{1e3 * gap:.1f} mV a cycle, node-A swing {1e3 * swing:.1f} mV): "
+                         "the sample switch does not close")
+    return gap, swing
+
+
+def reference_shape(c, w, t_start, t_end):
+    """10-90 % rise time and duty of the driven reference at the loop's input."""
+    t, v = w["time"], w["v(ref)"]
+    lo = measure.crossings(t, v, 0.1 * c.vdd)
+    hi = measure.crossings(t, v, 0.9 * c.vdd)
+    up = measure.crossings(t, v, 0.5 * c.vdd)
+    down = measure.crossings(t, v, 0.5 * c.vdd, rising=False)
+    lo, up = lo[(lo >= t_start) & (lo <= t_end)], up[(up >= t_start) & (up <= t_end)]
+    rise = [hi[np.searchsorted(hi, x)] - x for x in lo if np.searchsorted(hi, x) < len(hi)]
+    high = [down[np.searchsorted(down, x)] - x for x in up[:-1]]
+    if not rise or not high:
+        raise BenchError("no reference edges to measure")
+    return 1e12 * float(np.mean(rise)), 100 * float(np.mean(high)) / T_REF
+
+
+def figures(c, w, f_target, prefix="", window=WINDOW, name="run"):
     """The judged and reported figures of one run."""
     t = w["time"]
     t_end = t[-1]
+    sample_guard(c, w, t_end - window, t_end, name)
     vout = w["v(outp)"] - w["v(outn)"]
     edges = measure.crossings(t, vout, 0.0)
     out = {}
@@ -198,6 +247,7 @@ def figures(c, w, f_target, prefix="", window=WINDOW):
     e = [fb[np.argmin(abs(fb - r))] - r for r in rf if len(fb)]
     out["fb_offset_ps"] = 1e12 * float(np.mean(e)) if e else float("nan")
     out["fb_offset_pp_ps"] = 1e12 * float(np.ptp(e)) if e else float("nan")
+    out["ref_edge_ps"], out["ref_duty_pct"] = reference_shape(c, w, t_end - window, t_end)
     return {prefix + k: v for k, v in out.items()}
 
 
@@ -219,14 +269,14 @@ def run(mode):
     c = Corner()
     if mode == "integer":
         f_target = 24 * F_REF
-        band, vt, kvco, _ = pick(c, f_target)
+        band, vt, kvco, _ = pick(c, f_target, refine=True)
         emit("band", band)
         emit("vtune_pred_v", vt)
         emit("kvco_mhz_per_v", kvco / 1e6)
         w, ft = one_run(c, "loop", band=band, vt0=vt, ratio_p=8, d=32, extra=(),
                         t_stop=0.7e-6)
         save_trace(c, w, "loop")
-        for k, v in figures(c, w, ft).items():
+        for k, v in figures(c, w, ft, name="loop").items():
             emit(k, v)
     elif mode == "frac":
         f_target = (N_INT_WORD + FRAC_WORD / 2 ** 24) * F_REF
@@ -235,10 +285,14 @@ def run(mode):
         emit("vtune_pred_v", vt)
         sub = build_cosim(c, N_INT_WORD, FRAC_WORD)
         rst_rtl = f"Vrstr rst_rtl 0 PWL(0 {c.vdd} {T_RST_RTL:.4e} {c.vdd} {T_RST_RTL + 20e-12:.4e} 0)"
-        xfrac = [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 frac_cosim"]
+        xfrac = [sub, rst_rtl,
+                 "xfrac fb ref rst_rtl p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 vdrv frac_cosim"]
         # CDAC off: the RTL's code outputs go to dummy nodes, the CDAC sits at code 32
-        xoff = [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 frac_cosim"]
-        xoff += [f"Vd{k} d{k} 0 {((32 >> k) & 1) * c.vdd}" for k in range(6)]
+        xoff = [sub, rst_rtl,
+                "xfrac fb ref rst_rtl p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 vdrv frac_cosim"]
+        for k in range(6):
+            xoff += loopdeck.static(f"d{k}", ((32 >> k) & 1) * c.vdd)
+            xoff.append(f"Cx{k} dx{k} 0 {{20f*cfac*wl}}")
         jobs = [prepare(c, "frac", band=band, vt0=vt, ratio_p=None, d=None, extra=xfrac,
                         t_stop=1.0e-6),
                 prepare(c, "frac_off", band=band, vt0=vt, ratio_p=None, d=None, extra=xoff,
@@ -246,12 +300,12 @@ def run(mode):
         (w, ft), (w2, ft2) = two_runs(c, jobs)
         save_trace(c, w, "frac")
         save_trace(c, w2, "frac_off")
-        f = figures(c, w, ft)
+        f = figures(c, w, ft, name="frac")
         emit("lock_ppm", f["lock_ppm"])
         for k in ("ref_spur_dbc", "vtune_ripple_mv", "node_a_swing_mv", "fb_offset_ps",
                   "fb_offset_pp_ps", "vtune_final_v"):
             emit(k, f[k])
-        f2 = figures(c, w2, ft2, prefix="cdac_off_", window=T_OFF - 0.05e-6)
+        f2 = figures(c, w2, ft2, prefix="cdac_off_", window=T_OFF - 0.05e-6, name="frac_off")
         for k in ("cdac_off_lock_ppm", "cdac_off_vtune_ripple_mv", "cdac_off_node_a_swing_mv",
                   "cdac_off_fb_offset_pp_ps"):
             emit(k, f2[k])

@@ -6,6 +6,10 @@ the RTL would after band search: band bits from the ring's measured curve at thi
 divider bits for the ratio, CDAC code and gain, retimer edge. It starts near lock: vtune, node A
 and the filter's integrating capacitor at the vtune predicted from the ring's curve, the divider
 released so that its first edge lands near a reference edge.
+
+Every logic input reaches the loop through a driver of the bench on its own supply (vdrv, so
+the loop's power is read from vdd alone): the reference and every bit that switches during the
+run through two kit inverters (`bench_drv`), the static bits through R_LOGIC from their level.
 """
 import pathlib
 
@@ -18,26 +22,50 @@ PORTS = ("ref en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 "
          "g0 g1 g2 g3 g4 g5 fb early outp outn vdd vss").split()
 
 
+R_LOGIC = 5e3                      # static bits: about the on-resistance of a 2-fin kit inverter
+
+# Two kit inverters: the second drives 10-20 fF of line and the inputs behind it with edges
+# near 20 ps at tt (the reference's edge rate).
+DRIVER = """\
+.subckt bench_drv in out vdd vss
+Ndrv1p mid in vdd vdd pmos_lvt nfin=4
+Ndrv1n mid in vss vss nmos_lvt nfin=3
+Ndrv2p out mid vdd vdd pmos_lvt nfin=14
+Ndrv2n out mid vss vss nmos_lvt nfin=10
+.ends bench_drv"""
+
+
+def driven(name, source):
+    """An ideal source on name_s and the bench driver from it onto the loop's input `name`."""
+    return [f"V{name} {name}_s 0 {source}", f"Xdrv_{name} {name}_s {name} vdrv 0 bench_drv"]
+
+
+def static(name, level):
+    """A static logic bit at its level through the bench's source impedance."""
+    return [f"V{name} {name}_s 0 {level}", f"R{name} {name}_s {name} {R_LOGIC:g}"]
+
+
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
 def logic_sources(vdd, band, p, d, g, sel):
-    """DC sources for the loop's static logic inputs (band, divider, CDAC code and gain, sel).
+    """Static logic inputs (band, divider, CDAC code and gain, sel) at their levels.
 
     p, d may be None when the RTL drives them in co-simulation."""
     lines = []
     for k, b in enumerate(bits(band, 5)):
-        lines.append(f"Vb{k} b{k} 0 {b * vdd}")
+        lines += static(f"b{k}", b * vdd)
     if p is not None:
         for k, b in enumerate(bits(p, 4)):
-            lines.append(f"Vp{k} p{k} 0 {b * vdd}")
+            lines += static(f"p{k}", b * vdd)
     if d is not None:
         for k, b in enumerate(bits(d, 6)):
-            lines.append(f"Vd{k} d{k} 0 {b * vdd}")
+            lines += static(f"d{k}", b * vdd)
     for k, b in enumerate(bits(g, 6)):
-        lines.append(f"Vg{k} g{k} 0 {b * vdd}")
-    lines.append(f"Vsel sel 0 {sel * vdd}")
+        lines += static(f"g{k}", b * vdd)
+    # sel also supplies the retimer's clock inverter, so it gets a driver, not a resistor
+    lines += driven("sel", sel * vdd)
     return lines
 
 
@@ -57,11 +85,13 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
         f".include {corner.netlist}",
         f".include {LOOP_NETLIST}",
         f"Vdd vdd 0 {vdd}",
-        f"Vref ref 0 PULSE(0 {vdd} {t_ref0:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
-        f"Ven en 0 {vdd}",
-        "Vpre preset 0 0",
-        f"Vrst rst 0 PWL(0 {vdd} {t_rst:.6e} {vdd} {t_rst + 20e-12:.6e} 0)",
+        f"Vdrv vdrv 0 {vdd}",
+        DRIVER,
     ]
+    lines += driven("ref", f"PULSE(0 {vdd} {t_ref0:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} "
+                           f"{T_REF:.6e})")
+    lines += driven("rst", f"PWL(0 {vdd} {t_rst:.6e} {vdd} {t_rst + 20e-12:.6e} 0)")
+    lines += static("en", vdd) + static("preset", 0)
     lines += logic_sources(vdd, band, p, d, g, sel)
     lines += list(extra)
     lines.append("Xloop " + " ".join(PORTS[:-2]) + " vdd 0 sabspread")
