@@ -15,6 +15,8 @@ Prints:
                            CDAC held at its zero code (the modulator still steps the divider):
                            lock over its last 0.4 us, vtune ripple, node-A swing and fb - ref
                            spread, to set against the cancelling run (R7)
+The RTL's outputs reach the loop through bench drivers (two kit inverters each), as do the
+reference and the divider's reset. Either run failing the sample guard fails the bench.
 """
 import pathlib
 import sys
