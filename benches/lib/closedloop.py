@@ -30,9 +30,9 @@ T_RST = 2.0e-9                     # divider reset falls (the ring has started b
 T_RST_RTL = 20.5e-9                # the RTL's reset falls after two fb edges and two ref
                                    # falling edges (its reset is synchronous to both clocks)
 FIRST_EDGE_PERIODS = 15.85         # ring periods from the reset source's fall to the first
-                                   # reference source edge: the divider's first edge comes 15.94
-                                   # periods after it, less the 29 ps of the reference driver
-                                   # (first edges of a 10 ns tt run of this deck, ratio 24, sel 1)
+                                   # reference source edge: the divider's first edge comes
+                                   # 15.94 periods after it, less the 29 ps of the reference
+                                   # driver (the loop bench at tt: first fb - ref +1.5 ps)
 WINDOW = 0.5e-6                    # judged window at the end of the run
 SPUR_PERIODS = 40
 POWER_PERIODS = 60

@@ -127,3 +127,34 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   no edge until about 7.1 ns (the ring was started by .ic on ringp and ringn, the tap held at 0
   for the operating point) and the stop came at its first edges; the ring bench starts its
   ring with a short current kick instead. Not fixed yet (`loop_start`).
+
+## Loop start and stops (second pass)
+
+- **PFD fb cell set at t = 0.** The loop decks started both PFD cells precharged (x high) by
+  .ic, but the retimer holds fb high while the divider is in reset, so the fb cell's NAND fell
+  at once. dn was set from t = 0 and the pump sourced current until the first reference edge:
+  at ff_cold node A rose 120 mV in 7 ns and one sample carried it onto vtune, and the run
+  stopped just after that first edge ended the 7 ns pulse. At tt the same pulse left its charge
+  on C1, which the zero's slow tail worked off through the judged window. Fix: the fb cell
+  starts disarmed (x low, which agrees with a high fb) and arms when fb first falls.
+- **Ring started by .ic.** ringp was forced to vdd, above the ring's own supply, against the
+  stage that drives it. In a 7.2 ns rerun of the first whole run's ff_cold deck the ring and
+  the tap ran from the first 50 ps, so the earlier reading of a silent tap was wrong and the
+  stall was the PFD's. The ring is now pushed apart by the ring bench's 20 ps current kick.
+- **Stops at 4 ps at ff_cold.** With the PFD fixed, ff_cold runs of the loop deck at 4 ps still
+  stopped with "timestep too small": .ic start at 13.46 ns (also with gmin 1e-15), current
+  kick at 4.21 ns, ringp at 0.5 V by .ic at 48 ps, gear at 61 ps, band 31 at 0.12 ns. The node
+  named in the message changed with the deck (bias n1, iref_cp, ringp, a bench driver's
+  internal node) while the stop stayed at the same instant for the same circuit. n1 was
+  quiet (0.3331 V throughout); every stop came at a tap edge with the TSPC divider and the
+  retimer switching, so the named node is not where the solver fails. A 2 fF capacitor on the
+  retimer's selb (0.15 fF of wire, yet it sinks the clock inverter's pull-down current every
+  edge) moved the band-31 stop past 40 ns but not the 4.21 ns one. With 3 ps steps both starts
+  ran 40 ns at ff_cold. Cause not found; the closed-loop runs use 3 ps at the ff corners.
+- **Logic inputs straight from ideal sources.** The loop decks put ideal sources on the
+  transistor gates of every logic input, and the CDAC-off frac run stopped at 215 ns on one of
+  them (vd4). The reference, the divider's reset, sel and the co-simulated RTL's outputs now
+  come through two kit inverters each (the reference's 10-90 % edge 19.7 ps at tt), the static
+  bits through 5 kOhm. The RTL's outputs hold their reset values from time zero (an
+  asynchronous reset in frac_top on the output hold only), so the bench's timed hand-over is
+  gone.
