@@ -141,20 +141,27 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   stage that drives it. In a 7.2 ns rerun of the first whole run's ff_cold deck the ring and
   the tap ran from the first 50 ps, so the earlier reading of a silent tap was wrong and the
   stall was the PFD's. The ring is now pushed apart by the ring bench's 20 ps current kick.
-- **Stops at 4 ps at ff_cold.** With the PFD fixed, ff_cold runs of the loop deck at 4 ps still
-  stopped with "timestep too small": .ic start at 13.46 ns (also with gmin 1e-15), current
-  kick at 4.21 ns, ringp at 0.5 V by .ic at 48 ps, gear at 61 ps, band 31 at 0.12 ns. The node
-  named in the message changed with the deck (bias n1, iref_cp, ringp, a bench driver's
-  internal node) while the stop stayed at the same instant for the same circuit. n1 was
-  quiet (0.3331 V throughout); every stop came at a tap edge with the TSPC divider and the
-  retimer switching, so the named node is not where the solver fails. A 2 fF capacitor on the
-  retimer's selb (0.15 fF of wire, yet it sinks the clock inverter's pull-down current every
-  edge) moved the band-31 stop past 40 ns but not the 4.21 ns one. With 3 ps steps both starts
-  ran 40 ns at ff_cold. Cause not found; the closed-loop runs use 3 ps at the ff corners.
+- **Start of the integer loop at tt.** With the PFD fixed, vtune refined from two more points
+  of the chosen band 15 mV either side of the first estimate, and the first reference edge
+  placed against the bench drivers (first fb - ref +1.5 ps), the loop bench at tt gave
+  lock_ppm 32.3 (first whole run: 182), ref_spur -91.7 dBc and power 2.79 mW.
 - **Logic inputs straight from ideal sources.** The loop decks put ideal sources on the
   transistor gates of every logic input, and the CDAC-off frac run stopped at 215 ns on one of
-  them (vd4). The reference, the divider's reset, sel and the co-simulated RTL's outputs now
-  come through two kit inverters each (the reference's 10-90 % edge 19.7 ps at tt), the static
-  bits through 5 kOhm. The RTL's outputs hold their reset values from time zero (an
-  asynchronous reset in frac_top on the output hold only), so the bench's timed hand-over is
-  gone.
+  them (vd4). The reference, the divider's reset, sel (it also supplies the retimer's clock
+  inverter) and the co-simulated RTL's outputs now come through two kit inverters each, the
+  static bits through 5 kOhm. The reference measured at the loop's input by the loop bench at
+  tt: 19.6 ps 10-90 % edges, duty 50.0 %. The RTL's outputs hold their reset values from time
+  zero (an asynchronous reset in frac_top on the output hold only), so the bench's timed
+  hand-over is gone. The CDAC-off run then ran its 0.45 us at tt.
+- **Stops at the ff corners.** With the start fixed, ff_cold decks still stopped with
+  "timestep too small": at 4 ps the .ic start at 13.46 ns (also with gmin 1e-15), the current
+  kick at 4.21 ns, ringp at 0.5 V by .ic at 48 ps, gear at 61 ps, band 31 at 0.12 ns; the loop
+  bench at ff_cold with 3 ps at 87.5 ns. KLU and trtol = 20 left each stop at the same
+  instant, so it is a Newton failure at a state, not the linear solver or the truncation
+  error. The node named in the message changed with the deck (bias n1, iref_cp, ringp, a bench
+  driver's internal node) and is not where the solver fails: n1 was quiet (0.3331 V) at the
+  13.46 ns stop, and the four stops looked at closely came at a tap edge with the TSPC
+  divider and the retimer switching. Changing the retimer's clock select (a plain inverter,
+  with or without its transmission gate), 1 fF on the retimer's y and z1, 2 fF on its selb,
+  1 fF on each TSPC node or 1-2 fF on the tap buffer moved a stop or left it in place; none
+  removed them. Cause not found; the ff runs use 3 ps steps, which do not remove the stops.
