@@ -165,3 +165,9 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   with or without its transmission gate), 1 fF on the retimer's y and z1, 2 fF on its selb,
   1 fF on each TSPC node or 1-2 fF on the tap buffer moved a stop or left it in place; none
   removed them. Cause not found; the ff runs use 3 ps steps, which do not remove the stops.
+- **Larger steps at tt.** The integer deck with the new start and a 6.6 ps largest step (50
+  points a ring period) stopped at 10.96 ns at tt, so the closed-loop runs keep 4 ps.
+- **The CDAC barely cancels at ratio 24.1.** The frac bench at tt (both runs through, lock_ppm
+  49.1) gave vtune ripple 7.74 mV and node-A swing 7.61 mV with the CDAC cancelling, against
+  8.80 mV and 7.70 mV with the CDAC at its zero code. The gain word is the LMS preset (x1) and
+  the LMS is not built yet; the cause is not studied.
