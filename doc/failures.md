@@ -164,7 +164,10 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   divider and the retimer switching. Changing the retimer's clock select (a plain inverter,
   with or without its transmission gate), 1 fF on the retimer's y and z1, 2 fF on its selb,
   1 fF on each TSPC node or 1-2 fF on the tap buffer moved a stop or left it in place; none
-  removed them. Cause not found; the ff runs use 3 ps steps, which do not remove the stops.
+  removed them. With reltol 1e-4 and vntol 1e-6 the loop deck failed at its first time point,
+  also with any one of the blocks replaced by sources, while each block alone with its inputs
+  on sources ran. Cause not found; the ff runs use 3 ps steps, which moved the ff_hot stop but
+  not the ff_cold one.
 - **Larger steps at tt.** The integer deck with the new start and a 6.6 ps largest step (50
   points a ring period) stopped at 10.96 ns at tt, so the closed-loop runs keep 4 ps.
 - **The CDAC barely cancels at ratio 24.1.** The frac bench at tt (both runs through, lock_ppm
