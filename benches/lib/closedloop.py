@@ -73,14 +73,15 @@ def pick(c, f_target, refine=False):
     # three points misses the lock point by millivolts (5.5 mV at tt in the first whole run,
     # which left the phase settling through the judged window). With refine, the chosen band
     # is measured again 15 mV either side of the first estimate and vtune interpolated between
-    # those.
+    # those two alone. They run 24 ns and are measured from 12 ns, because the ring slows for
+    # tens of ns after its start (band 2 at ss_hot: the predicted vtune fell 4 mV from the
+    # 2 ns runs to 6 ns runs and 1.1 mV more to 12 ns), which put the start 6 mV high there.
     if not refine:
         return band, vt, kvco, fine
     near_pts = [max(lo, vt - 0.015), min(hi, vt + 0.015)]
-    local = ringcurve.curve(c.header, c.netlist, str(work), [band], near_pts, name="local")
-    lv = np.concatenate([vts, local[band][0]])
-    lf = np.concatenate([fs, local[band][1]])
-    vt = ringcurve.pick_band({band: (lv, lf)}, f_target, vmid)[1]
+    local = ringcurve.curve(c.header, c.netlist, str(work), [band], near_pts, name="local",
+                            tstop=24e-9, tsettle=12e-9)
+    vt = ringcurve.pick_band(local, f_target, vmid)[1]
     return band, vt, kvco, fine
 
 
