@@ -166,8 +166,19 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   1 fF on each TSPC node or 1-2 fF on the tap buffer moved a stop or left it in place; none
   removed them. With reltol 1e-4 and vntol 1e-6 the loop deck failed at its first time point,
   also with any one of the blocks replaced by sources, while each block alone with its inputs
-  on sources ran. Cause not found; the ff runs use 3 ps steps, which moved the ff_hot stop but
-  not the ff_cold one.
+  on sources ran. Cause not found; the ff runs use 3 ps steps, with which the ff_hot run went
+  through its 0.7 us and the ff_cold run still stopped.
+- **The loop is open at ff_hot and ss_cold.** The first ff_hot run to go through (3 ps) was
+  failed by the sample guard: node A walked from 0.361 V to 0.009 V while vtune held 0.361 V
+  for 200 ns and then leaked away (median least distance 277 mV a cycle, node-A swing 3.5 mV).
+  At ss_cold the guard failed the run as well (19.6 mV against a 7.2 mV swing). The CDAC's samp
+  does not fire at either corner (`cdac_samp`).
+- **Refined start still high at ss_hot.** With the refined start the ss_hot run gave 168.5 ppm
+  (first whole run: 70.3): the start was 6 mV above the settled vtune (0.3371 against 0.3311 V).
+  The ring slows for tens of ns after its start, and the curve's 2 ns points read it fast:
+  band 2 at ss_hot predicted 0.3375 V from 2 ns runs, 0.3335 V from 6 ns runs and 0.3324 V
+  from 12 ns runs. Fix: the two refining points run 24 ns and are measured from 12 ns.
+
 - **Larger steps at tt.** The integer deck with the new start and a 6.6 ps largest step (50
   points a ring period) stopped at 10.96 ns at tt, so the closed-loop runs keep 4 ps.
 - **The CDAC barely cancels at ratio 24.1.** The frac bench at tt (both runs through, lock_ppm
