@@ -73,9 +73,9 @@ def pick(c, f_target, refine=False):
     # three points misses the lock point by millivolts (5.5 mV at tt in the first whole run,
     # which left the phase settling through the judged window). With refine, the chosen band
     # is measured again 15 mV either side of the first estimate and vtune interpolated between
-    # those two alone. They run 24 ns and are measured from 12 ns, because the ring slows for
-    # tens of ns after its start (band 2 at ss_hot: the predicted vtune fell 4 mV from the
-    # 2 ns runs to 6 ns runs and 1.1 mV more to 12 ns), which put the start 6 mV high there.
+    # those two alone. They run 24 ns and are measured from 12 ns: the ring slows for tens of
+    # ns after its start, and the short points put the loop bench's start at ss_hot 6 mV above
+    # the vtune it settled at.
     if not refine:
         return band, vt, kvco, fine
     near_pts = [max(lo, vt - 0.015), min(hi, vt + 0.015)]

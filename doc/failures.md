@@ -176,8 +176,8 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **Refined start still high at ss_hot.** With the refined start the ss_hot run gave 168.5 ppm
   (first whole run: 70.3): the start was 6 mV above the settled vtune (0.3371 against 0.3311 V).
   The ring slows for tens of ns after its start, and the curve's 2 ns points read it fast:
-  band 2 at ss_hot predicted 0.3375 V from 2 ns runs, 0.3335 V from 6 ns runs and 0.3324 V
-  from 12 ns runs. Fix: the two refining points run 24 ns and are measured from 12 ns.
+  ring runs of band 2 at ss_hot put the predicted vtune lower by 4 mV at 6 ns and by 5 mV at
+  12 ns than at 2 ns. Fix: the two refining points run 24 ns and are measured from 12 ns.
 
 - **Larger steps at tt.** The integer deck with the new start and a 6.6 ps largest step (50
   points a ring period) stopped at 10.96 ns at tt, so the closed-loop runs keep 4 ps.
