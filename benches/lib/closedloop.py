@@ -38,8 +38,8 @@ SPUR_PERIODS = 40
 POWER_PERIODS = 60
 # Largest time step: 4 ps (83 a ring period), 3 ps at the ff corners. Larger steps stopped
 # runs with "timestep too small": at fb with the co-simulated RTL (6 ps, bring-up), in three of
-# the first CI run's loop runs (5 ps), and at ff_cold with 4 ps at the retimer's clock edges
-# (doc/failures.md, "Loop start").
+# the first CI run's loop runs (5 ps), and at the ff corners with 4 ps at tap edges. With 3 ps
+# the ff_hot run goes through and ff_cold still stops (doc/failures.md, "Loop start and stops").
 MAXSTEP = "4p"
 MAXSTEP_FF = "3p"
 KICK = ["Ikickp 0 xloop.ringp PWL(0 0 5p 1m 15p 1m 20p 0)",
@@ -140,7 +140,7 @@ def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=Non
     # The PFD starts idle. Its ref cell is armed (x high, ref low), but fb sits high at the
     # operating point (the retimer in reset), so the fb cell starts disarmed (x low) and arms
     # when fb first falls. With x high against a high fb, the cell set dn at t = 0 and the
-    # pump ran until the first reference edge (7 ns, 120 mV on node A at ff_cold).
+    # pump ran until the first reference edge.
     ic = {"xloop.vtune": vt0, "xloop.a": vt0, "xloop.tap": 0.0,
           "xloop.xpfd.xu": c.vdd, "xloop.upb": c.vdd,
           "xloop.xpfd.xd": 0.0, "xloop.xpfd.yd": c.vdd}
