@@ -144,7 +144,9 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **Start of the integer loop at tt.** With the PFD fixed, vtune refined from two more points
   of the chosen band 15 mV either side of the first estimate, and the first reference edge
   placed against the bench drivers (first fb - ref +1.5 ps), the loop bench at tt gave
-  lock_ppm 32.3 (first whole run: 182), ref_spur -91.7 dBc and power 2.79 mW.
+  lock_ppm 32.3 (first whole run: 182), ref_spur -91.7 dBc and power 2.79 mW. With the long
+  refining points below it gave 1.63 ppm, -92.1 dBc and 2.79 mW (start 0.31221 V, settled
+  0.31239 V).
 - **Logic inputs straight from ideal sources.** The loop decks put ideal sources on the
   transistor gates of every logic input, and the CDAC-off frac run stopped at 215 ns on one of
   them (vd4). The reference, the divider's reset, sel (it also supplies the retimer's clock
@@ -167,7 +169,8 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   removed them. With reltol 1e-4 and vntol 1e-6 the loop deck failed at its first time point,
   also with any one of the blocks replaced by sources, while each block alone with its inputs
   on sources ran. Cause not found; the ff runs use 3 ps steps, with which the ff_hot run went
-  through its 0.7 us and the ff_cold run still stopped.
+  through its 0.7 us while ff_cold still stopped (87.5 ns, and 7.43 ns with the long
+  refining points).
 - **The loop is open at ff_hot and ss_cold.** The first ff_hot run to go through (3 ps) was
   failed by the sample guard: node A walked from 0.361 V to 0.009 V while vtune held 0.361 V
   for 200 ns and then leaked away (median least distance 277 mV a cycle, node-A swing 3.5 mV).
@@ -177,7 +180,10 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   (first whole run: 70.3): the start was 6 mV above the settled vtune (0.3371 against 0.3311 V).
   The ring slows for tens of ns after its start, and the curve's 2 ns points read it fast:
   ring runs of band 2 at ss_hot put the predicted vtune lower by 4 mV at 6 ns and by 5 mV at
-  12 ns than at 2 ns. Fix: the two refining points run 24 ns and are measured from 12 ns.
+  12 ns than at 2 ns. Fix: the two refining points run 24 ns and are measured from 12 ns. The
+  loop bench at ss_hot then started at 0.33157 V, settled at 0.33128 V and gave 4.16 ppm,
+  -85.3 dBc and 1.83 mW. The reference driver, sized for 20 ps edges at tt, gives 34 ps at
+  ss_hot.
 
 - **Larger steps at tt.** The integer deck with the new start and a 6.6 ps largest step (50
   points a ring period) stopped at 10.96 ns at tt, so the closed-loop runs keep 4 ps.
