@@ -174,3 +174,67 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   with R1 x0.64 (every C scale) and 2.00 dB at R1 and C x0.8 (ff_cold's rfac and cfac). Cause:
   the zero at R1 C1 (review R13). Not fixed: C1 near 80 pF or the Icp trim from a measured
   Kvco, as R13 names; the real figure per corner comes from the fit (`model` rows).
+
+## Loop start and stops (second pass)
+
+- **PFD fb cell set at t = 0.** The loop decks started both PFD cells precharged (x high) by
+  .ic, but the retimer holds fb high while the divider is in reset, so the fb cell's NAND fell
+  at once. dn was set from t = 0 and the pump sourced current until the first reference edge:
+  at ff_cold node A rose 120 mV in 7 ns and one sample carried it onto vtune, and the run
+  stopped just after that first edge ended the 7 ns pulse. At tt the same pulse left its charge
+  on C1, which the zero's slow tail worked off through the judged window. Fix: the fb cell
+  starts disarmed (x low, which agrees with a high fb) and arms when fb first falls.
+- **Ring started by .ic.** ringp was forced to vdd, above the ring's own supply, against the
+  stage that drives it. In a 7.2 ns rerun of the first whole run's ff_cold deck the ring and
+  the tap ran from the first 50 ps, so the earlier reading of a silent tap was wrong and the
+  stall was the PFD's. The ring is now pushed apart by the ring bench's 20 ps current kick.
+- **Start of the integer loop at tt.** With the PFD fixed, vtune refined from two more points
+  of the chosen band 15 mV either side of the first estimate, and the first reference edge
+  placed against the bench drivers (first fb - ref +1.5 ps), the loop bench at tt gave
+  lock_ppm 32.3 (first whole run: 182), ref_spur -91.7 dBc and power 2.79 mW. With the long
+  refining points below it gave 1.63 ppm, -92.1 dBc and 2.79 mW (start 0.31221 V, settled
+  0.31239 V).
+- **Logic inputs straight from ideal sources.** The loop decks put ideal sources on the
+  transistor gates of every logic input, and the CDAC-off frac run stopped at 215 ns on one of
+  them (vd4). The reference, the divider's reset, sel (it also supplies the retimer's clock
+  inverter) and the co-simulated RTL's outputs now come through two kit inverters each, the
+  static bits through 5 kOhm. The reference measured at the loop's input by the loop bench at
+  tt: 19.6 ps 10-90 % edges, duty 50.0 %. The RTL's outputs hold their reset values from time
+  zero (an asynchronous reset in frac_top on the output hold only), so the bench's timed
+  hand-over is gone. The CDAC-off run then ran its 0.45 us at tt.
+- **Stops at the ff corners.** With the start fixed, ff_cold decks still stopped with
+  "timestep too small": at 4 ps the .ic start at 13.46 ns (also with gmin 1e-15), the current
+  kick at 4.21 ns, ringp at 0.5 V by .ic at 48 ps, gear at 61 ps, band 31 at 0.12 ns; the loop
+  bench at ff_cold with 3 ps at 87.5 ns. KLU and trtol = 20 left each stop at the same
+  instant, so it is a Newton failure at a state, not the linear solver or the truncation
+  error. The node named in the message changed with the deck (bias n1, iref_cp, ringp, a bench
+  driver's internal node) and is not where the solver fails: n1 was quiet (0.3331 V) at the
+  13.46 ns stop, and the four stops looked at closely came at a tap edge with the TSPC
+  divider and the retimer switching. Changing the retimer's clock select (a plain inverter,
+  with or without its transmission gate), 1 fF on the retimer's y and z1, 2 fF on its selb,
+  1 fF on each TSPC node or 1-2 fF on the tap buffer moved a stop or left it in place; none
+  removed them. With reltol 1e-4 and vntol 1e-6 the loop deck failed at its first time point,
+  also with any one of the blocks replaced by sources, while each block alone with its inputs
+  on sources ran. Cause not found; the ff runs use 3 ps steps, with which the ff_hot run went
+  through its 0.7 us while ff_cold still stopped (87.5 ns, and 7.43 ns with the long
+  refining points).
+- **The loop is open at ff_hot and ss_cold.** The first ff_hot run to go through (3 ps) was
+  failed by the sample guard: node A walked from 0.361 V to 0.009 V while vtune held 0.361 V
+  for 200 ns and then leaked away (median least distance 277 mV a cycle, node-A swing 3.5 mV).
+  At ss_cold the guard failed the run as well (19.6 mV against a 7.2 mV swing). The CDAC's samp
+  does not fire at either corner (`cdac_samp`).
+- **Refined start still high at ss_hot.** With the refined start the ss_hot run gave 168.5 ppm
+  (first whole run: 70.3): the start was 6 mV above the settled vtune (0.3371 against 0.3311 V).
+  The ring slows for tens of ns after its start, and the curve's 2 ns points read it fast:
+  ring runs of band 2 at ss_hot put the predicted vtune lower by 4 mV at 6 ns and by 5 mV at
+  12 ns than at 2 ns. Fix: the two refining points run 24 ns and are measured from 12 ns. The
+  loop bench at ss_hot then started at 0.33157 V, settled at 0.33128 V and gave 4.16 ppm,
+  -85.3 dBc and 1.83 mW. The reference driver, sized for 20 ps edges at tt, gives 34 ps at
+  ss_hot.
+
+- **Larger steps at tt.** The integer deck with the new start and a 6.6 ps largest step (50
+  points a ring period) stopped at 10.96 ns at tt, so the closed-loop runs keep 4 ps.
+- **The CDAC barely cancels at ratio 24.1.** The frac bench at tt (both runs through, lock_ppm
+  49.1) gave vtune ripple 7.74 mV and node-A swing 7.61 mV with the CDAC cancelling, against
+  8.80 mV and 7.70 mV with the CDAC at its zero code. The gain word is the LMS preset (x1) and
+  the LMS is not built yet; the cause is not studied.
