@@ -232,11 +232,16 @@ def figures(c, w, f_target, prefix="", window=WINDOW, name="run"):
     edges = measure.crossings(t, vout, 0.0)
     out = {}
     out["lock_ppm"] = measure.lock_ppm(edges, f_target, t_end - window, t_end)
-    f0 = measure.mean_frequency(edges, t_end - SPUR_PERIODS * T_REF, t_end)
+    f0 = measure.mean_frequency(edges, t_end - SPUR_PERIODS * T_REF, t_end,
+                                f_expected=f_target)
     out["ref_spur_dbc"] = measure.spur_dbc(t, vout, f0, F_REF, t_end - SPUR_PERIODS * T_REF,
                                            t_end)
-    out["power_mw"] = 1e3 * measure.mean_power(t, w["i(Vdd)"], c.vdd,
-                                               t_end - POWER_PERIODS * T_REF, t_end)
+    # a spur less than 12 dB above this floor is the method's, not the circuit's
+    out["ref_spur_floor_dbc"] = measure.spur_floor_dbc(t, vout, f0, F_REF,
+                                                       t_end - SPUR_PERIODS * T_REF, t_end)
+    # the CDAC-off companion run is shorter than the power window
+    t_power = t_end - min(POWER_PERIODS * T_REF, window)
+    out["power_mw"] = 1e3 * measure.mean_power(t, w["i(Vdd)"], c.vdd, t_power, t_end)
     t0 = t_end - SPUR_PERIODS * T_REF
     out["vtune_ripple_mv"] = 1e3 * measure.ripple_pp(t, w["v(xloop.vtune)"], t0, t_end)
     out["node_a_swing_mv"] = 1e3 * measure.in_cycle_swing(t, w["v(xloop.a)"], T_REF, t0, t_end)
@@ -303,8 +308,8 @@ def run(mode):
         save_trace(c, w2, "frac_off")
         f = figures(c, w, ft, name="frac")
         emit("lock_ppm", f["lock_ppm"])
-        for k in ("ref_spur_dbc", "vtune_ripple_mv", "node_a_swing_mv", "fb_offset_ps",
-                  "fb_offset_pp_ps", "vtune_final_v"):
+        for k in ("ref_spur_dbc", "ref_spur_floor_dbc", "vtune_ripple_mv", "node_a_swing_mv",
+                  "fb_offset_ps", "fb_offset_pp_ps", "vtune_final_v"):
             emit(k, f[k])
         f2 = figures(c, w2, ft2, prefix="cdac_off_", window=T_OFF - 0.05e-6, name="frac_off")
         for k in ("cdac_off_lock_ppm", "cdac_off_vtune_ripple_mv", "cdac_off_node_a_swing_mv",
