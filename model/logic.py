@@ -7,6 +7,7 @@ from model.plant import TRIM_STEP
 
 FRAC_ONE = 1 << mash.W
 G_MAX = 1023
+SUMMED_DEAD = 1 << (mash.W - 3)      # |R| below 1/8 period gives no update
 
 
 @dataclass
@@ -17,13 +18,15 @@ class Registers:
     ssc_top: int = 0
     ssc_bottom: int = 0
     ssc_step: int = 0
-    mu: int = 8
+    mu: int = 64                     # accumulator LSBs a step: one gain word
     g_preset: int = 256              # gain word 16 (x1) in the top six bits
     band_override: int = -1          # -1: band from the search
-    offset_gated: bool = False       # sampler offset loop sums only the LMS's gated cycles
-    lms_regressor: str = "previous"  # "previous": sgn r[n-1]; "sum": sgn of the summed residue
-    offset_window: int = 256         # decisions summed by the sampler offset loop
-    offset_limit: int = 32           # |sum| above which the trim steps
+    lms_regressor: str = "summed"    # "summed": R[n-2] with its dead zone; "previous": sgn r[n-1]
+    offset_gated: bool = True        # sampler offset loop sums only the LMS's gated cycles
+    offset_window: int = 4           # decisions summed by the sampler offset loop
+    offset_limit: int = 2            # |sum| above which the trim steps
+    trim_bits: int = 6
+    gear: bool = True                # step size halved by the block test
 
     @property
     def fractional(self):
@@ -63,6 +66,16 @@ def parked_word(regs):
 
 # MODULATOR
 
+def summed_regressor(r):
+    """sgn R[k] where |R[k]| >= 1/8 period, else 0; R[k] = r[0] + ... + r[k] = c3[k] - A2[k] / 2^W.
+
+    R[k] 2^W is A3[k-1] - A3[k] read as a signed W+1-bit difference, which residue.sv has in
+    its A3 history.
+    """
+    summed = np.cumsum(np.asarray(r, dtype=np.int64))
+    return np.sign(summed) * (np.abs(summed) >= SUMMED_DEAD)
+
+
 class Modulator:
     """model/mash.py run on the frac words the divider has seen, extended on demand.
 
@@ -93,16 +106,17 @@ class Modulator:
         fresh = self.source(have - self.source_start, size - have)
         self.words = np.concatenate([self.words, fresh.astype(np.int64)])
         self.out = mash.run(self.regs.n_int, self.words, dither=True, enable=self.enable)
+        self.out["summed"] = summed_regressor(self.out["r"])
 
     def step(self):
-        """Outputs of the next division: (y, r in periods, code, sgn r, |r| < 1/64)."""
+        """Next division: (y, r in periods, code, sgn r, |r| < 1/64, summed regressor)."""
         k = self.k
         if self.out is None or k >= self.out["y"].size:
             self._extend(k)
         out = self.out
         self.k += 1
         return (int(out["y"][k]), out["r"][k] / mash.M, int(out["d"][k]), int(out["sgn"][k]),
-                bool(out["small"][k]))
+                bool(out["small"][k]), int(out["summed"][k]))
 
     def word(self, k):
         return int(self.words[k]) if k < self.words.size else parked_word(self.regs)
@@ -139,31 +153,49 @@ class LockDetector:
 # LMS AND SAMPLER OFFSET LOOP
 
 class Lms:
-    TRIM_MAX = 15
+    FRACTION = 2                # accumulator bits below G
+    BLOCK = 32                  # gated cycles a gear decision
+    SHIFT_MAX = 5
+    REVERSALS = 2               # block-sum reversals a halving
     FAIL_UPDATES = 4096
 
     def __init__(self, regs):
         self.regs = regs
-        self.g = regs.g_preset
+        self.acc = regs.g_preset << self.FRACTION
+        self.acc_max = ((G_MAX + 1) << self.FRACTION) - 1
         self.trim = 0
+        self.trim_max = (1 << (regs.trim_bits - 1)) - 1
         self.window_sum = 0
         self.window_count = 0
+        self.shift = 0
+        self.block_sum = 0
+        self.block_count = 0
+        self.last_block = 0
+        self.flips = 0
+        self.same = 0
         self.rail_updates = 0
         self.cal_fail = False
         self.updates = 0
 
     @property
+    def g(self):
+        return self.acc >> self.FRACTION
+
+    @property
     def word(self):
         return self.g >> 4
 
-    def update(self, early, small, sgn_previous):
+    def update(self, early, small, regressor):
         e = 1 if early else -1
         if small:
-            self.g = min(max(self.g + self.regs.mu * e * sgn_previous, 0), G_MAX)
+            step = e * regressor
+            self.acc = min(max(self.acc + (self.regs.mu >> self.shift) * step, 0), self.acc_max)
             self.updates += 1
             self.rail_updates = self.rail_updates + 1 if self.g in (0, G_MAX) else 0
             if self.rail_updates >= self.FAIL_UPDATES:
                 self.cal_fail = True
+            if self.regs.gear:
+                self._gear(step)
 
         if self.regs.offset_gated and not small:
             return
@@ -171,11 +203,35 @@ class Lms:
         self.window_count += 1
         if self.window_count == self.regs.offset_window:
             if self.window_sum > self.regs.offset_limit:
-                self.trim = max(self.trim - 1, -self.TRIM_MAX - 1)
+                self.trim = max(self.trim - 1, -self.trim_max - 1)
             elif self.window_sum < -self.regs.offset_limit:
-                self.trim = min(self.trim + 1, self.TRIM_MAX)
+                self.trim = min(self.trim + 1, self.trim_max)
             self.window_sum = 0
             self.window_count = 0
+
+    def _gear(self, step):
+        """Two reversals of the block sum halve the step; two blocks of one sign double it."""
+        self.block_sum += step
+        self.block_count += 1
+        if self.block_count < self.BLOCK:
+            return
+        sign = int(np.sign(self.block_sum))
+        self.block_sum = 0
+        self.block_count = 0
+        if sign == 0:
+            return
+        if sign == -self.last_block:
+            self.same = 0
+            self.flips += 1
+            if self.flips == self.REVERSALS:
+                self.flips = 0
+                self.shift = min(self.shift + 1, self.SHIFT_MAX)
+        else:
+            self.same += 1
+            if self.same >= 2 and self.shift > 0:
+                self.same = 0
+                self.shift -= 1
+        self.last_block = sign
 
 
 # SEQUENCER AND BAND SEARCH
@@ -224,34 +280,34 @@ class Logic:
         self.ref_times = []
         self.ref_since = 0
         self.pairs_seen = 0
-        self.fb_flags = (0, True, 0.0)
-        self.next_flags = (0, True, 0.0)     # first division: no modulator step
+        self.fb_flags = (0, True, 0.0, 0)
+        self.next_flags = (0, True, 0.0, 0)  # first division: no modulator step
         self.sgn_previous = 0
-        self.residue_sum = 0.0
+        self.summed_previous = (0, 0)        # regressors of edges n-1 and n-2
 
     def _step_divider(self):
         plant = self.plant
         self.div_index += 1
-        y, r, code, sgn, small = self.modulator.step()
+        y, r, code, sgn, small, summed = self.modulator.step()
         extra = 1 if self.div_index <= self.regs.n_int - 16 else 0
         plant.set_modulus(self.regs.n_int + y + extra)
-        self.next_flags = (sgn, small, r)
+        self.next_flags = (sgn, small, r, summed)
         if self.state in ("lock", "locked"):
             plant.cdac_code = code
 
     def _on_pair(self):
         """One sampler decision, on the latest fb edge: the LMS with that edge's residue flags."""
-        sgn, small, r = self.fb_flags
+        sgn, small, r, summed = self.fb_flags
         if self.state == "locked" and self.regs.fractional:
-            if self.regs.lms_regressor == "sum":
-                regressor = int(np.sign(self.residue_sum))
-            else:
+            if self.regs.lms_regressor == "previous":
                 regressor = self.sgn_previous
+            else:
+                regressor = self.summed_previous[1]
             self.lms.update(self.plant.early, small, regressor)
             self.plant.bb_trim = self.lms.trim
             self.plant.cdac_gain = self.lms.word
         self.sgn_previous = sgn
-        self.residue_sum += r
+        self.summed_previous = (summed, self.summed_previous[0])
         if self.pair_log is not None:
             self.pair_log.append((self.plant.pair_ref_time, self.plant.error, r))
 
