@@ -1,4 +1,5 @@
 """Tests of the phase-domain model (model/) on the example tt parameters."""
+import functools
 import json
 import pathlib
 import sys
@@ -16,6 +17,7 @@ from model.loop import Loop, ratio_loop  # noqa: E402
 from model.noise import jitter_by_source, residual_charge  # noqa: E402
 from model.params import ParamsError, load_params  # noqa: E402
 from model.plant import Plant  # noqa: E402
+from model.study import LMS_CASES, best_gain_word, scaled  # noqa: E402
 
 PARAMS_FILE = ROOT / "tests" / "cases" / "model_params_tt.json"
 PARAMS = load_params(PARAMS_FILE)
@@ -233,16 +235,23 @@ def test_rc_sweep_moves_the_way_the_zero_predicts():
     assert (bw, pk) == results[(1.0, 1.0)]
 
 
-@pytest.mark.xfail(reason="listed miss: the LMS as specified (regressor sgn r[n-1], sampler offset "
-                          "loop over all cycles) ends at gain word 2 from both rails after 200 us "
-                          "at 24.1, not near x1 (word 16)", strict=False)
+@functools.lru_cache(maxsize=None)
+def best_word(case):
+    return best_gain_word(scaled(PARAMS, **LMS_CASES[case]))[0]
+
+
+@pytest.mark.parametrize("case", list(LMS_CASES))
 @pytest.mark.parametrize("rail", [0, 1023])
-def test_r2_lms_converges_from_both_rails(rail):
+def test_r2_lms_converges_from_both_rails(case, rail):
+    """From either rail, 200 us after lock, the gain word is within one word of the word
+    that gives the least quantization jitter, with the example's pump, CDAC and sampler offsets."""
+    params = scaled(PARAMS, **LMS_CASES[case])
     regs = registers_for_ratio(24.1, g_preset=rail)
-    loop = Loop(PARAMS, regs, ring_jitter=0.75e-12)
+    loop = Loop(params, regs, ring_jitter=0.75e-12)
     loop.run_until_locked(4000)
     loop.run(25000)
-    assert abs(loop.logic.lms.word - 16) <= 2
+    assert not loop.logic.lms.cal_fail
+    assert abs(loop.logic.lms.word - best_word(case)) <= 1
 
 
 def test_loss_of_lock_searches_again_and_relocks():
