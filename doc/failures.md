@@ -153,3 +153,17 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   with R1 x0.64 (every C scale) and 2.00 dB at R1 and C x0.8 (ff_cold's rfac and cfac). Cause:
   the zero at R1 C1 (review R13). Not fixed: C1 near 80 pF or the Icp trim from a measured
   Kvco, as R13 names; the real figure per corner comes from the fit (`model` rows).
+- **LMS regressor and offset loop replaced.** The plan's LMS (previous entry on it above) ended
+  near gain word 2 from both rails. Cause: a gated edge is moved by the uncancelled charge of
+  every earlier edge, which the ring integrates. Written in the summed residue R, the weights on
+  R[n-1] and R[n-2] dominate, sgn(r[n-1]) takes the opposite sign, and the offset loop over all
+  cycles never saw the gated cycles' phase offset. Fix (model): x = sgn R[n-2] with no update
+  where abs(R[n-2]) < 1/8 period, with R[k] = A3[k-1] - A3[k] read as a signed difference; the
+  offset loop on gated cycles only, windows of four, 6-bit trim; a 12-bit accumulator with
+  MU = 64 (one gain word) and a step shift of 0 to 5 set by the reversals of a 32-cycle block
+  sum (Phase-domain model, section LMS). `test_r2_lms_converges_from_both_rails` passes at tt,
+  ring x0.72 and x1.67, RC x0.8 and x1.2 (seed 1). Not fixed: over seeds 1 to 4 at tt and ring
+  x1.67, 8 of 16 runs end within one word of the best word and all within three, because 200 us
+  holds only 1264 gated decisions at 24.1. The RTL (lms, a summed-residue output of residue, a
+  6-bit bb_trim) and the transistor sampler's trim input are not built to it yet (`lms` on
+  signoff/pending).
