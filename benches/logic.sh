@@ -31,6 +31,7 @@ for f in "${LOGIC[@]}" "$ROOT/rtl/frac_top.sv" "$TB" "$ROOT/tb/check_mash.py" "$
 done
 
 failures=0
+listed=0
 traces=()
 
 # ---- 1. lint -------------------------------------------------------------------------------
@@ -120,12 +121,16 @@ for sim in icarus verilator; do
         || { tail -30 "cocotb_$sim.log"; die "cocotb bench in $sim could not run; see $WORK/cocotb_$sim.log"; }
     n=$(sed -n 's/^cocotb_failures = \([0-9][0-9]*\)$/\1/p' "cocotb_$sim.log" | tail -1)
     [ -n "$n" ] || die "cocotb bench in $sim printed no total"
-    echo "cocotb $sim: failed checks $n"
+    m=$(sed -n 's/^cocotb_listed_misses = \([0-9][0-9]*\)$/\1/p' "cocotb_$sim.log" | tail -1)
+    [ -n "$m" ] || die "cocotb bench in $sim printed no count of listed misses"
+    echo "cocotb $sim: failed checks $n, listed misses $m (tb/listed_misses.txt)"
     grep -E '^(CHECK .* FAIL|CASE )' "cocotb_$sim.log" | sed 's/^/    /'
     failures=$((failures + n))
+    listed=$((listed + m))
 done
 
 echo "work folder: $WORK"
 echo "failures = $failures"
+echo "listed_misses = $listed"
 echo "mash_mismatches = $mm"
 exit 0

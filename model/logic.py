@@ -191,7 +191,7 @@ class Lms:
             step = e * regressor
             self.acc = min(max(self.acc + (self.regs.mu >> self.shift) * step, 0), self.acc_max)
             self.updates += 1
-            self.rail_updates = self.rail_updates + 1 if self.g in (0, G_MAX) else 0
+            self.rail_updates = self.rail_updates + 1 if self.word in (0, G_MAX >> 4) else 0
             if self.rail_updates >= self.FAIL_UPDATES:
                 self.cal_fail = True
             if self.regs.gear:

@@ -34,7 +34,7 @@ module frac_top #(
     logic [23:0]        q3;
     logic signed [25:0] r_div;
     logic [5:0]         d_div;
-    logic signed [1:0]  r_sgn;
+    logic signed [1:0]  r_sgn, r_sum;
     logic               r_small;
     logic [3:0]         p_core;
     logic [5:0]         d_core;
@@ -48,7 +48,8 @@ module frac_top #(
 
     residue #(.W(24), .DIV_LAT(DIV_LAT)) u_res (
         .clk_div(fb), .clk_ref(ref_clk), .rst(rst), .enable(ENABLE), .q3(q3),
-        .r_div(r_div), .d_div(d_div), .d(d_core), .r_sgn(r_sgn), .r_small(r_small)
+        .r_div(r_div), .d_div(d_div), .d(d_core), .r_sgn(r_sgn), .r_small(r_small),
+        .r_sum(r_sum)
     );
 
     // ---- outputs at their reset values from the start ------------------------------------------
@@ -73,6 +74,6 @@ module frac_top #(
 
     // Outputs the loop does not take here (the LMS and the bench read them inside the RTL).
     logic unused;
-    assign unused = ^{y, p_sat, dith, r_div, d_div, r_sgn, r_small};
+    assign unused = ^{y, p_sat, dith, r_div, d_div, r_sgn, r_small, r_sum};
 
 endmodule

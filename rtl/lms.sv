@@ -1,4 +1,4 @@
-// Sign-sign LMS of the canceller gain, gated by the residue, with the sampler offset loop.
+// Sign-sign LMS of the canceller gain on the summed residue, with the sampler offset loop.
 `timescale 1ps/1ps
 module lms (
     input  logic              clk,       // reference clock
@@ -6,66 +6,70 @@ module lms (
     input  logic              load,      // G follows the preset until the first lock
     input  logic              run,       // locked, fraction or spread on
     input  logic [9:0]        g_preset,
-    input  logic [3:0]        mu,
+    input  logic [3:0]        mu,        // step in eighths of a gain word (8: one word)
     input  logic              early,     // trimmed sampler decision, taken on the ref falling edge
     input  logic              r_small,   // residue flags of the fb edge of this cycle
-    input  logic signed [1:0] r_sgn,
+    input  logic signed [1:0] r_sum,     // sgn R, 0 below 1/8 period
     output logic [9:0]        g,
     output logic [5:0]        gain,      // CDAC gain word
-    output logic signed [4:0] bb_trim,
+    output logic signed [5:0] bb_trim,
     output logic              cal_fail
 );
 
-    localparam logic [9:0]  G_MAX     = 10'd1023;
     localparam logic [11:0] RAIL_LAST = 12'd4095;     // 4096 updates on a rail
-    localparam logic signed [9:0] S_LIMIT = 10'sd32;
-
-    assign gain = g[9:4];
+    localparam logic [2:0]  SHIFT_MAX = 3'd5;
 
     // FLAG ALIGNMENT
     // The flags of fb edge n arrive one falling edge before its decision, so they are delayed
-    // by one cycle and the sign of edge n-1 by two.
+    // by one cycle and the summed residue of edge n-2 by three.
     logic              small_n;
-    logic signed [1:0] sgn_n, sgn_prev;
+    logic signed [1:0] sum_n, sum_1, sum_2;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            small_n  <= 1'b0;
-            sgn_n    <= 2'sd0;
-            sgn_prev <= 2'sd0;
+            small_n <= 1'b0;
+            sum_n   <= 2'sd0;
+            sum_1   <= 2'sd0;
+            sum_2   <= 2'sd0;
         end else begin
-            small_n  <= r_small;
-            sgn_n    <= r_sgn;
-            sgn_prev <= sgn_n;
+            small_n <= r_small;
+            sum_n   <= r_sum;
+            sum_1   <= sum_n;
+            sum_2   <= sum_1;
         end
     end
 
     // GAIN UPDATE
-    logic              update;
-    logic signed [1:0] corr;             // e[n] sgn(r[n-1])
-    logic signed [11:0] g_step, g_sum;
-    logic [9:0]        g_next;
-    logic [11:0]       rail_count;
+    logic [11:0]        acc;             // G = acc[11:2]
+    logic [2:0]         shift;
+    logic               update, up, down;
+    logic [6:0]         step;
+    logic signed [13:0] acc_sum;
+    logic [11:0]        acc_next;
+    logic [11:0]        rail_count;
 
-    assign update = run && small_n;
-    assign corr   = early ? sgn_prev : -sgn_prev;
-    assign g_step = (corr == 2'sd1) ? $signed({8'd0, mu}) :
-                    (corr == -2'sd1) ? -$signed({8'd0, mu}) : 12'sd0;
-    assign g_sum  = $signed({2'b00, g}) + g_step;
-    assign g_next = (g_sum < 12'sd0) ? 10'd0 :
-                    (g_sum > $signed({2'b00, G_MAX})) ? G_MAX : g_sum[9:0];
+    assign g        = acc[11:2];
+    assign gain     = acc[11:6];
+    assign update   = run && small_n;
+    assign up       = update && (sum_2 != 2'sd0) && (early != sum_2[1]);
+    assign down     = update && (sum_2 != 2'sd0) && (early == sum_2[1]);
+    assign step     = {mu, 3'd0} >> shift;
+    assign acc_sum  = $signed({2'b00, acc}) + (up ? $signed({7'd0, step}) : 14'sd0)
+                                            - (down ? $signed({7'd0, step}) : 14'sd0);
+    assign acc_next = (acc_sum < 14'sd0) ? 12'd0 :
+                      (acc_sum > 14'sd4095) ? 12'd4095 : acc_sum[11:0];
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            g          <= 10'd256;
+            acc        <= {10'd256, 2'b00};
             rail_count <= '0;
             cal_fail   <= 1'b0;
         end else if (load) begin
-            g          <= g_preset;
+            acc        <= {g_preset, 2'b00};
             rail_count <= '0;
         end else if (update) begin
-            g <= g_next;
-            if (g_next == 10'd0 || g_next == G_MAX) begin
+            acc <= acc_next;
+            if (acc_next[11:6] == 6'd0 || acc_next[11:6] == 6'd63) begin
                 if (rail_count == RAIL_LAST)
                     cal_fail <= 1'b1;
                 else
@@ -76,11 +80,55 @@ module lms (
         end
     end
 
-    // SAMPLER OFFSET LOOP
-    logic [7:0]        window;
-    logic signed [9:0] score, score_next;
+    // STEP GEAR
+    // Two reversals of the 32-cycle block sum halve the step, two blocks of one sign double it.
+    logic [4:0]        block_count;
+    logic signed [6:0] block_sum, block_next;
+    logic              block_end, last_valid, last_negative, reversed, same_seen;
 
-    assign score_next = score + (early ? 10'sd1 : -10'sd1);
+    assign block_next = block_sum + (up ? 7'sd1 : 7'sd0) - (down ? 7'sd1 : 7'sd0);
+    assign block_end  = update && (block_count == 5'd31) && (block_next != 7'sd0);
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            block_count   <= '0;
+            block_sum     <= '0;
+            last_valid    <= 1'b0;
+            last_negative <= 1'b0;
+            reversed      <= 1'b0;
+            same_seen     <= 1'b0;
+            shift         <= '0;
+        end else if (load) begin
+            block_count <= '0;
+            block_sum   <= '0;
+            shift       <= '0;
+        end else if (update) begin
+            block_count <= block_count + 5'd1;
+            block_sum   <= (block_count == 5'd31) ? 7'sd0 : block_next;
+            if (block_end) begin
+                last_valid    <= 1'b1;
+                last_negative <= block_next[6];
+                if (last_valid && block_next[6] != last_negative) begin
+                    same_seen <= 1'b0;
+                    reversed  <= !reversed;
+                    if (reversed && shift != SHIFT_MAX)
+                        shift <= shift + 3'd1;
+                end else if (same_seen && shift != 3'd0) begin
+                    same_seen <= 1'b0;
+                    shift     <= shift - 3'd1;
+                end else begin
+                    same_seen <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // SAMPLER OFFSET LOOP
+    // Summed over gated cycles only: elsewhere fb - ref is the residue.
+    logic [1:0]        window;
+    logic signed [3:0] score, score_next;
+
+    assign score_next = score + (early ? 4'sd1 : -4'sd1);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -90,14 +138,14 @@ module lms (
         end else if (!run) begin
             window <= '0;
             score  <= '0;
-        end else begin
-            window <= window + 8'd1;
-            if (window == 8'd255) begin
+        end else if (update) begin
+            window <= window + 2'd1;
+            if (window == 2'd3) begin
                 score <= '0;
-                if (score_next > S_LIMIT && bb_trim != -5'sd16)
-                    bb_trim <= bb_trim - 5'sd1;
-                else if (score_next < -S_LIMIT && bb_trim != 5'sd15)
-                    bb_trim <= bb_trim + 5'sd1;
+                if (score_next > 4'sd2 && bb_trim != -6'sd32)
+                    bb_trim <= bb_trim - 6'sd1;
+                else if (score_next < -4'sd2 && bb_trim != 6'sd31)
+                    bb_trim <= bb_trim + 6'sd1;
             end else begin
                 score <= score_next;
             end

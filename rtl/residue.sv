@@ -43,13 +43,15 @@ module residue #(
     output logic [5:0]           d_div,     // code(r[m-1]) after div edge m
     output logic [5:0]           d,         // ref domain: code of the fb edge of this cycle
     output logic signed [1:0]    r_sgn,     // ref domain: sign of r of the same edge
-    output logic                 r_small    // ref domain: |r| < 1/64 period, same edge
+    output logic                 r_small,   // ref domain: |r| < 1/64 period, same edge
+    output logic signed [1:0]    r_sum      // ref domain: sgn R of the same edge, 0 below 1/8 period
 );
 
     localparam int                  EW       = W - 3;                    // e: +-LSB/2 fits
     localparam logic signed [W+2:0] LSB      = (W+3)'(5) <<< (W - 6);    // 5/64 period
     localparam logic [W+2:0]        HALF_OFS = (W+3)'(325) << (W - 7);   // 32.5 LSB
     localparam logic signed [W+1:0] SMALL    = (W+2)'(1) <<< (W - 6);    // 1/64 period
+    localparam logic signed [W:0]   EIGHTH   = (W+1)'(1) <<< (W - 3);    // 1/8 period
 
     // ---- residue from the third accumulator's second difference -------------------------------
     logic [W-1:0]         h1, h2;     // A3[m-1], A3[m-2]
@@ -57,6 +59,13 @@ module residue #(
     logic signed [EW-1:0] e;          // e[m-2]
 
     assign r_now = $signed({1'b0, h1, 1'b0}) - $signed({2'b00, q3}) - $signed({2'b00, h2});
+
+    // ---- summed residue R[m-1] = r[0] + ... + r[m-1] = A3[m-2] - A3[m-1] -----------------------
+    logic signed [W:0]    sum_now;
+    logic signed [1:0]    x_now;      // sgn R, 0 where |R| < 1/8 period
+
+    assign sum_now = $signed({1'b0, h1}) - $signed({1'b0, q3});
+    assign x_now   = (sum_now >= EIGHTH) ? 2'sd1 : ((sum_now <= -EIGHTH) ? -2'sd1 : 2'sd0);
 
     // ---- requantiser ---------------------------------------------------------------------------
     logic signed [W+2:0]  v;          // r + e
@@ -81,6 +90,7 @@ module residue #(
     logic [5:0]           d_pipe [DIV_LAT];
     logic signed [1:0]    s_pipe [DIV_LAT];
     logic                 m_pipe [DIV_LAT];
+    logic signed [1:0]    x_pipe [DIV_LAT];
     logic signed [1:0]    sgn_now;
     logic                 small_now;
 
@@ -98,6 +108,7 @@ module residue #(
                 d_pipe[i] <= 6'd32;
                 s_pipe[i] <= 2'sd0;
                 m_pipe[i] <= 1'b1;
+                x_pipe[i] <= 2'sd0;
             end
         end else begin
             h1    <= q3;
@@ -108,10 +119,12 @@ module residue #(
             d_pipe[0] <= code;
             s_pipe[0] <= sgn_now;
             m_pipe[0] <= small_now;
+            x_pipe[0] <= x_now;
             for (int i = 1; i < DIV_LAT; i++) begin
                 d_pipe[i] <= d_pipe[i-1];
                 s_pipe[i] <= s_pipe[i-1];
                 m_pipe[i] <= m_pipe[i-1];
+                x_pipe[i] <= x_pipe[i-1];
             end
         end
     end
@@ -122,10 +135,12 @@ module residue #(
             d       <= 6'd32;
             r_sgn   <= 2'sd0;
             r_small <= 1'b1;
+            r_sum   <= 2'sd0;
         end else begin
             d       <= d_pipe[DIV_LAT-1];
             r_sgn   <= s_pipe[DIV_LAT-1];
             r_small <= m_pipe[DIV_LAT-1];
+            r_sum   <= x_pipe[DIV_LAT-1];
         end
     end
 

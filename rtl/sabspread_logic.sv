@@ -24,7 +24,7 @@ module sabspread_logic #(
     output logic [3:0]        p,         // divider word, N = 16 + p
     output logic [5:0]        cdac_code,
     output logic [5:0]        cdac_gain,
-    output logic signed [4:0] bb_trim,
+    output logic signed [5:0] bb_trim,
     output logic              sel,       // retimer edge
 
     // STATUS
@@ -43,7 +43,7 @@ module sabspread_logic #(
     logic [1:0]  state;
     logic [23:0] status;
 
-    assign status = {4'd0, bb_trim, cal_fail, locked, cdac_gain, band, state};
+    assign status = {3'd0, bb_trim, cal_fail, locked, cdac_gain, band, state};
 
     regs u_regs (
         .clk(clk_ref), .rst(rst), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
@@ -124,12 +124,12 @@ module sabspread_logic #(
 
     logic signed [25:0] r_div;
     logic [5:0]         d_div, d;
-    logic signed [1:0]  r_sgn;
+    logic signed [1:0]  r_sgn, r_sum;
     logic               r_small;
 
     residue #(.W(24), .DIV_LAT(DIV_LAT)) u_res (
         .clk_div(clk_div), .clk_ref(clk_ref), .rst(fresh), .enable(frac_on), .q3(q3),
-        .r_div(r_div), .d_div(d_div), .d(d), .r_sgn(r_sgn), .r_small(r_small)
+        .r_div(r_div), .d_div(d_div), .d(d), .r_sgn(r_sgn), .r_small(r_small), .r_sum(r_sum)
     );
 
     // Until the first div edge after a release the modulator's outputs are not defined; the
@@ -158,12 +158,12 @@ module sabspread_logic #(
 
     lms u_lms (
         .clk(clk_ref), .rst(rst), .load(!run && !calibrated), .run(run && frac_on), .g_preset(g_preset),
-        .mu(mu), .early(early_ref), .r_small(r_small), .r_sgn(r_sgn), .g(g), .gain(cdac_gain),
+        .mu(mu), .early(early_ref), .r_small(r_small), .r_sum(r_sum), .g(g), .gain(cdac_gain),
         .bb_trim(bb_trim), .cal_fail(cal_fail)
     );
 
     // Debug and status words the pins do not carry.
     logic unused;
-    assign unused = ^{y, p_sat, dith, r_div, d_div, accum, g, search_active};
+    assign unused = ^{y, p_sat, dith, r_div, d_div, r_sgn, accum, g, search_active};
 
 endmodule

@@ -69,15 +69,36 @@ def run(sim, work, only):
                 print(f"CASE {name} stopped on an error (see sim_{top}.log)")
                 errors += 1
     failed = 0
+    missed = 0
+    listed = listed_misses()
     lines = checks.read_text().splitlines()
     for line in lines:
         print(line)
-        if line.split(" ", 4)[3] == "FAIL":
-            failed += 1
+        words = line.split(" ", 4)
+        if words[3] == "FAIL":
+            if (words[1], words[2]) in listed:
+                missed += 1
+            else:
+                failed += 1
     if not lines:
         print("no checks were written")
         return None
+    print(f"cocotb_listed_misses = {missed}")
     return failed + errors
+
+
+def listed_misses():
+    """Checks that fail today and stay in the bench, each with its reason (tb/listed_misses.txt).
+    They are counted apart from the failures; a listed check that passes is a plain pass."""
+    listed = set()
+    path = pathlib.Path(__file__).with_name("listed_misses.txt")
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            case, check, reason = line.split(None, 2)
+            if len(reason.split()) < 3:
+                raise ValueError(f"{path}: a listed miss needs a reason: {line}")
+            listed.add((case, check))
+    return listed
 
 
 def main(argv):

@@ -8,53 +8,103 @@ G_MAX = 1023
 
 
 class Reference:
-    """The block's rules, cycle by cycle, with its one- and two-cycle flag alignment."""
+    """The block's rules, cycle by cycle, with its flag alignment (one cycle for the gate, three
+    for the summed residue of edge n-2)."""
+
+    SHIFT_MAX = 5
 
     def __init__(self):
-        self.g = 256
+        self.acc = 256 << 2
         self.trim = 0
         self.cal_fail = 0
         self.rail = 0
+        self.rail_at_fail = None
         self.window = 0
         self.score = 0
         self.small_n = 0
-        self.sgn_n = 0
-        self.sgn_prev = 0
+        self.sum_n = self.sum_1 = self.sum_2 = 0
+        self.block_count = 0
+        self.block_sum = 0
+        self.last_valid = False
+        self.last_negative = False
+        self.reversed = False
+        self.same_seen = False
+        self.shift = 0
 
-    def clock(self, load, run, preset, mu, early, small, sgn):
-        e = 1 if early else -1
+    @property
+    def g(self):
+        return self.acc >> 2
+
+    def clock(self, load, run, preset, mu, early, small, rsum):
+        update = bool(run and self.small_n)
+        negative = self.sum_2 < 0
+        up = update and self.sum_2 != 0 and (bool(early) != negative)
+        down = update and self.sum_2 != 0 and (bool(early) == negative)
+        step = ((mu << 3) & 0x7F) >> self.shift
+        acc_next = min(max(self.acc + (step if up else 0) - (step if down else 0), 0), 4095)
         moved = False
+
+        # gain
         if load:
-            self.g = preset
+            self.acc = preset << 2
             self.rail = 0
-        elif run and self.small_n:
-            g = min(max(self.g + mu * e * self.sgn_prev, 0), G_MAX)
-            moved = g != self.g
-            self.g = g
-            if g in (0, G_MAX):
+        elif update:
+            moved = (acc_next >> 2) != (self.acc >> 2)
+            self.acc = acc_next
+            if acc_next >> 6 in (0, G_MAX >> 4):
                 if self.rail == 4095:
+                    if not self.cal_fail:
+                        self.rail_at_fail = self.rail + 1
                     self.cal_fail = 1
                 else:
                     self.rail += 1
             else:
                 self.rail = 0
+
+        # step gear
+        block_next = self.block_sum + (1 if up else 0) - (1 if down else 0)
+        if load:
+            self.block_count = 0
+            self.block_sum = 0
+            self.shift = 0
+        elif update:
+            block_end = self.block_count == 31 and block_next != 0
+            self.block_sum = 0 if self.block_count == 31 else block_next
+            self.block_count = (self.block_count + 1) & 31
+            if block_end:
+                was_valid, was_negative = self.last_valid, self.last_negative
+                self.last_valid = True
+                self.last_negative = block_next < 0
+                if was_valid and (block_next < 0) != was_negative:
+                    was_reversed = self.reversed
+                    self.same_seen = False
+                    self.reversed = not self.reversed
+                    if was_reversed and self.shift != self.SHIFT_MAX:
+                        self.shift += 1
+                elif self.same_seen and self.shift != 0:
+                    self.same_seen = False
+                    self.shift -= 1
+                else:
+                    self.same_seen = True
+
+        # sampler offset loop, gated cycles only
         if not run:
             self.window = 0
             self.score = 0
-        else:
-            score = self.score + e
-            if self.window == 255:
-                if score > 32:
-                    self.trim = max(self.trim - 1, -16)
-                elif score < -32:
-                    self.trim = min(self.trim + 1, 15)
+        elif update:
+            score = self.score + (1 if early else -1)
+            if self.window == 3:
                 self.score = 0
+                if score > 2 and self.trim != -32:
+                    self.trim -= 1
+                elif score < -2 and self.trim != 31:
+                    self.trim += 1
             else:
                 self.score = score
-            self.window = (self.window + 1) & 255
-        self.sgn_prev = self.sgn_n
+            self.window = (self.window + 1) & 3
+
         self.small_n = small
-        self.sgn_n = sgn
+        self.sum_2, self.sum_1, self.sum_n = self.sum_1, self.sum_n, rsum
         return moved
 
 
@@ -85,7 +135,7 @@ async def lms_gating(dut):
     dut.mu.value = 8
     dut.early.value = 0
     dut.r_small.value = 0
-    dut.r_sgn.value = 0
+    dut.r_sum.value = 0
     await Timer(1000, unit="ps")
     dut.rst.value = 0
 
@@ -98,7 +148,7 @@ async def lms_gating(dut):
         dut.mu.value = mu
         dut.early.value = early
         dut.r_small.value = small
-        dut.r_sgn.value = sgn
+        dut.r_sum.value = sgn
         await Timer(4000, unit="ps")
         gated = ref.small_n
         g_before = int(dut.g.value)
@@ -129,10 +179,12 @@ async def lms_gating(dut):
     # flags set but not running: frozen
     for _ in range(300):
         await cycle(0, 0, 500, 8, rng.random() < 0.5, 1, rng.choice((-1, 1)), "frozen")
-    # a sampler that always says early: the trim walks down one step a window, to its rail
+    # a sampler that always says early on gated cycles: the trim walks down one step every four
+    # gated decisions (one idle cycle first clears the window)
+    await cycle(0, 0, 500, 8, 1, 1, 0, "trim idle")
     trim0 = ref.trim
-    for _ in range(256 * 4):
-        await cycle(0, 1, 500, 8, 1, 0, 0, "trim")
+    for _ in range(4 * 4):
+        await cycle(0, 1, 500, 8, 1, 1, 0, "trim")
     trim_steps = trim0 - ref.trim
     # gain pushed onto the top rail on every cycle: cal_fail after 4096 rail updates exactly
     for _ in range(4):
@@ -152,8 +204,8 @@ async def lms_gating(dut):
                  f"gain moved on {counts['moved_ungated']} cycles without a residue flag; "
                  f"{counts['moves']} moves on {counts['gated']} flagged cycles")
     checks.check("trim_walk", trim_steps == 4, f"bb_trim fell {trim_steps} steps in 4 windows "
-                 "of early = 1")
-    checks.check("cal_fail_count", fail_at is not None and 4095 <= fail_at <= 4098,
-                 f"cal_fail rose on rail cycle {fail_at}")
+                 "of gated early = 1")
+    checks.check("cal_fail_count", fail_at is not None and ref.rail_at_fail == 4096,
+                 f"cal_fail rose on rail cycle {fail_at}, after {ref.rail_at_fail} rail updates")
     checks.check("cal_fail_sticky", int(dut.cal_fail.value) == 1, "kept through a reload")
     checks.close(dut)

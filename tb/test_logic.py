@@ -193,7 +193,7 @@ async def lms_case(dut, case, preset):
         f", within {GAIN_TOLERANCE} from {(inside / params.f_ref - t_lock) * 1e6:.1f} us after lock"
         if inside is not None else ", not within tolerance at the end"))
     trim = bench.out["bb_trim"]
-    checks.check("trim_inside", -16 < trim < 15, f"bb_trim {trim}")
+    checks.check("trim_inside", -32 < trim < 31, f"bb_trim {trim}")
     checks.check("no_cal_fail", bench.out["cal_fail"] == 0, f"cal_fail {bench.out['cal_fail']}")
     checks.check("held_lock", not bench.loss_times, f"{len(bench.loss_times)} losses")
     checks.close(dut)

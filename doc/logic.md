@@ -89,15 +89,19 @@ code is held at 32 while the pump is off.
 
 The gain state G has 10 bits; the CDAC gain word is G[9:4]. G follows the G_PRESET register until
 the loop first locks and then keeps its value, also through a re-search. In the locked state,
-with the fraction or the spread on, a cycle whose residue flag says |r[n]| < 1/64 period updates
-G by MU e[n] sgn(r[n-1]), saturating at 0 and 1023, where e = +1 when fb led ref. The flags of fb
-edge n reach the reference one falling edge before that pair's decision, so the block delays
-them by one cycle and the sign of edge n-1 by two.
+with the fraction or the spread on, a cycle whose residue flag says |r[n]| < 1/64 period is a
+gated cycle. The regressor is the sign of the summed residue two edges back, x = sgn R[n-2],
+with R = A3[n-1] - A3[n] from `residue` (`r_sum`, 0 where |R| < 1/8 period), because the ring
+integrates the uncancelled charge of every earlier edge (doc/model.md, LMS). A 12-bit
+accumulator moves by (MU x 8) >> s on each gated cycle with x not 0, up when e and x disagree
+(e = +1 when fb led ref), and G = A[11:2]. The step shift s runs from 0 to 5: two reversals of
+the sign of a 32-update block sum raise it, two blocks of one sign lower it.
 
-The sampler offset loop sums e over windows of 256 cycles and steps `bb_trim` (5-bit signed,
-1 ps a step, saturating) down when the sum exceeds +32 and up when it is below -32. It runs with
-the LMS. `cal_fail` is set when G has been at 0 or 1023 for 4096 consecutive updates and is
-cleared only by reset.
+The sampler offset loop runs on gated cycles only, where fb - ref is the loop's phase and not the
+residue. It sums e over windows of four gated decisions and steps `bb_trim` (6-bit signed, 1 ps a
+step, saturating) down when the sum exceeds +2 and up when it is below -2. `cal_fail` is set
+when the gain word has been at 0 or 63 for 4096 consecutive updates and is cleared only by
+reset (a word, not G itself: the gear keeps stepping G near a rail).
 
 This is the rule that model/logic.py mirrors. It does not converge on the example parameters
 (see "Results").
@@ -131,7 +135,7 @@ This is the rule that model/logic.py mirrors. It does not converge on the exampl
 | p | out | 4 | divider word, N = 16 + p, changes just after fb |
 | cdac_code | out | 6 | CDAC code, offset binary, changes on the reference falling edge |
 | cdac_gain | out | 6 | CDAC gain word, 16 = x1 |
-| bb_trim | out | 5 | sampler threshold trim, signed, 1 ps a step |
+| bb_trim | out | 6 | sampler threshold trim, signed, 1 ps a step |
 | sel | out | 1 | retimer edge, 1 = falling |
 | locked, cal_fail | out | 1, 1 | status |
 
@@ -147,7 +151,7 @@ Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 | 0x3 | SSC_TOP | 23:0 | 16696685 | top of the triangle (0.9952) |
 | 0x4 | SSC_BOTTOM | 23:0 | 14884732 | bottom of the triangle (0.8872) |
 | 0x5 | SSC_STEP | 15:0 | 913 | triangle step a division |
-| 0x6 | MU | 3:0 | 8 | LMS step, in G units |
+| 0x6 | MU | 3:0 | 8 | LMS step, in eighths of a gain word |
 | 0x7 | G_PRESET | 9:0 | 256 | LMS gain state until the first lock (word 16) |
 | 0x8 | BAND_OVR | 5, 4:0 | 0, 0 | bit 5 skips the search and uses bits 4:0 |
 | 0x9 | STATUS | 19:0 | | read only, below |
@@ -159,7 +163,7 @@ Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 | 12:7 | CDAC gain word |
 | 13 | locked |
 | 14 | cal_fail |
-| 19:15 | bb_trim |
+| 20:15 | bb_trim |
 
 ## Benches
 
