@@ -1,0 +1,651 @@
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+BENCHES = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(BENCHES))
+import bench  # noqa: E402
+import measure  # noqa: E402
+import ringcurve  # noqa: E402
+from cdac_charge import integrate, pwl  # noqa: E402
+from pfd_deadzone import cross  # noqa: E402
+
+F_REF = 125e6
+V_LO = 0.15
+V_HI_BELOW = 0.20
+NBANDS = 32
+F_RING = 3.0e9                   # ring noise and divider delay are taken here
+NOISE_DEC = 4                    # noise_f: 1 kHz .. 1 GHz, four points a decade
+RING_NODES = ("ringp", "s1n", "s2p", "ringn", "s1p", "s2n")   # in order of phase, T/6 apart
+KICKS = 24
+KICK_SPACING = 5                 # ring periods between kicks
+KICK_CHARGE = 1e-15
+ISF_PHASES = 24                  # .noise bias points a period
+RING_TSTOP = 1.4e-9              # ring-curve run and start-up time of band 0
+RING_TSETTLE = 0.6e-9
+
+
+class FitError(RuntimeError):
+    """A fit step that failed or cannot be read."""
+
+
+# ---- SPICE numbers and the loop filter -------------------------------------------------------
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*",
+                     text, re.IGNORECASE)
+    if not m:
+        raise FitError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def element_value(text, params):
+    """Value of `4.2k`, `{4.2k*rfac}` or `{50p*cfac}` with the corner's factors."""
+    text = text.strip()
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+    value = 1.0
+    for factor in text[1:-1].split("*"):
+        factor = factor.strip()
+        if factor.lower() in params:
+            value *= params[factor.lower()]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+def subckt_lines(netlist_text, name):
+    lines, inside = [], False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return lines
+        if inside:
+            lines.append(line.split("$")[0])
+    raise FitError(f"no complete .subckt {name} in the netlist")
+
+
+def filter_values(netlist_text, rfac, cfac):
+    params = {"rfac": rfac, "cfac": cfac}
+    found = {}
+    for line in subckt_lines(netlist_text, "lf"):
+        words = line.split()
+        if words[0].lower() in ("r1", "c1", "c2", "c3"):
+            if len(words) < 4:
+                raise FitError(f"lf: cannot read {line.strip()!r}")
+            found[words[0].lower()] = element_value(words[3], params)
+    missing = {"r1", "c1", "c2", "c3"} - set(found)
+    if missing:
+        raise FitError(f"lf: no {sorted(missing)}")
+    return found
+
+
+# ---- Decisions, kicks and noise (pure functions) -------------------------------------------
+
+def decision_threshold(offsets, early):
+    """fb - ref at which the sampler flips from early (fb leads) to late: the midpoint of the
+    last early and the first late offset. A record with no flip or with more than one raises."""
+    offsets = np.asarray(offsets, float)
+    early = np.asarray(early)
+    if offsets.size < 2 or offsets.size != early.size or not np.all(np.isfinite(offsets)):
+        raise FitError("sampler: offsets and decisions do not match")
+    if not np.all(np.isin(early, (0, 1))):
+        raise FitError("sampler: a decision is neither 0 nor 1")
+    order = np.argsort(offsets)
+    o, e = offsets[order], early[order]
+    flips = np.nonzero(np.diff(e) != 0)[0]
+    if len(flips) != 1 or e[0] != 1 or e[-1] != 0:
+        raise FitError(f"sampler: decisions {e.tolist()} over {o.tolist()} do not flip once "
+                       "from early to late")
+    i = flips[0]
+    return 0.5 * (o[i] + o[i + 1]), o[i + 1] - o[i]
+
+
+def kick_response(edges, kick_times, settle=3, guard=0.0):
+    """Phase of each kick within the period (0 at a rising edge) and the delay it left on the
+    later edges (s, later = positive), from the rising edges of an otherwise clean ring.
+
+    Around each kick up to three quiet edges before it (none closer than `settle` edges after
+    the previous kick) and up to three after it (from `settle` edges after it, none past the next
+    kick) are fitted by two lines of one slope, so a slow drift of the period does not read as
+    a delay. An edge less than `guard` before a
+    kick counts as after it. Returns phases, delays and the periods of the fits."""
+    edges = np.asarray(edges, float)
+    kicks = np.asarray(kick_times, float)
+    if edges.size < 4 or not np.all(np.diff(edges) > 0):
+        raise FitError("ISF: edges not rising in time")
+    if kicks.size < 1 or not np.all(np.diff(kicks) > 0):
+        raise FitError("ISF: kicks not in time order")
+    last = np.searchsorted(edges, kicks - guard) - 1
+    phases, delays, periods = [], [], []
+    for j, i in enumerate(last):
+        lo = last[j - 1] + settle if j else 0
+        hi = last[j + 1] if j + 1 < len(last) else edges.size - 1
+        pre = np.arange(max(lo, i - 2), i + 1)
+        post = np.arange(i + settle, min(hi, i + settle + 2) + 1)
+        if i < 0 or pre.size < 2 or post.size < 2:
+            raise FitError(f"ISF: kick at {kicks[j]:.4g} s has too few quiet edges around it")
+        k = np.concatenate([pre, post]).astype(float)
+        a = np.column_stack([np.ones_like(k), k, np.r_[np.zeros(pre.size), np.ones(post.size)]])
+        (_, period, delay), *_ = np.linalg.lstsq(a, edges[np.concatenate([pre, post])], rcond=None)
+        phases.append(((kicks[j] - edges[i]) / period) % 1.0)
+        delays.append(delay)
+        periods.append(period)
+    return np.array(phases), np.array(delays), np.array(periods)
+
+
+def periodic_interp(x, xp, fp):
+    order = np.argsort(xp)
+    xp, fp = np.asarray(xp, float)[order], np.asarray(fp, float)[order]
+    return np.interp(np.mod(x, 1.0), np.concatenate([xp - 1, xp, xp + 1]),
+                     np.concatenate([fp, fp, fp]))
+
+
+def ring_phase_noise(f0, offsets, isf_phase, isf, bias_phase, in2, nodes=6):
+    """Single-sideband phase noise L(f) (dBc/Hz) of a ring from the time ISF of one node
+    (isf in s/C at isf_phase) and that node's short-circuit current noise at its bias points
+    (in2[point][frequency] in A^2/Hz at bias_phase, one-sided, at `offsets`). The stages are
+    taken as equal, so the ring's figure is `nodes` times the node's.
+
+    The node's effective ISF is h(phase) * sqrt(in2(phase)): its mean carries the noise at the
+    offset itself (flicker and white), its ripple the white noise folded from the harmonics,
+    taken at the highest offset."""
+    offsets = np.asarray(offsets, float)
+    in2 = np.asarray(in2, float)
+    bias_phase = np.asarray(bias_phase, float)
+    if in2.shape != (bias_phase.size, offsets.size):
+        raise FitError(f"ring noise: in2 of shape {in2.shape}, expected "
+                       f"({bias_phase.size}, {offsets.size})")
+    if not (np.all(np.isfinite(in2)) and np.all(in2 >= 0) and np.all(np.isfinite(isf))):
+        raise FitError("ring noise: a NaN or negative spectrum")
+    if not f0 > 0 or not np.all(offsets > 0):
+        raise FitError("ring noise: carrier and offsets must be positive")
+    h = periodic_interp(bias_phase, isf_phase, isf)
+    g = h[:, None] * np.sqrt(in2)
+    mean = g.mean(axis=0)
+    white = g[:, -1]
+    ripple = np.mean(white ** 2) - np.mean(white) ** 2
+    s = nodes * f0 ** 2 / (2 * offsets ** 2) * (mean ** 2 + ripple)
+    return 10 * np.log10(s)
+
+
+# ---- Run folders and decks -------------------------------------------------------------------
+
+class Run:
+    def __init__(self, corner):
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.dir = pathlib.Path(corner.dir) / "fit"
+        self.dir.mkdir(parents=True, exist_ok=True)
+        bench.write_spiceinit(self.dir)
+        # the block benches' own decks include header.sp and netlist.sp beside them
+        (self.dir / "header.sp").write_text(f".include {corner.header.resolve()}\n")
+        (self.dir / "netlist.sp").write_text(f".include {corner.netlist.resolve()}\n")
+        self.netlist_text = corner.netlist.read_text()
+
+    def head(self, title):
+        return [f"* {title}", f".include {self.corner.header.resolve()}",
+                f".include {self.corner.netlist.resolve()}"]
+
+    def spice(self, name, lines, outputs=()):
+        (self.dir / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        for out in outputs:
+            (self.dir / out).unlink(missing_ok=True)
+        return bench.run_ngspice(self.dir, f"{name}.sp", outputs=outputs)
+
+    def table(self, name):
+        return measure.read_table(self.dir / name)
+
+
+BIAS_LINES = [
+    "Xbias vdd iref_cp iref_dac vbn vmid_b vcm vdd 0 bias",
+    "Cw_icp iref_cp 0 {10f*cfac*wl}", "Cw_idac iref_dac 0 {10f*cfac*wl}",
+    "Cw_vbn vbn 0 {10f*cfac*wl}", "Cw_vmidb vmid_b 0 {10f*cfac*wl}",
+    "Cw_vcm vcm 0 {10f*cfac*wl}",
+    "Ntail vdd vbn 0 0 nmos_lvt nfin=88",
+]
+CONSUMER = {"iref_cp": "Nld_cp iref_cp iref_cp vdd vdd pmos_lvt nfin=2",
+            "iref_dac": "Nld_dac iref_dac iref_dac vdd vdd pmos_lvt nfin=2"}
+
+
+# ---- Bias -----------------------------------------------------------------------------------
+
+def bias_settle(run):
+    deck = (BENCHES / "bias_start.sp").read_text()
+    (run.dir / "bias_start.sp").write_text(deck)
+    (run.dir / "bias_start.txt").unlink(missing_ok=True)
+    bench.run_ngspice(run.dir, "bias_start.sp", outputs=("bias_start.txt",))
+    t, (en, icp, idac, _vbn, _vmid, _vcm, _idd) = measure.read_wrdata(run.dir / "bias_start.txt", 7)
+    if t[-1] < 399e-9:
+        raise FitError("bias: run ended early")
+    t_en = t[np.argmax(en > run.vdd / 2)]
+    settle = 0.0
+    for i in (icp, idac):
+        final = i[(t > 290e-9) & (t < 309e-9)].mean()
+        if not abs(final) > 1e-6:
+            raise FitError(f"bias: output current {final:.3g} A, block did not start")
+        reached = t[(t > t_en) & (np.abs(i) >= 0.9 * abs(final))]
+        if reached.size == 0:
+            raise FitError("bias: current never reached 90 %")
+        settle = max(settle, reached[0] - t_en)
+    return settle
+
+
+# ---- Pump -----------------------------------------------------------------------------------
+
+def pump_currents(run, vmid):
+    deck = (BENCHES / "cp_match.sp").read_text()
+    if "ib ibias 0 20u" not in deck:
+        raise FitError("cp_match.sp: its ideal bias line is gone, cannot feed it from bias")
+    v = f"{vmid:.4f}"
+    deck = (deck.replace("ib ibias 0 20u", "\n".join(BIAS_LINES + [CONSUMER["iref_dac"]])
+                         .replace("iref_cp", "ibias"))
+            .replace("ELIST", v).replace("VLIST", v))
+    (run.dir / "cp_fit.sp").write_text(deck)
+    bench.run_ngspice(run.dir, "cp_fit.sp")
+    path = run.dir / f"cpm_{v}_0.txt"
+    t, (i, _va) = measure.read_wrdata(path, 2)
+    if t[-1] < 4.99e-9 or not np.all(np.isfinite(i)):
+        raise FitError(f"{path}: short or broken run")
+
+    def avg(t0, t1):
+        m = (t >= t0) & (t <= t1)
+        return np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])
+
+    base = avg(1.5e-9, 1.88e-9)
+    icp_up = -(avg(2.3e-9, 2.6e-9) - base)
+    icp_dn = avg(3.3e-9, 3.6e-9) - base
+    if not (icp_up > 1e-6 and icp_dn > 1e-6):
+        raise FitError(f"pump: up {icp_up:.3g} A, dn {icp_dn:.3g} A")
+    return icp_up, icp_dn
+
+
+def current_noise(run, name, lines, source, noise_f):
+    """One-sided noise current (A^2/Hz) through voltage source `source`, from .noise."""
+    out = f"{name}.txt"
+    deck = run.head(name) + lines + [
+        f"Hsense nsense 0 {source} 1",
+        ".control",
+        f"noise v(nsense) Vnin dec {NOISE_DEC} {noise_f[0]:.4g} {noise_f[-1]:.4g}",
+        "setplot noise1",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {out} onoise_spectrum",
+        ".endc", ".end"]
+    run.spice(name, deck, outputs=(out,))
+    table = run.table(out)
+    names = [k for k in table if k != "time"]
+    if len(names) != 1:
+        raise FitError(f"{name}: {len(names)} noise columns, expected 1")
+    f, v = table["time"], table[names[0]]
+    if f.size != len(noise_f) or not np.allclose(f, noise_f, rtol=1e-6):
+        raise FitError(f"{name}: noise frequencies differ from noise_f")
+    if not np.all(np.isfinite(v)) or np.any(v < 0):
+        raise FitError(f"{name}: NaN or negative noise")
+    return v ** 2
+
+
+def pump_noise(run, vmid, noise_f):
+    lines = ["Vdd vdd 0 {vdd}", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
+             f"Va a 0 {vmid:.6f}", f"Vm vmid 0 {vmid:.6f}", "Vpre preset 0 0",
+             "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
+             "Xcp up upb dn dnb a vmid preset iref_cp vdd 0 cp",
+             CONSUMER["iref_dac"], ".options rshunt=1e9"] + BIAS_LINES
+    return current_noise(run, "cp_noise", lines, "Va", noise_f)
+
+
+# ---- PFD ------------------------------------------------------------------------------------
+
+def pfd_reset(run):
+    offsets = (-5, 0, 5)
+    deck = (BENCHES / "pfd_deadzone.sp").read_text().replace("OLIST", " ".join(map(str, offsets)))
+    (run.dir / "pfd_fit.sp").write_text(deck)
+    bench.run_ngspice(run.dir, "pfd_fit.sp", outputs=tuple(f"dz_{o}.txt" for o in offsets))
+    h = run.vdd / 2
+    rows = []
+    for o in offsets:
+        t, v = measure.read_wrdata(run.dir / f"dz_{o}.txt", 8)
+        ref, fb, up, _upb, dn, _dnb, _win, _ia = v
+        tr, tf = cross(t, ref, h, 1.5e-9, 2.5e-9, True), cross(t, fb, h, 1.5e-9, 2.5e-9, True)
+        widths = []
+        for x in (up, dn):
+            r = cross(t, x, h, 1.8e-9, 3.0e-9, True)
+            f = cross(t, x, h, r, 3.4e-9, False) if r is not None else None
+            if r is None or f is None:
+                raise FitError(f"pfd: no up or dn pulse at offset {o} ps")
+            widths.append(f - r)
+        if tr is None or tf is None:
+            raise FitError(f"pfd: no ref or fb edge at offset {o} ps")
+        rows.append((tf - tr, widths[0], widths[1]))
+    dt, wu, wd = (np.array(c) for c in zip(*rows))
+    return 0.5 * (np.interp(0.0, dt, wu) + np.interp(0.0, dt, wd))
+
+
+# ---- CDAC -----------------------------------------------------------------------------------
+
+CDAC_TREF = 8e-9
+CDAC_T0 = 2e-9
+CDAC_WIN = 0.30e-9
+CDAC_PLAN = [(32, 16), (32, 16), (0, 16), (63, 16), (0, 0), (63, 0), (0, 63), (63, 63)]
+
+
+def cdac_charges(run, vmid):
+    vdd, tr = run.vdd, 20e-12
+    win = [(0.0, 0.0)]
+    for k in range(len(CDAC_PLAN)):
+        t = CDAC_T0 + k * CDAC_TREF
+        win += [(t, 0.0), (t + tr, vdd), (t + tr + CDAC_WIN, vdd), (t + 2 * tr + CDAC_WIN, 0.0)]
+    lines = ["Vdd vdd 0 {vdd}", f"Va a 0 {vmid:.6f}", "Vpre preset 0 0", f"Vwin win 0 {pwl(win)}"]
+    for field, key in (("d", 0), ("g", 1)):
+        for b in range(6):
+            level = [vdd * ((step[key] >> b) & 1) for step in CDAC_PLAN]
+            pts = [(0.0, level[0])]
+            for k in range(1, len(CDAC_PLAN)):
+                tc = CDAC_T0 + (k - 1) * CDAC_TREF + 4e-9
+                pts += [(tc, level[k - 1]), (tc + tr, level[k])]
+            lines.append(f"V{field}{b} {field}{b} 0 {pwl(pts)}")
+            lines.append(f"Cw_{field}{b} {field}{b} 0 {{20f*cfac*wl}}")
+    lines += ["Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset iref_dac vdd 0 cdac",
+              "Cw_samp samp 0 {1f*cfac*wl}",
+              CONSUMER["iref_cp"]] + BIAS_LINES
+    tstop = CDAC_T0 + len(CDAC_PLAN) * CDAC_TREF
+    # rshunt as in cdac_charge: the operating point fails at ss_cold without it
+    lines += [".options method=trap reltol=5e-4 rshunt=1e10", f".tran 1p {tstop:.4e} 0 4p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata cdac_fit.txt i(Va)", ".endc", ".end"]
+    run.spice("cdac_fit", run.head("cdac charge per code at vmid") + lines,
+              outputs=("cdac_fit.txt",))
+    table = run.table("cdac_fit.txt")
+    t, ia = table["time"], table[[k for k in table if k != "time"][0]]
+    if t[-1] < 0.999 * tstop or not np.all(np.isfinite(ia)):
+        raise FitError("cdac: short or broken run")
+    q = [integrate(t, ia, CDAC_T0 + k * CDAC_TREF - 1e-9, CDAC_T0 + (k + 1) * CDAC_TREF - 1e-9)
+         for k in range(len(CDAC_PLAN))]
+    lsb = (q[3] - q[2]) / 63
+    if not lsb > 0:
+        raise FitError(f"cdac: charge per LSB {lsb:.3g} C, not positive")
+
+    # pulse: current at d = 63 above half its plateau
+    tk = CDAC_T0 + 3 * CDAC_TREF
+    m = (t >= tk) & (t < tk + 4e-9)
+    ts, seg = t[m], ia[m]
+    plateau = float(np.median(seg[(ts >= tk + 0.4e-9) & (ts <= tk + 0.9e-9)]))
+    if not plateau > 0:
+        raise FitError("cdac: no current pulse at d = 63")
+    above = seg > plateau / 2
+    rises = measure.crossings(ts, seg, plateau / 2, rising=True)
+    falls = measure.crossings(ts, seg, plateau / 2, rising=False)
+    if rises.size == 0 or falls.size == 0 or not above.any():
+        raise FitError("cdac: pulse edges not found")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise FitError("cdac: pulse does not end")
+    pulse = falls[0] - rises[0]
+    # at code 32 the source and the sink each carry 32 units; plateau at d = 63 is 31 units net
+    on_current = 64 * plateau / 31
+    return {"cdac_lsb": lsb, "cdac_zero": q[1],
+            "cdac_gain_lo": (q[5] - q[4]) / 63 / lsb, "cdac_gain_hi": (q[7] - q[6]) / 63 / lsb,
+            "cdac_pulse": pulse}, on_current
+
+
+# ---- Sampler --------------------------------------------------------------------------------
+
+def sampler_pass(run, name, offsets):
+    vdd, tr, period = run.vdd, 20e-12, 2e-9
+    t0 = 1e-9
+    ref, fbi = [(0.0, 0.0)], [(0.0, vdd)]
+    for k, o in enumerate(offsets):
+        t = t0 + k * period
+        ref += [(t, 0.0), (t + tr, vdd), (t + period / 2, vdd), (t + period / 2 + tr, 0.0)]
+        tf = t + o - 15.7e-12          # fb inverter delay, as in pfd_deadzone
+        fbi += [(tf, vdd), (tf + tr, 0.0), (tf + period / 2, 0.0), (tf + period / 2 + tr, vdd)]
+    tstop = t0 + len(offsets) * period
+    lines = run.head("sampler decision against fb - ref") + [
+        "Vdd vdd 0 {vdd}",
+        f"Vref ref 0 {pwl(ref)}", f"Vfbi fbi 0 {pwl(fbi)}",
+        "Nfb1 fb fbi vdd vdd pmos_lvt nfin=4", "Nfb2 fb fbi 0 0 nmos_lvt nfin=3",
+        "Cref ref 0 {10f*cfac*wl}", "Cfb fb 0 {4f*cfac*wl}",
+        "Xbb ref fb early vdd 0 bbpd", "Cw_early early 0 {20f*cfac*wl}",
+        "Xpfd ref fb up upb dn dnb win vdd 0 pfd",
+        "Cl1 up 0 {1f*cfac*wl}", "Cl2 upb 0 {1f*cfac*wl}", "Cl3 dn 0 {1f*cfac*wl}",
+        "Cl4 dnb 0 {1f*cfac*wl}", "Cl5 win 0 {1f*cfac*wl}",
+        ".options method=trap", f".tran 1p {tstop:.4e} 0 5p",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt v(ref) v(fb) v(early)", ".endc", ".end"]
+    run.spice(name, lines, outputs=(f"{name}.txt",))
+    table = run.table(f"{name}.txt")
+    t = table["time"]
+    vref, vfb, vearly = (table[k] for k in ("v(ref)", "v(fb)", "v(early)"))
+    if t[-1] < 0.999 * tstop:
+        raise FitError(f"{name}: run ended early")
+    measured, early = [], []
+    for k in range(len(offsets)):
+        t1 = t0 + k * period
+        a = cross(t, vref, vdd / 2, t1 - 0.2e-9, t1 + 0.3e-9, True)
+        b = cross(t, vfb, vdd / 2, t1 - 0.2e-9, t1 + 0.3e-9, True)
+        if a is None or b is None:
+            raise FitError(f"{name}: no ref or fb edge in cycle {k}")
+        # read just before ref falls: an offset at the threshold takes long to resolve
+        level = np.interp(t1 + 0.95e-9, t, vearly)
+        measured.append(b - a)
+        early.append(1 if level > vdd / 2 else 0)
+    return measured, early
+
+
+def sampler_offset(run):
+    coarse = [x * 1e-12 for x in range(-30, 31, 3)]
+    o, e = sampler_pass(run, "bbpd_coarse", coarse)
+    mid, _ = decision_threshold(o, e)
+    fine = [mid + x * 0.25e-12 for x in range(-8, 9)]
+    o2, e2 = sampler_pass(run, "bbpd_fine", fine)
+    return decision_threshold(o2, e2)[0]
+
+
+# ---- Divider and retimer --------------------------------------------------------------------
+
+def divider_timing(run, ratio=24):
+    vdd = run.vdd
+    period = 1 / F_RING
+    bits = [(ratio - 16) >> k & 1 for k in range(4)]
+    t_rst = 0.5e-9
+    tstop = t_rst + (16 + 2 * ratio + 2) * period
+    lines = run.head("divider chain and retimer: first division and delay") + [
+        "Vdd vdd 0 {vdd}",
+        f"Vclk tap 0 PULSE(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.5g} {period:.5g})",
+        f"Vrst rst 0 PWL(0 {{vdd}} {t_rst:.4g} {{vdd}} {t_rst + 20e-12:.4g} 0)",
+        "Vsel sel 0 {vdd}"]
+    lines += [f"Vp{k} p{k} 0 {vdd * bits[k]:.4f}" for k in range(4)]
+    lines += [
+        "xd1 tap mo2 p0 rst mo1 o1 vdd 0 div23_tspc",
+        "xd2 o1 mo3 p1 rst mo2 o2 vdd 0 div23",
+        "xd3 o2 mo4 p2 rst mo3 o3 vdd 0 div23",
+        "xd4 o3 vdd p3 rst mo4 o4 vdd 0 div23",
+        "xrt mo1 tap sel fb vdd 0 retime",
+        "Ctap tap 0 {2f*cfac*wl}", "Cfbw fb 0 {4f*cfac*wl}", "Cfbg fb 0 {3f*cfac}"]
+    lines += [f"C{n} {n} 0 {{1f*cfac*wl}}" for n in ("o1", "o2", "o3", "mo1", "mo2", "mo3", "mo4")]
+    lines += [f"Cp{k} p{k} 0 {{20f*cfac*wl}}" for k in range(4)]
+    lines += [".options method=trap", f".tran 1p {tstop:.4e} 0 2p uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata divider_fit.txt v(tap) v(fb) v(rst)", ".endc", ".end"]
+    run.spice("divider_fit", lines, outputs=("divider_fit.txt",))
+    table = run.table("divider_fit.txt")
+    t, tap, fb = table["time"], table["v(tap)"], table["v(fb)"]
+    if t[-1] < 0.999 * tstop:
+        raise FitError("divider: run ended early")
+    taps = measure.crossings(t, tap, vdd / 2, rising=True)
+    fbs = measure.crossings(t, fb, vdd / 2, rising=True)
+    taps, fbs = taps[taps > t_rst], fbs[fbs > t_rst]
+    if fbs.size < 3:
+        raise FitError(f"divider: {fbs.size} fb edges after release")
+    counts = [int(np.searchsorted(taps, x)) for x in fbs]
+    steps = np.diff(counts)
+    if not np.all(steps == ratio):
+        raise FitError(f"divider: divisions {steps.tolist()}, expected {ratio}")
+    delay = fbs[0] - taps[counts[0] - 1]
+    return counts[0], delay
+
+
+# ---- Ring: curves, ISF and noise ------------------------------------------------------------
+
+def ring_curves(run, vtunes):
+    points = [(b, v) for b in range(NBANDS) for v in vtunes]
+    f = ringcurve.measure_points(str(run.corner.header), str(run.corner.netlist),
+                                 str(run.dir), points, load="loop", vdd=run.vdd,
+                                 tstop=RING_TSTOP, tsettle=RING_TSETTLE, name="ringfit")
+    f = np.asarray(f).reshape(NBANDS, len(vtunes))
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise FitError("ring: a NaN or missing frequency")
+    if np.any(np.diff(f, axis=1) >= 0):
+        raise FitError("ring: a band does not slow down as vtune rises")
+    return f
+
+
+def ring_deck(run, band, vtune):
+    lines = run.head("ring with the loop's loads") + [
+        "Vdd vdd 0 {vdd}", "Vvco vddvco 0 {vdd}", f"Vtune vtune 0 dc {vtune:.6f} ac 1"]
+    lines += [f"Vb{k} b{k} 0 {run.vdd * (band >> k & 1):.4f}" for k in range(5)]
+    lines += ["Xvco vtune b0 b1 b2 b3 b4 ringp ringn tap vddvco 0 vco",
+              "Cw_vtune vtune 0 {6f*cfac*wl}"]
+    lines += [f"Cw_b{k} b{k} 0 {{20f*cfac*wl}}" for k in range(5)]
+    lines += ringcurve._load_lines("loop", str(run.corner.netlist))
+    return lines
+
+
+def ring_isf(run, band, vtune, period_guess):
+    settle = 2.0e-9
+    first = settle + 12 * period_guess
+    width = 8e-12
+    amp = KICK_CHARGE / width
+    starts = [first + j * KICK_SPACING * period_guess + j * period_guess / KICKS
+              for j in range(KICKS)]
+    tstop = starts[-1] + (KICK_SPACING + 1) * period_guess
+    kick = [(0.0, 0.0)]
+    for s in starts:
+        kick += [(s, 0.0), (s + 1e-12, amp), (s + 1e-12 + width, amp), (s + 2e-12 + width, 0.0)]
+    probes = " ".join(f"v({n})" if n.startswith("ring") else f"v(xvco.{n})" for n in RING_NODES)
+    lines = ring_deck(run, band, vtune) + [
+        "Ikickp 0 ringp PWL(0 0 5p 1m 15p 1m 20p 0)",
+        "Ikickn ringn 0 PWL(0 0 5p 1m 15p 1m 20p 0)",
+        f"Iisf 0 ringp {pwl(kick)}",
+        ".ic v(tap)=0",
+        ".options method=trap rshunt=1e9 reltol=2e-4",
+        f".tran 1p {tstop:.4e} 0 1.5p",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata ring_isf.txt {probes}", ".endc", ".end"]
+    run.spice("ring_isf", lines, outputs=("ring_isf.txt",))
+    table = run.table("ring_isf.txt")
+    t = table["time"]
+    if t[-1] < 0.999 * tstop:
+        raise FitError("ISF: run ended early")
+    names = [k for k in table if k != "time"]
+    if len(names) != len(RING_NODES):
+        raise FitError(f"ISF: {len(names)} node waveforms, expected {len(RING_NODES)}")
+    nodes = {n: table[k] for n, k in zip(RING_NODES, names)}
+    edges = measure.crossings(t, nodes["ringp"] - nodes["ringn"], 0.0, rising=True)
+    quiet = edges[(edges > settle) & (edges < first)]
+    if quiet.size < 8:
+        raise FitError("ISF: the ring did not start before the kicks")
+    periods = np.diff(quiet)
+    if np.ptp(periods) > 1e-2 * periods.mean():
+        raise FitError("ISF: ring period not settled before the kicks")
+    centres = [s + 1e-12 + width / 2 for s in starts]
+    phases, delays, fitted = kick_response(edges, centres, guard=width)
+    period = float(np.median(fitted))
+    # bias points of the .noise runs, over one quiet period
+    base = quiet[-3]
+    bias_phase = np.arange(ISF_PHASES) / ISF_PHASES
+    bias = [{n: float(np.interp(base + p * period, t, nodes[n])) for n in RING_NODES}
+            for p in bias_phase]
+    return period, phases, delays / KICK_CHARGE, bias_phase, bias
+
+
+def ring_node_noise(run, band, vtune, bias, noise_f):
+    """Short-circuit noise current into ringp with every ring node held at a bias point."""
+    out = []
+    for j, point in enumerate(bias):
+        lines = ring_deck(run, band, vtune)
+        for n in RING_NODES:
+            node = n if n.startswith("ring") else f"xvco.{n}"
+            lines.append(f"Vf_{n} {node} 0 {point[n]:.6f}")
+        lines = [ln.replace("Vtune vtune 0 dc", "Vnin vtune 0 dc") for ln in lines]
+        run_lines = lines[3:] + [".options rshunt=1e9"]
+        out.append(current_noise(run, f"ring_noise_{j:02d}", run_lines, "Vf_ringp", noise_f))
+    return np.array(out)
+
+
+# ---- The fit --------------------------------------------------------------------------------
+
+def fit(corner):
+    run = Run(corner)
+    vdd = corner.vdd
+    vmid = vdd / 2 - 0.025
+    v_lo, v_hi = V_LO, vdd - V_HI_BELOW
+    noise_f = np.logspace(3, 9, 6 * NOISE_DEC + 1)
+    p = {"corner": corner.name, "vdd": vdd, "temp": corner.temp, "rfac": corner.rfac,
+         "cfac": corner.cfac, "wl": corner.wl, "f_ref": F_REF,
+         "vmid": vmid, "v_lo": v_lo, "v_hi": v_hi, "v_quarter": v_lo + 0.25 * (v_hi - v_lo)}
+    notes = []
+
+    # filter
+    p.update(filter_values(run.netlist_text, corner.rfac, corner.cfac))
+
+    # ring curves
+    vtunes = [v_lo, vmid, v_hi]
+    ring_f = ring_curves(run, vtunes)
+    p["ring_vtune"] = vtunes
+    p["ring_f"] = ring_f.tolist()
+
+    # blocks
+    p["bias_settle"] = bias_settle(run)
+    p["icp_up"], p["icp_dn"] = pump_currents(run, vmid)
+    p["pfd_reset"] = pfd_reset(run)
+    cdac, cdac_on = cdac_charges(run, vmid)
+    p.update(cdac)
+    p["sampler_offset"] = sampler_offset(run)
+    p["first_division"], p["div_delay"] = divider_timing(run)
+
+    # noise
+    curves = {b: (np.array(vtunes), ring_f[b]) for b in range(NBANDS)}
+    band, vtune = ringcurve.pick_band(curves, F_RING, vmid)
+    vtune = min(max(vtune, v_lo), v_hi)
+    guess = 1 / float(np.interp(vtune, vtunes, ring_f[band]))
+    period, isf_phase, isf, bias_phase, bias = ring_isf(run, band, vtune, guess)
+    node_in2 = ring_node_noise(run, band, vtune, bias, noise_f)
+    p["ring_l_dbc"] = ring_phase_noise(1 / period, noise_f, isf_phase, isf, bias_phase,
+                                       node_in2, nodes=len(RING_NODES)).tolist()
+    notes.append(f"ring L(f): band {band}, vtune {vtune:.4f} V, {1e-9 / period:.4f} GHz; ISF from "
+                 f"{KICKS} kicks of {KICK_CHARGE:.2g} C on ringp, node noise from .noise at "
+                 f"{ISF_PHASES} bias points; the six ring nodes taken as equal")
+    pump = pump_noise(run, vmid, noise_f)
+    p["noise_f"] = noise_f.tolist()
+    p["pump_in2"] = pump.tolist()
+    # The CDAC is only on during its pulse and .noise needs a DC operating point, so its noise
+    # is the pump's noise per ampere scaled to the DAC's on-current at code 32.
+    p["cdac_in2"] = (pump / (p["icp_up"] + p["icp_dn"]) * cdac_on).tolist()
+    notes.append(f"cdac_in2: estimated, the pump's .noise per ampere at the DAC's "
+                 f"{cdac_on * 1e6:.1f} uA on-current (code 32); transient noise is not simulated")
+
+    bad = [k for k, v in p.items() if isinstance(v, float) and not math.isfinite(v)]
+    if bad:
+        raise FitError(f"not finite: {bad}")
+    (run.dir / "fit_notes.txt").write_text("\n".join(notes) + "\n")
+    return p
+
+
+if __name__ == "__main__":
+    import json
+    print(json.dumps(fit(bench.Corner()), indent=1))
