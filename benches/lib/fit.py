@@ -450,7 +450,10 @@ def sampler_offset(run):
     coarse = [x * 1e-12 for x in range(-30, 31, 3)]
     o, e = sampler_pass(run, "bbpd_coarse", coarse)
     mid, _ = decision_threshold(o, e)
-    fine = [mid + x * 0.25e-12 for x in range(-8, 9)]
+    # the fb driver's delay moves with the corner and the wire load: aim the fine pass at the
+    # measured offsets, not the requested ones
+    lag = float(np.mean(np.array(o) - np.array(coarse)))
+    fine = [mid - lag + x * 0.25e-12 for x in range(-12, 13)]
     o2, e2 = sampler_pass(run, "bbpd_fine", fine)
     return decision_threshold(o2, e2)[0]
 
@@ -642,7 +645,7 @@ def fit(corner):
     bad = [k for k, v in p.items() if isinstance(v, float) and not math.isfinite(v)]
     if bad:
         raise FitError(f"not finite: {bad}")
-    (run.dir / "fit_notes.txt").write_text("\n".join(notes) + "\n")
+    p["notes"] = notes
     return p
 
 

@@ -1,0 +1,53 @@
+# Model parameters
+
+The phase-domain model runs on parameters measured on the transistor blocks at the corner it is
+run for. The `model` bench (benches/model.py) calls the fit (benches/lib/fit.py), which runs
+short ngspice decks through the corner header and block netlist that signoff supplies, writes
+`params.json` into the run folder and hands it to the model. Every figure is computed in Python
+from `wrdata` waveforms or `.noise` spectra, never from `.meas`, and any deck that fails, stops
+early or gives a record that does not cover its window fails the bench.
+
+## What each parameter is measured from
+
+| parameter | deck | method |
+|---|---|---|
+| `ring_vtune`, `ring_f` | ring with the loop's loads (benches/lib/ringcurve.py) | every band at 0.15 V, vmid and vdd - 0.20 V in one run, 1.4 ns a point for band 0 (longer for slower bands), frequency after 0.6 ns |
+| `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | up and dn currents at vmid, leakage removed |
+| `pfd_reset` | pfd_deadzone deck at -5, 0 and +5 ps | up and dn widths interpolated to fb - ref = 0, mean of the two |
+| `cdac_lsb`, `cdac_zero`, `cdac_gain_lo`, `cdac_gain_hi`, `cdac_pulse` | CDAC through its ports, fed by the bias block, node A held at vmid | charge a reference cycle at codes 32, 0 and 63 with gain 16, and codes 0 and 63 at gains 0 and 63; pulse from the d = 63 current above half its plateau |
+| `sampler_offset` | sampler and PFD on the loop's ref and fb wires | fb - ref swept by 3 ps, then by 0.25 ps around the flip, in one transient each; early is read 0.95 ns after ref rises |
+| `div_delay`, `first_division` | divider chain and retimer (sel = 1) on an ideal 3.0 GHz tap, ratio 24 | tap rising edges from the release to the first fb edge, and that edge's delay after the last rising tap edge (half a period plus the retimer) |
+| `bias_settle` | bias_start deck | en rise to 90 % of the final iref_cp and iref_dac |
+| `r1`, `c1`, `c2`, `c3` | the `lf` subcircuit in the netlist | element values with rfac and cfac |
+| `ring_l_dbc` | ring with the loop's loads, band and vtune for 3.0 GHz | impulse sensitivity from 24 kicks of 1 fC into ringp in one transient; `.noise` of the current into ringp with all six ring nodes held at 24 points of one period |
+| `pump_in2` | pump and bias block, up and dn both on, node A at vmid | `.noise` of the output current |
+| `cdac_in2` | none of its own | the pump's noise per ampere scaled to the DAC's on-current at code 32 |
+
+## Ring phase noise
+
+The kicks are spread over the period, five ring periods apart. For each kick the quiet rising
+edges of ringp - ringn before it and three periods after it are fitted by two lines of one
+slope, and the step between them, divided by the kick charge, is the time ISF h (s/C) at the
+kick's phase. Fitting the slope locally matters because the ring's period still drifts by about
+0.07 % over the 45 ns run (the coupling capacitors of the CML input and tap buffer settle
+slowly), which over three periods would otherwise read as a delay larger than the ISF itself.
+
+The noise current into ringp is taken with every ring node held by a source at its value at one
+of 24 phases of a quiet period, so that each `.noise` run sees only the devices on ringp. With
+a(phase, f) the square root of that spectrum, the node's effective ISF is h a. Its mean carries
+the noise at the offset (flicker included) and its ripple carries the white noise folded down
+from the harmonics, giving
+
+    L(f) = 6 f0^2 / (2 f^2) (mean(h a(f))^2 + var(h a(f_white)))
+
+with f_white the highest offset, 1 GHz. This is Hajimiri and Lee's result with the ISF in
+seconds per coulomb. The factor 6 takes the six ring nodes as equal, which they are not quite:
+ringp and ringn carry the CML input and s1p the tap buffer.
+
+## Limits of the method
+
+- ngspice's devices are silent in transient, so every noise figure comes from `.noise` at
+  operating points and the ISF, not from a noisy transient.
+- `.noise` needs a DC operating point, and the CDAC conducts only during its pulse, so
+  `cdac_in2` is an estimate scaled from the pump. `params.json` says so in its `notes`.
+- KLU is not used in any fit deck because it breaks `.noise`.
