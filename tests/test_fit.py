@@ -18,7 +18,7 @@ def number(x):
     return float("nan") if x == "nan" else x
 
 
-# ---- SAMPLER THRESHOLD
+# SAMPLER THRESHOLD
 
 @pytest.mark.parametrize("case", CASES["sampler"], ids=lambda c: c["name"])
 def test_sampler_threshold(case):
@@ -33,7 +33,7 @@ def test_sampler_garbled(case):
         fit.decision_threshold([number(o) * PS for o in case["offsets_ps"]], case["early"])
 
 
-# ---- IMPULSE SENSITIVITY FROM KICKS
+# IMPULSE SENSITIVITY FROM KICKS
 
 def kicked_ring(case):
     """Rising edges of a ring whose period drifts linearly in time, kicked at spread phases;
@@ -81,7 +81,7 @@ def test_kick_response_garbled():
         fit.kick_response(edges, kicks[0] + np.array([0, 1e-12]))   # two kicks in one period
 
 
-# ---- RING PHASE NOISE FROM ISF AND NODE NOISE
+# RING PHASE NOISE FROM ISF AND NODE NOISE
 
 @pytest.mark.parametrize("case", CASES["phase_noise"], ids=lambda c: c["name"])
 def test_ring_phase_noise(case):
@@ -113,7 +113,7 @@ def test_ring_phase_noise_garbled():
         fit.ring_phase_noise(0.0, offsets, phase, np.ones(8), phase, good)
 
 
-# ---- LOOP FILTER VALUES
+# LOOP FILTER VALUES
 
 def test_filter_values():
     case = CASES["filter"]

@@ -27,15 +27,15 @@ KICKS = 24
 KICK_SPACING = 5                 # ring periods between kicks
 KICK_CHARGE = 1e-15
 ISF_PHASES = 24                  # .noise bias points a period
-RING_TSTOP = 1.4e-9              # ring-curve run and start-up time of band 0
-RING_TSETTLE = 0.6e-9
+RING_TSTOP = 2.0e-9              # ring-curve run and start-up time of band 0, as in osc
+RING_TSETTLE = 0.8e-9
 
 
 class FitError(RuntimeError):
     """A fit step that failed or cannot be read."""
 
 
-# ---- SPICE numbers and the loop filter -------------------------------------------------------
+# SPICE NUMBERS AND THE LOOP FILTER
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
@@ -95,7 +95,7 @@ def filter_values(netlist_text, rfac, cfac):
     return found
 
 
-# ---- Decisions, kicks and noise (pure functions) -------------------------------------------
+# DECISIONS, KICKS AND NOISE
 
 def decision_threshold(offsets, early):
     """fb - ref at which the sampler flips from early (fb leads) to late: the midpoint of the
@@ -184,7 +184,7 @@ def ring_phase_noise(f0, offsets, isf_phase, isf, bias_phase, in2, nodes=6):
     return 10 * np.log10(s)
 
 
-# ---- Run folders and decks -------------------------------------------------------------------
+# RUN FOLDERS AND DECKS
 
 class Run:
     def __init__(self, corner):
@@ -223,7 +223,7 @@ CONSUMER = {"iref_cp": "Nld_cp iref_cp iref_cp vdd vdd pmos_lvt nfin=2",
             "iref_dac": "Nld_dac iref_dac iref_dac vdd vdd pmos_lvt nfin=2"}
 
 
-# ---- Bias -----------------------------------------------------------------------------------
+# BIAS
 
 def bias_settle(run):
     deck = (BENCHES / "bias_start.sp").read_text()
@@ -246,7 +246,7 @@ def bias_settle(run):
     return settle
 
 
-# ---- Pump -----------------------------------------------------------------------------------
+# PUMP
 
 def pump_currents(run, vmid):
     deck = (BENCHES / "cp_match.sp").read_text()
@@ -308,7 +308,7 @@ def pump_noise(run, vmid, noise_f):
     return current_noise(run, "cp_noise", lines, "Va", noise_f)
 
 
-# ---- PFD ------------------------------------------------------------------------------------
+# PFD
 
 def pfd_reset(run):
     offsets = (-5, 0, 5)
@@ -335,7 +335,7 @@ def pfd_reset(run):
     return 0.5 * (np.interp(0.0, dt, wu) + np.interp(0.0, dt, wd))
 
 
-# ---- CDAC -----------------------------------------------------------------------------------
+# CDAC
 
 CDAC_TREF = 8e-9
 CDAC_T0 = 2e-9
@@ -402,7 +402,7 @@ def cdac_charges(run, vmid):
             "cdac_pulse": pulse}, on_current
 
 
-# ---- Sampler --------------------------------------------------------------------------------
+# SAMPLER
 
 def sampler_pass(run, name, offsets):
     vdd, tr, period = run.vdd, 20e-12, 2e-9
@@ -458,7 +458,7 @@ def sampler_offset(run):
     return decision_threshold(o2, e2)[0]
 
 
-# ---- Divider and retimer --------------------------------------------------------------------
+# DIVIDER AND RETIMER
 
 def divider_timing(run, ratio=24):
     vdd = run.vdd
@@ -502,7 +502,7 @@ def divider_timing(run, ratio=24):
     return counts[0], delay
 
 
-# ---- Ring: curves, ISF and noise ------------------------------------------------------------
+# RING: CURVES, ISF AND NOISE
 
 def ring_curves(run, vtunes):
     points = [(b, v) for b in range(NBANDS) for v in vtunes]
@@ -590,7 +590,7 @@ def ring_node_noise(run, band, vtune, bias, noise_f):
     return np.array(out)
 
 
-# ---- The fit --------------------------------------------------------------------------------
+# THE FIT
 
 def fit(corner):
     run = Run(corner)
