@@ -580,7 +580,9 @@ def ring_node_noise(run, band, vtune, bias, noise_f):
     """Short-circuit noise current into ringp with every ring node held at a bias point."""
     out = []
     for j, point in enumerate(bias):
-        lines = ring_deck(run, band, vtune)
+        # tap held low: with the tap buffer at its threshold the TSPC divider's operating point
+        # does not converge at ss_cold, and the buffer sits on s1p, not on ringp
+        lines = ring_deck(run, band, vtune) + ["Vhold_tap tap 0 0"]
         for n in RING_NODES:
             node = n if n.startswith("ring") else f"xvco.{n}"
             lines.append(f"Vf_{n} {node} 0 {point[n]:.6f}")
@@ -636,6 +638,8 @@ def fit(corner):
     pump = pump_noise(run, vmid, noise_f)
     p["noise_f"] = noise_f.tolist()
     p["pump_in2"] = pump.tolist()
+    notes.append("pump_in2: .noise of the pump and its bias block with up and dn both on, node A "
+                 "at vmid")
     # The CDAC is only on during its pulse and .noise needs a DC operating point, so its noise
     # is the pump's noise per ampere scaled to the DAC's on-current at code 32.
     p["cdac_in2"] = (pump / (p["icp_up"] + p["icp_dn"]) * cdac_on).tolist()
