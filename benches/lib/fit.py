@@ -508,7 +508,8 @@ def ring_curves(run, vtunes):
     points = [(b, v) for b in range(NBANDS) for v in vtunes]
     f = ringcurve.measure_points(str(run.corner.header), str(run.corner.netlist),
                                  str(run.dir), points, load="loop", vdd=run.vdd,
-                                 tstop=RING_TSTOP, tsettle=RING_TSETTLE, name="ringfit")
+                                 tstop=RING_TSTOP, tsettle=RING_TSETTLE, name="ringfit",
+                                 retry_points=True)
     f = np.asarray(f).reshape(NBANDS, len(vtunes))
     if not np.all(np.isfinite(f)) or np.any(f <= 0):
         raise FitError("ring: a NaN or missing frequency")

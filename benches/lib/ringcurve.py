@@ -197,6 +197,26 @@ def check_log(log, npoints):
         raise RingCurveError(f"{log}: {done} of {npoints} points finished")
 
 
+def stopped_points(log, npoints):
+    """Indices of the points whose transient stopped with "timestep too small", read from the
+    log of a deck that ran to its end; any other error, or a point that did not finish, raises."""
+    with open(log, errors="replace") as fh:
+        text = fh.read()
+    segments = re.split(r"RINGCURVE_POINT (\d+) done", text)
+    done = [int(i) for i in segments[1::2]]
+    if done != list(range(npoints)) or "RINGCURVE_ALL_DONE" not in segments[-1]:
+        raise RingCurveError(f"{log}: {len(done)} of {npoints} points finished")
+    stopped = []
+    for i, seg in enumerate(segments[0:-1:2]):
+        bad = [ln for ln in seg.splitlines() if ERROR_PATTERNS.search(ln) and not BENIGN.search(ln)]
+        if any("timestep too small" not in ln.lower() and "simulation(s) aborted" not in ln.lower()
+               and "doanalyses" not in ln.lower() for ln in bad):
+            raise RingCurveError(f"{log}: point {i}: " + " | ".join(bad[:3]))
+        if bad:
+            stopped.append(i)
+    return stopped
+
+
 def analyse_point(fname, vdd, tsettle, tstop, strict=True):
     """Frequency (Hz) and checks of one point's waveform file (strict=False: a failed tap check
     is recorded in 'problem' instead of raising; for sizing sweeps only)."""
@@ -235,7 +255,8 @@ def analyse_point(fname, vdd, tsettle, tstop, strict=True):
 
 
 def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tstop=2.0e-9,
-                   tmax=2e-12, tsettle=0.8e-9, name="ringcurve", details=False, strict=True):
+                   tmax=2e-12, tsettle=0.8e-9, name="ringcurve", details=False, strict=True,
+                   retry_points=False):
     """Simulate every (band, vtune) point in one ngspice run; return their frequencies.
 
     header   corner header file (.include of the models, .temp, .param vdd rfac cfac wl)
@@ -251,6 +272,8 @@ def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tsto
     power (W, ring + tap), ring_swing, tap_lo, tap_hi, duty of ringp - ringn, problem).
     Raises RingCurveError on any failure (strict=False lets a tap that fails its check through,
     noted in 'problem': for sizing sweeps, never for a figure).
+    retry_points=True reruns only the points that stopped with "timestep too small" at the
+    halved step, not the whole deck.
     """
     if not points:
         raise RingCurveError("no points")
@@ -263,6 +286,9 @@ def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tsto
     os.makedirs(datadir, exist_ok=True)
     for old in os.listdir(datadir):
         os.remove(os.path.join(datadir, old))
+    if retry_points:
+        return _measure_retrying_points(header, netlist, workdir, points, load, vdd, tstop, tmax,
+                                        tsettle, name, details, strict)
     deck = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     # A run that stops with "timestep too small" (seen on the fast bands at ff_cold, trouble
@@ -337,3 +363,48 @@ def pick_band(curve, f_target, vmid):
         i0 = i1 - 1
     v = vt[i0] + (f_target - f[i0]) * (vt[i1] - vt[i0]) / (f[i1] - f[i0])
     return best, float(v)
+
+
+def _measure_retrying_points(header, netlist, workdir, points, load, vdd, tstop, tmax, tsettle,
+                             name, details, strict):
+    files = {}
+    todo = list(range(len(points)))
+    for attempt, scale in enumerate(RETRY_STEP_SCALES):
+        tag = f"{name}_{attempt}"
+        datadir = os.path.join(workdir, tag + "_data")
+        os.makedirs(datadir, exist_ok=True)
+        for old in os.listdir(datadir):
+            os.remove(os.path.join(datadir, old))
+        deck = os.path.join(workdir, tag + ".sp")
+        log = os.path.join(workdir, tag + ".log")
+        names = write_deck(deck, header, netlist, [points[i] for i in todo], vdd, load, tstop,
+                           tmax * scale, datadir=os.path.relpath(datadir, workdir),
+                           cap=TMAX_CAP * scale)
+        try:
+            proc = subprocess.run(["ngspice", "-b", "-o", log, os.path.basename(deck)],
+                                  cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                                  text=True)
+        except OSError as exc:
+            raise RingCurveError(f"cannot run ngspice: {exc}") from exc
+        if proc.returncode != 0:
+            raise RingCurveError(f"ngspice exit {proc.returncode}: {proc.stderr.strip()[-500:]}")
+        stopped = stopped_points(log, len(todo))
+        for k, i in enumerate(todo):
+            if k not in stopped:
+                files[i] = names[k]
+        todo = [todo[k] for k in stopped]
+        if not todo:
+            break
+    if todo:
+        raise RingCurveError(f"points {todo} stopped with timestep too small at every step")
+    out = []
+    for i, (band, _) in enumerate(points):
+        sc = time_scale(band)
+        try:
+            out.append(analyse_point(os.path.join(workdir, files[i]), vdd, tsettle * sc,
+                                     tstop * sc, strict))
+        except measure.MeasureError as exc:
+            raise RingCurveError(str(exc)) from exc
+    if details:
+        return out
+    return np.array([d["f"] for d in out])

@@ -127,3 +127,25 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   no edge until about 7.1 ns (the ring was started by .ic on ringp and ringn, the tap held at 0
   for the operating point) and the stop came at its first edges; the ring bench starts its
   ring with a short current kick instead. Not fixed yet (`loop_start`).
+
+## Model fit
+
+- **ss_cold: CDAC zero code far off.** The fit's CDAC deck (bias-fed, node A held at vmid) gave
+  -8.4 fC at code 32 at ss_cold, -7.0 LSB (wire loads x2: -8.2 fC), against +0.4 LSB at tt and
+  +1.0 LSB at ff_cold x2 (`signoff sim ... model`, run folders build/signoff/model_ss_cold and
+  model_ff_cold). The LSB itself (1.21 fC) and the gain range (x0.48-x2.46) still follow the
+  code, so the sink is intact and the source comes short. The cause was not analysed; the
+  timing chain that fails to make samp at ss_cold (`cdac_samp`) also drives q, which holds the
+  source mirror off, and is the first suspect. The CDAC is being redrawn; the fit measures it
+  through its ports only.
+- **ss_cold: PFD reset pulse 92 ps.** The fit's PFD deck gave 92 ps at ss_cold and 119 ps with
+  the wire loads doubled, past the plan's 80 ps, as at ss_hot (`pfd_reset` on signoff/pending).
+- **Ring noise operating point at ss_cold.** The `.noise` decks that hold the six ring nodes at
+  a bias point failed their operating point at ss_cold: the tap buffer, cut off from the held
+  nodes by its coupling capacitor, sat at its threshold, where the TSPC divider's operating
+  point does not converge at the cold corners. Fixed by holding the tap at 0 V in those decks;
+  the buffer hangs on s1p, not on ringp, whose current is the measured one.
+- **Ring curves at ff_cold cost twice.** With 3 ps steps, 30 of the 96 ring-curve points
+  stopped with "timestep too small" at the ring supply node (xvco.vring) at ff_cold, and
+  ringcurve reruns the whole deck at half the step, so the fit's ring curves cost about twice
+  their tt time there. Not fixed: rerunning only the stopped points would save most of it.
