@@ -312,7 +312,13 @@ def pump_noise(run, vmid, noise_f):
 
 def pfd_reset(run):
     offsets = (-5, 0, 5)
+    # The PFD can power up with dn set (ff_hot, wire loads x2), so the second reference edge
+    # is measured, one period after the first has cleared it.
     deck = (BENCHES / "pfd_deadzone.sp").read_text().replace("OLIST", " ".join(map(str, offsets)))
+    if ".tran 1p 3.5n 0 2p" not in deck:
+        raise FitError("pfd_deadzone.sp: its transient line changed")
+    deck = deck.replace(".tran 1p 3.5n 0 2p", ".tran 1p 11.5n 0 2p")
+    later = 1 / F_REF
     (run.dir / "pfd_fit.sp").write_text(deck)
     bench.run_ngspice(run.dir, "pfd_fit.sp", outputs=tuple(f"dz_{o}.txt" for o in offsets))
     h = run.vdd / 2
@@ -320,11 +326,12 @@ def pfd_reset(run):
     for o in offsets:
         t, v = measure.read_wrdata(run.dir / f"dz_{o}.txt", 8)
         ref, fb, up, _upb, dn, _dnb, _win, _ia = v
-        tr, tf = cross(t, ref, h, 1.5e-9, 2.5e-9, True), cross(t, fb, h, 1.5e-9, 2.5e-9, True)
+        tr = cross(t, ref, h, later + 1.5e-9, later + 2.5e-9, True)
+        tf = cross(t, fb, h, later + 1.5e-9, later + 2.5e-9, True)
         widths = []
         for x in (up, dn):
-            r = cross(t, x, h, 1.8e-9, 3.0e-9, True)
-            f = cross(t, x, h, r, 3.4e-9, False) if r is not None else None
+            r = cross(t, x, h, later + 1.8e-9, later + 3.0e-9, True)
+            f = cross(t, x, h, r, later + 3.4e-9, False) if r is not None else None
             if r is None or f is None:
                 raise FitError(f"pfd: no up or dn pulse at offset {o} ps")
             widths.append(f - r)
@@ -405,6 +412,17 @@ def cdac_charges(run, vmid):
 # SAMPLER
 
 def sampler_pass(run, name, offsets):
+    # fb stopped with timestep too small at ff_cold with 5 ps steps
+    for step in (5e-12, 2e-12, 1e-12):
+        try:
+            return sampler_run(run, name, offsets, step)
+        except bench.BenchError:
+            log = (run.dir / f"{name}.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log or step == 1e-12:
+                raise
+
+
+def sampler_run(run, name, offsets, step):
     vdd, tr, period = run.vdd, 20e-12, 2e-9
     t0 = 1e-9
     ref, fbi = [(0.0, 0.0)], [(0.0, vdd)]
@@ -423,7 +441,7 @@ def sampler_pass(run, name, offsets):
         "Xpfd ref fb up upb dn dnb win vdd 0 pfd",
         "Cl1 up 0 {1f*cfac*wl}", "Cl2 upb 0 {1f*cfac*wl}", "Cl3 dn 0 {1f*cfac*wl}",
         "Cl4 dnb 0 {1f*cfac*wl}", "Cl5 win 0 {1f*cfac*wl}",
-        ".options method=trap", f".tran 1p {tstop:.4e} 0 5p",
+        ".options method=trap", f".tran 1p {tstop:.4e} 0 {step:.3g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {name}.txt v(ref) v(fb) v(early)", ".endc", ".end"]
     run.spice(name, lines, outputs=(f"{name}.txt",))
