@@ -148,4 +148,12 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **Ring curves at ff_cold cost twice.** With 3 ps steps, 30 of the 96 ring-curve points
   stopped with "timestep too small" at the ring supply node (xvco.vring) at ff_cold, and
   ringcurve reruns the whole deck at half the step, so the fit's ring curves cost about twice
-  their tt time there. Not fixed: rerunning only the stopped points would save most of it.
+  their tt time there. Fix: ringcurve can now rerun only the stopped points
+  (`retry_points`), which the fit uses; osc and the loop benches keep the whole-deck rerun.
+- **ff_hot: PFD powers up with dn set.** At ff_hot (both wire loads) the PFD's operating point
+  came out with dn high, so the fit's PFD deck saw no dn edge at the first reference edge,
+  which only cleared it. Any deck that starts the PFD from its operating point can see one
+  spurious dn pulse there. The fit now measures the second reference edge; the block is
+  unchanged.
+- **ff_cold: sampler deck stopped.** The fit's sampler deck (5 ps largest step) stopped with
+  "timestep too small" at fb at ff_cold; it is now run again at 2 ps and then 1 ps.
