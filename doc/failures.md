@@ -132,8 +132,8 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 
 - **ss_cold: CDAC zero code far off.** The fit's CDAC deck (bias-fed, node A held at vmid) gave
   -8.4 fC at code 32 at ss_cold, -7.0 LSB (wire loads x2: -8.2 fC), against +0.4 LSB at tt and
-  +1.0 LSB at ff_cold x2 (`signoff sim ... model`, run folders build/signoff/model_ss_cold and
-  model_ff_cold). The LSB itself (1.21 fC) and the gain range (x0.48-x2.46) still follow the
+  +1.0 LSB at ff_cold x2 and +3.3 LSB at ff_hot (`signoff sim ... model`, run folders
+  build/signoff/model_ss_cold, model_ff_cold and model_ff_hot). The LSB itself (1.21 fC) and the gain range (x0.48-x2.46) still follow the
   code, so the sink is intact and the source comes short. The cause was not analysed; the
   timing chain that fails to make samp at ss_cold (`cdac_samp`) also drives q, which holds the
   source mirror off, and is the first suspect. The CDAC is being redrawn; the fit measures it
