@@ -311,34 +311,29 @@ def pump_noise(run, vmid, noise_f):
 
 def pfd_reset(run):
     offsets = (-5, 0, 5)
-    # The PFD can power up with dn set (ff_hot, wire loads x2), so the second reference edge
-    # is measured, one period after the first has cleared it.
     deck = (BENCHES / "pfd_deadzone.sp").read_text().replace("OLIST", " ".join(map(str, offsets)))
-    if ".tran 1p 3.5n 0 2p" not in deck:
-        raise FitError("pfd_deadzone.sp: its transient line changed")
-    deck = deck.replace(".tran 1p 3.5n 0 2p", ".tran 1p 11.5n 0 2p")
-    later = 1 / F_REF
     (run.dir / "pfd_fit.sp").write_text(deck)
     bench.run_ngspice(run.dir, "pfd_fit.sp", outputs=tuple(f"dz_{o}.txt" for o in offsets))
     h = run.vdd / 2
-    rows = []
+    dt, widths = [], {"up": [], "dn": []}
     for o in offsets:
         t, v = measure.read_wrdata(run.dir / f"dz_{o}.txt", 8)
         ref, fb, up, _upb, dn, _dnb, _win, _ia = v
-        tr = cross(t, ref, h, later + 1.5e-9, later + 2.5e-9, True)
-        tf = cross(t, fb, h, later + 1.5e-9, later + 2.5e-9, True)
-        widths = []
-        for x in (up, dn):
-            r = cross(t, x, h, later + 1.8e-9, later + 3.0e-9, True)
-            f = cross(t, x, h, r, later + 3.4e-9, False) if r is not None else None
-            if r is None or f is None:
-                raise FitError(f"pfd: no up or dn pulse at offset {o} ps")
-            widths.append(f - r)
+        tr, tf = cross(t, ref, h, 1.5e-9, 2.5e-9, True), cross(t, fb, h, 1.5e-9, 2.5e-9, True)
         if tr is None or tf is None:
             raise FitError(f"pfd: no ref or fb edge at offset {o} ps")
-        rows.append((tf - tr, widths[0], widths[1]))
-    dt, wu, wd = (np.array(c) for c in zip(*rows))
-    return 0.5 * (np.interp(0.0, dt, wu) + np.interp(0.0, dt, wd))
+        dt.append(tf - tr)
+        # The PFD can power up with dn set (ff_hot), so an output already high before the
+        # edges gives no width here; the other output's pulse is the reset pulse.
+        for name, x in (("up", up), ("dn", dn)):
+            r = cross(t, x, h, 1.8e-9, 3.0e-9, True)
+            f = cross(t, x, h, r, 3.4e-9, False) if r is not None else None
+            low_before = np.interp(1.8e-9, t, x) < h
+            widths[name].append(f - r if (low_before and r is not None and f is not None) else None)
+    series = [w for w in widths.values() if None not in w]
+    if not series:
+        raise FitError(f"pfd: no complete up or dn pulse over the offsets ({widths})")
+    return float(np.mean([np.interp(0.0, dt, w) for w in series]))
 
 
 # CDAC

@@ -153,7 +153,15 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **ff_hot: PFD powers up with dn set.** At ff_hot (both wire loads) the PFD's operating point
   came out with dn high, so the fit's PFD deck saw no dn edge at the first reference edge,
   which only cleared it. Any deck that starts the PFD from its operating point can see one
-  spurious dn pulse there. The fit now measures the second reference edge; the block is
-  unchanged.
+  spurious dn pulse there. The fit now takes the reset pulse from the output that rises at the
+  edge; the block is unchanged.
+- **ff_hot: PFD outputs fire while their input stays high.** In the fit's PFD deck at ff_hot
+  (ref and fb both held high for 4 ns after their edges) dn and then up rose again 1.5-3 ns
+  after the reset had cleared them, with no input edge, and stayed up (run folder
+  build/signoff/model_ff_hot, dz_0.txt of either wire load). After the reset nothing holds a
+  cell's node x low while its clock is high; at 125 C the slvt precharge devices leak it back
+  up, and y = NAND(clk, x) falls. In the loop the reference is high for about 4 ns a cycle, so
+  the up side can assert on its own every cycle at ff_hot. Not fixed (PFD block): x needs a
+  keeper while the clock is high, or precharge devices that leak less.
 - **ff_cold: sampler deck stopped.** The fit's sampler deck (5 ps largest step) stopped with
   "timestep too small" at fb at ff_cold; it is now run again at 2 ps and then 1 ps.

@@ -13,7 +13,7 @@ early or gives a record that does not cover its window fails the bench.
 |---|---|---|
 | `ring_vtune`, `ring_f` | ring with the loop's loads (benches/lib/ringcurve.py) | every band at 0.15 V, vmid and vdd - 0.20 V in one run, as the osc bench runs them (2.0 ns for band 0, longer for slower bands, frequency after 0.8 ns) |
 | `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | up and dn currents at vmid, leakage removed |
-| `pfd_reset` | pfd_deadzone deck at -5, 0 and +5 ps, run for a second reference edge | up and dn widths at the second edge interpolated to fb - ref = 0, mean of the two |
+| `pfd_reset` | pfd_deadzone deck at -5, 0 and +5 ps | up and dn widths interpolated to fb - ref = 0, mean of the two; an output already high before the edges is left out |
 | `cdac_lsb`, `cdac_zero`, `cdac_gain_lo`, `cdac_gain_hi`, `cdac_pulse` | CDAC through its ports, fed by the bias block, node A held at vmid | charge a reference cycle at codes 32, 0 and 63 with gain 16, and codes 0 and 63 at gains 0 and 63; pulse from the d = 63 current above half its plateau |
 | `sampler_offset` | sampler and PFD on the loop's ref and fb wires | fb - ref swept by 3 ps, then by 0.25 ps around the flip, in one transient each; early is read 0.95 ns after ref rises |
 | `div_delay`, `first_division` | divider chain and retimer (sel = 1) on an ideal 3.0 GHz tap, ratio 24 | tap rising edges from the release to the first fb edge, and that edge's delay after the last rising tap edge (half a period plus the retimer) |
