@@ -252,3 +252,41 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   49.1) gave vtune ripple 7.74 mV and node-A swing 7.61 mV with the CDAC cancelling, against
   8.80 mV and 7.70 mV with the CDAC at its zero code. The gain word is the LMS preset (x1) and
   the LMS is not built yet; the cause is not studied.
+
+## Model fit
+
+- **ss_cold: CDAC zero code far off.** The fit's CDAC deck (bias-fed, node A held at vmid) gave
+  -8.4 fC at code 32 at ss_cold, -7.0 LSB (wire loads x2: -8.2 fC), against +0.4 LSB at tt and
+  +1.0 LSB at ff_cold x2 and +3.3 LSB at ff_hot (`signoff sim ... model`, run folders
+  build/signoff/model_ss_cold, model_ff_cold and model_ff_hot). The LSB itself (1.21 fC) and the gain range (x0.48-x2.46) still follow the
+  code, so the sink is intact and the source comes short. The cause was not analysed; the
+  timing chain that fails to make samp at ss_cold (`cdac_samp`) also drives q, which holds the
+  source mirror off, and is the first suspect. The CDAC is being redrawn; the fit measures it
+  through its ports only.
+- **ss_cold: PFD reset pulse 92 ps.** The fit's PFD deck gave 92 ps at ss_cold and 119 ps with
+  the wire loads doubled, past the plan's 80 ps, as at ss_hot (`pfd_reset` on signoff/pending).
+- **Ring noise operating point at ss_cold.** The `.noise` decks that hold the six ring nodes at
+  a bias point failed their operating point at ss_cold: the tap buffer, cut off from the held
+  nodes by its coupling capacitor, sat at its threshold, where the TSPC divider's operating
+  point does not converge at the cold corners. Fixed by holding the tap at 0 V in those decks;
+  the buffer hangs on s1p, not on ringp, whose current is the measured one.
+- **Ring curves at ff_cold cost twice.** With 3 ps steps, 30 of the 96 ring-curve points
+  stopped with "timestep too small" at the ring supply node (xvco.vring) at ff_cold, and
+  ringcurve reruns the whole deck at half the step, so the fit's ring curves cost about twice
+  their tt time there. Fix: ringcurve can now rerun only the stopped points
+  (`retry_points`), which the fit uses; osc and the loop benches keep the whole-deck rerun.
+- **ff_hot: PFD powers up with dn set.** At ff_hot (both wire loads) the PFD's operating point
+  came out with dn high, so the fit's PFD deck saw no dn edge at the first reference edge,
+  which only cleared it. Any deck that starts the PFD from its operating point can see one
+  spurious dn pulse there. The fit now takes the reset pulse from the output that rises at the
+  edge; the block is unchanged.
+- **ff_hot: PFD outputs fire while their input stays high.** In the fit's PFD deck at ff_hot
+  (ref and fb both held high for 4 ns after their edges) dn and then up rose again 1.5-3 ns
+  after the reset had cleared them, with no input edge, and stayed up (run folder
+  build/signoff/model_ff_hot, dz_0.txt of either wire load). After the reset nothing holds a
+  cell's node x low while its clock is high; at 125 C the slvt precharge devices leak it back
+  up, and y = NAND(clk, x) falls. In the loop the reference is high for about 4 ns a cycle, so
+  the up side can assert on its own every cycle at ff_hot. Not fixed (PFD block): x needs a
+  keeper while the clock is high, or precharge devices that leak less.
+- **ff_cold: sampler deck stopped.** The fit's sampler deck (5 ps largest step) stopped with
+  "timestep too small" at fb at ff_cold; it is now run again at 2 ps and then 1 ps.
