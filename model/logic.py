@@ -157,7 +157,7 @@ class Lms:
     BLOCK = 32                  # gated cycles a gear decision
     SHIFT_MAX = 5
     REVERSALS = 2               # block-sum reversals a halving
-    FAIL_UPDATES = 4096
+    FAIL_UPDATES = 1024
 
     def __init__(self, regs):
         self.regs = regs

@@ -16,7 +16,7 @@ module lms (
     output logic              cal_fail
 );
 
-    localparam logic [11:0] RAIL_LAST = 12'd4095;     // 4096 updates on a rail
+    localparam logic [11:0] RAIL_LAST = 12'd1023;     // 1024 updates on a rail (about 160 us of gated cycles at 24.1)
     localparam logic [2:0]  SHIFT_MAX = 3'd5;
 
     // FLAG ALIGNMENT

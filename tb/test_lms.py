@@ -52,7 +52,7 @@ class Reference:
             moved = (acc_next >> 2) != (self.acc >> 2)
             self.acc = acc_next
             if acc_next >> 6 in (0, G_MAX >> 4):
-                if self.rail == 4095:
+                if self.rail == 1023:
                     if not self.cal_fail:
                         self.rail_at_fail = self.rail + 1
                     self.cal_fail = 1
@@ -186,11 +186,11 @@ async def lms_gating(dut):
     for _ in range(4 * 4):
         await cycle(0, 1, 500, 8, 1, 1, 0, "trim")
     trim_steps = trim0 - ref.trim
-    # gain pushed onto the top rail on every cycle: cal_fail after 4096 rail updates exactly
+    # gain pushed onto the top rail on every cycle: cal_fail after 1024 rail updates exactly
     for _ in range(4):
         await cycle(1, 0, 1000, 8, 1, 1, 1, "rail load")
     fail_at = None
-    for n in range(4200):
+    for n in range(1200):
         await cycle(0, 1, 1000, 8, 1, 1, 1, "rail")
         if fail_at is None and int(dut.cal_fail.value):
             fail_at = n
@@ -205,7 +205,7 @@ async def lms_gating(dut):
                  f"{counts['moves']} moves on {counts['gated']} flagged cycles")
     checks.check("trim_walk", trim_steps == 4, f"bb_trim fell {trim_steps} steps in 4 windows "
                  "of gated early = 1")
-    checks.check("cal_fail_count", fail_at is not None and ref.rail_at_fail == 4096,
+    checks.check("cal_fail_count", fail_at is not None and ref.rail_at_fail == 1024,
                  f"cal_fail rose on rail cycle {fail_at}, after {ref.rail_at_fail} rail updates")
     checks.check("cal_fail_sticky", int(dut.cal_fail.value) == 1, "kept through a reload")
     checks.close(dut)

@@ -13,7 +13,6 @@ import bench  # noqa: E402
 import measure  # noqa: E402
 import ringcurve  # noqa: E402
 from cdac_charge import integrate, pwl  # noqa: E402
-from pfd_deadzone import cross  # noqa: E402
 
 F_REF = 125e6
 V_LO = 0.15
@@ -39,6 +38,18 @@ class FitError(RuntimeError):
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 
+
+
+def cross(t, x, th, t0, t1, rise):
+    """First crossing of th in [t0, t1], rising or falling, linearly interpolated; None if none."""
+    m = (t >= t0) & (t <= t1)
+    tt, xx = t[m], x[m]
+    s = (xx[:-1] < th) & (xx[1:] >= th) if rise else (xx[:-1] > th) & (xx[1:] <= th)
+    i = np.where(s)[0]
+    if len(i) == 0:
+        return None
+    i = i[0]
+    return tt[i] + (th - xx[i]) * (tt[i + 1] - tt[i]) / (xx[i + 1] - xx[i])
 
 def spice_number(text):
     m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*",

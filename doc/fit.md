@@ -1,7 +1,7 @@
 # Model parameters
 
 The phase-domain model runs on parameters measured on the transistor blocks at the corner it is
-run for. The `model` bench (benches/model.py) calls the fit (benches/lib/fit.py), which runs
+run for. The `model` bench (benches/model_fit.py) calls the fit (benches/lib/fit.py), which runs
 short ngspice decks through the corner header and block netlist that signoff supplies, writes
 `params.json` into the run folder and hands it to the model. Every figure is computed in Python
 from `wrdata` waveforms or `.noise` spectra, never from `.meas`, and any deck that fails, stops

@@ -100,7 +100,7 @@ the sign of a 32-update block sum raise it, two blocks of one sign lower it.
 The sampler offset loop runs on gated cycles only, where fb - ref is the loop's phase and not the
 residue. It sums e over windows of four gated decisions and steps `bb_trim` (6-bit signed, 1 ps a
 step, saturating) down when the sum exceeds +2 and up when it is below -2. `cal_fail` is set
-when the gain word has been at 0 or 63 for 4096 consecutive updates and is cleared only by
+when the gain word has been at 0 or 63 for 1024 consecutive updates and is cleared only by
 reset (a word, not G itself: the gear keeps stepping G near a rail).
 
 This is the rule that model/logic.py mirrors. It does not converge on the example parameters

@@ -191,7 +191,7 @@ depend on the gain are not, so edges with a small R[n-2] are left out.
 | step shift s | 0 .. 5: +1 after two reversals of the sign of the 32-cycle block sum of e x, -1 after two blocks of one sign |
 | sampler trim | 6 bits signed, 1 ps a step (-32 .. +31 ps) |
 | offset loop | gated cycles only, windows of 4 decisions, trim -1 when all 4 are early, +1 when all 4 are late |
-| cal_fail | gain word at 0 or 63 for 4096 consecutive gated cycles, cleared by reset only |
+| cal_fail | gain word at 0 or 63 for 1024 consecutive gated cycles, cleared by reset only |
 
 The offset loop must run on the gated cycles. With p+ and p- the shares of x = +1 and -1 and
 m+ and m- the mean e after each, the mean step is p+ m+ - p- m-. With no gain error
