@@ -14,7 +14,9 @@ charge per LSB (end-point fit), the worst deviation from that line at the printe
 charge error at d = 32, the gain at g = 0 and g = 63 relative to g = 16; then the DAC pulse
 width (from the current at d = 63), the samp rise, fall and width after the win rise, a check
 that a 3 ns win (acquisition) does not retrigger, that preset holds samp high, and the largest
-charge that reaches node A after samp has fallen (the loop sees it a cycle late).
+charge that reaches node A after samp has fallen (the loop sees it a cycle late). As a command
+bench it ends with figures for signoff: zero_lsb (the largest |charge at d = 32| over the three
+node-A voltages, in LSB of that voltage), inl_lsb, q_lsb_fc (vmid), dac_pulse_ns, samp_width_ns.
 
 Header and netlist: --header/--netlist, else $HEADER/$NETLIST, else $SIGNOFF_HEADER/
 $SIGNOFF_NETLIST. One ngspice thread. Exits non-zero when a simulation fails or a figure
@@ -91,7 +93,7 @@ def deck(header, netlist, va, vdd, outfile, tstop):
     # rshunt: 10 GOhm from every node to ground; without it the operating point fails at ss_cold
     # (found in these runs); it carries <= 74 pA a node, nothing against the uA being measured
     lines += [".options method=trap reltol=5e-4 rshunt=1e10",
-              f".tran 1p {tstop:.4e} 0 2p",
+              f".tran 1p {tstop:.4e} 0 3p",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -186,7 +188,7 @@ def main():
     print(f"cdac_charge: header {header}")
     print(f"vdd {vdd:.3f} V, vmid {vmid:.4f} V, win {WIN_W*1e9:.2f} ns at 125 MHz, ibias 20 uA ideal")
     timing_done = False
-    worst = {"offset_fc": 0.0, "inl_lsb": 0.0}
+    worst = {"offset_fc": 0.0, "inl_lsb": 0.0, "zero_lsb": 0.0}
     for tag, va in vas:
         out = os.path.join(workdir, f"cdac_{tag}.txt")
         if not (a.reuse and os.path.exists(out)):
@@ -225,6 +227,9 @@ def main():
         print(f"acq_win3ns_d63_fc {acq:.3f}  (ordinary d = 63: {qc[63]:.3f})")
         worst["offset_fc"] = max(worst["offset_fc"], abs(qc[32]))
         worst["inl_lsb"] = max(worst["inl_lsb"], inl)
+        worst["zero_lsb"] = max(worst["zero_lsb"], abs(qc[32] / lsb))
+        if tag == "mid":
+            mid_lsb = lsb
         # timing, at every node-A voltage (it must not depend on it)
         samp, ts = w["v(samp)"], t
         lines, late = [], []
@@ -269,6 +274,11 @@ def main():
         print(f"late_charge_fc {max(abs(x) for x in late):.4f}  (largest charge into node A after "
               f"samp falls, any cycle; the loop samples it a cycle late)")
     print(f"\nworst |offset_d32| {worst['offset_fc']:.4f} fC, worst INL {worst['inl_lsb']:.3f} LSB")
+    print(f"zero_lsb = {worst['zero_lsb']:.4f}")
+    print(f"inl_lsb = {worst['inl_lsb']:.4f}")
+    print(f"q_lsb_fc = {mid_lsb:.4f}")
+    print(f"dac_pulse_ns = {pw*1e9:.4f}")
+    print(f"samp_width_ns = {(sfall-srise)*1e9:.4f}")
     print("cdac_charge: done")
 
 
