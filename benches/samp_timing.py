@@ -174,12 +174,14 @@ def run_with_retries(c, netlist, tag):
     for attempt in range(3):
         (c.dir / f"{tag}.sp").write_text(deck(c, netlist, tag, step))
         try:
-            run_ngspice(c.dir, f"{tag}.sp", outputs=[f"{tag}.dat"])
+            run_ngspice(c.dir, f"{tag}.sp", log_name=f"{tag}_{attempt}.log", outputs=[f"{tag}.dat"])
             return
         except BenchError as exc:
             if "timestep too small" not in str(exc).lower() or attempt == 2:
                 raise
-            print(f"{tag}: stalled with {step*1e12:.0f} ps steps, rerun with {step*0.5e12:.0f} ps",
+            where = re.search(r'time = ([0-9.eE+-]+).*?trouble with node "([^"]*)"', str(exc))
+            at = f"at {float(where.group(1))*1e9:.1f} ns, node {where.group(2)}" if where else "see log"
+            print(f"{tag}: stalled with {step*1e12:.0f} ps steps ({at}), rerun with {step*0.5e12:.0f} ps",
                   flush=True)
             step /= 2
 

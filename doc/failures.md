@@ -127,3 +127,35 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   no edge until about 7.1 ns (the ring was started by .ic on ringp and ringn, the tap held at 0
   for the operating point) and the stop came at its first edges; the ring bench starts its
   ring with a short current kick instead. Not fixed yet (`loop_start`).
+
+## CDAC sample pulse and zero code (design review R11, R12)
+
+- **samp never rose at ss_cold.** The slimmed CDAC timed its pulse and samp with ratioed gates
+  (a series PMOS chain against a 1-fin pull-down, window thresholds from a 1-fin PMOS against
+  100 kOhm) and reset its ramp through a 6 fF / 12 kOhm differentiator from the PFD's 1-fin win
+  gate. It had been run only at tt, ss_hot and ff_cold, from an ideal win and with samp unloaded.
+  Fix: a static latch set by win and cleared, once win is low, by an inverter on a current ramp
+  (the DAC pulse), and a static one-shot on a second ramp started by the latch's fall (samp),
+  buffered for the filter's switch. samp_timing drives win from the real PFD with the filter on
+  samp.
+- **Singular matrix in the latch.** The first cut of the new latch had the bodies of its series
+  PMOS on vdd, and cdac_charge stopped in the operating point at ss_cold (singular matrix at a
+  series device). Fix: the series PMOS have their bodies on their own source, as the pump's
+  stacked devices do.
+- **samp rose into the DAC current's tail.** With samp taken straight from the latch, samp rose
+  15-20 ps before the d = 63 current had fallen below half its level (samp_timing tt). Fix: a
+  16-fin shunt on nref and samp started from the latch through a slow inverter with 1 fF; the
+  overlap is 0 ps at tt and ff_cold.
+- **Zero-code trim after the stacks.** A DC sweep of the stacked mirrors centred code 32 within
+  about 0.5 LSB with the sink at 32 units, but the transient gave -1.6 / -2.3 / -2.8 LSB at tt
+  (node A at 0.15 V, vmid, vdd - 0.2 V): the stacks' inner nodes and the larger gate area on
+  nref add switching charge to the sink side. The sink was trimmed to 30 units (cdac_charge).
+- **One-shot widths under mismatch.** With a threshold offset of 35 mV / sqrt(nfin) on every
+  device, the first one-shot (4-fin ramp source, 1-fin threshold inverters, samp 1.2 ns at tt)
+  gave samp 0.78 ns (seed 11) and 0.62 ns (seed 23) at tt: the weakly inverted mirrors that feed
+  the ramps, the bias block's among them, move the ramp currents by tens of percent. Fix: 16-fin
+  ramp sources, 4-fin threshold inverters, samp about 2.4 ns at tt. Seed 23 still gives about
+  0.4 of the nominal width (1.0 ns at tt, 0.63 ns at ff_cold), so the width stays the margin.
+- **samp_timing stalls.** Its deck stopped with "timestep too small" at 5 ps steps (bias block
+  mirror gate, ff_cold, seed 11) and at 4 ps (a bit source's branch at 42 ns, ff_cold nominal).
+  Fix: a stalled run is rerun with the largest step halved, twice at most.
