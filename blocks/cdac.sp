@@ -21,11 +21,11 @@ Ng5s  gs5   g5    nref vss nmos_lvt nfin=8
 
 * ---- NREF DIODE AND SHUNT ----
 * Every NMOS current device is an rvt bottom under an lvt top of twice the width on the same gate.
-* The top needs less gate drive, so the bottom keeps about 0.1 V across it and stays saturated,
-* and every bottom (reference, code, sink) sits at the same drain voltage.
+* The top needs less gate drive, so the bottom keeps enough drain voltage to stay saturated, and
+* every bottom (reference, code, sink) sits at the same drain voltage.
 Nref  xr    nref  vss  vss nmos_rvt nfin=48  $ 48 fins: one code unit (2 fins) is I_nref/24
 Nrt   nref  nref  xr   vss nmos_lvt nfin=96
-Nsh   nref  lb    vss  vss nmos_lvt nfin=16  $ shunt: takes the gain current between pulses, so the whole DAC stops at once; 16 fins end the pulse within ~30 ps
+Nsh   nref  lb    vss  vss nmos_lvt nfin=16  $ shunt: takes the gain current between pulses, so the whole DAC stops at once; 16 fins cut the current's tail short
 
 * ---- CODE BRANCHES ----
 Nc0   cm0 nref vss vss nmos_rvt nfin=2
@@ -45,7 +45,7 @@ Nct   vbd nref xc  vss nmos_lvt nfin=128     $ one top for the code sum, sized a
 * ---- SOURCE MIRROR AND MID-SCALE SINK ONTO A ----
 * PMOS stacks as the NMOS ones (rvt bottom, slvt top at twice the width); the tops have their
 * body on their own source, as in the pump.
-Npd   xp  vbd vdd vdd pmos_rvt nfin=64       $ code-sum diode; 64 fins keep 0.2 V of headroom at a = vdd - 0.2 V
+Npd   xp  vbd vdd vdd pmos_rvt nfin=64       $ code-sum diode; 64 fins: a low current density keeps the stack saturated at a = vdd - 0.2 V
 Npdt  vbd vbd xp  xp  pmos_slvt nfin=128
 Npo   xo  vbd vdd vdd pmos_rvt nfin=64       $ 1:1 source into a (d units)
 Npot  a   vbd xo  xo  pmos_slvt nfin=128
@@ -67,7 +67,7 @@ Nli1  l    lb   vdd vdd pmos_lvt nfin=2      $ drives Npu, Nsr and the latch
 Nli2  l    lb   vss vss nmos_lvt nfin=1
 
 * ---- PULSE RAMP ----
-Nrc   r    ibias vdd vdd pmos_lvt nfin=16    $ 10 uA; 16 fins: the ramp current of a weakly inverted mirror moves ~25 % a sigma of mismatch
+Nrc   r    ibias vdd vdd pmos_lvt nfin=16    $ 10 uA; 16 fins, because this mirror's mismatch sets the spread of the pulse width
 Nrr   r    lb   rr  vss nmos_lvt nfin=2
 Nrr2  rr   s    vss vss nmos_lvt nfin=2      $ r is reset only once s has ramped, long after l fell, so the latch cannot re-arm on its own reset
 Cr    r    vss  {80f*cfac}                   $ DAC pulse ~1.6 ns at tt; with mismatch it must still outlast the pump pulse near lock
@@ -80,7 +80,7 @@ Nri2  rlow r    vss vss nmos_lvt nfin=4
 * after the DAC current has died away.
 Nld1  ld   l    vdd vdd pmos_rvt nfin=1
 Nld2  ld   l    vss vss nmos_rvt nfin=1
-Cld   ld   vss  {1f*cfac}                    $ ~40 ps at tt
+Cld   ld   vss  {1f*cfac}                    $ slows ld
 Nsc   s    ibias vdd vdd pmos_lvt nfin=16    $ 10 uA, 16 fins as the pulse ramp
 Nsr   s    l    vss vss nmos_lvt nfin=8      $ empties Cs within the shortest DAC pulse
 Cs    s    vss  {90f*cfac}                   $ samp ~2.4 ns at tt, ~1 ns where mismatch raises the current; it must end before the next win after a 3 ns error
