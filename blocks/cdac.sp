@@ -50,8 +50,8 @@ Npdt  vbd vbd xp  xp  pmos_slvt nfin=128
 Npo   xo  vbd vdd vdd pmos_rvt nfin=64       $ 1:1 source into a (d units)
 Npot  a   vbd xo  xo  pmos_slvt nfin=128
 Npu   vbd l   vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
-Nk    xk  nref vss vss nmos_rvt nfin=60      $ mid-scale sink, 30 units: the stacks' switching charge adds about 2 LSB of sink (cdac_charge)
-Nkt   a   nref xk  vss nmos_lvt nfin=120
+Nk    xk  nref vss vss nmos_rvt nfin=61      $ mid-scale sink, 30.5 units: the stacks' switching charge adds about 2 LSB of sink (cdac_charge)
+Nkt   a   nref xk  vss nmos_lvt nfin=122
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
 * lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high the ramp r charges; once r has
@@ -69,7 +69,7 @@ Nli2  l    lb   vss vss nmos_lvt nfin=1
 * ---- PULSE RAMP ----
 Nrc   r    ibias vdd vdd pmos_lvt nfin=16    $ 10 uA; 16 fins, because this mirror's mismatch sets the spread of the pulse width
 Nrr   r    lb   rr  vss nmos_lvt nfin=2
-Nrr2  rr   s    vss vss nmos_lvt nfin=2      $ r is reset only once s has ramped, long after l fell, so the latch cannot re-arm on its own reset
+Nrr2  rr   sd   vss vss nmos_lvt nfin=2      $ r is reset only when samp has ended, long after l fell, so the latch cannot re-arm on its own reset
 Cr    r    vss  {80f*cfac}                   $ DAC pulse ~1.6 ns at tt; with mismatch it must still outlast the pump pulse near lock
 Nri1  rlow r    vdd vdd pmos_lvt nfin=4      $ 4 fins a side: the threshold that ends the pulse moves less with mismatch
 Nri2  rlow r    vss vss nmos_lvt nfin=4
@@ -86,6 +86,8 @@ Nsr   s    l    vss vss nmos_lvt nfin=8      $ empties Cs within the shortest DA
 Cs    s    vss  {90f*cfac}                   $ samp ~2.4 ns at tt, ~1 ns where mismatch raises the current; it must end before the next win after a 3 ns error
 Nsi1  slow s    vdd vdd pmos_lvt nfin=4
 Nsi2  slow s    vss vss nmos_lvt nfin=4
+Nsd1  sd   slow vdd vdd pmos_lvt nfin=1      $ full-swing gate for the ramp reset; gated by s itself the reset lost to the
+Nsd2  sd   slow vss vss nmos_lvt nfin=1      $ ramp current at ss_hot and the pulse width varied from cycle to cycle
 Nap1  am   preset vdd vdd pmos_lvt nfin=2
 Nap2  sampn ld  am  am  pmos_lvt nfin=2
 Nap3  sampn slow am am  pmos_lvt nfin=2
@@ -127,6 +129,7 @@ Cw_ld    ld    vss {0.15f*cfac*wl}
 Cw_rlow  rlow  vss {0.15f*cfac*wl}
 Cw_s     s     vss {0.15f*cfac*wl}
 Cw_slow  slow  vss {0.15f*cfac*wl}
+Cw_sd    sd    vss {0.15f*cfac*wl}
 Cw_am    am    vss {0.15f*cfac*wl}
 Cw_an    an    vss {0.15f*cfac*wl}
 Cw_sampn sampn vss {0.15f*cfac*wl}
