@@ -149,7 +149,13 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **Zero-code trim after the stacks.** A DC sweep of the stacked mirrors centred code 32 within
   about 0.5 LSB with the sink at 32 units, but the transient gave -1.6 / -2.3 / -2.8 LSB at tt
   (node A at 0.15 V, vmid, vdd - 0.2 V): the stacks' inner nodes and the larger gate area on
-  nref add switching charge to the sink side. The sink was trimmed to 30 units (cdac_charge).
+  nref add switching charge to the sink side. The sink was trimmed to 30.5 units (cdac_charge).
+- **Pulse width varied from cycle to cycle at ss_hot.** The ramp's reset device was gated by the
+  samp ramp itself, which rises slowly, so at ss_hot the reset lost to the 10 uA ramp current
+  for much of the cycle and the next pulse started from a charged ramp: pulses of 1.15-1.75 ns
+  and 7.7-8.2 LSB of memory between repeated codes (cdac_charge ss_hot). Fix: the reset is gated
+  by a full-swing copy of samp's end (one inverter); the pulse is 1.58 ns and the memory
+  0.43-0.46 LSB at ss_hot.
 - **One-shot widths under mismatch.** With a threshold offset of 35 mV / sqrt(nfin) on every
   device, the first one-shot (4-fin ramp source, 1-fin threshold inverters, samp 1.2 ns at tt)
   gave samp 0.78 ns (seed 11) and 0.62 ns (seed 23) at tt: the weakly inverted mirrors that feed
@@ -159,3 +165,9 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **samp_timing stalls.** Its deck stopped with "timestep too small" at 5 ps steps (bias block
   mirror gate, ff_cold, seed 11) and at 4 ps (a bit source's branch at 42 ns, ff_cold nominal).
   Fix: a stalled run is rerun with the largest step halved, twice at most.
+- **PFD stuck under mismatch.** In samp_timing at tt with seed 11, the cycle where fb leads by
+  1 ns left the fb-side cell set: rst rose only to about 0.5 V for some 30 ps, cleared the ref
+  side and left the fb side's x node at 0.3 V, from where it recovered, so dn stayed high until
+  the next reference edge, win was high for a whole cycle and no sample came (samp_high_ns 0).
+  The same seed ran clean at ff_cold. The PFD's reset ends as soon as either side clears, so a
+  slow clear device on one side loses the race. Not fixed in the PFD yet.
