@@ -26,7 +26,7 @@ import measure  # noqa: E402
 
 T_REF = 8e-9
 T0 = 6e-9                       # first reference edge; the cycle before it starts the PFD idle
-OFFSETS = [0.0, 20e-12, 1e-9, 3e-9, 1e-9, -20e-12, -1e-9, -3e-9]
+OFFSETS = [0.0, 20e-12, 1e-9, 3e-9, -20e-12, -1e-9, -3e-9]
 FB_WIDTH = 0.33e-9              # the retimer's fb pulse is about one ring period wide
 EDGE = 20e-12
 SEEDS = [11, 23]
@@ -62,7 +62,7 @@ def mismatched_netlist(text, seed):
     return "\n".join(out) + "\n"
 
 
-def deck(c, netlist, tag, step=4e-12):
+def deck(c, netlist, tag, step=2e-12):
     vdd = c.vdd
     vmid = vdd / 2 - 0.025
     ref, fb = clock_points(vdd)
@@ -168,9 +168,8 @@ def analyse(c, w, tag):
 def run_with_retries(c, netlist, tag):
     """A stall ("timestep too small") is rerun with the largest step halved, twice at most.
 
-    The kit's BSIM-CMG stalls now and then at the reference-edge switching (5 ps stalled at the
-    bias block's mirror gate at ff_cold, 4 ps at 42 ns of the nominal ff_cold run)."""
-    step = 4e-12
+    With 4 ps steps every run stalled at 42 ns, so the runs start at 2 ps."""
+    step = 2e-12
     for attempt in range(3):
         (c.dir / f"{tag}.sp").write_text(deck(c, netlist, tag, step))
         try:

@@ -163,8 +163,9 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   ramp sources, 4-fin threshold inverters, samp about 2.4 ns at tt. Seed 23 still gives about
   0.4 of the nominal width (1.0 ns at tt, 0.63 ns at ff_cold), so the width stays the margin.
 - **samp_timing stalls.** Its deck stopped with "timestep too small" at 5 ps steps (bias block
-  mirror gate, ff_cold, seed 11) and at 4 ps (a bit source's branch at 42 ns, ff_cold nominal).
-  Fix: a stalled run is rerun with the largest step halved, twice at most.
+  mirror gate, ff_cold, seed 11), and with 4 ps every run at tt and ss_cold stopped at 42.0 ns
+  (the branch of a gain-bit source). Fix: the runs start at 2 ps, and a stalled run is rerun
+  with the largest step halved, twice at most.
 - **PFD stuck under mismatch.** In samp_timing at tt with seed 11, the cycle where fb leads by
   1 ns left the fb-side cell set: rst rose only to about 0.5 V for some 30 ps, cleared the ref
   side and left the fb side's x node at 0.3 V, from where it recovered, so dn stayed high until
