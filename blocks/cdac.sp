@@ -54,40 +54,42 @@ Nk    xk  nref vss vss nmos_rvt nfin=61      $ mid-scale sink, 30.5 units: the s
 Nkt   a   nref xk  vss nmos_lvt nfin=122
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
-* lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high the ramp r charges; once r has
-* crossed the inverter's threshold, l falls as soon as win is low, so the DAC pulse lasts the
-* ramp time or the whole of a longer win.
+* lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from l through Rr;
+* once r has crossed the inverter's threshold, l falls as soon as win is low, so the DAC pulse
+* lasts the RC time or the whole of a longer win.
 Nlp1  lm   win  vdd vdd pmos_lvt nfin=2
 Nlp2  lb   l    lm  lm  pmos_lvt nfin=2      $ series PMOS bodies on their own source (singular matrix at ss_cold otherwise)
 Nlp3  lb   rlow lm  lm  pmos_lvt nfin=2
 Nln1  lb   win  vss vss nmos_lvt nfin=1      $ win's load is this pair only (one fin each)
 Nln2  lb   l    ln  vss nmos_lvt nfin=1
 Nln3  ln   rlow vss vss nmos_lvt nfin=1
-Nli1  l    lb   vdd vdd pmos_lvt nfin=2      $ drives Npu, Nsr and the latch
+Nli1  l    lb   vdd vdd pmos_lvt nfin=2      $ drives Npu, Nsr, Rr and the latch
 Nli2  l    lb   vss vss nmos_lvt nfin=1
 
-* ---- PULSE RAMP ----
-Nrc   r    ibias vdd vdd pmos_lvt nfin=16    $ 10 uA; 16 fins, because this mirror's mismatch sets the spread of the pulse width
+* ---- PULSE TIMER ----
+* Both timers are RC from full-swing gates: a ramp from a mirrored current moved the widths by
+* more than 2x with mismatch at ss_cold, where the mirrors run deep in weak inversion.
+Rr    l    r    {135k*rfac}
+Cr    r    vss  {20f*cfac}                   $ DAC pulse ~1.6 ns at tt, longer than any pump pulse near lock
 Nrr   r    lb   rr  vss nmos_lvt nfin=2
-Nrr2  rr   sd   vss vss nmos_lvt nfin=2      $ r is reset only when samp has ended, long after l fell, so the latch cannot re-arm on its own reset
-Cr    r    vss  {80f*cfac}                   $ DAC pulse ~1.6 ns at tt; with mismatch it must still outlast the pump pulse near lock
-Nri1  rlow r    vdd vdd pmos_lvt nfin=4      $ 4 fins a side: the threshold that ends the pulse moves less with mismatch
+Nrr2  rr   sd   vss vss nmos_lvt nfin=2      $ empties r once samp has ended, long after l fell, so the next pulse starts from 0
+Nri1  rlow r    vdd vdd pmos_lvt nfin=4      $ 4 fins a side: the threshold moves less with mismatch
 Nri2  rlow r    vss vss nmos_lvt nfin=4
 
 * ---- SAMPLE ONE-SHOT: SAMP = PRESET OR (LD AND SLOW) ----
-* s is held at ground while l is high and ramps once l has fallen; samp stays high until s
-* crosses the inverter's threshold. ld is lb delayed by a slow inverter, so samp rises only
-* after the DAC current has died away.
+* s is held at ground while l is high and charges from lb through Rs once l has fallen; samp
+* stays high until s crosses the inverter's threshold. ld is lb delayed by a slow inverter, so
+* samp rises only after the DAC current has died away.
 Nld1  ld   l    vdd vdd pmos_rvt nfin=1
 Nld2  ld   l    vss vss nmos_rvt nfin=1
 Cld   ld   vss  {1f*cfac}                    $ slows ld
-Nsc   s    ibias vdd vdd pmos_lvt nfin=16    $ 10 uA, 16 fins as the pulse ramp
-Nsr   s    l    vss vss nmos_lvt nfin=8      $ empties Cs within the shortest DAC pulse
-Cs    s    vss  {90f*cfac}                   $ samp ~2.4 ns at tt, ~1 ns where mismatch raises the current; it must end before the next win after a 3 ns error
+Rs    lb   s    {200k*rfac}
+Nsr   s    l    vss vss nmos_lvt nfin=4      $ empties Cs within the shortest DAC pulse
+Cs    s    vss  {20f*cfac}                   $ samp ~2.4 ns at tt; it must end before the next win after a 3 ns error
 Nsi1  slow s    vdd vdd pmos_lvt nfin=4
 Nsi2  slow s    vss vss nmos_lvt nfin=4
-Nsd1  sd   slow vdd vdd pmos_lvt nfin=1      $ full-swing gate for the ramp reset; gated by s itself the reset lost to the
-Nsd2  sd   slow vss vss nmos_lvt nfin=1      $ ramp current at ss_hot and the pulse width varied from cycle to cycle
+Nsd1  sd   slow vdd vdd pmos_lvt nfin=1      $ full-swing gate for the timer reset; gated by s itself the reset lost to the
+Nsd2  sd   slow vss vss nmos_lvt nfin=1      $ charging current at ss_hot and the pulse width varied from cycle to cycle
 Nap1  am   preset vdd vdd pmos_lvt nfin=2
 Nap2  sampn ld  am  am  pmos_lvt nfin=2
 Nap3  sampn slow am am  pmos_lvt nfin=2
