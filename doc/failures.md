@@ -157,11 +157,13 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   by a full-swing copy of samp's end (one inverter); the pulse is 1.58 ns and the memory
   0.43-0.46 LSB at ss_hot.
 - **One-shot widths under mismatch.** With a threshold offset of 35 mV / sqrt(nfin) on every
-  device, the first one-shot (4-fin ramp source, 1-fin threshold inverters, samp 1.2 ns at tt)
-  gave samp 0.78 ns (seed 11) and 0.62 ns (seed 23) at tt: the weakly inverted mirrors that feed
-  the ramps, the bias block's among them, move the ramp currents by tens of percent. Fix: 16-fin
-  ramp sources, 4-fin threshold inverters, samp about 2.4 ns at tt. Seed 23 still gives about
-  0.4 of the nominal width (1.0 ns at tt, 0.63 ns at ff_cold), so the width stays the margin.
+  device, timers built as ramps from mirrored currents moved by 2x and more: samp 0.78 and
+  0.62 ns against 1.2 ns nominal at tt (seeds 11 and 23, 4-fin ramp sources), and at ss_cold,
+  with 16-fin sources, pulses of 0.16-6.6 ns and samp overlapping the next pulse by 166 ps
+  (seed 23). The mirrors off the CDAC's reference run deep in weak inversion, where a few mV of
+  offset is tens of percent of current, most of all in the cold. Fix: both timers are RC
+  (ideal R and C, +-20 % over corners) charged from full-swing gates and read by 4-fin
+  inverters; seed 11 at ss_cold then gives samp 2.9 ns and pulses of 1.8 ns, near nominal.
 - **samp_timing stalls.** Its deck stopped with "timestep too small" at 5 ps steps (bias block
   mirror gate, ff_cold, seed 11), and with 4 ps every run at tt and ss_cold stopped at 42.0 ns
   (the branch of a gain-bit source). Fix: the runs start at 2 ps, and a stalled run is rerun
