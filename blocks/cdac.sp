@@ -54,7 +54,7 @@ Nk    xk  nref vss vss nmos_rvt nfin=61      $ mid-scale sink, 30.5 units: the s
 Nkt   a   nref xk  vss nmos_lvt nfin=122
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
-* lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from l through Rr;
+* lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from vdd through Rr;
 * once r has crossed the inverter's threshold, l falls as soon as win is low, so the DAC pulse
 * lasts the RC time or the whole of a longer win.
 Nlp1  lm   win  vdd vdd pmos_lvt nfin=2
@@ -63,13 +63,15 @@ Nlp3  lb   rlow lm  lm  pmos_lvt nfin=2
 Nln1  lb   win  vss vss nmos_lvt nfin=1      $ win's load is this pair only (one fin each)
 Nln2  lb   l    ln  vss nmos_lvt nfin=1
 Nln3  ln   rlow vss vss nmos_lvt nfin=1
-Nli1  l    lb   vdd vdd pmos_lvt nfin=2      $ drives Npu, Nsr, Rr and the latch
+Nli1  l    lb   vdd vdd pmos_lvt nfin=2      $ drives Npu, Nsr and the latch
 Nli2  l    lb   vss vss nmos_lvt nfin=1
 
 * ---- PULSE TIMER ----
-* Both timers are RC from full-swing gates: a ramp from a mirrored current moved the widths by
-* more than 2x with mismatch at ss_cold, where the mirrors run deep in weak inversion.
-Rr    l    r    {135k*rfac}
+* Both timers are RC, charged from vdd and emptied by full-swing gates: a ramp from a mirrored
+* current moved the widths by more than 2x with mismatch at ss_cold, where the mirrors run deep
+* in weak inversion. Charged from l and lb instead, the resistors closed the latch on itself at
+* DC and the loop's operating point failed at tt.
+Rr    vdd  r    {135k*rfac}                  $ 5 uA through the reset pair between pulses
 Cr    r    vss  {20f*cfac}                   $ DAC pulse ~1.6 ns at tt, longer than any pump pulse near lock
 Nrr   r    lb   rr  vss nmos_lvt nfin=2
 Nrr2  rr   sd   vss vss nmos_lvt nfin=2      $ empties r once samp has ended, long after l fell, so the next pulse starts from 0
@@ -77,13 +79,13 @@ Nri1  rlow r    vdd vdd pmos_lvt nfin=4      $ 4 fins a side: the threshold move
 Nri2  rlow r    vss vss nmos_lvt nfin=4
 
 * ---- SAMPLE ONE-SHOT: SAMP = PRESET OR (LD AND SLOW) ----
-* s is held at ground while l is high and charges from lb through Rs once l has fallen; samp
+* s is held at ground while l is high and charges from vdd through Rs once l has fallen; samp
 * stays high until s crosses the inverter's threshold. ld is lb delayed by a slow inverter, so
 * samp rises only after the DAC current has died away.
 Nld1  ld   l    vdd vdd pmos_rvt nfin=1
 Nld2  ld   l    vss vss nmos_rvt nfin=1
 Cld   ld   vss  {1f*cfac}                    $ slows ld
-Rs    lb   s    {200k*rfac}
+Rs    vdd  s    {200k*rfac}
 Nsr   s    l    vss vss nmos_lvt nfin=4      $ empties Cs within the shortest DAC pulse
 Cs    s    vss  {20f*cfac}                   $ samp ~2.4 ns at tt; it must end before the next win after a 3 ns error
 Nsi1  slow s    vdd vdd pmos_lvt nfin=4
