@@ -100,8 +100,6 @@ Cwin win 0 {{1f*cfac*wl}}
 Csamp samp 0 {{1f*cfac*wl}}
 * the PFD starts idle: both cells precharged, no pulse
 .ic v(a)={vmid:.4f} v(vtune)={vmid:.4f} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(upb)={vdd} v(xpfd.yd)={vdd}
-* the CDAC idle: without this guess the operating point failed at ss_cold with seed 23
-.nodeset v(xdac.l)=0 v(xdac.lb)={vdd} v(xdac.r)=0 v(xdac.s)={vdd} v(xdac.sd)={vdd}
 * rshunt: vtune hangs on the hold cap and an open switch for the operating point, as in the loop deck
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 rshunt=1e10
 .tran 1p {t_stop:.4e} 0 {step:.3e}

@@ -164,6 +164,11 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   offset is tens of percent of current, most of all in the cold. Fix: both timers are RC
   (ideal R and C, +-20 % over corners) charged from full-swing gates and read by 4-fin
   inverters; seed 11 at ss_cold then gives samp 2.9 ns and pulses of 1.8 ns, near nominal.
+- **Operating point lost with the RC timers.** Charged from l and lb, the timer resistors
+  closed the latch on itself at DC, and the operating point failed (all nodes NaN after gmin and
+  source stepping) in the tt loop deck and in samp_timing at ss_cold, seed 23. Fix: both
+  resistors are tied to vdd and the timers are emptied by the full-swing gates, as the current
+  ramps were; the tt loop deck's operating point then converges by source stepping.
 - **samp_timing stalls.** Its deck stopped with "timestep too small" at 5 ps steps (bias block
   mirror gate, ff_cold, seed 11), and with 4 ps every run at tt and ss_cold stopped at 42.0 ns
   (the branch of a gain-bit source). Fix: the runs start at 2 ps, and a stalled run is rerun
