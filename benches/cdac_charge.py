@@ -83,7 +83,7 @@ def deck(header, netlist, va, vdd, outfile, tstop):
         t = T0 + k * TREF
         if w > 0:
             win += [(t, 0.0), (t + TR, vdd), (t + TR + w, vdd), (t + 2 * TR + w, 0.0)]
-        pre += [(t - 1e-9, pre[-1][1]), (t - 1e-9 + TR, vdd * p)]
+        pre += [(t - 0.5e-9, pre[-1][1]), (t - 0.5e-9 + TR, vdd * p)]
     lines.append(f"Vwin win 0 {pwl(win)}")
     lines.append(f"Vpre preset 0 {pwl(pre)}")
     for b in range(6):
@@ -235,7 +235,7 @@ def main():
         lines, late = [], []
         for k in range(1, len(PLAN) - 1):
             tk = T0 + k * TREF
-            up, dn = crossings(ts, samp, vdd / 2, tk - 0.5e-9, tk + TREF - 1e-9)
+            up, dn = crossings(ts, samp, vdd / 2, tk - 0.3e-9, tk + TREF - 0.3e-9)
             if len(up) != 1 or len(dn) != 1:
                 fail(f"cycle {k} ({tag}): samp rose {len(up)} and fell {len(dn)} times")
             lines.append((up[0] - tk - TR / 2, dn[0] - tk - TR / 2))
@@ -267,7 +267,7 @@ def main():
         # preset cycle: samp high throughout
         kp = len(PLAN) - 1
         tk = T0 + kp * TREF
-        smin = min(v for tt, v in zip(ts, samp) if tk - 0.5e-9 <= tt <= tk + TREF - 1.5e-9)
+        smin = min(v for tt, v in zip(ts, samp) if tk - 0.3e-9 <= tt <= tk + TREF - 1.5e-9)
         if smin < 0.9 * vdd:
             fail(f"preset high but samp fell to {smin:.3f} V")
         print(f"preset_samp_min_v {smin:.3f}")
