@@ -235,7 +235,7 @@ def main():
         lines, late = [], []
         for k in range(1, len(PLAN) - 1):
             tk = T0 + k * TREF
-            up, dn = crossings(ts, samp, vdd / 2, tk - 0.3e-9, tk + TREF - 0.3e-9)
+            up, dn = crossings(ts, samp, vdd / 2, tk - 0.3e-9, tk + TREF - 0.6e-9)
             if len(up) != 1 or len(dn) != 1:
                 fail(f"cycle {k} ({tag}): samp rose {len(up)} and fell {len(dn)} times")
             lines.append((up[0] - tk - TR / 2, dn[0] - tk - TR / 2))

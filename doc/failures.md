@@ -188,4 +188,4 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **samp ran into the preset cycle of cdac_charge.** At ss_hot samp lasts about 4 ns, so after
   the bench's 3 ns win it ended 7.15 ns after the win rise, past the bench's preset edge 1 ns
   before the next cycle, and the bench saw no fall. Fix: the bench raises preset 0.5 ns before
-  its cycle and looks for samp's edges up to 0.3 ns before the next one.
+  its cycle and looks for samp's edges up to 0.6 ns before the next one.
