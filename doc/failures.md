@@ -181,8 +181,8 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   slow clear device on one side loses the race. Not fixed in the PFD yet.
 - **Zero code off at the fast corners.** With the stacked sources and the sink at 30.5 units,
   the charge at code 32 (node A at 0.15 V / vmid / vdd - 0.2 V) is +0.26 / -0.41 / -0.95 LSB
-  at tt, -0.35 / -0.73 / -1.05 at ss_cold, -0.79 / -1.32 / -1.79 at ff_cold and +1.97 / +0.67 /
-  -0.32 at ff_hot (cdac_charge). The slope over the window is down from about 14 LSB to 1-2.3
+  at tt, +1.46 / +0.30 / -0.63 at ss_hot, -0.35 / -0.73 / -1.05 at ss_cold, -0.79 / -1.32 /
+  -1.79 at ff_cold and +1.97 / +0.67 / -0.32 at ff_hot (cdac_charge). The slope over the window is down from about 14 LSB to 1-2.3
   LSB, but the balance between the code-sum mirror and the sink moves by about 1.5 LSB between
   corners, and one sink fin moves it by about 0.7 LSB. Not met yet.
 - **samp ran into the preset cycle of cdac_charge.** At ss_hot samp lasts about 4 ns, so after
