@@ -189,3 +189,9 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   the bench's 3 ns win it ended 7.15 ns after the win rise, past the bench's preset edge 1 ns
   before the next cycle, and the bench saw no fall. Fix: the bench raises preset 0.5 ns before
   its cycle and looks for samp's edges up to 0.6 ns before the next one.
+- **samp too long at ss_hot.** With both RC timers slowest at ss_hot (rfac and cfac 1.2), the
+  DAC pulse is 2.4 ns and samp 4.0 ns, so the pulse, samp and the timer reset fill about 7 of
+  the 8 ns. In samp_timing at ss_hot, samp overlapped the next win by 128 ps where fb went from
+  1 ns to 3 ns ahead (nominal), and with seed 23 the timers started charged and the pulses ran
+  on (samp_high_ns 0, overlap 162 ps). Not fixed yet: the next step is a shorter samp (about
+  2.4 ns at ss_hot, 1 ns at ff_cold).
