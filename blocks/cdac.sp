@@ -87,7 +87,7 @@ Nld2  ld   l    vss vss nmos_rvt nfin=1
 Cld   ld   vss  {1f*cfac}                    $ slows ld
 Rs    vdd  s    {200k*rfac}
 Nsr   s    l    vss vss nmos_lvt nfin=4      $ empties Cs within the shortest DAC pulse
-Cs    s    vss  {20f*cfac}                   $ samp ~2.4 ns at tt; it must end before the next win after a 3 ns error
+Cs    s    vss  {20f*cfac}                   $ samp 2.7 ns at tt, 4.0 ns at ss_hot; it must end before the next win after a 3 ns error
 Nsi1  slow s    vdd vdd pmos_lvt nfin=4
 Nsi2  slow s    vss vss nmos_lvt nfin=4
 Nsd1  sd   slow vdd vdd pmos_lvt nfin=1      $ full-swing gate for the timer reset; gated by s itself the reset lost to the
