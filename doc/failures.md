@@ -290,3 +290,71 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   keeper while the clock is high, or precharge devices that leak less.
 - **ff_cold: sampler deck stopped.** The fit's sampler deck (5 ps largest step) stopped with
   "timestep too small" at fb at ff_cold; it is now run again at 2 ps and then 1 ps.
+
+## CDAC sample pulse and zero code (design review R11, R12)
+
+- **samp never rose at ss_cold.** The slimmed CDAC timed its pulse and samp with ratioed gates
+  (a series PMOS chain against a 1-fin pull-down, window thresholds from a 1-fin PMOS against
+  100 kOhm) and reset its ramp through a 6 fF / 12 kOhm differentiator from the PFD's 1-fin win
+  gate. It had been run only at tt, ss_hot and ff_cold, from an ideal win and with samp unloaded.
+  Fix: a static latch set by win and cleared, once win is low, by an inverter on a current ramp
+  (the DAC pulse), and a static one-shot on a second ramp started by the latch's fall (samp),
+  buffered for the filter's switch. samp_timing drives win from the real PFD with the filter on
+  samp.
+- **Singular matrix in the latch.** The first cut of the new latch had the bodies of its series
+  PMOS on vdd, and cdac_charge stopped in the operating point at ss_cold (singular matrix at a
+  series device). Fix: the series PMOS have their bodies on their own source, as the pump's
+  stacked devices do.
+- **samp rose into the DAC current's tail.** With samp taken straight from the latch, samp rose
+  15-20 ps before the d = 63 current had fallen below half its level (samp_timing tt). Fix: a
+  16-fin shunt on nref and samp started from the latch through a slow inverter with 1 fF; the
+  overlap is 0 ps at tt and ff_cold.
+- **Zero-code trim after the stacks.** A DC sweep of the stacked mirrors centred code 32 within
+  about 0.5 LSB with the sink at 32 units, but the transient gave -1.6 / -2.3 / -2.8 LSB at tt
+  (node A at 0.15 V, vmid, vdd - 0.2 V): the stacks' inner nodes and the larger gate area on
+  nref add switching charge to the sink side. The sink was trimmed to 30.5 units (cdac_charge).
+- **Pulse width varied from cycle to cycle at ss_hot.** The ramp's reset device was gated by the
+  samp ramp itself, which rises slowly, so at ss_hot the reset lost to the 10 uA ramp current
+  for much of the cycle and the next pulse started from a charged ramp: pulses of 1.15-1.75 ns
+  and 7.7-8.2 LSB of memory between repeated codes (cdac_charge ss_hot). Fix: the reset is gated
+  by a full-swing copy of samp's end (one inverter); the pulse is 1.58 ns and the memory
+  0.43-0.46 LSB at ss_hot.
+- **One-shot widths under mismatch.** With a threshold offset of 35 mV / sqrt(nfin) on every
+  device, timers built as ramps from mirrored currents moved by 2x and more: samp 0.78 and
+  0.62 ns against 1.2 ns nominal at tt (seeds 11 and 23, 4-fin ramp sources), and at ss_cold,
+  with 16-fin sources, pulses of 0.16-6.6 ns and samp overlapping the next pulse by 166 ps
+  (seed 23). The mirrors off the CDAC's reference run deep in weak inversion, where a few mV of
+  offset is tens of percent of current, most of all in the cold. Fix: both timers are RC
+  (ideal R and C, +-20 % over corners) charged from full-swing gates and read by 4-fin
+  inverters; seed 11 at ss_cold then gives samp 2.9 ns and pulses of 1.8 ns, near nominal.
+- **Operating point lost with the RC timers.** Charged from l and lb, the timer resistors
+  closed the latch on itself at DC, and the operating point failed (all nodes NaN after gmin and
+  source stepping) in the tt loop deck and in samp_timing at ss_cold, seed 23. Fix: both
+  resistors are tied to vdd and the timers are emptied by the full-swing gates, as the current
+  ramps were; the tt loop deck's operating point then converges by source stepping.
+- **samp_timing stalls.** Its deck stopped with "timestep too small" at 5 ps steps (bias block
+  mirror gate, ff_cold, seed 11), and with 4 ps every run at tt and ss_cold stopped at 42.0 ns
+  (the branch of a gain-bit source). Fix: the runs start at 2 ps, and a stalled run is rerun
+  with the largest step halved, twice at most.
+- **PFD stuck under mismatch.** In samp_timing at tt with seed 11, the cycle where fb leads by
+  1 ns left the fb-side cell set: rst rose only to about 0.5 V for some 30 ps, cleared the ref
+  side and left the fb side's x node at 0.3 V, from where it recovered, so dn stayed high until
+  the next reference edge, win was high for a whole cycle and no sample came (samp_high_ns 0).
+  The same seed ran clean at ff_cold. The PFD's reset ends as soon as either side clears, so a
+  slow clear device on one side loses the race. Not fixed in the PFD yet.
+- **Zero code off at the fast corners.** With the stacked sources and the sink at 30.5 units,
+  the charge at code 32 (node A at 0.15 V / vmid / vdd - 0.2 V) is +0.26 / -0.41 / -0.95 LSB
+  at tt, +1.46 / +0.30 / -0.63 at ss_hot, -0.35 / -0.73 / -1.05 at ss_cold, -0.79 / -1.32 /
+  -1.79 at ff_cold and +1.97 / +0.67 / -0.32 at ff_hot (cdac_charge). The slope over the window is down from about 14 LSB to 1-2.3
+  LSB, but the balance between the code-sum mirror and the sink moves by about 1.5 LSB between
+  corners, and one sink fin moves it by about 0.7 LSB. Not met yet.
+- **samp ran into the preset cycle of cdac_charge.** At ss_hot samp lasts about 4 ns, so after
+  the bench's 3 ns win it ended 7.15 ns after the win rise, past the bench's preset edge 1 ns
+  before the next cycle, and the bench saw no fall. Fix: the bench raises preset 0.5 ns before
+  its cycle and looks for samp's edges up to 0.6 ns before the next one.
+- **samp too long at ss_hot.** With both RC timers slowest at ss_hot (rfac and cfac 1.2), the
+  DAC pulse is 2.4 ns and samp 4.0 ns, so the pulse, samp and the timer reset fill about 7 of
+  the 8 ns. In samp_timing at ss_hot, samp overlapped the next win by 128 ps where fb went from
+  1 ns to 3 ns ahead (nominal), and with seed 23 the timers started charged and the pulses ran
+  on (samp_high_ns 0, overlap 162 ps). Not fixed yet: the next step is a shorter samp (about
+  2.4 ns at ss_hot, 1 ns at ff_cold).
