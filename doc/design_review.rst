@@ -36,13 +36,15 @@ built yet are on ``signoff/pending`` under the key given here.
        sgn(early) = -sgn(r) on nearly every edge and a plain sign-sign LMS runs to a rail
        within about 8 us.
      - high
-     - The LMS updates only where abs(r[n]) < 1/64 period and correlates with sgn(r[n-1]);
-       frozen in integer mode; preset from the last converged code.
-     - The logic bench's LMS gating case (benches/logic.sh, row ``logic``);
-       ``test_r2_lms_converges_from_both_rails`` (tests/test_model.py), a listed miss: the
-       rule as written ends near gain word 2 from both rails, because the ring integrates the
-       uncancelled charge of every earlier edge (doc/model.md). Open on ``signoff/pending``
-       (key ``lms``).
+     - The LMS updates only where abs(r[n]) < 1/64 period. The plan's regressor sgn(r[n-1])
+       proved wrong in the model (the ring integrates the uncancelled charge of every earlier
+       edge, so the gain ended near word 2 from both rails); the regressor is now the sign of
+       the summed residue two edges back, with a step gear and a sampler offset loop on the
+       gated cycles only (doc/model.md, LMS). Frozen in integer mode.
+     - ``test_r2_lms_converges_from_both_rails`` (tests/test_model.py: tt, ring x0.72 and
+       x1.67, RC x0.8 and x1.2, both rails, seed 1); the logic bench's LMS block test and its
+       runs from both rails around the plant, where from word 0 the RTL reaches word 12 against
+       16.1 (a listed miss; ``lms`` on ``signoff/pending``).
    * - R3
      - Fractional targets were searched and locked as integers: the spread at 3.0 GHz
        searched for 2.875 GHz and 3.3 GHz ended its start-up at 4.6-5.4 us.
@@ -111,16 +113,17 @@ built yet are on ``signoff/pending`` under the key given here.
      - high
      - ``samp`` from a static, full-swing one-shot after the later of the pump and CDAC
        pulses, buffered for the switch.
-     - Row ``r11_samp_ns`` (benches/samp_timing.py: real PFD on win, fb - ref 0, 20 ps, 1 ns
-       and 3 ns, every corner, wire loads x1 and x2, mismatch seeds); the closed-loop benches
-       fail a run in which node A pumps while vtune does not follow.
+     - Rows ``r11_samp_ns`` and ``r11_samp_clear`` (benches/samp_timing.py: real PFD on win,
+       fb - ref 0, 20 ps, 1 ns and 3 ns, every corner, wire loads x1 and x2, two mismatch
+       seeds); the closed-loop benches fail a run in which node A does not reach vtune (the
+       sample guard). Open at ss_hot (samp too long) and for one seed at tt (``pfd_mismatch``).
    * - R12
      - Code 32 gave +7 / +0.5 / -7 LSB over node A's window at tt. The pump parks the loop up
        to 200 ps from the sampler's decision point, so ``early`` carries no gain information.
      - medium
      - Cascoded CDAC sources, then a small sampler trim (case C2).
-     - Row ``r12_zero_lsb`` (benches/cdac_charge.py at every corner); the model's LMS from
-       both rails with the measured offsets.
+     - Row ``r12_zero_lsb`` (benches/cdac_charge.py at every corner): met at tt, 1.05-1.97 LSB
+       at the other corners; the model's LMS from both rails with the measured offsets.
    * - R13
      - With C1 = 50 pF the zero sets the peaking: 2.1 dB at ff_cold, and -3 dB falls to
        2.3 MHz at the window end where abs(Kvco) is 0.8 GHz/V.

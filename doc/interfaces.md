@@ -101,15 +101,17 @@ Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of 
   just after the fb edge that follows t0(n) sets the division from t0(n+1) to t0(n+2): a
   one-cycle pipeline, so the residue code follows the fb edge two divider edges later
   (DIV_LAT = 2 in rtl/frac_top.sv as the frac bench compiles it). p may change from that fb
-  edge until 8 ring periods before t0(n+1) (a transistor check of 11 cycles of mixed ratios at
-  tt, 3.6 GHz, in the divider's design runs; not a CI bench).
-- **Retimer edge.** sel = 1 (falling tap edge) keeps 33.7-48 % of a period from the sampling
-  edge at tt, ss_hot and ff_cold, wire loads x1 and x2; sel = 0 under 12 % (retime_margin).
-  The benches use sel = 1 until the sequencer chooses it.
+  edge until 8 ring periods before t0(n+1). That window was found in the divider's design
+  runs and no bench of `make` or CI checks it yet.
+- **Retimer edge.** sel = 1 (falling tap edge) keeps the chain's edge well away from the
+  sampling edge at every corner and sel = 0 does not (retime_margin in `make blocks`,
+  doc/blocks_measured.md). The benches and the sequencer use sel = 1.
 - **Divider reset.** rst = 1 holds the chain; the first fb edge comes about 16 ring periods
   after rst falls (the loop benches place the first reference edge there).
-- **CDAC code.** The code must hold from win's rise until the DAC pulse ends (at most about
-  2 ns after the reference edge, ss_hot); the residue changes it on the reference falling edge.
+- **CDAC code.** The code must hold from win's rise until the DAC pulse ends (the pulse width
+  is printed by cdac_charge at every corner); the residue changes it on the reference falling
+  edge.
 - **RTL reset.** mash111 and residue reset synchronously (fb and the reference falling edge);
-  until that reset has been clocked their outputs are not defined, so the frac bench holds the
-  divider bits and the code at their reset values until the RTL's reset falls.
+  frac_top holds the divider bits and the code at their reset values from time zero until that
+  reset has been clocked, and the whole logic (rtl/sabspread_logic.sv) does the same from its
+  own reset.
