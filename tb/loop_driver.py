@@ -7,15 +7,13 @@ from collections import deque
 from cocotb.triggers import Timer
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PLANT_ROOT = pathlib.Path(os.environ.get("SABSPREAD_PLANT_ROOT", str(ROOT))).resolve()
-for path in (str(ROOT), str(PLANT_ROOT)):
-    if path not in sys.path:
-        sys.path.insert(0, path)
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
 from model.params import load_params  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
-PARAMS_FILE = PLANT_ROOT / "tests" / "cases" / "model_params_tt.json"
+PARAMS_FILE = ROOT / "tests" / "cases" / "model_params_tt.json"
 DIV_LAT = int(os.environ.get("LOGIC_DIV_LAT", "2"))
 FRAC_ONE = 1 << 24
 OFFSET_PS = 2000                 # simulator time of plant time 0

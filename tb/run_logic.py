@@ -49,8 +49,6 @@ def run(sim, work, only):
             "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT / "tb"),
                                                         os.environ.get("PYTHONPATH", "")])),
         }
-        if "SABSPREAD_PLANT_ROOT" in os.environ:
-            env["SABSPREAD_PLANT_ROOT"] = os.environ["SABSPREAD_PLANT_ROOT"]
         runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=work,
                     testcase=cases, extra_env=env, results_xml=str(results),
                     parameters=parameters, log_file=work / f"sim_{top}.log")

@@ -358,3 +358,14 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   1 ns to 3 ns ahead (nominal), and with seed 23 the timers started charged and the pulses ran
   on (samp_high_ns 0, overlap 162 ps). Not fixed yet: the next step is a shorter samp (about
   2.4 ns at ss_hot, 1 ns at ff_cold).
+
+## Whole run of the joined design
+
+- **ff_hot loop does not hold lock.** With the new CDAC the ff_hot loop run goes through its
+  0.7 us, but the output carries 1603 edges where 1500 were due in the judged 0.5 us (the ring
+  about 7 % fast), so the lock measurement refuses it. The likely causes are the PFD firing by
+  itself at ff_hot (`pfd_leak`, found by the model fit) and samp overlapping the next pulse at
+  ff_hot (samp_timing, 106 ps). Not fixed (`sabspread:spec:lock` on signoff/pending).
+- **frac with doubled wire loads stops.** The tt frac run with wire loads x2 stopped at 47 ns with
+  "timestep too small" at the branch of the retimer select's driver (vsel). The x1 run went
+  through. Not fixed; its row is a stretch row.
