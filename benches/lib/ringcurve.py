@@ -77,6 +77,16 @@ def header_param(header, name):
     raise RingCurveError(f"{header}: no .param {name}")
 
 
+
+def run_deck(deck, log, workdir):
+    """ngspice in batch mode on one deck of the work folder, its log written to `log`."""
+    try:
+        return subprocess.run(["ngspice", "-b", "-o", log, os.path.basename(deck)],
+                              cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                              text=True)
+    except OSError as exc:
+        raise RingCurveError(f"cannot run ngspice: {exc}") from exc
+
 def write_spiceinit(workdir):
     """The .spiceinit every run needs: the BSIM-CMG OSDI model and one thread."""
     with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
@@ -297,12 +307,7 @@ def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tsto
     for attempt, scale in enumerate(RETRY_STEP_SCALES):
         files = write_deck(deck, header, netlist, points, vdd, load, tstop, tmax * scale,
                            datadir=os.path.relpath(datadir, workdir), cap=TMAX_CAP * scale)
-        try:
-            proc = subprocess.run(["ngspice", "-b", "-o", log, os.path.basename(deck)],
-                                  cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
-                                  text=True)
-        except OSError as exc:
-            raise RingCurveError(f"cannot run ngspice: {exc}") from exc
+        proc = run_deck(deck, log, workdir)
         with open(log, errors="replace") as fh:
             too_small = "timestep too small" in fh.read().lower()
         if too_small and attempt + 1 < len(RETRY_STEP_SCALES):
@@ -380,12 +385,7 @@ def _measure_retrying_points(header, netlist, workdir, points, load, vdd, tstop,
         names = write_deck(deck, header, netlist, [points[i] for i in todo], vdd, load, tstop,
                            tmax * scale, datadir=os.path.relpath(datadir, workdir),
                            cap=TMAX_CAP * scale)
-        try:
-            proc = subprocess.run(["ngspice", "-b", "-o", log, os.path.basename(deck)],
-                                  cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
-                                  text=True)
-        except OSError as exc:
-            raise RingCurveError(f"cannot run ngspice: {exc}") from exc
+        proc = run_deck(deck, log, workdir)
         if proc.returncode != 0:
             raise RingCurveError(f"ngspice exit {proc.returncode}: {proc.stderr.strip()[-500:]}")
         stopped = stopped_points(log, len(todo))
