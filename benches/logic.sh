@@ -2,7 +2,7 @@
 set -u -o pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
-WORK="${SIGNOFF_DIR:-$(mktemp -d /tmp/logic.XXXXXX)}"
+WORK="${SIGNOFF_DIR:-$(mktemp -d -t logic.XXXXXX)}"
 mkdir -p "$WORK"
 cd "$WORK" || exit 1
 
@@ -12,8 +12,8 @@ for tool in iverilog vvp verilator yosys python3; do
     command -v "$tool" >/dev/null 2>&1 || die "missing tool: $tool"
 done
 
-# Icarus 13 and Verilator 5.046 are the tools this bench was run with (both on PATH in
-# /usr/local/bin here; /usr/bin holds older ones, Icarus 12 cannot build the bench).
+# Icarus 13 and Verilator 5.046 are the tools this bench was run with; Icarus 12 cannot build
+# the bench, so PATH must find the newer ones first.
 echo "tools: $(iverilog -V 2>&1 | head -1) | $(verilator --version)"
 
 python3 -c "import cocotb, cocotb_tools.runner" 2>/dev/null || die "cocotb is not installed"

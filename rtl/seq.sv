@@ -38,6 +38,11 @@ module seq (
     assign sel = 1'b1;
 
     // STATE
+    // Power-up and a loss of lock both restart from the search, or from the override band.
+    logic restart;
+
+    assign restart = (state == S_BIAS) ? (bias_count == BIAS_LAST) : (state == S_LOCKED && !locked);
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             state        <= S_BIAS;
@@ -47,40 +52,28 @@ module seq (
         end else begin
             search_start <= 1'b0;
             case (state)
-                S_BIAS: begin
+                S_BIAS:
                     bias_count <= bias_count + 5'd1;
-                    if (bias_count == BIAS_LAST) begin
-                        if (band_ovr_en) begin
-                            state     <= S_ACQUIRE;
-                            band_held <= band_ovr;
-                        end else begin
-                            state        <= S_SEARCH;
-                            search_start <= 1'b1;
-                        end
-                    end
-                end
-                S_SEARCH: begin
+                S_SEARCH:
                     if (search_done) begin
                         state     <= S_ACQUIRE;
                         band_held <= search_band;
                     end
-                end
-                S_ACQUIRE: begin
+                S_ACQUIRE:
                     if (locked)
                         state <= S_LOCKED;
-                end
-                default: begin
-                    if (!locked) begin
-                        if (band_ovr_en) begin
-                            state     <= S_ACQUIRE;
-                            band_held <= band_ovr;
-                        end else begin
-                            state        <= S_SEARCH;
-                            search_start <= 1'b1;
-                        end
-                    end
-                end
+                default: ;
             endcase
+
+            if (restart) begin
+                if (band_ovr_en) begin
+                    state     <= S_ACQUIRE;
+                    band_held <= band_ovr;
+                end else begin
+                    state        <= S_SEARCH;
+                    search_start <= 1'b1;
+                end
+            end
         end
     end
 
