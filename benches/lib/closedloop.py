@@ -126,7 +126,8 @@ def build_cosim(c, n_int, frac):
     return "\n".join(lines)
 
 
-def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=None):
+def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=None,
+            ref_source=None):
     """Write one closed-loop deck; returns what finish() needs."""
     if maxstep is None:
         maxstep = MAXSTEP_FF if c.name.startswith("ff") else MAXSTEP
@@ -148,7 +149,8 @@ def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=Non
     save = ["v(outp)", "v(outn)", "i(Vdd)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
     text = loopdeck.deck(c, name, band=band, p=ratio_p, d=d, g=G_WORD, sel=sel,
                          t_stop=t_stop, t_rst=T_RST, t_ref0=t_ref0, ic=ic, save=save,
-                         out=f"{name}.dat", extra=extra, maxstep=maxstep)
+                         out=f"{name}.dat", extra=extra, maxstep=maxstep,
+                         ref_source=ref_source)
     loopdeck.write(c.dir, f"{name}.sp", text)
     return name, f_target, t_stop
 

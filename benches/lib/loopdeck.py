@@ -70,12 +70,13 @@ def logic_sources(vdd, band, p, d, g, sel):
 
 
 def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, out,
-         extra=(), step="2p", maxstep="6p"):
+         extra=(), step="2p", maxstep="6p", ref_source=None):
     """Text of a closed-loop deck.
 
     t_rst: time the divider's reset falls; t_ref0: time of the first reference rising edge;
     ic: {node: volts} initial conditions (hierarchical node names); save: vectors to write
-    into `out` with wrdata."""
+    into `out` with wrdata; ref_source: the reference's ideal source in place of the pulse
+    train (the step bench's delayed edges)."""
     if not LOOP_NETLIST.exists():
         raise BenchError(f"{LOOP_NETLIST} is missing: run `make netlist` first")
     vdd = corner.vdd
@@ -88,8 +89,9 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
         f"Vdrv vdrv 0 {vdd}",
         DRIVER,
     ]
-    lines += driven("ref", f"PULSE(0 {vdd} {t_ref0:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} "
-                           f"{T_REF:.6e})")
+    if ref_source is None:
+        ref_source = f"PULSE(0 {vdd} {t_ref0:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})"
+    lines += driven("ref", ref_source)
     lines += driven("rst", f"PWL(0 {vdd} {t_rst:.6e} {vdd} {t_rst + 20e-12:.6e} 0)")
     lines += static("en", vdd) + static("preset", 0)
     lines += logic_sources(vdd, band, p, d, g, sel)
