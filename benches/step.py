@@ -38,6 +38,7 @@ def edge_errors(t, v_ref, v_fb, level, t_start, t_end):
     Each reference edge is paired with the nearest fb rising edge. A record whose reference
     edges are not evenly spaced (beyond the step), whose fb edge is missing or more than a
     quarter period away, or which pairs one fb edge twice, is refused."""
+    measure.check_window(np.asarray(t, float), t_start, t_end, "edge_errors window")
     ref = measure.crossings(t, v_ref, level)
     fb = measure.crossings(t, v_fb, level)
     ref = ref[(ref >= t_start) & (ref <= t_end)]
