@@ -134,6 +134,47 @@ on one core, and writes `doc/plots/noise_example.png`. Its output at this revisi
 | jitter with the gain held at word 16 | 2.16 ps (quantization 0.84 ps) |
 | 100 ps step at ratio 24: peak, settling to 5 ps | 95.4 ps, 432 ns |
 
+## Step against the transistor loop
+
+The step bench (`benches/step.py`) checks the model's loop dynamics against the transistor
+loop on the same 100 ps reference step. It picks the band and the start vtune as the loop bench
+does, fits the parts of the model that the time-domain loop reads and runs `phase_step` from
+that band. It then runs the whole transistor loop at ratio 24 from its near-lock start. The
+reference source ahead of the kit-inverter driver is a pulse train whose edges move 100 ps
+later from the first edge after 0.24 us. e[n] is taken from the ref and fb rising edges at the
+PFD's inputs, each reference edge paired with the nearest fb edge. The run refuses a record in
+which an fb edge is missing or more than a quarter period off, the ten cycles before the step
+move by more than 5 ps, the sample switch does not close (the R11 guard) or a value is not
+finite. `step_response` then refuses a record that does not hold the settled state to its end.
+
+The fit measures the ring on every band at the window's ends and middle and also 15 mV either
+side of the transistor loop's predicted lock point. The model's Kvco at lock is then the local
+slope of the curve and not a chord across half the window. In the tt run with doubled wire
+loads (below) the local slope on band 10 is -1.49 GHz/V, where the line from the window's low
+end to its middle gives -1.05 GHz/V. The noise measurements are left out because `phase_step` runs without noise, and
+the noise arrays in the bench's params.json hold zeros.
+
+The run after the step is 1.25 times the model's settling time plus 20 reference cycles.
+
+Results of `signoff sim signoff/sabspread.toml step` at commit 37fbf5f (run folders
+build/signoff/step_tt and build/signoff/step_ss_hot):
+
+| corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | run |
+|---|---|---|---|---|---|---|
+| tt | 10 | 95.1 / 95.7 ps | 432 / 424 ns | 0.57 | 1.85 | 937 ns, 43 min |
+| tt, wire loads x2 | 10 | 98.2 / 96.0 ps | 472 / 448 ns | 2.24 | 5.08 | 967 ns, 43 min |
+| ss_hot | 2 | 98.9 / 96.8 ps | 376 / 400 ns | 2.13 | 6.38 | 907 ns, 40 min |
+
+The minutes are those of the transistor run alone, with three runs side by side on a loaded
+machine (2.7 s per simulated ns). Picking the band and the fit added 10 to 12 minutes to each.
+
+The model answers the step about one cycle sooner than the transistors and overshoots more
+(22 against 18 ps at ss_hot), and the transistor loop's slow tail then runs past the level it
+started from by 2 to 3 ps. Note that the transistor loop still drifts by about 0.2 ps a cycle
+before the step, the tail of its own start, so the settling figures carry an error of a few
+cycles. In the tt run with doubled wire loads the last 20 cycles moved 2.45 ps, just inside
+`step_response`'s 2.5 ps bound on a record that has settled.
+
 ## Review answers in the model
 
 | finding | test or figure | result on the example parameters |
