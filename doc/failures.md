@@ -369,3 +369,13 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **frac with doubled wire loads stops.** The tt frac run with wire loads x2 stopped at 47 ns with
   "timestep too small" at the branch of the retimer select's driver (vsel). The x1 run went
   through. Not fixed; its row is a stretch row.
+
+## Step bench
+
+- **ff_cold step run stops.** The step bench's transistor run at ff_cold (3 ps steps) stopped
+  with "timestep too small" at 7.43 ns, naming the reference driver's internal node
+  (xdrv_ref.mid), 145 ps after the first reference edge. That is the instant of the loop
+  bench's ff_cold stop with the long refining points, from the same start, so the cause is the
+  one under "Stops at the ff corners" and is not found yet. The model's half of the bench
+  (band 25, the fit and `phase_step`) ran. Not fixed (`sabspread:spec:step_peak` and
+  `step_settle` on signoff/pending).

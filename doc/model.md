@@ -165,7 +165,9 @@ build/signoff/step_tt and build/signoff/step_ss_hot):
 | tt, wire loads x2 | 10 | 98.2 / 96.0 ps | 472 / 448 ns | 2.24 | 5.08 | 967 ns, 43 min |
 | ss_hot | 2 | 98.9 / 96.8 ps | 376 / 400 ns | 2.13 | 6.38 | 907 ns, 40 min |
 
-The minutes are those of the transistor run alone, with three runs side by side on a loaded
+At ff_cold (build/signoff/step_ff_cold, same commit) the transistor run stopped with
+"timestep too small" at 7.43 ns, so there is no figure (doc/failures.md, "ff_cold step run
+stops"). The minutes are those of the transistor run alone, with three runs side by side on a loaded
 machine (2.7 s per simulated ns). Picking the band and the fit added 10 to 12 minutes to each.
 
 The model answers the step about one cycle sooner than the transistors and overshoots more
