@@ -151,13 +151,14 @@ The fit measures the ring on every band at the window's ends and middle and also
 side of the transistor loop's predicted lock point. The model's Kvco at lock is then the local
 slope of the curve and not a chord across half the window. In the tt run with doubled wire
 loads (below) the local slope on band 10 is -1.49 GHz/V, where the line from the window's low
-end to its middle gives -1.05 GHz/V. The noise measurements are left out because `phase_step` runs without noise, and
-the noise arrays in the bench's params.json hold zeros.
+end to its middle gives -1.05 GHz/V. The noise measurements are left out because `phase_step`
+runs without noise, and the noise arrays in the bench's params.json hold zeros.
 
 The run after the step is 1.25 times the model's settling time plus 20 reference cycles.
 
-Results of `signoff sim signoff/sabspread.toml step` at commit 37fbf5f (run folders
-build/signoff/step_tt and build/signoff/step_ss_hot):
+Results of `signoff sim signoff/sabspread.toml step --corner tt` (both wire loads) and
+`--corner ss_hot --at wl=1` with the bench of commit 8aba3e1 (run folders build/signoff/step_tt
+and build/signoff/step_ss_hot):
 
 | corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | run |
 |---|---|---|---|---|---|---|
@@ -165,17 +166,22 @@ build/signoff/step_tt and build/signoff/step_ss_hot):
 | tt, wire loads x2 | 10 | 98.2 / 96.0 ps | 472 / 448 ns | 2.24 | 5.08 | 967 ns, 43 min |
 | ss_hot | 2 | 98.9 / 96.8 ps | 376 / 400 ns | 2.13 | 6.38 | 907 ns, 40 min |
 
-At ff_cold (build/signoff/step_ff_cold, same commit) the transistor run stopped with
+At ff_cold (`--corner ff_cold --at wl=1`, commit 37fbf5f, which adds only the edge pairs'
+window check, build/signoff/step_ff_cold) the transistor run stopped with
 "timestep too small" at 7.43 ns, so there is no figure (doc/failures.md, "ff_cold step run
-stops"). The minutes are those of the transistor run alone, with three runs side by side on a loaded
-machine (2.7 s per simulated ns). Picking the band and the fit added 10 to 12 minutes to each.
+stops"). Its band and fit took 28 minutes.
 
-The model answers the step about one cycle sooner than the transistors and overshoots more
-(22 against 18 ps at ss_hot), and the transistor loop's slow tail then runs past the level it
-started from by 2 to 3 ps. Note that the transistor loop still drifts by about 0.2 ps a cycle
-before the step, the tail of its own start, so the settling figures carry an error of a few
-cycles. In the tt run with doubled wire loads the last 20 cycles moved 2.45 ps, just inside
-`step_response`'s 2.5 ps bound on a record that has settled.
+The minutes in the table are those of the transistor run alone, with three runs side by side
+on a loaded machine (2.7 s per simulated ns). Picking the band and the fit added 10 to 12
+minutes to each.
+
+Both responses come back through their starting level 11 to 15 cycles after the step, the
+model up to three cycles sooner. The overshoot differs by up to 4 ps either way (transistors
+against model: 22.3 against 18.7 ps at tt, 20.8 against 19.0 ps with doubled wire loads, 18.4
+against 21.8 ps at ss_hot). Note that the transistor loop still drifts by about 0.2 ps a cycle
+before the step, the tail of its own start, so its settling includes some of that tail. In the
+tt run with doubled wire loads the last 20 cycles moved 2.45 ps, just inside the 2.5 ps that
+`step_response` allows a record at its end.
 
 ## Review answers in the model
 
