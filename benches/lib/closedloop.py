@@ -36,12 +36,14 @@ FIRST_EDGE_PERIODS = 15.85         # ring periods from the reset source's fall t
 WINDOW = 0.5e-6                    # judged window at the end of the run
 SPUR_PERIODS = 40
 POWER_PERIODS = 60
-# Largest time step: 4 ps (83 a ring period), 3 ps at the ff corners. Larger steps stopped
-# runs with "timestep too small": at fb with the co-simulated RTL (6 ps, bring-up), in three of
-# the first CI run's loop runs (5 ps), and at the ff corners with 4 ps at tap edges. With 3 ps
-# the ff_hot run goes through and ff_cold still stops (doc/failures.md, "Loop start and stops").
+# Largest time step: 4 ps (83 a ring period), 3 ps at the ff corners. The closed-loop decks set
+# a charge tolerance that lets the ff_cold run go through (loopdeck.CHGTOL). With it the tt run
+# also went through at 6.6 ps (50 a ring period), but its lock error and reference spur moved
+# materially against the 4 ps run (doc/failures.md), so the step stays at 4 ps. The
+# co-simulated frac runs keep 4 ps, their largest step that has gone through.
 MAXSTEP = "4p"
 MAXSTEP_FF = "3p"
+MAXSTEP_FRAC = "4p"
 KICK = ["Ikickp 0 xloop.ringp PWL(0 0 5p 1m 15p 1m 20p 0)",
         "Ikickn xloop.ringn 0 PWL(0 0 5p 1m 15p 1m 20p 0)"]
 GUARD_FLOOR = 3e-3                 # sample guard: least node A - vtune distance allowed
@@ -299,10 +301,11 @@ def run(mode):
         for k in range(6):
             xoff += loopdeck.static(f"d{k}", ((32 >> k) & 1) * c.vdd)
             xoff.append(f"Cx{k} dx{k} 0 {{20f*cfac*wl}}")
+        step = MAXSTEP_FF if c.name.startswith("ff") else MAXSTEP_FRAC
         jobs = [prepare(c, "frac", band=band, vt0=vt, ratio_p=None, d=None, extra=xfrac,
-                        t_stop=1.0e-6),
+                        t_stop=1.0e-6, maxstep=step),
                 prepare(c, "frac_off", band=band, vt0=vt, ratio_p=None, d=None, extra=xoff,
-                        t_stop=T_OFF)]
+                        t_stop=T_OFF, maxstep=step)]
         (w, ft), (w2, ft2) = two_runs(c, jobs)
         save_trace(c, w, "frac")
         save_trace(c, w2, "frac_off")

@@ -369,3 +369,28 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **frac with doubled wire loads stops.** The tt frac run with wire loads x2 stopped at 47 ns with
   "timestep too small" at the branch of the retimer select's driver (vsel). The x1 run went
   through. Not fixed; its row is a stretch row.
+
+## Timestep too small at ff_cold (third pass)
+
+- **Charge tolerance above the nodes' own charge.** The ff_cold loop deck of the loop bench
+  (band 25, 3 ps largest step) stopped at 7.43 ns again, at a rising tap edge, with the named
+  node the reference driver's internal node. We bisected on smaller decks, each rerun outside
+  CI with the ff_cold header.
+  - The ring-curve deck (the ring with its loop loads) stopped in the same way at 3 ps in 4 of
+    8 bands (4 to 31, 6 ns each), always at a tap edge, with the named node the ring's supply.
+    At 27 C none stopped. None stopped with the retimer or the first divider cell taken out,
+    while taking out the CML changed nothing. The off band switches' bottom plates swing from
+    -0.23 V to 0.40 V and the first cell's q sits below ground, but holding either one (a
+    pull-up on the plates, q tied to p) did not remove the stops.
+  - The first divider cell and the retimer alone, clocked by a pulse source, stopped in 18 of
+    27 runs with the retimer at sel = 1 (largest steps 3, 4 and 6.6 ps, edges of 5, 10 and
+    15 ps, three periods). Newton failed at the clock edge down to steps below 1e-23 s, which
+    points at the accepted point before the edge rather than at the step. With ngspice's
+    charge tolerance (chgtol)
+    lowered from its default 1e-14 C to 1e-16 C none of the 27 stopped.
+  - The default 1e-14 C is more than the whole charge of a small node here (0.15 fF of wire
+    and a few device capacitances at 0.7 V, under 1e-15 C), so the truncation-error control
+    never shortened a step for those nodes and only the largest step limited the step across
+    the divider's and retimer's clock edges. On the 12 ns loop deck, 1e-16 C ran at 3 ps but
+    stopped at 7.43 ns at 4 ps, and 1e-18 C ran at 4 ps (40 ns) and at 6.6 ps to 18.1 ns.
+  Fix: the closed-loop decks set chgtol = 1e-18 C (benches/lib/loopdeck.py).
