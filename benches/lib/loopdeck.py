@@ -23,11 +23,14 @@ PORTS = ("ref en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 "
 
 
 R_LOGIC = 5e3                      # static bits: about the on-resistance of a 2-fin kit inverter
-# Charge tolerance of the truncation-error control. ngspice's default (1e-14 C) is above the
-# whole charge of most nodes here (a few fF at 0.7 V), so the error control never shortened a
-# step on them and only the largest step held the divider's and retimer's clock edges. At
-# ff_cold the runs then stopped at a tap edge with "timestep too small" (doc/failures.md).
-CHGTOL = 1e-18
+# Charge tolerance of the truncation-error control at the ff corners. ngspice's default
+# (1e-14 C) is above the whole charge of most nodes here (a few fF at 0.7 V), so the error
+# control never shortened a step on them and only the largest step held the divider's and
+# retimer's clock edges. At ff_cold the runs then stopped at a tap edge with "timestep too
+# small". The other corners keep the default for now because the tighter tolerance also moves
+# the ring's frequency, and the ring curves that set the start are taken with the default
+# (doc/failures.md).
+CHGTOL_FF = 1e-18
 
 # Two kit inverters: the second drives 10-20 fF of line and the inputs behind it with edges
 # near 20 ps at tt (the reference's edge rate).
@@ -84,6 +87,7 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
     if not LOOP_NETLIST.exists():
         raise BenchError(f"{LOOP_NETLIST} is missing: run `make netlist` first")
     vdd = corner.vdd
+    tolerance = f" chgtol={CHGTOL_FF:g}" if corner.name.startswith("ff") else ""
     lines = [
         f"* sabspread closed loop: {title}",
         f".include {corner.header}",
@@ -103,7 +107,7 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
     if ic:
         lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in ic.items()))
     lines += [
-        f".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 chgtol={CHGTOL:g} rshunt=1e10",
+        f".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 rshunt=1e10{tolerance}",
         f".tran {step} {t_stop:.6e} 0 {maxstep}",
         ".control",
         "run",

@@ -386,11 +386,31 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
     27 runs with the retimer at sel = 1 (largest steps 3, 4 and 6.6 ps, edges of 5, 10 and
     15 ps, three periods). Newton failed at the clock edge down to steps below 1e-23 s, which
     points at the accepted point before the edge rather than at the step. With ngspice's
-    charge tolerance (chgtol)
-    lowered from its default 1e-14 C to 1e-16 C none of the 27 stopped.
+    charge tolerance (chgtol) lowered from its default 1e-14 C to 1e-16 C none of the 27
+    stopped.
   - The default 1e-14 C is more than the whole charge of a small node here (0.15 fF of wire
     and a few device capacitances at 0.7 V, under 1e-15 C), so the truncation-error control
     never shortened a step for those nodes and only the largest step limited the step across
     the divider's and retimer's clock edges. On the 12 ns loop deck, 1e-16 C ran at 3 ps but
     stopped at 7.43 ns at 4 ps, and 1e-18 C ran at 4 ps (40 ns) and at 6.6 ps to 18.1 ns.
-  Fix: the closed-loop decks set chgtol = 1e-18 C (benches/lib/loopdeck.py).
+  Fix: the closed-loop decks at the ff corners set chgtol = 1e-18 C (benches/lib/loopdeck.py).
+  The loop bench at ff_cold (3 ps, `signoff sim signoff/sabspread.toml loop --corner ff_cold`)
+  then ran its whole 0.7 us and gave lock_ppm 0.581, ref_spur_dbc -77.7 (method floor -97.2)
+  and power_mw 4.23, with vtune settling at 0.32767 V from a start of 0.32746 V. The run took
+  67 minutes, 55 of them in the loop's ngspice run, beside one other loop run on a busy
+  machine. The doubled-wire-load run at ff_cold and the ff_hot runs have not been run with the
+  new tolerance.
+- **Larger steps with the new tolerance.** The loop bench at tt with a 6.6 ps largest step
+  (50 points a ring period) and chgtol = 1e-18 C went through its 0.7 us but gave lock_ppm
+  20.25, ref_spur_dbc -67.2 (method floor -88.9) and power_mw 2.805, against 4.49, about -92
+  and 2.81 at 4 ps. The loop's ngspice run took 45 minutes beside one other loop run on a busy
+  machine, so the larger step saved no time once the error control set the steps at the
+  edges. The step stays at 4 ps (ff corners 3 ps).
+- **The tolerance moves the ring.** Two 60 ns reruns of the tt loop deck at 4 ps, outside CI,
+  differ only in chgtol. With 1e-18 C the run took 1.6 times the time points, vtune stood at
+  0.31280 V at 60 ns against 0.31239 V, the output ran 331 ppm fast over 20-60 ns against
+  73 ppm, and fb drifted to 26 ps early against 9 ps. The ring curves that set the loop's start
+  (benches/lib/ringcurve.py) run with the default tolerance, so with the tighter one the loop
+  starts off its lock point, which fits the larger lock error of the 6.6 ps run. For now only
+  the ff corners, which do not run through without it, use chgtol = 1e-18 C. Taking the ring
+  curves and every corner to the same tolerance is not done yet.
