@@ -15,6 +15,7 @@ from bench import ROOT, BenchError, Corner, emit, main_guard  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model.loop import phase_step  # noqa: E402
+from model.plant import RESET_BAND  # noqa: E402
 from model.measure import step_response  # noqa: E402
 
 T_REF = closedloop.T_REF
@@ -81,11 +82,11 @@ def stepped_reference(vdd, t_ref0, t_stop, k_step, step):
 def fit_for_step(c, band, vt):
     """The fit's block measurements that the time-domain loop reads.
 
-    The ring is measured on every band at the window's ends and middle and also 15 mV either
-    side of the transistor loop's predicted lock point, so the model's Kvco at lock comes from
-    the local slope and not a chord across the window. The noise measurements are left out
-    because phase_step runs without noise. Their arrays hold zeros so that the parameter file
-    loads, and a note says so."""
+    The ring is measured on the transistor run's band, which phase_step holds, and on the
+    power-up band, at the window's ends and middle and also 15 mV either side of the predicted
+    lock point, so the model's Kvco at lock comes from the local slope and not a chord across
+    the window. The noise measurements are left out because phase_step runs without noise.
+    Their arrays hold zeros so that the parameter file loads, and a note says so."""
     run = fit.Run(c)
     vdd = c.vdd
     vmid = vdd / 2 - 0.025
@@ -99,7 +100,10 @@ def fit_for_step(c, band, vt):
     vtunes = sorted(set([v_lo, v_hi] + local + [v for v in [vmid]
                                                 if min(abs(v - x) for x in local) > 0.005]))
     p["ring_vtune"] = vtunes
-    p["ring_f"] = fit.ring_curves(run, vtunes).tolist()
+    # the plant also runs on its power-up band while the divider is held
+    bands = sorted({band, RESET_BAND})
+    p["ring_bands"] = bands
+    p["ring_f"] = fit.ring_curves(run, vtunes, bands=bands).tolist()
 
     p["bias_settle"] = fit.bias_settle(run)
     p["icp_up"], p["icp_dn"] = fit.pump_currents(run, vmid)
@@ -116,7 +120,8 @@ def fit_for_step(c, band, vt):
     bad = [k for k, v in p.items() if isinstance(v, float) and not math.isfinite(v)]
     if bad:
         raise BenchError(f"fit: not finite: {bad}")
-    p["notes"] = [f"step bench: ring measured at {', '.join(f'{v:.4f}' for v in vtunes)} V; "
+    p["notes"] = [f"step bench: ring bands {bands} measured at "
+                  f"{', '.join(f'{v:.4f}' for v in vtunes)} V; "
                   "noise not measured, its arrays hold zeros (phase_step runs without noise)"]
     return p
 

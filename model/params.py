@@ -46,6 +46,16 @@ class Params:
             setattr(self, key, self._array(key, record[key]))
         self.ring_f = self._array("ring_f", record["ring_f"])
 
+        # A fit may measure only some bands (the step bench measures the band it runs in);
+        # asking for another band then fails rather than reading a neighbour's curve.
+        bands = record.get("ring_bands", list(range(BANDS)))
+        if (not isinstance(bands, list) or not bands
+                or any(isinstance(b, bool) or not isinstance(b, int) or not 0 <= b < BANDS
+                       for b in bands) or len(set(bands)) != len(bands)):
+            raise ParamsError(f"ring_bands must list distinct bands 0..{BANDS - 1}")
+        self.ring_bands = list(bands)
+        self._band_row = {b: i for i, b in enumerate(bands)}
+
         self._check()
 
     @staticmethod
@@ -62,8 +72,8 @@ class Params:
         k = self.ring_vtune.size
         if self.ring_vtune.ndim != 1 or k < 3 or np.any(np.diff(self.ring_vtune) <= 0):
             raise ParamsError("ring_vtune must hold K >= 3 ascending points")
-        if self.ring_f.shape != (BANDS, k):
-            raise ParamsError(f"ring_f must be {BANDS} lists of {k} frequencies")
+        if self.ring_f.shape != (len(self.ring_bands), k):
+            raise ParamsError(f"ring_f must be {len(self.ring_bands)} lists of {k} frequencies")
         if np.any(self.ring_f <= 0):
             raise ParamsError("ring_f holds a frequency <= 0")
         n = self.noise_f.size
@@ -87,7 +97,7 @@ class Params:
     def band_freq(self, band, vtune):
         """Ring frequency of a band, linear between the fitted points, extended at the ends."""
         v = self.ring_vtune
-        f = self.ring_f[band]
+        f = self.ring_f[self.band_row(band)]
         if vtune <= v[0]:
             slope = (f[1] - f[0]) / (v[1] - v[0])
             return f[0] + slope * (vtune - v[0])
@@ -100,7 +110,13 @@ class Params:
         """Local dF/dV of a band (Hz/V, negative: vtune up slows the ring)."""
         v = self.ring_vtune
         i = int(np.clip(np.searchsorted(v, vtune) - 1, 0, v.size - 2))
-        return (self.ring_f[band][i + 1] - self.ring_f[band][i]) / (v[i + 1] - v[i])
+        f = self.ring_f[self.band_row(band)]
+        return (f[i + 1] - f[i]) / (v[i + 1] - v[i])
+
+    def band_row(self, band):
+        if band not in self._band_row:
+            raise ParamsError(f"band {band} was not measured by the fit")
+        return self._band_row[band]
 
     def gain_factor(self, word):
         """CDAC charge at gain word `word` relative to word 16, linear in each half."""

@@ -9,6 +9,8 @@ SAMPLE_DELAY = 50e-12   # samp one-shot after the later pulse ends
 TRIM_STEP = 1e-12       # sampler threshold per bb_trim step
 
 
+RESET_BAND = 16                  # seq's band out of reset, held while the bias starts
+
 class Plant:
     """The loop's analog blocks, advanced from one ref or fb rising edge to the next.
 
@@ -29,7 +31,7 @@ class Plant:
         self.preset_sel = 0
         self.pump_en = False
         self.div_hold = True
-        self.band = 16
+        self.band = RESET_BAND
         self.cdac_code = 32
         self.cdac_gain = 16
         self.bb_trim = 0

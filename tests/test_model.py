@@ -56,6 +56,26 @@ def test_parameters_refused(tmp_path, garble):
         load_params(record)
 
 
+def test_measured_band_subset():
+    record = json.loads(json.dumps(RECORD))
+    record["ring_bands"] = [16, 10]
+    record["ring_f"] = [RECORD["ring_f"][16], RECORD["ring_f"][10]]
+    subset = load_params(record)
+    assert subset.band_freq(10, 0.3) == PARAMS.band_freq(10, 0.3)
+    assert subset.kvco(16, 0.3) == PARAMS.kvco(16, 0.3)
+    with pytest.raises(ParamsError):
+        subset.band_freq(11, 0.3)
+
+
+@pytest.mark.parametrize("bands", [[], [10, 10], [32], [True], "10", [10]])
+def test_measured_band_subset_refused(bands):
+    record = json.loads(json.dumps(RECORD))
+    record["ring_bands"] = bands
+    record["ring_f"] = [RECORD["ring_f"][10], RECORD["ring_f"][16]]
+    with pytest.raises(ParamsError):
+        load_params(record)
+
+
 def test_missing_parameter_file_refused(tmp_path):
     with pytest.raises(ParamsError):
         load_params(tmp_path / "absent.json")

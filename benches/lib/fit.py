@@ -527,13 +527,13 @@ def divider_timing(run, ratio=24):
 
 # RING: CURVES, ISF AND NOISE
 
-def ring_curves(run, vtunes):
-    points = [(b, v) for b in range(NBANDS) for v in vtunes]
+def ring_curves(run, vtunes, bands=tuple(range(NBANDS))):
+    points = [(b, v) for b in bands for v in vtunes]
     f = ringcurve.measure_points(str(run.corner.header), str(run.corner.netlist),
                                  str(run.dir), points, load="loop", vdd=run.vdd,
                                  tstop=RING_TSTOP, tsettle=RING_TSETTLE, name="ringfit",
                                  retry_points=True)
-    f = np.asarray(f).reshape(NBANDS, len(vtunes))
+    f = np.asarray(f).reshape(len(bands), len(vtunes))
     if not np.all(np.isfinite(f)) or np.any(f <= 0):
         raise FitError("ring: a NaN or missing frequency")
     if np.any(np.diff(f, axis=1) >= 0):

@@ -147,8 +147,10 @@ which an fb edge is missing or more than a quarter period off, the ten cycles be
 move by more than 5 ps, the sample switch does not close (the R11 guard) or a value is not
 finite. `step_response` then refuses a record that does not hold the settled state to its end.
 
-The fit measures the ring on every band at the window's ends and middle and also 15 mV either
-side of the transistor loop's predicted lock point. The model's Kvco at lock is then the local
+The fit measures the ring on the run's band and on the power-up band (16), where the model's
+ring runs while the divider is held, at the window's ends and middle and also 15 mV either
+side of the transistor loop's predicted lock point. A parameter file that lists its measured
+bands (`ring_bands`) refuses any other band. The model's Kvco at lock is then the local
 slope of the curve and not a chord across half the window. In the tt run with doubled wire
 loads (below) the local slope on band 10 is -1.49 GHz/V, where the line from the window's low
 end to its middle gives -1.05 GHz/V. The noise measurements are left out because `phase_step`
