@@ -13,6 +13,9 @@ Prints:
                  the CDAC current is above half its pulse level (ps)
   dac_after_win_ns  least time the CDAC pulse outlasts win in the 0 and 20 ps cycles (ns)
   dac_pulse_ns   shortest CDAC pulse (current above half its pulse level) in any cycle (ns)
+and, as a plain line, share_left_pct: the largest a - vtune difference left when samp falls, in
+percent of the difference when it rose, over the samples that start at least 10 mV apart
+(below that the switch's own charge, a few tenths of a mV, dominates).
 """
 import pathlib
 import re
@@ -107,7 +110,7 @@ Csamp samp 0 {{1f*cfac*wl}}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {tag}.dat v(win) v(samp) i(Vdac)
+wrdata {tag}.dat v(win) v(samp) i(Vdac) v(a) v(vtune)
 .endc
 .end
 """
@@ -140,7 +143,8 @@ def analyse(c, w, tag):
     win_on = win > vdd / 2
     starts = [T0 + k * T_REF + min(0.0, off) - 0.5e-9 for k, off in enumerate(OFFSETS)]
     bounds = starts + [t[-1]]
-    high, overlap, after, pulses = [], [], [], []
+    high, overlap, after, pulses, left = [], [], [], [], []
+    gap = w["v(a)"] - w["v(vtune)"]
     dt = np.diff(t, append=t[-1])
     for k in range(len(OFFSETS)):
         sel = (t >= bounds[k]) & (t < bounds[k + 1])
@@ -149,6 +153,10 @@ def analyse(c, w, tag):
         high.append(max((e - s for s, e in above), default=0.0))
         clash = sel & (samp > 0.1 * vdd) & (win_on | dac_on)
         overlap.append(float(dt[clash].sum()))
+        for s, e in above:
+            g0, g1 = np.interp(s, t, gap), np.interp(e, t, gap)
+            if abs(g0) > 10e-3:
+                left.append(abs(g1 / g0))
         on = stretches(ts, dac_on[sel])
         pulse = max(on, key=lambda r: r[1] - r[0]) if on else None
         if pulse:
@@ -162,7 +170,7 @@ def analyse(c, w, tag):
               + (f"{(pulse[1]-pulse[0])*1e9:.3f} ns" if pulse else "none"), flush=True)
     if not pulses:
         raise BenchError(f"{tag}: no CDAC pulse in any cycle")
-    return min(high), max(overlap), min(after), min(pulses)
+    return min(high), max(overlap), min(after), min(pulses), max(left, default=float("nan"))
 
 
 def run_with_retries(c, netlist, tag):
@@ -201,6 +209,7 @@ def main():
     emit("overlap_ps", max(f[1] for f in figures) * 1e12)
     emit("dac_after_win_ns", min(f[2] for f in figures) * 1e9)
     emit("dac_pulse_ns", min(f[3] for f in figures) * 1e9)
+    print(f"share_left_pct {np.nanmax([f[4] for f in figures]) * 100:.2f}", flush=True)
 
 
 if __name__ == "__main__":

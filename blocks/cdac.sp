@@ -45,13 +45,13 @@ Nct   vbd nref xc  vss nmos_lvt nfin=128     $ one top for the code sum, sized a
 * ---- SOURCE MIRROR AND MID-SCALE SINK ONTO A ----
 * PMOS stacks as the NMOS ones (rvt bottom, slvt top at twice the width); the tops have their
 * body on their own source, as in the pump.
-Npd   xp  vbd vdd vdd pmos_rvt nfin=64       $ code-sum diode; 64 fins: a low current density keeps the stack saturated at a = vdd - 0.2 V
-Npdt  vbd vbd xp  xp  pmos_slvt nfin=128
-Npo   xo  vbd vdd vdd pmos_rvt nfin=64       $ 1:1 source into a (d units)
-Npot  a   vbd xo  xo  pmos_slvt nfin=128
+Npd   xp  vbd vdd vdd pmos_rvt nfin=32       $ code-sum diode; 32 fins: vbd's gate charge, lost each pulse, moves the zero code over corners
+Npdt  vbd vbd xp  xp  pmos_slvt nfin=64
+Npo   xo  vbd vdd vdd pmos_rvt nfin=32       $ 1:1 source into a (d units)
+Npot  a   vbd xo  xo  pmos_slvt nfin=64
 Npu   vbd l   vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
-Nk    xk  nref vss vss nmos_rvt nfin=61      $ mid-scale sink, 30.5 units: the stacks' switching charge adds about 2 LSB of sink (cdac_charge)
-Nkt   a   nref xk  vss nmos_lvt nfin=122
+Nk    xk  nref vss vss nmos_rvt nfin=62      $ mid-scale sink, 31 units: the source loses vbd's gate charge in every pulse
+Nkt   a   nref xk  vss nmos_lvt nfin=124
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
 * lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from vdd through Rr;
@@ -85,9 +85,9 @@ Nri2  rlow r    vss vss nmos_lvt nfin=4
 Nld1  ld   l    vdd vdd pmos_rvt nfin=1
 Nld2  ld   l    vss vss nmos_rvt nfin=1
 Cld   ld   vss  {1f*cfac}                    $ slows ld
-Rs    vdd  s    {200k*rfac}
+Rs    vdd  s    {120k*rfac}                  $ samp about 1.6 ns at tt and 2.4 ns at ss_hot, so at ss_hot pulse, samp and reset fit a 6 ns gap between pulses
 Nsr   s    l    vss vss nmos_lvt nfin=4      $ empties Cs within the shortest DAC pulse
-Cs    s    vss  {20f*cfac}                   $ samp 2.7 ns at tt, 4.0 ns at ss_hot; it must end before the next win after a 3 ns error
+Cs    s    vss  {20f*cfac}
 Nsi1  slow s    vdd vdd pmos_lvt nfin=4
 Nsi2  slow s    vss vss nmos_lvt nfin=4
 Nsd1  sd   slow vdd vdd pmos_lvt nfin=1      $ full-swing gate for the timer reset; gated by s itself the reset lost to the

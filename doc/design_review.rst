@@ -112,18 +112,25 @@ built yet are on ``signoff/pending`` under the key given here.
        and the loop ran open (9086 ppm); with doubled wires at tt fb drifted 37 ps a cycle.
      - high
      - ``samp`` from a static, full-swing one-shot after the later of the pump and CDAC
-       pulses, buffered for the switch.
+       pulses, buffered for the switch. Its RC timer was shortened so that samp lasts 1.0 ns
+       (ff_cold) to 2.4 ns (ss_hot) and, with nominal devices, ends before the next real
+       pulse at every corner.
      - Rows ``r11_samp_ns`` and ``r11_samp_clear`` (benches/samp_timing.py: real PFD on win,
        fb - ref 0, 20 ps, 1 ns and 3 ns, every corner, wire loads x1 and x2, two mismatch
        seeds); the closed-loop benches fail a run in which node A does not reach vtune (the
-       sample guard). Open at ss_hot (samp too long) and for one seed at tt (``pfd_mismatch``).
+       sample guard). Met at ss_cold and ff_cold. Open where the PFD fires without an input
+       edge: at ff_hot, at ss_hot with one seed (``pfd_leak``) and at tt with one seed
+       (``pfd_mismatch``).
    * - R12
      - Code 32 gave +7 / +0.5 / -7 LSB over node A's window at tt. The pump parks the loop up
        to 200 ps from the sampler's decision point, so ``early`` carries no gain information.
      - medium
-     - Cascoded CDAC sources, then a small sampler trim (case C2).
-     - Row ``r12_zero_lsb`` (benches/cdac_charge.py at every corner): met at tt, 1.05-1.97 LSB
-       at the other corners; the model's LMS from both rails with the measured offsets.
+     - Cascoded CDAC sources, then a small sampler trim (case C2). The code-sum mirror was
+       halved, because the gate charge it loses in every pulse moves the zero over corners.
+     - Row ``r12_zero_lsb`` (benches/cdac_charge.py at every corner): open at every corner,
+       1.22 (ss_cold) to 1.68 LSB (ss_hot) with the halved mirror, against 0.95 (tt) to
+       1.97 LSB (ff_hot) before it (signoff sim runs in doc/blocks.md, attempts in
+       doc/failures.md); the model's LMS from both rails with the measured offsets.
    * - R13
      - With C1 = 50 pF the zero sets the peaking: 2.1 dB at ff_cold, and -3 dB falls to
        2.3 MHz at the window end where abs(Kvco) is 0.8 GHz/V.

@@ -130,16 +130,74 @@ the middle of the window, and the item stands on `signoff/pending` as `cp_match`
 ## cdac
 
 The charge DAC cancels the modulator's quantization charge on node A. A 6-bit offset-binary code
-d (d = 32 gives zero charge) sets the charge and a 6-bit code g sets its gain. The rise of win
-starts one fixed pulse, and after the pump and DAC pulses the block raises samp, which closes
-the loop filter's sample switch. samp is also high while preset is high. The block sinks its
-reference from ibias like the pump.
+d sets the charge (d = 32 is meant to give none) and a 6-bit code g sets the gain. The rise of
+win starts one pulse of fixed length. After the later of the pump and DAC pulses the block
+raises samp, which closes the loop filter's sample switch, and samp is also high while preset
+is high. The block takes its reference from ibias like the pump. Ports are in
+doc/interfaces.md.
 
-The present circuit switches the whole DAC at its reference. A gain current flows into a
-reference diode, the code branches are mirrored onto node A, a mid-scale sink takes 32 units
-back, and a ramp sets the pulse. The block is being redesigned. The present circuit makes no
-samp pulse at ss_cold (`cdac_samp` on `signoff/pending`), and its charge at the zero code moves
-with node A (`cdac_offset`). No bench of `make` or CI measures the DAC on its own.
+The DAC is switched at its reference.
+
+- The gain DAC mirrors (16 + g) x 0.625 uA from ibias into the diode nref, so the gain runs from
+  x0.5 (g = 0) to about x2.5 (g = 63) of its value at g = 16.
+- Six binary code branches mirror nref (one unit is 1/24 of the nref current) into a shared
+  top device. Their sum feeds the PMOS diode vbd, and a 1:1 PMOS copy sources d units into
+  node A.
+- A mid-scale sink of 31 units, mirrored straight from nref, takes charge back from node A.
+- Every current device is a stack of two on one gate, with the output-side device of lower
+  threshold and twice the width, as in the pump.
+- Between pulses a shunt holds nref at ground and a pull-up holds vbd at vdd, so the whole DAC
+  stops at once and no sub-threshold tail reaches the next sample.
+
+The pulse comes from a static latch. win sets it, and it clears once win is low and an RC
+timer (135 kOhm, 20 fF) has crossed an inverter's threshold, so the pulse lasts the RC time or
+the whole of a longer win. A second RC timer (120 kOhm, 20 fF), started by the latch's fall
+through a slow inverter, sets samp. A full-swing copy of samp's end empties the first timer, so
+every pulse starts from a discharged timer. Both timers are ideal R and C and so follow the
+passives' +-20 % over corners. samp is buffered for the filter's 16-fin switch.
+
+### Zero code
+
+The source loses the gate charge of vbd in every pulse, because vbd starts each pulse at vdd
+and the pull-up returns that charge to vdd. The sink is short of 32 units to make up for it.
+The lost charge is a device charge, while the LSB is a current times the RC pulse, so their
+ratio moves with process, temperature and the passives. The code-sum mirror was halved to
+32 fins to shrink that charge, and the sink went from 30.5 to 31 units with it.
+
+### Measurements
+
+cdac_charge holds node A at 0.15 V, vmid and vdd - 0.20 V with an ideal 20 uA reference and
+integrates the charge of every cycle from the holding source's current. samp_timing runs the
+PFD, pump, CDAC, filter and bias block open loop with fb stepping through 0, 20 ps, 1 ns and
+3 ns on both sides of ref, nominal and with two mismatch seeds. Their rows are `r12_zero_lsb`,
+`r11_samp_ns` and `r11_samp_clear` (doc/design_review.rst, R11 and R12).
+
+The figures below are from `signoff sim signoff/sabspread.toml cdac_charge` and `samp_timing`
+at each corner on 2026-12-20, 21:16-21:50 UTC (wire loads x1). With doubled wire loads
+samp_timing gave the same samp widths within 20 ps.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code 32, node A at 0.15 V / vmid / vdd - 0.2 V (LSB) | +0.05 / -0.62 / -1.31 | +0.94 / -0.29 / -1.68 | -0.43 / -0.82 / -1.22 | -0.64 / -1.17 / -1.67 | +1.43 / +0.10 / -1.19 |
+| LSB at vmid (fC) | 1.354 | 1.952 | 1.115 | 0.865 | 1.476 |
+| INL, end-point line (LSB) | 2.33 | 3.95 | 1.64 | 1.67 | 3.36 |
+| gain at g = 0 and 63, vmid | x0.47, x2.32 | x0.50, x2.20 | x0.49, x1.82 | x0.42, x2.42 | x0.47, x2.32 |
+| DAC pulse (ns) | 1.57 | 2.41 | 1.48 | 0.93 | 1.58 |
+| samp width, cdac_charge (ns) | 1.64 | 2.39 | 1.57 | 1.05 | 1.61 |
+| charge after samp falls (fC) | 0.06 | 0.03 | 0.05 | 0.08 | 0.09 |
+| samp_timing: shortest samp, nominal devices (ns) | 1.62 | 2.36 | 1.55 | 1.04 | 0.00 |
+| samp_timing: samp_high_ns, overlap_ps (all runs) | 0.00, 0 | 0.00, 162 | 1.55, 0 | 1.04, 0 | 0.00, 106 |
+
+samp_timing's misses at tt, ss_hot and ff_hot come from the PFD, not from the one-shot. win rises
+again after the PFD's reset with no input edge (ff_hot with nominal devices, ss_hot with seed
+23), or the fb cell stays set for a cycle (seed 11 at tt and ss_hot), as doc/failures.md
+describes. With nominal devices samp ends before the next pulse at every other corner.
+
+Code 32 is not within 1 LSB over the window at any corner, and the row `r12_zero_lsb` stays on
+`signoff/pending`. Over the window the zero moves by 0.8 to 2.6 LSB, most at the hot corners,
+where the sink loses current at 0.15 V and the source at vdd - 0.2 V. The halved mirror
+narrowed the spread between corners at vmid from 2.0 to 1.3 LSB, but its higher current
+density costs headroom at the top of the window.
 
 ## lf
 

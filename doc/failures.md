@@ -369,3 +369,48 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **frac with doubled wire loads stops.** The tt frac run with wire loads x2 stopped at 47 ns with
   "timestep too small" at the branch of the retimer select's driver (vsel). The x1 run went
   through. Not fixed; its row is a stretch row.
+
+## CDAC sample pulse and zero code, second pass (design review R11, R12)
+
+- **samp into the next pulse at ss_hot, nominal devices.** With the samp timer at 200 kOhm and
+  20 fF, pulse, samp and timer reset filled about 7 of the 8 ns at ss_hot. Fix: the samp
+  resistor is 120 kOhm. In samp_timing the nominal run now gives samp of 2.36 ns at ss_hot,
+  1.62 ns at tt, 1.55 ns at ss_cold and 1.04 ns at ff_cold with no overlap in any cycle, and
+  C2 and C3 are left at most 3.4 % apart when samp falls (tt, ss_cold, ff_cold).
+- **PFD fires again while samp is high.** The remaining R11 misses are pulses that no input
+  edge starts. In samp_timing at ff_hot with nominal devices, win rises again some time after
+  the PFD's reset, with no input edge, and stays high until the next reference edge, so samp
+  from the real pulse overlaps it by 106 ps (112 ps with doubled wire loads). At ss_hot the
+  same happens with mismatch seed 23 (162 ps, 210 ps doubled). With seed 11 at tt and
+  ss_hot, win stays high from the cycle where fb leads by 1 ns, and no samp comes (samp_high_ns
+  0). Not fixed in the CDAC, because samp cannot end before a pulse that no input announces.
+  These are the PFD's `pfd_leak` and `pfd_mismatch`.
+- **Zero code, first attempt: a replica of the source path sets the sink.** The cause of the
+  corner spread is that the source loses the gate charge of vbd in every pulse, a device
+  charge, while the LSB is a current times the RC pulse. A replica of the code-sum path at
+  32 units fed an NMOS diode, and the sink mirrored that diode. The replica's NMOS stage
+  loses its own gate charge at the start of each pulse, so code 32 came out several LSB
+  positive at both fast corners, and the spread between ff_cold and ff_hot did not shrink.
+  Dropped.
+- **Zero code, second attempt: a smaller code-sum mirror.** A quarter of the mirror (16 fins a
+  side) narrowed the spread between ff_cold and ff_hot at vmid, as the cause predicts, but the
+  source lost its headroom at vdd - 0.2 V and the top of the window moved down by about 1 LSB.
+  Half the mirror (32 fins) with the sink at 31 units is kept. In cdac_charge it brought the
+  worst corner from 1.97 LSB (ff_hot) to 1.68 LSB (ss_hot) and the spread at vmid from 2.0 to
+  1.3 LSB, but tt went from 0.95 to 1.31 LSB and both slow corners got worse, because the top
+  of the window lost headroom (figures in doc/blocks.md). Not met at any corner.
+- **Zero code, third attempt: sign-magnitude halves.** With d5 choosing a PMOS source half
+  (d - 32 units from a PMOS copy of nref) or an NMOS sink half (32 - d units), nothing flows at
+  code 32. cdac_charge on that netlist gave code 32 within 0.23 LSB at tt and 0.57 LSB at
+  ff_hot, but three defects followed. The series sign switches kicked about 1 fC into node A
+  at every sign change, after samp had fallen: repeated codes spread up to 0.68 LSB and up to
+  1.3 fC reached node A after samp (tt and ff_hot), against 0.003 LSB and 0.08 fC for the
+  present DAC at ff_hot. Source-follower clamps on the tops' sources removed the kicks (at most
+  0.1 LSB and 0.09 fC), but their levels (about 0.35 V and 0.3 V) lie inside the window, and
+  the idle tops conducted at its ends (+0.89 and -1.07 LSB at tt). Switching the tops' gates
+  with the sign as well kept code 32 within 0.84 LSB at tt and ff_hot, but the step from
+  code 31 to 32 was 0.7-1.5 LSB short at tt, and at ff_hot code 31 gave about 4 LSB of
+  positive charge at every node-A voltage (and at 0.15 V without the clamps; cause not found, the
+  idle PMOS half's slvt top is the first suspect). Not adopted, because a canceller needs its
+  steps near code 32 right. The next step is to find that charge at ff_hot and to hold each
+  idle top's source beyond the window.
