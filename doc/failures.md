@@ -410,7 +410,9 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   the idle tops conducted at its ends (+0.89 and -1.07 LSB at tt). Switching the tops' gates
   with the sign as well kept code 32 within 0.84 LSB at tt and ff_hot, but the step from
   code 31 to 32 was 0.7-1.5 LSB short at tt, and at ff_hot code 31 gave about 4 LSB of
-  positive charge at every node-A voltage (and at 0.15 V without the clamps; cause not found, the
-  idle PMOS half's slvt top is the first suspect). Not adopted, because a canceller needs its
-  steps near code 32 right. The next step is to find that charge at ff_hot and to hold each
-  idle top's source beyond the window.
+  positive charge at every node-A voltage (and at 0.15 V without the clamps). A run with the
+  tops' currents measured apart traced it to the idle PMOS half. Its slvt top, with its gate at
+  vdd, passes the current of the branches whose bit switches are still on, because those pull
+  its source up to vdd as well. Not adopted, because a canceller needs its steps near code 32
+  right. The next step is to gate every bit switch with the sign too, so that an idle half has
+  no branch on, and to hold each idle top's source beyond the window.
