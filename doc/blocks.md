@@ -199,6 +199,11 @@ where the sink loses current at 0.15 V and the source at vdd - 0.2 V. The halved
 narrowed the spread between corners at vmid from 2.0 to 1.3 LSB, but its higher current
 density costs headroom at the top of the window.
 
+The closed loop at tt locks with this DAC: `signoff sim -j 1 signoff/sabspread.toml loop
+--corner tt` (2026-12-20, 21:36-22:22 UTC) gave 8.09 ppm, a reference spur of -86.35 dBc and
+2.80 mW, and with doubled wire loads 0.19 ppm, -84.39 dBc and 2.84 mW. The other corners'
+loop runs were not repeated for this DAC.
+
 ## lf
 
 The loop filter is passive and third order, with a sample-hold. Node A carries R1-C1 (the zero)
