@@ -16,7 +16,8 @@ Nfb1 fb fbi vdd vdd pmos_lvt nfin=4
 Nfb2 fb fbi vss vss nmos_lvt nfin=3
 Cref ref 0 {10f*cfac*wl}
 Cfb fb 0 {4f*cfac*wl}
-Xpfd ref fb up upb dn dnb win vdd vss pfd
+Vpen pump_en 0 {vdd}
+Xpfd ref fb pump_en up upb dn dnb win vdd vss pfd
 Cl1 up 0 {1f*cfac*wl}
 Cl2 upb 0 {1f*cfac*wl}
 Cl3 dn 0 {1f*cfac*wl}

@@ -74,12 +74,13 @@ def deck(c, netlist, tag, step=2e-12):
 .include {netlist}
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+Vpen pump_en 0 {vdd}
 Vpre preset 0 0
 Vref ref 0 {pwl(ref)}
 Vfb fb 0 {pwl(fb)}
 {bits}
 Xbias en iref_cp iref_dac vbn vmid vcm vdd 0 bias
-Xpfd ref fb up upb dn dnb win vdd 0 pfd
+Xpfd ref fb pump_en up upb dn dnb win vdd 0 pfd
 Xcp up upb dn dnb a vmid preset iref_cp vdd 0 cp
 Vdac a adac 0
 Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 adac samp preset iref_dac vdd 0 cdac

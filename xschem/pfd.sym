@@ -13,6 +13,8 @@ L 4 -100 -40 -80 -40 {}
 T {ref} -75 -46 0 0 0.2 0.2 {}
 L 4 -100 -20 -80 -20 {}
 T {fb} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+T {en} -75 14 0 0 0.2 0.2 {}
 L 4 80 -40 100 -40 {}
 T {up} 75 -46 0 1 0.2 0.2 {}
 L 4 80 -20 100 -20 {}
@@ -32,6 +34,7 @@ T {@symname} -80 -120 0 0 0.3 0.3 {}
 T {@name} 80 -120 0 1 0.3 0.3 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=ref dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=fb dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=en dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=up dir=out}
 B 5 97.5 -22.5 102.5 -17.5 {name=upb dir=out}
 B 5 97.5 -2.5 102.5 2.5 {name=dn dir=out}

@@ -87,6 +87,7 @@ N -600 780 -300 780 {lab=vbn}
 N -600 800 -420 800 {lab=vmid}
 N -600 820 -540 820 {lab=vcm}
 N -1500 1080 -1460 1080 {lab=en}
+N -1500 1320 -1460 1320 {lab=pump_en}
 N -1300 1080 -1260 1080 {lab=preset}
 N -1100 1080 -1060 1080 {lab=rst}
 N -900 1080 -860 1080 {lab=sel}
@@ -113,6 +114,7 @@ N 100 1320 140 1320 {lab=g4}
 N 300 1320 340 1320 {lab=g5}
 C {devices/ipin.sym} -1560 -40 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -1500 1080 0 0 {name=p2 lab=en}
+C {devices/ipin.sym} -1500 1320 0 0 {name=p33 lab=pump_en}
 C {devices/ipin.sym} -1300 1080 0 0 {name=p3 lab=preset}
 C {devices/ipin.sym} -1100 1080 0 0 {name=p4 lab=rst}
 C {devices/ipin.sym} -900 1080 0 0 {name=p5 lab=sel}
@@ -146,6 +148,7 @@ C {devices/iopin.sym} -1700 -200 0 0 {name=p32 lab=vss}
 C {pfd.sym} -1100 0 0 0 {name=xpfd}
 C {devices/lab_pin.sym} -1100 -80 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1100 80 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1200 20 0 0 {name=l154 sig_type=std_logic lab=pump_en}
 C {bbpd.sym} -1450 300 0 1 {name=xbb}
 C {devices/lab_pin.sym} -1450 250 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1450 350 0 1 {name=l4 sig_type=std_logic lab=vss}

@@ -443,7 +443,7 @@ def sampler_run(run, name, offsets, step):
         "Nfb1 fb fbi vdd vdd pmos_lvt nfin=4", "Nfb2 fb fbi 0 0 nmos_lvt nfin=3",
         "Cref ref 0 {10f*cfac*wl}", "Cfb fb 0 {4f*cfac*wl}",
         "Xbb ref fb early vdd 0 bbpd", "Cw_early early 0 {20f*cfac*wl}",
-        "Xpfd ref fb up upb dn dnb win vdd 0 pfd",
+        "Vpen pump_en 0 {vdd}", "Xpfd ref fb pump_en up upb dn dnb win vdd 0 pfd",
         "Cl1 up 0 {1f*cfac*wl}", "Cl2 upb 0 {1f*cfac*wl}", "Cl3 dn 0 {1f*cfac*wl}",
         "Cl4 dnb 0 {1f*cfac*wl}", "Cl5 win 0 {1f*cfac*wl}",
         ".options method=trap", f".tran 1p {tstop:.4e} 0 {step:.3g}",
