@@ -319,6 +319,8 @@ C {devices/lab_pin.sym} 950 640 0 1 {name=l109 sig_type=std_logic lab=mo4}
 C {devices/lab_pin.sym} 950 700 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -1460 1110 0 0 {name=Cw_en m=1 value="\{20f*cfac*wl\}"}
 C {devices/lab_pin.sym} -1460 1140 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -1460 1350 0 0 {name=Cw_pump_en m=1 value="\{20f*cfac*wl\}"}
+C {devices/lab_pin.sym} -1460 1380 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -1260 1110 0 0 {name=Cw_preset m=1 value="\{20f*cfac*wl\}"}
 C {devices/lab_pin.sym} -1260 1140 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -1060 1110 0 0 {name=Cw_rst m=1 value="\{20f*cfac*wl\}"}
