@@ -5,13 +5,9 @@ Nxu1 xup rst vdd vdd pmos_slvt nfin=1       $ cuts the precharge while rst is hi
 Nxu3 xu rst vss vss nmos_slvt nfin=1         $ clears x on reset
 * x keeper: after reset x would float low while ref is still high, and at ff_hot the off
 * precharge devices leak it up until upb falls with no edge. The keeper's source is refb, not a
-* stack gated by ref: the stack's middle node floated in the operating point (ff_cold). Its gate
-* is NOR(x, rst), so it is off during reset and cannot pull x up against the clear device while
-* the PFD is held with ref low.
-Nxu5 xuq rst vdd vdd pmos_slvt nfin=1
-Nxu6 xub xu xuq vdd pmos_slvt nfin=1
-Nxu10 xub xu vss vss nmos_slvt nfin=1
-Nxu11 xub rst vss vss nmos_slvt nfin=1
+* stack gated by ref: the stack's middle node floated in the operating point (ff_cold).
+Nxu5 xub xu vdd vdd pmos_slvt nfin=1
+Nxu6 xub xu vss vss nmos_slvt nfin=1
 Nxu7 refb ref vdd vdd pmos_slvt nfin=1
 Nxu8 refb ref vss vss nmos_slvt nfin=1
 Nxu9 xu xub refb vss nmos_rvt nfin=1         $ holds x low while ref is high; off while x is high, so the ref edge meets no fight
@@ -27,10 +23,8 @@ Nvu2 up upb vss vss nmos_slvt nfin=1         $ 1 fin: up falls a little later, s
 Nxd2 xd fb xdp vdd pmos_slvt nfin=1
 Nxd1 xdp rst vdd vdd pmos_slvt nfin=1
 Nxd3 xd rst vss vss nmos_slvt nfin=1
-Nxd5 xdq rst vdd vdd pmos_slvt nfin=1
-Nxd6 xdb xd xdq vdd pmos_slvt nfin=1
-Nxd10 xdb xd vss vss nmos_slvt nfin=1
-Nxd11 xdb rst vss vss nmos_slvt nfin=1
+Nxd5 xdb xd vdd vdd pmos_slvt nfin=1
+Nxd6 xdb xd vss vss nmos_slvt nfin=1
 Nxd7 fbb fb vdd vdd pmos_slvt nfin=1
 Nxd8 fbb fb vss vss nmos_slvt nfin=1
 Nxd9 xd xdb fbb vss nmos_rvt nfin=1
@@ -82,8 +76,6 @@ Cw_xdp xdp vss {0.15f*cfac*wl}
 Cw_yup yup vss {0.15f*cfac*wl}
 Cw_ydp ydp vss {0.15f*cfac*wl}
 Cw_xub xub vss {0.15f*cfac*wl}
-Cw_xuq xuq vss {0.15f*cfac*wl}
-Cw_xdq xdq vss {0.15f*cfac*wl}
 Cw_refb refb vss {0.15f*cfac*wl}
 Cw_fbb fbb vss {0.15f*cfac*wl}
 Cw_xdb xdb vss {0.15f*cfac*wl}
