@@ -116,7 +116,8 @@ built yet are on ``signoff/pending`` under the key given here.
      - Rows ``r11_samp_ns`` and ``r11_samp_clear`` (benches/samp_timing.py: real PFD on win,
        fb - ref 0, 20 ps, 1 ns and 3 ns, every corner, wire loads x1 and x2, two mismatch
        seeds); the closed-loop benches fail a run in which node A does not reach vtune (the
-       sample guard). Open at ss_hot (samp too long) and for one seed at tt (``pfd_mismatch``).
+       sample guard). Open at ss_hot (samp too long). Seed 11 at tt, where the PFD's fb cell
+       stayed set for a cycle, gives samp since the PFD's reset waits for both cells.
    * - R12
      - Code 32 gave +7 / +0.5 / -7 LSB over node A's window at tt. The pump parks the loop up
        to 200 ps from the sampler's decision point, so ``early`` carries no gain information.
@@ -139,8 +140,10 @@ built yet are on ``signoff/pending`` under the key given here.
      - The pump is held off while the divider is held; the first N_int - 16 divisions after
        release are lengthened by one ring period each, so fb edge k lands where a full first
        division would put it, and the sampler decides at the 32nd pair.
-     - The logic bench's search cases and the model's search with the measured bias.
-       The transistor pump has no hold input yet (``signoff/pending``).
+     - The logic bench's search cases and the model's search with the measured bias. The
+       PFD's ``en`` input (loop pin ``pump_en``) holds both cells in reset, and
+       benches/pfd_deadzone.py prints the time an output spends high with it low
+       (``hold_high_ps``).
    * - R15
      - The lock figure took the mean frequency from the first and last crossings without
        checking the window: an output stuck for the last 100 ns read 0.10 ppm.

@@ -369,3 +369,45 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **frac with doubled wire loads stops.** The tt frac run with wire loads x2 stopped at 47 ns with
   "timestep too small" at the branch of the retimer select's driver (vsel). The x1 run went
   through. Not fixed; its row is a stretch row.
+
+## PFD leak, reset race and pump hold
+
+- **ff_hot leak fixed.** pfd_deadzone now keeps both inputs high for 4 ns after their edges and
+  prints the longest time an output is high after every pulse has ended (`stray_high_ps`). With
+  the previous block it read 1856 ps at ff_hot. Fix: a keeper on each cell's x, an NMOS from x
+  to the inverted clock gated by NOT x. It holds x low while the clock is high and is off while
+  x is high. pfd_deadzone then read 0 ps at every corner.
+- **Keeper stack floated in the operating point.** The first keeper was two series NMOS gated by
+  the clock and by NOT x. pfd_deadzone failed its operating point at ff_cold ("timestep too
+  small" at the initial time point, node fb): with the clock low and x high both devices are
+  off, and the node between them has no DC path at -40 C. Fix: the single keeper device above,
+  whose source is the inverted clock.
+- **Keeper gate NOR(x, rst) failed the cold corners.** To keep the keeper off during reset, its
+  gate was briefly NOR(x, rst) instead of NOT x. pfd_deadzone then failed its operating point in
+  every offset run at ff_cold and ss_cold ("timestep too small", node fb), while tt, ss_hot and
+  ff_hot ran. The cause was not found; the gate is NOT x again, and the hold run reads 0 ps
+  with it, so the keeper does not disturb a held PFD.
+- **Reset race fixed.** The reset is now a C-element on up and dn. It rises when both cells are
+  set and falls only when both have cleared, and a keeper holds it low while one cell waits for
+  the other. samp_timing at tt then gave samp in every case, mismatch seeds 11 and 23 included
+  (r11_samp_ns 2.664 ns, 2.686 ns with wire loads x2, overlap 0 ps).
+- **Hold run of pfd_deadzone ran with en high.** The bench's extra run with en low first set the
+  source with `alter`, which the following `reset` undid, so the run measured an ordinary
+  comparison (53 ps of up at ff_hot). Fix: en comes from a parameter set by `alterparam`, as the
+  offsets do; the run then read 0 ps.
+- **Loop port check and xschem's line wrap.** With pump_en added, the loop's `.subckt` line is
+  long enough for xschem to continue it on a `+` line, and `make netlist` refused the netlist.
+  Fix: the check in Makefile.xschem joins the continuation lines before comparing the ports.
+- **Reset pulse outside 40-80 ps.** Six sizings of the reset path, each run with pfd_deadzone
+  at ff_cold and ss_hot (up pulse at zero offset, ff_cold / ss_hot):
+  - the NOR reset's one-fin rvt devices with 0.45 fF on rst, keepers and C-element added:
+    57.6 / 133.6 ps;
+  - no capacitor on rst: 48.9 / 105.1 ps;
+  - two-fin slvt pull-up and slvt clear devices: 29.9 / 60.6 ps;
+  - the same with 0.5 fF on rst: 33.5 / 71.8 ps;
+  - two-fin rvt pull-up, slvt clear devices: 35.4 / 73.3 ps;
+  - rvt pull-up of two and one fins, slvt clear devices: 38.5 / 80.4 ps (kept).
+  A two-fin NMOS in up's inverter on the kept sizing shortened up to 33.2 / 67.6 ps but left dn
+  at 38.9 / 73.9 ps and moved zero net charge from 5.2 to 7.6 ps (11.9 ps at ss_hot), so it was
+  not kept. The ratio between the corners stayed at 2.0-2.3 in every case, and a capacitor
+  widens it, because it is larger at ss_hot. Not met (`pfd_reset` on signoff/pending).

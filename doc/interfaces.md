@@ -22,7 +22,7 @@ The contract between blocks, benches and logic. Ports, polarity and budgets foll
 
 | block | ports (subcircuit order) | notes |
 |---|---|---|
-| `pfd` | `ref fb up upb dn dnb win vdd vss` | up = ref leads; `win` = up OR dn |
+| `pfd` | `ref fb en up upb dn dnb win vdd vss` | up = ref leads; `win` = up OR dn; en = 0 holds both cells in reset |
 | `bbpd` | `ref fb early vdd vss` | early = 1 when fb leads ref |
 | `cp` | `up upb dn dnb a vmid preset ibias vdd vss` | `up` SINKS from `a` (vtune falls, ring faster); `dn` SOURCES |
 | `cdac` | `win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss` | offset binary: d = 32 is zero charge; samp also high while preset is high |
@@ -54,13 +54,13 @@ Polarity (R1), one table for blocks, model and RTL:
 ## The loop (`sabspread`, drawn in xschem)
 
 Ports of the loop subcircuit, in order:
-`ref en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 fb early
-outp outn vdd vss`
+`ref en pump_en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 fb
+early outp outn vdd vss`
 
 | instance | block | connections (block port = loop net) |
 |---|---|---|
 | xbias | bias | en=en iref_cp=iref_cp iref_dac=iref_dac vbn=vbn vmid=vmid vcm=vcm |
-| xpfd | pfd | ref=ref fb=fb up=up upb=upb dn=dn dnb=dnb win=win |
+| xpfd | pfd | ref=ref fb=fb en=pump_en up=up upb=upb dn=dn dnb=dnb win=win |
 | xbb | bbpd | ref=ref fb=fb early=early |
 | xcp | cp | up upb dn dnb a=a vmid=vmid preset=preset ibias=iref_cp |
 | xdac | cdac | win=win d0..d5 g0..g5 a=a samp=samp preset=preset ibias=iref_dac |
@@ -88,7 +88,7 @@ lengths at 0.2 fF/um:
 | a (pump output 30 um + CDAC to pump 20 um) | 50 um | 10 fF |
 | vtune (control line) | 30 um | 6 fF |
 | iref_cp, iref_dac, vbn, vmid, vcm (bias lines) | 50 um | 10 fF each |
-| en, preset, rst, sel, b0-4, p0-3, d0-5, g0-5, early (logic bits) | 100 um | 20 fF each |
+| en, pump_en, preset, rst, sel, b0-4, p0-3, d0-5, g0-5, early (logic bits) | 100 um | 20 fF each |
 | up, upb, dn, dnb, win, samp, o1-o3, mo1-mo4 (abutting blocks; no stated length) | 5 um (estimate) | 1 fF each |
 
 Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of wire
