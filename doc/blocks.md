@@ -18,8 +18,8 @@ says so.
 
 ## pfd
 
-The PFD is a tri-state detector with a NOR reset (32 devices). Each side is a resettable,
-edge-triggered cell with its data input tied high.
+The PFD is a tri-state detector whose reset is a C-element on its two outputs (49 devices).
+Each side is a resettable, edge-triggered cell with its data input tied high.
 
 - Node x is precharged through the clock's PMOS while the clock is low, and cleared while reset
   is high. It stays low after a reset until its clock has been low again, which gives the edge
@@ -27,8 +27,14 @@ edge-triggered cell with its data input tied high.
 - Node y is NAND(clock, x) with a keeper. It falls on the clock's rising edge when x is high and
   then stays low whatever the clock does, until reset clears x. An NMOS gated by the cell's own
   output holds y low, and a series PMOS gated by the same output cuts the clock's pull-up.
+- A keeper holds x low once reset has ended while the clock is still high. Without it x floated
+  there, and at ff_hot the off precharge devices leaked it up until y fell with no input edge
+  (doc/failures.md, "ff_hot: PFD outputs fire while their input stays high"). The keeper is an
+  NMOS from x to the inverted clock, gated by NOT x. It holds x low while the clock is high, is
+  off while x is high, so the clock edge meets no fight, and helps the precharge while the
+  clock is low.
 
-The keeper is needed because fb is a pulse about one ring period wide. A cell that held its
+The y keeper is needed because fb is a pulse about one ring period wide. A cell that held its
 state only while its clock was high lost the fb edge as soon as fb fell (doc/failures.md, "PFD
 forgot fb"). The precharge of x also goes through a PMOS gated by reset, so a clock that is
 already low again cannot fight the clear device. Because the cells hold their state, a DC
@@ -40,25 +46,54 @@ node itself and up = NOT upb. On the feedback side dn = NOT y and dnb = NOT dn. 
 switch of each pump pair then leads its a-side switch by one stage on both pairs, so both pairs
 switch alike and the charge that a balanced comparison leaves on node A is small.
 
-Reset is rst = up AND dn = NOR(upb, yd), taken straight onto the two clear devices with no delay
-chain. The reset delay comes from the NOR's two series one-fin rvt PMOS, the one-fin rvt clear
-devices and 0.45 fF on rst. We used rvt there because at 0.7 V its delay grows less from
-ff_cold to ss_hot than that of slvt or lvt, as its threshold rises in the cold. The window
-signal is win = up OR dn = NAND(upb, yd), high from the first edge of a comparison until reset.
+Reset rises when both cells are set and falls only when both have cleared. Its pull-up is the
+series pair of rvt PMOS gated by upb and yd, its pull-down the series pair of NMOS gated by the
+same nodes, and a keeper gated by NOT rst holds it low while only one cell is set. The earlier
+NOR reset fell as soon as either cell cleared, and under threshold mismatch the slower cell
+stayed set for a whole cycle (doc/failures.md, "PFD stuck under mismatch"). The reset delay
+comes from the series PMOS and the clear devices, with no delay chain. The window signal is
+win = up OR dn = NAND(upb, yd), high from the first edge of a comparison until reset.
+
+| port | direction | function |
+|---|---|---|
+| ref, fb | in | reference and divider edges |
+| en | in | 1 for normal operation; 0 holds both cells in reset (the logic's pump_en) |
+| up, upb | out | ref leads: the pump sinks from node A |
+| dn, dnb | out | fb leads: the pump sources into node A |
+| win | out | up OR dn, starts the CDAC pulse |
+
+With en low, rst is pulled high and its pull-downs are cut, so neither cell can set and neither
+the pump nor the CDAC sees a pulse while the divider is held (design review R14).
 
 pfd_deadzone drives the PFD and the pump from a reference with 20 ps edges and an fb from an
 inverter, at offsets from -100 to +100 ps (1 ps steps within 5 ps), with node A held at vmid.
-It prints the pump gain over +-100 ps (`gain_ua`), the smallest gain of a 1 ps step within
-+-5 ps relative to it (`small_gain_ratio_min`, below 0.5 would be a dead zone), whether the net
-charge falls at every step (`charge_monotonic`), the up, dn and win pulse widths at zero offset
-(the reset delay) and the offset of zero net charge (`zero_charge_lag_ps`). In the run the
-charge fell at every step at every corner, and the smallest local gain was 0.89 of the wide
-gain (ff_cold), so there is no dead zone. Zero net charge came at fb 4.0-6.9 ps after ref.
+Both inputs then stay high for 4 ns. It prints the pump gain over +-100 ps (`gain_ua`), the
+smallest gain of a 1 ps step within +-5 ps relative to it (`small_gain_ratio_min`, below 0.5
+would be a dead zone), whether the net charge falls at every step (`charge_monotonic`), the up,
+dn and win pulse widths at zero offset (the reset delay), the offset of zero net charge
+(`zero_charge_lag_ps`), the longest time an output is high after every pulse has ended while
+both inputs stay high (`stray_high_ps`), and the time an output is high in one more run with en
+low (`hold_high_ps`).
 
-The plan asks for a reset pulse of 40-80 ps. The up pulse at zero offset was 45 ps at ff_cold,
-70 ps at tt and 110 ps at ss_hot. Gate delay spreads too much between ff_cold and ss_hot to
-hold both ends, and the item stands on `signoff/pending` as `pfd_reset`.
+The figures below are from pfd_deadzone of this block, run as `signoff sim
+signoff/sabspread.toml pfd_deadzone --corner CORNER` on 2026-12-20 (wire loads x1), not from
+the `make blocks` run above.
 
+| corner | up / dn / win at zero offset (ps) | smallest local gain | zero net charge at (ps) | stray_high_ps | hold_high_ps |
+|---|---|---|---|---|---|
+| tt | 54.2 / 51.7 / 60.2 | 0.92 | 6.4 | 0 | 0 |
+| ss_hot | 80.0 / 73.1 / 89.3 | 1.01 | 5.7 | 0 | 0 |
+| ss_cold | 68.3 / 63.2 / 76.3 | 0.88 | 8.6 | 0 | 0 |
+| ff_cold | 38.4 / 38.5 / 42.5 | 0.94 | 5.2 | 0 | 0 |
+| ff_hot | 45.1 / 44.0 / 49.8 | 0.96 | 4.7 | 0 | 0 |
+
+The net charge fell at every step at every corner, so there is no dead zone, and no output rose
+again while both inputs stayed high or while en was low.
+
+The plan asks for a reset pulse of 40-80 ps. Gate delay spreads about 2.0-2.3x between ff_cold
+and ss_hot in every sizing tried (doc/failures.md, "Reset pulse outside 40-80 ps"). The kept
+sizing puts ss_hot at the top of the window and ff_cold 1.6 ps under its bottom, and the item
+stands on `signoff/pending` as `pfd_reset`.
 ## bbpd
 
 The bang-bang phase detector is a true-single-phase-clock flop clocked by ref that samples fb,

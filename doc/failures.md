@@ -406,8 +406,14 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   - two-fin slvt pull-up and slvt clear devices: 29.9 / 60.6 ps;
   - the same with 0.5 fF on rst: 33.5 / 71.8 ps;
   - two-fin rvt pull-up, slvt clear devices: 35.4 / 73.3 ps;
-  - rvt pull-up of two and one fins, slvt clear devices: 38.5 / 80.4 ps (kept).
+  - rvt pull-up of two and one fins, slvt clear devices: 38.4 / 80.0 ps (kept).
   A two-fin NMOS in up's inverter on the kept sizing shortened up to 33.2 / 67.6 ps but left dn
   at 38.9 / 73.9 ps and moved zero net charge from 5.2 to 7.6 ps (11.9 ps at ss_hot), so it was
   not kept. The ratio between the corners stayed at 2.0-2.3 in every case, and a capacitor
   widens it, because it is larger at ss_hot. Not met (`pfd_reset` on signoff/pending).
+- **ff_hot loop locks.** With the keepers, the C-element reset and pump_en driven high, the
+  loop bench at ff_hot (`signoff sim signoff/sabspread.toml loop --corner ff_hot`) went through
+  its 0.7 us and gave lock_ppm 5.35 (0.63 with wire loads x2), ref_spur_dbc -84.2 (-89.3) and
+  power 3.76 mW, vtune settling at 0.3616 V against 0.3611 V predicted. The earlier 7 % fast
+  ring at ff_hot was the PFD firing by itself. A first run with the NOR(x, rst) keeper gate gave
+  the same figures within 0.2 ppm.
