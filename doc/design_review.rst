@@ -118,9 +118,9 @@ built yet are on ``signoff/pending`` under the key given here.
      - Rows ``r11_samp_ns`` and ``r11_samp_clear`` (benches/samp_timing.py: real PFD on win,
        fb - ref 0, 20 ps, 1 ns and 3 ns, every corner, wire loads x1 and x2, two mismatch
        seeds); the closed-loop benches fail a run in which node A does not reach vtune (the
-       sample guard). Met at ss_cold and ff_cold. Open where the PFD fires without an input
-       edge: at ff_hot, at ss_hot with one seed (``pfd_leak``) and at tt with one seed
-       (``pfd_mismatch``).
+       sample guard). With the PFD's keepers and C-element reset, samp_timing gives samp at
+       tt (seeds 11 and 23 included) and ff_hot with no overlap; met at ss_cold and ff_cold.
+       ss_hot is rerun in the next whole run.
    * - R12
      - Code 32 gave +7 / +0.5 / -7 LSB over node A's window at tt. The pump parks the loop up
        to 200 ps from the sampler's decision point, so ``early`` carries no gain information.
@@ -146,8 +146,10 @@ built yet are on ``signoff/pending`` under the key given here.
      - The pump is held off while the divider is held; the first N_int - 16 divisions after
        release are lengthened by one ring period each, so fb edge k lands where a full first
        division would put it, and the sampler decides at the 32nd pair.
-     - The logic bench's search cases and the model's search with the measured bias.
-       The transistor pump has no hold input yet (``signoff/pending``).
+     - The logic bench's search cases and the model's search with the measured bias. The
+       PFD's ``en`` input (loop pin ``pump_en``) holds both cells in reset, and
+       benches/pfd_deadzone.py prints the time an output spends high with it low
+       (``hold_high_ps``).
    * - R15
      - The lock figure took the mean frequency from the first and last crossings without
        checking the window: an output stuck for the last 100 ns read 0.10 ppm.
