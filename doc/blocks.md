@@ -157,9 +157,9 @@ moves with the lock point.
 | element | value | reason |
 |---|---|---|
 | R1 | 4.2 kOhm | crossover Icp R1 Kvco / (2 pi N) = 3.0 MHz |
-| C1 | 50 pF | zero at 0.76 MHz, a quarter of the crossover |
-| C2 | 3.2 pF | pole at 11.8 MHz, and the CDAC's full scale of 50 fC moves node A by 16 mV |
-| C3 | 1 pF | each sample moves vtune 0.76 of the way to node A, a pole near 28 MHz |
+| C1 | 75 pF | zero at 0.51 MHz, so the loop stays damped where Kvco is low (review R13) |
+| C2 | 2.4 pF | pole at 15.8 MHz, and the CDAC's full scale of 50 fC moves node A by 21 mV |
+| C3 | 1 pF | each sample moves vtune 0.71 of the way to node A, a pole near 24 MHz |
 | switch | 16 + 16 slvt fins | C2 and C3 share well within one samp pulse over the whole window |
 
 Every resistor and capacitor is ideal and scales with the corner's rfac and cfac. No block bench
