@@ -154,12 +154,20 @@ first whole `signoff run` (doc/results.md) it was -1707 MHz/V at tt and between 
 -2059 MHz/V over the five corners. The gain varies across the control window, so the bandwidth
 moves with the lock point.
 
+The gain on the lower half of the window is well below the gain on the upper half, so the lock
+points there have the least damping, and C1 is sized for them. The larger C1 also lowers their
+bandwidth, which comes closest to the 2.5 MHz floor at ff_cold. A smaller C2 would give that
+bandwidth back, but it passes more of the modulator's residue to vtune while the LMS settles,
+which lengthens the cold start at ratio 26.4 (Design failures, Loop filter). A pump-current trim
+chosen by band is not built, because C1 alone holds the bandwidth and peaking rows at every
+corner (design review, row R13).
+
 | element | value | reason |
 |---|---|---|
 | R1 | 4.2 kOhm | crossover Icp R1 Kvco / (2 pi N) = 3.0 MHz |
-| C1 | 75 pF | zero at 0.51 MHz, so the loop stays damped where Kvco is low (review R13) |
-| C2 | 2.4 pF | pole at 15.8 MHz, and the CDAC's full scale of 50 fC moves node A by 21 mV |
-| C3 | 1 pF | each sample moves vtune 0.71 of the way to node A, a pole near 24 MHz |
+| C1 | 80 pF | zero at 0.47 MHz, so the loop stays damped where Kvco is low (review R13) |
+| C2 | 3.2 pF | pole at 11.8 MHz, and the CDAC's full scale of 50 fC moves node A by 16 mV |
+| C3 | 1 pF | each sample moves vtune 0.76 of the way to node A, a pole near 28 MHz |
 | switch | 16 + 16 slvt fins | C2 and C3 share well within one samp pulse over the whole window |
 
 Every resistor and capacitor is ideal and scales with the corner's rfac and cfac. No block bench
