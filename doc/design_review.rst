@@ -128,9 +128,12 @@ built yet are on ``signoff/pending`` under the key given here.
      - With C1 = 50 pF the zero sets the peaking: 2.1 dB at ff_cold, and -3 dB falls to
        2.3 MHz at the window end where abs(Kvco) is 0.8 GHz/V.
      - medium
-     - C1 toward 80 pF and a pump-current trim set from the search's measured Kvco.
-     - Rows ``bandwidth`` and ``peaking`` with the lock point's Kvco printed, and the RC sweep
-       (bench ``model``). The trim is not built yet (``signoff/pending``).
+     - C1 80 pF, which damps the lock points where abs(Kvco) is low. No pump-current trim is
+       needed. C2 stays at 3.2 pF: a smaller C2 gave back bandwidth but lengthened the cold
+       start at ratio 26.4 beyond 5 us.
+     - Rows ``bandwidth`` and ``peaking`` with the lock point's Kvco printed (bench
+       ``model``). With C1 80 pF, ``signoff sim`` of the model bench at ff_cold gives
+       0.91-1.69 dB and 2.59-6.89 MHz. ff_hot, ss_hot and ss_cold have not been rerun with it.
    * - R14
      - During band-search holds the PFD keeps up asserted, so node A sits 115-210 mV below
        vmid; the first division after release is 16 ring periods, which biases a 32-cycle

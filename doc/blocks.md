@@ -159,8 +159,8 @@ points there have the least damping, and C1 is sized for them. The larger C1 als
 bandwidth, which comes closest to the 2.5 MHz floor at ff_cold. A smaller C2 would give that
 bandwidth back, but it passes more of the modulator's residue to vtune while the LMS settles,
 which lengthens the cold start at ratio 26.4 (Design failures, Loop filter). A pump-current trim
-chosen by band is not built, because C1 alone holds the bandwidth and peaking rows at every
-corner (design review, row R13).
+chosen by band is not built, because C1 alone brings the peaking at ff_cold, the worst corner,
+under 2 dB with the bandwidth above its floor (design review, row R13).
 
 | element | value | reason |
 |---|---|---|

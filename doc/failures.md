@@ -369,3 +369,23 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 - **frac with doubled wire loads stops.** The tt frac run with wire loads x2 stopped at 47 ns with
   "timestep too small" at the branch of the retimer select's driver (vsel). The x1 run went
   through. Not fixed; its row is a stretch row.
+
+## Loop filter (review R13)
+
+- **Peaking above 2 dB where Kvco is low.** In the first whole run of the joined design the
+  fitted model peaked 2.52 dB at ff_cold (ratios 24 and 26.4, abs(Kvco) 0.93 and 1.02 GHz/V) and
+  2.04 dB at ff_hot (ratio 20, 0.62 GHz/V). Cause: the damping falls with the square root of
+  Kvco, and the ring's gain at the lock points below vmid (0.62 to 1.52 GHz/V in that run) is
+  well under its gain above vmid (1.75 to 2.63 GHz/V), so the points below vmid ran underdamped
+  with C1 = 50 pF. A larger C1 alone damps them but also lowers their bandwidth, which at
+  ff_cold (rfac 0.8) is already near the 2.5 MHz floor. Fix: C1 80 pF, with C2 kept at 3.2 pF
+  (next entry). No pump-current trim was needed. The model bench at ff_cold then gives 0.91-1.69
+  dB and 2.59-6.89 MHz, and the loop bench at tt still locks (5.3 ppm) (`signoff sim`, one bench
+  and corner each).
+- **Smaller C2 lengthened the cold start.** The first fix took C1 to 75 pF and C2 to 2.4 pF,
+  which moved the first pole to 15.8 MHz and gave back the bandwidth. The model bench (`signoff
+  sim`, one corner at a time) passed bandwidth and peaking with it at ff_cold, ff_hot and tt,
+  but at tt the cold start at ratio 26.4 took 7.70 us (7.09 us with the wire loads doubled).
+  Cause: while the LMS settles, the canceller leaves part of the modulator's residue on node A,
+  and the smaller C2 passes more of it to vtune, so the 32-cycle mean stays outside 100 ppm
+  until the gain word has settled. Fix: C2 back at 3.2 pF.
