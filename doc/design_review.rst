@@ -133,8 +133,8 @@ built yet are on ``signoff/pending`` under the key given here.
        start at ratio 26.4 beyond 5 us.
      - Rows ``bandwidth`` and ``peaking`` with the lock point's Kvco printed (bench
        ``model``). With C1 80 pF, ``signoff sim`` of the model bench gives 0.91-1.69 dB and
-       2.59-6.89 MHz at ff_cold, 0.91-1.30 dB and 2.99-6.96 MHz at tt. ff_hot, ss_hot and
-       ss_cold have not been rerun with it.
+       2.59-6.89 MHz at ff_cold, 0.93-1.33 dB and 3.01-7.36 MHz at ff_hot, 0.91-1.30 dB and
+       2.99-6.96 MHz at tt. ss_hot and ss_cold have not been rerun with it.
    * - R14
      - During band-search holds the PFD keeps up asserted, so node A sits 115-210 mV below
        vmid; the first division after release is 16 ring periods, which biases a 32-cycle

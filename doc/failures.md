@@ -380,9 +380,9 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   with C1 = 50 pF. A larger C1 alone damps them but also lowers their bandwidth, which at
   ff_cold (rfac 0.8) is already near the 2.5 MHz floor. Fix: C1 80 pF, with C2 kept at 3.2 pF
   (next entry). No pump-current trim was needed. The model bench then gives 0.91-1.69 dB and
-  2.59-6.89 MHz at ff_cold and 0.91-1.30 dB and 2.99-6.96 MHz at tt (cold start at most 3.89
-  us), and the loop bench at tt still locks (5.3 ppm) (`signoff sim`, one bench and corner
-  each).
+  2.59-6.89 MHz at ff_cold, 0.93-1.33 dB and 3.01-7.36 MHz at ff_hot and 0.91-1.30 dB and
+  2.99-6.96 MHz at tt (cold start at most 3.89 us), and the loop bench at tt still locks (5.3
+  ppm) (`signoff sim`, one bench and corner each).
 - **Smaller C2 lengthened the cold start.** The first fix took C1 to 75 pF and C2 to 2.4 pF,
   which moved the first pole to 15.8 MHz and gave back the bandwidth. The model bench (`signoff
   sim`, one corner at a time) passed bandwidth and peaking with it at ff_cold, ff_hot and tt,
