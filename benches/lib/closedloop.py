@@ -36,8 +36,8 @@ FIRST_EDGE_PERIODS = 15.85         # ring periods from the reset source's fall t
 WINDOW = 0.5e-6                    # judged window at the end of the run
 SPUR_PERIODS = 40
 POWER_PERIODS = 60
-# Largest time step: 4 ps (83 a ring period), 3 ps at the ff corners, where the decks also set
-# a tighter charge tolerance (loopdeck.CHGTOL_FF). With that tolerance the tt run went through
+# Largest time step: 4 ps (83 a ring period), 3 ps at the ff corners; the ff_cold decks also
+# set a tighter charge tolerance (loopdeck.CHGTOL_COLD). With that tolerance the tt run went through
 # at 6.6 ps (50 a ring period), but its lock error and reference spur moved materially against
 # the 4 ps run (doc/failures.md), so the step stays at 4 ps. The co-simulated frac runs keep
 # 4 ps, their largest step that has gone through.

@@ -23,14 +23,14 @@ PORTS = ("ref en pump_en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d
 
 
 R_LOGIC = 5e3                      # static bits: about the on-resistance of a 2-fin kit inverter
-# Charge tolerance of the truncation-error control at the ff corners. ngspice's default
-# (1e-14 C) is above the whole charge of most nodes here (a few fF at 0.7 V), so the error
-# control never shortened a step on them and only the largest step held the divider's and
-# retimer's clock edges. At ff_cold the runs then stopped at a tap edge with "timestep too
-# small". The other corners keep the default for now because the tighter tolerance also moves
-# the ring's frequency, and the ring curves that set the start are taken with the default
-# (doc/failures.md).
-CHGTOL_FF = 1e-18
+# Charge tolerance of the truncation-error control at ff_cold. ngspice's default (1e-14 C) is
+# above the whole charge of most nodes here (a few fF at 0.7 V), so the error control never
+# shortened a step on them and only the largest step held the divider's and retimer's clock
+# edges. At ff_cold the runs then stopped at a tap edge with "timestep too small"; 1e-16 C
+# still stopped the loop bench at 79 ns. The other corners run through with the default and
+# keep it, because the tighter tolerance costs about 1.6 times the time points and moves the
+# ring's frequency, whose curves that set the start are taken with the default (doc/failures.md).
+CHGTOL_COLD = 1e-18
 
 # Two kit inverters: the second drives 10-20 fF of line and the inputs behind it with edges
 # near 20 ps at tt (the reference's edge rate).
@@ -88,7 +88,7 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
     if not LOOP_NETLIST.exists():
         raise BenchError(f"{LOOP_NETLIST} is missing: run `make netlist` first")
     vdd = corner.vdd
-    tolerance = f" chgtol={CHGTOL_FF:g}" if corner.name.startswith("ff") else ""
+    tolerance = f" chgtol={CHGTOL_COLD:g}" if corner.name == "ff_cold" else ""
     lines = [
         f"* sabspread closed loop: {title}",
         f".include {corner.header}",

@@ -540,3 +540,8 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   Cause: while the LMS settles, the canceller leaves part of the modulator's residue on node A,
   and the smaller C2 passes more of it to vtune, so the 32-cycle mean stays outside 100 ppm
   until the gain word has settled. Fix: C2 back at 3.2 pF.
+- **Tolerance between the two.** The loop bench at ff_cold with chgtol = 1e-16 C (3 ps) stopped
+  at 79.4 ns, again at the reference driver's internal node, where 1e-18 C ran the whole
+  0.7 us. A 40 ns rerun of the same deck took 78 s with 1e-16 C and 125 s with 1e-18 C. Only
+  ff_cold takes the tighter tolerance: ff_hot ran its whole 0.7 us with the default (3 ps) once
+  the PFD's keepers were in, and the others have always run through with it.
