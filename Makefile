@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlist tt test pytest rtl signoff speed plots behav model-example model-study clean
 
-TT_BENCHES := loop frac osc polarity logic
+TT_BENCHES := loop step frac model osc samp_timing cdac_charge polarity logic
 
 all: netlist schematic-png
 	@status=0; $(MAKE) --no-print-directory -k -j6 tt || status=$$?; \
