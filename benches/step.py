@@ -148,8 +148,11 @@ def transistor_step(c, band, vt, t_after):
     closedloop.sample_guard(c, w, t_source - 20 * T_REF, t_source, "step (before)")
     closedloop.sample_guard(c, w, t_source, t_stop, "step (after)")
 
+    # The record's last point is t_stop only to the printed digits of the data file (one_run
+    # has checked that the run reached it), so the pairs are taken up to that point.
+    t_end = min(t_stop, float(w["time"][-1]))
     t_ref, e = edge_errors(w["time"], w["v(ref)"], w["v(fb)"], c.vdd / 2,
-                           t_source - 30 * T_REF, t_stop)
+                           t_source - 30 * T_REF, t_end)
     landed = t_ref[t_ref >= t_source]
     if landed.size == 0:
         raise BenchError("step: no reference edge after the step")
