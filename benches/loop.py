@@ -8,7 +8,7 @@ Started by signoff at each corner (and with wire loads doubled). Steps:
    $SIGNOFF_NETLIST) at ratio 24 (p = 8, MASH off, CDAC at its zero code 32, gain word 16),
    started near lock: vtune and node A at the predicted vtune (refined by two more points of
    the chosen band 15 mV either side), the divider released so that its first edge is due at
-   a reference edge. 0.7 us.
+   a reference edge. 0.6 us.
 3. Figures from the waveforms (benches/lib/measure.py):
    lock_ppm      absolute mean output frequency error over the last 0.5 us, from interpolated
                  crossings of outp - outn, against 24 x 125 MHz;

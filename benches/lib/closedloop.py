@@ -34,6 +34,9 @@ FIRST_EDGE_PERIODS = 15.85         # ring periods from the reset source's fall t
                                    # 15.94 periods after it, less the 29 ps of the reference
                                    # driver (the loop bench at tt: first fb - ref +1.5 ps)
 WINDOW = 0.5e-6                    # judged window at the end of the run
+# Integer-mode run length. The near-lock start leaves 0.1 us for settling before the judged
+# window; cut from 0.7 us to keep the whole sign-off inside its time (doc/failures.md).
+T_LOOP = 0.6e-6
 SPUR_PERIODS = 40
 POWER_PERIODS = 60
 # Largest time step: 4 ps (83 a ring period), 3 ps at the ff corners; the ff_cold decks also
@@ -284,7 +287,7 @@ def run(mode):
         emit("vtune_pred_v", vt)
         emit("kvco_mhz_per_v", kvco / 1e6)
         w, ft = one_run(c, "loop", band=band, vt0=vt, ratio_p=8, d=32, extra=(),
-                        t_stop=0.7e-6)
+                        t_stop=T_LOOP)
         save_trace(c, w, "loop")
         for k, v in figures(c, w, ft, name="loop").items():
             emit(k, v)

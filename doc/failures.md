@@ -545,3 +545,19 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   0.7 us. A 40 ns rerun of the same deck took 78 s with 1e-16 C and 125 s with 1e-18 C. Only
   ff_cold takes the tighter tolerance: ff_hot ran its whole 0.7 us with the default (3 ps) once
   the PFD's keepers were in, and the others have always run through with it.
+
+## Whole run with the step bench
+
+- **Step runs refused their own record.** In the whole run of commit 84b3f68 the step bench at
+  tt and ss_hot failed after its transistor run: the edge pairs were asked for up to t_stop,
+  and the record's last point, read back from the data file's printed digits, lay a hair
+  before it, so the window check refused the record. Fix: the pairs are taken up to the
+  record's own last point; the run has already been checked to reach t_stop.
+- **The whole run outgrew its time.** The same run was stopped after 96 minutes with the
+  doubled-wire-load loop runs still going. The ff_cold loop run alone took 82 minutes (3 ps
+  steps and the 1e-18 C charge tolerance, on a machine carrying four more step runs), and the
+  signoff command starts the doubled-wire-load runs only after every x1 run. The lock figures
+  of that run at 0.7 us were 7.77 ppm (tt), 3.32 (ss_hot), 25.27 (ss_cold), 5.52 (ff_cold)
+  and 5.32 (ff_hot), with the reference spur at -79.2 dBc or below. Fix: the integer loop run
+  is cut to 0.6 us, which leaves 0.1 us for the near-lock start to settle before the judged
+  0.5 us.
