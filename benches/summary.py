@@ -1,11 +1,14 @@
 """Worst figure of every judged row at every corner, from one signoff run's spec/values.csv.
 
-Usage: summary.py RUN_DIR [LIMITS_TOML ...]. Prints a Markdown table for the README: for each
-row the value nearest its limit at each corner (wire loads x1 and, where the run has them, x2),
-and the limit. Rows are read from the locked limits and the project's configuration.
+Usage: summary.py RUN_DIR [RUN_DIR ...]. Prints a Markdown table for the README: for each row
+the value nearest its limit at each corner (wire loads x1 and, where the run has them, x2), and
+the limit. Rows are read from the locked limits and the project's configuration. A run folder
+without spec/values.csv (a run that was stopped, or a `signoff sim` run) is read from its
+benches' command.log lines instead; a later folder only fills cells the earlier ones left empty.
 """
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -41,21 +44,59 @@ def limit_text(spec):
     return f"<= {spec['max']:g} {unit}".strip()
 
 
+LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
+FOLDER = re.compile(r"^(tt|ss_hot|ss_cold|ff_cold|ff_hot)(?:_wl_([0-9.]+))?$")
+
+
+def from_values(run):
+    table = {}
+    with open(run / "spec" / "values.csv") as fh:
+        for r in csv.DictReader(fh):
+            # a `signoff sim --at wl=1` run names its corner "ss_hot wl=1.0"
+            where = r["where"].replace(" wl=1.0", "").replace(" wl=2.0", " wl=2")
+            table.setdefault(r["row"], {}).setdefault(where, []).append(float(r["value"]))
+    return table
+
+
+def from_logs(run, rows):
+    """The figures each row reads, from the command.log of every bench folder of the run."""
+    table = {}
+    for name, spec in rows.items():
+        bench, quantity = spec["figure"].split(".", 1)
+        twin = spec.get("at", {}).get("wl") == 2
+        for folder in sorted((run / "spec" / bench).glob("*")):
+            match = FOLDER.match(folder.name)
+            log = folder / "command.log"
+            if not match or not log.exists():
+                continue
+            wl = float(match.group(2) or 1)
+            if (wl == 2) != twin or match.group(1) not in spec.get("corners", CORNERS):
+                continue
+            values = [float(m.group(2)) for m in map(LINE.match, log.read_text().splitlines())
+                      if m and m.group(1) == quantity]
+            if values:
+                where = match.group(1) + (" wl=2" if twin else "")
+                table.setdefault(name, {})[where] = values
+    return table
+
+
 def main(argv):
     if len(argv) < 2:
         print(__doc__.split("\n")[2], file=sys.stderr)
         return 2
-    run = pathlib.Path(argv[1])
-    limits = argv[2:] or [ROOT / "signoff" / "sabspread.limits.toml",
-                          ROOT / "signoff" / "sabspread.toml"]
-    rows = rows_of(limits)
+    rows = rows_of([ROOT / "signoff" / "sabspread.limits.toml", ROOT / "signoff" / "sabspread.toml"])
     table = {}
-    with open(run / "spec" / "values.csv") as fh:
-        for r in csv.DictReader(fh):
-            value = float(r["value"])
-            if value != value:
-                raise ValueError(f"{r['row']} at {r['where']}: not a number")
-            table.setdefault(r["row"], {}).setdefault(r["where"], []).append(value)
+    for run in map(pathlib.Path, argv[1:]):
+        if not (run / "spec").is_dir():
+            raise SystemExit(f"summary: {run} holds no spec folder")
+        found = from_values(run) if (run / "spec" / "values.csv").exists() else from_logs(run, rows)
+        for name, cells in found.items():
+            for where, values in cells.items():
+                table.setdefault(name, {}).setdefault(where, values)
+    for name, cells in table.items():
+        for where, values in cells.items():
+            if any(v != v for v in values):
+                raise ValueError(f"{name} at {where}: not a number")
     print("| row | limit | " + " | ".join(CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
     for name, spec in rows.items():

@@ -36,45 +36,54 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 ## Results
 
-Figures from the last whole `signoff run` (`.ci/run` in a clean clone of commit e31a590,
-2026-12-20, 73 minutes on 8 cores, verdict SIGNOFF OPEN with every failure on
-`signoff/pending`; its planted fault `cp_polarity_swap` was caught). Each cell is the value
-nearest the limit at that corner, with wire loads doubled in brackets (those rows are reported,
-not gated); table by benches/summary.py, every figure with its run in doc/results.md. The
-bandwidth to ssc rows come from the phase-domain model fitted at the corner (model bench), the
-others from transistor schematics. "stopped": ngspice stopped the run with "timestep too small";
-"not locked": the run went through but the output was about 7 % fast, so the measurement
-refused it.
+The figures below come from the whole `signoff run` of commit 84b3f68 (`.ci/run` in a clean
+clone with an empty HOME, 2026-12-20 from 22:36 UTC), completed by `signoff sim` runs where that
+run did not give them. The whole run was stopped after about 95 minutes, with every x1 run of the
+osc, model, loop, frac and logic benches done and the doubled-wire-load loop runs still going
+(doc/failures.md, "Whole run with the step bench"), so its loop figures are those of a 0.7 us
+run and the x2 loop, frac and step cells are empty. Its step runs at tt and ss_hot were refused
+by a fault of the bench that was mended after it. The step figures come from
+`signoff sim ... step` runs of commit 411f35b (tt with wire loads x1 and x2, ss_hot), the
+r1, r11 and r12 rows from `signoff sim` runs of commit b4f068e (polarity, samp_timing and
+cdac_charge at each corner). Each cell is the value nearest the limit at that corner, with wire
+loads doubled in brackets (those rows are reported, not gated). The table is made by
+benches/summary.py from those run folders, and every figure is listed with its run in
+doc/results.md. The bandwidth to ssc rows come from the phase-domain model fitted at the corner
+(model bench), the others from transistor schematics.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | range_low | <= 2.5 GHz | 1.212 (1.21) | 0.7225 (0.7212) | 0.7839 (0.7824) | 2.153 (2.149) | 1.953 (1.95) |
 | range_high | >= 3.3 GHz | 6.468 (6.375) | 3.879 (3.82) | 4.521 (4.451) | 10.82 (10.67) | 9.238 (9.121) |
 | band_overlap | >= 20 % | 49.63 (50.87) | 34.61 (36.21) | 51.66 (52.88) | 55.75 (56.69) | 44.04 (45.35) |
-| bandwidth | 2.5 to 10 MHz | 3.106..6.939 (3.089..6.882) | 6.195..6.464 (6.111..6.404) | 3.475..6.95 (3.503..6.995) | 2.803..6.935 (2.804..6.913) | 3.135..7.33 (3.15..7.297) |
-| peaking | <= 2 dB | 1.997 (2.009) | 1.819 (1.802) | 1.891 (1.887) | 2.523 (2.528) | 2.042 (2.04) |
-| jitter | <= 5 ps | 1.654 (1.614) | 2.384 (2.177) | 1.617 (1.945) | 1.285 (1.291) | 1.943 (1.958) |
-| jitter_stretch | <= 4 ps | 1.654 | 2.384 | 1.617 | 1.285 | 1.943 |
-| cold_start | <= 5 us | 3.328 (3.408) | 3.768 (3.608) | 3.304 (3.352) | 3.064 (3.072) | 3.104 (3.144) |
-| ssc_deviation | 0 to 5000 ppm | 217.5..4683 (217.5..4681) | 215.4..4680 (216.6..4682) | 215..4684 (218..4684) | 213.7..4686 (213.8..4686) | 211.8..4690 (215.5..4685) |
-| ssc_peak_reduction | >= 12 dB | 17.6 (17.59) | 17.61 (17.63) | 17.6 (17.6) | 17.58 (17.58) | 17.6 (17.6) |
-| lock | <= 100 ppm | 4.494 (5.363) | 11 (8.007) | 26.62 (56.65) | stopped (17.38) | not locked (not locked) |
-| ref_spur | <= -35 dBc | -82.88 (-80.8) | -84.93 (-98.07) | -79.71 (-78.42) | stopped (-77.61) | not locked (not locked) |
-| power | <= 40 mW | 2.805 (2.836) |  |  |  |  |
-| frac_lock | <= 100 ppm | 13.65 |  |  |  |  |
+| bandwidth | 2.5 to 10 MHz | 2.984..6.96 (2.966..6.903) | 6.231..6.5 (6.144..6.44) | 3.361..6.967 (3.39..7.011) | 2.589..6.88 (2.589..6.857) | 3.009..7.366 (3.024..7.334) |
+| peaking | <= 2 dB | 1.299 (1.308) | 1.49 (1.466) | 1.224 (1.221) | 1.695 (1.699) | 1.325 (1.323) |
+| jitter | <= 5 ps | 1.655 (1.578) | 2.3 (2.087) | 1.575 (1.878) | 1.163 (1.182) | 1.874 (1.885) |
+| jitter_stretch | <= 4 ps | 1.655 | 2.3 | 1.575 | 1.163 | 1.874 |
+| cold_start | <= 5 us | 3.848 (3.928) | 7.648 (4.248) | 3.736 (3.848) | 3.472 (3.48) | 3.464 (3.48) |
+| ssc_deviation | 0 to 5000 ppm | 216.8..4685 (212.8..4684) | 220.5..4683 (213.8..4683) | 212.4..4686 (215.6..4687) | 211.9..4688 (212..4688) | 212.2..4693 (216..4683) |
+| ssc_peak_reduction | >= 12 dB | 17.67 (17.67) | 17.63 (17.65) | 17.66 (17.67) | 17.65 (17.65) | 17.67 (17.66) |
+| lock | <= 100 ppm | 7.77 | 3.319 | 25.27 | 5.516 | 5.317 |
+| ref_spur | <= -35 dBc | -85.92 | -88.35 | -84.25 | -79.16 | -92.94 |
+| power | <= 40 mW | 2.805 |  |  |  |  |
+| step_peak | <= 20 % | 0.3163 (1.174) | 0.1875 |  |  |  |
+| step_settle | <= 20 % | 26.09 (6.78) | 11.76 |  |  |  |
+| frac_lock | <= 100 ppm | 15.79 |  |  |  |  |
 | logic | <= 0 | 0 |  |  |  |  |
 | mash_bit_exact | <= 0 | 0 |  |  |  |  |
-| r1_polarity | >= 0.5 MHz | 5.256 |  |  |  |  |
-| r11_samp_ns | >= 0.5 ns | 0 (0) | 0 (0) | 2.618 (2.644) | 1.748 (1.76) | 0 (0) |
-| r11_samp_clear | <= 0 ps | 0 (0) | 162 (210) | 0 (0) | 0 (0) | 106 (126) |
-| r12_zero_lsb | <= 1 LSB | 0.9485 | 1.464 | 1.053 | 1.789 | 1.968 |
+| r1_polarity | >= 0.5 MHz | 5.662 |  |  |  |  |
+| r11_samp_ns | >= 0.5 ns | 1.582 (1.596) | 2.3 (2.316) | 1.516 (1.53) | 1.014 (1.022) | 1.556 (1.566) |
+| r11_samp_clear | <= 0 ps | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| r12_zero_lsb | <= 1 LSB | 1.309 | 1.682 | 1.217 | 1.672 | 1.428 |
 
-Not built yet, and on `signoff/pending`: the duty bench, the step comparison, the OpenROAD flow
-of the logic, three of the four planted faults and the datasheet. The lock transient at tt
-(integer and fractional, the CDAC on and off): `doc/plots/lock.png` (benches/plot_lock.py from
-the same run); with the canceller the fractional loop's vtune ripple is 0.73 mV against
-9.29 mV at the CDAC's zero code (frac bench). The ring's bands at tt: `doc/plots/tuning_tt.png`
-(benches/plot_tuning.py).
+Not met, and on `signoff/pending` with the reason: cold start at ss_hot at ratio 26.4, the
+step comparison's settling at tt (and the step bench at ff_cold, which no whole run has
+completed), the CDAC's zero code (r12) at every corner. Not built yet: the duty bench, the
+OpenROAD flow of the logic, three of the four planted faults and the datasheet. The lock
+transient at tt (integer and fractional, the CDAC on and off): `doc/plots/lock.png`
+(benches/plot_lock.py from the loop and frac runs of the same whole run); with the canceller
+the fractional loop's vtune ripple is 0.79 mV against 8.84 mV at the CDAC's zero code (frac
+bench). The ring's bands at tt: `doc/plots/tuning_tt.png` (benches/plot_tuning.py).
 
 ## On a fresh machine
 
@@ -100,19 +109,25 @@ answer the design review (doc/design_review.rst).
 
 ## Simulation time (design review R10)
 
-The closed loop has 317 transistors. Minutes of each run in the last whole `signoff run`
-(wall time on 8 busy cores, from its run folders' file times; wire loads x1 / x2):
+The closed loop has 334 transistors. Minutes of each run in the whole `signoff run` of commit
+84b3f68 (wall time on 8 cores, from its run folders' file times by benches/runtimes.py; wire
+loads x1 / x2). From 55 minutes on, four more step runs shared the machine, and the run was
+stopped at about 95 minutes, so the x2 loop runs are cut short and the step runs at tt and ss_hot
+ended in the bench fault named above (the ff_cold step run was stopped with the whole run):
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| loop (0.7 us, 4 ps steps; 3 ps at ff) | 26 / 23 | 25 / 22 | 25 / 22 | 11 (stopped) / 31 | 33 / 30 |
-| frac (1 us and 0.45 us side by side) | 39 / 4 (stopped) | | | | |
-| model (fit of every block, then the model) | 9 / 10 | 9 / 10 | 9 / 10 | 15 / 10 | 10 / 10 |
-| osc | 4 / 6 | 4 / 6 | 4 / 6 | 12 / 6 | 4 / 6 |
-| samp_timing | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 |
-| cdac_charge | 2 | 2 | 2 | 2 | 2 |
-| polarity, logic | 1, 5 | | | | |
+| frac | 51 / 1 |  |  |  |  |
+| logic | 5 |  |  |  |  |
+| loop | 24 / 32 | 23 / 32 | 24 / 32 | 82 / 25 | 36 / 23 |
+| model | 10 / 14 | 10 / 13 | 10 / 13 | 15 / 16 | 10 / 15 |
+| osc | 5 / 7 | 5 / 7 | 5 / 6 | 14 / 6 | 5 / 6 |
+| step | 40 / 13 | 32 |  | 73 |  |
 
-The whole `.ci/run` took 73 minutes. Each closed-loop run starts near lock (band and vtune from
-the ring's measured curve, refined near the estimate), because a 0.7 us run already costs
-20-30 minutes of one core; larger steps than 4 ps stopped the tt run (doc/failures.md).
+The loop runs here are 0.7 us; the integer loop run is now 0.6 us. The step bench adds about
+40 minutes a corner at tt and ss_hot and more at ff_cold, where the loop decks need 3 ps steps
+and a tight charge tolerance. The signoff command starts every doubled-wire-load run after the
+x1 runs, so the ff_cold loop run with wire loads x2 ends the whole run. Each closed-loop run
+starts near lock (band and vtune from the ring's measured curve, refined near the estimate),
+because a 0.6 us run already costs 20-70 minutes of one core.
+

@@ -553,7 +553,7 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   and the record's last point, read back from the data file's printed digits, lay a hair
   before it, so the window check refused the record. Fix: the pairs are taken up to the
   record's own last point; the run has already been checked to reach t_stop.
-- **The whole run outgrew its time.** The same run was stopped after 96 minutes with the
+- **The whole run outgrew its time.** The same run was stopped after about 95 minutes with the
   doubled-wire-load loop runs still going. The ff_cold loop run alone took 82 minutes (3 ps
   steps and the 1e-18 C charge tolerance, on a machine carrying four more step runs), and the
   signoff command starts the doubled-wire-load runs only after every x1 run. The lock figures
