@@ -118,9 +118,9 @@ built yet are on ``signoff/pending`` under the key given here.
      - Rows ``r11_samp_ns`` and ``r11_samp_clear`` (benches/samp_timing.py: real PFD on win,
        fb - ref 0, 20 ps, 1 ns and 3 ns, every corner, wire loads x1 and x2, two mismatch
        seeds); the closed-loop benches fail a run in which node A does not reach vtune (the
-       sample guard). With the PFD's keepers and C-element reset, samp_timing gives samp at
-       tt (seeds 11 and 23 included) and ff_hot with no overlap; met at ss_cold and ff_cold.
-       ss_hot is rerun in the next whole run.
+       sample guard). With the PFD's keepers and C-element reset both rows are met at every
+       corner with wire loads x1 and x2 (samp 1.01 ns at ff_cold to 2.30 ns at ss_hot, no
+       overlap; ``signoff sim`` runs of samp_timing at commit b4f068e, doc/results.md).
    * - R12
      - Code 32 gave +7 / +0.5 / -7 LSB over node A's window at tt. The pump parks the loop up
        to 200 ps from the sampler's decision point, so ``early`` carries no gain information.
@@ -141,7 +141,10 @@ built yet are on ``signoff/pending`` under the key given here.
      - Rows ``bandwidth`` and ``peaking`` with the lock point's Kvco printed (bench
        ``model``). With C1 80 pF, ``signoff sim`` of the model bench gives 0.91-1.69 dB and
        2.59-6.89 MHz at ff_cold, 0.93-1.33 dB and 3.01-7.36 MHz at ff_hot, 0.91-1.30 dB and
-       2.99-6.96 MHz at tt. ss_hot and ss_cold have not been rerun with it.
+       2.99-6.96 MHz at tt. In the whole run of commit 84b3f68 (README) peaking is at most
+       1.70 dB and bandwidth 2.59-7.37 MHz at every corner. Cold start at ss_hot and ratio
+       26.4 then read 7.65 us (on signoff/pending); the same model with C1 at 50 pF has not
+       been rerun on that corner's new fit, so the cause is not yet assigned.
    * - R14
      - During band-search holds the PFD keeps up asserted, so node A sits 115-210 mV below
        vmid; the first division after release is 16 ring periods, which biases a 32-cycle
