@@ -13,6 +13,8 @@ export TMPDIR ?= /tmp
 .PHONY: all netlist tt test pytest rtl signoff speed plots behav model-example model-study clean
 
 TT_BENCHES := loop step frac model osc samp_timing cdac_charge polarity logic
+# the step bench runs outside the whole sign-off (benches/step.toml)
+CONFIG_step := benches/step.toml
 
 all: netlist schematic-png
 	@status=0; $(MAKE) --no-print-directory -k -j6 tt || status=$$?; \
@@ -31,7 +33,7 @@ tt: $(addprefix sim-,$(TT_BENCHES))
 sim-%: netlist
 	@mkdir -p build
 	@echo "[$$(date -u +%H:%M:%S)] $* started"
-	@signoff sim $(CONFIG) $* --corner tt > build/sim_$*.txt 2>&1; \
+	@signoff sim $(or $(CONFIG_$*),$(CONFIG)) $* --corner tt > build/sim_$*.txt 2>&1; \
 	echo "[$$(date -u +%H:%M:%S)] $* ended (signoff exit $$?)"; cat build/sim_$*.txt; \
 	if grep -q -E "not measured|exited with|^[Ee]rror|ERROR" build/sim_$*.txt; then \
 	  echo "$*: the bench could not run" >&2; exit 1; fi

@@ -77,8 +77,9 @@ doc/results.md. The bandwidth to ssc rows come from the phase-domain model fitte
 | r12_zero_lsb | <= 1 LSB | 1.309 | 1.682 | 1.217 | 1.672 | 1.428 |
 
 Not met, and on `signoff/pending` with the reason: cold start at ss_hot at ratio 26.4, the
-step comparison's settling at tt (and the step bench at ff_cold, which no whole run has
-completed), the CDAC's zero code (r12) at every corner. Not built yet: the duty bench, the
+step comparison's settling at tt, the CDAC's zero code (r12) at every corner. The step bench
+runs outside the whole sign-off (`signoff sim benches/step.toml step --corner CORNER`),
+because at ff_cold its run alone takes about 100 minutes; it has no figure at ff_cold yet. Not built yet: the duty bench, the
 OpenROAD flow of the logic, three of the four planted faults and the datasheet. The lock
 transient at tt (integer and fractional, the CDAC on and off): `doc/plots/lock.png`
 (benches/plot_lock.py from the loop and frac runs of the same whole run); with the canceller
@@ -124,9 +125,9 @@ ended in the bench fault named above (the ff_cold step run was stopped with the 
 | osc | 5 / 7 | 5 / 7 | 5 / 6 | 14 / 6 | 5 / 6 |
 | step | 40 / 13 | 32 |  | 73 |  |
 
-The loop runs here are 0.7 us; the integer loop run is now 0.6 us. The step bench adds about
-40 minutes a corner at tt and ss_hot and more at ff_cold, where the loop decks need 3 ps steps
-and a tight charge tolerance. The signoff command starts every doubled-wire-load run after the
+The loop runs here are 0.7 us; the integer loop run is now 0.6 us. The step bench took about
+40 minutes a corner at tt and ss_hot and needs about 100 at ff_cold, where the loop decks need
+3 ps steps and a tight charge tolerance, so it now runs outside the whole sign-off. The signoff command starts every doubled-wire-load run after the
 x1 runs, so the ff_cold loop run with wire loads x2 ends the whole run. Each closed-loop run
 starts near lock (band and vtune from the ring's measured curve, refined near the estimate),
 because a 0.6 us run already costs 20-70 minutes of one core.

@@ -561,3 +561,9 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   and 5.32 (ff_hot), with the reference spur at -79.2 dBc or below. Fix: the integer loop run
   is cut to 0.6 us, which leaves 0.1 us for the near-lock start to settle before the judged
   0.5 us.
+- **The step bench does not fit the whole run.** At ff_cold the step bench's transistor run
+  (0.97 us, 1e-18 C, 3 ps) went at about 4.6 s per simulated ns even on a quiet machine, so
+  with its 19 minutes of band pick and fit it needs about 100 minutes, past its 90-minute
+  limit, and the four step runs together with the two ff_cold loop runs would take the whole
+  run past CI's stop. The step bench now runs from its own configuration (benches/step.toml)
+  outside the whole sign-off, and its rows stay on signoff/pending with that reason.
