@@ -159,7 +159,7 @@ runs without noise, and the noise arrays in the bench's params.json hold zeros.
 The run after the step is 1.25 times the model's settling time plus 20 reference cycles.
 
 Results of `signoff sim signoff/sabspread.toml step --corner tt` (both wire loads) and
-`--corner ss_hot --at wl=1` with the bench of commit 8aba3e1 (run folders build/signoff/step_tt
+`--corner ss_hot --at wl=1` with the bench of commit 8aba3e1 and the 50 pF C1 (run folders build/signoff/step_tt
 and build/signoff/step_ss_hot):
 
 | corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | run |
@@ -167,6 +167,19 @@ and build/signoff/step_ss_hot):
 | tt | 10 | 95.1 / 95.7 ps | 432 / 424 ns | 0.57 | 1.85 | 937 ns, 43 min |
 | tt, wire loads x2 | 10 | 98.2 / 96.0 ps | 472 / 448 ns | 2.24 | 5.08 | 967 ns, 43 min |
 | ss_hot | 2 | 98.9 / 96.8 ps | 376 / 400 ns | 2.13 | 6.38 | 907 ns, 40 min |
+
+With the 80 pF C1 (review R13) and the bench of commit 411f35b (`signoff sim
+benches/step.toml step`, the step bench's own configuration, run beside other runs):
+
+| corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | run |
+|---|---|---|---|---|---|---|
+| tt | 10 | 95.4 / 95.7 ps | 368 / 464 ns | 0.32 | 26.1 | 987 ns, 43 min |
+| tt, wire loads x2 | 10 | 97.2 / 96.1 ps | 472 / 504 ns | 1.17 | 6.78 | 1037 ns, 44 min |
+| ss_hot | 2 | 97.0 / 96.8 ps | 272 / 304 ns | 0.19 | 11.8 | 787 ns, 37 min |
+
+At tt the model now settles 96 ns later than the transistors, so step_settle is missed there
+(signoff/pending). The zero of the larger C1 leaves a slower tail, and the 5 ps settling bound
+then falls where the two tails part. Not analysed further yet.
 
 At ff_cold (`--corner ff_cold --at wl=1`, commit 37fbf5f, which adds only the edge pairs'
 window check, build/signoff/step_ff_cold) the transistor run stopped with
