@@ -168,8 +168,8 @@ and build/signoff/step_ss_hot):
 | tt, wire loads x2 | 10 | 98.2 / 96.0 ps | 472 / 448 ns | 2.24 | 5.08 | 967 ns, 43 min |
 | ss_hot | 2 | 98.9 / 96.8 ps | 376 / 400 ns | 2.13 | 6.38 | 907 ns, 40 min |
 
-With the 80 pF C1 (review R13) and the bench of commit 411f35b (`signoff sim
-benches/step.toml step`, the step bench's own configuration, run beside other runs):
+With the 80 pF C1 (review R13), `signoff sim signoff/sabspread.toml step` of commit 411f35b
+(the bench has since moved to its own configuration, benches/step.toml), run beside other runs:
 
 | corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | run |
 |---|---|---|---|---|---|---|
