@@ -39,8 +39,8 @@ WINDOW = 0.5e-6                    # judged window at the end of the run
 T_LOOP = 0.6e-6
 SPUR_PERIODS = 40
 POWER_PERIODS = 60
-# Largest time step: 4 ps (83 a ring period), 3 ps at the ff corners; the ff_cold decks also
-# set a tighter charge tolerance (loopdeck.CHGTOL_COLD). With that tolerance the tt run went through
+# Largest time step: 4 ps (83 a ring period), 3 ps at ff_hot; the ff_cold decks keep 4 ps
+# with a tighter charge tolerance (loopdeck.CHGTOL_COLD). With 1e-18 C the tt run went through
 # at 6.6 ps (50 a ring period), but its lock error and reference spur moved materially against
 # the 4 ps run (doc/failures.md), so the step stays at 4 ps. The co-simulated frac runs keep
 # 4 ps, their largest step that has gone through.
@@ -135,7 +135,7 @@ def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=Non
             ref_source=None):
     """Write one closed-loop deck; returns what finish() needs."""
     if maxstep is None:
-        maxstep = MAXSTEP_FF if c.name.startswith("ff") else MAXSTEP
+        maxstep = MAXSTEP_FF if c.name == "ff_hot" else MAXSTEP
     ratio = N_INT_WORD + FRAC_WORD / 2 ** 24 if ratio_p is None else 16 + ratio_p
     f_target = ratio * F_REF
     # first reference edge where the divider's first edge is due after the reset falls

@@ -27,10 +27,10 @@ R_LOGIC = 5e3                      # static bits: about the on-resistance of a 2
 # above the whole charge of most nodes here (a few fF at 0.7 V), so the error control never
 # shortened a step on them and only the largest step held the divider's and retimer's clock
 # edges. At ff_cold the runs then stopped at a tap edge with "timestep too small"; 1e-16 C
-# still stopped the loop bench at 79 ns. The other corners run through with the default and
-# keep it, because the tighter tolerance costs about 1.6 times the time points and moves the
-# ring's frequency, whose curves that set the start are taken with the default (doc/failures.md).
-CHGTOL_COLD = 1e-18
+# still stopped the loop bench at 79 ns. 1e-17 C with 4 ps steps runs through and costs about
+# 0.7 of the time of 1e-18 C with 3 ps. The other corners run through with the default and
+# keep it, because the ring curves that set the start are taken with it (doc/failures.md).
+CHGTOL_COLD = 1e-17
 
 # Two kit inverters: the second drives 10-20 fF of line and the inputs behind it with edges
 # near 20 ps at tt (the reference's edge rate).

@@ -127,7 +127,7 @@ ended in the bench fault named above (the ff_cold step run was stopped with the 
 
 The loop runs here are 0.7 us; the integer loop run is now 0.6 us. The step bench took about
 40 minutes a corner at tt and ss_hot and needs about 100 at ff_cold, where the loop decks need
-3 ps steps and a tight charge tolerance, so it now runs outside the whole sign-off. The signoff command starts every doubled-wire-load run after the
+a tight charge tolerance, so it now runs outside the whole sign-off. The signoff command starts every doubled-wire-load run after the
 x1 runs, so the ff_cold loop run with wire loads x2 ends the whole run. Each closed-loop run
 starts near lock (band and vtune from the ring's measured curve, refined near the estimate),
 because a 0.6 us run already costs 20-70 minutes of one core.

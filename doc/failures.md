@@ -567,3 +567,11 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   limit, and the four step runs together with the two ff_cold loop runs would take the whole
   run past CI's stop. The step bench now runs from its own configuration (benches/step.toml)
   outside the whole sign-off, and its rows stay on signoff/pending with that reason.
+- **ff_cold decks made cheaper.** With 1e-18 C and 3 ps the ff_cold decks went at about 5 s
+  per simulated ns, and the ff_cold loop run with wire loads x2, which the signoff command
+  starts after every x1 run, ends the whole run. Short reruns of the ff_cold loop deck outside
+  CI with 1e-18 or 1e-17 C and 3 or 4 ps all ran, and 1e-17 C with 4 ps was the cheapest.
+  The loop bench at ff_cold with it (`signoff sim signoff/sabspread.toml loop --corner
+  ff_cold`, both wire loads side by side) ran its 0.6 us at about 3.1 s per simulated ns:
+  lock_ppm 9.36, ref_spur_dbc -80.5, power_mw 4.24. With wire loads x2: lock_ppm 1.35, ref_spur_dbc -76.9, power_mw 4.26. The ff_cold
+  decks now use 1e-17 C and 4 ps.
