@@ -42,11 +42,9 @@ POWER_PERIODS = 60
 # Largest time step: 4 ps (83 a ring period), 3 ps at ff_hot; the ff_cold decks keep 4 ps
 # with a tighter charge tolerance (loopdeck.CHGTOL_COLD). With 1e-18 C the tt run went through
 # at 6.6 ps (50 a ring period), but its lock error and reference spur moved materially against
-# the 4 ps run (doc/failures.md), so the step stays at 4 ps. The co-simulated frac runs keep
-# 4 ps, their largest step that has gone through.
+# the 4 ps run (doc/failures.md), so the step stays at 4 ps, also in the co-simulated frac runs.
 MAXSTEP = "4p"
 MAXSTEP_FF = "3p"
-MAXSTEP_FRAC = "4p"
 KICK = ["Ikickp 0 xloop.ringp PWL(0 0 5p 1m 15p 1m 20p 0)",
         "Ikickn xloop.ringn 0 PWL(0 0 5p 1m 15p 1m 20p 0)"]
 GUARD_FLOOR = 3e-3                 # sample guard: least node A - vtune distance allowed
@@ -306,11 +304,10 @@ def run(mode):
         for k in range(6):
             xoff += loopdeck.static(f"d{k}", ((32 >> k) & 1) * c.vdd)
             xoff.append(f"Cx{k} dx{k} 0 {{20f*cfac*wl}}")
-        step = MAXSTEP_FF if c.name.startswith("ff") else MAXSTEP_FRAC
         jobs = [prepare(c, "frac", band=band, vt0=vt, ratio_p=None, d=None, extra=xfrac,
-                        t_stop=1.0e-6, maxstep=step),
+                        t_stop=1.0e-6),
                 prepare(c, "frac_off", band=band, vt0=vt, ratio_p=None, d=None, extra=xoff,
-                        t_stop=T_OFF, maxstep=step)]
+                        t_stop=T_OFF)]
         (w, ft), (w2, ft2) = two_runs(c, jobs)
         save_trace(c, w, "frac")
         save_trace(c, w2, "frac_off")
