@@ -158,6 +158,9 @@ class Lms:
     SHIFT_MAX = 5
     REVERSALS = 2               # block-sum reversals a halving
     FAIL_UPDATES = 1024
+    SETTLE_WINDOWS = 16         # offset windows a settling test
+    SETTLE_STEPS = 2            # most trim movement over them for a settled trim
+    HOLD_LIMIT = 1024           # running cycles after which the gain runs regardless
 
     def __init__(self, regs):
         self.regs = regs
@@ -165,8 +168,6 @@ class Lms:
         self.acc_max = ((G_MAX + 1) << self.FRACTION) - 1
         self.trim = 0
         self.trim_max = (1 << (regs.trim_bits - 1)) - 1
-        self.window_sum = 0
-        self.window_count = 0
         self.shift = 0
         self.block_sum = 0
         self.block_count = 0
@@ -176,6 +177,16 @@ class Lms:
         self.rail_updates = 0
         self.cal_fail = False
         self.updates = 0
+        self.restart()
+
+    def restart(self):
+        """Out of lock: the offset loop's window and the calibration order start afresh."""
+        self.window_sum = 0
+        self.window_count = 0
+        self.trim_settled = False
+        self.trim_mark = self.trim
+        self.windows = 0
+        self.held = 0
 
     @property
     def g(self):
@@ -187,7 +198,10 @@ class Lms:
 
     def update(self, early, small, regressor):
         e = 1 if early else -1
-        if small:
+        # The gain holds until the trim has settled, HOLD_LIMIT cycles at most: while the trim
+        # ramps, a static offset makes early one-sided and the gain would walk toward a rail.
+        self.held = min(self.held + 1, self.HOLD_LIMIT)
+        if small and (self.trim_settled or self.held == self.HOLD_LIMIT):
             step = e * regressor
             self.acc = min(max(self.acc + (self.regs.mu >> self.shift) * step, 0), self.acc_max)
             self.updates += 1
@@ -206,8 +220,18 @@ class Lms:
                 self.trim = max(self.trim - 1, -self.trim_max - 1)
             elif self.window_sum < -self.regs.offset_limit:
                 self.trim = min(self.trim + 1, self.trim_max)
+            self._settle()
             self.window_sum = 0
             self.window_count = 0
+
+    def _settle(self):
+        """The trim has settled once it moved at most SETTLE_STEPS over SETTLE_WINDOWS windows."""
+        self.windows += 1
+        if self.windows % self.SETTLE_WINDOWS:
+            return
+        if abs(self.trim - self.trim_mark) <= self.SETTLE_STEPS:
+            self.trim_settled = True
+        self.trim_mark = self.trim
 
     def _gear(self, step):
         """Two reversals of the block sum halve the step; two blocks of one sign double it."""
@@ -357,6 +381,7 @@ class Logic:
                     self.modulator.start_spread()
                     self.spread_on = True
             elif self.state == "locked" and self.lock.lost:
+                self.lms.restart()
                 self._start_search()
             if len(self.fb_times) > 4096:
                 del self.fb_times[:2048]

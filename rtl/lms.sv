@@ -47,12 +47,17 @@ module lms (
     logic signed [13:0] acc_sum;
     logic [11:0]        acc_next;
     logic [11:0]        rail_count;
+    logic               gain_update, trim_settled;
+    logic [9:0]         hold_count;
 
-    assign g        = acc[11:2];
-    assign gain     = acc[11:6];
-    assign update   = run && small_n;
-    assign up       = update && (sum_2 != 2'sd0) && (early != sum_2[1]);
-    assign down     = update && (sum_2 != 2'sd0) && (early == sum_2[1]);
+    // The gain holds until the trim has settled, 1024 running cycles at most: while the trim
+    // ramps, early is one-sided and the gain would walk toward a rail.
+    assign g           = acc[11:2];
+    assign gain        = acc[11:6];
+    assign update      = run && small_n;
+    assign gain_update = update && (trim_settled || hold_count == 10'd1023);
+    assign up          = gain_update && (sum_2 != 2'sd0) && (early != sum_2[1]);
+    assign down        = gain_update && (sum_2 != 2'sd0) && (early == sum_2[1]);
     assign step     = {mu, 3'd0} >> shift;
     assign acc_sum  = $signed({2'b00, acc}) + (up ? $signed({7'd0, step}) : 14'sd0)
                                             - (down ? $signed({7'd0, step}) : 14'sd0);
@@ -67,7 +72,7 @@ module lms (
         end else if (load) begin
             acc        <= {g_preset, 2'b00};
             rail_count <= '0;
-        end else if (update) begin
+        end else if (gain_update) begin
             acc <= acc_next;
             if (acc_next[11:6] == 6'd0 || acc_next[11:6] == 6'd63) begin
                 if (rail_count == RAIL_LAST)
@@ -87,7 +92,7 @@ module lms (
     logic              block_end, last_valid, last_negative, reversed, same_seen;
 
     assign block_next = block_sum + (up ? 7'sd1 : 7'sd0) - (down ? 7'sd1 : 7'sd0);
-    assign block_end  = update && (block_count == 5'd31) && (block_next != 7'sd0);
+    assign block_end  = gain_update && (block_count == 5'd31) && (block_next != 7'sd0);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -102,7 +107,7 @@ module lms (
             block_count <= '0;
             block_sum   <= '0;
             shift       <= '0;
-        end else if (update) begin
+        end else if (gain_update) begin
             block_count <= block_count + 5'd1;
             block_sum   <= (block_count == 5'd31) ? 7'sd0 : block_next;
             if (block_end) begin
@@ -127,8 +132,17 @@ module lms (
     // Summed over gated cycles only: elsewhere fb - ref is the residue.
     logic [1:0]        window;
     logic signed [3:0] score, score_next;
+    logic signed [5:0] trim_next;
 
     assign score_next = score + (early ? 4'sd1 : -4'sd1);
+
+    always_comb begin
+        trim_next = bb_trim;
+        if (score_next > 4'sd2 && bb_trim != -6'sd32)
+            trim_next = bb_trim - 6'sd1;
+        else if (score_next < -4'sd2 && bb_trim != 6'sd31)
+            trim_next = bb_trim + 6'sd1;
+    end
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -141,13 +155,43 @@ module lms (
         end else if (update) begin
             window <= window + 2'd1;
             if (window == 2'd3) begin
-                score <= '0;
-                if (score_next > 4'sd2 && bb_trim != -6'sd32)
-                    bb_trim <= bb_trim - 6'sd1;
-                else if (score_next < -4'sd2 && bb_trim != 6'sd31)
-                    bb_trim <= bb_trim + 6'sd1;
+                score   <= '0;
+                bb_trim <= trim_next;
             end else begin
                 score <= score_next;
+            end
+        end
+    end
+
+    // TRIM SETTLING
+    // Settled once the trim has moved at most two steps over 16 offset windows.
+    logic [3:0]        settle_count;
+    logic signed [5:0] trim_mark;
+    logic signed [6:0] trim_moved;
+
+    assign trim_moved = $signed({trim_next[5], trim_next}) - $signed({trim_mark[5], trim_mark});
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            settle_count <= '0;
+            trim_mark    <= '0;
+            trim_settled <= 1'b0;
+            hold_count   <= '0;
+        end else if (!run) begin
+            settle_count <= '0;
+            trim_mark    <= bb_trim;
+            trim_settled <= 1'b0;
+            hold_count   <= '0;
+        end else begin
+            if (hold_count != 10'd1023)
+                hold_count <= hold_count + 10'd1;
+            if (update && window == 2'd3) begin
+                settle_count <= settle_count + 4'd1;
+                if (settle_count == 4'd15) begin
+                    trim_mark <= trim_next;
+                    if (trim_moved >= -7'sd2 && trim_moved <= 7'sd2)
+                        trim_settled <= 1'b1;
+                end
             end
         end
     end

@@ -30,13 +30,40 @@ class Reference:
         self.reversed = False
         self.same_seen = False
         self.shift = 0
+        self.settled = False
+        self.settle_count = 0
+        self.trim_mark = 0
+        self.held = 0
 
     @property
     def g(self):
         return self.acc >> 2
 
     def clock(self, load, run, preset, mu, early, small, rsum):
-        update = bool(run and self.small_n)
+        window_end = bool(run and self.small_n) and self.window == 3
+        trim_before = self.trim
+        settled = self.settled or self.held == 1023
+        moved = self._clock(load, run, preset, mu, early, small, rsum, settled)
+
+        # trim settling: at most two steps over 16 offset windows
+        if not run:
+            self.settle_count = 0
+            self.trim_mark = trim_before
+            self.settled = False
+            self.held = 0
+        else:
+            self.held = min(self.held + 1, 1023)
+            if window_end:
+                if self.settle_count == 15:
+                    if abs(self.trim - self.trim_mark) <= 2:
+                        self.settled = True
+                    self.trim_mark = self.trim
+                self.settle_count = (self.settle_count + 1) & 15
+        return moved
+
+    def _clock(self, load, run, preset, mu, early, small, rsum, settled):
+        offset_update = bool(run and self.small_n)
+        update = offset_update and settled
         negative = self.sum_2 < 0
         up = update and self.sum_2 != 0 and (bool(early) != negative)
         down = update and self.sum_2 != 0 and (bool(early) == negative)
@@ -91,7 +118,7 @@ class Reference:
         if not run:
             self.window = 0
             self.score = 0
-        elif update:
+        elif offset_update:
             score = self.score + (1 if early else -1)
             if self.window == 3:
                 self.score = 0
@@ -189,9 +216,18 @@ async def lms_gating(dut):
     # gain pushed onto the top rail on every cycle: cal_fail after 1024 rail updates exactly
     for _ in range(4):
         await cycle(1, 0, 1000, 8, 1, 1, 1, "rail load")
+    # early on every cycle also walks the trim down to its rail first: the gain holds until the
+    # trim has stood still for 16 windows
     fail_at = None
-    for n in range(1200):
+    first_gain_move = None
+    trim_at_rail = None
+    g_start = int(dut.g.value)
+    for n in range(1800):
         await cycle(0, 1, 1000, 8, 1, 1, 1, "rail")
+        if trim_at_rail is None and dut.bb_trim.value.to_signed() == -32:
+            trim_at_rail = n
+        if first_gain_move is None and int(dut.g.value) != g_start:
+            first_gain_move = n
         if fail_at is None and int(dut.cal_fail.value):
             fail_at = n
     # a reload does not clear cal_fail
@@ -205,6 +241,10 @@ async def lms_gating(dut):
                  f"{counts['moves']} moves on {counts['gated']} flagged cycles")
     checks.check("trim_walk", trim_steps == 4, f"bb_trim fell {trim_steps} steps in 4 windows "
                  "of gated early = 1")
+    checks.check("order", trim_at_rail is not None and first_gain_move is not None
+                 and first_gain_move > trim_at_rail,
+                 f"trim at its rail on cycle {trim_at_rail}, first gain move on cycle "
+                 f"{first_gain_move}")
     checks.check("cal_fail_count", fail_at is not None and ref.rail_at_fail == 1024,
                  f"cal_fail rose on rail cycle {fail_at}, after {ref.rail_at_fail} rail updates")
     checks.check("cal_fail_sticky", int(dut.cal_fail.value) == 1, "kept through a reload")
