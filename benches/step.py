@@ -27,7 +27,7 @@ T_PRE = 0.24e-6                    # the step lands after this; the loop bench's
 QUIET_CYCLES = 10                  # cycles before the step that must already be settled
 MARGIN = 1.25                      # record after the step: the model's settling times this,
 HOLD_CYCLES = 20                   # then this many cycles for step_response's end checks
-COST_S_PER_NS = 1.9                # closed loop, 4 ps steps, one core
+COST_S_PER_NS = 2.5                # closed loop, 4 ps steps, one core (step run at tt)
 LOCAL_V = 0.015                    # ring points either side of the lock point for the fit
 
 
@@ -129,40 +129,62 @@ def fit_for_step(c, band, vt):
 # TRANSISTOR STEP
 
 def transistor_step(c, band, vt, t_after):
+    """The transistor loop's response to the step, as e[n] of a stepped run less e[n] of an
+    unstepped twin.
+
+    The loop starts near lock, and the integrating capacitor's start error decays with R1 C1
+    (about 0.34 us at tt), so at the step the phase still carries a slow start transient of a
+    few ps, close to the settling band. Both runs carry the same transient, so their difference
+    is the step's own response; the ten cycles before the step give its static offset."""
     k_step = math.ceil((T_PRE - closedloop.T_RST) / T_REF)
     f_target = 24 * closedloop.F_REF
     t_ref0 = closedloop.T_RST + closedloop.FIRST_EDGE_PERIODS / f_target
     t_source = t_ref0 + k_step * T_REF + STEP
     t_stop = t_source + t_after
-    ref = stepped_reference(c.vdd, t_ref0, t_stop + T_REF, k_step, STEP)
-    print(f"step: transistor run {1e6 * t_stop:.3f} us, about "
-          f"{COST_S_PER_NS * t_stop * 1e9 / 60:.0f} minutes of one core", file=sys.stderr,
+    print(f"step: two transistor runs of {1e6 * t_stop:.3f} us side by side, about "
+          f"{COST_S_PER_NS * t_stop * 1e9 / 60:.0f} minutes of two cores", file=sys.stderr,
           flush=True)
-    w, _ = closedloop.one_run(c, "step", band=band, vt0=vt, ratio_p=8, d=32, extra=(),
-                              t_stop=t_stop, ref_source=ref)
-    for name, values in w.items():
-        if not np.all(np.isfinite(values)):
-            raise BenchError(f"step: {name} holds a NaN")
+    jobs = [closedloop.prepare(c, name, band=band, vt0=vt, ratio_p=8, d=32, extra=(),
+                               t_stop=t_stop,
+                               ref_source=stepped_reference(c.vdd, t_ref0, t_stop + T_REF,
+                                                            k_step, step))
+            for name, step in (("step", STEP), ("step_base", 0.0))]
+    runs = closedloop.two_runs(c, jobs)
 
-    # the R11 guard before and after the step
-    closedloop.sample_guard(c, w, t_source - 20 * T_REF, t_source, "step (before)")
-    closedloop.sample_guard(c, w, t_source, t_stop, "step (after)")
+    pairs = []
+    for (w, _), name in zip(runs, ("step", "step_base")):
+        for signal, values in w.items():
+            if not np.all(np.isfinite(values)):
+                raise BenchError(f"{name}: {signal} holds a NaN")
+        # the R11 guard before and after the step
+        closedloop.sample_guard(c, w, t_source - 20 * T_REF, t_source, f"{name} (before)")
+        closedloop.sample_guard(c, w, t_source, t_stop, f"{name} (after)")
+        # The record's last point is t_stop only to the printed digits of the data file
+        # (one_run has checked that the run reached it), so the pairs are taken up to that point.
+        t_end = min(t_stop, float(w["time"][-1]))
+        pairs.append(edge_errors(w["time"], w["v(ref)"], w["v(fb)"], c.vdd / 2,
+                                 t_source - 30 * T_REF, t_end))
+    (t_ref, e_step), (t_base, e_base) = pairs
+    n = min(t_ref.size, t_base.size)
+    if n < t_ref.size - 1 or abs(t_ref[n - 1] - t_base[n - 1] - STEP) > T_REF / 4:
+        raise BenchError("step: the stepped and unstepped runs do not pair cycle by cycle")
+    t_ref, e_step, e_base = t_ref[:n], e_step[:n], e_base[:n]
 
-    # The record's last point is t_stop only to the printed digits of the data file (one_run
-    # has checked that the run reached it), so the pairs are taken up to that point.
-    t_end = min(t_stop, float(w["time"][-1]))
-    t_ref, e = edge_errors(w["time"], w["v(ref)"], w["v(fb)"], c.vdd / 2,
-                           t_source - 30 * T_REF, t_end)
     landed = t_ref[t_ref >= t_source]
     if landed.size == 0:
         raise BenchError("step: no reference edge after the step")
     t_step = float(landed[0])
-    quiet = e[t_ref < t_step - T_REF / 2][-QUIET_CYCLES:]
+    before = t_ref < t_step - T_REF / 2
+    quiet = e_step[before][-QUIET_CYCLES:]
     if quiet.size < QUIET_CYCLES or np.ptp(quiet) > TOL:
         raise BenchError(f"step: the loop has not settled before the step (fb - ref moves "
                          f"{1e12 * np.ptp(quiet):.1f} ps over {quiet.size} cycles)")
-    np.savetxt(c.dir / "step_cycles.csv", np.column_stack([t_ref, e]), delimiter=",",
-               header="t_ref_s,fb_minus_ref_s", comments="")
+    if np.ptp(e_step[before] - e_base[before]) > 0.1 * TOL:
+        raise BenchError("step: the two runs differ before the step")
+    e = e_step - e_base + np.mean(e_step[before][-QUIET_CYCLES:])
+    np.savetxt(c.dir / "step_cycles.csv", np.column_stack([t_ref, e, e_step, e_base]),
+               delimiter=",", header="t_ref_s,response_s,fb_minus_ref_s,unstepped_s", comments="")
+    w = runs[0][0]
     vtune = float(np.interp(t_step, w["time"], w["v(xloop.vtune)"]))
     return t_ref, e, t_step, vtune, t_stop
 
