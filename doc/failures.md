@@ -575,3 +575,28 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   ff_cold`, both wire loads side by side) ran its 0.6 us at about 3.1 s per simulated ns:
   lock_ppm 9.36, ref_spur_dbc -80.5, power_mw 4.24. With wire loads x2: lock_ppm 1.35, ref_spur_dbc -76.9, power_mw 4.26. The ff_cold
   decks now use 1e-17 C and 4 ps.
+
+## Cold start at ss_hot and the step comparison
+
+- **Gain walked to a rail during the trim ramp.** The model bench of the whole run of commit
+  84b3f68 gave a cold start of 7.65 us at ss_hot and ratio 26.4. Traced in the model on the
+  ss_hot parameters of a `signoff sim` model run: the loop was declared locked at 2.89 us and
+  the frequency was inside 100 ppm by 4.1 us, but the sampler trim was still ramping toward
+  its ss_hot value (about -20 steps), so e was one-sided and the gain word went from 16 to
+  63 and back over the next 6 us, which pushed 32-cycle means past 100 ppm until 7.65 us.
+  With the gain frozen the same start settles at 4.21 us. Fix: the gain holds until the trim
+  has moved at most two steps over 16 offset windows, or for 1024 running cycles at most
+  (rtl/lms.sv, model/logic.py). The model then gives 4.21 us at ss_hot and 3.13-3.14 us on the
+  tt example parameters at 20.0, 24.0 and 26.4. Two checks became listed misses: the logic
+  bench's lms_from_high (word 20 against 16.1 +- 2 after 200 us) and cal_fail (the flag had
+  risen only because the untrimmed offset drove the gain onto its rail), and one pytest case
+  of the LMS from the rails (RC x1.2 from word 0 ends at 18 against 15). The LMS word wanders
+  two to three words after it starts, which is already on signoff/pending (`lms`).
+- **Step comparison read a start transient.** The step bench's tt run of commit a32a893 gave
+  a transistor settling of 368 ns against the model's 464 ns (26.1 %). Its e[n] after the step
+  still sat 6.7 ps above the pre-step value 90 cycles later while the model's was at 2.3 ps,
+  and vtune was still creeping 0.4 mV in the 0.24 us before the step: the near-lock start
+  leaves C1 a fraction of a millivolt off, which decays with R1 C1 (0.34 us), so the step rode
+  on the tail of the start and the record's last ten cycles were not the final value. Fix: the
+  bench runs an unstepped twin beside the stepped run and takes the difference, which is the
+  step's own response (benches/step.py).

@@ -99,7 +99,11 @@ the sign of a 32-update block sum raise it, two blocks of one sign lower it.
 
 The sampler offset loop runs on gated cycles only, where fb - ref is the loop's phase and not the
 residue. It sums e over windows of four gated decisions and steps `bb_trim` (6-bit signed, 1 ps a
-step, saturating) down when the sum exceeds +2 and up when it is below -2. `cal_fail` is set
+step, saturating) down when the sum exceeds +2 and up when it is below -2. The gain holds until
+the trim has settled, that is until the trim has moved at most two steps over 16 windows, or for
+1024 running cycles at most; both restart when `run` falls. While the trim ramps through a large
+sampler offset (about 20 steps at ss_hot), e is one-sided and the gain would otherwise walk to a
+rail before the trim arrives. `cal_fail` is set
 when the gain word has been at 0 or 63 for 1024 consecutive updates and is cleared only by
 reset (a word, not G itself: the gear keeps stepping G near a rail).
 
@@ -202,11 +206,14 @@ From `bash benches/logic.sh` on the example tt parameters; both simulators give 
 | check | result |
 |---|---|
 | lint, Yosys, MASH bench, reset bench | pass; mash_mismatches = 0; 12757 reset samples, none unknown |
-| block tests | pass: no gain move without a residue flag; the trim walks four steps in four windows of gated early decisions; cal_fail after exactly 1024 rail updates and kept; lock on edge 96; 9998 triangle words equal to the model's |
-| cold starts, search_sweep, lock_loss | pass |
-| lms_from_high | pass |
-| cal_fail | pass: cal_fail set with the gain word at 63 |
-| lms_from_low | listed miss (tb/listed_misses.txt): from word 0 the gain reaches word 12 in 200 us against an ideal 16.1 |
+| block tests | pass: no gain move without a residue flag; the trim walks four steps in four windows of gated early decisions; with early held high the trim reaches its rail before the gain first moves; cal_fail after exactly 1024 rail updates and kept; lock on edge 96; 9998 triangle words equal to the model's |
+| cold starts, search_sweep, lock_loss, lms_from_low | pass |
+| lms_from_high | listed miss (tb/listed_misses.txt): the word ends at 20 after 200 us against an ideal 16.1 and a tolerance of 2 |
+| cal_fail | listed miss: the gain word ends at 63 but does not stay there for 1024 consecutive updates within 320 us, so cal_fail stays low |
 
-failures = 0 and listed_misses = 2 (the one case in each simulator). The whole bench takes about
-3 minutes of one core.
+failures = 0 and listed_misses = 4 (the two cases in each simulator), from `signoff sim
+signoff/sabspread.toml logic --corner tt` of commit abbcabd. The `cal_fail` case passed before the gain
+waited for the trim only because the untrimmed 6 ps offset drove the gain onto the rail; with a
+CDAC of almost no gain range there is no gradient, and the word wanders (4 to 63 in the model).
+A failure flag that does not rely on a rail is still to be designed (`lms` on signoff/pending).
+The whole bench takes about 7 minutes of one core.
