@@ -22,7 +22,7 @@ xd1 clk mo2 p0 rst mo1 o1 vdd 0 div23_tspc
 xd2 o1 mo3 p1 rst mo2 o2 vdd 0 div23
 xd3 o2 mo4 p2 rst mo3 o3 vdd 0 div23
 xd4 o3 vdd p3 rst mo4 o4 vdd 0 div23
-xrt mo1 clk sel fb vdd 0 retime
+xrt mo1 clk sel fb cap vdd 0 retime
 Cclk clk 0 {{2f*cfac*wl}}
 Co1 o1 0 {{1f*cfac*wl}}
 Co2 o2 0 {{1f*cfac*wl}}
@@ -49,7 +49,7 @@ xd1 tap mo2 p0 rst mo1 o1 vdd 0 div23_tspc
 xd2 o1 mo3 p0 rst mo2 o2 vdd 0 div23
 xd3 o2 mo4 p0 rst mo3 o3 vdd 0 div23
 xd4 o3 vdd p0 rst mo4 o4 vdd 0 div23
-xrt mo1 tap sel fb vdd 0 retime
+xrt mo1 tap sel fb cap vdd 0 retime
 Co1 o1 0 {1f*cfac*wl}
 Cm1 mo1 0 {1f*cfac*wl}
 Cm2 mo2 0 {1f*cfac*wl}

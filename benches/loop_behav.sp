@@ -68,7 +68,7 @@ Vg4 g4 0 {vdd}
 Vg5 g5 0 0
 
 xloop ref en pump_en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5
-+ fb early outp outn vdd vss sabspread
++ fb early cap outp outn vdd vss sabspread
 
 * initial state of the loop filter (pull-in cases; none in the preset case)
 * @case-ic

@@ -75,6 +75,8 @@ N 400 630 460 630 {lab=mo4}
 N 1020 210 1060 210 {lab=fb}
 N 1060 210 1100 210 {lab=fb}
 N 1060 210 1060 980 {lab=fb}
+N 1020 250 1080 250 {lab=cap}
+N 1080 250 1100 250 {lab=cap}
 N 900 980 1060 980 {lab=fb}
 N -1260 980 900 980 {lab=fb}
 N -1260 310 -1260 980 {lab=fb}
@@ -141,6 +143,7 @@ C {devices/ipin.sym} 100 1320 0 0 {name=p25 lab=g4}
 C {devices/ipin.sym} 300 1320 0 0 {name=p26 lab=g5}
 C {devices/opin.sym} 1100 210 0 0 {name=p27 lab=fb}
 C {devices/opin.sym} -1700 290 0 1 {name=p28 lab=early}
+C {devices/opin.sym} 1100 250 0 0 {name=p34 lab=cap}
 C {devices/opin.sym} 1100 -160 0 0 {name=p29 lab=outp}
 C {devices/opin.sym} 1100 -20 0 0 {name=p30 lab=outn}
 C {devices/iopin.sym} -1700 -240 0 0 {name=p31 lab=vdd}
@@ -248,6 +251,8 @@ C {devices/capa.sym} -1480 -10 0 0 {name=Cw_ref m=1 value="\{10f*cfac*wl\}"}
 C {devices/lab_pin.sym} -1480 20 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -1660 320 0 0 {name=Cw_early m=1 value="\{20f*cfac*wl\}"}
 C {devices/lab_pin.sym} -1660 350 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1080 280 0 0 {name=Cw_cap m=1 value="\{20f*cfac*wl\}"}
+C {devices/lab_pin.sym} 1080 310 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -900 290 0 1 {name=Cw_win m=1 value="\{1f*cfac*wl\}"}
 C {devices/lab_pin.sym} -900 320 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -420 -70 2 0 {name=Cw_a m=1 value="\{10f*cfac*wl\}"}

@@ -500,7 +500,7 @@ def divider_timing(run, ratio=24):
         "xd2 o1 mo3 p1 rst mo2 o2 vdd 0 div23",
         "xd3 o2 mo4 p2 rst mo3 o3 vdd 0 div23",
         "xd4 o3 vdd p3 rst mo4 o4 vdd 0 div23",
-        "xrt mo1 tap sel fb vdd 0 retime",
+        "xrt mo1 tap sel fb cap vdd 0 retime",
         "Ctap tap 0 {2f*cfac*wl}", "Cfbw fb 0 {4f*cfac*wl}", "Cfbg fb 0 {3f*cfac}"]
     lines += [f"C{n} {n} 0 {{1f*cfac*wl}}" for n in ("o1", "o2", "o3", "mo1", "mo2", "mo3", "mo4")]
     lines += [f"Cp{k} p{k} 0 {{20f*cfac*wl}}" for k in range(4)]

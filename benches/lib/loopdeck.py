@@ -19,7 +19,7 @@ LOOP_NETLIST = ROOT / "build" / "netlist" / "sabspread.spice"
 F_REF = 125e6
 T_REF = 1.0 / F_REF
 PORTS = ("ref en pump_en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 "
-         "g0 g1 g2 g3 g4 g5 fb early outp outn vdd vss").split()
+         "g0 g1 g2 g3 g4 g5 fb early cap outp outn vdd vss").split()
 
 
 R_LOGIC = 5e3                      # static bits: about the on-resistance of a 2-fin kit inverter

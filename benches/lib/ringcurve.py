@@ -124,7 +124,7 @@ def _load_lines(load, netlist):
         "Nld_cp iref_cp iref_cp vdd vdd pmos_lvt nfin=2",
         "Nld_dac iref_dac iref_dac vdd vdd pmos_lvt nfin=2",
         "Xd1 tap vdd 0 0 mo1 o1 vdd 0 div23_tspc",
-        "Xrt mo1 tap 0 fb vdd 0 retime",
+        "Xrt mo1 tap 0 fb cap vdd 0 retime",
         "Cw_fb fb 0 {4f*cfac*wl}",
         "Cw_mo1 mo1 0 {1f*cfac*wl}",
         "Cw_o1 o1 0 {1f*cfac*wl}",
