@@ -237,6 +237,9 @@ class Lms:
 # SEQUENCER AND BAND SEARCH
 
 BIAS_CYCLES = 25
+EDGE_FIRST = 4          # edge check: first read of cap, in cycles after the bias
+EDGE_LAST = 11          # 8 agreeing reads choose the edge
+EDGE_TRIES = 3          # windows after the first before sel_fail
 HOLD_CYCLES = 4
 COUNT_CYCLES = 32
 SPARE_CYCLES = 4
@@ -259,6 +262,13 @@ class Logic:
         self.locked_at = None
         self.spread_on = False
         self.pair_log = None            # list of (ref time, fb - ref, residue) when set
+        self.sel = 1                    # retimer edge, 1 = falling
+        self.sel_fail = False
+        self.cap_log = []               # plant.cap at each ref edge
+        self.edge_count = 0
+        self.edge_tries = 0
+        self.edge_first = 0
+        self.edge_done = False
 
         plant.bias_en = True
         plant.preset = True
@@ -344,8 +354,14 @@ class Logic:
         self.cycle += 1
 
         if self.state == "bias":
+            # cap passes two flops, so the read at this edge is the value of two edges back
+            self.cap_log.append(plant.cap)
             if self.cycle >= BIAS_CYCLES:
-                self._start_search()
+                if self.edge_done:
+                    self._start_search()
+                else:
+                    plant.div_hold = False
+                    self._edge_check(self.cap_log[-3])
         elif self.state == "search":
             self._search_step()
         elif self.state in ("lock", "locked"):
@@ -361,6 +377,25 @@ class Logic:
             if len(self.fb_times) > 4096:
                 del self.fb_times[:2048]
                 self.fb_dropped += 2048
+
+    # RETIMER EDGE
+
+    def _edge_check(self, read):
+        """One reference cycle of the edge check: 8 agreeing reads of cap set sel; a window that
+        disagrees starts again, and after the last one sel stays 1 and sel_fail is set."""
+        count = self.edge_count
+        self.edge_count += 1
+        if count == EDGE_FIRST:
+            self.edge_first = read
+        if count > EDGE_FIRST and read != self.edge_first:
+            self.edge_count = EDGE_FIRST
+            if self.edge_tries == EDGE_TRIES:
+                self.sel_fail = True
+                self.edge_done = True
+            self.edge_tries += 1
+        elif count == EDGE_LAST:
+            self.sel = self.edge_first
+            self.edge_done = True
 
     # BAND SEARCH
 

@@ -8,6 +8,11 @@ INF = math.inf
 SAMPLE_DELAY = 50e-12   # samp one-shot after the later pulse ends
 TRIM_STEP = 1e-12       # sampler threshold per bb_trim step
 
+# RETIMER CAPTURE (retime_margin at tt)
+CHAIN_DELAY = 23.4e-12     # rising tap edge to modout's rising edge
+CAPTURE_DELAY = 80e-12     # cap flips where modout rises this long after either tap edge
+CAPTURE_APERTURE = 2e-12   # closer than this to a flip, cap is decided at random
+
 
 RESET_BAND = 16                  # seq's band out of reset, held while the bias starts
 
@@ -37,6 +42,7 @@ class Plant:
         self.bb_trim = 0
         self.ref_delay = 0.0       # extra reference delay (s): the phase-step input
         self.freq_scale = 1.0      # ring frequency multiplier: a frequency disturbance
+        self.chain_delay = CHAIN_DELAY
         self.ring_jitter = 0.0     # rms ring timing noise added per reference period (s)
 
         # STATE
@@ -54,6 +60,8 @@ class Plant:
         self.modulus = 16
         self.fb_at = INF           # retimed fb edge pending
         self.fb_count = 0
+        self.cap = 0               # the capture flop powers up either way
+        self.cap_rng = np.random.default_rng(seed + 1)
 
         self.up = False
         self.dn = False
@@ -174,6 +182,16 @@ class Plant:
 
     # EDGE HANDLERS
 
+    def _capture(self):
+        """cap at a modout edge: 1 (take the falling edge) when modout rises less than
+        CAPTURE_DELAY after a rising tap edge or more than that after a falling one."""
+        period = 1.0 / self.freq()
+        x = self.chain_delay % period
+        flips = (CAPTURE_DELAY, CAPTURE_DELAY + 0.5 * period)
+        if min(abs(x - f) for f in flips) < CAPTURE_APERTURE:
+            return int(self.cap_rng.integers(2))
+        return 0 if flips[0] <= x < flips[1] else 1
+
     def _pfd_edge(self, kind):
         if not self.pump_en:
             return
@@ -280,6 +298,7 @@ class Plant:
                 self.div_base = self.div_target
                 self.div_target = None
                 self.fb_at = self.t + self.p.div_delay
+                self.cap = self._capture()
             elif kind == "reset":
                 self.up = self.dn = False
                 self.reset_end = INF

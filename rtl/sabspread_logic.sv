@@ -15,6 +15,7 @@ module sabspread_logic #(
 
     // ANALOG
     input  logic              early,     // sampler: fb led ref
+    input  logic              cap,       // retimer capture: the edge with margin, 1 = falling
     output logic              bias_en,
     output logic              preset,
     output logic              preset_sel,
@@ -42,8 +43,9 @@ module sabspread_logic #(
     logic [4:0]  band_ovr;
     logic [1:0]  state;
     logic [23:0] status;
+    logic        sel_fail;
 
-    assign status = {3'd0, bb_trim, cal_fail, locked, cdac_gain, band, state};
+    assign status = {1'b0, sel_fail, sel, bb_trim, cal_fail, locked, cdac_gain, band, state};
 
     regs u_regs (
         .clk(clk_ref), .rst(rst), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
@@ -70,10 +72,10 @@ module sabspread_logic #(
     seq u_seq (
         .clk(clk_ref), .rst(rst), .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
         .search_done(search_done), .search_hold(search_hold), .search_level(search_level),
-        .search_band(search_band), .locked(locked), .state(state),
+        .search_band(search_band), .locked(locked), .cap(cap), .state(state),
         .search_start(search_start), .bias_en(bias_en), .preset(preset),
         .preset_sel(preset_sel), .pump_en(pump_en), .div_hold(div_hold), .band(band),
-        .loop_on(loop_on), .run(run), .sel(sel)
+        .loop_on(loop_on), .run(run), .sel(sel), .sel_fail(sel_fail)
     );
 
     band_search #(.DIV_LAT(DIV_LAT)) u_search (

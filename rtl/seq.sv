@@ -10,6 +10,7 @@ module seq (
     input  logic       search_level,
     input  logic [4:0] search_band,
     input  logic       locked,
+    input  logic       cap,              // retimer capture: the edge with margin, 1 = falling
     output logic [1:0] state,
     output logic       search_start,
     output logic       bias_en,
@@ -20,7 +21,8 @@ module seq (
     output logic [4:0] band,
     output logic       loop_on,          // released: lock detector enabled
     output logic       run,              // locked: calibration and spread may run
-    output logic       sel               // retimer edge, 1 = falling ring edge
+    output logic       sel,              // retimer edge, 1 = falling ring edge
+    output logic       sel_fail          // cap never settled: the falling edge is kept
 );
 
     localparam logic [1:0] S_BIAS    = 2'd0;
@@ -30,18 +32,65 @@ module seq (
 
     localparam logic [4:0] BIAS_LAST = 5'd24;     // 25 cycles of bias start-up
 
+    localparam logic [3:0] EDGE_FIRST = 4'd4;     // after the divider's release and cap's synchroniser
+    localparam logic [3:0] EDGE_LAST  = 4'd11;    // 8 agreeing reads of cap choose the edge
+    localparam logic [1:0] EDGE_TRIES = 2'd3;     // 4 windows before sel_fail
+
     logic [4:0] bias_count;
     logic [4:0] band_held;
 
-    // The retimer has no capture output yet, so the falling edge (the one with margin at every
-    // corner run) is fixed.
-    assign sel = 1'b1;
+    // RETIMER EDGE
+    // After the bias has started, the divider runs at the reset band and vmid while cap is read.
+    // cap moves with the divider's modout, asynchronous to the reference, so it is synchronised
+    // first. A window whose reads disagree is started again; after the last one the falling edge
+    // is kept and sel_fail is raised. The check runs once after reset, and a new search keeps sel.
+    logic [1:0] cap_sync;
+    logic       checking, edge_done;
+    logic [3:0] edge_count;
+    logic [1:0] edge_tries;
+    logic       edge_first;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            cap_sync <= 2'b11;
+        else
+            cap_sync <= {cap_sync[0], cap};
+    end
+
+    assign checking = (state == S_BIAS) && (bias_count == BIAS_LAST) && !edge_done;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            sel        <= 1'b1;
+            sel_fail   <= 1'b0;
+            edge_done  <= 1'b0;
+            edge_count <= '0;
+            edge_tries <= '0;
+            edge_first <= 1'b0;
+        end else if (checking) begin
+            edge_count <= edge_count + 4'd1;
+            if (edge_count == EDGE_FIRST)
+                edge_first <= cap_sync[1];
+            if (edge_count > EDGE_FIRST && cap_sync[1] != edge_first) begin
+                edge_count <= EDGE_FIRST;
+                edge_tries <= edge_tries + 2'd1;
+                if (edge_tries == EDGE_TRIES) begin
+                    sel_fail  <= 1'b1;
+                    edge_done <= 1'b1;
+                end
+            end else if (edge_count == EDGE_LAST) begin
+                sel       <= edge_first;
+                edge_done <= 1'b1;
+            end
+        end
+    end
 
     // STATE
     // Power-up and a loss of lock both restart from the search, or from the override band.
     logic restart;
 
-    assign restart = (state == S_BIAS) ? (bias_count == BIAS_LAST) : (state == S_LOCKED && !locked);
+    assign restart = (state == S_BIAS) ? (bias_count == BIAS_LAST && edge_done)
+                                       : (state == S_LOCKED && !locked);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -53,7 +102,8 @@ module seq (
             search_start <= 1'b0;
             case (state)
                 S_BIAS:
-                    bias_count <= bias_count + 5'd1;
+                    if (bias_count != BIAS_LAST)
+                        bias_count <= bias_count + 5'd1;
                 S_SEARCH:
                     if (search_done) begin
                         state     <= S_ACQUIRE;
@@ -98,7 +148,7 @@ module seq (
             preset     <= (state == S_BIAS) || searching;
             preset_sel <= searching && search_level;
             pump_en    <= (state == S_ACQUIRE) || run;
-            div_hold   <= (state == S_BIAS) || (searching && (search_start || search_hold));
+            div_hold   <= ((state == S_BIAS) && !checking) || (searching && (search_start || search_hold));
             band       <= searching ? search_band : band_held;
             loop_on    <= (state == S_ACQUIRE) || run;
         end

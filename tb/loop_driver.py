@@ -96,7 +96,7 @@ class LoopBench:
         self.fb_times = []
         self.h = {name: getattr(dut, name) for name in (
             "clk_ref", "clk_div", "rst", "reg_we", "reg_addr", "reg_wdata", "reg_rdata",
-            "early", "bias_en", "preset", "preset_sel", "pump_en", "div_hold", "band", "p",
+            "early", "cap", "bias_en", "preset", "preset_sel", "pump_en", "div_hold", "band", "p",
             "cdac_code", "cdac_gain", "bb_trim", "sel", "locked", "cal_fail")}
         self.state = dut.u_seq.state
 
@@ -116,6 +116,7 @@ class LoopBench:
         h["reg_addr"].value = 0
         h["reg_wdata"].value = 0
         h["early"].value = 0
+        h["cap"].value = self.plant.cap
         await self._until(OFFSET_PS // 2)
         h["rst"].value = 0
         await self._until(OFFSET_PS - 100)
@@ -132,7 +133,7 @@ class LoopBench:
     def _read_rise(self):
         o = self.out
         for name in ("bias_en", "preset", "preset_sel", "pump_en", "div_hold", "band",
-                     "cdac_gain", "locked", "cal_fail", "p", "cdac_code"):
+                     "cdac_gain", "locked", "cal_fail", "p", "cdac_code", "sel"):
             o[name] = self._read(name)
         o["bb_trim"] = self.h["bb_trim"].value.to_signed()
         o["state"] = int(self.state.value)
@@ -157,6 +158,7 @@ class LoopBench:
     async def _fall(self):
         h = self.h
         h["early"].value = self.plant.early
+        h["cap"].value = self.plant.cap
         await self._until(self.fall_at)
         h["clk_ref"].value = 0
         await self._until(self.now + 1)
@@ -180,6 +182,7 @@ class LoopBench:
             kind, t = self.plant.next_event()
         h = self.h
         h["early"].value = self.plant.early
+        h["cap"].value = self.plant.cap
         await self._until(OFFSET_PS + round(t * 1e12))
         if kind == "ref":
             if self.writes:

@@ -3,7 +3,7 @@
 module tb_reset;
 
     logic        clk_ref = 1'b0, clk_div = 1'b0, rst = 1'b0;
-    logic        reg_we = 1'b0, early = 1'b0;
+    logic        reg_we = 1'b0, early = 1'b0, cap = 1'b0;
     logic [3:0]  reg_addr = 4'h9;
     logic [23:0] reg_wdata = '0;
 
@@ -16,7 +16,7 @@ module tb_reset;
 
     sabspread_logic #(.DIV_LAT(2)) dut (
         .clk_ref(clk_ref), .clk_div(clk_div), .rst(rst), .reg_we(reg_we), .reg_addr(reg_addr),
-        .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .early(early), .bias_en(bias_en),
+        .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .early(early), .cap(cap), .bias_en(bias_en),
         .preset(preset), .preset_sel(preset_sel), .pump_en(pump_en), .div_hold(div_hold),
         .band(band), .p(p), .cdac_code(cdac_code), .cdac_gain(cdac_gain), .bb_trim(bb_trim),
         .sel(sel), .locked(locked), .cal_fail(cal_fail)
@@ -83,6 +83,7 @@ module tb_reset;
         repeat (2000) begin
             @(negedge clk_ref);
             early = ~early;
+            cap = ~cap;
         end
         @(negedge clk_ref);
         reg_we = 1'b1; reg_addr = 4'h2; reg_wdata = 24'd1;

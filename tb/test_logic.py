@@ -270,6 +270,74 @@ async def lock_loss(dut):
     checks.close(dut)
 
 
+# ---- retimer edge ----
+
+EDGE_CYCLES = 80                 # past the edge check (37 cycles when the first window agrees)
+
+
+def model_edge(record, ratio, chain_delay):
+    """sel and sel_fail of model/logic.py after its edge check, around the same plant."""
+    from model.loop import ratio_loop
+    loop = ratio_loop(record, ratio)
+    loop.plant.chain_delay = chain_delay
+    loop.run_while(lambda: loop.logic.state == "bias", 200)
+    return loop.logic.sel, loop.logic.sel_fail
+
+
+async def edge_case(dut, case, chain_delay, want_sel, want_fail):
+    """The divider's delay set in the plant; sel must be chosen before the band search."""
+    checks = Checks(case)
+    record = ld.params_record()
+    writes, ratio = ratio_writes(24.0)
+    bench = ld.LoopBench(dut, record, latency=plant_latency(ld.PARAMS_FILE))
+    bench.plant.chain_delay = chain_delay
+    await bench.reset()
+    for addr, value in writes:
+        bench.write(addr, value)
+
+    sel_at_search = None
+    while bench.n_ref < EDGE_CYCLES:
+        await bench.step()
+        if sel_at_search is None and bench.out["state"] != 0:
+            sel_at_search = bench.out["sel"]
+            search_cycle = bench.n_ref
+    sel_fail = int(dut.u_seq.sel_fail.value)
+    status = int(dut.reg_rdata.value)
+    mirror = model_edge(record, ratio, chain_delay)
+    checks.check("left_bias", sel_at_search is not None, "the search started" if sel_at_search
+                 is not None else f"still in bias after {EDGE_CYCLES} cycles")
+    if sel_at_search is not None:
+        checks.check("sel", sel_at_search == want_sel and bench.out["sel"] == want_sel,
+                     f"sel {sel_at_search} at the search (cycle {search_cycle}), "
+                     f"{bench.out['sel']} at cycle {bench.n_ref}, expected {want_sel}")
+    checks.check("sel_fail", sel_fail == want_fail, f"sel_fail {sel_fail}, expected {want_fail}")
+    checks.check("status", (status >> 21) & 3 == (sel_fail << 1 | bench.out["sel"]),
+                 f"status word {status:06x}")
+    checks.check("edge_mirror", mirror == (want_sel, bool(want_fail)),
+                 f"model/logic.py sel {mirror[0]}, sel_fail {int(mirror[1])}")
+    checks.close(dut)
+
+
+@cocotb.test()
+async def edge_fall(dut):
+    """The chain's delay at tt: modout rises just after the rising tap edge."""
+    from model.plant import CHAIN_DELAY
+    await edge_case(dut, "edge_fall", CHAIN_DELAY, 1, 0)
+
+
+@cocotb.test()
+async def edge_rise(dut):
+    """modout rises 150 ps after the rising tap edge, past the capture's late clock."""
+    await edge_case(dut, "edge_rise", 150e-12, 0, 0)
+
+
+@cocotb.test()
+async def edge_unsettled(dut):
+    """modout rises on the capture's own flip, so cap is decided at random every edge."""
+    from model.plant import CAPTURE_DELAY
+    await edge_case(dut, "edge_unsettled", CAPTURE_DELAY, 1, 1)
+
+
 # ---- band search over the range ----
 
 @cocotb.test()
