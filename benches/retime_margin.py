@@ -108,6 +108,8 @@ def run(c, f, sel):
     margin = margin_to(sample, np.concatenate([mo_rise, mo_fall]))
     fb_rise = fb_rise[fb_rise > mo_rise[0]]      # edges before the first mo1 pulse are start-up
     fb_once = len(fb_rise) >= CYCLES and bool(np.all(np.abs(np.diff(fb_rise) / period - RATIO) < 0.25))
+    if len(fb_rise) == 0:
+        raise BenchError(f"{tag}: no fb edge after the first mo1 pulse")
     fb_delay = np.mean([e - sample[sample < e][-1] for e in fb_rise])
     caps = level(t, cap, mo_rise[1:] - 0.1 * period, c.vdd, tag)
     return (np.mean([delay(e) for e in mo_rise]), np.mean([delay(e) for e in mo_fall]),

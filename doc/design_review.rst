@@ -74,10 +74,11 @@ built yet are on ``signoff/pending`` under the key given here.
      - The chain delay spreads about 2:1 over corners while the retimer's window is
        109-208 ps, so some band and corner sample on the edge and fb slips a ring period.
      - medium
-     - The retimer samples on the rising or falling ring edge by ``sel``.
-     - benches/retime_margin.py at the five corners by ``make blocks``
-       (doc/blocks_measured.md: margin at both band ends and both edges). ``sel`` is fixed at 1
-       until the retimer reports a capture (case C3).
+     - The retimer samples on the rising or falling ring edge by ``sel``, which the sequencer
+       sets from the retimer's capture output ``cap`` (case C3).
+     - benches/retime_margin.py at the five corners (``make blocks``, or ``signoff sim`` at a
+       corner): margin at both band ends and both edges, ``cap`` and whether the edge it names
+       keeps the margin, and a sweep of modout's delay over the whole period.
    * - R7
      - The pump's charge arrives at q Tvco / 2 after the edge and the CDAC's at a fixed time.
        One ring period of charge on C2 is about 80 mV, a kick that no linear gain removes.
@@ -185,10 +186,14 @@ built yet are on ``signoff/pending`` under the key given here.
    * - C3
      - The sequencer is asked to choose the retimer edge but no block reports the chain delay.
      - low
-     - None yet: the margins show the rising edge never safe and the falling edge safe at
-       every corner run, so ``sel`` = 1 is fixed. A capture output on the retimer is needed
-       before the choice can be made (``signoff/pending``, key ``seq``).
-     - benches/retime_margin.py (``make blocks``).
+     - A capture flop in the retimer takes the tap, delayed by an RC of about a quarter of a
+       3 GHz period, on modout's rising edge, and ``cap`` names the edge with margin. After the
+       bias has started the sequencer runs the divider and sets ``sel`` from eight agreeing
+       reads of ``cap``; after four windows without agreement it keeps ``sel`` = 1 and sets
+       ``sel_fail``.
+     - benches/retime_margin.py (``cap`` against the margins at both band ends and every
+       corner, and the sweep); the logic bench's cases ``edge_fall``, ``edge_rise`` and
+       ``edge_unsettled``, each against model/logic.py.
    * - C4
      - Raising vtune slows the ring, so a band fast at vmid may need the slower neighbour, and
        a comparison at the three-quarter point of a slow band tells nothing.

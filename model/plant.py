@@ -10,7 +10,8 @@ TRIM_STEP = 1e-12       # sampler threshold per bb_trim step
 
 # RETIMER CAPTURE (retime_margin at tt)
 CHAIN_DELAY = 23.4e-12     # rising tap edge to modout's rising edge
-CAPTURE_DELAY = 80e-12     # cap flips where modout rises this long after either tap edge
+CAPTURE_DELAY = 80e-12     # cap flips where modout rises this long after the rising tap edge
+CAPTURE_DELAY_FALL = 90e-12    # and this long after the falling one
 CAPTURE_APERTURE = 2e-12   # closer than this to a flip, cap is decided at random
 
 
@@ -184,10 +185,11 @@ class Plant:
 
     def _capture(self):
         """cap at a modout edge: 1 (take the falling edge) when modout rises less than
-        CAPTURE_DELAY after a rising tap edge or more than that after a falling one."""
+        CAPTURE_DELAY after a rising tap edge or more than CAPTURE_DELAY_FALL after a falling
+        one."""
         period = 1.0 / self.freq()
         x = self.chain_delay % period
-        flips = (CAPTURE_DELAY, CAPTURE_DELAY + 0.5 * period)
+        flips = (CAPTURE_DELAY, CAPTURE_DELAY_FALL + 0.5 * period)
         if min(abs(x - f) for f in flips) < CAPTURE_APERTURE:
             return int(self.cap_rng.integers(2))
         return 0 if flips[0] <= x < flips[1] else 1

@@ -2,7 +2,8 @@
 * edge when sel = 0 and on the falling edge when sel = 1 (clock = tap XOR sel).
 * adc_bridge in at vdd/2, dac_bridge out 0..vdd above vss with 20 ps ramps; every delay set
 * (tap to q about 6 ps + 10 ps to the half-swing of the ramp).
-* cap: the tap, inverted and delayed 80 ps, taken on the rising edge of d (the block's RC at tt).
+* cap: the tap, inverted and delayed 80 ps, taken on the rising edge of d (the block's first
+* flip in retime_margin's sweep at tt).
 .subckt retime d clk sel q cap vdd vss
 Ain [%vd(d vss) %vd(clk vss) %vd(sel vss)] [dd dclk dsel] adc_rt
 Ack [dclk dsel] dck xor_rt

@@ -383,8 +383,9 @@ divchain measures these cells in the chain and alone (see div23_tspc).
 
 ## retime
 
-The retimer samples the chain's output (cell 1's modout) with the ring tap and drives fb (13
-devices). sel = 0 samples on the rising tap edge and sel = 1 on the falling one.
+The retimer samples the chain's output (cell 1's modout) with the ring tap and drives fb. sel = 0
+samples on the rising tap edge and sel = 1 on the falling one. A capture flop beside it tells the
+logic which of the two edges keeps margin (`cap`). With the capture the block has 28 devices.
 
 - The flop's clock is c = clk XOR sel. A transmission gate passes clk while sel = 0. An
   inverter on clk, whose sources are sel (PMOS) and selb (NMOS), drives NOT clk while sel = 1,
@@ -397,17 +398,68 @@ devices). sel = 0 samples on the rising tap edge and sel = 1 on the falling one.
 - d is a one-period pulse, so q never stays high across an edge. q drives fb (about 8 fF with
   its wire) directly and is held by it while c is low.
 
+### Capture
+
+modout is launched by the rising tap edge, so its delay decides the edge. The rising edge keeps
+more margin when modout rises between a quarter and three quarters of a period after the rising
+tap edge, and the falling edge does otherwise. The capture compares the delay with a late copy
+of the tap:
+
+- A 1-fin inverter on the tap drives an RC (34 kOhm, 3 fF). Its output k is NOT tap, delayed by
+  about a quarter of a 3 GHz period and slowed to a ramp.
+- A TSPC flop clocked by d takes k on modout's rising edge, once a division cycle. Its first
+  stage reads the ramp, and its 2-fin PMOS stack against a 1-fin rvt NMOS puts the threshold near
+  vdd/2, so both tap edges come out of the RC delayed about alike.
+- The flop's output floats while d is low (about 8 ns), so an inverter drives `cap` and a weak
+  rvt inverter from `cap` holds the flop's output node.
+
+`cap` = 1 when modout rose before the late tap edge, so the falling edge has the margin, and
+`cap` = 0 when it rose after it. The sequencer reads it once after the bias has started and sets
+sel = cap (doc/logic.md). cap does not depend on sel. The capture adds one 1-fin inverter to
+the tap's load and four clock gates to modout's, and touches none of the fb flop's own nodes.
+
+### Margin and capture over corners
+
 The delay from the tap to modout moves a lot over the corners, so sampling on the rising tap
 edge leaves little margin (doc/failures.md, "Retimer edge"). retime_margin clocks the chain at
 p = 0 with the retimer from an ideal tap at both band ends (2.3 and 3.6 GHz). For each sel it
 prints the margin between modout's edges and the sampling edge in percent of a tap period
-(`margin_sel0_pct_2p3` and so on) and whether fb rose exactly once a division cycle, with the
-delays from the rising tap edge to modout's edges. Design review R6 asks for 25 %.
+(`margin_sel0_pct_2p3` and so on), whether fb rose exactly once a division cycle and the delay
+from the sampling edge to fb, with the delays from the rising tap edge to modout's edges. It
+also reads `cap` before every modout edge after the first and prints its value (`cap_2p3`),
+whether it was the same in all of them and in both sel runs (`cap_steady_2p3`), and whether
+the edge it names has at least the other edge's margin (`cap_choice_ok_2p3`). Design review R6
+asks for 25 %.
 
-In the run modout rose 14.7-33.9 ps after the rising tap edge. sel = 1 kept 40.8 % (ss_hot,
-3.6 GHz) to 48.1 % of a period, sel = 0 only 2.0-5.7 %, and fb rose exactly once a division
-cycle in every run. The benches use sel = 1 until the sequencer chooses it. The doubled wire
-load is not among the bench's corners, and `signoff sim ... --at wl=2` runs it so.
+A second part of the bench checks the rule on both sides. The retimer alone is clocked at
+3.0 GHz while an ideal d pulse is moved over the whole tap period in 10 ps steps, once with each
+sel. It prints the two delays where `cap` changes (the first step with the new value) (`sweep_flip1_ps`, `sweep_flip2_ps`), the
+least margin of the edge that `cap` names (`sweep_chosen_margin_min_pct`) and the most margin
+that the choice gives away against the better edge (`sweep_margin_lost_max_pct`).
+
+The figures below are from `signoff sim signoff/sabspread.toml retime_margin --corner CORNER`
+at the five corners on commit be433e7 (2026-12-21, 03:29-03:44 UTC). Each cell gives the lower
+of the two band ends where the bench prints both.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| modout's rise after the rising tap edge (ps) | 23.4 | 35.5 | 30.7 | 15.7 | 17.9 |
+| margin with sel = 0 (% of a period) | 3.0 | 4.1 | 3.7 | 2.3 | 2.5 |
+| margin with sel = 1 (% of a period) | 44.2 | 40.1 | 42.1 | 46.6 | 45.8 |
+| cap at both band ends, steady | 1 | 1 | 1 | 1 | 1 |
+| sampling edge to fb, sel = 1 (ps) | 37.9 | 63.0 | 52.5 | 23.1 | 26.9 |
+| sweep: cap flips (ps after the rising tap edge) | 85, 265 | 85, 295 | 95, 285 | 75, 245 | 75, 255 |
+| sweep: least margin of the edge cap names (%) | 21.8 | 18.1 | 21.1 | 18.6 | 18.9 |
+| sweep: most margin given away against the other edge (%) | 7.9 | 11.7 | 5.8 | 13.3 | 13.4 |
+
+fb rose exactly once a division cycle in every run, and `cap` named the falling edge at every
+corner and both band ends, the edge with the margin (`cap_choice_ok` 1 everywhere). In the
+sweep `cap` flipped exactly twice at every corner. Near a flip the two edges keep similar
+margins, so the edge that `cap` names never keeps less than 18.1 % of a period, short of R6's
+25 % only where modout's delay is near a quarter period, far from where the chain puts it.
+Against the last `make blocks` run (doc/blocks_measured.md) modout rises 1.0-1.9 ps later,
+because the capture's clock gates load it. The doubled wire load is not among the bench's
+corners, and `signoff sim ... --at wl=2` runs it so.
 
 ## bias
 

@@ -46,7 +46,8 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   and an NMOS that empties the M-q stack node while M = 0.
 - **Retimer edge.** The tap-to-modout delay is 13-46 ps over corners, so sampling on the rising
   tap edge leaves under 12 % of a period (R6). Fix: sel = 1 (falling edge) is used by the
-  benches (>= 39 % margin at every corner and wire load); the logic that sets sel is not built.
+  benches (>= 39 % margin at every corner and wire load). The sequencer now sets sel from the
+  retimer's capture output (below, "Retimer capture").
 - **CML tail squeezed.** The first CML cut gave 247 mV at ss_cold (tail in triode). Fix: wide
   slvt pair, about 0.6 mA, 680 Ohm loads.
 - **Ring frequency at the rail far above plan.** The fastest band at vtune = 0 runs 4.0-11.0 GHz
@@ -575,3 +576,15 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   ff_cold`, both wire loads side by side) ran its 0.6 us at about 3.1 s per simulated ns:
   lock_ppm 9.36, ref_spur_dbc -80.5, power_mw 4.24. With wire loads x2: lock_ppm 1.35, ref_spur_dbc -76.9, power_mw 4.26. The ff_cold
   decks now use 1e-17 C and 4 ps.
+
+## Retimer capture (design review C3)
+
+- **Capture flips off centre.** The first capture cut read its RC-delayed tap (24 kOhm, 3 fF)
+  with a TSPC first stage of 1-fin lvt devices. In retime_margin at tt its sweep flipped at
+  95 and 225 ps after the rising tap edge, 130 ps apart instead of half a period (167 ps).
+  Just past the second flip `cap` named the falling edge with 12.2 % of a period of margin
+  while the rising edge had about 36 % (`sweep_chosen_margin_min_pct` 12.2,
+  `sweep_margin_lost_max_pct` 23.7). Cause: the stage's threshold sat well below vdd/2, and on
+  a slow ramp that delays the copy of the rising tap edge more than that of the falling one.
+  Fix: a 2-fin PMOS stack against a 1-fin rvt NMOS in that stage, which moves the threshold up,
+  and 34 kOhm, which moves both flips later.

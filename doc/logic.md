@@ -9,7 +9,7 @@ taken on its falling edge, half a period away from the fb edges of a locked loop
 
 | module | clock | job |
 |---|---|---|
-| `seq` | ref | bias wait, band search, release, lock, then LMS and spread; re-search on loss of lock |
+| `seq` | ref | bias wait, retimer edge check, band search, release, lock, then LMS and spread; re-search on loss of lock |
 | `band_search` | ref, fb | six frequency comparisons; lengthens the first divisions after every release |
 | `lock_det` | ref, fb | accumulated fb minus ref edge count since release; lock and loss |
 | `regs` | ref | register port |
@@ -21,24 +21,42 @@ taken on its falling edge, half a period away from the fb edges of a locked loop
 ## Start-up
 
 Reset is asynchronous and active high. From reset the bias is on, node A and vtune are preset to
-vmid, the divider is held and the pump is off. After 25 reference cycles the band search runs
-(240 cycles, and one more each to start it and to register the pins). The loop is then released
-on a reference edge. The preset opens, the pump and CDAC start and the divider runs with the
-modulator already at the target mean ratio. The lock detector declares lock 96 cycles after the
-accumulated count last moved. From lock the LMS runs when the fraction or the spread is
-non-zero, and the triangle runs when the spread is enabled. A loss of lock sends the sequencer
-back to the band search.
+vmid, the divider is held and the pump is off. After 25 reference cycles the divider is released
+at the reset band (16) for the retimer's edge check, which takes at least 12 cycles. The band
+search then runs (240 cycles, and one more each to start it and to register the pins). The loop
+is then released on a reference edge. The preset opens, the pump and CDAC start and the divider
+runs with the modulator already at the target mean ratio. The lock detector declares lock 96
+cycles after the accumulated count last moved. From lock the LMS runs when the fraction or the
+spread is non-zero, and the triangle runs when the spread is enabled. A loss of lock sends the
+sequencer back to the band search.
 
 | state | code | bias_en | preset | pump_en | div_hold |
 |---|---|---|---|---|---|
 | bias wait | 0 | 1 | 1 | 0 | 1 |
+| edge check (in bias wait) | 0 | 1 | 1 | 0 | 0 |
 | band search | 1 | 1 | 1 | 0 | per comparison |
 | acquire | 2 | 1 | 0 | 1 | 0 |
 | locked | 3 | 1 | 0 | 1 | 0 |
 
-The pins are registered in `seq`, one cycle behind its state, so they never glitch. `sel` is tied
-to 1 (falling ring edge): the retimer has no capture output to choose from yet, and the falling
-edge is the one with margin at every corner run.
+The pins are registered in `seq`, one cycle behind its state, so they never glitch.
+
+### Retimer edge
+
+The retimer's `cap` output names the ring edge on which modout can be sampled with margin
+(1 = falling, doc/blocks.md, retime). It changes once a division, asynchronous to the
+reference, so `seq` takes it through two flops. The check runs once after reset:
+
+- The divider runs from the 25th reference edge with the bias on and vtune at vmid.
+- `cap` is read from the fourth cycle of the check on, after the first modout edges have passed
+  the synchroniser.
+- Eight reads that agree set `sel` to their value. A read that differs starts a new window.
+- After four windows without agreement `sel` stays at 1 (the falling edge, the one with margin
+  at every corner of retime_margin) and `sel_fail` is set in STATUS.
+
+`sel` is 1 from reset, and it is kept through later searches after a loss of lock. The check
+is made at band 16 and vmid, not at the band the search picks. The chain's delay hardly moves
+with the ring's frequency (retime_margin at 2.3 and 3.6 GHz), and close to the point where
+`cap` flips both edges keep similar margins, so the choice holds over the bands.
 
 ## Band search
 
@@ -111,6 +129,8 @@ This is the rule that model/logic.py mirrors (doc/model.md, LMS).
   loop is held (bias wait) or accepted with a disturbance. Their paths are false paths.
 - `run` reaches `tri_gen` through two flops on fb.
 - `early` is taken by one flop on the reference falling edge.
+- `cap` is taken by two flops on the reference rising edge. It is read only during the edge
+  check, where it is static unless the chain's delay sits on the capture's own flip.
 - Every flop of the new modules resets asynchronously. `mash111` and `residue` reset
   synchronously from `fresh`, and their outputs are masked (`p`) or parked (`cdac_code`) until
   then, so no pin is unknown from reset on (reset bench).
@@ -125,6 +145,7 @@ This is the rule that model/logic.py mirrors (doc/model.md, LMS).
 | reg_we, reg_addr, reg_wdata | in | 1, 4, 24 | register write, on the reference rising edge |
 | reg_rdata | out | 24 | register read, one cycle after reg_addr |
 | early | in | 1 | sampler: fb led ref |
+| cap | in | 1 | retimer capture: the edge with margin, 1 = falling |
 | bias_en | out | 1 | bias and ring on |
 | preset | out | 1 | node A and vtune held at the preset level |
 | preset_sel | out | 1 | preset level: 0 vmid, 1 quarter level |
@@ -153,7 +174,7 @@ Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 | 0x6 | MU | 3:0 | 8 | LMS step, in eighths of a gain word |
 | 0x7 | G_PRESET | 9:0 | 256 | LMS gain state until the first lock (word 16) |
 | 0x8 | BAND_OVR | 5, 4:0 | 0, 0 | bit 5 skips the search and uses bits 4:0 |
-| 0x9 | STATUS | 19:0 | | read only, below |
+| 0x9 | STATUS | 22:0 | | read only, below |
 
 | STATUS bits | field |
 |---|---|
@@ -163,6 +184,8 @@ Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 | 13 | locked |
 | 14 | cal_fail |
 | 20:15 | bb_trim |
+| 21 | sel |
+| 22 | sel_fail |
 
 ## Benches
 
@@ -172,7 +195,7 @@ lint of both tops and the MASH bench, the Python MASH self-test, Yosys read-in a
 comparison, the reset bench in Icarus, and the cocotb benches in Icarus and then Verilator. It
 prints `failures` (every failed check of both simulators) and `mash_mismatches`.
 
-The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have three block tests and nine
+The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have three block tests and twelve
 closed-loop cases. The block tests drive `lms` with random flags and decisions against a
 cycle-by-cycle reference of its rules (the gating test), `lock_det` with ideal clocks, and
 `tri_gen` against the triangle of model/logic.py word by word. The
@@ -180,7 +203,10 @@ closed-loop cases put `sabspread_logic` around the model's plant (`model/plant.p
 from tests/cases/model_params_tt.json): each ref and fb rising edge comes from the plant, the
 logic's pins go back to its controls after every edge, the divider words go back through
 `set_modulus` so that a word shapes the fb edge DIV_LAT edges later, and the plant's `early`
-goes to the logic. The plant takes the CDAC code at the first edge of a pair, so when a
+and `cap` go to the logic. The plant sets `cap` at every modout edge from the chain's delay
+(`chain_delay`, 23.4 ps, modout's rise at tt in retime_margin) against the capture's flips
+(80 ps after the rising and 90 ps after the falling tap edge, the middle of the 10 ps steps
+where the bench's sweep at tt flipped), and at random within 2 ps of a flip. The plant takes the CDAC code at the first edge of a pair, so when a
 reference falling edge comes before the plant's next edge the bench clocks the logic with it
 first, using a copy of the plant to look ahead. At start-up the bench measures how many
 divisions the plant itself adds between `set_modulus` and its effect and shortens its own
@@ -194,6 +220,8 @@ pipeline by that.
 | lms_from_low, lms_from_high | tt with a 6 ps sampler offset, spread at 3.0 GHz, G_PRESET 0 and 1023 | gain word within 2 of the ideal at the end of 200 us and from then on, trim off its rails, no cal_fail, no loss |
 | lock_loss | tt, 24.1 | ring pushed six bands slow until lock is lost: loss, re-search, lock again, within 100 ppm |
 | cal_fail | tt with the CDAC gain range cut to x0.95..x1.05 and its LSB to 0.4, ratio 24.5 | cal_fail set with the gain word at 63, and kept |
+| edge_fall, edge_rise | tt, 24.0, modout 23.4 ps (the chain at tt) or 150 ps after the rising tap edge | `sel` 1 or 0 before the band search starts and after it, no `sel_fail`, STATUS bits 22:21, the same choice in model/logic.py |
+| edge_unsettled | tt, 24.0, modout on the capture's flip, so `cap` is random | `sel_fail` set, `sel` kept at 1, the search still starts, the same in model/logic.py |
 
 ## Results
 
@@ -206,6 +234,7 @@ From `bash benches/logic.sh` on the example tt parameters; both simulators give 
 | cold starts, search_sweep, lock_loss | pass |
 | lms_from_high | pass |
 | cal_fail | pass: cal_fail set with the gain word at 63 |
+| edge_fall, edge_rise, edge_unsettled | pass: `sel` 1, 0 and 1 (with `sel_fail`) from the search's start on, as in model/logic.py; the search starts on reference edge 37 (45 when `cap` never settles) |
 | lms_from_low | listed miss (tb/listed_misses.txt): from word 0 the gain reaches word 12 in 200 us against an ideal 16.1 |
 
 failures = 0 and listed_misses = 2 (the one case in each simulator). The whole bench takes about
