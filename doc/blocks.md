@@ -459,7 +459,10 @@ margins, so the edge that `cap` names never keeps less than 18.1 % of a period, 
 25 % only where modout's delay is near a quarter period, far from where the chain puts it.
 Against the last `make blocks` run (doc/blocks_measured.md) modout rises 1.0-1.9 ps later,
 because the capture's clock gates load it. The doubled wire load is not among the bench's
-corners, and `signoff sim ... --at wl=2` runs it so.
+corners, and `signoff sim ... --at wl=2` runs it so. At tt with wire loads x2 (same commit)
+modout rose 35.0 ps after the tap edge, sel = 1 kept 40.2 % and sel = 0 4.3 %, `cap` named
+the falling edge at both band ends, and the sweep flipped at 85 and 275 ps with at least
+21.6 % left on the named edge.
 
 ## bias
 
