@@ -21,7 +21,7 @@ def deck(c):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 pwl(0 0 {T_ON:.3e} 0 {T_ON + 20e-12:.5e} {{vdd}} {T_OFF:.3e} {{vdd}} {T_OFF + 20e-12:.5e} 0)
-Xb en icp idac vbn vmid vcm vdd vss bias
+Xb en 0 icp idac vbn vmid vcm vdd vss bias
 Npc icpd icpd vdd vdd pmos_lvt nfin=5
 Npd idacd idacd vdd vdd pmos_lvt nfin=5
 vmcp icpd icp 0

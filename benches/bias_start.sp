@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 pwl(0 0 10n 0 10.02n {vdd} 310n {vdd} 310.02n 0)
-Xb en icp idac vbn vmid vcm vdd vss bias
+Xb en 0 icp idac vbn vmid vcm vdd vss bias
 Npc icpd icpd vdd vdd pmos_lvt nfin=5
 Npd idacd idacd vdd vdd pmos_lvt nfin=5
 vmcp icpd icp 0

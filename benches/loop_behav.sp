@@ -40,6 +40,7 @@ Vrst rst 0 PWL(0 {vdd} 20n {vdd} 20.02n 0)
 * preset: node A and vtune held at vmid until 30 ns (after the first PFD cycle)
 * @case-preset
 Vpreset preset 0 PWL(0 {vdd} 30n {vdd} 30.02n 0)
+Vpreset_sel preset_sel 0 0
 Vsel sel 0 0
 * band 15 (b4..b0 = 01111)
 Vb0 b0 0 {vdd}
@@ -67,7 +68,7 @@ Vg3 g3 0 0
 Vg4 g4 0 {vdd}
 Vg5 g5 0 0
 
-xloop ref en pump_en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5
+xloop ref en pump_en preset preset_sel rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5
 + fb early outp outn vdd vss sabspread
 
 * initial state of the loop filter (pull-in cases; none in the preset case)

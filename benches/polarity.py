@@ -44,7 +44,7 @@ Vfb fb 0 PULSE(0 {vdd} {T0 + LEAD:.4e} 20p 20p 3.98n 8n)
 {band_src}
 {d_src}
 {g_src}
-Xbias en iref_cp iref_dac vbn vmid vcm vdd 0 bias
+Xbias en 0 iref_cp iref_dac vbn vmid vcm vdd 0 bias
 Xpfd ref fb pump_en up upb dn dnb win vdd 0 pfd
 Xcp up upb dn dnb a vmid preset iref_cp vdd 0 cp
 Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset iref_dac vdd 0 cdac

@@ -82,7 +82,7 @@ Vpre preset 0 0
 Vref ref 0 {pwl(ref)}
 Vfb fb 0 {pwl(fb)}
 {bits}
-Xbias en iref_cp iref_dac vbn vmid vcm vdd 0 bias
+Xbias en 0 iref_cp iref_dac vbn vmid vcm vdd 0 bias
 Xpfd ref fb pump_en up upb dn dnb win vdd 0 pfd
 Xcp up upb dn dnb a vmid preset iref_cp vdd 0 cp
 Vdac a adac 0

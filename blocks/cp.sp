@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb a vmid preset ibias vdd vss
+.subckt cp up upb dn dnb a vpre preset ibias vdd vss
 * REFERENCE
 Npdi ibias ibias pdm pdm pmos_lvt nfin=40    $ consumer diode, stacked as the source: lvt top at twice the width, 20 uA
 Npdi2 pdm ibias vdd vdd pmos_rvt nfin=20     $ rvt bottom, 1 uA/fin
@@ -25,7 +25,7 @@ Nbl1 b1 b1 vdd vdd pmos_lvt nfin=2           $ mirror load
 Nbl2 d b1 vdd vdd pmos_lvt nfin=2
 Cd d vss {1p*cfac}                           $ holds d through a one-sided pulse: 60 uA x 50 ps / 1 pF = 3 mV
 * PRESET
-Nsw a preset vmid vss nmos_slvt nfin=12      $ pulls node A to vmid before lock
+Nsw a preset vpre vss nmos_slvt nfin=12      $ pulls node A to the preset level (bias: vmid or the quarter point)
 * WIRE LOAD
 Cw_a a vss {0.15f*cfac*wl}
 Cw_pdm pdm vss {0.15f*cfac*wl}

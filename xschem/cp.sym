@@ -20,7 +20,7 @@ T {dnb} -75 -6 0 0 0.2 0.2 {}
 L 4 80 -60 100 -60 {}
 T {a} 75 -66 0 1 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
-T {vmid} -75 14 0 0 0.2 0.2 {}
+T {vpre} -75 14 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
 T {preset} -75 34 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
@@ -37,7 +37,7 @@ B 5 -102.5 -42.5 -97.5 -37.5 {name=upb dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=dn dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=dnb dir=in}
 B 5 97.5 -62.5 102.5 -57.5 {name=a dir=inout}
-B 5 -102.5 17.5 -97.5 22.5 {name=vmid dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=vpre dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=preset dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=ibias dir=inout}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}

@@ -84,11 +84,12 @@ N -1260 -20 -1200 -20 {lab=fb}
 N -600 740 -60 740 {lab=iref_cp}
 N -600 760 -180 760 {lab=iref_dac}
 N -600 780 -300 780 {lab=vbn}
-N -600 800 -420 800 {lab=vmid}
+N -600 800 -420 800 {lab=vpre}
 N -600 820 -540 820 {lab=vcm}
 N -1500 1080 -1460 1080 {lab=en}
 N -1500 1320 -1460 1320 {lab=pump_en}
 N -1300 1080 -1260 1080 {lab=preset}
+N -1300 1320 -1260 1320 {lab=preset_sel}
 N -1100 1080 -1060 1080 {lab=rst}
 N -900 1080 -860 1080 {lab=sel}
 N -700 1080 -660 1080 {lab=b0}
@@ -116,6 +117,7 @@ C {devices/ipin.sym} -1560 -40 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -1500 1080 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} -1500 1320 0 0 {name=p33 lab=pump_en}
 C {devices/ipin.sym} -1300 1080 0 0 {name=p3 lab=preset}
+C {devices/ipin.sym} -1300 1320 0 0 {name=p34 lab=preset_sel}
 C {devices/ipin.sym} -1100 1080 0 0 {name=p4 lab=rst}
 C {devices/ipin.sym} -900 1080 0 0 {name=p5 lab=sel}
 C {devices/ipin.sym} -700 1080 0 0 {name=p6 lab=b0}
@@ -153,7 +155,7 @@ C {bbpd.sym} -1450 300 0 1 {name=xbb}
 C {devices/lab_pin.sym} -1450 250 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1450 350 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {cp.sym} -700 20 0 0 {name=xcp}
-C {devices/lab_pin.sym} -800 40 0 0 {name=l5 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} -800 40 0 0 {name=l5 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -800 60 0 0 {name=l6 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} -800 80 0 0 {name=l7 sig_type=std_logic lab=iref_cp}
 C {devices/lab_pin.sym} -700 -80 0 1 {name=l8 sig_type=std_logic lab=vdd}
@@ -219,10 +221,11 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {bias.sym} -700 780 0 0 {name=xbias}
 C {devices/lab_pin.sym} -800 740 0 0 {name=l60 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -800 760 0 0 {name=l156 sig_type=std_logic lab=preset_sel}
 C {devices/lab_pin.sym} -60 740 0 1 {name=l61 sig_type=std_logic lab=iref_cp}
 C {devices/lab_pin.sym} -180 760 0 1 {name=l62 sig_type=std_logic lab=iref_dac}
 C {devices/lab_pin.sym} -300 780 0 1 {name=l63 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} -420 800 0 1 {name=l64 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} -420 800 0 1 {name=l64 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -540 820 0 1 {name=l65 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -700 700 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -700 860 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -274,7 +277,7 @@ C {devices/capa.sym} -180 790 0 0 {name=Cw_iref_dac m=1 value="\{10f*cfac*wl\}"}
 C {devices/lab_pin.sym} -180 820 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -300 810 0 0 {name=Cw_vbn m=1 value="\{10f*cfac*wl\}"}
 C {devices/lab_pin.sym} -300 840 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -420 830 0 0 {name=Cw_vmid m=1 value="\{10f*cfac*wl\}"}
+C {devices/capa.sym} -420 830 0 0 {name=Cw_vpre m=1 value="\{10f*cfac*wl\}"}
 C {devices/lab_pin.sym} -420 860 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -540 850 0 0 {name=Cw_vcm m=1 value="\{10f*cfac*wl\}"}
 C {devices/lab_pin.sym} -540 880 0 1 {name=l84 sig_type=std_logic lab=vss}
@@ -323,6 +326,8 @@ C {devices/capa.sym} -1460 1350 0 0 {name=Cw_pump_en m=1 value="\{20f*cfac*wl\}"
 C {devices/lab_pin.sym} -1460 1380 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -1260 1110 0 0 {name=Cw_preset m=1 value="\{20f*cfac*wl\}"}
 C {devices/lab_pin.sym} -1260 1140 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -1260 1350 0 0 {name=Cw_preset_sel m=1 value="\{20f*cfac*wl\}"}
+C {devices/lab_pin.sym} -1260 1380 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -1060 1110 0 0 {name=Cw_rst m=1 value="\{20f*cfac*wl\}"}
 C {devices/lab_pin.sym} -1060 1140 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -860 1110 0 0 {name=Cw_sel m=1 value="\{20f*cfac*wl\}"}

@@ -18,7 +18,7 @@ from bench import ROOT, BenchError
 LOOP_NETLIST = ROOT / "build" / "netlist" / "sabspread.spice"
 F_REF = 125e6
 T_REF = 1.0 / F_REF
-PORTS = ("ref en pump_en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 "
+PORTS = ("ref en pump_en preset preset_sel rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 "
          "g0 g1 g2 g3 g4 g5 fb early outp outn vdd vss").split()
 
 
@@ -103,6 +103,7 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
     lines += driven("ref", ref_source)
     lines += driven("rst", f"PWL(0 {vdd} {t_rst:.6e} {vdd} {t_rst + 20e-12:.6e} 0)")
     lines += static("en", vdd) + static("pump_en", vdd) + static("preset", 0)
+    lines += static("preset_sel", 0)
     lines += logic_sources(vdd, band, p, d, g, sel)
     lines += list(extra)
     lines.append("Xloop " + " ".join(PORTS[:-2]) + " vdd 0 sabspread")

@@ -119,7 +119,7 @@ def _load_lines(load, netlist):
         raise RingCurveError(f"load 'loop' needs subcircuits {sorted(need - have)} in {netlist}")
     return wire + [
         "* the loop's loads on the ring (interfaces, 'The loop')",
-        "Xbias vdd iref_cp iref_dac vbn vmid vcm vdd 0 bias",
+        "Xbias vdd 0 iref_cp iref_dac vbn vmid vcm vdd 0 bias",
         "* bias current outputs sink from a diode-connected PMOS in the consumer; stand-in:",
         "Nld_cp iref_cp iref_cp vdd vdd pmos_lvt nfin=2",
         "Nld_dac iref_dac iref_dac vdd vdd pmos_lvt nfin=2",

@@ -24,21 +24,22 @@ The contract between blocks, benches and logic. Ports, polarity and budgets foll
 |---|---|---|
 | `pfd` | `ref fb en up upb dn dnb win vdd vss` | up = ref leads; `win` = up OR dn; en = 0 holds both cells in reset |
 | `bbpd` | `ref fb early vdd vss` | early = 1 when fb leads ref |
-| `cp` | `up upb dn dnb a vmid preset ibias vdd vss` | `up` SINKS from `a` (vtune falls, ring faster); `dn` SOURCES |
+| `cp` | `up upb dn dnb a vpre preset ibias vdd vss` | `up` SINKS from `a` (vtune falls, ring faster); `dn` SOURCES |
 | `cdac` | `win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss` | offset binary: d = 32 is zero charge; samp also high while preset is high |
 | `lf` | `a samp vtune vdd vss` | samp = 1 closes node A onto the hold cap C3 |
 | `vco` | `vtune b0 b1 b2 b3 b4 ringp ringn tap vdd vss` | higher code = slower; vtune up = slower |
 | `div23_tspc` | `clk modin p rst modout out vdd vss` | first cell of the chain |
 | `div23` | `clk modin p rst modout out vdd vss` | cells 2-4 |
 | `retime` | `d clk sel q vdd vss` | sel = 0 samples on the rising tap edge, 1 on the falling |
-| `bias` | `en iref_cp iref_dac vbn vmid vcm vdd vss` | current outputs SINK from the consumer |
+| `bias` | `en preset_sel iref_cp iref_dac vbn vpre vcm vdd vss` | current outputs SINK from the consumer; vpre is vmid at preset_sel = 0, the quarter point at 1 |
 | `cml` | `ringp ringn vbn vcm outp outn vdd vss` | loaded in the loop by 5 fF gate + 10 fF wire a side |
 
 Current reference: `iref_cp` and `iref_dac` are drains of NMOS mirror devices in `bias`; each
 sinks the block's reference current (20 uA at tt) from the consumer's `ibias` pin, where the
 consumer puts a diode-connected PMOS to vdd and mirrors from it.
 
-`vmid` is the middle of the control window, (0.15 + vdd - 0.20)/2 = vdd/2 - 0.025 V.
+`vmid` is the middle of the control window, (0.15 + vdd - 0.20)/2 = vdd/2 - 0.025 V, and the
+quarter point is 0.15 + (vdd - 0.35)/4 = 0.0625 + vdd/4 V.
 
 Polarity (R1), one table for blocks, model and RTL:
 
@@ -54,15 +55,15 @@ Polarity (R1), one table for blocks, model and RTL:
 ## The loop (`sabspread`, drawn in xschem)
 
 Ports of the loop subcircuit, in order:
-`ref en pump_en preset rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 fb
-early outp outn vdd vss`
+`ref en pump_en preset preset_sel rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3
+g4 g5 fb early outp outn vdd vss`
 
 | instance | block | connections (block port = loop net) |
 |---|---|---|
-| xbias | bias | en=en iref_cp=iref_cp iref_dac=iref_dac vbn=vbn vmid=vmid vcm=vcm |
+| xbias | bias | en=en preset_sel=preset_sel iref_cp=iref_cp iref_dac=iref_dac vbn=vbn vpre=vpre vcm=vcm |
 | xpfd | pfd | ref=ref fb=fb en=pump_en up=up upb=upb dn=dn dnb=dnb win=win |
 | xbb | bbpd | ref=ref fb=fb early=early |
-| xcp | cp | up upb dn dnb a=a vmid=vmid preset=preset ibias=iref_cp |
+| xcp | cp | up upb dn dnb a=a vpre=vpre preset=preset ibias=iref_cp |
 | xdac | cdac | win=win d0..d5 g0..g5 a=a samp=samp preset=preset ibias=iref_dac |
 | xlf | lf | a=a samp=samp vtune=vtune |
 | xvco | vco | vtune=vtune b0..b4 ringp=ringp ringn=ringn tap=tap |
@@ -87,8 +88,8 @@ lengths at 0.2 fF/um:
 | ref (reference input) | 50 um | 10 fF |
 | a (pump output 30 um + CDAC to pump 20 um) | 50 um | 10 fF |
 | vtune (control line) | 30 um | 6 fF |
-| iref_cp, iref_dac, vbn, vmid, vcm (bias lines) | 50 um | 10 fF each |
-| en, pump_en, preset, rst, sel, b0-4, p0-3, d0-5, g0-5, early (logic bits) | 100 um | 20 fF each |
+| iref_cp, iref_dac, vbn, vpre, vcm (bias lines) | 50 um | 10 fF each |
+| en, pump_en, preset, preset_sel, rst, sel, b0-4, p0-3, d0-5, g0-5, early (logic bits) | 100 um | 20 fF each |
 | up, upb, dn, dnb, win, samp, o1-o3, mo1-mo4 (abutting blocks; no stated length) | 5 um (estimate) | 1 fF each |
 
 Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of wire
