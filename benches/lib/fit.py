@@ -223,7 +223,7 @@ class Run:
 
 
 BIAS_LINES = [
-    "Xbias vdd iref_cp iref_dac vbn vmid_b vcm vdd 0 bias",
+    "Xbias vdd 0 iref_cp iref_dac vbn vmid_b vcm vdd 0 bias",
     "Cw_icp iref_cp 0 {10f*cfac*wl}", "Cw_idac iref_dac 0 {10f*cfac*wl}",
     "Cw_vbn vbn 0 {10f*cfac*wl}", "Cw_vmidb vmid_b 0 {10f*cfac*wl}",
     "Cw_vcm vcm 0 {10f*cfac*wl}",
