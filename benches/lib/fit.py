@@ -13,6 +13,7 @@ import bench  # noqa: E402
 import measure  # noqa: E402
 import ringcurve  # noqa: E402
 from cdac_charge import integrate, pwl  # noqa: E402
+import preset_level  # noqa: E402
 
 F_REF = 125e6
 V_LO = 0.15
@@ -254,6 +255,24 @@ def bias_settle(run):
             raise FitError("bias: current never reached 90 %")
         settle = max(settle, reached[0] - t_en)
     return settle
+
+
+def preset_levels(run):
+    """Node A's DC level with preset asserted, at preset_sel 0 (vmid) and 1 (quarter point)."""
+    levels = []
+    for sel in (0, 1):
+        name = f"preset_op_{sel}"
+        lines = preset_level.circuit(run.vdd, sel, run.vdd)
+        text = run.spice(name, run.head(name) + lines + [".control", "op", "print v(a)", ".endc",
+                                                         ".end"])
+        found = re.findall(r"^v\(a\)\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FitError(f"{name}: no node A level in the log")
+        level = float(found[0])
+        if not 0 < level < run.vdd:
+            raise FitError(f"{name}: node A at {level:.4g} V")
+        levels.append(level)
+    return levels
 
 
 # PUMP
@@ -621,13 +640,16 @@ def ring_node_noise(run, band, vtune, bias, noise_f):
 def fit(corner):
     run = Run(corner)
     vdd = corner.vdd
-    vmid = vdd / 2 - 0.025
+    vmid, v_quarter = preset_levels(run)
     v_lo, v_hi = V_LO, vdd - V_HI_BELOW
     noise_f = np.logspace(3, 9, 6 * NOISE_DEC + 1)
     p = {"corner": corner.name, "vdd": vdd, "temp": corner.temp, "rfac": corner.rfac,
          "cfac": corner.cfac, "wl": corner.wl, "f_ref": F_REF,
-         "vmid": vmid, "v_lo": v_lo, "v_hi": v_hi, "v_quarter": v_lo + 0.25 * (v_hi - v_lo)}
-    notes = []
+         "vmid": vmid, "v_lo": v_lo, "v_hi": v_hi, "v_quarter": v_quarter}
+    notes = [f"vmid {vmid:.4f} V and v_quarter {v_quarter:.4f} V: node A's DC level with preset "
+             f"asserted at preset_sel 0 and 1 (bias, pump and filter, as in the preset_level "
+             f"bench); the window's own middle and quarter are {0.5 * (v_lo + v_hi):.4f} and "
+             f"{v_lo + 0.25 * (v_hi - v_lo):.4f} V"]
 
     # filter
     p.update(filter_values(run.netlist_text, corner.rfac, corner.cfac))
