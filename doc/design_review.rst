@@ -194,7 +194,11 @@ built yet are on ``signoff/pending`` under the key given here.
        a comparison at the three-quarter point of a slow band tells nothing.
      - medium
      - End the search on the band just slow at vmid, compare again at the quarter point and
-       take the faster neighbour if it is still slow there.
+       take the faster neighbour if it is still slow there. The bias block makes both levels
+       from one divider and ``preset_sel`` selects one in front of the pump's preset switch.
+       Node A follows through the filter's R1 and C1 and lags the quarter point by 13-18 mV
+       over the sixth comparison's count, which the model and RTL do not see
+       (``signoff/pending``, ``band_search``).
      - The logic bench's nine-target band-search sweep and cold starts (tb/test_logic.py), the
-       model's target sweep. The preset level select is not in the transistor blocks yet
-       (``signoff/pending``).
+       model's target sweep; benches/preset_level.py (``make blocks``: both levels, their
+       error, the settling to 1 mV and the lag, every corner).

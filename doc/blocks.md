@@ -7,9 +7,9 @@ sizes sit beside the devices in the block files.
 
 Measured figures come from two places, and each figure below names its bench:
 
-- The block benches (cp_match, pfd_deadzone, divchain, retime_margin, bias_start), which
-  `make blocks` runs at the five corners and reports in doc/blocks_measured.md with each run's
-  folder and date.
+- The block benches (cp_match, pfd_deadzone, divchain, retime_margin, bias_start,
+  preset_level), which `make blocks` runs at the five corners and reports in
+  doc/blocks_measured.md with each run's folder and date.
 - The CI benches (osc, loop, frac, polarity, logic), reported in doc/results.md.
 
 Figures quoted here are from the `make blocks` run of 2026-12-20, 16:37-17:04 UTC, that
@@ -140,7 +140,10 @@ There is no replica loop, so the match rests on the mirror ratios and these outp
 conductances. While a switch pair steers away from node A, its current flows into the dummy
 node d. A five-device OTA in unity gain holds d at node A's voltage, so the sources' drains do
 not jump when the pump steers, and a 1 pF capacitor holds d through a one-sided pulse. preset
-closes an NMOS switch from node A to vmid.
+closes an NMOS switch (12 slvt fins) from node A to vpre, the preset level that the bias block
+selects with preset_sel (vmid, or the quarter point for the sixth band comparison). The switch
+is the only preset device on node A, so the level select adds no leakage there. Its resistance
+adds to the bias divider's in front of the filter (bias, "Preset level").
 
 cp_match holds node A at nine points across the control window (0.15 V to vdd - 0.20 V) and at
 60 mV beyond each end, and measures the up and dn currents from an ideal 20 uA reference. It
@@ -411,29 +414,77 @@ load is not among the bench's corners, and `signoff sim ... --at wl=2` runs it s
 
 ## bias
 
-The bias block supplies the loop's references (en, iref_cp, iref_dac, vbn, vmid, vcm).
+The bias block supplies the loop's references and the preset level of node A.
 
 | port | role |
 |---|---|
-| en | 1 turns the block on, 0 turns every branch off |
+| en | 1 turns the block on, 0 turns every current branch off |
+| preset_sel | preset level: 0 vmid, 1 the quarter point of the control window |
 | iref_cp, iref_dac | NMOS mirror drains that sink the 20 uA reference from the pump's and the DAC's ibias |
 | vbn | gate of a 1-fin NMOS diode carrying the reference, mirrored by the CML tail |
-| vmid | vdd/2 - 0.025 V, the middle of the control window, for the pump's preset |
+| vpre | the selected preset level, to the pump's preset switch |
 | vcm | 0.643 vdd, the CML's input common mode |
 
-The present circuit is a beta multiplier with a start-up path, mirror outputs and two resistor
+The circuit is a beta multiplier with a start-up path, mirror outputs and two resistor
 dividers. Its NMOS and PMOS mirror gates carry 1 pF decaps, because the pump's and DAC's mirror
 drains kick them every cycle and a loop run stalled without them (doc/failures.md, "Loop run
-stalled in the bias block"). The block is being redesigned.
+stalled in the bias block").
+
+### Preset level
+
+Band search compares each band with node A preset to vmid, and the sixth comparison (review
+case C4) repeats the last one with node A at the quarter point of the control window. One
+divider of 2.5 kOhm from vdd has both taps, at 0.4643 vdd (vmid) and 0.3393 vdd (the quarter
+point). Both are exact at 0.7 V. At other supplies they follow vdd, while the window's own
+levels (vdd/2 - 0.025 and 0.0625 + vdd/4) move by half and a quarter of the change. Two slvt
+NMOS switches of 24 fins pass one tap to vpre, and the pump's own preset switch connects vpre to
+node A. The selection sits before that switch, so node A sees the same single switch and leakage
+as before the level select was added.
+
+Node A reaches the level through R1 and C1 of the filter, so the source resistance in front of
+node A sets how fast it follows. With a first divider of 10 kOhm (70 uA) and 8-fin switches,
+vtune lagged the quarter point by 33 mV on average over the sixth comparison's count in
+preset_level at tt (doc/failures.md, "Quarter-point preset too slow"). The 2.5 kOhm divider
+(280 uA, 0.15 mW more from vdd) and the 24-fin switches halve that. The pump's preset switch now
+makes a large part of what is left. It is kept at its size, because a larger one would leak
+more onto node A while the loop runs.
+
+preset_level asserts preset with the filter attached through the pump's switch, samp held high
+and the pump idle, at preset_sel 0 from node A at the window's low end and at preset_sel 1 from
+vmid, which is where the search leaves node A. It prints node A's final level, its error
+against the window's vmid and quarter point (the values the model used before the fit took the
+measured levels), the time after preset rises until node A stays within 1 mV of its level, and
+the mean offset of vtune from the level over reference cycles 4 to 36 after the step
+(`quarter_race_error_mv`), the span in which the sixth comparison counts edges.
+
+| figure (preset_level) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `level_vmid_v` (V) | 0.3250 | 0.3088 | 0.3088 | 0.3413 | 0.3413 |
+| `level_quarter_v` (V) | 0.2375 | 0.2257 | 0.2257 | 0.2494 | 0.2494 |
+| `vmid_error_mv` | 0.03 | 1.28 | 1.28 | -1.21 | -1.21 |
+| `quarter_error_mv` | 0.02 | -3.10 | -3.10 | 3.15 | 3.15 |
+| `settle_vmid_ns` | 1825 | 2727 | 1961 | 1149 | 1643 |
+| `settle_quarter_ns` | 1379 | 2065 | 1465 | 873 | 1253 |
+| `quarter_race_error_mv` | 15.8 | 18.0 | 17.8 | 13.2 | 14.5 |
+
+These are `signoff sim signoff/sabspread.toml preset_level --corner CORNER -j 1` runs of
+commit ae69be8, one corner at a time, into build/blocks/preset_level.CORNER (the folders that
+`make blocks` uses). The fit takes vmid and v_quarter from node A's DC level at the corner, so
+the levels' errors do not reach the model. The lag does: the sixth comparison starts counting
+four reference cycles after preset_sel rises, long before node A has settled, and vtune then
+sits 13-18 mV above the quarter point, about a fifth of the step from vmid. The model and the
+RTL take the preset as immediate, and the item stays on `signoff/pending` under `band_search`.
 
 bias_start raises en from the off state, loads each current output with a consumer diode as in
 the pump and vbn with the CML's tail gate, and prints the time until iref_cp, iref_dac and vbn
 stay within 2 % of their final values (`startup_ns`), the output levels, the supply current on
-and off, and iref_cp 80-90 ns after en falls (`iref_cp_off_na`). In the run the block started
-within 28-94 ns (ss_cold slowest) and gave 20.0-22.9 uA on each current output. Between 80 and
-90 ns after en fell, iref_cp still carried 0.27-0.79 uA, and at tt it was still falling at the
-end of the run. The 1 pF decap on the NMOS mirror gate, which only its diode discharges, is the
-likely cause, and the redesign should turn the block off faster.
+and off, and iref_cp 80-90 ns after en falls (`iref_cp_off_na`). In the `make blocks` run the
+block started within 28-94 ns (ss_cold slowest) and gave 20.0-22.9 uA on each current output.
+Between 80 and 90 ns after en fell, iref_cp still carried 0.27-0.79 uA, and at tt it was still
+falling at the end of the run. The 1 pF decap on the NMOS mirror gate, which only its diode
+discharges, is the likely cause. That run predates the preset divider and level select, which
+draw no current from the beta multiplier's branches, and bias_start has not been run again
+since.
 
 ## cml
 

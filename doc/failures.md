@@ -575,3 +575,18 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   ff_cold`, both wire loads side by side) ran its 0.6 us at about 3.1 s per simulated ns:
   lock_ppm 9.36, ref_spur_dbc -80.5, power_mw 4.24. With wire loads x2: lock_ppm 1.35, ref_spur_dbc -76.9, power_mw 4.26. The ff_cold
   decks now use 1e-17 C and 4 ps.
+
+## Preset level select (review C4)
+
+- **Quarter-point preset too slow.** The first level select took both levels from one 10 kOhm
+  divider (70 uA) through 8-fin slvt switches. In preset_level at tt, node A took 2.35 us to
+  come within 1 mV of the quarter point after a step from vmid, and over reference cycles 4 to
+  36 after the step, where the sixth band comparison counts edges, vtune sat 32.9 mV above the
+  quarter point on average, more than a third of the 87.5 mV step. The cause is the filter: the
+  preset reaches C1 only through R1, and node A divides the step between R1 and the resistance
+  in front of it (divider, level switch, the pump's preset switch). Fix: the divider is 2.5 kOhm
+  (280 uA) and the level switches have 24 fins. The lag is now 13.2-18.0 mV over the five
+  corners and the settling 0.87-2.07 us (doc/blocks.md, bias). The pump's preset switch is
+  kept, because a larger one would leak onto node A in lock. Not fixed in full: the sequencer
+  still starts the sixth comparison four cycles after preset_sel rises (`signoff/pending`,
+  `band_search`).

@@ -11,6 +11,7 @@ early or gives a record that does not cover its window fails the bench.
 
 | parameter | deck | method |
 |---|---|---|
+| `vmid`, `v_quarter` | bias, idle pump and filter as in the preset_level bench, preset asserted | node A's DC level at preset_sel 0 and 1 (`.op`); `v_lo` and `v_hi` stay the window's 0.15 V and vdd - 0.20 V |
 | `ring_vtune`, `ring_f` | ring with the loop's loads (benches/lib/ringcurve.py) | every band at 0.15 V, vmid and vdd - 0.20 V in one run, as the osc bench runs them (2.0 ns for band 0, longer for slower bands, frequency after 0.8 ns) |
 | `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | up and dn currents at vmid, leakage removed |
 | `pfd_reset` | pfd_deadzone deck at -5, 0 and +5 ps | up and dn widths interpolated to fb - ref = 0, mean of the two; an output already high before the edges is left out |
