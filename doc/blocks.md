@@ -479,7 +479,7 @@ The loop benches hold preset and preset_sel at 0. The loop bench at tt with this
 (`signoff sim signoff/sabspread.toml loop --corner tt -j 1`, commit 894597f) locked to
 10.14 ppm with the reference spur at -85.7 dBc and 2.95 mW from vdd, and with wire loads
 doubled to 12.84 ppm, -84.7 dBc and 2.98 mW. The 10 kOhm divider had given the same lock and
-spur figures and 2.80 mW in the same bench.
+spur figures and 2.80 mW in the same bench (commit 5d66ba8).
 
 bias_start raises en from the off state, loads each current output with a consumer diode as in
 the pump and vbn with the CML's tail gate, and prints the time until iref_cp, iref_dac and vbn
