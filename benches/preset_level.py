@@ -19,7 +19,7 @@ RACE = (4 * T_REF, 36 * T_REF)   # a comparison's race: reference edges 0 to 32 
 
 
 def targets(vdd):
-    """The model's vmid and quarter point for this supply."""
+    """Middle and quarter point of the control window at this supply."""
     v_lo, v_hi = V_LO, vdd - V_HI_BELOW
     return 0.5 * (v_lo + v_hi), v_lo + 0.25 * (v_hi - v_lo)
 
@@ -90,8 +90,8 @@ def main():
 
     emit("level_vmid_v", level_mid)
     emit("level_quarter_v", level_quarter)
-    emit("vmid_model_v", vmid)
-    emit("quarter_model_v", v_quarter)
+    emit("vmid_window_v", vmid)
+    emit("quarter_window_v", v_quarter)
     emit("vmid_error_mv", (level_mid - vmid) * 1e3)
     emit("quarter_error_mv", (level_quarter - v_quarter) * 1e3)
     emit("settle_vmid_ns", settle_mid * 1e9)
