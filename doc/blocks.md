@@ -468,12 +468,16 @@ the mean offset of vtune from the level over reference cycles 4 to 36 after the 
 | `quarter_race_error_mv` | 15.8 | 18.0 | 17.8 | 13.2 | 14.5 |
 
 These are `signoff sim signoff/sabspread.toml preset_level --corner CORNER -j 1` runs of
-commit ae69be8, one corner at a time, into build/blocks/preset_level.CORNER (the folders that
+commit cf9e375, one corner at a time, into build/blocks/preset_level.CORNER (the folders that
 `make blocks` uses). The fit takes vmid and v_quarter from node A's DC level at the corner, so
 the levels' errors do not reach the model. The lag does: the sixth comparison starts counting
 four reference cycles after preset_sel rises, long before node A has settled, and vtune then
 sits 13-18 mV above the quarter point, about a fifth of the step from vmid. The model and the
 RTL take the preset as immediate, and the item stays on `signoff/pending` under `band_search`.
+
+The model bench at tt (`signoff sim signoff/sabspread.toml model --corner tt --at wl=1 -j 1`,
+commit 98f5a82) took vmid 0.3250 V and v_quarter 0.2375 V from the fit and gave the same
+bandwidth, peaking, jitter and cold-start figures as the last whole run.
 
 The loop benches hold preset and preset_sel at 0. The loop bench at tt with this block
 (`signoff sim signoff/sabspread.toml loop --corner tt -j 1`, commit 894597f) locked to
