@@ -20,12 +20,12 @@ corners) and stated wire loads.
       │   ┌───────┐              └──▲───┴─────────────┘                     ▼
       ├──►│ bbpd  │ early           │ d[5:0], g[5:0]            ┌─────────────────────┐   ┌────────┐
       │   └───────┴──────┐          │                           │ div23_tspc, div23 x3 ├──►│ retime ├─► fb
-      │                  ▼          │                           └─────────▲───────────┘   └────────┘
-      │   ┌─────────────────────────┴───────────────┐  p[3:0], rst        │
-      └──►│ logic (SystemVerilog): seq, band_search, ├─────────────────────┘
+      │                  ▼          │                           └─────────▲───────────┘   └───┬────┘
+      │   ┌─────────────────────────┴───────────────┐  p[3:0], rst        │                   │ cap
+      └──►│ logic (SystemVerilog): seq, band_search, ├─────────────────────┘◄──────────────────┘
           │ lock_det, regs, tri_gen, mash111,        │  band[4:0], sel ──► vco, retime
-          │ residue, lms                             │  bias (beta multiplier, start-up) ──► all
-          └──────────────────────────────────────────┘
+          │ residue, lms                             │  preset, preset_sel ──► bias, cp
+          └──────────────────────────────────────────┘  bias (beta multiplier, start-up) ──► all
 ```
 
 The blocks are hand-written SPICE subcircuits in `blocks/` (how each works: doc/blocks.md;

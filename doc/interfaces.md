@@ -30,7 +30,7 @@ The contract between blocks, benches and logic. Ports, polarity and budgets foll
 | `vco` | `vtune b0 b1 b2 b3 b4 ringp ringn tap vdd vss` | higher code = slower; vtune up = slower |
 | `div23_tspc` | `clk modin p rst modout out vdd vss` | first cell of the chain |
 | `div23` | `clk modin p rst modout out vdd vss` | cells 2-4 |
-| `retime` | `d clk sel q vdd vss` | sel = 0 samples on the rising tap edge, 1 on the falling |
+| `retime` | `d clk sel q cap vdd vss` | sel = 0 samples on the rising tap edge, 1 on the falling; cap = 1 when the falling edge has the margin |
 | `bias` | `en preset_sel iref_cp iref_dac vbn vpre vcm vdd vss` | current outputs SINK from the consumer; vpre is vmid at preset_sel = 0, the quarter point at 1 |
 | `cml` | `ringp ringn vbn vcm outp outn vdd vss` | loaded in the loop by 5 fF gate + 10 fF wire a side |
 
@@ -56,7 +56,7 @@ Polarity (R1), one table for blocks, model and RTL:
 
 Ports of the loop subcircuit, in order:
 `ref en pump_en preset preset_sel rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3
-g4 g5 fb early outp outn vdd vss`
+g4 g5 fb early cap outp outn vdd vss`
 
 | instance | block | connections (block port = loop net) |
 |---|---|---|
@@ -71,7 +71,7 @@ g4 g5 fb early outp outn vdd vss`
 | xd2 | div23 | clk=o1 modin=mo3 p=p1 rst=rst modout=mo2 out=o2 |
 | xd3 | div23 | clk=o2 modin=mo4 p=p2 rst=rst modout=mo3 out=o3 |
 | xd4 | div23 | clk=o3 modin=vdd p=p3 rst=rst modout=mo4 out=o4 |
-| xrt | retime | d=mo1 clk=tap sel=sel q=fb |
+| xrt | retime | d=mo1 clk=tap sel=sel q=fb cap=cap |
 | xcml | cml | ringp=ringp ringn=ringn vbn=vbn vcm=vcm outp=outp outn=outn |
 
 Ratio N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16..31). The chain's output is cell 1's `modout`,
@@ -89,7 +89,7 @@ lengths at 0.2 fF/um:
 | a (pump output 30 um + CDAC to pump 20 um) | 50 um | 10 fF |
 | vtune (control line) | 30 um | 6 fF |
 | iref_cp, iref_dac, vbn, vpre, vcm (bias lines) | 50 um | 10 fF each |
-| en, pump_en, preset, preset_sel, rst, sel, b0-4, p0-3, d0-5, g0-5, early (logic bits) | 100 um | 20 fF each |
+| en, pump_en, preset, preset_sel, rst, sel, b0-4, p0-3, d0-5, g0-5, early, cap (logic bits) | 100 um | 20 fF each |
 | up, upb, dn, dnb, win, samp, o1-o3, mo1-mo4 (abutting blocks; no stated length) | 5 um (estimate) | 1 fF each |
 
 Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of wire
@@ -104,9 +104,10 @@ Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of 
   (DIV_LAT = 2 in rtl/frac_top.sv as the frac bench compiles it). p may change from that fb
   edge until 8 ring periods before t0(n+1). That window was found in the divider's design
   runs and no bench of `make` or CI checks it yet.
-- **Retimer edge.** sel = 1 (falling tap edge) keeps the chain's edge well away from the
-  sampling edge at every corner and sel = 0 does not (retime_margin in `make blocks`,
-  doc/blocks_measured.md). The benches and the sequencer use sel = 1.
+- **Retimer edge.** The sequencer reads `cap` after the bias start and sets sel from it
+  (doc/logic.md). sel = 1 (falling tap edge) keeps the chain's edge well away from the
+  sampling edge at every corner and sel = 0 does not (retime_margin), and `cap` named the
+  falling edge at every corner and band end. The loop benches hold sel = 1.
 - **Divider reset.** rst = 1 holds the chain; the first fb edge comes about 16 ring periods
   after rst falls (the loop benches place the first reference edge there).
 - **CDAC code.** The code must hold from win's rise until the DAC pulse ends (the pulse width
