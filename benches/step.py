@@ -25,7 +25,7 @@ EDGE = 20e-12                      # reference source edges, as the loop bench's
 T_PRE = 0.24e-6                    # the step lands after this; the loop bench's runs hold
                                    # fb - ref within 5 ps from 0.2 us at tt and ss_hot
 QUIET_CYCLES = 10                  # cycles before the step that must already be settled
-MARGIN = 1.25                      # record after the step: the model's settling times this,
+MARGIN = 1.5                       # record after the step: the model's settling times this,
 HOLD_CYCLES = 20                   # then this many cycles for step_response's end checks
 COST_S_PER_NS = 2.5                # closed loop, 4 ps steps, one core (step run at tt)
 LOCAL_V = 0.015                    # ring points either side of the lock point for the fit

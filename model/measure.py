@@ -151,7 +151,7 @@ def step_response(t, e, t_step, tol=5e-12):
 
     e[n] = fb edge - ref edge of reference cycle n at time t[n]; t_step is the time of the
     first delayed ref edge, whose own e is left out of the peak. e_before is the mean of the
-    ten cycles before the step, e_final the mean of the last ten.
+    ten cycles before the step, and e_final equals it.
     """
     t, e = _finite("step_response", t, e)
     half = 0.5 * np.median(np.diff(t))
@@ -162,7 +162,12 @@ def step_response(t, e, t_step, tol=5e-12):
     if np.ptp(e[-20:]) > tol / 2:
         raise MeasureError("step_response: e still moves at the end of the record")
     e_before = e[before[-10:]].mean()
-    e_final = e[-10:].mean()
+    # A reference phase step leaves a type-II loop's static phase offset where it was, so the
+    # final value is the value before the step. A short record's last cycles can still sit on
+    # the slow R1 C1 tail, so they need only lie inside the band around it.
+    if abs(e[-10:].mean() - e_before) >= tol:
+        raise MeasureError("step_response: e has not come back to its value before the step")
+    e_final = e_before
     peak = np.max(np.abs(e[after] - e_before))
     outside = np.nonzero(np.abs(e[after] - e_final) >= tol)[0]
     if outside.size and outside[-1] >= after.size - 10:

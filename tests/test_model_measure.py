@@ -195,3 +195,10 @@ def test_step_refuses_unsettled_record():
     e = np.where(t > t[100], -100e-12 * np.exp(-(t - t[100]) * F_REF / 400), 0.0)
     with pytest.raises(MeasureError):
         measure.step_response(t, e, t[100])
+
+
+def test_step_refuses_a_record_that_ends_off_its_start():
+    t = np.arange(300) / F_REF
+    e = np.where(t > t[100], 8e-12 - 100e-12 * np.exp(-(t - t[100]) * F_REF / 5), 0.0)
+    with pytest.raises(MeasureError):
+        measure.step_response(t, e, t[100])
