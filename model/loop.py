@@ -117,4 +117,8 @@ def phase_step(params, ratio=24.0, step=100e-12, band=None, settle_cycles=1200, 
 
     loop.run(20 + after, control=control)
     log = np.asarray(loop.logic.pair_log)
-    return log[:, 0], log[:, 1], t_step
+    # fb - ref of the nearest edges, as the transistor bench pairs them: with fb just ahead
+    # of ref the PFD's pair can be a period apart
+    period = loop.plant.period
+    e = (log[:, 1] + period / 2) % period - period / 2
+    return log[:, 0], e, t_step
