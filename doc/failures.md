@@ -628,3 +628,22 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   kept, because a larger one would leak onto node A in lock. Not fixed in full: the sequencer
   still starts the sixth comparison four cycles after preset_sel rises (`signoff/pending`,
   `band_search`).
+
+## Sampler trim (review C2), first attempt
+
+A 6-bit trim was built on the sampler and measured, and is not in the design.
+
+- **Design tried.** Both sampler inputs passed two equal inverters, and the trim units (0.17 fF
+  each behind a PMOS switch, held at vss when unselected) sat on the fb side in offset binary
+  (31 - code units), with fixed units on the ref side balancing code 0. A bench of that design
+  gave 0.69 (ff_cold) to 1.58 ps (ss_hot) a code, monotonic at tt, ss_hot, ss_cold and ff_cold;
+  at ff_hot the sign carry moved only 0.05 ps, below the sweep's 0.25 ps resolution.
+- **Failures met on the way.** Floating unselected units (no DC path), NMOS switches that
+  joined the edge late, units on both paths that broke the sign carry, dummy gate loads that
+  stopped the loop deck, and the sign unit's switch gate bouncing under a 1-fin driver.
+- **Why it is not in.** With the final sizing (a 4-fin sign-bit driver) the loop bench at tt
+  stopped at 7.4 ns with "timestep too small" at the reference driver's inner node, where the
+  version with a 1-fin driver had run its 0.6 us (lock 10.0 ppm). A 60 ns trial with the
+  ff_cold charge tolerance (1e-17 C) ran through, so the loop decks would need that tolerance
+  at every corner, which costs more time than the whole run has. The fit's sampler deck also
+  needed 2 ps steps with the buffered inputs.
