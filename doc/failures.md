@@ -601,6 +601,24 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   on the tail of the start and the record's last ten cycles were not the final value. Fix: the
   bench runs an unstepped twin beside the stepped run and takes the difference, which is the
   step's own response (benches/step.py).
+- **Final value from a short record.** With the twin run the tt response still sat 2.6 ps
+  above its start at the record's end, on the R1 C1 tail, and the mean of its last ten cycles
+  was taken as the final value, so the transistors read 384 ns against the model's 464 ns
+  (20.8 %, `signoff sim benches/step.toml step --corner tt` of commit e9cfb8f). A phase step
+  leaves a type-II loop's static offset unchanged, so the final value is now the value before
+  the step, and a record whose end is not inside the band around it is refused; the run after
+  the step grew from 1.25 to 1.5 times the model's settling. The tt figures are then 12.1 %
+  (x2 12.5 %) and ff_cold 6.67 % (commit 36ef27f).
+- **Model pairs a period apart.** At ss_hot the loop's static offset put fb just ahead of ref,
+  and the model's pair log then read fb - ref a whole period off before the step, so
+  `step_response` refused the model's record. The model's e[n] is now taken between the
+  nearest edges, as the transistor bench takes it.
+- **Model too fast at ss_hot.** With both fixes, ss_hot reads 496 ns for the transistors
+  against 304 ns for the model (38.7 %, commit 4615791). Over the first three cycles the model
+  takes back 28 ps of the step and the transistors 17 ps (at tt 23 against 20 ps), so the
+  model's proportional gain is too high at ss_hot. Not fixed: the likely cause is that the fit
+  takes the pump's DC currents, while the PFD's pulses for a 100 ps error are short against
+  the pump's switching edges at ss_hot; a pulsed charge-per-ps measurement is the next step.
 
 ## Retimer capture (design review C3)
 

@@ -139,64 +139,54 @@ on one core, and writes `doc/plots/noise_example.png`. Its output at this revisi
 The step bench (`benches/step.py`) checks the model's loop dynamics against the transistor
 loop on the same 100 ps reference step. It picks the band and the start vtune as the loop bench
 does, fits the parts of the model that the time-domain loop reads and runs `phase_step` from
-that band. It then runs the whole transistor loop at ratio 24 from its near-lock start. The
-reference source ahead of the kit-inverter driver is a pulse train whose edges move 100 ps
-later from the first edge after 0.24 us. e[n] is taken from the ref and fb rising edges at the
-PFD's inputs, each reference edge paired with the nearest fb edge. The run refuses a record in
-which an fb edge is missing or more than a quarter period off, the ten cycles before the step
-move by more than 5 ps, the sample switch does not close (the R11 guard) or a value is not
-finite. `step_response` then refuses a record that does not hold the settled state to its end.
+that band. It then runs the whole transistor loop at ratio 24 from its near-lock start, twice
+side by side: once with a reference whose edges move 100 ps later from the first edge after
+0.24 us, and once with the same reference unmoved. The reference source sits ahead of the
+kit-inverter driver in both.
+
+The twin run is there because the near-lock start leaves C1 a fraction of a millivolt off, and
+that error decays with R1 C1 (0.34 us at tt). At the step the phase still carries a few ps of
+the start's tail, close to the 5 ps settling band. Both runs carry the same tail, so e[n] of
+the stepped run less e[n] of the unstepped one is the step's own response. e[n] is taken from
+the ref and fb rising edges at the PFD's inputs, each reference edge paired with the nearest fb
+edge, and the model's pairs are taken the same way.
+
+A reference phase step leaves a type-II loop's static phase offset where it was, so
+`step_response` takes the final value as the value before the step. A record whose last ten
+cycles are not inside the settling band around it, or still move by more than half the band,
+is refused. The bench also refuses a record in which an fb edge is missing or more than a
+quarter period off, the ten cycles before the step move by more than 5 ps, the two runs differ
+before the step, the sample switch does not close (the R11 guard) or a value is not finite.
+The run after the step is 1.5 times the model's settling time plus 20 reference cycles.
 
 The fit measures the ring on the run's band and on the power-up band (16), where the model's
 ring runs while the divider is held, at the window's ends and middle and also 15 mV either
 side of the transistor loop's predicted lock point. A parameter file that lists its measured
 bands (`ring_bands`) refuses any other band. The model's Kvco at lock is then the local
-slope of the curve and not a chord across half the window. In the tt run with doubled wire
-loads (below) the local slope on band 10 is -1.49 GHz/V, where the line from the window's low
-end to its middle gives -1.05 GHz/V. The noise measurements are left out because `phase_step`
-runs without noise, and the noise arrays in the bench's params.json hold zeros.
+slope of the curve and not a chord across half the window. The noise measurements are left out
+because `phase_step` runs without noise, and the noise arrays in the bench's params.json hold
+zeros.
 
-The run after the step is 1.25 times the model's settling time plus 20 reference cycles.
+Results of `signoff sim benches/step.toml step --corner tt` (both wire loads) and `--corner
+ss_hot --at wl=1` and `--corner ff_cold --at wl=1`, tt and ff_cold of commit 36ef27f and
+ss_hot of commit 4615791, which adds only the model's nearest-edge pairing:
 
-Results of `signoff sim signoff/sabspread.toml step --corner tt` (both wire loads) and
-`--corner ss_hot --at wl=1` with the bench of commit 8aba3e1 and the 50 pF C1 (run folders build/signoff/step_tt
-and build/signoff/step_ss_hot):
-
-| corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | run |
+| corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | transistor runs |
 |---|---|---|---|---|---|---|
-| tt | 10 | 95.1 / 95.7 ps | 432 / 424 ns | 0.57 | 1.85 | 937 ns, 43 min |
-| tt, wire loads x2 | 10 | 98.2 / 96.0 ps | 472 / 448 ns | 2.24 | 5.08 | 967 ns, 43 min |
-| ss_hot | 2 | 98.9 / 96.8 ps | 376 / 400 ns | 2.13 | 6.38 | 907 ns, 40 min |
+| tt | 10 | 96.3 / 95.7 ps | 528 / 464 ns | 0.67 | 12.1 | 1103 ns, 29 min |
+| tt, wire loads x2 | 10 | 96.7 / 96.1 ps | 576 / 504 ns | 0.63 | 12.5 | 1163 ns, 31 min |
+| ss_hot | 2 | 97.4 / 89.8 ps | 496 / 304 ns | 7.85 | 38.7 | 863 ns, 24 min |
+| ff_cold | 25 | 94.4 / 93.4 ps | 480 / 448 ns | 1.04 | 6.67 | 1079 ns, 55 min |
 
-With the 80 pF C1 (review R13), `signoff sim signoff/sabspread.toml step` of commit 411f35b
-(the bench has since moved to its own configuration, benches/step.toml), run beside other runs:
-
-| corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | run |
-|---|---|---|---|---|---|---|
-| tt | 10 | 95.4 / 95.7 ps | 368 / 464 ns | 0.32 | 26.1 | 987 ns, 43 min |
-| tt, wire loads x2 | 10 | 97.2 / 96.1 ps | 472 / 504 ns | 1.17 | 6.78 | 1037 ns, 44 min |
-| ss_hot | 2 | 97.0 / 96.8 ps | 272 / 304 ns | 0.19 | 11.8 | 787 ns, 37 min |
-
-At tt the model now settles 96 ns later than the transistors, so step_settle is missed there
-(signoff/pending). The zero of the larger C1 leaves a slower tail, and the 5 ps settling bound
-then falls where the two tails part. Not analysed further yet.
-
-At ff_cold (`--corner ff_cold --at wl=1`, commit 37fbf5f, which adds only the edge pairs'
-window check, build/signoff/step_ff_cold) the transistor run stopped with
-"timestep too small" at 7.43 ns, so there is no figure (doc/failures.md, "ff_cold step run
-stops"). Its band and fit took 28 minutes.
-
-The minutes in the table are those of the transistor run alone, with three runs side by side
-on a loaded machine (2.7 s per simulated ns). Picking the band and the fit added 10 to 12
-minutes to each.
-
-Both responses come back through their starting level 11 to 15 cycles after the step, the
-model up to three cycles sooner. The overshoot differs by up to 4 ps either way (transistors
-against model: 22.3 against 18.7 ps at tt, 20.8 against 19.0 ps with doubled wire loads, 18.4
-against 21.8 ps at ss_hot). Note that the transistor loop still drifts by about 0.2 ps a cycle
-before the step, the tail of its own start, so its settling includes some of that tail. In the
-tt run with doubled wire loads the last 20 cycles moved 2.45 ps, just inside the 2.5 ps that
-`step_response` allows a record at its end.
+The minutes are those of the two transistor runs side by side, with other runs on the machine.
+At ss_hot the model corrects the step faster than the transistors do: over the first three
+cycles after the step it takes back 28 ps where the transistors take back 17 ps (at tt, 23
+against 20 ps). Its settling then crosses the 5 ps band while its tail is still flat near
+5 ps, 192 ns before the transistors, so step_settle is missed there (signoff/pending). The
+proportional path of the model carries the pump's DC currents times the PFD pulse widths, and
+at ss_hot the pulses of a 100 ps error are short against the pump's switching edges, which is
+the likely cause. The model does not yet take the pump's charge per ps of phase error from a
+pulsed measurement.
 
 ## Review answers in the model
 
