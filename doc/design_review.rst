@@ -180,9 +180,12 @@ built yet are on ``signoff/pending`` under the key given here.
        a constant times sgn(r[n-1]) and the LMS drifts.
      - medium
      - A slow offset loop trims the sampler until ``early`` averages zero; the LMS uses the
-       trimmed decision. The transistor sampler has no trim input yet.
-     - The logic bench's LMS case with pump, CDAC and sampler offsets; the model's
-       convergence figures.
+       trimmed decision, and the gain holds until the trim has settled (1024 running cycles
+       at most), because a ramping trim leaves ``early`` one-sided. The transistor sampler has
+       no trim input yet: a first trim design stopped the tt loop deck (doc/failures.md).
+     - The logic bench's LMS case with pump, CDAC and sampler offsets; the lms block test's
+       order check (the trim reaches its rail before the gain first moves); the model's
+       convergence figures and the cold start at ss_hot (row ``cold_start``).
    * - C3
      - The sequencer is asked to choose the retimer edge but no block reports the chain delay.
      - low
