@@ -142,11 +142,10 @@ built yet are on ``signoff/pending`` under the key given here.
      - Rows ``bandwidth`` and ``peaking`` with the lock point's Kvco printed (bench
        ``model``). With C1 80 pF, ``signoff sim`` of the model bench gives 0.91-1.69 dB and
        2.59-6.89 MHz at ff_cold, 0.93-1.33 dB and 3.01-7.36 MHz at ff_hot, 0.91-1.30 dB and
-       2.99-6.96 MHz at tt. In the whole run of commit 84b3f68 (README) peaking is at most
-       1.70 dB and bandwidth 2.59-7.37 MHz at every corner. Cold start at ss_hot and ratio
-       26.4 then read 7.65 us (on signoff/pending). The model alone on that corner's fitted
-       parameters with C1 back at 50 pF, run outside any bench, also missed 5 us, so the
-       filter is not the likely cause; the cause is not assigned yet.
+       2.99-6.96 MHz at tt. In the whole run of commit b882753 (README) peaking is at most
+       1.71 dB and bandwidth 2.57-7.35 MHz at every corner. The cold start at ss_hot and ratio
+       26.4 read 7.65 us with this filter until the gain was made to wait for the sampler
+       trim (case C2, doc/failures.md); it is 4.26 us in the same whole run.
    * - R14
      - During band-search holds the PFD keeps up asserted, so node A sits 115-210 mV below
        vmid; the first division after release is 16 ring periods, which biases a 32-cycle
