@@ -21,7 +21,7 @@ echo "cocotb $(python3 -c 'import cocotb; print(cocotb.__version__)')"
 
 RTL=("$ROOT/rtl/mash111.sv" "$ROOT/rtl/residue.sv")
 LOGIC=("${RTL[@]}")
-for m in regs seq band_search lock_det tri_gen lms sabspread_logic; do
+for m in regs seq race band_search lock_det tri_gen lms sabspread_logic; do
     LOGIC+=("$ROOT/rtl/$m.sv")
 done
 TB="$ROOT/tb/tb_mash.sv"

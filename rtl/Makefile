@@ -19,7 +19,7 @@ BUILD   ?= $(ROOT)/rtl/build
 RTL     := $(ROOT)/rtl/mash111.sv $(ROOT)/rtl/residue.sv
 TOP     := $(ROOT)/rtl/frac_top.sv
 TB      := $(ROOT)/tb/tb_mash.sv
-LOGIC   := $(RTL) $(addprefix $(ROOT)/rtl/,regs.sv seq.sv band_search.sv lock_det.sv tri_gen.sv \
+LOGIC   := $(RTL) $(addprefix $(ROOT)/rtl/,regs.sv seq.sv race.sv band_search.sv lock_det.sv tri_gen.sv \
            lms.sv sabspread_logic.sv)
 N_INT   ?= 24
 FRAC    ?= 1677722

@@ -7,7 +7,6 @@ module band_search #(
     input  logic        clk_div,
     input  logic        rst,             // asynchronous, active high
     input  logic        start,           // one reference cycle
-    input  logic        early,           // sampler decision taken on the ref falling edge
     input  logic        div_hold_in,     // the divider reset as driven to the chain
     input  logic [4:0]  n_int,
     output logic        active,
@@ -21,9 +20,9 @@ module band_search #(
     // COMPARISON TIMING
     // The sequencer registers div_hold, band and level once more, so its pins follow these
     // by one cycle: the divider is released on the edge that ends cycle 3 (edge 0), ref edge 32
-    // ends cycle 35 and the sampler's decision of that pair is taken in cycle 36.
+    // ends cycle 35 and the race's decision, registered on edge 33, is taken in cycle 37.
     localparam logic [5:0] RELEASE = 6'd2;
-    localparam logic [5:0] DECIDE  = 6'd36;
+    localparam logic [5:0] DECIDE  = 6'd37;
     localparam logic [5:0] NEXT    = 6'd38;       // next band and level
     localparam logic [5:0] LAST    = 6'd39;
 
@@ -33,6 +32,14 @@ module band_search #(
     logic [4:0] slow;                    // band just slow at vmid
 
     assign done = active && comp == 3'd5 && cycle == LAST;
+
+    // RACE
+    logic decided, fast;
+
+    race u_race (
+        .clk_ref(clk_ref), .clk_div(clk_div), .rst(rst), .hold(div_hold_in),
+        .decided(decided), .fast(fast)
+    );
 
     always_ff @(posedge clk_ref or posedge rst) begin
         if (rst) begin
@@ -58,12 +65,14 @@ module band_search #(
             if (cycle == RELEASE)
                 div_hold <= 1'b0;
 
-            // decision of the pair (ref edge 32, fb edge 32)
-            if (cycle == DECIDE) begin
+            if (cycle == DECIDE)
                 div_hold <= 1'b1;
+
+            // fb edge 32 against ref edge 32
+            if (decided) begin
                 if (comp == 3'd5)
-                    band <= (early || slow == 5'd0) ? slow : slow - 5'd1;
-                else if (early)
+                    band <= (fast || slow == 5'd0) ? slow : slow - 5'd1;
+                else if (fast)
                     code <= band;
             end
 

@@ -43,9 +43,9 @@ module sabspread_logic #(
     logic [4:0]  band_ovr;
     logic [1:0]  state;
     logic [23:0] status;
-    logic        sel_fail;
+    logic        sel_fail, acq_fail;
 
-    assign status = {1'b0, sel_fail, sel, bb_trim, cal_fail, locked, cdac_gain, band, state};
+    assign status = {acq_fail, sel_fail, sel, bb_trim, cal_fail, locked, cdac_gain, band, state};
 
     regs u_regs (
         .clk(clk_ref), .rst(rst), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
@@ -75,12 +75,13 @@ module sabspread_logic #(
         .search_band(search_band), .locked(locked), .cap(cap), .state(state),
         .search_start(search_start), .bias_en(bias_en), .preset(preset),
         .preset_sel(preset_sel), .pump_en(pump_en), .div_hold(div_hold), .band(band),
-        .loop_on(loop_on), .run(run), .sel(sel), .sel_fail(sel_fail)
+        .loop_on(loop_on), .run(run), .sel(sel), .sel_fail(sel_fail),
+        .acq_fail(acq_fail)
     );
 
     band_search #(.DIV_LAT(DIV_LAT)) u_search (
         .clk_ref(clk_ref), .clk_div(clk_div), .rst(rst), .start(search_start),
-        .early(early_ref), .div_hold_in(div_hold), .n_int(n_int), .active(search_active),
+        .div_hold_in(div_hold), .n_int(n_int), .active(search_active),
         .done(search_done), .div_hold(search_hold), .level(search_level),
         .band(search_band), .p_extra(p_extra)
     );

@@ -22,7 +22,8 @@ module seq (
     output logic       loop_on,          // released: lock detector enabled
     output logic       run,              // locked: calibration and spread may run
     output logic       sel,              // retimer edge, 1 = falling ring edge
-    output logic       sel_fail          // cap never settled: the falling edge is kept
+    output logic       sel_fail,         // cap never settled: the falling edge is kept
+    output logic       acq_fail          // no lock after the last search of the time-out
 );
 
     localparam logic [1:0] S_BIAS    = 2'd0;
@@ -35,6 +36,11 @@ module seq (
     localparam logic [3:0] EDGE_FIRST = 4'd4;     // after the divider's release and cap's synchroniser
     localparam logic [3:0] EDGE_LAST  = 4'd11;    // 8 agreeing reads of cap choose the edge
     localparam logic [1:0] EDGE_TRIES = 2'd3;     // 4 windows before sel_fail
+
+    // 1024 cycles of acquisition, several times what the model's cold starts take from the
+    // release to the declared lock, so a slow corner or a band at the edge of its range is not cut.
+    localparam logic [9:0] ACQ_LAST  = 10'd1023;  // last cycle of acquisition before a new search
+    localparam logic [1:0] ACQ_TRIES = 2'd3;      // new searches before acq_fail
 
     logic [4:0] bias_count;
     logic [4:0] band_held;
@@ -85,10 +91,41 @@ module seq (
         end
     end
 
+    // ACQUISITION TIME-OUT
+    // A band that cannot reach the target never locks, so acquisition that lasts ACQ_LAST + 1
+    // cycles starts a new search, also when the band came from the override. After ACQ_TRIES
+    // of them acq_fail is raised and the loop stays on the last band. A lock clears the count
+    // of tries, and acq_fail is kept until reset.
+    logic [9:0] acq_count;
+    logic [1:0] acq_tries;
+    logic       acq_timeout;
+
+    assign acq_timeout = (state == S_ACQUIRE) && !locked && !acq_fail && (acq_count == ACQ_LAST);
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            acq_count <= '0;
+            acq_tries <= '0;
+            acq_fail  <= 1'b0;
+        end else begin
+            acq_count <= (state == S_ACQUIRE && !acq_timeout) ? acq_count + 10'd1 : 10'd0;
+            if (state == S_LOCKED)
+                acq_tries <= '0;
+            else if (acq_timeout) begin
+                if (acq_tries == ACQ_TRIES)
+                    acq_fail <= 1'b1;
+                else
+                    acq_tries <= acq_tries + 2'd1;
+            end
+        end
+    end
+
     // STATE
     // Power-up and a loss of lock both restart from the search, or from the override band.
-    logic restart;
+    // A time-out always searches.
+    logic restart, retry;
 
+    assign retry   = acq_timeout && (acq_tries != ACQ_TRIES);
     assign restart = (state == S_BIAS) ? (bias_count == BIAS_LAST && edge_done)
                                        : (state == S_LOCKED && !locked);
 
@@ -115,7 +152,10 @@ module seq (
                 default: ;
             endcase
 
-            if (restart) begin
+            if (retry) begin
+                state        <= S_SEARCH;
+                search_start <= 1'b1;
+            end else if (restart) begin
                 if (band_ovr_en) begin
                     state     <= S_ACQUIRE;
                     band_held <= band_ovr;

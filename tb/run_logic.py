@@ -8,7 +8,7 @@ import cocotb_tools.runner as runner_lib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
-    "mash111", "residue", "regs", "seq", "band_search", "lock_det", "tri_gen", "lms",
+    "mash111", "residue", "regs", "seq", "race", "band_search", "lock_det", "tri_gen", "lms",
     "sabspread_logic")]
 DIV_LAT = 2
 
