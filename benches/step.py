@@ -112,6 +112,7 @@ def fit_for_step(c, band, vt):
     p.update(cdac)
     p["sampler_offset"] = fit.sampler_offset(run)
     p["first_division"], p["div_delay"] = fit.divider_timing(run)
+    p["fb_width"] = fit.fb_pulse_width(run)
 
     noise_f = np.logspace(3, 9, 6 * fit.NOISE_DEC + 1)
     p["noise_f"] = noise_f.tolist()

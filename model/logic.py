@@ -3,7 +3,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import mash
-from model.plant import TRIM_STEP
 
 FRAC_ONE = 1 << mash.W
 G_MAX = 1023
@@ -268,6 +267,8 @@ HOLD_CYCLES = 4
 COUNT_CYCLES = 32
 SPARE_CYCLES = 4
 COMPARE_CYCLES = HOLD_CYCLES + COUNT_CYCLES + SPARE_CYCLES
+ACQUIRE_CYCLES = 1024   # acquisition before a new search
+ACQUIRE_TRIES = 3       # new searches before acq_fail
 
 
 class Logic:
@@ -293,6 +294,10 @@ class Logic:
         self.edge_tries = 0
         self.edge_first = 0
         self.edge_done = False
+        self.acquire_cycles = 0
+        self.acquire_tries = 0
+        self.acq_fail = False
+        self.release_bands = []         # band at every release of the loop
 
         plant.bias_en = True
         plant.preset = True
@@ -359,8 +364,6 @@ class Logic:
         if released and self.plant.pairs != self.pairs_seen:
             self.pairs_seen = self.plant.pairs
             self._on_pair()
-        if self.state == "search" and released:
-            self._search_race()
         if kind == "fb":
             if released:
                 self._step_divider()
@@ -393,15 +396,31 @@ class Logic:
             if self.state == "lock" and self.lock.locked:
                 self.state = "locked"
                 self.locked_at = t
+                self.acquire_tries = 0
                 if self.regs.ssc_en:
                     self.modulator.start_spread()
                     self.spread_on = True
             elif self.state == "locked" and self.lock.lost:
                 self.lms.restart()
                 self._start_search()
+            elif self.state == "lock" and self._timed_out():
+                return
             if len(self.fb_times) > 4096:
                 del self.fb_times[:2048]
                 self.fb_dropped += 2048
+
+    def _timed_out(self):
+        """Acquisition time-out: a new search, even from the override band, ACQUIRE_TRIES times;
+        then acq_fail, and the loop stays on its band. acq_fail is kept until reset."""
+        self.acquire_cycles += 1
+        if self.acq_fail or self.acquire_cycles < ACQUIRE_CYCLES - 1:
+            return False
+        if self.acquire_tries == ACQUIRE_TRIES:
+            self.acq_fail = True
+            return False
+        self.acquire_tries += 1
+        self._start_search(search=True)
+        return True
 
     # RETIMER EDGE
 
@@ -424,7 +443,7 @@ class Logic:
 
     # BAND SEARCH
 
-    def _start_search(self):
+    def _start_search(self, search=False):
         plant = self.plant
         self.searches += 1
         self.state = "search"
@@ -435,7 +454,7 @@ class Logic:
         plant.pump_en = False
         plant.div_hold = True
         plant.cdac_code = 32
-        if self.regs.band_override >= 0:
+        if self.regs.band_override >= 0 and not search:
             self.band = self.regs.band_override
             self.steps = []
             self._release_loop()
@@ -460,16 +479,14 @@ class Logic:
         self.compare_cycle = 0
         self.decision = None
 
-    def _search_race(self):
-        """Sampler decision on the pair (ref edge 32, fb edge 32): fb first means a fast ring."""
-        if self.decision is not None:
-            return
-        fb_count = self.fb_dropped + len(self.fb_times)
-        if self.ref_since >= COUNT_CYCLES and fb_count >= COUNT_CYCLES:
-            error = self.fb_times[COUNT_CYCLES - 1] - self.ref_times[COUNT_CYCLES - 1]
-            plant = self.plant
-            threshold = plant.p.sampler_offset + plant.bb_trim * TRIM_STEP
-            self.decision = error < threshold
+    def _race(self):
+        """Fast when fb edge 32 came before ref edge 32, decided by count as race.sv does: more
+        than 32 fb edges half a period after ref edge 32, or exactly 32 with an even count at
+        ref edge 32 itself."""
+        t_edge = self.ref_times[COUNT_CYCLES - 1]
+        count = np.searchsorted(self.fb_times, t_edge + 0.5 * self.plant.period, side="right")
+        at_edge = np.searchsorted(self.fb_times, t_edge, side="left")
+        return bool(count > COUNT_CYCLES or (count == COUNT_CYCLES and at_edge % 2 == 0))
 
     def _search_step(self):
         plant = self.plant
@@ -479,6 +496,8 @@ class Logic:
             plant.div_hold = False
             self._release()
             return
+        if self.modulator is not None and self.ref_since == COUNT_CYCLES + 1:
+            self.decision = self._race()
         if c == COMPARE_CYCLES:
             fast = bool(self.decision)
             what, _ = self.steps.pop(0)
@@ -505,5 +524,7 @@ class Logic:
         plant.div_hold = False
         plant.cdac_gain = self.lms.word
         self.state = "lock"
+        self.acquire_cycles = 0
+        self.release_bands.append(self.band)
         self.lock.reset()
         self._release()

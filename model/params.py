@@ -10,7 +10,7 @@ SCALARS = (
     "icp_up", "icp_dn", "pfd_reset",
     "cdac_lsb", "cdac_zero", "cdac_gain_lo", "cdac_gain_hi",
     "r1", "c1", "c2", "c3",
-    "sampler_offset", "div_delay", "first_division",
+    "sampler_offset", "fb_width", "div_delay", "first_division",
     "cdac_pulse", "bias_settle",
 )
 ARRAYS = ("ring_vtune", "noise_f", "ring_l_dbc", "pump_in2", "cdac_in2")
@@ -83,7 +83,7 @@ class Params:
         if np.any(np.diff(self.noise_f) <= 0) or self.noise_f[0] <= 0:
             raise ParamsError("noise_f must be positive and ascending")
         positive = ("f_ref", "icp_up", "icp_dn", "cdac_lsb", "cdac_gain_lo", "cdac_gain_hi",
-                    "r1", "c1", "c2", "c3", "cdac_pulse", "pfd_reset", "vdd")
+                    "r1", "c1", "c2", "c3", "cdac_pulse", "pfd_reset", "vdd", "fb_width")
         for key in positive:
             if getattr(self, key) <= 0:
                 raise ParamsError(f"{key} must be positive")

@@ -173,6 +173,10 @@ class Plant:
             diff = (self.va - self.v1) * decay + i * tau / p.c2 * (1.0 - decay)
             self.va = mean + p.c1 / ctot * diff
             self.v1 = mean - p.c2 / ctot * diff
+            # The pump cannot drive node A past its supplies; a band that cannot reach the
+            # target leaves it on a rail instead of stretching the ring curve without end.
+            self.va = min(max(self.va, 0.0), p.vdd)
+            self.v1 = min(max(self.v1, 0.0), p.vdd)
         self.t = t_new
 
     def _ring_edge_time(self, target):
@@ -253,8 +257,10 @@ class Plant:
             t_fb = self.fb_queue.pop(0)
             self.error = t_fb - t_ref
             self.pair_ref_time = t_ref
+            # The sampler takes the level of fb, a pulse fb_width wide, on the reference edge:
+            # fb that leads by more than the pulse reads late, as a lag does.
             threshold = self.p.sampler_offset + self.bb_trim * TRIM_STEP
-            self.early = 1 if self.error < threshold else 0
+            self.early = 1 if threshold - self.p.fb_width < self.error < threshold else 0
             self.pairs += 1
 
     # EVENT LOOP

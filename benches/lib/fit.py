@@ -544,6 +544,30 @@ def divider_timing(run, ratio=24):
     return counts[0], delay
 
 
+def fb_pulse_width(run):
+    """Median high time of the retimed fb in the divider run's record (divider_fit.txt)."""
+    table = run.table("divider_fit.txt")
+    t, fb, rst = table["time"], table["v(fb)"], table["v(rst)"]
+    half = run.vdd / 2
+    released = t[np.argmax(rst < half)] if np.any(rst < half) else None
+    if released is None:
+        raise FitError("fb width: the divider was never released")
+    rises = measure.crossings(t, fb, half, rising=True)
+    falls = measure.crossings(t, fb, half, rising=False)
+    rises = rises[rises > released]
+    widths = []
+    for r in rises:
+        later = falls[falls > r]
+        if later.size:
+            widths.append(later[0] - r)
+    if len(widths) < 2:
+        raise FitError(f"fb width: {len(widths)} whole fb pulses after release")
+    widths = np.array(widths)
+    if not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+        raise FitError("fb width: a pulse with no width")
+    return float(np.median(widths))
+
+
 # RING: CURVES, ISF AND NOISE
 
 def ring_curves(run, vtunes, bands=tuple(range(NBANDS))):
@@ -668,6 +692,7 @@ def fit(corner):
     p.update(cdac)
     p["sampler_offset"] = sampler_offset(run)
     p["first_division"], p["div_delay"] = divider_timing(run)
+    p["fb_width"] = fb_pulse_width(run)
 
     # noise
     curves = {b: (np.array(vtunes), ring_f[b]) for b in range(NBANDS)}

@@ -47,7 +47,7 @@ record = {
     "cdac_lsb": 1.5625e-15, "cdac_zero": 0.83e-15,
     "cdac_gain_lo": 0.5, "cdac_gain_hi": 2.0,
     "r1": 4.2e3, "c1": 50e-12, "c2": 3.2e-12, "c3": 1.0e-12,
-    "sampler_offset": 2.0e-12, "div_delay": 45e-12, "first_division": 16,
+    "sampler_offset": 2.0e-12, "fb_width": 330e-12, "div_delay": 45e-12, "first_division": 16,
     "noise_f": [float(f"{f:.6g}") for f in NOISE_F],
     "ring_l_dbc": [round(x, 3) for x in RING_L],
     "pump_in2": [float(f"{x:.6g}") for x in PUMP_IN2],
