@@ -91,6 +91,7 @@ class LoopBench:
         self.state_log = []           # (ref cycle, state) on every change of state
         self.gain_log = []            # (ref cycle, gain word) on every change
         self.release_band = []        # band at every loop release
+        self.pump_was_on = False
         self.lock_times = []
         self.loss_times = []
         self.fb_times = []
@@ -217,9 +218,11 @@ class LoopBench:
         self.n_ref += 1
         self.freq_log.append((t, self.plant.freq()))
         if not self.state_log or self.state_log[-1][1] != o["state"]:
-            if o["state"] == 2 and (not self.state_log or self.state_log[-1][1] != 2):
-                self.release_band.append(o["band"])
             self.state_log.append((self.n_ref, o["state"]))
+        # the pins follow the state by a cycle, so the release is where pump_en rises
+        if o["pump_en"] and not self.pump_was_on:
+            self.release_band.append(o["band"])
+        self.pump_was_on = bool(o["pump_en"])
         if not self.gain_log or self.gain_log[-1][1] != o["cdac_gain"]:
             self.gain_log.append((self.n_ref, o["cdac_gain"]))
         locked_before = bool(self.lock_times) and (

@@ -19,7 +19,8 @@ BENCHES = [
     ("tri_gen", "test_tri_gen", [ROOT / "rtl" / "tri_gen.sv"], ["triangle"]),
     ("sabspread_logic", "test_logic", RTL,
      ["cold_20_0", "cold_24_0", "cold_26_4", "cold_spread", "search_sweep", "lms_from_low",
-      "lms_from_high", "lock_loss", "cal_fail", "edge_fall", "edge_rise", "edge_unsettled"]),
+      "lms_from_high", "lock_loss", "cal_fail", "edge_fall", "edge_rise", "edge_unsettled",
+      "retry_override", "acq_fail"]),
 ]
 
 

@@ -359,3 +359,87 @@ async def search_sweep(dut):
                      f"band {band} (model/logic.py {mirror}) spans {f_lo/1e9:.4f}-"
                      f"{f_hi/1e9:.4f} GHz, target {bench.target(exact)/1e9:.4f} GHz")
     checks.close(dut)
+
+
+# ---- acquisition time-out ----
+
+ACQ_FAIL_BIT = 23                # STATUS
+
+
+def model_acquisition(record, ratio, cycles, **extra):
+    """Bands model/logic.py released on, its acq_fail and whether it locked, around the same plant."""
+    from model.loop import ratio_loop
+    loop = ratio_loop(record, ratio, **extra)
+    loop.run_while(lambda: loop.logic.state != "locked" and not loop.logic.acq_fail, cycles)
+    return loop.logic.release_bands, loop.logic.acq_fail, loop.logic.state == "locked"
+
+
+def status_bit(bench, bit):
+    return (int(bench.dut.reg_rdata.value) >> bit) & 1
+
+
+@cocotb.test()
+async def retry_override(dut):
+    """The override puts the loop on band 0, far too fast for 3.0 GHz: the time-out must search
+    and lock."""
+    checks = Checks("retry_override")
+    record = ld.params_record()
+    writes, ratio = ratio_writes(24.0)
+    writes.append((ld.BAND_OVR, 0x20 | 0))
+    bench = await start(dut, record, writes)
+    params = bench.params
+    target = bench.target(ratio)
+    limit = 4000
+    await bench.run(limit, stop=locked_now)
+    bands = bench.release_band
+    checks.check("override_first", bands[:1] == [0], f"bands released {bands}")
+    checks.check("research", len(bands) >= 2, f"{len(bands)} releases")
+    if len(bands) >= 2:
+        ok, f_lo, f_hi = band_reaches(params, bands[-1], target)
+        checks.check("band_reach", ok, f"target {target/1e9:.4f} GHz, band {bands[-1]} spans "
+                     f"{f_lo/1e9:.4f}-{f_hi/1e9:.4f} GHz over the window")
+    lock_t = bench.lock_times[0] if bench.lock_times else None
+    checks.check("lock", lock_t is not None, f"lock declared at {lock_t*1e6:.3f} us"
+                 if lock_t else f"no lock within {limit} cycles")
+    mirror_bands, mirror_fail, mirror_locked = model_acquisition(
+        record, ratio, limit, band_override=0)
+    checks.check("acq_mirror", mirror_bands == bands and mirror_locked and not mirror_fail,
+                 f"model/logic.py bands {mirror_bands}, locked {int(mirror_locked)}")
+    if lock_t is not None:
+        await bench.run(int(2e-6 * params.f_ref))
+        t_end = bench.freq_log[-1][0]
+        ppm = (bench.mean_freq(t_end - 1e-6, t_end) / target - 1) * 1e6
+        checks.check("freq", abs(ppm) <= PPM_LIMIT, f"{ppm:+.1f} ppm over the last 1 us")
+        checks.check("held_lock", not bench.loss_times, f"{len(bench.loss_times)} losses")
+    checks.check("no_acq_fail", status_bit(bench, ACQ_FAIL_BIT) == 0,
+                 f"status word {int(dut.reg_rdata.value):06x}")
+    checks.close(dut)
+
+
+@cocotb.test()
+async def acq_fail(dut):
+    """Every band at half its frequency: no band reaches 3.0 GHz, so after the last search the
+    loop must stay in acquisition with acq_fail set."""
+    checks = Checks("acq_fail")
+    record = ld.params_record()
+    record["ring_f"] = [[f * 0.5 for f in row] for row in record["ring_f"]]
+    writes, ratio = ratio_writes(24.0)
+    bench = await start(dut, record, writes)
+    limit = 7000
+    failed = await bench.run(limit, stop=lambda b: status_bit(b, ACQ_FAIL_BIT) == 1)
+    bands = bench.release_band
+    checks.check("acq_fail_set", failed, f"acq_fail after {bench.n_ref} cycles" if failed
+                 else f"acq_fail still low after {limit} cycles")
+    checks.check("searches", len(bands) == 4, f"{len(bands)} releases, bands {bands}")
+    mirror_bands, mirror_fail, _ = model_acquisition(record, ratio, limit)
+    checks.check("acq_mirror", mirror_bands == bands and mirror_fail,
+                 f"model/logic.py bands {mirror_bands}, acq_fail {int(mirror_fail)}")
+    await bench.run(2000)
+    checks.check("stays", bench.out["state"] == 2 and len(bench.release_band) == len(bands)
+                 and bench.out["band"] == bands[-1] if bands else False,
+                 f"state {bench.out['state']}, band {bench.out['band']}, "
+                 f"{len(bench.release_band)} releases 16 us later")
+    checks.check("acq_fail_sticky", status_bit(bench, ACQ_FAIL_BIT) == 1,
+                 f"status word {int(dut.reg_rdata.value):06x}")
+    checks.check("not_locked", not bench.lock_times, f"{len(bench.lock_times)} locks")
+    checks.close(dut)

@@ -295,6 +295,43 @@ def test_loss_of_lock_searches_again_and_relocks():
     assert abs(loop.plant.freq() / (24.0 * PARAMS.f_ref) - 1) < 100e-6
 
 
+def test_race_is_decided_by_count_not_by_the_sampler():
+    """fb leading by more than its own pulse reads late at the sampler but is fast by count."""
+    loop = ratio_loop(PARAMS, 24.0)
+    logic = loop.logic
+    period = loop.plant.period
+    logic.ref_times = [k * period for k in range(1, 33)]
+    for lead, fast in ((2e-9, True), (0.1e-9, True), (-0.1e-9, False), (-2e-9, False)):
+        step = (32 * period - lead) / 32
+        logic.fb_times = [k * step for k in range(1, 40)]
+        assert logic._race() == fast
+
+
+@pytest.mark.parametrize("error, early", [(-0.1e-9, 1), (-0.5e-9, 0), (-2e-9, 0), (0.1e-9, 0)])
+def test_sampler_sees_fb_only_inside_its_pulse(error, early):
+    plant = Plant(PARAMS)
+    plant.ref_queue = [1e-6]
+    plant.fb_queue = [1e-6 + error]
+    plant._pair()
+    assert plant.early == early
+
+
+def test_unreachable_override_times_out_searches_and_locks():
+    loop = ratio_loop(PARAMS, 24.0, band_override=0)
+    loop.run_until_locked(3000)
+    assert loop.logic.release_bands == [0, 10] and not loop.logic.acq_fail
+
+
+def test_no_band_reaching_the_target_ends_in_acq_fail():
+    record = dict(RECORD)
+    record["ring_f"] = [[f * 0.5 for f in row] for row in RECORD["ring_f"]]
+    loop = ratio_loop(record, 24.0)
+    loop.run_while(lambda: not loop.logic.acq_fail, 7000)
+    assert loop.logic.acq_fail and loop.logic.release_bands == [0] * 4
+    loop.run(1000)
+    assert loop.logic.state == "lock" and loop.logic.release_bands == [0] * 4
+
+
 def test_spread_cold_start_locks_inside_five_us():
     from model.loop import spread_loop
     loop = spread_loop(PARAMS)
