@@ -665,3 +665,18 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   ff_cold charge tolerance (1e-17 C) ran through, so the loop decks would need that tolerance
   at every corner, which costs more time than the whole run has. The fit's sampler deck also
   needed 2 ps steps with the buffered inputs.
+
+## Band search and acquisition (design review R16, R17)
+
+- **Search decided by the sampler.** The sampler takes the level of fb, a pulse about one ring
+  period wide, on the reference edge, so a band fast by more than that pulse over 32 divisions
+  read slow and the binary search walked down to band 0. The model had decided the race by the
+  ideal sign of fb - ref and could not show it. Fix: `race` decides each comparison by counting
+  fb edges against reference edges (a tie by the parity of the fb count at reference edge 32),
+  the model does the same from the plant's edge times, and the plant's sampler now reads fb
+  only inside its pulse (`fb_width` from the divider run).
+- **Acquisition without end.** `seq` left acquisition only on lock, so a band that could not
+  reach the target (a misjudged search, the override, a drift) left the pump on a rail for
+  good. Fix: a time-out of 1024 cycles starts a new search, three times, and then `acq_fail`
+  is set. The model's plant had hidden this too, because node A was not bounded by the
+  supplies and a ring curve was stretched to any vtune. Node A is now held between 0 and vdd.

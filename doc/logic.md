@@ -9,8 +9,9 @@ taken on its falling edge, half a period away from the fb edges of a locked loop
 
 | module | clock | job |
 |---|---|---|
-| `seq` | ref | bias wait, retimer edge check, band search, release, lock, then LMS and spread; re-search on loss of lock |
+| `seq` | ref | bias wait, retimer edge check, band search, release, lock, then LMS and spread; re-search on loss of lock or acquisition time-out |
 | `band_search` | ref, fb | six frequency comparisons; lengthens the first divisions after every release |
+| `race` | ref, fb | one comparison: fb edges against reference edges 32 after release |
 | `lock_det` | ref, fb | accumulated fb minus ref edge count since release; lock and loss |
 | `regs` | ref | register port |
 | `tri_gen` | fb | fractional word: fixed, parked at mid-profile, or the triangle |
@@ -28,7 +29,8 @@ is then released on a reference edge. The preset opens, the pump and CDAC start 
 runs with the modulator already at the target mean ratio. The lock detector declares lock 96
 cycles after the accumulated count last moved. From lock the LMS runs when the fraction or the
 spread is non-zero, and the triangle runs when the spread is enabled. A loss of lock sends the
-sequencer back to the band search.
+sequencer back to the band search, and so does an acquisition that does not lock in time
+(Acquisition time-out, below).
 
 | state | code | bias_en | preset | pump_en | div_hold |
 |---|---|---|---|---|---|
@@ -61,9 +63,8 @@ with the ring's frequency (retime_margin at 2.3 and 3.6 GHz), and close to the p
 ## Band search
 
 Each comparison holds the divider for 4 cycles with the pump off and node A preset (vmid, or the
-quarter level for the sixth), releases it on a reference edge (edge 0), and takes the sampler's
-decision of the pair formed by reference edge 32 and the 32nd fb edge after release, on the
-falling edge that follows. `early` = 1 means the ring is fast at that band. Four spare cycles
+quarter level for the sixth), releases it on a reference edge (edge 0), and takes the race's
+decision (below) in cycle 37. `fast` = 1 means the ring is fast at that band. Two spare cycles
 follow, so a comparison takes 40 cycles.
 
 The first five comparisons are a binary search for the slowest band that is fast at vmid
@@ -71,12 +72,47 @@ The first five comparisons are a binary search for the slowest band that is fast
 `s` at the quarter level: if it is still slow there, the search ends on `s - 1` (not below 0),
 otherwise on `s`.
 
+### Race
+
+A comparison asks whether fb edge 32 came before reference edge 32. The sampler cannot answer
+it: it takes the level of fb, a pulse about one ring period wide, so fb that leads by more than
+the pulse reads late (design review R16). `race` answers it by count instead:
+
+- A Gray-coded count of fb edges is cleared while the chain is held, as in `lock_det`.
+- N is that count taken on the reference falling edge after edge 32, where no fb edge of a
+  locked loop falls.
+- P is bit 0 of the binary count (fb divided by two) taken on reference edge 32.
+- `fast` = 1 when N > 32, or when N = 32 and P = 0.
+
+On a tie fb edge 33 has not come by the falling edge, so the parity at edge 32 tells whether fb
+edge 32 had. The decision is registered on reference edge 33 with `decided`, and the search
+takes it only then. A ring fast by any amount reads fast, so the binary search holds over the
+whole range of bands.
+
 The chain's first division after a release is 16 ring periods, whatever its word. To keep the
 32-edge race unbiased, the next `n_int - 16` divisions are each lengthened by one period on top
 of the modulator's word, so fb edge k lands where it would have with a first division of
 `n_int`. A word issued j div edges after release sets division j + DIV_LAT, so `band_search`
 counts words from the release and adds one while the division it sets is in 2 .. n_int - 15.
 This runs on every release, also the loop's own.
+
+## Acquisition time-out
+
+A band that cannot reach the target never locks: the pump rails and the accumulated count never
+holds still. This happens when the override names such a band, or when the ring has drifted
+since the search. `seq` therefore counts the cycles of acquisition.
+
+- After 1024 cycles in acquisition without lock, a new band search starts, also when the band
+  came from the override. 1024 cycles is several times what the model's cold starts take from
+  the release to the declared lock.
+- Three such searches are allowed. The fourth time-out sets `acq_fail` in STATUS, and the loop
+  stays in acquisition on the last band.
+- Lock clears the count of searches. `acq_fail` is cleared only by reset, so a lock after it
+  does not hide it.
+- A loss of lock from the locked state restarts as before, from the search or the override band.
+
+With no band that reaches the target, `acq_fail` comes about 41 us after reset (5098 cycles in
+the `acq_fail` case of the logic bench).
 
 ## Lock detector
 
@@ -132,7 +168,10 @@ This is the rule that model/logic.py mirrors (doc/model.md, LMS).
 - The registers used on fb (N_INT, FRAC, SSC_*) are quasi-static: they must be written while the
   loop is held (bias wait) or accepted with a disturbance. Their paths are false paths.
 - `run` reaches `tri_gen` through two flops on fb.
-- `early` is taken by one flop on the reference falling edge.
+- `early` is taken by one flop on the reference falling edge. Only the LMS and the offset loop
+  use it.
+- `race` takes its Gray-coded fb count on the reference falling edge and fb divided by two on
+  the rising edge. The count is off by one edge at most near an fb edge.
 - `cap` is taken by two flops on the reference rising edge. It is read only during the edge
   check, where it is static unless the chain's delay sits on the capture's own flip.
 - Every flop of the new modules resets asynchronously. `mash111` and `residue` reset
@@ -148,7 +187,7 @@ This is the rule that model/logic.py mirrors (doc/model.md, LMS).
 | rst | in | 1 | asynchronous reset, active high |
 | reg_we, reg_addr, reg_wdata | in | 1, 4, 24 | register write, on the reference rising edge |
 | reg_rdata | out | 24 | register read, one cycle after reg_addr |
-| early | in | 1 | sampler: fb led ref |
+| early | in | 1 | sampler: fb led ref (LMS and offset loop) |
 | cap | in | 1 | retimer capture: the edge with margin, 1 = falling |
 | bias_en | out | 1 | bias and ring on |
 | preset | out | 1 | node A and vtune held at the preset level |
@@ -178,7 +217,7 @@ Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 | 0x6 | MU | 3:0 | 8 | LMS step, in eighths of a gain word |
 | 0x7 | G_PRESET | 9:0 | 256 | LMS gain state until the first lock (word 16) |
 | 0x8 | BAND_OVR | 5, 4:0 | 0, 0 | bit 5 skips the search and uses bits 4:0 |
-| 0x9 | STATUS | 22:0 | | read only, below |
+| 0x9 | STATUS | 23:0 | | read only, below |
 
 | STATUS bits | field |
 |---|---|
@@ -190,6 +229,7 @@ Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 | 20:15 | bb_trim |
 | 21 | sel |
 | 22 | sel_fail |
+| 23 | acq_fail |
 
 ## Benches
 
@@ -199,7 +239,7 @@ lint of both tops and the MASH bench, the Python MASH self-test, Yosys read-in a
 comparison, the reset bench in Icarus, and the cocotb benches in Icarus and then Verilator. It
 prints `failures` (every failed check of both simulators) and `mash_mismatches`.
 
-The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have three block tests and twelve
+The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have three block tests and fourteen
 closed-loop cases. The block tests drive `lms` with random flags and decisions against a
 cycle-by-cycle reference of its rules (the gating test), `lock_det` with ideal clocks, and
 `tri_gen` against the triangle of model/logic.py word by word. The
@@ -226,6 +266,8 @@ pipeline by that.
 | cal_fail | tt with the CDAC gain range cut to x0.95..x1.05 and its LSB to 0.4, ratio 24.5 | cal_fail set with the gain word at 63, and kept |
 | edge_fall, edge_rise | tt, 24.0, modout 23.4 ps (the chain at tt) or 150 ps after the rising tap edge | `sel` 1 or 0 before the band search starts and after it, no `sel_fail`, STATUS bits 22:21, the same choice in model/logic.py |
 | edge_unsettled | tt, 24.0, modout on the capture's flip, so `cap` is random | `sel_fail` set, `sel` kept at 1, the search still starts, the same in model/logic.py |
+| retry_override | tt, 24.0, override on band 0 (4.46 GHz at the window's top) | released on band 0, a time-out, a search, lock; the band spans the target, within 100 ppm, no loss, no `acq_fail`; the same bands and lock in model/logic.py |
+| acq_fail | tt with every band at half its frequency, 24.0 | four releases, `acq_fail` set, then in acquisition on the same band 16 us later with `acq_fail` kept and no lock; the same bands and `acq_fail` in model/logic.py |
 
 ## Results
 

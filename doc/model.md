@@ -29,14 +29,18 @@ Between two events every state moves by its exact solution, so there is no time 
   g because it comes from the same sources.
 - **Loop filter.** Node A has C2 to ground and R1 in series with C1. With a constant current
   i the charge mean (C2 vA + C1 v1)/(C1 + C2) rises by i dt/(C1 + C2) and the difference
-  vA - v1 relaxes with tau = R1 C1 C2/(C1 + C2) toward i tau/C2.
+  vA - v1 relaxes with tau = R1 C1 C2/(C1 + C2) toward i tau/C2. Node A and C1 are held
+  between 0 and vdd, because the pump cannot drive past its supplies. Only a band that cannot
+  reach the target gets there.
 - **Sample-hold.** 50 ps after the later of the pump and CDAC pulses, node A and C3 share
   their charge, vA = vtune = (C2 vA + C3 vtune)/(C2 + C3). vtune then holds until the next
   sample. This is the lumped update that R7's sample-hold filter makes exact.
 - **Preset.** Node A and vtune sit at vmid (or v_quarter), and C1 charges toward it through R1.
   With `pump_en` low the PFD is held in reset, so no pulse and no sample happens.
 - **Sampler.** A new edge pairs with the latest unpaired edge of the other input, as the PFD
-  does. `early` is 1 when fb - ref is below `sampler_offset` + `bb_trim` x 1 ps.
+  does. The sampler takes the level of fb on the reference edge, and fb is a pulse `fb_width`
+  wide, so `early` is 1 only when fb - ref lies between t - `fb_width` and t, with
+  t = `sampler_offset` + `bb_trim` x 1 ps. fb that leads by more than its pulse reads late.
 
 Optional inputs for the benches are `ref_delay` (a reference phase step), `freq_scale` (a
 frequency disturbance) and `ring_jitter` (rms ring timing noise added at each sample, taken
@@ -52,8 +56,11 @@ keeps every output already taken. A few choices are the model's own:
   the loop release as well as in each comparison, so that the first fb edges land near the
   reference edges. Without it the first fb edge comes N_int - 16 ring periods early.
 - The MASH restarts from reset at every release.
-- The comparison's decision is taken from the times of ref edge 32 and fb edge 32 against the
-  sampler's threshold, which is what the sampler decides for that pair.
+- The comparison is decided by count, as `race` does: the fb edges up to half a reference
+  period after ref edge 32 against 32, and on a tie the parity of the fb edges before ref
+  edge 32. The sampler takes no part in it.
+- Acquisition that lasts 1024 reference cycles from the release starts a new search, also from
+  the override band. After three of them `acq_fail` is set and the loop stays on its band.
 - The lock detector samples the fb - ref count half a reference period before each
   reference rising edge.
 
