@@ -281,10 +281,12 @@ From `bash benches/logic.sh` on the example tt parameters; both simulators give 
 | lms_from_high | listed miss (tb/listed_misses.txt): the word ends at 20 after 200 us against an ideal 16.1 and a tolerance of 2 |
 | cal_fail | listed miss: the gain word ends at 63 but does not stay there for 1024 consecutive updates within 320 us, so cal_fail stays low |
 | edge_fall, edge_rise, edge_unsettled | pass: `sel` 1, 0 and 1 (with `sel_fail`) from the search's start on, as in model/logic.py; the search starts on reference edge 37 (45 when `cap` never settles) |
+| retry_override | pass: released on band 0, then after the time-out on band 10, lock at 11.18 us, -0.3 ppm; model/logic.py gives the same bands and the same lock time |
+| acq_fail | pass: four releases on band 0, `acq_fail` after 5098 cycles and kept, no lock; the same in model/logic.py |
 
-failures = 0 and listed_misses = 4 (the two cases in each simulator), from `signoff sim
-signoff/sabspread.toml logic --corner tt` of commit abbcabd. The `cal_fail` case passed before the gain
+failures = 0 and listed_misses = 4 (the two cases in each simulator), from `bash
+benches/logic.sh` (`make -C rtl logic`) of commit 97d320b. The `cal_fail` case passed before the gain
 waited for the trim only because the untrimmed 6 ps offset drove the gain onto the rail; with a
 CDAC of almost no gain range there is no gradient, and the word wanders (4 to 63 in the model).
 A failure flag that does not rely on a rail is still to be designed (`lms` on signoff/pending).
-The whole bench takes about 7 minutes of one core.
+The whole bench takes about 8 minutes of one core.
