@@ -72,6 +72,13 @@ The first five comparisons are a binary search for the slowest band that is fast
 `s` at the quarter level: if it is still slow there, the search ends on `s - 1` (not below 0),
 otherwise on `s`.
 
+The chain's first division after a release is 16 ring periods, whatever its word. To keep the
+32-edge race unbiased, the next `n_int - 16` divisions are each lengthened by one period on top
+of the modulator's word, so fb edge k lands where it would have with a first division of
+`n_int`. A word issued j div edges after release sets division j + DIV_LAT, so `band_search`
+counts words from the release and adds one while the division it sets is in 2 .. n_int - 15.
+This runs on every release, also the loop's own.
+
 ### Race
 
 A comparison asks whether fb edge 32 came before reference edge 32. The sampler cannot answer
@@ -88,13 +95,6 @@ On a tie fb edge 33 has not come by the falling edge, so the parity at edge 32 t
 edge 32 had. The decision is registered on reference edge 33 with `decided`, and the search
 takes it only then. A ring fast by any amount reads fast, so the binary search holds over the
 whole range of bands.
-
-The chain's first division after a release is 16 ring periods, whatever its word. To keep the
-32-edge race unbiased, the next `n_int - 16` divisions are each lengthened by one period on top
-of the modulator's word, so fb edge k lands where it would have with a first division of
-`n_int`. A word issued j div edges after release sets division j + DIV_LAT, so `band_search`
-counts words from the release and adds one while the division it sets is in 2 .. n_int - 15.
-This runs on every release, also the loop's own.
 
 ## Acquisition time-out
 
