@@ -411,12 +411,14 @@ class Logic:
 
     def _timed_out(self):
         """Acquisition time-out: a new search, even from the override band, ACQUIRE_TRIES times;
-        then acq_fail, and the loop stays on its band. acq_fail is kept until reset."""
+        then acq_fail, and the loop stays on its band. A lock clears the tries, and acq_fail is
+        kept until reset."""
         self.acquire_cycles += 1
-        if self.acq_fail or self.acquire_cycles < ACQUIRE_CYCLES - 1:
+        if self.acquire_cycles < ACQUIRE_CYCLES - 1:
             return False
         if self.acquire_tries == ACQUIRE_TRIES:
             self.acq_fail = True
+            self.acquire_cycles = -1        # seq restarts its count on every time-out
             return False
         self.acquire_tries += 1
         self._start_search(search=True)

@@ -95,12 +95,12 @@ module seq (
     // A band that cannot reach the target never locks, so acquisition that lasts ACQ_LAST + 1
     // cycles starts a new search, also when the band came from the override. After ACQ_TRIES
     // of them acq_fail is raised and the loop stays on the last band. A lock clears the count
-    // of tries, and acq_fail is kept until reset.
+    // of tries, so the time-out serves again after a later loss, and acq_fail is kept until reset.
     logic [9:0] acq_count;
     logic [1:0] acq_tries;
     logic       acq_timeout;
 
-    assign acq_timeout = (state == S_ACQUIRE) && !locked && !acq_fail && (acq_count == ACQ_LAST);
+    assign acq_timeout = (state == S_ACQUIRE) && !locked && (acq_count == ACQ_LAST);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
