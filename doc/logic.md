@@ -285,7 +285,7 @@ From `bash benches/logic.sh` on the example tt parameters; both simulators give 
 | acq_fail | pass: four releases on band 0, `acq_fail` after 5098 cycles and kept, no lock; the same in model/logic.py |
 
 failures = 0 and listed_misses = 4 (the two cases in each simulator), from `bash
-benches/logic.sh` (`make -C rtl logic`) of commit 97d320b. The `cal_fail` case passed before the gain
+benches/logic.sh` (`make -C rtl logic`) of commit fb91c45. The `cal_fail` case passed before the gain
 waited for the trim only because the untrimmed 6 ps offset drove the gain onto the rail; with a
 CDAC of almost no gain range there is no gradient, and the word wanders (4 to 63 in the model).
 A failure flag that does not rely on a rail is still to be designed (`lms` on signoff/pending).
