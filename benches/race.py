@@ -16,15 +16,12 @@ import preset_level  # noqa: E402
 
 F_TARGET = 3.0e9
 N_INT = 24
-FIRST = 16                       # the chain's first division after a release
-DIV_LAT = 2
 LAST_EDGE = 34                   # fb edges in the record; the latest case samples half an fb
                                  # period after edge 34
 T_HOLD = 1.5e-9                  # hold's register output falls here
 CLOCK_TO_OUT = 30e-12            # reference edge 0 to that register's output
 P0_AFTER = 8                     # tap periods from fb edge 8 to p0's fall
-STEP_MAX = 5e-12
-METHOD = "trap"
+STEP_MAX = 5e-12                 # 7 ps and more stopped on "timestep too small" at the tap buffer
 EDGE = 20e-12                    # bench sources
 
 # A pin of the logic: its register output as a source, then two kit inverters (2 and 4 fins),
@@ -41,7 +38,7 @@ Cw_{name} {name} 0 {{20f*cfac*wl}}
 # The tap: an ideal pulse shaped by the ring's own tap buffer stage sizes (3/3 then 5/4 fins).
 # sel = 1 samples on the falling tap edge, as the sequencer sets it at every corner.
 BODY = """Vdd vdd 0 {{vdd}}
-Vsrc src 0 SIN({{vdd/2}} {{vdd/2}} {freq:.8g} 0 0 -90)
+Vsrc src 0 PULSE(0 {{vdd}} 0 {edge:.3g} {edge:.3g} {high:.6g} {period:.6g})
 Nt1p ts src vdd vdd pmos_lvt nfin=3
 Nt1n ts src 0 0 nmos_lvt nfin=3
 Nt2p tap ts vdd vdd pmos_lvt nfin=5
@@ -71,13 +68,6 @@ def falling(vdd, when):
     return f"PWL(0 {vdd:.4g} {when - EDGE / 2:.6e} {vdd:.4g} {when + EDGE / 2:.6e} 0)"
 
 
-def divisions(count):
-    """Tap periods of divisions 1..count after a release at ratio N_INT: the first is FIRST,
-    the next N_INT - FIRST are one longer (p_extra in band_search), then N_INT."""
-    extra = N_INT - FIRST
-    return [FIRST] + [N_INT + 1 if k <= extra + 1 else N_INT for k in range(2, count + 1)]
-
-
 def band_ends(c):
     """Ring frequency of bands 0 and 31 with node A preset to vmid, the two ends of what a
     comparison can run at."""
@@ -104,7 +94,7 @@ def chain(c, label, f):
     """One run of the chain from release to fb edge LAST_EDGE at tap frequency f. Returns the
     fb rising and falling edges, hold's fall at the chain and the record's end."""
     period = 1.0 / f
-    spans = divisions(LAST_EDGE)
+    spans = race_replay.divisions(N_INT, LAST_EDGE)
     t_stop = T_HOLD + (sum(spans) + 0.6 * N_INT) * period
     t_p0 = T_HOLD + (sum(spans[:8]) + P0_AFTER) * period
 
@@ -113,11 +103,11 @@ def chain(c, label, f):
             + PIN.format(name="p1", source="0")
             + PIN.format(name="p2", source="0")
             + PIN.format(name="p3", source=f"{c.vdd:.4g}"))
-    body = BODY.format(freq=f, pins=pins)
+    body = BODY.format(edge=EDGE, high=period / 2 - EDGE, period=period, pins=pins)
     tag = f"race_{label}"
     vectors = ["v(fb)", "v(rst)", "v(p0)"]
     deck = (f"* {tag}: chain and retimer at {f / 1e9:.4f} GHz, ratio {N_INT}\n"
-            f".include {c.header}\n.include {c.netlist}\n.options method={METHOD}\n" + body
+            f".include {c.header}\n.include {c.netlist}\n.options method=trap klu\n" + body
             + f".tran 1p {t_stop:.4e} 0 {STEP_MAX:.3g} uic\n.control\nrun\n"
             f"wrdata {tag}.txt {' '.join(vectors)}\n.endc\n.end\n")
     (c.dir / f"{tag}.sp").write_text(deck)
@@ -183,7 +173,7 @@ def main():
 
         # the chain's divisions against the word sequence, in tap periods
         spans = np.diff(after) / period
-        expected = np.array(divisions(LAST_EDGE)[1:])
+        expected = np.array(race_replay.divisions(N_INT, LAST_EDGE)[1:])
         emit(f"first_edge_periods_{label}", (after[0] - release) / period)
         emit(f"division_error_max_periods_{label}", np.max(np.abs(spans - expected)))
 

@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 EDGES = 32                       # fb edge and reference edge of the race
+FIRST = 16                       # the chain's first division after a release
 RST_ASSERT = 10e-12              # race block's own reset, after the case's first events
 RST_RELEASE = 500e-12
 EVENT_CODES = {"rst": 0, "hold": 1, "ref": 2, "fb": 3, "case": 4}
@@ -22,6 +23,14 @@ def _times(name, values):
     if np.any(np.diff(x) <= 0):
         raise RaceError(f"{name}: times do not increase")
     return x
+
+
+def divisions(n_int, count):
+    """Tap periods of divisions 1..count after a release: the chain's first is FIRST whatever
+    its word, the next n_int - FIRST are one longer (band_search's p_extra), then n_int."""
+    if not FIRST <= n_int <= FIRST + 15 or count < 1:
+        raise RaceError(f"ratio {n_int} or {count} divisions")
+    return [FIRST] + [n_int + 1 if k <= n_int - FIRST + 1 else n_int for k in range(2, count + 1)]
 
 
 def fb_after(fb_rise, release, count=EDGES + 1):
