@@ -159,7 +159,7 @@ def test_race_rtl_follows_the_rule_on_an_ideal_chain(tmp_path):
     leads = r.offsets(after[32] - after[31])
     cases = [r.reference(after, REF0, lead) for lead in leads]
     events = tmp_path / "cases.events"
-    events.write_text("\n".join(r.events(cases, rise, fall, RELEASE, rise[-1] + 12 * PERIOD, REF0)))
+    events.write_text("\n".join(r.events(cases, rise, fall, RELEASE, rise[-1] + 15 * PERIOD, REF0)))
     log = subprocess.run(["vvp", "-n", str(vvp), f"+events={events}"], capture_output=True,
                          text=True, check=True).stdout
     assert r.decisions(log, len(cases)) == [r.rule_fast(after, ref32) for _, ref32 in cases]
