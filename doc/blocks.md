@@ -467,6 +467,50 @@ modout rose 35.0 ps after the tap edge, sel = 1 kept 40.2 % and sel = 0 4.3 %, `
 the falling edge at both band ends, and the sweep flipped at 85 and 275 ps with at least
 21.6 % left on the named edge.
 
+### Band-search race
+
+Each band-search comparison is decided by `race` in the logic (doc/logic.md, "Band search"): it
+counts the fb edges at reference edge 32 after the divider's release and, on a tie, reads the
+fb toggle taken on that edge. The rule it must keep is that a band is fast exactly when fb edge
+32 comes before reference edge 32 (design review R16). The race bench checks this on the fb
+edges of the transistor chain and retimer.
+
+- The chain (div23_tspc and three div23) and the retimer start from the held state, with
+  sel = 1. The tap is an ideal pulse with 20 ps edges through two kit inverters of the ring's
+  tap buffer sizes (3/3 and 5/4 fins).
+- hold (the chain's rst) and the four p bits each come from a source that stands for the
+  logic's register, through two kit inverters (2 and 5/4 fins) onto the pin's 20 fF wire.
+- The word is 9 from before the release until 8 tap periods after fb edge 8, and 8 after that,
+  which is what band_search drives at ratio 24 (a first division of 16, eight of 25, then 24).
+  A run in which p0 falls before fb edge 8, or later than 9 tap periods before fb edge 9, is
+  refused.
+- Each run lasts until about half a reference period after fb edge 34. A run that stops early,
+  holds a NaN, or gives fewer than 34 fb edges after the release fails the bench.
+- There are three runs per corner: 3.0 GHz, and bands 0 and 31 with node A preset to vmid, the
+  fastest and slowest rings the search can choose. The bench measures these two ring points
+  itself (the ring-curve deck with the loop's loads), with vmid taken from the operating point
+  of the preset circuit.
+
+The reference is placed on the measured fb edges. Edge 0 is 30 ps (a register's clock to
+output) before hold's source falls, and the period is chosen so that edge 32 lands 0.2, 0.5,
+1, 2 or 3 ns, or one or two fb periods, before or after fb edge 32. Edge 0 stays where hold is
+released, as in a race of a ring that is off the ratio. For the two cases with whole fb
+periods a reference edge falls on an fb edge, and only the count decides. rtl/race.sv itself
+decides every case in Icarus (tb/tb_race_replay.sv), fed with the run's fb edges and hold's fall
+at the chain. Replaying the measured edges costs a second, whereas d_cosim would need a
+transistor run for every case.
+
+| figure | meaning |
+|---|---|
+| `race_errors` | decisions that differ from the rule applied to the measured fb edge 32, all runs (row `r16_race_errors`, max 0) |
+| `race_cases` | decisions taken, 14 per run |
+| `race_errors_RATE` | the same for one run (`band31`, `target`, `band0`) |
+| `first_edge_periods_RATE` | tap periods from hold's fall at the chain to fb edge 1 |
+| `division_error_max_periods_RATE` | largest difference of divisions 2-34 from the word sequence, in tap periods |
+| `f_band0_ghz`, `f_band31_ghz`, `vmid_v` | the two ring points and the preset level |
+
+RESULTS
+
 ## bias
 
 The bias block supplies the loop's references and the preset level of node A.
