@@ -21,7 +21,11 @@ LAST_EDGE = 34                   # fb edges in the record; the latest case sampl
 T_HOLD = 1.5e-9                  # hold's register output falls here
 CLOCK_TO_OUT = 30e-12            # reference edge 0 to that register's output
 P0_AFTER = 8                     # tap periods from fb edge 8 to p0's fall
-STEP_MAX = 5e-12                 # 7 ps and more stopped on "timestep too small" at the tap buffer
+# Largest step: 7 ps and more stopped on "timestep too small" at the tap buffer's first stage at
+# tt, and 5 ps did so at ff_cold, so a stopped run is run again with the step halved, twice at
+# most. Any other failure, or a third stop, fails the bench.
+STEP_MAX = 5e-12
+STEP_SCALES = (1.0, 0.5, 0.25)
 EDGE = 20e-12                    # bench sources
 
 # A pin of the logic: its register output as a source, then two kit inverters (2 and 4 fins),
@@ -106,12 +110,22 @@ def chain(c, label, f):
     body = BODY.format(edge=EDGE, high=period / 2 - EDGE, period=period, pins=pins)
     tag = f"race_{label}"
     vectors = ["v(fb)", "v(rst)", "v(p0)"]
-    deck = (f"* {tag}: chain and retimer at {f / 1e9:.4f} GHz, ratio {N_INT}\n"
-            f".include {c.header}\n.include {c.netlist}\n.options method=trap klu\n" + body
-            + f".tran 1p {t_stop:.4e} 0 {STEP_MAX:.3g} uic\n.control\nrun\n"
-            f"wrdata {tag}.txt {' '.join(vectors)}\n.endc\n.end\n")
-    (c.dir / f"{tag}.sp").write_text(deck)
-    run_ngspice(c.dir, f"{tag}.sp", outputs=[f"{tag}.txt"])
+    for attempt, scale in enumerate(STEP_SCALES):
+        deck = (f"* {tag}: chain and retimer at {f / 1e9:.4f} GHz, ratio {N_INT}\n"
+                f".include {c.header}\n.include {c.netlist}\n.options method=trap klu\n"
+                + body + f".tran 1p {t_stop:.4e} 0 {STEP_MAX * scale:.3g} uic\n.control\nrun\n"
+                f"wrdata {tag}.txt {' '.join(vectors)}\n.endc\n.end\n")
+        (c.dir / f"{tag}.sp").write_text(deck)
+        try:
+            run_ngspice(c.dir, f"{tag}.sp", outputs=[f"{tag}.txt"])
+            break
+        except BenchError:
+            log = c.dir / f"{tag}.log"
+            stopped = "timestep too small" in log.read_text(errors="replace").lower()
+            if not stopped or attempt + 1 == len(STEP_SCALES):
+                raise
+            log.replace(c.dir / f"{tag}.step{attempt}.log")
+    emit(f"step_max_ps_{label}", STEP_MAX * scale * 1e12)
     t, (fb, rst, p0) = measure.read_wrdata(c.dir / f"{tag}.txt", ncols=len(vectors))
     if t[-1] < 0.999 * t_stop or not all(np.all(np.isfinite(v)) for v in (fb, rst, p0)):
         raise BenchError(f"{tag}: the run does not cover {t_stop:.4e} s or holds NaN")

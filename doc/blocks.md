@@ -494,11 +494,12 @@ edges of the transistor chain and retimer.
 The reference is placed on the measured fb edges. Edge 0 is 30 ps (a register's clock to
 output) before hold's source falls, and the period is chosen so that edge 32 lands 0.2, 0.5,
 1, 2 or 3 ns, or one or two fb periods, before or after fb edge 32. Edge 0 stays where hold is
-released, as in a race of a ring that is off the ratio. For the two cases with whole fb
-periods a reference edge falls on an fb edge, and only the count decides. rtl/race.sv itself
+released, as in a race of a ring that is off the ratio. In the cases of whole fb periods
+reference edge 32 falls on an fb edge, and only the count decides. rtl/race.sv itself
 decides every case in Icarus (tb/tb_race_replay.sv), fed with the run's fb edges and hold's fall
-at the chain. Replaying the measured edges costs a second, whereas d_cosim would need a
-transistor run for every case.
+at the chain. Replaying the measured edges adds little to the transistor runs, whereas d_cosim
+would need a transistor run for every case. Icarus models no setup or hold time, so the bench shows that
+the logic and the chain's edges agree, not the aperture of the logic's flops.
 
 | figure | meaning |
 |---|---|
