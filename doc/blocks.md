@@ -481,9 +481,9 @@ edges of the transistor chain and retimer.
 - hold (the chain's rst) and the four p bits each come from a source that stands for the
   logic's register, through two kit inverters (2 and 5/4 fins) onto the pin's 20 fF wire.
 - The word is 9 from before the release until 8 tap periods after fb edge 8, and 8 after that,
-  which is what band_search drives at ratio 24 (a first division of 16, eight of 25, then 24).
-  A run in which p0 falls before fb edge 8, or later than 9 tap periods before fb edge 9, is
-  refused.
+  the sequence the logic drives at ratio 24 (a first division of 16, eight of 25 through
+  band_search's p_extra, then 24). A run in which p0 does not fall between fb edge 8 and 9 tap
+  periods before fb edge 9 is refused.
 - Each run lasts until about half a reference period after fb edge 34. A run that stops early,
   holds a NaN, or gives fewer than 34 fb edges after the release fails the bench.
 - There are three runs per corner: 3.0 GHz, and bands 0 and 31 with node A preset to vmid, the
@@ -491,15 +491,15 @@ edges of the transistor chain and retimer.
   itself (the ring-curve deck with the loop's loads), with vmid taken from the operating point
   of the preset circuit.
 
-The reference is placed on the measured fb edges. Edge 0 is 30 ps (a register's clock to
-output) before hold's source falls, and the period is chosen so that edge 32 lands 0.2, 0.5,
-1, 2 or 3 ns, or one or two fb periods, before or after fb edge 32. Edge 0 stays where hold is
-released, as in a race of a ring that is off the ratio. In the cases of whole fb periods
-reference edge 32 falls on an fb edge, and only the count decides. rtl/race.sv itself
-decides every case in Icarus (tb/tb_race_replay.sv), fed with the run's fb edges and hold's fall
-at the chain. Replaying the measured edges adds little to the transistor runs, whereas d_cosim
-would need a transistor run for every case. Icarus models no setup or hold time, so the bench shows that
-the logic and the chain's edges agree, not the aperture of the logic's flops.
+The reference is placed on the measured fb edges. Edge 0 is 30 ps (a register's clock to output)
+before hold's source falls, and the period is chosen so that edge 32 lands 0.2, 0.5, 1, 2 or 3
+ns, or one or two fb periods, before or after fb edge 32. Edge 0 stays where hold is released,
+as in a race of a ring that is off the ratio. In the cases of whole fb periods reference edge 32
+falls on an fb edge, and only the count decides. rtl/race.sv itself decides every case in Icarus
+(tb/tb_race_replay.sv), fed with the run's fb edges and hold's fall at the chain. Replaying the
+measured edges adds little to the transistor runs, whereas d_cosim would need a transistor run
+for every case. Icarus models no setup or hold time, so the bench shows that the logic and the
+chain's edges agree, not the aperture of the logic's flops.
 
 | figure | meaning |
 |---|---|
@@ -508,6 +508,7 @@ the logic and the chain's edges agree, not the aperture of the logic's flops.
 | `race_errors_RATE` | the same for one run (`band31`, `target`, `band0`) |
 | `first_edge_periods_RATE` | tap periods from hold's fall at the chain to fb edge 1 |
 | `division_error_max_periods_RATE` | largest difference of divisions 2-34 from the word sequence, in tap periods |
+| `step_max_ps_RATE` | largest time step of the run that finished (5 ps, halved after a stop on the time step) |
 | `f_band0_ghz`, `f_band31_ghz`, `vmid_v` | the two ring points and the preset level |
 
 RESULTS
