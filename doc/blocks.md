@@ -494,8 +494,10 @@ edges of the transistor chain and retimer.
 The reference is placed on the measured fb edges. Edge 0 is 30 ps (a register's clock to output)
 before hold's source falls, and the period is chosen so that edge 32 lands 0.2, 0.5, 1, 2 or 3
 ns, or one or two fb periods, before or after fb edge 32. Edge 0 stays where hold is released,
-as in a race of a ring that is off the ratio. In the cases of whole fb periods reference edge 32
-falls on an fb edge, and only the count decides. rtl/race.sv itself decides every case in Icarus
+as in a race of a ring that is off the ratio. At the band ends the reference therefore runs near
+the tap rate divided by 24 rather than at 125 MHz, which the RTL, seeing only the order of the
+edges, does not tell apart. In the cases of whole fb periods reference edge 32 falls on an fb
+edge, and only the count decides. rtl/race.sv itself decides every case in Icarus
 (tb/tb_race_replay.sv), fed with the run's fb edges and hold's fall at the chain. Replaying the
 measured edges adds little to the transistor runs, whereas d_cosim would need a transistor run
 for every case. Icarus models no setup or hold time, so the bench shows that the logic and the
