@@ -513,7 +513,34 @@ chain's edges agree, not the aperture of the logic's flops.
 | `step_max_ps_RATE` | largest time step of the run that finished (5 ps, halved after a stop on the time step) |
 | `f_band0_ghz`, `f_band31_ghz`, `vmid_v` | the two ring points and the preset level |
 
-RESULTS
+The figures below are from `signoff sim signoff/sabspread.toml race --corner CORNER`, two
+corners at a time on a loaded machine: tt, ss_hot and ss_cold on commit baf9f60, and ff_cold
+and ff_hot on commit 78337a3, which adds the retry on a stopped time step (2026-12-21,
+10:09-11:32 UTC).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ring at band 0, vmid (GHz) | 6.13 | 3.69 | 4.22 | 10.27 | 8.86 |
+| ring at band 31, vmid (GHz) | 1.406 | 0.808 | 0.917 | 2.535 | 2.206 |
+| fb edge 1 after release, band 31 (tap periods) | 16.41 | 16.30 | 16.14 | 15.74 | 16.23 |
+| fb edge 1 after release, 3.0 GHz (tap periods) | 16.05 | 16.05 | 16.04 | 16.05 | 16.05 |
+| fb edge 1 after release, band 0 (tap periods) | 16.41 | 16.02 | 16.23 | 16.25 | 16.36 |
+| largest division error, all runs (tap periods) | 0.0005 | 0.0003 | 0.0004 | 0.0006 | 0.0004 |
+| `race_errors` | 0 | 0 | 0 | 0 | 0 |
+| `race_cases` | 42 | 42 | 42 | 42 | 42 |
+| largest step (ps) | 5 | 5 | 5 | 2.5 | 5 |
+| run time (minutes, wall) | 14.9 | 23.3 | 28.6 | 33.9 | 26.4 |
+
+Every one of the 210 races was decided as the rule says, at every corner and tap rate, and
+every division after the first matched the word sequence to within 0.001 tap periods. fb edge
+1 follows the first rising tap edge after hold's fall by 15.5 tap periods plus the retimer's
+delay, because fb is sampled on the falling tap edge, so the figure lies between about 15.6 and
+16.6 with the release's phase. At ff_cold every run stopped on the time step at 5 ps and ran at
+2.5 ps.
+
+The bench costs 15 to 34 minutes a corner. The point count is set by the largest step that
+ASAP7 allows, so the run at band 31 costs the most where that band is slow (0.81 GHz at ss_hot,
+a 1.05 us run). The doubled wire load has not been run.
 
 ## bias
 
