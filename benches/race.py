@@ -28,7 +28,7 @@ STEP_MAX = 5e-12
 STEP_SCALES = (1.0, 0.5, 0.25)
 EDGE = 20e-12                    # bench sources
 
-# A pin of the logic: its register output as a source, then two kit inverters (2 and 4 fins),
+# A pin of the logic: its register output as a source, then two kit inverters (2 fins, then 5/4),
 # the second driving the pin's 20 fF wire.
 PIN = """V{name}_q {name}_q 0 {source}
 N{name}_1p {name}_b {name}_q vdd vdd pmos_lvt nfin=2
