@@ -467,6 +467,81 @@ modout rose 35.0 ps after the tap edge, sel = 1 kept 40.2 % and sel = 0 4.3 %, `
 the falling edge at both band ends, and the sweep flipped at 85 and 275 ps with at least
 21.6 % left on the named edge.
 
+### Band-search race
+
+Each band-search comparison is decided by `race` in the logic (doc/logic.md, "Band search"): it
+counts the fb edges at reference edge 32 after the divider's release and, on a tie, reads the
+fb toggle taken on that edge. The rule it must keep is that a band is fast exactly when fb edge
+32 comes before reference edge 32 (design review R16). The race bench checks this on the fb
+edges of the transistor chain and retimer.
+
+- The chain (div23_tspc and three div23) and the retimer start from the held state, with
+  sel = 1. The tap is an ideal pulse with 20 ps edges through two kit inverters of the ring's
+  tap buffer sizes (3/3 and 5/4 fins).
+- hold (the chain's rst) and the four p bits each come from a source that stands for the
+  logic's register, through two kit inverters (2 and 5/4 fins) onto the pin's 20 fF wire.
+- The word is 9 from before the release until 8 tap periods after fb edge 8, and 8 after that,
+  the sequence the logic drives at ratio 24 (a first division of 16, eight of 25 through
+  band_search's p_extra, then 24). A run in which p0 does not fall between fb edge 8 and 9 tap
+  periods before fb edge 9 is refused.
+- Each run lasts until about half a reference period after fb edge 34. A run that stops early,
+  holds a NaN, or gives fewer than 34 fb edges after the release fails the bench.
+- There are three runs per corner: 3.0 GHz, and bands 0 and 31 with node A preset to vmid, the
+  fastest and slowest rings the search can choose. The bench measures these two ring points
+  itself (the ring-curve deck with the loop's loads), with vmid taken from the operating point
+  of the preset circuit.
+
+The reference is placed on the measured fb edges. Edge 0 is 30 ps (a register's clock to output)
+before hold's source falls, and the period is chosen so that edge 32 lands 0.2, 0.5, 1, 2 or 3
+ns, or one or two fb periods, before or after fb edge 32. Edge 0 stays where hold is released,
+as in a race of a ring that is off the ratio. At the band ends the reference therefore runs near
+the tap rate divided by 24 rather than at 125 MHz, which the RTL, seeing only the order of the
+edges, does not tell apart. In the cases of whole fb periods reference edge 32 falls on an fb
+edge, and only the count decides. rtl/race.sv itself decides every case in Icarus
+(tb/tb_race_replay.sv), fed with the run's fb edges and hold's fall at the chain. Replaying the
+measured edges adds little to the transistor runs, whereas d_cosim would need a transistor run
+for every case. Icarus models no setup or hold time, so the bench shows that the logic and the
+chain's edges agree, not the aperture of the logic's flops.
+
+| figure | meaning |
+|---|---|
+| `race_errors` | decisions that differ from the rule applied to the measured fb edge 32, all runs (row `r16_race_errors`, max 0) |
+| `race_cases` | decisions taken, 14 per run |
+| `race_errors_RATE` | the same for one run (`band31`, `target`, `band0`) |
+| `first_edge_periods_RATE` | tap periods from hold's fall at the chain to fb edge 1 |
+| `division_error_max_periods_RATE` | largest difference of divisions 2-34 from the word sequence, in tap periods |
+| `step_max_ps_RATE` | largest time step of the run that finished (5 ps, halved after a stop on the time step) |
+| `f_band0_ghz`, `f_band31_ghz`, `vmid_v` | the two ring points and the preset level |
+
+The figures below are from `signoff sim signoff/sabspread.toml race --corner CORNER`, two
+corners at a time on a loaded machine: tt, ss_hot and ss_cold on commit baf9f60, and ff_cold
+and ff_hot on commit 78337a3, which adds the retry on a stopped time step (2026-12-21,
+10:09-11:32 UTC).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ring at band 0, vmid (GHz) | 6.13 | 3.69 | 4.22 | 10.27 | 8.86 |
+| ring at band 31, vmid (GHz) | 1.406 | 0.808 | 0.917 | 2.535 | 2.206 |
+| fb edge 1 after release, band 31 (tap periods) | 16.41 | 16.30 | 16.14 | 15.74 | 16.23 |
+| fb edge 1 after release, 3.0 GHz (tap periods) | 16.05 | 16.05 | 16.04 | 16.05 | 16.05 |
+| fb edge 1 after release, band 0 (tap periods) | 16.41 | 16.02 | 16.23 | 16.25 | 16.36 |
+| largest division error, all runs (tap periods) | 0.0005 | 0.0003 | 0.0004 | 0.0006 | 0.0004 |
+| `race_errors` | 0 | 0 | 0 | 0 | 0 |
+| `race_cases` | 42 | 42 | 42 | 42 | 42 |
+| largest step (ps) | 5 | 5 | 5 | 2.5 | 5 |
+| run time (minutes, wall) | 14.9 | 23.3 | 28.6 | 33.9 | 26.4 |
+
+Every one of the 210 races was decided as the rule says, at every corner and tap rate, and
+every division after the first matched the word sequence to within 0.001 tap periods. fb edge
+1 follows the first rising tap edge after hold's fall by 15.5 tap periods plus the retimer's
+delay, because fb is sampled on the falling tap edge, so the figure lies between about 15.6 and
+16.6 with the release's phase. At ff_cold every run stopped on the time step at 5 ps and ran at
+2.5 ps.
+
+The bench costs 15 to 34 minutes a corner. The point count is set by the largest step that
+ASAP7 allows, so the run at band 31 costs the most where that band is slow (0.81 GHz at ss_hot,
+a 1.05 us run). The doubled wire load has not been run.
+
 ## bias
 
 The bias block supplies the loop's references and the preset level of node A.
