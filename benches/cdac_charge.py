@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""cdac_charge: charge per code, gain and pulse timing of the cancellation charge DAC (cdac).
-
-Drives plain ngspice decks. Node A is held by an ideal source at 0.15 V, vmid and vdd-0.20 V;
-the charge the DAC puts into node A in each reference cycle is the integral of that source's
-current over the cycle, computed here from the waveform (wrdata), not from .meas.
-
-Stand-ins (bench only): win is a pulse source at 125 MHz (the PFD's first edge), ibias is an
-ideal 20 uA sink, d and g are ideal logic levels that change 4 ns after each win rise (where the
-residue logic changes them, on the reference falling edge).
-
-Prints, per node-A voltage: the net charge at codes 0, 16, 31, 32, 33, 48, 63 (g = 16), the
-charge per LSB (end-point fit), the worst deviation from that line at the printed codes, the
-charge error at d = 32, the gain at g = 0 and g = 63 relative to g = 16; then the DAC pulse
-width (from the current at d = 63), the samp rise, fall and width after the win rise, a check
-that a 3 ns win (acquisition) does not retrigger, that preset holds samp high, and the largest
-charge that reaches node A after samp has fallen (the loop sees it a cycle late). As a command
-bench it ends with figures for signoff: zero_lsb (the largest |charge at d = 32| over the three
-node-A voltages, in LSB of that voltage), inl_lsb, q_lsb_fc (vmid), dac_pulse_ns, samp_width_ns.
-
-Header and netlist: --header/--netlist, else $HEADER/$NETLIST, else $SIGNOFF_HEADER/
-$SIGNOFF_NETLIST. One ngspice thread. Exits non-zero when a simulation fails or a figure
-cannot be formed.
-"""
+"""Charge per code, gain and pulse timing of the CDAC (`cdac_charge`)."""
 import argparse
 import os
 import re

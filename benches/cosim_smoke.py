@@ -1,46 +1,5 @@
 #!/usr/bin/env python3
-"""Co-simulation smoke bench: the fractional path's RTL (rtl/frac_top.sv = mash111 + residue)
-running inside ngspice through XSPICE d_cosim with Icarus Verilog (simulation="ivlng").
-
-Run:  python3 benches/cosim_smoke.py [--engine icarus|verilator] [--tstop NS] [WORKDIR]
-      (WORKDIR defaults to $SIGNOFF_DIR, else a temp folder; engine icarus, tstop 200)
-
-It compiles the RTL with iverilog into WORKDIR/build/frac_top.vvp (or, with --engine
-verilator, through ngspice's vlnggen script into WORKDIR/build/frac_top_vl.so), writes the deck
-WORKDIR/cosim_smoke.sp (the subcircuit `frac_cosim` below, clocked by ideal pulses: fb and ref
-at 125 MHz, fb 300 ps after ref; rst high for 30 ns), runs ngspice for 200 ns, and checks from
-the waveform (wrdata), decoded at every fb and ref edge:
-  - every p word after reset equals the Python MASH (model/mash.py) at ratio 24.1, and p spans
-    at least 4 distinct values inside 8 - 3 .. 8 + 4 (the -3..+4 swing around n_int = 24);
-  - every reference-cycle d word equals the model's code of that fb edge (DIV_LAT = 1), and d
-    moves both above and below 32;
-  - the ngspice log has no error and the run reached 200 ns.
-Prints cosim_failures = N and the wall time; exits non-zero on a failed check or a failed run.
-
-How the loop deck instantiates it
------------------------------------
-Compile once (rtl/Makefile target `cosim`, or as here):
-    iverilog -g2012 -s frac_top -o build/frac_top.vvp \
-        [-Pfrac_top.N_INT=24 -Pfrac_top.FRAC=1677722 -Pfrac_top.DIV_LAT=1] \
-        rtl/mash111.sv rtl/residue.sv rtl/frac_top.sv
-then put the text of frac_subckt() (printed by `cosim_smoke.py --subckt PATH_TO_VVP`) in the
-deck and instantiate
-    xfrac fb ref rst p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 frac_cosim
-with the loop nets of the same names (the loop subcircuit's ports p0..p3, d0..d5, fb, ref,
-rst). The vvp path is resolved from ngspice's working directory; give it absolute. Hold rst
-high over at least one fb edge and one ref falling edge before release (the reference-domain
-code is X until then, bridged as vdd/2). Only one d_cosim Icarus instance per ngspice run.
-
-Verilator instead of Icarus: build/frac_top_vl.so from a generated adaptor (one input vector
-{fb, ref, rst}, one output vector {p, d}, as vlnggen needs), the same A-device lines, and
-frac_subckt(SO_PATH, engine="verilator") (rtl/Makefile target `cosim_vl`).
-
-Speed, measured with this script on this machine (one thread, tran step 5 ps, ideal clocks):
-200 ns in 3.1-3.8 s wall with Icarus and 1.6 s with Verilator; --tstop 2000: 27.0 s (Icarus)
-and 13.0 s (Verilator) for 409173 time points, i.e. about 66 and 32 us a time point including
-the analog solve. The co-simulation costs per time point, not per clock edge; against the
-transistor loop's ~30 us per device per time point it is a small addition.
-"""
+"""The fractional path's RTL in ngspice through d_cosim, checked against the Python MASH."""
 import os
 import re
 import shutil

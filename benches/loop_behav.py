@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural loop of sabspread at tt: lock at ratio 24 and pull-in from both sides.
-
-Runs benches/loop_behav.sp (the stand-ins of benches/standins + the xschem netlist of the loop)
-with ngspice, one thread, at most two at once, and computes every figure in Python from the
-waveform written with wrdata (interpolated rising zero crossings of outp - outn):
-  preset  node A and vtune preset to vmid until 30 ns (ring 3.015 GHz, 0.5 % fast), then lock
-  slow    no preset; C1, node A and vtune start 50 mV above the locked vtune (ring ~2.5 % slow)
-  fast    the same, 50 mV below (ring ~2.5 % fast)
-Each case also counts the ring cycles between successive fb edges (24 in every cycle, or the
-run fails: a lost divider edge shows here) and the longest up-and-dn overlap (the PFD's reset
-pulse, ~53 ps with the stand-in's 50 ps reset delay).
-A case locks when the output frequency over the last 0.5 us is within 100 ppm of
-24 x 125 MHz = 3.000 GHz; a pull-in case also needs its free-running start frequency (2-22 ns,
-before the first PFD cycle at 25 ns) on the stated side of 3.0 GHz by at least 1 %.
-Prints `name = number` lines; exits 1 when a run fails (ngspice error, abort, short waveform)
-or a case misses lock.
-
-Usage: python3 benches/loop_behav.py [--netlist build/netlist/sabspread.spice]
-                                      [--out build/loop_behav] [--cases preset,slow,fast]
-"""
+"""Behavioural loop at tt: lock at ratio 24 and pull-in from both sides."""
 import argparse
 import concurrent.futures as cf
 import os

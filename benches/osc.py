@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator sign-off bench of sabspread: tuning range and band overlap of the `vco` block.
-
-Command bench (signoff: `command = "python3 benches/osc.py"`). Reads the corner header
-$SIGNOFF_HEADER (models, .temp, .param vdd rfac cfac wl), the blocks' subcircuits
-$SIGNOFF_NETLIST, the supply $SIGNOFF_VDD, and works only in $SIGNOFF_DIR (.spiceinit with the
-BSIM-CMG OSDI line and one thread is written there).
-
-It measures all 32 bands at both ends of the control window (vtune = 0.15 V and vdd - 0.20 V)
-in one ngspice run (benches/lib/ringcurve.py): the ring loaded as in the loop (LOAD below),
-frequency from interpolated crossings of ringp - ringn after start-up, each point's tap checked
-rail to rail at the same frequency. Definitions (specification, section 2 "Figures"):
-- fmin_ghz: lowest frequency over all bands inside the window (slowest band, vtune = vdd-0.20)
-- fmax_ghz: highest (fastest band, vtune = 0.15)
-- overlap_pct: bands sorted by frequency (mid-span); for each adjacent pair,
-  100 x (top of the slower band - bottom of the faster band) / the wider of the two spans.
-Prints exactly `fmin_ghz = X`, `fmax_ghz = X` and 31 lines `overlap_pct = X` on stdout; the
-band table goes to osc_bands.txt in $SIGNOFF_DIR. Exits non-zero on any failure.
-"""
+"""Tuning range and band overlap of the ring (`osc`)."""
 import os
 import sys
 import time

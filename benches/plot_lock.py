@@ -1,10 +1,4 @@
-"""Plot the lock transient of the closed transistor loop (doc/plots/lock.png).
-
-Generator of a committed file: reads the per-reference-cycle record (fb - ref edge offset and
-vtune at each reference edge) that benches/lib/closedloop.py writes into the run folder of a
-`loop` or `frac` bench, and draws both against time. Usage:
-    python3 benches/plot_lock.py RUN_FOLDER/loop_cycles.csv [RUN_FOLDER/frac_cycles.csv ...] OUT.png
-"""
+"""doc/plots/lock.png: the lock transient of the loop and frac benches."""
 import sys
 
 import matplotlib

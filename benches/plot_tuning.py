@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of doc/plots/tuning_tt.png: the 32 band tuning curves of the `vco` block at tt.
-
-Builds the tt corner header (the kit's TT models, 25 C, vdd 0.7 V, rfac = cfac = wl = 1, as in
-the sign-off header) and a netlist of the blocks, measures every band at NPTS vtune points across
-the control window with benches/lib/ringcurve.py (one ngspice run, one thread, the ring loaded
-as in benches/osc.py), then measures |Kvco| at 3.0 GHz: the band the band search would pick for
-3.0 GHz (ringcurve.pick_band at vmid) at the predicted vtune +- 25 mV. Writes the PNG, prints
-the Kvco and the ring + tap power there, and leaves the curve (tuning_tt.csv) in the work folder.
-
-    python3 benches/plot_tuning.py [--workdir DIR] [--load caps|loop] [--out PNG]
-
-Needs numpy and matplotlib.
-"""
+"""doc/plots/tuning_tt.png: the ring's band curves at tt."""
 import argparse
 import os
 import sys

@@ -1,15 +1,4 @@
-"""Open-loop polarity bench (design review R1).
-
-The PFD, pump, CDAC (at its zero code), loop filter, bias and ring, in transistors, with the
-loop opened at the divider: an ideal reference leads an ideal feedback clock by 100 ps at
-125 MHz for ten reference cycles, from vtune at the middle of the control window. By the plan's
-polarity table the pump then sinks from node A, vtune falls and the ring runs faster, so the
-ring's frequency over the last 3 ns must exceed that over the first 3 ns.
-
-Prints:
-  ring_df_mhz = frequency at the end minus at the start (MHz; positive is the right polarity)
-  vtune_dv_mv = vtune at the end minus at the start (mV; negative is the right polarity)
-"""
+"""Open-loop polarity of PFD, pump and ring (`polarity`, design review R1)."""
 import sys
 import pathlib
 

@@ -1,10 +1,4 @@
-"""Minutes of every bench run of one signoff run, from its run folders' file times.
-
-Usage: runtimes.py RUN_DIR. A run starts when signoff writes its command line
-(command.log.cmd) and ends with the last file the bench writes. Prints a Markdown table, one
-line a bench, one column a corner, wire loads x1 / x2. The README's simulation-time table is
-this script's output for the last whole run.
-"""
+"""Minutes of every bench run of one signoff run, from its folders' file times."""
 import pathlib
 import sys
 
@@ -21,7 +15,7 @@ def minutes(folder):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: runtimes.py RUN_DIR")
     spec = pathlib.Path(argv[1]) / "spec"
     benches = sorted(p for p in spec.glob("*") if p.is_dir()) if spec.is_dir() else []
     if not benches:

@@ -1,22 +1,4 @@
-"""Sample timing of the loop filter's switch (design review R11).
-
-The PFD, pump, CDAC, loop filter and bias block in transistors, open loop. An ideal reference
-at 125 MHz and an ideal feedback pulse step through phase offsets fb - ref of 0, 20 ps, 1 ns and
-3 ns on both sides, one reference cycle each, in an order a slipping loop could follow. The CDAC
-holds code 63 (full-scale source), so its pulse shows as current at its own pin. The deck runs
-once with nominal devices and once for each mismatch seed, with a threshold offset on every
-device of 35 mV / sqrt(nfin) drawn from the seed.
-
-Prints:
-  samp_high_ns   least time samp stays above 0.9 vdd in one stretch, any cycle of any run (ns)
-  overlap_ps     most time in any cycle that samp is above 0.1 vdd while win is above vdd/2 or
-                 the CDAC current is above half its pulse level (ps)
-  dac_after_win_ns  least time the CDAC pulse outlasts win in the 0 and 20 ps cycles (ns)
-  dac_pulse_ns   shortest CDAC pulse (current above half its pulse level) in any cycle (ns)
-and, as a plain line, share_left_pct: the largest a - vtune difference left when samp falls, in
-percent of the difference when it rose, over the samples that start at least 10 mV apart
-(below that the switch's own charge, a few tenths of a mV, dominates).
-"""
+"""Sample timing of the loop filter's switch (`samp_timing`, design review R11)."""
 import pathlib
 import re
 import sys

@@ -1,12 +1,4 @@
-"""Simulation speed of the closed transistor loop (design review R10).
-
-Command bench, run by `make speed` (signoff sim ... speed --corner tt): the loop bench's deck at
-ratio 24 for 100 ns from the same near-locked start (band and vtune from the ring's curve at
-the corner), timed. Prints the wall time, the number of time points, the time a point, the
-loop's transistor count and the run times this projects for the loop (0.7 us) and frac (1 us)
-benches, from which their `minutes` in signoff/sabspread.toml are set. The figures are measured
-on whatever else the machine runs at the time; they are a planning figure, not a limit.
-"""
+"""Simulation speed of the closed transistor loop (`speed`, design review R10)."""
 import pathlib
 import re
 import sys

@@ -1,11 +1,4 @@
-"""Worst figure of every judged row at every corner, from one signoff run's spec/values.csv.
-
-Usage: summary.py RUN_DIR [RUN_DIR ...]. Prints a Markdown table for the README: for each row
-the value nearest its limit at each corner (wire loads x1 and, where the run has them, x2), and
-the limit. Rows are read from the locked limits and the project's configuration. A run folder
-without spec/values.csv (a run that was stopped, or a `signoff sim` run) is read from its
-benches' command.log lines instead; a later folder only fills cells the earlier ones left empty.
-"""
+"""The README's table: the worst figure of every row at every corner."""
 import csv
 import pathlib
 import re
@@ -82,7 +75,7 @@ def from_logs(run, rows):
 
 def main(argv):
     if len(argv) < 2:
-        print(__doc__.split("\n")[2], file=sys.stderr)
+        print("usage: summary.py RUN_DIR [RUN_DIR ...]", file=sys.stderr)
         return 2
     rows = rows_of([ROOT / "signoff" / "sabspread.limits.toml", ROOT / "signoff" / "sabspread.toml"])
     table = {}

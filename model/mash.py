@@ -1,21 +1,4 @@
-"""MASH 1-1-1 fractional-N modulator, its residue and the CDAC requantiser of sabspread.
-
-The bit-exact reference of rtl/mash111.sv and rtl/residue.sv (same accumulators, dither LFSR,
-output, residue and 6-bit requantiser), indexed by division cycle k = 0, 1, ... from the first
-enabled div edge after reset or enable.
-
-    A1[k] = A1[k-1] + frac[k] + dith[k]   mod 2^W    (carry c1[k])
-    A2[k] = A2[k-1] + A1[k]               mod 2^W    (carry c2[k])
-    A3[k] = A3[k-1] + A2[k]               mod 2^W    (carry c3[k])
-    y[k]  = c1[k] + c2[k] - c2[k-1] + c3[k] - 2 c3[k-1] + c3[k-2]             in -3..+4
-    r[k]  = sum_{j<=k} (y[j] - (frac[j] + dith[j]) / 2^W) = -(A3[k] - 2 A3[k-1] + A3[k-2]) / 2^W
-    v[k]  = r[k] + e[k-1];  c[k] = round_half_up(v[k] / LSB);  e[k] = v[k] - c[k] LSB
-    d[k]  = 32 + c[k],  LSB = 5/64 VCO period
-
-r > 0 means the fb edge closing division k comes r VCO periods late; the CDAC then sources
-(d > 32). Timing in the RTL (see residue.sv): after div edge m the pins carry p = y[m-1] and
-d_div = d[m-1]; the reference-domain code in the cycle of fb edge n is d[n - 1 - DIV_LAT].
-"""
+"""MASH 1-1-1 modulator, residue and CDAC requantiser, bit-exact with the RTL."""
 import numpy as np
 
 W = 24                      # accumulator width

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Compare an RTL trace of tb_mash (Icarus or Verilator) with the Python MASH (model/mash.py).
-
-Usage: check_mash.py TRACE [TRACE ...]
-
-For every input set the trace states (S line) the model is run over the same inputs, and each
-trace line (D line, index k, reference-cycle n) is compared word by word:
-  y, p, p_sat, dith, r, d_div          against index k of the model
-  d, sgn, small (reference domain)     against index n - 1 - DIV_LAT (32, 0, 1 before index 0)
-A missing or extra line counts as mismatching words too. Prints, per trace and in total,
-`mash_mismatches = N`; exits 2 when a trace is missing, empty or unreadable.
-"""
+"""Compare tb_mash traces of the RTL with the Python MASH."""
 import os
 import sys
 
@@ -80,7 +70,7 @@ def compare_set(head, rows):
 
 def main(paths):
     if not paths:
-        print(__doc__)
+        print("usage: check_mash.py TRACE [TRACE ...]", file=sys.stderr)
         return 2
     total = 0
     for path in paths:

@@ -1,11 +1,4 @@
-"""Common plumbing of sabspread's command benches.
-
-A command bench is started by signoff in the project's root with SIGNOFF_HEADER (models,
-temperature, vdd, rfac, cfac, wl of the corner), SIGNOFF_NETLIST (the listed blocks) and
-SIGNOFF_DIR (its run folder). It writes its decks into SIGNOFF_DIR, runs ngspice there with one
-thread, and exits non-zero when a simulation fails: an ngspice error, an aborted or short
-transient, or a missing output is a BenchError, never a figure.
-"""
+"""Common plumbing of the command benches."""
 import os
 import pathlib
 import re

@@ -1,39 +1,4 @@
-"""Band tuning curves of the sabspread ring oscillator (`vco` block), measured in ngspice.
-
-Used by the oscillator sign-off bench (benches/osc.py) and by the loop bench, which needs the
-curves f(band, vtune) to pick the band and predict vtune before it starts the transistor loop.
-
-One call of `measure_points` writes ONE ngspice deck that holds every requested (band, vtune) point in
-its `.control` section: for each point the band bits and vtune are set with `alter`, a short
-transient is run from the operating point (tap held at 0 for it, 1 GOhm rshunt on every node:
-the TSPC divider's operating point does not converge otherwise at the cold corners), the ring
-kicked apart by a 20 ps current pulse, and v(ringp), v(ringn), v(tap) and the ring's
-supply current are written with `wrdata`. ngspice runs once, with one thread (.spiceinit in the
-work folder). The log is checked for errors and aborts, and every point's waveform file must be
-there; any failure raises RingCurveError.
-
-Frequency of a point: mean frequency of the rising zero crossings of v(ringp) - v(ringn)
-(linearly interpolated between time points) after the start-up time `tsettle`. The tap is
-checked on the same window: it must swing rail to rail (below 10 % and above 90 % of vdd) and
-its rising vdd/2 crossings must give the same frequency within 0.5 %, else the point fails.
-
-Loads on the ring (`load`):
-- "loop": as in the loop (interfaces, "The loop"): `div23_tspc` (clk = tap, p = 0, modin = vdd,
-  rst = 0), `retime` (d = modout of the divider, clk = tap, sel = 0, q with its 4 fF wire),
-  `cml` (ringp/ringn; outp/outn each with 5 fF gate + 10 fF wire) with vbn/vcm from `bias`
-  (en = vdd; its current outputs into 2-fin diode-connected PMOS stand-ins of the consumers),
-  and the wire loads ringp, ringn, tap 2 fF each (x cfac x wl). Needs those subcircuits in the
-  netlist file.
-- "caps": stand-in capacitors for those blocks (used only before the blocks existed):
-  CAPS_TAP on tap and CAPS_RING on each of ringp/ringn, plus the same wire loads.
-
-Run length and step: band 0 runs 2.0 ns with a 2 ps maximum step (trap) and is measured from
-0.8 ns on; slower bands run proportionally longer (`time_scale`), with steps up to TMAX_CAP.
-Checked once (tt, loop loads, bands 0/15/31 at both window ends; the step cap was 4 ps then):
-against a 0.5 ps step the frequency differs by -53 .. -624 ppm, and against a 6 ns run measured
-from 2.5 ns by +2 .. +1599 ppm (the fast bands' start-up): under 0.2 % in all, against the
-percent-level margins of the range and overlap figures.
-"""
+"""Band tuning curves of the ring, loaded as in the loop."""
 import os
 import re
 import subprocess

@@ -57,6 +57,28 @@ keeps every output already taken. A few choices are the model's own:
 - The lock detector samples the fb - ref count half a reference period before each
   reference rising edge.
 
+`model/mash.py` is the bit-exact reference of rtl/mash111.sv and rtl/residue.sv: the same
+accumulators, dither LFSR, output, residue and 6-bit requantiser, indexed by division cycle
+k = 0, 1, ... from the first enabled fb edge after reset or enable:
+
+```
+A1[k] = A1[k-1] + frac[k] + dith[k]   mod 2^W    (carry c1[k])
+A2[k] = A2[k-1] + A1[k]               mod 2^W    (carry c2[k])
+A3[k] = A3[k-1] + A2[k]               mod 2^W    (carry c3[k])
+y[k]  = c1[k] + c2[k] - c2[k-1] + c3[k] - 2 c3[k-1] + c3[k-2]             in -3..+4
+r[k]  = sum over j <= k of (y[j] - (frac[j] + dith[j]) / 2^W) = -(A3[k] - 2 A3[k-1] + A3[k-2]) / 2^W
+v[k]  = r[k] + e[k-1],  c[k] = round_half_up(v[k] / LSB),  e[k] = v[k] - c[k] LSB
+d[k]  = 32 + c[k],  LSB = 5/64 of a ring period
+```
+
+r > 0 means that the fb edge closing division k comes r ring periods late, and the CDAC then
+sources (d > 32). After fb edge m the pins carry p = y[m-1] and d_div = d[m-1], and the
+reference-domain code in the cycle of fb edge n is d[n - 1 - DIV_LAT] (rtl/residue.sv).
+`tb/check_mash.py` runs the model over the inputs that each tb_mash trace states and compares
+every word: y, p, p_sat, dith, r and d_div at index k, and d, sgn and small in the reference
+domain at index n - 1 - DIV_LAT (32, 0 and 1 before index 0). A missing or extra line counts
+as mismatching words, and a missing or unreadable trace fails the comparison.
+
 The LMS is the rule derived in the LMS section below, which replaces the plan's. Registers not
 in the contract (`lms_regressor`, `offset_gated`, `offset_window`, `offset_limit`, `trim_bits`,
 `gear`) are model options. Their defaults are that rule, and the study sets them to the plan's

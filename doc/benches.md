@@ -1,0 +1,224 @@
+# Benches
+
+Every bench is a plain ngspice deck written and read by a Python script in `benches/`. signoff
+starts the command benches in the project's root with the corner's header (`SIGNOFF_HEADER`:
+models, temperature, vdd, rfac, cfac and wl), the listed blocks (`SIGNOFF_NETLIST`) and a run
+folder (`SIGNOFF_DIR`). A bench writes its decks into the run folder, runs ngspice there with
+one thread, and computes its figures in Python from the waveforms that the deck writes with
+`wrdata`. It prints each figure as `name = number` and exits non-zero when a simulation fails.
+ngspice can abort and still exit 0, so the log is searched for errors and every expected output
+file must exist (benches/lib/bench.py). An aborted or short transient is never a figure.
+
+The shared code is in `benches/lib`:
+
+| file | contents |
+|---|---|
+| bench.py | corner from signoff's environment, ngspice runner, figure output |
+| measure.py | crossings, mean frequency, lock error, spur, ripple and power from waveforms |
+| ringcurve.py | the ring's band curves f(band, vtune) |
+| loopdeck.py | the closed transistor loop as a deck |
+| closedloop.py | the `loop` and `frac` benches on that deck |
+| fit.py | the model's parameters from block measurements (doc/fit.md) |
+
+## Ring curves
+
+`ringcurve` measures the ring at a list of (band, vtune) points in one ngspice run. For each
+point the `.control` section sets the band bits and vtune with `alter` and runs a short
+transient from the operating point. The tap is held at 0 for the operating point, and every
+node has 1 GOhm to ground, because the TSPC divider's operating point does not converge
+otherwise at the cold corners. A 20 ps current pulse kicks the ring apart. The point's
+frequency is the mean of the rising zero crossings of ringp - ringn after the start-up time.
+The tap is checked over the same window: it must swing below 10 % and above 90 % of vdd, and
+its rising crossings must give the same frequency within 0.5 %.
+
+The ring carries the loop's own loads (doc/interfaces.md, "The loop"): the first divider cell
+(p = 0), the retimer with its fb wire, the CML with 5 fF gate and 10 fF wire on each output,
+the bias block with diode-connected stand-ins for the current consumers, and 2 fF of wire on
+ringp, ringn and the tap. Before the blocks existed a load of stand-in capacitors was used, and
+the option is kept (`load="caps"`).
+
+Band 0 runs 2.0 ns with a largest step of 2 ps and is measured from 0.8 ns. Slower bands run
+proportionally longer. With the loop's loads, 7 ps steps (band 31, tt) and 4 ps steps (band 31,
+ff_cold) stopped with "timestep too small", so steps are capped at 3 ps, and a point that still
+stops is run again at half and a quarter of its step. One check at tt (bands 0, 15 and 31 at
+both window ends) against a 0.5 ps step moved the frequency by -53 to -624 ppm, and against a
+6 ns run measured from 2.5 ns by +2 to +1599 ppm (the fast bands' start-up), under 0.2 % in
+all.
+
+## osc
+
+Tuning range and band overlap. All 32 bands are measured at both ends of the control window
+(vtune 0.15 V and vdd - 0.20 V) in one run, with the loop's loads. The bench prints:
+
+| figure | definition |
+|---|---|
+| fmin_ghz | lowest frequency in the window (slowest band at vdd - 0.20 V) |
+| fmax_ghz | highest frequency in the window (fastest band at 0.15 V) |
+| overlap_pct | for each pair of bands adjacent in frequency, 100 x (top of the slower band - bottom of the faster band) / the wider of the two spans; 31 lines |
+
+The band table goes to `osc_bands.txt` in the run folder.
+
+## The closed transistor loop (loop, frac)
+
+The loop deck (benches/lib/loopdeck.py) includes the corner's header, the listed blocks and the
+loop as xschem netlisted it (`build/netlist/sabspread.spice`). It drives the logic's ports the
+way the RTL would after the band search: the band from the ring's curve at the corner, the
+divider bits for the ratio, the CDAC code and gain word 16 (x1), and sel = 1.
+
+Every logic input reaches the loop through a driver of the bench on its own supply (vdrv), so
+the loop's power is read from vdd alone. The reference and every bit that switches during the
+run pass two kit inverters (`bench_drv`). The static bits come through 5 kOhm from their level,
+about the on-resistance of a 2-fin kit inverter. sel also supplies the retimer's clock inverter,
+so it has the two-inverter driver as well.
+
+Both benches choose the band as the band search does. A coarse pass measures every fourth band
+at vmid, and the three bands nearest the target are then measured at both ends and the middle
+of the window. The band closest to the target at vmid is taken, and vtune is predicted from its
+curve and refined from two more points 15 mV either side of the first estimate.
+
+The run starts near lock. vtune and node A start at the predicted vtune, the ring is kicked
+apart, and the divider is released so that its first edge is due at a reference edge. The
+judged window is the last 0.5 us.
+
+`loop` runs ratio 24 (p = 8, MASH off, CDAC at code 32) for 0.6 us. It prints:
+
+| figure | definition |
+|---|---|
+| lock_ppm | absolute mean output frequency error over the last 0.5 us against 24 x 125 MHz, from interpolated crossings of outp - outn (judged) |
+| ref_spur_dbc | larger sideband at +-125 MHz against the carrier, outp - outn, last 40 reference periods (judged) |
+| power_mw | mean power from vdd of every block over the last 60 reference periods (judged) |
+| band, vtune_pred_v, vtune_final_v | the chosen band, the predicted start and the settled vtune |
+| vtune_ripple_mv, node_a_swing_mv | vtune ripple and node A's in-cycle swing over the last 40 periods |
+| fb_offset_ps | mean fb - ref edge offset over the judged window |
+| ref_edge_ps, ref_duty_pct | 10-90 % rise time and duty of the driven reference at the loop's input |
+
+`frac` runs ratio 24.1 for 1 us with the RTL modulator and residue (rtl/frac_top.sv) compiled
+by Icarus and run in ngspice through XSPICE d_cosim. The RTL drives the divider bits p[3:0] and
+the CDAC code d[5:0] through bench drivers. Beside it, a second run of 0.45 us holds the CDAC at
+code 32 while the modulator still steps the divider. The first run gives `lock_ppm` (judged,
+against 24.1 x 125 MHz) and, reported for design review R7, the spur, vtune ripple, node-A
+swing, the fb - ref offset and its spread. The second gives the same over its last 0.4 us with
+the prefix `cdac_off_`, to set against the cancelling run.
+
+A run in which node A pumps while vtune does not follow fails the bench before any figure is
+printed (the sample guard). While the sample switch is closed node A and vtune share charge
+until they are equal, so in a working loop they meet in every cycle to within the switch's
+residue. The guard takes the least distance between the two in each reference cycle and fails
+on the median over the window when it exceeds both 3 mV and a third of node A's median in-cycle
+swing.
+
+`speed` (`make speed`) runs the loop deck at ratio 24 for 100 ns from the same start and times
+it. It prints the wall time, the time points, the time a point, the transistor count and the
+projected times of the loop and frac runs, from which their `minutes` in
+signoff/sabspread.toml are set. It is a planning figure measured on whatever else the machine
+runs at the time.
+
+## polarity
+
+Design review R1. The PFD, pump, CDAC at code 32, loop filter, bias and ring run in transistors
+with the loop opened at the divider. An ideal reference leads an ideal feedback clock by 100 ps
+at 125 MHz for ten reference cycles, from vtune at the middle of the window. By the polarity
+table the pump then sinks from node A, vtune falls and the ring runs faster.
+
+| figure | definition |
+|---|---|
+| ring_df_mhz | ring frequency over the last 3 ns minus that over the first 3 ns (positive is right) |
+| vtune_dv_mv | vtune at the end minus at the start (negative is right) |
+
+## samp_timing
+
+Design review R11. The PFD, pump, CDAC, loop filter and bias run open loop. An ideal reference
+at 125 MHz and an ideal feedback pulse step through fb - ref of 0, 20 ps, 1 ns and 3 ns on both
+sides, one reference cycle each, in an order that a slipping loop could follow. The CDAC holds
+code 63, so its pulse shows as current at its own pin. The deck runs once with nominal devices
+and once for each mismatch seed, with a threshold offset of 35 mV / sqrt(nfin) on every device.
+
+| figure | definition |
+|---|---|
+| samp_high_ns | least time that samp stays above 0.9 vdd in one stretch, any cycle of any run |
+| overlap_ps | most time in a cycle that samp is above 0.1 vdd while win is above vdd/2 or the CDAC current is above half its pulse level |
+| dac_after_win_ns | least time that the CDAC pulse outlasts win in the 0 and 20 ps cycles |
+| dac_pulse_ns | shortest CDAC pulse in any cycle |
+
+A plain line, `share_left_pct`, gives the largest a - vtune difference left when samp falls, in
+percent of the difference when it rose, over the samples that start at least 10 mV apart. Below
+that the switch's own charge, a few tenths of a mV, dominates.
+
+## cdac_charge
+
+The CDAC alone, with node A held by an ideal source at 0.15 V, vmid and vdd - 0.20 V. The charge
+that the DAC puts into node A in each reference cycle is the integral of that source's current
+over the cycle. win is a 125 MHz pulse (the PFD's first edge), ibias an ideal 20 uA sink, and d
+and g ideal levels that change 4 ns after each win rise, where the residue logic changes them.
+
+At each node-A voltage the bench prints the charge at codes 0, 16, 31, 32, 33, 48 and 63
+(g = 16), the charge per LSB from the end points, the worst deviation from that line, the charge
+at code 32 and the gain at g = 0 and 63 against g = 16. It then prints the DAC pulse width
+(from the current at code 63), samp's rise, fall and width after win rises, and checks that a
+3 ns win does not retrigger, that preset holds samp high, and how much charge reaches node A
+after samp has fallen (the loop sees it a cycle late). The judged figures are `zero_lsb` (the
+largest charge at code 32 over the three voltages, in LSB at that voltage), `inl_lsb`,
+`q_lsb_fc` (vmid), `dac_pulse_ns` and `samp_width_ns`.
+Outside signoff the header and netlist are given with --header and --netlist (or $HEADER and
+$NETLIST).
+
+## Co-simulation smoke test
+
+`benches/cosim_smoke.py` runs the fractional path's RTL (rtl/frac_top.sv) inside ngspice through
+d_cosim, with Icarus (`simulation="ivlng"`) or Verilator (through ngspice's vlnggen):
+
+```
+python3 benches/cosim_smoke.py [--engine icarus|verilator] [--tstop NS] [WORKDIR]
+```
+
+fb and ref are ideal 125 MHz pulses, fb 300 ps after ref, and rst is high for 30 ns. From the
+waveform, decoded at every fb and ref edge, it checks that every p word after reset equals the
+Python MASH at ratio 24.1 and spans at least 4 values of 5 to 12, that every reference-cycle d
+word equals the model's code of that fb edge (DIV_LAT = 1) and moves both above and below 32,
+and that the run reached its end without an error. It prints `cosim_failures`.
+
+The loop deck instantiates the same subcircuit (`frac_subckt()`, printed by
+`cosim_smoke.py --subckt VVP`) as `xfrac fb ref rst p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 frac_cosim`
+on the loop's nets. Note the following when using it:
+
+- ngspice resolves the vvp path from its working folder.
+- rst must be held high over at least one fb edge and one reference falling edge, because the
+  reference-domain code is X until then (bridged as vdd/2).
+- Only one Icarus d_cosim instance can run in one ngspice run.
+- Verilator needs an adaptor with one input vector {fb, ref, rst} and one output vector {p, d},
+  because vlnggen reorders ports (rtl/Makefile target `cosim_vl`).
+
+Measured with this script (one thread, 5 ps steps, ideal clocks), 200 ns took 3.1-3.8 s with
+Icarus and 1.6 s with Verilator, and 2 us took 27.0 s and 13.0 s for 409173 time points (about
+66 and 32 us a point with the analog solve). Against the transistor loop's cost a point this is
+a small addition.
+
+## Behavioural loop
+
+`benches/loop_behav.py` (`make behav`) runs the loop with the stand-ins of `benches/standins` at
+tt, at most two ngspice runs at once. Its options are --netlist (default
+build/netlist/sabspread.spice), --out (build/loop_behav) and --cases (preset,slow,fast). The
+cases are:
+
+| case | start |
+|---|---|
+| preset | node A and vtune preset to vmid until 30 ns (ring 3.015 GHz, 0.5 % fast), then lock |
+| slow | no preset, C1, node A and vtune 50 mV above the locked vtune (ring about 2.5 % slow) |
+| fast | the same, 50 mV below (ring about 2.5 % fast) |
+
+A case locks when the output frequency over the last 0.5 us is within 100 ppm of 3.000 GHz. A
+pull-in case also needs its free-running frequency (2-22 ns, before the first PFD cycle) on its
+stated side of 3.0 GHz by at least 1 %. Each case counts the ring cycles between fb edges (24
+in every cycle, or the run fails) and the longest up-and-dn overlap (about 53 ps with the
+stand-in's 50 ps reset delay).
+
+## Reports and plots
+
+| script | output |
+|---|---|
+| results.py | every judged row and every printed figure of the runs under a signoff output folder, each with its run; `make` writes build/results.md, and doc/results.md keeps the whole sign-off run's record |
+| summary.py | the README's table: the value nearest the limit of every row at every corner (wire loads x2 in brackets); a folder without spec/values.csv is read from its benches' logs |
+| runtimes.py | minutes of every bench run of one signoff run, from the run folders' file times (command.log.cmd to the last file written) |
+| blocks_report.py | doc/blocks_measured.md from `make blocks` |
+| plot_lock.py | doc/plots/lock.png from the loop and frac benches' per-cycle records (fb - ref and vtune at each reference edge) |
+| plot_tuning.py | doc/plots/tuning_tt.png: the 32 band curves at tt with the ring's loop loads, and Kvco at 3.0 GHz (the band the search picks, at the predicted vtune +-25 mV) |
