@@ -1,6 +1,6 @@
 # sabspread: netlists, benches, tests.
-#   make        netlist and draw the loop, run every bench at tt and write doc/results.md; a
-#               missed row is shown in the table, and the job fails only when a bench cannot run
+#   make        netlist and draw the loop, run every bench at tt and write build/results.md; a
+#               missed row is printed, and the job fails only when a bench cannot run
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run), the gate
 #   make blocks  the block benches at the five corners, into doc/blocks_measured.md
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
@@ -16,11 +16,18 @@ TT_BENCHES := loop step frac model osc samp_timing cdac_charge polarity logic
 # the step bench runs outside the whole sign-off (benches/step.toml)
 CONFIG_step := benches/step.toml
 
+# doc/results.md is the record of the last whole sign-off run and is left alone here.
 all: netlist schematic-png
-	@status=0; $(MAKE) --no-print-directory -k -j6 tt || status=$$?; \
-	python3 benches/results.py > doc/results.md || status=1; \
-	echo "make: doc/results.md written from build/signoff"; \
-	grep -h -E "^row .*(missed|not measured)" build/sim_*.txt || true; \
+	@rm -f build/sim_*.txt build/sim_*.failed
+	@status=0; $(MAKE) --no-print-directory -k -j6 tt || status=1; \
+	python3 benches/results.py > build/results.md || status=1; \
+	echo "make: build/results.md written from build/signoff"; \
+	missed=$$(grep -H -E "^row .*(missed|not measured)" build/sim_*.txt 2>/dev/null | sed 's|^build/sim_||; s|\.txt:| |'); \
+	if [ -n "$$missed" ]; then echo "make: rows missed at tt (bench, row):"; echo "$$missed"; \
+	else echo "make: no row missed at tt"; fi; \
+	failed=$$(ls build/sim_*.failed 2>/dev/null | sed 's|^build/sim_||; s|\.failed$$||' | tr '\n' ' '); \
+	if [ -n "$$failed" ]; then echo "make: benches that could not run: $$failed"; status=1; \
+	else echo "make: every bench ran"; fi; \
 	exit $$status
 
 include Makefile.xschem
@@ -29,14 +36,17 @@ include Makefile.blocks
 tt: $(addprefix sim-,$(TT_BENCHES))
 
 # One bench at tt. signoff exits 1 both for a missed row and for a bench that could not run;
-# only the second fails this recipe, so every bench runs and the table shows each miss.
+# only the second fails this recipe, so every bench runs and each miss is printed at the end.
 sim-%: netlist
-	@mkdir -p build
+	@mkdir -p build && rm -f build/sim_$*.failed
 	@echo "[$$(date -u +%H:%M:%S)] $* started"
-	@signoff sim $(or $(CONFIG_$*),$(CONFIG)) $* --corner tt > build/sim_$*.txt 2>&1; \
-	echo "[$$(date -u +%H:%M:%S)] $* ended (signoff exit $$?)"; cat build/sim_$*.txt; \
+	@begin=$$(date -u +%s); \
+	signoff sim $(or $(CONFIG_$*),$(CONFIG)) $* --corner tt > build/sim_$*.txt 2>&1; status=$$?; \
+	minutes=$$(( ($$(date -u +%s) - begin + 30) / 60 )); \
+	echo "[$$(date -u +%H:%M:%S)] $* ended after $$minutes min (signoff exit $$status)"; \
+	cat build/sim_$*.txt; \
 	if grep -q -E "not measured|exited with|^[Ee]rror|ERROR" build/sim_$*.txt; then \
-	  echo "$*: the bench could not run" >&2; exit 1; fi
+	  touch build/sim_$*.failed; echo "$*: the bench could not run" >&2; exit 1; fi
 
 test: netlist pytest rtl signoff
 
