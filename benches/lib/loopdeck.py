@@ -1,16 +1,4 @@
-"""The closed transistor loop as an ngspice deck, for the loop and frac benches.
-
-The deck includes the corner's header, the listed blocks (SIGNOFF_NETLIST) and the loop as
-xschem netlisted it (build/netlist/sabspread.spice), and drives the loop's logic ports the way
-the RTL would after band search: band bits from the ring's measured curve at this corner,
-divider bits for the ratio, CDAC code and gain, retimer edge. It starts near lock: vtune, node A
-and the filter's integrating capacitor at the vtune predicted from the ring's curve, the divider
-released so that its first edge lands near a reference edge.
-
-Every logic input reaches the loop through a driver of the bench on its own supply (vdrv, so
-the loop's power is read from vdd alone): the reference and every bit that switches during the
-run through two kit inverters (`bench_drv`), the static bits through R_LOGIC from their level.
-"""
+"""The closed transistor loop as an ngspice deck, for the loop and frac benches."""
 import pathlib
 
 from bench import ROOT, BenchError

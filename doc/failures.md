@@ -665,3 +665,22 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   ff_cold charge tolerance (1e-17 C) ran through, so the loop decks would need that tolerance
   at every corner, which costs more time than the whole run has. The fit's sampler deck also
   needed 2 ps steps with the buffered inputs.
+
+## Fractional loop with wire loads x2
+
+- **Stop at 47 ns.** The tt frac deck with wire loads x2 (band 10) stopped at 47.26 ns with
+  "timestep too small" at vsel's branch, so `make` ended with an error. We ran the deck alone
+  to 60 ns and it stopped at the same instant, which is the start of a reference source edge
+  (a breakpoint) in the middle of a rising tap edge, with the retimer and the first divider cell
+  switching. The step before it was 4 ps, the largest allowed, as on most steps of the run.
+- **Not the sel driver.** With 5 kOhm between the sel source and its driver the deck stopped at
+  the same instant at the reset source's branch. With the reset and the reference behind 5 kOhm
+  as well it stopped there again, at the branch of a co-simulation output. Each named node is
+  the branch current of a static ideal source on a driver's gate, which is the last unknown to
+  fail the convergence test as the step falls towards 5e-24 s, and not where Newton first fails.
+  This is the stop described under "Stops at the ff corners" and "Timestep too small at ff_cold
+  (third pass)", met here at tt.
+- **Fix.** The frac decks with wire loads x2 use a 3 ps largest step, as the ff_hot decks do.
+  A 60 ns run at 3 ps went past 47 ns, and so did one at 4 ps with a charge tolerance of
+  1e-15 C, which took about twice as long. The x1 decks keep 4 ps, so their figures stay
+  comparable with earlier runs.
