@@ -1,3 +1,4 @@
+"""Retimer margin on both tap edges at both band ends and where the sequencer reads cap (R6)."""
 import pathlib
 import sys
 
@@ -6,10 +7,12 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 from bench import Corner, BenchError, run_ngspice, emit, main_guard  # noqa: E402
 import measure  # noqa: E402
+import ringcurve  # noqa: E402
 
 RATIO = 16
 CYCLES = 2                       # division cycles after the first, each checked for one fb edge
 BAND_ENDS = ((2.3e9, "2p3"), (3.6e9, "3p6"))
+RESET_BAND = 16                  # seq reads cap at this band with node A at vmid
 
 # Capture sweep: the retimer alone, d an ideal one-period pulse every SWEEP_SPACING tap periods
 # at a delay after the rising tap edge that steps across the whole period.
@@ -77,13 +80,13 @@ def margin_to(sample, edges):
     return min(np.min(np.abs(sample - e)) for e in edges)
 
 
-def run(c, f, sel):
+def run(c, f, sel, label):
     """Delays from the rising tap edge to mo1's edges, the margin from those edges to the
     retimer's sampling edge (its clock c rising) in % of a period, whether fb rose once a
     division cycle, the sampling edge to fb's rise, and cap read before each mo1 edge after the
     first."""
     period = 1.0 / f
-    tag = f"rtm_{f / 1e9:.1f}g_sel{sel}"
+    tag = f"rtm_{label}_sel{sel}"
     t_stop = 0.6e-9 + (CYCLES + 0.25) * RATIO * period
     body = BODY.format(high=period / 2 - 20e-12, period=period, sel=c.vdd * sel)
     t, (tap, mo1, clock, fb, cap) = simulate(
@@ -116,9 +119,9 @@ def run(c, f, sel):
             100 * margin / period, fb_once, fb_delay, caps)
 
 
-def sweep(c, sel):
+def sweep(c, sel, f=F_SWEEP, tag="rtm_sweep"):
     """cap and the margin of edge `sel` for each delay of d after the rising tap edge."""
-    period = 1.0 / F_SWEEP
+    period = 1.0 / f
     delays = np.arange(5e-12, period, SWEEP_STEP)
     spacing = SWEEP_SPACING * period
     points = [(0.0, 0.0)]
@@ -128,7 +131,7 @@ def sweep(c, sel):
                    (rise + period - EDGE / 2, c.vdd), (rise + period + EDGE / 2, 0.0)]
     t_stop = SWEEP_START + len(delays) * spacing
     pwl = " ".join(f"{a:.6e} {b:.4g}" for a, b in points)
-    tag = f"rtm_sweep_sel{sel}"
+    tag = f"{tag}_sel{sel}"
     body = SWEEP_BODY.format(t0=SWEEP_START - period, high=period / 2 - 20e-12, period=period,
                              pwl=pwl, sel=c.vdd * sel)
     t, (clock, cap) = simulate(c, tag, body, t_stop, ["v(xrt.c)", "v(cap)"])
@@ -143,40 +146,63 @@ def sweep(c, sel):
     return delays, np.array(margins), caps
 
 
+def reset_band_frequency(c):
+    """The ring's frequency at the reset band and vmid, with the loop's loads on it."""
+    vmid = c.vdd / 2 - 0.025
+    curve = ringcurve.curve(c.header, c.netlist, str(c.dir / "ring"), [RESET_BAND], [vmid],
+                            name="reset_band")
+    return float(curve[RESET_BAND][1][0])
+
+
+def edges(c, f, label):
+    """Both sel runs of the chain at f, and whether cap names the edge with the margin."""
+    margins, caps = {}, []
+    for sel in (0, 1):
+        rise, fall, margin, fb_once, fb_delay, cap = run(c, f, sel, label)
+        if sel == 0:
+            emit(f"mo1_rise_delay_ps_{label}", rise * 1e12)
+            emit(f"mo1_fall_delay_ps_{label}", fall * 1e12)
+        emit(f"margin_sel{sel}_pct_{label}", margin)
+        emit(f"fb_once_sel{sel}_{label}", int(fb_once))
+        emit(f"fb_delay_ps_sel{sel}_{label}", fb_delay * 1e12)
+        margins[sel] = margin
+        caps.extend(cap)
+    # cap is the edge it asks for: 1 the falling edge, 0 the rising edge
+    steady = len(set(caps)) == 1
+    emit(f"cap_{label}", caps[-1])
+    emit(f"cap_steady_{label}", int(steady))
+    emit(f"cap_choice_ok_{label}", int(steady and margins[caps[-1]] >= margins[1 - caps[-1]]))
+
+
+def sweeps(c, f, suffix, tag):
+    """Both sel sweeps at f: where cap flips and the margin of the edge it names."""
+    delays, margins, caps = {}, {}, {}
+    for sel in (0, 1):
+        delays[sel], margins[sel], caps[sel] = sweep(c, sel, f, tag)
+    if np.any(caps[0] != caps[1]):
+        raise BenchError(f"{tag}: cap depends on sel")
+    cap = caps[1]
+    flips = np.flatnonzero(np.diff(cap)) + 1
+    emit(f"sweep_cap_flips{suffix}", len(flips))
+    for k, n in enumerate(flips[:2]):
+        emit(f"sweep_flip{k + 1}_ps{suffix}", delays[1][n] * 1e12)
+    chosen = np.where(cap == 1, margins[1], margins[0])
+    best = np.maximum(margins[0], margins[1])
+    emit(f"sweep_chosen_margin_min_pct{suffix}", np.min(chosen))
+    emit(f"sweep_margin_lost_max_pct{suffix}", np.max(best - chosen))
+
+
 def main():
     c = Corner()
     for f, label in BAND_ENDS:
-        margins, caps = {}, []
-        for sel in (0, 1):
-            rise, fall, margin, fb_once, fb_delay, cap = run(c, f, sel)
-            if sel == 0:
-                emit(f"mo1_rise_delay_ps_{label}", rise * 1e12)
-                emit(f"mo1_fall_delay_ps_{label}", fall * 1e12)
-            emit(f"margin_sel{sel}_pct_{label}", margin)
-            emit(f"fb_once_sel{sel}_{label}", int(fb_once))
-            emit(f"fb_delay_ps_sel{sel}_{label}", fb_delay * 1e12)
-            margins[sel] = margin
-            caps.extend(cap)
-        # cap is the edge it asks for: 1 the falling edge, 0 the rising edge
-        steady = len(set(caps)) == 1
-        emit(f"cap_{label}", caps[-1])
-        emit(f"cap_steady_{label}", int(steady))
-        emit(f"cap_choice_ok_{label}", int(steady and margins[caps[-1]] >= margins[1 - caps[-1]]))
+        edges(c, f, label)
+    sweeps(c, F_SWEEP, "", "rtm_sweep")
 
-    delays, margins, caps = {}, {}, {}
-    for sel in (0, 1):
-        delays[sel], margins[sel], caps[sel] = sweep(c, sel)
-    if np.any(caps[0] != caps[1]):
-        raise BenchError("sweep: cap depends on sel")
-    cap = caps[1]
-    flips = np.flatnonzero(np.diff(cap)) + 1
-    emit("sweep_cap_flips", len(flips))
-    for k, n in enumerate(flips[:2]):
-        emit(f"sweep_flip{k + 1}_ps", delays[1][n] * 1e12)
-    chosen = np.where(cap == 1, margins[1], margins[0])
-    best = np.maximum(margins[0], margins[1])
-    emit("sweep_chosen_margin_min_pct", np.min(chosen))
-    emit("sweep_margin_lost_max_pct", np.max(best - chosen))
+    # where the sequencer chooses the edge
+    f_reset = reset_band_frequency(c)
+    emit("f_reset_band_ghz", f_reset / 1e9)
+    edges(c, f_reset, "b16")
+    sweeps(c, f_reset, "_b16", "rtm_sweep_b16")
 
 
 if __name__ == "__main__":
