@@ -1,11 +1,4 @@
-"""Write the results table (doc/results.md) from signoff's own output of the last runs.
-
-Reads build/signoff/*/spec/values.csv (the judged figures) and every bench's command.log (all
-`name = number` lines, judged or not) under build/signoff/. Each figure is listed with the run
-that made it: the signoff output folder (a whole `signoff run` is `sabspread`, a single bench
-run by `signoff sim` is `sabspread.sim.BENCH`), the bench and the corner, and that folder's
-date. Generated file; doc/results.md is rewritten by each run of this script.
-"""
+"""Every judged row and printed figure of the runs under a signoff output folder."""
 import csv
 import datetime
 import pathlib
