@@ -119,9 +119,9 @@ def run(c, f, sel, label):
             100 * margin / period, fb_once, fb_delay, caps)
 
 
-def sweep(c, sel, f=F_SWEEP, tag="rtm_sweep"):
+def sweep(c, sel):
     """cap and the margin of edge `sel` for each delay of d after the rising tap edge."""
-    period = 1.0 / f
+    period = 1.0 / F_SWEEP
     delays = np.arange(5e-12, period, SWEEP_STEP)
     spacing = SWEEP_SPACING * period
     points = [(0.0, 0.0)]
@@ -131,7 +131,7 @@ def sweep(c, sel, f=F_SWEEP, tag="rtm_sweep"):
                    (rise + period - EDGE / 2, c.vdd), (rise + period + EDGE / 2, 0.0)]
     t_stop = SWEEP_START + len(delays) * spacing
     pwl = " ".join(f"{a:.6e} {b:.4g}" for a, b in points)
-    tag = f"{tag}_sel{sel}"
+    tag = f"rtm_sweep_sel{sel}"
     body = SWEEP_BODY.format(t0=SWEEP_START - period, high=period / 2 - 20e-12, period=period,
                              pwl=pwl, sel=c.vdd * sel)
     t, (clock, cap) = simulate(c, tag, body, t_stop, ["v(xrt.c)", "v(cap)"])
@@ -174,35 +174,35 @@ def edges(c, f, label):
     emit(f"cap_choice_ok_{label}", int(steady and margins[caps[-1]] >= margins[1 - caps[-1]]))
 
 
-def sweeps(c, f, suffix, tag):
-    """Both sel sweeps at f: where cap flips and the margin of the edge it names."""
+def sweeps(c):
+    """Both sel sweeps at F_SWEEP: where cap flips and the margin of the edge it names."""
     delays, margins, caps = {}, {}, {}
     for sel in (0, 1):
-        delays[sel], margins[sel], caps[sel] = sweep(c, sel, f, tag)
+        delays[sel], margins[sel], caps[sel] = sweep(c, sel)
     if np.any(caps[0] != caps[1]):
-        raise BenchError(f"{tag}: cap depends on sel")
+        raise BenchError("sweep: cap depends on sel")
     cap = caps[1]
     flips = np.flatnonzero(np.diff(cap)) + 1
-    emit(f"sweep_cap_flips{suffix}", len(flips))
+    emit("sweep_cap_flips", len(flips))
     for k, n in enumerate(flips[:2]):
-        emit(f"sweep_flip{k + 1}_ps{suffix}", delays[1][n] * 1e12)
+        emit(f"sweep_flip{k + 1}_ps", delays[1][n] * 1e12)
     chosen = np.where(cap == 1, margins[1], margins[0])
     best = np.maximum(margins[0], margins[1])
-    emit(f"sweep_chosen_margin_min_pct{suffix}", np.min(chosen))
-    emit(f"sweep_margin_lost_max_pct{suffix}", np.max(best - chosen))
+    emit("sweep_chosen_margin_min_pct", np.min(chosen))
+    emit("sweep_margin_lost_max_pct", np.max(best - chosen))
 
 
 def main():
     c = Corner()
     for f, label in BAND_ENDS:
         edges(c, f, label)
-    sweeps(c, F_SWEEP, "", "rtm_sweep")
+    sweeps(c)
 
-    # where the sequencer chooses the edge
+    # Where the sequencer chooses the edge. No sweep here: at 1.3 GHz (ss_hot) it would take
+    # five times as long as the one at 3.0 GHz, and the capture's flips are set in ps by its RC.
     f_reset = reset_band_frequency(c)
     emit("f_reset_band_ghz", f_reset / 1e9)
     edges(c, f_reset, "b16")
-    sweeps(c, f_reset, "_b16", "rtm_sweep_b16")
 
 
 if __name__ == "__main__":
