@@ -467,6 +467,26 @@ modout rose 35.0 ps after the tap edge, sel = 1 kept 40.2 % and sel = 0 4.3 %, `
 the falling edge at both band ends, and the sweep flipped at 85 and 275 ps with at least
 21.6 % left on the named edge.
 
+The sequencer reads `cap` at band 16 with node A at vmid (doc/logic.md, "Retimer edge"), which
+lies outside the two band ends at every corner but tt. The bench therefore also measures the
+ring at that point, loaded as in the loop (`f_reset_band_ghz`), and runs the chain there with
+both sel values (figures ending in `_b16`). No sweep is run at that frequency: the capture's
+flips are set in ps by its RC, and at 1.3 GHz the sweep would take five times as long. The
+figures below are from `signoff sim signoff/sabspread.toml retime_margin --corner CORNER` at
+the five corners on commit cb03a95 (2026-12-21, 11:08-11:47 UTC).
+
+| figure at band 16 and vmid | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ring frequency (GHz) | 2.258 | 1.310 | 1.486 | 4.019 | 3.496 |
+| modout's rise after the rising tap edge (ps) | 23.7 | 36.0 | 31.1 | 15.7 | 17.9 |
+| margin with sel = 0 (% of a period) | 3.0 | 2.4 | 2.4 | 4.1 | 3.8 |
+| margin with sel = 1 (% of a period) | 46.3 | 46.3 | 46.7 | 46.3 | 45.9 |
+| cap, steady, and the edge with the margin | 1 | 1 | 1 | 1 | 1 |
+
+fb rose exactly once a division cycle in every run, and `cap` named the falling edge at every
+corner, as at the band ends. The band-end and sweep figures of the same runs repeat the first
+table (commit be433e7) to its last digit.
+
 ## bias
 
 The bias block supplies the loop's references and the preset level of node A.

@@ -54,9 +54,11 @@ reference, so `seq` takes it through two flops. The check runs once after reset:
   at every corner of retime_margin) and `sel_fail` is set in STATUS.
 
 `sel` is 1 from reset, and it is kept through later searches after a loss of lock. The check
-is made at band 16 and vmid, not at the band the search picks. The chain's delay hardly moves
-with the ring's frequency (retime_margin at 2.3 and 3.6 GHz), and close to the point where
-`cap` flips both edges keep similar margins, so the choice holds over the bands.
+is made at band 16 and vmid, not at the band the search picks. retime_margin runs the chain
+there as well (1.31 GHz at ss_hot to 4.02 GHz at ff_cold), and `cap` named the falling edge,
+the one with the margin, at every corner. The chain's delay hardly moves with the ring's
+frequency (retime_margin at 2.3 and 3.6 GHz), and close to the point where `cap` flips both
+edges keep similar margins, so the choice holds over the bands.
 
 ## Band search
 
