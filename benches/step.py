@@ -110,6 +110,9 @@ def fit_for_step(c, band, vt):
     p["pfd_reset"] = fit.pfd_reset(run)
     cdac, _ = fit.cdac_charges(run, vmid)
     p.update(cdac)
+    f_run = 24 * fit.F_REF
+    p.update(fit.cdac_table(run, min(max(vt, v_lo), v_hi),
+                            fit.cdac_word(cdac, 0.5 * (p["icp_up"] + p["icp_dn"]), f_run)))
     p["sampler_offset"] = fit.sampler_offset(run)
     p["first_division"], p["div_delay"] = fit.divider_timing(run)
 

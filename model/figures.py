@@ -4,8 +4,9 @@ from model import measure
 from model.linear import LinearLoop
 from model.logic import registers_for_ratio
 from model.loop import SSC_FREQ, Loop, join, phase_step, ratio_loop, spread_loop
-from model.noise import jitter_by_source, residual_charge, ring_jitter_per_cycle
-from model.params import load_params
+from model.noise import (cdac_bow, charge_jitter, jitter_by_source, residual_charge,
+                         ring_jitter_per_cycle)
+from model.params import load_params, straight_cdac
 
 RATIOS = (20.0, 24.0, 26.4)
 JITTER_RATIO = 24.1
@@ -83,13 +84,17 @@ def jitter(params, seed=1, calibrate=True):
         loop, _ = lms_run(params, regs.g_preset, cycles=1000, seed=seed, mu=0)
     loop.logic.pair_log = []
     loop.plant.sample_log = []
+    loop.plant.cdac_log = []
     loop.run(NOISE_CYCLES)
     pairs = np.asarray(loop.logic.pair_log)
     f0 = JITTER_RATIO * params.f_ref
     on_time = np.mean(np.abs(pairs[:, 1])) + 2 * params.pfd_reset
     charge = residual_charge(pairs, loop.plant.sample_log, params.icp, f0)
-    rms, f, spectra = jitter_by_source(params, loop.plant.band, loop.plant.vtune, f0, on_time,
-                                       charge)
+    band, vtune = loop.plant.band, loop.plant.vtune
+    rms, f, spectra = jitter_by_source(params, band, vtune, f0, on_time, charge)
+    # the DAC's curvature alone, from the same pulses (the total above already carries it)
+    bow = cdac_bow(params, loop.plant.cdac_log)
+    rms["dac_inl"] = charge_jitter(params, band, vtune, f0, bow)
     return rms, loop, f, spectra
 
 
@@ -157,6 +162,11 @@ def all_figures(params, seed=1):
         extra.append((f"kvco_{tag}_mhz_per_v", start["kvco"] / 1e6))
     for name in ("ring", "pump", "cdac", "resistor", "sampler", "quantization"):
         extra.append((f"jitter_{name}_ps", rms[name] * 1e12))
+    extra.append(("cdac_inl_lsb", p.cdac_inl_lsb()))
+    extra.append(("jitter_dac_inl_ps", rms["dac_inl"] * 1e12))
+    straight, _, _, _ = jitter(load_params(straight_cdac(p)), seed)
+    extra.append(("jitter_straight_dac_ps", straight["total"] * 1e12))
+    extra.append(("jitter_straight_dac_quantization_ps", straight["quantization"] * 1e12))
     extra.append(("lms_word_jitter_run", jitter_loop.logic.lms.word))
     extra.append(("bb_trim_jitter_run", jitter_loop.plant.bb_trim))
 

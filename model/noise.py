@@ -86,6 +86,36 @@ def jitter_by_source(params, band, vtune, f0, pump_on_time, residual_charge, poi
     return rms, f, spectra
 
 
+def charge_jitter(params, band, vtune, f0, charge, points=800):
+    """rms output timing (s) over 10 kHz - 100 MHz of a per-cycle charge sequence into node A,
+    imaged every f_ref as the quantization charge is."""
+    loop = LinearLoop(params, band, vtune, f0)
+    f = np.logspace(np.log10(F_LO), np.log10(F_HI), points)
+    current = 2 * params.f_ref ** 2 * charge_psd(charge, params.f_ref, f)
+    return np.sqrt(integrate_psd(f, current * np.abs(loop.h_current(f)) ** 2, F_LO, F_HI))
+
+
+def cdac_bow(params, pulses):
+    """The part of each pulse's CDAC charge that no straight line in the code carries.
+
+    pulses: (code, gain word) per DAC pulse. The charges from the table are fitted, by least
+    squares over the pulses, with an offset and a slope in the code, both scaled by the pulse's
+    gain: the loop takes out the offset and the LMS the slope, so the remainder is what the
+    DAC's curvature leaves in node A (C per pulse)."""
+    pulses = np.asarray(pulses, dtype=float)
+    if pulses.ndim != 2 or pulses.shape[1] != 2 or pulses.shape[0] < 16:
+        raise MeasureError("cdac_bow: too few pulses")
+    code, word = pulses[:, 0], pulses[:, 1]
+    scale = np.array([params.gain_factor(w) for w in word])
+    scale /= params.gain_factor(params.cdac_table_word)
+    q = scale * np.interp(code, params.cdac_codes, params.cdac_table)
+    basis = np.column_stack([scale, scale * code])
+    if np.linalg.matrix_rank(basis) < 2:
+        raise MeasureError("cdac_bow: the pulses use one code only")
+    coef, *_ = np.linalg.lstsq(basis, q, rcond=None)
+    return q - basis @ coef
+
+
 def residual_charge(pair_log, sample_log, icp, f0):
     """Per-cycle charge not explained by the loop's own phase error.
 

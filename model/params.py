@@ -14,7 +14,9 @@ SCALARS = (
     "cdac_pulse", "bias_settle",
 )
 ARRAYS = ("ring_vtune", "noise_f", "ring_l_dbc", "pump_in2", "cdac_in2")
+CDAC_TABLE = ("cdac_codes", "cdac_table", "cdac_table_word", "cdac_table_level")
 BANDS = 32
+TABLE_CODES_MIN = 9
 
 
 class ParamsError(ValueError):
@@ -27,7 +29,8 @@ class Params:
     def __init__(self, record):
         if not isinstance(record, dict):
             raise ParamsError("parameters must be a JSON object")
-        missing = [k for k in ("corner",) + SCALARS + ARRAYS + ("ring_f",) if k not in record]
+        missing = [k for k in ("corner",) + SCALARS + ARRAYS + ("ring_f",) + CDAC_TABLE
+                   if k not in record]
         if missing:
             raise ParamsError("missing keys: " + ", ".join(missing))
         self.record = record
@@ -57,6 +60,30 @@ class Params:
         self._band_row = {b: i for i, b in enumerate(bands)}
 
         self._check()
+        self._read_cdac_table(record)
+
+    def _read_cdac_table(self, record):
+        codes, table = record["cdac_codes"], record["cdac_table"]
+        word, level = record["cdac_table_word"], record["cdac_table_level"]
+        if (not isinstance(codes, list) or len(codes) < TABLE_CODES_MIN
+                or any(isinstance(c, bool) or not isinstance(c, int) for c in codes)):
+            raise ParamsError(f"cdac_codes must list {TABLE_CODES_MIN} or more integer codes")
+        if codes[0] != 0 or codes[-1] != 63 or any(b <= a for a, b in zip(codes, codes[1:])):
+            raise ParamsError("cdac_codes must rise from 0 to 63")
+        q = self._array("cdac_table", table)
+        if q.shape != (len(codes),):
+            raise ParamsError("cdac_table must hold one charge per code")
+        if not q[-1] > q[0]:
+            raise ParamsError("cdac_table: the charge at code 63 must be above that at 0")
+        if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word <= 63:
+            raise ParamsError(f"cdac_table_word must be a gain word 0..63: {word!r}")
+        if (isinstance(level, bool) or not isinstance(level, (int, float))
+                or not self.v_lo <= level <= self.v_hi):
+            raise ParamsError(f"cdac_table_level must lie in the control window: {level!r}")
+        self.cdac_codes = np.array(codes, dtype=float)
+        self.cdac_table = q
+        self.cdac_table_word = word
+        self.cdac_table_level = float(level)
 
     @staticmethod
     def _array(key, value):
@@ -124,9 +151,36 @@ class Params:
             return self.cdac_gain_lo + (1.0 - self.cdac_gain_lo) * word / 16.0
         return 1.0 + (self.cdac_gain_hi - 1.0) * (word - 16) / 47.0
 
+    def cdac_charge(self, code, word):
+        """CDAC charge at a code and gain word: the measured table, linear between its codes,
+        scaled from the table's gain word by the gain curve."""
+        q = np.interp(code, self.cdac_codes, self.cdac_table)
+        return q * self.gain_factor(word) / self.gain_factor(self.cdac_table_word)
+
+    def cdac_end_points(self):
+        """Offset and slope (C a code) of the table's end-point line."""
+        slope = (self.cdac_table[-1] - self.cdac_table[0]) / 63.0
+        return self.cdac_table[0], slope
+
+    def cdac_inl_lsb(self):
+        """Largest distance of the table from its end-point line, in LSB of that line."""
+        offset, slope = self.cdac_end_points()
+        return float(np.max(np.abs(self.cdac_table - offset - slope * self.cdac_codes)) / slope)
+
     @property
     def icp(self):
         return 0.5 * (self.icp_up + self.icp_dn)
+
+
+def straight_cdac(record):
+    """The record with the CDAC table replaced by the straight line through its code 32 with
+    the end-point slope, the DAC as the model took it before the table."""
+    p = load_params(record)
+    _, slope = p.cdac_end_points()
+    zero = np.interp(32, p.cdac_codes, p.cdac_table)
+    out = dict(p.record)
+    out["cdac_table"] = [float(zero + (c - 32) * slope) for c in p.cdac_codes]
+    return out
 
 
 def load_params(source):

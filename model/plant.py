@@ -80,6 +80,7 @@ class Plant:
         self.charge = 0.0          # net charge into node A since the last sample (C)
         self.last_charge = 0.0     # that charge at the last sample
         self.sample_log = None     # list of (time, charge, vtune) per sample when set
+        self.cdac_log = None       # list of (code, gain word) per DAC pulse when set
 
         self._applied = {}
         self._apply_controls()
@@ -222,9 +223,10 @@ class Plant:
             value = getattr(self, name)
             if not (isinstance(value, (int, np.integer)) and 0 <= value <= 63):
                 raise ValueError(f"{name} {value!r} outside 0..63")
-        gain = p.gain_factor(self.cdac_gain)
-        q = (p.cdac_zero + (self.cdac_code - 32) * p.cdac_lsb) * gain
+        q = p.cdac_charge(self.cdac_code, self.cdac_gain)
         self.cdac_current = q / p.cdac_pulse
+        if self.cdac_log is not None:
+            self.cdac_log.append((self.cdac_code, self.cdac_gain))
         self.cdac_end = self.t + p.cdac_pulse
 
     def _pulses_over(self):

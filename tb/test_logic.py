@@ -215,6 +215,7 @@ async def cal_fail(dut):
     checks = Checks("cal_fail")
     record = ld.params_record(cdac_gain_lo=0.95, cdac_gain_hi=1.05)
     record["cdac_lsb"] = record["cdac_lsb"] * 0.4
+    record["cdac_table"] = [q * 0.4 for q in record["cdac_table"]]
     writes, ratio = ratio_writes(24.5)
     bench = await start(dut, record, writes)
     params = bench.params

@@ -372,40 +372,52 @@ CDAC_TREF = 8e-9
 CDAC_T0 = 2e-9
 CDAC_WIN = 0.30e-9
 CDAC_PLAN = [(32, 16), (32, 16), (0, 16), (63, 16), (0, 0), (63, 0), (0, 63), (63, 63)]
+CDAC_CODES = (0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
+CDAC_TABLE_RATIO = 24.1          # the model's jitter run; the table is taken at its lock point
+CDAC_LSB_PERIODS = 5 / 64        # ring periods of pump charge that one DAC code cancels
 
 
-def cdac_charges(run, vmid):
+def cdac_cycles(run, name, level, plan):
+    """Charge into node A (held at `level`) in each reference cycle of `plan`, a list of
+    (d, g) codes; returns the charges and the waveform."""
     vdd, tr = run.vdd, 20e-12
     win = [(0.0, 0.0)]
-    for k in range(len(CDAC_PLAN)):
+    for k in range(len(plan)):
         t = CDAC_T0 + k * CDAC_TREF
         win += [(t, 0.0), (t + tr, vdd), (t + tr + CDAC_WIN, vdd), (t + 2 * tr + CDAC_WIN, 0.0)]
-    lines = ["Vdd vdd 0 {vdd}", f"Va a 0 {vmid:.6f}", "Vpre preset 0 0", f"Vwin win 0 {pwl(win)}"]
+    lines = ["Vdd vdd 0 {vdd}", f"Va a 0 {level:.6f}", "Vpre preset 0 0", f"Vwin win 0 {pwl(win)}"]
     for field, key in (("d", 0), ("g", 1)):
         for b in range(6):
-            level = [vdd * ((step[key] >> b) & 1) for step in CDAC_PLAN]
-            pts = [(0.0, level[0])]
-            for k in range(1, len(CDAC_PLAN)):
+            level_bit = [vdd * ((step[key] >> b) & 1) for step in plan]
+            pts = [(0.0, level_bit[0])]
+            for k in range(1, len(plan)):
                 tc = CDAC_T0 + (k - 1) * CDAC_TREF + 4e-9
-                pts += [(tc, level[k - 1]), (tc + tr, level[k])]
+                pts += [(tc, level_bit[k - 1]), (tc + tr, level_bit[k])]
             lines.append(f"V{field}{b} {field}{b} 0 {pwl(pts)}")
             lines.append(f"Cw_{field}{b} {field}{b} 0 {{20f*cfac*wl}}")
     lines += ["Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset iref_dac vdd 0 cdac",
               "Cw_samp samp 0 {1f*cfac*wl}",
               CONSUMER["iref_cp"]] + BIAS_LINES
-    tstop = CDAC_T0 + len(CDAC_PLAN) * CDAC_TREF
+    tstop = CDAC_T0 + len(plan) * CDAC_TREF
     # rshunt as in cdac_charge: the operating point fails at ss_cold without it
     lines += [".options method=trap reltol=5e-4 rshunt=1e10", f".tran 1p {tstop:.4e} 0 4p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata cdac_fit.txt i(Va)", ".endc", ".end"]
-    run.spice("cdac_fit", run.head("cdac charge per code at vmid") + lines,
-              outputs=("cdac_fit.txt",))
-    table = run.table("cdac_fit.txt")
+              f"wrdata {name}.txt i(Va)", ".endc", ".end"]
+    run.spice(name, run.head(f"cdac charge per cycle, node A at {level:.4f} V") + lines,
+              outputs=(f"{name}.txt",))
+    table = run.table(f"{name}.txt")
     t, ia = table["time"], table[[k for k in table if k != "time"][0]]
     if t[-1] < 0.999 * tstop or not np.all(np.isfinite(ia)):
-        raise FitError("cdac: short or broken run")
+        raise FitError(f"{name}: short or broken run")
     q = [integrate(t, ia, CDAC_T0 + k * CDAC_TREF - 1e-9, CDAC_T0 + (k + 1) * CDAC_TREF - 1e-9)
-         for k in range(len(CDAC_PLAN))]
+         for k in range(len(plan))]
+    if not np.all(np.isfinite(q)):
+        raise FitError(f"{name}: a cycle's charge is not finite")
+    return q, t, ia
+
+
+def cdac_charges(run, vmid):
+    q, t, ia = cdac_cycles(run, "cdac_fit", vmid, CDAC_PLAN)
     lsb = (q[3] - q[2]) / 63
     if not lsb > 0:
         raise FitError(f"cdac: charge per LSB {lsb:.3g} C, not positive")
@@ -431,6 +443,34 @@ def cdac_charges(run, vmid):
     return {"cdac_lsb": lsb, "cdac_zero": q[1],
             "cdac_gain_lo": (q[5] - q[4]) / 63 / lsb, "cdac_gain_hi": (q[7] - q[6]) / 63 / lsb,
             "cdac_pulse": pulse}, on_current
+
+
+def cdac_word(cdac, icp, f_ring):
+    """Gain word whose LSB carries CDAC_LSB_PERIODS of a ring period of pump charge, the word
+    the LMS settles to; `cdac` holds the charges at vmid from cdac_charges."""
+    factor = icp * CDAC_LSB_PERIODS / f_ring / cdac["cdac_lsb"]
+    lo, hi = cdac["cdac_gain_lo"], cdac["cdac_gain_hi"]
+    if not (0 < lo < 1 < hi) or not factor > 0:
+        raise FitError(f"cdac: gain ends x{lo:.3g}, x{hi:.3g} or factor {factor:.3g} unusable")
+    if factor <= 1.0:
+        word = 16 * (factor - lo) / (1.0 - lo)
+    else:
+        word = 16 + 47 * (factor - 1.0) / (hi - 1.0)
+    return int(np.clip(round(word), 0, 63))
+
+
+def cdac_table(run, level, word, codes=CDAC_CODES):
+    """Charge at each of `codes` with gain word `word`, node A held at `level`. A first cycle
+    at code 32 settles the bias block and is not kept."""
+    codes = [int(c) for c in codes]
+    if len(codes) < 9 or codes[0] != 0 or codes[-1] != 63 or np.any(np.diff(codes) <= 0):
+        raise FitError(f"cdac table: codes {codes} must rise from 0 to 63, nine at least")
+    q, _, _ = cdac_cycles(run, "cdac_table", level, [(32, word)] + [(c, word) for c in codes])
+    q = q[1:]
+    if not q[-1] > q[0]:
+        raise FitError(f"cdac table: charge at 63 ({q[-1]:.3g} C) not above that at 0")
+    return {"cdac_codes": codes, "cdac_table": q, "cdac_table_word": word,
+            "cdac_table_level": level}
 
 
 # SAMPLER
@@ -666,6 +706,15 @@ def fit(corner):
     p["pfd_reset"] = pfd_reset(run)
     cdac, cdac_on = cdac_charges(run, vmid)
     p.update(cdac)
+    f_table = CDAC_TABLE_RATIO * F_REF
+    _, level = ringcurve.pick_band({b: (np.array(vtunes), ring_f[b]) for b in range(NBANDS)},
+                                   f_table, vmid)
+    level = min(max(level, v_lo), v_hi)
+    word = cdac_word(cdac, 0.5 * (p["icp_up"] + p["icp_dn"]), f_table)
+    p.update(cdac_table(run, level, word))
+    notes.append(f"cdac_table: charge at codes {list(CDAC_CODES)} with gain word {word} (the LMS "
+                 f"target at {f_table / 1e9:.4f} GHz), node A at {level:.4f} V (the lock point "
+                 f"there)")
     p["sampler_offset"] = sampler_offset(run)
     p["first_division"], p["div_delay"] = divider_timing(run)
 

@@ -30,11 +30,16 @@ RING_L = np.maximum(RING_L, -160.0)
 PUMP_IN2 = 1.6e-23 * (1 + 1e6 / NOISE_F)
 CDAC_IN2 = 2.0e-23 * (1 + 1e6 / NOISE_F)
 
+# CDAC TABLE
+CDAC_LSB, CDAC_ZERO = 1.5625e-15, 0.83e-15
+CDAC_CODES = [0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63]
+
 record = {
     "about": ("Example input for tests, not a measurement: ring curves shaped to the project's "
               "tt figures (loop bench band 10 near 3.0 GHz at 0.31 V, Kvco -1.7 GHz/V, range "
               "of the osc bench), loop filter and pump from the block design values, and round "
-              "placeholder values for the noise spectra, offsets, delays and pulse widths. "
+              "placeholder values for the noise spectra, offsets, delays and pulse widths. The "
+              "CDAC table is the straight line of cdac_zero and cdac_lsb, with no curvature. "
               "Written by tests/cases/model_params_tt.py; the fit writes the real file per "
               "corner."),
     "corner": "tt", "vdd": VDD, "temp": 25.0, "rfac": 1.0, "cfac": 1.0, "wl": 1.0,
@@ -44,7 +49,7 @@ record = {
     "ring_f": [[round(f, 1) for f in row] for row in RING_F],
     "icp_up": 60.75e-6, "icp_dn": 59.25e-6,
     "pfd_reset": 60e-12,
-    "cdac_lsb": 1.5625e-15, "cdac_zero": 0.83e-15,
+    "cdac_lsb": CDAC_LSB, "cdac_zero": CDAC_ZERO,
     "cdac_gain_lo": 0.5, "cdac_gain_hi": 2.0,
     "r1": 4.2e3, "c1": 50e-12, "c2": 3.2e-12, "c3": 1.0e-12,
     "sampler_offset": 2.0e-12, "div_delay": 45e-12, "first_division": 16,
@@ -53,6 +58,9 @@ record = {
     "pump_in2": [float(f"{x:.6g}") for x in PUMP_IN2],
     "cdac_in2": [float(f"{x:.6g}") for x in CDAC_IN2],
     "cdac_pulse": 1.2e-9, "bias_settle": 150e-9,
+    "cdac_codes": CDAC_CODES,
+    "cdac_table": [float(f"{CDAC_ZERO + (c - 32) * CDAC_LSB:.6g}") for c in CDAC_CODES],
+    "cdac_table_word": 16, "cdac_table_level": 0.31,
 }
 
 path = pathlib.Path(__file__).with_suffix(".json")
