@@ -16,6 +16,7 @@ early or gives a record that does not cover its window fails the bench.
 | `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | up and dn currents at vmid, leakage removed |
 | `pfd_reset` | pfd_deadzone deck at -5, 0 and +5 ps | up and dn widths interpolated to fb - ref = 0, mean of the two; an output already high before the edges is left out |
 | `cdac_lsb`, `cdac_zero`, `cdac_gain_lo`, `cdac_gain_hi`, `cdac_pulse` | CDAC through its ports, fed by the bias block, node A held at vmid | charge a reference cycle at codes 32, 0 and 63 with gain 16, and codes 0 and 63 at gains 0 and 63; pulse from the d = 63 current above half its plateau |
+| `cdac_codes`, `cdac_table`, `cdac_table_word`, `cdac_table_level` | the same deck, node A held at the lock point of the jitter run (the band and vtune that `pick_band` gives for 24.1 x 125 MHz) | charge a reference cycle at codes 0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56 and 63, after one cycle at code 32, all at the gain word whose LSB carries 5/64 of a ring period of the measured pump charge (the LMS's target) |
 | `sampler_offset` | sampler and PFD on the loop's ref and fb wires | fb - ref swept by 3 ps, then by 0.25 ps around the flip, in one transient each; early is read 0.95 ns after ref rises |
 | `div_delay`, `first_division` | divider chain and retimer (sel = 1) on an ideal 3.0 GHz tap, ratio 24 | tap rising edges from the release to the first fb edge, and that edge's delay after the last rising tap edge (half a period plus the retimer) |
 | `bias_settle` | bias_start deck | en rise to 90 % of the final iref_cp and iref_dac |

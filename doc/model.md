@@ -24,9 +24,12 @@ Between two events every state moves by its exact solution, so there is no time 
   the second turns on the other, and both reset `pfd_reset` later. `up` sinks `icp_up` from
   node A and `dn` sources `icp_dn`, so the parameter names follow the PFD outputs.
 - **CDAC.** The rise of `win` (the first PFD edge) starts a rectangular pulse of `cdac_pulse`
-  carrying (cdac_zero + (code - 32) cdac_lsb) g, where g is 1 at gain word 16 and goes linearly
-  to `cdac_gain_lo` at word 0 and `cdac_gain_hi` at word 63. The zero-code charge scales with
-  g because it comes from the same sources.
+  carrying the measured charge at the code, linear between the codes of the fit's table
+  (`cdac_table` at `cdac_codes`), times g(word) / g(`cdac_table_word`). The gain curve g is 1 at
+  word 16 and goes linearly to `cdac_gain_lo` at word 0 and `cdac_gain_hi` at word 63. The
+  zero-code charge and the curvature scale with g because they come from the same sources.
+  The table is taken at the jitter run's lock point and the LMS's target word, where the loop
+  uses it, so the DAC's bow reaches node A as it does on the chip.
 - **Loop filter.** Node A has C2 to ground and R1 in series with C1. With a constant current
   i the charge mean (C2 vA + C1 v1)/(C1 + C2) rises by i dt/(C1 + C2) and the difference
   vA - v1 relaxes with tau = R1 C1 C2/(C1 + C2) toward i tau/C2.
@@ -100,6 +103,20 @@ up/dn mismatch on the residue and the in-cycle effects. It is taken over 8192 cy
 LMS has run for 200 us. A reference-rate charge sequence is an impulse train, so its spectrum
 repeats every 125 MHz and reaches 100 MHz through its images (R8).
 
+### The DAC's curvature
+
+The quantization term carries the DAC's curvature, because the plant takes each pulse's charge
+from the table. Its share is split out from the same 8192 pulses (`noise.cdac_bow`). Each
+pulse's charge from the table is fitted by least squares with an offset and a slope in the
+code, both scaled by the pulse's gain. The loop removes the offset (a static phase offset) and
+the LMS the slope, so the remainder is what the bow leaves in node A. That sequence goes through
+the same node-A transfer as the quantization charge, and its rms timing over 10 kHz-100 MHz
+is `jitter_dac_inl_ps` (row `r18_dac_inl_jitter`, at most 1 ps). The split is linear and
+takes no second run, so it does not depend on where the LMS of another run ends. The bench also prints the jitter of a second run in which the table is
+replaced by the straight line through its code 32 with the end-point slope
+(`jitter_straight_dac_ps`), and `cdac_inl_lsb`, the table's largest distance from its end-point
+line.
+
 ## Runs and figures
 
 | figure | run |
@@ -107,6 +124,8 @@ repeats every 125 MHz and reaches 100 MHz through its images (R8).
 | bw_mhz, peaking_db | cold start at ratios 20.0, 24.0, 26.4; exact map at the band and vtune it ends on |
 | settle_us | the same cold starts: reset release to the last 32-cycle mean outside 100 ppm; the record must hold 2 us after it (12 us run, extended to 40 us) |
 | jitter_ps | ratio 24.1, LMS from its preset for 200 us, then 8192 cycles for the quantization spectrum |
+| jitter_dac_inl_ps | the pulses of the same 8192 cycles, the table less its fitted line |
+| cdac_inl_lsb | the fit's table alone |
 | ssc_down_ppm | spread on at 3.0 GHz from lock, 4.5 triangle periods, every 0.5 us window sliding by one cycle |
 | peak_reduction_db | the same record against a ratio-24 run of the same length; averaged Hann segments of 1.5/RBW (noise bandwidth 100 kHz), zero-padded four times |
 
