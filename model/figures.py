@@ -163,6 +163,9 @@ def all_figures(params, seed=1):
     for name in ("ring", "pump", "cdac", "resistor", "sampler", "quantization"):
         extra.append((f"jitter_{name}_ps", rms[name] * 1e12))
     extra.append(("cdac_inl_lsb", p.cdac_inl_lsb()))
+    codes = [code for code, _ in jitter_loop.plant.cdac_log]
+    extra.append(("cdac_code_least", min(codes)))
+    extra.append(("cdac_code_most", max(codes)))
     extra.append(("jitter_dac_inl_ps", rms["dac_inl"] * 1e12))
     straight, _, _, _ = jitter(load_params(straight_cdac(p)), seed)
     extra.append(("jitter_straight_dac_ps", straight["total"] * 1e12))
