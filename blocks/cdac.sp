@@ -22,34 +22,25 @@ Ng5s  gs5   g5    nref vss nmos_lvt nfin=8
 * ---- NREF DIODE AND SHUNT ----
 * Every NMOS current device is an rvt bottom under an lvt top of twice the width on the same gate.
 * The top needs less gate drive, so the bottom keeps enough drain voltage to stay saturated, and
-* the reference and code bottoms sit at the same drain voltage.
+* every bottom (reference, code, sink) sits at the same drain voltage.
 Nref  xr    nref  vss  vss nmos_rvt nfin=48  $ 48 fins: one code unit (2 fins) is I_nref/24
 Nrt   nref  nref  xr   vss nmos_lvt nfin=96
 Nsh   nref  lb    vss  vss nmos_lvt nfin=16  $ shunt: takes the gain current between pulses, so the whole DAC stops at once; 16 fins cut the current's tail short
 
 * ---- CODE BRANCHES ----
-* Every branch has its own top at the reference's density, so each bottom sits at the reference
-* bottom's drain voltage at any code. With one top for the whole code sum, that top's source fell
-* as the sum grew, the bottoms dropped below the 4 kT/q that weak inversion needs, and the charge
-* bowed about 2 LSB above the end-point line.
 Nc0   cm0 nref vss vss nmos_rvt nfin=2
-Nc0t  ct0 nref cm0 vss nmos_lvt nfin=4
-Nc0s  vbd d0   ct0 vss nmos_slvt nfin=1      $ static switch above the top, so its drop costs the bottom nothing
+Nc0s  xc  d0   cm0 vss nmos_slvt nfin=1      $ static switch; the code changes between pulses
 Nc1   cm1 nref vss vss nmos_rvt nfin=4
-Nc1t  ct1 nref cm1 vss nmos_lvt nfin=8
-Nc1s  vbd d1   ct1 vss nmos_slvt nfin=1
+Nc1s  xc  d1   cm1 vss nmos_slvt nfin=1
 Nc2   cm2 nref vss vss nmos_rvt nfin=8
-Nc2t  ct2 nref cm2 vss nmos_lvt nfin=16
-Nc2s  vbd d2   ct2 vss nmos_slvt nfin=2      $ switch fins = units / 2
+Nc2s  xc  d2   cm2 vss nmos_slvt nfin=2      $ switch fins = units / 2
 Nc3   cm3 nref vss vss nmos_rvt nfin=16
-Nc3t  ct3 nref cm3 vss nmos_lvt nfin=32
-Nc3s  vbd d3   ct3 vss nmos_slvt nfin=4
+Nc3s  xc  d3   cm3 vss nmos_slvt nfin=4
 Nc4   cm4 nref vss vss nmos_rvt nfin=32
-Nc4t  ct4 nref cm4 vss nmos_lvt nfin=64
-Nc4s  vbd d4   ct4 vss nmos_slvt nfin=8
+Nc4s  xc  d4   cm4 vss nmos_slvt nfin=8
 Nc5   cm5 nref vss vss nmos_rvt nfin=64
-Nc5t  ct5 nref cm5 vss nmos_lvt nfin=128
-Nc5s  vbd d5   ct5 vss nmos_slvt nfin=16
+Nc5s  xc  d5   cm5 vss nmos_slvt nfin=16
+Nct   vbd nref xc  vss nmos_lvt nfin=128     $ one top for the code sum, sized as the sink's top: at d = 32 both bottoms see the same drain
 
 * ---- SOURCE MIRROR AND MID-SCALE SINK ONTO A ----
 * PMOS stacks as the NMOS ones (rvt bottom, slvt top at twice the width); the tops have their
@@ -59,8 +50,8 @@ Npdt  vbd vbd xp  xp  pmos_slvt nfin=64
 Npo   xo  vbd vdd vdd pmos_rvt nfin=32       $ 1:1 source into a (d units)
 Npot  a   vbd xo  xo  pmos_slvt nfin=64
 Npu   vbd l   vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
-Nk    xk  nref vss vss nmos_rvt nfin=59      $ mid-scale sink, 29.5 units: the source loses vbd's gate charge in every pulse
-Nkt   a   nref xk  vss nmos_lvt nfin=370     $ wide: lifts xk, which strengthens the sink most at the hot corners, where that charge is least against the LSB
+Nk    xk  nref vss vss nmos_rvt nfin=62      $ mid-scale sink, 31 units: the source loses vbd's gate charge in every pulse
+Nkt   a   nref xk  vss nmos_lvt nfin=124
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
 * lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from vdd through Rr;
@@ -127,12 +118,7 @@ Cw_cm2   cm2   vss {0.15f*cfac*wl}
 Cw_cm3   cm3   vss {0.15f*cfac*wl}
 Cw_cm4   cm4   vss {0.15f*cfac*wl}
 Cw_cm5   cm5   vss {0.15f*cfac*wl}
-Cw_ct0   ct0   vss {0.15f*cfac*wl}
-Cw_ct1   ct1   vss {0.15f*cfac*wl}
-Cw_ct2   ct2   vss {0.15f*cfac*wl}
-Cw_ct3   ct3   vss {0.15f*cfac*wl}
-Cw_ct4   ct4   vss {0.15f*cfac*wl}
-Cw_ct5   ct5   vss {0.15f*cfac*wl}
+Cw_xc    xc    vss {0.15f*cfac*wl}
 Cw_vbd   vbd   vss {0.15f*cfac*wl}
 Cw_xp    xp    vss {0.15f*cfac*wl}
 Cw_xo    xo    vss {0.15f*cfac*wl}

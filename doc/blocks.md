@@ -178,13 +178,12 @@ The DAC is switched at its reference.
 
 - The gain DAC mirrors (16 + g) x 0.625 uA from ibias into the diode nref, so the gain runs from
   x0.5 (g = 0) to about x2.5 (g = 63) of its value at g = 16.
-- Six binary code branches mirror nref (one unit is 1/24 of the nref current), each through
-  its own top device and a code switch above it. Their sum feeds the PMOS diode vbd, and a 1:1
-  PMOS copy sources d units into node A.
-- A mid-scale sink of 29.5 units, mirrored straight from nref, takes charge back from node A.
+- Six binary code branches mirror nref (one unit is 1/24 of the nref current) into a shared
+  top device. Their sum feeds the PMOS diode vbd, and a 1:1 PMOS copy sources d units into
+  node A.
+- A mid-scale sink of 31 units, mirrored straight from nref, takes charge back from node A.
 - Every current device is a stack of two on one gate, with the output-side device of lower
-  threshold and twice the width, as in the pump. The sink's top is wider (370 fins on 59),
-  for the zero code (below).
+  threshold and twice the width, as in the pump.
 - Between pulses a shunt holds nref at ground and a pull-up holds vbd at vdd, so the whole DAC
   stops at once and no sub-threshold tail reaches the next sample.
 
@@ -201,26 +200,7 @@ The source loses the gate charge of vbd in every pulse, because vbd starts each 
 and the pull-up returns that charge to vdd. The sink is short of 32 units to make up for it.
 The lost charge is a device charge, while the LSB is a current times the RC pulse, so their
 ratio moves with process, temperature and the passives. The code-sum mirror was halved to
-32 fins to shrink that charge. The lost charge is smallest against the LSB at the hot corners,
-so there the sink must be strongest. Its top is therefore about three times wider than the
-others' ratio, which lifts the sink bottom's drain voltage, and that raises the sink current
-most where the bottom sits nearest the edge of saturation, at high temperature. With that top
-the sink is 29.5 units.
-
-### Linearity
-
-The code sum is linear because every branch has its own top. With one top for the whole sum,
-that top's source fell as the sum grew, the code bottoms dropped below the 4 kT/q that weak
-inversion needs, and the charge bowed about 2 LSB above the end-point line (INL 2.33 LSB at tt
-and 3.95 LSB at ss_hot before the change). The switches sit above the tops, so their drop does
-not reach the bottoms either.
-
-The first unit is not linear. Code 0 leaves vbd at vdd, while any other code swings it to its
-on level, so the first unit pays the whole gate charge of vbd, and at the cold corners code 1
-gives slightly less charge than code 0. The end-point INL is therefore set by code 0. The model's
-jitter run at ratio 24.1 prints the least and most code it used (`cdac_code_least`,
-`cdac_code_most`), and the fit's table holds code 1 so that codes 1 to 7 are interpolated from
-it rather than from code 0.
+32 fins to shrink that charge, and the sink went from 30.5 to 31 units with it.
 
 ### Measurements
 
@@ -250,6 +230,13 @@ samp_timing's misses at tt, ss_hot and ff_hot come from the PFD, not from the on
 again after the PFD's reset with no input edge (ff_hot with nominal devices, ss_hot with seed
 23), or the fb cell stays set for a cycle (seed 11 at tt and ss_hot), as doc/failures.md
 describes. With nominal devices samp ends before the next pulse at every other corner.
+
+The end-point INL of 2.33 (tt) to 3.95 LSB (ss_hot) is a bow: the charge per code shrinks as
+the code sum grows, because the shared top's source falls with the sum and the code bottoms
+lose drain voltage. The model takes the DAC's charge from a table measured by the fit at the
+lock point (doc/fit.md), so the bow reaches its jitter estimate, and the row
+`r18_dac_inl_jitter` holds its share. A DAC with a top for each code branch was tried and is
+not in the design (doc/failures.md).
 
 Code 32 is not within 1 LSB over the window at any corner, and the row `r12_zero_lsb` stays on
 `signoff/pending`. Over the window the zero moves by 0.8 to 2.6 LSB, most at the hot corners,
