@@ -372,7 +372,7 @@ CDAC_TREF = 8e-9
 CDAC_T0 = 2e-9
 CDAC_WIN = 0.30e-9
 CDAC_PLAN = [(32, 16), (32, 16), (0, 16), (63, 16), (0, 0), (63, 0), (0, 63), (63, 63)]
-CDAC_CODES = (0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)   # code 1: the first unit loses most (vbd)
+CDAC_CODES = (0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)   # 1: the first unit also pays vbd's gate charge
 CDAC_TABLE_RATIO = 24.1          # the model's jitter run; the table is taken at its lock point
 CDAC_LSB_PERIODS = 5 / 64        # ring periods of pump charge that one DAC code cancels
 

@@ -665,3 +665,38 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   ff_cold charge tolerance (1e-17 C) ran through, so the loop decks would need that tolerance
   at every corner, which costs more time than the whole run has. The fit's sampler deck also
   needed 2 ps steps with the buffered inputs.
+
+## CDAC linearity (design review R18)
+
+- **The code sum bows through its shared top.** All six code branches feed one top device,
+  whose source falls as the code sum grows, so the code bottoms lose drain voltage below the
+  4 kT/q that weak inversion needs. The charge per code shrinks from the bottom of the range to
+  the top, 2.33 LSB above the end-point line at tt and 3.95 LSB at ss_hot (cdac_charge), and
+  the model, which took the DAC as a straight line through code 32, did not see it. Fix in the
+  model: the fit measures the charge at twelve codes at the lock point and the plant
+  interpolates it (doc/model.md). Not fixed in the DAC.
+- **First attempt: a top for each code branch.** Each branch got its own lvt top at the
+  reference's density, with the code switch above it. In cdac_charge (benches/cdac_charge.py on
+  each corner's header, sink still 31 units) the end-point INL fell to 1.04 (tt), 0.83
+  (ss_hot), 1.21 (ss_cold), 2.11 (ff_cold) and 0.68 LSB (ff_hot), and what was left sat at
+  code 0 (below). Code 32 at node A 0.15 V / vmid / vdd - 0.2 V moved to +0.41 / -0.23 / -0.89
+  LSB at tt, +1.76 / +0.65 / -0.62 at ss_hot, -0.21 / -0.59 / -0.98 at ss_cold, -0.78 / -1.31 /
+  -1.82 at ff_cold and +2.01 / +0.78 / -0.41 at ff_hot, worse than before at ss_hot, ff_cold
+  and ff_hot. The hot corners needed a stronger sink and ff_cold a weaker one, so no change of
+  the sink's units alone could keep all five.
+- **Second attempt: a wide sink top.** A sink top of 370 fins on 59 bottom fins (29.5 units)
+  lifts the sink bottom's drain voltage, which strengthens the sink most at the hot corners,
+  where the vbd charge lost each pulse is smallest against the LSB. With a 400-fin top
+  cdac_charge gave code 32 within 1.00 (tt), 1.28 (ss_hot), 0.73 (ss_cold), 1.73 (ff_cold) and
+  1.30 LSB (ff_hot), and with 370 fins 1.62 (ff_cold) and 1.40 LSB (ff_hot). It failed
+  samp_timing at tt: with mismatch seed 23 the bench found no CDAC current pulse (90th
+  percentile 2.72 uA at code 63), while the nominal run and seed 11 gave samp high for 1.62 and
+  1.56 ns with no overlap. The new tops and the wide sink top add about 60 % to the gate load
+  on nref, so with the low reference current of that draw nref rose too slowly for the code
+  sum to reach vbd within the pulse. Not adopted. The next step is the per-branch tops at the
+  width of their bottoms (and the reference top with them), so that nref carries no more gate
+  than before, and a zero-code balance that does not rest on a wide sink top.
+- **The first unit carries the vbd charge.** Code 0 leaves vbd at vdd, so the first unit pays
+  the whole gate charge of vbd, and with the per-branch tops code 1 gave less charge than
+  code 0 at ss_cold and ff_cold. The fit's table therefore holds code 1, so that the model
+  interpolates codes 1 to 7 from it rather than from code 0.
