@@ -231,6 +231,13 @@ again after the PFD's reset with no input edge (ff_hot with nominal devices, ss_
 23), or the fb cell stays set for a cycle (seed 11 at tt and ss_hot), as doc/failures.md
 describes. With nominal devices samp ends before the next pulse at every other corner.
 
+The end-point INL of 2.33 (tt) to 3.95 LSB (ss_hot) is a bow: the charge per code shrinks as
+the code sum grows, because the shared top's source falls with the sum and the code bottoms
+lose drain voltage. The model takes the DAC's charge from a table measured by the fit at the
+lock point (doc/fit.md), so the bow reaches its jitter estimate, and the row
+`r18_dac_inl_jitter` holds its share. A DAC with a top for each code branch was tried and is
+not in the design (doc/failures.md).
+
 Code 32 is not within 1 LSB over the window at any corner, and the row `r12_zero_lsb` stays on
 `signoff/pending`. Over the window the zero moves by 0.8 to 2.6 LSB, most at the hot corners,
 where the sink loses current at 0.15 V and the source at vdd - 0.2 V. The halved mirror
