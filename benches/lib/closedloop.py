@@ -304,13 +304,10 @@ def run(mode):
         for k in range(6):
             xoff += loopdeck.static(f"d{k}", ((32 >> k) & 1) * c.vdd)
             xoff.append(f"Cx{k} dx{k} 0 {{20f*cfac*wl}}")
-        # With wire loads x2 the tt run at 4 ps stopped at 47 ns on a reference source
-        # breakpoint in the middle of a tap edge; 3 ps runs past it (doc/failures.md).
-        step = MAXSTEP_FF if c.wl > 1 else None
         jobs = [prepare(c, "frac", band=band, vt0=vt, ratio_p=None, d=None, extra=xfrac,
-                        t_stop=1.0e-6, maxstep=step),
+                        t_stop=1.0e-6),
                 prepare(c, "frac_off", band=band, vt0=vt, ratio_p=None, d=None, extra=xoff,
-                        t_stop=T_OFF, maxstep=step)]
+                        t_stop=T_OFF)]
         (w, ft), (w2, ft2) = two_runs(c, jobs)
         save_trace(c, w, "frac")
         save_trace(c, w2, "frac_off")
