@@ -100,9 +100,9 @@ against 24.1 x 125 MHz) and, reported for design review R7, the spur, vtune ripp
 swing, the fb - ref offset and its spread. The second gives the same over its last 0.4 us with
 the prefix `cdac_off_`, to set against the cancelling run.
 
-The largest time step is 4 ps (about 80 a ring period). The ff_hot decks and the frac decks with
-wire loads x2 use 3 ps, and the ff_cold decks keep 4 ps with a charge tolerance of 1e-17 C,
-because with ngspice's default they stopped with "timestep too small" (doc/failures.md).
+The largest time step is 4 ps (about 80 a ring period). The ff_hot decks use 3 ps, and the
+ff_cold decks keep 4 ps with a charge tolerance of 1e-17 C, because with ngspice's default they
+stopped with "timestep too small" (doc/failures.md).
 
 A run in which node A pumps while vtune does not follow fails the bench before any figure is
 printed (the sample guard). While the sample switch is closed node A and vtune share charge

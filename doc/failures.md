@@ -678,9 +678,17 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   as well it stopped there again, at the branch of a co-simulation output. Each named node is
   the branch current of a static ideal source on a driver's gate, which is the last unknown to
   fail the convergence test as the step falls towards 5e-24 s, and not where Newton first fails.
-  This is the stop described under "Stops at the ff corners" and "Timestep too small at ff_cold
-  (third pass)", met here at tt.
-- **Fix.** The frac decks with wire loads x2 use a 3 ps largest step, as the ff_hot decks do.
-  A 60 ns run at 3 ps went past 47 ns, and so did one at 4 ps with a charge tolerance of
-  1e-15 C, which took about twice as long. The x1 decks keep 4 ps, so their figures stay
-  comparable with earlier runs.
+  The stops under "Stops at the ff corners" and "Timestep too small at ff_cold (third pass)"
+  looked the same.
+- **A smaller step moves the stop.** A 60 ns run at 3 ps went past 47 ns, and so did one at
+  4 ps with a charge tolerance of 1e-15 C, which took about twice as long. In the frac bench at
+  3 ps (`signoff sim`, commit b9210f6) both the cancelling run and the CDAC-off run then stopped
+  at 247.26 ns, again at vsel's branch. 47.26 ns and 247.26 ns are both the start of a reference
+  source edge (7.26 ns plus 5 and 30 reference periods), so every stop so far lies on a
+  breakpoint of the reference's PULSE source, where ngspice restarts at first order with a cut
+  step. The 3 ps step was taken out again.
+- **Reference without breakpoints.** With the reference from a 125 MHz sine squared by two bench
+  drivers (four kit inverters), which sets no breakpoints, the 4 ps deck ran through 60 ns.
+  Its edges at the loop's input were 35.7 ps (10-90 %) and came 58 ps later than the PULSE
+  source's, so the driver chain and the first-edge placement would need retuning before it
+  replaces the PULSE source. Not fixed (`frac_wl2` on signoff/pending).
