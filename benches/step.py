@@ -28,7 +28,6 @@ QUIET_CYCLES = 10                  # cycles before the step that must already be
 MARGIN = 1.5                       # record after the step: the model's settling times this,
 HOLD_CYCLES = 20                   # then this many cycles for step_response's end checks
 COST_S_PER_NS = 2.5                # closed loop, 4 ps steps, one core (step run at tt)
-LOCAL_V = 0.015                    # ring points either side of the lock point for the fit
 
 
 # EDGE PAIRS
@@ -83,9 +82,10 @@ def fit_for_step(c, band, vt):
     """The fit's block measurements that the time-domain loop reads.
 
     The ring is measured on the transistor run's band, which phase_step holds, and on the
-    power-up band, at the window's ends and middle and also 15 mV either side of the predicted
-    lock point, so the model's Kvco at lock comes from the local slope and not a chord across
-    the window. The noise measurements are left out because phase_step runs without noise.
+    power-up band, at the window's ends and middle, and on the run's band also either side of
+    the predicted lock point, so the model's Kvco at lock comes from the local slope and not a
+    chord across the window. The pump's charge gain comes from short pulses with node A at
+    that point. The noise measurements are left out because phase_step runs without noise.
     Their arrays hold zeros so that the parameter file loads, and a note says so."""
     run = fit.Run(c)
     vdd = c.vdd
@@ -96,17 +96,18 @@ def fit_for_step(c, band, vt):
          "v_quarter": v_lo + 0.25 * (v_hi - v_lo)}
     p.update(fit.filter_values(run.netlist_text, c.rfac, c.cfac))
 
-    local = [min(max(vt + d, v_lo + 0.005), v_hi - 0.005) for d in (-LOCAL_V, LOCAL_V)]
-    vtunes = sorted(set([v_lo, v_hi] + local + [v for v in [vmid]
-                                                if min(abs(v - x) for x in local) > 0.005]))
+    vtunes = [v_lo, vmid, v_hi]
     p["ring_vtune"] = vtunes
     # the plant also runs on its power-up band while the divider is held
     bands = sorted({band, RESET_BAND})
     p["ring_bands"] = bands
     p["ring_f"] = fit.ring_curves(run, vtunes, bands=bands).tolist()
+    p["ring_local"] = fit.ring_local(run, [(band, vt)], v_lo, v_hi)
 
     p["bias_settle"] = fit.bias_settle(run)
     p["icp_up"], p["icp_dn"] = fit.pump_currents(run, vmid)
+    gains, _ = fit.pump_gain(run, vt)
+    p.update(gains)
     p["pfd_reset"] = fit.pfd_reset(run)
     cdac, _ = fit.cdac_charges(run, vmid)
     p.update(cdac)
@@ -120,8 +121,10 @@ def fit_for_step(c, band, vt):
     bad = [k for k, v in p.items() if isinstance(v, float) and not math.isfinite(v)]
     if bad:
         raise BenchError(f"fit: not finite: {bad}")
+    local = p["ring_local"][0]["vtune"]
     p["notes"] = [f"step bench: ring bands {bands} measured at "
-                  f"{', '.join(f'{v:.4f}' for v in vtunes)} V; "
+                  f"{', '.join(f'{v:.4f}' for v in vtunes)} V and band {band} at "
+                  f"{local[0]:.4f} and {local[1]:.4f} V; pump gain with node A at {vt:.4f} V; "
                   "noise not measured, its arrays hold zeros (phase_step runs without noise)"]
     return p
 

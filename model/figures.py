@@ -87,7 +87,7 @@ def jitter(params, seed=1, calibrate=True):
     pairs = np.asarray(loop.logic.pair_log)
     f0 = JITTER_RATIO * params.f_ref
     on_time = np.mean(np.abs(pairs[:, 1])) + 2 * params.pfd_reset
-    charge = residual_charge(pairs, loop.plant.sample_log, params.icp, f0)
+    charge = residual_charge(pairs, loop.plant.sample_log, params.cp_gain, f0)
     rms, f, spectra = jitter_by_source(params, loop.plant.band, loop.plant.vtune, f0, on_time,
                                        charge)
     return rms, loop, f, spectra
@@ -155,6 +155,14 @@ def all_figures(params, seed=1):
         extra.append((f"band_{tag}", start["band"]))
         extra.append((f"vtune_{tag}_v", start["vtune"]))
         extra.append((f"kvco_{tag}_mhz_per_v", start["kvco"] / 1e6))
+    lock = starts[RATIOS.index(24.0)]
+    extra.append(("kvco_local_ghz_v", p.kvco(lock["band"], lock["vtune"]) / 1e9))
+    extra.append(("kvco_chord_ghz_v", p.kvco_chord(lock["band"], lock["vtune"]) / 1e9))
+    # charge gains in fC/ps, the DC currents in the same unit beside them
+    extra.append(("cp_gain_fc_ps", p.cp_gain * 1e3))
+    extra.append(("cp_gain_up_fc_ps", p.cp_gain_up * 1e3))
+    extra.append(("cp_gain_dn_fc_ps", p.cp_gain_dn * 1e3))
+    extra.append(("icp_dc_fc_ps", 0.5 * (p.icp_up + p.icp_dn) * 1e3))
     for name in ("ring", "pump", "cdac", "resistor", "sampler", "quantization"):
         extra.append((f"jitter_{name}_ps", rms[name] * 1e12))
     extra.append(("lms_word_jitter_run", jitter_loop.logic.lms.word))

@@ -21,7 +21,7 @@ class LinearLoop:
         self.f0 = p.band_freq(band, vtune) if f0 is None else f0
         self.period = 1.0 / p.f_ref
         self.ts = p.cdac_pulse + SAMPLE_DELAY
-        self.icp = p.icp
+        self.icp = p.cp_gain
 
     # FILTER
 

@@ -7,7 +7,7 @@ import numpy as np
 SCALARS = (
     "vdd", "temp", "rfac", "cfac", "wl", "f_ref",
     "vmid", "v_lo", "v_hi", "v_quarter",
-    "icp_up", "icp_dn", "pfd_reset",
+    "icp_up", "icp_dn", "cp_gain_up", "cp_gain_dn", "pfd_reset",
     "cdac_lsb", "cdac_zero", "cdac_gain_lo", "cdac_gain_hi",
     "r1", "c1", "c2", "c3",
     "sampler_offset", "div_delay", "first_division",
@@ -15,6 +15,7 @@ SCALARS = (
 )
 ARRAYS = ("ring_vtune", "noise_f", "ring_l_dbc", "pump_in2", "cdac_in2")
 BANDS = 32
+LOCAL_GAP = 0.005         # a window point this close to a local point gives way to it
 
 
 class ParamsError(ValueError):
@@ -57,6 +58,8 @@ class Params:
         self._band_row = {b: i for i, b in enumerate(bands)}
 
         self._check()
+        self.ring_local = self._local(record.get("ring_local", []))
+        self._curves = {b: self._merge(b) for b in self.ring_bands}
 
     @staticmethod
     def _array(key, value):
@@ -67,6 +70,48 @@ class Params:
         if arr.size == 0 or not np.all(np.isfinite(arr)):
             raise ParamsError(f"{key} is empty or holds a NaN or infinity")
         return arr
+
+    def _local(self, spans):
+        """Pairs of ring points measured on a band around a lock point."""
+        if not isinstance(spans, list):
+            raise ParamsError("ring_local must be a list")
+        out = []
+        for span in spans:
+            if not isinstance(span, dict) or set(span) != {"band", "vtune", "f"}:
+                raise ParamsError("a ring_local entry needs exactly band, vtune and f")
+            band = span["band"]
+            if isinstance(band, bool) or not isinstance(band, int) or band not in self._band_row:
+                raise ParamsError(f"ring_local: band {band!r} was not measured by the fit")
+            v = self._array("ring_local vtune", span["vtune"])
+            f = self._array("ring_local f", span["f"])
+            if v.ndim != 1 or v.size < 2 or v.shape != f.shape or np.any(np.diff(v) <= 0):
+                raise ParamsError("ring_local: vtune must ascend, one frequency a point")
+            if np.any(f <= 0):
+                raise ParamsError("ring_local holds a frequency <= 0")
+            out.append((band, v, f))
+        return out
+
+    def _merge(self, band):
+        """The band's curve: the window points with the local points added. A window point
+        inside a local span or within LOCAL_GAP of a local point is left out, so the segment
+        across a lock point is the measured local one."""
+        local = [(v, f) for b, v, f in self.ring_local if b == band]
+        if not local:
+            return self.ring_vtune, self.ring_f[self.band_row(band)]
+        lv = np.concatenate([v for v, _ in local])
+        lf = np.concatenate([f for _, f in local])
+        keep = [(v, f) for v, f in zip(self.ring_vtune, self.ring_f[self.band_row(band)])
+                if np.min(np.abs(lv - v)) > LOCAL_GAP
+                and not any(sv[0] < v < sv[-1] for sv, _ in local)]
+        v = np.concatenate([lv, [x for x, _ in keep]])
+        f = np.concatenate([lf, [y for _, y in keep]])
+        order = np.argsort(v)
+        v, f = v[order], f[order]
+        if np.any(np.diff(v) <= 0):
+            raise ParamsError(f"ring_local: band {band} has two points at one vtune")
+        if np.any(np.diff(f) >= 0):
+            raise ParamsError(f"band {band} does not slow down as vtune rises")
+        return v, f
 
     def _check(self):
         k = self.ring_vtune.size
@@ -82,7 +127,7 @@ class Params:
                 raise ParamsError(f"{key} must have one value per noise_f point")
         if np.any(np.diff(self.noise_f) <= 0) or self.noise_f[0] <= 0:
             raise ParamsError("noise_f must be positive and ascending")
-        positive = ("f_ref", "icp_up", "icp_dn", "cdac_lsb", "cdac_gain_lo", "cdac_gain_hi",
+        positive = ("f_ref", "icp_up", "icp_dn", "cp_gain_up", "cp_gain_dn", "cdac_lsb", "cdac_gain_lo", "cdac_gain_hi",
                     "r1", "c1", "c2", "c3", "cdac_pulse", "pfd_reset", "vdd")
         for key in positive:
             if getattr(self, key) <= 0:
@@ -96,8 +141,8 @@ class Params:
 
     def band_freq(self, band, vtune):
         """Ring frequency of a band, linear between the fitted points, extended at the ends."""
-        v = self.ring_vtune
-        f = self.ring_f[self.band_row(band)]
+        self.band_row(band)
+        v, f = self._curves[band]
         if vtune <= v[0]:
             slope = (f[1] - f[0]) / (v[1] - v[0])
             return f[0] + slope * (vtune - v[0])
@@ -107,10 +152,24 @@ class Params:
         return float(np.interp(vtune, v, f))
 
     def kvco(self, band, vtune):
-        """Local dF/dV of a band (Hz/V, negative: vtune up slows the ring)."""
-        v = self.ring_vtune
+        """dF/dV of a band (Hz/V, negative: vtune up slows the ring) over the segment of its
+        curve that holds vtune: the local slope where the fit measured one."""
+        self.band_row(band)
+        return self._slope(*self._curves[band], vtune)
+
+    def kvco_chord(self, band, vtune):
+        """The same from the window points alone, without the local points."""
+        return self._slope(self.ring_vtune, self.ring_f[self.band_row(band)], vtune)
+
+    def local_span(self, band, vtune):
+        """The narrowest local span of the band that holds vtune, as (low, high), or None."""
+        spans = [(v[0], v[-1]) for b, v, _ in self.ring_local
+                 if b == band and v[0] <= vtune <= v[-1]]
+        return min(spans, key=lambda s: s[1] - s[0]) if spans else None
+
+    @staticmethod
+    def _slope(v, f, vtune):
         i = int(np.clip(np.searchsorted(v, vtune) - 1, 0, v.size - 2))
-        f = self.ring_f[self.band_row(band)]
         return (f[i + 1] - f[i]) / (v[i + 1] - v[i])
 
     def band_row(self, band):
@@ -125,8 +184,9 @@ class Params:
         return 1.0 + (self.cdac_gain_hi - 1.0) * (word - 16) / 47.0
 
     @property
-    def icp(self):
-        return 0.5 * (self.icp_up + self.icp_dn)
+    def cp_gain(self):
+        """Mean charge per second of fb - ref of the PFD and pump from short pulses (A)."""
+        return 0.5 * (self.cp_gain_up + self.cp_gain_dn)
 
 
 def load_params(source):

@@ -140,12 +140,14 @@ class Plant:
     # CONTINUOUS EVOLUTION
 
     def _node_current(self):
+        # The pump's pulses carry its pulsed charge gains, not its DC currents, so a pulse
+        # of width w delivers the charge the transistors deliver for a w longer comparison.
         p = self.p
         i = 0.0
         if self.up:
-            i -= p.icp_up
+            i -= p.cp_gain_up
         if self.dn:
-            i += p.icp_dn
+            i += p.cp_gain_dn
         if self.cdac_end < INF:
             i += self.cdac_current
         return i

@@ -28,6 +28,8 @@ def scaled(params, ring=1.0, r=1.0, c=1.0):
     p = load_params(params)
     record = dict(p.record)
     record["ring_f"] = (p.ring_f * ring).tolist()
+    record["ring_local"] = [{"band": b, "vtune": v.tolist(), "f": (f * ring).tolist()}
+                            for b, v, f in p.ring_local]
     record["r1"] = p.r1 * r
     for key in ("c1", "c2", "c3"):
         record[key] = getattr(p, key) * c
@@ -44,7 +46,7 @@ def quantization_jitter(params, word):
     loop.run(SWEEP_CYCLES)
     pairs = np.asarray(loop.logic.pair_log)
     f0 = LMS_RATIO * params.f_ref
-    charge = residual_charge(pairs, loop.plant.sample_log, params.icp, f0)
+    charge = residual_charge(pairs, loop.plant.sample_log, params.cp_gain, f0)
     rms, _, _ = jitter_by_source(params, loop.plant.band, loop.plant.vtune, f0,
                                  np.mean(np.abs(pairs[:, 1])), charge)
     return rms["quantization"]

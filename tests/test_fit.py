@@ -126,3 +126,64 @@ def test_filter_values():
 def test_filter_garbled(case):
     with pytest.raises(fit.FitError):
         fit.filter_values(case["netlist"], 1.0, 1.0)
+
+
+# PUMP CHARGE GAIN FROM SHORT COMPARISONS
+
+@pytest.mark.parametrize("case", CASES["pump_gain"], ids=lambda c: c["name"])
+def test_charge_gain(case):
+    up, dn, q0, residual = fit.charge_gain([o * PS for o in case["offsets_ps"]],
+                                           [q * 1e-15 for q in case["charges_fc"]])
+    assert up == pytest.approx(case["gain_up_fc_ps"] * 1e-3, rel=1e-6)
+    assert dn == pytest.approx(case["gain_dn_fc_ps"] * 1e-3, rel=1e-6)
+    assert q0 == pytest.approx(case["q0_fc"] * 1e-15, abs=1e-21)
+    assert residual < 1e-20
+
+
+@pytest.mark.parametrize("case", CASES["pump_gain_garbled"], ids=lambda c: c["name"])
+def test_charge_gain_garbled(case):
+    with pytest.raises(fit.FitError):
+        fit.charge_gain([number(o) * PS for o in case["offsets_ps"]],
+                        [number(q) * 1e-15 for q in case["charges_fc"]])
+
+
+def pulse_record(edges, widths, amplitude, leak, step=0.1e-12):
+    """Current record of rectangular pulses starting at each edge on a constant leak."""
+    t = np.arange(0.0, edges[-1] + 6e-9, step)
+    i = np.full(t.size, leak)
+    for edge, width in zip(edges, widths):
+        i[(t >= edge) & (t < edge + width)] += amplitude
+    return t, i
+
+
+def test_cycle_charges():
+    edges = [3e-9, 11e-9, 19e-9]
+    widths = [50e-12, 80e-12, 20e-12]
+    t, i = pulse_record(edges, widths, -60e-6, 2e-9)
+    got = fit.cycle_charges(t, i, edges)
+    assert got == pytest.approx([-60e-6 * w for w in widths], abs=1e-17)
+
+
+def test_cycle_charges_garbled():
+    edges = [3e-9, 11e-9]
+    t, i = pulse_record(edges, [50e-12, 50e-12], -60e-6, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.cycle_charges(t, i, [1.5e-9])             # no quiet span before the window
+    with pytest.raises(fit.FitError):
+        fit.cycle_charges(t, i, [edges[-1] + 3e-9])   # window past the end of the record
+    with pytest.raises(fit.FitError):
+        fit.cycle_charges(t[::-1], i, edges)
+    with pytest.raises(fit.FitError):
+        fit.cycle_charges(t, i[:-1], edges)
+    bad = i.copy()
+    bad[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.cycle_charges(t, bad, edges)
+
+
+# LOCAL SLOPE POINTS
+
+def test_local_vtunes():
+    assert fit.local_vtunes(0.31, 0.15, 0.5) == pytest.approx([0.295, 0.325])
+    assert fit.local_vtunes(0.16, 0.15, 0.5) == pytest.approx([0.155, 0.175])
+    assert fit.local_vtunes(0.49, 0.15, 0.5) == pytest.approx([0.475, 0.495])

@@ -76,6 +76,51 @@ def test_measured_band_subset_refused(bands):
         load_params(record)
 
 
+def with_local(spans):
+    record = json.loads(json.dumps(RECORD))
+    record["ring_local"] = spans
+    return record
+
+
+def test_local_points_set_the_slope():
+    f_mid = PARAMS.band_freq(10, 0.31)
+    span = {"band": 10, "vtune": [0.295, 0.325], "f": [f_mid + 0.015 * 1.5e9,
+                                                      f_mid - 0.015 * 1.5e9]}
+    local = load_params(with_local([span]))
+    assert local.kvco(10, 0.31) == pytest.approx(-1.5e9, rel=1e-9)
+    assert local.kvco(10, 0.30) == pytest.approx(-1.5e9, rel=1e-9)
+    assert local.kvco_chord(10, 0.31) == PARAMS.kvco(10, 0.31)
+    assert local.band_freq(10, 0.31) == pytest.approx(f_mid, rel=1e-12)
+    assert local.local_span(10, 0.31) == pytest.approx((0.295, 0.325))
+    assert local.local_span(10, 0.33) is None
+    assert local.local_span(11, 0.31) is None
+    # other bands and the window points away from the span keep their curves
+    assert local.kvco(11, 0.31) == PARAMS.kvco(11, 0.31)
+    assert local.band_freq(10, PARAMS.v_hi) == PARAMS.band_freq(10, PARAMS.v_hi)
+
+
+@pytest.mark.parametrize("garble", ["band", "descending", "rising", "keys", "nan", "short",
+                                    "not_list"])
+def test_local_points_refused(garble):
+    f_mid = PARAMS.band_freq(10, 0.31)
+    span = {"band": 10, "vtune": [0.295, 0.325], "f": [f_mid + 2e7, f_mid - 2e7]}
+    if garble == "band":
+        span["band"] = 40
+    elif garble == "descending":
+        span["vtune"] = [0.325, 0.295]
+    elif garble == "rising":
+        span["f"] = [f_mid - 2e7, f_mid + 2e7]
+    elif garble == "keys":
+        span["slope"] = -1.5e9
+    elif garble == "nan":
+        span["f"] = [f_mid, float("nan")]
+    elif garble == "short":
+        span["vtune"], span["f"] = [0.31], [f_mid]
+    spans = span if garble == "not_list" else [span]
+    with pytest.raises(ParamsError):
+        load_params(with_local(spans))
+
+
 def test_missing_parameter_file_refused(tmp_path):
     with pytest.raises(ParamsError):
         load_params(tmp_path / "absent.json")
@@ -217,7 +262,7 @@ def quantization_noise(mode):
     loop.run(4096)
     pairs = np.asarray(loop.logic.pair_log)
     f0 = 24.1 * PARAMS.f_ref
-    charge = residual_charge(pairs, loop.plant.sample_log, PARAMS.icp, f0)
+    charge = residual_charge(pairs, loop.plant.sample_log, PARAMS.cp_gain, f0)
     _, f, spectra = jitter_by_source(PARAMS, loop.plant.band, loop.plant.vtune, f0,
                                      np.mean(np.abs(pairs[:, 1])), charge)
     q = spectra["quantization"]

@@ -2,6 +2,7 @@ import math
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -302,6 +303,116 @@ def pump_currents(run, vmid):
     if not (icp_up > 1e-6 and icp_dn > 1e-6):
         raise FitError(f"pump: up {icp_up:.3g} A, dn {icp_dn:.3g} A")
     return icp_up, icp_dn
+
+
+PULSE_OFFSETS = (0, 3, -3, 6, -6, 12, -12, 24, -24, 40, -40)   # fb - ref, ps
+PULSE_WARMUP = 3                 # comparisons at zero offset first: the PFD can start with up set
+PULSE_PERIOD = 8e-9              # the reference period, so the pump recovers as in the loop
+PULSE_T0 = 2e-9
+
+
+def charge_gain(offsets, charges):
+    """Charge gain of the PFD and pump from the net charge into node A of single comparisons.
+
+    One line for each sign of fb - ref through a shared charge at zero offset,
+    q = q0 - gain_up max(e, 0) - gain_dn min(e, 0), fitted by least squares. Returns gain_up,
+    gain_dn (C/s, each positive: a late fb sinks charge, an early one sources it), q0 and the
+    rms residual (C). A record needs two offsets of each sign, finite values, charges that fall
+    as fb - ref rises, and a residual within a tenth of the charge span."""
+    e = np.asarray(offsets, float)
+    q = np.asarray(charges, float)
+    if e.ndim != 1 or e.size != q.size or not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+        raise FitError("pump gain: offsets and charges do not match or are not finite")
+    if np.sum(e > 0) < 2 or np.sum(e < 0) < 2:
+        raise FitError("pump gain: fewer than two offsets of each sign")
+    order = np.argsort(e)
+    if np.any(np.diff(e[order]) <= 0):
+        raise FitError("pump gain: an offset appears twice")
+    if np.any(np.diff(q[order]) >= 0):
+        raise FitError("pump gain: the charge does not fall as fb - ref rises")
+    a = np.column_stack([np.ones_like(e), -np.maximum(e, 0.0), -np.minimum(e, 0.0)])
+    (q0, gain_up, gain_dn), *_ = np.linalg.lstsq(a, q, rcond=None)
+    residual = float(np.sqrt(np.mean((a @ np.array([q0, gain_up, gain_dn]) - q) ** 2)))
+    if not (gain_up > 0 and gain_dn > 0):
+        raise FitError(f"pump gain: up {gain_up:.3g} A, dn {gain_dn:.3g} A")
+    if residual > 0.1 * np.ptp(q):
+        raise FitError(f"pump gain: residual {residual:.3g} C, not a line on each side")
+    return float(gain_up), float(gain_dn), float(q0), residual
+
+
+def cycle_charges(t, current, edges, before=1e-9, after=4e-9, quiet=1e-9):
+    """Net charge of each comparison: the current integrated from `before` ahead of its edge
+    to `after` behind it, less the quiet current of the `quiet` span ahead of that window."""
+    t = np.asarray(t, float)
+    current = np.asarray(current, float)
+    if t.size != current.size or t.size < 2 or not np.all(np.diff(t) > 0):
+        raise FitError("pump charge: time not rising or arrays of unequal length")
+    if not np.all(np.isfinite(current)):
+        raise FitError("pump charge: a NaN in the current")
+    out = []
+    for edge in edges:
+        t0, t1 = edge - before, edge + after
+        if t0 - quiet < t[0] or t1 > t[-1]:
+            raise FitError(f"pump charge: the record does not cover the edge at {edge:.4g} s")
+        base = span_integral(t, current, t0 - quiet, t0) / quiet
+        out.append(span_integral(t, current, t0, t1) - base * (t1 - t0))
+    return np.array(out)
+
+
+def span_integral(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1], the ends interpolated."""
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
+    return float(np.trapezoid(yy, tt))
+
+
+def pump_gain(run, level):
+    """The PFD driving the pump with short comparisons of either sign, node A held at `level`.
+    Returns the charge gains (cp_gain_up, cp_gain_dn) and the record: offsets, charges, the
+    fitted charge at zero offset and the rms residual."""
+    vdd, tr, period = run.vdd, 20e-12, PULSE_PERIOD
+    offsets = [0.0] * PULSE_WARMUP + [o * 1e-12 for o in PULSE_OFFSETS]
+    ref, fbi = [(0.0, 0.0)], [(0.0, vdd)]
+    for k, o in enumerate(offsets):
+        t = PULSE_T0 + k * period
+        ref += [(t, 0.0), (t + tr, vdd), (t + period / 2, vdd), (t + period / 2 + tr, 0.0)]
+        tf = t + o - 15.7e-12          # fb inverter delay, as in pfd_deadzone
+        fbi += [(tf, vdd), (tf + tr, 0.0), (tf + period / 2, 0.0), (tf + period / 2 + tr, vdd)]
+    tstop = PULSE_T0 + len(offsets) * period
+    lines = run.head("pump charge against short fb - ref, node A held") + [
+        "Vdd vdd 0 {vdd}", f"Va a 0 {level:.6f}", "Vpre preset 0 0",
+        f"Vref ref 0 {pwl(ref)}", f"Vfbi fbi 0 {pwl(fbi)}",
+        "Nfb1 fb fbi vdd vdd pmos_lvt nfin=4", "Nfb2 fb fbi 0 0 nmos_lvt nfin=3",
+        "Cref ref 0 {10f*cfac*wl}", "Cfb fb 0 {4f*cfac*wl}",
+        "Vpen pump_en 0 {vdd}", "Xpfd ref fb pump_en up upb dn dnb win vdd 0 pfd",
+        "Cl1 up 0 {1f*cfac*wl}", "Cl2 upb 0 {1f*cfac*wl}", "Cl3 dn 0 {1f*cfac*wl}",
+        "Cl4 dnb 0 {1f*cfac*wl}", "Cl5 win 0 {1f*cfac*wl}",
+        "Xcp up upb dn dnb a vmid_b preset iref_cp vdd 0 cp",
+        CONSUMER["iref_dac"]] + BIAS_LINES + [
+        ".options method=trap reltol=1e-4", f".tran 1p {tstop:.4e} 0 1p",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata pump_gain.txt v(ref) v(fb) i(Va)", ".endc", ".end"]
+    run.spice("pump_gain", lines, outputs=("pump_gain.txt",))
+    table = run.table("pump_gain.txt")
+    names = [k for k in table if k != "time"]
+    if len(names) != 3:
+        raise FitError(f"pump gain: {len(names)} waveforms, expected 3")
+    t, (vref, vfb, ia) = table["time"], (table[k] for k in names)
+    if t[-1] < 0.999 * tstop:
+        raise FitError("pump gain: run ended early")
+    measured, edges = [], []
+    for k in range(PULSE_WARMUP, len(offsets)):
+        t1 = PULSE_T0 + k * period
+        a = cross(t, vref, vdd / 2, t1 - 0.2e-9, t1 + 0.3e-9, True)
+        b = cross(t, vfb, vdd / 2, t1 - 0.2e-9, t1 + 0.3e-9, True)
+        if a is None or b is None:
+            raise FitError(f"pump gain: no ref or fb edge in comparison {k}")
+        measured.append(b - a)
+        edges.append(a)
+    charges = cycle_charges(t, ia, edges)
+    gain_up, gain_dn, q0, residual = charge_gain(measured, charges)
+    return {"cp_gain_up": gain_up, "cp_gain_dn": gain_dn}, (measured, charges, q0, residual)
 
 
 def current_noise(run, name, lines, source, noise_f):
@@ -635,6 +746,102 @@ def ring_node_noise(run, band, vtune, bias, noise_f):
     return np.array(out)
 
 
+# RING SLOPE AT THE LOCK POINTS
+
+LOCAL_V = 0.015                  # ring points either side of a lock point
+LOCAL_EDGE = 0.005               # kept this far inside the window
+LOCAL_MARGIN = 0.002             # a lock point this close to a span's end is measured again
+LOCAL_ROUNDS = 4
+
+
+def local_vtunes(vtune, v_lo, v_hi):
+    """The two vtune points of a local slope around `vtune`, kept inside the window."""
+    return [min(max(vtune + d, v_lo + LOCAL_EDGE), v_hi - LOCAL_EDGE) for d in (-LOCAL_V, LOCAL_V)]
+
+
+def ring_local(run, points, v_lo, v_hi):
+    """Ring frequency LOCAL_V either side of each (band, vtune), in one ngspice run, as the
+    parameter file's ring_local entries."""
+    pairs = [(int(b), local_vtunes(v, v_lo, v_hi)) for b, v in points]
+    for b, (low, high) in pairs:
+        if not high - low > LOCAL_V:
+            raise FitError(f"ring: band {b} has no room for a local slope at the window's end")
+    flat = [(b, v) for b, vs in pairs for v in vs]
+    f = ringcurve.measure_points(str(run.corner.header), str(run.corner.netlist),
+                                 str(run.dir), flat, load="loop", vdd=run.vdd,
+                                 tstop=RING_TSTOP, tsettle=RING_TSETTLE, name="ringlocal",
+                                 retry_points=True)
+    f = np.asarray(f, float).reshape(len(pairs), 2)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise FitError("ring: a NaN or missing frequency at a lock point")
+    if np.any(f[:, 1] >= f[:, 0]):
+        raise FitError("ring: a band does not slow down as vtune rises at its lock point")
+    return [{"band": b, "vtune": vs, "f": row.tolist()} for (b, vs), row in zip(pairs, f)]
+
+
+def lock_points(record):
+    """Band and vtune at which the model locks in its rows: each cold-start ratio and the
+    jitter run's ratio (the mean vtune over 256 cycles from lock), in that order."""
+    sys.path.insert(0, str(bench.ROOT))
+    from model.figures import JITTER_RATIO, RATIOS, cold_start
+    from model.loop import ratio_loop
+    points = {}
+    for ratio in RATIOS:
+        start = cold_start(record, ratio, seed=1)
+        points[ratio] = (int(start["band"]), float(start["vtune"]))
+    loop = ratio_loop(record, JITTER_RATIO, seed=1)
+    loop.run_until_locked(4000)
+    held = loop.run(256)
+    points[JITTER_RATIO] = (int(loop.plant.band), float(np.mean(held.vtune)))
+    return points
+
+
+def uncovered(record, points):
+    """Lock points that no local span of their band holds, at most one a band, ratio 24 first."""
+    from model.params import load_params
+    params = load_params(record)
+    out, bands = [], set()
+    for ratio in sorted(points, key=lambda r: (r != 24.0, r)):
+        band, vtune = points[ratio]
+        span = params.local_span(band, vtune)
+        if span and span[0] + LOCAL_MARGIN <= vtune <= span[1] - LOCAL_MARGIN:
+            continue
+        if band not in bands:
+            out.append((band, vtune))
+            bands.add(band)
+    return out
+
+
+def lock_slopes(run, record):
+    """Measure the ring around each model lock point and the pump's pulsed charge gain at the
+    ratio-24 lock point's level, until every lock point lies inside a local span of its band.
+
+    The lock points come from the model run on the record itself, so the pump gain first
+    takes the DC currents; neither it nor the local points move the band the search picks,
+    and the last round checks that."""
+    record["cp_gain_up"], record["cp_gain_dn"] = record["icp_up"], record["icp_dn"]
+    record["ring_local"] = []
+    level = None
+    for _ in range(LOCAL_ROUNDS):
+        points = lock_points(record)
+        if level is None:
+            level = points[24.0][1]
+            start = time.time()
+            gains, pulses = pump_gain(run, level)
+            record.update(gains)
+            print(f"fit: pump charge gain at {level:.4f} V took {time.time() - start:.0f} s",
+                  file=sys.stderr, flush=True)
+        missing = uncovered(record, points)
+        if not missing:
+            return points, level, pulses
+        start = time.time()
+        record["ring_local"] += ring_local(run, missing, record["v_lo"], record["v_hi"])
+        print(f"fit: {2 * len(missing)} ring points at lock points took "
+              f"{time.time() - start:.0f} s", file=sys.stderr, flush=True)
+    raise FitError(f"ring: lock points {missing} still outside the local spans after "
+                   f"{LOCAL_ROUNDS} rounds")
+
+
 # THE FIT
 
 def fit(corner):
@@ -691,6 +898,18 @@ def fit(corner):
     p["cdac_in2"] = (pump / (p["icp_up"] + p["icp_dn"]) * cdac_on).tolist()
     notes.append(f"cdac_in2: estimated, the pump's .noise per ampere at the DAC's "
                  f"{cdac_on * 1e6:.1f} uA on-current (code 32); transient noise is not simulated")
+
+    # slope and pump gain at the lock points
+    points, level, (offsets, charges, q0, residual) = lock_slopes(run, p)
+    notes.append("ring_local: ring points " + f"{1e3 * LOCAL_V:.0f}" + " mV either side of the "
+                 "model's lock points (band, vtune): " + ", ".join(
+                     f"ratio {r:g} {b} {v:.4f} V" for r, (b, v) in points.items()))
+    notes.append(f"cp_gain_up, cp_gain_dn: PFD and pump, node A held at {level:.4f} V (ratio 24 "
+                 f"lock point), one comparison per reference period at fb - ref "
+                 + ", ".join(f"{1e12 * o:.1f}" for o in offsets) + " ps, charges "
+                 + ", ".join(f"{1e15 * q:.3f}" for q in charges) + " fC; fitted with a charge "
+                 f"of {1e15 * q0:.3f} fC at zero offset (not used by the model), "
+                 f"rms residual {1e15 * residual:.3f} fC")
 
     bad = [k for k, v in p.items() if isinstance(v, float) and not math.isfinite(v)]
     if bad:
