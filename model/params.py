@@ -7,7 +7,7 @@ import numpy as np
 SCALARS = (
     "vdd", "temp", "rfac", "cfac", "wl", "f_ref",
     "vmid", "v_lo", "v_hi", "v_quarter",
-    "icp_up", "icp_dn", "cp_gain_up", "cp_gain_dn", "pfd_reset",
+    "icp_up", "icp_dn", "cp_gain_up", "cp_gain_dn", "cp_gain_span", "pfd_reset",
     "cdac_lsb", "cdac_zero", "cdac_gain_lo", "cdac_gain_hi",
     "r1", "c1", "c2", "c3",
     "sampler_offset", "div_delay", "first_division",
@@ -127,7 +127,8 @@ class Params:
                 raise ParamsError(f"{key} must have one value per noise_f point")
         if np.any(np.diff(self.noise_f) <= 0) or self.noise_f[0] <= 0:
             raise ParamsError("noise_f must be positive and ascending")
-        positive = ("f_ref", "icp_up", "icp_dn", "cp_gain_up", "cp_gain_dn", "cdac_lsb", "cdac_gain_lo", "cdac_gain_hi",
+        positive = ("f_ref", "icp_up", "icp_dn", "cp_gain_up", "cp_gain_dn", "cp_gain_span",
+                    "cdac_lsb", "cdac_gain_lo", "cdac_gain_hi",
                     "r1", "c1", "c2", "c3", "cdac_pulse", "pfd_reset", "vdd")
         for key in positive:
             if getattr(self, key) <= 0:

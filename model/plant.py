@@ -66,6 +66,8 @@ class Plant:
 
         self.up = False
         self.dn = False
+        self.up_on_at = self.dn_on_at = INF
+        self.up_long = self.dn_long = False   # past the span of the pulsed gain
         self.reset_end = INF
         self.cdac_current = 0.0
         self.cdac_end = INF
@@ -140,14 +142,16 @@ class Plant:
     # CONTINUOUS EVOLUTION
 
     def _node_current(self):
-        # The pump's pulses carry its pulsed charge gains, not its DC currents, so a pulse
-        # of width w delivers the charge the transistors deliver for a w longer comparison.
+        # A pump output carries its pulsed charge gain for pfd_reset + cp_gain_span after it
+        # turns on and its DC current after that, so that a comparison's charge moves with fb - ref
+        # as measured with short pulses, and a wide pulse (a fractional residue) adds the DC
+        # current rather than an extrapolated gain.
         p = self.p
         i = 0.0
         if self.up:
-            i -= p.cp_gain_up
+            i -= p.icp_up if self.up_long else p.cp_gain_up
         if self.dn:
-            i += p.cp_gain_dn
+            i += p.icp_dn if self.dn_long else p.cp_gain_dn
         if self.cdac_end < INF:
             i += self.cdac_current
         return i
@@ -203,17 +207,13 @@ class Plant:
         if self.reset_end < INF:
             return
         if kind == "ref":
+            self._turn_on("up")
             if self.dn:
-                self.up = True
                 self.reset_end = self.t + self.p.pfd_reset
-            else:
-                self.up = True
         else:
+            self._turn_on("dn")
             if self.up:
-                self.dn = True
                 self.reset_end = self.t + self.p.pfd_reset
-            else:
-                self.dn = True
         if was_idle:
             self._start_cdac()
         self.sample_at = INF
@@ -228,6 +228,19 @@ class Plant:
         q = (p.cdac_zero + (self.cdac_code - 32) * p.cdac_lsb) * gain
         self.cdac_current = q / p.cdac_pulse
         self.cdac_end = self.t + p.cdac_pulse
+
+    def _pump_switch(self):
+        hold = self.p.pfd_reset + self.p.cp_gain_span
+        times = [on + hold for on, active, long in ((self.up_on_at, self.up, self.up_long),
+                                                     (self.dn_on_at, self.dn, self.dn_long))
+                 if active and not long]
+        return min(times, default=INF)
+
+    def _turn_on(self, output):
+        if not getattr(self, output):
+            setattr(self, output, True)
+            setattr(self, f"{output}_on_at", self.t)
+            setattr(self, f"{output}_long", False)
 
     def _pulses_over(self):
         if self.up or self.dn:
@@ -279,6 +292,7 @@ class Plant:
                 (self.reset_end, "reset"),
                 (self.cdac_end, "cdac"),
                 (self.sample_at, "sample"),
+                (self._pump_switch(), "pump"),
                 (t_ring_on, "ring"),
             )
             t_next, kind = min(times, key=lambda x: x[0])
@@ -307,6 +321,12 @@ class Plant:
                 self.up = self.dn = False
                 self.reset_end = INF
                 self._pulses_over()
+            elif kind == "pump":
+                hold = self.p.pfd_reset + self.p.cp_gain_span
+                for output in ("up", "dn"):
+                    on_at = getattr(self, f"{output}_on_at")
+                    if getattr(self, output) and on_at + hold <= self.t:
+                        setattr(self, f"{output}_long", True)
             elif kind == "cdac":
                 self.cdac_end = INF
                 self.cdac_current = 0.0

@@ -369,8 +369,9 @@ def span_integral(t, y, t0, t1):
 
 def pump_gain(run, level):
     """The PFD driving the pump with short comparisons of either sign, node A held at `level`.
-    Returns the charge gains (cp_gain_up, cp_gain_dn) and the record: offsets, charges, the
-    fitted charge at zero offset and the rms residual."""
+    Returns the charge gains (cp_gain_up, cp_gain_dn), the offset either side up to which
+    they were measured (cp_gain_span) and the record: offsets, charges, the fitted charge at
+    zero offset and the rms residual."""
     vdd, tr, period = run.vdd, 20e-12, PULSE_PERIOD
     offsets = [0.0] * PULSE_WARMUP + [o * 1e-12 for o in PULSE_OFFSETS]
     ref, fbi = [(0.0, 0.0)], [(0.0, vdd)]
@@ -412,7 +413,10 @@ def pump_gain(run, level):
         edges.append(a)
     charges = cycle_charges(t, ia, edges)
     gain_up, gain_dn, q0, residual = charge_gain(measured, charges)
-    return {"cp_gain_up": gain_up, "cp_gain_dn": gain_dn}, (measured, charges, q0, residual)
+    # the gains hold over the offsets measured on both sides
+    span = min(max(measured), -min(measured))
+    return ({"cp_gain_up": gain_up, "cp_gain_dn": gain_dn, "cp_gain_span": span},
+            (measured, charges, q0, residual))
 
 
 def current_noise(run, name, lines, source, noise_f):
@@ -785,11 +789,13 @@ def lock_points(record):
     sys.path.insert(0, str(bench.ROOT))
     from model.figures import JITTER_RATIO, RATIOS, cold_start
     from model.loop import ratio_loop
+    from model.params import load_params
+    params = load_params(record)
     points = {}
     for ratio in RATIOS:
-        start = cold_start(record, ratio, seed=1)
+        start = cold_start(params, ratio, seed=1)
         points[ratio] = (int(start["band"]), float(start["vtune"]))
-    loop = ratio_loop(record, JITTER_RATIO, seed=1)
+    loop = ratio_loop(params, JITTER_RATIO, seed=1)
     loop.run_until_locked(4000)
     held = loop.run(256)
     points[JITTER_RATIO] = (int(loop.plant.band), float(np.mean(held.vtune)))
@@ -820,6 +826,7 @@ def lock_slopes(run, record):
     takes the DC currents; neither it nor the local points move the band the search picks,
     and the last round checks that."""
     record["cp_gain_up"], record["cp_gain_dn"] = record["icp_up"], record["icp_dn"]
+    record["cp_gain_span"] = max(PULSE_OFFSETS) * 1e-12
     record["ring_local"] = []
     level = None
     for _ in range(LOCAL_ROUNDS):

@@ -13,7 +13,9 @@ early or gives a record that does not cover its window fails the bench.
 |---|---|---|
 | `vmid`, `v_quarter` | bias, idle pump and filter as in the preset_level bench, preset asserted | node A's DC level at preset_sel 0 and 1 (`.op`); `v_lo` and `v_hi` stay the window's 0.15 V and vdd - 0.20 V |
 | `ring_vtune`, `ring_f` | ring with the loop's loads (benches/lib/ringcurve.py) | every band at 0.15 V, vmid and vdd - 0.20 V in one run, as the osc bench runs them (2.0 ns for band 0, longer for slower bands, frequency after 0.8 ns) |
+| `ring_local` | the same deck | on the band of each model lock point, 15 mV either side of its vtune (below) |
 | `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | up and dn currents at vmid, leakage removed |
+| `cp_gain_up`, `cp_gain_dn` | PFD driving the pump, bias block, node A held at the ratio-24 lock point | charge a comparison against fb - ref, one line for each sign (below) |
 | `pfd_reset` | pfd_deadzone deck at -5, 0 and +5 ps | up and dn widths interpolated to fb - ref = 0, mean of the two; an output already high before the edges is left out |
 | `cdac_lsb`, `cdac_zero`, `cdac_gain_lo`, `cdac_gain_hi`, `cdac_pulse` | CDAC through its ports, fed by the bias block, node A held at vmid | charge a reference cycle at codes 32, 0 and 63 with gain 16, and codes 0 and 63 at gains 0 and 63; pulse from the d = 63 current above half its plateau |
 | `sampler_offset` | sampler and PFD on the loop's ref and fb wires | fb - ref swept by 3 ps, then by 0.25 ps around the flip, in one transient each; early is read 0.95 ns after ref rises |
@@ -23,6 +25,39 @@ early or gives a record that does not cover its window fails the bench.
 | `ring_l_dbc` | ring with the loop's loads, band and vtune for 3.0 GHz | impulse sensitivity from 24 kicks of 1 fC into ringp in one transient; `.noise` of the current into ringp with all six ring nodes held at 24 points of one period |
 | `pump_in2` | pump and bias block, up and dn both on, node A at vmid | `.noise` of the output current |
 | `cdac_in2` | none of its own | the pump's noise per ampere scaled to the DAC's on-current at code 32 |
+
+## Slope and pump gain at the lock points
+
+The loop gain is the ring's slope at the lock point times the pump's charge per unit of phase
+error, and neither is read well from the window's three points or from DC currents. The ring's
+curve bends, so a chord across half the window misses the slope by up to half (design review
+R19). The fit therefore runs the model on the parameters measured so far and takes the band and
+vtune at which it locks in each of its rows: the cold starts at ratios 20, 24 and 26.4 and the
+jitter run's ratio 24.1 (mean vtune over 256 cycles from lock). The ring is measured 15 mV either
+side of each of those points on its band (`ring_local`), with the same deck and run length as
+the window points. The model merges them into the band's curve and drops any window point inside
+that span or within 5 mV of it, so the segment across a lock point is the measured local slope.
+The model is run again on the merged curves, and a lock point closer than 2 mV to its span's end
+gets a span of its own, for at most four rounds. A lock point within 5 mV of the window's end
+has no room for a span and fails the fit. The step bench takes the same two points around the
+transistor loop's predicted lock point.
+
+The pump's gain is measured with the PFD driving it, as in the loop. Node A is held by a source
+at the ratio-24 lock point's vtune and the reference runs at 125 MHz, so the pump recovers
+between comparisons as it does in the loop. Three comparisons at zero offset come first, because
+the PFD can start with up set, and then one comparison each at fb - ref of 0, +-3, +-6, +-12,
++-24 and +-40 ps, as requested from the sources; the offsets used are the ones measured at the
+PFD's inputs. Each comparison's charge is node A's current integrated from 1 ns before the
+reference edge to 4 ns after it, less the leakage of the nanosecond before. Then
+
+    q = q0 - cp_gain_up max(e, 0) - cp_gain_dn min(e, 0)
+
+is fitted by least squares. The record is refused unless it has two offsets of each sign, the
+charge falls as fb - ref rises, and the rms residual is within a tenth of the charge span. The
+plant's up and dn pulses carry `cp_gain_up` and `cp_gain_dn` as their currents, so the charge
+of a comparison changes with its width as the transistors' does, and the linear loop takes
+their mean where it took Icp. The DC currents stay in the file for the pump's noise. The fitted
+q0 and the measured charges are written into the notes.
 
 ## Ring phase noise
 

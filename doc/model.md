@@ -14,15 +14,19 @@ figures from `model/figures.py` (`all_figures(params)`).
 Between two events every state moves by its exact solution, so there is no time step.
 
 - **Ring.** The frequency is f(band, vtune), linear between the fitted vtune points and
-  extended beyond the end points with the end slopes. The ring starts `bias_settle` after
+  extended beyond the end points with the end slopes. A band's points are the window's three
+  and, where the fit measured them, two points 15 mV either side of a lock point, which take
+  the place of any window point inside their span (doc/fit.md). The ring starts `bias_settle` after
   `bias_en`. Its phase is kept in ring periods.
 - **Divider.** A division of m ring periods closes on the ring edge m periods after the edge that
   opened it. The fb edge follows that ring edge by `div_delay`. After `div_hold` falls the first
   division is `first_division` periods, counted from the ring edge at or before the release.
   The modulus set after an fb event belongs to the division that edge opens.
 - **PFD and pump.** A tri-state PFD: the first edge of a pair turns on `up` (ref) or `dn` (fb),
-  the second turns on the other, and both reset `pfd_reset` later. `up` sinks `icp_up` from
-  node A and `dn` sources `icp_dn`, so the parameter names follow the PFD outputs.
+  the second turns on the other, and both reset `pfd_reset` later. `up` sinks `cp_gain_up`
+  from node A and `dn` sources `cp_gain_dn`, the pump's charge per second of fb - ref measured
+  with short comparisons, so that a comparison's charge moves with its width as the
+  transistors' does. The parameter names follow the PFD outputs.
 - **CDAC.** The rise of `win` (the first PFD edge) starts a rectangular pulse of `cdac_pulse`
   carrying (cdac_zero + (code - 32) cdac_lsb) g, where g is 1 at gain word 16 and goes linearly
   to `cdac_gain_lo` at word 0 and `cdac_gain_hi` at word 63. The zero-code charge scales with
@@ -64,7 +68,9 @@ rule for comparison.
 
 ## Linear loop
 
-At a lock point (band, vtune, Kvco from the curves) the loop is written two ways.
+At a lock point (band, vtune, Kvco from the curves) the loop is written two ways. Kvco is the
+slope of the curve's segment that holds the lock point, which is the local slope wherever the
+fit measured one, and Icp below is the mean of the two pulsed charge gains.
 
 - **Exact per-cycle map.** The state (vA, v1, vtune, output delay) at reference edge n goes to
   edge n + 1 through the charge -Icp e[n] on C2, the network for ts = cdac_pulse + 50 ps, the
@@ -110,7 +116,10 @@ repeats every 125 MHz and reaches 100 MHz through its images (R8).
 | ssc_down_ppm | spread on at 3.0 GHz from lock, 4.5 triangle periods, every 0.5 us window sliding by one cycle |
 | peak_reduction_db | the same record against a ratio-24 run of the same length; averaged Hann segments of 1.5/RBW (noise bandwidth 100 kHz), zero-padded four times |
 
-Extra figures: the band, vtune and Kvco at each ratio, jitter by source, the LMS gain word
+Extra figures: the band, vtune and Kvco at each ratio, the local and the chord Kvco at the
+ratio-24 lock point (`kvco_local_ghz_v`, `kvco_chord_ghz_v`), the pump's pulsed charge gain
+(`cp_gain_fc_ps`, and each sign's) beside its DC current in the same unit (`icp_dc_fc_ps`),
+jitter by source, the LMS gain word
 and trim at the end of the jitter run, the 100 ps step's peak and settling at ratio 24 from the
 model's own band, the jitter with the gain held at word 16 (x1), and the
 gain word after 200 us from each rail (with its convergence time when it ends within two words
