@@ -163,6 +163,7 @@ def all_figures(params, seed=1):
     extra.append(("cp_gain_up_fc_ps", p.cp_gain_up * 1e3))
     extra.append(("cp_gain_dn_fc_ps", p.cp_gain_dn * 1e3))
     extra.append(("icp_dc_fc_ps", 0.5 * (p.icp_up + p.icp_dn) * 1e3))
+    extra.append(("cp_q0_fc", p.cp_q0 * 1e15))
     for name in ("ring", "pump", "cdac", "resistor", "sampler", "quantization"):
         extra.append((f"jitter_{name}_ps", rms[name] * 1e12))
     extra.append(("lms_word_jitter_run", jitter_loop.logic.lms.word))

@@ -7,7 +7,8 @@ import numpy as np
 SCALARS = (
     "vdd", "temp", "rfac", "cfac", "wl", "f_ref",
     "vmid", "v_lo", "v_hi", "v_quarter",
-    "icp_up", "icp_dn", "cp_gain_up", "cp_gain_dn", "cp_gain_span", "pfd_reset",
+    "icp_up", "icp_dn", "cp_gain_up", "cp_gain_dn", "cp_gain_span", "cp_q0",
+    "pfd_reset",
     "cdac_lsb", "cdac_zero", "cdac_gain_lo", "cdac_gain_hi",
     "r1", "c1", "c2", "c3",
     "sampler_offset", "div_delay", "first_division",

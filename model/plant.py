@@ -242,6 +242,16 @@ class Plant:
             setattr(self, f"{output}_on_at", self.t)
             setattr(self, f"{output}_long", False)
 
+    def _zero_offset_charge(self):
+        """The rest of the measured charge of a comparison at zero offset, cp_q0, which the
+        pulsed gains over the reset overlap do not carry (switch charge and feedthrough),
+        placed on C2 as the comparison ends."""
+        p = self.p
+        q = p.cp_q0 - (p.cp_gain_dn - p.cp_gain_up) * p.pfd_reset
+        if not self.preset:
+            self.va += q / p.c2
+            self.charge += q
+
     def _pulses_over(self):
         if self.up or self.dn:
             return
@@ -320,6 +330,7 @@ class Plant:
             elif kind == "reset":
                 self.up = self.dn = False
                 self.reset_end = INF
+                self._zero_offset_charge()
                 self._pulses_over()
             elif kind == "pump":
                 hold = self.p.pfd_reset + self.p.cp_gain_span

@@ -370,8 +370,8 @@ def span_integral(t, y, t0, t1):
 def pump_gain(run, level):
     """The PFD driving the pump with short comparisons of either sign, node A held at `level`.
     Returns the charge gains (cp_gain_up, cp_gain_dn), the offset either side up to which
-    they were measured (cp_gain_span) and the record: offsets, charges, the fitted charge at
-    zero offset and the rms residual."""
+    they were measured (cp_gain_span), the fitted charge at zero offset (cp_q0) and the record:
+    offsets, charges and the rms residual."""
     vdd, tr, period = run.vdd, 20e-12, PULSE_PERIOD
     offsets = [0.0] * PULSE_WARMUP + [o * 1e-12 for o in PULSE_OFFSETS]
     ref, fbi = [(0.0, 0.0)], [(0.0, vdd)]
@@ -415,8 +415,8 @@ def pump_gain(run, level):
     gain_up, gain_dn, q0, residual = charge_gain(measured, charges)
     # the gains hold over the offsets measured on both sides
     span = min(max(measured), -min(measured))
-    return ({"cp_gain_up": gain_up, "cp_gain_dn": gain_dn, "cp_gain_span": span},
-            (measured, charges, q0, residual))
+    return ({"cp_gain_up": gain_up, "cp_gain_dn": gain_dn, "cp_gain_span": span, "cp_q0": q0},
+            (measured, charges, residual))
 
 
 def current_noise(run, name, lines, source, noise_f):
@@ -827,6 +827,7 @@ def lock_slopes(run, record):
     and the last round checks that."""
     record["cp_gain_up"], record["cp_gain_dn"] = record["icp_up"], record["icp_dn"]
     record["cp_gain_span"] = max(PULSE_OFFSETS) * 1e-12
+    record["cp_q0"] = (record["icp_dn"] - record["icp_up"]) * record["pfd_reset"]
     record["ring_local"] = []
     level = None
     for _ in range(LOCAL_ROUNDS):
@@ -907,16 +908,15 @@ def fit(corner):
                  f"{cdac_on * 1e6:.1f} uA on-current (code 32); transient noise is not simulated")
 
     # slope and pump gain at the lock points
-    points, level, (offsets, charges, q0, residual) = lock_slopes(run, p)
+    points, level, (offsets, charges, residual) = lock_slopes(run, p)
     notes.append("ring_local: ring points " + f"{1e3 * LOCAL_V:.0f}" + " mV either side of the "
                  "model's lock points (band, vtune): " + ", ".join(
                      f"ratio {r:g} {b} {v:.4f} V" for r, (b, v) in points.items()))
     notes.append(f"cp_gain_up, cp_gain_dn: PFD and pump, node A held at {level:.4f} V (ratio 24 "
                  f"lock point), one comparison per reference period at fb - ref "
                  + ", ".join(f"{1e12 * o:.1f}" for o in offsets) + " ps, charges "
-                 + ", ".join(f"{1e15 * q:.3f}" for q in charges) + " fC; fitted with a charge "
-                 f"of {1e15 * q0:.3f} fC at zero offset (not used by the model), "
-                 f"rms residual {1e15 * residual:.3f} fC")
+                 + ", ".join(f"{1e15 * q:.3f}" for q in charges) + " fC; rms residual "
+                 f"{1e15 * residual:.3f} fC of the fit with cp_q0")
 
     bad = [k for k, v in p.items() if isinstance(v, float) and not math.isfinite(v)]
     if bad:

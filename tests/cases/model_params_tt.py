@@ -44,6 +44,7 @@ record = {
     "ring_f": [[round(f, 1) for f in row] for row in RING_F],
     "icp_up": 60.75e-6, "icp_dn": 59.25e-6,
     "cp_gain_up": 60.75e-6, "cp_gain_dn": 59.25e-6, "cp_gain_span": 40e-12,
+    "cp_q0": -0.09e-15,
     "pfd_reset": 60e-12,
     "cdac_lsb": 1.5625e-15, "cdac_zero": 0.83e-15,
     "cdac_gain_lo": 0.5, "cdac_gain_hi": 2.0,

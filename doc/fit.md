@@ -53,11 +53,18 @@ reference edge to 4 ns after it, less the leakage of the nanosecond before. Then
     q = q0 - cp_gain_up max(e, 0) - cp_gain_dn min(e, 0)
 
 is fitted by least squares. The record is refused unless it has two offsets of each sign, the
-charge falls as fb - ref rises, and the rms residual is within a tenth of the charge span. The
-plant's up and dn pulses carry `cp_gain_up` and `cp_gain_dn` as their currents, so the charge
-of a comparison changes with its width as the transistors' does, and the linear loop takes
-their mean where it took Icp. The DC currents stay in the file for the pump's noise. The fitted
-q0 and the measured charges are written into the notes.
+charge falls as fb - ref rises, and the rms residual is within a tenth of the charge span.
+`cp_gain_span` is the smaller of the largest offsets measured on the two sides. The fitted q0
+and the measured charges are written into the notes, and q0 is not used by the model.
+
+In the plant each pump output carries its pulsed gain as its current for `pfd_reset` +
+`cp_gain_span` after it turns on and its DC current after that. The first version carried the
+pulsed gains over the whole pulse. The two gains differ by about 10 % at ss_hot while the DC
+currents match within 1 %, so the fractional residue's pulses of several hundred ps read as a
+large up/dn mismatch. The LMS then ended at gain word 2 and the jitter rose from 2.19 to
+3.68 ps in the same corner's parameters (model bench at ss_hot, commit 7c64742, and those
+parameters run again at commit b390cff). The linear loop takes the mean of the two gains where
+it took Icp, because at lock the comparisons are short.
 
 ## Ring phase noise
 

@@ -23,10 +23,11 @@ Between two events every state moves by its exact solution, so there is no time 
   division is `first_division` periods, counted from the ring edge at or before the release.
   The modulus set after an fb event belongs to the division that edge opens.
 - **PFD and pump.** A tri-state PFD: the first edge of a pair turns on `up` (ref) or `dn` (fb),
-  the second turns on the other, and both reset `pfd_reset` later. `up` sinks `cp_gain_up`
-  from node A and `dn` sources `cp_gain_dn`, the pump's charge per second of fb - ref measured
-  with short comparisons, so that a comparison's charge moves with its width as the
-  transistors' does. The parameter names follow the PFD outputs.
+  the second turns on the other, and both reset `pfd_reset` later. `up` sinks current from
+  node A and `dn` sources it. Each carries the pump's pulsed charge gain (`cp_gain_up`,
+  `cp_gain_dn`, measured with comparisons of a few to 40 ps) for `pfd_reset` + `cp_gain_span`
+  after it turns on and its DC current (`icp_up`, `icp_dn`) after that. The parameter names
+  follow the PFD outputs.
 - **CDAC.** The rise of `win` (the first PFD edge) starts a rectangular pulse of `cdac_pulse`
   carrying (cdac_zero + (code - 32) cdac_lsb) g, where g is 1 at gain word 16 and goes linearly
   to `cdac_gain_lo` at word 0 and `cdac_gain_hi` at word 63. The zero-code charge scales with
