@@ -371,3 +371,32 @@ def test_noise_spectra_must_cover_the_band():
     narrow = load_params(record)
     with pytest.raises(Exception, match="cover"):
         jitter_by_source(narrow, 10, 0.307, 3.0125e9, 2e-10, np.zeros(4096))
+
+
+# PUMP: PULSED GAINS, THEIR SPAN AND THE ZERO-OFFSET CHARGE
+
+@pytest.mark.parametrize("up, dn, span, q0", [
+    (70e-6, 50e-6, 40e-12, 0.6e-15),       # fb late, inside the span
+    (70e-6, 50e-6, 40e-12, -1.2e-15),      # fb early
+    (70e-6, 50e-6, 10e-12, 1.5e-15),       # fb late beyond the span: the DC current takes over
+])
+def test_static_offset_from_the_pump_charge(up, dn, span, q0):
+    """At integer lock the net charge of a comparison is zero, which fixes fb - ref."""
+    record = json.loads(json.dumps(RECORD))
+    record.update(cp_gain_up=up, cp_gain_dn=dn, cp_gain_span=span, cp_q0=q0)
+    params = load_params(record)
+    loop = ratio_loop(params, 24.0)
+    loop.run_until_locked(4000)
+    loop.run(1500)
+    loop.logic.pair_log = []
+    loop.run(200)
+    e = np.asarray(loop.logic.pair_log)[:, 1]
+    q = q0 + params.cdac_zero * params.gain_factor(loop.plant.cdac_gain)
+    if q < 0:
+        expected = q / dn
+    elif q <= up * span:
+        expected = q / up
+    else:
+        expected = span + (q - up * span) / params.icp_up
+    assert np.mean(e) == pytest.approx(expected, abs=0.05e-12)
+    assert np.std(e) < 0.05e-12
