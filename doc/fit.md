@@ -43,28 +43,31 @@ has no room for a span and fails the fit. The step bench takes the same two poin
 transistor loop's predicted lock point.
 
 The pump's gain is measured with the PFD driving it, as in the loop. Node A is held by a source
-at the ratio-24 lock point's vtune and the reference runs at 125 MHz, so the pump recovers
+at the ratio-24 lock point's vtune, and the reference runs at 125 MHz so that the pump recovers
 between comparisons as it does in the loop. Three comparisons at zero offset come first, because
-the PFD can start with up set, and then one comparison each at fb - ref of 0, +-3, +-6, +-12,
-+-24 and +-40 ps, as requested from the sources; the offsets used are the ones measured at the
-PFD's inputs. Each comparison's charge is node A's current integrated from 1 ns before the
-reference edge to 4 ns after it, less the leakage of the nanosecond before. Then
+the PFD can start with up set. Then follows one comparison each at fb - ref of 0, +-3, +-6,
++-12, +-24 and +-40 ps as requested from the sources. The fb driver's delay moves with the
+corner (9 ps more at ss_hot), so the offsets used are the ones measured at the PFD's inputs.
+Each comparison's charge is node A's current integrated from 1 ns before the reference edge to
+4 ns after it, less the leakage of the nanosecond before. Then
 
-    q = q0 - cp_gain_up max(e, 0) - cp_gain_dn min(e, 0)
+    q = cp_q0 - cp_gain_up max(e, 0) - cp_gain_dn min(e, 0)
 
 is fitted by least squares. The record is refused unless it has two offsets of each sign, the
 charge falls as fb - ref rises, and the rms residual is within a tenth of the charge span.
-`cp_gain_span` is the smaller of the largest offsets measured on the two sides. The fitted q0
-and the measured charges are written into the notes, and q0 is not used by the model.
+`cp_gain_span` is the smaller of the largest offsets measured on the two sides.
 
-In the plant each pump output carries its pulsed gain as its current for `pfd_reset` +
-`cp_gain_span` after it turns on and its DC current after that. The first version carried the
-pulsed gains over the whole pulse. The two gains differ by about 10 % at ss_hot while the DC
-currents match within 1 %, so the fractional residue's pulses of several hundred ps read as a
-large up/dn mismatch. The LMS then ended at gain word 2 and the jitter rose from 2.19 to
-3.68 ps in the same corner's parameters (model bench at ss_hot, commit 7c64742, and those
-parameters run again at commit b390cff). The linear loop takes the mean of the two gains where
-it took Icp, because at lock the comparisons are short.
+The model takes all four (doc/model.md, Plant). Each pump output carries its pulsed gain for
+`pfd_reset` + `cp_gain_span` after it turns on and its DC current after that, and the end of
+a comparison adds the part of `cp_q0` that the gains over the reset overlap do not carry. The
+linear loop takes the mean of the two gains where it took Icp, because the comparisons at lock
+are short.
+
+The first version carried the pulsed gains over the whole pulse. The two gains differ by 11-12 %
+at tt and ss_hot while the DC currents match within 1 %, so the fractional residue's pulses of
+several hundred ps read as a large up/dn mismatch. In the model bench at commit 7c64742 the LMS
+ended at gain word 2 at ss_hot and the jitter rose to 3.68 ps at ss_hot and 3.17 ps at tt, with
+2.8 and 3.0 ps of it from quantization (doc/failures.md).
 
 ## Ring phase noise
 

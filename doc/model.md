@@ -136,11 +136,11 @@ on one core, and writes `doc/plots/noise_example.png`. Its output at this revisi
 |---|---|
 | bw_mhz (20.0, 24.0, 26.4) | 5.34, 4.73, 4.74 MHz |
 | peaking_db | 1.42, 1.51, 1.51 dB |
-| settle_us | 3.14, 3.13, 3.17 us |
-| jitter_ps | 2.27 ps (ring 1.66, quantization 1.10, CDAC 0.80, R1 0.56, pump 0.37, switch 0.31) |
+| settle_us | 3.24, 3.23, 3.23 us |
+| jitter_ps | 2.23 ps (ring 1.66, quantization 1.00, CDAC 0.80, R1 0.56, pump 0.37, switch 0.31) |
 | ssc_down_ppm | 218 to 4681 ppm |
 | peak_reduction_db | 17.6 dB |
-| LMS gain word after 200 us | 10 (jitter run, from word 16), 17 from word 0, 16 from word 63 |
+| LMS gain word after 200 us | 10 (jitter run, from word 16), 16 from word 0, 16 from word 63 |
 | jitter with the gain held at word 16 | 2.16 ps (quantization 0.84 ps) |
 | 100 ps step at ratio 24: peak, settling to 5 ps | 95.4 ps, 432 ns |
 
@@ -170,10 +170,12 @@ before the step, the sample switch does not close (the R11 guard) or a value is 
 The run after the step is 1.5 times the model's settling time plus 20 reference cycles.
 
 The fit measures the ring on the run's band and on the power-up band (16), where the model's
-ring runs while the divider is held, at the window's ends and middle and also 15 mV either
-side of the transistor loop's predicted lock point. A parameter file that lists its measured
-bands (`ring_bands`) refuses any other band. The model's Kvco at lock is then the local
-slope of the curve and not a chord across half the window. The noise measurements are left out
+ring runs while the divider is held, at the window's ends and middle, and on the run's band
+also 15 mV either side of the transistor loop's predicted lock point (`ring_local`, as the
+model bench's fit does at the model's own lock points). A parameter file that lists its
+measured bands (`ring_bands`) refuses any other band. The model's Kvco at lock is then the
+local slope of the curve and not a chord across half the window. The pump's gains come from
+short comparisons with node A at that lock point (doc/fit.md). The noise measurements are left out
 because `phase_step` runs without noise, and the noise arrays in the bench's params.json hold
 zeros.
 
