@@ -665,3 +665,19 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   ff_cold charge tolerance (1e-17 C) ran through, so the loop decks would need that tolerance
   at every corner, which costs more time than the whole run has. The fit's sampler deck also
   needed 2 ps steps with the buffered inputs.
+
+## Loop gain at the lock point (review R19)
+
+- **Pulsed gains over the whole pulse.** The first version of the pulsed pump gain replaced
+  the DC currents over the whole up and dn pulse. The pump's pulsed gains differ by 11-12 %
+  between up and dn (0.0630 / 0.0561 fC/ps at tt, 0.0641 / 0.0575 fC/ps at ss_hot) while its DC currents
+  match within 1 %, so the fractional residue's pulses of several hundred ps carried a
+  mismatch that the transistors do not have. In the model bench at commit 7c64742 the jitter
+  rose to 3.17 ps at tt and 3.68 ps at ss_hot, with 2.76 and 3.02 ps of it from quantization,
+  and the LMS ended at gain word 2 at ss_hot. Fix: each output carries its pulsed gain only
+  over the span that was measured and its DC current beyond it.
+- **Zero-offset charge.** With the pulsed gains the charge the plant delivers at zero offset,
+  (cp_gain_dn - cp_gain_up) pfd_reset, was -0.41 fC at tt against the 0.32 fC measured, which
+  moves the static phase offset by about 12 ps, and the sampler trim in the same run ended at
+  -32, its rail. Fix: the end of each comparison adds the rest of the measured charge, so a
+  comparison at zero offset carries exactly cp_q0 (`test_static_offset_from_the_pump_charge`).

@@ -194,11 +194,12 @@ The minutes are those of the two transistor runs side by side, with other runs o
 At ss_hot the model corrects the step faster than the transistors do: over the first three
 cycles after the step it takes back 28 ps where the transistors take back 17 ps (at tt, 23
 against 20 ps). Its settling then crosses the 5 ps band while its tail is still flat near
-5 ps, 192 ns before the transistors, so step_settle is missed there (signoff/pending). The
-proportional path of the model carries the pump's DC currents times the PFD pulse widths, and
-at ss_hot the pulses of a 100 ps error are short against the pump's switching edges, which is
-the likely cause. The model does not yet take the pump's charge per ps of phase error from a
-pulsed measurement.
+5 ps, 192 ns before the transistors, so step_settle is missed there (signoff/pending). These
+runs predate the pulsed pump gain. The pulsed gain at ss_hot is within 2 % of the DC current
+on average (0.0608 against 0.0621 fC/ps in the model bench at commit 7c64742), so it is not
+the cause of the fast first cycles. The ss_hot step has not been run again with the pulsed
+gain: the run of commit 3ce430b was stopped at 371 ns of its 1031 ns, because with the machine
+loaded it advanced at about 6 s a simulated ns.
 
 ## Review answers in the model
 
