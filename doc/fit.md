@@ -98,6 +98,13 @@ x2 alike), ff_hot 8.5 min, ff_cold 9.2 min with the wire loads doubled. The ring
 about two thirds of it. At ff_cold a third of the ring-curve points stop with "timestep too
 small" at 3 ps steps and are rerun at half the step.
 
+The lock-point slope and the pulsed pump gain add about 5 minutes of one core. In the model
+bench at commit 7c64742 (tt and ss_hot, wire loads x1, a machine with a load average of 12 on
+8 cores) the pump deck took 254 and 217 s and the ring points 70 s (8 points in two rounds)
+and 31 s (6 points), and the whole fit 1340 and 1161 s. At commit d050514 on the same loaded
+machine the tt fit took 1496 s, and both runs reached the bench's 25-minute time-out before
+the model had finished.
+
 ## Limits of the method
 
 - ngspice's devices are silent in transient, so every noise figure comes from `.noise` at
