@@ -66,6 +66,8 @@ class Plant:
 
         self.up = False
         self.dn = False
+        self.up_on_at = self.dn_on_at = INF
+        self.up_long = self.dn_long = False   # past the span of the pulsed gain
         self.reset_end = INF
         self.cdac_current = 0.0
         self.cdac_end = INF
@@ -141,12 +143,16 @@ class Plant:
     # CONTINUOUS EVOLUTION
 
     def _node_current(self):
+        # A pump output carries its pulsed charge gain for pfd_reset + cp_gain_span after it
+        # turns on and its DC current after that, so that a comparison's charge moves with fb - ref
+        # as measured with short pulses, and a wide pulse (a fractional residue) adds the DC
+        # current rather than an extrapolated gain.
         p = self.p
         i = 0.0
         if self.up:
-            i -= p.icp_up
+            i -= p.icp_up if self.up_long else p.cp_gain_up
         if self.dn:
-            i += p.icp_dn
+            i += p.icp_dn if self.dn_long else p.cp_gain_dn
         if self.cdac_end < INF:
             i += self.cdac_current
         return i
@@ -206,17 +212,13 @@ class Plant:
         if self.reset_end < INF:
             return
         if kind == "ref":
+            self._turn_on("up")
             if self.dn:
-                self.up = True
                 self.reset_end = self.t + self.p.pfd_reset
-            else:
-                self.up = True
         else:
+            self._turn_on("dn")
             if self.up:
-                self.dn = True
                 self.reset_end = self.t + self.p.pfd_reset
-            else:
-                self.dn = True
         if was_idle:
             self._start_cdac()
         self.sample_at = INF
@@ -232,6 +234,29 @@ class Plant:
         if self.cdac_log is not None:
             self.cdac_log.append((self.cdac_code, self.cdac_gain))
         self.cdac_end = self.t + p.cdac_pulse
+
+    def _pump_switch(self):
+        hold = self.p.pfd_reset + self.p.cp_gain_span
+        times = [on + hold for on, active, long in ((self.up_on_at, self.up, self.up_long),
+                                                     (self.dn_on_at, self.dn, self.dn_long))
+                 if active and not long]
+        return min(times, default=INF)
+
+    def _turn_on(self, output):
+        if not getattr(self, output):
+            setattr(self, output, True)
+            setattr(self, f"{output}_on_at", self.t)
+            setattr(self, f"{output}_long", False)
+
+    def _zero_offset_charge(self):
+        """The rest of the measured charge of a comparison at zero offset, cp_q0, which the
+        pulsed gains over the reset overlap do not carry (switch charge and feedthrough),
+        placed on C2 as the comparison ends."""
+        p = self.p
+        q = p.cp_q0 - (p.cp_gain_dn - p.cp_gain_up) * p.pfd_reset
+        if not self.preset:
+            self.va += q / p.c2
+            self.charge += q
 
     def _pulses_over(self):
         if self.up or self.dn:
@@ -285,6 +310,7 @@ class Plant:
                 (self.reset_end, "reset"),
                 (self.cdac_end, "cdac"),
                 (self.sample_at, "sample"),
+                (self._pump_switch(), "pump"),
                 (t_ring_on, "ring"),
             )
             t_next, kind = min(times, key=lambda x: x[0])
@@ -312,7 +338,14 @@ class Plant:
             elif kind == "reset":
                 self.up = self.dn = False
                 self.reset_end = INF
+                self._zero_offset_charge()
                 self._pulses_over()
+            elif kind == "pump":
+                hold = self.p.pfd_reset + self.p.cp_gain_span
+                for output in ("up", "dn"):
+                    on_at = getattr(self, f"{output}_on_at")
+                    if getattr(self, output) and on_at + hold <= self.t:
+                        setattr(self, f"{output}_long", True)
             elif kind == "cdac":
                 self.cdac_end = INF
                 self.cdac_current = 0.0

@@ -154,9 +154,9 @@ async def cold_spread(dut):
 # ---- gain calibration ----
 
 def ideal_gain_word(params, ratio):
-    """Gain word whose CDAC LSB carries 5/64 of a ring period of mean pump charge."""
+    """Gain word whose CDAC LSB carries 5/64 of a ring period of the pump's pulsed charge."""
     period = 1.0 / (ratio * params.f_ref)
-    factor = params.icp * period * 5 / 64 / params.cdac_lsb
+    factor = params.cp_gain * period * 5 / 64 / params.cdac_lsb
     if factor <= 1.0:
         return 16 * (factor - params.cdac_gain_lo) / (1.0 - params.cdac_gain_lo)
     return 16 + 47 * (factor - 1.0) / (params.cdac_gain_hi - 1.0)

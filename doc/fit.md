@@ -13,7 +13,9 @@ early or gives a record that does not cover its window fails the bench.
 |---|---|---|
 | `vmid`, `v_quarter` | bias, idle pump and filter as in the preset_level bench, preset asserted | node A's DC level at preset_sel 0 and 1 (`.op`); `v_lo` and `v_hi` stay the window's 0.15 V and vdd - 0.20 V |
 | `ring_vtune`, `ring_f` | ring with the loop's loads (benches/lib/ringcurve.py) | every band at 0.15 V, vmid and vdd - 0.20 V in one run, as the osc bench runs them (2.0 ns for band 0, longer for slower bands, frequency after 0.8 ns) |
+| `ring_local` | the same deck | on the band of each model lock point, 15 mV either side of its vtune (below) |
 | `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | up and dn currents at vmid, leakage removed |
+| `cp_gain_up`, `cp_gain_dn` | PFD driving the pump, bias block, node A held at the ratio-24 lock point | charge a comparison against fb - ref, one line for each sign (below) |
 | `pfd_reset` | pfd_deadzone deck at -5, 0 and +5 ps | up and dn widths interpolated to fb - ref = 0, mean of the two; an output already high before the edges is left out |
 | `cdac_lsb`, `cdac_zero`, `cdac_gain_lo`, `cdac_gain_hi`, `cdac_pulse` | CDAC through its ports, fed by the bias block, node A held at vmid | charge a reference cycle at codes 32, 0 and 63 with gain 16, and codes 0 and 63 at gains 0 and 63; pulse from the d = 63 current above half its plateau |
 | `cdac_codes`, `cdac_table`, `cdac_table_word`, `cdac_table_level` | the same deck, node A held at the lock point of the jitter run (the band and vtune that `pick_band` gives for 24.1 x 125 MHz) | charge a reference cycle at codes 0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56 and 63, after one cycle at code 32, all at the gain word whose LSB carries 5/64 of a ring period of the measured pump charge (the LMS's target) |
@@ -25,6 +27,49 @@ early or gives a record that does not cover its window fails the bench.
 | `ring_l_dbc` | ring with the loop's loads, band and vtune for 3.0 GHz | impulse sensitivity from 24 kicks of 1 fC into ringp in one transient; `.noise` of the current into ringp with all six ring nodes held at 24 points of one period |
 | `pump_in2` | pump and bias block, up and dn both on, node A at vmid | `.noise` of the output current |
 | `cdac_in2` | none of its own | the pump's noise per ampere scaled to the DAC's on-current at code 32 |
+
+## Slope and pump gain at the lock points
+
+The loop gain is the ring's slope at the lock point times the pump's charge per unit of phase
+error, and neither is read well from the window's three points or from DC currents. The ring's
+curve bends, so a chord across half the window misses the slope by up to half (design review
+R19). The fit therefore runs the model on the parameters measured so far and takes the band and
+vtune at which it locks in each of its rows: the cold starts at ratios 20, 24 and 26.4 and the
+jitter run's ratio 24.1 (mean vtune over 256 cycles from lock). The ring is measured 15 mV either
+side of each of those points on its band (`ring_local`), with the same deck and run length as
+the window points. The model merges them into the band's curve and drops any window point inside
+that span or within 5 mV of it, so the segment across a lock point is the measured local slope.
+The model is run again on the merged curves, and a lock point closer than 2 mV to its span's end
+gets a span of its own, for at most four rounds. A lock point within 5 mV of the window's end
+has no room for a span and fails the fit. The step bench takes the same two points around the
+transistor loop's predicted lock point.
+
+The pump's gain is measured with the PFD driving it, as in the loop. Node A is held by a source
+at the ratio-24 lock point's vtune, and the reference runs at 125 MHz so that the pump recovers
+between comparisons as it does in the loop. Three comparisons at zero offset come first, because
+the PFD can start with up set. Then follows one comparison each at fb - ref of 0, +-3, +-6,
++-12, +-24 and +-40 ps as requested from the sources. The fb driver's delay moves with the
+corner (9 ps more at ss_hot), so the offsets used are the ones measured at the PFD's inputs.
+Each comparison's charge is node A's current integrated from 1 ns before the reference edge to
+4 ns after it, less the leakage of the nanosecond before. Then
+
+    q = cp_q0 - cp_gain_up max(e, 0) - cp_gain_dn min(e, 0)
+
+is fitted by least squares. The record is refused unless it has two offsets of each sign, the
+charge falls as fb - ref rises, and the rms residual is within a tenth of the charge span.
+`cp_gain_span` is the smaller of the largest offsets measured on the two sides.
+
+The model takes all four (doc/model.md, Plant). Each pump output carries its pulsed gain for
+`pfd_reset` + `cp_gain_span` after it turns on and its DC current after that, and the end of
+a comparison adds the part of `cp_q0` that the gains over the reset overlap do not carry. The
+linear loop takes the mean of the two gains where it took Icp, because the comparisons at lock
+are short.
+
+The first version carried the pulsed gains over the whole pulse. The two gains differ by 11-12 %
+at tt and ss_hot while the DC currents match within 1 %, so the fractional residue's pulses of
+several hundred ps read as a large up/dn mismatch. In the model bench at commit 7c64742 the LMS
+ended at gain word 2 at ss_hot and the jitter rose to 3.68 ps at ss_hot and 3.17 ps at tt, with
+2.8 and 3.0 ps of it from quantization (doc/failures.md).
 
 ## Ring phase noise
 
@@ -54,6 +99,13 @@ the `model` bench on this machine, shared with other runs: ss_cold 9.4 min (wire
 x2 alike), ff_hot 8.5 min, ff_cold 9.2 min with the wire loads doubled. The ring curves take
 about two thirds of it. At ff_cold a third of the ring-curve points stop with "timestep too
 small" at 3 ps steps and are rerun at half the step.
+
+The lock-point slope and the pulsed pump gain add about 5 minutes of one core. In the model
+bench at commit 7c64742 (tt and ss_hot, wire loads x1, a machine with a load average of 12 on
+8 cores) the pump deck took 254 and 217 s and the ring points 70 s (8 points in two rounds)
+and 31 s (6 points), and the whole fit 1340 and 1161 s. At commit d050514 on the same loaded
+machine the tt fit took 1496 s, and both runs reached the bench's 25-minute time-out before
+the model had finished.
 
 ## Limits of the method
 

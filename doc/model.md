@@ -14,15 +14,20 @@ figures from `model/figures.py` (`all_figures(params)`).
 Between two events every state moves by its exact solution, so there is no time step.
 
 - **Ring.** The frequency is f(band, vtune), linear between the fitted vtune points and
-  extended beyond the end points with the end slopes. The ring starts `bias_settle` after
+  extended beyond the end points with the end slopes. A band's points are the window's three
+  and, where the fit measured them, two points 15 mV either side of a lock point, which take
+  the place of any window point inside their span (doc/fit.md). The ring starts `bias_settle` after
   `bias_en`. Its phase is kept in ring periods.
 - **Divider.** A division of m ring periods closes on the ring edge m periods after the edge that
   opened it. The fb edge follows that ring edge by `div_delay`. After `div_hold` falls the first
   division is `first_division` periods, counted from the ring edge at or before the release.
   The modulus set after an fb event belongs to the division that edge opens.
 - **PFD and pump.** A tri-state PFD: the first edge of a pair turns on `up` (ref) or `dn` (fb),
-  the second turns on the other, and both reset `pfd_reset` later. `up` sinks `icp_up` from
-  node A and `dn` sources `icp_dn`, so the parameter names follow the PFD outputs.
+  the second turns on the other, and both reset `pfd_reset` later. `up` sinks current from
+  node A and `dn` sources it. Each carries the pump's pulsed charge gain (`cp_gain_up`,
+  `cp_gain_dn`, measured with comparisons of a few to 40 ps) for `pfd_reset` + `cp_gain_span`
+  after it turns on and its DC current (`icp_up`, `icp_dn`) after that. The parameter names
+  follow the PFD outputs.
 - **CDAC.** The rise of `win` (the first PFD edge) starts a rectangular pulse of `cdac_pulse`
   carrying the measured charge at the code, linear between the codes of the fit's table
   (`cdac_table` at `cdac_codes`), times g(word) / g(`cdac_table_word`). The gain curve g is 1 at
@@ -96,7 +101,9 @@ rule for comparison.
 
 ## Linear loop
 
-At a lock point (band, vtune, Kvco from the curves) the loop is written two ways.
+At a lock point (band, vtune, Kvco from the curves) the loop is written two ways. Kvco is the
+slope of the curve's segment that holds the lock point, which is the local slope wherever the
+fit measured one, and Icp below is the mean of the two pulsed charge gains.
 
 - **Exact per-cycle map.** The state (vA, v1, vtune, output delay) at reference edge n goes to
   edge n + 1 through the charge -Icp e[n] on C2, the network for ts = cdac_pulse + 50 ps, the
@@ -158,7 +165,10 @@ line.
 | ssc_down_ppm | spread on at 3.0 GHz from lock, 4.5 triangle periods, every 0.5 us window sliding by one cycle |
 | peak_reduction_db | the same record against a ratio-24 run of the same length; averaged Hann segments of 1.5/RBW (noise bandwidth 100 kHz), zero-padded four times |
 
-Extra figures: the band, vtune and Kvco at each ratio, jitter by source, the LMS gain word
+Extra figures: the band, vtune and Kvco at each ratio, the local and the chord Kvco at the
+ratio-24 lock point (`kvco_local_ghz_v`, `kvco_chord_ghz_v`), the pump's pulsed charge gain
+(`cp_gain_fc_ps`, and each sign's) beside its DC current in the same unit (`icp_dc_fc_ps`),
+jitter by source, the LMS gain word
 and trim at the end of the jitter run, the 100 ps step's peak and settling at ratio 24 from the
 model's own band, the jitter with the gain held at word 16 (x1), and the
 gain word after 200 us from each rail (with its convergence time when it ends within two words
@@ -174,11 +184,11 @@ on one core, and writes `doc/plots/noise_example.png`. Its output at this revisi
 |---|---|
 | bw_mhz (20.0, 24.0, 26.4) | 5.34, 4.73, 4.74 MHz |
 | peaking_db | 1.42, 1.51, 1.51 dB |
-| settle_us | 3.14, 3.13, 3.17 us |
-| jitter_ps | 2.27 ps (ring 1.66, quantization 1.10, CDAC 0.80, R1 0.56, pump 0.37, switch 0.31) |
+| settle_us | 3.24, 3.23, 3.23 us |
+| jitter_ps | 2.23 ps (ring 1.66, quantization 1.00, CDAC 0.80, R1 0.56, pump 0.37, switch 0.31) |
 | ssc_down_ppm | 218 to 4681 ppm |
 | peak_reduction_db | 17.6 dB |
-| LMS gain word after 200 us | 10 (jitter run, from word 16), 17 from word 0, 16 from word 63 |
+| LMS gain word after 200 us | 10 (jitter run, from word 16), 16 from word 0, 16 from word 63 |
 | jitter with the gain held at word 16 | 2.16 ps (quantization 0.84 ps) |
 | 100 ps step at ratio 24: peak, settling to 5 ps | 95.4 ps, 432 ns |
 
@@ -208,10 +218,12 @@ before the step, the sample switch does not close (the R11 guard) or a value is 
 The run after the step is 1.5 times the model's settling time plus 20 reference cycles.
 
 The fit measures the ring on the run's band and on the power-up band (16), where the model's
-ring runs while the divider is held, at the window's ends and middle and also 15 mV either
-side of the transistor loop's predicted lock point. A parameter file that lists its measured
-bands (`ring_bands`) refuses any other band. The model's Kvco at lock is then the local
-slope of the curve and not a chord across half the window. The noise measurements are left out
+ring runs while the divider is held, at the window's ends and middle, and on the run's band
+also 15 mV either side of the transistor loop's predicted lock point (`ring_local`, as the
+model bench's fit does at the model's own lock points). A parameter file that lists its
+measured bands (`ring_bands`) refuses any other band. The model's Kvco at lock is then the
+local slope of the curve and not a chord across half the window. The pump's gains come from
+short comparisons with node A at that lock point (doc/fit.md). The noise measurements are left out
 because `phase_step` runs without noise, and the noise arrays in the bench's params.json hold
 zeros.
 
@@ -230,11 +242,12 @@ The minutes are those of the two transistor runs side by side, with other runs o
 At ss_hot the model corrects the step faster than the transistors do: over the first three
 cycles after the step it takes back 28 ps where the transistors take back 17 ps (at tt, 23
 against 20 ps). Its settling then crosses the 5 ps band while its tail is still flat near
-5 ps, 192 ns before the transistors, so step_settle is missed there (signoff/pending). The
-proportional path of the model carries the pump's DC currents times the PFD pulse widths, and
-at ss_hot the pulses of a 100 ps error are short against the pump's switching edges, which is
-the likely cause. The model does not yet take the pump's charge per ps of phase error from a
-pulsed measurement.
+5 ps, 192 ns before the transistors, so step_settle is missed there (signoff/pending). These
+runs predate the pulsed pump gain. The pulsed gain at ss_hot is within 2 % of the DC current
+on average (0.0608 against 0.0621 fC/ps in the model bench at commit 7c64742), so it is not
+the cause of the fast first cycles. The ss_hot step has not been run again with the pulsed
+gain: the run of commit 3ce430b was stopped at 371 ns of its 1031 ns, because with the machine
+loaded it advanced at about 6 s a simulated ns.
 
 ## Review answers in the model
 
