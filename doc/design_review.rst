@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the design: once before any circuit was drawn
-(R1-R10), once after the first transistor loop had run (R11-R15). Four further cases (C1-C4)
+The plan was reviewed three times before and during the design: once before any circuit was
+drawn (R1-R10), once after the first transistor loop had run (R11-R15), and once after the
+calibrated loop had locked at every corner (R16-R20). Four further cases (C1-C4)
 were worked through the plan's logic sequences. Each row names the failing case, how bad it
 is, the fix or the reason there is none, and the test or run in this project that would fail
 if the fault came back. Severity is *high* where the loop cannot lock or a figure is false,
@@ -153,7 +154,7 @@ built yet are on ``signoff/pending`` under the key given here.
      - medium
      - The pump is held off while the divider is held; the first N_int - 16 divisions after
        release are lengthened by one ring period each, so fb edge k lands where a full first
-       division would put it, and the sampler decides at the 32nd pair.
+       division would put it, and ``race`` decides at the 32nd pair (R16).
      - The logic bench's search cases and the model's search with the measured bias. The
        PFD's ``en`` input (loop pin ``pump_en``) holds both cells in reset, and
        benches/pfd_deadzone.py prints the time an output spends high with it low
@@ -166,6 +167,69 @@ built yet are on ``signoff/pending`` under the key given here.
        expected count, any NaN, unequal arrays and a missing carrier; spur figures carry the
        method's floor on the run's own time grid.
      - tests/test_measure.py with the garbled cases in tests/cases/, each of which must raise.
+   * - R16
+     - The band search took the sampler's level of fb, a pulse one ring period wide, on the
+       reference edge. A band fast by more than that pulse over 32 divisions read slow, and on
+       the run's own ring curves the search ended on band 0 in 14 of 15 corner and ratio
+       cases. The model decided by the ideal sign of fb - ref and could not show it.
+     - high
+     - ``race`` (rtl/race.sv) decides each comparison by the fb edge count half a period
+       after reference edge 32, and a tie by the fb toggle taken on edge 32, so a band is
+       fast exactly when fb edge 32 comes first. model/logic.py uses the same rule, and the
+       plant's sampler reads fb only inside its pulse (``fb_width`` from the fit's divider
+       run) for the LMS and the trim.
+     - Row ``r16_race_errors`` (benches/race.py: the transistor chain and retimer at band 0,
+       3.0 GHz and band 31, 14 placed reference trains each, decided by rtl/race.sv in
+       Icarus); the logic bench's cold starts and band-search sweep against the model; the
+       planted fault ``race_by_sampler``, which must fail row ``logic``; the model's cold
+       starts (row ``cold_start``).
+   * - R17
+     - The sequencer left acquisition only on lock, so a band that could not reach the target
+       left the pump on a rail for good. The plant hid it, since node A was not bounded by the
+       supplies.
+     - medium
+     - An acquisition time-out of 1024 reference cycles starts a new search, also from the
+       override band, three times, and then sets ``acq_fail`` (STATUS bit 23, kept until
+       reset). A lock clears the count. The model mirrors it and holds node A between the
+       supplies.
+     - The logic bench's cases ``retry_override`` and ``acq_fail`` in Icarus and Verilator
+       around the model; tests/test_model.py's time-out and ``acq_fail`` cases.
+   * - R18
+     - The plant took the CDAC as a straight line through code 32, against a measured bow of
+       2.3-4.0 LSB, so the jitter left out the bow's share.
+     - medium
+     - The fit measures the charge at twelve codes at the lock point and the LMS target word,
+       and the plant interpolates it. The DAC itself is not linear yet: two attempts are in
+       doc/failures.md, and the row is on ``signoff/pending``.
+     - Rows ``jitter`` (computed with the table) and ``r18_dac_inl_jitter`` (the bow's share,
+       at most 1 ps); the model bench prints ``cdac_inl_lsb``; tests/test_cdac_table.py.
+   * - R19
+     - The model's Kvco at lock was a chord across three vtune points (tt band 10: -1.05
+       against -1.56 GHz/V local), and its pump gain was the DC current times the time.
+     - medium
+     - The fit measures the ring 15 mV either side of each of the model's lock points and the
+       PFD-driven pump's charge per ps from short comparisons (gains, their span and the
+       zero-offset charge); the plant and the linear loop use them.
+     - The model bench prints ``kvco_local_ghz_v``, ``kvco_chord_ghz_v`` and ``cp_gain_fc_ps``
+       at every corner, and rows ``bandwidth`` and ``peaking`` read the local slope;
+       tests/test_fit.py and tests/test_model.py. Row ``step_settle`` at ss_hot has not been
+       judged again (``signoff/pending``).
+   * - R20
+     - The integer loop starts in lock, so the lock rows show holding, and the step comparison
+       runs outside the whole sign-off.
+     - medium
+     - Not fixed in this revision. A loop run that settles a 100 ps reference step and a step
+       bench that replays it in the model were built on branch ``wt-step`` but not taken in:
+       the 1.0-1.1 us runs would take the whole run to an estimated 100-110 minutes, and their
+       runs have no figures yet (``signoff/pending``, ``step_in_loop``).
+     - Rows ``step_peak`` and ``step_settle`` (benches/step.toml, outside the whole run).
+   * - R20, smaller
+     - The retimer edge is chosen at band 16 and vmid, below the frequencies that
+       ``retime_margin`` covered; ``make`` rewrote the committed results with tt figures.
+     - low
+     - retime_margin also runs the chain at band 16 and vmid; the main job writes its table
+       under build/.
+     - benches/retime_margin.py at the five corners (doc/blocks.md, retime); ``make``.
    * - C1
      - A lock detector that counts each 32-cycle window afresh reads 31 or 32 at -2 %, inside
        its +-1, so loss never fires below about 3 %.

@@ -23,7 +23,7 @@ corners) and stated wire loads.
       │                  ▼          │                           └─────────▲───────────┘   └───┬────┘
       │   ┌─────────────────────────┴───────────────┐  p[3:0], rst        │                   │ cap
       └──►│ logic (SystemVerilog): seq, band_search, ├─────────────────────┘◄──────────────────┘
-          │ lock_det, regs, tri_gen, mash111,        │  band[4:0], sel ──► vco, retime
+          │ race, lock_det, regs, tri_gen, mash111,  │  band[4:0], sel ──► vco, retime
           │ residue, lms                             │  preset, preset_sel ──► bias, cp
           └──────────────────────────────────────────┘  bias (beta multiplier, start-up) ──► all
 ```
@@ -86,11 +86,11 @@ the loop and frac runs of the whole run of commit 84b3f68). The ring's bands at 
 ## On a fresh machine
 
 ```
-make          # netlist and draw the loop, run every bench at tt, write doc/results.md
+make          # netlist and draw the loop, run every bench at tt, write build/results.md
 make test     # pytest, the RTL benches, then the whole sign-off (signoff run), the gate
 ```
 
-`make` needs `xvfb-run` (Debian packages xvfb and xauth) to draw the schematic. `.ci/run`
+`make` writes its tt table to build/results.md, lists every missed row and every bench that could not run, and fails only for the second; doc/results.md keeps the record of the last whole sign-off run. `make` needs `xvfb-run` (Debian packages xvfb and xauth) to draw the schematic. `.ci/run`
 installs what the project uses (pip: numpy, scipy, matplotlib, pytest, cocotb 2; apt: make,
 patch, xvfb, xauth where missing), runs `make test` and prints `signoff/pending`. Other
 targets: `make blocks` (the block benches at the five corners, doc/blocks_measured.md),
