@@ -12,9 +12,10 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlist tt test pytest rtl signoff speed plots behav model-example model-study clean
 
-TT_BENCHES := loop step frac model osc samp_timing cdac_charge polarity logic
-# the step bench runs outside the whole sign-off (benches/step.toml)
+TT_BENCHES := loop step frac model race osc samp_timing cdac_charge polarity logic
+# the step and race benches run outside the whole sign-off (benches/step.toml, race.toml)
 CONFIG_step := benches/step.toml
+CONFIG_race := benches/race.toml
 
 # doc/results.md is the record of the last whole sign-off run and is left alone here.
 all: netlist schematic-png
