@@ -540,10 +540,12 @@ chain's edges agree, not the aperture of the logic's flops.
 | `step_max_ps_RATE` | largest time step of the run that finished (5 ps, halved after a stop on the time step) |
 | `f_band0_ghz`, `f_band31_ghz`, `vmid_v` | the two ring points and the preset level |
 
-The figures below are from `signoff sim signoff/sabspread.toml race --corner CORNER`, two
-corners at a time on a loaded machine: tt, ss_hot and ss_cold on commit baf9f60, and ff_cold
-and ff_hot on commit 78337a3, which adds the retry on a stopped time step (2026-12-21,
-10:09-11:32 UTC).
+The bench runs from `benches/race.toml`, outside the whole sign-off, because its three chain
+runs take 15 to 34 minutes a corner. The figures below are from `signoff sim
+signoff/sabspread.toml race --corner CORNER`, when the bench was still in the sign-off
+configuration, two corners at a time on a loaded machine: tt, ss_hot and ss_cold on commit
+baf9f60, and ff_cold and ff_hot on commit 78337a3, which adds the retry on a stopped time step
+(2026-12-21, 10:09-11:32 UTC).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
