@@ -391,7 +391,8 @@ def pump_gain(run, level):
         "Cl4 dnb 0 {1f*cfac*wl}", "Cl5 win 0 {1f*cfac*wl}",
         "Xcp up upb dn dnb a vmid_b preset iref_cp vdd 0 cp",
         CONSUMER["iref_dac"]] + BIAS_LINES + [
-        ".options method=trap reltol=1e-4", f".tran 1p {tstop:.4e} 0 1p",
+        # rshunt: at ff_cold the operating point with both PFD inputs low fails at fb without it
+        ".options method=trap reltol=1e-4 rshunt=1e10", f".tran 1p {tstop:.4e} 0 1p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata pump_gain.txt v(ref) v(fb) i(Va)", ".endc", ".end"]
     run.spice("pump_gain", lines, outputs=("pump_gain.txt",))
