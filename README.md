@@ -74,11 +74,14 @@ and 4615791 the peak error is 0.67 % at tt (0.63 % with wire loads x2), 7.85 % a
 1.04 % at ff_cold, and the settling error 12.1 % at tt (12.5 %), 38.7 % at ss_hot and 6.67 % at
 ff_cold.
 
-Not met, and on `signoff/pending` with the reason: the step comparison's settling at ss_hot and
-the CDAC's zero code (r12) at every corner; the step rows stay open because their bench is
-outside the whole run. The fractional loop with wire loads x2 (a reported row) stops at 47 ns
-and gives no figure. Not built yet: the duty bench, the sampler's threshold trim, the OpenROAD
-flow of the logic, three of the four planted faults and the datasheet. The lock transient at tt
+Not met, and on `signoff/pending` with the reason: the step comparison's settling at ss_hot,
+the CDAC's zero code (r12) at every corner, and the share of the CDAC's bow in the jitter
+(r18_dac_inl_jitter, 1.6-2.5 ps against 1 ps: the model now takes the DAC's measured curve,
+the DAC itself is not linear yet). The step rows and the band-search race (r16_race_errors,
+met at every corner in its own runs) stay open because their benches run outside the whole
+run, for its time. The fractional loop with wire loads x2 (a reported row) stops at a reference
+source edge and gives no figure. Not built yet: the duty bench, the sampler's threshold trim,
+the OpenROAD flow of the logic, two of the four planted faults and the datasheet. The lock transient at tt
 (integer and fractional, the CDAC on and off): `doc/plots/lock.png` (benches/plot_lock.py from
 the loop and frac runs of the whole run of commit 84b3f68). The ring's bands at tt:
 `doc/plots/tuning_tt.png` (benches/plot_tuning.py).
