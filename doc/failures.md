@@ -758,3 +758,15 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   moves the static phase offset by about 12 ps, and the sampler trim in the same run ended at
   -32, its rail. Fix: the end of each comparison adds the rest of the measured charge, so a
   comparison at zero offset carries exactly cp_q0 (`test_static_offset_from_the_pump_charge`).
+
+## Pulsed pump deck at ff_cold
+
+- **Operating point.** The fit's pulsed pump deck (the PFD driving the pump with short
+  comparisons, node A held) stopped at ff_cold with "Transient op failed, timestep too small",
+  naming fb, in the whole run of commit 65392b8, so the model bench gave no figure there. Both
+  PFD inputs are low at the operating point and the PFD's keepers leave it without a unique
+  solution at that corner. Fix: the deck carries `rshunt=1e10`, as the CDAC decks do. Its
+  30 pA at node A is a constant current, which the charge integration removes with the quiet
+  current before each comparison. The model bench then ran through at ff_cold (signoff sim of
+  commit c72ca74) with every model row met but r18_dac_inl_jitter.
+
