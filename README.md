@@ -76,7 +76,7 @@ ff_cold.
 
 Not met, and on `signoff/pending` with the reason: the step comparison's settling at ss_hot,
 the CDAC's zero code (r12) at every corner, and the share of the CDAC's bow in the jitter
-(r18_dac_inl_jitter, 1.6-2.5 ps against 1 ps: the model now takes the DAC's measured curve,
+(r18_dac_inl_jitter, 1.4-2.5 ps against 1 ps: the model now takes the DAC's measured curve,
 the DAC itself is not linear yet). The step rows and the band-search race (r16_race_errors,
 met at every corner in its own runs) stay open because their benches run outside the whole
 run, for its time. The fractional loop with wire loads x2 (a reported row) stops at a reference
