@@ -36,36 +36,38 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 ## Results
 
-The figures below come from the whole `signoff run` of commit b882753 (`.ci/run` in a clean
-clone with an empty HOME, 2026-12-21 from 05:00 UTC, verdict SIGNOFF OPEN after 64 minutes,
-planted fault caught). Each cell is the value nearest the limit at that corner, with wire loads
-doubled in brackets (those rows are reported, not gated). The table is made by
-benches/summary.py from that run's folder, and every figure is listed with its run in
-doc/results.md. The bandwidth to ssc rows come from the phase-domain model fitted at the corner
-(model bench), the others from transistor schematics.
+The figures below come from the whole `signoff run` of commit 65392b8 (`.ci/run` in a clean
+clone with an empty HOME, 2026-12-21 from 12:13 UTC), read at 14:21 UTC while it still ran, and
+from the model bench at ff_cold in `signoff sim` of commit c72ca74, which fixed the pulsed pump
+deck whose operating point had failed at ff_cold in that run. Each cell is the value nearest
+the limit at that corner, with wire loads doubled in brackets (those rows are reported, not
+gated). A blank bracket or row had not finished when the run was read: the frac, samp_timing
+and cdac_charge runs, the doubled-wire loop runs and part of the doubled-wire model runs. Their
+circuits are those of the whole run of b882753, which gave frac_lock 15.7 ppm, r11_samp_ns
+1.01 ns or more, r11_samp_clear 0 ps and r12_zero_lsb 1.22-1.68 LSB. The table is made by
+benches/summary.py from the run folders, and every figure is listed with its run in
+doc/results.md. The bandwidth to ssc rows and r18 come from the phase-domain model fitted at
+the corner (model bench), the others from transistor schematics.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | range_low | <= 2.5 GHz | 1.212 (1.21) | 0.7225 (0.7212) | 0.7839 (0.7824) | 2.153 (2.149) | 1.953 (1.95) |
 | range_high | >= 3.3 GHz | 6.468 (6.375) | 3.879 (3.82) | 4.521 (4.451) | 10.82 (10.67) | 9.238 (9.121) |
 | band_overlap | >= 20 % | 49.63 (50.87) | 34.61 (36.21) | 51.66 (52.88) | 55.75 (56.69) | 44.04 (45.35) |
-| bandwidth | 2.5 to 10 MHz | 2.985..6.959 (2.966..6.902) | 6.239..6.511 (6.153..6.451) | 3.383..6.971 (3.412..7.017) | 2.574..6.866 (2.574..6.848) | 2.998..7.352 (3.012..7.32) |
-| peaking | <= 2 dB | 1.299 (1.307) | 1.496 (1.472) | 1.219 (1.216) | 1.703 (1.706) | 1.328 (1.326) |
-| jitter | <= 5 ps | 1.547 (1.552) | 2.311 (2.084) | 1.534 (1.883) | 1.161 (1.139) | 1.892 (1.892) |
-| jitter_stretch | <= 4 ps | 1.547 | 2.311 | 1.534 | 1.161 | 1.892 |
-| cold_start | <= 5 us | 3.864 (3.904) | 4.264 (4.2) | 3.824 (3.968) | 3.56 (3.568) | 3.544 (3.568) |
-| ssc_deviation | 0 to 5000 ppm | 214.9..4685 (214.4..4683) | 220.5..4681 (211.5..4684) | 212..4686 (215.4..4687) | 211.8..4688 (211.9..4688) | 212.5..4689 (220.2..4680) |
-| ssc_peak_reduction | >= 12 dB | 17.67 (17.67) | 17.63 (17.65) | 17.67 (17.67) | 17.65 (17.65) | 17.67 (17.64) |
-| lock | <= 100 ppm | 10.04 (12.92) | 15.34 (34.55) | 37.68 (84.26) | 9.245 (1.047) | 15.22 (17.16) |
-| ref_spur | <= -35 dBc | -85.69 (-84.74) | -87.94 (-98.59) | -84.87 (-84.81) | -80.31 (-77.42) | -93.51 (-98.12) |
-| power | <= 40 mW | 2.956 (2.988) |  |  |  |  |
-| frac_lock | <= 100 ppm | 15.74 |  |  |  |  |
+| bandwidth | 2.5 to 10 MHz | 4.255..5.57 (3.866..5.144) | 5.059..5.809 | 3.544..6.503 | 4.078..6.241 | 3.483..5.433 (3.519..5.192) |
+| peaking | <= 2 dB | 1.049 (1.112) | 1.185 | 1.185 | 1.244 | 1.21 (1.204) |
+| jitter | <= 5 ps | 2.293 (2.259) | 3.297 | 1.917 | 1.791 | 3.266 (3.166) |
+| jitter_stretch | <= 4 ps | 2.293 | 3.297 | 1.917 | 1.791 | 3.266 |
+| cold_start | <= 5 us | 3.864 (3.864) | 4.28 | 3.824 | 3.584 | 3.6 (3.584) |
+| ssc_deviation | 0 to 5000 ppm | 213.6..4683 (213.9..4685) | 215.7..4704 | 216.7..4687 | 205.1..4696 | 211.1..4697 (204.5..4710) |
+| ssc_peak_reduction | >= 12 dB | 17.64 (17.62) | 17.8 | 17.66 | 17.63 | 17.63 (17.72) |
+| lock | <= 100 ppm | 10.04 | 15.34 | 37.68 | 9.245 | 15.22 |
+| ref_spur | <= -35 dBc | -85.69 | -87.94 | -84.87 | -80.31 | -93.51 |
+| power | <= 40 mW | 2.956 |  |  |  |  |
 | logic | <= 0 | 0 |  |  |  |  |
 | mash_bit_exact | <= 0 | 0 |  |  |  |  |
 | r1_polarity | >= 0.5 MHz | 5.794 |  |  |  |  |
-| r11_samp_ns | >= 0.5 ns | 1.582 (1.596) | 2.3 (2.316) | 1.516 (1.53) | 1.014 (1.022) | 1.556 (1.566) |
-| r11_samp_clear | <= 0 ps | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
-| r12_zero_lsb | <= 1 LSB | 1.309 | 1.682 | 1.217 | 1.672 | 1.428 |
+| r18_dac_inl_jitter | <= 1 ps | 1.755 | 2.439 | 1.58 | 1.437 | 2.486 |
 
 The step comparison (rows step_peak and step_settle) runs outside the whole sign-off
 (`signoff sim benches/step.toml step --corner CORNER`, doc/model.md), because its two
@@ -111,21 +113,24 @@ answer the design review (doc/design_review.rst).
 ## Simulation time (design review R10)
 
 The closed loop has 353 transistors. Minutes of each run in the whole `signoff run` of commit
-b882753 (wall time on 8 cores, from its run folders' file times by benches/runtimes.py; wire
-loads x1 / x2):
+65392b8 up to 14:21 UTC (wall time on 8 cores of 2.0 GHz, from its run folders' file times by
+benches/runtimes.py; wire loads x1 / x2). The doubled-wire loop runs and the race runs were
+still going then, so their minutes are the time so far; the race bench now runs outside the
+whole run (benches/race.toml).
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cdac_charge | 1 | 1 | 1 | 1 | 2 |
-| frac | 28 / 3 |  |  |  |  |
-| logic | 4 |  |  |  |  |
-| loop | 22 / 13 | 21 / 12 | 19 / 12 | 34 / 22 | 25 / 18 |
-| model | 12 / 8 | 12 / 8 | 12 / 8 | 19 / 8 | 13 / 8 |
-| osc | 6 / 5 | 6 / 4 | 6 / 4 | 17 / 4 | 6 / 4 |
-| polarity | 1 |  |  |  |  |
-| samp_timing | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 |
+| frac | 90 / 9 |  |  |  |  |
+| logic | 10 |  |  |  |  |
+| loop | 46 / 28 | 44 / 28 | 47 / 28 | 91 / 26 | 63 / 24 |
+| model | 26 / 29 | 26 / 27 | 28 / 27 | 34 / 23 | 30 / 30 |
+| osc | 10 / 11 | 10 / 12 | 10 / 11 | 29 / 13 | 11 / 11 |
+| polarity | 3 |  |  |  |  |
+| race | 4 | 1 |  |  |  |
 
-The integer loop run is 0.6 us. The signoff command starts every doubled-wire-load run after the
-x1 runs, so the ff_cold loop runs end the whole run. Each closed-loop run starts near lock (band
+The integer loop run is 0.6 us. Every run here took about twice its minutes in the whole run of
+b882753 (loop at tt 46 against 22, osc 10 against 6), and the ff_cold loop run 91 against 34,
+so on these cores the whole run exceeds its 100 minutes and comes near CI's 120; the ten
+closed-loop runs are most of it. Each closed-loop run starts near lock (band
 and vtune from the ring's measured curve, refined near the estimate), because a 0.6 us run
 already costs 20-35 minutes of one core.
