@@ -367,20 +367,26 @@ def span_integral(t, y, t0, t1):
     return float(np.trapezoid(yy, tt))
 
 
+def offset_trains(vdd, t0, period, offsets, tr=20e-12):
+    """PWL points of the reference and of fb's inverter input, one comparison a period, fb's
+    rising edge `offset` after the reference's; and the end of the last period."""
+    ref, fbi = [(0.0, 0.0)], [(0.0, vdd)]
+    for k, o in enumerate(offsets):
+        t = t0 + k * period
+        ref += [(t, 0.0), (t + tr, vdd), (t + period / 2, vdd), (t + period / 2 + tr, 0.0)]
+        tf = t + o - 15.7e-12          # fb inverter delay, as in pfd_deadzone
+        fbi += [(tf, vdd), (tf + tr, 0.0), (tf + period / 2, 0.0), (tf + period / 2 + tr, vdd)]
+    return ref, fbi, t0 + len(offsets) * period
+
+
 def pump_gain(run, level):
     """The PFD driving the pump with short comparisons of either sign, node A held at `level`.
     Returns the charge gains (cp_gain_up, cp_gain_dn), the offset either side up to which
     they were measured (cp_gain_span), the fitted charge at zero offset (cp_q0) and the record:
     offsets, charges and the rms residual."""
-    vdd, tr, period = run.vdd, 20e-12, PULSE_PERIOD
+    vdd, period = run.vdd, PULSE_PERIOD
     offsets = [0.0] * PULSE_WARMUP + [o * 1e-12 for o in PULSE_OFFSETS]
-    ref, fbi = [(0.0, 0.0)], [(0.0, vdd)]
-    for k, o in enumerate(offsets):
-        t = PULSE_T0 + k * period
-        ref += [(t, 0.0), (t + tr, vdd), (t + period / 2, vdd), (t + period / 2 + tr, 0.0)]
-        tf = t + o - 15.7e-12          # fb inverter delay, as in pfd_deadzone
-        fbi += [(tf, vdd), (tf + tr, 0.0), (tf + period / 2, 0.0), (tf + period / 2 + tr, vdd)]
-    tstop = PULSE_T0 + len(offsets) * period
+    ref, fbi, tstop = offset_trains(vdd, PULSE_T0, period, offsets)
     lines = run.head("pump charge against short fb - ref, node A held") + [
         "Vdd vdd 0 {vdd}", f"Va a 0 {level:.6f}", "Vpre preset 0 0",
         f"Vref ref 0 {pwl(ref)}", f"Vfbi fbi 0 {pwl(fbi)}",
@@ -603,15 +609,8 @@ def sampler_pass(run, name, offsets):
 
 
 def sampler_run(run, name, offsets, step):
-    vdd, tr, period = run.vdd, 20e-12, 2e-9
-    t0 = 1e-9
-    ref, fbi = [(0.0, 0.0)], [(0.0, vdd)]
-    for k, o in enumerate(offsets):
-        t = t0 + k * period
-        ref += [(t, 0.0), (t + tr, vdd), (t + period / 2, vdd), (t + period / 2 + tr, 0.0)]
-        tf = t + o - 15.7e-12          # fb inverter delay, as in pfd_deadzone
-        fbi += [(tf, vdd), (tf + tr, 0.0), (tf + period / 2, 0.0), (tf + period / 2 + tr, vdd)]
-    tstop = t0 + len(offsets) * period
+    vdd, period, t0 = run.vdd, 2e-9, 1e-9
+    ref, fbi, tstop = offset_trains(vdd, t0, period, offsets)
     lines = run.head("sampler decision against fb - ref") + [
         "Vdd vdd 0 {vdd}",
         f"Vref ref 0 {pwl(ref)}", f"Vfbi fbi 0 {pwl(fbi)}",
