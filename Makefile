@@ -49,7 +49,10 @@ sim-%: netlist
 	if grep -q -E "not measured|exited with|^[Ee]rror|ERROR" build/sim_$*.txt; then \
 	  touch build/sim_$*.failed; echo "$*: the bench could not run" >&2; exit 1; fi
 
-test: netlist pytest rtl signoff
+# pytest and the RTL benches run beside the whole sign-off (about ten minutes of one core next
+# to signoff's eight workers), every one to its end (-k); any failure fails the target.
+test: netlist
+	$(MAKE) --no-print-directory -k -j3 --output-sync=line pytest rtl signoff
 
 pytest:
 	python3 -m pytest -q tests

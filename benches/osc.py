@@ -37,7 +37,7 @@ def main():
     points = [(b, v) for b in range(NBANDS) for v in vts]
     t0 = time.time()
     res = ringcurve.measure_points(header, netlist, workdir, points, load=LOAD, vdd=vdd,
-                                   name="osc", details=True)
+                                   name="osc", details=True, retry_points=True)
     elapsed = time.time() - t0
 
     bands = []

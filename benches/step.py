@@ -200,7 +200,7 @@ def main():
     c = Corner()
     start = time.time()
 
-    band, vt, _, _ = closedloop.pick(c, 24 * closedloop.F_REF, refine=True)
+    band, vt, *_ = closedloop.pick(c, 24 * closedloop.F_REF, refine=True)
     emit("band", band)
     emit("vtune_pred_v", vt)
 

@@ -106,9 +106,14 @@ built yet are on ``signoff/pending`` under the key given here.
    * - R10
      - Twelve closed-loop runs of 3.5 us on about 550 devices would take 1-3 h each.
      - high
-     - Near-lock starts, lean blocks (296 devices in the loop), a measured speed and each
-       bench's ``minutes`` set from it.
-     - ``make speed`` (benches/speed.py); the CI time of the last whole run (README).
+     - Near-lock starts, lean blocks (353 devices in the loop), a measured speed and each
+       bench's ``minutes`` set from it. On the 2.0 GHz cores a 0.7 us transistor loop run is
+       projected at 38.5 minutes at tt, over the 30 minutes at which the specification lets
+       its two-run form stand in, so ``loop`` and ``frac`` take that form: a settling run with
+       the ring and dividers behavioural and fitted to the ring's points at the corner, and ten
+       reference cycles of the whole transistor loop (doc/benches.md).
+     - ``make speed`` (benches/speed.py); rows ``tr_count`` and ``tr_sign``; the CI time of
+       the last whole run (README).
    * - R11
      - The sample switch hung on a ratioed gate inside the CDAC. At ss_cold it never fired
        and the loop ran open (9086 ppm); with doubled wires at tt fb drifted 37 ps a cycle.
@@ -218,11 +223,13 @@ built yet are on ``signoff/pending`` under the key given here.
      - The integer loop starts in lock, so the lock rows show holding, and the step comparison
        runs outside the whole sign-off.
      - medium
-     - Not fixed in this revision. A loop run that settles a 100 ps reference step and a step
-       bench that replays it in the model were built on branch ``wt-step`` but not taken in:
-       the 1.0-1.1 us runs would take the whole run to an estimated 100-110 minutes, and their
-       runs have no figures yet (``signoff/pending``, ``step_in_loop``).
-     - Rows ``step_peak`` and ``step_settle`` (benches/step.toml, outside the whole run).
+     - In part. Each ``loop`` and ``frac`` bench run now has a real phase error: its ten
+       transistor cycles start with the reference 100 ps late and must correct it with the
+       right sign. The settling run starts aligned: with the step at its start the loop was
+       still settling through the judged window, and a run that settles it and a model replay
+       of it do not fit the whole run's time (``signoff/pending``, ``step_in_loop``).
+     - Rows ``tr_sign`` and ``frac_tr_sign`` (every loop run); rows ``step_peak`` and
+       ``step_settle`` (benches/step.toml, outside the whole run).
    * - R20, smaller
      - The retimer edge is chosen at band 16 and vmid, below the frequencies that
        ``retime_margin`` covered; ``make`` rewrote the committed results with tt figures.

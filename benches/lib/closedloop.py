@@ -17,6 +17,7 @@ from bench import Corner, run_ngspice, emit, BenchError, ROOT
 import loopdeck
 import measure
 import ringcurve
+import settle
 
 F_REF = loopdeck.F_REF
 T_REF = loopdeck.T_REF
@@ -34,6 +35,18 @@ FIRST_EDGE_PERIODS = 15.85         # ring periods from the reset source's fall t
                                    # 15.94 periods after it, less the 29 ps of the reference
                                    # driver (the loop bench at tt: first fb - ref +1.5 ps)
 WINDOW = 0.5e-6                    # judged window at the end of the run
+# The two-run form (settle.py): a transistor loop run takes 33 minutes for 0.6 us at tt on these
+# cores alone (speed bench: 13.1 ms a time point) and 70 to 90 at ff_cold in a whole run.
+STEP = 100e-12                     # the transistor run's reference edges late against fb
+SETTLE_REF0 = 4e-9                 # first reference edge of the settling run
+# Settling run: 0.1 us from the near-lock start, then the judged window. With the 100 ps step
+# at its start the loop was still settling through the window (doc/failures.md), and a run
+# long enough to settle it would not fit the whole run's time.
+T_SETTLE = 0.6e-6
+# frac: 0.5 us before the window, as the whole transistor run had; at 0.6 us its lock_ppm was
+# near 90 (signoff sim at tt), the loop still pulling in through the window
+T_SETTLE_FRAC = 1.0e-6
+TR_CYCLES = 10                     # reference cycles of the transistor run
 # Integer-mode run length. The near-lock start leaves 0.1 us for settling before the judged
 # window; cut from 0.7 us to keep the whole sign-off inside its time (doc/failures.md).
 T_LOOP = 0.6e-6
@@ -48,7 +61,7 @@ MAXSTEP_FF = "3p"
 KICK = ["Ikickp 0 xloop.ringp PWL(0 0 5p 1m 15p 1m 20p 0)",
         "Ikickn xloop.ringn 0 PWL(0 0 5p 1m 15p 1m 20p 0)"]
 GUARD_FLOOR = 3e-3                 # sample guard: least node A - vtune distance allowed
-T_OFF = 0.45e-6                    # the CDAC-off companion run of frac: ripple and swing only
+T_OFF = 0.4e-6                     # frac's CDAC-off companion settling run: ripple and swing
 
 
 def pick(c, f_target, refine=False):
@@ -62,13 +75,16 @@ def pick(c, f_target, refine=False):
     lo, hi = 0.15, c.vdd - 0.20
     work = c.dir / "ring"
     coarse_bands = list(range(0, 32, 4)) + [31]
+    # retry_points: a point that stops on a time step (the fast bands at ff_cold) is run again
+    # alone at the halved step, not the whole deck
     coarse = ringcurve.curve(c.header, c.netlist, str(work), coarse_bands, [vmid],
-                             name="bands")
+                             name="bands", retry_points=True)
     fc = np.array([coarse[b][1][0] for b in coarse_bands])
     # log-frequency against code, interpolated to every code (fc falls with the code)
     est = np.interp(np.arange(32), coarse_bands, np.log(fc))
     near = sorted(np.argsort(abs(est - np.log(f_target)))[:3].tolist())
-    fine = ringcurve.curve(c.header, c.netlist, str(work), near, [lo, vmid, hi], name="fine")
+    fine = ringcurve.curve(c.header, c.netlist, str(work), near, [lo, vmid, hi], name="fine",
+                           retry_points=True)
     band, vt = ringcurve.pick_band(fine, f_target, vmid)
     vts, fs = fine[band]
     kvco = (fs[-1] - fs[0]) / (vts[-1] - vts[0])
@@ -83,9 +99,9 @@ def pick(c, f_target, refine=False):
         return band, vt, kvco, fine
     near_pts = [max(lo, vt - 0.015), min(hi, vt + 0.015)]
     local = ringcurve.curve(c.header, c.netlist, str(work), [band], near_pts, name="local",
-                            tstop=24e-9, tsettle=12e-9)
+                            tstop=24e-9, tsettle=12e-9, retry_points=True)
     vt = ringcurve.pick_band(local, f_target, vmid)[1]
-    return band, vt, kvco, fine
+    return band, vt, kvco, fine, local
 
 
 def build_cosim(c, n_int, frac):
@@ -130,14 +146,14 @@ def build_cosim(c, n_int, frac):
 
 
 def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=None,
-            ref_source=None):
+            ref_source=None, ref_delay=0.0):
     """Write one closed-loop deck; returns what finish() needs."""
     if maxstep is None:
         maxstep = MAXSTEP_FF if c.name == "ff_hot" else MAXSTEP
     ratio = N_INT_WORD + FRAC_WORD / 2 ** 24 if ratio_p is None else 16 + ratio_p
     f_target = ratio * F_REF
     # first reference edge where the divider's first edge is due after the reset falls
-    t_ref0 = T_RST + FIRST_EDGE_PERIODS / f_target
+    t_ref0 = T_RST + FIRST_EDGE_PERIODS / f_target + ref_delay
     # The tap is held at 0 for the operating point only: a TSPC divider on a mid-level
     # AC-coupled tap has no DC solution at the cold corners. The ring starts from its own
     # operating point, pushed apart by a 20 ps current kick as in the ring bench.
@@ -150,6 +166,7 @@ def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=Non
           "xloop.xpfd.xd": 0.0, "xloop.xpfd.yd": c.vdd}
     extra = list(extra) + KICK
     save = ["v(outp)", "v(outn)", "i(Vdd)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
+    save += [f"v(p{k})" for k in range(4)]
     text = loopdeck.deck(c, name, band=band, p=ratio_p, d=d, g=G_WORD, sel=sel,
                          t_stop=t_stop, t_rst=T_RST, t_ref0=t_ref0, ic=ic, save=save,
                          out=f"{name}.dat", extra=extra, maxstep=maxstep,
@@ -276,49 +293,210 @@ def save_trace(c, w, name):
                header="t_ref_s,fb_minus_ref_s,vtune_v", comments="")
 
 
+def settle_figures(c, w, f_target, nmod=None, window=WINDOW, name="settle"):
+    """Figures of the settling run: the output is the behavioural block's phase (settle.py)."""
+    t = w["time"]
+    t_end = t[-1]
+    sample_guard(c, w, t_end - window, t_end, name)
+    phase = settle.output_phase(w, nmod)
+    edges = settle.output_edges(t, phase)
+    out = {}
+    out["lock_ppm"] = measure.lock_ppm(edges, f_target, t_end - window, t_end)
+    t0 = t_end - SPUR_PERIODS * T_REF
+    f0 = measure.mean_frequency(edges, t0, t_end, f_expected=f_target)
+    tu, vu = settle.output_wave(t, phase, t0, t_end)
+    out["ref_spur_dbc"] = measure.spur_dbc(tu, vu, f0, F_REF, t0, t_end)
+    out["ref_spur_floor_dbc"] = measure.spur_floor_dbc(tu, vu, f0, F_REF, t0, t_end)
+    out["vtune_ripple_mv"] = 1e3 * measure.ripple_pp(t, w["v(xloop.vtune)"], t0, t_end)
+    out["node_a_swing_mv"] = 1e3 * measure.in_cycle_swing(t, w["v(xloop.a)"], T_REF, t0, t_end)
+    out["vtune_final_v"] = float(np.mean(w["v(xloop.vtune)"][t >= t0]))
+    fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
+    rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
+    rf = rf[rf >= t_end - window]
+    if len(rf) < window * F_REF - 2 or len(fb) < 2:
+        raise BenchError(f"{name}: {len(rf)} reference and {len(fb)} fb edges in the window")
+    e = np.array([fb[np.argmin(abs(fb - r))] - r for r in rf])
+    out["fb_offset_ps"] = 1e12 * float(np.mean(e))
+    out["fb_offset_pp_ps"] = 1e12 * float(np.ptp(e))
+    # the fb - ref offset's drift over the judged window, from a line through e[n]
+    out["lock_drift_ps"] = 1e12 * float(np.polyfit(rf - rf[0], e, 1)[0]) * (rf[-1] - rf[0])
+    out["ref_edge_ps"], out["ref_duty_pct"] = reference_shape(c, w, t_end - window, t_end)
+    return out
+
+
+def cycle_figures(c, w, ratio, f_target, kvco, t_ref0, name="cycles"):
+    """The transistor run's ten reference cycles: counts and the sign of the correction.
+
+    ratio: the division count (int), or None to take each division's count from the
+    modulator's word at the divider's pins (16 + p held at the fb edge that starts the
+    division, the chain's one-division latch). The fb - ref offsets are taken less the part
+    that the counts themselves move (each division's count minus the mean ratio, in output
+    periods), so in fractional mode the correction is read as in integer mode."""
+    t = w["time"]
+    vdd = c.vdd
+    rf = measure.crossings(t, w["v(ref)"], vdd / 2)
+    rf = rf[rf >= t_ref0 - T_REF / 4]
+    fb = measure.crossings(t, w["v(fb)"], vdd / 2)
+    out_edges = measure.crossings(t, w["v(outp)"] - w["v(outn)"], 0.0)
+    if len(rf) < TR_CYCLES:
+        raise BenchError(f"{name}: {len(rf)} reference edges, {TR_CYCLES} expected")
+    rf = rf[:TR_CYCLES]
+    errors, pairs = 0, []
+    for r in rf:
+        near = fb[(fb >= r - T_REF / 2) & (fb < r + T_REF / 2)]
+        if len(near) != 1:
+            errors += 1
+            continue
+        pairs.append((r, near[0]))
+    if len(pairs) < 2:
+        raise BenchError(f"{name}: fewer than two reference cycles with one fb edge")
+    mean_ratio = f_target / F_REF
+    drift, e, n = 0.0, [], 0
+    for k, (r, f_edge) in enumerate(pairs):
+        if k:
+            f_a = pairs[k - 1][1]
+            if ratio is None:
+                p = sum(int(np.interp(f_a - 1e-12, t, w[f"v(p{b})"]) > vdd / 2) << b
+                        for b in range(4))
+                expect = 16 + p
+            else:
+                expect = ratio
+            count = int(np.sum((out_edges >= f_a) & (out_edges < f_edge)))
+            if count != expect:
+                errors += 1
+            n += 1
+            drift += (count - mean_ratio) / f_target
+        e.append(f_edge - r - drift)
+    if n < TR_CYCLES - 1:
+        errors += TR_CYCLES - 1 - n
+    vt = w["v(xloop.vtune)"]
+    dv = float(np.interp(rf[-1], t, vt) - np.interp(rf[0], t, vt))
+    correction = e[-1] - e[0]
+    out = {"tr_count_errors": errors,
+           "tr_offset_first_ps": 1e12 * e[0], "tr_offset_last_ps": 1e12 * e[-1],
+           "tr_correction_ps": 1e12 * correction, "tr_vtune_move_mv": 1e3 * dv,
+           # the reference is late, so fb must fall back to it: the offset rises and the ring
+           # slows (vtune moves against the sign of the ring's gain)
+           "tr_wrong_sign": int(not (correction > 0 and dv * kvco < 0))}
+    out["power_mw"] = 1e3 * measure.mean_power(t, w["i(Vdd)"], vdd, rf[1], rf[-1])
+    return out
+
+
+def read_settle(c, name, t_stop, log):
+    for bad in ("Unable to open input file", "mismatched XSPICE"):
+        if bad in log:
+            raise BenchError(f"{name}: co-simulation did not load ({bad})")
+    w = measure.read_table(c.dir / f"{name}.dat")
+    if w["time"][-1] < t_stop * 0.999:
+        raise BenchError(f"{name}: transient ended at {w['time'][-1]:.4e} s of {t_stop:.4e} s")
+    return w
+
+
+def nmod_latch(vdd):
+    """Divider modulus for the settling run in fractional mode: 16 + p, p latched from the
+    divider's pins at each fb rising edge (the value the chain latched one division earlier),
+    starting at the RTL's reset word 8."""
+    lines = ["alat_in [p0 p1 p2 p3 fb zero_a] [pd0 pd1 pd2 pd3 fbd zero_d] lat_a2d",
+             "Vzero zero_a 0 0"]
+    for k in range(4):
+        model = "lat_ff1" if k == 3 else "lat_ff0"
+        lines.append(f"alat{k} pd{k} fbd zero_d zero_d q{k} qn{k} {model}")
+    lines += [
+        "alat_out [q0 q1 q2 q3] [qa0 qa1 qa2 qa3] lat_d2a",
+        "Bnmod nmod 0 V=16+v(qa0)+2*v(qa1)+4*v(qa2)+8*v(qa3)",
+        f".model lat_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p "
+        "fall_delay=1p",
+        ".model lat_ff0 d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p "
+        "fall_delay=1p ic=0",
+        ".model lat_ff1 d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p "
+        "fall_delay=1p ic=1",
+        ".model lat_d2a dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p",
+    ]
+    return lines
+
+
 def run(mode):
+    """The two-run form: the settling run (behavioural ring and dividers, settle.py) and ten
+    reference cycles of the whole transistor loop, side by side."""
     c = Corner()
-    if mode == "integer":
-        f_target = 24 * F_REF
-        band, vt, kvco, _ = pick(c, f_target, refine=True)
-        emit("band", band)
-        emit("vtune_pred_v", vt)
-        emit("kvco_mhz_per_v", kvco / 1e6)
-        w, ft = one_run(c, "loop", band=band, vt0=vt, ratio_p=8, d=32, extra=(),
-                        t_stop=T_LOOP)
-        save_trace(c, w, "loop")
-        for k, v in figures(c, w, ft, name="loop").items():
-            emit(k, v)
-    elif mode == "frac":
-        f_target = (N_INT_WORD + FRAC_WORD / 2 ** 24) * F_REF
-        band, vt, kvco, _ = pick(c, f_target, refine=True)
-        emit("band", band)
-        emit("vtune_pred_v", vt)
-        sub = build_cosim(c, N_INT_WORD, FRAC_WORD)
-        rst_rtl = f"Vrstr rst_rtl 0 PWL(0 {c.vdd} {T_RST_RTL:.4e} {c.vdd} {T_RST_RTL + 20e-12:.4e} 0)"
-        xfrac = [sub, rst_rtl,
-                 "xfrac fb ref rst_rtl p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 vdrv frac_cosim"]
-        # CDAC off: the RTL's code outputs go to dummy nodes, the CDAC sits at code 32
-        xoff = [sub, rst_rtl,
-                "xfrac fb ref rst_rtl p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 vdrv frac_cosim"]
-        for k in range(6):
-            xoff += loopdeck.static(f"d{k}", ((32 >> k) & 1) * c.vdd)
-            xoff.append(f"Cx{k} dx{k} 0 {{20f*cfac*wl}}")
-        jobs = [prepare(c, "frac", band=band, vt0=vt, ratio_p=None, d=None, extra=xfrac,
-                        t_stop=1.0e-6),
-                prepare(c, "frac_off", band=band, vt0=vt, ratio_p=None, d=None, extra=xoff,
-                        t_stop=T_OFF)]
-        (w, ft), (w2, ft2) = two_runs(c, jobs)
-        save_trace(c, w, "frac")
-        save_trace(c, w2, "frac_off")
-        f = figures(c, w, ft, name="frac")
-        emit("lock_ppm", f["lock_ppm"])
-        for k in ("ref_spur_dbc", "ref_spur_floor_dbc", "vtune_ripple_mv", "node_a_swing_mv",
-                  "fb_offset_ps", "fb_offset_pp_ps", "vtune_final_v"):
-            emit(k, f[k])
-        f2 = figures(c, w2, ft2, prefix="cdac_off_", window=T_OFF - 0.05e-6, name="frac_off")
-        for k in ("cdac_off_lock_ppm", "cdac_off_vtune_ripple_mv", "cdac_off_node_a_swing_mv",
-                  "cdac_off_fb_offset_pp_ps"):
-            emit(k, f2[k])
-    else:
+    frac = mode == "frac"
+    if mode not in ("integer", "frac"):
         raise BenchError(f"unknown mode {mode}")
+    ratio = N_INT_WORD + FRAC_WORD / 2 ** 24 if frac else 24
+    f_target = ratio * F_REF
+    band, vt, kvco, fine, local = pick(c, f_target, refine=True)
+    fit = settle.curve_fit(fine[band], local[band], vt)
+    emit("band", band)
+    emit("vtune_pred_v", vt)
+    emit("kvco_mhz_per_v", kvco / 1e6)
+    emit("kvco_local_mhz_per_v", fit[1] / 1e6)
+
+    # settling run: fb's first edge on the first reference edge, vtune at the predicted point
+    t_ref0 = SETTLE_REF0
+    save = ["v(phx)", "v(phy)", "v(nmod)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
+
+    def settle_job(name, extra, t_stop, d, nmod_src):
+        def job():
+            for maxstep in (settle.MAXSTEP, settle.MAXSTEP_RETRY):
+                loopdeck.write(c.dir, f"{name}.sp", settle.deck(
+                    c, name, band=band, vt0=vt, fit=fit, ratio=ratio, p=None if frac else 8,
+                    d=d, g=G_WORD, t_stop=t_stop, t_ref0=t_ref0, t_fb0=t_ref0, save=save,
+                    out=f"{name}.dat", extra=extra, nmod_source=nmod_src, maxstep=maxstep))
+                try:
+                    return run_ngspice(c.dir, f"{name}.sp", outputs=[f"{name}.dat"])
+                except BenchError as exc:
+                    if "timestep too small" not in str(exc).lower() or maxstep != settle.MAXSTEP:
+                        raise
+                    (c.dir / f"{name}.log").rename(c.dir / f"{name}.log.step0")
+        return job
+
+    name_s, name_off = f"{mode}_settle", f"{mode}_settle_cdac_off"
+    if frac:
+        sub = build_cosim(c, N_INT_WORD, FRAC_WORD)
+        t_rel = t_ref0 + 1.5 * T_REF
+        rst_rtl = f"Vrstr rst_rtl 0 PWL(0 {c.vdd} {t_rel:.4e} {c.vdd} {t_rel + 20e-12:.4e} 0)"
+        jobs = {name_s: settle_job(name_s, [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 "
+                                            "d0 d1 d2 d3 d4 d5 vdrv frac_cosim"],
+                                   T_SETTLE_FRAC, None, nmod_latch(c.vdd))}
+        # R7's companion: the modulator still steps the divider, its code outputs go to dummy
+        # nodes and the CDAC sits at code 32
+        off = [sub, rst_rtl,
+               "xfrac fb ref rst_rtl p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 vdrv frac_cosim"]
+        off += [f"Cx{k} dx{k} 0 {{20f*cfac*wl}}" for k in range(6)]
+        jobs[name_off] = settle_job(name_off, off, T_OFF, 32, nmod_latch(c.vdd))
+    else:
+        jobs = {name_s: settle_job(name_s, [], T_SETTLE, 32, None)}
+
+    # ten cycles of the transistor loop, the reference late by the step
+    name_t = f"{mode}_cycles"
+    if frac:
+        sub = build_cosim(c, N_INT_WORD, FRAC_WORD)
+        rst_rtl = (f"Vrstr rst_rtl 0 PWL(0 {c.vdd} {T_RST_RTL:.4e} {c.vdd} "
+                   f"{T_RST_RTL + 20e-12:.4e} 0)")
+        xt = [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 vdrv frac_cosim"]
+    else:
+        xt = []
+    t_ref_tr = T_RST + FIRST_EDGE_PERIODS / f_target + STEP
+    job = prepare(c, name_t, band=band, vt0=vt, ratio_p=None if frac else 8,
+                  d=None if frac else 32, extra=xt,
+                  t_stop=t_ref_tr + (TR_CYCLES - 0.5) * T_REF, ref_delay=STEP)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs) + 1) as ex:
+        futures = {n: ex.submit(j) for n, j in jobs.items()}
+        fut_t = ex.submit(run_ngspice, c.dir, f"{name_t}.sp", outputs=[f"{name_t}.dat"])
+        logs = {n: f.result() for n, f in futures.items()}
+        log_t = fut_t.result()
+
+    w = read_settle(c, name_s, T_SETTLE_FRAC if frac else T_SETTLE, logs[name_s])
+    f = settle_figures(c, w, f_target, nmod=None if frac else ratio, name=name_s)
+    for k, v in f.items():
+        emit(k, v)
+    save_trace(c, w, name_s)
+    wt, _ = finish(c, job, log_t)
+    for k, v in cycle_figures(c, wt, None if frac else ratio, f_target, kvco, t_ref_tr,
+                              name=name_t).items():
+        emit(k, v)
+    if frac:
+        w2 = read_settle(c, name_off, T_OFF, logs[name_off])
+        f2 = settle_figures(c, w2, f_target, window=T_OFF - 0.1e-6, name=name_off)
+        for k in ("lock_ppm", "vtune_ripple_mv", "node_a_swing_mv", "fb_offset_pp_ps"):
+            emit("cdac_off_" + k, f2[k])

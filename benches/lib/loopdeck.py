@@ -1,4 +1,5 @@
 """The closed transistor loop as an ngspice deck, for the loop and frac benches."""
+import math
 import pathlib
 
 from bench import ROOT, BenchError
@@ -45,6 +46,21 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+REF_EDGE = 20e-12                  # the reference's 10-90 % edge (specification)
+
+
+def smooth_reference(vdd, t_ref0):
+    """The reference through the bench driver: a square of 20 ps edges (10-90 %) from its first
+    rising edge at t_ref0, made smooth (tanh of a sine) rather than a PULSE source, whose corners
+    are breakpoints: the fractional deck with doubled wires stopped with "timestep too small" at
+    the start of a PULSE edge (doc/failures.md)."""
+    w = 2 * math.pi * F_REF
+    eps = w * REF_EDGE / 2.197             # tanh(x / eps) goes 10-90 % over +-1.0986 eps
+    return [f"Bref ref_s 0 V={vdd}*0.5*(1+tanh(sin({w:.9e}*(time-{t_ref0:.6e}))/{eps:.5e}))"
+            f"*u(time-{t_ref0 - T_REF / 4:.6e})",
+            "Xdrv_ref ref_s ref vdrv 0 bench_drv"]
+
+
 def logic_sources(vdd, band, p, d, g, sel):
     """Static logic inputs (band, divider, CDAC code and gain, sel) at their levels.
 
@@ -87,8 +103,9 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
         DRIVER,
     ]
     if ref_source is None:
-        ref_source = f"PULSE(0 {vdd} {t_ref0:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})"
-    lines += driven("ref", ref_source)
+        lines += smooth_reference(vdd, t_ref0)
+    else:
+        lines += driven("ref", ref_source)
     lines += driven("rst", f"PWL(0 {vdd} {t_rst:.6e} {vdd} {t_rst + 20e-12:.6e} 0)")
     lines += static("en", vdd) + static("pump_en", vdd) + static("preset", 0)
     lines += static("preset_sel", 0)

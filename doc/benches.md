@@ -17,7 +17,8 @@ The shared code is in `benches/lib`:
 | measure.py | crossings, mean frequency, lock error, spur, ripple and power from waveforms |
 | ringcurve.py | the ring's band curves f(band, vtune) |
 | loopdeck.py | the closed transistor loop as a deck |
-| closedloop.py | the `loop` and `frac` benches on that deck |
+| closedloop.py | the `loop` and `frac` benches: band choice, both runs, their figures |
+| settle.py | the settling run: the loop with behavioural ring and dividers |
 | fit.py | the model's parameters from block measurements (doc/fit.md) |
 
 ## Ring curves
@@ -58,58 +59,74 @@ Tuning range and band overlap. All 32 bands are measured at both ends of the con
 
 The band table goes to `osc_bands.txt` in the run folder.
 
-## The closed transistor loop (loop, frac)
+## The closed loop (loop, frac): the two-run form
 
-The loop deck (benches/lib/loopdeck.py) includes the corner's header, the listed blocks and the
-loop as xschem netlisted it (`build/netlist/sabspread.spice`). It drives the logic's ports the
-way the RTL would after the band search: the band from the ring's curve at the corner, the
-divider bits for the ratio, the CDAC code and gain word 16 (x1), and sel = 1.
+A 0.6 us run of the whole transistor loop takes 33 minutes of one core at tt on this machine
+and 70 to 90 at ff_cold (speed bench; doc/failures.md), so the ten loop runs and the two
+fractional runs do not fit the whole sign-off's time. The specification lets two runs stand in
+where a closed-loop run would take over 30 minutes a corner, and both benches use that form.
+Both runs start from the same band and vtune and run side by side, one ngspice process each.
 
+**Band and start.** Both benches choose the band as the band search does. A coarse pass
+measures every fourth band at vmid, and the three bands nearest the target are then measured at
+both ends and the middle of the window. The band closest to the target at vmid is taken, and
+vtune is predicted from its curve and refined from two more points 15 mV either side of the
+first estimate (each point that stops on a time step is run again alone at half the step).
+
+**The settling run** (benches/lib/settle.py) is the loop netlist as xschem drew it with the
+ring, the CML buffer, the divider chain and the retimer replaced by one behavioural block; the
+PFD, sampler, pump, CDAC, filter switch and bias are the transistor blocks. The block's
+frequency is a quadratic in vtune through the ring's measured points at the corner: the slope
+of the two points 15 mV either side of the lock point and the curvature of the band's three
+points over the window. It integrates a divided phase (a quadrature pair at f(vtune) / nmod)
+and gives fb a 20 ps edge when that phase passes zero, high for one ring period as the
+retimer's pulse is; the output's phase is nmod times the divided phase. In integer mode nmod is
+24; in fractional mode it is 16 + p, with p latched from the divider pins at each fb edge by
+XSPICE flip-flops, as the chain latches the modulator's word one division late. vtune and node
+A start at the predicted vtune, fb's first edge falls on the first reference edge, and the PFD
+is held in reset (pump_en low) until a quarter period before it. The run is 0.6 us; the judged
+window is the last 0.5 us. The largest time step is 4 ps, as in the transistor loop; a run
+that stops on a time step is run again at 2 ps.
+
+**The transistor run** is the whole transistor loop (benches/lib/loopdeck.py) from the same band
+and vtune, with the ring kicked apart and the divider released so that its first edge is due
+100 ps before the first reference edge: the reference is 100 ps late. It runs ten reference
+cycles. The loop deck drives the logic's ports the way the RTL would after the band search:
+the band, the divider bits for the ratio, the CDAC code and gain word 16 (x1), and sel = 1.
 Every logic input reaches the loop through a driver of the bench on its own supply (vdrv), so
-the loop's power is read from vdd alone. The reference and every bit that switches during the
-run pass two kit inverters (`bench_drv`). The static bits come through 5 kOhm from their level,
-about the on-resistance of a 2-fin kit inverter. sel also supplies the retimer's clock inverter,
-so it has the two-inverter driver as well.
+the loop's power is read from vdd alone. The reference and every bit that switches pass two
+kit inverters (`bench_drv`); the static bits come through 5 kOhm from their level, about the
+on-resistance of a 2-fin kit inverter. The reference in both runs is a smooth square with 20 ps
+edges (tanh of a sine), not a PULSE source, whose corners as breakpoints stopped runs on a
+time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17 C at ff_cold).
 
-Both benches choose the band as the band search does. A coarse pass measures every fourth band
-at vmid, and the three bands nearest the target are then measured at both ends and the middle
-of the window. The band closest to the target at vmid is taken, and vtune is predicted from its
-curve and refined from two more points 15 mV either side of the first estimate.
+`loop` runs ratio 24 (p = 8, CDAC at code 32). It prints:
 
-The run starts near lock. vtune and node A start at the predicted vtune, the ring is kicked
-apart, and the divider is released so that its first edge is due at a reference edge. The
-judged window is the last 0.5 us.
+| figure | run | definition |
+|---|---|---|
+| lock_ppm | settling | absolute mean output frequency error over the last 0.5 us against 24 x 125 MHz, from the interpolated crossings of the output's phase (judged) |
+| ref_spur_dbc | settling | larger sideband at +-125 MHz against the carrier of cos(2 pi x output phase) on a 2 ps grid, last 40 reference periods (judged), and the method's floor on the same record |
+| vtune_ripple_mv, node_a_swing_mv, vtune_final_v | settling | vtune ripple, node A's in-cycle swing and mean vtune over the last 40 periods |
+| fb_offset_ps, fb_offset_pp_ps, lock_drift_ps | settling | mean fb - ref offset over the window, its spread, and its drift (a line through the offsets) |
+| ref_edge_ps, ref_duty_pct | settling | 10-90 % rise time and duty of the driven reference at the loop's input |
+| tr_count_errors | transistor | reference cycles without exactly one fb edge, plus divisions whose outp - outn cycles differ from the modulus (judged, row tr_count) |
+| tr_offset_first_ps, tr_offset_last_ps, tr_correction_ps, tr_vtune_move_mv | transistor | fb - ref offset at the first and tenth reference edge, its change, and vtune's move |
+| tr_wrong_sign | transistor | 1 unless the offset rises (fb falls back to the late reference) and vtune moves to slow the ring (judged, row tr_sign) |
+| power_mw | transistor | mean power from vdd of every block from the second to the tenth reference edge (judged at tt) |
+| band, vtune_pred_v, kvco_mhz_per_v, kvco_local_mhz_per_v | both | the band, the predicted start, the band's chord and local slopes |
 
-`loop` runs ratio 24 (p = 8, MASH off, CDAC at code 32) for 0.6 us. It prints:
-
-| figure | definition |
-|---|---|
-| lock_ppm | absolute mean output frequency error over the last 0.5 us against 24 x 125 MHz, from interpolated crossings of outp - outn (judged) |
-| ref_spur_dbc | larger sideband at +-125 MHz against the carrier, outp - outn, last 40 reference periods (judged) |
-| power_mw | mean power from vdd of every block over the last 60 reference periods (judged) |
-| band, vtune_pred_v, vtune_final_v | the chosen band, the predicted start and the settled vtune |
-| vtune_ripple_mv, node_a_swing_mv | vtune ripple and node A's in-cycle swing over the last 40 periods |
-| fb_offset_ps | mean fb - ref edge offset over the judged window |
-| ref_edge_ps, ref_duty_pct | 10-90 % rise time and duty of the driven reference at the loop's input |
-
-`frac` runs ratio 24.1 for 1 us with the RTL modulator and residue (rtl/frac_top.sv) compiled
-by Icarus and run in ngspice through XSPICE d_cosim. The RTL drives the divider bits p[3:0] and
-the CDAC code d[5:0] through bench drivers. Beside it, a second run of 0.45 us holds the CDAC at
-code 32 while the modulator still steps the divider. The first run gives `lock_ppm` (judged,
-against 24.1 x 125 MHz) and, reported for design review R7, the spur, vtune ripple, node-A
-swing, the fb - ref offset and its spread. The second gives the same over its last 0.4 us with
-the prefix `cdac_off_`, to set against the cancelling run.
-
-The largest time step is 4 ps (about 80 a ring period). The ff_hot decks use 3 ps, and the
-ff_cold decks keep 4 ps with a charge tolerance of 1e-17 C, because with ngspice's default they
-stopped with "timestep too small" (doc/failures.md).
+`frac` runs ratio 24.1 with the RTL modulator and residue (rtl/frac_top.sv) compiled by Icarus
+and run in ngspice through XSPICE d_cosim in both runs; the RTL drives p[3:0] and the CDAC code
+d[5:0] through bench drivers. It prints the same figures; its lock_ppm is judged against
+24.1 x 125 MHz, and in the transistor run each division's count is 16 + p as the chain latched
+it, and the offsets are taken less the part that the counts move.
 
 A run in which node A pumps while vtune does not follow fails the bench before any figure is
-printed (the sample guard). While the sample switch is closed node A and vtune share charge
-until they are equal, so in a working loop they meet in every cycle to within the switch's
-residue. The guard takes the least distance between the two in each reference cycle and fails
-on the median over the window when it exceeds both 3 mV and a third of node A's median in-cycle
-swing.
+printed (the sample guard, on the settling run). While the sample switch is closed node A and
+vtune share charge until they are equal, so in a working loop they meet in every cycle to within
+the switch's residue. The guard takes the least distance between the two in each reference
+cycle and fails on the median over the window when it exceeds both 3 mV and a third of node A's
+median in-cycle swing.
 
 `speed` (`make speed`) runs the loop deck at ratio 24 for 100 ns from the same start and times
 it. It prints the wall time, the time points, the time a point, the transistor count and the

@@ -770,3 +770,28 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   current before each comparison. The model bench then ran through at ff_cold (signoff sim of
   commit c72ca74) with every model row met but r18_dac_inl_jitter.
 
+
+## Whole run over CI's time (two-run form)
+
+- **Cause.** The whole `.ci/run` of commit 49c4456 did not finish within CI's 120 minutes. On
+  these cores (2.0 GHz) a time point of the 353-device transistor loop costs 13.1 ms alone (speed
+  bench, `make speed`: 330 s for 100 ns at tt, 25168 points, 88 % of it in device evaluation),
+  so the 0.6 us integer run took 46 minutes at tt and 91 at ff_cold in a whole run, the 1 us
+  fractional run over 90, and the ten loop runs with the two fractional runs alone came to more
+  CPU time than eight cores give in 100 minutes. Sparse-matrix solving (KLU) and looser
+  Newton tolerances did not shorten a 30 ns run of the loop deck materially.
+- **Fix.** The loop and frac benches take the specification's two-run form, which it allows
+  where a closed-loop run would take over 30 minutes a corner: a settling run with the ring and
+  dividers behavioural (benches/lib/settle.py, fitted to the ring's points at the corner's lock
+  point) and ten reference cycles of the whole transistor loop (counts, the correction's sign,
+  power).
+- **Settling run steps.** With the behavioural fb, 60 ns runs at tt with a largest step of 10 or
+  20 ps stopped with "timestep too small" just after an fb edge that led the reference (the
+  named node the reference driver's), also with a charge tolerance of 1e-18 C, gentler fb edges,
+  a resistor in series with fb or gear integration; 4 ps steps forced by breakpoints for 2 ns
+  around each reference edge with 20 or 40 ps between them stopped or ran slower than uniform
+  steps. Uniform largest steps of 5, 6 and 8 ps went through; the deck uses 5 ps, near the
+  transistor loop's 4 ps, and reruns at 2.5 ps where a run stops.
+- **PFD at the start.** Started with the PFD free, the pump ran from t = 0 to the first
+  reference edge and moved node A by tens of mV; the settling run holds pump_en low until half a period
+  before the first edge, as the sequencer does (R14).
