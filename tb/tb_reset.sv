@@ -12,7 +12,7 @@ module tb_reset;
     logic [4:0]        band;
     logic [3:0]        p;
     logic [5:0]        cdac_code, cdac_gain;
-    logic signed [4:0] bb_trim;
+    logic signed [5:0] bb_trim;
 
     sabspread_logic #(.DIV_LAT(2)) dut (
         .clk_ref(clk_ref), .clk_div(clk_div), .rst(rst), .reg_we(reg_we), .reg_addr(reg_addr),
@@ -22,7 +22,8 @@ module tb_reset;
         .sel(sel), .locked(locked), .cal_fail(cal_fail)
     );
 
-    logic [80:0] outputs;
+    // every output of the logic, 59 bits (24 + 5 + 5 + 4 + 6 + 6 + 6 + 3)
+    logic [58:0] outputs;
     assign outputs = {reg_rdata, bias_en, preset, preset_sel, pump_en, div_hold, band, p,
                       cdac_code, cdac_gain, bb_trim, sel, locked, cal_fail};
 

@@ -56,6 +56,11 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
 
 ## Logic
 
+- **Reset test dropped an output bit.** tb_reset.sv declared bb_trim 5 bits wide against the
+  logic's 6-bit output (Icarus warned of the padding), so its top bit was never checked for an
+  unknown value, and the output vector was declared 81 bits wide for 59 bits of outputs, so the
+  bench printed 81. Fix: bb_trim at the port's width and the vector at the outputs' own width.
+
 - **Co-simulation could pass unloaded.** A wrong .vvp path makes ngspice warn, exit 0 and hold
   the d_cosim outputs at 0. Fix: absolute paths, the file checked before the run, and the log
   checked for "Unable to open input file" and "mismatched XSPICE" (benches/lib/closedloop.py).
