@@ -81,9 +81,9 @@ speed: netlist
 	signoff sim $(CONFIG) speed --corner tt | tee build/sim_speed.txt
 
 plots:
-	python3 benches/plot_lock.py build/signoff/sabspread.sim.loop/spec/loop/tt/loop_cycles.csv \
-	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_cycles.csv \
-	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_off_cycles.csv doc/plots/lock.png
+	python3 benches/plot_lock.py build/signoff/sabspread.sim.loop/spec/loop/tt/integer_settle_cycles.csv \
+	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_settle_cycles.csv \
+	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_settle_cdac_off_cycles.csv doc/plots/lock.png
 
 clean:
 	rm -rf build

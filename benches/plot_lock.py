@@ -24,7 +24,7 @@ def main():
     ax1.grid(alpha=0.3)
     ax2.grid(alpha=0.3)
     ax1.legend(fontsize=8)
-    fig.suptitle("sabspread transistor loop from its near-locked start (benches/plot_lock.py)",
+    fig.suptitle("sabspread loop, settling runs of the two-run form (benches/plot_lock.py)",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(out)

@@ -497,6 +497,7 @@ def run(mode):
         emit(k, v)
     if frac:
         w2 = read_settle(c, name_off, T_OFF, logs[name_off])
+        save_trace(c, w2, name_off)
         f2 = settle_figures(c, w2, f_target, window=T_OFF - 0.1e-6, name=name_off)
         for k in ("lock_ppm", "vtune_ripple_mv", "node_a_swing_mv", "fb_offset_pp_ps"):
             emit("cdac_off_" + k, f2[k])
