@@ -43,9 +43,10 @@ SETTLE_REF0 = 4e-9                 # first reference edge of the settling run
 # at its start the loop was still settling through the window (doc/failures.md), and a run
 # long enough to settle it would not fit the whole run's time.
 T_SETTLE = 0.6e-6
-# frac: 0.5 us before the window, as the whole transistor run had; at 0.6 us its lock_ppm was
-# near 90 (signoff sim at tt), the loop still pulling in through the window
-T_SETTLE_FRAC = 1.0e-6
+# frac: 0.3 us before the window. At 0.6 us its lock_ppm was near 90 (signoff sim at tt), the
+# loop still pulling in through the window; 1.0 us gave 10.9 but made the frac runs the whole
+# run's last (doc/failures.md)
+T_SETTLE_FRAC = 0.8e-6
 TR_CYCLES = 10                     # reference cycles of the transistor run
 # Integer-mode run length. The near-lock start leaves 0.1 us for settling before the judged
 # window; cut from 0.7 us to keep the whole sign-off inside its time (doc/failures.md).
@@ -98,8 +99,9 @@ def pick(c, f_target, refine=False):
     if not refine:
         return band, vt, kvco, fine
     near_pts = [max(lo, vt - 0.015), min(hi, vt + 0.015)]
+    scale = ringcurve.time_scale(band)   # measure_points stretches a band's run by this
     local = ringcurve.curve(c.header, c.netlist, str(work), [band], near_pts, name="local",
-                            tstop=24e-9, tsettle=12e-9, retry_points=True)
+                            tstop=24e-9 / scale, tsettle=12e-9 / scale, retry_points=True)
     vt = ringcurve.pick_band(local, f_target, vmid)[1]
     return band, vt, kvco, fine, local
 
