@@ -71,7 +71,8 @@ Both runs start from the same band and vtune and run side by side, one ngspice p
 measures every fourth band at vmid, and the three bands nearest the target are then measured at
 both ends and the middle of the window. The band closest to the target at vmid is taken, and
 vtune is predicted from its curve and refined from two more points 15 mV either side of the
-first estimate (each point that stops on a time step is run again alone at half the step).
+first estimate, 24 ns each and measured from 12 ns (each point that stops on a time step is
+run again alone at half the step).
 
 **The settling run** (benches/lib/settle.py) is the loop netlist as xschem drew it with the
 ring, the CML buffer, the divider chain and the retimer replaced by one behavioural block; the
@@ -84,8 +85,8 @@ retimer's pulse is; the output's phase is nmod times the divided phase. In integ
 24; in fractional mode it is 16 + p, with p latched from the divider pins at each fb edge by
 XSPICE flip-flops, as the chain latches the modulator's word one division late. vtune and node
 A start at the predicted vtune, fb's first edge falls on the first reference edge, and the PFD
-is held in reset (pump_en low) until a quarter period before it. The run is 0.6 us; the judged
-window is the last 0.5 us. The largest time step is 4 ps, as in the transistor loop; a run
+is held in reset (pump_en low) until a quarter period before it. The run is 0.6 us (frac
+0.8 us); the judged window is the last 0.5 us. The largest time step is 4 ps, as in the transistor loop; a run
 that stops on a time step is run again at 2 ps.
 
 **The transistor run** is the whole transistor loop (benches/lib/loopdeck.py) from the same band
@@ -119,7 +120,10 @@ time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17
 and run in ngspice through XSPICE d_cosim in both runs; the RTL drives p[3:0] and the CDAC code
 d[5:0] through bench drivers. It prints the same figures; its lock_ppm is judged against
 24.1 x 125 MHz, and in the transistor run each division's count is 16 + p as the chain latched
-it, and the offsets are taken less the part that the counts move.
+it, and the offsets are taken less the part that the counts move. For design review R7 a third
+run beside them, 0.4 us, holds the CDAC at code 32 while the modulator still steps the divider,
+and prints `cdac_off_lock_ppm`, `cdac_off_vtune_ripple_mv`, `cdac_off_node_a_swing_mv` and
+`cdac_off_fb_offset_pp_ps` over its last 0.3 us, to set against the cancelling run.
 
 A run in which node A pumps while vtune does not follow fails the bench before any figure is
 printed (the sample guard, on the settling run). While the sample switch is closed node A and

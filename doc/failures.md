@@ -795,8 +795,30 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   named node the reference driver's), also with a charge tolerance of 1e-18 C, gentler fb edges,
   a resistor in series with fb or gear integration; 4 ps steps forced by breakpoints for 2 ns
   around each reference edge with 20 or 40 ps between them stopped or ran slower than uniform
-  steps. Uniform largest steps of 5, 6 and 8 ps went through; the deck uses 5 ps, near the
-  transistor loop's 4 ps, and reruns at 2.5 ps where a run stops.
+  steps. A 0.6 us run at 5 ps stopped at 164 ns at tt (signoff sim) and 6 to 10 ps stopped at
+  reference edges also with a smooth reference and with the reference driven without the bench
+  driver. The deck uses the transistor loop's 4 ps and reruns at 2 ps where a run stops.
 - **PFD at the start.** Started with the PFD free, the pump ran from t = 0 to the first
-  reference edge and moved node A by tens of mV; the settling run holds pump_en low until half a period
-  before the first edge, as the sequencer does (R14).
+  reference edge and moved node A by tens of mV; the settling run holds pump_en low until a
+  quarter period before the first edge, as the sequencer does (R14).
+- **Reference source.** The settling runs also stopped just after the corners of the reference's
+  PULSE source, which are breakpoints, as the fractional deck with doubled wires had (below,
+  "Fractional loop with wire loads x2"). Both runs now take the reference from a smooth square
+  with 20 ps edges (tanh of a sine) through the bench driver; with it the fractional transistor
+  run with doubled wires ran through at tt (`signoff sim ... frac --corner tt`).
+- **ff_cold.** The settling run stopped at the first reference edge at ff_cold with ngspice's
+  default charge tolerance and runs with the transistor loop's 1e-17 C there.
+- **Step at the start of the settling run.** With fb 100 ps ahead of the reference at the start
+  of the 0.6 us settling run, the loop was still settling through the judged window (tt with
+  wire loads x2: lock_ppm 45.6, fb - ref spread 29 ps over the window, signoff sim). The
+  settling run starts aligned, and the step is taken by the ten-cycle transistor run.
+- **frac settling length.** At 0.6 us the fractional settling run read lock_ppm 88.7 at tt
+  (92.6 with wire loads x2, signoff sim), still pulling in through the window. At 1.0 us it
+  read 10.9 in the whole run of commit 954b044, but its runs took 48 minutes a job there and
+  the doubled-wire one, the last long job in signoff's queue, set the run's end near CI's
+  limit. It runs 0.8 us. Its start costs time: until the RTL's reset is released (two cycles)
+  the divider counts 24 while the ring runs at 24.1, so fb starts about 100 ps early.
+- **Local ring points.** The two ring points 15 mV either side of the first vtune estimate were
+  meant to run 24 ns, measured from 12 ns, but measure_points stretches every run by its band's
+  time scale, so at ff_cold (band 25) each ran 96 ns at the halved step and the loop bench's
+  preparation took 20 minutes there (whole run of commit 954b044). They now run 24 ns.
