@@ -795,7 +795,7 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   named node the reference driver's), also with a charge tolerance of 1e-18 C, gentler fb edges,
   a resistor in series with fb or gear integration; 4 ps steps forced by breakpoints for 2 ns
   around each reference edge with 20 or 40 ps between them stopped or ran slower than uniform
-  steps. A 0.6 us run at 5 ps stopped at 164 ns at tt (signoff sim) and 6 to 10 ps stopped at
+  steps. A 0.7 us run at 5 ps stopped at 164 ns at tt (signoff sim) and 6 to 10 ps stopped at
   reference edges also with a smooth reference and with the reference driven without the bench
   driver. The deck uses the transistor loop's 4 ps and reruns at 2 ps where a run stops.
 - **PFD at the start.** Started with the PFD free, the pump ran from t = 0 to the first
