@@ -309,7 +309,6 @@ PULSE_OFFSETS = (0, 3, -3, 6, -6, 12, -12, 24, -24, 40, -40)   # fb - ref, ps
 PULSE_WARMUP = 3                 # comparisons at zero offset first: the PFD can start with up set
 PULSE_PERIOD = 8e-9              # the reference period, so the pump recovers as in the loop
 PULSE_T0 = 2e-9
-PULSE_STEP = "2p"                # largest step: 20-40 points over a PFD-driven pump pulse
 
 
 def charge_gain(offsets, charges):
@@ -399,7 +398,7 @@ def pump_gain(run, level):
         "Xcp up upb dn dnb a vmid_b preset iref_cp vdd 0 cp",
         CONSUMER["iref_dac"]] + BIAS_LINES + [
         # rshunt: at ff_cold the operating point with both PFD inputs low fails at fb without it
-        ".options method=trap reltol=1e-4 rshunt=1e10", f".tran 1p {tstop:.4e} 0 {PULSE_STEP}",
+        ".options method=trap reltol=1e-4 rshunt=1e10", f".tran 1p {tstop:.4e} 0 1p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata pump_gain.txt v(ref) v(fb) i(Va)", ".endc", ".end"]
     run.spice("pump_gain", lines, outputs=("pump_gain.txt",))

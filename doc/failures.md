@@ -822,3 +822,8 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   meant to run 24 ns, measured from 12 ns, but measure_points stretches every run by its band's
   time scale, so at ff_cold (band 25) each ran 96 ns at the halved step and the loop bench's
   preparation took 20 minutes there (whole run of commit 954b044). They now run 24 ns.
+- **Pump gain deck at 2 ps.** To save time the fit's pulsed pump deck was run with a 2 ps
+  largest step in place of 1 ps. In the whole run of commit 954b044 the model bench then failed
+  with wire loads x2 at ss_hot (the fit found fewer than two measured offsets of each sign) and
+  at ss_cold (a ring point at the moved lock point stopped on a singular matrix), where the
+  run of commit 65392b8 at 1 ps had gone through. The deck is back at 1 ps.
