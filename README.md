@@ -48,7 +48,9 @@ ss_hot and ss_cold, so the model's doubled-wire rows are blank here, and the dec
 its 1 ps (doc/failures.md). The commits after 954b044 also run the loop benches' local ring
 points for 24 ns (as documented; they had been stretched by the band's time scale), the
 fractional settling run for 0.8 us in place of 1.0 us, and the reset bench at the logic's
-full output width; no whole run of them has been made.
+full output width; no whole run of them has been made. In `signoff sim` runs of commit 765d30c
+(each with its doubled-wire twin) the loop gave lock_ppm 6.63 (11.7) at ff_cold and 10.2
+(25.8) at ss_cold, frac_lock 18.0 (30.9) at tt, and tr_count and tr_sign 0 in every run.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
