@@ -180,13 +180,7 @@ def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=Non
 def finish(c, job, log):
     """Check one finished run and read its waveforms."""
     name, f_target, t_stop = job
-    for bad in ("Unable to open input file", "mismatched XSPICE"):
-        if bad in log:
-            raise BenchError(f"{name}: co-simulation did not load ({bad})")
-    w = measure.read_table(c.dir / f"{name}.dat")
-    if w["time"][-1] < t_stop * 0.999:
-        raise BenchError(f"{name}: transient ended at {w['time'][-1]:.4e} s of {t_stop:.4e} s")
-    return w, f_target
+    return read_run(c, name, t_stop, log), f_target
 
 
 def one_run(c, name, **kw):
@@ -266,10 +260,7 @@ def figures(c, w, f_target, prefix="", window=WINDOW, name="run"):
     # the CDAC-off companion run is shorter than the power window
     t_power = t_end - min(POWER_PERIODS * T_REF, window)
     out["power_mw"] = 1e3 * measure.mean_power(t, w["i(Vdd)"], c.vdd, t_power, t_end)
-    t0 = t_end - SPUR_PERIODS * T_REF
-    out["vtune_ripple_mv"] = 1e3 * measure.ripple_pp(t, w["v(xloop.vtune)"], t0, t_end)
-    out["node_a_swing_mv"] = 1e3 * measure.in_cycle_swing(t, w["v(xloop.a)"], T_REF, t0, t_end)
-    out["vtune_final_v"] = float(np.mean(w["v(xloop.vtune)"][t >= t0]))
+    out.update(filter_figures(w, t_end - SPUR_PERIODS * T_REF, t_end))
     # fb - ref edge offsets per reference cycle over the judged window
     fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
     rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
@@ -279,6 +270,15 @@ def figures(c, w, f_target, prefix="", window=WINDOW, name="run"):
     out["fb_offset_pp_ps"] = 1e12 * float(np.ptp(e)) if e else float("nan")
     out["ref_edge_ps"], out["ref_duty_pct"] = reference_shape(c, w, t_end - window, t_end)
     return {prefix + k: v for k, v in out.items()}
+
+
+def filter_figures(w, t0, t_end):
+    """vtune ripple, node A's in-cycle swing and mean vtune from t0 to t_end."""
+    t = w["time"]
+    return {"vtune_ripple_mv": 1e3 * measure.ripple_pp(t, w["v(xloop.vtune)"], t0, t_end),
+            "node_a_swing_mv": 1e3 * measure.in_cycle_swing(t, w["v(xloop.a)"], T_REF, t0,
+                                                            t_end),
+            "vtune_final_v": float(np.mean(w["v(xloop.vtune)"][t >= t0]))}
 
 
 def save_trace(c, w, name):
@@ -309,9 +309,7 @@ def settle_figures(c, w, f_target, nmod=None, window=WINDOW, name="settle"):
     tu, vu = settle.output_wave(t, phase, t0, t_end)
     out["ref_spur_dbc"] = measure.spur_dbc(tu, vu, f0, F_REF, t0, t_end)
     out["ref_spur_floor_dbc"] = measure.spur_floor_dbc(tu, vu, f0, F_REF, t0, t_end)
-    out["vtune_ripple_mv"] = 1e3 * measure.ripple_pp(t, w["v(xloop.vtune)"], t0, t_end)
-    out["node_a_swing_mv"] = 1e3 * measure.in_cycle_swing(t, w["v(xloop.a)"], T_REF, t0, t_end)
-    out["vtune_final_v"] = float(np.mean(w["v(xloop.vtune)"][t >= t0]))
+    out.update(filter_figures(w, t0, t_end))
     fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
     rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
     rf = rf[rf >= t_end - window]
@@ -384,7 +382,9 @@ def cycle_figures(c, w, ratio, f_target, kvco, t_ref0, name="cycles"):
     return out
 
 
-def read_settle(c, name, t_stop, log):
+def read_run(c, name, t_stop, log):
+    """The waveforms of a finished run, refused if the co-simulation did not load or the
+    transient ended early."""
     for bad in ("Unable to open input file", "mismatched XSPICE"):
         if bad in log:
             raise BenchError(f"{name}: co-simulation did not load ({bad})")
@@ -488,7 +488,7 @@ def run(mode):
         logs = {n: f.result() for n, f in futures.items()}
         log_t = fut_t.result()
 
-    w = read_settle(c, name_s, T_SETTLE_FRAC if frac else T_SETTLE, logs[name_s])
+    w = read_run(c, name_s, T_SETTLE_FRAC if frac else T_SETTLE, logs[name_s])
     f = settle_figures(c, w, f_target, nmod=None if frac else ratio, name=name_s)
     for k, v in f.items():
         emit(k, v)
@@ -498,7 +498,7 @@ def run(mode):
                               name=name_t).items():
         emit(k, v)
     if frac:
-        w2 = read_settle(c, name_off, T_OFF, logs[name_off])
+        w2 = read_run(c, name_off, T_OFF, logs[name_off])
         save_trace(c, w2, name_off)
         f2 = settle_figures(c, w2, f_target, window=T_OFF - 0.1e-6, name=name_off)
         for k in ("lock_ppm", "vtune_ripple_mv", "node_a_swing_mv", "fb_offset_pp_ps"):

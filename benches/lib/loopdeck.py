@@ -114,7 +114,13 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
     lines.append("Xloop " + " ".join(PORTS[:-2]) + " vdd 0 sabspread")
     if ic:
         lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in ic.items()))
-    lines += [
+    lines += analysis(tolerance, step, t_stop, maxstep, out, save)
+    return "\n".join(lines) + "\n"
+
+
+def analysis(tolerance, step, t_stop, maxstep, out, save):
+    """The closing lines of a closed-loop deck: options, transient and the waveforms written."""
+    return [
         f".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 rshunt=1e10{tolerance}",
         f".tran {step} {t_stop:.6e} 0 {maxstep}",
         ".control",
@@ -125,7 +131,6 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def write(folder, name, text):

@@ -151,17 +151,7 @@ def deck(c, title, *, band, vt0, fit, ratio, p, d, g, t_stop, t_ref0, t_fb0, sav
     lines.append("Xloop " + " ".join(loopdeck.PORTS[:-2]) + " vdd 0 nmod phx phy sabspread_settle")
     lines.append(f".ic v(xloop.vtune)={vt0:.5f} v(xloop.a)={vt0:.5f} "
                  f"v(phx)={math.cos(theta0):.6f} v(phy)={math.sin(theta0):.6f}")
-    lines += [
-        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 rshunt=1e10" + tolerance,
-        f".tran 2p {t_stop:.6e} 0 {maxstep}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {out} " + " ".join(save),
-        ".endc",
-        ".end",
-    ]
+    lines += loopdeck.analysis(tolerance, "2p", t_stop, maxstep, out, save)
     return "\n".join(lines) + "\n"
 
 
