@@ -1,11 +1,4 @@
-"""The closed transistor loop benches, `loop` (integer, ratio 24) and `frac` (ratio 24.1).
-
-Both pick the band from the ring's measured curve at the corner, start the loop near lock and
-judge the last 0.5 us. `frac` runs the RTL modulator and residue (rtl/frac_top.sv) in d_cosim
-(Icarus) driving the divider bits and the CDAC code, and reports vtune ripple and node-A swing
-with the CDAC cancelling and, in a second run of the same length, with the CDAC held at its zero
-code (the modulator still stepping the divider).
-"""
+"""The closed-loop benches, `loop` (ratio 24) and `frac` (ratio 24.1), in the two-run form."""
 import concurrent.futures
 import shutil
 import subprocess
@@ -35,8 +28,9 @@ FIRST_EDGE_PERIODS = 15.85         # ring periods from the reset source's fall t
                                    # 15.94 periods after it, less the 29 ps of the reference
                                    # driver (the loop bench at tt: first fb - ref +1.5 ps)
 WINDOW = 0.5e-6                    # judged window at the end of the run
-# The two-run form (settle.py): a transistor loop run takes 33 minutes for 0.6 us at tt on these
-# cores alone (speed bench: 13.1 ms a time point) and 70 to 90 at ff_cold in a whole run.
+# The two-run form (settle.py): the speed bench projects 38.5 minutes for a 0.7 us transistor
+# loop run at tt on these cores, and the 0.6 us runs took 46-91 minutes in the whole run of
+# commit 65392b8 (doc/benches.md).
 STEP = 100e-12                     # the transistor run's reference edges late against fb
 SETTLE_REF0 = 4e-9                 # first reference edge of the settling run
 # Settling run: 0.1 us from the near-lock start, then the judged window. With the 100 ps step

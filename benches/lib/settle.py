@@ -1,22 +1,4 @@
-"""The settling run of the loop benches' two-run form: behavioural oscillator and dividers.
-
-The ring, its CML buffer, the divider chain and the retimer are replaced by one behavioural
-block that turns vtune into fb; the PFD, sampler, pump, CDAC, filter and bias stay transistors
-(the loop netlist as drawn, those instances only). The block is fitted to the ring bench at the
-corner: its frequency is a quadratic in vtune through the ring's measured points at the lock
-point (slope from the points 15 mV either side of it, curvature from the band's three points
-over the control window). It advances a divided phase, a quadrature pair at f(vtune) / nmod:
-
-    dx/dt = -w y + k (1 - x^2 - y^2) x,   dy/dt = w x + k (1 - x^2 - y^2) y,
-    w = 2 pi f(vtune) / nmod,
-
-so fb rises once every nmod ring cycles, when the angle atan2(y, x) passes zero, and stays high
-for one ring period (the retimer's pulse), with 20 ps edges. nmod is the divider's modulus: a
-constant in integer mode, and in fractional mode 16 + p latched at each fb edge, as the chain
-latches the modulator's word one division late. The output's phase in ring cycles is nmod
-times the divided phase, so the output's crossings, its frequency and its spectrum come from
-the same integration that times fb.
-"""
+"""The settling run of the two-run form: the loop with behavioural ring and dividers."""
 import math
 
 import numpy as np
@@ -53,7 +35,12 @@ def curve_fit(fine, local, vt):
 
 
 def osc_div_subckt(vdd, fit, ratio):
-    """The behavioural block: ports vtune nmod fb x y vdd vss."""
+    """The behavioural block, ports vtune nmod fb x y vdd vss: a divided phase
+
+        dx/dt = -w y + k (1 - x^2 - y^2) x,   dy/dt = w x + k (1 - x^2 - y^2) y,
+        w = 2 pi f(vtune) / nmod,
+
+    and fb high for one ring period after atan2(y, x) passes zero, with 20 ps edges."""
     f0, k1, k2, v0 = fit
     theta_w = 2 * math.pi / ratio          # fb high for one ring period of the division
     w_edge = 2 * math.pi * f0 / ratio      # divided angle per second near lock

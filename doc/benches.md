@@ -61,8 +61,9 @@ The band table goes to `osc_bands.txt` in the run folder.
 
 ## The closed loop (loop, frac): the two-run form
 
-A 0.6 us run of the whole transistor loop takes 33 minutes of one core at tt on this machine
-and 70 to 90 at ff_cold (speed bench; doc/failures.md), so the ten loop runs and the two
+The speed bench (`make speed`) projects 38.5 minutes of one core for a 0.7 us run of the whole
+transistor loop at tt on this machine, and the 0.6 us runs took 46 (tt) to 91 minutes (ff_cold)
+in the whole run of commit 65392b8, so the ten loop runs and the two
 fractional runs do not fit the whole sign-off's time. The specification lets two runs stand in
 where a closed-loop run would take over 30 minutes a corner, and both benches use that form.
 Both runs start from the same band and vtune and run side by side, one ngspice process each.

@@ -784,13 +784,14 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   so the 0.6 us integer run took 46 minutes at tt and 91 at ff_cold in a whole run, the 1 us
   fractional run over 90, and the ten loop runs with the two fractional runs alone came to more
   CPU time than eight cores give in 100 minutes. Sparse-matrix solving (KLU) and looser
-  Newton tolerances did not shorten a 30 ns run of the loop deck materially.
+  Newton tolerances were tried on a short run of the loop deck outside CI and did not shorten
+  it materially.
 - **Fix.** The loop and frac benches take the specification's two-run form, which it allows
   where a closed-loop run would take over 30 minutes a corner: a settling run with the ring and
   dividers behavioural (benches/lib/settle.py, fitted to the ring's points at the corner's lock
   point) and ten reference cycles of the whole transistor loop (counts, the correction's sign,
   power).
-- **Settling run steps.** With the behavioural fb, 60 ns runs at tt with a largest step of 10 or
+- **Settling run steps.** With the behavioural fb, short runs at tt outside CI with a largest step of 10 or
   20 ps stopped with "timestep too small" just after an fb edge that led the reference (the
   named node the reference driver's), also with a charge tolerance of 1e-18 C, gentler fb edges,
   a resistor in series with fb or gear integration; 4 ps steps forced by breakpoints for 2 ns
