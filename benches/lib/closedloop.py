@@ -447,31 +447,30 @@ def run(mode):
         return job
 
     name_s, name_off = f"{mode}_settle", f"{mode}_settle_cdac_off"
+    t_settle = T_SETTLE_FRAC if frac else T_SETTLE
     if frac:
-        sub = build_cosim(c, N_INT_WORD, FRAC_WORD)
-        t_rel = t_ref0 + 1.5 * T_REF
-        rst_rtl = f"Vrstr rst_rtl 0 PWL(0 {c.vdd} {t_rel:.4e} {c.vdd} {t_rel + 20e-12:.4e} 0)"
-        jobs = {name_s: settle_job(name_s, [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 "
-                                            "d0 d1 d2 d3 d4 d5 vdrv frac_cosim"],
-                                   T_SETTLE_FRAC, None, nmod_latch(c.vdd))}
+        cosim = build_cosim(c, N_INT_WORD, FRAC_WORD)
+        xfrac = "xfrac fb ref rst_rtl p0 p1 p2 p3 {} vdrv frac_cosim"
+        codes = " ".join(f"d{k}" for k in range(6))
+
+        def rtl_reset(t):
+            return f"Vrstr rst_rtl 0 PWL(0 {c.vdd} {t:.4e} {c.vdd} {t + 20e-12:.4e} 0)"
+
+        rst_settle = rtl_reset(t_ref0 + 1.5 * T_REF)
+        jobs = {name_s: settle_job(name_s, [cosim, rst_settle, xfrac.format(codes)],
+                                   t_settle, None, nmod_latch(c.vdd))}
         # R7's companion: the modulator still steps the divider, its code outputs go to dummy
         # nodes and the CDAC sits at code 32
-        off = [sub, rst_rtl,
-               "xfrac fb ref rst_rtl p0 p1 p2 p3 dx0 dx1 dx2 dx3 dx4 dx5 vdrv frac_cosim"]
+        off = [cosim, rst_settle, xfrac.format(" ".join(f"dx{k}" for k in range(6)))]
         off += [f"Cx{k} dx{k} 0 {{20f*cfac*wl}}" for k in range(6)]
         jobs[name_off] = settle_job(name_off, off, T_OFF, 32, nmod_latch(c.vdd))
+        xt = [cosim, rtl_reset(T_RST_RTL), xfrac.format(codes)]
     else:
-        jobs = {name_s: settle_job(name_s, [], T_SETTLE, 32, None)}
+        jobs = {name_s: settle_job(name_s, [], t_settle, 32, None)}
+        xt = []
 
     # ten cycles of the transistor loop, the reference late by the step
     name_t = f"{mode}_cycles"
-    if frac:
-        sub = build_cosim(c, N_INT_WORD, FRAC_WORD)
-        rst_rtl = (f"Vrstr rst_rtl 0 PWL(0 {c.vdd} {T_RST_RTL:.4e} {c.vdd} "
-                   f"{T_RST_RTL + 20e-12:.4e} 0)")
-        xt = [sub, rst_rtl, "xfrac fb ref rst_rtl p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 vdrv frac_cosim"]
-    else:
-        xt = []
     t_ref_tr = T_RST + FIRST_EDGE_PERIODS / f_target + STEP
     job = prepare(c, name_t, band=band, vt0=vt, ratio_p=None if frac else 8,
                   d=None if frac else 32, extra=xt,
@@ -482,7 +481,7 @@ def run(mode):
         logs = {n: f.result() for n, f in futures.items()}
         log_t = fut_t.result()
 
-    w = read_run(c, name_s, T_SETTLE_FRAC if frac else T_SETTLE, logs[name_s])
+    w = read_run(c, name_s, t_settle, logs[name_s])
     f = settle_figures(c, w, f_target, nmod=None if frac else ratio, name=name_s)
     for k, v in f.items():
         emit(k, v)
