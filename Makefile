@@ -10,9 +10,9 @@ SHELL := /bin/bash
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist tt test pytest rtl signoff speed plots behav model-example model-study clean
+.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study clean
 
-TT_BENCHES := loop step frac model race osc samp_timing cdac_charge polarity logic
+TT_BENCHES := loop step frac model race osc duty samp_timing cdac_charge polarity logic
 # the step and race benches run outside the whole sign-off (benches/step.toml, race.toml)
 CONFIG_step := benches/step.toml
 CONFIG_race := benches/race.toml
@@ -79,6 +79,10 @@ model-study:
 
 speed: netlist
 	signoff sim $(CONFIG) speed --corner tt | tee build/sim_speed.txt
+
+# The duty bench's short runs against 12 ns runs at 1 ps, at tt.
+duty-step: netlist
+	signoff sim benches/duty_step.toml duty_step --corner tt | tee build/sim_duty_step.txt
 
 plots:
 	python3 benches/plot_lock.py build/signoff/sabspread.sim.loop/spec/loop/tt/integer_settle_cycles.csv \

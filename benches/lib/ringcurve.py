@@ -76,23 +76,28 @@ def _load_lines(load, netlist):
         return wire + [f"Cl_tap tap 0 {CAPS_TAP:.4g}",
                        f"Cl_ringp ringp 0 {CAPS_RING:.4g}",
                        f"Cl_ringn ringn 0 {CAPS_RING:.4g}"]
-    if load != "loop":
-        raise RingCurveError(f"unknown load option {load!r} (loop or caps)")
+    if load not in ("loop", "buffer"):
+        raise RingCurveError(f"unknown load option {load!r} (loop, buffer or caps)")
     have = subckts_in(netlist)
-    need = {"div23_tspc", "retime", "cml", "bias"}
+    need = {"div23_tspc", "retime", "cml", "bias"} if load == "loop" else {"cml", "bias"}
     if not need <= have:
-        raise RingCurveError(f"load 'loop' needs subcircuits {sorted(need - have)} in {netlist}")
-    return wire + [
+        raise RingCurveError(f"load {load!r} needs subcircuits {sorted(need - have)} in {netlist}")
+    lines = [
         "* the loop's loads on the ring (interfaces, 'The loop')",
         "Xbias vdd 0 iref_cp iref_dac vbn vmid vcm vdd 0 bias",
         "* bias current outputs sink from a diode-connected PMOS in the consumer; stand-in:",
         "Nld_cp iref_cp iref_cp vdd vdd pmos_lvt nfin=2",
         "Nld_dac iref_dac iref_dac vdd vdd pmos_lvt nfin=2",
-        "Xd1 tap vdd 0 0 mo1 o1 vdd 0 div23_tspc",
-        "Xrt mo1 tap 0 fb cap vdd 0 retime",
-        "Cw_fb fb 0 {4f*cfac*wl}",
-        "Cw_mo1 mo1 0 {1f*cfac*wl}",
-        "Cw_o1 o1 0 {1f*cfac*wl}",
+    ]
+    if load == "loop":
+        lines += [
+            "Xd1 tap vdd 0 0 mo1 o1 vdd 0 div23_tspc",
+            "Xrt mo1 tap 0 fb cap vdd 0 retime",
+            "Cw_fb fb 0 {4f*cfac*wl}",
+            "Cw_mo1 mo1 0 {1f*cfac*wl}",
+            "Cw_o1 o1 0 {1f*cfac*wl}",
+        ]
+    return wire + lines + [
         "Xcml ringp ringn vbn vcm outp outn vdd 0 cml",
         "Cg_outp outp 0 {5f*cfac}", "Cw_outp outp 0 {10f*cfac*wl}",
         "Cg_outn outn 0 {5f*cfac}", "Cw_outn outn 0 {10f*cfac*wl}",
@@ -239,7 +244,8 @@ def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tsto
              retime, cml, bias)
     workdir  folder to work in (deck, log, waveform files and .spiceinit go there)
     points   list of (band 0..31, vtune in volts)
-    load     "loop" (the loop's blocks and wire loads) or "caps" (stand-in capacitors)
+    load     "loop" (the loop's blocks and wire loads), "buffer" (the same without the divider
+             and retimer on the tap) or "caps" (stand-in capacitors)
     vdd      supply in volts; default: the header's .param vdd
     tstop, tmax, tsettle  run length, maximum step and start-up time of band 0 (each scaled by
              time_scale(band) for the slower bands); frequency from the window tsettle..tstop
