@@ -249,14 +249,17 @@ def run_points(c, points, name="duty"):
 
 
 def measure_point(name, target, start, end):
-    """Duty (%) and frequency (Hz) of one point's waveform file."""
+    """Duty (%), frequency (Hz) and the least peak of outp - outn on either side (V) of one
+    point's waveform file."""
     t, (outp, outn) = measure.read_wrdata(str(name), 2)
     if t[-1] < end * (1 - 1e-6):
         raise measure.MeasureError(f"{name}: run ended at {t[-1]:.4g} s of {end:.4g} s")
     end = min(end, t[-1])     # the last time point as written, a rounding below the deck's
     duty = duty_pct(t, outp, outn, start, end, target)
     rise = measure.crossings(t, outp - outn, 0.0, rising=True)
-    return duty, measure.mean_frequency(rise, start, end, target)
+    inside = (t >= start) & (t <= end)
+    peak = min((outp - outn)[inside].max(), -(outp - outn)[inside].min())
+    return duty, measure.mean_frequency(rise, start, end, target), peak
 
 
 def samples_of(c):
@@ -278,23 +281,25 @@ def sign_off(c):
     results = []
     for (target, label), name in zip(labels, files):
         try:
-            duty, freq = measure_point(name, target, *window(target))
+            duty, freq, peak = measure_point(name, target, *window(target))
         except measure.MeasureError as exc:
             raise DutyError(f"{target / 1e9:.2f} GHz, {label}: {exc}") from exc
-        results.append((target, label, duty, freq))
+        results.append((target, label, duty, freq, peak))
 
     with open(c.dir / "duty_samples.txt", "w") as fh:
         fh.write(f"# duty bench, corner {c.name}, wl {c.wl:g}: target GHz, sample, duty %, "
-                 "measured GHz\n")
-        for target, label, duty, freq in results:
-            fh.write(f"{target / 1e9:.2f} {label:>8s} {duty:8.3f} {freq / 1e9:8.4f}\n")
+                 "measured GHz, least peak of outp - outn V\n")
+        for target, label, duty, freq, peak in results:
+            fh.write(f"{target / 1e9:.2f} {label:>8s} {duty:8.3f} {freq / 1e9:8.4f} "
+                     f"{peak:6.3f}\n")
     for target in TARGETS:
-        spread = [d for t, label, d, _ in results if t == target and label != "nominal"]
-        nominal = [d for t, label, d, _ in results if t == target and label == "nominal"][0]
-        print(f"duty: {target / 1e9:.2f} GHz nominal {nominal:.3f} %, samples "
-              f"{min(spread):.3f} to {max(spread):.3f} %", flush=True)
-        print(f"duty_nominal_pct_{target / 1e9:.1f}ghz {nominal:.3f}", flush=True)
-    for target, label, duty, _ in results:
+        mine = [r for r in results if r[0] == target]
+        nominal, spread = mine[0], [r[2] for r in mine[1:]]
+        print(f"duty: {target / 1e9:.2f} GHz nominal {nominal[2]:.3f} % at "
+              f"{nominal[3] / 1e9:.4f} GHz, samples {min(spread):.3f} to {max(spread):.3f} %, "
+              f"outp - outn peak at least {min(r[4] for r in mine):.3f} V", flush=True)
+        print(f"duty_nominal_pct_{target / 1e9:.1f}ghz {nominal[2]:.3f}", flush=True)
+    for target, label, duty, _, _ in results:
         if label != "nominal":
             emit("duty_pct", duty)
 

@@ -59,6 +59,47 @@ Tuning range and band overlap. All 32 bands are measured at both ends of the con
 
 The band table goes to `osc_bands.txt` in the run folder.
 
+## duty
+
+The duty row judges the CML output under threshold mismatch, with the ring and the buffer
+free-running and nothing else on the ring. The deck holds the ring, the CML buffer and the bias
+block that feeds the buffer's tail and common mode, with these loads:
+
+- 2 fF of wire on ringp and ringn (10 um to the CML) and on the tap, whose divider and retimer
+  are left off,
+- 5 fF of gate and 10 fF of wire on each CML output (the serializer),
+- the bias lines, vtune and the band bits with the wires of the ring-curve deck.
+
+Every wire load is scaled by cfac and wl. The bench first finds the band and vtune for 2.5, 3.0
+and 3.3 GHz on the corner's own ring with this load. The ring-curve deck measures bands 0, 8
+and 16 at vmid, and the band whose period, interpolated linearly in the code, is nearest each
+target is chosen. The chosen bands then run at both ends and the middle of the control window,
+and vtune is read from that curve as in the band search (`ringcurve.pick_band`). A target that
+would need vtune outside the window fails the bench.
+
+Each transistor of the ring and the buffer (60 in vco, 3 in cml) gets a `delvtrand` drawn from a
+normal distribution of sigma 35 mV / sqrt(total fins). Sample k is drawn by a numpy Generator
+seeded with 700 + k (k = 1 to 30), over the devices sorted by instance name, so that every
+corner sees the same 30 draws. The bias block stays nominal. One ngspice run holds all 93 points
+(the nominal sample and the 30 draws at each frequency), set by `alter` between transients.
+Each point starts from its own operating point with the ring's 20 ps kick, runs with a largest
+step of 5 ps, and is measured over the whole periods of outp - outn between 1.2 ns and 4.2
+periods later. A point that stops on the time step is run again at half and a quarter of the
+step. The measurement refuses a record that ends early, a NaN, a crossing rate more than 5 %
+off the target, and an output whose difference does not reach 0.1 V on both sides of zero.
+
+| figure | definition |
+|---|---|
+| duty_pct | duty cycle of outp - outn in percent, once for each mismatch sample and frequency (90 lines) |
+
+The nominal sample is printed apart, as `duty_nominal_pct_3.0ghz` and the like, and every point
+goes to `duty_samples.txt` in the run folder with its measured frequency and the least peak of
+outp - outn.
+
+`make duty-step` runs the same points for the nominal sample and the first two seeds at every
+frequency again for 12 ns at 1 ps steps, measured over the last periods, and prints the largest
+difference of the duty (`short_run_error_pct`, from `benches/duty_step.toml`).
+
 ## The closed loop (loop, frac): the two-run form
 
 The speed bench (`make speed`) projects 38.5 minutes of one core for a 0.7 us run of the whole
