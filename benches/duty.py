@@ -28,6 +28,7 @@ T_START = 1.2e-9
 PERIODS = 3
 STEP = 5e-12
 SWING_MIN = 0.1                  # least peak of outp - outn on either side (V)
+FREQ_TOL = 0.05                  # largest error of a point's frequency against its target
 
 
 class DutyError(BenchError):
@@ -146,7 +147,8 @@ def pick(c, samples):
 def duty_pct(t, outp, outn, t_start, t_end, f_expected):
     """Duty cycle of outp - outn in percent over the whole periods of the window. The output
     must swing at least SWING_MIN either side of zero there, so a dead buffer that only
-    crosses zero in its noise is refused."""
+    crosses zero in its noise is refused, and its rising crossings must come within FREQ_TOL
+    of f_expected."""
     t, (vp, vn) = measure.check_record(t, outp, outn)
     measure.check_window(t, t_start, t_end, "duty window")
     inside = (t >= t_start) & (t <= t_end)
@@ -154,6 +156,11 @@ def duty_pct(t, outp, outn, t_start, t_end, f_expected):
     if v.max() < SWING_MIN or v.min() > -SWING_MIN:
         raise measure.MeasureError(f"outp - outn swings {v.min():.3f} to {v.max():.3f} V in "
                                    f"the window, {SWING_MIN} V either side needed")
+    freq = measure.mean_frequency(measure.crossings(t, vp - vn, 0.0, rising=True), t_start,
+                                  t_end, f_expected)
+    if abs(freq / f_expected - 1) > FREQ_TOL:
+        raise measure.MeasureError(f"outp - outn at {freq / 1e9:.4f} GHz, "
+                                   f"{f_expected / 1e9:.4f} GHz expected")
     return 100.0 * measure.duty_cycle(t, vp, vn, t_start, t_end, f_expected)
 
 

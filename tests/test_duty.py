@@ -146,10 +146,16 @@ def test_duty_pct_refuses_a_short_record_and_a_nan():
         duty.duty_pct(t, outp, outn, 1.2e-9, 2.6e-9, 3e9)
 
 
-def test_duty_pct_refuses_the_wrong_rate():
-    t, outp, outn = record(0.5, f=1.5e9)
+@pytest.mark.parametrize("f", [1.5e9, 2.8e9, 3.2e9])
+def test_duty_pct_refuses_the_wrong_rate(f):
+    t, outp, outn = record(0.5, f=f)
     with pytest.raises(measure.MeasureError):
         duty.duty_pct(t, outp, outn, 1.2e-9, 2.6e-9, 3e9)
+
+
+def test_duty_pct_takes_a_rate_just_inside():
+    t, outp, outn = record(0.5, f=2.9e9)
+    assert duty.duty_pct(t, outp, outn, 1.2e-9, 2.6e-9, 3e9) == pytest.approx(50, abs=0.05)
 
 
 # RUN LOG

@@ -666,5 +666,7 @@ times. The loads are 680 Ohm to vdd, a time constant of about 14 ps with 20 fF. 
 each output carries 5 fF of gate and 10 fF of wire.
 
 A first cut gave too little swing at ss_cold with its tail in triode (doc/failures.md, "CML
-tail squeezed"), which set the wide slvt pair. No bench of `make` or CI measures the CML's swing
-yet. The duty bench that will is on `signoff/pending` (`duty`).
+tail squeezed"), which set the wide slvt pair. The duty bench (doc/benches.md, "duty") judges
+the output's duty under mismatch and refuses an output whose difference stays within 0.1 V of
+zero. It writes the least peak of outp - outn for every sample to its run folder, but no row
+judges the swing.
