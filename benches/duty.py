@@ -22,8 +22,10 @@ COARSE_BANDS = (0, 8, 16)
 PICK_PERIODS = 6                 # target periods after T_START in the vtune runs
 
 # Each sample starts from the operating point with the ring's kick and is measured over
-# PERIODS whole periods from T_START. STEP and T_START are set against 1 ps runs of 12 ns (see
-# doc/benches.md, "duty").
+# PERIODS whole periods from T_START. These short runs read 0.10 to 0.13 % above 12 ns runs at
+# 1 ps measured over their last periods (make duty-step at tt, nominal and seeds 701 and 702 at
+# every target), because the buffer's 0.8 ns input coupling has not settled by T_START. Starting
+# at three time constants (2.4 ns) would make every run half as long again.
 T_START = 1.2e-9
 PERIODS = 3
 STEP = 5e-12
