@@ -221,9 +221,9 @@ RECOVERED_OP = re.compile(r"Warning: singular matrix:[^\n]*\n(?:[ \t]*\n)*"
 
 def stopped_points(log, count):
     """ringcurve.stopped_points, except that a singular matrix at the operating point that
-    gmin stepping then got past is a normal start. One mismatch sample meets it at the bias
-    block's floating vpre switch at every target, and the transient runs from the stepped
-    operating point as from any other."""
+    gmin stepping then got past is a normal start. A few mismatch samples meet it at the
+    bias block's preset switch, whose output no block loads in this deck, and the transient
+    runs from the stepped operating point as from any other."""
     text = pathlib.Path(log).read_text(errors="replace")
     checked = pathlib.Path(f"{log}.checked")
     checked.write_text(RECOVERED_OP.sub("", text))

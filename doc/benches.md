@@ -98,7 +98,39 @@ outp - outn.
 
 `make duty-step` runs the same points for the nominal sample and the first two seeds at every
 frequency again for 12 ns at 1 ps steps, measured over the last periods, and prints the largest
-difference of the duty (`short_run_error_pct`, from `benches/duty_step.toml`).
+difference of the duty (`short_run_error_pct`, from `benches/duty_step.toml`). At tt (commit
+9744b8f) the bench's runs read 0.10 to 0.13 % above the long ones at all nine points, and the
+long runs of the nominal sample gave 50.00 %. The buffer's 0.8 ns input coupling has not
+settled by 1.2 ns, so every figure of the bench is that much high. We keep the short start,
+because one at three time constants would make every run half as long again.
+
+The bench needs three ngspice runs a corner (the three bands, the nine vtune points and the 93
+duty points). Their CPU time was 124 to 195 s of one core per corner configuration, on a
+machine loaded with other runs, so the ten configurations of the whole run add about 25
+core-minutes. A few samples meet a singular matrix at the operating point, at the bias block's
+preset switch, whose output no block loads in this deck. gmin stepping gets past it, and the
+bench accepts such a start and nothing else.
+
+The table gives the least and most of the 90 figures of each configuration, from `signoff sim
+signoff/sabspread.toml duty --corner CORNER` on 2026-12-21 between 22:28 and 22:48 UTC. The
+nominal sample's three duties lie within 0.03 % of each other in every configuration.
+
+| corner | wire loads | bands at 2.5 / 3.0 / 3.3 GHz | nominal (%) | least (%) | most (%) | ngspice CPU (s) | commit |
+|---|---|---|---|---|---|---|---|
+| tt | x1 | 14 / 10 / 8 | 50.10-50.12 | 49.440 | 50.609 | 132 | cbe2d31 |
+| tt | x2 | 13 / 10 / 8 | 50.10-50.12 | 49.426 | 50.606 | 126 | cbe2d31 |
+| ss_hot | x1 | 4 / 2 / 1 | 50.13-50.15 | 49.449 | 50.743 | 147 | c7c28e4 |
+| ss_hot | x2 | 4 / 2 / 1 | 50.13-50.15 | 49.431 | 50.751 | 145 | c7c28e4 |
+| ss_cold | x1 | 6 / 4 / 2 | 50.10-50.12 | 49.437 | 50.589 | 185 | cbe2d31 |
+| ss_cold | x2 | 6 / 3 / 2 | 50.10-50.12 | 49.430 | 50.614 | 195 | cbe2d31 |
+| ff_cold | x1 | 31 / 25 / 22 | 50.04-50.05 | 49.375 | 50.475 | 174 | 9744b8f |
+| ff_cold | x2 | 31 / 25 / 21 | 50.04-50.05 | 49.380 | 50.479 | 131 | 9744b8f |
+| ff_hot | x1 | 26 / 20 / 18 | 50.08-50.09 | 49.376 | 50.599 | 137 | cbe2d31 |
+| ff_hot | x2 | 26 / 20 / 17 | 50.08-50.09 | 49.359 | 50.598 | 124 | cbe2d31 |
+
+Every figure met the row's 47-53 %. A sample's duty moves by at most 0.06 % between the three
+frequencies, far less than the spread between samples, so the offsets that set it do not depend
+on the band or vtune. The ff_cold pair ran one at a time (`-j 1`), the others two at a time.
 
 ## The closed loop (loop, frac): the two-run form
 
