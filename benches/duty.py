@@ -85,7 +85,8 @@ def choose_bands(bands, freqs, targets):
     same capacitance."""
     bands = np.asarray(bands, float)
     freqs = np.asarray(freqs, float)
-    if len(bands) < 2 or bands.shape != freqs.shape or not np.all(np.isfinite(freqs) & (freqs > 0)):
+    usable = np.all(np.isfinite(freqs) & (freqs > 0))
+    if len(bands) < 2 or bands.shape != freqs.shape or not usable:
         raise DutyError(f"band frequencies {freqs} for bands {bands}")
     order = np.argsort(bands)
     bands, periods = bands[order], 1.0 / freqs[order]

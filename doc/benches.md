@@ -36,7 +36,8 @@ The ring carries the loop's own loads (doc/interfaces.md, "The loop"): the first
 (p = 0), the retimer with its fb wire, the CML with 5 fF gate and 10 fF wire on each output,
 the bias block with diode-connected stand-ins for the current consumers, and 2 fF of wire on
 ringp, ringn and the tap. Before the blocks existed a load of stand-in capacitors was used, and
-the option is kept (`load="caps"`).
+the option is kept (`load="caps"`). The duty bench takes `load="buffer"`, the loop's loads
+without the divider and retimer on the tap.
 
 Band 0 runs 2.0 ns with a largest step of 2 ps and is measured from 0.8 ns. Slower bands run
 proportionally longer. With the loop's loads, 7 ps steps (band 31, tt) and 4 ps steps (band 31,
