@@ -3,6 +3,8 @@
 #               missed row is printed, and the job fails only when a bench cannot run
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run), the gate
 #   make blocks  the block benches at the five corners, into doc/blocks_measured.md
+#   make crossings  the block benches, osc and cdac_charge at the crossings of the ranges
+#               (benches/crossings.toml), into doc/crossings.md
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
 #   make model-study     loop forms, RC sweep and LMS study on the same parameters
 SHELL := /bin/bash
@@ -33,6 +35,7 @@ all: netlist schematic-png
 
 include Makefile.xschem
 include Makefile.blocks
+include Makefile.crossings
 
 tt: $(addprefix sim-,$(TT_BENCHES))
 
