@@ -246,5 +246,6 @@ stand-in's 50 ps reset delay).
 | summary.py | the README's table: the value nearest the limit of every row at every corner (wire loads x2 in brackets); a folder without spec/values.csv is read from its benches' logs |
 | runtimes.py | minutes of every bench run of one signoff run, from the run folders' file times (command.log.cmd to the last file written) |
 | blocks_report.py | doc/blocks_measured.md from `make blocks` |
+| crossings_report.py | doc/crossings.md from `make crossings`: osc, cdac_charge and the block benches at the corners of benches/crossings.toml, with the rows signoff judged there |
 | plot_lock.py | doc/plots/lock.png from the loop and frac benches' per-cycle records (fb - ref and vtune at each reference edge) |
 | plot_tuning.py | doc/plots/tuning_tt.png: the 32 band curves at tt with the ring's loop loads, and Kvco at 3.0 GHz (the band the search picks, at the predicted vtune +-25 mV) |
