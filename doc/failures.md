@@ -831,19 +831,19 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
 
 ## Crossings of the ranges
 
-The figures below are from the run of `make crossings` of commit f16e21b (doc/crossings.md),
+The figures below are from the run of `make crossings` of commit f16e21b (doc/crossings.md) at
 the four crossings of benches/crossings.toml. Every bench ran at every crossing.
 
-- **CDAC zero code with fast passives.** At ss_hot_fast_rc (rfac and cfac 0.8) code 32 is off by
-  2.74 LSB (INL 3.88 LSB), against 1.22-1.68 LSB at the five corners (row r12_zero_lsb). The DAC
-  pulse shrinks with the RC product to 0.965 ns and the LSB to 0.787 fC, while the zero-code
-  error, set by the source's lost gate charge, does not shrink with it. It also missed at
-  ss_cold_rc_swap (1.16) and ff_hot_low_vdd (1.24 LSB, INL 3.37). Not fixed; r12_zero_lsb and
-  crossings_cdac_zero stay on signoff/pending.
+- **CDAC zero code with fast passives.** At ss_hot_fast_rc (rfac and cfac 0.8) code 32 is off
+  by 2.74 LSB (INL 3.88 LSB), against 1.22-1.68 LSB at the five corners in the whole run of
+  doc/results.md (row r12_zero_lsb). The DAC pulse shrinks with the RC product to 0.965 ns and
+  the LSB to 0.787 fC, while the zero-code error does not shrink with them. It also missed at
+  ss_cold_rc_swap (1.16 LSB) and ff_hot_low_vdd (1.24 LSB, INL 3.37 LSB). Not fixed, so
+  r12_zero_lsb stays on signoff/pending and the crossings have their own row there.
 - **Bias current follows R and temperature.** The beta multiplier's current is about
   proportional to absolute temperature over Rb. The five corners pair high rfac with hot and low
-  rfac with cold, which cancels it (20.0-22.9 uA, bias_start). The crossings do not: 12.4 uA at
-  ss_cold_rc_swap, 13.1 uA at ff_cold_slow_rc and 29.1 uA at ss_hot_fast_rc. The pump and the
-  CDAC copy it, but cp_match and cdac_charge feed an ideal 20 uA, so neither sees the change,
-  and the model and loop benches, which would, were not run at the crossings. Not fixed; on
-  signoff/pending as crossings_bias_current.
+  rfac with cold, which cancels it (20.0-22.9 uA in bias_start, doc/blocks_measured.md). The
+  crossings do not, and give 12.4 uA at ss_cold_rc_swap, 13.1 uA at ff_cold_slow_rc and
+  29.1 uA at ss_hot_fast_rc. The pump and the CDAC copy this current. cp_match and cdac_charge
+  feed an ideal 20 uA, so neither sees the change, and the model and loop benches, which would,
+  were not run at the crossings. Not fixed, and listed on signoff/pending.
