@@ -4,7 +4,7 @@
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run), the gate
 #   make blocks  the block benches at the five corners, into doc/blocks_measured.md
 #   make crossings  the block benches, osc and cdac_charge at the crossings of the ranges
-#               (benches/crossings.toml), into doc/crossings.md
+#               (benches/crossings.toml), into doc/crossings.md; 66 minutes with two runs at a time
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
 #   make model-study     loop forms, RC sweep and LMS study on the same parameters
 SHELL := /bin/bash
