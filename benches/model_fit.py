@@ -10,26 +10,68 @@ import bench  # noqa: E402
 import fit  # noqa: E402
 
 
+def spice_minutes():
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (cpu.ru_utime + cpu.ru_stime) / 60
+
+
+def emit_calibration(tag, result):
+    bench.emit(f"{tag}_word", result["word"])
+    bench.emit(f"{tag}_word_ideal", result["word_ideal"])
+    bench.emit(f"{tag}_trim", result["trim"])
+    bench.emit(f"{tag}_trim_ideal", result["trim_ideal"])
+    bench.emit(f"{tag}_converged", int(result["gain_converged"] and result["trim_converged"]))
+
+
 def main():
     corner = bench.Corner()
 
     # block measurements
     start = time.time()
     params = fit.fit(corner)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model: fit at {corner.name} took {time.time() - start:.0f} s, ngspice "
-          f"{(cpu.ru_utime + cpu.ru_stime) / 60:.2f} min of one core", file=sys.stderr, flush=True)
+          f"{spice_minutes():.2f} min of one core", file=sys.stderr, flush=True)
     path = corner.dir / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
 
+    # threshold mismatch in the pump, CDAC and sampler
+    start, before = time.time(), spice_minutes()
+    seeds = [fit.mismatch_seed(corner, params, seed) for seed in fit.MISMATCH_SEEDS]
+    print(f"model: mismatch decks of {len(seeds)} seeds took {time.time() - start:.0f} s, "
+          f"ngspice {spice_minutes() - before:.2f} min of one core", file=sys.stderr, flush=True)
+    (corner.dir / "mismatch.json").write_text(json.dumps(seeds, indent=1) + "\n")
+
     # phase-domain model
     sys.path.insert(0, str(bench.ROOT))
+    from model.calibration import CalibrationError, calibrate
     from model.figures import all_figures
     figures = all_figures(params, seed=1)
     if not figures:
         raise bench.BenchError("the model gave no figure")
     for name, value in figures:
         bench.emit(name, value)
+
+    # calibration with the nominal blocks, then with each seed's
+    emit_calibration("calibration", calibrate(params, seed=1))
+    failures = 0
+    for m in seeds:
+        tag = f"mismatch_s{m['seed']}"
+        bench.emit(f"{tag}_icp_up_ua", m["icp_up"] * 1e6)
+        bench.emit(f"{tag}_icp_dn_ua", m["icp_dn"] * 1e6)
+        bench.emit(f"{tag}_cdac_zero_fc", m["cdac_zero"] * 1e15)
+        bench.emit(f"{tag}_cdac_lsb_fc", m["cdac_lsb"] * 1e15)
+        bench.emit(f"{tag}_sampler_offset_ps", m["sampler_offset"] * 1e12)
+        try:
+            result = calibrate(fit.seed_params(params, m), seed=1)
+        except CalibrationError as exc:
+            # a loop that loses lock has not calibrated: counted, not a crash of the bench
+            print(f"model: mismatch seed {m['seed']}: {exc}", file=sys.stderr, flush=True)
+            bench.emit(f"{tag}_converged", 0)
+            failures += 1
+            continue
+        emit_calibration(tag, result)
+        failures += not (result["gain_converged"] and result["trim_converged"])
+    bench.emit("mismatch_cal_failures", failures)
 
 
 if __name__ == "__main__":

@@ -199,20 +199,21 @@ def ring_phase_noise(f0, offsets, isf_phase, isf, bias_phase, in2, nodes=6):
 # RUN FOLDERS AND DECKS
 
 class Run:
-    def __init__(self, corner):
+    def __init__(self, corner, folder="fit", netlist=None):
         self.corner = corner
         self.vdd = corner.vdd
-        self.dir = pathlib.Path(corner.dir) / "fit"
+        self.dir = pathlib.Path(corner.dir) / folder
         self.dir.mkdir(parents=True, exist_ok=True)
+        self.netlist = pathlib.Path(netlist or corner.netlist).resolve()
         bench.write_spiceinit(self.dir)
         # the block benches' own decks include header.sp and netlist.sp beside them
         (self.dir / "header.sp").write_text(f".include {corner.header.resolve()}\n")
-        (self.dir / "netlist.sp").write_text(f".include {corner.netlist.resolve()}\n")
-        self.netlist_text = corner.netlist.read_text()
+        (self.dir / "netlist.sp").write_text(f".include {self.netlist}\n")
+        self.netlist_text = self.netlist.read_text()
 
     def head(self, title):
         return [f"* {title}", f".include {self.corner.header.resolve()}",
-                f".include {self.corner.netlist.resolve()}"]
+                f".include {self.netlist}"]
 
     def spice(self, name, lines, outputs=()):
         (self.dir / f"{name}.sp").write_text("\n".join(lines) + "\n")
@@ -643,16 +644,129 @@ def sampler_run(run, name, offsets, step):
     return measured, early
 
 
-def sampler_offset(run):
-    coarse = [x * 1e-12 for x in range(-30, 31, 3)]
+def sampler_search(run, coarse, fine):
+    """fb - ref at the sampler's flip: a coarse pass, then a fine one around its flip."""
     o, e = sampler_pass(run, "bbpd_coarse", coarse)
     mid, _ = decision_threshold(o, e)
     # the fb driver's delay moves with the corner and the wire load: aim the fine pass at the
     # measured offsets, not the requested ones
     lag = float(np.mean(np.array(o) - np.array(coarse)))
-    fine = [mid - lag + x * 0.25e-12 for x in range(-12, 13)]
-    o2, e2 = sampler_pass(run, "bbpd_fine", fine)
+    o2, e2 = sampler_pass(run, "bbpd_fine", [mid - lag + x for x in fine])
     return decision_threshold(o2, e2)[0]
+
+
+def sampler_offset(run):
+    return sampler_search(run, [x * 1e-12 for x in range(-30, 31, 3)],
+                          [x * 0.25e-12 for x in range(-12, 13)])
+
+
+# MISMATCH
+
+MISMATCH_CELLS = ("cp", "cdac", "bbpd")
+MISMATCH_SEEDS = (1, 2, 3)
+SIGMA_1FIN = 0.035                # threshold sigma of a one-fin device (V), over sqrt(fins)
+# The seeds' decks are the fit's own, shortened to keep the three seeds within 2 minutes of
+# one core: the CDAC's first four cycles of CDAC_PLAN (code 32 twice, then 0 and 63 at gain 16)
+# and the sampler's search at 6 ps, then 1 ps, the trim's own step.
+MISMATCH_CDAC_PLAN = CDAC_PLAN[:4]
+MISMATCH_COARSE = [x * 1e-12 for x in range(-36, 37, 6)]
+MISMATCH_FINE = [x * 1e-12 for x in range(-4, 5)]
+
+
+def device_fins(line):
+    """Total fins of one transistor line: nfin times m."""
+    fins = re.search(r"\bnfin\s*=\s*(\S+)", line, re.I)
+    mult = re.search(r"\bm\s*=\s*(\S+)", line, re.I)
+    try:
+        total = int(fins.group(1)) * (int(mult.group(1)) if mult else 1)
+    except (AttributeError, ValueError):
+        raise FitError(f"mismatch: no integer fin count in {line.strip()!r}") from None
+    if total < 1:
+        raise FitError(f"mismatch: {total} fins in {line.strip()!r}")
+    return total
+
+
+def mismatched_cells(text, seed, cells=MISMATCH_CELLS):
+    """The netlist with a threshold offset (delvtrand) drawn for every transistor of `cells`.
+
+    Each cell draws from its own stream of the seed in the order of its lines, so a seed gives
+    the same draws at every corner and wherever the cell sits in the netlist. Returns the text
+    and the draws, {cell: [(device, fins, offset)]}."""
+    draws = {}
+    out = []
+    cell = rng = None
+    for line in text.splitlines():
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".subckt":
+            if cell is not None:
+                raise FitError(f"mismatch: .subckt inside {cell}")
+            name = words[1].lower() if len(words) > 1 else ""
+            if name in cells:
+                if name in draws:
+                    raise FitError(f"mismatch: cell {name} defined twice")
+                cell, rng = name, np.random.default_rng([seed, cells.index(name)])
+                draws[cell] = []
+        elif key == ".ends":
+            cell = None
+        elif cell is not None and key[:1] == "+":
+            raise FitError(f"mismatch: continuation line in {cell}: {line.strip()!r}")
+        elif cell is not None and key[:1] == "n":
+            if re.search(r"\bdelvtrand\s*=", line, re.I):
+                raise FitError(f"mismatch: {words[0]} in {cell} already has a delvtrand")
+            fins = device_fins(line.partition("$")[0])
+            dv = float(rng.normal(0.0, SIGMA_1FIN / math.sqrt(fins)))
+            head, sep, tail = line.partition("$")
+            line = f"{head.rstrip()} delvtrand={dv:.6f} {sep}{tail}".rstrip()
+            draws[cell].append((words[0], fins, dv))
+        out.append(line)
+    if cell is not None:
+        raise FitError(f"mismatch: cell {cell} has no .ends")
+    empty = [c for c in cells if not draws.get(c)]
+    if empty:
+        raise FitError("mismatch: no transistor found in " + ", ".join(empty))
+    return "\n".join(out) + "\n", draws
+
+
+def seed_params(p, measured):
+    """The fit's parameters with one seed's pump, CDAC and sampler in place of the nominal ones.
+
+    The pump's pulsed gains move with its DC currents, and the CDAC's table moves by the change
+    of its code-32 charge and of its slope at gain 16, scaled to the table's gain word as the
+    model scales the whole table."""
+    out = dict(p)
+    out["icp_up"], out["icp_dn"] = measured["icp_up"], measured["icp_dn"]
+    out["cp_gain_up"] = p["cp_gain_up"] * measured["icp_up"] / p["icp_up"]
+    out["cp_gain_dn"] = p["cp_gain_dn"] * measured["icp_dn"] / p["icp_dn"]
+    d_zero = measured["cdac_zero"] - p["cdac_zero"]
+    d_lsb = measured["cdac_lsb"] - p["cdac_lsb"]
+    word = p["cdac_table_word"]
+    lo, hi = p["cdac_gain_lo"], p["cdac_gain_hi"]
+    scale = lo + (1.0 - lo) * word / 16.0 if word <= 16 else 1.0 + (hi - 1.0) * (word - 16) / 47.0
+    out["cdac_table"] = [q + scale * (d_zero + (c - 32) * d_lsb)
+                         for c, q in zip(p["cdac_codes"], p["cdac_table"])]
+    out["cdac_zero"], out["cdac_lsb"] = measured["cdac_zero"], measured["cdac_lsb"]
+    out["sampler_offset"] = measured["sampler_offset"]
+    bad = [k for k in ("icp_up", "icp_dn", "cdac_zero", "cdac_lsb", "sampler_offset")
+           if not math.isfinite(measured[k])]
+    if bad or not (measured["icp_up"] > 0 and measured["icp_dn"] > 0 and measured["cdac_lsb"] > 0):
+        raise FitError(f"mismatch: unusable measurement {measured}")
+    return out
+
+
+def mismatch_seed(corner, p, seed):
+    """One seed's pump currents, CDAC zero-code charge and LSB, and sampler offset."""
+    text, draws = mismatched_cells(pathlib.Path(corner.netlist).read_text(), seed)
+    folder = pathlib.Path(corner.dir) / "mismatch" / f"seed_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.sp").write_text(text)
+    run = Run(corner, folder=folder, netlist=folder / "cells.sp")
+    m = {"seed": seed, "devices": sum(len(d) for d in draws.values())}
+    m["icp_up"], m["icp_dn"] = pump_currents(run, p["vmid"])
+    q, _, _ = cdac_cycles(run, "cdac_offset", p["vmid"], MISMATCH_CDAC_PLAN)
+    m["cdac_zero"], m["cdac_lsb"] = q[1], (q[3] - q[2]) / 63
+    m["sampler_offset"] = sampler_search(run, MISMATCH_COARSE, MISMATCH_FINE)
+    return m
 
 
 # DIVIDER AND RETIMER
