@@ -651,6 +651,7 @@ def sampler_search(run, coarse, fine):
     # the fb driver's delay moves with the corner and the wire load: aim the fine pass at the
     # measured offsets, not the requested ones
     lag = float(np.mean(np.array(o) - np.array(coarse)))
+    run.sampler_lag = lag
     o2, e2 = sampler_pass(run, "bbpd_fine", [mid - lag + x for x in fine])
     return decision_threshold(o2, e2)[0]
 
@@ -666,11 +667,11 @@ MISMATCH_CELLS = ("cp", "cdac", "bbpd")
 MISMATCH_SEEDS = (1, 2, 3)
 SIGMA_1FIN = 0.035                # threshold sigma of a one-fin device (V), over sqrt(fins)
 # The seeds' decks are the fit's own, shortened to keep the three seeds within 2 minutes of
-# one core: the CDAC's first four cycles of CDAC_PLAN (code 32 twice, then 0 and 63 at gain 16)
-# and the sampler's search at 6 ps, then 1 ps, the trim's own step.
+# one core at every corner: the CDAC's first four cycles of CDAC_PLAN (code 32 twice, then 0
+# and 63 at gain 16), and one sampler pass in the trim's 1 ps steps around the nominal flip,
+# with the fit's whole search only where the flip lies outside it.
 MISMATCH_CDAC_PLAN = CDAC_PLAN[:4]
-MISMATCH_COARSE = [x * 1e-12 for x in range(-36, 37, 6)]
-MISMATCH_FINE = [x * 1e-12 for x in range(-4, 5)]
+MISMATCH_SPAN = [x * 1e-12 for x in range(-6, 7)]
 
 
 def device_fins(line):
@@ -765,7 +766,14 @@ def mismatch_seed(corner, p, seed):
     m["icp_up"], m["icp_dn"] = pump_currents(run, p["vmid"])
     q, _, _ = cdac_cycles(run, "cdac_offset", p["vmid"], MISMATCH_CDAC_PLAN)
     m["cdac_zero"], m["cdac_lsb"] = q[1], (q[3] - q[2]) / 63
-    m["sampler_offset"] = sampler_search(run, MISMATCH_COARSE, MISMATCH_FINE)
+    try:
+        o, e = sampler_pass(run, "bbpd_span", [p["sampler_offset"] - p["sampler_lag"] + x
+                                               for x in MISMATCH_SPAN])
+        m["sampler_offset"] = decision_threshold(o, e)[0]
+    except FitError as exc:
+        print(f"fit: mismatch seed {seed}: {exc}; the whole search follows", file=sys.stderr,
+              flush=True)
+        m["sampler_offset"] = sampler_offset(run)
     return m
 
 
@@ -1069,6 +1077,7 @@ def fit(corner):
                  f"target at {f_table / 1e9:.4f} GHz), node A at {level:.4f} V (the lock point "
                  f"there)")
     p["sampler_offset"] = sampler_offset(run)
+    p["sampler_lag"] = run.sampler_lag
     p["first_division"], p["div_delay"] = divider_timing(run)
     p["fb_width"] = fb_pulse_width(run)
 

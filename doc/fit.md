@@ -92,6 +92,31 @@ with f_white the highest offset, 1 GHz. This is Hajimiri and Lee's result with t
 seconds per coulomb. The factor 6 takes the six ring nodes as equal, which they are not quite:
 ringp and ringn carry the CML input and s1p the tap buffer.
 
+## Threshold mismatch
+
+The calibration has to work with the pump, the CDAC and the sampler as they are drawn, so the
+bench also measures them with threshold mismatch. Every transistor of `cp`, `cdac` and `bbpd`
+gets a threshold offset (`delvtrand`) drawn with a sigma of 35 mV over the square root of its
+total fins (nfin times m), at the fixed seeds 1, 2 and 3 (`MISMATCH_SEEDS`). Each cell draws from
+its own stream of the seed in the order of its lines, so a seed gives every device the same
+offset at every corner. The bias block and the other cells stay nominal.
+
+Each seed runs three of the fit's decks on the mismatched cells:
+
+| parameter | deck | change from the fit |
+|---|---|---|
+| `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | none |
+| `cdac_zero`, `cdac_lsb` | CDAC deck at vmid | the first four cycles of its plan (code 32 twice, then 0 and 63, gain 16) |
+| `sampler_offset` | sampler and PFD deck | coarse pass in 6 ps steps over +-36 ps, fine pass in 1 ps steps (the trim's step) over +-4 ps |
+
+The seed's parameters are the fit's with these in place. The pump's pulsed gains are scaled
+with its DC currents. The CDAC table is moved by the seed's change of the code-32 charge and of
+the slope at gain 16, scaled to the table's gain word as the model scales the whole table. The
+pulsed pump deck and the table deck are not run for the seeds, because either would take more
+than the seeds' whole budget, so the pump's switch charge (`cp_q0`), the DAC's gain curve and
+its curvature stay nominal. The seeds' measurements are written to `mismatch.json` beside
+`params.json`. The model's use of them is in doc/model.md (Calibration under mismatch).
+
 ## Cost
 
 The bench prints the ngspice time of its fit (one thread, one core). In `signoff sim` runs of
