@@ -828,3 +828,30 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   with wire loads x2 at ss_hot (the fit found fewer than two measured offsets of each sign) and
   at ss_cold (a ring point at the moved lock point stopped on a singular matrix), where the
   run of commit 65392b8 at 1 ps had gone through. The deck is back at 1 ps.
+
+## Calibration under threshold mismatch
+
+With threshold mismatch drawn on the pump, the CDAC and the sampler (35 mV over the square root
+of the fins, seeds 1 to 3), the model's calibration converged at none of the three seeds
+(`mismatch_cal_failures` = 3, model bench at tt with both wire loads, commit 5039e84). The trim
+sat on a rail (+31 or -32 ps) where the gated phase offset asked for +268, -84 and -46 ps, and
+the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/model.md).
+
+- **Cause.** The static phase offset that the 6-bit trim must take out comes mostly from the
+  CDAC's code-32 charge and the pump's up/dn mismatch, and mismatch moves both far beyond what
+  the trim covers. Code 32 is the difference of 32 source units (the Npd/Npo mirror of the code
+  sum) and the 31-unit sink Nk, all copied from Nref. Every one of these mirrors runs at low
+  overdrive, so a threshold offset of a few mV moves the copied current by several percent, and
+  that error scales the whole 32-unit current rather than one LSB. The seeds moved the code-32
+  charge by +5.9, -9.2 and -4.7 fC (4 to 7 LSB of 1.38 fC) from its nominal -0.86 fC. The pump
+  is built the same way (Npcp2 and Nndi2 copy the reference into the sink that `up` steers),
+  and its up current ended 31 % below, 42 % below and 31 % above nominal at the three seeds.
+  The LMS then sees one-sided decisions on gated edges and walks the gain word off (doc/model.md, LMS).
+- **Fix (open).** Take the offset out where it arises: a zero-code trim of the CDAC (a few
+  switchable sink units beside Nk, set in integer mode, where the DAC sits at code 32 every
+  cycle, from the sampler's decisions before the trim and the LMS start), and an up/dn trim or
+  larger, higher-overdrive mirror devices in the pump. A wider sampler trim alone does not
+  serve, because the offset scales with the gain word that is being calibrated (design review
+  R12). Until then the calibration is not shown to work on mismatched blocks, and the row that
+  would hold `mismatch_cal_failures` at 0 is not in the sign-off configuration.
+

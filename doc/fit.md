@@ -19,7 +19,7 @@ early or gives a record that does not cover its window fails the bench.
 | `pfd_reset` | pfd_deadzone deck at -5, 0 and +5 ps | up and dn widths interpolated to fb - ref = 0, mean of the two; an output already high before the edges is left out |
 | `cdac_lsb`, `cdac_zero`, `cdac_gain_lo`, `cdac_gain_hi`, `cdac_pulse` | CDAC through its ports, fed by the bias block, node A held at vmid | charge a reference cycle at codes 32, 0 and 63 with gain 16, and codes 0 and 63 at gains 0 and 63; pulse from the d = 63 current above half its plateau |
 | `cdac_codes`, `cdac_table`, `cdac_table_word`, `cdac_table_level` | the same deck, node A held at the lock point of the jitter run (the band and vtune that `pick_band` gives for 24.1 x 125 MHz) | charge a reference cycle at codes 0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56 and 63, after one cycle at code 32, all at the gain word whose LSB carries 5/64 of a ring period of the measured pump charge (the LMS's target) |
-| `sampler_offset` | sampler and PFD on the loop's ref and fb wires | fb - ref swept by 3 ps, then by 0.25 ps around the flip, in one transient each; early is read 0.95 ns after ref rises |
+| `sampler_offset`, `sampler_lag` | sampler and PFD on the loop's ref and fb wires | fb - ref swept by 3 ps, then by 0.25 ps around the flip, in one transient each; early is read 0.95 ns after ref rises. The mean difference of the measured and requested offsets of the first pass (the fb driver's delay against the deck's allowance) is `sampler_lag` |
 | `div_delay`, `first_division` | divider chain and retimer (sel = 1) on an ideal 3.0 GHz tap, ratio 24 | tap rising edges from the release to the first fb edge, and that edge's delay after the last rising tap edge (half a period plus the retimer) |
 | `fb_width` | the same run | median time fb stays above vdd/2 after each rising edge, over the pulses after the release |
 | `bias_settle` | bias_start deck | en rise to 90 % of the final iref_cp and iref_dac |
@@ -107,7 +107,7 @@ Each seed runs three of the fit's decks on the mismatched cells:
 |---|---|---|
 | `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | none |
 | `cdac_zero`, `cdac_lsb` | CDAC deck at vmid | the first four cycles of its plan (code 32 twice, then 0 and 63, gain 16) |
-| `sampler_offset` | sampler and PFD deck | coarse pass in 6 ps steps over +-36 ps, fine pass in 1 ps steps (the trim's step) over +-4 ps |
+| `sampler_offset` | sampler and PFD deck | one pass in the trim's 1 ps steps over +-6 ps around the fit's flip, aimed with `sampler_lag`; the fit's two passes only where the flip lies outside |
 
 The seed's parameters are the fit's with these in place. The pump's pulsed gains are scaled
 with its DC currents. The CDAC table is moved by the seed's change of the code-32 charge and of
@@ -125,7 +125,9 @@ x2 alike), ff_hot 8.5 min, ff_cold 9.2 min with the wire loads doubled. The ring
 about two thirds of it. At ff_cold a third of the ring-curve points stop with "timestep too
 small" at 3 ps steps and are rerun at half the step.
 
-The lock-point slope and the pulsed pump gain add about 5 minutes of one core. In the model
+The mismatch decks of the three seeds took 0.86 min of one core at tt and 0.88 min with the
+wire loads doubled (53 and 55 s, commit 5039e84), and the seeds' calibration runs in the model
+about a minute of Python. The lock-point slope and the pulsed pump gain add about 5 minutes of one core. In the model
 bench at commit 7c64742 (tt and ss_hot, wire loads x1, a machine with a load average of 12 on
 8 cores) the pump deck took 254 and 217 s and the ring points 70 s (8 points in two rounds)
 and 31 s (6 points), and the whole fit 1340 and 1161 s. At commit d050514 on the same loaded

@@ -353,3 +353,37 @@ runs end within one word and all 16 within three. The jitter run of `make model-
 (ring noise from the example's L(f), about 1 ps a period) ends at word 10 from its preset of 16,
 with 1.10 ps of quantization jitter against 0.81 ps at word 15. A tighter figure needs more
 gated cycles, that is a longer calibration.
+
+## Calibration under mismatch
+
+The bench runs the calibration again with each mismatch seed's pump, CDAC and sampler (doc/fit.md,
+Threshold mismatch). `model/calibration.py` starts the LMS and the sampler trim from their
+presets (word 16, trim 0) at ratio 24.1 with the ring's timing noise, runs them for 200 us from
+lock and judges the last 50 us against two ideals:
+
+- the gain word, unrounded, at which one code of the table's end-point slope carries 5/64 of a
+  ring period of the pump's mean DC current (the fit's rule for the table's word);
+- the trim, unrounded, that puts the sampler's threshold at the median fb - ref of the gated
+  decisions, where the offset loop balances early against late.
+
+The gain has converged when `cal_fail` is clear, the word stays off both rails and its mean is
+within 6 words of the ideal. The trim has converged when the logic reports it settled, it stays
+off both rails and its mean is within 2 steps of the ideal. The bench prints the mean word and
+trim beside their ideals with the nominal blocks (`calibration_*`) and with each seed
+(`mismatch_s1_*` to `mismatch_s3_*`), and `mismatch_cal_failures`, the number of seeds where
+either has not converged.
+
+Results of `signoff sim signoff/sabspread.toml model --corner tt` at commit 5039e84, wire loads
+x1 (x2 in parentheses), the nominal currents, charge and offset from the run's params.json:
+
+| blocks | up / dn current (uA) | code-32 charge (fC) | sampler offset (ps) | word / ideal | trim / ideal | converged |
+|---|---|---|---|---|---|---|
+| nominal | 60.4 / 61.0 | -0.86 | 6.7 | 14.0 / 19.9 (15.9 / 19.5) | -19.2 / -19.5 (-20.7 / -20.9) | yes (yes) |
+| seed 1 | 41.6 / 56.7 | +5.03 | 7.3 | 61.0 / 9.5 (61.0 / 9.2) | +31 / +268 (+31 / +274) | no (no) |
+| seed 2 | 35.1 / 68.7 | -10.08 | 6.3 | 8.0 / 24.5 (7.0 / 24.1) | -32 / -84 (-32 / -79) | no (no) |
+| seed 3 | 79.0 / 79.9 | -5.52 | 6.3 | 3.0 / 36.6 (2.0 / 36.0) | -32 / -46 (-32 / -44) | no (no) |
+
+`mismatch_cal_failures` is 3 at both wire loads. In every seed the phase offset that the trim
+must cancel lies outside its 6-bit range, so the trim stays on a rail, the gated decisions are
+one-sided and the gain word walks away from its ideal (the LMS section). The cause and the fix
+are in doc/failures.md (Calibration under threshold mismatch).
