@@ -669,7 +669,8 @@ SIGMA_1FIN = 0.035                # threshold sigma of a one-fin device (V), ove
 # The seeds' decks are the fit's own, shortened to keep the three seeds within 2 minutes of
 # one core at every corner: the CDAC's first four cycles of CDAC_PLAN (code 32 twice, then 0
 # and 63 at gain 16), and one sampler pass in the trim's 1 ps steps around the nominal flip,
-# with the fit's whole search only where the flip lies outside it.
+# with the fit's whole search only where the flip lies outside it. The three seeds took 0.86 min
+# of one core in the model bench at tt.
 MISMATCH_CDAC_PLAN = CDAC_PLAN[:4]
 MISMATCH_SPAN = [x * 1e-12 for x in range(-6, 7)]
 
