@@ -12,7 +12,7 @@ SHELL := /bin/bash
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study clean
+.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study record clean
 
 TT_BENCHES := loop step frac model race osc duty samp_timing cdac_charge polarity logic
 # the step and race benches run outside the whole sign-off (benches/step.toml, race.toml)
@@ -65,6 +65,17 @@ rtl:
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# The record of one whole sign-off run: RUN is its build/signoff folder, LABEL names the run
+# (commit, date, verdict). Writes doc/results.md, doc/margins.md and the README's table and
+# time table into build/.
+record:
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "usage: make record RUN=DIR LABEL=TEXT"; exit 2; }
+	python3 benches/results.py $(RUN) "$(LABEL)" > doc/results.md
+	python3 benches/margins.py $(RUN)/sabspread "$(LABEL)" > doc/margins.md
+	mkdir -p build
+	python3 benches/summary.py $(RUN)/sabspread > build/readme_results.md
+	python3 benches/runtimes.py $(RUN)/sabspread > build/readme_times.md
 
 # The behavioural loop (stand-ins of benches/standins): lock and pull-in from both sides, tt.
 behav: netlist

@@ -90,8 +90,8 @@ def main(argv):
         for where, values in cells.items():
             if any(v != v for v in values):
                 raise ValueError(f"{name} at {where}: not a number")
-    print("| row | limit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
+    print("| row | limit | " + " | ".join(CORNERS) + " | worst x1 | worst x2 |")
+    print("|---|---|" + "---|" * (len(CORNERS) + 2))
     for name, spec in rows.items():
         if name not in table or spec.get("stretch") and name.endswith("_wl2"):
             continue
@@ -103,8 +103,30 @@ def main(argv):
             if twin:
                 text += f" ({worst(twin, spec)})"
             cells.append(text)
+        twins = {k.replace(" wl=2", ""): v for k, v in table.get(name + "_wl2", {}).items()}
+        cells += [worst_corner(table[name], spec), worst_corner(twins, spec)]
         print(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + " |")
     return 0
+
+
+def margin(values, spec):
+    """Distance from the nearest value to the limit, in the row's unit; negative when missed."""
+    gaps = []
+    if "min" in spec:
+        gaps.append(min(values) - spec["min"])
+    if "max" in spec:
+        gaps.append(spec["max"] - max(values))
+    if not gaps:
+        raise ValueError("a row without a limit has no margin")
+    return min(gaps)
+
+
+def worst_corner(cells, spec):
+    """The corner whose value lies nearest the limit, named; blank for a row without one."""
+    if not cells or not ("min" in spec or "max" in spec):
+        return ""
+    corner = min(cells, key=lambda c: margin(cells[c], spec))
+    return f"{corner}: {worst(cells[corner], spec)}"
 
 
 if __name__ == "__main__":
