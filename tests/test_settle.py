@@ -103,3 +103,19 @@ def test_settle_netlist_refuses_a_loop_without_the_ring(tmp_path, monkeypatch):
     monkeypatch.setattr(loopdeck, "LOOP_NETLIST", path)
     with pytest.raises(BenchError):
         settle.settle_netlist()
+
+
+@pytest.mark.parametrize("k2", [0.0, -3.7e9, 3.7e9])
+@pytest.mark.parametrize("df", [-2e6, 0.0, 1.5e6])
+def test_lock_vtune_meets_the_target_on_the_curve(k2, df):
+    fit = (3.0e9, -1.5e9, k2, 0.31)
+    v = settle.lock_vtune(fit, 3.0e9 + df)
+    assert settle.frequency(fit, v) == pytest.approx(3.0e9 + df, abs=1.0)
+    assert abs(v - 0.31) < 0.01
+
+
+def test_lock_vtune_refuses_a_target_the_curve_misses():
+    with pytest.raises(BenchError):
+        settle.lock_vtune((3.0e9, -1.5e9, 3.7e9, 0.31), 2.0e9)
+    with pytest.raises(BenchError):
+        settle.lock_vtune((3.0e9, 0.0, 0.0, 0.31), 3.1e9)

@@ -31,16 +31,17 @@ WINDOW = 0.5e-6                    # judged window at the end of the run
 # The two-run form (settle.py): the speed bench projects 38.5 minutes for a 0.7 us transistor
 # loop run at tt on these cores, and the 0.6 us runs took 46-91 minutes in the whole run of
 # commit 65392b8 (doc/benches.md).
-STEP = 100e-12                     # the transistor run's reference edges late against fb
+STEP = 100e-12                     # both runs' reference edges late against fb at the start
 SETTLE_REF0 = 4e-9                 # first reference edge of the settling run
-# Settling run: 0.1 us from the near-lock start, then the judged window. With the 100 ps step
-# at its start the loop was still settling through the window (doc/failures.md), and a run
-# long enough to settle it would not fit the whole run's time.
+# Settling run: 0.1 us from the start, with vtune on the fitted curve's lock point and the
+# reference STEP late, then the judged window (doc/failures.md, "Start off the fitted curve")
 T_SETTLE = 0.6e-6
-# frac: 0.3 us before the window. At 0.6 us its lock_ppm was near 90 (signoff sim at tt), the
-# loop still pulling in through the window; 1.0 us gave 10.9 but made the frac runs the whole
-# run's last (doc/failures.md)
-T_SETTLE_FRAC = 0.8e-6
+# frac: the divider counts the RTL's reset word (24) for its first divisions while the ring
+# runs at 24.1, so fb starts late by the phase those divisions lose and the pump is held off
+# until fb has come back to the reference (doc/failures.md, "frac settling length")
+T_SETTLE_FRAC = 0.6e-6
+RESET_MODULUS = 24                 # 16 + the RTL's reset word 8
+RESET_DIVISIONS = 6                # divisions at the reset word before the first modulated one
 TR_CYCLES = 10                     # reference cycles of the transistor run
 # Integer-mode run length. The near-lock start leaves 0.1 us for settling before the judged
 # window; cut from 0.7 us to keep the whole sign-off inside its time (doc/failures.md).
@@ -315,7 +316,22 @@ def settle_figures(c, w, f_target, nmod=None, window=WINDOW, name="settle"):
     # the fb - ref offset's drift over the judged window, from a line through e[n]
     out["lock_drift_ps"] = 1e12 * float(np.polyfit(rf - rf[0], e, 1)[0]) * (rf[-1] - rf[0])
     out["ref_edge_ps"], out["ref_duty_pct"] = reference_shape(c, w, t_end - window, t_end)
+    if nmod is not None:
+        out["phase_settle_ns"] = 1e9 * phase_settle(fb, measure.crossings(t, w["v(ref)"],
+                                                                          c.vdd / 2))
     return out
+
+
+def phase_settle(fb, rf, tol=5e-12, tail=40):
+    """Time from the first reference edge until fb - ref stays within tol of its mean over the
+    last `tail` cycles (the step at the settling run's start)."""
+    if len(rf) < 2 * tail or len(fb) < 2:
+        raise BenchError(f"phase_settle: {len(rf)} reference edges")
+    e = np.array([fb[np.argmin(abs(fb - r))] - r for r in rf])
+    if not np.all(np.isfinite(e)):
+        raise BenchError("phase_settle: a NaN in fb - ref")
+    off = np.nonzero(abs(e - np.mean(e[-tail:])) >= tol)[0]
+    return 0.0 if off.size == 0 else float(rf[min(off[-1] + 1, len(rf) - 1)] - rf[0])
 
 
 def cycle_figures(c, w, ratio, f_target, kvco, t_ref0, name="cycles"):
@@ -388,6 +404,21 @@ def read_run(c, name, t_stop, log):
     return w
 
 
+def reset_divisions(c, w, name):
+    """Refuse a fractional settling run whose first RESET_DIVISIONS divisions were not at the
+    reset modulus, or whose modulus never left it: its start would be off the reference."""
+    t, n = w["time"], w["v(nmod)"]
+    fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
+    if fb.size < RESET_DIVISIONS + 2:
+        raise BenchError(f"{name}: {fb.size} fb edges")
+    held = n[t < fb[RESET_DIVISIONS] - 50e-12]
+    if np.any(abs(held - RESET_MODULUS) > 0.1):
+        raise BenchError(f"{name}: the modulus left {RESET_MODULUS} before fb edge "
+                         f"{RESET_DIVISIONS}")
+    if not np.any(abs(n[t > fb[RESET_DIVISIONS]] - RESET_MODULUS) > 0.1):
+        raise BenchError(f"{name}: the modulus never left {RESET_MODULUS}")
+
+
 def nmod_latch(vdd):
     """Divider modulus for the settling run in fractional mode: 16 + p, p latched from the
     divider's pins at each fb rising edge (the value the chain latched one division earlier),
@@ -422,6 +453,7 @@ def run(mode):
     f_target = ratio * F_REF
     band, vt, kvco, fine, local = pick(c, f_target, refine=True)
     fit = settle.curve_fit(fine[band], local[band], vt)
+    vt = settle.lock_vtune(fit, f_target)
     emit("band", band)
     emit("vtune_pred_v", vt)
     emit("kvco_mhz_per_v", kvco / 1e6)
@@ -431,13 +463,21 @@ def run(mode):
     t_ref0 = SETTLE_REF0
     save = ["v(phx)", "v(phy)", "v(nmod)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
 
+    # the phase error to settle: fb STEP ahead of the reference at its first compared edge
+    start = {"t_fb0": t_ref0 - STEP}
+    if frac:
+        slip = RESET_DIVISIONS * (T_REF - RESET_MODULUS / settle.frequency(fit, vt))
+        start = {"t_fb0": t_ref0 + slip - STEP, "start_modulus": RESET_MODULUS,
+                 "t_en": t_ref0 + (RESET_DIVISIONS - 0.25) * T_REF}
+
     def settle_job(name, extra, t_stop, d, nmod_src):
         def job():
             for maxstep in (settle.MAXSTEP, settle.MAXSTEP_RETRY):
                 loopdeck.write(c.dir, f"{name}.sp", settle.deck(
                     c, name, band=band, vt0=vt, fit=fit, ratio=ratio, p=None if frac else 8,
-                    d=d, g=G_WORD, t_stop=t_stop, t_ref0=t_ref0, t_fb0=t_ref0, save=save,
-                    out=f"{name}.dat", extra=extra, nmod_source=nmod_src, maxstep=maxstep))
+                    d=d, g=G_WORD, t_stop=t_stop, t_ref0=t_ref0, save=save,
+                    out=f"{name}.dat", extra=extra, nmod_source=nmod_src, maxstep=maxstep,
+                    **start))
                 try:
                     return run_ngspice(c.dir, f"{name}.sp", outputs=[f"{name}.dat"])
                 except BenchError as exc:
@@ -482,6 +522,8 @@ def run(mode):
         log_t = fut_t.result()
 
     w = read_run(c, name_s, t_settle, logs[name_s])
+    if frac:
+        reset_divisions(c, w, name_s)
     f = settle_figures(c, w, f_target, nmod=None if frac else ratio, name=name_s)
     for k, v in f.items():
         emit(k, v)
@@ -492,6 +534,7 @@ def run(mode):
         emit(k, v)
     if frac:
         w2 = read_run(c, name_off, T_OFF, logs[name_off])
+        reset_divisions(c, w2, name_off)
         save_trace(c, w2, name_off)
         f2 = settle_figures(c, w2, f_target, window=T_OFF - 0.1e-6, name=name_off)
         for k in ("lock_ppm", "vtune_ripple_mv", "node_a_swing_mv", "fb_offset_pp_ps"):

@@ -105,10 +105,32 @@ def start_angle(fit, ratio, t_fb0):
     return (-w0 * t_fb0) % (2 * math.pi)
 
 
+def frequency(fit, v):
+    f0, k1, k2, v0 = fit
+    return f0 + k1 * (v - v0) + k2 * (v - v0) ** 2
+
+
+def lock_vtune(fit, f_target):
+    """vtune where the fitted curve meets f_target: the root nearest the local points' centre.
+    The chord through the two local points sits k2 (dv / 2)^2 off the curve at its centre, a
+    few hundred ppm at tt, which the loop would otherwise have to pull in from the start."""
+    f0, k1, k2, v0 = fit
+    c = f0 - f_target
+    disc = k1 * k1 - 4 * k2 * c
+    if not k1 or disc < 0:
+        raise BenchError(f"the fitted ring curve does not reach {f_target / 1e9:.6f} GHz")
+    return v0 - 2 * c / (k1 + math.copysign(math.sqrt(disc), k1))
+
+
 def deck(c, title, *, band, vt0, fit, ratio, p, d, g, t_stop, t_ref0, t_fb0, save, out,
-         extra=(), nmod_source=None, maxstep=MAXSTEP):
-    """A settling-run deck. nmod_source: lines that drive node nmod (default: the ratio)."""
-    theta0 = start_angle(fit, ratio, t_fb0)
+         extra=(), nmod_source=None, maxstep=MAXSTEP, t_en=None, start_modulus=None):
+    """A settling-run deck. nmod_source: lines that drive node nmod (default: the ratio).
+    start_modulus: the modulus of the first divisions, where it is not the ratio; t_en: when
+    pump_en rises (default a quarter period before the first reference edge)."""
+    if start_modulus is None:
+        theta0 = start_angle(fit, ratio, t_fb0)
+    else:
+        theta0 = (-2 * math.pi * frequency(fit, vt0) / start_modulus * t_fb0) % (2 * math.pi)
     # at ff_cold the transistor loop's charge tolerance (loopdeck.CHGTOL_COLD): with ngspice's
     # default the run stopped on a time step at the first reference edge
     tolerance = f" chgtol={loopdeck.CHGTOL_COLD:g}" if c.name == "ff_cold" else ""
@@ -128,7 +150,8 @@ def deck(c, title, *, band, vt0, fit, ratio, p, d, g, t_stop, t_ref0, t_fb0, sav
     lines += loopdeck.static("rst", 0)
     # the PFD is held in reset (pump_en low, as the sequencer holds it) until a quarter of a
     # reference period before the first edge, so the pump is idle from the start
-    t_en = t_ref0 - loopdeck.T_REF / 4
+    if t_en is None:
+        t_en = t_ref0 - loopdeck.T_REF / 4
     lines += loopdeck.static("en", vdd)
     lines += loopdeck.static("pump_en", f"PWL(0 0 {t_en:.4e} 0 {t_en + 20e-12:.4e} {vdd})")
     lines += loopdeck.static("preset", 0) + loopdeck.static("preset_sel", 0)
