@@ -38,8 +38,9 @@ SETTLE_REF0 = 4e-9                 # first reference edge of the settling run
 T_SETTLE = 0.6e-6
 # frac: the divider counts the RTL's reset word (24) for its first divisions while the ring
 # runs at 24.1, so fb starts late by the phase those divisions lose and the pump is held off
-# until fb has come back to the reference (doc/failures.md, "frac settling length")
-T_SETTLE_FRAC = 0.6e-6
+# until fb has come back to the reference. At 0.6 us lock_ppm read 50-58 at tt, the static
+# offset still settling through the window (doc/failures.md, "frac settling length").
+T_SETTLE_FRAC = 0.7e-6
 RESET_MODULUS = 24                 # 16 + the RTL's reset word 8
 RESET_DIVISIONS = 6                # divisions at the reset word before the first modulated one
 TR_CYCLES = 10                     # reference cycles of the transistor run
@@ -463,11 +464,15 @@ def run(mode):
     t_ref0 = SETTLE_REF0
     save = ["v(phx)", "v(phy)", "v(nmod)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
 
-    # the phase error to settle: fb STEP ahead of the reference at its first compared edge
+    # The phase error to settle: in integer mode fb STEP ahead of the reference at its first
+    # edge. In frac the modulator's first divisions move fb by hundreds of ps, and the pump's
+    # up/dn gains, unequal over those excursions, move the static phase offset, which the loop
+    # then settles (lock_drift_ps), so fb comes back onto the reference at the first compared
+    # edge instead.
     start = {"t_fb0": t_ref0 - STEP}
     if frac:
         slip = RESET_DIVISIONS * (T_REF - RESET_MODULUS / settle.frequency(fit, vt))
-        start = {"t_fb0": t_ref0 + slip - STEP, "start_modulus": RESET_MODULUS,
+        start = {"t_fb0": t_ref0 + slip, "start_modulus": RESET_MODULUS,
                  "t_en": t_ref0 + (RESET_DIVISIONS - 0.25) * T_REF}
 
     def settle_job(name, extra, t_stop, d, nmod_src):
