@@ -61,6 +61,6 @@ def test_phase_settle_finds_the_last_cycle_outside_the_band():
 
 
 def test_phase_settle_refuses_a_short_record():
-    rf = 4e-9 + T * np.arange(50)
+    rf = 4e-9 + T * np.arange(30)
     with pytest.raises(BenchError):
         closedloop.phase_settle(rf, rf)

@@ -323,7 +323,7 @@ def settle_figures(c, w, f_target, nmod=None, window=WINDOW, name="settle"):
     return out
 
 
-def phase_settle(fb, rf, tol=5e-12, tail=40):
+def phase_settle(fb, rf, tol=5e-12, tail=20):
     """Time from the first reference edge until fb - ref stays within tol of its mean over the
     last `tail` cycles (the step at the settling run's start)."""
     if len(rf) < 2 * tail or len(fb) < 2:
