@@ -811,14 +811,33 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   default charge tolerance and runs with the transistor loop's 1e-17 C there.
 - **Step at the start of the settling run.** With fb 100 ps ahead of the reference at the start
   of the 0.6 us settling run, the loop was still settling through the judged window (tt with
-  wire loads x2: lock_ppm 45.6, fb - ref spread 29 ps over the window, signoff sim). The
-  settling run starts aligned, and the step is taken by the ten-cycle transistor run.
+  wire loads x2: lock_ppm 45.6, fb - ref spread 29 ps over the window, signoff sim of commit
+  765d30c). Most of that was the start's frequency error (next note), not the step.
+- **Start off the fitted curve.** The settling run's start vtune came from the line through the
+  two local ring points, while the behavioural block runs on the quadratic through them, which
+  bows k2 (dv / 2)^2 away from that line at its centre. At tt that put the start 0.5 mV (about
+  250 ppm) off the block's own lock point (vtune_pred_v 0.31221 against vtune_final_v 0.31271
+  in the whole run of commit 954b044), and the loop pulled that in through the judged window.
+  The start vtune is now the quadratic's root (settle.lock_vtune), used by both runs. From an
+  aligned start the tt run then read lock_ppm 0.67 (0.015 with wire loads x2, lock_drift_ps
+  -0.80): the loop only held lock (signoff sim of the loop bench at tt, run before the step was
+  put back). The runs now start with the reference 100 ps late at the first edge, and print
+  the time from that edge until fb - ref stays within 5 ps of its final value
+  (phase_settle_ns). In the whole run (README) that time is longer than the 0.1 us before the
+  judged window, so lock is read on the step's tail; a run that settles before its window
+  would be about 0.85 us, 40 % more time in every loop run, which the whole run has no room
+  for.
 - **frac settling length.** At 0.6 us the fractional settling run read lock_ppm 88.7 at tt
   (92.6 with wire loads x2, signoff sim), still pulling in through the window. At 1.0 us it
-  read 10.9 in the whole run of commit 954b044, but its runs took 48 minutes a job there and
-  the doubled-wire one, the last long job in signoff's queue, set the run's end near CI's
-  limit. It runs 0.8 us. Its start costs time: until the RTL's reset is released (two cycles)
-  the divider counts 24 while the ring runs at 24.1, so fb starts about 100 ps early.
+  read 10.9 in the whole run of commit 954b044, and it then ran 0.8 us. Its start put fb 100
+  to 190 ps early: until the RTL's reset is released the divider counts 24 while the ring runs
+  at 24.1. The run now starts fb late by the phase its six reset-word divisions lose and holds
+  the pump off until fb has come back onto the reference, and refuses a record whose modulus
+  leaves 24 earlier (closedloop.reset_divisions). At 0.6 us that read 51.1 (48.9 with wire
+  loads x2), and with the start on the quadratic's root 57.8 (49.6), so the start was not
+  what remained: the pump's up and dn pulsed gains, unequal over the modulator's excursions of
+  several hundred ps, move the loop's static phase offset, and the loop settles that slowly
+  (lock_drift_ps 11.7, signoff sim runs at tt). It runs 0.7 us.
 - **Local ring points.** The two ring points 15 mV either side of the first vtune estimate were
   meant to run 24 ns, measured from 12 ns, but measure_points stretches every run by its band's
   time scale, so at ff_cold (band 25) each ran 96 ns at the halved step and the loop bench's
