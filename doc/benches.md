@@ -147,7 +147,9 @@ measures every fourth band at vmid, and the three bands nearest the target are t
 both ends and the middle of the window. The band closest to the target at vmid is taken, and
 vtune is predicted from its curve and refined from two more points 15 mV either side of the
 first estimate, 24 ns each and measured from 12 ns (each point that stops on a time step is
-run again alone at half the step).
+run again alone at half the step). Both runs start at the vtune where the settling run's
+quadratic (below) meets the target, not on the line through the two points, which bows a few
+hundred ppm away from the curve at tt.
 
 **The settling run** (benches/lib/settle.py) is the loop netlist as xschem drew it with the
 ring, the CML buffer, the divider chain and the retimer replaced by one behavioural block; the
@@ -159,10 +161,15 @@ and gives fb a 20 ps edge when that phase passes zero, high for one ring period 
 retimer's pulse is; the output's phase is nmod times the divided phase. In integer mode nmod is
 24; in fractional mode it is 16 + p, with p latched from the divider pins at each fb edge by
 XSPICE flip-flops, as the chain latches the modulator's word one division late. vtune and node
-A start at the predicted vtune, fb's first edge falls on the first reference edge, and the PFD
-is held in reset (pump_en low) until a quarter period before it. The run is 0.6 us (frac
-0.8 us); the judged window is the last 0.5 us. The largest time step is 4 ps, as in the transistor loop; a run
-that stops on a time step is run again at 2 ps.
+A start at the predicted vtune and the PFD is held in reset (pump_en low) until a quarter
+period before the first reference edge. In integer mode fb's first edge comes 100 ps before
+that edge, the phase error the run settles (the reference 100 ps late, as in the transistor
+run). In fractional mode the divider counts the RTL's reset word (24) for six divisions while
+the ring runs at 24.1, so fb starts late by the phase those divisions lose, the pump is held
+off until the sixth, and fb meets the reference there; the modulator's first divisions then
+move fb by hundreds of ps. The run is 0.6 us (frac 0.7 us); the judged window is the last
+0.5 us. The largest time step is 4 ps, as in the transistor loop; a run that stops on a time
+step is run again at 2 ps.
 
 **The transistor run** is the whole transistor loop (benches/lib/loopdeck.py) from the same band
 and vtune, with the ring kicked apart and the divider released so that its first edge is due
@@ -184,6 +191,7 @@ time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17
 | ref_spur_dbc | settling | larger sideband at +-125 MHz against the carrier of cos(2 pi x output phase) on a 2 ps grid, last 40 reference periods (judged), and the method's floor on the same record |
 | vtune_ripple_mv, node_a_swing_mv, vtune_final_v | settling | vtune ripple, node A's in-cycle swing and mean vtune over the last 40 periods |
 | fb_offset_ps, fb_offset_pp_ps, lock_drift_ps | settling | mean fb - ref offset over the window, its spread, and its drift (a line through the offsets) |
+| phase_settle_ns | settling | time from the first reference edge until fb - ref stays within 5 ps of its mean over the last 20 cycles (integer mode) |
 | ref_edge_ps, ref_duty_pct | settling | 10-90 % rise time and duty of the driven reference at the loop's input |
 | tr_count_errors | transistor | reference cycles without exactly one fb edge, plus divisions whose outp - outn cycles differ from the modulus (judged, row tr_count) |
 | tr_offset_first_ps, tr_offset_last_ps, tr_correction_ps, tr_vtune_move_mv | transistor | fb - ref offset at the first and tenth reference edge, its change, and vtune's move |
