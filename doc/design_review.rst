@@ -223,13 +223,15 @@ built yet are on ``signoff/pending`` under the key given here.
      - The integer loop starts in lock, so the lock rows show holding, and the step comparison
        runs outside the whole sign-off.
      - medium
-     - In part. Each ``loop`` and ``frac`` bench run now has a real phase error: its ten
-       transistor cycles start with the reference 100 ps late and must correct it with the
-       right sign. The settling run starts aligned: with the step at its start the loop was
-       still settling through the judged window, and a run that settles it and a model replay
-       of it do not fit the whole run's time (``signoff/pending``, ``step_in_loop``).
-     - Rows ``tr_sign`` and ``frac_tr_sign`` (every loop run); rows ``step_peak`` and
-       ``step_settle`` (benches/step.toml, outside the whole run).
+     - In part. Both runs of every ``loop`` bench run start from the fitted curve's lock
+       point with the reference 100 ps late, so the settling run settles a real phase error
+       (``phase_settle_ns``, ``lock_drift_ps``) and the ten transistor cycles must correct it
+       with the right sign. The 0.6 us settling run's judged window starts before the step
+       has settled. The step rows need a bench of their own (their figures are
+       ``step.*``), and neither its twin transistor runs nor a settling-form step with the
+       model's fit fit the whole run's time (``signoff/pending``, ``step_in_loop``).
+     - Rows ``tr_sign`` and ``frac_tr_sign`` and figure ``phase_settle_ns`` (every loop run);
+       rows ``step_peak`` and ``step_settle`` (benches/step.toml, outside the whole run).
    * - R20, smaller
      - The retimer edge is chosen at band 16 and vmid, below the frequencies that
        ``retime_margin`` covered; ``make`` rewrote the committed results with tt figures.
