@@ -582,6 +582,16 @@ last. A failure that is not fixed yet says so and points to its row in signoff/p
   lock_ppm 9.36, ref_spur_dbc -80.5, power_mw 4.24. With wire loads x2: lock_ppm 1.35, ref_spur_dbc -76.9, power_mw 4.26. The ff_cold
   decks now use 1e-17 C and 4 ps.
 
+- **A settling-form step bench.** The step rows' figures are `step.*`, so they need a bench of
+  their own and cannot come from the loop bench's run. In the two-run form it would repeat the
+  loop bench's preparation (ring points, 4.5 minutes at tt and about 10 at ff_cold in the
+  whole run of commit 954b044), run the fit's pump, PFD, CDAC, sampler and divider decks
+  beside it (about 6 minutes of one core at tt in the same run's model folders) and a 0.7 to
+  0.8 us settling run (12 minutes a 0.6 us run there). That is about 25 to 32 minutes of one
+  core a corner, about 110 for tt, ss_hot, ff_cold and tt with wire loads x2, some 14 minutes
+  of the whole run on 8 cores, which already runs near its 100. It was estimated from those
+  minutes and not built.
+
 ## Cold start at ss_hot and the step comparison
 
 - **Gain walked to a rail during the trim ramp.** The model bench of the whole run of commit
