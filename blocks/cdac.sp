@@ -29,7 +29,8 @@ Nsh   nref  lb    vss  vss nmos_lvt nfin=16  $ shunt: takes the gain current bet
 
 * ---- CODE BRANCHES ----
 * Each branch has its own top and its switch above it. A shared top bowed the code sum, because
-* its source fell as the sum grew and starved the bottoms of drain voltage.
+* its source fell as the sum grew and starved the bottoms of drain voltage. An off branch has its
+* top drain clamped to ground, so every pulse starts from a state set by the present code alone.
 Nc0   cm0  nref vss  vss nmos_rvt nfin=2
 Nc0t  ct0  nref cm0  vss nmos_lvt nfin=2
 Nc0s  vbd  d0   ct0  vss nmos_slvt nfin=1    $ static switch; the code changes between pulses
@@ -48,6 +49,24 @@ Nc4s  vbd  d4   ct4  vss nmos_slvt nfin=8
 Nc5   cm5  nref vss  vss nmos_rvt nfin=64
 Nc5t  ct5  nref cm5  vss nmos_lvt nfin=64
 Nc5s  vbd  d5   ct5  vss nmos_slvt nfin=16
+Nc0c  ct0  db0  vss  vss nmos_lvt nfin=1    $ clamps ct0 once d0 is low: a top drain left high by the last code fell in the next pulse and pulled nref down through its gate
+Nc0ip db0  d0   vdd  vdd pmos_lvt nfin=1
+Nc0in db0  d0   vss  vss nmos_lvt nfin=1
+Nc1c  ct1  db1  vss  vss nmos_lvt nfin=1
+Nc1ip db1  d1   vdd  vdd pmos_lvt nfin=1
+Nc1in db1  d1   vss  vss nmos_lvt nfin=1
+Nc2c  ct2  db2  vss  vss nmos_lvt nfin=1
+Nc2ip db2  d2   vdd  vdd pmos_lvt nfin=1
+Nc2in db2  d2   vss  vss nmos_lvt nfin=1
+Nc3c  ct3  db3  vss  vss nmos_lvt nfin=1
+Nc3ip db3  d3   vdd  vdd pmos_lvt nfin=1
+Nc3in db3  d3   vss  vss nmos_lvt nfin=1
+Nc4c  ct4  db4  vss  vss nmos_lvt nfin=1
+Nc4ip db4  d4   vdd  vdd pmos_lvt nfin=1
+Nc4in db4  d4   vss  vss nmos_lvt nfin=1
+Nc5c  ct5  db5  vss  vss nmos_lvt nfin=1
+Nc5ip db5  d5   vdd  vdd pmos_lvt nfin=1
+Nc5in db5  d5   vss  vss nmos_lvt nfin=1
 Npl   cmp  nref vss  vss nmos_rvt nfin=2     $ pilot unit, on in every pulse: vbd leaves vdd at code 0 too, so its gate charge is no longer a step between codes 0 and 1
 Nplt  ctp  nref cmp  vss nmos_lvt nfin=2
 Npls  vbd  vdd  ctp  vss nmos_slvt nfin=1    $ matches a bit switch
@@ -61,7 +80,7 @@ Npo   xo  vbd vdd vdd pmos_rvt nfin=32       $ 1:1 source into a (d + 1 units)
 Npot  a   vbd xo  xo  pmos_slvt nfin=64
 Npu   vbd l   vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
 Nk    xk  nref vss vss nmos_rvt nfin=61      $ sink, 30.5 units against 33 at d = 32 (pilot included): the source loses vbd's gate charge in every pulse
-Nkt   a   nref xk  vss nmos_lvt nfin=122     $ twice its bottom: more drain voltage on the sink bottom than on the code bottoms, which evens code 32 out over the corners
+Nkt   a   nref xk  vss nmos_lvt nfin=125     $ about twice its bottom: more drain voltage on the sink bottom than on the code bottoms evens code 32 out over the corners; 125 rather than 122 splits the window's ends between ss_hot and ff_hot
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
 * lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from vdd through Rr;
@@ -136,6 +155,12 @@ Cw_ct4   ct4   vss {0.15f*cfac*wl}
 Cw_ct5   ct5   vss {0.15f*cfac*wl}
 Cw_cmp   cmp   vss {0.15f*cfac*wl}
 Cw_ctp   ctp   vss {0.15f*cfac*wl}
+Cw_db0   db0   vss {0.15f*cfac*wl}
+Cw_db1   db1   vss {0.15f*cfac*wl}
+Cw_db2   db2   vss {0.15f*cfac*wl}
+Cw_db3   db3   vss {0.15f*cfac*wl}
+Cw_db4   db4   vss {0.15f*cfac*wl}
+Cw_db5   db5   vss {0.15f*cfac*wl}
 Cw_vbd   vbd   vss {0.15f*cfac*wl}
 Cw_xp    xp    vss {0.15f*cfac*wl}
 Cw_xo    xo    vss {0.15f*cfac*wl}
