@@ -747,6 +747,42 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   the whole gate charge of vbd, and with the per-branch tops code 1 gave less charge than
   code 0 at ss_cold and ff_cold. The fit's table therefore holds code 1, so that the model
   interpolates codes 1 to 7 from it rather than from code 0.
+- **Third attempt: tops at their bottoms' width, a pilot unit and clamped branches.** Each code
+  branch has an lvt top as wide as its bottom, with its switch above it, and the reference top
+  went from 96 to 48 fins with them. nref then carries 538 gate fins against 584 with the shared
+  top. The sink keeps a top of about twice its bottom (61 on 125 fins), so its balance does not
+  rest on a wide top. Three findings shaped it. The first two come from cdac_charge's deck run
+  on trial netlists, the third from cdac_charge on commit 7ce6709.
+  - With the tops alone (sink 31 units on a 62-fin top), code 32 at vmid spread 1.8 LSB over
+    the corners, from -0.64 (ff_cold) to +1.15 LSB (ff_hot). With the sink top at twice its
+    bottom the spread was 0.5 LSB, because the sink bottom then gets more drain voltage than the
+    code bottoms, which strengthens the sink most at the hot corners.
+  - What was left of the INL at vmid sat at code 0 (0.6 LSB at tt, 1.2 at ff_cold), because vbd
+    stays at vdd at code 0 and the first unit paid the whole of vbd's gate charge. A pilot unit
+    that conducts in every pulse takes vbd off vdd at every code, and the sink went up by a unit
+    with it (30.5 units against 33 at code 32).
+  - The branch tops brought a memory. A branch switched off after a pulse kept its top drain
+    high, and the next pulse emptied it through the top, whose gate is nref. Code 1 gave 0.9 fC
+    more after code 63 than after code 0 (memory 0.64-0.67 LSB at tt and 1.15 LSB at ff_cold,
+    against 0.02 LSB with the shared top). An off branch now holds its top drain at
+    ground (a 1-fin clamp and an inverter for each bit), and the memory is 0.02 LSB or less.
+  The last three fins of the sink top (125 rather than 122) move code 32 down by about 0.07 LSB
+  at the hot corners (trial deck) and split the window's ends between ss_hot and ff_hot. cdac_charge at each
+  corner on commit e428c19 (`signoff sim signoff/sabspread.toml cdac_charge`) gave:
+
+  | corner | worst code 32 over the window (LSB) | INL at 0.15 V / vmid / vdd - 0.2 V (LSB) |
+  |---|---|---|
+  | tt | 0.83 (was 1.31) | 0.15 / 0.18 / 0.53 |
+  | ss_hot | 1.66 (was 1.68) | 0.20 / 0.28 / 1.22 |
+  | ss_cold | 0.41 (was 1.22) | 0.11 / 0.13 / 0.32 |
+  | ff_cold | 0.92 (was 1.67) | 0.13 / 0.14 / 0.24 |
+  | ff_hot | 1.41 (was 1.43) | 0.19 / 0.23 / 0.81 |
+
+  samp_timing at tt on the same commit kept samp high for 1.624 ns (1.636 ns with doubled wire
+  loads) with no overlap, nominal and with seeds 11 and 23, and found the DAC pulse with seed 23
+  (1.106 ns). Kept. Not fixed: code 32 at the hot corners, where the window's ends lie 2.6 LSB
+  apart, and the INL at vdd - 0.2 V at ss_hot, where the PMOS source runs short of headroom as
+  the code sum grows.
 
 ## Loop gain at the lock point (review R19)
 
