@@ -780,9 +780,13 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
 
   samp_timing at tt on the same commit kept samp high for 1.624 ns (1.636 ns with doubled wire
   loads) with no overlap, nominal and with seeds 11 and 23, and found the DAC pulse with seed 23
-  (1.106 ns). Kept. Not fixed: code 32 at the hot corners, where the window's ends lie 2.6 LSB
-  apart, and the INL at vdd - 0.2 V at ss_hot, where the PMOS source runs short of headroom as
-  the code sum grows.
+  (1.106 ns). The model at tt on the same commit (`signoff sim signoff/sabspread.toml model
+  --corner tt`, wire loads x1) gave a table INL of 0.17 LSB (`cdac_inl_lsb`, 2.12 in the whole
+  run of 954b044), an INL share of the jitter of 0.13 ps (`jitter_dac_inl_ps`, 1.82 ps) and a
+  jitter of 1.69 ps (`jitter_ps`, 2.51 ps). The doubled-wire model run was stopped to make
+  room for the loop run. Kept. Not fixed: code 32 at the hot corners, where the window's ends
+  lie 2.6 LSB apart, and the INL at vdd - 0.2 V at ss_hot, where the PMOS source runs short of
+  headroom as the code sum grows.
 
 ## Loop gain at the lock point (review R19)
 
