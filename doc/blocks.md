@@ -251,10 +251,10 @@ ends of the window lie 2.6 LSB apart, because the sink loses current at 0.15 V a
 vdd - 0.2 V, so no balance of the sink keeps both ends within 1 LSB, and the row `r12_zero_lsb`
 stays on `signoff/pending`.
 
-The closed loop at tt locks with this DAC: `signoff sim -j 1 signoff/sabspread.toml loop
---corner tt` (2026-12-20, 21:36-22:22 UTC) gave 8.09 ppm, a reference spur of -86.35 dBc and
-2.80 mW, and with doubled wire loads 0.19 ppm, -84.39 dBc and 2.84 mW. The other corners'
-loop runs were not repeated for this DAC.
+The closed loop at tt locks with this DAC: `signoff sim signoff/sabspread.toml loop --corner
+tt --at wl=1` on commit e428c19 gave 21.34 ppm, a reference spur of -84.89 dBc and 2.95 mW, with
+no count error and no wrong-sign correction in the transistor cycles. The doubled-wire run and
+the other corners' loop runs were not repeated for this DAC.
 
 ## lf
 

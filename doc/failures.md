@@ -784,7 +784,9 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   --corner tt`, wire loads x1) gave a table INL of 0.17 LSB (`cdac_inl_lsb`, 2.12 in the whole
   run of 954b044), an INL share of the jitter of 0.13 ps (`jitter_dac_inl_ps`, 1.82 ps) and a
   jitter of 1.69 ps (`jitter_ps`, 2.51 ps). The doubled-wire model run was stopped to make
-  room for the loop run. Kept. Not fixed: code 32 at the hot corners, where the window's ends
+  room for the loop run. The loop at tt (`loop --corner tt --at wl=1`, same commit) locked to
+  21.34 ppm with a reference spur of -84.89 dBc, no count error and no wrong-sign correction
+  (21.68 ppm and -84.73 dBc in the whole run of 954b044). Kept. Not fixed: code 32 at the hot corners, where the window's ends
   lie 2.6 LSB apart, and the INL at vdd - 0.2 V at ss_hot, where the PMOS source runs short of
   headroom as the code sum grows.
 
