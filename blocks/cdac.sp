@@ -49,7 +49,9 @@ Nc4s  vbd  d4   ct4  vss nmos_slvt nfin=8
 Nc5   cm5  nref vss  vss nmos_rvt nfin=64
 Nc5t  ct5  nref cm5  vss nmos_lvt nfin=64
 Nc5s  vbd  d5   ct5  vss nmos_slvt nfin=16
-Nc0c  ct0  db0  vss  vss nmos_lvt nfin=1    $ clamps ct0 once d0 is low: a top drain left high by the last code fell in the next pulse and pulled nref down through its gate
+
+* code clamps
+Nc0c  ct0  db0  vss  vss nmos_lvt nfin=1    $ holds ct0 low while d0 is low: left high by the last code, it was emptied through its top in the next pulse, and code 1 moved by 0.6 LSB with the code before it
 Nc0ip db0  d0   vdd  vdd pmos_lvt nfin=1
 Nc0in db0  d0   vss  vss nmos_lvt nfin=1
 Nc1c  ct1  db1  vss  vss nmos_lvt nfin=1
@@ -67,6 +69,8 @@ Nc4in db4  d4   vss  vss nmos_lvt nfin=1
 Nc5c  ct5  db5  vss  vss nmos_lvt nfin=1
 Nc5ip db5  d5   vdd  vdd pmos_lvt nfin=1
 Nc5in db5  d5   vss  vss nmos_lvt nfin=1
+
+* pilot unit
 Npl   cmp  nref vss  vss nmos_rvt nfin=2     $ pilot unit, on in every pulse: vbd leaves vdd at code 0 too, so its gate charge is no longer a step between codes 0 and 1
 Nplt  ctp  nref cmp  vss nmos_lvt nfin=2
 Npls  vbd  vdd  ctp  vss nmos_slvt nfin=1    $ matches a bit switch
