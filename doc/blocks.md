@@ -205,8 +205,8 @@ The source loses the gate charge of vbd in every pulse, because vbd starts each 
 and the pull-up returns that charge to vdd. The sink is short of the 33 units that code 32 and
 the pilot source, to make up for it. The lost charge is a device charge, while the LSB is a
 current times the RC pulse, so their ratio moves with process, temperature and the passives.
-The code-sum mirror is 32 fins to keep that charge small. The sink's wide top strengthens the
-sink most at the hot corners, where the lost charge is smallest against the LSB, and so evens
+The code-sum mirror is 32 fins to keep that charge small. The sink's top, about twice its bottom,
+strengthens the sink most at the hot corners, where the lost charge is smallest against the LSB, and so evens
 code 32 out over the corners. With the pilot, vbd leaves vdd at every code, so the lost charge
 no longer falls on the first code unit alone.
 
@@ -236,9 +236,12 @@ codes.
 
 samp_timing on the same commit at tt gave samp high for at least 1.624 ns (1.636 ns with doubled
 wire loads) and no overlap in any cycle, nominal and with both mismatch seeds. The shortest DAC
-pulse it found was 1.106 ns, with seed 23. samp_timing was not rerun at the other corners with
-this DAC. With the shared-top DAC it missed at ss_hot and ff_hot because of the PFD, not the
-one-shot: win rose again after the PFD's reset with no input edge (doc/failures.md).
+pulse it found was 1.106 ns, with seed 23. The bench draws its offsets in the order of the
+devices in the file, so the added devices give seeds 11 and 23 other draws than before, and the
+PFD cell that stayed set with seed 11 at tt (doc/failures.md) did not recur with these draws.
+samp_timing was not rerun at the other corners with this DAC. With the shared-top DAC it missed
+at ss_hot and ff_hot because of the PFD, not the one-shot: win rose again after the PFD's reset
+with no input edge.
 
 What is left of the INL is largest at vdd - 0.2 V at the hot corners, where the PMOS source runs
 short of headroom as the code sum grows and the middle codes bow up by about 1.2 LSB (ss_hot).
