@@ -237,11 +237,9 @@ codes.
 samp_timing on the same commit at tt gave samp high for at least 1.624 ns (1.636 ns with doubled
 wire loads) and no overlap in any cycle, nominal and with both mismatch seeds. The shortest DAC
 pulse it found was 1.106 ns, with seed 23. The bench draws its offsets in the order of the
-devices in the file, so the added devices give seeds 11 and 23 other draws than before, and the
-PFD cell that stayed set with seed 11 at tt (doc/failures.md) did not recur with these draws.
-samp_timing was not rerun at the other corners with this DAC. With the shared-top DAC it missed
-at ss_hot and ff_hot because of the PFD, not the one-shot: win rose again after the PFD's reset
-with no input edge.
+devices in the file, so the added devices give seeds 11 and 23 other draws than in earlier runs.
+samp_timing was not rerun at the other corners with this DAC. With the shared-top DAC it met
+both rows at every corner in the whole run of 954b044 (doc/results.md).
 
 What is left of the INL is largest at vdd - 0.2 V at the hot corners, where the PMOS source runs
 short of headroom as the code sum grows and the middle codes bow up by about 1.2 LSB (ss_hot).
