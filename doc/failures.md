@@ -770,13 +770,13 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   at the hot corners (trial deck) and split the window's ends between ss_hot and ff_hot. cdac_charge at each
   corner on commit e428c19 (`signoff sim signoff/sabspread.toml cdac_charge`) gave:
 
-  | corner | worst code 32 over the window (LSB) | INL at 0.15 V / vmid / vdd - 0.2 V (LSB) |
+  | corner | worst code 32 over the window (LSB), whole run of 954b044 in brackets | INL at 0.15 V / vmid / vdd - 0.2 V (LSB) |
   |---|---|---|
-  | tt | 0.83 (was 1.31) | 0.15 / 0.18 / 0.53 |
-  | ss_hot | 1.66 (was 1.68) | 0.20 / 0.28 / 1.22 |
-  | ss_cold | 0.41 (was 1.22) | 0.11 / 0.13 / 0.32 |
-  | ff_cold | 0.92 (was 1.67) | 0.13 / 0.14 / 0.24 |
-  | ff_hot | 1.41 (was 1.43) | 0.19 / 0.23 / 0.81 |
+  | tt | 0.83 (1.31) | 0.15 / 0.18 / 0.53 |
+  | ss_hot | 1.66 (1.68) | 0.20 / 0.28 / 1.22 |
+  | ss_cold | 0.41 (1.22) | 0.11 / 0.13 / 0.32 |
+  | ff_cold | 0.92 (1.67) | 0.13 / 0.14 / 0.24 |
+  | ff_hot | 1.41 (1.43) | 0.19 / 0.23 / 0.81 |
 
   samp_timing at tt on the same commit kept samp high for 1.624 ns (1.636 ns with doubled wire
   loads) with no overlap, nominal and with seeds 11 and 23, and found the DAC pulse with seed 23
