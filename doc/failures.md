@@ -783,8 +783,10 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   (1.106 ns). The model at tt on the same commit (`signoff sim signoff/sabspread.toml model
   --corner tt`, wire loads x1) gave a table INL of 0.17 LSB (`cdac_inl_lsb`, 2.12 in the whole
   run of 954b044), an INL share of the jitter of 0.13 ps (`jitter_dac_inl_ps`, 1.82 ps) and a
-  jitter of 1.69 ps (`jitter_ps`, 2.51 ps). The doubled-wire model run was stopped to make
-  room for the loop run. The loop at tt (`loop --corner tt --at wl=1`, same commit) locked to
+  jitter of 1.69 ps (`jitter_ps`, 2.51 ps). With wire loads x1 the model at ss_hot gave
+  0.27 LSB, 0.22 ps and 2.28 ps (2.97 LSB, 2.44 ps and 3.30 ps before), and at ff_hot
+  0.23 LSB, 0.16 ps and 1.76 ps (3.07 LSB, 2.41 ps and 3.25 ps). The doubled-wire model run at
+  tt was stopped to make room for the loop run, and none was made at the hot corners. The loop at tt (`loop --corner tt --at wl=1`, same commit) locked to
   21.34 ppm with a reference spur of -84.89 dBc, no count error and no wrong-sign correction
   (21.68 ppm and -84.73 dBc in the whole run of 954b044). Kept. Not fixed: code 32 at the hot corners, where the window's ends
   lie 2.6 LSB apart, and the INL at vdd - 0.2 V at ss_hot, where the PMOS source runs short of
