@@ -20,71 +20,38 @@ Ng5m  gs5   ibias vdd vdd pmos_lvt nfin=32
 Ng5s  gs5   g5    nref vss nmos_lvt nfin=8
 
 * ---- NREF DIODE AND SHUNT ----
-* Every NMOS current device is an rvt bottom under an lvt top on the same gate. The reference and
-* code tops are as wide as their bottoms, so every code bottom sits at the reference bottom's
-* drain voltage whatever the code.
+* Every NMOS current device is an rvt bottom under an lvt top of twice the width on the same gate.
+* The top needs less gate drive, so the bottom keeps enough drain voltage to stay saturated, and
+* every bottom (reference, code, sink) sits at the same drain voltage.
 Nref  xr    nref  vss  vss nmos_rvt nfin=48  $ 48 fins: one code unit (2 fins) is I_nref/24
-Nrt   nref  nref  xr   vss nmos_lvt nfin=48  $ as wide as its bottom, like the code tops
+Nrt   nref  nref  xr   vss nmos_lvt nfin=96
 Nsh   nref  lb    vss  vss nmos_lvt nfin=16  $ shunt: takes the gain current between pulses, so the whole DAC stops at once; 16 fins cut the current's tail short
 
 * ---- CODE BRANCHES ----
-* Each branch has its own top and its switch above it. A shared top bowed the code sum, because
-* its source fell as the sum grew and starved the bottoms of drain voltage. An off branch has its
-* top drain clamped to ground, so every pulse starts from a state set by the present code alone.
-Nc0   cm0  nref vss  vss nmos_rvt nfin=2
-Nc0t  ct0  nref cm0  vss nmos_lvt nfin=2
-Nc0s  vbd  d0   ct0  vss nmos_slvt nfin=1    $ static switch; the code changes between pulses
-Nc1   cm1  nref vss  vss nmos_rvt nfin=4
-Nc1t  ct1  nref cm1  vss nmos_lvt nfin=4
-Nc1s  vbd  d1   ct1  vss nmos_slvt nfin=1
-Nc2   cm2  nref vss  vss nmos_rvt nfin=8
-Nc2t  ct2  nref cm2  vss nmos_lvt nfin=8
-Nc2s  vbd  d2   ct2  vss nmos_slvt nfin=2    $ switch fins = units / 2
-Nc3   cm3  nref vss  vss nmos_rvt nfin=16
-Nc3t  ct3  nref cm3  vss nmos_lvt nfin=16
-Nc3s  vbd  d3   ct3  vss nmos_slvt nfin=4
-Nc4   cm4  nref vss  vss nmos_rvt nfin=32
-Nc4t  ct4  nref cm4  vss nmos_lvt nfin=32
-Nc4s  vbd  d4   ct4  vss nmos_slvt nfin=8
-Nc5   cm5  nref vss  vss nmos_rvt nfin=64
-Nc5t  ct5  nref cm5  vss nmos_lvt nfin=64
-Nc5s  vbd  d5   ct5  vss nmos_slvt nfin=16
-
-* code clamps
-Nc0c  ct0  db0  vss  vss nmos_lvt nfin=1    $ holds ct0 low while d0 is low: left high by the last code, it was emptied through its top in the next pulse, and code 1 moved by 0.6 LSB with the code before it
-Nc0ip db0  d0   vdd  vdd pmos_lvt nfin=1
-Nc0in db0  d0   vss  vss nmos_lvt nfin=1
-Nc1c  ct1  db1  vss  vss nmos_lvt nfin=1
-Nc1ip db1  d1   vdd  vdd pmos_lvt nfin=1
-Nc1in db1  d1   vss  vss nmos_lvt nfin=1
-Nc2c  ct2  db2  vss  vss nmos_lvt nfin=1
-Nc2ip db2  d2   vdd  vdd pmos_lvt nfin=1
-Nc2in db2  d2   vss  vss nmos_lvt nfin=1
-Nc3c  ct3  db3  vss  vss nmos_lvt nfin=1
-Nc3ip db3  d3   vdd  vdd pmos_lvt nfin=1
-Nc3in db3  d3   vss  vss nmos_lvt nfin=1
-Nc4c  ct4  db4  vss  vss nmos_lvt nfin=1
-Nc4ip db4  d4   vdd  vdd pmos_lvt nfin=1
-Nc4in db4  d4   vss  vss nmos_lvt nfin=1
-Nc5c  ct5  db5  vss  vss nmos_lvt nfin=1
-Nc5ip db5  d5   vdd  vdd pmos_lvt nfin=1
-Nc5in db5  d5   vss  vss nmos_lvt nfin=1
-
-* pilot unit
-Npl   cmp  nref vss  vss nmos_rvt nfin=2     $ pilot unit, on in every pulse: vbd leaves vdd at code 0 too, so its gate charge is no longer a step between codes 0 and 1
-Nplt  ctp  nref cmp  vss nmos_lvt nfin=2
-Npls  vbd  vdd  ctp  vss nmos_slvt nfin=1    $ matches a bit switch
+Nc0   cm0 nref vss vss nmos_rvt nfin=2
+Nc0s  xc  d0   cm0 vss nmos_slvt nfin=1      $ static switch; the code changes between pulses
+Nc1   cm1 nref vss vss nmos_rvt nfin=4
+Nc1s  xc  d1   cm1 vss nmos_slvt nfin=1
+Nc2   cm2 nref vss vss nmos_rvt nfin=8
+Nc2s  xc  d2   cm2 vss nmos_slvt nfin=2      $ switch fins = units / 2
+Nc3   cm3 nref vss vss nmos_rvt nfin=16
+Nc3s  xc  d3   cm3 vss nmos_slvt nfin=4
+Nc4   cm4 nref vss vss nmos_rvt nfin=32
+Nc4s  xc  d4   cm4 vss nmos_slvt nfin=8
+Nc5   cm5 nref vss vss nmos_rvt nfin=64
+Nc5s  xc  d5   cm5 vss nmos_slvt nfin=16
+Nct   vbd nref xc  vss nmos_lvt nfin=128     $ one top for the code sum, sized as the sink's top: at d = 32 both bottoms see the same drain
 
 * ---- SOURCE MIRROR AND MID-SCALE SINK ONTO A ----
 * PMOS stacks as the NMOS ones (rvt bottom, slvt top at twice the width); the tops have their
 * body on their own source, as in the pump.
-Npd   xp  vbd vdd vdd pmos_rvt nfin=32       $ code-sum diode (d + 1 units); 32 fins: vbd's gate charge, lost each pulse, moves the zero code over corners
+Npd   xp  vbd vdd vdd pmos_rvt nfin=32       $ code-sum diode; 32 fins: vbd's gate charge, lost each pulse, moves the zero code over corners
 Npdt  vbd vbd xp  xp  pmos_slvt nfin=64
-Npo   xo  vbd vdd vdd pmos_rvt nfin=32       $ 1:1 source into a (d + 1 units)
+Npo   xo  vbd vdd vdd pmos_rvt nfin=32       $ 1:1 source into a (d units)
 Npot  a   vbd xo  xo  pmos_slvt nfin=64
 Npu   vbd l   vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
-Nk    xk  nref vss vss nmos_rvt nfin=61      $ sink, 30.5 units against 33 at d = 32 (pilot included): the source loses vbd's gate charge in every pulse
-Nkt   a   nref xk  vss nmos_lvt nfin=125     $ about twice its bottom: more drain voltage on the sink bottom than on the code bottoms evens code 32 out over the corners; 125 rather than 122 splits the window's ends between ss_hot and ff_hot
+Nk    xk  nref vss vss nmos_rvt nfin=62      $ mid-scale sink, 31 units: the source loses vbd's gate charge in every pulse
+Nkt   a   nref xk  vss nmos_lvt nfin=124
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
 * lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from vdd through Rr;
@@ -151,20 +118,7 @@ Cw_cm2   cm2   vss {0.15f*cfac*wl}
 Cw_cm3   cm3   vss {0.15f*cfac*wl}
 Cw_cm4   cm4   vss {0.15f*cfac*wl}
 Cw_cm5   cm5   vss {0.15f*cfac*wl}
-Cw_ct0   ct0   vss {0.15f*cfac*wl}
-Cw_ct1   ct1   vss {0.15f*cfac*wl}
-Cw_ct2   ct2   vss {0.15f*cfac*wl}
-Cw_ct3   ct3   vss {0.15f*cfac*wl}
-Cw_ct4   ct4   vss {0.15f*cfac*wl}
-Cw_ct5   ct5   vss {0.15f*cfac*wl}
-Cw_cmp   cmp   vss {0.15f*cfac*wl}
-Cw_ctp   ctp   vss {0.15f*cfac*wl}
-Cw_db0   db0   vss {0.15f*cfac*wl}
-Cw_db1   db1   vss {0.15f*cfac*wl}
-Cw_db2   db2   vss {0.15f*cfac*wl}
-Cw_db3   db3   vss {0.15f*cfac*wl}
-Cw_db4   db4   vss {0.15f*cfac*wl}
-Cw_db5   db5   vss {0.15f*cfac*wl}
+Cw_xc    xc    vss {0.15f*cfac*wl}
 Cw_vbd   vbd   vss {0.15f*cfac*wl}
 Cw_xp    xp    vss {0.15f*cfac*wl}
 Cw_xo    xo    vss {0.15f*cfac*wl}

@@ -204,10 +204,10 @@ built yet are on ``signoff/pending`` under the key given here.
        2.3-4.0 LSB, so the jitter left out the bow's share.
      - medium
      - The fit measures the charge at twelve codes at the lock point and the LMS target word,
-       and the plant interpolates it. The DAC gives each code branch its own top at its
-       bottom's width, a pilot unit on in every pulse and a clamp on every off branch's top
-       drain; in cdac_charge its INL at vmid is 0.13-0.28 LSB at the five corners (third
-       attempt, doc/failures.md).
+       and the plant interpolates it. The DAC itself is not linear yet: of three attempts
+       (doc/failures.md), the third took the INL under 0.3 LSB but lost most of its code
+       current under one mismatch sample at the cold corners, and the row is on
+       ``signoff/pending``.
      - Rows ``jitter`` (computed with the table) and ``r18_dac_inl_jitter`` (the bow's share,
        at most 1 ps); the model bench prints ``cdac_inl_lsb``; tests/test_cdac_table.py.
    * - R19

@@ -178,17 +178,12 @@ The DAC is switched at its reference.
 
 - The gain DAC mirrors (16 + g) x 0.625 uA from ibias into the diode nref, so the gain runs from
   x0.5 (g = 0) to about x2.5 (g = 63) of its value at g = 16.
-- Six binary code branches mirror nref (one unit is 1/24 of the nref current). Each branch has
-  its own top, as wide as its bottom like the reference's top, and its switch above the top.
-  A pilot unit conducts in every pulse. The sum of d + 1 units feeds the PMOS diode vbd, and a
-  1:1 PMOS copy sources it into node A.
-- An off branch holds its top's drain at ground, so every pulse starts from the same state for
-  a given code, whatever the code before it.
-- A sink of 30.5 units, mirrored straight from nref, takes charge back from node A. Its top is
-  about twice the width of its bottom, which gives the sink bottom more drain voltage than the
-  code bottoms.
+- Six binary code branches mirror nref (one unit is 1/24 of the nref current) into a shared
+  top device. Their sum feeds the PMOS diode vbd, and a 1:1 PMOS copy sources d units into
+  node A.
+- A mid-scale sink of 31 units, mirrored straight from nref, takes charge back from node A.
 - Every current device is a stack of two on one gate, with the output-side device of lower
-  threshold, as in the pump.
+  threshold and twice the width, as in the pump.
 - Between pulses a shunt holds nref at ground and a pull-up holds vbd at vdd, so the whole DAC
   stops at once and no sub-threshold tail reaches the next sample.
 
@@ -202,13 +197,10 @@ passives' +-20 % over corners. samp is buffered for the filter's 16-fin switch.
 ### Zero code
 
 The source loses the gate charge of vbd in every pulse, because vbd starts each pulse at vdd
-and the pull-up returns that charge to vdd. The sink is short of the 33 units that code 32 and
-the pilot source, to make up for it. The lost charge is a device charge, while the LSB is a
-current times the RC pulse, so their ratio moves with process, temperature and the passives.
-The code-sum mirror is 32 fins to keep that charge small. The sink's top, about twice its bottom,
-strengthens the sink most at the hot corners, where the lost charge is smallest against the LSB, and so evens
-code 32 out over the corners. With the pilot, vbd leaves vdd at every code, so the lost charge
-no longer falls on the first code unit alone.
+and the pull-up returns that charge to vdd. The sink is short of 32 units to make up for it.
+The lost charge is a device charge, while the LSB is a current times the RC pulse, so their
+ratio moves with process, temperature and the passives. The code-sum mirror was halved to
+32 fins to shrink that charge, and the sink went from 30.5 to 31 units with it.
 
 ### Measurements
 
@@ -218,44 +210,44 @@ PFD, pump, CDAC, filter and bias block open loop with fb stepping through 0, 20 
 3 ns on both sides of ref, nominal and with two mismatch seeds. Their rows are `r12_zero_lsb`,
 `r11_samp_ns` and `r11_samp_clear` (doc/design_review.rst, R11 and R12).
 
-The figures below are from `signoff sim signoff/sabspread.toml cdac_charge` at each corner on
-commit e428c19 (wire loads x1). The INL is taken from the line through codes 0 and 63 at each
-node-A voltage, and the memory is the largest spread of codes 0, 1 and 32 repeated after other
-codes.
+The figures below are from `signoff sim signoff/sabspread.toml cdac_charge` and `samp_timing`
+at each corner on 2026-12-20, 21:16-21:50 UTC (wire loads x1). With doubled wire loads
+samp_timing gave the same samp widths within 20 ps.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| code 32, node A at 0.15 V / vmid / vdd - 0.2 V (LSB) | +0.50 / -0.16 / -0.83 | +0.94 / -0.25 / -1.66 | +0.35 / -0.03 / -0.41 | +0.09 / -0.42 / -0.92 | +1.41 / +0.11 / -1.17 |
-| LSB at vmid (fC) | 1.452 | 2.180 | 1.170 | 0.903 | 1.624 |
-| INL, end-point line, at the same three voltages (LSB) | 0.15 / 0.18 / 0.53 | 0.20 / 0.28 / 1.22 | 0.11 / 0.13 / 0.32 | 0.13 / 0.14 / 0.24 | 0.19 / 0.23 / 0.81 |
-| memory (LSB) | 0.009 | 0.005 | 0.007 | 0.018 | 0.005 |
-| gain at g = 0 and 63, vmid | x0.47, x2.49 | x0.49, x2.37 | x0.50, x1.88 | x0.43, x2.58 | x0.47, x2.49 |
-| DAC pulse (ns) | 1.59 | 2.39 | 1.47 | 0.92 | 1.58 |
-| samp width (ns) | 1.64 | 2.39 | 1.57 | 1.05 | 1.61 |
-| charge after samp falls (fC) | 0.05 | 0.02 | 0.04 | 0.07 | 0.08 |
+| code 32, node A at 0.15 V / vmid / vdd - 0.2 V (LSB) | +0.05 / -0.62 / -1.31 | +0.94 / -0.29 / -1.68 | -0.43 / -0.82 / -1.22 | -0.64 / -1.17 / -1.67 | +1.43 / +0.10 / -1.19 |
+| LSB at vmid (fC) | 1.354 | 1.952 | 1.115 | 0.865 | 1.476 |
+| INL, end-point line (LSB) | 2.33 | 3.95 | 1.64 | 1.67 | 3.36 |
+| gain at g = 0 and 63, vmid | x0.47, x2.32 | x0.50, x2.20 | x0.49, x1.82 | x0.42, x2.42 | x0.47, x2.32 |
+| DAC pulse (ns) | 1.57 | 2.41 | 1.48 | 0.93 | 1.58 |
+| samp width, cdac_charge (ns) | 1.64 | 2.39 | 1.57 | 1.05 | 1.61 |
+| charge after samp falls (fC) | 0.06 | 0.03 | 0.05 | 0.08 | 0.09 |
+| samp_timing: shortest samp, nominal devices (ns) | 1.62 | 2.36 | 1.55 | 1.04 | 0.00 |
+| samp_timing: samp_high_ns, overlap_ps (all runs) | 0.00, 0 | 0.00, 162 | 1.55, 0 | 1.04, 0 | 0.00, 106 |
 
-samp_timing on the same commit at tt gave samp high for at least 1.624 ns (1.636 ns with doubled
-wire loads) and no overlap in any cycle, nominal and with both mismatch seeds. The shortest DAC
-pulse it found was 1.106 ns, with seed 23. The bench draws its offsets in the order of the
-devices in the file, so the added devices give seeds 11 and 23 other draws than in earlier runs.
-samp_timing was not rerun at the other corners with this DAC. With the shared-top DAC it met
-both rows at every corner in the whole run of 954b044 (doc/results.md).
+samp_timing's misses at tt, ss_hot and ff_hot come from the PFD, not from the one-shot. win rises
+again after the PFD's reset with no input edge (ff_hot with nominal devices, ss_hot with seed
+23), or the fb cell stays set for a cycle (seed 11 at tt and ss_hot), as doc/failures.md
+describes. With nominal devices samp ends before the next pulse at every other corner.
 
-What is left of the INL is largest at vdd - 0.2 V at the hot corners, where the PMOS source runs
-short of headroom as the code sum grows and the middle codes bow up by about 1.2 LSB (ss_hot).
-At vmid it is below 0.3 LSB at every corner. The model takes the DAC's charge from a table
-measured by the fit at the lock point (doc/fit.md), so the INL reaches its jitter estimate, and
-the row `r18_dac_inl_jitter` holds its share.
+The end-point INL of 2.33 (tt) to 3.95 LSB (ss_hot) is a bow: the charge per code shrinks as
+the code sum grows, because the shared top's source falls with the sum and the code bottoms
+lose drain voltage. The model takes the DAC's charge from a table measured by the fit at the
+lock point (doc/fit.md), so the bow reaches its jitter estimate, and the row
+`r18_dac_inl_jitter` holds its share. A DAC with a top for each code branch was tried and is
+not in the design (doc/failures.md).
 
-Code 32 is within 1 LSB over the window at tt, ss_cold and ff_cold. At ss_hot and ff_hot the two
-ends of the window lie 2.6 LSB apart, because the sink loses current at 0.15 V and the source at
-vdd - 0.2 V, so no balance of the sink keeps both ends within 1 LSB, and the row `r12_zero_lsb`
-stays on `signoff/pending`.
+Code 32 is not within 1 LSB over the window at any corner, and the row `r12_zero_lsb` stays on
+`signoff/pending`. Over the window the zero moves by 0.8 to 2.6 LSB, most at the hot corners,
+where the sink loses current at 0.15 V and the source at vdd - 0.2 V. The halved mirror
+narrowed the spread between corners at vmid from 2.0 to 1.3 LSB, but its higher current
+density costs headroom at the top of the window.
 
-The closed loop at tt locks with this DAC: `signoff sim signoff/sabspread.toml loop --corner
-tt --at wl=1` on commit e428c19 gave 21.34 ppm, a reference spur of -84.89 dBc and 2.95 mW, with
-no count error and no wrong-sign correction in the transistor cycles. The doubled-wire run and
-the other corners' loop runs were not repeated for this DAC.
+The closed loop at tt locks with this DAC: `signoff sim -j 1 signoff/sabspread.toml loop
+--corner tt` (2026-12-20, 21:36-22:22 UTC) gave 8.09 ppm, a reference spur of -86.35 dBc and
+2.80 mW, and with doubled wire loads 0.19 ppm, -84.39 dBc and 2.84 mW. The other corners'
+loop runs were not repeated for this DAC.
 
 ## lf
 

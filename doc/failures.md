@@ -798,9 +798,17 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   0.23 LSB, 0.16 ps and 1.76 ps (3.07 LSB, 2.41 ps and 3.25 ps). The doubled-wire model run at
   tt was stopped to make room for the loop run, and none was made at the hot corners. The loop at tt (`loop --corner tt --at wl=1`, same commit) locked to
   21.34 ppm with a reference spur of -84.89 dBc, no count error and no wrong-sign correction
-  (21.68 ppm and -84.73 dBc in the whole run of 954b044). Kept. Not fixed: code 32 at the hot corners, where the window's ends
+  (21.68 ppm and -84.73 dBc in the whole run of 954b044). samp_timing at the other corners on
+  the same commit (signoff sim) met both rows at ss_hot and ff_hot, but could not run at
+  ss_cold and ff_cold: with mismatch seed 23 the DAC's current at code 63 stood at 5.0 uA
+  against 26 uA with nominal devices (ss_cold), below the bench's 5 uA floor for a pulse, for
+  the whole of each pulse. The seed's draws follow the device order, so the added devices give
+  it different draws from the shared-top runs; either way a fifth of the code current under
+  one sample is a broken DAC. Not adopted: the block is back at the shared top, and r18 stays
+  on signoff/pending. Left open as well: code 32 at the hot corners, where the window's ends
   lie 2.6 LSB apart, and the INL at vdd - 0.2 V at ss_hot, where the PMOS source runs short of
-  headroom as the code sum grows.
+  headroom as the code sum grows. The next step is to find which of the small per-branch tops
+  or the pilot unit starves under that draw at the cold corners.
 
 ## Loop gain at the lock point (review R19)
 
