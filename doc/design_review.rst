@@ -137,7 +137,10 @@ built yet are on ``signoff/pending`` under the key given here.
      - Row ``r12_zero_lsb`` (benches/cdac_charge.py at every corner): open at every corner,
        1.22 (ss_cold) to 1.68 LSB (ss_hot) with the halved mirror, against 0.95 (tt) to
        1.97 LSB (ff_hot) before it (signoff sim runs in doc/blocks.md, attempts in
-       doc/failures.md); the model's LMS from both rails with the measured offsets.
+       doc/failures.md); the model's LMS from both rails with the measured offsets. Row
+       ``mismatch_cal`` (model bench, every corner): with threshold mismatch on the pump,
+       CDAC and sampler at three fixed seeds the zero code moves 4-7 LSB and the trim rails,
+       so calibration fails at every seed (open, doc/failures.md).
    * - R13
      - With C1 = 50 pF the zero sets the peaking: 2.1 dB at ff_cold, and -3 dB falls to
        2.3 MHz at the window end where abs(Kvco) is 0.8 GHz/V.
