@@ -215,22 +215,6 @@ def write_deck(path, c, points, scale, datadir):
     return files
 
 
-RECOVERED_OP = re.compile(r"Warning: singular matrix:[^\n]*\n(?:[ \t]*\n)*"
-                         r"(?=Note: Starting dynamic gmin stepping\n(?:[ \t]*\n)*"
-                         r"Note: Dynamic gmin stepping completed)")
-
-
-def stopped_points(log, count):
-    """ringcurve.stopped_points, except that a singular matrix at the operating point that
-    gmin stepping then got past is a normal start. A few mismatch samples meet it at the
-    bias block's preset switch, whose output no block loads in this deck, and the transient
-    runs from the stepped operating point as from any other."""
-    text = pathlib.Path(log).read_text(errors="replace")
-    checked = pathlib.Path(f"{log}.checked")
-    checked.write_text(RECOVERED_OP.sub("", text))
-    return ringcurve.stopped_points(str(checked), count)
-
-
 def run_points(c, points, name="duty"):
     """Waveform file of every point. A point that stops on "timestep too small" runs again in
     a second deck at half the step, and once more at a quarter."""
@@ -246,7 +230,7 @@ def run_points(c, points, name="duty"):
         proc = ringcurve.run_deck(str(deck), str(c.dir / f"{tag}.log"), str(c.dir))
         if proc.returncode != 0:
             raise DutyError(f"ngspice exit {proc.returncode}: {proc.stderr.strip()[-500:]}")
-        stopped = stopped_points(c.dir / f"{tag}.log", len(todo))
+        stopped = ringcurve.stopped_points(c.dir / f"{tag}.log", len(todo))
         for k, i in enumerate(todo):
             if k not in stopped:
                 files[i] = c.dir / names[k]

@@ -168,10 +168,27 @@ RECOVERED = ("Using SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 1004"
              "No. of Data Rows : 1004")
 
 
+INSIDE = ("Using SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 1004",
+          "Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gmin stepping\n"
+          "Warning: singular matrix:  check node n.xrt.nhp#di\n\n"
+          "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 1004")
+
+
+def test_singular_matrix_inside_gmin_stepping_recovered(tmp_path):
+    log = tmp_path / "ring.log"
+    log.write_text(STOPPED_LOG.replace(*INSIDE))
+    assert duty.ringcurve.stopped_points(str(log), 4) == [1, 3]
+    broken = STOPPED_LOG.replace(INSIDE[0], INSIDE[1].replace(
+        "Note: Dynamic gmin stepping completed\n", ""))
+    log.write_text(broken)
+    with pytest.raises(duty.ringcurve.RingCurveError):
+        duty.ringcurve.stopped_points(str(log), 4)
+
+
 def test_operating_point_recovered_by_gmin_stepping(tmp_path):
     log = tmp_path / "duty.log"
     log.write_text(STOPPED_LOG.replace(*RECOVERED))
-    assert duty.stopped_points(log, 4) == [1, 3]
+    assert duty.ringcurve.stopped_points(str(log), 4) == [1, 3]
 
 
 @pytest.mark.parametrize("change", [
@@ -183,4 +200,4 @@ def test_run_log_refused(tmp_path, change):
     log = tmp_path / "duty.log"
     log.write_text(STOPPED_LOG.replace(*change))
     with pytest.raises(duty.ringcurve.RingCurveError):
-        duty.stopped_points(log, 4)
+        duty.ringcurve.stopped_points(str(log), 4)

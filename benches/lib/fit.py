@@ -385,8 +385,28 @@ def pump_gain(run, level):
     Returns the charge gains (cp_gain_up, cp_gain_dn), the offset either side up to which
     they were measured (cp_gain_span), the fitted charge at zero offset (cp_q0) and the record:
     offsets, charges and the rms residual."""
+    # The fb driver lags the reference source, more with doubled wires at the slow corners
+    # (at ss_hot every comparison but one read fb late). A record without two offsets of each
+    # sign is run again once with the requested offsets moved back by the lag it measured at
+    # zero.
+    lag = 0.0
+    for attempt in range(2):
+        measured, charges = _pump_pulses(run, level, lag)
+        if sum(m > 0 for m in measured) >= 2 and sum(m < 0 for m in measured) >= 2:
+            break
+        lag += measured[0]
+    gain_up, gain_dn, q0, residual = charge_gain(measured, charges)
+    # the gains hold over the offsets measured on both sides
+    span = min(max(measured), -min(measured))
+    return ({"cp_gain_up": gain_up, "cp_gain_dn": gain_dn, "cp_gain_span": span, "cp_q0": q0},
+            (measured, charges, residual))
+
+
+def _pump_pulses(run, level, lag):
+    """fb - ref at the PFD inputs and the net charge into node A of each comparison, the
+    requested offsets taken `lag` earlier."""
     vdd, period = run.vdd, PULSE_PERIOD
-    offsets = [0.0] * PULSE_WARMUP + [o * 1e-12 for o in PULSE_OFFSETS]
+    offsets = [0.0] * PULSE_WARMUP + [o * 1e-12 - lag for o in PULSE_OFFSETS]
     ref, fbi, tstop = offset_trains(vdd, PULSE_T0, period, offsets)
     lines = run.head("pump charge against short fb - ref, node A held") + [
         "Vdd vdd 0 {vdd}", f"Va a 0 {level:.6f}", "Vpre preset 0 0",
@@ -419,12 +439,7 @@ def pump_gain(run, level):
             raise FitError(f"pump gain: no ref or fb edge in comparison {k}")
         measured.append(b - a)
         edges.append(a)
-    charges = cycle_charges(t, ia, edges)
-    gain_up, gain_dn, q0, residual = charge_gain(measured, charges)
-    # the gains hold over the offsets measured on both sides
-    span = min(max(measured), -min(measured))
-    return ({"cp_gain_up": gain_up, "cp_gain_dn": gain_dn, "cp_gain_span": span, "cp_q0": q0},
-            (measured, charges, residual))
+    return measured, cycle_charges(t, ia, edges)
 
 
 def current_noise(run, name, lines, source, noise_f):

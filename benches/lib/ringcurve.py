@@ -164,10 +164,24 @@ def write_deck(path, header, netlist, points, vdd, load="loop", tstop=2.0e-9, tm
     return files
 
 
+# A singular matrix met while dynamic gmin stepping finds the operating point, just before or
+# inside it, is part of that search when the stepping completes: the transient then starts from
+# the stepped operating point as from any other.
+RECOVERED_OP = re.compile(
+    r"(?:Warning: singular matrix:[^\n]*\n(?:[ \t]*\n)*)?"
+    r"Note: Starting dynamic gmin stepping\n(?:[ \t]*\n|Warning: singular matrix:[^\n]*\n)*"
+    r"Note: Dynamic gmin stepping completed")
+
+
+def recovered(text):
+    """The log with every recovered operating-point search taken out."""
+    return RECOVERED_OP.sub("Note: Dynamic gmin stepping completed", text)
+
+
 def check_log(log, npoints):
     """Raise RingCurveError when the ngspice log shows an error, an abort or a missing point."""
     with open(log, errors="replace") as fh:
-        text = fh.read()
+        text = recovered(fh.read())
     bad = [ln for ln in text.splitlines()
            if ERROR_PATTERNS.search(ln) and not BENIGN.search(ln)]
     if bad:
@@ -181,7 +195,7 @@ def stopped_points(log, npoints):
     """Indices of the points whose transient stopped with "timestep too small", read from the
     log of a deck that ran to its end; any other error, or a point that did not finish, raises."""
     with open(log, errors="replace") as fh:
-        text = fh.read()
+        text = recovered(fh.read())
     segments = re.split(r"RINGCURVE_POINT (\d+) done", text)
     done = [int(i) for i in segments[1::2]]
     if done != list(range(npoints)) or "RINGCURVE_ALL_DONE" not in segments[-1]:
