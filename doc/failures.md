@@ -955,3 +955,20 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   R12). Until then the calibration is not shown to work on mismatched blocks, and the row that
   would hold `mismatch_cal_failures` at 0 is not in the sign-off configuration.
 
+
+## Model bench with wire loads x2
+
+- **Pulsed pump deck read fb late.** In the whole run of commit af082d2 the model bench
+  stopped with wire loads x2 at ss_hot: the fit's pulsed pump deck measured fb - ref of 27.8 ps
+  at a requested 0, so every comparison but the one at -40 ps read fb late and the fit found
+  fewer than two offsets of each sign. The fb driver (a kit inverter into 4 fF of wire and the
+  PFD's input) lags the ideal reference source, most at the slow hot corner with doubled
+  wires. Fix: a record without two offsets of each sign is run once more with the requested
+  offsets moved back by the lag it measured at zero (benches/lib/fit.py, pump_gain).
+- **Singular matrix inside gmin stepping.** In the same run at ss_cold with wire loads x2 a
+  ring point's log held "singular matrix" (at the retimer's node) between "Starting dynamic
+  gmin stepping" and "Dynamic gmin stepping completed"; the point had run to its end from the
+  stepped operating point, but the ring-curve reader refused the log. It now takes a singular
+  matrix within or just before a gmin stepping that completes as part of that search, as the
+  duty bench already did for its own runs, and still refuses one that is not followed by the
+  completion (tests/test_duty.py).
