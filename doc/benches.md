@@ -325,8 +325,9 @@ stand-in's 50 ps reset delay).
 | script | output |
 |---|---|
 | results.py | every judged row and every printed figure of the runs under a signoff output folder, each with its run; `make` writes build/results.md, and doc/results.md keeps the whole sign-off run's record |
-| summary.py | the README's table: the value nearest the limit of every row at every corner (wire loads x2 in brackets); a folder without spec/values.csv is read from its benches' logs |
+| summary.py | the README's table: the value nearest the limit of every row at every corner (wire loads x2 in brackets) and the worst corner at x1 and x2; a folder without spec/values.csv is read from its benches' logs |
 | runtimes.py | minutes of every bench run of one signoff run, from the run folders' file times (command.log.cmd to the last file written) |
+| margins.py | doc/margins.md: the margin of every binding row at wire loads x1 and x2 at each corner, and how it moved, from one whole run (`make record`) |
 | blocks_report.py | doc/blocks_measured.md from `make blocks` |
 | crossings_report.py | doc/crossings.md from `make crossings`: osc, cdac_charge and the block benches at the corners of benches/crossings.toml, with the rows signoff judged there |
 | plot_lock.py | doc/plots/lock.png from the loop and frac benches' per-cycle records (fb - ref and vtune at each reference edge) |
