@@ -47,9 +47,10 @@ and doc/margins.md gives each binding row's margin at x1 and x2 and how it moved
 phase-domain model fitted at the corner (model bench), the others from transistor schematics.
 In that run the model bench stopped with wire loads x2 at ss_hot (the pulsed pump deck read
 fb late at all but one offset) and at ss_cold (a ring point's log held a singular matrix inside
-a gmin stepping that had completed), so the model's doubled-wire rows are blank; both are
-mended in the commits after it (doc/failures.md, "Model bench with wire loads x2"), whose
-`signoff sim ... model --at wl=2` runs at those corners are named on `signoff/pending`.
+a gmin stepping that had completed), so the model's doubled-wire rows are blank. In the
+commits after it the ss_hot run goes through, and the ss_cold run then stops in the fit's local
+ring points (doc/failures.md, "Model bench with wire loads x2"; `model_wl2` on
+`signoff/pending`).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst x1 | worst x2 |
 |---|---|---|---|---|---|---|---|---|

@@ -972,3 +972,11 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   matrix within or just before a gmin stepping that completes as part of that search, as the
   duty bench already did for its own runs, and still refuses one that is not followed by the
   completion (tests/test_duty.py).
+- **Lock point outside the local spans.** With the reader mended, the ss_cold run with wire
+  loads x2 (`signoff sim ... model --corner ss_cold --at wl=2`, commit b5cb35f) went on to stop
+  in the fit's local slopes: each of four rounds measured two ring points around the model's
+  lock point in band 4, and the lock point found with them still fell outside, or within 2 mV
+  of an end of, the new span (0.2463 V). The cause is not studied yet; the row stays on
+  signoff/pending (model_wl2). The ss_hot run with wire loads x2 went through with the pump
+  deck's second pass (same commit).
+
