@@ -169,6 +169,7 @@ the critical path is the doubled-wire frac run (started at 67 minutes, 22 minute
 the planted faults; the eight slots are full until about 85 minutes. The ff_cold loop and model
 runs (31 and 41 minutes) are the longest single jobs; the ff_cold loop run spends about half of
 its time on the ring points that place the start. In the commits after that run the model
-bench's doubled-wire runs at ss_hot and ss_cold run to their end (one of them with a second
-pulsed pump deck), about 15 more minutes of one core in the full part of the run. A 0.7 us run
+bench's doubled-wire runs at ss_hot and ss_cold run further (ss_hot to its end with a second
+pulsed pump deck, ss_cold to the fit's local ring points), about 15 more minutes of one core in
+the full part of the run. A 0.7 us run
 of the whole transistor loop would take about 38.5 minutes of one core at tt (`make speed`).
