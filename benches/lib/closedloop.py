@@ -237,37 +237,6 @@ def reference_shape(c, w, t_start, t_end):
     return 1e12 * float(np.mean(rise)), 100 * float(np.mean(high)) / T_REF
 
 
-def figures(c, w, f_target, prefix="", window=WINDOW, name="run"):
-    """The judged and reported figures of one run."""
-    t = w["time"]
-    t_end = t[-1]
-    sample_guard(c, w, t_end - window, t_end, name)
-    vout = w["v(outp)"] - w["v(outn)"]
-    edges = measure.crossings(t, vout, 0.0)
-    out = {}
-    out["lock_ppm"] = measure.lock_ppm(edges, f_target, t_end - window, t_end)
-    f0 = measure.mean_frequency(edges, t_end - SPUR_PERIODS * T_REF, t_end,
-                                f_expected=f_target)
-    out["ref_spur_dbc"] = measure.spur_dbc(t, vout, f0, F_REF, t_end - SPUR_PERIODS * T_REF,
-                                           t_end)
-    # a spur less than 12 dB above this floor is the method's, not the circuit's
-    out["ref_spur_floor_dbc"] = measure.spur_floor_dbc(t, vout, f0, F_REF,
-                                                       t_end - SPUR_PERIODS * T_REF, t_end)
-    # the CDAC-off companion run is shorter than the power window
-    t_power = t_end - min(POWER_PERIODS * T_REF, window)
-    out["power_mw"] = 1e3 * measure.mean_power(t, w["i(Vdd)"], c.vdd, t_power, t_end)
-    out.update(filter_figures(w, t_end - SPUR_PERIODS * T_REF, t_end))
-    # fb - ref edge offsets per reference cycle over the judged window
-    fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
-    rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
-    rf = rf[rf >= t_end - window]
-    e = [fb[np.argmin(abs(fb - r))] - r for r in rf if len(fb)]
-    out["fb_offset_ps"] = 1e12 * float(np.mean(e)) if e else float("nan")
-    out["fb_offset_pp_ps"] = 1e12 * float(np.ptp(e)) if e else float("nan")
-    out["ref_edge_ps"], out["ref_duty_pct"] = reference_shape(c, w, t_end - window, t_end)
-    return {prefix + k: v for k, v in out.items()}
-
-
 def filter_figures(w, t0, t_end):
     """vtune ripple, node A's in-cycle swing and mean vtune from t0 to t_end."""
     t = w["time"]
@@ -311,7 +280,7 @@ def settle_figures(c, w, f_target, nmod=None, window=WINDOW, name="settle"):
     rf = rf[rf >= t_end - window]
     if len(rf) < window * F_REF - 2 or len(fb) < 2:
         raise BenchError(f"{name}: {len(rf)} reference and {len(fb)} fb edges in the window")
-    e = np.array([fb[np.argmin(abs(fb - r))] - r for r in rf])
+    e = fb_minus_ref(fb, rf)
     out["fb_offset_ps"] = 1e12 * float(np.mean(e))
     out["fb_offset_pp_ps"] = 1e12 * float(np.ptp(e))
     # the fb - ref offset's drift over the judged window, from a line through e[n]
@@ -323,12 +292,17 @@ def settle_figures(c, w, f_target, nmod=None, window=WINDOW, name="settle"):
     return out
 
 
+def fb_minus_ref(fb, rf):
+    """fb - ref of each reference edge against its nearest fb edge."""
+    return np.array([fb[np.argmin(abs(fb - r))] - r for r in rf])
+
+
 def phase_settle(fb, rf, tol=5e-12, tail=20):
     """Time from the first reference edge until fb - ref stays within tol of its mean over the
     last `tail` cycles (the step at the settling run's start)."""
     if len(rf) < 2 * tail or len(fb) < 2:
         raise BenchError(f"phase_settle: {len(rf)} reference edges")
-    e = np.array([fb[np.argmin(abs(fb - r))] - r for r in rf])
+    e = fb_minus_ref(fb, rf)
     if not np.all(np.isfinite(e)):
         raise BenchError("phase_settle: a NaN in fb - ref")
     off = np.nonzero(abs(e - np.mean(e[-tail:])) >= tol)[0]
