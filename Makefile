@@ -7,12 +7,13 @@
 #               (benches/crossings.toml), into doc/crossings.md; 66 minutes with two runs at a time
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
 #   make model-study     loop forms, RC sweep and LMS study on the same parameters
+#   make datasheet RUN=DIR LABEL=TEXT   doc/datasheet.md and its plots from a whole run
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study record clean
+.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study record datasheet clean
 
 TT_BENCHES := loop step frac model race osc duty samp_timing cdac_charge polarity logic
 # the step and race benches run outside the whole sign-off (benches/step.toml, race.toml)
@@ -67,8 +68,8 @@ signoff: netlist
 	signoff run $(CONFIG)
 
 # The record of one whole sign-off run: RUN is its build/signoff folder, LABEL names the run
-# (commit, date, verdict). Writes doc/results.md, doc/margins.md and the README's table and
-# time table into build/.
+# (commit, date, verdict). Writes doc/results.md, doc/margins.md, doc/datasheet.md with its
+# plots, and the README's table and time table into build/.
 record:
 	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "usage: make record RUN=DIR LABEL=TEXT"; exit 2; }
 	python3 benches/results.py $(RUN) "$(LABEL)" > doc/results.md
@@ -76,6 +77,15 @@ record:
 	mkdir -p build
 	python3 benches/summary.py $(RUN)/sabspread > build/readme_results.md
 	python3 benches/runtimes.py $(RUN)/sabspread > build/readme_times.md
+	$(MAKE) --no-print-directory datasheet
+
+# The datasheet reruns the model's noise and spread runs at two corners from the run's fitted
+# parameters (about half a minute) and stops if they do not give the run's own figures.
+datasheet:
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "usage: make datasheet RUN=DIR LABEL=TEXT"; exit 2; }
+	mkdir -p build
+	python3 benches/datasheet.py $(RUN)/sabspread "$(LABEL)" doc/plots > build/datasheet.md
+	mv build/datasheet.md doc/datasheet.md
 
 # The behavioural loop (stand-ins of benches/standins): lock and pull-in from both sides, tt.
 behav: netlist

@@ -13,30 +13,42 @@ def binding_rows(rows):
             if name + "_wl2" in rows and ("min" in spec or "max" in spec)]
 
 
+def corner_values(found, name, spec, twin):
+    """Every corner the row names: (corner, values at x1, values at x2, whether the twin runs
+    there); a corner without a figure gives None."""
+    out = []
+    for corner in spec.get("corners", summary.CORNERS):
+        one = found.get(name, {}).get(corner)
+        runs = twin is not None and corner in twin.get("corners", summary.CORNERS)
+        two = found.get(name + "_wl2", {}).get(corner + " wl=2") if runs else None
+        if any(v != v for v in (one or []) + (two or [])):
+            raise ValueError(f"{name} at {corner}: not a number")
+        out.append((corner, one, two, runs))
+    return out
+
+
+def margin_unit(spec):
+    return {"dBc": "dB"}.get(spec.get("unit", ""), spec.get("unit", ""))
+
+
 def table(run, rows):
     found = summary.from_values(run)
     lines = ["| row | limit | corner | x1 | margin x1 | x2 | margin x2 | moved |",
              "|---|---|---|---|---|---|---|---|"]
     missing = []
     for name, spec, twin in binding_rows(rows):
-        corners = spec.get("corners", summary.CORNERS)
         cells = []
-        for corner in corners:
-            one = found.get(name, {}).get(corner)
-            two = found.get(name + "_wl2", {}).get(corner + " wl=2") \
-                if corner in twin.get("corners", summary.CORNERS) else None
+        for corner, one, two, _ in corner_values(found, name, spec, twin):
             if one is None:
                 missing.append(f"{name} at {corner}")
                 continue
-            if any(v != v for v in one + (two or [])):
-                raise ValueError(f"{name} at {corner}: not a number")
             m1 = summary.margin(one, spec)
             m2 = summary.margin(two, spec) if two else None
             cells.append((corner, one, m1, two, m2))
         if not cells:
             continue
         least = min(m1 for _, _, m1, _, _ in cells)
-        unit = {"dBc": "dB"}.get(spec.get("unit", ""), spec.get("unit", ""))
+        unit = margin_unit(spec)
         for corner, one, m1, two, m2 in cells:
             mark = " (worst)" if m1 == least else ""
             moved = f"{m2 - m1:+.4g}" if m2 is not None else ""

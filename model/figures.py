@@ -98,8 +98,9 @@ def jitter(params, seed=1, calibrate=True):
     return rms, loop, f, spectra
 
 
-def spread(params, seed=1):
-    """Spread on at 3.0 GHz against the unspread carrier, both from lock."""
+def spread_records(params, seed=1):
+    """Spread on and the unspread carrier at ratio 24, both from lock: (reference edge times,
+    spread record, plain record), each SSC_PERIODS triangle periods long."""
     cycles = int(SSC_PERIODS * params.f_ref / SSC_FREQ)
     spread_run = spread_loop(params, seed=seed)
     spread_run.run_until_locked(4000)
@@ -107,11 +108,15 @@ def spread(params, seed=1):
     plain_run = ratio_loop(params, 24.0, seed=seed)
     plain_run.run_until_locked(4000)
     plain = plain_run.run(cycles)
+    return np.arange(cycles) / params.f_ref, record, plain
 
+
+def spread(params, seed=1):
+    """Spread on at 3.0 GHz against the unspread carrier, both from lock."""
+    t, record, plain = spread_records(params, seed)
     f_nominal = 24.0 * params.f_ref
     least, most = measure.spread_deviation(record.t, record.phase, f_nominal, SSC_WINDOW,
                                            span=2 / SSC_FREQ)
-    t = np.arange(cycles) / params.f_ref
     reduction = measure.peak_reduction(t, record.phase - record.phase[0],
                                        plain.phase - plain.phase[0], f_nominal, RBW,
                                        span=4 / SSC_FREQ - 1 / params.f_ref)

@@ -113,26 +113,34 @@ def spread_deviation(t, phase, f_nominal, window, span):
     return float(below.min()), float(below.max())
 
 
-def rbw_peak_db(t, phase, f_center, rbw):
-    """Highest power in a resolution bandwidth of the unit carrier exp(j 2 pi phase), in dB.
+def rbw_spectrum(t, phase, f_center, rbw):
+    """Power in a resolution bandwidth of the unit carrier exp(j 2 pi phase) against the offset
+    from f_center: (offsets in Hz, dB).
 
     A swept analyser is stood in for by averaged Hann-windowed segments whose noise bandwidth
     equals the RBW (1.5 bins, so 1.5 / RBW long), half overlapped and zero-padded four times.
     Each bin is scaled so that a tone reads its own power.
     """
-    t, phase = _finite("rbw_peak_db", t, phase)
+    t, phase = _finite("rbw_spectrum", t, phase)
     dt = np.diff(t)
     if t.size < 64 or np.ptp(dt) > 1e-6 * dt.mean():
-        raise MeasureError("rbw_peak_db: needs uniform times, 64 points or more")
+        raise MeasureError("rbw_spectrum: needs uniform times, 64 points or more")
     segment = int(round(1.5 / (rbw * dt.mean())))
     if t.size < 2 * segment:
-        raise MeasureError("rbw_peak_db: record shorter than two analyser segments")
+        raise MeasureError("rbw_spectrum: record shorter than two analyser segments")
     base = np.exp(2j * np.pi * (phase - f_center * t))
     win = np.hanning(segment)
     starts = range(0, t.size - segment + 1, segment // 2)
     power = np.mean([np.abs(np.fft.fft(base[s:s + segment] * win, 4 * segment)) ** 2
                      for s in starts], axis=0)
-    return 10 * np.log10(power.max() / np.sum(win) ** 2)
+    offsets = np.fft.fftfreq(4 * segment, dt.mean())
+    order = np.argsort(offsets)
+    return offsets[order], 10 * np.log10(power[order] / np.sum(win) ** 2)
+
+
+def rbw_peak_db(t, phase, f_center, rbw):
+    """Highest power in a resolution bandwidth of the unit carrier, in dB (rbw_spectrum)."""
+    return float(np.max(rbw_spectrum(t, phase, f_center, rbw)[1]))
 
 
 def peak_reduction(t, phase_spread, phase_plain, f_center, rbw=100e3, span=None):

@@ -10,10 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m model.plot_noise PARAMS.json OUT.png")
-    params = load_params(argv[1])
+def plot(params, out):
+    """Output phase noise by source at ratio 24.1 into out; returns the jitter by source (s)."""
+    params = load_params(params)
     rms, loop, f, spectra = jitter(params)
     f0 = JITTER_RATIO * params.f_ref
     to_dbc = (2 * np.pi * f0) ** 2 / 2
@@ -33,7 +32,15 @@ def main(argv):
                  f"band {loop.plant.band}, LMS word {loop.logic.lms.word}")
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(argv[2], dpi=90)
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+    return rms
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 -m model.plot_noise PARAMS.json OUT.png")
+    plot(argv[1], argv[2])
 
 
 if __name__ == "__main__":
