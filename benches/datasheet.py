@@ -38,7 +38,9 @@ SOURCES = [
      ["6-bit requantisation", "residual quantization noise", "pump mismatch folding"],
      "one charge-error sequence carries all three lines and the DAC's curvature"),
     ("jitter_dac_inl_ps", "of which DAC curvature", [],
-     "inside quantization, held by row r18_dac_inl_jitter (at most 1 ps)"),
+     "a part of the quantization charge, not added again in the RSS. It exceeds the whole "
+     "term where the rest of that charge partly cancels it. Row r18_dac_inl_jitter holds it "
+     "to 1 ps"),
     ("jitter_sampler_ps", "sample switch kT/C", [], "no line in the plan"),
 ]
 TOTAL = "jitter_ps"

@@ -291,7 +291,7 @@ The model bench splits the integrated jitter (10 kHz-100 MHz at 3.0125 GHz) by s
 | CDAC | jitter_cdac_ps | CDAC thermal | 0.8 | 1.2 | 150 % | scaled from the pump's .noise, not measured (cdac_noise) |
 | R1 | jitter_resistor_ps | loop-filter resistors | 0.5 | 0.663 | 133 % |  |
 | quantization | jitter_quantization_ps | 6-bit requantisation, residual quantization noise, pump mismatch folding | 1.44 | 2.54 | 177 % | one charge-error sequence carries all three lines and the DAC's curvature |
-| of which DAC curvature | jitter_dac_inl_ps | none | - | 2.44 | - | inside quantization, held by row r18_dac_inl_jitter (at most 1 ps) |
+| of which DAC curvature | jitter_dac_inl_ps | none | - | 2.44 | - | a part of the quantization charge, not added again in the RSS. It exceeds the whole term where the rest of that charge partly cancels it. Row r18_dac_inl_jitter holds it to 1 ps |
 | sample switch kT/C | jitter_sampler_ps | none | - | 0.318 | - | no line in the plan |
 | total (RSS) | jitter_ps | all | 2.5 | 3.3 | 132 % |  |
 
