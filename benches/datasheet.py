@@ -3,6 +3,7 @@ import json
 import math
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -392,7 +393,7 @@ def plot_tuning(run, out):
         ax.set_title(corner, fontsize=9)
         ax.grid(lw=0.3)
     axes.flat[-1].axis("off")
-    axes.flat[-1].text(0.05, 0.5, "32 bands, band 0 fastest\nends of the control window\n"
+    axes.flat[-1].text(0.05, 0.5, f"{len(bands)} bands, band 0 fastest\nends of the control window\n"
                        "grey: output range 2.5-3.3 GHz\nosc bench, wire loads x1",
                        fontsize=8, va="center")
     for ax in axes[1]:
@@ -452,6 +453,18 @@ def plot_spread(run, corner, out, logged):
     fig.savefig(out, dpi=80)
     plt.close(fig)
     return reduction
+
+
+def plot_lock(run, out):
+    spec = pathlib.Path(run) / "spec"
+    records = [spec / "loop" / "tt" / "integer_settle_cycles.csv",
+               spec / "frac" / "tt" / "frac_settle_cycles.csv",
+               spec / "frac" / "tt" / "frac_settle_cdac_off_cycles.csv"]
+    for path in records:
+        if not path.exists():
+            raise ReadError(f"{path}: missing")
+    subprocess.run([sys.executable, str(ROOT / "benches" / "plot_lock.py"), *map(str, records),
+                    str(out)], check=True)
 
 
 # THE DATASHEET
@@ -591,15 +604,15 @@ def write(run, label, plots):
     out += [f"Spread spectrum against the unspread carrier at {spread_corner}, the corner "
             "with the least peak reduction, from the model's spread run in a 100 kHz "
             "resolution bandwidth:", "", "![spread](plots/datasheet_spread.png)", ""]
-    for name, text in (("lock.png", "Lock transient, the settling runs of the loop and frac "
-                                    "benches (benches/plot_lock.py):"),
-                       ("logic_layout.png", "Layout of the routed logic:")):
-        if (ROOT / "doc" / "plots" / name).exists():
-            out += [text, "", f"![{name[:-4]}](plots/{name})", ""]
-        else:
-            print(f"datasheet: doc/plots/{name} is missing", file=sys.stderr)
-            out += [f"{text[:-1]}: doc/plots/{name} is missing from this tree, so it is not "
-                    "shown.", ""]
+    plot_lock(run, plots / "lock.png")
+    out += ["Lock transient, the settling runs of the loop and frac benches at tt "
+            "(benches/plot_lock.py):", "", "![lock](plots/lock.png)", ""]
+    if (ROOT / "doc" / "plots" / "logic_layout.png").exists():
+        out += ["Layout of the routed logic:", "", "![layout](plots/logic_layout.png)", ""]
+    else:
+        print("datasheet: doc/plots/logic_layout.png is missing", file=sys.stderr)
+        out += ["Layout of the routed logic: doc/plots/logic_layout.png is missing from this "
+                "tree, so it is not shown.", ""]
     return "\n".join(out).rstrip() + "\n"
 
 

@@ -176,3 +176,8 @@ def test_schematic_pins_gather_buses():
 def test_unknown_schematic_pin_raises():
     with pytest.raises(datasheet.ReadError, match="no meaning"):
         datasheet.analog_pins("C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=xyz}\n")
+
+
+def test_run_without_the_settling_records_raises(tmp_path):
+    with pytest.raises(datasheet.ReadError, match="integer_settle_cycles.csv: missing"):
+        datasheet.plot_lock(CASE, tmp_path / "lock.png")

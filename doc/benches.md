@@ -328,7 +328,7 @@ stand-in's 50 ps reset delay).
 | summary.py | the README's table: the value nearest the limit of every row at every corner (wire loads x2 in brackets) and the worst corner at x1 and x2; a folder without spec/values.csv is read from its benches' logs |
 | runtimes.py | minutes of every bench run of one signoff run, from the run folders' file times (command.log.cmd to the last file written) |
 | margins.py | doc/margins.md: the margin of every binding row at wire loads x1 and x2 at each corner, and how it moved, from one whole run (`make record`) |
-| datasheet.py | doc/datasheet.md and its three plots (doc/plots/datasheet_*.png) from one whole run (`make datasheet`, also run by `make record`): ports and registers read from the RTL and the schematic, every row at every corner with its margins at x1 and x2, the failed and pending rows, and the jitter budget by source against the design plan's shares. It reruns the model's noise and spread runs from the run's params.json at the worst corners, about half a minute, and stops when they do not give the run's printed figures. A run folder without a bench's log, or a log that ran through without its figure, stops it |
+| datasheet.py | doc/datasheet.md, its three plots (doc/plots/datasheet_*.png) and doc/plots/lock.png (through plot_lock.py) from one whole run (`make datasheet`, also run by `make record`): ports and registers read from the RTL and the schematic, every row at every corner with its margins at x1 and x2, the failed and pending rows, and the jitter budget by source against the design plan's shares. It reruns the model's noise and spread runs from the run's params.json at the worst corners, about half a minute, and stops when they do not give the run's printed figures. A run folder without a bench's log, or a log that ran through without its figure, stops it |
 | blocks_report.py | doc/blocks_measured.md from `make blocks` |
 | crossings_report.py | doc/crossings.md from `make crossings`: osc, cdac_charge and the block benches at the corners of benches/crossings.toml, with the rows signoff judged there |
 | plot_lock.py | doc/plots/lock.png from the loop and frac benches' per-cycle records (fb - ref and vtune at each reference edge) |

@@ -322,7 +322,7 @@ Spread spectrum against the unspread carrier at ff_hot, the corner with the leas
 
 ![spread](plots/datasheet_spread.png)
 
-Lock transient, the settling runs of the loop and frac benches (benches/plot_lock.py):
+Lock transient, the settling runs of the loop and frac benches at tt (benches/plot_lock.py):
 
 ![lock](plots/lock.png)
 
