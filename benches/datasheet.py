@@ -550,6 +550,10 @@ def write(run, label, plots):
             "column is the run's own verdict on the row at x1, and a row that the run reports "
             "without judging it (a stretch goal) reads stretch. The doubled-wire twins are "
             "reported, not judged.", ""]
+    modelled = [name for name, spec, _ in cells if spec["figure"].startswith("model.")]
+    out += ["Rows " + ", ".join(modelled[:-1]) + " and " + modelled[-1] + " come from the phase-domain model fitted at each "
+            "corner (model bench), the others from the transistor schematics and the logic's "
+            "own benches.", ""]
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     lines = []
     for name, spec, row in cells:

@@ -109,6 +109,8 @@ STATUS fields:
 
 Each row of the specification is given at every corner it names, with the value nearest its limit and the margin to it (negative where missed), at wire loads x1 and x2. A dash marks a corner where the row has no doubled-wire twin. The judged column is the run's own verdict on the row at x1, and a row that the run reports without judging it (a stretch goal) reads stretch. The doubled-wire twins are reported, not judged.
 
+Rows bandwidth, peaking, jitter, jitter_stretch, cold_start, ssc_deviation, ssc_peak_reduction, r18_dac_inl_jitter and mismatch_cal come from the phase-domain model fitted at each corner (model bench), the others from the transistor schematics and the logic's own benches.
+
 | row | limit | corner | x1 | margin x1 | x2 | margin x2 | judged |
 |---|---|---|---|---|---|---|---|
 | range_low | <= 2.5 GHz | tt | 1.212 | 1.288 GHz | 1.21 | 1.29 GHz | pass |
