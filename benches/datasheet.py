@@ -571,6 +571,11 @@ def write(run, label, plots):
         out += ["", "signoff records no value for a row with a stopped corner, so these figures "
                 "are read from the bench's own log: " + ", ".join(read_from_logs) + "."]
 
+    faults = report["checks"].get("faults", {}).get("items", [])
+    if faults:
+        out += ["", "Planted faults, each a patch applied to a copy of the design in this run:", ""]
+        out += table(["fault", "status", "result"],
+                     [(item["name"], item["status"], item["text"]) for item in faults])
     out += ["", "## Not met", "",
             "The rows below failed in this run, each with the first clause of its reason on "
             "the pending list (signoff/pending holds the whole text).", ""]

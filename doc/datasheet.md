@@ -243,6 +243,13 @@ Benches that stopped in this run, so their rows have no figure there:
 
 signoff records no value for a row with a stopped corner, so these figures are read from the bench's own log: bandwidth at ff_cold x2, bandwidth at ff_hot x2, bandwidth at tt x2, peaking at ff_cold x2, peaking at ff_hot x2, peaking at tt x2, jitter at ff_cold x2, jitter at ff_hot x2, jitter at tt x2, cold_start at ff_cold x2, cold_start at ff_hot x2, cold_start at tt x2, ssc_deviation at ff_cold x2, ssc_deviation at ff_hot x2, ssc_deviation at tt x2, ssc_peak_reduction at ff_cold x2, ssc_peak_reduction at ff_hot x2, ssc_peak_reduction at tt x2.
 
+Planted faults, each a patch applied to a copy of the design in this run:
+
+| fault | status | result |
+|---|---|---|
+| cp_polarity_swap | pass | caught by spec:r1_polarity: -6.36436 MHz (at least 0.5) at tt |
+| race_by_sampler | pass | caught by spec:logic: 55 (at most 0) at tt |
+
 ## Not met
 
 The rows below failed in this run, each with the first clause of its reason on the pending list (signoff/pending holds the whole text).
