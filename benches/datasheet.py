@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 CORNERS = summary.CORNERS
 
-# The design plan's allocation of the integrated jitter (ps), summed as RSS to 2.5 ps.
+# The design plan's allocation of the integrated jitter (ps), and the RSS budget it states.
 PLAN = {
     "ring (ISF and .noise)": 1.5,
     "PFD, CP, BB, bias": 0.8,
