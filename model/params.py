@@ -191,10 +191,15 @@ class Params:
         return self._slope(self.ring_vtune, self.ring_f[self.band_row(band)], vtune)
 
     def local_span(self, band, vtune):
-        """The narrowest local span of the band that holds vtune, as (low, high), or None."""
-        spans = [(v[0], v[-1]) for b, v, _ in self.ring_local
+        """The local span of the band that holds vtune farthest from its nearer end, as
+        (low, high), or None. Spans measured in later rounds overlap the earlier ones, and a
+        lock point near the end of one can sit well inside another."""
+        self.band_row(band)
+        if isinstance(vtune, bool) or not isinstance(vtune, (int, float)) or not math.isfinite(vtune):
+            raise ParamsError(f"local_span: vtune is not a finite number: {vtune!r}")
+        spans = [(float(v[0]), float(v[-1])) for b, v, _ in self.ring_local
                  if b == band and v[0] <= vtune <= v[-1]]
-        return min(spans, key=lambda s: s[1] - s[0]) if spans else None
+        return max(spans, key=lambda s: min(vtune - s[0], s[1] - vtune)) if spans else None
 
     @staticmethod
     def _slope(v, f, vtune):

@@ -1126,7 +1126,7 @@ def fit(corner):
                  "model's lock points (band, vtune): " + ", ".join(
                      f"ratio {r:g} {b} {v:.4f} V" for r, (b, v) in points.items()))
     notes.append(f"cp_gain_up, cp_gain_dn: PFD and pump, node A held at {level:.4f} V (ratio 24 "
-                 f"lock point), one comparison per reference period at fb - ref "
+                 f"lock point on the window's ring points), one comparison per reference period at fb - ref "
                  + ", ".join(f"{1e12 * o:.1f}" for o in offsets) + " ps, charges "
                  + ", ".join(f"{1e15 * q:.3f}" for q in charges) + " fC; rms residual "
                  f"{1e15 * residual:.3f} fC of the fit with cp_q0")
