@@ -187,3 +187,34 @@ def test_local_vtunes():
     assert fit.local_vtunes(0.31, 0.15, 0.5) == pytest.approx([0.295, 0.325])
     assert fit.local_vtunes(0.16, 0.15, 0.5) == pytest.approx([0.155, 0.175])
     assert fit.local_vtunes(0.49, 0.15, 0.5) == pytest.approx([0.475, 0.495])
+
+
+def with_spans(*spans):
+    """The example tt record with local spans on band 10 at the window curve's frequencies."""
+    sys.path.insert(0, str(ROOT))
+    from model.params import load_params
+    record = json.loads((ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
+    params = load_params(record)
+    record["ring_local"] = [{"band": 10, "vtune": list(s), "f": [params.band_freq(10, v)
+                                                                 for v in s]} for s in spans]
+    return record
+
+
+def test_uncovered_overlapping_spans():
+    # the ss_cold run with wire loads x2: rounds 1 and 2 measured band 4 around 0.2319 and
+    # 0.2530 V, and its lock points then fell at 0.2541 (ratio 24) and 0.2463 V (ratio 24.1)
+    first, second = (0.21694, 0.24694), (0.23796, 0.26796)
+    points = {24.0: (10, 0.25411), 24.1: (10, 0.24632), 20.0: (14, 0.29)}
+    assert fit.uncovered(with_spans(first), points) == [(10, 0.25411), (14, 0.29)]
+    assert fit.uncovered(with_spans(first, second), points) == [(14, 0.29)]
+    assert fit.uncovered(with_spans(second, first), points) == [(14, 0.29)]
+    # a lock point within LOCAL_MARGIN of the end of every span that holds it is measured again
+    assert fit.uncovered(with_spans(first, second), {24.0: (10, 0.2665)}) == [(10, 0.2665)]
+    assert fit.uncovered(with_spans(first, second), {24.0: (10, 0.2185)}) == [(10, 0.2185)]
+
+
+@pytest.mark.parametrize("point", [(40, 0.25), (10, float("nan"))])
+def test_uncovered_garbled(point):
+    from model.params import ParamsError
+    with pytest.raises(ParamsError):
+        fit.uncovered(with_spans((0.21694, 0.24694)), {24.0: point})

@@ -121,6 +121,38 @@ def test_local_points_refused(garble):
         load_params(with_local(spans))
 
 
+# Two overlapping spans of equal width around successive lock points, from the model bench at
+# ss_cold with wire loads x2: the second round's lock point sits 0.6 mV inside the first span
+# and 8.3 mV inside the second.
+FIRST_SPAN, SECOND_SPAN = (0.21694, 0.24694), (0.23796, 0.26796)
+
+
+def overlapping(order=(0, 1)):
+    spans = [FIRST_SPAN, SECOND_SPAN]
+    return load_params(with_local([
+        {"band": 10, "vtune": list(spans[i]), "f": [PARAMS.band_freq(10, v) for v in spans[i]]}
+        for i in order]))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_local_span_with_most_room(order):
+    local = overlapping(order)
+    assert local.local_span(10, 0.24632) == pytest.approx(SECOND_SPAN)
+    assert local.local_span(10, 0.2200) == pytest.approx(FIRST_SPAN)
+    assert local.local_span(10, 0.2400) == pytest.approx(FIRST_SPAN)
+    assert local.local_span(10, 0.2500) == pytest.approx(SECOND_SPAN)
+    assert local.local_span(10, 0.2700) is None
+    assert local.local_span(11, 0.24632) is None
+
+
+@pytest.mark.parametrize("band, vtune", [(40, 0.25), (-1, 0.25), (10, float("nan")),
+                                         (10, float("inf")), (10, "0.25"), (10, None),
+                                         (10, True)])
+def test_local_span_refused(band, vtune):
+    with pytest.raises(ParamsError):
+        overlapping().local_span(band, vtune)
+
+
 def test_missing_parameter_file_refused(tmp_path):
     with pytest.raises(ParamsError):
         load_params(tmp_path / "absent.json")
