@@ -980,3 +980,23 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   signoff/pending (model_wl2). The ss_hot run with wire loads x2 went through with the pump
   deck's second pass (same commit).
 
+
+## Local ring points at ss_cold with wire loads x2
+
+- **Cause.** The fit measures two ring points 15 mV either side of each model lock point and
+  repeats until every lock point lies at least 2 mV inside a span of its band. At ss_cold with
+  wire loads x2 (signoff sim of commit 93f3586, figures from the mended run's params.json) the
+  first span in band 4 (0.2169-0.2469 V, around the window-curve lock point 0.2319 V) moved the
+  ratio-24 lock point to 0.2530 V and brought ratio 24.1 from band 3 into band 4 at 0.2463 V.
+  The second span (0.2380-0.2680 V) held both lock points well inside, but the coverage check
+  took the narrowest span holding a point, and with spans of equal width that was the first one,
+  in which 0.2463 V lay 0.6 mV from the end. Every later round measured the same two points
+  around 0.2463 V again, so the fit stopped after four rounds.
+- **Fix.** A lock point is judged against the span of its band that holds it farthest from
+  either end (model/params.py, local_span), which still requires two measured points of one run
+  either side of it (tests/test_model.py, tests/test_fit.py). In `signoff sim
+  signoff/sabspread.toml model --corner ss_cold --at wl=2` of commit 2182945 the fit ended after
+  two rounds of local points, with the lock points at 0.2541 V (ratio 24) and 0.2463 V (ratio
+  24.1) bracketed by the second span, and the bench printed every model row.
+- **Left open.** The pulsed pump deck still runs at the ratio-24 lock point of the window
+  curves, before the local points move it (0.2319 V against 0.2541 V here).
