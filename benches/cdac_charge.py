@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Charge per code, gain and pulse timing of the CDAC (`cdac_charge`)."""
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -166,7 +167,7 @@ def main():
     print(f"cdac_charge: header {header}")
     print(f"vdd {vdd:.3f} V, vmid {vmid:.4f} V, win {WIN_W*1e9:.2f} ns at 125 MHz, ibias 20 uA ideal")
     timing_done = False
-    worst = {"offset_fc": 0.0, "inl_lsb": 0.0, "zero_lsb": 0.0}
+    worst = {"offset_fc": 0.0, "inl_lsb": 0.0, "zero_lsb": 0.0, "carry_dnl_lsb": 0.0}
     for tag, va in vas:
         out = os.path.join(workdir, f"cdac_{tag}.txt")
         if not (a.reuse and os.path.exists(out)):
@@ -185,6 +186,8 @@ def main():
             byc.setdefault(d, []).append(q[k])
         qc = {d: sum(v) / len(v) for d, v in byc.items()}
         lsb = (qc[63] - qc[0]) / 63
+        if not all(math.isfinite(v) for v in qc.values()) or not lsb > 0:
+            fail(f"node A {va:.4f} V: charge per code not finite or not rising ({qc[0]} to {qc[63]} fC)")
         n0 = len(CODES_G16)
         q0g0, q63g0, q0g63, q63g63 = q[n0:n0 + 4]
         lsb_g0, lsb_g63 = (q63g0 - q0g0) / 63, (q63g63 - q0g63) / 63
@@ -198,7 +201,8 @@ def main():
         print(f"offset_d32_fc {qc[32]:.4f}  ({qc[32]/lsb:+.3f} LSB)")
         print(f"inl_lsb {inl:.3f}  (end-point line, codes above)")
         print(f"memory_lsb {memory/lsb:.3f}  (spread of repeated codes 0, 1, 32 after other codes)")
-        print(f"dnl_31_32_33_lsb {(qc[32]-qc[31])/lsb-1:+.3f} {(qc[33]-qc[32])/lsb-1:+.3f}")
+        carry = [(qc[32] - qc[31]) / lsb - 1, (qc[33] - qc[32]) / lsb - 1]
+        print(f"dnl_31_32_33_lsb {carry[0]:+.3f} {carry[1]:+.3f}")
         print(f"gain_g0 {lsb_g0/lsb:.4f}  gain_g63 {lsb_g63/lsb:.4f}  (relative to g = 16)")
         print(f"q_lsb_g0_fc {lsb_g0:.4f}  q_lsb_g63_fc {lsb_g63:.4f}")
         acq = q[n0 + 4]
@@ -206,6 +210,7 @@ def main():
         worst["offset_fc"] = max(worst["offset_fc"], abs(qc[32]))
         worst["inl_lsb"] = max(worst["inl_lsb"], inl)
         worst["zero_lsb"] = max(worst["zero_lsb"], abs(qc[32] / lsb))
+        worst["carry_dnl_lsb"] = max(worst["carry_dnl_lsb"], *(abs(x) for x in carry))
         if tag == "mid":
             mid_lsb = lsb
         # timing, at every node-A voltage (it must not depend on it)
@@ -254,6 +259,7 @@ def main():
     print(f"\nworst |offset_d32| {worst['offset_fc']:.4f} fC, worst INL {worst['inl_lsb']:.3f} LSB")
     print(f"zero_lsb = {worst['zero_lsb']:.4f}")
     print(f"inl_lsb = {worst['inl_lsb']:.4f}")
+    print(f"carry_dnl_lsb = {worst['carry_dnl_lsb']:.4f}")
     print(f"q_lsb_fc = {mid_lsb:.4f}")
     print(f"dac_pulse_ns = {pw*1e9:.4f}")
     print(f"samp_width_ns = {(sfall-srise)*1e9:.4f}")
