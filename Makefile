@@ -7,12 +7,13 @@
 #               (benches/crossings.toml), into doc/crossings.md; 66 minutes with two runs at a time
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
 #   make model-study     loop forms, RC sweep and LMS study on the same parameters
+#   make fault-model     the model bench at tt with the planted CDAC fault (build/fault_model.txt)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study record clean
+.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study record fault-model clean
 
 TT_BENCHES := loop step frac model race osc duty samp_timing cdac_charge polarity logic
 # the step and race benches run outside the whole sign-off (benches/step.toml, race.toml)
@@ -97,6 +98,17 @@ speed: netlist
 # The duty bench's short runs against 12 ns runs at 1 ps, at tt.
 duty-step: netlist
 	signoff sim benches/duty_step.toml duty_step --corner tt | tee build/sim_duty_step.txt
+
+# The model bench at tt on a copy of the last commit with the planted fault cdac_bit_swap: how
+# the fault moves the model's rows (the whole sign-off catches it on cdac_carry_dnl). About 30
+# minutes of one core.
+fault-model:
+	mkdir -p build
+	copy=$$(mktemp -d) && git clone -q . $$copy/sabspread && cd $$copy/sabspread && \
+	patch -p1 < tests/faults/cdac_bit_swap.patch && $(MAKE) --no-print-directory netlist > /dev/null && \
+	signoff sim $(CONFIG) model --corner tt --at wl=1 > $(CURDIR)/build/fault_model.txt 2>&1; \
+	status=$$?; cat $(CURDIR)/build/fault_model.txt; rm -rf $$copy; \
+	grep -q "^row " $(CURDIR)/build/fault_model.txt || exit 1
 
 plots:
 	python3 benches/plot_lock.py build/signoff/sabspread.sim.loop/spec/loop/tt/integer_settle_cycles.csv \
