@@ -107,7 +107,9 @@ fault-model:
 	copy=$$(mktemp -d) && git clone -q . $$copy/sabspread && cd $$copy/sabspread && \
 	patch -p1 < tests/faults/cdac_bit_swap.patch && $(MAKE) --no-print-directory netlist > /dev/null && \
 	signoff sim $(CONFIG) model --corner tt --at wl=1 > $(CURDIR)/build/fault_model.txt 2>&1; \
-	status=$$?; cat $(CURDIR)/build/fault_model.txt; rm -rf $$copy; \
+	status=$$?; cat $(CURDIR)/build/fault_model.txt; \
+	cp build/signoff/sabspread.sim.model/spec/model/tt*/command.log $(CURDIR)/build/fault_model_command.log; \
+	cd $(CURDIR); rm -rf $$copy; \
 	grep -q "^row " $(CURDIR)/build/fault_model.txt || exit 1
 
 plots:
