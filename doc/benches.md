@@ -259,14 +259,17 @@ that the DAC puts into node A in each reference cycle is the integral of that so
 over the cycle. win is a 125 MHz pulse (the PFD's first edge), ibias an ideal 20 uA sink, and d
 and g ideal levels that change 4 ns after each win rise, where the residue logic changes them.
 
-At each node-A voltage the bench prints the charge at codes 0, 16, 31, 32, 33, 48 and 63
+At each node-A voltage the bench prints the charge at codes 0, 1, 16, 31, 32, 33, 48, 62 and 63
 (g = 16), the charge per LSB from the end points, the worst deviation from that line, the charge
 at code 32 and the gain at g = 0 and 63 against g = 16. It then prints the DAC pulse width
 (from the current at code 63), samp's rise, fall and width after win rises, and checks that a
 3 ns win does not retrigger, that preset holds samp high, and how much charge reaches node A
 after samp has fallen (the loop sees it a cycle late). The judged figures are `zero_lsb` (the
 largest charge at code 32 over the three voltages, in LSB at that voltage), `inl_lsb`,
-`q_lsb_fc` (vmid), `dac_pulse_ns` and `samp_width_ns`.
+`carry_dnl_lsb` (the largest step error from 31 to 32 and 32 to 33, where every branch of the
+binary DAC switches, in LSB at that voltage), `q_lsb_fc` (vmid), `dac_pulse_ns` and
+`samp_width_ns`. A charge per code that is not finite or does not rise from code 0 to 63 stops
+the bench.
 Outside signoff the header and netlist are given with --header and --netlist (or $HEADER and
 $NETLIST).
 
@@ -319,6 +322,21 @@ pull-in case also needs its free-running frequency (2-22 ns, before the first PF
 stated side of 3.0 GHz by at least 1 %. Each case counts the ring cycles between fb edges (24
 in every cycle, or the run fails) and the longest up-and-dn overlap (about 53 ps with the
 stand-in's 50 ps reset delay).
+
+## Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project; the row
+named beside it must fail there while it passes on the design.
+
+| fault | slip | caught by |
+|---|---|---|
+| cp_polarity_swap | the pump's up and dn inputs swapped | r1_polarity (polarity, tt) |
+| cdac_bit_swap | CDAC code bits d4 and d5 wired to each other's branch | cdac_carry_dnl (cdac_charge, every corner) |
+| race_by_sampler | the band search decides each comparison from the sampler instead of the count | logic |
+| lms_sign | the LMS update takes the opposite sign | logic |
+
+The CDAC fault also reaches the model, which fits its charge table from the same CDAC deck at
+nine codes. `make fault-model` runs the model bench at tt on a copy with the fault.
 
 ## Reports and plots
 
