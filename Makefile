@@ -107,12 +107,8 @@ fault-model:
 	copy=$$(mktemp -d) && git clone -q . $$copy/sabspread && cd $$copy/sabspread && \
 	patch -p1 < tests/faults/cdac_bit_swap.patch && $(MAKE) --no-print-directory netlist > /dev/null && \
 	signoff sim $(CONFIG) model --corner tt --at wl=1 > $(CURDIR)/build/fault_model.txt 2>&1; \
-	status=$$?; cat $(CURDIR)/build/fault_model.txt; \
-	cp build/signoff/sabspread.sim.model/spec/model/tt*/params.json $(CURDIR)/build/fault_model_params.json; \
-	cd $(CURDIR); rm -rf $$copy; \
-	grep -q "^row " $(CURDIR)/build/fault_model.txt || exit 1
-	python3 -c "from model.params import load_params; \
-	print(f'fitted CDAC table INL {load_params(\"build/fault_model_params.json\").cdac_inl_lsb():.2f} LSB')"
+	cat $(CURDIR)/build/fault_model.txt; cd $(CURDIR); rm -rf $$copy; \
+	grep -q "^row " build/fault_model.txt
 
 plots:
 	python3 benches/plot_lock.py build/signoff/sabspread.sim.loop/spec/loop/tt/integer_settle_cycles.csv \

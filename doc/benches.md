@@ -336,7 +336,12 @@ named beside it must fail there while it passes on the design.
 | lms_sign | the LMS update takes the opposite sign | logic |
 
 The CDAC fault also reaches the model, which fits its charge table from the same CDAC deck at
-nine codes. `make fault-model` runs the model bench at tt on a copy with the fault.
+nine codes. `make fault-model` runs the model bench at tt on a copy with the fault. In its runs
+at commits 937b53a, 5d22483 and 1a159aa the bench stopped inside the fit: with the swapped bits
+the model's cold start at ratio 24 no longer comes within 100 ppm of its target by the end of
+its record, the settling measurement refuses that record, and no model row has a figure at tt.
+The fault is not aimed at the model bench in the whole run, because a fault reruns its row at
+every corner and the model bench takes 20-41 minutes a corner.
 
 ## Reports and plots
 
