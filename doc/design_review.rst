@@ -45,7 +45,8 @@ built yet are on ``signoff/pending`` under the key given here.
      - ``test_r2_lms_converges_from_both_rails`` (tests/test_model.py: tt, ring x0.72 and
        x1.67, RC x0.8 and x1.2, both rails, seed 1); the logic bench's LMS block test and its
        runs from both rails around the plant, where from word 0 the RTL reaches word 12 against
-       16.1 (a listed miss; ``lms`` on ``signoff/pending``).
+       16.1 (a listed miss; ``lms`` on ``signoff/pending``); the planted fault ``lms_sign``
+       (the update's sign reversed), which must fail row ``logic``.
    * - R3
      - Fractional targets were searched and locked as integers: the spread at 3.0 GHz
        searched for 2.875 GHz and 3.3 GHz ended its start-up at 4.6-5.4 us.
