@@ -1,0 +1,163 @@
+"""Figures of one OpenROAD flow run of the logic, read from the flow's own reports."""
+import json
+import pathlib
+import re
+import sys
+import xml.etree.ElementTree as ElementTree
+
+DESIGN = "asap7/sabspread_logic/base"
+SECTION = re.compile(r"^==== corner (\w+) (setup|hold)\s*$")
+GROUP = re.compile(r"^(\S+(?: \S+)*)\s+(-?\d+(?:\.\d+)?)\s*$")
+TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$")
+
+
+class ReportError(Exception):
+    """A report that is missing, incomplete or not in the form the flow writes."""
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{where}: '{text}' is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ReportError(f"{where}: {text} is not a finite number")
+    return value
+
+
+def read_corners(text):
+    """Worst slack (ps) over every path group, for each corner and check of flow/corner_report.tcl."""
+    sections = {}
+    current = None
+    for line_number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = SECTION.match(line)
+        if match:
+            current = (match.group(1), match.group(2))
+            if current in sections:
+                raise ReportError(f"line {line_number}: section {current} appears twice")
+            sections[current] = []
+            continue
+        if current is None:
+            raise ReportError(f"line {line_number}: text before the first section: {line!r}")
+        sections[current].append((line_number, line))
+
+    slack = {}
+    for (corner, check), lines in sections.items():
+        where = f"corner {corner} {check}"
+        if len(lines) < 3 or lines[0][1].split() != ["Group", "Slack"] or set(lines[1][1].strip()) != {"-"}:
+            raise ReportError(f"{where}: no slack table")
+        groups = {}
+        for n, line in lines[2:]:
+            match = GROUP.match(line)
+            if not match:
+                raise ReportError(f"line {n}: not a path group and its slack: {line!r}")
+            groups[match.group(1)] = number(match.group(2), f"line {n}")
+        slack[(corner, check)] = min(groups.values())
+    return slack
+
+
+def read_power(text, corner):
+    """Total power (W) at one corner, from the report_power section of the flow's final report."""
+    lines = text.splitlines()
+    try:
+        start = lines.index("finish report_power")
+    except ValueError:
+        raise ReportError("the final report has no report_power section") from None
+    inside = False
+    for n, line in enumerate(lines[start + 1:], start + 2):
+        if line.startswith("=" * 10):
+            break
+        if line.startswith("Corner:"):
+            inside = line.split(":", 1)[1].strip() == corner
+        elif inside and line.startswith("Total"):
+            match = TOTAL.match(line)
+            if not match:
+                raise ReportError(f"line {n}: not a power total: {line!r}")
+            return number(match.group(4), f"line {n}")
+    raise ReportError(f"the report_power section has no total at corner {corner}")
+
+
+def read_route_violations(text):
+    """Violations left by the detailed router, from its stage metrics (JSON)."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ReportError(f"route metrics are not JSON: {error}") from None
+    key = "detailedroute__route__drc_errors"
+    if key not in metrics:
+        raise ReportError(f"route metrics hold no {key}")
+    value = metrics[key]
+    if not isinstance(value, int) or value < 0:
+        raise ReportError(f"{key} is {value!r}, not a count")
+    return value
+
+
+def read_drc(text):
+    """Items in a KLayout report database, with the check that raised the most of them."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"DRC report is not a KLayout database: {error}") from None
+    if root.tag != "report-database":
+        raise ReportError(f"DRC report's root is <{root.tag}>, not <report-database>")
+    categories = root.find("categories")
+    items = root.find("items")
+    if categories is None or items is None or len(categories) == 0:
+        raise ReportError("DRC report has no categories or no items section (the deck did not run)")
+    count = {}
+    for item in items.findall("item"):
+        category = item.findtext("category", "").strip("'")
+        count[category] = count.get(category, 0) + 1
+    return count
+
+
+def figures(work):
+    """The bench's figures from a flow folder (WORK_HOME of the run)."""
+    work = pathlib.Path(work)
+    reports = work / "reports" / DESIGN
+    logs = work / "logs" / DESIGN
+    needed = {
+        "corners": reports / "6_corners.rpt",
+        "final": reports / "6_finish.rpt",
+        "route": logs / "5_2_route.json",
+        "drc": reports / "6_drc.lyrdb",
+    }
+    for name, path in needed.items():
+        if not path.is_file():
+            raise ReportError(f"missing {name} report: {path}")
+
+    slack = read_corners(needed["corners"].read_text())
+    for key in [("slow", "setup"), ("fast", "hold")]:
+        if key not in slack:
+            raise ReportError(f"the corner report has no {key[1]} slack at the {key[0]} corner")
+    # power at the typical corner (TT cells, 0.70 V, 0 C), vectorless
+    power = read_power(needed["final"].read_text(), "typ")
+    route = read_route_violations(needed["route"].read_text())
+    drc = read_drc(needed["drc"].read_text())
+    return {
+        "setup_slack_ns": slack[("slow", "setup")] / 1000.0,
+        "hold_slack_ns": slack[("fast", "hold")] / 1000.0,
+        "route_violations": route,
+        "drc_violations": sum(drc.values()),
+        "violations": route + sum(drc.values()),
+        "power_mw": power * 1000.0,
+        "drc_by_check": drc,
+    }
+
+
+if __name__ == "__main__":
+    try:
+        result = figures(sys.argv[1])
+    except ReportError as error:
+        print(f"flow_report: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name in ["route_violations", "drc_violations"]:
+        print(f"{name} = {result[name]}")
+    for check, count in sorted(result["drc_by_check"].items()):
+        print(f"    drc {check}: {count}")
+    print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
+    print(f"violations = {result['violations']}")
+    print(f"power_mw = {result['power_mw']:.4f}")

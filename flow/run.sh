@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+# Takes the logic through Yosys, the stock OpenROAD flow on asap7 and its KLayout DRC, then
+# prints the figures of the flow's own reports.
+set -u -o pipefail
+
+ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    WORK="$SIGNOFF_DIR/flow"
+else
+    WORK="${1:-$ROOT/build/flow}"
+fi
+
+die() { echo "flow: $*" >&2; exit 1; }
+
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || die "FLOW_HOME does not hold OpenROAD-flow-scripts"
+for tool in yosys openroad klayout python3; do
+    command -v "$tool" >/dev/null 2>&1 || die "missing tool: $tool"
+done
+
+# Every run starts from nothing, so no figure can come from an older run.
+rm -rf "$WORK"
+mkdir -p "$WORK"
+export TMPDIR=/tmp
+export NUM_CORES="${FLOW_CORES:-2}"
+
+orfs() {
+    make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" \
+        WORK_HOME="$WORK" "$@"
+}
+
+# FLOW
+begin=$(date -u +%s)
+orfs finish > "$WORK/flow.log" 2>&1 \
+    || { tail -30 "$WORK/flow.log"; die "the flow stopped; see $WORK/flow.log"; }
+orfs drc > "$WORK/drc.log" 2>&1 \
+    || { tail -30 "$WORK/drc.log"; die "KLayout DRC did not run; see $WORK/drc.log"; }
+echo "flow: $(( $(date -u +%s) - begin )) s on $NUM_CORES cores in $WORK"
+
+# FIGURES
+python3 "$ROOT/benches/flow_report.py" "$WORK"
