@@ -43,6 +43,8 @@ def read_corners(text):
             raise ReportError(f"line {line_number}: text before the first section: {line!r}")
         sections[current].append((line_number, line))
 
+    if not sections:
+        raise ReportError("the corner report has no section")
     slack = {}
     for (corner, check), lines in sections.items():
         where = f"corner {corner} {check}"
@@ -109,7 +111,10 @@ def read_drc(text):
     count = {}
     for item in items.findall("item"):
         category = item.findtext("category", "").strip("'")
-        count[category] = count.get(category, 0) + 1
+        multiplicity = item.findtext("multiplicity", "1")
+        if not category or not multiplicity.isdigit():
+            raise ReportError(f"DRC item without a check or a count: {category!r}, {multiplicity!r}")
+        count[category] = count.get(category, 0) + int(multiplicity)
     return count
 
 
