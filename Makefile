@@ -7,12 +7,16 @@
 #               (benches/crossings.toml), into doc/crossings.md; 66 minutes with two runs at a time
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
 #   make model-study     loop forms, RC sweep and LMS study on the same parameters
+#   make flow       the logic through Yosys and OpenROAD (asap7) into build/flow, with its figures
+#   make flow-drc   the stock KLayout deck on that run's GDS
+#   make flow-plot  that run's GDS -> doc/plots/logic_layout.png (generated, committed)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/sabspread.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study record clean
+.PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study record clean \
+	flow flow-drc flow-plot
 
 TT_BENCHES := loop step frac model race osc duty samp_timing cdac_charge polarity logic
 # the step and race benches run outside the whole sign-off (benches/step.toml, race.toml)
@@ -102,6 +106,19 @@ plots:
 	python3 benches/plot_lock.py build/signoff/sabspread.sim.loop/spec/loop/tt/integer_settle_cycles.csv \
 	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_settle_cycles.csv \
 	  build/signoff/sabspread.sim.frac/spec/frac/tt/frac_settle_cdac_off_cycles.csv doc/plots/lock.png
+
+flow:
+	bash flow/run.sh build/flow
+
+flow-drc:
+	test -f build/flow/results/asap7/sabspread_logic/base/6_final.gds || { echo "flow-drc: run make flow first"; exit 1; }
+	make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/build/flow drc > build/flow/drc.log 2>&1 || { tail -20 build/flow/drc.log; exit 1; }
+	python3 benches/flow_report.py --drc build/flow
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow/results/asap7/sabspread_logic/base/6_final.gds \
+	  doc/plots/logic_layout.png
 
 clean:
 	rm -rf build

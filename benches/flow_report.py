@@ -82,18 +82,20 @@ def read_power(text, corner):
 
 
 def read_route_violations(text):
-    """Violations left by the detailed router, from its stage metrics (JSON)."""
+    """Violations left by the detailed router and its antenna check, from the route stage's metrics (JSON)."""
     try:
         metrics = json.loads(text)
     except json.JSONDecodeError as error:
         raise ReportError(f"route metrics are not JSON: {error}") from None
-    key = "detailedroute__route__drc_errors"
-    if key not in metrics:
-        raise ReportError(f"route metrics hold no {key}")
-    value = metrics[key]
-    if not isinstance(value, int) or value < 0:
-        raise ReportError(f"{key} is {value!r}, not a count")
-    return value
+    total = 0
+    for key in ["detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"]:
+        if key not in metrics:
+            raise ReportError(f"route metrics hold no {key}")
+        value = metrics[key]
+        if not isinstance(value, int) or value < 0:
+            raise ReportError(f"{key} is {value!r}, not a count")
+        total += value
+    return total
 
 
 def read_drc(text):
@@ -127,7 +129,6 @@ def figures(work):
         "corners": reports / "6_corners.rpt",
         "final": reports / "6_finish.rpt",
         "route": logs / "5_2_route.json",
-        "drc": reports / "6_drc.lyrdb",
     }
     for name, path in needed.items():
         if not path.is_file():
@@ -139,30 +140,44 @@ def figures(work):
             raise ReportError(f"the corner report has no {key[1]} slack at the {key[0]} corner")
     # power at the typical corner (TT cells, 0.70 V, 0 C), vectorless
     power = read_power(needed["final"].read_text(), "typ")
-    route = read_route_violations(needed["route"].read_text())
-    drc = read_drc(needed["drc"].read_text())
     return {
         "setup_slack_ns": slack[("slow", "setup")] / 1000.0,
         "hold_slack_ns": slack[("fast", "hold")] / 1000.0,
-        "route_violations": route,
-        "drc_violations": sum(drc.values()),
-        "violations": route + sum(drc.values()),
+        "violations": read_route_violations(needed["route"].read_text()),
         "power_mw": power * 1000.0,
-        "drc_by_check": drc,
     }
 
 
-if __name__ == "__main__":
+def drc_figures(work):
+    """Items of the stock KLayout deck on the run's GDS, by check."""
+    path = pathlib.Path(work) / "reports" / DESIGN / "6_drc.lyrdb"
+    if not path.is_file():
+        raise ReportError(f"missing KLayout DRC report: {path}")
+    return read_drc(path.read_text())
+
+
+def main(arguments):
+    drc = arguments[:1] == ["--drc"]
+    if drc:
+        arguments = arguments[1:]
+    if len(arguments) != 1:
+        sys.exit("usage: flow_report.py [--drc] WORK_HOME")
     try:
-        result = figures(sys.argv[1])
+        if drc:
+            count = drc_figures(arguments[0])
+            for check, n in sorted(count.items()):
+                print(f"    {check}: {n}")
+            print(f"klayout_drc_violations = {sum(count.values())}")
+        else:
+            result = figures(arguments[0])
+            print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
+            print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
+            print(f"violations = {result['violations']}")
+            print(f"power_mw = {result['power_mw']:.4f}")
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         sys.exit(1)
-    for name in ["route_violations", "drc_violations"]:
-        print(f"{name} = {result[name]}")
-    for check, count in sorted(result["drc_by_check"].items()):
-        print(f"    drc {check}: {count}")
-    print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
-    print(f"violations = {result['violations']}")
-    print(f"power_mw = {result['power_mw']:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Takes the logic through Yosys, the stock OpenROAD flow on asap7 and its KLayout DRC, then
-# prints the figures of the flow's own reports.
+# Takes the logic through Yosys and the stock OpenROAD flow on asap7, then prints the figures of
+# the flow's own reports. The stock KLayout deck runs apart, in `make flow-drc`.
 set -u -o pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
@@ -32,8 +32,6 @@ orfs() {
 begin=$(date -u +%s)
 orfs finish > "$WORK/flow.log" 2>&1 \
     || { tail -30 "$WORK/flow.log"; die "the flow stopped; see $WORK/flow.log"; }
-orfs drc > "$WORK/drc.log" 2>&1 \
-    || { tail -30 "$WORK/drc.log"; die "KLayout DRC did not run; see $WORK/drc.log"; }
 echo "flow: $(( $(date -u +%s) - begin )) s on $NUM_CORES cores in $WORK"
 
 # FIGURES

@@ -80,6 +80,7 @@ def test_route_counts():
 
 @pytest.mark.parametrize("name, message", [
     ("route_no_count.json", "no detailedroute__route__drc_errors"),
+    ("route_no_antenna.json", "no detailedroute__antenna__violating__nets"),
     ("route_truncated.json", "not JSON"),
 ])
 def test_route_bad_metrics_are_refused(name, message):
@@ -129,12 +130,17 @@ def test_figures_of_a_clean_run(tmp_path):
     assert result["power_mw"] == pytest.approx(3.80)
 
 
-def test_figures_add_router_and_drc_violations(tmp_path):
-    result = flow_report.figures(run_folder(tmp_path, route="route_left.json", drc="drc_items.lyrdb"))
-    assert result["violations"] == 6
+def test_figures_count_router_violations(tmp_path):
+    assert flow_report.figures(run_folder(tmp_path, route="route_left.json"))["violations"] == 3
 
 
-@pytest.mark.parametrize("missing", ["corners", "route", "drc", "power"])
+def test_drc_figures_of_a_run(tmp_path):
+    assert flow_report.drc_figures(run_folder(tmp_path, drc="drc_items.lyrdb")) == {"M2.S.1": 2, "V1.M1.EN.1": 1}
+    with pytest.raises(flow_report.ReportError, match="missing KLayout DRC report"):
+        flow_report.drc_figures(run_folder(tmp_path / "none", drc=None))
+
+
+@pytest.mark.parametrize("missing", ["corners", "route", "power"])
 def test_figures_refuse_a_missing_report(tmp_path, missing):
     with pytest.raises(flow_report.ReportError, match="missing"):
         flow_report.figures(run_folder(tmp_path, **{missing: None}))
