@@ -1,0 +1,92 @@
+# Logic through the digital flow
+
+The logic (`sabspread_logic`, the RTL files of the logic bench) is taken through Yosys and the
+stock OpenROAD-flow-scripts asap7 platform by one script, `flow/run.sh`. Yosys reads the
+SystemVerilog with its built-in slang front end (`SYNTH_HDL_FRONTEND = slang`), so the flow sees
+the same source as Icarus and Verilator. The script runs the flow from synthesis to the final
+report in a fresh folder, and `benches/flow_report.py` then reads the figures from the flow's own
+reports. It stops with an error when a step fails, a report is missing or a line does not parse.
+
+The command bench `flow` of the sign-off configuration runs the script in its own folder.
+`make flow` runs it into `build/flow`, `make flow-drc` runs the kit's KLayout deck on that GDS and
+`make flow-plot` draws it into `doc/plots/logic_layout.png`.
+
+## Flow settings
+
+| setting | value | why |
+|---|---|---|
+| `CORNER` | WC | synthesis maps against the slow cells |
+| `CORNERS` | slow, fast, typ | repair and reports at SS (0.63 V, 100 C) and FF (0.77 V, 25 C); TT (0.70 V, 0 C) is loaded for the power figure |
+| `CORE_UTILIZATION` | 45 % | the router converges in four passes |
+| `PLACE_DENSITY` | 0.60 | platform default |
+| `HOLD_SLACK_MARGIN` | 20 ps | the flow repairs hold at the fast corner with this margin |
+| `NUM_CORES` | 2 | the share of one bench in CI |
+
+`flow/corner_report.tcl` runs after the stock final report. It reports the worst slack of every
+path group at one corner at a time, because the stock report gives the worst over all corners
+together. The bench takes setup at the slow corner and hold at the fast corner from it, and the
+power at the typical corner from the stock report.
+
+## Constraints
+
+The SDC (`flow/constraint.sdc`) is in ps and fF, as the asap7 Liberty is.
+
+| item | value | reason |
+|---|---|---|
+| `clk_ref` | 8000 ps | 125 MHz reference |
+| `clk_div` | 4400 ps | shortest division, 16 ring periods at 3.6 GHz |
+| uncertainty | 50 ps setup, 20 ps hold | ring and reference jitter with some margin |
+| derate | late 1.05, early 0.95 | cells and nets, data and clock |
+| inputs | `BUFx2` drive | analog blocks and the register port drive the logic through small buffers |
+| outputs | 10 fF | gate of the analog block plus its route |
+| `reg_*` in, `reg_rdata` out | 3200 ps max, 0 min | driven and read by registers on `clk_ref` in the chip's control block |
+| `rst` | 2000 ps max | released by the chip's reset synchroniser on `clk_ref` |
+| `early` | 1000 ps max | the sampler decides on the ref rising edge and is read on the falling edge |
+| `cap` | 2000 ps bound, no hold | asynchronous, into a two-register synchroniser |
+| analog controls, `cdac_code` | 2000 ps max | the CDAC code leaves on the ref falling edge and must be at the switches 2 ns before the next rising edge |
+| `p` | 2200 ps max on `clk_div` | the divider word must reach the 2/3 cells within half of the shortest division |
+
+The two clocks are not related by the timer. Each crossing keeps a bound instead, set with
+`set_max_delay -ignore_clock_latency` and with its hold check removed:
+
+- div to ref, 3000 ps. In lock a div edge comes within 1 ns of a ref rising edge (2.5 ring
+  periods at the slowest band plus the retimer), and the crossing words are read on the next ref
+  falling edge, 4 ns after that rising edge. The edge counts cross in Gray code, and the race's
+  tie toggle is read near a div edge by design (design review R16).
+- ref to div, 4400 ps. The register words are static while the divider runs, `run` passes a
+  two-register synchroniser, and `div_hold` holds the chain, whose first edge comes 16 ring periods
+  after the release.
+
+The minimum input delays are 0 ps against the ideal clock edge, so every input path gets hold
+buffers that cover the whole clock tree latency. Most of the flow's hold buffers are on the
+register port for this reason.
+
+## Figures
+
+| figure | value |
+|---|---|
+| setup slack, slow corner | 1.328 ns (clk_div group) |
+| hold slack, fast corner | 0.018 ns |
+| router and antenna violations | 0 (router: 952, 72, 20, 0 over four passes) |
+| power, typical corner (vectorless) | 3.80 mW |
+| cells without fill and taps | 5704, of which 627 registers, 581 repair buffers and 90 clock cells |
+| cell area | 700 um2, 51 % of the core |
+| wall time on 2 cores | 17.0 minutes, of which detailed routing 10.4 and global routing 2.0 |
+
+These come from `signoff sim signoff/sabspread.toml flow --corner tt` at commit f2d1833 (the
+configuration, SDC and scripts of this page), which printed every row met. An earlier run of
+`flow/run.sh` into `build/flow` with the same configuration and SDC gave the same slacks and counts.
+
+The power is OpenSTA's vectorless estimate with its default activity on the inputs, so it is a
+coarse figure. The row that reads it is a stretch row.
+
+## KLayout DRC
+
+The stock KLayout deck (`make flow-drc`) is not part of the bench.
+
+## Known limits
+
+- OpenSTA warns (STA-1111) that the FF library's XOR2, XNOR2 and HA cells carry a combinational
+  arc that the SS library types differently. The paths through those cells at the fast corner
+  were not examined apart from the report.
+- The flow's `make lvs` fails as installed, so the routed netlist is not compared with the GDS.
