@@ -4,21 +4,38 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 800
-HEIGHT = 800
+SIZE = 600
+
+# asap7 GDS layers of the routing and the power grid, drawn bottom up
+METALS = [
+    ("M2", 20, "#4878d0"),
+    ("M3", 30, "#ee854a"),
+    ("M4", 40, "#6acc64"),
+    ("M5", 50, "#d65f5f"),
+    ("M6", 60, "#956cb4"),
+    ("M7", 70, "#8c613c"),
+]
 
 
 def main(gds, png):
-    layers = os.path.join(os.environ["FLOW_HOME"], "platforms", "asap7", "KLayout", "asap7.lyp")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(gds, True)
-    view.load_layer_props(layers)
+    index = view.load_layout(gds, False)
+    view.clear_layers()
+    for name, layer, colour in METALS:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{layer}/0@{index + 1}"
+        node.name = name
+        node.fill_color = int(colour[1:], 16)
+        node.frame_color = int(colour[1:], 16)
+        node.dither_pattern = 0
+        node.width = 0
+        view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, SIZE, SIZE)
     if not os.path.isfile(png) or os.path.getsize(png) == 0:
         sys.exit(f"plot_layout: no image written to {png}")
 

@@ -80,6 +80,10 @@ configuration, SDC and scripts of this page), which printed every row met. An ea
 The power is OpenSTA's vectorless estimate with its default activity on the inputs, so it is a
 coarse figure. The row that reads it is a stretch row.
 
+The routed layout, metals M2 to M7 (`make flow-plot`, from the GDS of the run in `build/flow`):
+
+![routed logic](plots/logic_layout.png)
+
 ## KLayout DRC
 
 The stock KLayout deck (`make flow-drc`) is not part of the bench.
