@@ -84,6 +84,13 @@ The routed layout, metals M2 to M7 (`make flow-plot`, from the GDS of the run in
 
 ![routed logic](plots/logic_layout.png)
 
+## Planted fault
+
+`tests/faults/sdc_crossing_in_ns.patch` writes the div-to-ref bound as 3, in ns, where the SDC is
+in ps. The flow then holds the crossings to 3 ps, cannot repair them, and the setup row fails.
+The flow bench on a patched copy at commit f2d1833 printed a setup slack of -0.196 ns at the slow
+corner (row `flow_setup` missed) with the other rows unchanged, after 18.8 minutes.
+
 ## KLayout DRC
 
 The stock KLayout deck (`make flow-drc`) is not part of the bench.
