@@ -17,7 +17,7 @@ The command bench `flow` of the sign-off configuration runs the script in its ow
 |---|---|---|
 | `CORNER` | WC | synthesis maps against the slow cells |
 | `CORNERS` | slow, fast, typ | repair and reports at SS (0.63 V, 100 C) and FF (0.77 V, 25 C); TT (0.70 V, 0 C) is loaded for the power figure |
-| `CORE_UTILIZATION` | 45 % | the router converges in four passes |
+| `CORE_UTILIZATION` | 45 % | room for the router, which converged in four passes |
 | `PLACE_DENSITY` | 0.60 | platform default |
 | `HOLD_SLACK_MARGIN` | 20 ps | the flow repairs hold at the fast corner with this margin |
 | `NUM_CORES` | 2 | the share of one bench in CI |
@@ -58,8 +58,8 @@ The two clocks are not related by the timer. Each crossing keeps a bound instead
   after the release.
 
 The minimum input delays are 0 ps against the ideal clock edge, so every input path gets hold
-buffers that cover the whole clock tree latency. Most of the flow's hold buffers are on the
-register port for this reason.
+buffers that cover the whole clock tree latency. Many of the flow's hold buffers sit on the
+register port's inputs for this reason.
 
 ## Figures
 
@@ -89,7 +89,7 @@ The routed layout, metals M2 to M7 (`make flow-plot`, from the GDS of the run in
 `tests/faults/sdc_crossing_in_ns.patch` writes the div-to-ref bound as 3, in ns, where the SDC is
 in ps. The flow then holds the crossings to 3 ps, cannot repair them, and the setup row fails.
 The flow bench on a patched copy at commit f2d1833 printed a setup slack of -0.196 ns at the slow
-corner (row `flow_setup` missed) with the other rows unchanged, after 18.8 minutes.
+corner (row `flow_setup` missed), with the hold and violation rows still met, after 18.8 minutes.
 
 ## KLayout DRC
 
