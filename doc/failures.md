@@ -980,3 +980,11 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   signoff/pending (model_wl2). The ss_hot run with wire loads x2 went through with the pump
   deck's second pass (same commit).
 
+## Logic through the flow
+
+- **KLayout DRC items the router does not see.** On the routed logic (the run in `build/flow`,
+  doc/flow.md) the detailed router and the antenna check ended at zero violations, while the
+  kit's KLayout deck (`make flow-drc`) reported 212 items: 178 at the top level in M1 (M1.S.2,
+  M1.S.6), V1 (V1.S.4) and M4 (M4.S.3, M4.S.5), 29 inside the kit's own cells and 5 inside the
+  power grid's via cells. Cause of the top-level items not found yet. Not fixed, and the deck is
+  not in the flow bench because of its 28 CPU-minutes.

@@ -93,7 +93,24 @@ corner (row `flow_setup` missed), with the hold and violation rows still met, af
 
 ## KLayout DRC
 
-The stock KLayout deck (`make flow-drc`) is not part of the bench.
+The kit's KLayout deck (`make flow-drc`) is not part of the bench, because it took 28 CPU-minutes
+(one core) on the GDS of the run in `build/flow`, which the whole run's time does not allow. That
+run reported 212 items, where the router and the antenna check reported none:
+
+| check | items | where |
+|---|---|---|
+| M1.S.2 (the deck names it with a blank) | 107 | top level |
+| V1.S.4 | 33, 6 | top level, inside DFFASRHQNx1 and DFFHQx4 |
+| M4.S.5, M4.S.3 | 20, 2 | top level |
+| M1.S.6 | 16 | top level |
+| LIG.LISD.S.7 | 12 | inside TIEHIx1 and TIELOx1 |
+| V0.S.1 | 5 | inside DFFASRHQNx1, TIEHIx1 and TIELOx1 |
+| LIG.S.4-5, LIG.SDT.S.8, GATE.ACTIVE.S.4 | 6 | inside DFFHQx4, DFFASRHQNx1 and AO211x2 |
+| V2.M3.AUX.2, V4.M5.AUX.2, V5.M6.AUX.2 | 5 | inside the power grid's via cells |
+
+The items inside the kit's cells and vias come with the platform. The 178 at the top level lie in
+the flow's M1, V1 and M4 and have not been traced to a cause yet, so the row `flow_violations`,
+which counts the router's and the antenna check's violations, does not cover them.
 
 ## Known limits
 
