@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Takes the logic through Yosys and the stock OpenROAD flow on asap7, then prints the figures of
-# the flow's own reports. The stock KLayout deck runs apart, in `make flow-drc`.
 set -u -o pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
