@@ -976,8 +976,7 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   loads x2 (`signoff sim ... model --corner ss_cold --at wl=2`, commit b5cb35f) went on to stop
   in the fit's local slopes: each of four rounds measured two ring points around the model's
   lock point in band 4, and the lock point found with them still fell outside, or within 2 mV
-  of an end of, the new span (0.2463 V). The cause is not studied yet; the row stays on
-  signoff/pending (model_wl2). The ss_hot run with wire loads x2 went through with the pump
+  of an end of, the new span (0.2463 V). Its cause and fix are in the next section. The ss_hot run with wire loads x2 went through with the pump
   deck's second pass (same commit).
 
 
@@ -1000,3 +999,12 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   24.1) bracketed by the second span, and the bench printed every model row.
 - **Left open.** The pulsed pump deck still runs at the ratio-24 lock point of the window
   curves, before the local points move it (0.2319 V against 0.2541 V here).
+
+## Logic through the flow
+
+- **KLayout DRC items the router does not see.** On the routed logic (the run in `build/flow`,
+  doc/flow.md) the detailed router and the antenna check ended at zero violations, while the
+  kit's KLayout deck (`make flow-drc`) reported 212 items: 178 at the top level in M1 (M1.S.2,
+  M1.S.6), V1 (V1.S.4) and M4 (M4.S.3, M4.S.5), 29 inside the kit's own cells and 5 inside the
+  power grid's via cells. Cause of the top-level items not found yet. Not fixed, and the deck is
+  not in the flow bench because of its 28 CPU-minutes.
