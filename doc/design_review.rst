@@ -96,7 +96,10 @@ built yet are on ``signoff/pending`` under the key given here.
      - Jitter from the continuous loop transfer driven by each source's spectrum, images
        included to 100 MHz.
      - Row ``jitter`` with the model's jitter by source (bench ``model``); the integrator's
-       known-answer test in tests/test_model*.py.
+       known-answer test in tests/test_model*.py; the datasheet's jitter budget by source
+       (benches/datasheet.py), which stops when the sources do not add up to ``jitter_ps`` or
+       a rerun from the run's parameters does not give its printed figure
+       (tests/test_datasheet.py).
    * - R9
      - A binary search at vmid ends one-sided. At 20 % overlap 3/8 of targets leave vtune
        railed, and a re-search picks the same band.
