@@ -19,7 +19,7 @@ done
 rm -rf "$WORK"
 mkdir -p "$WORK"
 export TMPDIR=/tmp
-export NUM_CORES="${FLOW_CORES:-2}"
+export NUM_CORES="${FLOW_CORES:-4}"
 
 orfs() {
     make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" \

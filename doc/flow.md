@@ -20,7 +20,7 @@ The command bench `flow` of the sign-off configuration runs the script in its ow
 | `CORE_UTILIZATION` | 45 % | room for the router, which converged in four passes |
 | `PLACE_DENSITY` | 0.60 | platform default |
 | `HOLD_SLACK_MARGIN` | 20 ps | the flow repairs hold at the fast corner with this margin |
-| `NUM_CORES` | 2 | the share of one bench in CI |
+| `NUM_CORES` | 4 | the planted flow fault reruns the flow at the end of the whole run, where cores are free; detailed routing takes four threads, most other steps one |
 
 `flow/corner_report.tcl` runs after the stock final report. It reports the worst slack of every
 path group at one corner at a time, because the stock report gives the worst over all corners
