@@ -115,8 +115,11 @@ outside the whole run, for its time (`signoff sim benches/step.toml step`, `sign
 benches/race.toml race`); the step rows' last runs are in doc/model.md. The crossings of the
 ranges (`make crossings`, doc/crossings.md) found the DAC's zero code off by up to 2.74 LSB and
 the bias current between 12.4 and 29.1 uA; both are listed. Not built yet: the sampler's
-threshold trim, the OpenROAD flow of the logic, two of the four planted faults and the
-datasheet. The settling runs at tt (integer and fractional, and the fractional run with the
+threshold trim. The logic goes through Yosys and OpenROAD with the ASAP7 cells (doc/flow.md,
+`doc/plots/logic_layout.png`); the kit's KLayout deck still finds 212 items on its layout that
+the router's own check does not (`flow_drc`). Four planted faults are caught, two in circuits,
+one in the logic and one in the flow's constraints (doc/benches.md, "Planted faults"), and
+doc/datasheet.md with the jitter budget by block is generated from the whole run. The settling runs at tt (integer and fractional, and the fractional run with the
 CDAC off) of the whole run of commit af082d2: `doc/plots/lock.png` (benches/plot_lock.py;
 `make plots` draws it from a `make` run's folders). The ring's bands at tt:
 `doc/plots/tuning_tt.png` (benches/plot_tuning.py).
@@ -130,9 +133,14 @@ make test     # pytest and the RTL benches beside the whole sign-off (signoff ru
 
 `make` writes its tt table to build/results.md, lists every missed row and every bench that could not run, and fails only for the second; doc/results.md keeps the record of the last whole sign-off run. `make` needs `xvfb-run` (Debian packages xvfb and xauth) to draw the schematic. `.ci/run`
 installs what the project uses (pip: numpy, scipy, matplotlib, pytest, cocotb 2; apt: make,
-patch, xvfb, xauth where missing), runs `make test` and prints `signoff/pending`. Other
-targets: `make blocks` (the block benches at the five corners, doc/blocks_measured.md),
-`make model-example` and `make model-study` (the model on its example parameters).
+patch, xvfb, xauth and GNU time where missing), runs `make test` and prints `signoff/pending`.
+Other targets: `make blocks` (the block benches at the five corners, doc/blocks_measured.md),
+`make crossings` (doc/crossings.md), `make flow`, `make flow-drc` and `make flow-plot` (the
+logic through Yosys and OpenROAD, the kit's KLayout deck on its layout, and
+doc/plots/logic_layout.png; doc/flow.md), `make record` and `make datasheet` (doc/results.md,
+doc/margins.md and doc/datasheet.md from a whole run), `make fault-model` (the model bench at
+tt with the planted CDAC fault), `make model-example` and `make model-study` (the model on its
+example parameters).
 
 ## Sign-off
 
