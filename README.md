@@ -117,8 +117,8 @@ ranges (`make crossings`, doc/crossings.md) found the DAC's zero code off by up 
 the bias current between 12.4 and 29.1 uA; both are listed. Not built yet: the sampler's
 threshold trim. The logic goes through Yosys and OpenROAD with the ASAP7 cells (doc/flow.md,
 `doc/plots/logic_layout.png`); the kit's KLayout deck still finds 212 items on its layout that
-the router's own check does not (`flow_drc`). Four planted faults are caught, two in circuits,
-one in the logic and one in the flow's constraints (doc/benches.md, "Planted faults"), and
+the router's own check does not (`flow_drc`). Five planted faults are caught, two in circuits,
+two in the logic and one in the flow's constraints (doc/benches.md, "Planted faults"), and
 doc/datasheet.md with the jitter budget by block is generated from the whole run. The settling runs at tt (integer and fractional, and the fractional run with the
 CDAC off) of the whole run of commit af082d2: `doc/plots/lock.png` (benches/plot_lock.py;
 `make plots` draws it from a `make` run's folders). The ring's bands at tt:

@@ -334,6 +334,7 @@ named beside it must fail there while it passes on the design.
 | cdac_bit_swap | CDAC code bits d4 and d5 wired to each other's branch | cdac_carry_dnl (cdac_charge, every corner) |
 | race_by_sampler | the band search decides each comparison from the sampler instead of the count | logic |
 | lms_sign | the LMS update takes the opposite sign | logic |
+| sdc_crossing_in_ns | the div to ref bound of the flow's SDC written in ns where the asap7 SDC is in ps | flow_setup (flow) |
 
 The CDAC fault also reaches the model, which fits its charge table from the same CDAC deck at
 nine codes. `make fault-model` runs the model bench at tt on a copy with the fault. In its runs
