@@ -21,6 +21,10 @@ mkdir -p "$WORK"
 export TMPDIR=/tmp
 export NUM_CORES="${FLOW_CORES:-4}"
 
+# A make above this script (make test runs with -j and -k) passes its flags down through the
+# environment, and the flow's own make then loses the floorplan's side-effect files.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 orfs() {
     make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" \
         WORK_HOME="$WORK" "$@"
