@@ -1008,3 +1008,10 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   M1.S.6), V1 (V1.S.4) and M4 (M4.S.3, M4.S.5), 29 inside the kit's own cells and 5 inside the
   power grid's via cells. Cause of the top-level items not found yet. Not fixed, and the deck is
   not in the flow bench because of its 28 CPU-minutes.
+- **The flow under `make test`.** In the first whole run with the flow bench (`.ci/run` of
+  commit 71eb099, stopped at 31 minutes) the bench stopped after the floorplan: the flow's make
+  found no rule for 2_1_floorplan.sdc. `make test` runs with -j and -k, and its flags reached
+  the flow's own make through MAKEFLAGS, which then built the floorplan's targets apart from the
+  step that writes that file as a side effect. With MAKEFLAGS="-k -j3" the old script stops in
+  the same place within 100 s and the mended one goes on into placement. flow/run.sh now clears
+  MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow (commit 47e7335).
