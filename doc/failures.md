@@ -1013,5 +1013,5 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   found no rule for 2_1_floorplan.sdc. `make test` runs with -j and -k, and its flags reached
   the flow's own make through MAKEFLAGS, which then built the floorplan's targets apart from the
   step that writes that file as a side effect. With MAKEFLAGS="-k -j3" the old script stops in
-  the same place within 100 s and the mended one goes on into placement. flow/run.sh now clears
+  the same place and the mended one goes on into placement. flow/run.sh now clears
   MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow (commit 47e7335).
