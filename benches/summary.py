@@ -34,7 +34,9 @@ def limit_text(spec):
         return f"{spec['min']:g} to {spec['max']:g} {unit}".strip()
     if "min" in spec:
         return f">= {spec['min']:g} {unit}".strip()
-    return f"<= {spec['max']:g} {unit}".strip()
+    if "max" in spec:
+        return f"<= {spec['max']:g} {unit}".strip()
+    return f"printed ({unit})" if unit else "printed"
 
 
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")

@@ -36,34 +36,30 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 ## Results
 
-The figures below come from the whole `signoff run` of commit af082d2 (`.ci/run` in a clean
-clone with an empty HOME, 2026-12-22, 00:22 to 01:56 UTC, verdict `SIGNOFF OPEN`: every failed
+The figures below come from the whole `signoff run` of commit 47e7335 (`.ci/run` in a clean
+clone with an empty HOME, 2026-12-22, 06:12 to 07:57 UTC, verdict `SIGNOFF OPEN`: every failed
 item is on `signoff/pending`). Each cell is the value nearest the limit at that corner, with
 wire loads doubled in brackets (those rows are reported, not gated), and the last two columns
 name the corner with the least margin at x1 and at x2. The table is made by benches/summary.py
 from the run's folders (`make record`), every figure is listed with its run in doc/results.md,
-and doc/margins.md gives each binding row's margin at x1 and x2 and how it moved
-(benches/margins.py). The bandwidth to ssc rows, r18 and mismatch_cal come from the
-phase-domain model fitted at the corner (model bench), the others from transistor schematics.
-In that run the model bench stopped with wire loads x2 at ss_hot (the pulsed pump deck read
-fb late at all but one offset) and at ss_cold (a ring point's log held a singular matrix inside
-a gmin stepping that had completed), so the model's doubled-wire rows are blank. In the
-commits after it the ss_hot run goes through, and the ss_cold run then stops in the fit's local
-ring points (doc/failures.md, "Model bench with wire loads x2"; `model_wl2` on
-`signoff/pending`).
+doc/margins.md gives each binding row's margin at x1 and x2 and how it moved
+(benches/margins.py), and doc/datasheet.md is generated from the same run. The bandwidth to ssc
+rows, r18 and mismatch_cal come from the phase-domain model fitted at the corner (model bench),
+the flow rows from OpenROAD, the others from transistor schematics. The model bench now runs to
+its end with wire loads x2 at every corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst x1 | worst x2 |
 |---|---|---|---|---|---|---|---|---|
 | range_low | <= 2.5 GHz | 1.212 (1.21) | 0.7225 (0.7212) | 0.7839 (0.7824) | 2.153 (2.149) | 1.953 (1.95) | ff_cold: 2.153 | ff_cold: 2.149 |
 | range_high | >= 3.3 GHz | 6.468 (6.375) | 3.879 (3.82) | 4.521 (4.451) | 10.81 (10.67) | 9.238 (9.121) | ss_hot: 3.879 | ss_hot: 3.82 |
 | band_overlap | >= 20 % | 49.63 (50.87) | 34.61 (36.21) | 51.66 (52.88) | 55.63 (56.69) | 44.04 (45.35) | ss_hot: 34.61 | ss_hot: 36.21 |
-| bandwidth | 2.5 to 10 MHz | 4.256..5.57 | 5.059..5.809 | 3.547..6.509 | 4.078..6.241 | 3.483..5.433 | ff_hot: 3.483..5.433 |  |
-| peaking | <= 2 dB | 1.049 | 1.185 | 1.184 | 1.244 | 1.21 | ff_cold: 1.244 |  |
-| jitter | <= 5 ps | 2.293 | 3.297 | 1.916 | 1.791 | 3.266 | ss_hot: 3.297 |  |
+| bandwidth | 2.5 to 10 MHz | 4.256..5.57 (3.867..5.144) | 5.059..5.809 (4.485..5.334) | 3.547..6.509 (3.625..7.588) | 4.078..6.241 (4.065..6.039) | 3.483..5.433 (3.519..5.192) | ff_hot: 3.483..5.433 | ff_hot: 3.519..5.192 |
+| peaking | <= 2 dB | 1.049 (1.112) | 1.185 (1.04) | 1.184 (1.172) | 1.244 (1.249) | 1.21 (1.204) | ff_cold: 1.244 | ff_cold: 1.249 |
+| jitter | <= 5 ps | 2.293 (2.259) | 3.297 (3.151) | 1.916 (1.875) | 1.791 (1.86) | 3.266 (3.166) | ss_hot: 3.297 | ff_hot: 3.166 |
 | jitter_stretch | <= 4 ps | 2.293 | 3.297 | 1.916 | 1.791 | 3.266 | ss_hot: 3.297 |  |
-| cold_start | <= 5 us | 3.864 | 4.28 | 3.824 | 3.584 | 3.6 | ss_hot: 4.28 |  |
-| ssc_deviation | 0 to 5000 ppm | 213.6..4683 | 215.7..4704 | 216.7..4687 | 205.1..4696 | 211.1..4697 | ff_cold: 205.1..4696 |  |
-| ssc_peak_reduction | >= 12 dB | 17.64 | 17.8 | 17.66 | 17.63 | 17.63 | ff_hot: 17.63 |  |
+| cold_start | <= 5 us | 3.864 (3.864) | 4.28 (4.24) | 3.824 (3.968) | 3.584 (3.576) | 3.6 (3.584) | ss_hot: 4.28 | ss_hot: 4.24 |
+| ssc_deviation | 0 to 5000 ppm | 213.6..4683 (213.9..4685) | 215.7..4704 (213.5..4692) | 216.7..4687 (218.5..4687) | 205.1..4696 (205.1..4690) | 211.1..4697 (204.5..4710) | ff_cold: 205.1..4696 | ff_hot: 204.5..4710 |
+| ssc_peak_reduction | >= 12 dB | 17.64 (17.62) | 17.8 (17.64) | 17.66 (17.66) | 17.63 (17.62) | 17.63 (17.72) | ff_hot: 17.63 | tt: 17.62 |
 | duty | 47 to 53 % | 49.44..50.61 (49.43..50.61) | 49.45..50.74 (49.43..50.75) | 49.44..50.59 (49.43..50.61) | 49.38..50.47 (49.38..50.48) | 49.38..50.6 (49.36..50.6) | ss_hot: 49.45..50.74 | ss_hot: 49.43..50.75 |
 | lock | <= 100 ppm | 20.82 (34.11) | 10.31 (33.98) | 28.95 (50.73) | 19.22 (25.97) | 1.208 (6.103) | ss_cold: 28.95 | ss_cold: 50.73 |
 | ref_spur | <= -35 dBc | -90.81 (-88.61) | -84.8 (-89.23) | -85.9 (-85.49) | -83.93 (-83.65) | -86.99 (-90.11) | ff_cold: -83.93 | ff_cold: -83.65 |
@@ -71,6 +67,10 @@ ring points (doc/failures.md, "Model bench with wire loads x2"; `model_wl2` on
 | frac_lock | <= 100 ppm | 13.24 (4.59) |  |  |  |  | tt: 13.24 | tt: 4.59 |
 | logic | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | mash_bit_exact | <= 0 | 0 |  |  |  |  | tt: 0 |  |
+| flow_setup | >= 0 ns | 1.328 |  |  |  |  | tt: 1.328 |  |
+| flow_hold | >= 0 ns | 0.0181 |  |  |  |  | tt: 0.0181 |  |
+| flow_violations | <= 0 | 0 |  |  |  |  | tt: 0 |  |
+| logic_power | printed (mW) | 3.8 |  |  |  |  |  |  |
 | tr_count | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | tr_sign | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | frac_tr_count | <= 0 | 0 |  |  |  |  | tt: 0 |  |
@@ -79,6 +79,7 @@ ring points (doc/failures.md, "Model bench with wire loads x2"; `model_wl2` on
 | r11_samp_ns | >= 0.5 ns | 1.582 (1.596) | 2.3 (2.316) | 1.516 (1.53) | 1.014 (1.022) | 1.556 (1.566) | ff_cold: 1.014 | ff_cold: 1.022 |
 | r11_samp_clear | <= 0 ps | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt: 0 | tt: 0 |
 | r12_zero_lsb | <= 1 LSB | 1.309 | 1.682 | 1.217 | 1.672 | 1.428 | ss_hot: 1.682 |  |
+| cdac_carry_dnl | <= 0.5 LSB | 0.0582 | 0.0102 | 0.036 | 0.2391 | 0.0299 | ff_cold: 0.2391 |  |
 | r18_dac_inl_jitter | <= 1 ps | 1.755 | 2.439 | 1.566 | 1.437 | 2.486 | ff_hot: 2.486 |  |
 | mismatch_cal | <= 0 | 3 | 3 | 3 | 3 | 3 | tt: 3 |  |
 
@@ -153,31 +154,31 @@ answer the design review (doc/design_review.rst).
 
 ## Simulation time (design review R10)
 
-Minutes of each bench run in the whole `signoff run` of commit af082d2 (wall time on 8 cores of
+Minutes of each bench run in the whole `signoff run` of commit 47e7335 (wall time on 8 cores of
 2.0 GHz, from its run folders' file times by benches/runtimes.py; wire loads x1 / x2). The run
-took 94 minutes from `.ci/run`'s start to its end: the sign-off's spec checks 89 minutes and its
-two planted faults 4.6, with pytest and the RTL benches beside them.
+took 104 minutes from `.ci/run`'s start to its end, over the 100 minutes aimed at
+(`ci_minutes` on `signoff/pending`): the sign-off's spec checks about 86 minutes and its five
+planted faults 18, with pytest and the RTL benches beside them. The faults start only after the
+last spec check, and the flow's planted fault reruns the whole flow (about 12 minutes on four
+cores), so it sets the tail.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cdac_charge | 4 | 3 | 4 | 3 | 4 |
-| duty | 2 / 2 | 2 / 3 | 3 / 2 | 3 / 2 | 3 / 3 |
-| frac | 21 / 22 |  |  |  |  |
-| logic | 10 |  |  |  |  |
-| loop | 14 / 14 | 15 / 15 | 14 / 15 | 31 / 17 | 15 / 15 |
-| model | 28 / 26 | 27 / 20 | 27 / 20 | 41 / 28 | 30 / 27 |
-| osc | 8 / 10 | 9 / 11 | 9 / 8 | 14 / 9 | 9 / 8 |
-| polarity | 2 |  |  |  |  |
-| samp_timing | 6 / 6 | 6 / 6 | 6 / 5 | 6 / 5 | 6 / 5 |
+| cdac_charge | 3 | 3 | 3 | 3 | 3 |
+| duty | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 3 | 3 / 2 |
+| flow | 20 |  |  |  |  |
+| frac | 21 / 20 |  |  |  |  |
+| logic | 8 |  |  |  |  |
+| loop | 14 / 13 | 14 / 12 | 14 / 13 | 33 / 16 | 15 / 14 |
+| model | 26 / 22 | 25 / 27 | 25 / 22 | 38 / 26 | 28 / 25 |
+| osc | 8 / 10 | 9 / 9 | 8 / 9 | 13 / 8 | 9 / 7 |
+| polarity | 3 |  |  |  |  |
+| samp_timing | 6 / 5 | 6 / 5 | 7 / 4 | 6 / 5 | 6 / 4 |
 
 A loop or frac bench run holds two or three ngspice processes at once (the settling run, the
 transistor run and, in frac, the CDAC-off run). signoff queues its jobs in the order of the
-limits' rows, every doubled-wire run after the x1 runs and the project's own benches last, so
-the critical path is the doubled-wire frac run (started at 67 minutes, 22 minutes) followed by
-the planted faults; the eight slots are full until about 85 minutes. The ff_cold loop and model
-runs (31 and 41 minutes) are the longest single jobs; the ff_cold loop run spends about half of
-its time on the ring points that place the start. In the commits after that run the model
-bench's doubled-wire runs at ss_hot and ss_cold run further (ss_hot to its end with a second
-pulsed pump deck, ss_cold to the fit's local ring points), about 15 more minutes of one core in
-the full part of the run. A 0.7 us run
+limits' rows, every doubled-wire run after the x1 runs and the project's own benches last, and
+the planted faults after every spec check. The eight slots are full for most of the spec part;
+the flow bench (20 minutes on four threads in the full pool) starts after the logic bench. The
+ff_cold loop and model runs (33 and 38 minutes) are the longest single jobs. A 0.7 us run
 of the whole transistor loop would take about 38.5 minutes of one core at tt (`make speed`).

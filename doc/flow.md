@@ -71,7 +71,7 @@ register port's inputs for this reason.
 | power, typical corner (vectorless) | 3.80 mW |
 | cells without fill and taps | 5704, of which 627 registers, 581 repair buffers and 90 clock cells |
 | cell area | 700 um2, 51 % of the core |
-| wall time on 2 cores | 17.0 minutes, of which detailed routing 10.4 and global routing 2.0 |
+| wall time on 2 cores | 17.0 minutes, of which detailed routing 10.4 and global routing 2.0 (in the whole run of commit 47e7335, on four threads beside the other benches: 20.1 minutes) |
 
 These come from `signoff sim signoff/sabspread.toml flow --corner tt` at commit f2d1833 (the
 configuration, SDC and scripts of this page), which printed every row met. An earlier run of
