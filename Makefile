@@ -20,9 +20,8 @@ export TMPDIR ?= /tmp
 .PHONY: all netlist tt test pytest rtl signoff speed duty-step plots behav model-example model-study record datasheet \
 	fault-model clean flow flow-drc flow-plot
 
-TT_BENCHES := loop step frac model race osc duty samp_timing cdac_charge polarity logic
-# the step and race benches run outside the whole sign-off (benches/step.toml, race.toml)
-CONFIG_step := benches/step.toml
+TT_BENCHES := loop frac model race osc duty samp_timing cdac_charge polarity logic
+# the race bench runs outside the whole sign-off (benches/race.toml)
 CONFIG_race := benches/race.toml
 
 # doc/results.md is the record of the last whole sign-off run and is left alone here.

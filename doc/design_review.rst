@@ -232,15 +232,17 @@ built yet are on ``signoff/pending`` under the key given here.
      - The integer loop starts in lock, so the lock rows show holding, and the step comparison
        runs outside the whole sign-off.
      - medium
-     - In part. Both runs of every ``loop`` bench run start from the fitted curve's lock
-       point with the reference 100 ps late, so the settling run settles a real phase error
-       (``phase_settle_ns``, ``lock_drift_ps``) and the ten transistor cycles must correct it
-       with the right sign. The 0.6 us settling run's judged window starts before the step
-       has settled. The step rows need a bench of their own (their figures are
-       ``step.*``), and neither its twin transistor runs nor a settling-form step with the
-       model's fit fit the whole run's time (``signoff/pending``, ``step_in_loop``).
-     - Rows ``tr_sign`` and ``frac_tr_sign`` and figure ``phase_settle_ns`` (every loop run);
-       rows ``step_peak`` and ``step_settle`` (benches/step.toml, outside the whole run).
+     - Both runs of every ``loop`` bench run start from the fitted curve's lock point with
+       the reference 100 ps late at the PFD, so the settling run settles a real phase error
+       and the ten transistor cycles must correct it with the right sign. The settling run
+       is 1.05 us, and its judged 0.5 us must start after fb - ref has settled
+       (``settle_margin_ns``). At tt, ss_hot and ff_cold, and at tt with wire loads x2, the
+       bench fits the model at the corner beside the settling run and replays the run's own
+       step from lock on the same band (benches/lib/stepmodel.py), so the step rows come
+       from the whole sign-off and need no bench of their own.
+     - Rows ``tr_sign``, ``frac_tr_sign``, ``settle_before_window``, ``step_peak``,
+       ``step_settle`` and the step rows' doubled-wire twins; figures ``phase_settle_ns`` and
+       ``lock_drift_ps`` (every loop run).
    * - R20, smaller
      - The retimer edge is chosen at band 16 and vmid, below the frequencies that
        ``retime_margin`` covered; ``make`` rewrote the committed results with tt figures.

@@ -182,3 +182,30 @@ def step_response(t, e, t_step, tol=5e-12):
         raise MeasureError("step_response: the record ends before e settles")
     settle = (t[after[outside[-1] + 1]] - t_step) if outside.size else t[after[0]] - t_step
     return peak, settle
+
+
+def start_step_response(t, e, tol=5e-12, tail=20):
+    """Peak and settling of a step that lands on the record's first reference edge.
+
+    The loop starts on its lock point with the reference late, so the record has no cycles
+    before the step. A type-II loop comes back to its static offset, so e_before is taken as
+    the final value, the mean of the last `tail` cycles, which must lie within tol / 2 of each
+    other. Peak is the largest abs(e - e_final) from the second edge on, and settling the time
+    from the first edge until abs(e - e_final) stays under tol, which it must then do for at
+    least as long again."""
+    t, e = _finite("start_step_response", t, e)
+    if t.size < 3 * tail or np.any(np.diff(t) <= 0):
+        raise MeasureError("start_step_response: record too short or times not rising")
+    if np.ptp(e[-tail:]) > tol / 2:
+        raise MeasureError("start_step_response: e still moves at the end of the record")
+    e_final = e[-tail:].mean()
+    outside = np.nonzero(np.abs(e - e_final) >= tol)[0]
+    if outside.size == 0 or outside[0] != 0:
+        raise MeasureError("start_step_response: the first edge is not off the final value")
+    # A slow tail can sit still over the last cycles while still far from its end, so the
+    # record must hold e inside the band for at least as long as it took to get there.
+    settle = t[min(outside[-1] + 1, t.size - 1)] - t[0]
+    if outside[-1] >= t.size - tail or t[-1] - t[0] < 2 * settle:
+        raise MeasureError("start_step_response: the record ends before e settles")
+    peak = np.max(np.abs(e[1:] - e_final))
+    return peak, settle, e_final

@@ -1,5 +1,6 @@
 """The closed-loop benches, `loop` (ratio 24) and `frac` (ratio 24.1), in the two-run form."""
 import concurrent.futures
+import json
 import shutil
 import subprocess
 import sys
@@ -11,6 +12,7 @@ import loopdeck
 import measure
 import ringcurve
 import settle
+import stepmodel
 
 F_REF = loopdeck.F_REF
 T_REF = loopdeck.T_REF
@@ -33,9 +35,11 @@ WINDOW = 0.5e-6                    # judged window at the end of the run
 # commit 65392b8 (doc/benches.md).
 STEP = 100e-12                     # both runs' reference edges late against fb at the start
 SETTLE_REF0 = 4e-9                 # first reference edge of the settling run
-# Settling run: 0.1 us from the start, with vtune on the fitted curve's lock point and the
-# reference STEP late, then the judged window (doc/failures.md, "Start off the fitted curve")
-T_SETTLE = 0.6e-6
+# Settling run: vtune on the fitted curve's lock point and the reference STEP late, then the
+# judged window once the step has settled. fb - ref settled within 5 ps in 280-392 ns in the
+# whole run of commit af082d2 (phase_settle_ns, both wire loads), so the window starts 0.45 us
+# after the first reference edge (settle_margin_ns).
+T_SETTLE = 1.05e-6
 # frac: the divider counts the RTL's reset word (24) for its first divisions while the ring
 # runs at 24.1, so fb starts late by the phase those divisions lose and the pump is held off
 # until fb has come back to the reference. At 0.6 us lock_ppm read 50-58 at tt, the static
@@ -292,6 +296,43 @@ def settle_figures(c, w, f_target, nmod=None, window=WINDOW, name="settle"):
     return out
 
 
+def first_offset(c, band, vt, fit, ratio, t_ref0):
+    """fb - ref at the first reference edge of the settling deck started with fb's edge
+    placed on the reference source's, from its first ns."""
+    name = "start_offset"
+    t_stop = t_ref0 + 0.5e-9
+    loopdeck.write(c.dir, f"{name}.sp", settle.deck(
+        c, name, band=band, vt0=vt, fit=fit, ratio=ratio, p=8, d=32, g=G_WORD,
+        t_stop=t_stop, t_ref0=t_ref0, save=["v(ref)", "v(fb)"], out=f"{name}.dat",
+        t_fb0=t_ref0))
+    run_ngspice(c.dir, f"{name}.sp", outputs=[f"{name}.dat"])
+    w = read_run(c, name, t_stop, "")
+    rf = measure.crossings(w["time"], w["v(ref)"], c.vdd / 2)
+    rf = rf[rf >= t_ref0 - T_REF / 4]
+    fb = measure.crossings(w["time"], w["v(fb)"], c.vdd / 2)
+    fb = fb[fb >= t_ref0 - T_REF / 4]
+    if rf.size != 1 or fb.size != 1 or abs(fb[0] - rf[0]) > 0.2e-9:
+        raise BenchError(f"{name}: {rf.size} reference and {fb.size} fb edges near the first")
+    offset = float(fb[0] - rf[0])
+    emit("start_offset_ps", 1e12 * offset)
+    return offset
+
+
+def start_edges(c, w, t_ref0):
+    """fb - ref of every reference edge of the settling run from its first, where the step
+    lands; a pair more than a quarter period apart is refused."""
+    t = w["time"]
+    rf = measure.crossings(t, w["v(ref)"], c.vdd / 2)
+    rf = rf[rf >= t_ref0 - T_REF / 4]
+    fb = measure.crossings(t, w["v(fb)"], c.vdd / 2)
+    if rf.size < 60 or fb.size < 60:
+        raise BenchError(f"step: {rf.size} reference and {fb.size} fb edges")
+    e = fb_minus_ref(fb, rf)
+    if np.any(abs(e) > T_REF / 4):
+        raise BenchError("step: an fb edge is missing or a quarter period off its reference")
+    return rf, e
+
+
 def fb_minus_ref(fb, rf):
     """fb - ref of each reference edge against its nearest fb edge."""
     return np.array([fb[np.argmin(abs(fb - r))] - r for r in rf])
@@ -436,6 +477,10 @@ def run(mode):
 
     # settling run: fb's first edge on the first reference edge, vtune at the predicted point
     t_ref0 = SETTLE_REF0
+    step_fit = None
+    if not frac and stepmodel.wanted(c):
+        step_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        step_fit = step_pool.submit(stepmodel.params, c, band, vt, fine, local)
     save = ["v(phx)", "v(phy)", "v(nmod)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
 
     # The phase error to settle: in integer mode fb STEP ahead of the reference at its first
@@ -444,6 +489,10 @@ def run(mode):
     # then settles (lock_drift_ps), so fb comes back onto the reference at the first compared
     # edge instead.
     start = {"t_fb0": t_ref0 - STEP}
+    if not frac:
+        # fb is placed STEP ahead of the reference as the PFD sees them (the reference comes
+        # through its driver), from the first edges of the same deck started aligned
+        start["t_fb0"] = t_ref0 - first_offset(c, band, vt, fit, ratio, t_ref0) - STEP
     if frac:
         slip = RESET_DIVISIONS * (T_REF - RESET_MODULUS / settle.frequency(fit, vt))
         start = {"t_fb0": t_ref0 + slip, "start_modulus": RESET_MODULUS,
@@ -451,7 +500,8 @@ def run(mode):
 
     def settle_job(name, extra, t_stop, d, nmod_src):
         def job():
-            for maxstep in (settle.MAXSTEP, settle.MAXSTEP_RETRY):
+            first = settle.MAXSTEP_FF_COLD if c.name == "ff_cold" else settle.MAXSTEP
+            for maxstep in (first, settle.MAXSTEP_RETRY):
                 loopdeck.write(c.dir, f"{name}.sp", settle.deck(
                     c, name, band=band, vt0=vt, fit=fit, ratio=ratio, p=None if frac else 8,
                     d=d, g=G_WORD, t_stop=t_stop, t_ref0=t_ref0, save=save,
@@ -460,7 +510,7 @@ def run(mode):
                 try:
                     return run_ngspice(c.dir, f"{name}.sp", outputs=[f"{name}.dat"])
                 except BenchError as exc:
-                    if "timestep too small" not in str(exc).lower() or maxstep != settle.MAXSTEP:
+                    if "timestep too small" not in str(exc).lower() or maxstep != first:
                         raise
                     (c.dir / f"{name}.log").rename(c.dir / f"{name}.log.step0")
         return job
@@ -504,9 +554,22 @@ def run(mode):
     if frac:
         reset_divisions(c, w, name_s)
     f = settle_figures(c, w, f_target, nmod=None if frac else ratio, name=name_s)
+    if not frac:
+        # the judged window must start after the step has settled
+        f["settle_margin_ns"] = 1e9 * (t_settle - WINDOW - t_ref0) - f["phase_settle_ns"]
     for k, v in f.items():
         emit(k, v)
     save_trace(c, w, name_s)
+    if step_fit is not None:
+        t_ref, e = start_edges(c, w, t_ref0)
+        p = step_fit.result()
+        step_pool.shutdown()
+        (c.dir / "step_params.json").write_text(json.dumps(p, indent=1) + "\n")
+        figures, (t_m, e_m, t_step_m) = stepmodel.compare(p, band, t_ref, e)
+        np.savetxt(c.dir / "step_model.csv", np.column_stack([t_m - t_step_m, e_m]),
+                   delimiter=",", header="t_from_step_s,fb_minus_ref_s", comments="")
+        for k, v in figures.items():
+            emit(k, v)
     wt, _ = finish(c, job, log_t)
     for k, v in cycle_figures(c, wt, None if frac else ratio, f_target, kvco, t_ref_tr,
                               name=name_t).items():

@@ -14,6 +14,10 @@ K_AMP = 1e7                        # amplitude hold of the quadrature pair, 1/s 
 # reference and fb edges (doc/failures.md); a run that stops is run again at half the step.
 MAXSTEP = "4p"
 MAXSTEP_RETRY = "2p"
+# At ff_cold the 1.05 us run at 4 ps stopped at the 33rd reference edge (trouble at the
+# reference driver's inner node) and was run again whole at 2 ps; it starts at 3 ps there
+# (doc/failures.md).
+MAXSTEP_FF_COLD = "3p"
 
 
 def curve_fit(fine, local, vt):

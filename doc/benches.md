@@ -163,12 +163,15 @@ retimer's pulse is; the output's phase is nmod times the divided phase. In integ
 XSPICE flip-flops, as the chain latches the modulator's word one division late. vtune and node
 A start at the predicted vtune and the PFD is held in reset (pump_en low) until a quarter
 period before the first reference edge. In integer mode fb's first edge comes 100 ps before
-that edge, the phase error the run settles (the reference 100 ps late, as in the transistor
-run). In fractional mode the divider counts the RTL's reset word (24) for six divisions while
+that edge as the PFD sees it, the phase error the run settles (the reference 100 ps late, as in
+the transistor run). The reference reaches the PFD through its driver, so the first ns of the
+same deck is run first with fb's edge placed on the reference source's, and the offset of the
+two edges at the PFD (`start_offset_ps`) is taken out of fb's start. In fractional mode the divider counts the RTL's reset word (24) for six divisions while
 the ring runs at 24.1, so fb starts late by the phase those divisions lose, the pump is held
 off until the sixth, and fb meets the reference there; the modulator's first divisions then
-move fb by hundreds of ps. The run is 0.6 us (frac 0.7 us); the judged window is the last
-0.5 us. The largest time step is 4 ps, as in the transistor loop; a run that stops on a time
+move fb by hundreds of ps. The run is 1.05 us (frac 0.7 us); the judged window is the last
+0.5 us, and in integer mode it must start after fb - ref has settled from the step
+(`settle_margin_ns`, row `settle_before_window`). The largest time step is 4 ps, as in the transistor loop; a run that stops on a time
 step is run again at 2 ps.
 
 **The transistor run** is the whole transistor loop (benches/lib/loopdeck.py) from the same band
@@ -192,12 +195,33 @@ time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17
 | vtune_ripple_mv, node_a_swing_mv, vtune_final_v | settling | vtune ripple, node A's in-cycle swing and mean vtune over the last 40 periods |
 | fb_offset_ps, fb_offset_pp_ps, lock_drift_ps | settling | mean fb - ref offset over the window, its spread, and its drift (a line through the offsets) |
 | phase_settle_ns | settling | time from the first reference edge until fb - ref stays within 5 ps of its mean over the last 20 cycles (integer mode) |
+| start_offset_ps | settling | fb - ref at the PFD in the first ns of the deck started with fb on the reference source's edge; fb's start is moved by it |
+| settle_margin_ns | settling | start of the judged window less the end of phase_settle_ns (row settle_before_window) |
+| step_peak_err_pct, step_settle_err_pct | settling and model | the step rows: 100 x abs(model - run) / run for the peak and the settling time (below) |
+| step_ps, step_peak_ps, step_peak_model_ps, step_settle_ns, step_settle_model_ns | settling and model | the run's step (final offset less the first edge's), and each side's peak and settling |
 | ref_edge_ps, ref_duty_pct | settling | 10-90 % rise time and duty of the driven reference at the loop's input |
 | tr_count_errors | transistor | reference cycles without exactly one fb edge, plus divisions whose outp - outn cycles differ from the modulus (judged, row tr_count) |
 | tr_offset_first_ps, tr_offset_last_ps, tr_correction_ps, tr_vtune_move_mv | transistor | fb - ref offset at the first and tenth reference edge, its change, and vtune's move |
 | tr_wrong_sign | transistor | 1 unless the offset rises (fb falls back to the late reference) and vtune moves to slow the ring (judged, row tr_sign) |
 | power_mw | transistor | mean power from vdd of every block from the second to the tenth reference edge (judged at tt) |
 | band, vtune_pred_v, kvco_mhz_per_v, kvco_local_mhz_per_v | both | the band, the predicted start, the band's chord and local slopes |
+
+**The step** (benches/lib/stepmodel.py). At tt, ss_hot and ff_cold, and at tt with wire loads
+x2, the integer settling run's start is the step of rows step_peak and step_settle. e[n] is fb -
+ref of each reference edge from the first, each paired with the nearest fb edge. The loop is
+type II, so it returns to its static offset, and the final value (the mean of the last 20
+cycles, which must lie within 2.5 ps) stands in for the value before the step. The peak is the
+largest abs(e[n] - e_final) from the second edge on, the settling time runs from the first edge
+until abs(e[n] - e_final) stays under 5 ps, and the record must then hold it that long again.
+Beside the settling run the bench fits the model's time-domain parameters at the corner: the
+ring from the bench's own points on the run's band (the ones its behavioural ring is fitted to)
+and the power-up band 16, the pump's charge gains from short pulses with node A at the lock
+point, and the PFD, CDAC, sampler and divider from the fit's decks (doc/fit.md); noise is left
+out. The model (`phase_step`) locks on the run's band and moves its reference by the run's own
+step, e_final - e[0], so the reference driver's delay and the loop's static offset count as the
+run has them, and its peak and settling are read as `step_response` reads them. A record with
+a missing fb edge or a pair more than a quarter period apart, a step outside 50-200 ps, a tail
+still moving or a record that ends before it settles is refused.
 
 `frac` runs ratio 24.1 with the RTL modulator and residue (rtl/frac_top.sv) compiled by Icarus
 and run in ngspice through XSPICE d_cosim in both runs; the RTL drives p[3:0] and the CDAC code

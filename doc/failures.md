@@ -1015,3 +1015,22 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   step that writes that file as a side effect. With MAKEFLAGS="-k -j3" the old script stops in
   the same place and the mended one goes on into placement. flow/run.sh now clears
   MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow (commit 47e7335).
+
+## Step from the loop run
+
+- **Start placed by the driver's delay alone.** The first form of the integer settling run's
+  start moved fb by the reference driver's delay, measured from a short run of the same deck
+  (19.7 ps at tt), and the runs' own steps then read 82.5 ps at tt and 76.4 ps with wire loads
+  x2 (`signoff sim` of the loop bench on the working tree before the step rows were
+  committed): the behavioural fb's edge at the PFD also lags its own start. The short run now
+  starts fb on the reference source's edge and reads the offset of both edges at the PFD
+  (`start_offset_ps`), and fb's start is moved by that.
+- **Window before the settling.** At 0.95 us the tt run with wire loads x2 settled in 464 ns
+  and its judged 0.5 us started 18 ns before that (`settle_margin_ns` -18, same runs). The
+  settling run is 1.05 us, and row `settle_before_window` holds the margin at zero or above.
+- **ff_cold at 4 ps.** The 1.05 us settling run at ff_cold stopped at 260 ns, the 33rd
+  reference edge, with "timestep too small" at the reference driver's inner node, and was run
+  again whole at 2 ps, which more than doubles its time on the whole run's critical path. A
+  3 ps run and a 4 ps run with gear integration of the same deck, both outside the bench, ran
+  through and agreed on lock and spur; the ff_cold settling run now starts at 3 ps with trap
+  integration, as at every other corner, and keeps the 2 ps rerun.

@@ -194,60 +194,19 @@ on one core, and writes `doc/plots/noise_example.png`. Its output at this revisi
 
 ## Step against the transistor loop
 
-The step bench (`benches/step.py`) checks the model's loop dynamics against the transistor
-loop on the same 100 ps reference step. It picks the band and the start vtune as the loop bench
-does, fits the parts of the model that the time-domain loop reads and runs `phase_step` from
-that band. It then runs the whole transistor loop at ratio 24 from its near-lock start, twice
-side by side: once with a reference whose edges move 100 ps later from the first edge after
-0.24 us, and once with the same reference unmoved. The reference source sits ahead of the
-kit-inverter driver in both.
+The loop bench's integer settling run starts on its lock point with the reference 100 ps late
+at the PFD, and at tt, ss_hot and ff_cold (and at tt with wire loads x2) the model replays that
+start (doc/benches.md, "The step"). The bench fits the model's time-domain parameters at the
+corner beside the settling run, takes the ring from the same measured points as the run's
+behavioural ring, locks the model on the run's band and delays its reference by the run's own
+step, the final fb - ref offset less the first edge's. The model's e[n] is taken between the
+nearest edges, as the run's is, and `step_response` takes its value before the step as the
+final value, since a phase step leaves a type-II loop's static offset where it was. The figures
+of the last whole run are in doc/results.md (rows step_peak and step_settle and their
+doubled-wire twins).
 
-The twin run is there because the near-lock start leaves C1 a fraction of a millivolt off, and
-that error decays with R1 C1 (0.34 us at tt). At the step the phase still carries a few ps of
-the start's tail, close to the 5 ps settling band. Both runs carry the same tail, so e[n] of
-the stepped run less e[n] of the unstepped one is the step's own response. e[n] is taken from
-the ref and fb rising edges at the PFD's inputs, each reference edge paired with the nearest fb
-edge, and the model's pairs are taken the same way.
-
-A reference phase step leaves a type-II loop's static phase offset where it was, so
-`step_response` takes the final value as the value before the step. A record whose last ten
-cycles are not inside the settling band around it, or still move by more than half the band,
-is refused. The bench also refuses a record in which an fb edge is missing or more than a
-quarter period off, the ten cycles before the step move by more than 5 ps, the two runs differ
-before the step, the sample switch does not close (the R11 guard) or a value is not finite.
-The run after the step is 1.5 times the model's settling time plus 20 reference cycles.
-
-The fit measures the ring on the run's band and on the power-up band (16), where the model's
-ring runs while the divider is held, at the window's ends and middle, and on the run's band
-also 15 mV either side of the transistor loop's predicted lock point (`ring_local`, as the
-model bench's fit does at the model's own lock points). A parameter file that lists its
-measured bands (`ring_bands`) refuses any other band. The model's Kvco at lock is then the
-local slope of the curve and not a chord across half the window. The pump's gains come from
-short comparisons with node A at that lock point (doc/fit.md). The noise measurements are left out
-because `phase_step` runs without noise, and the noise arrays in the bench's params.json hold
-zeros.
-
-Results of `signoff sim benches/step.toml step --corner tt` (both wire loads) and `--corner
-ss_hot --at wl=1` and `--corner ff_cold --at wl=1`, tt and ff_cold of commit 36ef27f and
-ss_hot of commit 4615791, which adds only the model's nearest-edge pairing:
-
-| corner | band | peak, transistors / model | settling, transistors / model | peak_err_pct | settle_err_pct | transistor runs |
-|---|---|---|---|---|---|---|
-| tt | 10 | 96.3 / 95.7 ps | 528 / 464 ns | 0.67 | 12.1 | 1103 ns, 29 min |
-| tt, wire loads x2 | 10 | 96.7 / 96.1 ps | 576 / 504 ns | 0.63 | 12.5 | 1163 ns, 31 min |
-| ss_hot | 2 | 97.4 / 89.8 ps | 496 / 304 ns | 7.85 | 38.7 | 863 ns, 24 min |
-| ff_cold | 25 | 94.4 / 93.4 ps | 480 / 448 ns | 1.04 | 6.67 | 1079 ns, 55 min |
-
-The minutes are those of the two transistor runs side by side, with other runs on the machine.
-At ss_hot the model corrects the step faster than the transistors do: over the first three
-cycles after the step it takes back 28 ps where the transistors take back 17 ps (at tt, 23
-against 20 ps). Its settling then crosses the 5 ps band while its tail is still flat near
-5 ps, 192 ns before the transistors, so step_settle is missed there (signoff/pending). These
-runs predate the pulsed pump gain. The pulsed gain at ss_hot is within 2 % of the DC current
-on average (0.0608 against 0.0621 fC/ps in the model bench at commit 7c64742), so it is not
-the cause of the fast first cycles. The ss_hot step has not been run again with the pulsed
-gain: the run of commit 3ce430b was stopped at 371 ns of its 1031 ns, because with the machine
-loaded it advanced at about 6 s a simulated ns.
+Earlier forms of this comparison ran twin transistor loops outside the whole sign-off and are
+described in doc/failures.md ("Step bench", "Cold start at ss_hot and the step comparison").
 
 ## Review answers in the model
 
