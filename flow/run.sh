@@ -19,7 +19,14 @@ done
 rm -rf "$WORK"
 mkdir -p "$WORK"
 export TMPDIR=/tmp
-export NUM_CORES="${FLOW_CORES:-4}"
+# OpenROAD's threads. Detailed routing and pin access take them all and make up about half of
+# the wall time; the other steps take one to three. The planted flow fault reruns the flow at the
+# end of the whole run, on an otherwise idle machine, so by default every core up to 8 is used.
+# Set FLOW_CORES to use fewer. (nproc alone would follow OMP_NUM_THREADS, which the sign-off tool
+# sets to 1 for a command bench.)
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null || echo 4)
+[ "$cores" -gt 8 ] && cores=8
+export NUM_CORES="${FLOW_CORES:-$cores}"
 
 # A make above this script (make test runs with -j and -k) passes its flags down through the
 # environment, and the flow's own make then loses the floorplan's side-effect files.
@@ -34,7 +41,7 @@ orfs() {
 begin=$(date -u +%s)
 orfs finish > "$WORK/flow.log" 2>&1 \
     || { tail -30 "$WORK/flow.log"; die "the flow stopped; see $WORK/flow.log"; }
-echo "flow: $(( $(date -u +%s) - begin )) s on $NUM_CORES cores in $WORK"
+echo "flow: $(( $(date -u +%s) - begin )) s on $NUM_CORES threads in $WORK"
 
 # FIGURES
 python3 "$ROOT/benches/flow_report.py" "$WORK"

@@ -20,7 +20,7 @@ The command bench `flow` of the sign-off configuration runs the script in its ow
 | `CORE_UTILIZATION` | 45 % | room for the router, which converged in four passes |
 | `PLACE_DENSITY` | 0.60 | platform default |
 | `HOLD_SLACK_MARGIN` | 20 ps | the flow repairs hold at the fast corner with this margin |
-| `NUM_CORES` | 4 | the planted flow fault reruns the flow at the end of the whole run, where cores are free; detailed routing takes four threads, most other steps one |
+| `NUM_CORES` | `FLOW_CORES`, by default the machine's cores up to 8 | the planted flow fault reruns the flow at the end of the whole run, on an otherwise idle machine; detailed routing and pin access take every thread, most other steps one (see Wall time) |
 
 `flow/corner_report.tcl` runs after the stock final report. It reports the worst slack of every
 path group at one corner at a time, because the stock report gives the worst over all corners
@@ -71,11 +71,12 @@ register port's inputs for this reason.
 | power, typical corner (vectorless) | 3.80 mW |
 | cells without fill and taps | 5704, of which 627 registers, 581 repair buffers and 90 clock cells |
 | cell area | 700 um2, 51 % of the core |
-| wall time on 2 cores | 17.0 minutes, of which detailed routing 10.4 and global routing 2.0 (in the whole run of commit 47e7335, on four threads beside the other benches: 20.1 minutes) |
+| wall time on 4 threads | 7.6 minutes (457 s), of which detailed routing 3.3 and global routing 0.8: a `bash flow/run.sh` run with `FLOW_CORES=4` of commit feebbd8, on a machine shared with other runs (in the whole run of commit 47e7335, on four threads beside the other benches: 20.1 minutes) |
 
 These come from `signoff sim signoff/sabspread.toml flow --corner tt` at commit f2d1833 (the
 configuration, SDC and scripts of this page), which printed every row met. An earlier run of
-`flow/run.sh` into `build/flow` with the same configuration and SDC gave the same slacks and counts.
+`flow/run.sh` into `build/flow` with the same configuration and SDC gave the same slacks and counts,
+and so did the two runs of the next section.
 
 The power is OpenSTA's vectorless estimate with its default activity on the inputs, so it is a
 coarse figure. The row that reads it is a stretch row.
@@ -84,12 +85,54 @@ The routed layout, metals M2 to M7 (`make flow-plot`, from the GDS of the run in
 
 ![routed logic](plots/logic_layout.png)
 
+## Wall time
+
+Seconds of each stage (ORFS's elapsed table) in two `bash flow/run.sh` runs on the same machine,
+shared with other simulations: commit feebbd8 with `FLOW_CORES=4`, and the same flow with
+`FLOW_CORES=2`. Every stage's database had the same SHA-1 in both runs, and the figures were
+the same, so the thread count changes the time only.
+
+| stage | 4 threads | 2 threads | threads busy at 4 (CPU / wall) |
+|---|---|---|---|
+| synthesis (Yosys, `1_synth`) | 19 | 18 | 1.0 |
+| floorplan, tapcells, PDN | 29 | 38 | 1.0 |
+| placement (`3_1` to `3_5`) | 74 | 86 | 1.3 |
+| CTS with repair | 26 | 41 | 1.4 |
+| global routing, with pin access and repair | 51 | 97 | 2.9 (pin access 28 s of it) |
+| detailed routing, with pin access | 197 | 399 | 3.4 |
+| filler cells, density fill step, GDS merge | 14 | 16 | 1.0 |
+| final report (RCX, STA, corner report, images) | 25 | 27 | 1.3 |
+| whole script | 457 | 744 | |
+
+Detailed and global routing are more than half of the time on four threads and scale with the
+threads (their time halved from two to four; the one-thread stages were slower in the second run
+too, as the machine was busier). The other stages run on one or two threads, and each OpenROAD
+stage spends about 5 s loading the three Liberty corners. So the default is the machine's cores
+up to 8. The sign-off tool counts a command bench as one core and sets `OMP_NUM_THREADS=1` for
+it, which a plain `nproc` would follow, so the script counts the cores without it. The router
+does not follow that variable: pin access alone, on the global route's database with
+`OMP_NUM_THREADS=1` and four threads set, took 26 s with 102 s of CPU. Eight threads were not
+measured here; from the scaling above the two routing stages would take about 2.5 minutes
+instead of 4.1 on an idle 8-core machine.
+
+The steps after routing that the figures do not read are short: the GDS merge took 2.6 s, the
+filler cells and the (disabled) density fill step 5-6 s each, mostly loading the design, and the
+final report's images a few seconds. `make flow-drc` and `make flow-plot` read the GDS of
+`make flow`, so they stay in the script. No routing or repair setting was changed: those that
+would save time change what is routed.
+
 ## Planted fault
 
 `tests/faults/sdc_crossing_in_ns.patch` writes the div-to-ref bound as 3, in ns, where the SDC is
 in ps. The flow then holds the crossings to 3 ps, cannot repair them, and the setup row fails.
 The flow bench on a patched copy at commit f2d1833 printed a setup slack of -0.196 ns at the slow
 corner (row `flow_setup` missed), with the hold and violation rows still met, after 18.8 minutes.
+`bash flow/run.sh` with `FLOW_CORES=4` on a patched copy of commit feebbd8, on the shared machine
+of the Wall time section, printed a setup slack of -0.1955 ns, hold 0.018 ns and 0 violations
+after 557 s. The stages up
+to global routing took about as long as without the patch; detailed routing took 276 s instead of
+197, as the router needed six passes (821, 74, 29, 2, 2, 0 violations), the last one on
+stubborn tiles with a peak of 6.7 GB (the memory on eight threads was not measured).
 
 ## KLayout DRC
 
