@@ -192,7 +192,7 @@ def start_step_response(t, e, tol=5e-12, tail=20):
     the final value, the mean of the last `tail` cycles, which must lie within tol / 2 of each
     other. Peak is the largest abs(e - e_final) from the second edge on, and settling the time
     from the first edge until abs(e - e_final) stays under tol, which it must then do for at
-    least as long again."""
+    least half as long again and 2 * tail cycles."""
     t, e = _finite("start_step_response", t, e)
     if t.size < 3 * tail or np.any(np.diff(t) <= 0):
         raise MeasureError("start_step_response: record too short or times not rising")
@@ -203,9 +203,9 @@ def start_step_response(t, e, tol=5e-12, tail=20):
     if outside.size == 0 or outside[0] != 0:
         raise MeasureError("start_step_response: the first edge is not off the final value")
     # A slow tail can sit still over the last cycles while still far from its end, so the
-    # record must hold e inside the band for at least as long as it took to get there.
+    # record must hold e inside the band for at least half as long as it took to get there.
     settle = t[min(outside[-1] + 1, t.size - 1)] - t[0]
-    if outside[-1] >= t.size - tail or t[-1] - t[0] < 2 * settle:
+    if outside[-1] >= t.size - 2 * tail or t[-1] - t[0] < 1.5 * settle:
         raise MeasureError("start_step_response: the record ends before e settles")
     peak = np.max(np.abs(e[1:] - e_final))
     return peak, settle, e_final

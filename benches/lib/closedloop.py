@@ -36,10 +36,10 @@ WINDOW = 0.5e-6                    # judged window at the end of the run
 STEP = 100e-12                     # both runs' reference edges late against fb at the start
 SETTLE_REF0 = 4e-9                 # first reference edge of the settling run
 # Settling run: vtune on the fitted curve's lock point and the reference STEP late, then the
-# judged window once the step has settled. fb - ref settled within 5 ps in 280-392 ns in the
-# whole run of commit af082d2 (phase_settle_ns, both wire loads), so the window starts 0.45 us
-# after the first reference edge (settle_margin_ns).
-T_SETTLE = 1.05e-6
+# judged window once the step has settled (settle_margin_ns): fb - ref settled within 5 ps in
+# 464 ns at tt and 528 ns with wire loads x2 in 1.05 us runs (doc/failures.md), and 12 % more
+# at ss_cold in earlier whole runs.
+T_SETTLE = 1.15e-6
 # frac: the divider counts the RTL's reset word (24) for its first divisions while the ring
 # runs at 24.1, so fb starts late by the phase those divisions lose and the pump is held off
 # until fb has come back to the reference. At 0.6 us lock_ppm read 50-58 at tt, the static

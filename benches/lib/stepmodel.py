@@ -9,7 +9,7 @@ import fit
 
 sys.path.insert(0, str(ROOT))
 from model.loop import phase_step  # noqa: E402
-from model.measure import MeasureError, start_step_response, step_response  # noqa: E402
+from model.measure import MeasureError, start_step_response  # noqa: E402
 from model.plant import RESET_BAND  # noqa: E402
 
 TOL = 5e-12                        # settling band of the step rows
@@ -88,6 +88,8 @@ def compare(p, band, t_ref, e):
 
     The run's step is e_final - e[0]: the loop's final offset less the first edge's, so the
     reference driver's delay and the loop's static offset are both counted as the run has them.
+    The run ends on the loop's slow tail, so its final value is taken from its last cycles; the
+    model's record is cut to the same number of cycles from its step and read the same way.
     """
     try:
         peak, settle, e_final = start_step_response(t_ref, e, tol=TOL)
@@ -97,9 +99,14 @@ def compare(p, band, t_ref, e):
     if not 50e-12 < step < 200e-12:
         raise BenchError(f"step: the run's first edge is {1e12 * step:.1f} ps off its final "
                          "offset, not about 100 ps late")
-    t_m, e_m, t_step_m = phase_step(p, ratio=24.0, step=step, band=band)
+    n = len(t_ref)
+    t_m, e_m, t_step_m = phase_step(p, ratio=24.0, step=step, band=band, after=n + 20)
+    first = int(np.searchsorted(t_m, t_step_m - 0.25 / p["f_ref"]))
+    if first + n > len(t_m) or abs(t_m[first] - t_step_m) > 0.25 / p["f_ref"]:
+        raise BenchError("step model: the record does not hold the run's cycles after its step")
     try:
-        peak_m, settle_m = step_response(t_m, e_m, t_step_m, tol=TOL)
+        peak_m, settle_m, _ = start_step_response(t_m[first:first + n], e_m[first:first + n],
+                                                  tol=TOL)
     except MeasureError as exc:
         raise BenchError(f"step model: {exc}") from exc
     return {

@@ -169,7 +169,7 @@ same deck is run first with fb's edge placed on the reference source's, and the 
 two edges at the PFD (`start_offset_ps`) is taken out of fb's start. In fractional mode the divider counts the RTL's reset word (24) for six divisions while
 the ring runs at 24.1, so fb starts late by the phase those divisions lose, the pump is held
 off until the sixth, and fb meets the reference there; the modulator's first divisions then
-move fb by hundreds of ps. The run is 1.05 us (frac 0.7 us); the judged window is the last
+move fb by hundreds of ps. The run is 1.15 us (frac 0.7 us); the judged window is the last
 0.5 us, and in integer mode it must start after fb - ref has settled from the step
 (`settle_margin_ns`, row `settle_before_window`). The largest time step is 4 ps, as in the transistor loop; a run that stops on a time
 step is run again at 2 ps.
@@ -212,14 +212,17 @@ ref of each reference edge from the first, each paired with the nearest fb edge.
 type II, so it returns to its static offset, and the final value (the mean of the last 20
 cycles, which must lie within 2.5 ps) stands in for the value before the step. The peak is the
 largest abs(e[n] - e_final) from the second edge on, the settling time runs from the first edge
-until abs(e[n] - e_final) stays under 5 ps, and the record must then hold it that long again.
+until abs(e[n] - e_final) stays under 5 ps, and the record must then hold it half as long
+again.
 Beside the settling run the bench fits the model's time-domain parameters at the corner: the
 ring from the bench's own points on the run's band (the ones its behavioural ring is fitted to)
 and the power-up band 16, the pump's charge gains from short pulses with node A at the lock
 point, and the PFD, CDAC, sampler and divider from the fit's decks (doc/fit.md); noise is left
 out. The model (`phase_step`) locks on the run's band and moves its reference by the run's own
 step, e_final - e[0], so the reference driver's delay and the loop's static offset count as the
-run has them, and its peak and settling are read as `step_response` reads them. A record with
+run has them. The run ends on the loop's slow R1 C1 tail, a few ps over its last 0.5 us
+(`lock_drift_ps`), so its final value is an estimate from its last cycles; the model's record is
+cut to the same number of cycles from its step and read the same way. A record with
 a missing fb edge or a pair more than a quarter period apart, a step outside 50-200 ps, a tail
 still moving or a record that ends before it settles is refused.
 

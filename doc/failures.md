@@ -1034,3 +1034,12 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   3 ps run and a 4 ps run with gear integration of the same deck, both outside the bench, ran
   through and agreed on lock and spur; the ff_cold settling run now starts at 3 ps with trap
   integration, as at every other corner, and keeps the 2 ps rerun.
+- **Settling longer with the full step.** With fb 100 ps ahead at the PFD the 1.05 us runs
+  settled in 464 ns at tt and 528 ns with wire loads x2 (`settle_margin_ns` 82 and 18, `signoff
+  sim` of the loop bench at tt of commit 86098b4), and in the earlier whole runs ss_cold took
+  about 12 % longer than tt. The doubled-wire tt run's step was also refused: its record held
+  the settling band for less than its settling time, the first rule against a record that ends
+  on a tail. The tail is the loop's slow R1 C1 mode, which still moves e by 3.5 to 4.7 ps over
+  the judged window, so the run's final value is an estimate. The settling run is 1.15 us, the
+  record must hold the band for half its settling time, and the model's record is cut to the
+  run's cycles and read the same way, so both final values carry the same truncation.
