@@ -235,7 +235,7 @@ built yet are on ``signoff/pending`` under the key given here.
      - Both runs of every ``loop`` bench run start from the fitted curve's lock point with
        the reference 100 ps late at the PFD, so the settling run settles a real phase error
        and the ten transistor cycles must correct it with the right sign. The settling run
-       is 1.15 us, and its judged 0.5 us must start after fb - ref has settled
+       is 1.2 us, and its judged 0.5 us must start after fb - ref has settled
        (``settle_margin_ns``). At tt, ss_hot and ff_cold, and at tt with wire loads x2, the
        bench fits the model at the corner beside the settling run and replays the run's own
        step from lock on the same band (benches/lib/stepmodel.py), so the step rows come

@@ -184,21 +184,58 @@ def step_response(t, e, t_step, tol=5e-12):
     return peak, settle
 
 
+def tail_asymptote(e, span=64, tol=5e-12):
+    """Value that e[n] tends to, from a + b exp(-n / tau) fitted over its last `span` cycles.
+
+    A type-II loop returns from a step on a slow R1 C1 tail that still moves e by a few ps over
+    the last 0.5 us of a closed-loop run, so the mean of the last cycles is not yet the final
+    value. tau is searched on a grid of 1 to 4 span cycles, a and b by least squares for each.
+    A tail whose asymptote lies more than tol from the last value, or whose best tau sits on
+    the grid's ends, is refused."""
+    e = np.asarray(e, dtype=float)
+    if e.size < span or not np.all(np.isfinite(e)):
+        raise MeasureError("tail_asymptote: record too short or a NaN")
+    y = e[-span:]
+    if np.ptp(y) < 0.01 * tol:
+        # settled: the fit would be degenerate, and the last value is the nearest to the end
+        return float(y[-1])
+    n = np.arange(span, dtype=float)
+    best = None
+    taus = np.geomspace(1.0, 4.0 * span, 400)
+    for tau in taus:
+        basis = np.column_stack([np.ones(span), np.exp(-n / tau)])
+        coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        res = float(np.sum((basis @ coef - y) ** 2))
+        if best is None or res < best[0]:
+            best = (res, tau, coef[0])
+    _, tau, final = best
+    if tau in (taus[0], taus[-1]) or abs(final - y[-1]) > tol:
+        raise MeasureError(f"tail_asymptote: no settling tail (tau {tau:.3g} cycles, "
+                           f"asymptote {final - y[-1]:.3g} s from the last value)")
+    return float(final)
+
+
+def tail_span(t, window=0.5e-6):
+    """Cycles of the last `window` of a record of reference edges at times t, at most half."""
+    return min(int(round(window / np.median(np.diff(t)))), len(t) // 2)
+
+
 def start_step_response(t, e, tol=5e-12, tail=20):
     """Peak and settling of a step that lands on the record's first reference edge.
 
     The loop starts on its lock point with the reference late, so the record has no cycles
     before the step. A type-II loop comes back to its static offset, so e_before is taken as
-    the final value, the mean of the last `tail` cycles, which must lie within tol / 2 of each
-    other. Peak is the largest abs(e - e_final) from the second edge on, and settling the time
-    from the first edge until abs(e - e_final) stays under tol, which it must then do for at
-    least half as long again and 2 * tail cycles."""
+    the final value, the asymptote of the record's last 0.5 us (tail_asymptote); the last
+    `tail` cycles must lie within tol / 2 of each other. Peak is the largest abs(e - e_final)
+    from the second edge on, and settling the time from the first edge until abs(e - e_final)
+    stays under tol, which it must then do for at least half as long again and 2 * tail
+    cycles."""
     t, e = _finite("start_step_response", t, e)
     if t.size < 3 * tail or np.any(np.diff(t) <= 0):
         raise MeasureError("start_step_response: record too short or times not rising")
     if np.ptp(e[-tail:]) > tol / 2:
         raise MeasureError("start_step_response: e still moves at the end of the record")
-    e_final = e[-tail:].mean()
+    e_final = tail_asymptote(e, span=tail_span(t), tol=tol)
     outside = np.nonzero(np.abs(e - e_final) >= tol)[0]
     if outside.size == 0 or outside[0] != 0:
         raise MeasureError("start_step_response: the first edge is not off the final value")

@@ -48,19 +48,3 @@ def test_too_few_edges_raise():
     w["v(fb)"] = np.zeros_like(w["time"])
     with pytest.raises(Exception):
         closedloop.reset_divisions(CORNER, w, "run")
-
-
-def test_phase_settle_finds_the_last_cycle_outside_the_band():
-    rf = 4e-9 + T * np.arange(100)
-    e = np.zeros(100)
-    e[:10] = -100e-12 * np.exp(-np.arange(10) / 3.0)
-    e[10] = 6e-12
-    fb = rf + e
-    assert closedloop.phase_settle(fb, rf) == pytest.approx(11 * T)
-    assert closedloop.phase_settle(rf + 1e-12, rf) == 0.0
-
-
-def test_phase_settle_refuses_a_short_record():
-    rf = 4e-9 + T * np.arange(30)
-    with pytest.raises(BenchError):
-        closedloop.phase_settle(rf, rf)

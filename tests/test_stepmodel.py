@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 import stepmodel  # noqa: E402
 from bench import BenchError  # noqa: E402
 from model.loop import phase_step  # noqa: E402
-from model.measure import MeasureError, start_step_response  # noqa: E402
+from model.measure import MeasureError, start_step_response, tail_asymptote  # noqa: E402
 
 T_REF = 8e-9
 PARAMS = json.loads((ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
@@ -43,6 +43,32 @@ def test_overshoot_sets_the_peak_and_the_settling():
     peak, settle, _ = start_step_response(t, e)
     assert peak == pytest.approx(100e-12 * np.exp(-0.1), rel=1e-9)
     assert settle == pytest.approx(41 * T_REF, rel=1e-9)
+
+
+@pytest.mark.parametrize("final_ps, tail_ps, tau", [(-4.0, 6.0, 40.0), (3.0, -5.0, 25.0),
+                                                    (0.0, 3.0, 90.0)])
+def test_asymptote_of_a_slow_tail(final_ps, tail_ps, tau):
+    n = np.arange(150)
+    e = 1e-12 * (final_ps + tail_ps * np.exp(-n / tau))
+    assert tail_asymptote(e, span=62) == pytest.approx(1e-12 * final_ps, abs=0.02e-12)
+
+
+def test_asymptote_refuses_a_ramp():
+    e = 1e-12 * (0.2 * np.arange(150))
+    with pytest.raises(MeasureError):
+        tail_asymptote(e, span=62)
+
+
+def test_tail_moves_the_settling():
+    # the last cycles still sit 1.5 ps above the asymptote; their mean would cut the settling
+    t, e = decay(140, 0.0, 100.0, 8.0)
+    e += 1e-12 * 6.0 * np.exp(-np.arange(140) / 45.0)
+    peak, settle, e_final = start_step_response(t, e)
+    assert e_final == pytest.approx(0.0, abs=0.05e-12)
+    k = np.arange(140)
+    inside = np.abs(100 * np.exp(-k / 8.0) - 6 * np.exp(-k / 45.0)) < 5
+    n = int(np.nonzero(~inside)[0][-1]) + 1
+    assert settle == pytest.approx(n * T_REF, rel=1e-9)
 
 
 # REFUSALS

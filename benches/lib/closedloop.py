@@ -36,10 +36,9 @@ WINDOW = 0.5e-6                    # judged window at the end of the run
 STEP = 100e-12                     # both runs' reference edges late against fb at the start
 SETTLE_REF0 = 4e-9                 # first reference edge of the settling run
 # Settling run: vtune on the fitted curve's lock point and the reference STEP late, then the
-# judged window once the step has settled (settle_margin_ns): fb - ref settled within 5 ps in
-# 464 ns at tt and 528 ns with wire loads x2 in 1.05 us runs (doc/failures.md), and 12 % more
-# at ss_cold in earlier whole runs.
-T_SETTLE = 1.15e-6
+# judged window once the step has settled within 5 ps of its final value (settle_margin_ns;
+# doc/failures.md, "Step from the loop run").
+T_SETTLE = 1.2e-6
 # frac: the divider counts the RTL's reset word (24) for its first divisions while the ring
 # runs at 24.1, so fb starts late by the phase those divisions lose and the pump is held off
 # until fb has come back to the reference. At 0.6 us lock_ppm read 50-58 at tt, the static
@@ -290,9 +289,6 @@ def settle_figures(c, w, f_target, nmod=None, window=WINDOW, name="settle"):
     # the fb - ref offset's drift over the judged window, from a line through e[n]
     out["lock_drift_ps"] = 1e12 * float(np.polyfit(rf - rf[0], e, 1)[0]) * (rf[-1] - rf[0])
     out["ref_edge_ps"], out["ref_duty_pct"] = reference_shape(c, w, t_end - window, t_end)
-    if nmod is not None:
-        out["phase_settle_ns"] = 1e9 * phase_settle(fb, measure.crossings(t, w["v(ref)"],
-                                                                          c.vdd / 2))
     return out
 
 
@@ -336,18 +332,6 @@ def start_edges(c, w, t_ref0):
 def fb_minus_ref(fb, rf):
     """fb - ref of each reference edge against its nearest fb edge."""
     return np.array([fb[np.argmin(abs(fb - r))] - r for r in rf])
-
-
-def phase_settle(fb, rf, tol=5e-12, tail=20):
-    """Time from the first reference edge until fb - ref stays within tol of its mean over the
-    last `tail` cycles (the step at the settling run's start)."""
-    if len(rf) < 2 * tail or len(fb) < 2:
-        raise BenchError(f"phase_settle: {len(rf)} reference edges")
-    e = fb_minus_ref(fb, rf)
-    if not np.all(np.isfinite(e)):
-        raise BenchError("phase_settle: a NaN in fb - ref")
-    off = np.nonzero(abs(e - np.mean(e[-tail:])) >= tol)[0]
-    return 0.0 if off.size == 0 else float(rf[min(off[-1] + 1, len(rf) - 1)] - rf[0])
 
 
 def cycle_figures(c, w, ratio, f_target, kvco, t_ref0, name="cycles"):
@@ -555,13 +539,18 @@ def run(mode):
         reset_divisions(c, w, name_s)
     f = settle_figures(c, w, f_target, nmod=None if frac else ratio, name=name_s)
     if not frac:
-        # the judged window must start after the step has settled
-        f["settle_margin_ns"] = 1e9 * (t_settle - WINDOW - t_ref0) - f["phase_settle_ns"]
+        # the step at the first reference edge: its settling, and the judged window after it
+        t_ref, e = start_edges(c, w, t_ref0)
+        try:
+            _, settled, _ = stepmodel.start_step_response(t_ref, e, tol=stepmodel.TOL)
+        except stepmodel.MeasureError as exc:
+            raise BenchError(f"{name_s}: {exc}") from exc
+        f["phase_settle_ns"] = 1e9 * settled
+        f["settle_margin_ns"] = 1e9 * (t_settle - WINDOW - t_ref0 - settled)
     for k, v in f.items():
         emit(k, v)
     save_trace(c, w, name_s)
     if step_fit is not None:
-        t_ref, e = start_edges(c, w, t_ref0)
         p = step_fit.result()
         step_pool.shutdown()
         (c.dir / "step_params.json").write_text(json.dumps(p, indent=1) + "\n")

@@ -9,7 +9,7 @@ import fit
 
 sys.path.insert(0, str(ROOT))
 from model.loop import phase_step  # noqa: E402
-from model.measure import MeasureError, start_step_response  # noqa: E402
+from model.measure import MeasureError, start_step_response, step_response, tail_asymptote, tail_span  # noqa: E402
 from model.plant import RESET_BAND  # noqa: E402
 
 TOL = 5e-12                        # settling band of the step rows
@@ -88,8 +88,8 @@ def compare(p, band, t_ref, e):
 
     The run's step is e_final - e[0]: the loop's final offset less the first edge's, so the
     reference driver's delay and the loop's static offset are both counted as the run has them.
-    The run ends on the loop's slow tail, so its final value is taken from its last cycles; the
-    model's record is cut to the same number of cycles from its step and read the same way.
+    The run ends on the loop's slow tail, so its final value is the asymptote of its last
+    0.5 us, an estimate that is checked on the model's own record.
     """
     try:
         peak, settle, e_final = start_step_response(t_ref, e, tol=TOL)
@@ -99,16 +99,27 @@ def compare(p, band, t_ref, e):
     if not 50e-12 < step < 200e-12:
         raise BenchError(f"step: the run's first edge is {1e12 * step:.1f} ps off its final "
                          "offset, not about 100 ps late")
-    n = len(t_ref)
-    t_m, e_m, t_step_m = phase_step(p, ratio=24.0, step=step, band=band, after=n + 20)
-    first = int(np.searchsorted(t_m, t_step_m - 0.25 / p["f_ref"]))
-    if first + n > len(t_m) or abs(t_m[first] - t_step_m) > 0.25 / p["f_ref"]:
-        raise BenchError("step model: the record does not hold the run's cycles after its step")
+    t_m, e_m, t_step_m = phase_step(p, ratio=24.0, step=step, band=band,
+                                    after=max(400, len(t_ref) + 20))
     try:
-        peak_m, settle_m, _ = start_step_response(t_m[first:first + n], e_m[first:first + n],
-                                                  tol=TOL)
+        peak_m, settle_m = step_response(t_m, e_m, t_step_m, tol=TOL)
     except MeasureError as exc:
         raise BenchError(f"step model: {exc}") from exc
+    # The run's final value is the asymptote of its last 0.5 us. The same estimate on the model,
+    # over the same cycles from its step, must give the model's own value before the step.
+    first = int(np.searchsorted(t_m, t_step_m - 0.25 / p["f_ref"]))
+    n = len(t_ref)
+    if first + n > len(t_m):
+        raise BenchError("step model: the record does not hold the run's cycles after its step")
+    before = e_m[(t_m < t_step_m - 0.5 / p["f_ref"])][-10:]
+    try:
+        check = tail_asymptote(e_m[first:first + n], span=tail_span(t_ref), tol=TOL)
+    except MeasureError as exc:
+        raise BenchError(f"step model: {exc}") from exc
+    fit_error = check - float(np.mean(before))
+    if abs(fit_error) > 1e-12:
+        raise BenchError(f"step: the final-value estimate is {1e12 * fit_error:.2f} ps off on "
+                         "the model's own record")
     return {
         "step_peak_err_pct": 100 * abs(peak_m - peak) / peak,
         "step_settle_err_pct": 100 * abs(settle_m - settle) / settle,
@@ -117,4 +128,5 @@ def compare(p, band, t_ref, e):
         "step_peak_model_ps": 1e12 * peak_m,
         "step_settle_ns": 1e9 * settle,
         "step_settle_model_ns": 1e9 * settle_m,
+        "step_final_fit_error_ps": 1e12 * abs(fit_error),
     }, (t_m, e_m, t_step_m)

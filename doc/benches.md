@@ -169,7 +169,7 @@ same deck is run first with fb's edge placed on the reference source's, and the 
 two edges at the PFD (`start_offset_ps`) is taken out of fb's start. In fractional mode the divider counts the RTL's reset word (24) for six divisions while
 the ring runs at 24.1, so fb starts late by the phase those divisions lose, the pump is held
 off until the sixth, and fb meets the reference there; the modulator's first divisions then
-move fb by hundreds of ps. The run is 1.15 us (frac 0.7 us); the judged window is the last
+move fb by hundreds of ps. The run is 1.2 us (frac 0.7 us); the judged window is the last
 0.5 us, and in integer mode it must start after fb - ref has settled from the step
 (`settle_margin_ns`, row `settle_before_window`). The largest time step is 4 ps, as in the transistor loop; a run that stops on a time
 step is run again at 2 ps.
@@ -194,7 +194,7 @@ time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17
 | ref_spur_dbc | settling | larger sideband at +-125 MHz against the carrier of cos(2 pi x output phase) on a 2 ps grid, last 40 reference periods (judged), and the method's floor on the same record |
 | vtune_ripple_mv, node_a_swing_mv, vtune_final_v | settling | vtune ripple, node A's in-cycle swing and mean vtune over the last 40 periods |
 | fb_offset_ps, fb_offset_pp_ps, lock_drift_ps | settling | mean fb - ref offset over the window, its spread, and its drift (a line through the offsets) |
-| phase_settle_ns | settling | time from the first reference edge until fb - ref stays within 5 ps of its mean over the last 20 cycles (integer mode) |
+| phase_settle_ns | settling | time from the first reference edge until fb - ref stays within 5 ps of its final value, the asymptote of its last 0.5 us (integer mode, below) |
 | start_offset_ps | settling | fb - ref at the PFD in the first ns of the deck started with fb on the reference source's edge; fb's start is moved by it |
 | settle_margin_ns | settling | start of the judged window less the end of phase_settle_ns (row settle_before_window) |
 | step_peak_err_pct, step_settle_err_pct | settling and model | the step rows: 100 x abs(model - run) / run for the peak and the settling time (below) |
@@ -209,8 +209,10 @@ time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17
 **The step** (benches/lib/stepmodel.py). At tt, ss_hot and ff_cold, and at tt with wire loads
 x2, the integer settling run's start is the step of rows step_peak and step_settle. e[n] is fb -
 ref of each reference edge from the first, each paired with the nearest fb edge. The loop is
-type II, so it returns to its static offset, and the final value (the mean of the last 20
-cycles, which must lie within 2.5 ps) stands in for the value before the step. The peak is the
+type II, so it returns to its static offset, and the final value stands in for the value
+before the step. The loop returns on a slow R1 C1 tail that still moves e by a few ps over the
+judged 0.5 us (`lock_drift_ps`), so the final value is the asymptote of a + b exp(-n / tau)
+fitted to that window, and the last 20 cycles must lie within 2.5 ps. The peak is the
 largest abs(e[n] - e_final) from the second edge on, the settling time runs from the first edge
 until abs(e[n] - e_final) stays under 5 ps, and the record must then hold it half as long
 again.
@@ -220,9 +222,9 @@ and the power-up band 16, the pump's charge gains from short pulses with node A 
 point, and the PFD, CDAC, sampler and divider from the fit's decks (doc/fit.md); noise is left
 out. The model (`phase_step`) locks on the run's band and moves its reference by the run's own
 step, e_final - e[0], so the reference driver's delay and the loop's static offset count as the
-run has them. The run ends on the loop's slow R1 C1 tail, a few ps over its last 0.5 us
-(`lock_drift_ps`), so its final value is an estimate from its last cycles; the model's record is
-cut to the same number of cycles from its step and read the same way. A record with
+run has them. The model's final value is its value before the step, and the same asymptote
+fitted to the model's record over the run's cycles from its step must come within 1 ps of it
+(`step_final_fit_error_ps`), or the bench stops. A record with
 a missing fb edge or a pair more than a quarter period apart, a step outside 50-200 ps, a tail
 still moving or a record that ends before it settles is refused.
 
