@@ -36,8 +36,8 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 ## Results
 
-The figures below come from the whole `signoff run` of commit 47e7335 (`.ci/run` in a clean
-clone with an empty HOME, 2026-12-22, 06:12 to 07:57 UTC, verdict `SIGNOFF OPEN`: every failed
+The figures below come from the whole `signoff run` of commit 46ef037 (`.ci/run` in a clean
+clone with an empty HOME, 2026-12-22, 17:19 to 18:29 UTC, verdict `SIGNOFF OPEN`: every failed
 item is on `signoff/pending`). Each cell is the value nearest the limit at that corner, with
 wire loads doubled in brackets (those rows are reported, not gated), and the last two columns
 name the corner with the least margin at x1 and at x2. The table is made by benches/summary.py
@@ -61,9 +61,11 @@ its end with wire loads x2 at every corner.
 | ssc_deviation | 0 to 5000 ppm | 213.6..4683 (213.9..4685) | 215.7..4704 (213.5..4692) | 216.7..4687 (218.5..4687) | 205.1..4696 (205.1..4690) | 211.1..4697 (204.5..4710) | ff_cold: 205.1..4696 | ff_hot: 204.5..4710 |
 | ssc_peak_reduction | >= 12 dB | 17.64 (17.62) | 17.8 (17.64) | 17.66 (17.66) | 17.63 (17.62) | 17.63 (17.72) | ff_hot: 17.63 | tt: 17.62 |
 | duty | 47 to 53 % | 49.44..50.61 (49.43..50.61) | 49.45..50.74 (49.43..50.75) | 49.44..50.59 (49.43..50.61) | 49.38..50.47 (49.38..50.48) | 49.38..50.6 (49.36..50.6) | ss_hot: 49.45..50.74 | ss_hot: 49.43..50.75 |
-| lock | <= 100 ppm | 20.82 (34.11) | 10.31 (33.98) | 28.95 (50.73) | 19.22 (25.97) | 1.208 (6.103) | ss_cold: 28.95 | ss_cold: 50.73 |
-| ref_spur | <= -35 dBc | -90.81 (-88.61) | -84.8 (-89.23) | -85.9 (-85.49) | -83.93 (-83.65) | -86.99 (-90.11) | ff_cold: -83.93 | ff_cold: -83.65 |
+| lock | <= 100 ppm | 4.535 (5.84) | 4.323 (5.686) | 5.899 (8.629) | 2.852 (3.418) | 3.824 (4.227) | ss_cold: 5.899 | ss_cold: 8.629 |
+| ref_spur | <= -35 dBc | -87.01 (-85.18) | -88.57 (-101.4) | -84.24 (-83.3) | -83.06 (-82.52) | -91.86 (-99.43) | ff_cold: -83.06 | ff_cold: -82.52 |
 | power | <= 40 mW | 2.952 (2.984) |  |  |  |  | tt: 2.952 | tt: 2.984 |
+| step_peak | <= 20 % | 0.6707 (0.6342) | 7.624 |  | 1.937 |  | ss_hot: 7.624 | tt: 0.6342 |
+| step_settle | <= 20 % | 7.463 (4.054) | 43.48 |  | 3.333 |  | ss_hot: 43.48 | tt: 4.054 |
 | frac_lock | <= 100 ppm | 13.24 (4.59) |  |  |  |  | tt: 13.24 | tt: 4.59 |
 | logic | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | mash_bit_exact | <= 0 | 0 |  |  |  |  | tt: 0 |  |
@@ -71,6 +73,7 @@ its end with wire loads x2 at every corner.
 | flow_hold | >= 0 ns | 0.0181 |  |  |  |  | tt: 0.0181 |  |
 | flow_violations | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | logic_power | printed (mW) | 3.8 |  |  |  |  |  |  |
+| settle_before_window | >= 0 ns | 160 (104) | 144 (88) | 88 (-2.404e-05) | 216 (176) | 240 (192) | ss_cold: 88 | ss_cold: -2.404e-05 |
 | tr_count | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | tr_sign | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | frac_tr_count | <= 0 | 0 |  |  |  |  | tt: 0 |  |
@@ -92,14 +95,19 @@ and `frac` take that form (doc/benches.md): a settling run in which the ring, CM
 divider chain and retimer are one behavioural block, fitted to the ring's measured points at
 the corner's lock point (local slope and the band's curvature), with the PFD, sampler, pump,
 CDAC, filter and bias as transistors; and ten reference cycles of the whole transistor loop.
-Both start on the fitted curve's lock point with the reference 100 ps late. The integer
-settling run settles that phase error to within 5 ps in 280 to 344 ns (320 to 392 with wire
-loads x2, phase_settle_ns), so
-its judged window, the last 0.5 us of 0.6 us, starts on the step's tail, and the transistor
-cycles show one fb edge a cycle, the modulus's ring cycles in every division (rows
-`tr_count`, `frac_tr_count`) and a correction of the right sign (`tr_sign`, `frac_tr_sign`).
-lock, ref_spur and frac_lock come from the settling run, power from the transistor run. The
-specification's Figures section has these rows from the whole transistor loop, so they stay on
+Both start on the fitted curve's lock point with the reference 100 ps late at the PFD. The
+integer settling run, 1.2 us, settles that step to within 5 ps of its final value in 456 to
+608 ns (504 to 696 with wire loads x2, phase_settle_ns), and its judged window, the last
+0.5 us, starts after that (row `settle_before_window`; with wire loads x2 at ss_cold it starts
+on the settling edge). The transistor cycles show one fb edge a cycle, the modulus's ring
+cycles in every division (rows `tr_count`, `frac_tr_count`) and a correction of the right sign
+(`tr_sign`, `frac_tr_sign`). lock, ref_spur, frac_lock and the step rows come from the settling
+run, power from the transistor run. At tt, ss_hot and ff_cold, and at tt with wire loads x2, the
+loop bench fits the model at the corner beside the settling run and replays the run's own step
+(89 to 97 ps against the loop's final offset) from lock on the same band: the peaks agree within
+0.6-7.6 % and the settling within 3.3-7.5 %, except at ss_hot, where the model settles in
+312 ns against the run's 552 ns (43 %). The specification's Figures section has the
+closed-loop rows from the whole transistor loop, so lock, ref_spur and frac_lock stay on
 `signoff/pending` (closed_loop_form) although signoff counts them met. The fractional settling
 run with the CDAC held at code 32 beside the cancelling one (design review R7): vtune ripple
 7.58 mV against 0.82 mV cancelling at tt.
@@ -110,19 +118,20 @@ model takes the DAC's measured curve; the third attempt at a linear DAC lost mos
 current under one mismatch sample at the cold corners and is not in), the calibration under
 threshold mismatch (mismatch_cal: the LMS and the sampler trim fail at all three seeds at
 every corner, because mismatch moves the DAC's zero code by 4-7 LSB), and the step
-comparison's settling at ss_hot in its last judged run. The step rows and the band-search race
-(r16_race_errors, met at every corner in its own runs) stay open because their benches run
-outside the whole run, for its time (`signoff sim benches/step.toml step`, `signoff sim
-benches/race.toml race`); the step rows' last runs are in doc/model.md. The crossings of the
+comparison's settling at ss_hot (the model's first-cycle correction is 2.7 times the run's
+there, doc/failures.md). The band-search race (r16_race_errors, met at every corner in its own
+runs) stays open because its bench runs outside the whole run, for its time (`signoff sim
+benches/race.toml race`). The crossings of the
 ranges (`make crossings`, doc/crossings.md) found the DAC's zero code off by up to 2.74 LSB and
 the bias current between 12.4 and 29.1 uA; both are listed. Not built yet: the sampler's
 threshold trim. The logic goes through Yosys and OpenROAD with the ASAP7 cells (doc/flow.md,
 `doc/plots/logic_layout.png`); the kit's KLayout deck still finds 212 items on its layout that
 the router's own check does not (`flow_drc`). Five planted faults are caught, two in circuits,
 two in the logic and one in the flow's constraints (doc/benches.md, "Planted faults"), and
-doc/datasheet.md with the jitter budget by block is generated from the whole run. The settling runs at tt (integer and fractional, and the fractional run with the
-CDAC off) of the whole run of commit af082d2: `doc/plots/lock.png` (benches/plot_lock.py;
-`make plots` draws it from a `make` run's folders). The ring's bands at tt:
+doc/datasheet.md with the jitter budget by block is generated from the whole run. The settling
+runs at tt (integer and fractional, and the fractional run with the CDAC off) of the whole run
+of commit 46ef037: `doc/plots/lock.png` (benches/plot_lock.py; `make plots` draws it from a
+`make` run's folders). The ring's bands at tt:
 `doc/plots/tuning_tt.png` (benches/plot_tuning.py).
 
 ## On a fresh machine
@@ -154,31 +163,35 @@ answer the design review (doc/design_review.rst).
 
 ## Simulation time (design review R10)
 
-Minutes of each bench run in the whole `signoff run` of commit 47e7335 (wall time on 8 cores of
+Minutes of each bench run in the whole `signoff run` of commit 46ef037 (wall time on 8 cores of
 2.0 GHz, from its run folders' file times by benches/runtimes.py; wire loads x1 / x2). The run
-took 104 minutes from `.ci/run`'s start to its end, over the 100 minutes aimed at
-(`ci_minutes` on `signoff/pending`): the sign-off's spec checks about 86 minutes and its five
-planted faults 18, with pytest and the RTL benches beside them. The faults start only after the
-last spec check, and the flow's planted fault reruns the whole flow (about 12 minutes on four
-cores), so it sets the tail.
+took 70 minutes from `.ci/run`'s start to its end: the sign-off's spec checks 60.5 minutes and
+its five planted faults 9.3, with pytest and the RTL benches beside them. The same benches ran
+markedly faster than in the whole run of commit 47e7335 (104 minutes; model 17-26 minutes a
+run against 22-38, osc 5-8 against 7-13) on the same machine type, so part of the difference
+is the host's load, which the project does not control. The faults start only after the last
+spec check; the flow's planted fault reruns the whole flow, on up to eight threads (doc/flow.md,
+"Wall time"), and sets the tail with the two logic faults.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cdac_charge | 3 | 3 | 3 | 3 | 3 |
-| duty | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 3 | 3 / 2 |
-| flow | 20 |  |  |  |  |
-| frac | 21 / 20 |  |  |  |  |
-| logic | 8 |  |  |  |  |
-| loop | 14 / 13 | 14 / 12 | 14 / 13 | 33 / 16 | 15 / 14 |
-| model | 26 / 22 | 25 / 27 | 25 / 22 | 38 / 26 | 28 / 25 |
-| osc | 8 / 10 | 9 / 9 | 8 / 9 | 13 / 8 | 9 / 7 |
-| polarity | 3 |  |  |  |  |
-| samp_timing | 6 / 5 | 6 / 5 | 7 / 4 | 6 / 5 | 6 / 4 |
+| cdac_charge | 2 | 2 | 2 | 2 | 2 |
+| duty | 2 / 1 | 2 / 1 | 1 / 1 | 1 / 1 | 2 / 1 |
+| flow | 9 |  |  |  |  |
+| frac | 12 / 10 |  |  |  |  |
+| logic | 4 |  |  |  |  |
+| loop | 16 / 12 | 16 / 12 | 18 / 12 | 20 / 15 | 16 / 12 |
+| model | 17 / 14 | 17 / 15 | 17 / 13 | 26 / 15 | 19 / 14 |
+| osc | 5 / 5 | 5 / 5 | 5 / 6 | 8 / 6 | 5 / 5 |
+| polarity | 1 |  |  |  |  |
+| samp_timing | 3 / 3 | 3 / 3 | 3 / 2 | 3 / 2 | 3 / 2 |
 
 A loop or frac bench run holds two or three ngspice processes at once (the settling run, the
-transistor run and, in frac, the CDAC-off run). signoff queues its jobs in the order of the
-limits' rows, every doubled-wire run after the x1 runs and the project's own benches last, and
-the planted faults after every spec check. The eight slots are full for most of the spec part;
-the flow bench (20 minutes on four threads in the full pool) starts after the logic bench. The
-ff_cold loop and model runs (33 and 38 minutes) are the longest single jobs. A 0.7 us run
-of the whole transistor loop would take about 38.5 minutes of one core at tt (`make speed`).
+transistor run and, in frac, the CDAC-off run), and at the step corners the step model's fit
+beside them. signoff queues its jobs in the order of the limits' rows, every doubled-wire run
+after the x1 runs and the project's own benches last, and the planted faults after every spec
+check. The eight slots are full for most of the spec part; the flow bench (9 minutes here)
+starts after the logic bench. The ff_cold model and loop runs (26 and 20 minutes) are the
+longest single jobs; the ff_cold settling run takes a 3 ps largest step (doc/failures.md). A
+0.7 us run of the whole transistor loop would take about 38.5 minutes of one core at tt
+(`make speed`).
