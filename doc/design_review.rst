@@ -226,8 +226,9 @@ built yet are on ``signoff/pending`` under the key given here.
        zero-offset charge); the plant and the linear loop use them.
      - The model bench prints ``kvco_local_ghz_v``, ``kvco_chord_ghz_v`` and ``cp_gain_fc_ps``
        at every corner, and rows ``bandwidth`` and ``peaking`` read the local slope;
-       tests/test_fit.py and tests/test_model.py. Row ``step_settle`` at ss_hot has not been
-       judged again (``signoff/pending``).
+       tests/test_fit.py and tests/test_model.py. Row ``step_settle``, judged again from the
+       loop bench at ss_hot, still misses there (the model's first-cycle correction is too
+       strong, ``signoff/pending``).
    * - R20
      - The integer loop starts in lock, so the lock rows show holding, and the step comparison
        runs outside the whole sign-off.
