@@ -115,7 +115,7 @@ def model_record(step):
 
 def test_model_against_its_own_step():
     t, e = model_record(100e-12)
-    figures, _ = stepmodel.compare(PARAMS, None, t, e)
+    figures, _ = stepmodel.compare(PARAMS, None, t, e, start_step_response(t, e))
     assert figures["step_ps"] == pytest.approx(100.0, abs=0.5)
     assert figures["step_peak_err_pct"] < 1.0
     assert figures["step_settle_err_pct"] < 5.0
@@ -126,11 +126,11 @@ def test_a_run_twice_as_slow_is_caught():
     slow = t[0] + 2 * (t - t[0])
     t2 = np.arange(t[0], slow[-1], T_REF)
     e2 = np.interp(t2, slow, e)
-    figures, _ = stepmodel.compare(PARAMS, None, t2, e2)
+    figures, _ = stepmodel.compare(PARAMS, None, t2, e2, start_step_response(t2, e2))
     assert figures["step_settle_err_pct"] > 30.0
 
 
 def test_a_start_off_the_step_is_refused():
     t, e = model_record(100e-12)
     with pytest.raises(BenchError):
-        stepmodel.compare(PARAMS, None, t, 0.3 * e)
+        stepmodel.compare(PARAMS, None, t, 0.3 * e, start_step_response(t, 0.3 * e))

@@ -542,9 +542,10 @@ def run(mode):
         # the step at the first reference edge: its settling, and the judged window after it
         t_ref, e = start_edges(c, w, t_ref0)
         try:
-            _, settled, _ = stepmodel.start_step_response(t_ref, e, tol=stepmodel.TOL)
+            response = stepmodel.start_step_response(t_ref, e, tol=stepmodel.TOL)
         except stepmodel.MeasureError as exc:
             raise BenchError(f"{name_s}: {exc}") from exc
+        settled = response[1]
         f["phase_settle_ns"] = 1e9 * settled
         f["settle_margin_ns"] = 1e9 * (t_settle - WINDOW - t_ref0 - settled)
     for k, v in f.items():
@@ -554,7 +555,7 @@ def run(mode):
         p = step_fit.result()
         step_pool.shutdown()
         (c.dir / "step_params.json").write_text(json.dumps(p, indent=1) + "\n")
-        figures, (t_m, e_m, t_step_m) = stepmodel.compare(p, band, t_ref, e)
+        figures, (t_m, e_m, t_step_m) = stepmodel.compare(p, band, t_ref, e, response)
         np.savetxt(c.dir / "step_model.csv", np.column_stack([t_m - t_step_m, e_m]),
                    delimiter=",", header="t_from_step_s,fb_minus_ref_s", comments="")
         for k, v in figures.items():

@@ -82,19 +82,17 @@ def params(c, band, vt, fine, local):
     return p
 
 
-def compare(p, band, t_ref, e):
+def compare(p, band, t_ref, e, measured):
     """Figures of the step: the settling run's e[n] from its first reference edge, where the
     step lands, against the model stepped by the same amount from lock on the same band.
 
     The run's step is e_final - e[0]: the loop's final offset less the first edge's, so the
     reference driver's delay and the loop's static offset are both counted as the run has them.
-    The run ends on the loop's slow tail, so its final value is the asymptote of its last
-    0.5 us, an estimate that is checked on the model's own record.
+    measured: (peak, settling, final value) of the run from start_step_response. The run ends on
+    the loop's slow tail, so its final value is the asymptote of its last 0.5 us, an estimate
+    that is checked on the model's own record.
     """
-    try:
-        peak, settle, e_final = start_step_response(t_ref, e, tol=TOL)
-    except MeasureError as exc:
-        raise BenchError(f"step: {exc}") from exc
+    peak, settle, e_final = measured
     step = e_final - e[0]
     if not 50e-12 < step < 200e-12:
         raise BenchError(f"step: the run's first edge is {1e12 * step:.1f} ps off its final "
@@ -129,4 +127,7 @@ def compare(p, band, t_ref, e):
         "step_settle_ns": 1e9 * settle,
         "step_settle_model_ns": 1e9 * settle_m,
         "step_final_fit_error_ps": 1e12 * abs(fit_error),
+        # the first cycle's correction, where the filter's proportional path acts alone
+        "step_first_cycle_ps": 1e12 * (e[1] - e[0]),
+        "step_first_cycle_model_ps": 1e12 * (e_m[first + 1] - e_m[first]),
     }, (t_m, e_m, t_step_m)
