@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the design: once before any circuit was
-drawn (R1-R10), once after the first transistor loop had run (R11-R15), and once after the
-calibrated loop had locked at every corner (R16-R20). Four further cases (C1-C4)
+The plan was reviewed four times before and during the design: once before any circuit was
+drawn (R1-R10), once after the first transistor loop had run (R11-R15), once after the
+calibrated loop had locked at every corner (R16-R20), and once after the whole specification's
+first build (R21-R25). Four further cases (C1-C4)
 were worked through the plan's logic sequences. Each row names the failing case, how bad it
 is, the fix or the reason there is none, and the test or run in this project that would fail
 if the fault came back. Severity is *high* where the loop cannot lock or a figure is false,
@@ -251,6 +252,42 @@ built yet are on ``signoff/pending`` under the key given here.
      - retime_margin also runs the chain at band 16 and vmid; the main job writes its table
        under build/.
      - benches/retime_margin.py at the five corners (doc/blocks.md, retime); ``make``.
+   * - R21
+     - The ten transistor cycles judge the correction by its sign alone, and the ring, started
+       with vtune frozen, slows by itself for tens of ns, so they pass with the loop gain cut
+       a thousand-fold; the first fb - ref is 100 ps only at tt.
+     - high
+     - None yet. The cycles are to run the ring free with the pump off for 150-200 ns, judge
+       the correction net of the measured drift against the settling run's same cycles, and
+       place the first reference edge from the corner's chain delay.
+     - ``signoff/pending``, ``tr_agreement``; no planted loop-gain fault yet.
+   * - R22
+     - The pump's and the CDAC's mirrors run in weak inversion, so under the stated threshold
+       mismatch the pump's up/dn has a sigma of about 32 % and the CDAC's zero about 9 LSB,
+       and calibration fails at every seed.
+     - high
+     - None yet (a CDAC zero trim, a pump up/dn servo, then the sampler's trim).
+     - Row ``mismatch_cal`` (``signoff/pending``); pending ``cp_match``, ``sampler_trim``.
+   * - R23
+     - The DAC's bow comes from its shared top device, and the linear attempt lost its code
+       current under one mismatch sample at the cold corners.
+     - medium
+     - None yet (steered always-on units, per-branch cascodes from a large replica, a
+       constant 32-unit source).
+     - Rows ``r18_dac_inl_jitter`` and ``r12_zero_lsb`` (``signoff/pending``).
+   * - R24
+     - No run draws mismatch on the bias, whose 4-fin copies set the pump current with a
+       sigma of about 34 %, enough to take ff_hot's bandwidth under 2.5 MHz near one sigma.
+     - medium
+     - None yet (matched, degenerated copies or a loop-gain calibration, and the bias in the
+       model bench's mismatch draws).
+     - ``signoff/pending``, ``bias_mismatch``.
+   * - R25
+     - The ring points are measured 12-24 ns after the ring starts while it is still drifting,
+       so the settling run's ring and the model's lock points sit a few hundred ppm off.
+     - medium
+     - None yet (find the slow node, or measure after it has settled).
+     - ``signoff/pending``, ``ring_drift``.
    * - C1
      - A lock detector that counts each 32-cycle window afresh reads 31 or 32 at -2 %, inside
        its +-1, so loss never fires below about 3 %.

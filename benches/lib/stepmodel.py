@@ -115,7 +115,9 @@ def compare(p, band, t_ref, e, measured):
     except MeasureError as exc:
         raise BenchError(f"step model: {exc}") from exc
     fit_error = check - float(np.mean(before))
-    if abs(fit_error) > 1e-12:
+    # the fit lands within 0.01 ps of it on every step corner's record; the mean of the last
+    # cycles, the estimate it replaced, is 0.3 to 1 ps off there
+    if abs(fit_error) > 0.1e-12:
         raise BenchError(f"step: the final-value estimate is {1e12 * fit_error:.2f} ps off on "
                          "the model's own record")
     return {

@@ -223,7 +223,7 @@ point, and the PFD, CDAC, sampler and divider from the fit's decks (doc/fit.md);
 out. The model (`phase_step`) locks on the run's band and moves its reference by the run's own
 step, e_final - e[0], so the reference driver's delay and the loop's static offset count as the
 run has them. The model's final value is its value before the step, and the same asymptote
-fitted to the model's record over the run's cycles from its step must come within 1 ps of it
+fitted to the model's record over the run's cycles from its step must come within 0.1 ps of it
 (`step_final_fit_error_ps`), or the bench stops. A record with
 a missing fb edge or a pair more than a quarter period apart, a step outside 50-200 ps, a tail
 still moving or a record that ends before it settles is refused.

@@ -1046,22 +1046,24 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
 - **Final value on the tail.** Read against the mean of its last 20 cycles, the step's settling
   matched the model within 11 % at every step corner, but that mean still sits 1-2 ps off the
   final value on the slow tail, and the tail lingers near the 5 ps band's edge, so a ps moves
-  the settling by tens of ns. Cutting the model's record to the run's length and reading it the
-  same way gave 32 % at ss_hot instead. The final value is now the asymptote of an exponential
-  fitted to the last 0.5 us; on the model's own record it lands within 0.01 ps of the model's
-  value before the step. Re-read that way, the records of the runs above settled in 536 ns at
-  tt, 616 ns with wire loads x2, 480 ns at ff_cold and 488 ns at ss_hot (a run with the first
-  start placement), against the model's 496, 568, 496 and 320 ns: step_settle is met at tt and
-  ff_cold and missed at ss_hot by 34 %, as the twin-run step bench had found (38.7 %). The run
-  is 1.2 us, so that the doubled-wire runs also settle before their window.
-- **Why the model settles fast at ss_hot.** In those records, and in the model replayed on the
-  step parameters that the same runs wrote, over the first five cycles after the step the
-  model takes back 6.3, 8.6, 10.0, 10.6 and 10.6 ps a cycle at ss_hot, the transistors 2.3, 5.5,
-  7.6, 8.9 and 9.6 ps (at tt the transistors take 3.2, 6.5, 8.5, 9.5 and 9.7 ps). The first
-  cycle, where the filter's proportional path acts alone, differs by 2.7 times; later cycles,
-  where the charge on C1 dominates, come within 10 %. So the model's proportional path (the
-  charge a 100 ps comparison delivers through R1 and the sample onto C3) is too strong at
-  ss_hot, while the integral path is right. Not mended: the next step is to measure the charge
-  of one 100 ps comparison in the pulsed pump deck at the corner and compare it with the
-  model's cp_gain, since at ss_hot the PFD's short pulses lose part of their width to the
-  pump's slower switching.
+  the settling by tens of ns. The final value is now the asymptote of an exponential fitted to
+  the last 0.5 us, and the bench checks that the same fit on the model's own record lands
+  within 0.1 ps of the model's value before the step (0.001-0.009 ps, `step_final_fit_error_ps`;
+  the mean of the last 20 cycles misses it by 0.3-1.0 ps on the same records, so the check
+  refuses that estimate at every step corner, tried once on the whole run's records).
+  In the whole run of commit 46ef037 the runs then settled in 536 ns at tt, 592 ns with wire
+  loads x2, 480 ns at ff_cold and 552 ns at ss_hot, against the model's 496, 568, 496 and
+  312 ns: step_settle is met at tt and ff_cold and missed at ss_hot by 43.5 %, as the twin-run
+  step bench had found (38.7 %). The run is 1.2 us, so that the doubled-wire runs also settle
+  before their window (at ss_cold with wire loads x2 the window starts on the settling edge).
+- **Why the model settles fast at ss_hot.** In the first cycle after the step, where the
+  filter's proportional path acts alone, the model takes back 6.11 ps at ss_hot against the
+  transistors' 2.29 ps, 2.7 times as much, while at tt the two take 3.78 and 3.18 ps
+  (`step_first_cycle_model_ps` and `step_first_cycle_ps`, `signoff sim` of the loop bench at
+  tt and ss_hot of commit 7877581, which gave the whole run's step figures to the digit). The
+  peak, set over the next cycles by the charge on C1, still agrees within 7.6 %. So the model's
+  proportional path (the charge a 100 ps comparison delivers through R1 and the sample onto
+  C3) is too strong at ss_hot. Not mended: the next step is to measure the charge of one
+  100 ps comparison in the pulsed pump deck at the corner and compare it with the model's
+  cp_gain, since at ss_hot the PFD's short pulses lose part of their width to the pump's
+  slower switching.
