@@ -199,6 +199,8 @@ time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17
 | settle_margin_ns | settling | start of the judged window less the end of phase_settle_ns (row settle_before_window) |
 | step_peak_err_pct, step_settle_err_pct | settling and model | the step rows: 100 x abs(model - run) / run for the peak and the settling time (below) |
 | step_ps, step_peak_ps, step_peak_model_ps, step_settle_ns, step_settle_model_ns | settling and model | the run's step (final offset less the first edge's), and each side's peak and settling |
+| step_final_fit_error_ps | model | the final-value fit on the model's own record against its value before the step (the bench stops above 0.1 ps) |
+| step_first_cycle_ps, step_first_cycle_model_ps | settling and model | the correction of the first cycle after the step, where the filter's proportional path acts alone |
 | ref_edge_ps, ref_duty_pct | settling | 10-90 % rise time and duty of the driven reference at the loop's input |
 | tr_count_errors | transistor | reference cycles without exactly one fb edge, plus divisions whose outp - outn cycles differ from the modulus (judged, row tr_count) |
 | tr_offset_first_ps, tr_offset_last_ps, tr_correction_ps, tr_vtune_move_mv | transistor | fb - ref offset at the first and tenth reference edge, its change, and vtune's move |
