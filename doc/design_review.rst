@@ -257,10 +257,16 @@ built yet are on ``signoff/pending`` under the key given here.
        with vtune frozen, slows by itself for tens of ns, so they pass with the loop gain cut
        a thousand-fold; the first fb - ref is 100 ps only at tt.
      - high
-     - None yet. The cycles are to run the ring free with the pump off for 150-200 ns, judge
-       the correction net of the measured drift against the settling run's same cycles, and
-       place the first reference edge from the corner's chain delay.
-     - ``signoff/pending``, ``tr_agreement``; no planted loop-gain fault yet.
+     - The integer transistor run lets the ring and dividers run free for about 160 ns with
+       the PFD in reset, releases on fb's own edge with the reference 100 ps late at the PFD
+       (a latch in the deck, less the driver's delay measured at the corner), fits the free
+       run's fb edges and takes the correction and vtune's move net of that drift; both are
+       held to the settling run's same ten cycles. A sign is read only above 1 ps and
+       0.05 mV. The fractional cycles keep the old start (pending ``frac_tr_agreement``).
+     - Rows ``tr_agreement`` (30 %) and ``tr_start`` (100 +- 10 ps) in the loop bench at
+       every corner; planted fault ``vtune_decoupling`` (1 nF on vtune in the ring) fails
+       ``tr_agreement``; tests/test_cycles.py (a dead loop on a drifting ring reads no
+       correction and the wrong sign).
    * - R22
      - The pump's and the CDAC's mirrors run in weak inversion, so under the stated threshold
        mismatch the pump's up/dn has a sigma of about 32 % and the CDAC's zero about 9 LSB,

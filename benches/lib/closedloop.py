@@ -1,6 +1,8 @@
 """The closed-loop benches, `loop` (ratio 24) and `frac` (ratio 24.1), in the two-run form."""
 import concurrent.futures
 import json
+import math
+import re
 import shutil
 import subprocess
 import sys
@@ -47,6 +49,16 @@ T_SETTLE_FRAC = 0.7e-6
 RESET_MODULUS = 24                 # 16 + the RTL's reset word 8
 RESET_DIVISIONS = 6                # divisions at the reset word before the first modulated one
 TR_CYCLES = 10                     # reference cycles of the transistor run
+# The transistor run's ring and dividers run free with the pump held off before the release,
+# so the ring's own drift is measured in the same run and taken out of the correction. The
+# free-running fb edges of the last FREE_WINDOW before the release are fitted with a
+# frequency that moves linearly in time.
+T_FREE = 160e-9
+FREE_WINDOW = 96e-9
+FB_FIRST_PERIODS = 15.94           # ring periods from the reset source's fall to fb's first edge
+CAPTURE_LAG = 1e-12                # the release latch stops its clock about 1 ps after fb's edge
+SIGN_FLOOR_PS = 1.0                # least correction, and least vtune move, read as a sign: the
+SIGN_FLOOR_MV = 0.05               # free run's fit misses the release edge by 0.2 ps at tt
 # Integer-mode run length. The near-lock start leaves 0.1 us for settling before the judged
 # window; cut from 0.7 us to keep the whole sign-off inside its time (doc/failures.md).
 T_LOOP = 0.6e-6
@@ -147,7 +159,7 @@ def build_cosim(c, n_int, frac):
 
 
 def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=None,
-            ref_source=None, ref_delay=0.0):
+            ref_lines=None, pump_en=None, ic_extra=None, ref_delay=0.0):
     """Write one closed-loop deck; returns what finish() needs."""
     if maxstep is None:
         maxstep = MAXSTEP_FF if c.name == "ff_hot" else MAXSTEP
@@ -165,13 +177,14 @@ def prepare(c, name, *, band, vt0, ratio_p, d, extra, t_stop, sel=1, maxstep=Non
     ic = {"xloop.vtune": vt0, "xloop.a": vt0, "xloop.tap": 0.0,
           "xloop.xpfd.xu": c.vdd, "xloop.upb": c.vdd,
           "xloop.xpfd.xd": 0.0, "xloop.xpfd.yd": c.vdd}
+    ic.update(ic_extra or {})
     extra = list(extra) + KICK
     save = ["v(outp)", "v(outn)", "i(Vdd)", "v(xloop.vtune)", "v(xloop.a)", "v(fb)", "v(ref)"]
     save += [f"v(p{k})" for k in range(4)]
     text = loopdeck.deck(c, name, band=band, p=ratio_p, d=d, g=G_WORD, sel=sel,
                          t_stop=t_stop, t_rst=T_RST, t_ref0=t_ref0, ic=ic, save=save,
                          out=f"{name}.dat", extra=extra, maxstep=maxstep,
-                         ref_source=ref_source)
+                         ref_lines=ref_lines, pump_en=pump_en)
     loopdeck.write(c.dir, f"{name}.sp", text)
     return name, f_target, t_stop
 
@@ -329,19 +342,91 @@ def start_edges(c, w, t_ref0):
     return rf, e
 
 
+def driver_delay(c):
+    """Delay of the bench's reference driver into the loop's reference input (its wire, the
+    PFD and the sampler), from the ideal source's mid-level crossing to the driven node's."""
+    name = "ref_driver"
+    wire = re.search(r"^Cw_ref ref vss (\S+)", loopdeck.LOOP_NETLIST.read_text(), re.M)
+    if wire is None:
+        raise BenchError(f"no Cw_ref in {loopdeck.LOOP_NETLIST}")
+    vdd, t0 = c.vdd, 0.5e-9
+    t_stop = t0 + 0.4e-9
+    lines = ["* bench driver into the loop's reference input", f".include {c.header}",
+             f".include {c.netlist}", f"Vdd vdd 0 {vdd}", f"Vdrv vdrv 0 {vdd}", loopdeck.DRIVER]
+    lines += loopdeck.smooth_reference(vdd, t0)
+    lines += ["Vlow low 0 0", "Xpfd ref low low up upb dn dnb win vdd 0 pfd",
+              "Xbb ref low early vdd 0 bbpd", f"Cw_ref ref 0 {wire.group(1)}"]
+    lines += loopdeck.analysis("", "1p", t_stop, "1p", f"{name}.dat", ["v(ref_s)", "v(ref)"])
+    loopdeck.write(c.dir, f"{name}.sp", "\n".join(lines) + "\n")
+    run_ngspice(c.dir, f"{name}.sp", outputs=[f"{name}.dat"])
+    w = read_run(c, name, t_stop, "")
+    source = measure.crossings(w["time"], w["v(ref_s)"], vdd / 2)
+    driven = measure.crossings(w["time"], w["v(ref)"], vdd / 2)
+    if source.size != 1 or driven.size != 1:
+        raise BenchError(f"{name}: {source.size} source and {driven.size} driven edges")
+    return float(driven[0] - source[0])
+
+
+def release_time(f_target):
+    """Half a reference period before the first fb edge due after T_FREE of free running."""
+    first = T_RST + FB_FIRST_PERIODS / f_target
+    n = math.ceil((T_RST + T_FREE + T_REF / 2 - first) / T_REF)
+    return first + n * T_REF - T_REF / 2
+
+
+def released_reference(vdd, t_arm, lead):
+    """The transistor run's reference: low until fb's first rising edge after t_arm, then a
+    square whose first rising edge comes `lead` after that fb edge.
+
+    A latch (rel) is set by fb's edge once armed and stops a clock node (tclk, 1 V a ns) that
+    follows the time until then, so the square's phase is taken from fb's own edge and the
+    step at the PFD does not rest on the free-running ring's predicted frequency. The latch
+    holds itself at 1 against the simulator's shunt conductance: without that term rel sagged
+    and tclk crept on, 3 ps a reference period at tt."""
+    w = 2 * math.pi * F_REF
+    eps = w * loopdeck.REF_EDGE / 2.197
+    return [
+        f"Varm arm 0 PWL(0 0 {t_arm:.6e} 0 {t_arm + 2e-12:.6e} 1)",
+        f"Brel 0 rel I=1e-3*(v(arm)*0.5*(1+tanh((v(fb)-{vdd / 2:.4f})/0.01))"
+        "+0.5*(1+tanh((v(rel)-0.5)/0.02)))*(1-v(rel))",
+        "Crel rel 0 1f",
+        "Bclock 0 tclk I=u(time)*(1-v(rel))",
+        "Cclock tclk 0 1n",
+        f"Bref ref_s 0 V={vdd}*0.5*(1+tanh(sin({w:.9e}*(time-v(tclk)*1e-9-{lead:.6e}))"
+        f"/{eps:.5e}))",
+        "Xdrv_ref ref_s ref vdrv 0 bench_drv"]
+
+
+def free_run(fb, t_release):
+    """Fit of the free-running fb edges in the FREE_WINDOW before the release edge: edge time
+    against its index from the release edge (0), a frequency that moves linearly in time."""
+    edges = fb[(fb >= t_release - FREE_WINDOW) & (fb < t_release - T_REF / 2)]
+    if edges.size < round(FREE_WINDOW / T_REF) - 1:
+        raise BenchError(f"free run: {edges.size} fb edges in the {1e9 * FREE_WINDOW:.0f} ns "
+                         "before the release")
+    k = np.arange(-edges.size, 0)
+    if np.any(abs(np.diff(edges) - T_REF) > T_REF / 4):
+        raise BenchError("free run: an fb period more than a quarter off the reference's")
+    return np.polyfit(k, edges, 2)
+
+
 def fb_minus_ref(fb, rf):
     """fb - ref of each reference edge against its nearest fb edge."""
     return np.array([fb[np.argmin(abs(fb - r))] - r for r in rf])
 
 
-def cycle_figures(c, w, ratio, f_target, kvco, t_ref0, name="cycles"):
-    """The transistor run's ten reference cycles: counts and the sign of the correction.
+def cycle_figures(c, w, ratio, f_target, kvco, t_ref0, name="cycles", free=False):
+    """The transistor run's ten reference cycles: counts and the correction.
 
     ratio: the division count (int), or None to take each division's count from the
     modulator's word at the divider's pins (16 + p held at the fb edge that starts the
     division, the chain's one-division latch). The fb - ref offsets are taken less the part
     that the counts themselves move (each division's count minus the mean ratio, in output
-    periods), so in fractional mode the correction is read as in integer mode."""
+    periods), so in fractional mode the correction is read as in integer mode.
+
+    free: the ring ran free before the release edge (the fb edge of the first reference
+    edge). The correction and the vtune move are then taken net of the free-running fb
+    edges' fit and vtune's own slope over the same window, extrapolated over the cycles."""
     t = w["time"]
     vdd = c.vdd
     rf = measure.crossings(t, w["v(ref)"], vdd / 2)
@@ -380,16 +465,37 @@ def cycle_figures(c, w, ratio, f_target, kvco, t_ref0, name="cycles"):
     if n < TR_CYCLES - 1:
         errors += TR_CYCLES - 1 - n
     vt = w["v(xloop.vtune)"]
-    dv = float(np.interp(rf[-1], t, vt) - np.interp(rf[0], t, vt))
+    dv = float(np.interp(pairs[-1][0], t, vt) - np.interp(pairs[0][0], t, vt))
     correction = e[-1] - e[0]
     out = {"tr_count_errors": errors,
            "tr_offset_first_ps": 1e12 * e[0], "tr_offset_last_ps": 1e12 * e[-1],
-           "tr_correction_ps": 1e12 * correction, "tr_vtune_move_mv": 1e3 * dv,
-           # the reference is late, so fb must fall back to it: the offset rises and the ring
-           # slows (vtune moves against the sign of the ring's gain)
-           "tr_wrong_sign": int(not (correction > 0 and dv * kvco < 0))}
+           "tr_correction_ps": 1e12 * correction, "tr_vtune_move_mv": 1e3 * dv}
+    if free:
+        if pairs[0][0] != rf[0]:
+            raise BenchError(f"{name}: the first reference edge has no single fb edge")
+        release = pairs[0][1]
+        fit = free_run(fb, release)
+        last = round((pairs[-1][1] - release) / T_REF)
+        own = np.polyval(fit, last) - np.polyval(fit, 0) - last * T_REF
+        period = np.polyval(np.polyder(fit), [-round(FREE_WINDOW / T_REF), 0])
+        window = (t >= release - FREE_WINDOW) & (t < release - T_REF / 2)
+        slope = np.polyfit(t[window], vt[window], 1)[0]
+        own_dv = slope * (pairs[-1][0] - pairs[0][0])
+        correction -= own
+        dv -= own_dv
+        out.update({
+            "tr_free_ppm": 1e6 * (T_REF / period[1] - 1),
+            "tr_free_drift_ppm": 1e6 * (T_REF / period[1] - T_REF / period[0]),
+            "tr_free_fit_ps": 1e12 * (release - np.polyval(fit, 0)),
+            "tr_drift_ps": 1e12 * own, "tr_vtune_drift_mv": 1e3 * own_dv,
+            "tr_net_correction_ps": 1e12 * correction, "tr_net_vtune_mv": 1e3 * dv})
+    # the reference is late, so fb must fall back to it: the offset rises and the ring slows
+    # (vtune moves against the sign of the ring's gain); a move within the reading's own
+    # error has no sign
+    out["tr_wrong_sign"] = int(not (correction > SIGN_FLOOR_PS * 1e-12
+                                    and -dv * math.copysign(1, kvco) > SIGN_FLOOR_MV * 1e-3))
     out["power_mw"] = 1e3 * measure.mean_power(t, w["i(Vdd)"], vdd, rf[1], rf[-1])
-    return out
+    return out, (correction, dv)
 
 
 def read_run(c, name, t_stop, log):
@@ -524,10 +630,21 @@ def run(mode):
 
     # ten cycles of the transistor loop, the reference late by the step
     name_t = f"{mode}_cycles"
-    t_ref_tr = T_RST + FIRST_EDGE_PERIODS / f_target + STEP
-    job = prepare(c, name_t, band=band, vt0=vt, ratio_p=None if frac else 8,
-                  d=None if frac else 32, extra=xt,
-                  t_stop=t_ref_tr + (TR_CYCLES - 0.5) * T_REF, ref_delay=STEP)
+    if frac:
+        t_ref_tr = T_RST + FIRST_EDGE_PERIODS / f_target + STEP
+        job = prepare(c, name_t, band=band, vt0=vt, ratio_p=None, d=None, extra=xt,
+                      t_stop=t_ref_tr + (TR_CYCLES - 0.5) * T_REF, ref_delay=STEP)
+    else:
+        # free running with the PFD held in reset, then released on fb's next edge with the
+        # reference STEP late at the PFD
+        delay = driver_delay(c)
+        emit("ref_driver_ps", 1e12 * delay)
+        t_ref_tr = release_time(f_target)
+        job = prepare(c, name_t, band=band, vt0=vt, ratio_p=8, d=32, extra=[],
+                      t_stop=t_ref_tr + (TR_CYCLES + 0.5) * T_REF,
+                      ref_lines=released_reference(c.vdd, t_ref_tr, STEP - delay - CAPTURE_LAG),
+                      pump_en=f"PWL(0 0 {t_ref_tr:.6e} 0 {t_ref_tr + 20e-12:.6e} {c.vdd})",
+                      ic_extra={"rel": 0.0, "tclk": 0.0})
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs) + 1) as ex:
         futures = {n: ex.submit(j) for n, j in jobs.items()}
         fut_t = ex.submit(run_ngspice, c.dir, f"{name_t}.sp", outputs=[f"{name_t}.dat"])
@@ -561,9 +678,24 @@ def run(mode):
         for k, v in figures.items():
             emit(k, v)
     wt, _ = finish(c, job, log_t)
-    for k, v in cycle_figures(c, wt, None if frac else ratio, f_target, kvco, t_ref_tr,
-                              name=name_t).items():
+    figures, (correction, dv) = cycle_figures(c, wt, None if frac else ratio, f_target, kvco,
+                                              t_ref_tr, name=name_t, free=not frac)
+    for k, v in figures.items():
         emit(k, v)
+    if not frac:
+        # the same cycles of the settling run, from the same start
+        vt_s = w["v(xloop.vtune)"]
+        last = TR_CYCLES - 1
+        corr_s = e[last] - e[0]
+        dv_s = float(np.interp(t_ref[last], w["time"], vt_s)
+                     - np.interp(t_ref[0], w["time"], vt_s))
+        errors = {"tr_correction_err_pct": 100 * (correction / corr_s - 1),
+                  "tr_vtune_err_pct": 100 * (dv / dv_s - 1)}
+        emit("settle_correction_ps", 1e12 * corr_s)
+        emit("settle_vtune_move_mv", 1e3 * dv_s)
+        for k, v in errors.items():
+            emit(k, v)
+        emit("tr_agreement_pct", max(abs(v) for v in errors.values()))
     if frac:
         w2 = read_run(c, name_off, T_OFF, logs[name_off])
         reset_divisions(c, w2, name_off)

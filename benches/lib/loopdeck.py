@@ -82,13 +82,13 @@ def logic_sources(vdd, band, p, d, g, sel):
 
 
 def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, out,
-         extra=(), step="2p", maxstep="6p", ref_source=None):
+         extra=(), step="2p", maxstep="6p", ref_lines=None, pump_en=None):
     """Text of a closed-loop deck.
 
     t_rst: time the divider's reset falls; t_ref0: time of the first reference rising edge;
     ic: {node: volts} initial conditions (hierarchical node names); save: vectors to write
-    into `out` with wrdata; ref_source: the reference's ideal source in place of the pulse
-    train (the step bench's delayed edges)."""
+    into `out` with wrdata; ref_lines: the lines that drive node ref in place of the smooth
+    square from t_ref0; pump_en: its source (default high)."""
     if not LOOP_NETLIST.exists():
         raise BenchError(f"{LOOP_NETLIST} is missing: run `make netlist` first")
     vdd = corner.vdd
@@ -102,12 +102,10 @@ def deck(corner, title, *, band, p, d, g, sel, t_stop, t_rst, t_ref0, ic, save, 
         f"Vdrv vdrv 0 {vdd}",
         DRIVER,
     ]
-    if ref_source is None:
-        lines += smooth_reference(vdd, t_ref0)
-    else:
-        lines += driven("ref", ref_source)
+    lines += smooth_reference(vdd, t_ref0) if ref_lines is None else list(ref_lines)
     lines += driven("rst", f"PWL(0 {vdd} {t_rst:.6e} {vdd} {t_rst + 20e-12:.6e} 0)")
-    lines += static("en", vdd) + static("pump_en", vdd) + static("preset", 0)
+    lines += static("en", vdd) + static("pump_en", vdd if pump_en is None else pump_en)
+    lines += static("preset", 0)
     lines += static("preset_sel", 0)
     lines += logic_sources(vdd, band, p, d, g, sel)
     lines += list(extra)

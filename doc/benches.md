@@ -175,16 +175,38 @@ move fb by hundreds of ps. The run is 1.2 us (frac 0.7 us); the judged window is
 step is run again at 2 ps.
 
 **The transistor run** is the whole transistor loop (benches/lib/loopdeck.py) from the same band
-and vtune, with the ring kicked apart and the divider released so that its first edge is due
-100 ps before the first reference edge: the reference is 100 ps late. It runs ten reference
-cycles. The loop deck drives the logic's ports the way the RTL would after the band search:
-the band, the divider bits for the ratio, the CDAC code and gain word 16 (x1), and sel = 1.
-Every logic input reaches the loop through a driver of the bench on its own supply (vdrv), so
-the loop's power is read from vdd alone. The reference and every bit that switches pass two
-kit inverters (`bench_drv`); the static bits come through 5 kOhm from their level, about the
-on-resistance of a 2-fin kit inverter. The reference in both runs is a smooth square with 20 ps
-edges (tanh of a sine), not a PULSE source, whose corners as breakpoints stopped runs on a
-time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17 C at ff_cold).
+and vtune, with the ring kicked apart at the start and the divider's reset released at 2 ns.
+The loop deck drives the logic's ports the way the RTL would after the band search: the band,
+the divider bits for the ratio, the CDAC code and gain word 16 (x1), and sel = 1. Every logic
+input reaches the loop through a driver of the bench on its own supply (vdrv), so the loop's
+power is read from vdd alone. The reference and every bit that switches pass two kit
+inverters (`bench_drv`); the static bits come through 5 kOhm from their level, about the
+on-resistance of a 2-fin kit inverter. Its largest step is 4 ps (3 ps at ff_hot, a charge
+tolerance of 1e-17 C at ff_cold).
+
+In integer mode the ring and the dividers first run free for about 160 ns with the PFD held in
+reset (pump_en low), long enough for the ring to settle from its start, which it does over
+tens of ns (design review R25). Half a reference period before the next fb edge the PFD is
+enabled and a latch in the deck is armed. fb's next edge sets the latch, and the reference's
+first edge follows at the PFD 100 ps later: the deck's reference is a square whose phase is
+taken from a clock node that the latch stops, less the driver's delay into the loop's
+reference input, which a short deck of the driver, its wire and the PFD and sampler inputs
+measures at the corner (`ref_driver_ps`). The step therefore rests on fb's own edge, not on a
+prediction of the free-running ring. Ten reference cycles follow the release.
+
+The free-running fb edges of the last 96 ns before the release are fitted against their index
+with a frequency that moves linearly in time. The fit's miss at the release edge, which the
+pump has not yet touched, is printed as a check of the fit. Extrapolated over the ten cycles,
+the fit is the ring's own drift, and the correction is taken net of it, and vtune's move net of
+vtune's own slope over the same window. Both must agree with the settling run's same ten
+cycles, from the same start, within 30 % (row `tr_agreement`), fb - ref at the release must be
+100 +- 10 ps late (row `tr_start`), and the sign is read only from a net correction above 1 ps
+and a vtune move above 0.05 mV. In fractional mode the transistor run still starts with the
+reference placed from a tt constant and judges the sign alone (`signoff/pending`,
+`frac_tr_agreement`).
+
+The reference in both runs is a smooth square with 20 ps edges (tanh of a sine), not a PULSE
+source, whose corners as breakpoints stopped runs on a time step.
 
 `loop` runs ratio 24 (p = 8, CDAC at code 32). It prints:
 
@@ -203,8 +225,14 @@ time step. Its largest step is 4 ps (3 ps at ff_hot, a charge tolerance of 1e-17
 | step_first_cycle_ps, step_first_cycle_model_ps | settling and model | the correction of the first cycle after the step, where the filter's proportional path acts alone |
 | ref_edge_ps, ref_duty_pct | settling | 10-90 % rise time and duty of the driven reference at the loop's input |
 | tr_count_errors | transistor | reference cycles without exactly one fb edge, plus divisions whose outp - outn cycles differ from the modulus (judged, row tr_count) |
-| tr_offset_first_ps, tr_offset_last_ps, tr_correction_ps, tr_vtune_move_mv | transistor | fb - ref offset at the first and tenth reference edge, its change, and vtune's move |
-| tr_wrong_sign | transistor | 1 unless the offset rises (fb falls back to the late reference) and vtune moves to slow the ring (judged, row tr_sign) |
+| tr_offset_first_ps, tr_offset_last_ps, tr_correction_ps, tr_vtune_move_mv | transistor | fb - ref offset at the first and tenth reference edge (the first judged, row tr_start), its change, and vtune's move |
+| ref_driver_ps | driver deck | the reference driver's delay into the loop's reference input |
+| tr_free_ppm, tr_free_drift_ppm, tr_free_fit_ps | transistor | the free-running ring at the release against the target, its change over the fitted 96 ns, and the fit's miss at the release edge |
+| tr_drift_ps, tr_vtune_drift_mv | transistor | the free run's fit and vtune's own slope extrapolated over the ten cycles |
+| tr_net_correction_ps, tr_net_vtune_mv | transistor | the correction and vtune's move net of those |
+| settle_correction_ps, settle_vtune_move_mv | settling | the same over the settling run's first ten reference edges |
+| tr_correction_err_pct, tr_vtune_err_pct, tr_agreement_pct | both | 100 x (transistor / settling - 1) for each, and the larger magnitude (judged, row tr_agreement) |
+| tr_wrong_sign | transistor | 1 unless the net correction exceeds 1 ps (fb falls back to the late reference) and vtune moves by more than 0.05 mV to slow the ring (judged, row tr_sign) |
 | power_mw | transistor | mean power from vdd of every block from the second to the tenth reference edge (judged at tt) |
 | band, vtune_pred_v, kvco_mhz_per_v, kvco_local_mhz_per_v | both | the band, the predicted start, the band's chord and local slopes |
 
@@ -366,6 +394,14 @@ named beside it must fail there while it passes on the design.
 | race_by_sampler | the band search decides each comparison from the sampler instead of the count | logic |
 | lms_sign | the LMS update takes the opposite sign | logic |
 | sdc_crossing_in_ns | the div to ref bound of the flow's SDC written in ns where the asap7 SDC is in ps | flow_setup (flow) |
+| vtune_decoupling | a 1 nF capacitor from vtune to ground inside the ring block, as a supply decoupling capacitor on the wrong net would be | tr_agreement (loop, every corner) |
+
+The vtune fault cuts the loop gain a thousand-fold in the transistor loop alone: the ring's
+points are measured with vtune driven, and the settling run's ring is behavioural, so neither
+sees the capacitor, and the transistor run's correction and vtune move fall far short of the
+settling run's. A fault in the pump or the filter would not serve here, because both runs
+share those blocks and would agree; such a slip moves the model's bandwidth rows and the
+settling run's `settle_before_window` instead.
 
 The CDAC fault also reaches the model, which fits its charge table from the same CDAC deck at
 nine codes. `make fault-model` runs the model bench at tt on a copy with the fault. In its runs

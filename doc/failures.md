@@ -1067,3 +1067,23 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   100 ps comparison in the pulsed pump deck at the corner and compare it with the model's
   cp_gain, since at ss_hot the PFD's short pulses lose part of their width to the pump's
   slower switching.
+
+## Ten transistor cycles that can fail (review R21)
+
+- **Released reference crept.** The transistor run's reference takes its phase from a clock
+  node that follows the time until fb's edge sets a latch. The latch, a 1 fF node charged
+  once, sagged under the simulator's shunt conductance (rshunt 1e10 Ohm), so the clock node
+  crept on and the reference's period came out 3 ps long (`signoff sim` of the loop bench at
+  tt, before the fix). Over nine periods fb - ref then read 27 ps short of the loop's
+  correction, and the vtune move, driven by the wider pulses, read 31 % above the settling
+  run's. The latch now holds itself at 1 with a second, regenerative term, and the bench's
+  reference periods are within 0.02 ps of 8 ns.
+- **Free-running offset at ss_hot.** After the fix, `signoff sim` of the loop bench at ss_cold
+  met `tr_agreement` (15.5 %) and at ss_hot missed it (33.7 %: net correction 59.6 against
+  70.6 ps, vtune move 1.14 against 1.72 mV). At ss_hot the transistor ring, released at the
+  settling run's start vtune, runs 441 ppm slow (`tr_free_ppm`; -193 at ss_cold), because the
+  local ring points that set that vtune are taken while the ring still drifts (review R25).
+  Taking the drift out of fb's edges is not enough: the loop also responds to the phase that
+  the drift adds, and acts less on a 100 ps step that the drift has already shrunk by 32 ps,
+  so both the net correction and vtune's move come out short. The fix is the ring points'
+  (R25): with settled points the ring runs at its target at the start vtune.
