@@ -57,106 +57,142 @@ Nln3n ringn ringp vss vss nmos_lvt nfin=40
 * weight (12..192 fins): on-resistance x capacitance ~5 ps (estimate), small against the
 * period, while the off switch keeps only a small part of the unit through its drain
 * capacitance.
+* Bleed: 1 M a unit (scaled down with the weight) across every bank capacitor. Without it an
+* off switch leaves its bottom plate floating, and the plate charges up through the switch's
+* leakage for over 100 ns after start while the ring slows (osc bench: ring_drift). The bleed
+* starts the plate at its node's mean from the operating point and holds it there, with a time
+* constant of about 14 ns against the 0.33 ns period, so the off capacitor still floats at the
+* ring frequency. An on switch draws about 0.3 uA a unit through it.
 * node s1p
 Cfix_s1p s1p vss {81.2f*cfac}
 Cb0_s1p s1p s1p_c0 {11.9f*cfac}
+Rbl0_s1p s1p s1p_c0 {1e6*rfac}
 Nsw0_s1p s1p_c0 b0 vss vss nmos_lvt nfin=12
 Cw_s1p_c0 s1p_c0 vss {0.15f*cfac*wl}
 Cb1_s1p s1p s1p_c1 {23.8f*cfac}
+Rbl1_s1p s1p s1p_c1 {500k*rfac}
 Nsw1_s1p s1p_c1 b1 vss vss nmos_lvt nfin=24
 Cw_s1p_c1 s1p_c1 vss {0.15f*cfac*wl}
 Cb2_s1p s1p s1p_c2 {47.6f*cfac}
+Rbl2_s1p s1p s1p_c2 {250k*rfac}
 Nsw2_s1p s1p_c2 b2 vss vss nmos_lvt nfin=48
 Cw_s1p_c2 s1p_c2 vss {0.15f*cfac*wl}
 Cb3_s1p s1p s1p_c3 {95.2f*cfac}
+Rbl3_s1p s1p s1p_c3 {125k*rfac}
 Nsw3_s1p s1p_c3 b3 vss vss nmos_lvt nfin=96
 Cw_s1p_c3 s1p_c3 vss {0.15f*cfac*wl}
 Cb4_s1p s1p s1p_c4 {190.4f*cfac}
+Rbl4_s1p s1p s1p_c4 {62.5k*rfac}
 Nsw4_s1p s1p_c4 b4 vss vss nmos_lvt nfin=192
 Cw_s1p_c4 s1p_c4 vss {0.15f*cfac*wl}
 * node s1n
 Cfix_s1n s1n vss {81.2f*cfac}
 Cb0_s1n s1n s1n_c0 {11.9f*cfac}
+Rbl0_s1n s1n s1n_c0 {1e6*rfac}
 Nsw0_s1n s1n_c0 b0 vss vss nmos_lvt nfin=12
 Cw_s1n_c0 s1n_c0 vss {0.15f*cfac*wl}
 Cb1_s1n s1n s1n_c1 {23.8f*cfac}
+Rbl1_s1n s1n s1n_c1 {500k*rfac}
 Nsw1_s1n s1n_c1 b1 vss vss nmos_lvt nfin=24
 Cw_s1n_c1 s1n_c1 vss {0.15f*cfac*wl}
 Cb2_s1n s1n s1n_c2 {47.6f*cfac}
+Rbl2_s1n s1n s1n_c2 {250k*rfac}
 Nsw2_s1n s1n_c2 b2 vss vss nmos_lvt nfin=48
 Cw_s1n_c2 s1n_c2 vss {0.15f*cfac*wl}
 Cb3_s1n s1n s1n_c3 {95.2f*cfac}
+Rbl3_s1n s1n s1n_c3 {125k*rfac}
 Nsw3_s1n s1n_c3 b3 vss vss nmos_lvt nfin=96
 Cw_s1n_c3 s1n_c3 vss {0.15f*cfac*wl}
 Cb4_s1n s1n s1n_c4 {190.4f*cfac}
+Rbl4_s1n s1n s1n_c4 {62.5k*rfac}
 Nsw4_s1n s1n_c4 b4 vss vss nmos_lvt nfin=192
 Cw_s1n_c4 s1n_c4 vss {0.15f*cfac*wl}
 * node s2p
 Cfix_s2p s2p vss {81.2f*cfac}
 Cb0_s2p s2p s2p_c0 {11.9f*cfac}
+Rbl0_s2p s2p s2p_c0 {1e6*rfac}
 Nsw0_s2p s2p_c0 b0 vss vss nmos_lvt nfin=12
 Cw_s2p_c0 s2p_c0 vss {0.15f*cfac*wl}
 Cb1_s2p s2p s2p_c1 {23.8f*cfac}
+Rbl1_s2p s2p s2p_c1 {500k*rfac}
 Nsw1_s2p s2p_c1 b1 vss vss nmos_lvt nfin=24
 Cw_s2p_c1 s2p_c1 vss {0.15f*cfac*wl}
 Cb2_s2p s2p s2p_c2 {47.6f*cfac}
+Rbl2_s2p s2p s2p_c2 {250k*rfac}
 Nsw2_s2p s2p_c2 b2 vss vss nmos_lvt nfin=48
 Cw_s2p_c2 s2p_c2 vss {0.15f*cfac*wl}
 Cb3_s2p s2p s2p_c3 {95.2f*cfac}
+Rbl3_s2p s2p s2p_c3 {125k*rfac}
 Nsw3_s2p s2p_c3 b3 vss vss nmos_lvt nfin=96
 Cw_s2p_c3 s2p_c3 vss {0.15f*cfac*wl}
 Cb4_s2p s2p s2p_c4 {190.4f*cfac}
+Rbl4_s2p s2p s2p_c4 {62.5k*rfac}
 Nsw4_s2p s2p_c4 b4 vss vss nmos_lvt nfin=192
 Cw_s2p_c4 s2p_c4 vss {0.15f*cfac*wl}
 * node s2n
 Cfix_s2n s2n vss {81.2f*cfac}
 Cb0_s2n s2n s2n_c0 {11.9f*cfac}
+Rbl0_s2n s2n s2n_c0 {1e6*rfac}
 Nsw0_s2n s2n_c0 b0 vss vss nmos_lvt nfin=12
 Cw_s2n_c0 s2n_c0 vss {0.15f*cfac*wl}
 Cb1_s2n s2n s2n_c1 {23.8f*cfac}
+Rbl1_s2n s2n s2n_c1 {500k*rfac}
 Nsw1_s2n s2n_c1 b1 vss vss nmos_lvt nfin=24
 Cw_s2n_c1 s2n_c1 vss {0.15f*cfac*wl}
 Cb2_s2n s2n s2n_c2 {47.6f*cfac}
+Rbl2_s2n s2n s2n_c2 {250k*rfac}
 Nsw2_s2n s2n_c2 b2 vss vss nmos_lvt nfin=48
 Cw_s2n_c2 s2n_c2 vss {0.15f*cfac*wl}
 Cb3_s2n s2n s2n_c3 {95.2f*cfac}
+Rbl3_s2n s2n s2n_c3 {125k*rfac}
 Nsw3_s2n s2n_c3 b3 vss vss nmos_lvt nfin=96
 Cw_s2n_c3 s2n_c3 vss {0.15f*cfac*wl}
 Cb4_s2n s2n s2n_c4 {190.4f*cfac}
+Rbl4_s2n s2n s2n_c4 {62.5k*rfac}
 Nsw4_s2n s2n_c4 b4 vss vss nmos_lvt nfin=192
 Cw_s2n_c4 s2n_c4 vss {0.15f*cfac*wl}
 * node ringp
 Cfix_ringp ringp vss {81.2f*cfac}
 Cb0_ringp ringp ringp_c0 {11.9f*cfac}
+Rbl0_ringp ringp ringp_c0 {1e6*rfac}
 Nsw0_ringp ringp_c0 b0 vss vss nmos_lvt nfin=12
 Cw_ringp_c0 ringp_c0 vss {0.15f*cfac*wl}
 Cb1_ringp ringp ringp_c1 {23.8f*cfac}
+Rbl1_ringp ringp ringp_c1 {500k*rfac}
 Nsw1_ringp ringp_c1 b1 vss vss nmos_lvt nfin=24
 Cw_ringp_c1 ringp_c1 vss {0.15f*cfac*wl}
 Cb2_ringp ringp ringp_c2 {47.6f*cfac}
+Rbl2_ringp ringp ringp_c2 {250k*rfac}
 Nsw2_ringp ringp_c2 b2 vss vss nmos_lvt nfin=48
 Cw_ringp_c2 ringp_c2 vss {0.15f*cfac*wl}
 Cb3_ringp ringp ringp_c3 {95.2f*cfac}
+Rbl3_ringp ringp ringp_c3 {125k*rfac}
 Nsw3_ringp ringp_c3 b3 vss vss nmos_lvt nfin=96
 Cw_ringp_c3 ringp_c3 vss {0.15f*cfac*wl}
 Cb4_ringp ringp ringp_c4 {190.4f*cfac}
+Rbl4_ringp ringp ringp_c4 {62.5k*rfac}
 Nsw4_ringp ringp_c4 b4 vss vss nmos_lvt nfin=192
 Cw_ringp_c4 ringp_c4 vss {0.15f*cfac*wl}
 * node ringn
 Cfix_ringn ringn vss {81.2f*cfac}
 Cb0_ringn ringn ringn_c0 {11.9f*cfac}
+Rbl0_ringn ringn ringn_c0 {1e6*rfac}
 Nsw0_ringn ringn_c0 b0 vss vss nmos_lvt nfin=12
 Cw_ringn_c0 ringn_c0 vss {0.15f*cfac*wl}
 Cb1_ringn ringn ringn_c1 {23.8f*cfac}
+Rbl1_ringn ringn ringn_c1 {500k*rfac}
 Nsw1_ringn ringn_c1 b1 vss vss nmos_lvt nfin=24
 Cw_ringn_c1 ringn_c1 vss {0.15f*cfac*wl}
 Cb2_ringn ringn ringn_c2 {47.6f*cfac}
+Rbl2_ringn ringn ringn_c2 {250k*rfac}
 Nsw2_ringn ringn_c2 b2 vss vss nmos_lvt nfin=48
 Cw_ringn_c2 ringn_c2 vss {0.15f*cfac*wl}
 Cb3_ringn ringn ringn_c3 {95.2f*cfac}
+Rbl3_ringn ringn ringn_c3 {125k*rfac}
 Nsw3_ringn ringn_c3 b3 vss vss nmos_lvt nfin=96
 Cw_ringn_c3 ringn_c3 vss {0.15f*cfac*wl}
 Cb4_ringn ringn ringn_c4 {190.4f*cfac}
+Rbl4_ringn ringn ringn_c4 {62.5k*rfac}
 Nsw4_ringn ringn_c4 b4 vss vss nmos_lvt nfin=192
 Cw_ringn_c4 ringn_c4 vss {0.15f*cfac*wl}
 *
