@@ -10,6 +10,8 @@ import ringcurve  # noqa: E402
 VT_LOW = 0.15          # control window, specification "Stated conditions"
 VT_HIGH_BELOW = 0.20   # window top = vdd - 0.20 V
 NBANDS = 32
+F_LOCK = 3.0e9         # carrier the band search aims at
+DRIFT_RUN = 100e-9     # one run at the lock point; its last 20 ns against the points' window
 # Ring loads: "loop" instantiates div23_tspc, retime, cml and bias from $SIGNOFF_NETLIST.
 LOAD = "loop"
 
@@ -55,6 +57,19 @@ def main():
         wider = max(slow[2] - slow[1], fast[2] - fast[1])
         overlaps.append((slow[0], fast[0], 100.0 * (slow[2] - fast[1]) / wider))
 
+    # Drift: the points are taken in the first ns after start, so one long run at the band and
+    # vtune nearest the lock point checks them against the settled ring.
+    curves = {b: (vts, [res[2 * b]["f"], res[2 * b + 1]["f"]]) for b in range(NBANDS)}
+    band, vtune = ringcurve.pick_band(curves, F_LOCK, vdd / 2 - 0.025)
+    vtune = min(max(vtune, vts[0]), vts[1])
+    t1 = time.time()
+    drift = ringcurve.drift(header, netlist, workdir, band, vtune, load=LOAD, vdd=vdd,
+                            trun=DRIFT_RUN)
+    print(f"osc: corner {corner}: drift run at band {band}, vtune {vtune:.4f} V in "
+          f"{time.time() - t1:.0f} s: {drift['f_points'] / 1e9:.6f} GHz in the points' window, "
+          f"{drift['f_late'] / 1e9:.6f} GHz at {(DRIFT_RUN - 20e-9) * 1e9:.0f}-"
+          f"{DRIFT_RUN * 1e9:.0f} ns", file=sys.stderr)
+
     with open(os.path.join(workdir, "osc_bands.txt"), "w") as fh:
         fh.write(f"# osc bench, corner {corner}, vdd {vdd} V, load {LOAD}, "
                  f"{len(points)} points in {elapsed:.0f} s\n")
@@ -72,6 +87,10 @@ def main():
     print(f"fmax_ghz = {fmax:.4f}")
     for _, _, o in overlaps:
         print(f"overlap_pct = {o:.2f}")
+    print(f"ring_drift_ppm = {abs(drift['ppm']):.2f}")
+    print(f"ring_drift_signed_ppm = {drift['ppm']:.2f}")
+    print(f"ring_drift_band = {band}")
+    print(f"ring_drift_vtune_v = {vtune:.4f}")
     return 0
 
 

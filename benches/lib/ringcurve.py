@@ -245,7 +245,7 @@ def analyse_point(fname, vdd, tsettle, tstop, strict=True):
     k = min(len(e) - 1, len(fl))
     duty = float(np.mean((fl[:k] - e[:k]) / np.diff(e)[:k])) if k > 0 else float("nan")
     return {"f": f, "ftap": ftap, "power": p, "ring_swing": swing, "tap_lo": lo, "tap_hi": hi,
-            "duty": duty, "problem": problem}
+            "duty": duty, "problem": problem, "file": fname}
 
 
 def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tstop=2.0e-9,
@@ -313,6 +313,30 @@ def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tsto
     if details:
         return out
     return np.array([d["f"] for d in out])
+
+
+def drift(header, netlist, workdir, band, vtune, load="loop", vdd=None, trun=100e-9,
+          tlate=20e-9, tsettle=0.8e-9, tstop=2.0e-9, name="drift"):
+    """The ring's frequency change (ppm) from the window in which measure_points takes a point
+    (tsettle..tstop, band 0's, scaled by time_scale(band)) to the last `tlate` of one run of
+    `trun` (absolute times) at the same band and vtune. Returns a dict with f_points, f_late
+    (Hz) and ppm, signed (negative: the ring slows after the points' window)."""
+    scale = time_scale(band)
+    if not trun - tlate > tstop * scale:
+        raise RingCurveError(f"late window from {(trun - tlate) * 1e9:.1f} ns starts before "
+                             f"the points' window ends at {tstop * scale * 1e9:.1f} ns")
+    late = measure_points(header, netlist, workdir, [(band, vtune)], load=load, vdd=vdd,
+                          tstop=trun / scale, tsettle=(trun - tlate) / scale, name=name,
+                          details=True, retry_points=True)[0]
+    try:
+        t, (vp, vn, _, _) = measure.read_wrdata(late["file"], 4)
+        edges = measure.crossings(t, vp - vn, 0.0, rising=True)
+        f_late = measure.mean_frequency(edges, trun - tlate, trun)
+        f_points = measure.mean_frequency(edges, tsettle * scale, tstop * scale,
+                                          f_expected=f_late)
+    except measure.MeasureError as exc:
+        raise RingCurveError(str(exc)) from exc
+    return {"f_points": f_points, "f_late": f_late, "ppm": 1e6 * (f_late / f_points - 1.0)}
 
 
 def curve(header, netlist, workdir, bands, vtunes, load="loop", **kw):
