@@ -11,7 +11,7 @@ VT_LOW = 0.15          # control window, specification "Stated conditions"
 VT_HIGH_BELOW = 0.20   # window top = vdd - 0.20 V
 NBANDS = 32
 F_LOCK = 3.0e9         # carrier the band search aims at
-DRIFT_RUN = 100e-9     # one run at the lock point; its last 20 ns against the points' window
+DRIFT_RUN = 100e-9     # one run at the lock point; its last 20 ns are the settled ring
 # Ring loads: "loop" instantiates div23_tspc, retime, cml and bias from $SIGNOFF_NETLIST.
 LOAD = "loop"
 
@@ -57,8 +57,9 @@ def main():
         wider = max(slow[2] - slow[1], fast[2] - fast[1])
         overlaps.append((slow[0], fast[0], 100.0 * (slow[2] - fast[1]) / wider))
 
-    # Drift: the points are taken in the first ns after start, so one long run at the band and
-    # vtune nearest the lock point checks them against the settled ring.
+    # Drift: one long run at the band and vtune nearest the lock point, from the window in
+    # which the loop bench takes its local ring points (12-24 ns) to the last 20 ns. The
+    # change from the 64 points' own window is printed beside it.
     curves = {b: (vts, [res[2 * b]["f"], res[2 * b + 1]["f"]]) for b in range(NBANDS)}
     band, vtune = ringcurve.pick_band(curves, F_LOCK, vdd / 2 - 0.025)
     vtune = min(max(vtune, vts[0]), vts[1])
@@ -67,8 +68,8 @@ def main():
                             trun=DRIFT_RUN)
     print(f"osc: corner {corner}: drift run at band {band}, vtune {vtune:.4f} V in "
           f"{time.time() - t1:.0f} s: {drift['f_points'] / 1e9:.6f} GHz in the points' window, "
-          f"{drift['f_late'] / 1e9:.6f} GHz at {(DRIFT_RUN - 20e-9) * 1e9:.0f}-"
-          f"{DRIFT_RUN * 1e9:.0f} ns", file=sys.stderr)
+          f"{drift['f_early'] / 1e9:.6f} GHz at 12-24 ns, {drift['f_late'] / 1e9:.6f} GHz at "
+          f"{(DRIFT_RUN - 20e-9) * 1e9:.0f}-{DRIFT_RUN * 1e9:.0f} ns", file=sys.stderr)
 
     with open(os.path.join(workdir, "osc_bands.txt"), "w") as fh:
         fh.write(f"# osc bench, corner {corner}, vdd {vdd} V, load {LOAD}, "
@@ -89,6 +90,7 @@ def main():
         print(f"overlap_pct = {o:.2f}")
     print(f"ring_drift_ppm = {abs(drift['ppm']):.2f}")
     print(f"ring_drift_signed_ppm = {drift['ppm']:.2f}")
+    print(f"ring_points_error_ppm = {drift['points_ppm']:.2f}")
     print(f"ring_drift_band = {band}")
     print(f"ring_drift_vtune_v = {vtune:.4f}")
     return 0

@@ -38,7 +38,7 @@ def test_stopped_points_count(tmp_path):
 
 # DRIFT
 
-def ring_record(path, tend=100e-9, slow_from=10e-9, ppm=-100.0, dead_from=None, nan_at=None):
+def ring_record(path, tend=100e-9, slow_from=30e-9, ppm=-100.0, dead_from=None, nan_at=None):
     t = np.arange(0.0, tend, 2e-12)
     f = np.where(t < slow_from, 3.0e9, 3.0e9 * (1 + 1e-6 * ppm))
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[1:] * np.diff(t))))
@@ -62,6 +62,7 @@ def run_drift(monkeypatch, tmp_path, **record):
 def test_drift_signed(monkeypatch, tmp_path):
     res = run_drift(monkeypatch, tmp_path)
     assert res["ppm"] == pytest.approx(-100.0, abs=2.0)
+    assert res["points_ppm"] == pytest.approx(-100.0, abs=2.0)
 
 
 @pytest.mark.parametrize("record", [

@@ -316,15 +316,15 @@ def measure_points(header, netlist, workdir, points, load="loop", vdd=None, tsto
 
 
 def drift(header, netlist, workdir, band, vtune, load="loop", vdd=None, trun=100e-9,
-          tlate=20e-9, tsettle=0.8e-9, tstop=2.0e-9, name="drift"):
-    """The ring's frequency change (ppm) from the window in which measure_points takes a point
-    (tsettle..tstop, band 0's, scaled by time_scale(band)) to the last `tlate` of one run of
-    `trun` (absolute times) at the same band and vtune. Returns a dict with f_points, f_late
-    (Hz) and ppm, signed (negative: the ring slows after the points' window)."""
+          tlate=20e-9, early=(12e-9, 24e-9), tsettle=0.8e-9, tstop=2.0e-9, name="drift"):
+    """One run of `trun` at a band and vtune. Returns f_early, f_points and f_late (Hz) and
+    ppm and points_ppm: the change from the `early` window (absolute times), and from the
+    window in which measure_points takes a point (tsettle..tstop, band 0's, scaled by
+    time_scale(band)), to the last `tlate` of the run, signed (negative: the ring slows)."""
     scale = time_scale(band)
-    if not trun - tlate > tstop * scale:
-        raise RingCurveError(f"late window from {(trun - tlate) * 1e9:.1f} ns starts before "
-                             f"the points' window ends at {tstop * scale * 1e9:.1f} ns")
+    if not trun - tlate >= max(early[1], tstop * scale):
+        raise RingCurveError(f"late window from {(trun - tlate) * 1e9:.1f} ns overlaps the "
+                             f"earlier windows")
     late = measure_points(header, netlist, workdir, [(band, vtune)], load=load, vdd=vdd,
                           tstop=trun / scale, tsettle=(trun - tlate) / scale, name=name,
                           details=True, retry_points=True)[0]
@@ -332,11 +332,13 @@ def drift(header, netlist, workdir, band, vtune, load="loop", vdd=None, trun=100
         t, (vp, vn, _, _) = measure.read_wrdata(late["file"], 4)
         edges = measure.crossings(t, vp - vn, 0.0, rising=True)
         f_late = measure.mean_frequency(edges, trun - tlate, trun)
+        f_early = measure.mean_frequency(edges, *early, f_expected=f_late)
         f_points = measure.mean_frequency(edges, tsettle * scale, tstop * scale,
                                           f_expected=f_late)
     except measure.MeasureError as exc:
         raise RingCurveError(str(exc)) from exc
-    return {"f_points": f_points, "f_late": f_late, "ppm": 1e6 * (f_late / f_points - 1.0)}
+    return {"f_early": f_early, "f_points": f_points, "f_late": f_late,
+            "ppm": 1e6 * (f_late / f_early - 1.0), "points_ppm": 1e6 * (f_late / f_points - 1.0)}
 
 
 def curve(header, netlist, workdir, bands, vtunes, load="loop", **kw):
