@@ -286,8 +286,11 @@ built yet are on ``signoff/pending`` under the key given here.
      - The ring points are measured 12-24 ns after the ring starts while it is still drifting,
        so the settling run's ring and the model's lock points sit a few hundred ppm off.
      - medium
-     - None yet (find the slow node, or measure after it has settled).
-     - ``signoff/pending``, ``ring_drift``.
+     - The off band switches' floating bottom plates charged up for over 100 ns after start.
+       A bleed resistor across every bank capacitor (1 M a unit) now starts each plate at its
+       node's mean and holds it there.
+     - Row ``ring_drift`` (osc bench): 12-24 ns after start against the last 20 ns of a
+       100 ns run at the band and vtune nearest 3.0 GHz, at most 20 ppm.
    * - C1
      - A lock detector that counts each 32-cycle window afresh reads 31 or 32 at -2 %, inside
        its +-1, so loss never fires below about 3 %.

@@ -57,6 +57,21 @@ Tuning range and band overlap. All 32 bands are measured at both ends of the con
 | fmin_ghz | lowest frequency in the window (slowest band at vdd - 0.20 V) |
 | fmax_ghz | highest frequency in the window (fastest band at 0.15 V) |
 | overlap_pct | for each pair of bands adjacent in frequency, 100 x (top of the slower band - bottom of the faster band) / the wider of the two spans; 31 lines |
+| ring_drift_ppm | magnitude of ring_drift_signed_ppm (row ring_drift, at most 20 ppm) |
+| ring_drift_signed_ppm | frequency in the last 20 ns of one 100 ns run against its frequency 12-24 ns after start, in ppm (negative: the ring slows) |
+| ring_points_error_ppm | the same run's last 20 ns against the window in which the points are taken |
+| ring_drift_band, ring_drift_vtune_v | band and vtune of that run |
+
+The drift run starts the ring as the points do, at the band and vtune that the band search
+would choose for 3.0 GHz from the 64 points. Its early window is the one in which the loop
+bench takes its local ring points. The run is refused when its record does not cover a window
+or loses the carrier. In the `signoff sim` runs of commit 5bf63ec it took 58-120 s a corner
+against 203-377 s for the points.
+
+Each point runs only 2 ns (band 0, longer for the slower bands by `time_scale`) and is
+measured from 0.8 ns, while the ring is still starting, so its error is printed as
+ring_points_error_ppm. In the same runs it was -1.9 ppm (ff_cold) to -42.8 ppm (ss_hot with
+wire loads x2), small against the margins of the tuning rows.
 
 The band table goes to `osc_bands.txt` in the run folder.
 

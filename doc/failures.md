@@ -1067,3 +1067,38 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   100 ps comparison in the pulsed pump deck at the corner and compare it with the model's
   cp_gain, since at ss_hot the PFD's short pulses lose part of their width to the pump's
   slower switching.
+
+## Ring drift after start (design review R25)
+
+- **Cause.** Every band capacitor of the ring is switched by an NMOS at its ground side, so an
+  off switch leaves the capacitor's bottom plate floating. The operating point puts that plate
+  near ground, and once the ring runs the plate swings about its start level and its mean
+  charges up through the off switch for more than 100 ns. The off capacitor's load on the ring
+  follows the plate's level, so the ring kept slowing with vtune held. Ring-only runs at tt
+  with the loop's loads, saving the candidate nodes, showed the off plates' mean moving with
+  the ring's period, while the CML input coupling, the tap's coupling and the bias nodes
+  settled within a few ns. Starting the off plates at their late level through initial
+  conditions removed most of the drift.
+- **Fix.** A bleed resistor across every bank capacitor, 1 M for the unit and scaled down with
+  the weight (blocks/vco.sp). The plate then starts at its node's mean from the operating
+  point and stays there, while its time constant of about 14 ns keeps the off capacitor
+  floating at the ring frequency. An on switch carries about 0.3 uA a unit through it.
+- **Check.** The osc bench runs the ring for 100 ns at the band and vtune nearest 3.0 GHz and
+  prints the change from 12-24 ns after start, where the loop bench takes its local ring
+  points, to the last 20 ns (row ring_drift, at most 20 ppm). The ring without the bleed read
+  -81.67 ppm, and -661.76 ppm from its points' window, at tt (`signoff sim` of the osc bench
+  of commit 5bf63ec on the ring of commit 809548e). With it, `signoff sim` of commit 5bf63ec
+  read:
+
+  | corner | ring_drift_signed_ppm | wire loads x2 | ring_points_error_ppm | fmin_ghz | fmax_ghz | lowest overlap_pct |
+  |---|---|---|---|---|---|---|
+  | tt | -1.35 | -1.22 | -11.21 | 1.2095 | 6.4582 | 49.88 |
+  | ss_hot | -5.08 | -4.68 | -41.18 | 0.721 | 3.8666 | 35.53 |
+  | ss_cold | -2.00 | -1.49 | -32.74 | 0.780 | 4.5138 | 51.83 |
+  | ff_cold | -0.35 | -0.78 | -2.62 | 2.1488 | 10.796 | 55.78 |
+  | ff_hot | -2.90 | -2.17 | -16.30 | 1.9521 | 9.2235 | 44.35 |
+
+  The range figures moved by 0.4 % at most against the whole run of commit 46ef037.
+- **Left open.** The 64 tuning points, and the fit's ring points, which use the same 2 ns runs,
+  are still taken while the ring starts (ring_points_error_ppm above). That error is small
+  against the tuning rows' margins, but the fit's lock points carry it.
