@@ -70,6 +70,7 @@ POWER_PERIODS = 60
 # the 4 ps run (doc/failures.md), so the step stays at 4 ps, also in the co-simulated frac runs.
 MAXSTEP = "4p"
 MAXSTEP_FF = "3p"
+TR_RETRY_STEPS = ["3p", "2p"]      # the transistor run's steps after one stopped on a time step
 KICK = ["Ikickp 0 xloop.ringp PWL(0 0 5p 1m 15p 1m 20p 0)",
         "Ikickn xloop.ringn 0 PWL(0 0 5p 1m 15p 1m 20p 0)"]
 GUARD_FLOOR = 3e-3                 # sample guard: least node A - vtune distance allowed
@@ -632,24 +633,38 @@ def run(mode):
     name_t = f"{mode}_cycles"
     if frac:
         t_ref_tr = T_RST + FIRST_EDGE_PERIODS / f_target + STEP
-        job = prepare(c, name_t, band=band, vt0=vt, ratio_p=None, d=None, extra=xt,
-                      t_stop=t_ref_tr + (TR_CYCLES - 0.5) * T_REF, ref_delay=STEP)
+        deck_t = dict(ratio_p=None, d=None, extra=xt, ref_delay=STEP,
+                      t_stop=t_ref_tr + (TR_CYCLES - 0.5) * T_REF)
     else:
         # free running with the PFD held in reset, then released on fb's next edge with the
         # reference STEP late at the PFD
         delay = driver_delay(c)
         emit("ref_driver_ps", 1e12 * delay)
         t_ref_tr = release_time(f_target)
-        job = prepare(c, name_t, band=band, vt0=vt, ratio_p=8, d=32, extra=[],
-                      t_stop=t_ref_tr + (TR_CYCLES + 0.5) * T_REF,
+        deck_t = dict(ratio_p=8, d=32, extra=[], t_stop=t_ref_tr + (TR_CYCLES + 0.5) * T_REF,
                       ref_lines=released_reference(c.vdd, t_ref_tr, STEP - delay - CAPTURE_LAG),
                       pump_en=f"PWL(0 0 {t_ref_tr:.6e} 0 {t_ref_tr + 20e-12:.6e} {c.vdd})",
                       ic_extra={"rel": 0.0, "tclk": 0.0})
+
+    def transistor_job():
+        # a run that stops on a time step (an fb edge at ff_cold on the free run) is run again
+        # whole at the next smaller step
+        first = MAXSTEP_FF if c.name == "ff_hot" else MAXSTEP
+        steps = [first] + [step for step in TR_RETRY_STEPS if step != first]
+        for k, maxstep in enumerate(steps):
+            job = prepare(c, name_t, band=band, vt0=vt, maxstep=maxstep, **deck_t)
+            try:
+                return job, run_ngspice(c.dir, f"{name_t}.sp", outputs=[f"{name_t}.dat"])
+            except BenchError as exc:
+                if "timestep too small" not in str(exc).lower() or k == len(steps) - 1:
+                    raise
+                (c.dir / f"{name_t}.log").rename(c.dir / f"{name_t}.log.step{k}")
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs) + 1) as ex:
         futures = {n: ex.submit(j) for n, j in jobs.items()}
-        fut_t = ex.submit(run_ngspice, c.dir, f"{name_t}.sp", outputs=[f"{name_t}.dat"])
+        fut_t = ex.submit(transistor_job)
         logs = {n: f.result() for n, f in futures.items()}
-        log_t = fut_t.result()
+        job, log_t = fut_t.result()
 
     w = read_run(c, name_s, t_settle, logs[name_s])
     if frac:
