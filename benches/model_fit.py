@@ -34,7 +34,7 @@ def main():
     path = corner.dir / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
 
-    # threshold mismatch in the pump, CDAC and sampler
+    # threshold mismatch in the bias, pump, CDAC and sampler
     start, before = time.time(), spice_minutes()
     seeds = [fit.mismatch_seed(corner, params, seed) for seed in fit.MISMATCH_SEEDS]
     print(f"model: mismatch decks of {len(seeds)} seeds took {time.time() - start:.0f} s, "
@@ -44,12 +44,33 @@ def main():
     # phase-domain model
     sys.path.insert(0, str(bench.ROOT))
     from model.calibration import CalibrationError, calibrate
-    from model.figures import all_figures
+    from model.figures import RATIOS, all_figures, bandwidth_at
+    from model.params import load_params
     figures = all_figures(params, seed=1)
     if not figures:
         raise bench.BenchError("the model gave no figure")
     for name, value in figures:
         bench.emit(name, value)
+
+    # each seed's bandwidth and peaking at the nominal lock points
+    found = dict(figures)
+    lock_points = []
+    for ratio in RATIOS:
+        tag = f"n{ratio:g}".replace(".", "p")
+        if f"band_{tag}" not in found or f"vtune_{tag}_v" not in found:
+            raise bench.BenchError(f"the model gave no lock point at ratio {ratio:g}")
+        lock_points.append((ratio, int(found[f"band_{tag}"]), found[f"vtune_{tag}_v"]))
+    for m in seeds:
+        tag = f"mismatch_s{m['seed']}"
+        bench.emit(f"{tag}_iref_cp_ua", m["iref_cp"] * 1e6)
+        bench.emit(f"{tag}_iref_dac_ua", m["iref_dac"] * 1e6)
+        seed_model = load_params(fit.seed_params(params, m))
+        for ratio, band, vtune in lock_points:
+            bw, peak = bandwidth_at(seed_model, band, vtune)
+            print(f"model: mismatch seed {m['seed']} at ratio {ratio:g}: {bw / 1e6:.3f} MHz, "
+                  f"{peak:.3f} dB", file=sys.stderr, flush=True)
+            bench.emit("mismatch_bw_mhz", bw / 1e6)
+            bench.emit("mismatch_peaking_db", peak)
 
     # calibration with the nominal blocks, then with each seed's
     emit_calibration("calibration", calibrate(params, seed=1))

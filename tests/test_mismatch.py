@@ -33,6 +33,10 @@ Nb1 early ref vdd vdd pmos_lvt nfin=2
 Nd1 a win vss vss nmos_lvt nfin=16
 Nd2 a win vdd vdd pmos_lvt nfin=9
 .ends cdac
+.subckt bias en iref_cp vdd vss
+Nmcp iref_cp n1 scp vss nmos_lvt nfin=32
+Rscp scp vss {2.5k*rfac}
+.ends bias
 """
 
 
@@ -46,9 +50,9 @@ def offsets(text):
 def test_draws_known_answer():
     text, draws = fit.mismatched_cells(NETLIST, 7)
     dv = offsets(text)
-    assert set(dv) == {"Npa", "Nna", "Nb1", "Nd1", "Nd2"}
+    assert set(dv) == {"Npa", "Nna", "Nb1", "Nd1", "Nd2", "Nmcp"}
     for cell, devices in (("cp", [("Npa", 4), ("Nna", 4)]), ("cdac", [("Nd1", 16), ("Nd2", 9)]),
-                          ("bbpd", [("Nb1", 2)])):
+                          ("bbpd", [("Nb1", 2)]), ("bias", [("Nmcp", 32)])):
         rng = np.random.default_rng([7, fit.MISMATCH_CELLS.index(cell)])
         for name, fins in devices:
             expected = rng.normal(0.0, 0.035 / math.sqrt(fins))
@@ -56,6 +60,7 @@ def test_draws_known_answer():
         assert [(d[0], d[1]) for d in draws[cell]] == devices
     assert "delvtrand=" in text.splitlines()[2] and text.splitlines()[2].endswith("$ source")
     assert "Nx ref fb vss vss nmos_lvt nfin=1\n" in text
+    assert "Rscp scp vss {2.5k*rfac}\n" in text
 
 
 def test_draws_follow_the_cell_not_its_place():
@@ -67,7 +72,8 @@ def test_draws_follow_the_cell_not_its_place():
 def test_draws_sigma():
     lines = [f"N{k} d g 0 0 nmos_lvt nfin={1 + 3 * (k % 2)}" for k in range(4000)]
     text = "\n".join([".subckt cp d g"] + lines + [".ends", ".subckt cdac a", "N0 a a 0 0 nmos_lvt nfin=1",
-                      ".ends", ".subckt bbpd a", "N0 a a 0 0 nmos_lvt nfin=1", ".ends"])
+                      ".ends", ".subckt bbpd a", "N0 a a 0 0 nmos_lvt nfin=1", ".ends",
+                      ".subckt bias a", "N0 a a 0 0 nmos_lvt nfin=1", ".ends"])
     dv = [d for _, fins, d in fit.mismatched_cells(text, 11)[1]["cp"] if fins == 1]
     dv4 = [d for _, fins, d in fit.mismatched_cells(text, 11)[1]["cp"] if fins == 4]
     assert np.std(dv) == pytest.approx(0.035, rel=0.05)
@@ -121,6 +127,48 @@ def test_seed_params_known_answer():
 def test_seed_params_garbled(change):
     with pytest.raises(fit.FitError):
         fit.seed_params(PARAMS, measured(**change))
+
+
+# BIAS CURRENTS
+
+class LogRun:
+    """Stands in for fit.Run: hands back a fixed ngspice log."""
+
+    def __init__(self, log):
+        self.log = log
+        self.decks = []
+
+    def head(self, title):
+        return [f"* {title}"]
+
+    def spice(self, name, lines, outputs=()):
+        self.decks.append(lines)
+        return self.log
+
+
+def test_bias_currents_known_answer():
+    run = LogRun("No. of Data Rows : 1\ni(vm_cp) = 2.123400e-05\ni(vm_dac) = 1.987000e-05\n")
+    assert fit.bias_currents(run) == (2.1234e-05, 1.987e-05)
+    deck = "\n".join(run.decks[0])
+    assert "Xbias vdd 0 iref_cp iref_dac" in deck and "Vm_cp cp_m iref_cp 0" in deck
+
+
+@pytest.mark.parametrize("log", ["i(vm_cp) = 2.1e-05\n", "i(vm_cp) = 2.1e-05\ni(vm_dac) = -1e-09\n",
+                                 "i(vm_cp) = nan\ni(vm_dac) = 2e-05\n", ""],
+                         ids=["no_dac", "negative", "nan", "empty"])
+def test_bias_currents_garbled(log):
+    with pytest.raises(fit.FitError):
+        fit.bias_currents(LogRun(log))
+
+
+def test_seed_bandwidth_follows_the_pump():
+    from model.figures import bandwidth_at
+    from model.params import load_params
+    p = load_params(PARAMS)
+    band, vtune = 16, 0.35
+    low = load_params(fit.seed_params(PARAMS, measured(icp_up=0.7 * PARAMS["icp_up"],
+                                                       icp_dn=0.7 * PARAMS["icp_dn"])))
+    assert bandwidth_at(low, band, vtune)[0] < 0.9 * bandwidth_at(p, band, vtune)[0]
 
 
 # IDEAL WORD AND TRIM

@@ -678,7 +678,7 @@ def sampler_offset(run):
 
 # MISMATCH
 
-MISMATCH_CELLS = ("cp", "cdac", "bbpd")
+MISMATCH_CELLS = ("cp", "cdac", "bbpd", "bias")
 MISMATCH_SEEDS = (1, 2, 3)
 SIGMA_1FIN = 0.035                # threshold sigma of a one-fin device (V), over sqrt(fins)
 # The seeds' decks are the fit's own, shortened to keep the three seeds within 2 minutes of
@@ -688,6 +688,23 @@ SIGMA_1FIN = 0.035                # threshold sigma of a one-fin device (V), ove
 # of one core in the model bench at tt.
 MISMATCH_CDAC_PLAN = CDAC_PLAN[:4]
 MISMATCH_SPAN = [x * 1e-12 for x in range(-6, 7)]
+
+
+def bias_currents(run):
+    """iref_cp and iref_dac into their consumer diodes at the operating point."""
+    lines = run.head("bias output currents") + ["Vdd vdd 0 {vdd}"] + BIAS_LINES + [
+        CONSUMER["iref_cp"].replace("iref_cp iref_cp", "cp_m cp_m"), "Vm_cp cp_m iref_cp 0",
+        CONSUMER["iref_dac"].replace("iref_dac iref_dac", "dac_m dac_m"),
+        "Vm_dac dac_m iref_dac 0",
+        ".control", "op", "print i(vm_cp) i(vm_dac)", ".endc", ".end"]
+    text = run.spice("bias_op", lines)
+    found = dict(re.findall(r"^i\((vm_cp|vm_dac)\)\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    if set(found) != {"vm_cp", "vm_dac"}:
+        raise FitError("bias_op: no output currents in the log")
+    currents = float(found["vm_cp"]), float(found["vm_dac"])
+    if not all(math.isfinite(i) and i > 0 for i in currents):
+        raise FitError(f"bias_op: output currents {currents}")
+    return currents
 
 
 def device_fins(line):
@@ -772,13 +789,16 @@ def seed_params(p, measured):
 
 
 def mismatch_seed(corner, p, seed):
-    """One seed's pump currents, CDAC zero-code charge and LSB, and sampler offset."""
+    """One seed's bias output currents, pump currents, CDAC zero-code charge and LSB, and
+    sampler offset. The pump and CDAC decks take their reference current from the seed's own
+    bias block, so its offsets reach the pump and DAC figures as measured."""
     text, draws = mismatched_cells(pathlib.Path(corner.netlist).read_text(), seed)
     folder = pathlib.Path(corner.dir) / "mismatch" / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.sp").write_text(text)
     run = Run(corner, folder=folder, netlist=folder / "cells.sp")
     m = {"seed": seed, "devices": sum(len(d) for d in draws.values())}
+    m["iref_cp"], m["iref_dac"] = bias_currents(run)
     m["icp_up"], m["icp_dn"] = pump_currents(run, p["vmid"])
     q, _, _ = cdac_cycles(run, "cdac_offset", p["vmid"], MISMATCH_CDAC_PLAN)
     m["cdac_zero"], m["cdac_lsb"] = q[1], (q[3] - q[2]) / 63
