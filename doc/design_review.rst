@@ -279,9 +279,13 @@ built yet are on ``signoff/pending`` under the key given here.
      - No run draws mismatch on the bias, whose 4-fin copies set the pump current with a
        sigma of about 34 %, enough to take ff_hot's bandwidth under 2.5 MHz near one sigma.
      - medium
-     - None yet (matched, degenerated copies or a loop-gain calibration, and the bias in the
-       model bench's mismatch draws).
-     - ``signoff/pending``, ``bias_mismatch``.
+     - The core's diode and 8x device and both copies are four-deep stacks of 32 fins, the
+       diode and copies on 50 mV of degeneration, and the PMOS mirror 128 fins on 100 mV, at
+       the same currents (doc/blocks.md, bias). The model bench draws mismatch on the bias
+       block, feeds each seed's pump and CDAC decks from it, and prints each seed's bandwidth
+       and peaking at the three ratios.
+     - Rows ``bias_mismatch_bw`` and ``bias_mismatch_peaking`` (model bench, doc/model.md,
+       Bias under mismatch).
    * - R25
      - The ring points are measured 12-24 ns after the ring starts while it is still drifting,
        so the settling run's ring and the model's lock points sit a few hundred ppm off.

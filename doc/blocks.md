@@ -589,6 +589,29 @@ dividers. Its NMOS and PMOS mirror gates carry 1 pF decaps, because the pump's a
 drains kick them every cycle and a loop run stalled without them (doc/failures.md, "Loop run
 stalled in the bias block").
 
+The pump's and the DAC's currents scale with iref_cp and iref_dac, and above the filter zero
+the loop bandwidth follows the pump, so the core and both copies are sized for matching under
+the stated threshold mismatch (design review R24):
+
+- Every NMOS of the core and of the copies is a stack of four 32-fin devices. The stack
+  averages four offsets, and its long channel keeps the core near moderate inversion at
+  0.625 uA a fin. The earlier 4-fin core ran at 5 uA a fin, where the current's process and
+  supply terms cancel over the corners, and the stack keeps that behaviour.
+- The diode Nn1 and each copy sit on 2.5 kOhm (50 mV), which roughly halves a copy's error
+  against the diode. Rb carries the same 2.5 kOhm plus the 3.9 kOhm that sets the current. We
+  aimed at 100 mV, but the copy's stack must stay saturated at the pump's input level at
+  ss_cold and there is no room for more.
+- Np1 and Np2 are 128 fins on 5 kOhm (100 mV) each, because an offset between them moves the
+  core current as much as one between Nn1 and Nn2. Np3, which feeds the CML's bias diode, is
+  112 fins on 5.7 kOhm, so the CML tail keeps about the current that the old 4-fin copy gave
+  it.
+- The resistors are ideal elements with the corner's rfac, like every resistor of the design.
+  The specification states mismatch as a threshold offset per device, so none is drawn on
+  them, and equal resistors keep their ratio at every corner.
+
+The block still has two core branches and one branch for each output, so the supply current
+stays where it was.
+
 ### Preset level
 
 Band search compares each band with node A preset to vmid, and the sixth comparison (review
@@ -647,13 +670,23 @@ spur figures and 2.80 mW in the same bench (commit 5d66ba8).
 bias_start raises en from the off state, loads each current output with a consumer diode as in
 the pump and vbn with the CML's tail gate, and prints the time until iref_cp, iref_dac and vbn
 stay within 2 % of their final values (`startup_ns`), the output levels, the supply current on
-and off, and iref_cp 80-90 ns after en falls (`iref_cp_off_na`). In the `make blocks` run the
-block started within 28-94 ns (ss_cold slowest) and gave 20.0-22.9 uA on each current output.
-Between 80 and 90 ns after en fell, iref_cp still carried 0.27-0.79 uA, and at tt it was still
-falling at the end of the run. The 1 pF decap on the NMOS mirror gate, which only its diode
-discharges, is the likely cause. That run predates the preset divider and level select, which
-draw no current from the beta multiplier's branches, and bias_start has not been run again
-since.
+and off, and iref_cp 80-90 ns after en falls (`iref_cp_off_na`). These are
+`signoff sim signoff/sabspread.toml bias_start --corner CORNER -j 1` runs of commit 4d05a1e:
+
+| figure (bias_start) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `startup_ns` | 74.8 | 142.4 | 128.6 | 48.2 | 22.2 |
+| `iref_cp_ua`, `iref_dac_ua` | 20.76 | 22.55 | 22.78 | 21.31 | 22.38 |
+| `vbn_v` | 0.4736 | 0.5155 | 0.5261 | 0.4370 | 0.4444 |
+| `supply_on_ua` | 1131.9 | 1034.6 | 1239.6 | 1260.5 | 1169.8 |
+| `iref_cp_off_na` | 441 | 1761 | 412 | 250 | 1616 |
+
+The 4-fin block had given 20.0-22.9 uA, 28-94 ns, vbn 0.4457-0.5192 V and 1000-1313 uA of supply
+in the same runs of commit 809548e, so the currents and the CML's bias stayed in place. The
+larger devices slow the start-up by up to 50 ns at the slow corners. After en falls, iref_cp
+still carries 0.25-1.76 uA 80-90 ns later (0.27-0.79 uA before). The rise at the hot corners is
+most likely the leakage of the larger copies. At tt it is still falling at the end of the run,
+because only the diode discharges the 1 pF decap on the NMOS mirror gate.
 
 ## cml
 

@@ -1067,3 +1067,24 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   100 ps comparison in the pulsed pump deck at the corner and compare it with the model's
   cp_gain, since at ss_hot the PFD's short pulses lose part of their width to the pump's
   slower switching.
+
+
+## Bias copies under threshold mismatch (design review R24)
+
+The pump's and the DAC's reference currents came from 4-fin copies of a 4-fin diode, and the
+beta multiplier's PMOS mirror was 4 fins a side. No run drew mismatch on the bias block, so the
+model's bandwidth rows saw the nominal pump current only.
+
+- **Cause.** At the stated sigma (35 mV over the square root of the fins) a 4-fin device is
+  offset by about 17.5 mV, and both the copies and the core turn such an offset into tens of
+  percent of current. The core is the larger part, because an offset between Nn1 and Nn2 or
+  between Np1 and Np2 enters the beta multiplier's Vgs difference directly.
+- **First attempt.** 32-fin copies on 100 mV of degeneration, with a 32-fin degenerated diode
+  and an unstacked 8x core, matched the copies well, but the core then ran in weak inversion,
+  where its current rose with temperature, process and supply together and left the
+  20-23 uA window of the five corners. It was not committed.
+- **Fix.** Four-deep stacks of 32 fins for the diode, the core's 8x device and both copies,
+  which keep the core near moderate inversion, 50 mV of degeneration under the diode and the
+  copies, and a 128-fin PMOS mirror on 100 mV (doc/blocks.md, bias). The model bench now draws
+  mismatch on the bias block and holds each seed's bandwidth and peaking to the specification
+  (doc/model.md, Bias under mismatch).

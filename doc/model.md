@@ -313,10 +313,49 @@ runs end within one word and all 16 within three. The jitter run of `make model-
 with 1.10 ps of quantization jitter against 0.81 ps at word 15. A tighter figure needs more
 gated cycles, that is a longer calibration.
 
+## Bias under mismatch
+
+The mismatch draws (doc/fit.md, Threshold mismatch) include the bias block beside the pump,
+the CDAC and the sampler. It draws from its own stream of each seed, so the other cells keep the
+offsets they had. The seed's pump and CDAC decks take their reference from the seed's own bias
+block, so its offsets reach `icp_up`, `icp_dn`, `cdac_zero` and `cdac_lsb` as measured, and no
+separate scaling is applied. Before those decks, a short operating point of the seed's bias
+block with the fit's consumer diodes gives `mismatch_s<seed>_iref_cp_ua` and
+`mismatch_s<seed>_iref_dac_ua`.
+
+For each seed the model takes the bandwidth and peaking of the closed-loop transfer at the
+nominal cold starts' lock points (band and vtune at ratios 20, 24 and 26.4), because the bias
+moves the pump and the DAC and not the ring. The bench prints `mismatch_bw_mhz` and
+`mismatch_peaking_db` once for each seed and ratio, seed by seed in the ratios' order, and
+names the seed and ratio of each on stderr. Rows `bias_mismatch_bw` and
+`bias_mismatch_peaking` hold them to the specification's 2.5-10 MHz and 2 dB.
+
+Results of `signoff sim signoff/sabspread.toml model --corner CORNER` at commit 4d05a1e, wire
+loads x1 (at tt with `--at wl=1 -j 1`). The nominal bias gives 20.76 uA at tt and 22.38 uA at
+ff_hot (bias_start), and the nominal pump 62.3 / 63.0 uA up / dn at tt and 69.0 / 68.6 uA at
+ff_hot.
+
+| corner, seed | iref_cp / iref_dac (uA) | up / dn current (uA) | bandwidth (MHz) at 20, 24, 26.4 | peaking (dB) |
+|---|---|---|---|---|
+| tt, nominal | | 62.3 / 63.0 | 4.40, 4.63, 5.74 | 1.03, 1.00, 0.90 |
+| tt, 1 | 21.35 / 21.06 | 44.8 / 60.7 | 3.63, 3.83, 4.78 | 1.15, 1.12, 0.98 |
+| tt, 2 | 22.84 / 21.95 | 41.3 / 78.0 | 4.09, 4.31, 5.37 | 1.07, 1.04, 0.93 |
+| tt, 3 | 19.93 / 19.43 | 79.1 / 80.0 | 5.62, 5.90, 7.19 | 0.91, 0.90, 0.94 |
+| ff_hot, nominal | | 69.0 / 68.6 | 3.39, 5.29, 3.77 | 1.23, 0.95, 1.15 |
+| ff_hot, 1 | 22.70 / 22.39 | 52.7 / 65.9 | 2.88, 4.51, 3.20 | 1.36, 1.04, 1.27 |
+| ff_hot, 2 | 23.99 / 23.27 | 48.6 / 81.0 | 3.13, 4.90, 3.48 | 1.29, 0.99, 1.21 |
+| ff_hot, 3 | 21.64 / 21.24 | 83.3 / 82.7 | 4.14, 6.38, 4.61 | 1.09, 0.89, 1.03 |
+
+Both rows are met at tt and at ff_hot, the corner with the lowest bandwidth. Against the
+nominal bias, the seeds move its outputs by about -6 to +10 %, while the pump's own mirrors
+move its currents by -34 to +27 % (design review R22), so the pump now sets the spread of the
+bandwidth. The lowest seed bandwidth is 2.88 MHz (ff_hot, seed 1, ratio 20), 15 % under the
+nominal 3.39 MHz.
+
 ## Calibration under mismatch
 
-The bench runs the calibration again with each mismatch seed's pump, CDAC and sampler (doc/fit.md,
-Threshold mismatch). `model/calibration.py` starts the LMS and the sampler trim from their
+The bench runs the calibration again with each mismatch seed's pump, CDAC and sampler, fed by
+the seed's bias block (doc/fit.md, Threshold mismatch). `model/calibration.py` starts the LMS and the sampler trim from their
 presets (word 16, trim 0) at ratio 24.1 with the ring's timing noise, runs them for 200 us from
 lock and judges the last 50 us against two ideals:
 
@@ -332,8 +371,8 @@ trim beside their ideals with the nominal blocks (`calibration_*`) and with each
 (`mismatch_s1_*` to `mismatch_s3_*`), and `mismatch_cal_failures`, the number of seeds where
 either has not converged.
 
-Results of `signoff sim signoff/sabspread.toml model --corner tt` at commit 5039e84, wire loads
-x1 (x2 in parentheses), the nominal currents, charge and offset from the run's params.json:
+Results of `signoff sim signoff/sabspread.toml model --corner tt` at commit 5039e84, before the
+bias block was drawn, wire loads x1 (x2 in parentheses), the nominal currents, charge and offset from the run's params.json:
 
 | blocks | up / dn current (uA) | code-32 charge (fC) | sampler offset (ps) | word / ideal | trim / ideal | converged |
 |---|---|---|---|---|---|---|
