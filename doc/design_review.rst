@@ -285,7 +285,7 @@ built yet are on ``signoff/pending`` under the key given here.
        block, feeds each seed's pump and CDAC decks from it, and prints each seed's bandwidth
        and peaking at the three ratios.
      - Rows ``bias_mismatch_bw`` and ``bias_mismatch_peaking`` (model bench, doc/model.md,
-       Bias under mismatch).
+       Bias under mismatch), met at tt, ss_hot, ss_cold and ff_hot.
    * - R25
      - The ring points are measured 12-24 ns after the ring starts while it is still drifting,
        so the settling run's ring and the model's lock points sit a few hundred ppm off.

@@ -331,9 +331,8 @@ names the seed and ratio of each on stderr. Rows `bias_mismatch_bw` and
 `bias_mismatch_peaking` hold them to the specification's 2.5-10 MHz and 2 dB.
 
 Results of `signoff sim signoff/sabspread.toml model --corner CORNER` at commit 4d05a1e, wire
-loads x1 (at tt with `--at wl=1 -j 1`). The nominal bias gives 20.76 uA at tt and 22.38 uA at
-ff_hot (bias_start), and the nominal pump 62.3 / 63.0 uA up / dn at tt and 69.0 / 68.6 uA at
-ff_hot.
+loads x1 (at tt, ss_hot and ss_cold with `--at wl=1 -j 1`). The nominal bias gives 20.76,
+22.55, 22.78 and 22.38 uA at tt, ss_hot, ss_cold and ff_hot (bias_start). ff_cold was not run.
 
 | corner, seed | iref_cp / iref_dac (uA) | up / dn current (uA) | bandwidth (MHz) at 20, 24, 26.4 | peaking (dB) |
 |---|---|---|---|---|
@@ -341,16 +340,25 @@ ff_hot.
 | tt, 1 | 21.35 / 21.06 | 44.8 / 60.7 | 3.63, 3.83, 4.78 | 1.15, 1.12, 0.98 |
 | tt, 2 | 22.84 / 21.95 | 41.3 / 78.0 | 4.09, 4.31, 5.37 | 1.07, 1.04, 0.93 |
 | tt, 3 | 19.93 / 19.43 | 79.1 / 80.0 | 5.62, 5.90, 7.19 | 0.91, 0.90, 0.94 |
+| ss_hot, nominal | | 67.4 / 67.6 | 6.17, 5.54, 5.40 | 1.33, 1.10, 1.05 |
+| ss_hot, 1 | 21.97 / 21.80 | 54.7 / 66.0 | 5.60, 5.00, 4.86 | 1.11, 0.97, 0.96 |
+| ss_hot, 2 | 22.76 / 22.29 | 51.3 / 77.3 | 5.87, 5.26, 5.12 | 1.21, 1.02, 0.99 |
+| ss_hot, 3 | 21.16 / 20.80 | 78.1 / 76.8 | 6.87, 6.22, 6.06 | 1.69, 1.36, 1.29 |
+| ss_cold, nominal | | 67.1 / 68.7 | 6.90, 4.79, 3.79 | 0.88, 1.00, 1.14 |
+| ss_cold, 1 | 23.58 / 23.36 | 47.6 / 66.9 | 5.81, 3.96, 3.13 | 0.91, 1.11, 1.28 |
+| ss_cold, 2 | 25.29 / 24.24 | 44.4 / 87.2 | 6.58, 4.54, 3.59 | 0.88, 1.03, 1.18 |
+| ss_cold, 3 | 21.57 / 20.89 | 86.2 / 88.0 | 8.59, 6.16, 4.93 | 1.17, 0.89, 0.98 |
 | ff_hot, nominal | | 69.0 / 68.6 | 3.39, 5.29, 3.77 | 1.23, 0.95, 1.15 |
 | ff_hot, 1 | 22.70 / 22.39 | 52.7 / 65.9 | 2.88, 4.51, 3.20 | 1.36, 1.04, 1.27 |
 | ff_hot, 2 | 23.99 / 23.27 | 48.6 / 81.0 | 3.13, 4.90, 3.48 | 1.29, 0.99, 1.21 |
 | ff_hot, 3 | 21.64 / 21.24 | 83.3 / 82.7 | 4.14, 6.38, 4.61 | 1.09, 0.89, 1.03 |
 
-Both rows are met at tt and at ff_hot, the corner with the lowest bandwidth. Against the
-nominal bias, the seeds move its outputs by about -6 to +10 %, while the pump's own mirrors
-move its currents by -34 to +27 % (design review R22), so the pump now sets the spread of the
-bandwidth. The lowest seed bandwidth is 2.88 MHz (ff_hot, seed 1, ratio 20), 15 % under the
-nominal 3.39 MHz.
+Both rows are met at the four corners run, ff_hot being the corner with the lowest bandwidth.
+Against the nominal bias, the seeds move its outputs by about -8 to +11 %, while the pump's own
+mirrors move its currents by -34 to +29 % (design review R22), so the pump now sets the spread
+of the bandwidth. The nominal pump at ss_cold, 3 x 22.4-22.9 uA, shows that the copies stay
+saturated at the pump's input there. The lowest seed bandwidth is 2.88 MHz (ff_hot, seed 1,
+ratio 20), 15 % under the nominal 3.39 MHz.
 
 ## Calibration under mismatch
 
