@@ -1080,9 +1080,10 @@ model's bandwidth rows saw the nominal pump current only.
   percent of current. The core is the larger part, because an offset between Nn1 and Nn2 or
   between Np1 and Np2 enters the beta multiplier's Vgs difference directly.
 - **First attempt.** 32-fin copies on 100 mV of degeneration, with a 32-fin degenerated diode
-  and an unstacked 8x core, matched the copies well, but the core then ran in weak inversion,
-  where its current rose with temperature, process and supply together and left the
-  20-23 uA window of the five corners. It was not committed.
+  and an unstacked 8x core, matched the copies well in operating-point runs outside the
+  benches, but the core then ran in weak inversion, where its current rose with temperature,
+  process and supply together and left the 20-23 uA window of the five corners. It was not
+  committed.
 - **Fix.** Four-deep stacks of 32 fins for the diode, the core's 8x device and both copies,
   which keep the core near moderate inversion, 50 mV of degeneration under the diode and the
   copies, and a 128-fin PMOS mirror on 100 mV (doc/blocks.md, bias). The model bench now draws
