@@ -95,11 +95,13 @@ ringp and ringn carry the CML input and s1p the tap buffer.
 ## Threshold mismatch
 
 The calibration has to work with the pump, the CDAC and the sampler as they are drawn, so the
-bench also measures them with threshold mismatch. Every transistor of `cp`, `cdac` and `bbpd`
-gets a threshold offset (`delvtrand`) drawn with a sigma of 35 mV over the square root of its
+bench also measures them with threshold mismatch. Every transistor of `cp`, `cdac`, `bbpd` and
+`bias` gets a threshold offset (`delvtrand`) drawn with a sigma of 35 mV over the square root of its
 total fins (nfin times m), at the fixed seeds 1, 2 and 3 (`MISMATCH_SEEDS`). Each cell draws from
 its own stream of the seed in the order of its lines, so a seed gives every device the same
-offset at every corner. The bias block and the other cells stay nominal.
+offset at every corner. The other cells stay nominal. The pump and CDAC decks are fed by the
+bias block, so a seed's bias error reaches the pump and DAC currents they measure; the bias
+block's own output currents are printed for each seed from one operating point.
 
 Each seed runs three of the fit's decks on the mismatched cells:
 
