@@ -99,9 +99,14 @@ Both start on the fitted curve's lock point with the reference 100 ps late at th
 integer settling run, 1.2 us, settles that step to within 5 ps of its final value in 456 to
 608 ns (504 to 696 with wire loads x2, phase_settle_ns), and its judged window, the last
 0.5 us, starts after that (row `settle_before_window`; with wire loads x2 at ss_cold it starts
-on the settling edge). The transistor cycles show one fb edge a cycle, the modulus's ring
-cycles in every division (rows `tr_count`, `frac_tr_count`) and a correction of the right sign
-(`tr_sign`, `frac_tr_sign`). lock, ref_spur, frac_lock and the step rows come from the settling
+on the settling edge). The transistor cycles show one fb edge a cycle and the modulus's ring
+cycles in every division (rows `tr_count`, `frac_tr_count`). In integer mode the transistor
+ring and dividers first run free for 160 ns with the PFD held in reset, and the reference is
+released on fb's own edge, 100 ps late at the PFD (row `tr_start`). The correction and vtune's
+move over the ten cycles are taken net of the ring's drift, fitted on the free run, and must
+agree with the settling run's same cycles within 30 % (row `tr_agreement`), so the check fails
+on a loop whose gain is cut: the planted fault `vtune_decoupling` (1 nF on vtune inside the
+ring, which neither the ring's points nor the settling run see) fails it. lock, ref_spur, frac_lock and the step rows come from the settling
 run, power from the transistor run. At tt, ss_hot and ff_cold, and at tt with wire loads x2, the
 loop bench fits the model at the corner beside the settling run and replays the run's own step
 (89 to 97 ps against the loop's final offset) from lock on the same band: the peaks agree within
@@ -123,10 +128,16 @@ there, doc/failures.md). The band-search race (r16_race_errors, met at every cor
 runs) stays open because its bench runs outside the whole run, for its time (`signoff sim
 benches/race.toml race`). The crossings of the
 ranges (`make crossings`, doc/crossings.md) found the DAC's zero code off by up to 2.74 LSB and
-the bias current between 12.4 and 29.1 uA; both are listed. Not built yet: the sampler's
+the bias current between 12.4 and 29.1 uA with the earlier bias block; both are listed. The
+bias block's copies are now stacked and degenerated for matching, and the model bench draws
+threshold mismatch on it with the pump, CDAC and sampler, printing each seed's bandwidth and
+peaking (rows `bias_mismatch_bw`, `bias_mismatch_peaking`). The ring's band capacitors have
+bleed resistors, so the off switches' bottom plates no longer charge up for over 100 ns after
+the ring starts; the osc bench holds the drift from the loop bench's ring-point window to the
+settled ring to 20 ppm (row `ring_drift`). Not built yet: the sampler's
 threshold trim. The logic goes through Yosys and OpenROAD with the ASAP7 cells (doc/flow.md,
 `doc/plots/logic_layout.png`); the kit's KLayout deck still finds 212 items on its layout that
-the router's own check does not (`flow_drc`). Five planted faults are caught, two in circuits,
+the router's own check does not (`flow_drc`). Six planted faults are caught, three in circuits,
 two in the logic and one in the flow's constraints (doc/benches.md, "Planted faults"), and
 doc/datasheet.md with the jitter budget by block is generated from the whole run. The settling
 runs at tt (integer and fractional, and the fractional run with the CDAC off) of the whole run
