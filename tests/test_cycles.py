@@ -53,7 +53,10 @@ def expected_net(t, phase, phase_loop, release, cycles=closedloop.TR_CYCLES):
 
 
 def figures(w, t_arm):
-    out, _ = closedloop.cycle_figures(CORNER, w, 24, F0, -1.7e9, t_arm, free=True)
+    out, (correction, dv, drift) = closedloop.cycle_figures(CORNER, w, 24, F0, -1.7e9, t_arm,
+                                                            free=True)
+    assert drift.size == closedloop.TR_CYCLES
+    assert 1e12 * correction == pytest.approx(out["tr_net_correction_ps"])
     return out
 
 
@@ -77,7 +80,8 @@ def test_correction_is_read_net_of_the_drift():
     assert out["tr_net_correction_ps"] == pytest.approx(1e12 * net, abs=0.5)
     assert out["tr_free_ppm"] == pytest.approx(-300 - 400 * release / 1e-6, abs=10)
     assert abs(out["tr_free_fit_ps"]) < 0.3
-    assert out["tr_net_vtune_mv"] == pytest.approx(9.0, abs=0.1)
+    assert out["tr_vtune_move_mv"] == pytest.approx(9.0, abs=0.1)
+    assert abs(out["tr_sag_ps"]) < 1e-6
     assert out["tr_wrong_sign"] == 0
 
 
@@ -94,3 +98,16 @@ def test_release_time_leaves_the_free_run_and_half_a_period_to_fb():
     assert t_arm >= closedloop.T_RST + closedloop.T_FREE
     first = closedloop.T_RST + closedloop.FB_FIRST_PERIODS / F0
     assert ((t_arm - first) / T) % 1 == pytest.approx(0.5)
+
+
+def test_drift_answer_scales_the_settling_step():
+    # a step of -100 ps that the loop takes back 10 % a cycle, and vtune 0.2 mV a cycle
+    k = np.arange(closedloop.TR_CYCLES)
+    e = -100e-12 + 10e-12 * k
+    vtune = 0.3 + 0.2e-3 * k
+    # the drift adds 1 ps of fb - ref in each cycle: ten small steps
+    drift = 1e-12 * k
+    added_e, added_v = closedloop.drift_response(e, vtune, 0.0, drift)
+    # a step of +1 ps at cycle j is answered by -0.1 ps a cycle from then on
+    assert added_e == pytest.approx(-0.1e-12 * sum(range(closedloop.TR_CYCLES - 1)))
+    assert added_v == pytest.approx(-2e-6 * sum(range(closedloop.TR_CYCLES - 1)))

@@ -476,27 +476,51 @@ def cycle_figures(c, w, ratio, f_target, kvco, t_ref0, name="cycles", free=False
             raise BenchError(f"{name}: the first reference edge has no single fb edge")
         release = pairs[0][1]
         fit = free_run(fb, release)
-        last = round((pairs[-1][1] - release) / T_REF)
-        own = np.polyval(fit, last) - np.polyval(fit, 0) - last * T_REF
+        if len(pairs) != TR_CYCLES:
+            raise BenchError(f"{name}: {TR_CYCLES - len(pairs)} reference cycles without one fb "
+                             "edge; the drift's share needs every cycle")
+        cycles = np.arange(TR_CYCLES)
         period = np.polyval(np.polyder(fit), [-round(FREE_WINDOW / T_REF), 0])
+        # While the PFD is held, vtune sags on the hold capacitor alone and the ring follows
+        # it. In the loop vtune is sampled from node A every cycle, so the sag does not go on:
+        # its share is taken out of the extrapolated drift, and vtune's move is not corrected.
         window = (t >= release - FREE_WINDOW) & (t < release - T_REF / 2)
         slope = np.polyfit(t[window], vt[window], 1)[0]
-        own_dv = slope * (pairs[-1][0] - pairs[0][0])
+        sag = -kvco * slope * T_REF ** 2 / f_target * cycles ** 2 / 2
+        drift_cycles = np.polyval(fit, cycles) - np.polyval(fit, 0) - cycles * T_REF - sag
+        own = drift_cycles[-1]
         correction -= own
-        dv -= own_dv
         out.update({
             "tr_free_ppm": 1e6 * (T_REF / period[1] - 1),
             "tr_free_drift_ppm": 1e6 * (T_REF / period[1] - T_REF / period[0]),
             "tr_free_fit_ps": 1e12 * (release - np.polyval(fit, 0)),
-            "tr_drift_ps": 1e12 * own, "tr_vtune_drift_mv": 1e3 * own_dv,
-            "tr_net_correction_ps": 1e12 * correction, "tr_net_vtune_mv": 1e3 * dv})
+            "tr_vtune_sag_mv_per_us": 1e-3 * slope, "tr_sag_ps": 1e12 * sag[-1],
+            "tr_drift_ps": 1e12 * own, "tr_net_correction_ps": 1e12 * correction})
     # the reference is late, so fb must fall back to it: the offset rises and the ring slows
     # (vtune moves against the sign of the ring's gain); a move within the reading's own
     # error has no sign
     out["tr_wrong_sign"] = int(not (correction > SIGN_FLOOR_PS * 1e-12
                                     and -dv * math.copysign(1, kvco) > SIGN_FLOOR_MV * 1e-3))
     out["power_mw"] = 1e3 * measure.mean_power(t, w["i(Vdd)"], vdd, rf[1], rf[-1])
-    return out, (correction, dv)
+    return out, (correction, dv, drift_cycles if free else None)
+
+
+def drift_response(e, vtune, final, drift):
+    """The loop's own answer, over the ten cycles, to the phase that the free-running ring's
+    drift adds to fb - ref, from the settling run's response to its start step: each cycle's
+    drift increment is a small step of the phase error, which the loop answers with the step
+    response scaled to it (a linear loop). e, vtune: the settling run's fb - ref and vtune at
+    its reference edges from the step; final: its final offset; drift: the drift's share of
+    the transistor run's fb - ref at each of its ten cycles. Returns the added correction and
+    vtune move."""
+    step = e[0] - final
+    unit_e = (e[:TR_CYCLES] - e[0]) / step
+    unit_v = (vtune[:TR_CYCLES] - vtune[0]) / step
+    rise = np.diff(drift)
+    last = TR_CYCLES - 1
+    added_e = sum(rise[j - 1] * unit_e[last - j] for j in range(1, TR_CYCLES))
+    added_v = sum(rise[j - 1] * unit_v[last - j] for j in range(1, TR_CYCLES))
+    return float(added_e), float(added_v)
 
 
 def read_run(c, name, t_stop, log):
@@ -693,21 +717,23 @@ def run(mode):
         for k, v in figures.items():
             emit(k, v)
     wt, _ = finish(c, job, log_t)
-    figures, (correction, dv) = cycle_figures(c, wt, None if frac else ratio, f_target, kvco,
-                                              t_ref_tr, name=name_t, free=not frac)
+    figures, (correction, dv, drift) = cycle_figures(
+        c, wt, None if frac else ratio, f_target, kvco, t_ref_tr, name=name_t, free=not frac)
     for k, v in figures.items():
         emit(k, v)
     if not frac:
-        # the same cycles of the settling run, from the same start
-        vt_s = w["v(xloop.vtune)"]
+        # the same cycles of the settling run, from the same start, with the loop's answer to
+        # the transistor ring's drift added
+        vt_s = np.interp(t_ref, w["time"], w["v(xloop.vtune)"])
         last = TR_CYCLES - 1
-        corr_s = e[last] - e[0]
-        dv_s = float(np.interp(t_ref[last], w["time"], vt_s)
-                     - np.interp(t_ref[0], w["time"], vt_s))
-        errors = {"tr_correction_err_pct": 100 * (correction / corr_s - 1),
-                  "tr_vtune_err_pct": 100 * (dv / dv_s - 1)}
+        corr_s, dv_s = e[last] - e[0], vt_s[last] - vt_s[0]
+        added_e, added_v = drift_response(e, vt_s, 1e-12 * f["fb_offset_ps"], drift)
+        errors = {"tr_correction_err_pct": 100 * (correction / (corr_s + added_e) - 1),
+                  "tr_vtune_err_pct": 100 * (dv / (dv_s + added_v) - 1)}
         emit("settle_correction_ps", 1e12 * corr_s)
         emit("settle_vtune_move_mv", 1e3 * dv_s)
+        emit("drift_answer_ps", 1e12 * added_e)
+        emit("drift_answer_mv", 1e3 * added_v)
         for k, v in errors.items():
             emit(k, v)
         emit("tr_agreement_pct", max(abs(v) for v in errors.values()))

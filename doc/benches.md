@@ -212,11 +212,15 @@ prediction of the free-running ring. Ten reference cycles follow the release.
 The free-running fb edges of the last 96 ns before the release are fitted against their index
 with a frequency that moves linearly in time. The fit's miss at the release edge, which the
 pump has not yet touched, is printed as a check of the fit. Extrapolated over the ten cycles,
-the fit is the ring's own drift, and the correction is taken net of it, and vtune's move net of
-vtune's own slope over the same window. Both must agree with the settling run's same ten
-cycles, from the same start, within 30 % (row `tr_agreement`), fb - ref at the release must be
-100 +- 10 ps late (row `tr_start`), and the sign is read only from a net correction above 1 ps
-and a vtune move above 0.05 mV. In fractional mode the transistor run still starts with the
+the fit is the ring's own drift, less the part that follows vtune's sag on the hold capacitor
+while the PFD is held (in the loop vtune is sampled from node A every cycle, so the sag does
+not go on). The correction is taken net of that drift. The loop also answers the phase the
+drift adds: each cycle's increment is a small step of the phase error, answered by the
+settling run's own step response scaled to it (`drift_answer_ps`, `drift_answer_mv`), and that
+answer is added to the settling run's correction and vtune move before the two runs are
+compared. The correction and vtune's move must agree within 30 % (row `tr_agreement`), fb - ref
+at the release must be 100 +- 10 ps late (row `tr_start`), and the sign is read only from a net
+correction above 1 ps and a vtune move above 0.05 mV. In fractional mode the transistor run still starts with the
 reference placed from a tt constant and judges the sign alone (`signoff/pending`,
 `frac_tr_agreement`).
 
@@ -243,10 +247,11 @@ source, whose corners as breakpoints stopped runs on a time step.
 | tr_offset_first_ps, tr_offset_last_ps, tr_correction_ps, tr_vtune_move_mv | transistor | fb - ref offset at the first and tenth reference edge (the first judged, row tr_start), its change, and vtune's move |
 | ref_driver_ps | driver deck | the reference driver's delay into the loop's reference input |
 | tr_free_ppm, tr_free_drift_ppm, tr_free_fit_ps | transistor | the free-running ring at the release against the target, its change over the fitted 96 ns, and the fit's miss at the release edge |
-| tr_drift_ps, tr_vtune_drift_mv | transistor | the free run's fit and vtune's own slope extrapolated over the ten cycles |
-| tr_net_correction_ps, tr_net_vtune_mv | transistor | the correction and vtune's move net of those |
-| settle_correction_ps, settle_vtune_move_mv | settling | the same over the settling run's first ten reference edges |
-| tr_correction_err_pct, tr_vtune_err_pct, tr_agreement_pct | both | 100 x (transistor / settling - 1) for each, and the larger magnitude (judged, row tr_agreement) |
+| tr_vtune_sag_mv_per_us, tr_sag_ps | transistor | vtune's slope on the hold capacitor over the fitted window, and the share of fb - ref it would add over the ten cycles |
+| tr_drift_ps, tr_net_correction_ps | transistor | the free run's fit less the sag's share, extrapolated over the ten cycles, and the correction net of it |
+| settle_correction_ps, settle_vtune_move_mv | settling | the correction and vtune's move over the settling run's first ten reference edges |
+| drift_answer_ps, drift_answer_mv | settling | the loop's answer to the transistor ring's drift over the same cycles, from the settling run's step response |
+| tr_correction_err_pct, tr_vtune_err_pct, tr_agreement_pct | both | 100 x (transistor / (settling + answer) - 1) for each, and the larger magnitude (judged, row tr_agreement) |
 | tr_wrong_sign | transistor | 1 unless the net correction exceeds 1 ps (fb falls back to the late reference) and vtune moves by more than 0.05 mV to slow the ring (judged, row tr_sign) |
 | power_mw | transistor | mean power from vdd of every block from the second to the tenth reference edge (judged at tt) |
 | band, vtune_pred_v, kvco_mhz_per_v, kvco_local_mhz_per_v | both | the band, the predicted start, the band's chord and local slopes |

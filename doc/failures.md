@@ -1085,8 +1085,15 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   local ring points that set that vtune are taken while the ring still drifts (review R25).
   Taking the drift out of fb's edges is not enough: the loop also responds to the phase that
   the drift adds, and acts less on a 100 ps step that the drift has already shrunk by 32 ps,
-  so both the net correction and vtune's move come out short. The fix is the ring points'
-  (R25): with settled points the ring runs at its target at the start vtune.
+  so both the net correction and vtune's move come out short. With the ring's bleed resistors
+  (R25 below) the local points lie within 5 ppm of the settled ring, yet the released ring
+  still ran -241 ppm off at ss_hot and +191 ppm at ff_cold (pending `tr_free_offset`), and
+  `tr_agreement` read 22.5 % at ss_hot and 34.7 % at ff_cold (`signoff sim` of the loop bench
+  at commit e85dea0). The bench now adds the loop's answer to the drift, from the settling
+  run's own step response, to the settling run's figures, and takes out of the drift the part
+  that follows vtune's sag on the hold capacitor while the PFD is held, which does not go on
+  once vtune is sampled from node A. Recomputed on those runs' records, the agreement is 8.1 %
+  at tt, 3.2 % at ss_hot and 22.4 % at ff_cold.
 
 ## Ring drift after start (design review R25)
 
