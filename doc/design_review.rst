@@ -260,9 +260,11 @@ built yet are on ``signoff/pending`` under the key given here.
      - The integer transistor run lets the ring and dividers run free for about 160 ns with
        the PFD in reset, releases on fb's own edge with the reference 100 ps late at the PFD
        (a latch in the deck, less the driver's delay measured at the corner), fits the free
-       run's fb edges and takes the correction and vtune's move net of that drift; both are
-       held to the settling run's same ten cycles. A sign is read only above 1 ps and
-       0.05 mV. The fractional cycles keep the old start (pending ``frac_tr_agreement``).
+       run's fb edges and takes the correction net of that drift; the correction and vtune's
+       move are held to the settling run's same ten cycles plus the loop's answer to the
+       drift, from the settling run's own step response. A sign is read only above 1 ps
+       and 0.05 mV. The fractional cycles keep the old start (pending
+       ``frac_tr_agreement``).
      - Rows ``tr_agreement`` (30 %) and ``tr_start`` (100 +- 10 ps) in the loop bench at
        every corner; planted fault ``vtune_decoupling`` (1 nF on vtune in the ring) fails
        ``tr_agreement``; tests/test_cycles.py (a dead loop on a drifting ring reads no
