@@ -414,7 +414,7 @@ named beside it must fail there while it passes on the design.
 | race_by_sampler | the band search decides each comparison from the sampler instead of the count | logic |
 | lms_sign | the LMS update takes the opposite sign | logic |
 | sdc_crossing_in_ns | the div to ref bound of the flow's SDC written in ns where the asap7 SDC is in ps | flow_setup (flow) |
-| vtune_decoupling | a 1 nF capacitor from vtune to ground inside the ring block, as a supply decoupling capacitor on the wrong net would be | tr_agreement (loop, every corner) |
+| vtune_decoupling | a 1 nF capacitor from vtune to ground inside the ring block, as a supply decoupling capacitor on the wrong net would be | tr_agreement_wl2 (loop, tt with wire loads x2) |
 
 The vtune fault cuts the loop gain a thousand-fold in the transistor loop alone: the ring's
 points are measured with vtune driven, and the settling run's ring is behavioural, so neither
