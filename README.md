@@ -36,55 +36,65 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 ## Results
 
-The figures below come from the whole `signoff run` of commit 46ef037 (`.ci/run` in a clean
-clone with an empty HOME, 2026-12-22, 17:19 to 18:29 UTC, verdict `SIGNOFF OPEN`: every failed
-item is on `signoff/pending`). Each cell is the value nearest the limit at that corner, with
+The figures below come from the spec checks of the `signoff run` of commit daf3c81 (`.ci/run`
+in a clean clone with an empty HOME, 2026-12-22, from 23:09 UTC). Every row was met or is on
+`signoff/pending`. The run was stopped in its fault phase after 84 minutes, so it has no
+verdict: its new planted fault reran the loop bench at five corners one after another, and the
+fault now targets a twin row at tt (below, "Simulation time"). Each cell is the value nearest
+the limit at that corner, with
 wire loads doubled in brackets (those rows are reported, not gated), and the last two columns
 name the corner with the least margin at x1 and at x2. The table is made by benches/summary.py
 from the run's folders (`make record`), every figure is listed with its run in doc/results.md,
 doc/margins.md gives each binding row's margin at x1 and x2 and how it moved
-(benches/margins.py), and doc/datasheet.md is generated from the same run. The bandwidth to ssc
+(benches/margins.py). doc/datasheet.md needs a run's verdict and is still the one generated
+from the whole run of commit 46ef037, before the ring's bleed resistors and the bias block's
+new copies. The bandwidth to ssc
 rows, r18 and mismatch_cal come from the phase-domain model fitted at the corner (model bench),
 the flow rows from OpenROAD, the others from transistor schematics. The model bench now runs to
 its end with wire loads x2 at every corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst x1 | worst x2 |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.5 GHz | 1.212 (1.21) | 0.7225 (0.7212) | 0.7839 (0.7824) | 2.153 (2.149) | 1.953 (1.95) | ff_cold: 2.153 | ff_cold: 2.149 |
-| range_high | >= 3.3 GHz | 6.468 (6.375) | 3.879 (3.82) | 4.521 (4.451) | 10.81 (10.67) | 9.238 (9.121) | ss_hot: 3.879 | ss_hot: 3.82 |
-| band_overlap | >= 20 % | 49.63 (50.87) | 34.61 (36.21) | 51.66 (52.88) | 55.63 (56.69) | 44.04 (45.35) | ss_hot: 34.61 | ss_hot: 36.21 |
-| bandwidth | 2.5 to 10 MHz | 4.256..5.57 (3.867..5.144) | 5.059..5.809 (4.485..5.334) | 3.547..6.509 (3.625..7.588) | 4.078..6.241 (4.065..6.039) | 3.483..5.433 (3.519..5.192) | ff_hot: 3.483..5.433 | ff_hot: 3.519..5.192 |
-| peaking | <= 2 dB | 1.049 (1.112) | 1.185 (1.04) | 1.184 (1.172) | 1.244 (1.249) | 1.21 (1.204) | ff_cold: 1.244 | ff_cold: 1.249 |
-| jitter | <= 5 ps | 2.293 (2.259) | 3.297 (3.151) | 1.916 (1.875) | 1.791 (1.86) | 3.266 (3.166) | ss_hot: 3.297 | ff_hot: 3.166 |
-| jitter_stretch | <= 4 ps | 2.293 | 3.297 | 1.916 | 1.791 | 3.266 | ss_hot: 3.297 |  |
-| cold_start | <= 5 us | 3.864 (3.864) | 4.28 (4.24) | 3.824 (3.968) | 3.584 (3.576) | 3.6 (3.584) | ss_hot: 4.28 | ss_hot: 4.24 |
-| ssc_deviation | 0 to 5000 ppm | 213.6..4683 (213.9..4685) | 215.7..4704 (213.5..4692) | 216.7..4687 (218.5..4687) | 205.1..4696 (205.1..4690) | 211.1..4697 (204.5..4710) | ff_cold: 205.1..4696 | ff_hot: 204.5..4710 |
-| ssc_peak_reduction | >= 12 dB | 17.64 (17.62) | 17.8 (17.64) | 17.66 (17.66) | 17.63 (17.62) | 17.63 (17.72) | ff_hot: 17.63 | tt: 17.62 |
-| duty | 47 to 53 % | 49.44..50.61 (49.43..50.61) | 49.45..50.74 (49.43..50.75) | 49.44..50.59 (49.43..50.61) | 49.38..50.47 (49.38..50.48) | 49.38..50.6 (49.36..50.6) | ss_hot: 49.45..50.74 | ss_hot: 49.43..50.75 |
-| lock | <= 100 ppm | 4.535 (5.84) | 4.323 (5.686) | 5.899 (8.629) | 2.852 (3.418) | 3.824 (4.227) | ss_cold: 5.899 | ss_cold: 8.629 |
-| ref_spur | <= -35 dBc | -87.01 (-85.18) | -88.57 (-101.4) | -84.24 (-83.3) | -83.06 (-82.52) | -91.86 (-99.43) | ff_cold: -83.06 | ff_cold: -82.52 |
-| power | <= 40 mW | 2.952 (2.984) |  |  |  |  | tt: 2.952 | tt: 2.984 |
-| step_peak | <= 20 % | 0.6707 (0.6342) | 7.624 |  | 1.937 |  | ss_hot: 7.624 | tt: 0.6342 |
-| step_settle | <= 20 % | 7.463 (4.054) | 43.48 |  | 3.333 |  | ss_hot: 43.48 | tt: 4.054 |
-| frac_lock | <= 100 ppm | 13.24 (4.59) |  |  |  |  | tt: 13.24 | tt: 4.59 |
+| range_low | <= 2.5 GHz | 1.21 (1.207) | 0.721 (0.7197) | 0.78 (0.7785) | 2.149 (2.145) | 1.952 (1.949) | ff_cold: 2.149 | ff_cold: 2.145 |
+| range_high | >= 3.3 GHz | 6.458 (6.366) | 3.866 (3.807) | 4.513 (4.444) | 10.8 (10.66) | 9.225 (9.108) | ss_hot: 3.866 | ss_hot: 3.807 |
+| band_overlap | >= 20 % | 49.88 (51.11) | 35.54 (37.16) | 51.83 (53.04) | 55.77 (56.83) | 44.34 (45.66) | ss_hot: 35.54 | ss_hot: 37.16 |
+| bandwidth | 2.5 to 10 MHz | 4.431..5.745 (4.027..5.3) | 5.281..6.097 (4.611..5.631) | 3.728..6.899 (3.817..7.947) | 4.258..6.42 (4.205..6.203) | 3.473..5.342 (3.479..5.109) | ff_hot: 3.473..5.342 | ff_hot: 3.479..5.109 |
+| peaking | <= 2 dB | 1.026 (1.086) | 1.303 (1.128) | 1.15 (1.138) | 1.209 (1.222) | 1.211 (1.212) | ss_hot: 1.303 | ff_cold: 1.222 |
+| jitter | <= 5 ps | 2.412 (2.242) | 3.554 (3.276) | 1.963 (2.064) | 1.825 (2.205) | 3.154 (3.117) | ss_hot: 3.554 | ss_hot: 3.276 |
+| jitter_stretch | <= 4 ps | 2.412 | 3.554 | 1.963 | 1.825 | 3.154 | ss_hot: 3.554 |  |
+| cold_start | <= 5 us | 3.84 (3.832) | 4.224 (4.016) | 3.792 (3.968) | 3.576 (3.584) | 3.608 (3.592) | ss_hot: 4.224 | ss_hot: 4.016 |
+| ssc_deviation | 0 to 5000 ppm | 213.2..4683 (213.6..4685) | 189.8..4721 (213.5..4693) | 216.1..4687 (218.2..4687) | 204.4..4695 (204.8..4692) | 209.8..4694 (204.6..4710) | ss_hot: 189.8..4721 | ff_hot: 204.6..4710 |
+| ssc_peak_reduction | >= 12 dB | 17.63 (17.62) | 17.69 (17.64) | 17.65 (17.66) | 17.63 (17.63) | 17.64 (17.72) | tt: 17.63 | tt: 17.62 |
+| duty | 47 to 53 % | 49.44..50.61 (49.43..50.61) | 49.46..50.74 (49.44..50.76) | 49.45..50.59 (49.42..50.62) | 49.37..50.48 (49.38..50.48) | 49.38..50.6 (49.36..50.6) | ss_hot: 49.46..50.74 | ss_hot: 49.44..50.76 |
+| lock | <= 100 ppm | 4.397 (5.494) | 3.683 (4.918) | 5.398 (7.676) | 2.949 (3.181) | 4.002 (4.35) | ss_cold: 5.398 | ss_cold: 7.676 |
+| ref_spur | <= -35 dBc | -87.07 (-85.23) | -88.74 (-101.7) | -84.3 (-83.31) | -82.44 (-82.15) | -91.18 (-97.89) | ff_cold: -82.44 | ff_cold: -82.15 |
+| power | <= 40 mW | 2.956 (2.987) |  |  |  |  | tt: 2.956 | tt: 2.987 |
+| step_peak | <= 20 % | 0.6809 (0.6158) | 8.097 |  | 2.01 |  | ss_hot: 8.097 | tt: 0.6158 |
+| step_settle | <= 20 % | 6.25 (2.778) | 38.18 |  | 1.695 |  | ss_hot: 38.18 | tt: 2.778 |
+| frac_lock | <= 100 ppm | 9.962 (5.245) |  |  |  |  | tt: 9.962 | tt: 5.245 |
 | logic | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | mash_bit_exact | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | flow_setup | >= 0 ns | 1.328 |  |  |  |  | tt: 1.328 |  |
 | flow_hold | >= 0 ns | 0.0181 |  |  |  |  | tt: 0.0181 |  |
 | flow_violations | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | logic_power | printed (mW) | 3.8 |  |  |  |  |  |  |
-| settle_before_window | >= 0 ns | 160 (104) | 144 (88) | 88 (-2.404e-05) | 216 (176) | 240 (192) | ss_cold: 88 | ss_cold: -2.404e-05 |
+| settle_before_window | >= 0 ns | 184 (120) | 256 (160) | 112 (24) | 224 (184) | 224 (192) | ss_cold: 112 | ss_cold: 24 |
 | tr_count | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | tr_sign | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
+| tr_start | -110 to -90 ps | -99.93 | -98.54 | -98.01 | -99.74 | -98.53 | ss_cold: -98.01 |  |
+| tr_agreement | <= 30 % | 8.088 | 3.24 | 9.421 | 22.3 | 1.977 | ff_cold: 22.3 |  |
 | frac_tr_count | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | frac_tr_sign | <= 0 | 0 |  |  |  |  | tt: 0 |  |
-| r1_polarity | >= 0.5 MHz | 5.794 |  |  |  |  | tt: 5.794 |  |
-| r11_samp_ns | >= 0.5 ns | 1.582 (1.596) | 2.3 (2.316) | 1.516 (1.53) | 1.014 (1.022) | 1.556 (1.566) | ff_cold: 1.014 | ff_cold: 1.022 |
+| ring_drift | <= 20 ppm | 1.31 | 5.07 | 1.99 | 0.16 | 2.93 | ss_hot: 5.07 |  |
+| r1_polarity | >= 0.5 MHz | 6.757 |  |  |  |  | tt: 6.757 |  |
+| r11_samp_ns | >= 0.5 ns | 1.584 (1.596) | 2.3 (2.318) | 1.516 (1.53) | 1.014 (1.022) | 1.556 (1.566) | ff_cold: 1.014 | ff_cold: 1.022 |
 | r11_samp_clear | <= 0 ps | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt: 0 | tt: 0 |
 | r12_zero_lsb | <= 1 LSB | 1.309 | 1.682 | 1.217 | 1.672 | 1.428 | ss_hot: 1.682 |  |
 | cdac_carry_dnl | <= 0.5 LSB | 0.0582 | 0.0102 | 0.036 | 0.2391 | 0.0299 | ff_cold: 0.2391 |  |
-| r18_dac_inl_jitter | <= 1 ps | 1.755 | 2.439 | 1.566 | 1.437 | 2.486 | ff_hot: 2.486 |  |
+| r18_dac_inl_jitter | <= 1 ps | 1.775 | 2.815 | 1.711 | 1.39 | 2.285 | ss_hot: 2.815 |  |
 | mismatch_cal | <= 0 | 3 | 3 | 3 | 3 | 3 | tt: 3 |  |
+| bias_mismatch_bw | 2.5 to 10 MHz | 3.659..7.189 | 4.755..6.8 | 3.079..8.587 | 3.295..9.097 | 2.951..6.434 | ff_hot: 2.951..6.434 |  |
+| bias_mismatch_peaking | <= 2 dB | 1.147 | 1.649 | 1.294 | 1.431 | 1.34 | ss_hot: 1.649 |  |
 
 **The closed-loop rows come from the specification's two-run form.** On these 2.0 GHz cores a
 0.7 us run of the whole transistor loop is projected at 38.5 minutes at tt (`make speed`:
@@ -96,10 +106,10 @@ divider chain and retimer are one behavioural block, fitted to the ring's measur
 the corner's lock point (local slope and the band's curvature), with the PFD, sampler, pump,
 CDAC, filter and bias as transistors; and ten reference cycles of the whole transistor loop.
 Both start on the fitted curve's lock point with the reference 100 ps late at the PFD. The
-integer settling run, 1.2 us, settles that step to within 5 ps of its final value in 456 to
-608 ns (504 to 696 with wire loads x2, phase_settle_ns), and its judged window, the last
-0.5 us, starts after that (row `settle_before_window`; with wire loads x2 at ss_cold it starts
-on the settling edge). The transistor cycles show one fb edge a cycle and the modulus's ring
+integer settling run, 1.2 us, settles that step to within 5 ps of its final value in 440 to
+584 ns (504 to 672 with wire loads x2, phase_settle_ns, run of commit daf3c81), and its judged window, the last
+0.5 us, starts after that (row `settle_before_window`, at least 112 ns before it, 24 ns with wire
+loads x2 at ss_cold). The transistor cycles show one fb edge a cycle and the modulus's ring
 cycles in every division (rows `tr_count`, `frac_tr_count`). In integer mode the transistor
 ring and dividers first run free for 160 ns with the PFD held in reset, and the reference is
 released on fb's own edge, 100 ps late at the PFD (row `tr_start`). The correction and vtune's
@@ -109,9 +119,9 @@ on a loop whose gain is cut: the planted fault `vtune_decoupling` (1 nF on vtune
 ring, which neither the ring's points nor the settling run see) fails it. lock, ref_spur, frac_lock and the step rows come from the settling
 run, power from the transistor run. At tt, ss_hot and ff_cold, and at tt with wire loads x2, the
 loop bench fits the model at the corner beside the settling run and replays the run's own step
-(89 to 97 ps against the loop's final offset) from lock on the same band: the peaks agree within
-0.6-7.6 % and the settling within 3.3-7.5 %, except at ss_hot, where the model settles in
-312 ns against the run's 552 ns (43 %). The specification's Figures section has the
+(86 to 97 ps against the loop's final offset) from lock on the same band: the peaks agree within
+0.6-8.1 % and the settling within 1.7-6.3 %, except at ss_hot, where the model settles in
+272 ns against the run's 440 ns (38 %). The specification's Figures section has the
 closed-loop rows from the whole transistor loop, so lock, ref_spur and frac_lock stay on
 `signoff/pending` (closed_loop_form) although signoff counts them met. The fractional settling
 run with the CDAC held at code 32 beside the cancelling one (design review R7): vtune ripple
@@ -174,28 +184,32 @@ answer the design review (doc/design_review.rst).
 
 ## Simulation time (design review R10)
 
-Minutes of each bench run in the whole `signoff run` of commit 46ef037 (wall time on 8 cores of
-2.0 GHz, from its run folders' file times by benches/runtimes.py; wire loads x1 / x2). The run
-took 70 minutes from `.ci/run`'s start to its end: the sign-off's spec checks 60.5 minutes and
-its five planted faults 9.3, with pytest and the RTL benches beside them. The same benches ran
-markedly faster than in the whole run of commit 47e7335 (104 minutes; model 17-26 minutes a
-run against 22-38, osc 5-8 against 7-13) on the same machine type, so part of the difference
-is the host's load, which the project does not control. The faults start only after the last
-spec check; the flow's planted fault reruns the whole flow, on up to eight threads (doc/flow.md,
-"Wall time"), and sets the tail with the two logic faults.
+Minutes of each bench run in the `signoff run` of commit daf3c81 (wall time on 8 cores of
+2.0 GHz, from its run folders' file times by benches/runtimes.py; wire loads x1 / x2). Its
+spec checks took 64 minutes from `.ci/run`'s start, against 60.5 in the whole run of commit
+46ef037 (70 minutes in all), mostly because the loop bench's transistor run now runs free for
+160 ns before its ten cycles. Five planted faults were caught within 9 minutes after that.
+The sixth, `vtune_decoupling`, was aimed at `tr_agreement`, a row at every corner, and signoff
+reruns a fault's row at each of its corners with one worker: the loop bench five times in a
+row, about 65 minutes, which would have taken the run to about 135 minutes. The run was
+stopped there (it had caught the fault at tt, 98.4 % against 30 %), and the fault now targets
+`tr_agreement_wl2`, the same row at tt with wire loads x2, one loop run of about 13 minutes
+beside the flow fault's 10. A whole run of that commit has not been made, so its time is an
+estimate. The flow's planted fault reruns the whole flow, on up to eight threads (doc/flow.md,
+"Wall time").
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | cdac_charge | 2 | 2 | 2 | 2 | 2 |
-| duty | 2 / 1 | 2 / 1 | 1 / 1 | 1 / 1 | 2 / 1 |
-| flow | 9 |  |  |  |  |
-| frac | 12 / 10 |  |  |  |  |
-| logic | 4 |  |  |  |  |
-| loop | 16 / 12 | 16 / 12 | 18 / 12 | 20 / 15 | 16 / 12 |
-| model | 17 / 14 | 17 / 15 | 17 / 13 | 26 / 15 | 19 / 14 |
-| osc | 5 / 5 | 5 / 5 | 5 / 6 | 8 / 6 | 5 / 5 |
-| polarity | 1 |  |  |  |  |
-| samp_timing | 3 / 3 | 3 / 3 | 3 / 2 | 3 / 2 | 3 / 2 |
+| duty | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| flow | 10 |  |  |  |  |
+| frac | 15 / 12 |  |  |  |  |
+| logic | 5 |  |  |  |  |
+| loop | 18 / 13 | 18 / 13 | 17 / 14 | 25 / 17 | 18 / 13 |
+| model | 14 / 15 | 13 / 16 | 14 / 14 | 26 / 16 | 19 / 15 |
+| osc | 5 / 7 | 6 / 8 | 5 / 7 | 9 / 7 | 6 / 6 |
+| polarity | 2 |  |  |  |  |
+| samp_timing | 3 / 3 | 4 / 3 | 4 / 3 | 4 / 3 | 3 / 3 |
 
 A loop or frac bench run holds two or three ngspice processes at once (the settling run, the
 transistor run and, in frac, the CDAC-off run), and at the step corners the step model's fit
