@@ -266,9 +266,10 @@ built yet are on ``signoff/pending`` under the key given here.
        and 0.05 mV. The fractional cycles keep the old start (pending
        ``frac_tr_agreement``).
      - Rows ``tr_agreement`` (30 %) and ``tr_start`` (100 +- 10 ps) in the loop bench at
-       every corner; planted fault ``vtune_decoupling`` (1 nF on vtune in the ring) fails
-       ``tr_agreement``; tests/test_cycles.py (a dead loop on a drifting ring reads no
-       correction and the wrong sign).
+       every corner, and ``tr_agreement_wl2`` at tt; planted fault ``vtune_decoupling`` (1 nF
+       on vtune in the ring) fails ``tr_agreement_wl2`` (and failed ``tr_agreement`` at tt
+       with 98.4 % in the run of commit daf3c81); tests/test_cycles.py (a dead loop on a
+       drifting ring reads no correction and the wrong sign).
    * - R22
      - The pump's and the CDAC's mirrors run in weak inversion, so under the stated threshold
        mismatch the pump's up/dn has a sigma of about 32 % and the CDAC's zero about 9 LSB,

@@ -1092,8 +1092,15 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   at commit e85dea0). The bench now adds the loop's answer to the drift, from the settling
   run's own step response, to the settling run's figures, and takes out of the drift the part
   that follows vtune's sag on the hold capacitor while the PFD is held, which does not go on
-  once vtune is sampled from node A. Recomputed on those runs' records, the agreement is 8.1 %
-  at tt, 3.2 % at ss_hot and 22.4 % at ff_cold.
+  once vtune is sampled from node A. In the spec checks of the run of commit daf3c81 the
+  agreement is 8.1 % at tt, 3.2 % at ss_hot, 9.4 % at ss_cold, 22.3 % at ff_cold and 2.0 % at
+  ff_hot (1.5-17.2 % with wire loads x2), and fb - ref at the release is 98.0-99.9 ps.
+- **A fault that reran five corners in a row.** The planted fault `vtune_decoupling` was first
+  aimed at `tr_agreement`, a row at every corner. signoff reruns a fault's row at each of its
+  corners with one worker, so the loop bench ran five times in a row, about 65 minutes after
+  the 64 of the spec checks. The run of daf3c81 was stopped after the fault had failed the row
+  at tt (98.4 %). The fault now targets `tr_agreement_wl2`, the same row at tt with wire loads
+  x2, which the whole run already computes (4.8 % in that run).
 
 ## Ring drift after start (design review R25)
 
