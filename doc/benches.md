@@ -218,7 +218,8 @@ not go on). The correction is taken net of that drift. The loop also answers the
 drift adds: each cycle's increment is a small step of the phase error, answered by the
 settling run's own step response scaled to it (`drift_answer_ps`, `drift_answer_mv`), and that
 answer is added to the settling run's correction and vtune move before the two runs are
-compared. The correction and vtune's move must agree within 30 % (row `tr_agreement`), fb - ref
+compared. The correction and vtune's move must agree within 30 % (row `tr_agreement`, and its
+doubled-wire twin at tt, `tr_agreement_wl2`), fb - ref
 at the release must be 100 +- 10 ps late (row `tr_start`), and the sign is read only from a net
 correction above 1 ps and a vtune move above 0.05 mV. In fractional mode the transistor run still starts with the
 reference placed from a tt constant and judges the sign alone (`signoff/pending`,
