@@ -111,3 +111,18 @@ def test_drift_answer_scales_the_settling_step():
     # a step of +1 ps at cycle j is answered by -0.1 ps a cycle from then on
     assert added_e == pytest.approx(-0.1e-12 * sum(range(closedloop.TR_CYCLES - 1)))
     assert added_v == pytest.approx(-2e-6 * sum(range(closedloop.TR_CYCLES - 1)))
+
+
+def test_drift_answer_refuses_a_record_without_a_step_or_with_a_nan():
+    k = np.arange(closedloop.TR_CYCLES)
+    e = -100e-12 + 10e-12 * k
+    vtune = 0.3 + 0.2e-3 * k
+    drift = 1e-12 * k
+    with pytest.raises(BenchError, match="step"):
+        closedloop.drift_response(e, vtune, e[0] - 5e-12, drift)
+    bad = vtune.copy()
+    bad[3] = np.nan
+    with pytest.raises(BenchError, match="NaN"):
+        closedloop.drift_response(e, bad, 0.0, drift)
+    with pytest.raises(BenchError, match="ten cycles"):
+        closedloop.drift_response(e[:5], vtune, 0.0, drift)

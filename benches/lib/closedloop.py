@@ -57,8 +57,8 @@ T_FREE = 160e-9
 FREE_WINDOW = 96e-9
 FB_FIRST_PERIODS = 15.94           # ring periods from the reset source's fall to fb's first edge
 CAPTURE_LAG = 1e-12                # the release latch stops its clock about 1 ps after fb's edge
-SIGN_FLOOR_PS = 1.0                # least correction, and least vtune move, read as a sign: the
-SIGN_FLOOR_MV = 0.05               # free run's fit misses the release edge by 0.2 ps at tt
+SIGN_FLOOR_PS = 1.0                # least correction, and least vtune move, read as a sign: well
+SIGN_FLOOR_MV = 0.05               # above the free run's fit error at the release (tr_free_fit_ps)
 # Integer-mode run length. The near-lock start leaves 0.1 us for settling before the judged
 # window; cut from 0.7 us to keep the whole sign-off inside its time (doc/failures.md).
 T_LOOP = 0.6e-6
@@ -513,7 +513,14 @@ def drift_response(e, vtune, final, drift):
     its reference edges from the step; final: its final offset; drift: the drift's share of
     the transistor run's fb - ref at each of its ten cycles. Returns the added correction and
     vtune move."""
+    if len(e) < TR_CYCLES or len(vtune) < TR_CYCLES or len(drift) != TR_CYCLES:
+        raise BenchError("drift answer: fewer than ten cycles in a record")
+    values = np.concatenate([e[:TR_CYCLES], vtune[:TR_CYCLES], drift, [final]])
+    if not np.all(np.isfinite(values)):
+        raise BenchError("drift answer: a NaN in the records")
     step = e[0] - final
+    if abs(step) < STEP / 2:
+        raise BenchError(f"drift answer: the settling run's step is {1e12 * step:.1f} ps")
     unit_e = (e[:TR_CYCLES] - e[0]) / step
     unit_v = (vtune[:TR_CYCLES] - vtune[0]) / step
     rise = np.diff(drift)
@@ -728,8 +735,12 @@ def run(mode):
         last = TR_CYCLES - 1
         corr_s, dv_s = e[last] - e[0], vt_s[last] - vt_s[0]
         added_e, added_v = drift_response(e, vt_s, 1e-12 * f["fb_offset_ps"], drift)
-        errors = {"tr_correction_err_pct": 100 * (correction / (corr_s + added_e) - 1),
-                  "tr_vtune_err_pct": 100 * (dv / (dv_s + added_v) - 1)}
+        expect_e, expect_v = corr_s + added_e, dv_s + added_v
+        if not (expect_e > SIGN_FLOOR_PS * 1e-12 and abs(expect_v) > SIGN_FLOOR_MV * 1e-3):
+            raise BenchError(f"{name_s}: the settling run corrects {1e12 * expect_e:.2f} ps and "
+                             f"moves vtune {1e3 * expect_v:.3f} mV over ten cycles")
+        errors = {"tr_correction_err_pct": 100 * (correction / expect_e - 1),
+                  "tr_vtune_err_pct": 100 * (dv / expect_v - 1)}
         emit("settle_correction_ps", 1e12 * corr_s)
         emit("settle_vtune_move_mv", 1e3 * dv_s)
         emit("drift_answer_ps", 1e12 * added_e)
