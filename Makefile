@@ -3,6 +3,8 @@
 #               missed row is printed, and the job fails only when a bench cannot run
 #   make test   pytest, the RTL benches, then the whole sign-off (signoff run), the gate
 #   make blocks  the block benches at the five corners, into doc/blocks_measured.md
+#   make loop-transistor  the whole transistor loop at the five corners, five runs side by
+#               side, into doc/loop_transistor.md (a section of doc/results.md)
 #   make crossings  the block benches, osc and cdac_charge at the crossings of the ranges
 #               (benches/crossings.toml), into doc/crossings.md; 66 minutes with two runs at a time
 #   make model-example   the model's figures on the example tt parameters (tests/cases)
@@ -41,6 +43,7 @@ all: netlist schematic-png
 include Makefile.xschem
 include Makefile.blocks
 include Makefile.crossings
+include Makefile.looptr
 
 tt: $(addprefix sim-,$(TT_BENCHES))
 

@@ -368,10 +368,10 @@ def driver_delay(c):
     return float(driven[0] - source[0])
 
 
-def release_time(f_target):
-    """Half a reference period before the first fb edge due after T_FREE of free running."""
+def release_time(f_target, t_free=T_FREE):
+    """Half a reference period before the first fb edge due after t_free of free running."""
     first = T_RST + FB_FIRST_PERIODS / f_target
-    n = math.ceil((T_RST + T_FREE + T_REF / 2 - first) / T_REF)
+    n = math.ceil((T_RST + t_free + T_REF / 2 - first) / T_REF)
     return first + n * T_REF - T_REF / 2
 
 
