@@ -51,6 +51,10 @@ def main():
                 m = LINE.match(line.strip())
                 if m:
                     print(f"| {bench} | {corner} | {m.group(1)} | {m.group(2)} | {run.name} |")
+    # the record of `make loop-transistor`, which runs outside the whole sign-off
+    whole = ROOT / "doc" / "loop_transistor.md"
+    if whole.exists():
+        print("\n" + whole.read_text().rstrip())
 
 
 if __name__ == "__main__":
