@@ -31,6 +31,8 @@ def main():
     params = fit.fit(corner)
     print(f"model: fit at {corner.name} took {time.time() - start:.0f} s, ngspice "
           f"{spice_minutes():.2f} min of one core", file=sys.stderr, flush=True)
+    # the DAC's measured on-state noise against the earlier estimate scaled from the pump's
+    bench.emit("cdac_noise_vs_scaled", params["cdac_in2_ratio_to_scaled"])
     path = corner.dir / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
 

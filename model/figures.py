@@ -2,6 +2,7 @@ import numpy as np
 
 from model import measure
 from model.linear import LinearLoop
+from model.calibration import ideal_word
 from model.logic import registers_for_ratio
 from model.loop import SSC_FREQ, Loop, join, phase_step, ratio_loop, spread_loop
 from model.noise import (cdac_bow, charge_jitter, jitter_by_source, residual_charge,
@@ -74,14 +75,15 @@ def convergence_time(record, target_word, tolerance=1):
     return record.t[outside[-1] + 1] - record.t[0]
 
 
-def jitter(params, seed=1, calibrate=True):
+def jitter(params, seed=1, calibrate=True, g_preset=None):
     """Jitter by source at 24.1 after the LMS has run LMS_CYCLES (or, with calibrate False,
-    with the gain frozen at its preset word 16)."""
+    with the gain frozen at g_preset, by default the preset word 16)."""
     regs = registers_for_ratio(JITTER_RATIO)
+    g_preset = regs.g_preset if g_preset is None else g_preset
     if calibrate:
-        loop, _ = lms_run(params, regs.g_preset, seed=seed)
+        loop, _ = lms_run(params, g_preset, seed=seed)
     else:
-        loop, _ = lms_run(params, regs.g_preset, cycles=1000, seed=seed, mu=0)
+        loop, _ = lms_run(params, g_preset, cycles=1000, seed=seed, mu=0)
     loop.logic.pair_log = []
     loop.plant.sample_log = []
     loop.plant.cdac_log = []
@@ -195,6 +197,14 @@ def all_figures(params, seed=1):
     frozen, _, _, _ = jitter(p, seed, calibrate=False)
     extra.append(("jitter_gain16_ps", frozen["total"] * 1e12))
     extra.append(("jitter_quantization_gain16_ps", frozen["quantization"] * 1e12))
+    # the gain frozen at the charge-balance word (the table's end-point slope against the
+    # pump's charge), beside the LMS's own word of the jitter run above
+    balance = ideal_word(p, JITTER_RATIO * p.f_ref)
+    held = int(round(16 * min(max(balance, 0.0), 63.0)))
+    at_balance, _, _, _ = jitter(p, seed, calibrate=False, g_preset=held)
+    extra.append(("charge_balance_word", balance))
+    extra.append(("jitter_balance_word_ps", at_balance["total"] * 1e12))
+    extra.append(("jitter_quantization_balance_word_ps", at_balance["quantization"] * 1e12))
 
     for rail in (0, 1023):
         loop, record = lms_run(p, rail, seed=seed)

@@ -475,6 +475,33 @@ def pump_noise(run, vmid, noise_f):
     return current_noise(run, "cp_noise", lines, "Va", noise_f)
 
 
+def cdac_noise(run, level, word, noise_f):
+    """One-sided noise current (A^2/Hz) of the CDAC into node A while its pulse is on: .noise
+    at the on-state's operating point, code 32 and gain word `word`, node A held at `level`,
+    with the DAC's pulse latch held in its pulse state (l high: vbd's pull-up off; lb low:
+    the shunt off) by sources on those two nodes. The model weights it by the pulse's duty,
+    as it weights the pump's by the pump's."""
+    lines = ["Vdd vdd 0 {vdd}", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
+             f"Va a 0 {level:.6f}", "Vpre preset 0 0", "Vwin win 0 0"]
+    for field, code in (("d", 32), ("g", word)):
+        lines += [f"V{field}{b} {field}{b} 0 " + ("{vdd}" if (code >> b) & 1 else "0")
+                  for b in range(6)]
+    lines += ["Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset iref_dac vdd 0 cdac",
+              "Cw_samp samp 0 {1f*cfac*wl}", "Vl xdac.l 0 {vdd}", "Vlb xdac.lb 0 0",
+              CONSUMER["iref_cp"], ".options rshunt=1e9"] + BIAS_LINES
+    # the source must be on at that operating point: its gate vbd well below vdd
+    text = run.spice("cdac_on_op", run.head("cdac on-state operating point") + lines + [
+        ".control", "op", "print v(xdac.vbd) v(xdac.nref)", ".endc", ".end"])
+    found = {k: float(v) for k, v in
+             re.findall(r"^v\(xdac\.(vbd|nref)\)\s*=\s*(\S+)", text, re.MULTILINE)}
+    if set(found) != {"vbd", "nref"}:
+        raise FitError("cdac_on_op: vbd and nref not in the log")
+    if not (found["vbd"] < run.vdd - 0.15 and found["nref"] > 0.15):
+        raise FitError(f"cdac_on_op: the DAC is not on (vbd {found['vbd']:.3f} V, nref "
+                       f"{found['nref']:.3f} V)")
+    return current_noise(run, "cdac_noise", lines, "Va", noise_f), found
+
+
 # PFD
 
 def pfd_reset(run):
@@ -1134,11 +1161,14 @@ def fit(corner):
     p["pump_in2"] = pump.tolist()
     notes.append("pump_in2: .noise of the pump and its bias block with up and dn both on, node A "
                  "at vmid")
-    # The CDAC is only on during its pulse and .noise needs a DC operating point, so its noise
-    # is the pump's noise per ampere scaled to the DAC's on-current at code 32.
-    p["cdac_in2"] = (pump / (p["icp_up"] + p["icp_dn"]) * cdac_on).tolist()
-    notes.append(f"cdac_in2: estimated, the pump's .noise per ampere at the DAC's "
-                 f"{cdac_on * 1e6:.1f} uA on-current (code 32); transient noise is not simulated")
+    dac_in2, dac_op = cdac_noise(run, level, word, noise_f)
+    p["cdac_in2"] = dac_in2.tolist()
+    # the earlier stand-in, the pump's noise per ampere at the DAC's on-current, for comparison
+    scaled = pump / (p["icp_up"] + p["icp_dn"]) * cdac_on
+    p["cdac_in2_ratio_to_scaled"] = float(np.median(dac_in2 / scaled))
+    notes.append(f"cdac_in2: .noise of the DAC and its bias block held in its pulse state (code "
+                 f"32, gain word {word}, node A at {level:.4f} V; vbd {dac_op['vbd']:.3f} V, nref "
+                 f"{dac_op['nref']:.3f} V), weighted by the pulse's duty in the model")
 
     # slope and pump gain at the lock points
     points, level, (offsets, charges, residual) = lock_slopes(run, p)

@@ -26,7 +26,7 @@ early or gives a record that does not cover its window fails the bench.
 | `r1`, `c1`, `c2`, `c3` | the `lf` subcircuit in the netlist | element values with rfac and cfac |
 | `ring_l_dbc` | ring with the loop's loads, band and vtune for 3.0 GHz | impulse sensitivity from 24 kicks of 1 fC into ringp in one transient; `.noise` of the current into ringp with all six ring nodes held at 24 points of one period |
 | `pump_in2` | pump and bias block, up and dn both on, node A at vmid | `.noise` of the output current |
-| `cdac_in2` | none of its own | the pump's noise per ampere scaled to the DAC's on-current at code 32 |
+| `cdac_in2` | DAC and bias block at code 32 and the gain word of `cdac_table`, node A at the ratio-24 lock point, the pulse latch held in its pulse state (l high, lb low) by sources on those nodes | `.noise` of the output current; the model weights it by the pulse's duty; `cdac_noise_vs_scaled` prints its median ratio to the earlier estimate (the pump's noise per ampere at the DAC's on-current) |
 
 ## Slope and pump gain at the lock points
 
@@ -140,6 +140,8 @@ the model had finished.
 
 - ngspice's devices are silent in transient, so every noise figure comes from `.noise` at
   operating points and the ISF, not from a noisy transient.
-- `.noise` needs a DC operating point, and the CDAC conducts only during its pulse, so
-  `cdac_in2` is an estimate scaled from the pump. `params.json` says so in its `notes`.
+- `.noise` needs a DC operating point, and the CDAC conducts only during its pulse, so its
+  pulse latch is held in the pulse state by two sources on its internal nodes; the deck refuses
+  an operating point where the DAC is off (vbd within 0.15 V of vdd or nref under 0.15 V). The
+  noise of the latch and timer themselves, which set the pulse's width, is not in it.
 - KLU is not used in any fit deck because it breaks `.noise`.
