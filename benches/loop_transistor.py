@@ -29,9 +29,10 @@ import stepmodel  # noqa: E402
 RATIO = 24
 T_FREE = 24e-9          # free running before the release: the divider's reset and the release
                         # latch's arming only (the ring's start-up drift is the osc bench's row)
-# After the release: the settling runs' phase settles in 280-464 ns (doc/results.md), then the
-# judged window. A run that has not settled before its window is recorded as such.
-T_AFTER = 1.0e-6
+# After the release: the step settles in 600 ns at tt and takes longer at the slow corners,
+# whose ring starts further off its target (1 us runs of commit 71478d5), then the judged
+# window. A run that has not settled before its window is recorded as such.
+T_AFTER = 1.8e-6
 NAME = "whole"
 
 
@@ -52,8 +53,9 @@ def main():
                 ref_lines=cl.released_reference(c.vdd, t_rel, cl.STEP - delay - cl.CAPTURE_LAG),
                 pump_en=f"PWL(0 0 {t_rel:.6e} 0 {t_rel + 20e-12:.6e} {c.vdd})",
                 ic_extra={"rel": 0.0, "tclk": 0.0})
-    first = cl.MAXSTEP_FF if c.name in ("ff_hot", "ff_cold") else cl.MAXSTEP
-    steps = [first] + [s for s in cl.TR_RETRY_STEPS if s != first]
+    # ff_cold: the 3 ps run stopped on a time step at fb after 503 ns
+    first = {"ff_hot": cl.MAXSTEP_FF, "ff_cold": "2p"}.get(c.name, cl.MAXSTEP)
+    steps = [first] + [s for s in cl.TR_RETRY_STEPS if float(s[:-1]) < float(first[:-1])]
     begin = time.monotonic()
     for k, maxstep in enumerate(steps):
         job = cl.prepare(c, NAME, maxstep=maxstep, **deck)
@@ -80,6 +82,8 @@ def main():
     for k, v in record.items():
         if isinstance(v, (int, float)) and k not in ("band", "vtune_pred_v", "ref_driver_ps"):
             emit(k, v)
+    if "step_failure" in record:
+        raise BenchError(f"{NAME}: {record['step_failure']}")
 
 
 def figures(c, w, f_target, t_rel):
@@ -99,10 +103,13 @@ def figures(c, w, f_target, t_rel):
     if np.any(abs(e) > cl.T_REF / 4):
         raise BenchError(f"{NAME}: an fb edge is missing or a quarter period off its reference")
     out["start_offset_ps"] = 1e12 * e[0]
-    peak, settled, final = stepmodel.start_step_response(rf, e, tol=stepmodel.TOL)
-    out["step_peak_ps"] = 1e12 * peak
-    out["phase_settle_ns"] = 1e9 * settled
-    out["settle_margin_ns"] = 1e9 * (t_end - window - rf[0] - settled)
+    try:
+        peak, settled, final = stepmodel.start_step_response(rf, e, tol=stepmodel.TOL)
+        out["step_peak_ps"] = 1e12 * peak
+        out["phase_settle_ns"] = 1e9 * settled
+        out["settle_margin_ns"] = 1e9 * (t_end - window - rf[0] - settled)
+    except stepmodel.MeasureError as exc:
+        out["step_failure"] = str(exc)
     # every division after the release counts RATIO output periods
     edges = measure.crossings(t, w["v(outp)"] - w["v(outn)"], 0.0)
     fb_run = fb[fb >= rf[0] - cl.T_REF / 2]
