@@ -33,7 +33,8 @@ SOURCES = [
     ("jitter_pump_ps", "pump and bias", ["PFD, CP, BB, bias"],
      "the PFD and the BB sampler have no noise source in the model"),
     ("jitter_cdac_ps", "CDAC", ["CDAC thermal"],
-     "scaled from the pump's .noise, not measured (cdac_noise)"),
+     ".noise of the DAC held in its pulse state, weighted by the pulse's duty; the latch and "
+     "timer that set the pulse are not in it"),
     ("jitter_resistor_ps", "R1", ["loop-filter resistors"], ""),
     ("jitter_quantization_ps", "quantization",
      ["6-bit requantisation", "residual quantization noise", "pump mismatch folding"],
