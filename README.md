@@ -127,6 +127,12 @@ closed-loop rows from the whole transistor loop, so lock, ref_spur and frac_lock
 run with the CDAC held at code 32 beside the cancelling one (design review R7): vtune ripple
 7.58 mV against 0.82 mV cancelling at tt.
 
+**The whole transistor loop is on record beside the two-run rows.** `make loop-transistor` runs
+the loop with every block as transistors at the five corners, five runs side by side, from the
+preset codes with node A and vtune at the predicted lock point and the reference released
+100 ps late, for 1.8 us (doc/loop_transistor.md, carried by doc/results.md; commit f157ed4).
+WHOLE_LOOP_FIGURES
+
 Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at every corner,
 the share of the CDAC's bow in the jitter (r18_dac_inl_jitter, 1.44-2.49 ps against 1 ps: the
 model takes the DAC's measured curve; the third attempt at a linear DAC lost most of its code

@@ -301,6 +301,27 @@ projected times of the loop and frac runs, from which their `minutes` in
 signoff/sabspread.toml are set. It is a planning figure measured on whatever else the machine
 runs at the time.
 
+## The whole transistor loop (make loop-transistor)
+
+`make loop-transistor` runs `benches/loop_transistor.py` through signoff at the five corners,
+five runs side by side (Makefile.looptr, benches/loop_transistor.toml), and writes
+doc/loop_transistor.md, which doc/results.md carries as its last section. Every block is
+transistors, the ring, CML buffer, dividers and retimer included. The deck is the ten-cycle
+run's, with the same release: the loop starts from the preset codes (the band of the band
+search rule, division 24, CDAC code 32, gain word x1) with node A and vtune at the lock point
+predicted from the ring's local points, the ring and dividers run free for 24 ns with the pump
+held off, and the reference is released on fb's own edge, 100 ps late at the PFD. The run goes
+on for 1.8 us after the release. The step's settling is read as in the step rows (within 5 ps
+of the final value, held for at least half as long again), and lock, the reference spur from
+the CML output, fb - ref and its drift, vtune's ripple and power over the last 0.5 us. Every
+division after the release must count 24 output periods. A run that stops, or whose step has
+not settled before the end, is written to the record as a failure with its other figures.
+These figures are not rows: the closed-loop rows come from the two-run form.
+
+The largest step is 4 ps (3 ps at ff_hot, 2 ps at ff_cold, where the 3 ps run stopped on a
+time step at fb after 503 ns). A 1.8 us run took about 40 minutes of one core at tt, ss_hot
+and ss_cold with five runs side by side, and longer at ff_cold.
+
 ## polarity
 
 Design review R1. The PFD, pump, CDAC at code 32, loop filter, bias and ring run in transistors

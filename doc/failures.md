@@ -1158,3 +1158,26 @@ model's bandwidth rows saw the nominal pump current only.
   copies, and a 128-fin PMOS mirror on 100 mV (doc/blocks.md, bias). The model bench now draws
   mismatch on the bias block and holds each seed's bandwidth and peaking to the specification
   (doc/model.md, Bias under mismatch).
+
+## The whole transistor loop (make loop-transistor)
+
+- **Runs too short to settle.** The first `make loop-transistor` (commit 71478d5) ran 1 us after
+  the release, sized from the settling runs' 440-584 ns. The whole transistor loop settled the
+  start step in 600 ns at tt, so its window began 104 ns too early, and at ss_hot and ss_cold
+  the step had not settled well enough before the end for the settling time to be read. The
+  bench then recorded no figure for those runs. The runs now go on 1.8 us after the release,
+  and a run whose step does not settle still records its lock window, marked as a failure.
+- **Time step at ff_cold.** The 3 ps run at ff_cold stopped on a time step at fb after 503 ns
+  (about 25 minutes lost). ff_cold now starts at 2 ps.
+- **The whole loop settles later than the settling run.** In the record of commit f157ed4, the
+  step settles within 5 ps in 584 ns at tt, 760 ns at ss_hot, 736 ns at ss_cold and 432 ns at
+  ff_hot. The settling runs of the whole run of commit daf3c81 settled the same step in 512,
+  440, 584 and 472 ns. The gap is largest at ss_hot, where the transistor ring starts furthest
+  off its target (`tr_free_ppm` -241 ppm, against +19 at tt, -145 at ss_cold and +44 at ff_hot;
+  pending `tr_free_offset`). A ring that starts off its target adds a frequency step to the
+  phase step, and the whole loop settles that through the filter zero (R1 C1, 336 ns), while
+  the settling run starts on its fitted curve's lock point. Lock, the spur and fb - ref in the
+  window agree with the two-run form: 0.3-1.8 ppm, -83.2 to -91.1 dBc and -14.6 to +2.5 ps,
+  against 3.7-5.4 ppm, -84.3 to -91.2 dBc and -12.6 to +3.8 ps. The step rows compare the model
+  with the settling run, as the specification's two-run form allows, and the whole loop's
+  longer settling stays on `signoff/pending` (`whole_loop_settling`).
