@@ -19,39 +19,118 @@ Ng4s  gs4   g4    nref vss nmos_lvt nfin=4
 Ng5m  gs5   ibias vdd vdd pmos_lvt nfin=32
 Ng5s  gs5   g5    nref vss nmos_lvt nfin=8
 
-* ---- NREF DIODE AND SHUNT ----
-* Every NMOS current device is an rvt bottom under an lvt top of twice the width on the same gate.
-* The top needs less gate drive, so the bottom keeps enough drain voltage to stay saturated, and
-* every bottom (reference, code, sink) sits at the same drain voltage.
+* ---- NREF DIODE AND CASCODE BIAS ----
+* Every NMOS current device is an rvt bottom on nref under its own lvt top on vcas, so every
+* bottom sits at the reference's drain voltage whatever the code and node A do.
 Nref  xr    nref  vss  vss nmos_rvt nfin=48  $ 48 fins: one code unit (2 fins) is I_nref/24
-Nrt   nref  nref  xr   vss nmos_lvt nfin=96
-Nsh   nref  lb    vss  vss nmos_lvt nfin=16  $ shunt: takes the gain current between pulses, so the whole DAC stops at once; 16 fins cut the current's tail short
+Nrt   nref  vcas  xr   vss nmos_lvt nfin=48  $ at the code tops' density, so xr is their bottoms' drain voltage
+Ncp   vcas  ibias vdd  vdd pmos_lvt nfin=4   $ 2.5 uA
+Ncb   vcas  vcas  vcb  vss nmos_rvt nfin=6   $ replica, two stacked: bottoms at 92-100 mV over the corners, 12 fins against the top's mismatch
+Ncb2  vcb   vcas  vss  vss nmos_rvt nfin=6
 
 * ---- CODE BRANCHES ----
-Nc0   cm0 nref vss vss nmos_rvt nfin=2
-Nc0s  xc  d0   cm0 vss nmos_slvt nfin=1      $ static switch; the code changes between pulses
-Nc1   cm1 nref vss vss nmos_rvt nfin=4
-Nc1s  xc  d1   cm1 vss nmos_slvt nfin=1
-Nc2   cm2 nref vss vss nmos_rvt nfin=8
-Nc2s  xc  d2   cm2 vss nmos_slvt nfin=2      $ switch fins = units / 2
-Nc3   cm3 nref vss vss nmos_rvt nfin=16
-Nc3s  xc  d3   cm3 vss nmos_slvt nfin=4
-Nc4   cm4 nref vss vss nmos_rvt nfin=32
-Nc4s  xc  d4   cm4 vss nmos_slvt nfin=8
-Nc5   cm5 nref vss vss nmos_rvt nfin=64
-Nc5s  xc  d5   cm5 vss nmos_slvt nfin=16
-Nct   vbd nref xc  vss nmos_lvt nfin=128     $ one top for the code sum, sized as the sink's top: at d = 32 both bottoms see the same drain
+* Every unit runs at all times. Between pulses a branch sinks from the dump. In the pulse it
+* sinks from node A if its bit is low and from the dump if it is high, so node A loses (63 - d)
+* units. Only the switch on l touches node A, so the code's edges between pulses do not reach
+* it, and the keeper leaves no node floating, which the operating point at ss_cold needs.
+Nc0   cm0    nref   vss   vss nmos_rvt nfin=2  $ one unit: two fins at the reference's density
+Nc0t  x0     vcas   cm0   vss nmos_lvt nfin=2  $ each branch its own top, as wide as its bottom
+Nc0l  x0     lb     y0    vss nmos_slvt nfin=1 $ between pulses, through y
+Nc0y  y0     lbx    dmp   vss nmos_slvt nfin=1
+Nc0d  x0     d0     dmp   vss nmos_slvt nfin=1 $ in the pulse, d high
+Nc0b  x0     db0    m0    vss nmos_slvt nfin=1 $ in the pulse, d low, through m
+Nc0a  m0     l      a     vss nmos_slvt nfin=1 $ a fin a unit on the path to node A, so every branch drops the same voltage
+Nc0k  m0     lb     y0    vss nmos_slvt nfin=1 $ holds m at the dump between pulses
+Nc1   cm1    nref   vss   vss nmos_rvt nfin=4
+Nc1t  x1     vcas   cm1   vss nmos_lvt nfin=4
+Nc1l  x1     lb     y1    vss nmos_slvt nfin=1
+Nc1y  y1     lbx    dmp   vss nmos_slvt nfin=1
+Nc1d  x1     d1     dmp   vss nmos_slvt nfin=1
+Nc1b  x1     db1    m1    vss nmos_slvt nfin=2
+Nc1a  m1     l      a     vss nmos_slvt nfin=2
+Nc1k  m1     lb     y1    vss nmos_slvt nfin=1
+Nc2   cm2    nref   vss   vss nmos_rvt nfin=8
+Nc2t  x2     vcas   cm2   vss nmos_lvt nfin=8
+Nc2l  x2     lb     y2    vss nmos_slvt nfin=1
+Nc2y  y2     lbx    dmp   vss nmos_slvt nfin=1
+Nc2d  x2     d2     dmp   vss nmos_slvt nfin=1
+Nc2b  x2     db2    m2    vss nmos_slvt nfin=4
+Nc2a  m2     l      a     vss nmos_slvt nfin=4
+Nc2k  m2     lb     y2    vss nmos_slvt nfin=1
+Nc3   cm3    nref   vss   vss nmos_rvt nfin=16
+Nc3t  x3     vcas   cm3   vss nmos_lvt nfin=16
+Nc3l  x3     lb     y3    vss nmos_slvt nfin=2
+Nc3y  y3     lbx    dmp   vss nmos_slvt nfin=2
+Nc3d  x3     d3     dmp   vss nmos_slvt nfin=2
+Nc3b  x3     db3    m3    vss nmos_slvt nfin=8
+Nc3a  m3     l      a     vss nmos_slvt nfin=8
+Nc3k  m3     lb     y3    vss nmos_slvt nfin=1
+Nc4   cm4    nref   vss   vss nmos_rvt nfin=32
+Nc4t  x4     vcas   cm4   vss nmos_lvt nfin=32
+Nc4l  x4     lb     y4    vss nmos_slvt nfin=4
+Nc4y  y4     lbx    dmp   vss nmos_slvt nfin=4
+Nc4d  x4     d4     dmp   vss nmos_slvt nfin=4
+Nc4b  x4     db4    m4    vss nmos_slvt nfin=16
+Nc4a  m4     l      a     vss nmos_slvt nfin=16
+Nc4k  m4     lb     y4    vss nmos_slvt nfin=1
+Nc5   cm5    nref   vss   vss nmos_rvt nfin=64
+Nc5t  x5     vcas   cm5   vss nmos_lvt nfin=64
+Nc5l  x5     lb     y5    vss nmos_slvt nfin=8
+Nc5y  y5     lbx    dmp   vss nmos_slvt nfin=8
+Nc5d  x5     d5     dmp   vss nmos_slvt nfin=8
+Nc5b  x5     db5    m5    vss nmos_slvt nfin=32
+Nc5a  m5     l      a     vss nmos_slvt nfin=32
+Nc5k  m5     lb     y5    vss nmos_slvt nfin=1
 
-* ---- SOURCE MIRROR AND MID-SCALE SINK ONTO A ----
-* PMOS stacks as the NMOS ones (rvt bottom, slvt top at twice the width); the tops have their
-* body on their own source, as in the pump.
-Npd   xp  vbd vdd vdd pmos_rvt nfin=32       $ code-sum diode; 32 fins: vbd's gate charge, lost each pulse, moves the zero code over corners
+* ---- BIT INVERTERS ----
+Ni0p  db0    d0     vdd   vdd pmos_lvt nfin=1
+Ni0n  db0    d0     vss   vss nmos_lvt nfin=1
+Ni1p  db1    d1     vdd   vdd pmos_lvt nfin=1
+Ni1n  db1    d1     vss   vss nmos_lvt nfin=1
+Ni2p  db2    d2     vdd   vdd pmos_lvt nfin=1
+Ni2n  db2    d2     vss   vss nmos_lvt nfin=1
+Ni3p  db3    d3     vdd   vdd pmos_lvt nfin=1
+Ni3n  db3    d3     vss   vss nmos_lvt nfin=1
+Ni4p  db4    d4     vdd   vdd pmos_lvt nfin=1
+Ni4n  db4    d4     vss   vss nmos_lvt nfin=1
+Ni5p  db5    d5     vdd   vdd pmos_lvt nfin=1
+Ni5n  db5    d5     vss   vss nmos_lvt nfin=1
+
+* ---- DUMP HELD AT NODE A ----
+* A PMOS pair, because an NMOS pair's tail starved at the window's bottom. The dump capacitor is
+* the loop's dominant pole, and every other node in the loop is a diode.
+Ndt   dt   nref vss  vss nmos_rvt nfin=16    $ 8-unit tail, so the pair follows the gain word as the units do
+Ndtd  dt   dt   vdd  vdd pmos_lvt nfin=8
+Ndtm  ds   dt   vdd  vdd pmos_lvt nfin=8
+Nda   dva  a    ds   ds  pmos_slvt nfin=16   $ slvt and wide, so the tail keeps its drain voltage at the top of the window at ss_cold; bodies on ds, as in the latch
+Ndb   dq   dmp  ds   ds  pmos_slvt nfin=16
+Nva   dva  dva  vss  vss nmos_lvt nfin=2
+Ndq   dq   dq   vss  vss nmos_lvt nfin=2
+Ndm   dp   dq   vss  vss nmos_lvt nfin=2
+Ndl   dp   dp   vdd  vdd pmos_lvt nfin=2
+Ndp   dmp  dp   vdd  vdd pmos_lvt nfin=32    $ 16 x the load: 63 units with the pair balanced
+Cd    dmp  vss  {0.5p*cfac}                 $ holds the dump through a pulse that takes all 63 units away
+
+* ---- FIXED SOURCE ONTO A ----
+* The same units feed the source's diode in every pulse, so the gate charge vbd loses at the
+* start of each pulse does not depend on the code.
+Nf    cmf  nref vss  vss nmos_rvt nfin=63    $ 31.5 units: less the gate charge vbd loses, the source nets about the 31 units code 32 sinks
+Nft   xf   vcas cmf  vss nmos_lvt nfin=63
+Nfs   vbd  l    xf   vss nmos_slvt nfin=16
+* PMOS stacks: rvt bottom, slvt top at twice the width, body on its own source as in the pump
+Npd   xp  vbd vdd vdd pmos_rvt nfin=32
 Npdt  vbd vbd xp  xp  pmos_slvt nfin=64
-Npo   xo  vbd vdd vdd pmos_rvt nfin=32       $ 1:1 source into a (d units)
+Npo   xo  vbd vdd vdd pmos_rvt nfin=32       $ 1:1 source into a
 Npot  a   vbd xo  xo  pmos_slvt nfin=64
 Npu   vbd l   vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
-Nk    xk  nref vss vss nmos_rvt nfin=62      $ mid-scale sink, 31 units: the source loses vbd's gate charge in every pulse
-Nkt   a   nref xk  vss nmos_lvt nfin=124
+
+* ---- DUMP GATE ----
+* The dump path is on only while lb and lbx are both high, so it opens as lb falls, before l
+* takes a branch to node A, and closes one gate after l has fallen. A branch that met node A
+* and the dump at once passed charge between them at every pulse end. NOR gates made the same
+* sequence but left the operating point unsolved at ss_cold.
+Nx1p  lbx    l      vdd vdd pmos_lvt nfin=2
+Nx1n  lbx    l      vss vss nmos_lvt nfin=1
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
 * lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from vdd through Rr;
@@ -63,8 +142,8 @@ Nlp3  lb   rlow lm  lm  pmos_lvt nfin=2
 Nln1  lb   win  vss vss nmos_lvt nfin=1      $ win's load is this pair only (one fin each)
 Nln2  lb   l    ln  vss nmos_lvt nfin=1
 Nln3  ln   rlow vss vss nmos_lvt nfin=1
-Nli1  l    lb   vdd vdd pmos_lvt nfin=2      $ drives Npu, Nsr and the latch
-Nli2  l    lb   vss vss nmos_lvt nfin=1
+Nli1  l    lb   vdd vdd pmos_lvt nfin=6      $ drives the 79 fins of the node-A and feed switches, Npu, Nsr and the latch
+Nli2  l    lb   vss vss nmos_lvt nfin=3
 
 * ---- PULSE TIMER ----
 * Both timers are RC, charged from vdd and emptied by full-swing gates: a ramp from a mirrored
@@ -106,6 +185,8 @@ Cw_a     a     vss {0.15f*cfac*wl}
 Cw_samp  samp  vss {0.15f*cfac*wl}
 Cw_nref  nref  vss {0.15f*cfac*wl}
 Cw_xr    xr    vss {0.15f*cfac*wl}
+Cw_vcas  vcas  vss {0.15f*cfac*wl}
+Cw_vcb   vcb   vss {0.15f*cfac*wl}
 Cw_gs0   gs0   vss {0.15f*cfac*wl}
 Cw_gs1   gs1   vss {0.15f*cfac*wl}
 Cw_gs2   gs2   vss {0.15f*cfac*wl}
@@ -113,16 +194,41 @@ Cw_gs3   gs3   vss {0.15f*cfac*wl}
 Cw_gs4   gs4   vss {0.15f*cfac*wl}
 Cw_gs5   gs5   vss {0.15f*cfac*wl}
 Cw_cm0   cm0   vss {0.15f*cfac*wl}
+Cw_x0    x0    vss {0.15f*cfac*wl}
+Cw_m0    m0    vss {0.15f*cfac*wl}
 Cw_cm1   cm1   vss {0.15f*cfac*wl}
+Cw_x1    x1    vss {0.15f*cfac*wl}
+Cw_m1    m1    vss {0.15f*cfac*wl}
 Cw_cm2   cm2   vss {0.15f*cfac*wl}
+Cw_x2    x2    vss {0.15f*cfac*wl}
+Cw_m2    m2    vss {0.15f*cfac*wl}
 Cw_cm3   cm3   vss {0.15f*cfac*wl}
+Cw_x3    x3    vss {0.15f*cfac*wl}
+Cw_m3    m3    vss {0.15f*cfac*wl}
 Cw_cm4   cm4   vss {0.15f*cfac*wl}
+Cw_x4    x4    vss {0.15f*cfac*wl}
+Cw_m4    m4    vss {0.15f*cfac*wl}
 Cw_cm5   cm5   vss {0.15f*cfac*wl}
-Cw_xc    xc    vss {0.15f*cfac*wl}
+Cw_x5    x5    vss {0.15f*cfac*wl}
+Cw_m5    m5    vss {0.15f*cfac*wl}
+Cw_dmp   dmp   vss {0.15f*cfac*wl}
+Cw_dp    dp    vss {0.15f*cfac*wl}
+Cw_dq    dq    vss {0.15f*cfac*wl}
+Cw_dt    dt    vss {0.15f*cfac*wl}
+Cw_ds    ds    vss {0.15f*cfac*wl}
+Cw_dva   dva   vss {0.15f*cfac*wl}
+Cw_cmf   cmf   vss {0.15f*cfac*wl}
+Cw_xf    xf    vss {0.15f*cfac*wl}
 Cw_vbd   vbd   vss {0.15f*cfac*wl}
 Cw_xp    xp    vss {0.15f*cfac*wl}
 Cw_xo    xo    vss {0.15f*cfac*wl}
-Cw_xk    xk    vss {0.15f*cfac*wl}
+Cw_lbx   lbx   vss {0.15f*cfac*wl}
+Cw_y0    y0    vss {0.15f*cfac*wl}
+Cw_y1    y1    vss {0.15f*cfac*wl}
+Cw_y2    y2    vss {0.15f*cfac*wl}
+Cw_y3    y3    vss {0.15f*cfac*wl}
+Cw_y4    y4    vss {0.15f*cfac*wl}
+Cw_y5    y5    vss {0.15f*cfac*wl}
 Cw_lm    lm    vss {0.15f*cfac*wl}
 Cw_ln    ln    vss {0.15f*cfac*wl}
 Cw_lb    lb    vss {0.15f*cfac*wl}
