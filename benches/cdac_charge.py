@@ -8,6 +8,8 @@ import subprocess
 import sys
 import tempfile
 
+import numpy as np
+
 TREF = 8e-9          # reference period, 125 MHz
 T0 = 2e-9            # first win rise
 WIN_W = 0.30e-9      # win width in ordinary cycles (a pump pulse of ~1 VCO period)
@@ -19,6 +21,16 @@ PLAN = ([(d, 16, WIN_W, 0) for d in CODES_G16]
         + [(0, 0, WIN_W, 0), (63, 0, WIN_W, 0), (0, 63, WIN_W, 0), (63, 63, WIN_W, 0)]
         + [(63, 16, 3.0e-9, 0)]      # acquisition-length win: one pulse, one samp
         + [(32, 16, 0.0, 1)])        # no win, preset high: samp must stay high
+SEED_PLAN = [(32, 16, WIN_W, 0), (63, 16, WIN_W, 0), (0, 16, WIN_W, 0), (32, 16, WIN_W, 0)]
+
+# Threshold mismatch: every transistor gets its own offset, 35 mV over the square root of its
+# fins, drawn in file order as in samp_timing.
+SEEDS = [11, 23]
+SIGMA_1FIN = 0.035
+# A seed's code-63 current must keep half the nominal one. The fixed 32-unit source carries it
+# alone, and a starved device cuts it to a fraction (a fifth in an earlier design), while the
+# draws move it by about a quarter at one sigma through the weak-inversion mirrors.
+FLOOR = 0.5
 
 
 def fail(msg):
@@ -38,18 +50,31 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def bit_source(name, node, bit, key, vdd):
+def mismatched_netlist(text, seed):
+    rng = np.random.default_rng(seed)
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"^\s*(N\S*)\s.*?\bnfin\s*=\s*(\d+)", line, re.I)
+        if m:
+            dv = rng.normal(0.0, SIGMA_1FIN / np.sqrt(int(m.group(2))))
+            head, sep, tail = line.partition("$")
+            line = f"{head.rstrip()} delvtrand={dv:.5f} {sep}{tail}".rstrip()
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def bit_source(name, node, bit, key, vdd, plan=PLAN):
     """Logic level of bit 'bit' of field key (0 = d, 1 = g) per cycle, changed at win + 4 ns."""
-    pts = [(0.0, vdd * ((PLAN[0][key] >> bit) & 1))]
-    for k in range(1, len(PLAN)):
+    pts = [(0.0, vdd * ((plan[0][key] >> bit) & 1))]
+    for k in range(1, len(plan)):
         tc = T0 + (k - 1) * TREF + 4e-9
-        prev = vdd * ((PLAN[k - 1][key] >> bit) & 1)
-        new = vdd * ((PLAN[k][key] >> bit) & 1)
+        prev = vdd * ((plan[k - 1][key] >> bit) & 1)
+        new = vdd * ((plan[k][key] >> bit) & 1)
         pts += [(tc, prev), (tc + TR, new)]
     return f"V{name} {node} 0 {pwl(pts)}"
 
 
-def deck(header, netlist, va, vdd, outfile, tstop):
+def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
     lines = [f"* cdac_charge bench, node A held at {va:.4f} V",
              f".include {header}", f".include {netlist}",
              "Vsup vdd 0 {vdd}",
@@ -58,7 +83,7 @@ def deck(header, netlist, va, vdd, outfile, tstop):
              f"Va a 0 {va:.6f}"]
     win = [(0.0, 0.0)]
     pre = [(0.0, 0.0)]
-    for k, (_, _, w, p) in enumerate(PLAN):
+    for k, (_, _, w, p) in enumerate(plan):
         t = T0 + k * TREF
         if w > 0:
             win += [(t, 0.0), (t + TR, vdd), (t + TR + w, vdd), (t + 2 * TR + w, 0.0)]
@@ -66,8 +91,8 @@ def deck(header, netlist, va, vdd, outfile, tstop):
     lines.append(f"Vwin win 0 {pwl(win)}")
     lines.append(f"Vpre preset 0 {pwl(pre)}")
     for b in range(6):
-        lines.append(bit_source(f"d{b}", f"d{b}", b, 0, vdd))
-        lines.append(bit_source(f"g{b}", f"g{b}", b, 1, vdd))
+        lines.append(bit_source(f"d{b}", f"d{b}", b, 0, vdd, plan))
+        lines.append(bit_source(f"g{b}", f"g{b}", b, 1, vdd, plan))
     lines.append("xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss cdac")
     # rshunt: 10 GOhm from every node to ground; without it the operating point fails at ss_cold
     # (found in these runs); it carries <= 74 pA a node, nothing against the uA being measured
@@ -136,6 +161,38 @@ def crossings(t, y, level, t1, t2):
             tc = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
             (up if b >= 0 else dn).append(tc)
     return up, dn
+
+
+def plateau_at(t, ia, tk):
+    """Median current 0.4 to 0.9 ns after the win rise at tk: the pulse's plateau."""
+    mid = sorted(ii for tt, ii in zip(t, ia) if tk + 0.4e-9 <= tt <= tk + 0.9e-9)
+    if not mid:
+        fail(f"no samples in the plateau window at {tk*1e9:.1f} ns")
+    return mid[len(mid) // 2]
+
+
+def seed_current(workdir, header, netlist, seed, vmid, vdd, nominal):
+    """Code-63 plateau current and charge of one mismatch seed, node A at vmid."""
+    cells = os.path.join(workdir, f"cells_seed{seed}.spice")
+    with open(netlist) as f:
+        text = f.read()
+    with open(cells, "w") as f:
+        f.write(mismatched_netlist(text, seed))
+    out = os.path.join(workdir, f"cdac_seed{seed}.txt")
+    tstop = T0 + len(SEED_PLAN) * TREF
+    run_ngspice(workdir, f"cdac_seed{seed}", deck(header, cells, vmid, vdd, out, tstop, SEED_PLAN))
+    w = load(out)
+    t, ia = w["time"], w["i(va)"]
+    k63 = [d for d, _, _, _ in SEED_PLAN].index(63)
+    tk = T0 + k63 * TREF
+    i63 = plateau_at(t, ia, tk)
+    q63 = integrate(t, ia, tk - 1e-9, tk + TREF - 1e-9) * 1e15
+    q0 = integrate(t, ia, tk + TREF - 1e-9, tk + 2 * TREF - 1e-9) * 1e15
+    q32 = integrate(t, ia, tk + 2 * TREF - 1e-9, tk + 3 * TREF - 1e-9) * 1e15
+    lsb = (q63 - q0) / 63
+    print(f"seed {seed}: i63_ua {i63*1e6:.2f} ({i63/nominal:.3f} of nominal)  q63_fc {q63:.3f}  "
+          f"q0_fc {q0:.3f}  offset_d32 {q32/lsb if lsb > 0 else float('nan'):+.2f} LSB")
+    return i63
 
 
 def main():
@@ -213,6 +270,7 @@ def main():
         worst["carry_dnl_lsb"] = max(worst["carry_dnl_lsb"], *(abs(x) for x in carry))
         if tag == "mid":
             mid_lsb = lsb
+            mid_i63 = plateau_at(t, ia, T0 + CODES_G16.index(63) * TREF)
         # timing, at every node-A voltage (it must not depend on it)
         samp, ts = w["v(samp)"], t
         lines, late = [], []
@@ -228,8 +286,7 @@ def main():
         k63 = CODES_G16.index(63)
         tk = T0 + k63 * TREF
         seg = [(tt, ii) for tt, ii in zip(t, ia) if tk <= tt < tk + 4e-9]
-        mid = sorted(ii for tt, ii in seg if tk + 0.4e-9 <= tt <= tk + 0.9e-9)
-        plateau = mid[len(mid) // 2]
+        plateau = plateau_at(t, ia, tk)
         runs, start = [], None
         for tt, ii in seg:                      # longest stretch above half the plateau
             if ii > plateau / 2 and start is None:
@@ -256,6 +313,10 @@ def main():
         print(f"preset_samp_min_v {smin:.3f}")
         print(f"late_charge_fc {max(abs(x) for x in late):.4f}  (largest charge into node A after "
               f"samp falls, any cycle; the loop samples it a cycle late)")
+    print(f"\n-- mismatch, node A {vmid:.4f} V, code 63 current nominal {mid_i63*1e6:.2f} uA, "
+          f"floor {FLOOR:.2f} of it")
+    seed_i63 = [seed_current(workdir, header, netlist, s, vmid, vdd, mid_i63) for s in SEEDS]
+    low = [(s, i) for s, i in zip(SEEDS, seed_i63) if not i >= FLOOR * mid_i63]
     print(f"\nworst |offset_d32| {worst['offset_fc']:.4f} fC, worst INL {worst['inl_lsb']:.3f} LSB")
     print(f"zero_lsb = {worst['zero_lsb']:.4f}")
     print(f"inl_lsb = {worst['inl_lsb']:.4f}")
@@ -263,6 +324,10 @@ def main():
     print(f"q_lsb_fc = {mid_lsb:.4f}")
     print(f"dac_pulse_ns = {pw*1e9:.4f}")
     print(f"samp_width_ns = {(sfall-srise)*1e9:.4f}")
+    print(f"seed_i63_ratio = {min(seed_i63) / mid_i63:.4f}")
+    if low:
+        fail("code-63 current under the floor with mismatch: " + ", ".join(
+            f"seed {s} {i*1e6:.2f} uA against {FLOOR * mid_i63 * 1e6:.2f} uA" for s, i in low))
     print("cdac_charge: done")
 
 
