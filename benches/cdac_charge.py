@@ -27,9 +27,10 @@ SEED_PLAN = [(32, 16, WIN_W, 0), (63, 16, WIN_W, 0), (0, 16, WIN_W, 0), (32, 16,
 # fins, drawn in file order as in samp_timing.
 SEEDS = [11, 23]
 SIGMA_1FIN = 0.035
-# A seed's code-63 current must keep half the nominal one. The fixed 32-unit source carries it
-# alone, and a starved device cuts it to a fraction (a fifth in an earlier design), while the
-# draws move it by about a quarter at one sigma through the weak-inversion mirrors.
+# A seed's code-63 current must keep half the nominal one. The fixed source carries it alone, and
+# a starved device cuts it to a fraction (a fifth in an earlier design). The draws themselves move
+# it by about a third at one sigma, mostly through the feed against the reference diode and the
+# PMOS diode against its copy, all weak-inversion pairs.
 FLOOR = 0.5
 
 

@@ -25,7 +25,7 @@ Ng5s  gs5   g5    nref vss nmos_lvt nfin=8
 Nref  xr    nref  vss  vss nmos_rvt nfin=48  $ 48 fins: one code unit (2 fins) is I_nref/24
 Nrt   nref  vcas  xr   vss nmos_lvt nfin=48  $ at the code tops' density, so xr is their bottoms' drain voltage
 Ncp   vcas  ibias vdd  vdd pmos_lvt nfin=4   $ 2.5 uA
-Ncb   vcas  vcas  vcb  vss nmos_rvt nfin=6   $ replica, two stacked: bottoms at 92-100 mV over the corners, 12 fins against the top's mismatch
+Ncb   vcas  vcas  vcb  vss nmos_rvt nfin=6   $ replica, two stacked: 12 fins against the mismatch that a small replica would add to every top
 Ncb2  vcb   vcas  vss  vss nmos_rvt nfin=6
 
 * ---- CODE BRANCHES ----
