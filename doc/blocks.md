@@ -174,18 +174,21 @@ raises samp, which closes the loop filter's sample switch, and samp is also high
 is high. The block takes its reference from ibias like the pump. Ports are in
 doc/interfaces.md.
 
-The DAC is switched at its reference.
+The DAC steers always-on units, as the pump steers its currents.
 
 - The gain DAC mirrors (16 + g) x 0.625 uA from ibias into the diode nref, so the gain runs from
-  x0.5 (g = 0) to about x2.5 (g = 63) of its value at g = 16.
-- Six binary code branches mirror nref (one unit is 1/24 of the nref current) into a shared
-  top device. Their sum feeds the PMOS diode vbd, and a 1:1 PMOS copy sources d units into
-  node A.
-- A mid-scale sink of 31 units, mirrored straight from nref, takes charge back from node A.
-- Every current device is a stack of two on one gate, with the output-side device of lower
-  threshold and twice the width, as in the pump.
-- Between pulses a shunt holds nref at ground and a pull-up holds vbd at vdd, so the whole DAC
-  stops at once and no sub-threshold tail reaches the next sample.
+  x0.5 (g = 0) to about x2.3 (g = 63) of its value at g = 16.
+- Six binary code branches of 1 to 32 units (one unit is 1/24 of the nref current) run at all
+  times. Each has its own top device, biased at vcas from a stacked replica, so every bottom
+  sits at the reference's drain voltage whatever the code and node A do.
+- Between pulses every branch sinks from a dump node, which a PMOS pair and a 16:1 mirror hold
+  at node A's level. In the pulse a branch whose bit is low sinks from node A, so node A loses
+  (63 - d) units, and the other branches stay on the dump.
+- A fixed 31.5 units feed the PMOS diode vbd in every pulse, and a 1:1 PMOS copy sources them
+  into node A. Between pulses a pull-up holds vbd at vdd.
+- The path to the dump opens as lb falls and closes one gate after l has fallen, so no branch
+  meets node A and the dump at once. Only the switch on l touches node A, so the code's edges
+  between pulses do not reach it.
 
 The pulse comes from a static latch. win sets it, and it clears once win is low and an RC
 timer (135 kOhm, 20 fF) has crossed an inverter's threshold, so the pulse lasts the RC time or
@@ -194,60 +197,70 @@ through a slow inverter, sets samp. A full-swing copy of samp's end empties the 
 every pulse starts from a discharged timer. Both timers are ideal R and C and so follow the
 passives' +-20 % over corners. samp is buffered for the filter's 16-fin switch.
 
+The block has 126 transistors (64 before the steered units). By its mirror ratios, at g = 16
+the units draw 52.5 uA at all times and the dump's pair and mirror and the cascode replica
+about 19 uA more, about 50 uW at 0.7 V or 1.7 % of the loop's 2.95 mW at tt. The loop bench
+has not been run with this DAC, so the datasheet's power row does not include it yet.
+
 ### Zero code
 
 The source loses the gate charge of vbd in every pulse, because vbd starts each pulse at vdd
-and the pull-up returns that charge to vdd. The sink is short of 32 units to make up for it.
-The lost charge is a device charge, while the LSB is a current times the RC pulse, so their
-ratio moves with process, temperature and the passives. The code-sum mirror was halved to
-32 fins to shrink that charge, and the sink went from 30.5 to 31 units with it.
+and the pull-up returns that charge to vdd. It is the same charge at every code, so it sets an
+offset and not a bow. The source carries 31.5 units, so that with that charge lost it nets
+about the 31 units that code 32 sinks. The lost charge is a device charge, while the LSB is a
+current times the RC pulse, so their ratio still moves with process, temperature and the
+passives.
+
+At node A = 0.15 V the code tops run short of drain voltage, most at the hot corners, while
+the source does not, so code 32 moves positive at the window's bottom. At vdd - 0.2 V the
+source's top runs short and code 32 moves negative.
 
 ### Measurements
 
 cdac_charge holds node A at 0.15 V, vmid and vdd - 0.20 V with an ideal 20 uA reference and
-integrates the charge of every cycle from the holding source's current. samp_timing runs the
+integrates the charge of every cycle from the holding source's current. With node A at vmid it
+also runs mismatch seeds 11 and 23 (35 mV over the square root of the fins on every transistor)
+and fails when a seed's code-63 current falls under half the nominal one. samp_timing runs the
 PFD, pump, CDAC, filter and bias block open loop with fb stepping through 0, 20 ps, 1 ns and
 3 ns on both sides of ref, nominal and with two mismatch seeds. Their rows are `r12_zero_lsb`,
-`r11_samp_ns` and `r11_samp_clear` (doc/design_review.rst, R11 and R12).
+`cdac_carry_dnl`, `r11_samp_ns` and `r11_samp_clear` (doc/design_review.rst, R11 and R12).
 
-The figures below are from `signoff sim signoff/sabspread.toml cdac_charge` and `samp_timing`
-at each corner on 2026-12-20, 21:16-21:50 UTC (wire loads x1). With doubled wire loads
-samp_timing gave the same samp widths within 20 ps.
+The figures below are from `signoff sim signoff/sabspread.toml cdac_charge --corner CORNER` on
+commits 43b658e and eab1de7 (which differ in comments only) and `samp_timing --corner CORNER
+--at wl=1` on commit fbc707b, 2026-12-23, 03:19-03:59 UTC (wire loads x1).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| code 32, node A at 0.15 V / vmid / vdd - 0.2 V (LSB) | +0.05 / -0.62 / -1.31 | +0.94 / -0.29 / -1.68 | -0.43 / -0.82 / -1.22 | -0.64 / -1.17 / -1.67 | +1.43 / +0.10 / -1.19 |
-| LSB at vmid (fC) | 1.354 | 1.952 | 1.115 | 0.865 | 1.476 |
-| INL, end-point line (LSB) | 2.33 | 3.95 | 1.64 | 1.67 | 3.36 |
-| gain at g = 0 and 63, vmid | x0.47, x2.32 | x0.50, x2.20 | x0.49, x1.82 | x0.42, x2.42 | x0.47, x2.32 |
-| DAC pulse (ns) | 1.57 | 2.41 | 1.48 | 0.93 | 1.58 |
+| code 32, node A at 0.15 V / vmid / vdd - 0.2 V (LSB) | +1.25 / +0.20 / -0.47 | +2.36 / +0.45 / -0.78 | +0.60 / -0.06 / -0.49 | +0.98 / +0.08 / -0.51 | +2.77 / +0.71 / -0.46 |
+| INL, end-point line, same levels (LSB) | 0.15 / 0.011 / 0.003 | 0.12 / 0.013 / 0.005 | 0.10 / 0.006 / 0.003 | 0.21 / 0.014 / 0.005 | 0.27 / 0.022 / 0.011 |
+| carry DNL, worst over the window (LSB) | 0.11 | 0.09 | 0.06 | 0.17 | 0.29 |
+| LSB at vmid (fC) | 1.669 | 2.419 | 1.370 | 1.112 | 1.861 |
+| gain at g = 0 and 63, vmid | x0.51, x2.36 | x0.52, x2.32 | x0.55, x1.77 | x0.51, x2.37 | x0.51, x2.36 |
+| DAC pulse (ns) | 1.78 | 2.59 | 1.69 | 1.11 | 1.76 |
 | samp width, cdac_charge (ns) | 1.64 | 2.39 | 1.57 | 1.05 | 1.61 |
-| charge after samp falls (fC) | 0.06 | 0.03 | 0.05 | 0.08 | 0.09 |
-| samp_timing: shortest samp, nominal devices (ns) | 1.62 | 2.36 | 1.55 | 1.04 | 0.00 |
-| samp_timing: samp_high_ns, overlap_ps (all runs) | 0.00, 0 | 0.00, 162 | 1.55, 0 | 1.04, 0 | 0.00, 106 |
+| charge after samp falls (fC) | 0.10 | 0.06 | 0.05 | 0.08 | 0.28 |
+| code-63 current, nominal (uA) | 28.9 | 29.1 | 24.8 | 29.9 | 33.2 |
+| code-63 current, seeds 11 and 23 (of nominal) | 2.06, 1.11 | 1.71, 1.08 | 1.98, 1.05 | 2.49, 1.15 | 1.82, 1.09 |
+| samp_timing: samp_high_ns, overlap_ps (nominal and seeds 11, 23) | 1.626, 0 | 2.366, 0 | 1.554, 0 | 1.042, 0 | 1.600, 0 |
 
-samp_timing's misses at tt, ss_hot and ff_hot come from the PFD, not from the one-shot. win rises
-again after the PFD's reset with no input edge (ff_hot with nominal devices, ss_hot with seed
-23), or the fb cell stays set for a cycle (seed 11 at tt and ss_hot), as doc/failures.md
-describes. With nominal devices samp ends before the next pulse at every other corner.
+The bow of the shared top is gone: the end-point INL is at most 0.27 LSB over the window and
+0.022 LSB at vmid, against 1.64 to 3.95 LSB before. The model bench (`signoff sim
+signoff/sabspread.toml model --corner CORNER --at wl=1`, commit 43b658e at ss_hot, fbc707b at
+ff_hot) read a table INL of 0.014 and 0.022 LSB, an INL share of the jitter of 0.024 and
+0.022 ps (row `r18_dac_inl_jitter`, 2.82 and 2.28 ps with the shared top) and a jitter of
+2.00 and 2.56 ps. At ff_hot 2.29 ps of it is quantization at the LMS's word (13 and 12 from
+the two rails against a charge-balance word of 11.4); at the charge-balance word the jitter
+is 1.28 ps, 0.57 ps of it quantization. The doubled-wire model runs were not made.
 
-The end-point INL of 2.33 (tt) to 3.95 LSB (ss_hot) is a bow: the charge per code shrinks as
-the code sum grows, because the shared top's source falls with the sum and the code bottoms
-lose drain voltage. The model takes the DAC's charge from a table measured by the fit at the
-lock point (doc/fit.md), so the bow reaches its jitter estimate, and the row
-`r18_dac_inl_jitter` holds its share. A DAC with a top for each code branch was tried and is
-not in the design (doc/failures.md).
+Code 32 is within 1 LSB at vmid and vdd - 0.2 V at every corner, but not at 0.15 V at tt,
+ss_hot and ff_hot, so `r12_zero_lsb` stays on `signoff/pending`. The mismatch seeds move code
+32 by 2.6 to 20.5 LSB, which needs the zero trim of design review R22.
 
-Code 32 is not within 1 LSB over the window at any corner, and the row `r12_zero_lsb` stays on
-`signoff/pending`. Over the window the zero moves by 0.8 to 2.6 LSB, most at the hot corners,
-where the sink loses current at 0.15 V and the source at vdd - 0.2 V. The halved mirror
-narrowed the spread between corners at vmid from 2.0 to 1.3 LSB, but its higher current
-density costs headroom at the top of the window.
-
-The closed loop at tt locks with this DAC: `signoff sim -j 1 signoff/sabspread.toml loop
---corner tt` (2026-12-20, 21:36-22:22 UTC) gave 8.09 ppm, a reference spur of -86.35 dBc and
-2.80 mW, and with doubled wire loads 0.19 ppm, -84.39 dBc and 2.84 mW. The other corners'
-loop runs were not repeated for this DAC.
+The LSB is about a quarter larger than with the shared top (1.669 fC at tt against 1.354).
+The sinks now conduct for the whole pulse, where before they waited for nref to rise, which
+would account for it; it was not measured apart. The LMS word at
+lock moves down with it (the model's charge-balance word at ss_hot is 4.1 of 63, where x0.5 is
+the floor at word 0).
 
 ## lf
 

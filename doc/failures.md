@@ -809,6 +809,49 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   lie 2.6 LSB apart, and the INL at vdd - 0.2 V at ss_hot, where the PMOS source runs short of
   headroom as the code sum grows. The next step is to find which of the small per-branch tops
   or the pilot unit starves under that draw at the cold corners.
+- **Fourth attempt: steered always-on units (design review R23).** Every code unit now runs at
+  all times with its own top on a cascode bias from a stacked replica, and is steered between
+  node A and a dump that a PMOS pair holds at node A's level, as the pump steers its currents.
+  A branch whose bit is low sinks from node A in the pulse, so node A loses (63 - d) units,
+  and a fixed 31.5 units feed the PMOS source in every pulse, so vbd's lost gate charge no
+  longer depends on the code. Four findings shaped it, all from cdac_charge on trial netlists.
+  - With the dump switches on lb and the node-A switches on l, a branch met both for a gate
+    delay at the pulse end and passed charge between them, which moved code 32 at 0.15 V from
+    +0.4 to +2.3 LSB at tt. The path to the dump now opens as lb falls and closes one gate
+    after l has fallen.
+  - An NMOS pair for the dump lost its tail at 0.15 V, the dump fell to ground and the units on
+    it starved (INL 0.63 LSB at 0.15 V, tt). The pair is PMOS.
+  - With the code switch next to node A, the bit inverters' edges between pulses reached node A
+    through its gate (memory 0.39-0.56 LSB, late charge 1.9 fC at tt). Only the switch on l
+    touches node A now.
+  - The operating point failed at ss_cold and ff_cold in some of the bench's decks with a node
+    left floating between two off switches, with cross-coupled NOR gates for the switch
+    sequence, and with the dump pair's tail starved at vdd - 0.2 V. A keeper on each branch's
+    middle node, series switches on lb and lbx for the dump path and a wider pair cleared it
+    at every corner and node-A level, with the ideal reference and with the bias block.
+
+  cdac_charge at each corner on commits 43b658e and eab1de7, which differ in comments only
+  (`signoff sim signoff/sabspread.toml cdac_charge --corner CORNER`), gave:
+
+  | corner | code 32 at 0.15 V / vmid / vdd - 0.2 V (LSB) | INL at the same levels (LSB) | carry DNL (LSB) | code-63 current, seeds 11 and 23 (of nominal) |
+  |---|---|---|---|---|
+  | tt | +1.25 / +0.20 / -0.47 | 0.15 / 0.011 / 0.003 | 0.11 | 2.06, 1.11 |
+  | ss_hot | +2.36 / +0.45 / -0.78 | 0.12 / 0.013 / 0.005 | 0.09 | 1.71, 1.08 |
+  | ss_cold | +0.60 / -0.06 / -0.49 | 0.10 / 0.006 / 0.003 | 0.06 | 1.98, 1.05 |
+  | ff_cold | +0.98 / +0.08 / -0.51 | 0.21 / 0.014 / 0.005 | 0.17 | 2.49, 1.15 |
+  | ff_hot | +2.77 / +0.71 / -0.46 | 0.27 / 0.022 / 0.011 | 0.29 | 1.82, 1.09 |
+
+  The bow is gone: the end-point INL is 0.10-0.27 LSB at worst over the window (0.006-0.022
+  at vmid) against 1.64-3.95 LSB with the shared top, and the memory is 0.014 LSB or less. No seed starved the source. Code 32 still
+  misses 1 LSB at 0.15 V at tt, ss_hot and ff_hot, because there the code tops run short of
+  drain voltage while the source does not, so r12_zero_lsb stays open. The mismatch seeds move
+  code 32 by +2.6 to +20.5 LSB, which is the zero trim of design review R22.
+  samp_timing (`--at wl=1`, commit fbc707b) kept samp high for 1.626 (tt), 2.366 (ss_hot),
+  1.554 (ss_cold), 1.042 (ff_cold) and 1.600 ns (ff_hot) with no overlap, nominal and with
+  seeds 11 and 23. The model at ss_hot and ff_hot (`--at wl=1`) read r18_dac_inl_jitter 0.024
+  and 0.022 ps and a table INL of 0.014 and 0.022 LSB. The faulted copy (d4 and d5 swapped)
+  gave a carry DNL of 32 LSB at tt. The block grew from 64 to 126 transistors, which lengthens
+  every transistor loop run, and the loop bench has not been run with it.
 
 ## Loop gain at the lock point (review R19)
 
