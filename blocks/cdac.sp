@@ -125,8 +125,8 @@ Npot  a   vbd xo  xo  pmos_slvt nfin=64
 Npu   vbd l   vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
 
 * ---- DUMP GATE ----
-* The dump path is on only while lb and lbx are both high, so it opens as lb falls, before l
-* takes a branch to node A, and closes one gate after l has fallen. A branch that met node A
+* The dump path conducts only while lb and lbx are both high, so it turns off as lb falls,
+* before l takes a branch to node A, and turns on one gate after l has fallen. A branch that met node A
 * and the dump at once passed charge between them at every pulse end. NOR gates made the same
 * sequence but left the operating point unsolved at ss_cold.
 Nx1p  lbx    l      vdd vdd pmos_lvt nfin=2

@@ -186,7 +186,7 @@ The DAC steers always-on units, as the pump steers its currents.
   (63 - d) units, and the other branches stay on the dump.
 - A fixed 31.5 units feed the PMOS diode vbd in every pulse, and a 1:1 PMOS copy sources them
   into node A. Between pulses a pull-up holds vbd at vdd.
-- The path to the dump opens as lb falls and closes one gate after l has fallen, so no branch
+- The path to the dump turns off as lb falls and on one gate after l has fallen, so no branch
   meets node A and the dump at once. Only the switch on l touches node A, so the code's edges
   between pulses do not reach it.
 

@@ -817,7 +817,7 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   longer depends on the code. Four findings shaped it, all from cdac_charge on trial netlists.
   - With the dump switches on lb and the node-A switches on l, a branch met both for a gate
     delay at the pulse end and passed charge between them, which moved code 32 at 0.15 V from
-    +0.4 to +2.3 LSB at tt. The path to the dump now opens as lb falls and closes one gate
+    +0.4 to +2.3 LSB at tt. The path to the dump now turns off as lb falls and on one gate
     after l has fallen.
   - An NMOS pair for the dump lost its tail at 0.15 V, the dump fell to ground and the units on
     it starved (INL 0.63 LSB at 0.15 V, tt). The pair is PMOS.
