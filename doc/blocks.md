@@ -245,12 +245,22 @@ commits 43b658e and eab1de7 (which differ in comments only) and `samp_timing --c
 
 The bow of the shared top is gone: the end-point INL is at most 0.27 LSB over the window and
 0.022 LSB at vmid, against 1.64 to 3.95 LSB before. The model bench (`signoff sim
-signoff/sabspread.toml model --corner CORNER --at wl=1`, commit 43b658e at ss_hot, fbc707b at
-ff_hot) read a table INL of 0.014 and 0.022 LSB, an INL share of the jitter of 0.024 and
-0.022 ps (row `r18_dac_inl_jitter`, 2.82 and 2.28 ps with the shared top) and a jitter of
-2.00 and 2.56 ps. At ff_hot 2.29 ps of it is quantization at the LMS's word (13 and 12 from
-the two rails against a charge-balance word of 11.4); at the charge-balance word the jitter
-is 1.28 ps, 0.57 ps of it quantization. The doubled-wire model runs were not made.
+signoff/sabspread.toml model --corner CORNER --at wl=1`, commit 43b658e at ss_hot and fbc707b at
+ff_hot and tt, one netlist up to comments) read:
+
+| figure | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| table INL, cdac_inl_lsb (LSB) | 0.016 | 0.014 | 0.022 |
+| INL share of the jitter, jitter_dac_inl_ps (ps) | 0.010 | 0.024 | 0.022 |
+| the same with the shared top (ps) | 1.77 | 2.82 | 2.28 |
+| DAC noise share, jitter_cdac_ps (ps) | 0.050 | 0.844 | 0.083 |
+| jitter, jitter_ps (ps) | 1.30 | 2.00 | 2.56 |
+| charge-balance word, LMS words from the rails | 13.9, 15 and 15 | 4.1, 4 and 3 | 11.4, 13 and 12 |
+
+At ff_hot 2.29 ps of the jitter is quantization at the LMS's word; at the charge-balance word
+the jitter is 1.28 ps, 0.57 ps of it quantization. `mismatch_cal` still missed at all three
+(3 seeds of 3), as before. The doubled-wire model runs were not made. samp_timing at tt with
+doubled wire loads (`--at wl=2`) kept samp high for 1.638 ns with no overlap.
 
 Code 32 is within 1 LSB at vmid and vdd - 0.2 V at every corner, but not at 0.15 V at tt,
 ss_hot and ff_hot, so `r12_zero_lsb` stays on `signoff/pending`. The mismatch seeds move code

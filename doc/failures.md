@@ -848,8 +848,8 @@ A 6-bit trim was built on the sampler and measured, and is not in the design.
   code 32 by +2.6 to +20.5 LSB, which is the zero trim of design review R22.
   samp_timing (`--at wl=1`, commit fbc707b) kept samp high for 1.626 (tt), 2.366 (ss_hot),
   1.554 (ss_cold), 1.042 (ff_cold) and 1.600 ns (ff_hot) with no overlap, nominal and with
-  seeds 11 and 23. The model at ss_hot and ff_hot (`--at wl=1`) read r18_dac_inl_jitter 0.024
-  and 0.022 ps and a table INL of 0.014 and 0.022 LSB. The faulted copy (d4 and d5 swapped)
+  seeds 11 and 23. The model (`--at wl=1`) read r18_dac_inl_jitter 0.010 (tt), 0.024 (ss_hot) and
+  0.022 ps (ff_hot) and a table INL of 0.016, 0.014 and 0.022 LSB. The faulted copy (d4 and d5 swapped)
   gave a carry DNL of 32 LSB at tt. The block grew from 64 to 126 transistors, which lengthens
   every transistor loop run, and the loop bench has not been run with it.
 
