@@ -281,9 +281,13 @@ built yet are on ``signoff/pending`` under the key given here.
      - The DAC's bow comes from its shared top device, and the linear attempt lost its code
        current under one mismatch sample at the cold corners.
      - medium
-     - None yet (steered always-on units, per-branch cascodes from a large replica, a
-       constant 32-unit source).
-     - Rows ``r18_dac_inl_jitter`` and ``r12_zero_lsb`` (``signoff/pending``).
+     - Every code unit runs all the time and is steered between node A and a dump held at
+       node A's level, each branch with its own cascode on a replica bias, and a fixed
+       31.5-unit source runs in every pulse (doc/blocks.md, CDAC). The zero at the window's
+       low end is still off at the hot corners.
+     - Row ``r18_dac_inl_jitter`` (model bench, every corner); ``cdac_charge`` with mismatch
+       seeds 11 and 23 at every corner, which fails when a seed's code-63 current falls under
+       half the nominal; row ``r12_zero_lsb`` (``signoff/pending``).
    * - R24
      - No run draws mismatch on the bias, whose 4-fin copies set the pump current with a
        sigma of about 34 %, enough to take ff_hot's bandwidth under 2.5 MHz near one sigma.

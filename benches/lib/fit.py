@@ -478,9 +478,9 @@ def pump_noise(run, vmid, noise_f):
 def cdac_noise(run, level, word, noise_f):
     """One-sided noise current (A^2/Hz) of the CDAC into node A while its pulse is on: .noise
     at the on-state's operating point, code 32 and gain word `word`, node A held at `level`,
-    with the DAC's pulse latch held in its pulse state (l high: vbd's pull-up off; lb low:
-    the shunt off) by sources on those two nodes. The model weights it by the pulse's duty,
-    as it weights the pump's by the pump's."""
+    with the DAC's pulse latch held in its pulse state (l high: the code branches on node A
+    and vbd's pull-up off; lb low: the dump path off) by sources on those two nodes. The
+    model weights it by the pulse's duty, as it weights the pump's by the pump's."""
     lines = ["Vdd vdd 0 {vdd}", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
              f"Va a 0 {level:.6f}", "Vpre preset 0 0", "Vwin win 0 0"]
     for field, code in (("d", 32), ("g", word)):
@@ -603,8 +603,9 @@ def cdac_charges(run, vmid):
     if falls.size == 0:
         raise FitError("cdac: pulse does not end")
     pulse = falls[0] - rises[0]
-    # at code 32 the source and the sink each carry 32 units; plateau at d = 63 is 31 units net
-    on_current = 64 * plateau / 31
+    # at d = 63 the fixed 31.5-unit source runs alone (the plateau); at code 32 it runs with
+    # 31 sinking units
+    on_current = plateau * (31.5 + 31) / 31.5
     return {"cdac_lsb": lsb, "cdac_zero": q[1],
             "cdac_gain_lo": (q[5] - q[4]) / 63 / lsb, "cdac_gain_hi": (q[7] - q[6]) / 63 / lsb,
             "cdac_pulse": pulse}, on_current
