@@ -131,7 +131,11 @@ run with the CDAC held at code 32 beside the cancelling one (design review R7): 
 the loop with every block as transistors at the five corners, five runs side by side, from the
 preset codes with node A and vtune at the predicted lock point and the reference released
 100 ps late, for 1.8 us (doc/loop_transistor.md, carried by doc/results.md; commit f157ed4).
-WHOLE_LOOP_FIGURES
+At tt, ss_hot, ss_cold and ff_hot the step settled within 5 ps in 584, 760, 736 and 432 ns
+(the settling runs of commit daf3c81: 512, 440, 584 and 472 ns), lock read 0.3-1.8 ppm and the
+spur -83.2 to -91.1 dBc over the last 0.5 us, every division counted 24, and a 1.8 us run took
+40-56 minutes of one core. The whole loop settles later where its ring starts further off its
+target (pending `whole_loop_settling`). The record predates the steered CDAC.
 
 Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at every corner,
 the share of the CDAC's bow in the jitter (r18_dac_inl_jitter, 1.44-2.49 ps against 1 ps: the
