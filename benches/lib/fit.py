@@ -564,12 +564,20 @@ def cdac_cycles(run, name, level, plan):
               "Cw_samp samp 0 {1f*cfac*wl}",
               CONSUMER["iref_cp"]] + BIAS_LINES
     tstop = CDAC_T0 + len(plan) * CDAC_TREF
-    # rshunt as in cdac_charge: the operating point fails at ss_cold without it
-    lines += [".options method=trap reltol=5e-4 rshunt=1e10", f".tran 1p {tstop:.4e} 0 4p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {name}.txt i(Va)", ".endc", ".end"]
-    run.spice(name, run.head(f"cdac charge per cycle, node A at {level:.4f} V") + lines,
-              outputs=(f"{name}.txt",))
+    # rshunt as in cdac_charge: the operating point fails at ss_cold without it. A run that
+    # stops on a time step is run again at 2 ps (mismatch seed 2 at ff_cold stopped at the
+    # first pulse, on iref_dac, at 4 ps).
+    for maxstep in ("4p", "2p"):
+        deck = lines + [".options method=trap reltol=5e-4 rshunt=1e10",
+                        f".tran 1p {tstop:.4e} 0 {maxstep}", ".control", "set wr_singlescale",
+                        "set wr_vecnames", "run", f"wrdata {name}.txt i(Va)", ".endc", ".end"]
+        try:
+            run.spice(name, run.head(f"cdac charge per cycle, node A at {level:.4f} V") + deck,
+                      outputs=(f"{name}.txt",))
+            break
+        except bench.BenchError as exc:
+            if "timestep too small" not in str(exc).lower() or maxstep == "2p":
+                raise
     table = run.table(f"{name}.txt")
     t, ia = table["time"], table[[k for k in table if k != "time"][0]]
     if t[-1] < 0.999 * tstop or not np.all(np.isfinite(ia)):
