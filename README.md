@@ -134,8 +134,10 @@ preset codes with node A and vtune at the predicted lock point and the reference
 At tt, ss_hot, ss_cold and ff_hot the step settled within 5 ps in 584, 760, 736 and 432 ns
 (the settling runs of commit daf3c81: 512, 440, 584 and 472 ns), lock read 0.3-1.8 ppm and the
 spur -83.2 to -91.1 dBc over the last 0.5 us, every division counted 24, and a 1.8 us run took
-40-56 minutes of one core. The whole loop settles later where its ring starts further off its
-target (pending `whole_loop_settling`). The record predates the steered CDAC.
+40-56 minutes of one core. At ff_cold, with 2 ps steps and 99 minutes, it locked at 0.07 ppm,
+but its settling time could not be read (a tail too flat for the final-value fit), and the
+record lists that as a failure. The whole loop settles later where its ring starts further off
+its target (pending `whole_loop_settling`). The record predates the steered CDAC.
 
 Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at every corner,
 the share of the CDAC's bow in the jitter (r18_dac_inl_jitter, 1.44-2.49 ps against 1 ps: the

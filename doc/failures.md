@@ -1224,3 +1224,8 @@ model's bandwidth rows saw the nominal pump current only.
   against 3.7-5.4 ppm, -84.3 to -91.2 dBc and -12.6 to +3.8 ps. The step rows compare the model
   with the settling run, as the specification's two-run form allows, and the whole loop's
   longer settling stays on `signoff/pending` (`whole_loop_settling`).
+- **A tail too flat to fit at ff_cold.** At ff_cold (2 ps steps, 99 minutes) the loop locked
+  (0.07 ppm, -82.1 dBc), but its settling time was not read: over the last 0.5 us fb - ref moves
+  by less than a picosecond, and the fit of an exponential tail, which gives the final value
+  that settling is measured against, put its time constant at the end of its search grid, so
+  the measurement refused the record. The record lists the run as a failure.
