@@ -139,12 +139,15 @@ but its settling time could not be read (a tail too flat for the final-value fit
 record lists that as a failure. The whole loop settles later where its ring starts further off
 its target (pending `whole_loop_settling`). The record predates the steered CDAC.
 
-Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at every corner,
-the share of the CDAC's bow in the jitter (r18_dac_inl_jitter, 1.44-2.49 ps against 1 ps: the
-model takes the DAC's measured curve; the third attempt at a linear DAC lost most of its code
-current under one mismatch sample at the cold corners and is not in), the calibration under
-threshold mismatch (mismatch_cal: the LMS and the sampler trim fail at all three seeds at
-every corner, because mismatch moves the DAC's zero code by 4-7 LSB), and the step
+The CDAC steers always-on code units between node A and a dump held at node A's level, each
+branch on its own cascode, with a fixed source in every pulse, so every branch sees the same
+drain voltage at every code: its bow's share of the jitter (r18_dac_inl_jitter) is now
+R18_RANGE ps against 1 ps, where the shared top device gave 1.39-2.82 ps.
+
+Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at node A's low
+end at tt, ss_hot and ff_hot, the calibration under threshold mismatch (mismatch_cal: the LMS
+and the sampler trim fail at all three seeds at every corner, because mismatch moves the DAC's
+zero code by several LSB and its zero trim is not built), and the step
 comparison's settling at ss_hot (the model's first-cycle correction is 2.7 times the run's
 there, doc/failures.md). The band-search race (r16_race_errors, met at every corner in its own
 runs) stays open because its bench runs outside the whole run, for its time (`signoff sim
