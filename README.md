@@ -142,7 +142,8 @@ its target (pending `whole_loop_settling`). The record predates the steered CDAC
 The CDAC steers always-on code units between node A and a dump held at node A's level, each
 branch on its own cascode, with a fixed source in every pulse, so every branch sees the same
 drain voltage at every code: its bow's share of the jitter (r18_dac_inl_jitter) is now
-R18_RANGE ps against 1 ps, where the shared top device gave 1.39-2.82 ps.
+0.010-0.036 ps against 1 ps at tt, ss_hot, ss_cold and ff_hot (signoff sim of the model bench at
+commits 4d18221 and 315f095), where the shared top device gave 1.39-2.82 ps.
 
 Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at node A's low
 end at tt, ss_hot and ff_hot, the calibration under threshold mismatch (mismatch_cal: the LMS
