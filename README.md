@@ -40,7 +40,10 @@ The figures below come from the spec checks of the `signoff run` of commit daf3c
 in a clean clone with an empty HOME, 2026-12-22, from 23:09 UTC). Every row was met or is on
 `signoff/pending`. The run was stopped in its fault phase after 84 minutes, so it has no
 verdict: its new planted fault reran the loop bench at five corners one after another, and the
-fault now targets a twin row at tt (below, "Simulation time"). Each cell is the value nearest
+fault now targets a twin row at tt (below, "Simulation time"). They predate the steered CDAC
+(its own runs are quoted under the table), the DAC's measured noise and the whole transistor
+loop's record; the clean-clone `.ci/run` of the final commit had not ended when this was
+written. Each cell is the value nearest
 the limit at that corner, with
 wire loads doubled in brackets (those rows are reported, not gated), and the last two columns
 name the corner with the least margin at x1 and at x2. The table is made by benches/summary.py
