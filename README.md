@@ -145,8 +145,9 @@ its target (pending `whole_loop_settling`). The record predates the steered CDAC
 The CDAC steers always-on code units between node A and a dump held at node A's level, each
 branch on its own cascode, with a fixed source in every pulse, so every branch sees the same
 drain voltage at every code: its bow's share of the jitter (r18_dac_inl_jitter) is now
-0.010-0.036 ps against 1 ps at tt, ss_hot, ss_cold and ff_hot (signoff sim of the model bench at
-commits 4d18221 and 315f095), where the shared top device gave 1.39-2.82 ps.
+0.0085-0.036 ps against 1 ps at the five corners (model bench in the `.ci/run` of commit
+2a0980f), where the shared top device gave 1.39-2.82 ps. The model's jitter is 1.02-2.56 ps,
+worst at ff_hot, where the LMS ends three words above the charge-balance word (`lms`).
 
 Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at node A's low
 end at tt, ss_hot and ff_hot, the calibration under threshold mismatch (mismatch_cal: the LMS
