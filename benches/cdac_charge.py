@@ -10,6 +10,8 @@ import tempfile
 
 import numpy as np
 
+from samp_timing import mismatched_netlist  # the same draw as samp_timing's seeds
+
 TREF = 8e-9          # reference period, 125 MHz
 T0 = 2e-9            # first win rise
 WIN_W = 0.30e-9      # win width in ordinary cycles (a pump pulse of ~1 VCO period)
@@ -26,7 +28,6 @@ SEED_PLAN = [(32, 16, WIN_W, 0), (63, 16, WIN_W, 0), (0, 16, WIN_W, 0), (32, 16,
 # Threshold mismatch: every transistor gets its own offset, 35 mV over the square root of its
 # fins, drawn in file order as in samp_timing.
 SEEDS = [11, 23]
-SIGMA_1FIN = 0.035
 # A seed's code-63 current must keep half the nominal one. The fixed source carries it alone, and
 # a starved device cuts it to a fraction (a fifth in an earlier design). The draws themselves move
 # it by about a third at one sigma, mostly through the feed against the reference diode and the
@@ -51,17 +52,6 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def mismatched_netlist(text, seed):
-    rng = np.random.default_rng(seed)
-    out = []
-    for line in text.splitlines():
-        m = re.match(r"^\s*(N\S*)\s.*?\bnfin\s*=\s*(\d+)", line, re.I)
-        if m:
-            dv = rng.normal(0.0, SIGMA_1FIN / np.sqrt(int(m.group(2))))
-            head, sep, tail = line.partition("$")
-            line = f"{head.rstrip()} delvtrand={dv:.5f} {sep}{tail}".rstrip()
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def bit_source(name, node, bit, key, vdd, plan=PLAN):
