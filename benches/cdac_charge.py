@@ -10,7 +10,8 @@ import tempfile
 
 import numpy as np
 
-from samp_timing import mismatched_netlist  # the same draw as samp_timing's seeds
+from samp_timing import mismatched_netlist  # the same draw as samp_timing's seeds (puts lib/ on the path)
+import ringcurve  # noqa: E402
 
 TREF = 8e-9          # reference period, 125 MHz
 T0 = 2e-9            # first win rise
@@ -105,7 +106,8 @@ def run_ngspice(workdir, name, text):
     open(path, "w").write(text)
     r = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     open(log, "w").write(r.stdout + r.stderr)
-    bad = [l for l in (r.stdout + r.stderr).splitlines()
+    # an operating point that ngspice's gmin or source stepping found is not a failure
+    bad = [l for l in ringcurve.recovered(r.stdout + r.stderr).splitlines()
            if re.search(r"(?i)(error|abort|singular|timestep too small|no convergence)", l)
            and "ignored" not in l]
     if r.returncode != 0 or bad:

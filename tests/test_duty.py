@@ -201,3 +201,32 @@ def test_run_log_refused(tmp_path, change):
     log.write_text(STOPPED_LOG.replace(*change))
     with pytest.raises(duty.ringcurve.RingCurveError):
         duty.ringcurve.stopped_points(str(log), 4)
+
+
+# The operating-point search of the cdac_charge deck of the planted CDAC bit swap at ss_cold:
+# both gmin methods fail and source stepping completes.
+SOURCE_STEPPED = ("Note: Starting dynamic gmin stepping\n"
+                  "Warning: singular matrix:  check nodes xdac.lm and vsup#branch\n\n"
+                  "Warning: Dynamic gmin stepping failed\n"
+                  "Note: Starting true gmin stepping\n"
+                  "Warning: True gmin stepping failed\n"
+                  "Note: Starting source stepping\n"
+                  "Note: Source stepping completed\n")
+
+
+def test_operating_point_recovered_by_source_stepping(tmp_path):
+    log = tmp_path / "duty.log"
+    log.write_text(STOPPED_LOG.replace(INSIDE[0], "Using SPARSE 1.3 as Direct Linear Solver\n"
+                                       + SOURCE_STEPPED + "No. of Data Rows : 1004"))
+    assert duty.ringcurve.stopped_points(str(log), 4) == [1, 3]
+
+
+def test_source_stepping_that_fails_is_refused(tmp_path):
+    failed = SOURCE_STEPPED.replace("Note: Source stepping completed\n",
+                                    "Warning: source stepping failed\n")
+    assert "singular matrix" in duty.ringcurve.recovered(failed)
+    log = tmp_path / "duty.log"
+    log.write_text(STOPPED_LOG.replace(INSIDE[0], "Using SPARSE 1.3 as Direct Linear Solver\n"
+                                       + failed + "No. of Data Rows : 1004"))
+    with pytest.raises(duty.ringcurve.RingCurveError):
+        duty.ringcurve.stopped_points(str(log), 4)

@@ -166,16 +166,21 @@ def write_deck(path, header, netlist, points, vdd, load="loop", tstop=2.0e-9, tm
 
 # A singular matrix met while dynamic gmin stepping finds the operating point, just before or
 # inside it, is part of that search when the stepping completes: the transient then starts from
-# the stepped operating point as from any other.
+# the stepped operating point as from any other. The same holds when the gmin stepping fails and
+# ngspice's source stepping, the next method it tries, completes (the cdac_charge deck of a
+# planted fault at ss_cold met this); a search whose last method fails is left in the log.
+_OP_CHATTER = (r"(?:[ \t]*\n|Warning: singular matrix:[^\n]*\n"
+               r"|Warning: (?:Dynamic|True) gmin stepping failed\n"
+               r"|Note: Starting (?:true gmin|source) stepping\n)*")
 RECOVERED_OP = re.compile(
     r"(?:Warning: singular matrix:[^\n]*\n(?:[ \t]*\n)*)?"
-    r"Note: Starting dynamic gmin stepping\n(?:[ \t]*\n|Warning: singular matrix:[^\n]*\n)*"
-    r"Note: Dynamic gmin stepping completed")
+    r"Note: Starting dynamic gmin stepping\n" + _OP_CHATTER +
+    r"Note: (?:Dynamic gmin|True gmin|Source) stepping completed")
 
 
 def recovered(text):
     """The log with every recovered operating-point search taken out."""
-    return RECOVERED_OP.sub("Note: Dynamic gmin stepping completed", text)
+    return RECOVERED_OP.sub("Note: Operating point stepping completed", text)
 
 
 def check_log(log, npoints):

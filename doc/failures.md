@@ -1229,3 +1229,18 @@ model's bandwidth rows saw the nominal pump current only.
   by less than a picosecond, and the fit of an exponential tail, which gives the final value
   that settling is measured against, put its time constant at the end of its search grid, so
   the measurement refused the record. The record lists the run as a failure.
+
+## A planted fault that read as a crash (cdac_bit_swap at ss_cold)
+
+- **Failure.** In the clean-clone `.ci/run` of commit 2a0980f the fault `cdac_bit_swap` was not
+  caught: at ss_cold its cdac_charge run of mismatch seed 23 stopped the bench with "singular
+  matrix: check nodes xdac.lm and vsup#branch", so the carry row had no value instead of a miss.
+- **Cause.** The bench refused any line naming a singular matrix. In that run ngspice met it
+  while gmin stepping for the operating point; both gmin methods failed and source stepping
+  then completed, and the transient ran from that point. The unpatched design's operating point
+  at the same seed is found by gmin stepping alone.
+- **Fix.** The log reader shared with the ring benches (`recovered` in benches/lib/ringcurve.py)
+  takes out an operating-point search that ends with any of ngspice's stepping methods
+  completed, and cdac_charge reads its logs through it; a search whose last method fails stays
+  an error (tests/test_duty.py). Rerun with `signoff sim` of cdac_charge at ss_cold on a copy
+  with the patch: carry DNL 32.0 LSB against 0.5, zero 16.5 LSB, so the fault is caught.
