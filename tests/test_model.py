@@ -469,3 +469,43 @@ def test_static_offset_from_the_pump_charge(up, dn, span, q0):
         expected = span + (q - up * span) / params.icp_up
     assert np.mean(e) == pytest.approx(expected, abs=0.05e-12)
     assert np.std(e) < 0.05e-12
+
+
+# ZERO TRIM (design review R22)
+
+def zero_shifted(extra_lsb):
+    """The example with extra_lsb more LSB of charge at every code: a DAC whose zero is off."""
+    record = dict(load_params(PARAMS).record)
+    record["cdac_table"] = [q + extra_lsb * record["cdac_lsb"] for q in record["cdac_table"]]
+    return record
+
+
+@pytest.mark.parametrize("extra", [-28.0, -3.0, 0.0, 12.0, 28.0])
+def test_zero_trim_nulls_code_32(extra):
+    """With zcal_en the zero trim found in integer mode leaves code 32 within one and a half
+    trim steps (0.75 LSB) of no charge, from zeros near either end of its range: the last
+    trial decides within the sampler's own dither."""
+    record = zero_shifted(extra)
+    loop = ratio_loop(record, 24.1, zero_cal=True)
+    loop.run_until_locked(4000)
+    p = load_params(record)
+    zc = loop.logic.zcal
+    assert zc.done and not zc.fail
+    residual = (p.cdac_charge(32, 16) + p.cdac_trim_charge(zc.z, 16)) / p.cdac_lsb
+    assert abs(residual) <= 0.75
+    assert loop.plant.cdac_ztrim == zc.z and loop.plant.cdac_en
+    assert loop.logic.modulator.enable
+
+
+@pytest.mark.parametrize("extra", [-40.0, 40.0])
+def test_zero_beyond_the_trim_is_flagged(extra):
+    loop = ratio_loop(zero_shifted(extra), 24.1, zero_cal=True)
+    loop.run_until_locked(4000)
+    assert loop.logic.zcal.fail and loop.logic.zcal.z in (0, 127)
+
+
+def test_zero_trim_waits_for_its_register():
+    """zcal_en low (the reset value): the stored trim, and the fraction from the release."""
+    loop = ratio_loop(zero_shifted(10.0), 24.1, zero_trim=70)
+    loop.run_until_locked(4000)
+    assert loop.plant.cdac_ztrim == 70 and not loop.logic.zcal.trials
