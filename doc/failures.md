@@ -1244,3 +1244,30 @@ model's bandwidth rows saw the nominal pump current only.
   completed, and cdac_charge reads its logs through it; a search whose last method fails stays
   an error (tests/test_duty.py). Rerun with `signoff sim` of cdac_charge at ss_cold on a copy
   with the patch: carry DNL 32.0 LSB against 0.5, zero 16.5 LSB, so the fault is caught.
+
+## Zero trim calibration (design review R22)
+
+- **Toggling the DAC every cycle.** The first rule pulsed the DAC at code 32 and off in turn and
+  compared the sampler's decisions after on-pulses with those after off-pulses. In the model
+  (tests/cases/model_params_tt.json at 24.1, a script run while designing) the fb edge after an
+  on-pulse moved by only about 0.33 ps per LSB of zero charge, below the sampler offset loop's
+  own dither of a 1 ps step, while the zero's static phase offset (about 13 ps per LSB at half
+  duty) took the sampler past its 6-bit trim from about 2.5 LSB on; no trial moved the trim.
+  Fix: centre the sampler with the DAC off, hold the offset loop, and judge each trial trim by
+  the static balance with the DAC on.
+- **A lead read as late.** With the DAC on in every cycle, a negative zero of 20 LSB led fb by
+  about 0.54 ns, and the sampler, which takes fb's 330 ps pulse on the reference edge, read it
+  as late: the approximation walked the wrong way and ended at the top rail for every negative
+  zero. Fix: the DAC pulses one cycle in four during the trials, so a 32 LSB zero moves fb by
+  about 0.22 ns; zeros of -30.5 to +30.5 LSB then ended within one step of the null in the model
+  (the same run) and the cocotb cases zero_high and zero_low.
+- **Cold start at a fractional ratio.** Run at every start, the integer lock and the 640 cycles
+  of the calibration put the model's spread cold start at 8.1 us against its 5 us test, and the
+  cold start at ratio 26.4 (a cold_start row) would settle only after the fraction starts. The
+  calibration is therefore asked for by a register bit (ZTRIM bit 7, reset 0), and the trim it
+  found can be written back on a later start; cold_start stays the warm start's figure.
+- **Search at the integer ratio.** With the fraction held off from the band search on, the
+  search compared at ratio 26 for a 26.4 target and chose band 9 against 8
+  (tests/test_model.py, test_band_search_follows_the_curves). Fix: the search compares with the
+  fraction on, and only the acquisition before the trim is in integer mode, at the nearest
+  integer.
