@@ -105,9 +105,10 @@ def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
     lines.append(bit_source("den", "den", 0, 5, vdd, plan))
     lines.append("xdac win den d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 z0 z1 z2 z3 z4 z5 z6 a samp "
                  "preset ibias vdd vss cdac")
-    # rshunt: 10 GOhm from every node to ground; without it the operating point fails at ss_cold
-    # (found in these runs); it carries <= 74 pA a node, nothing against the uA being measured
-    lines += [".options method=trap reltol=5e-4 rshunt=1e10",
+    # rshunt: 1 GOhm from every node to ground; without it the operating point fails at ss_cold
+    # (found in these runs, 10 GOhm until the trim's feed segments); it carries <= 0.7 nA a
+    # node, nothing against the uA being measured
+    lines += [".options method=trap reltol=5e-4 rshunt=1e9",
               f".tran 1p {tstop:.4e} 0 3p",
               ".control",
               "set wr_singlescale",
@@ -119,7 +120,7 @@ def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(workdir, name, text):
+def run_ngspice(workdir, name, text, retry=True):
     path = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     open(path, "w").write(text)
@@ -129,6 +130,12 @@ def run_ngspice(workdir, name, text):
     bad = [l for l in ringcurve.recovered(r.stdout + r.stderr).splitlines()
            if re.search(r"(?i)(error|abort|singular|timestep too small|no convergence)", l)
            and "ignored" not in l]
+    # At ss_cold some decks stop at the first time point after the operating point with 3 ps
+    # steps and run through with 2 ps: such a run is made again whole at 2 ps.
+    if retry and any("timestep too small" in l.lower() for l in bad):
+        os.replace(log, log + ".step3p")
+        return run_ngspice(workdir, name, re.sub(r"(?m)^(\.tran \S+ \S+ 0) 3p$", r"\1 2p", text),
+                           retry=False)
     if r.returncode != 0 or bad:
         fail(f"ngspice run {name} failed (rc {r.returncode}): {bad[:3]} - see {log}")
 

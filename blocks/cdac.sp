@@ -156,6 +156,7 @@ Nf6   cf6  nref vss  vss nmos_rvt nfin=64
 Nf6t  xf6  vcas cf6  vss nmos_lvt nfin=64
 Nf6e  xf6  zb6  xf   vss nmos_slvt nfin=16
 Nfs   vbd  la   xf   vss nmos_slvt nfin=16   $ sized for the 63 fins of z = 64
+Nfk   xf   lab  vss  vss nmos_slvt nfin=1    $ holds xf at ground between pulses: with the segments' nodes left to the starved tops the operating point failed at ss_cold
 * The segments' own nodes, which vbd charges at the start of every pulse, add to the source's
 * charge against the single feed they replace. A half-unit branch that sinks from node A in
 * every pulse, steered as the code branches are, takes that back out.
