@@ -54,9 +54,9 @@ Bzc zc vss V=0.5*(1+tanh((V(z0,vss)-0.5*V(vdd,vss))/0.02))
 + +16*0.5*(1+tanh((V(z4,vss)-0.5*V(vdd,vss))/0.02))
 + +32*0.5*(1+tanh((V(z5,vss)-0.5*V(vdd,vss))/0.02))
 + +64*0.5*(1+tanh((V(z6,vss)-0.5*V(vdd,vss))/0.02))
-Ben en vss V=0.5*(1+tanh((V(den,vss)-0.5*V(vdd,vss))/0.02))
+Bden dena vss V=0.5*(1+tanh((V(den,vss)-0.5*V(vdd,vss))/0.02))
 * DAC current into a during the pulse (soft compliance near both rails)
 Bdac vss a I=(V(code,vss)-32+0.5*(64-V(zc,vss)))*0.078125*I(Vsen)*(0.5+1.5*V(gc,vss)/63)
-+ *V(ps,vss)*V(en,vss)
++ *V(ps,vss)*V(dena,vss)
 + *tanh(max(V(vdd,a),0)/0.05)*tanh(max(V(a,vss),0)/0.05)
 .ends cdac
