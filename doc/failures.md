@@ -1271,3 +1271,26 @@ model's bandwidth rows saw the nominal pump current only.
   (tests/test_model.py, test_band_search_follows_the_curves). Fix: the search compares with the
   fraction on, and only the acquisition before the trim is in integer mode, at the nearest
   integer.
+## CDAC zero trim (design review R22)
+
+- **A sink trim doubled the zero's drift over the window.** The first trim was a binary sink of
+  1 to 64 fins steered as the code branches are, with the fixed source raised by 32 units so
+  that z = 64 nets zero. At z = 64 node A then gives up 63 sinking units at code 32 instead of
+  31, and at 0.15 V the sinks run short of drain voltage while the PMOS source does not. In
+  cdac_charge's deck on that trial netlist code 32 at 0.15 V went from +1.25 to +2.31 LSB at
+  tt, which would have failed `r12_zero_lsb` at the cold corners as well. Fix: the trim splits
+  the source's feed into seven binary segments, so z = 64 is the untrimmed source and no
+  static current is added.
+- **The split feed raised the zero.** With the feed in segments, each behind its own enable
+  switch, code 32 rose by about 0.45 LSB at vmid at tt (the same trial deck). The segments'
+  nodes are charged from vbd at the start of every pulse, and the mirror copies that charge
+  into node A. Fix: a half-unit branch that sinks from node A in every pulse.
+- **Operating point at ss_cold.** With the segments, cdac_charge's trim sweep from z = 0 and
+  mismatch seed 11 stopped at ss_cold with every operating-point method failed and NaN at
+  ibias, at 3 ps and at 2 ps steps. A keeper that holds the feed's common node at ground
+  between pulses cleared those two decks but not the deck at vdd - 0.2 V, and a 1 GOhm shunt
+  alone cleared the sweep but not the seed. Fix: the keeper and the 1 GOhm shunt in
+  cdac_charge's decks (0.7 nA a node at most), which together cleared all seven of its decks
+  at ss_cold on the first time point; a deck that still stops on a time step is run again whole
+  at 2 ps, as the fit's CDAC decks are. The keeper raised code 32 by about 0.1 LSB at tt in the
+  trial deck.
