@@ -36,68 +36,62 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 ## Results
 
-The figures below come from the spec checks of the `signoff run` of commit daf3c81 (`.ci/run`
-in a clean clone with an empty HOME, 2026-12-22, from 23:09 UTC). Every row was met or is on
-`signoff/pending`. The run was stopped in its fault phase after 84 minutes, so it has no
-verdict: its new planted fault reran the loop bench at five corners one after another, and the
-fault now targets a twin row at tt (below, "Simulation time"). They predate the steered CDAC
-(its own runs are quoted under the table), the DAC's measured noise and the whole transistor
-loop's record; the clean-clone `.ci/run` of the final commit had not ended when this was
-written. Each cell is the value nearest
-the limit at that corner, with
-wire loads doubled in brackets (those rows are reported, not gated), and the last two columns
-name the corner with the least margin at x1 and at x2. The table is made by benches/summary.py
-from the run's folders (`make record`), every figure is listed with its run in doc/results.md,
-doc/margins.md gives each binding row's margin at x1 and x2 and how it moved
-(benches/margins.py). doc/datasheet.md needs a run's verdict and is still the one generated
-from the whole run of commit 46ef037, before the ring's bleed resistors and the bias block's
-new copies. The bandwidth to ssc
-rows, r18 and mismatch_cal come from the phase-domain model fitted at the corner (model bench),
-the flow rows from OpenROAD, the others from transistor schematics. The model bench now runs to
-its end with wire loads x2 at every corner.
+The figures below come from the clean-clone `.ci/run` of commit 5456526 (empty HOME,
+2026-12-23, 08:55 to 10:53 UTC, SIGNOFF OPEN: every row met or on `signoff/pending`, all six
+planted faults caught). That run predates the CDAC's zero trim, its enable and the zero
+calibration in the logic (the commits after it); the clean-clone run of the merge that brings
+them in had not ended when this was written. Each cell is the value nearest the limit at that
+corner, with wire loads doubled in brackets (those rows are reported, not gated), and the last
+two columns name the corner with the least margin at x1 and at x2. The table is made by
+benches/summary.py from the run's folders (`make record`), every figure is listed with its run
+in doc/results.md, doc/margins.md gives each binding row's margin at x1 and x2, and
+doc/datasheet.md is generated from the same run. The bandwidth to ssc rows, r18 and
+mismatch_cal come from the phase-domain model fitted at the corner (model bench), the flow rows
+from OpenROAD, the others from transistor schematics.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst x1 | worst x2 |
 |---|---|---|---|---|---|---|---|---|
 | range_low | <= 2.5 GHz | 1.21 (1.207) | 0.721 (0.7197) | 0.78 (0.7785) | 2.149 (2.145) | 1.952 (1.949) | ff_cold: 2.149 | ff_cold: 2.145 |
 | range_high | >= 3.3 GHz | 6.458 (6.366) | 3.866 (3.807) | 4.513 (4.444) | 10.8 (10.66) | 9.225 (9.108) | ss_hot: 3.866 | ss_hot: 3.807 |
 | band_overlap | >= 20 % | 49.88 (51.11) | 35.54 (37.16) | 51.83 (53.04) | 55.77 (56.83) | 44.34 (45.66) | ss_hot: 35.54 | ss_hot: 37.16 |
-| bandwidth | 2.5 to 10 MHz | 4.431..5.745 (4.027..5.3) | 5.281..6.097 (4.611..5.631) | 3.728..6.899 (3.817..7.947) | 4.258..6.42 (4.205..6.203) | 3.473..5.342 (3.479..5.109) | ff_hot: 3.473..5.342 | ff_hot: 3.479..5.109 |
-| peaking | <= 2 dB | 1.026 (1.086) | 1.303 (1.128) | 1.15 (1.138) | 1.209 (1.222) | 1.211 (1.212) | ss_hot: 1.303 | ff_cold: 1.222 |
-| jitter | <= 5 ps | 2.412 (2.242) | 3.554 (3.276) | 1.963 (2.064) | 1.825 (2.205) | 3.154 (3.117) | ss_hot: 3.554 | ss_hot: 3.276 |
-| jitter_stretch | <= 4 ps | 2.412 | 3.554 | 1.963 | 1.825 | 3.154 | ss_hot: 3.554 |  |
-| cold_start | <= 5 us | 3.84 (3.832) | 4.224 (4.016) | 3.792 (3.968) | 3.576 (3.584) | 3.608 (3.592) | ss_hot: 4.224 | ss_hot: 4.016 |
-| ssc_deviation | 0 to 5000 ppm | 213.2..4683 (213.6..4685) | 189.8..4721 (213.5..4693) | 216.1..4687 (218.2..4687) | 204.4..4695 (204.8..4692) | 209.8..4694 (204.6..4710) | ss_hot: 189.8..4721 | ff_hot: 204.6..4710 |
-| ssc_peak_reduction | >= 12 dB | 17.63 (17.62) | 17.69 (17.64) | 17.65 (17.66) | 17.63 (17.63) | 17.64 (17.72) | tt: 17.63 | tt: 17.62 |
+| bandwidth | 2.5 to 10 MHz | 4.816..6.209 (4.388..5.751) | 5.255..6.063 (4.585..5.598) | 4.051..7.433 (4.162..8.555) | 4.619..6.971 (4.534..6.741) | 3.794..5.809 (3.436..5.05) | ff_hot: 3.794..5.809 | ff_hot: 3.436..5.05 |
+| peaking | <= 2 dB | 0.8331 (0.8806) | 1.318 (1.142) | 0.9405 (0.9247) | 1.009 (1.023) | 0.9817 (1.247) | ss_hot: 1.318 | ff_hot: 1.247 |
+| jitter | <= 5 ps | 1.297 (1.292) | 1.999 (2.016) | 1.446 (1.375) | 1.016 (1.068) | 2.563 (1.609) | ff_hot: 2.563 | ss_hot: 2.016 |
+| jitter_stretch | <= 4 ps | 1.297 | 1.999 | 1.446 | 1.016 | 2.563 | ff_hot: 2.563 |  |
+| cold_start | <= 5 us | 3.944 (3.904) | 4.304 (4.04) | 3.848 (3.968) | 3.608 (3.616) | 3.656 (3.592) | ss_hot: 4.304 | ss_hot: 4.04 |
+| ssc_deviation | 0 to 5000 ppm | 211..4696 (212.3..4691) | 214.8..4685 (204.3..4694) | 222.1..4678 (215.3..4685) | 217.1..4688 (221..4687) | 200..4699 (210..4690) | ff_hot: 200..4699 | ss_hot: 204.3..4694 |
+| ssc_peak_reduction | >= 12 dB | 17.66 (17.65) | 17.63 (17.67) | 17.63 (17.65) | 17.63 (17.63) | 17.68 (17.68) | ss_hot: 17.63 | ff_cold: 17.63 |
 | duty | 47 to 53 % | 49.44..50.61 (49.43..50.61) | 49.46..50.74 (49.44..50.76) | 49.45..50.59 (49.42..50.62) | 49.37..50.48 (49.38..50.48) | 49.38..50.6 (49.36..50.6) | ss_hot: 49.46..50.74 | ss_hot: 49.44..50.76 |
-| lock | <= 100 ppm | 4.397 (5.494) | 3.683 (4.918) | 5.398 (7.676) | 2.949 (3.181) | 4.002 (4.35) | ss_cold: 5.398 | ss_cold: 7.676 |
-| ref_spur | <= -35 dBc | -87.07 (-85.23) | -88.74 (-101.7) | -84.3 (-83.31) | -82.44 (-82.15) | -91.18 (-97.89) | ff_cold: -82.44 | ff_cold: -82.15 |
-| power | <= 40 mW | 2.956 (2.987) |  |  |  |  | tt: 2.956 | tt: 2.987 |
-| step_peak | <= 20 % | 0.6809 (0.6158) | 8.097 |  | 2.01 |  | ss_hot: 8.097 | tt: 0.6158 |
-| step_settle | <= 20 % | 6.25 (2.778) | 38.18 |  | 1.695 |  | ss_hot: 38.18 | tt: 2.778 |
-| frac_lock | <= 100 ppm | 9.962 (5.245) |  |  |  |  | tt: 9.962 | tt: 5.245 |
+| lock | <= 100 ppm | 4.164 (4.789) | 4.432 (5.643) | 5.106 (7.371) | 2.46 (3.271) | 4.084 (4.589) | ss_cold: 5.106 | ss_cold: 7.371 |
+| ref_spur | <= -35 dBc | -93.46 (-89.81) | -83.55 (-89.12) | -86.12 (-84.78) | -84.72 (-84.61) | -82.64 (-84.83) | ff_hot: -82.64 | ff_cold: -84.61 |
+| power | <= 40 mW | 3.008 (3.04) |  |  |  |  | tt: 3.008 | tt: 3.04 |
+| step_peak | <= 20 % | 2.202 (1.935) | 0.4236 |  | 3.026 |  | ff_cold: 3.026 | tt: 1.935 |
+| step_settle | <= 20 % | 13.85 (5.797) | 21.21 |  | 3.39 |  | ss_hot: 21.21 | tt: 5.797 |
+| frac_lock | <= 100 ppm | 2.829 (3.083) |  |  |  |  | tt: 2.829 | tt: 3.083 |
 | logic | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | mash_bit_exact | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | flow_setup | >= 0 ns | 1.328 |  |  |  |  | tt: 1.328 |  |
 | flow_hold | >= 0 ns | 0.0181 |  |  |  |  | tt: 0.0181 |  |
 | flow_violations | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | logic_power | printed (mW) | 3.8 |  |  |  |  |  |  |
-| settle_before_window | >= 0 ns | 184 (120) | 256 (160) | 112 (24) | 224 (184) | 224 (192) | ss_cold: 112 | ss_cold: 24 |
+| settle_before_window | >= 0 ns | 176 (144) | 168 (88) | 136 (32) | 224 (192) | 192 (176) | ss_cold: 136 | ss_cold: 32 |
 | tr_count | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | tr_sign | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
-| tr_start | -110 to -90 ps | -99.93 | -98.54 | -98.01 | -99.74 | -98.53 | ss_cold: -98.01 |  |
-| tr_agreement | <= 30 % | 8.088 | 3.24 | 9.421 | 22.3 | 1.977 | ff_cold: 22.3 |  |
+| tr_start | -110 to -90 ps | -99.93 | -98.54 | -98.01 | -99.53 | -98.53 | ss_cold: -98.01 |  |
+| tr_agreement | <= 30 % | 6.929 (4.467) | 1.626 | 9.287 | 12.53 | 1.562 | ff_cold: 12.53 | tt: 4.467 |
+| tr_agreement_wl2 | <= 30 % |  |  |  |  |  | tt wl=2: 4.467 |  |
 | frac_tr_count | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | frac_tr_sign | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | ring_drift | <= 20 ppm | 1.31 | 5.07 | 1.99 | 0.16 | 2.93 | ss_hot: 5.07 |  |
-| r1_polarity | >= 0.5 MHz | 6.757 |  |  |  |  | tt: 6.757 |  |
-| r11_samp_ns | >= 0.5 ns | 1.584 (1.596) | 2.3 (2.318) | 1.516 (1.53) | 1.014 (1.022) | 1.556 (1.566) | ff_cold: 1.014 | ff_cold: 1.022 |
+| r1_polarity | >= 0.5 MHz | 5.596 |  |  |  |  | tt: 5.596 |  |
+| r11_samp_ns | >= 0.5 ns | 1.626 (1.638) | 2.366 (2.384) | 1.554 (1.568) | 1.042 (1.05) | 1.6 (1.612) | ff_cold: 1.042 | ff_cold: 1.05 |
 | r11_samp_clear | <= 0 ps | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt: 0 | tt: 0 |
-| r12_zero_lsb | <= 1 LSB | 1.309 | 1.682 | 1.217 | 1.672 | 1.428 | ss_hot: 1.682 |  |
-| cdac_carry_dnl | <= 0.5 LSB | 0.0582 | 0.0102 | 0.036 | 0.2391 | 0.0299 | ff_cold: 0.2391 |  |
-| r18_dac_inl_jitter | <= 1 ps | 1.775 | 2.815 | 1.711 | 1.39 | 2.285 | ss_hot: 2.815 |  |
+| r12_zero_lsb | <= 1 LSB | 1.248 | 2.358 | 0.5947 | 0.978 | 2.768 | ff_hot: 2.768 |  |
+| cdac_carry_dnl | <= 0.5 LSB | 0.1134 | 0.0937 | 0.0567 | 0.1685 | 0.2907 | ff_hot: 0.2907 |  |
+| r18_dac_inl_jitter | <= 1 ps | 0.009653 | 0.0242 | 0.0357 | 0.008543 | 0.02242 | ss_cold: 0.0357 |  |
 | mismatch_cal | <= 0 | 3 | 3 | 3 | 3 | 3 | tt: 3 |  |
-| bias_mismatch_bw | 2.5 to 10 MHz | 3.659..7.189 | 4.755..6.8 | 3.079..8.587 | 3.295..9.097 | 2.951..6.434 | ff_hot: 2.951..6.434 |  |
-| bias_mismatch_peaking | <= 2 dB | 1.147 | 1.649 | 1.294 | 1.431 | 1.34 | ss_hot: 1.649 |  |
+| bias_mismatch_bw | 2.5 to 10 MHz | 3.983..7.729 | 4.731..6.763 | 3.343..9.214 | 3.557..9.831 | 3.22..6.965 | ff_cold: 3.557..9.831 |  |
+| bias_mismatch_peaking | <= 2 dB | 0.9347 | 1.666 | 1.063 | 1.2 | 1.091 | ss_hot: 1.666 |  |
 
 **The closed-loop rows come from the specification's two-run form.** On these 2.0 GHz cores a
 0.7 us run of the whole transistor loop is projected at 38.5 minutes at tt (`make speed`:
@@ -149,10 +143,20 @@ drain voltage at every code: its bow's share of the jitter (r18_dac_inl_jitter) 
 2a0980f), where the shared top device gave 1.39-2.82 ps. The model's jitter is 1.02-2.56 ps,
 worst at ff_hot, where the LMS ends three words above the charge-balance word (`lms`).
 
+The DAC has a 7-bit zero trim on its fixed source's feed (half an LSB a step, no added static
+current) and an enable, and the logic finds the trim in integer mode at the first lock when
+register ZTRIM bit 7 is set (rtl/zcal.sv, doc/logic.md "Zero trim"): the DAC off while the
+sampler centres, then a successive approximation with the DAC on one cycle in four, 640
+reference cycles in all, before the fraction, the spread and the LMS start; a zero beyond the
+trim's range raises `zero_fail`. The logic bench's cases from zeros near both ends of the range
+and beyond it pass in Icarus and Verilator, and the model bench's calibration runs use it. Its
+transistor steps are measured monotonic by cdac_charge (row `r22_trim_monotonic`); the whole
+run that holds it had not ended when this was written.
+
 Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at node A's low
 end at tt, ss_hot and ff_hot, the calibration under threshold mismatch (mismatch_cal: the LMS
 and the sampler trim fail at all three seeds at every corner, because mismatch moves the DAC's
-zero code by several LSB and its zero trim is not built), and the step
+zero code by several LSB; the zero trim is now built, and the seeds' pumps are not matched), and the step
 comparison's settling at ss_hot (the model's first-cycle correction is 2.7 times the run's
 there, doc/failures.md). The band-search race (r16_race_errors, met at every corner in its own
 runs) stays open because its bench runs outside the whole run, for its time (`signoff sim
@@ -171,7 +175,7 @@ the router's own check does not (`flow_drc`). Six planted faults are caught, thr
 two in the logic and one in the flow's constraints (doc/benches.md, "Planted faults"), and
 doc/datasheet.md with the jitter budget by block is generated from the whole run. The settling
 runs at tt (integer and fractional, and the fractional run with the CDAC off) of the whole run
-of commit 46ef037: `doc/plots/lock.png` (benches/plot_lock.py; `make plots` draws it from a
+of commit 5456526: `doc/plots/lock.png` (benches/plot_lock.py; `make plots` draws it from a
 `make` run's folders). The ring's bands at tt:
 `doc/plots/tuning_tt.png` (benches/plot_tuning.py).
 
@@ -204,32 +208,26 @@ answer the design review (doc/design_review.rst).
 
 ## Simulation time (design review R10)
 
-Minutes of each bench run in the `signoff run` of commit daf3c81 (wall time on 8 cores of
-2.0 GHz, from its run folders' file times by benches/runtimes.py; wire loads x1 / x2). Its
-spec checks took 64 minutes from `.ci/run`'s start, against 60.5 in the whole run of commit
-46ef037 (70 minutes in all), mostly because the loop bench's transistor run now runs free for
-160 ns before its ten cycles. Five planted faults were caught within 9 minutes after that.
-The sixth, `vtune_decoupling`, was aimed at `tr_agreement`, a row at every corner, and signoff
-reruns a fault's row at each of its corners with one worker: the loop bench five times in a
-row, about 65 minutes, which would have taken the run to about 135 minutes. The run was
-stopped there (it had caught the fault at tt, 98.4 % against 30 %), and the fault now targets
-`tr_agreement_wl2`, the same row at tt with wire loads x2, one loop run of about 13 minutes
-beside the flow fault's 10. A whole run of that commit has not been made, so its time is an
-estimate. The flow's planted fault reruns the whole flow, on up to eight threads (doc/flow.md,
-"Wall time").
+Minutes of each bench run in the clean-clone `.ci/run` of commit 5456526 (wall time on 8 cores
+of 2.0 GHz, from its run folders' file times by benches/runtimes.py; wire loads x1 / x2). The
+whole run took 118 minutes on this machine, its spec checks 98.5 and the six planted faults
+19, against 92 minutes for the commit before it on the CI machine; two ngspice processes of
+another job shared the eight cores through most of it, so these minutes are upper figures.
+The flow's planted fault reruns the whole flow, on up to eight threads (doc/flow.md, "Wall
+time").
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cdac_charge | 2 | 2 | 2 | 2 | 2 |
-| duty | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| flow | 10 |  |  |  |  |
-| frac | 15 / 12 |  |  |  |  |
+| cdac_charge | 4 | 4 | 4 | 4 | 4 |
+| duty | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 |
+| flow | 14 |  |  |  |  |
+| frac | 24 / 17 |  |  |  |  |
 | logic | 5 |  |  |  |  |
-| loop | 18 / 13 | 18 / 13 | 17 / 14 | 25 / 17 | 18 / 13 |
-| model | 14 / 15 | 13 / 16 | 14 / 14 | 26 / 16 | 19 / 15 |
-| osc | 5 / 7 | 6 / 8 | 5 / 7 | 9 / 7 | 6 / 6 |
+| loop | 32 / 27 | 32 / 27 | 32 / 27 | 42 / 25 | 31 / 19 |
+| model | 18 / 24 | 19 / 28 | 18 / 24 | 39 / 26 | 30 / 25 |
+| osc | 6 / 9 | 6 / 10 | 6 / 10 | 11 / 10 | 6 / 10 |
 | polarity | 2 |  |  |  |  |
-| samp_timing | 3 / 3 | 4 / 3 | 4 / 3 | 4 / 3 | 3 / 3 |
+| samp_timing | 6 / 4 | 6 / 4 | 5 / 4 | 5 / 3 | 4 / 3 |
 
 A loop or frac bench run holds two or three ngspice processes at once (the settling run, the
 transistor run and, in frac, the CDAC-off run), and at the step corners the step model's fit
