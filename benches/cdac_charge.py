@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -19,26 +18,13 @@ T0 = 2e-9            # first win rise
 WIN_W = 0.30e-9      # win width in ordinary cycles (a pump pulse of ~1 VCO period)
 TR = 20e-12          # logic edge time
 
-Z0 = 64              # trim word of the nominal zero
-
-# Cycle plan: (d, g, win width, preset, z, den). The first cycle only settles the bias.
+# Cycle plan: (d, g, win width, preset). The first cycle only settles the bias.
 CODES_G16 = [32, 32, 0, 1, 16, 31, 32, 33, 48, 63, 1, 62, 0]
-PLAN = ([(d, 16, WIN_W, 0, Z0, 1) for d in CODES_G16]
-        + [(0, 0, WIN_W, 0, Z0, 1), (63, 0, WIN_W, 0, Z0, 1), (0, 63, WIN_W, 0, Z0, 1),
-           (63, 63, WIN_W, 0, Z0, 1)]
-        + [(63, 16, 3.0e-9, 0, Z0, 1)]      # acquisition-length win: one pulse, one samp
-        + [(32, 16, 0.0, 1, Z0, 1)])        # no win, preset high: samp must stay high
-SEED_PLAN = [(32, 16, WIN_W, 0, Z0, 1), (63, 16, WIN_W, 0, Z0, 1), (0, 16, WIN_W, 0, Z0, 1),
-             (32, 16, WIN_W, 0, Z0, 1), (32, 16, WIN_W, 0, 0, 1), (32, 16, WIN_W, 0, 127, 1)]
-
-# Trim sweep at code 32, vmid, in two decks run side by side; each shares z = 64 with the other.
-# The den-low pulses follow den-high ones, as in the calibration's alternation.
-TRIM_DEN_OFF = 3
-TRIM_PLANS = [
-    [(32, 16, WIN_W, 0, 0, 1)] + [(32, 16, WIN_W, 0, z, 1) for z in range(0, Z0 + 1)],
-    [(32, 16, WIN_W, 0, Z0, 1)] + [(32, 16, WIN_W, 0, z, 1) for z in range(Z0, 128)]
-    + [(32, 16, WIN_W, 0, Z0, 1), (32, 16, WIN_W, 0, Z0, 0)] * TRIM_DEN_OFF,
-]
+PLAN = ([(d, 16, WIN_W, 0) for d in CODES_G16]
+        + [(0, 0, WIN_W, 0), (63, 0, WIN_W, 0), (0, 63, WIN_W, 0), (63, 63, WIN_W, 0)]
+        + [(63, 16, 3.0e-9, 0)]      # acquisition-length win: one pulse, one samp
+        + [(32, 16, 0.0, 1)])        # no win, preset high: samp must stay high
+SEED_PLAN = [(32, 16, WIN_W, 0), (63, 16, WIN_W, 0), (0, 16, WIN_W, 0), (32, 16, WIN_W, 0)]
 
 # Threshold mismatch: every transistor gets its own offset, 35 mV over the square root of its
 # fins, drawn in file order as in samp_timing.
@@ -70,8 +56,7 @@ def pwl(points):
 
 
 def bit_source(name, node, bit, key, vdd, plan=PLAN):
-    """Logic level of bit 'bit' of field key (0 = d, 1 = g, 4 = z, 5 = den) per cycle, changed
-    at win + 4 ns."""
+    """Logic level of bit 'bit' of field key (0 = d, 1 = g) per cycle, changed at win + 4 ns."""
     pts = [(0.0, vdd * ((plan[0][key] >> bit) & 1))]
     for k in range(1, len(plan)):
         tc = T0 + (k - 1) * TREF + 4e-9
@@ -90,7 +75,7 @@ def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
              f"Va a 0 {va:.6f}"]
     win = [(0.0, 0.0)]
     pre = [(0.0, 0.0)]
-    for k, (_, _, w, p, _, _) in enumerate(plan):
+    for k, (_, _, w, p) in enumerate(plan):
         t = T0 + k * TREF
         if w > 0:
             win += [(t, 0.0), (t + TR, vdd), (t + TR + w, vdd), (t + 2 * TR + w, 0.0)]
@@ -100,15 +85,10 @@ def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
     for b in range(6):
         lines.append(bit_source(f"d{b}", f"d{b}", b, 0, vdd, plan))
         lines.append(bit_source(f"g{b}", f"g{b}", b, 1, vdd, plan))
-    for b in range(7):
-        lines.append(bit_source(f"z{b}", f"z{b}", b, 4, vdd, plan))
-    lines.append(bit_source("den", "den", 0, 5, vdd, plan))
-    lines.append("xdac win den d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 z0 z1 z2 z3 z4 z5 z6 a samp "
-                 "preset ibias vdd vss cdac")
-    # rshunt: 1 GOhm from every node to ground; without it the operating point fails at ss_cold
-    # (found in these runs, 10 GOhm until the trim's feed segments); it carries <= 0.7 nA a
-    # node, nothing against the uA being measured
-    lines += [".options method=trap reltol=5e-4 rshunt=1e9",
+    lines.append("xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss cdac")
+    # rshunt: 10 GOhm from every node to ground; without it the operating point fails at ss_cold
+    # (found in these runs); it carries <= 74 pA a node, nothing against the uA being measured
+    lines += [".options method=trap reltol=5e-4 rshunt=1e10",
               f".tran 1p {tstop:.4e} 0 3p",
               ".control",
               "set wr_singlescale",
@@ -120,7 +100,7 @@ def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(workdir, name, text, retry=True):
+def run_ngspice(workdir, name, text):
     path = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     open(path, "w").write(text)
@@ -130,12 +110,6 @@ def run_ngspice(workdir, name, text, retry=True):
     bad = [l for l in ringcurve.recovered(r.stdout + r.stderr).splitlines()
            if re.search(r"(?i)(error|abort|singular|timestep too small|no convergence)", l)
            and "ignored" not in l]
-    # At ss_cold some decks stop at the first time point after the operating point with 3 ps
-    # steps and run through with 2 ps: such a run is made again whole at 2 ps.
-    if retry and any("timestep too small" in l.lower() for l in bad):
-        os.replace(log, log + ".step3p")
-        return run_ngspice(workdir, name, re.sub(r"(?m)^(\.tran \S+ \S+ 0) 3p$", r"\1 2p", text),
-                           retry=False)
     if r.returncode != 0 or bad:
         fail(f"ngspice run {name} failed (rc {r.returncode}): {bad[:3]} - see {log}")
 
@@ -190,8 +164,8 @@ def plateau_at(t, ia, tk):
     return mid[len(mid) // 2]
 
 
-def seed_deck(workdir, header, netlist, seed, vmid, vdd):
-    """Deck of one mismatch seed, node A at vmid: (name, text)."""
+def seed_current(workdir, header, netlist, seed, vmid, vdd, nominal):
+    """Code-63 plateau current and charge of one mismatch seed, node A at vmid."""
     cells = os.path.join(workdir, f"cells_seed{seed}.spice")
     with open(netlist) as f:
         text = f.read()
@@ -199,63 +173,19 @@ def seed_deck(workdir, header, netlist, seed, vmid, vdd):
         f.write(mismatched_netlist(text, seed))
     out = os.path.join(workdir, f"cdac_seed{seed}.txt")
     tstop = T0 + len(SEED_PLAN) * TREF
-    return f"cdac_seed{seed}", deck(header, cells, vmid, vdd, out, tstop, SEED_PLAN)
-
-
-def cycle_charges(t, ia, count):
-    """Charge into node A in each cycle of a plan, in fC."""
-    return [integrate(t, ia, T0 + k * TREF - 1e-9, T0 + (k + 1) * TREF - 1e-9) * 1e15
-            for k in range(count)]
-
-
-def seed_current(workdir, seed, nominal):
-    """Code-63 plateau current of one seed, and the trim word that nulls its code 32."""
-    w = load(os.path.join(workdir, f"cdac_seed{seed}.txt"))
+    run_ngspice(workdir, f"cdac_seed{seed}", deck(header, cells, vmid, vdd, out, tstop, SEED_PLAN))
+    w = load(out)
     t, ia = w["time"], w["i(va)"]
-    k63 = [plan[0] for plan in SEED_PLAN].index(63)
-    i63 = plateau_at(t, ia, T0 + k63 * TREF)
-    q = cycle_charges(t, ia, len(SEED_PLAN))
-    q63, q0, q32, qz0, qz127 = q[k63], q[k63 + 1], q[k63 + 2], q[k63 + 3], q[k63 + 4]
+    k63 = [d for d, _, _, _ in SEED_PLAN].index(63)
+    tk = T0 + k63 * TREF
+    i63 = plateau_at(t, ia, tk)
+    q63 = integrate(t, ia, tk - 1e-9, tk + TREF - 1e-9) * 1e15
+    q0 = integrate(t, ia, tk + TREF - 1e-9, tk + 2 * TREF - 1e-9) * 1e15
+    q32 = integrate(t, ia, tk + 2 * TREF - 1e-9, tk + 3 * TREF - 1e-9) * 1e15
     lsb = (q63 - q0) / 63
-    step = (qz127 - qz0) / 127
-    if not lsb > 0 or not step < 0:
-        fail(f"seed {seed}: code or trim slope of the wrong sign ({lsb:.4f}, {step:.4f} fC)")
-    code = Z0 - q32 / step
     print(f"seed {seed}: i63_ua {i63*1e6:.2f} ({i63/nominal:.3f} of nominal)  q63_fc {q63:.3f}  "
-          f"q0_fc {q0:.3f}  offset_d32 {q32/lsb:+.2f} LSB  trim step {step/lsb:+.4f} LSB  "
-          f"seed_trim_code {code:.1f}")
-    return i63, code
-
-
-def trim_figures(workdir, lsb):
-    """Charge per trim step at code 32 and the den-low charge, node A at vmid, g = 16."""
-    qz = {}
-    for k, plan in enumerate(TRIM_PLANS):
-        w = load(os.path.join(workdir, f"cdac_trim{k}.txt"))
-        q = cycle_charges(w["time"], w["i(va)"], len(plan))
-        for (_, _, _, _, z, den), qk in list(zip(plan, q))[1:]:
-            qz.setdefault((z, den), []).append(qk)
-    mean = {key: sum(v) / len(v) for key, v in qz.items()}
-    if any(not math.isfinite(v) for v in mean.values()):
-        fail("trim charge not finite")
-    steps = np.diff([mean[(z, 1)] for z in range(128)])
-    step = float(np.mean(steps))
-    if step == 0:
-        fail("the trim moves no charge")
-    relative = steps / step
-    off = mean[(Z0, 0)]
-    zero = mean[(Z0, 1)]
-    print(f"\n-- trim at code 32, node A vmid, g = 16")
-    print("z     " + " ".join(f"{z:>7d}" for z in range(0, 128, 16)) + f" {127:>7d}")
-    print("Q_fC  " + " ".join(f"{mean[(z, 1)]:7.3f}" for z in list(range(0, 128, 16)) + [127]))
-    print(f"step_fc {step:.4f} ({step / lsb:+.4f} LSB), smallest {relative.min():.3f} and largest "
-          f"{relative.max():.3f} of the mean, worst at z = {int(np.argmax(abs(relative - 1)))} to "
-          f"{int(np.argmax(abs(relative - 1))) + 1}")
-    print(f"z64 den 1: {zero:.4f} fC ({zero / lsb:+.3f} LSB)  den 0: {off:.4f} fC "
-          f"({off / lsb:+.3f} LSB), den-low pulses {', '.join(f'{v:.4f}' for v in qz[(Z0, 0)])} fC")
-    return {"step": abs(step) / lsb, "dnl": float(max(abs(relative - 1))),
-            "min_step": float(relative.min()), "range": (mean[(0, 1)] - mean[(127, 1)]) / lsb,
-            "off": abs(off) / lsb, "monotonic": bool(relative.min() > 0)}
+          f"q0_fc {q0:.3f}  offset_d32 {q32/lsb if lsb > 0 else float('nan'):+.2f} LSB")
+    return i63
 
 
 def main():
@@ -286,27 +216,13 @@ def main():
     tstop = T0 + len(PLAN) * TREF
     print(f"cdac_charge: header {header}")
     print(f"vdd {vdd:.3f} V, vmid {vmid:.4f} V, win {WIN_W*1e9:.2f} ns at 125 MHz, ibias 20 uA ideal")
-
-    # DECKS, TWO AT A TIME
-    runs = []
-    for k, plan in enumerate(TRIM_PLANS):
-        out = os.path.join(workdir, f"cdac_trim{k}.txt")
-        runs.append((out, f"cdac_trim{k}",
-                     deck(header, netlist, vmid, vdd, out, T0 + len(plan) * TREF, plan)))
-    for tag, va in vas:
-        out = os.path.join(workdir, f"cdac_{tag}.txt")
-        runs.append((out, f"cdac_{tag}", deck(header, netlist, va, vdd, out, tstop)))
-    for seed in SEEDS:
-        runs.append((os.path.join(workdir, f"cdac_seed{seed}.txt"),
-                     *seed_deck(workdir, header, netlist, seed, vmid, vdd)))
-    todo = [(name, text) for out, name, text in runs if not (a.reuse and os.path.exists(out))]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for job in [pool.submit(run_ngspice, workdir, name, text) for name, text in todo]:
-            job.result()
-
+    timing_done = False
     worst = {"offset_fc": 0.0, "inl_lsb": 0.0, "zero_lsb": 0.0, "carry_dnl_lsb": 0.0}
     for tag, va in vas:
-        w = load(os.path.join(workdir, f"cdac_{tag}.txt"))
+        out = os.path.join(workdir, f"cdac_{tag}.txt")
+        if not (a.reuse and os.path.exists(out)):
+            run_ngspice(workdir, f"cdac_{tag}", deck(header, netlist, va, vdd, out, tstop))
+        w = load(out)
         t, ia = w["time"], w["i(va)"]
         # charge INTO node A = current the holding source absorbs from node A
         q = []
@@ -314,7 +230,7 @@ def main():
             tk = T0 + k * TREF
             q.append(integrate(t, ia, tk - 1e-9, tk + TREF - 1e-9) * 1e15)   # fC
         byc = {}
-        for k, (d, _, _, _, _, _) in enumerate(PLAN[:len(CODES_G16)]):
+        for k, (d, g, wv, p) in enumerate(PLAN[:len(CODES_G16)]):
             if k == 0:
                 continue
             byc.setdefault(d, []).append(q[k])
@@ -392,8 +308,7 @@ def main():
               f"samp falls, any cycle; the loop samples it a cycle late)")
     print(f"\n-- mismatch, node A {vmid:.4f} V, code 63 current nominal {mid_i63*1e6:.2f} uA, "
           f"floor {FLOOR:.2f} of it")
-    seed_i63, seed_codes = zip(*(seed_current(workdir, s, mid_i63) for s in SEEDS))
-    trim = trim_figures(workdir, mid_lsb)
+    seed_i63 = [seed_current(workdir, header, netlist, s, vmid, vdd, mid_i63) for s in SEEDS]
     low = [(s, i) for s, i in zip(SEEDS, seed_i63) if not i >= FLOOR * mid_i63]
     print(f"\nworst |offset_d32| {worst['offset_fc']:.4f} fC, worst INL {worst['inl_lsb']:.3f} LSB")
     print(f"zero_lsb = {worst['zero_lsb']:.4f}")
@@ -403,22 +318,9 @@ def main():
     print(f"dac_pulse_ns = {pw*1e9:.4f}")
     print(f"samp_width_ns = {(sfall-srise)*1e9:.4f}")
     print(f"seed_i63_ratio = {min(seed_i63) / mid_i63:.4f}")
-    print(f"trim_step_lsb = {trim['step']:.4f}")
-    print(f"trim_dnl = {trim['dnl']:.4f}")
-    print(f"trim_min_step = {trim['min_step']:.4f}")
-    print(f"trim_range_lsb = {trim['range']:.4f}")
-    print(f"off_lsb = {trim['off']:.4f}")
-    for s, code in zip(SEEDS, seed_codes):
-        print(f"seed_trim_code_{s} = {code:.1f}")
-    outside = [(s, c) for s, c in zip(SEEDS, seed_codes) if not 0 <= c <= 127]
     if low:
         fail("code-63 current under the floor with mismatch: " + ", ".join(
             f"seed {s} {i*1e6:.2f} uA against {FLOOR * mid_i63 * 1e6:.2f} uA" for s, i in low))
-    if not trim["monotonic"]:
-        fail(f"trim not monotonic: smallest step {trim['min_step']:.3f} of the mean step")
-    if outside:
-        fail("a seed's code 32 is outside the trim's range: " + ", ".join(
-            f"seed {s} needs z = {c:.1f}" for s, c in outside))
     print("cdac_charge: done")
 
 

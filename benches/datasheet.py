@@ -66,8 +66,6 @@ PINS = {
     "p": ("p", "divider word, N = 16 + p"),
     "d": ("cdac_code", "CDAC code, offset binary"),
     "g": ("cdac_gain", "CDAC gain word, 16 = x1"),
-    "den": ("", "CDAC enable, 0 keeps its charge off node A"),
-    "z": ("", "CDAC zero trim, offset binary, 64 = untrimmed"),
     "vdd": ("", "supply, 0.7 V"),
     "vss": ("", "ground"),
 }

@@ -67,18 +67,9 @@ Vg2 g2 0 0
 Vg3 g3 0 0
 Vg4 g4 0 {vdd}
 Vg5 g5 0 0
-* DAC on, trim at its zero (z = 64)
-Vden den 0 {vdd}
-Vz0 z0 0 0
-Vz1 z1 0 0
-Vz2 z2 0 0
-Vz3 z3 0 0
-Vz4 z4 0 0
-Vz5 z5 0 0
-Vz6 z6 0 {vdd}
 
 xloop ref en pump_en preset preset_sel rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5
-+ den z0 z1 z2 z3 z4 z5 z6 fb early cap outp outn vdd vss sabspread
++ fb early cap outp outn vdd vss sabspread
 
 * initial state of the loop filter (pull-in cases; none in the preset case)
 * @case-ic

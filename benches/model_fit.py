@@ -21,9 +21,6 @@ def emit_calibration(tag, result):
     bench.emit(f"{tag}_trim", result["trim"])
     bench.emit(f"{tag}_trim_ideal", result["trim_ideal"])
     bench.emit(f"{tag}_converged", int(result["gain_converged"] and result["trim_converged"]))
-    bench.emit(f"{tag}_zero_trim", result["zero_trim"])
-    bench.emit(f"{tag}_zero_fail", int(result["zero_fail"]))
-    bench.emit(f"{tag}_zero_residual_lsb", result["zero_residual_lsb"])
 
 
 def main():

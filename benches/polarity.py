@@ -21,8 +21,6 @@ def main():
     band_src = "\n".join(f"Vb{k} b{k} 0 {((BAND >> k) & 1) * vdd}" for k in range(5))
     d_src = "\n".join(f"Vd{k} d{k} 0 {((32 >> k) & 1) * vdd}" for k in range(6))
     g_src = "\n".join(f"Vg{k} g{k} 0 {((16 >> k) & 1) * vdd}" for k in range(6))
-    z_src = "\n".join([f"Vz{k} z{k} 0 {((64 >> k) & 1) * vdd}" for k in range(7)]
-                      + [f"Vden den 0 {vdd}"])
     deck = f"""* sabspread open-loop polarity (R1): reference leads feedback by 100 ps
 .include {c.header}
 .include {c.netlist}
@@ -35,11 +33,10 @@ Vfb fb 0 PULSE(0 {vdd} {T0 + LEAD:.4e} 20p 20p 3.98n 8n)
 {band_src}
 {d_src}
 {g_src}
-{z_src}
 Xbias en 0 iref_cp iref_dac vbn vmid vcm vdd 0 bias
 Xpfd ref fb pump_en up upb dn dnb win vdd 0 pfd
 Xcp up upb dn dnb a vmid preset iref_cp vdd 0 cp
-Xdac win den d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 z0 z1 z2 z3 z4 z5 z6 a samp preset iref_dac vdd 0 cdac
+Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset iref_dac vdd 0 cdac
 Xlf a samp vtune vdd 0 lf
 Xvco vtune b0 b1 b2 b3 b4 ringp ringn tap vdd 0 vco
 Ctap tap 0 {{4f*cfac*wl}}

@@ -16,7 +16,7 @@ FB_WIDTH = 0.33e-9              # the retimer's fb pulse is about one ring perio
 EDGE = 20e-12
 SEEDS = [11, 23]
 SIGMA_1FIN = 0.035
-CODE, GAIN, TRIM = 63, 16, 64
+CODE, GAIN = 63, 16
 
 
 def pwl(points):
@@ -53,9 +53,7 @@ def deck(c, netlist, tag, step=2e-12):
     ref, fb = clock_points(vdd)
     t_stop = T0 + len(OFFSETS) * T_REF - 1e-9
     bits = "\n".join([f"Vd{k} d{k} 0 {((CODE >> k) & 1) * vdd}" for k in range(6)]
-                     + [f"Vg{k} g{k} 0 {((GAIN >> k) & 1) * vdd}" for k in range(6)]
-                     + [f"Vz{k} z{k} 0 {((TRIM >> k) & 1) * vdd}" for k in range(7)]
-                     + [f"Vden den 0 {vdd}"])
+                     + [f"Vg{k} g{k} 0 {((GAIN >> k) & 1) * vdd}" for k in range(6)])
     return f"""* sabspread sample timing, {tag}
 .include {c.header}
 .include {netlist}
@@ -70,7 +68,7 @@ Xbias en 0 iref_cp iref_dac vbn vmid vcm vdd 0 bias
 Xpfd ref fb pump_en up upb dn dnb win vdd 0 pfd
 Xcp up upb dn dnb a vmid preset iref_cp vdd 0 cp
 Vdac a adac 0
-Xdac win den d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 z0 z1 z2 z3 z4 z5 z6 adac samp preset iref_dac vdd 0 cdac
+Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 adac samp preset iref_dac vdd 0 cdac
 Xlf a samp vtune vdd 0 lf
 * loop wire loads
 Cref ref 0 {{10f*cfac*wl}}

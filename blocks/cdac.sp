@@ -1,5 +1,5 @@
 * cdac: 6-bit charge DAC that cancels the divider's quantization charge on node A (sabspread)
-.subckt cdac win den d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 z0 z1 z2 z3 z4 z5 z6 a samp preset ibias vdd vss
+.subckt cdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss
 
 * ---- REFERENCE ----
 Nib   ibias ibias vdd vdd pmos_lvt nfin=32   $ diode on the bias block's 20 uA sink: 0.625 uA a fin
@@ -31,72 +31,56 @@ Ncb2  vcb   vcas  vss  vss nmos_rvt nfin=6
 * ---- CODE BRANCHES ----
 * Every unit runs at all times. Between pulses a branch sinks from the dump. In the pulse it
 * sinks from node A if its bit is low and from the dump if it is high, so node A loses (63 - d)
-* units. Only the switch on la touches node A, so the code's edges between pulses do not reach
+* units. Only the switch on l touches node A, so the code's edges between pulses do not reach
 * it, and the keeper leaves no node floating, which the operating point at ss_cold needs.
 Nc0   cm0    nref   vss   vss nmos_rvt nfin=2  $ one unit: two fins at the reference's density
 Nc0t  x0     vcas   cm0   vss nmos_lvt nfin=2  $ each branch its own top, as wide as its bottom
-Nc0l  x0     lab    y0    vss nmos_slvt nfin=1 $ between pulses, through y
-Nc0y  y0     labx   dmp   vss nmos_slvt nfin=1
+Nc0l  x0     lb     y0    vss nmos_slvt nfin=1 $ between pulses, through y
+Nc0y  y0     lbx    dmp   vss nmos_slvt nfin=1
 Nc0d  x0     d0     dmp   vss nmos_slvt nfin=1 $ in the pulse, d high
 Nc0b  x0     db0    m0    vss nmos_slvt nfin=1 $ in the pulse, d low, through m
-Nc0a  m0     la     a     vss nmos_slvt nfin=1 $ a fin a unit on the path to node A, so every branch drops the same voltage
-Nc0k  m0     lab    y0    vss nmos_slvt nfin=1 $ holds m at the dump between pulses
+Nc0a  m0     l      a     vss nmos_slvt nfin=1 $ a fin a unit on the path to node A, so every branch drops the same voltage
+Nc0k  m0     lb     y0    vss nmos_slvt nfin=1 $ holds m at the dump between pulses
 Nc1   cm1    nref   vss   vss nmos_rvt nfin=4
 Nc1t  x1     vcas   cm1   vss nmos_lvt nfin=4
-Nc1l  x1     lab    y1    vss nmos_slvt nfin=1
-Nc1y  y1     labx   dmp   vss nmos_slvt nfin=1
+Nc1l  x1     lb     y1    vss nmos_slvt nfin=1
+Nc1y  y1     lbx    dmp   vss nmos_slvt nfin=1
 Nc1d  x1     d1     dmp   vss nmos_slvt nfin=1
 Nc1b  x1     db1    m1    vss nmos_slvt nfin=2
-Nc1a  m1     la     a     vss nmos_slvt nfin=2
-Nc1k  m1     lab    y1    vss nmos_slvt nfin=1
+Nc1a  m1     l      a     vss nmos_slvt nfin=2
+Nc1k  m1     lb     y1    vss nmos_slvt nfin=1
 Nc2   cm2    nref   vss   vss nmos_rvt nfin=8
 Nc2t  x2     vcas   cm2   vss nmos_lvt nfin=8
-Nc2l  x2     lab    y2    vss nmos_slvt nfin=1
-Nc2y  y2     labx   dmp   vss nmos_slvt nfin=1
+Nc2l  x2     lb     y2    vss nmos_slvt nfin=1
+Nc2y  y2     lbx    dmp   vss nmos_slvt nfin=1
 Nc2d  x2     d2     dmp   vss nmos_slvt nfin=1
 Nc2b  x2     db2    m2    vss nmos_slvt nfin=4
-Nc2a  m2     la     a     vss nmos_slvt nfin=4
-Nc2k  m2     lab    y2    vss nmos_slvt nfin=1
+Nc2a  m2     l      a     vss nmos_slvt nfin=4
+Nc2k  m2     lb     y2    vss nmos_slvt nfin=1
 Nc3   cm3    nref   vss   vss nmos_rvt nfin=16
 Nc3t  x3     vcas   cm3   vss nmos_lvt nfin=16
-Nc3l  x3     lab    y3    vss nmos_slvt nfin=2
-Nc3y  y3     labx   dmp   vss nmos_slvt nfin=2
+Nc3l  x3     lb     y3    vss nmos_slvt nfin=2
+Nc3y  y3     lbx    dmp   vss nmos_slvt nfin=2
 Nc3d  x3     d3     dmp   vss nmos_slvt nfin=2
 Nc3b  x3     db3    m3    vss nmos_slvt nfin=8
-Nc3a  m3     la     a     vss nmos_slvt nfin=8
-Nc3k  m3     lab    y3    vss nmos_slvt nfin=1
+Nc3a  m3     l      a     vss nmos_slvt nfin=8
+Nc3k  m3     lb     y3    vss nmos_slvt nfin=1
 Nc4   cm4    nref   vss   vss nmos_rvt nfin=32
 Nc4t  x4     vcas   cm4   vss nmos_lvt nfin=32
-Nc4l  x4     lab    y4    vss nmos_slvt nfin=4
-Nc4y  y4     labx   dmp   vss nmos_slvt nfin=4
+Nc4l  x4     lb     y4    vss nmos_slvt nfin=4
+Nc4y  y4     lbx    dmp   vss nmos_slvt nfin=4
 Nc4d  x4     d4     dmp   vss nmos_slvt nfin=4
 Nc4b  x4     db4    m4    vss nmos_slvt nfin=16
-Nc4a  m4     la     a     vss nmos_slvt nfin=16
-Nc4k  m4     lab    y4    vss nmos_slvt nfin=1
+Nc4a  m4     l      a     vss nmos_slvt nfin=16
+Nc4k  m4     lb     y4    vss nmos_slvt nfin=1
 Nc5   cm5    nref   vss   vss nmos_rvt nfin=64
 Nc5t  x5     vcas   cm5   vss nmos_lvt nfin=64
-Nc5l  x5     lab    y5    vss nmos_slvt nfin=8
-Nc5y  y5     labx   dmp   vss nmos_slvt nfin=8
+Nc5l  x5     lb     y5    vss nmos_slvt nfin=8
+Nc5y  y5     lbx    dmp   vss nmos_slvt nfin=8
 Nc5d  x5     d5     dmp   vss nmos_slvt nfin=8
 Nc5b  x5     db5    m5    vss nmos_slvt nfin=32
-Nc5a  m5     la     a     vss nmos_slvt nfin=32
-Nc5k  m5     lab    y5    vss nmos_slvt nfin=1
-
-* ---- TRIM INVERTERS ----
-Nj0p  zb0    z0     vdd   vdd pmos_lvt nfin=1
-Nj0n  zb0    z0     vss   vss nmos_lvt nfin=1
-Nj1p  zb1    z1     vdd   vdd pmos_lvt nfin=1
-Nj1n  zb1    z1     vss   vss nmos_lvt nfin=1
-Nj2p  zb2    z2     vdd   vdd pmos_lvt nfin=1
-Nj2n  zb2    z2     vss   vss nmos_lvt nfin=1
-Nj3p  zb3    z3     vdd   vdd pmos_lvt nfin=1
-Nj3n  zb3    z3     vss   vss nmos_lvt nfin=1
-Nj4p  zb4    z4     vdd   vdd pmos_lvt nfin=1
-Nj4n  zb4    z4     vss   vss nmos_lvt nfin=1
-Nj5p  zb5    z5     vdd   vdd pmos_lvt nfin=1
-Nj5n  zb5    z5     vss   vss nmos_lvt nfin=1
-Nj6p  zb6    z6     vdd   vdd pmos_lvt nfin=1
-Nj6n  zb6    z6     vss   vss nmos_lvt nfin=1
+Nc5a  m5     l      a     vss nmos_slvt nfin=32
+Nc5k  m5     lb     y5    vss nmos_slvt nfin=1
 
 * ---- BIT INVERTERS ----
 Ni0p  db0    d0     vdd   vdd pmos_lvt nfin=1
@@ -127,66 +111,26 @@ Ndl   dp   dp   vdd  vdd pmos_lvt nfin=2
 Ndp   dmp  dp   vdd  vdd pmos_lvt nfin=32    $ 16 x the load: 63 units with the pair balanced
 Cd    dmp  vss  {0.5p*cfac}                 $ holds the dump through a pulse that takes all 63 units away
 
-* ---- TRIMMED SOURCE ONTO A ----
-* The feed of the PMOS diode vbd is 127 fins on nref in seven binary segments, and a segment
-* whose trim bit is low feeds vbd in every pulse, so the source carries (127 - z)/2 units and
-* z = 64 leaves the 63 fins of the untrimmed source. The same segments feed vbd in every pulse
-* whatever the code, so the gate charge vbd loses at the start of each pulse sets an offset that
-* the trim takes out. Between pulses, and through a pulse with den low, la is low and every
-* segment rests starved, the state each pulse starts from.
-Nf0   cf0  nref vss  vss nmos_rvt nfin=1     $ half a unit a fin, at the code units' density, so a step follows the gain word
-Nf0t  xf0  vcas cf0  vss nmos_lvt nfin=1
-Nf0e  xf0  zb0  xf   vss nmos_slvt nfin=1    $ a fin for two units, as Nfs
-Nf1   cf1  nref vss  vss nmos_rvt nfin=2
-Nf1t  xf1  vcas cf1  vss nmos_lvt nfin=2
-Nf1e  xf1  zb1  xf   vss nmos_slvt nfin=1
-Nf2   cf2  nref vss  vss nmos_rvt nfin=4
-Nf2t  xf2  vcas cf2  vss nmos_lvt nfin=4
-Nf2e  xf2  zb2  xf   vss nmos_slvt nfin=1
-Nf3   cf3  nref vss  vss nmos_rvt nfin=8
-Nf3t  xf3  vcas cf3  vss nmos_lvt nfin=8
-Nf3e  xf3  zb3  xf   vss nmos_slvt nfin=2
-Nf4   cf4  nref vss  vss nmos_rvt nfin=16
-Nf4t  xf4  vcas cf4  vss nmos_lvt nfin=16
-Nf4e  xf4  zb4  xf   vss nmos_slvt nfin=4
-Nf5   cf5  nref vss  vss nmos_rvt nfin=32
-Nf5t  xf5  vcas cf5  vss nmos_lvt nfin=32
-Nf5e  xf5  zb5  xf   vss nmos_slvt nfin=8
-Nf6   cf6  nref vss  vss nmos_rvt nfin=64
-Nf6t  xf6  vcas cf6  vss nmos_lvt nfin=64
-Nf6e  xf6  zb6  xf   vss nmos_slvt nfin=16
-Nfs   vbd  la   xf   vss nmos_slvt nfin=16   $ sized for the 63 fins of z = 64
-Nfk   xf   lab  vss  vss nmos_slvt nfin=1    $ holds xf at ground between pulses: with the segments' nodes left to the starved tops the operating point failed at ss_cold
-* The segments' own nodes, which vbd charges at the start of every pulse, add to the source's
-* charge against the single feed they replace. A half-unit branch that sinks from node A in
-* every pulse, steered as the code branches are, takes that back out.
-Nh    ch   nref vss  vss nmos_rvt nfin=1
-Nht   xh   vcas ch   vss nmos_lvt nfin=1
-Nhl   xh   lab  yh   vss nmos_slvt nfin=1
-Nhy   yh   labx dmp  vss nmos_slvt nfin=1
-Nha   xh   la   a    vss nmos_slvt nfin=1
+* ---- FIXED SOURCE ONTO A ----
+* The same units feed the source's diode in every pulse, so the gate charge vbd loses at the
+* start of each pulse does not depend on the code.
+Nf    cmf  nref vss  vss nmos_rvt nfin=63    $ 31.5 units: less the gate charge vbd loses, the source nets about the 31 units code 32 sinks
+Nft   xf   vcas cmf  vss nmos_lvt nfin=63
+Nfs   vbd  l    xf   vss nmos_slvt nfin=16
 * PMOS stacks: rvt bottom, slvt top at twice the width, body on its own source as in the pump
 Npd   xp  vbd vdd vdd pmos_rvt nfin=32
 Npdt  vbd vbd xp  xp  pmos_slvt nfin=64
 Npo   xo  vbd vdd vdd pmos_rvt nfin=32       $ 1:1 source into a
 Npot  a   vbd xo  xo  pmos_slvt nfin=64
-Npu   vbd la  vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
+Npu   vbd l   vdd vdd pmos_lvt nfin=8        $ holds vbd at vdd between pulses: no sub-threshold tail into samp or the next cycle
 
-* ---- STEERING ENABLE AND DUMP GATE ----
-* la = l AND den steers the branches and the feed, so with den low every branch stays on the
-* dump through the pulse while l still times the pulse and samp. The dump path conducts only
-* while lab and labx are both high, so it turns off as lab falls, before la takes a branch to
-* node A, and turns on one gate after la has fallen. A branch that met node A and the dump at
-* once passed charge between them at every pulse end. NOR gates made the same sequence but
-* left the operating point unsolved at ss_cold.
-Nep1  lab    l      vdd vdd pmos_lvt nfin=2
-Nep2  lab    den    vdd vdd pmos_lvt nfin=2
-Nen1  lab    l      len vss nmos_lvt nfin=4  $ series pair twice as wide: drives the 23 fins of the dump switches and keepers and Nea
-Nen2  len    den    vss vss nmos_lvt nfin=4
-Nea1  la     lab    vdd vdd pmos_lvt nfin=6  $ drives the 87 fins of the node-A and feed switches and Npu
-Nea2  la     lab    vss vss nmos_lvt nfin=3
-Nx1p  labx   la     vdd vdd pmos_lvt nfin=2
-Nx1n  labx   la     vss vss nmos_lvt nfin=1
+* ---- DUMP GATE ----
+* The dump path conducts only while lb and lbx are both high, so it turns off as lb falls,
+* before l takes a branch to node A, and turns on one gate after l has fallen. A branch that met node A
+* and the dump at once passed charge between them at every pulse end. NOR gates made the same
+* sequence but left the operating point unsolved at ss_cold.
+Nx1p  lbx    l      vdd vdd pmos_lvt nfin=2
+Nx1n  lbx    l      vss vss nmos_lvt nfin=1
 
 * ---- PULSE LATCH: L RISES WITH WIN, FALLS AFTER THE RAMP AND WIN ----
 * lb = NOT(win OR (l AND rlow)), l = NOT lb. While l is high, r charges from vdd through Rr;
@@ -198,7 +142,7 @@ Nlp3  lb   rlow lm  lm  pmos_lvt nfin=2
 Nln1  lb   win  vss vss nmos_lvt nfin=1      $ win's load is this pair only (one fin each)
 Nln2  lb   l    ln  vss nmos_lvt nfin=1
 Nln3  ln   rlow vss vss nmos_lvt nfin=1
-Nli1  l    lb   vdd vdd pmos_lvt nfin=6      $ drives the enable gate, Nsr, ld and the latch
+Nli1  l    lb   vdd vdd pmos_lvt nfin=6      $ drives the 79 fins of the node-A and feed switches, Npu, Nsr and the latch
 Nli2  l    lb   vss vss nmos_lvt nfin=3
 
 * ---- PULSE TIMER ----
@@ -273,10 +217,12 @@ Cw_dq    dq    vss {0.15f*cfac*wl}
 Cw_dt    dt    vss {0.15f*cfac*wl}
 Cw_ds    ds    vss {0.15f*cfac*wl}
 Cw_dva   dva   vss {0.15f*cfac*wl}
+Cw_cmf   cmf   vss {0.15f*cfac*wl}
 Cw_xf    xf    vss {0.15f*cfac*wl}
 Cw_vbd   vbd   vss {0.15f*cfac*wl}
 Cw_xp    xp    vss {0.15f*cfac*wl}
 Cw_xo    xo    vss {0.15f*cfac*wl}
+Cw_lbx   lbx   vss {0.15f*cfac*wl}
 Cw_y0    y0    vss {0.15f*cfac*wl}
 Cw_y1    y1    vss {0.15f*cfac*wl}
 Cw_y2    y2    vss {0.15f*cfac*wl}
@@ -297,32 +243,4 @@ Cw_sd    sd    vss {0.15f*cfac*wl}
 Cw_am    am    vss {0.15f*cfac*wl}
 Cw_an    an    vss {0.15f*cfac*wl}
 Cw_sampn sampn vss {0.15f*cfac*wl}
-Cw_lab   lab   vss {0.15f*cfac*wl}
-Cw_labx  labx  vss {0.15f*cfac*wl}
-Cw_la    la    vss {0.15f*cfac*wl}
-Cw_len   len   vss {0.15f*cfac*wl}
-Cw_cf0   cf0   vss {0.15f*cfac*wl}
-Cw_xf0   xf0   vss {0.15f*cfac*wl}
-Cw_cf1   cf1   vss {0.15f*cfac*wl}
-Cw_xf1   xf1   vss {0.15f*cfac*wl}
-Cw_cf2   cf2   vss {0.15f*cfac*wl}
-Cw_xf2   xf2   vss {0.15f*cfac*wl}
-Cw_cf3   cf3   vss {0.15f*cfac*wl}
-Cw_xf3   xf3   vss {0.15f*cfac*wl}
-Cw_cf4   cf4   vss {0.15f*cfac*wl}
-Cw_xf4   xf4   vss {0.15f*cfac*wl}
-Cw_cf5   cf5   vss {0.15f*cfac*wl}
-Cw_xf5   xf5   vss {0.15f*cfac*wl}
-Cw_cf6   cf6   vss {0.15f*cfac*wl}
-Cw_xf6   xf6   vss {0.15f*cfac*wl}
-Cw_zb0   zb0   vss {0.15f*cfac*wl}
-Cw_zb1   zb1   vss {0.15f*cfac*wl}
-Cw_zb2   zb2   vss {0.15f*cfac*wl}
-Cw_zb3   zb3   vss {0.15f*cfac*wl}
-Cw_zb4   zb4   vss {0.15f*cfac*wl}
-Cw_zb5   zb5   vss {0.15f*cfac*wl}
-Cw_zb6   zb6   vss {0.15f*cfac*wl}
-Cw_ch    ch    vss {0.15f*cfac*wl}
-Cw_xh    xh    vss {0.15f*cfac*wl}
-Cw_yh    yh    vss {0.15f*cfac*wl}
 .ends cdac

@@ -275,14 +275,8 @@ built yet are on ``signoff/pending`` under the key given here.
        mismatch the pump's up/dn has a sigma of about 32 % and the CDAC's zero about 9 LSB,
        and calibration fails at every seed.
      - high
-     - A 7-bit zero trim of the CDAC source's feed with a DAC enable, found in integer mode at
-       the first lock by rtl/zcal.sv (DAC off while the sampler centres, then a successive
-       approximation with the DAC on one cycle in four), asked for by register ZTRIM; the pump
-       servo and the sampler's trim are not built yet.
-     - Row ``r22_trim_monotonic`` (cdac_charge); logic-bench cases ``zero_high``,
-       ``zero_low``, ``zero_beyond``; tests/test_model.py ``test_zero_trim_nulls_code_32``,
-       ``test_zero_beyond_the_trim_is_flagged``; row ``mismatch_cal`` (``signoff/pending``);
-       pending ``cdac_zero_trim``, ``cp_match``, ``sampler_trim``.
+     - None yet (a CDAC zero trim, a pump up/dn servo, then the sampler's trim).
+     - Row ``mismatch_cal`` (``signoff/pending``); pending ``cp_match``, ``sampler_trim``.
    * - R23
      - The DAC's bow comes from its shared top device, and the linear attempt lost its code
        current under one mismatch sample at the cold corners.

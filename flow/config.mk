@@ -7,7 +7,7 @@ export DESIGN_NAME = sabspread_logic
 # same files, in the same order, as the logic bench
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, \
     mash111.sv residue.sv regs.sv seq.sv race.sv band_search.sv lock_det.sv tri_gen.sv \
-    lms.sv zcal.sv sabspread_logic.sv)
+    lms.sv sabspread_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 

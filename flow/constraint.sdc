@@ -42,11 +42,11 @@ set_max_delay -ignore_clock_latency 2000 -from [get_ports cap]
 set_false_path -hold -from [get_ports cap]
 
 # ANALOG CONTROLS
-# The CDAC code, enable and zero trim are launched on the ref falling edge and must be at the CDAC's switches 2 ns
+# The CDAC code is launched on the ref falling edge and must be at the CDAC's switches 2 ns
 # before the rising edge whose PFD window it shapes. The other controls settle over many
 # reference cycles and get the same budget.
 set analog_outputs [get_ports {bias_en preset preset_sel pump_en div_hold band[*] cdac_code[*] \
-    cdac_gain[*] cdac_en cdac_ztrim[*] bb_trim[*] sel locked cal_fail zero_fail}]
+    cdac_gain[*] bb_trim[*] sel locked cal_fail}]
 set_output_delay -clock clk_ref -max 2000 $analog_outputs
 set_output_delay -clock clk_ref -min 0 $analog_outputs
 

@@ -72,11 +72,10 @@ def judge(words, trims, word_target, trim_target, cal_fail, trim_settled, trim_b
 
 
 def calibrate(params, seed=1):
-    """The DAC's zero trim in integer mode at the first lock (zcal_en set), then the LMS and the
-    sampler trim from their presets at RATIO for CYCLES, with the ring's own timing noise; the
-    last JUDGED cycles judged against the ideal word and trim."""
+    """The LMS and the sampler trim from their presets at RATIO for CYCLES, with the ring's own
+    timing noise; the last JUDGED cycles judged against the ideal word and trim."""
     p = load_params(params)
-    regs = registers_for_ratio(RATIO, zero_cal=True)
+    regs = registers_for_ratio(RATIO)
     loop = Loop(p, regs, seed=seed, ring_jitter=ring_jitter_per_cycle(p, 1.0 / p.f_ref))
     try:
         loop.run_until_locked(4000)
@@ -92,8 +91,5 @@ def calibrate(params, seed=1):
     trim_target = ideal_trim(loop.logic.pair_log, p.sampler_offset)
     out = judge(words, record.trim, word_target, trim_target, loop.logic.lms.cal_fail,
                 loop.logic.lms.trim_settled, regs.trim_bits)
-    out.update(word_ideal=word_target, trim_ideal=trim_target, zero_trim=loop.logic.zcal.z,
-               zero_fail=loop.logic.zcal.fail,
-               zero_residual_lsb=(p.cdac_charge(32, 16) + p.cdac_trim_charge(loop.logic.zcal.z, 16))
-               / p.cdac_charge_lsb(16))
+    out.update(word_ideal=word_target, trim_ideal=trim_target)
     return out

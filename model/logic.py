@@ -26,8 +26,6 @@ class Registers:
     offset_limit: int = 2            # |sum| above which the trim steps
     trim_bits: int = 6
     gear: bool = True                # step size halved by the block test
-    zero_cal: bool = False           # zcal_en: find the DAC's zero trim at the first lock
-    zero_trim: int = 64              # the trim used without it (a warm start's stored trim)
 
     @property
     def fractional(self):
@@ -84,9 +82,9 @@ class Modulator:
     recomputes the run: the outputs already taken do not change.
     """
 
-    def __init__(self, regs, enable=None):
+    def __init__(self, regs):
         self.regs = regs
-        self.enable = regs.fractional if enable is None else enable
+        self.enable = regs.fractional
         self.words = np.zeros(0, dtype=np.int64)
         self.source_start = 0
         self.source = lambda index0, count: np.full(count, parked_word(regs), dtype=np.int64)
@@ -197,14 +195,12 @@ class Lms:
     def word(self):
         return self.g >> 4
 
-    def update(self, early, small, regressor, gain=True):
-        """One gated decision; gain=False runs the sampler offset loop alone (the zero
-        calibration, in integer mode)."""
+    def update(self, early, small, regressor):
         e = 1 if early else -1
         # The gain holds until the trim has settled, HOLD_LIMIT cycles at most: while the trim
         # ramps, a static offset makes early one-sided and the gain would walk toward a rail.
         self.held = min(self.held + 1, self.HOLD_LIMIT)
-        if gain and small and (self.trim_settled or self.held == self.HOLD_LIMIT):
+        if small and (self.trim_settled or self.held == self.HOLD_LIMIT):
             step = e * regressor
             self.acc = min(max(self.acc + (self.regs.mu >> self.shift) * step, 0), self.acc_max)
             self.updates += 1
@@ -261,101 +257,6 @@ class Lms:
         self.last_block = sign
 
 
-# ZERO TRIM CALIBRATION
-
-class ZeroCal:
-    """The CDAC's zero trim, found in integer mode before the LMS (design review R22).
-
-    First the DAC is held off (den low) for CENTER decisions, while the sampler offset loop
-    puts the sampler's threshold at the loop's balance without the DAC: the pump's and the
-    sampler's own offsets are then in the threshold. The offset loop then holds, and the DAC
-    pulses at code 32 in one cycle of every DUTY while a successive approximation sets the 7
-    trim bits from the top: each trial trim runs SETTLE decisions for the loop to settle and
-    then COUNT decisions that are counted. A zero charge Q > 0 at code 32 raises node A, and
-    the ring, whose frequency falls as vtune rises, settles with fb late by Q / (DUTY Icp)
-    against the DAC-off balance; so fewer than half the counted decisions early means Q > 0 at
-    that trial and keeps its bit (a higher trim sinks more). The sampler reads a lead longer
-    than the fb pulse (about 330 ps) as late, so the DAC pulses only one cycle in DUTY: a zero
-    of 32 LSB, about 0.86 ns of pump charge, then moves fb by about 0.22 ns. A result at a rail
-    is tried once more at that rail, and if the charge there still has the sign that points past
-    it, the zero lies beyond the trim's range and zero_fail is raised.
-    """
-    CENTER = 192
-    DUTY = 4
-    SETTLE = 32
-    COUNT = 32
-    ZERO = 64
-    TRIM_MAX = 127
-    BITS = 7
-
-    def __init__(self):
-        self.z = self.ZERO
-        self.done = False
-        self.fail = False
-        self.trials = []             # (trial trim, early count) for every trial
-        self.restart()
-
-    def restart(self):
-        """Out of lock: the calibration starts afresh from the DAC-off centring."""
-        self.count = 0
-        self.bit = self.BITS - 1
-        self.base = 0
-        self.checking = False
-        self.early = 0
-        self.z = self.ZERO
-        self.pulse = 0               # pulses since the trials began
-
-    @property
-    def centering(self):
-        return self.count < self.CENTER
-
-    def decide(self, early):
-        """One sampler decision; returns the DAC state (den) of the next pulse."""
-        if self.done:
-            return True
-        self.count += 1
-        if self.count < self.CENTER:
-            return False
-        if self.count > self.CENTER:
-            n = (self.count - self.CENTER - 1) % (self.SETTLE + self.COUNT)
-            if n >= self.SETTLE:
-                self.early += 1 if early else 0
-            if n == self.SETTLE + self.COUNT - 1:
-                self._trial_end()
-        else:
-            self._trial_start()
-        if self.done:
-            return True
-        self.pulse += 1
-        return self.pulse % self.DUTY == 1
-
-    def _trial_start(self):
-        self.early = 0
-        if not self.checking:
-            self.z = self.base | (1 << self.bit)
-
-    def _trial_end(self):
-        self.trials.append((self.z, self.early))
-        positive = 2 * self.early < self.COUNT           # fb late: Q > 0 at this trim
-        negative = 2 * self.early > self.COUNT
-        if self.checking:
-            self.fail = positive if self.z == self.TRIM_MAX else negative
-            self.done = True
-            return
-        if positive:
-            self.base = self.z
-        if self.bit > 0:
-            self.bit -= 1
-            self._trial_start()
-            return
-        self.z = self.base
-        if self.z in (0, self.TRIM_MAX):
-            self.checking = True
-            self._trial_start()
-        else:
-            self.done = True
-
-
 # SEQUENCER AND BAND SEARCH
 
 BIAS_CYCLES = 25
@@ -397,8 +298,6 @@ class Logic:
         self.acquire_tries = 0
         self.acq_fail = False
         self.release_bands = []         # band at every release of the loop
-        self.zcal = ZeroCal()
-        self.zcal_done = not regs.zero_cal   # fractional words wait for the zero trim
 
         plant.bias_en = True
         plant.preset = True
@@ -407,19 +306,13 @@ class Logic:
         plant.pump_en = False
         plant.cdac_code = 32
         plant.cdac_gain = self.lms.word
-        plant.cdac_en = True
-        plant.cdac_ztrim = self.zcal.z if regs.zero_cal else regs.zero_trim
         self.modulator = None
 
     # DIVIDER SIDE
 
-    def _release(self, integer=False):
-        """Divider released on this ref edge: fresh modulator and lengthened first divisions.
-        integer: the modulator off, the divider at the ratio's nearest integer (the loop's
-        first lock, where the zero trim is found)."""
-        self.modulator = Modulator(self.regs, enable=self.regs.fractional and not integer)
-        self.round_up = int(integer and self.regs.fractional
-                            and parked_word(self.regs) >= FRAC_ONE // 2)
+    def _release(self):
+        """Divider released on this ref edge: fresh modulator and lengthened first divisions."""
+        self.modulator = Modulator(self.regs)
         self.div_index = 0
         self.fb_times = []
         self.fb_dropped = 0
@@ -436,23 +329,15 @@ class Logic:
         self.div_index += 1
         y, r, code, sgn, small, summed = self.modulator.step()
         extra = 1 if self.div_index <= self.regs.n_int - 16 else 0
-        plant.set_modulus(self.regs.n_int + y + extra + self.round_up)
+        plant.set_modulus(self.regs.n_int + y + extra)
         self.next_flags = (sgn, small, r, summed)
-        if self.state in ("lock", "zcal", "locked"):
+        if self.state in ("lock", "locked"):
             plant.cdac_code = code
 
     def _on_pair(self):
         """One sampler decision, on the latest fb edge: the LMS with that edge's residue flags."""
         sgn, small, r, summed = self.fb_flags
-        if self.state == "zcal":
-            if self.zcal.centering:
-                self.lms.update(self.plant.early, True, 0, gain=False)
-                self.plant.bb_trim = self.lms.trim
-            self.plant.cdac_en = self.zcal.decide(self.plant.early)
-            self.plant.cdac_ztrim = self.zcal.z
-            if self.zcal.done:
-                self._zero_calibrated()
-        elif self.state == "locked" and self.regs.fractional:
+        if self.state == "locked" and self.regs.fractional:
             if self.regs.lms_regressor == "previous":
                 regressor = self.sgn_previous
             else:
@@ -506,43 +391,23 @@ class Logic:
                     self._edge_check(self.cap_log[-3])
         elif self.state == "search":
             self._search_step()
-        elif self.state in ("lock", "zcal", "locked"):
+        elif self.state in ("lock", "locked"):
             self.lock.update(self._count(t))
             if self.state == "lock" and self.lock.locked:
+                self.state = "locked"
+                self.locked_at = t
                 self.acquire_tries = 0
-                if self.regs.fractional and not self.zcal_done:
-                    self.state = "zcal"
-                    self.zcal.restart()
-                    self.plant.cdac_en = False
-                else:
-                    self.state = "locked"
-                    self.locked_at = t
-                    if self.regs.ssc_en:
-                        self.modulator.start_spread()
-                        self.spread_on = True
-            elif self.state in ("zcal", "locked") and self.lock.lost:
+                if self.regs.ssc_en:
+                    self.modulator.start_spread()
+                    self.spread_on = True
+            elif self.state == "locked" and self.lock.lost:
                 self.lms.restart()
-                self.plant.cdac_en = True
                 self._start_search()
             elif self.state == "lock" and self._timed_out():
                 return
             if len(self.fb_times) > 4096:
                 del self.fb_times[:2048]
                 self.fb_dropped += 2048
-
-    def _zero_calibrated(self):
-        """The trim is set: the DAC stays on, and the fraction and the spread start with a fresh
-        modulator from the next division, as the logic's enable does."""
-        self.zcal_done = True
-        self.plant.cdac_en = True
-        self.plant.cdac_ztrim = self.zcal.z
-        self.modulator = Modulator(self.regs)
-        self.round_up = 0
-        self.state = "locked"
-        self.locked_at = self.plant.t
-        if self.regs.ssc_en:
-            self.modulator.start_spread()
-            self.spread_on = True
 
     def _timed_out(self):
         """Acquisition time-out: a new search, even from the override band, ACQUIRE_TRIES times;
@@ -664,4 +529,4 @@ class Logic:
         self.acquire_cycles = 0
         self.release_bands.append(self.band)
         self.lock.reset()
-        self._release(integer=self.regs.fractional and not self.zcal_done)
+        self._release()

@@ -16,10 +16,6 @@ SCALARS = (
 )
 ARRAYS = ("ring_vtune", "noise_f", "ring_l_dbc", "pump_in2", "cdac_in2")
 CDAC_TABLE = ("cdac_codes", "cdac_table", "cdac_table_word", "cdac_table_level")
-CDAC_TRIM = ("cdac_trim_codes", "cdac_trim_table", "cdac_off")
-TRIM_ZERO = 64            # zero trim code of the nominal DAC (offset binary, 7 bits)
-TRIM_MAX = 127
-TRIM_CODES_MIN = 3
 BANDS = 32
 TABLE_CODES_MIN = 9
 LOCAL_GAP = 0.005         # a window point this close to a local point gives way to it
@@ -36,7 +32,7 @@ class Params:
         if not isinstance(record, dict):
             raise ParamsError("parameters must be a JSON object")
         missing = [k for k in ("corner",) + SCALARS + ARRAYS + ("ring_f",) + CDAC_TABLE
-                   + CDAC_TRIM if k not in record]
+                   if k not in record]
         if missing:
             raise ParamsError("missing keys: " + ", ".join(missing))
         self.record = record
@@ -67,31 +63,8 @@ class Params:
 
         self._check()
         self._read_cdac_table(record)
-        self._read_cdac_trim(record)
         self.ring_local = self._local(record.get("ring_local", []))
         self._curves = {b: self._merge(b) for b in self.ring_bands}
-
-    def _read_cdac_trim(self, record):
-        """The zero trim's charge at code 32 against its code, as cdac_charge's trim deck in the
-        fit measures it, and the charge of a pulse with the DAC off (den low)."""
-        codes, table = record["cdac_trim_codes"], record["cdac_trim_table"]
-        if (not isinstance(codes, list) or len(codes) < TRIM_CODES_MIN
-                or any(isinstance(c, bool) or not isinstance(c, int) for c in codes)
-                or codes[0] != 0 or codes[-1] != TRIM_MAX or TRIM_ZERO not in codes
-                or any(b <= a for a, b in zip(codes, codes[1:]))):
-            raise ParamsError(f"cdac_trim_codes must rise from 0 to {TRIM_MAX} through "
-                              f"{TRIM_ZERO}, {TRIM_CODES_MIN} codes at least")
-        q = self._array("cdac_trim_table", table)
-        if q.shape != (len(codes),):
-            raise ParamsError("cdac_trim_table must hold one charge per trim code")
-        if np.any(np.diff(q) >= 0):
-            raise ParamsError("cdac_trim_table: a higher trim code must sink more charge")
-        off = record["cdac_off"]
-        if isinstance(off, bool) or not isinstance(off, (int, float)) or not math.isfinite(off):
-            raise ParamsError(f"cdac_off is not a finite number: {off!r}")
-        self.cdac_trim_codes = np.array(codes, dtype=float)
-        self.cdac_trim_table = q
-        self.cdac_off = float(off)
 
     def _read_cdac_table(self, record):
         codes, table = record["cdac_codes"], record["cdac_table"]
@@ -249,20 +222,6 @@ class Params:
         scaled from the table's gain word by the gain curve."""
         q = np.interp(code, self.cdac_codes, self.cdac_table)
         return q * self.gain_factor(word) / self.gain_factor(self.cdac_table_word)
-
-    def cdac_trim_charge(self, trim, word):
-        """Charge the zero trim adds at trim code `trim` against its zero code, linear between
-        the measured codes, scaled with the gain word as the code units are."""
-        if isinstance(trim, bool) or not 0 <= trim <= TRIM_MAX:
-            raise ParamsError(f"trim code {trim!r} outside 0..{TRIM_MAX}")
-        q = (np.interp(trim, self.cdac_trim_codes, self.cdac_trim_table)
-             - np.interp(TRIM_ZERO, self.cdac_trim_codes, self.cdac_trim_table))
-        return q * self.gain_factor(word) / self.gain_factor(self.cdac_table_word)
-
-    def cdac_charge_lsb(self, word):
-        """Charge of one code at a gain word, from the table's end-point slope."""
-        _, slope = self.cdac_end_points()
-        return slope * self.gain_factor(word) / self.gain_factor(self.cdac_table_word)
 
     def cdac_end_points(self):
         """Offset and slope (C a code) of the table's end-point line."""

@@ -40,8 +40,6 @@ class Plant:
         self.band = RESET_BAND
         self.cdac_code = 32
         self.cdac_gain = 16
-        self.cdac_en = True        # den: False keeps the DAC's charge off node A
-        self.cdac_ztrim = 64       # zero trim code, 64 = none
         self.bb_trim = 0
         self.ref_delay = 0.0       # extra reference delay (s): the phase-step input
         self.freq_scale = 1.0      # ring frequency multiplier: a frequency disturbance
@@ -231,11 +229,7 @@ class Plant:
             value = getattr(self, name)
             if not (isinstance(value, (int, np.integer)) and 0 <= value <= 63):
                 raise ValueError(f"{name} {value!r} outside 0..63")
-        if self.cdac_en:
-            q = (p.cdac_charge(self.cdac_code, self.cdac_gain)
-                 + p.cdac_trim_charge(self.cdac_ztrim, self.cdac_gain))
-        else:
-            q = p.cdac_off
+        q = p.cdac_charge(self.cdac_code, self.cdac_gain)
         self.cdac_current = q / p.cdac_pulse
         if self.cdac_log is not None:
             self.cdac_log.append((self.cdac_code, self.cdac_gain))

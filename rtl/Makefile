@@ -20,7 +20,7 @@ RTL     := $(ROOT)/rtl/mash111.sv $(ROOT)/rtl/residue.sv
 TOP     := $(ROOT)/rtl/frac_top.sv
 TB      := $(ROOT)/tb/tb_mash.sv
 LOGIC   := $(RTL) $(addprefix $(ROOT)/rtl/,regs.sv seq.sv race.sv band_search.sv lock_det.sv tri_gen.sv \
-           lms.sv zcal.sv sabspread_logic.sv)
+           lms.sv sabspread_logic.sv)
 N_INT   ?= 24
 FRAC    ?= 1677722
 DIV_LAT ?= 1

@@ -4,8 +4,7 @@ module lms (
     input  logic              clk,       // reference clock
     input  logic              rst,       // asynchronous, active high
     input  logic              load,      // G follows the preset until the first lock
-    input  logic              run,       // locked, fraction or spread on (or the zero trim's centring)
-    input  logic              gain_en,   // the gain may move: the zero trim is set
+    input  logic              run,       // locked, fraction or spread on
     input  logic [9:0]        g_preset,
     input  logic [3:0]        mu,        // step in eighths of a gain word (8: one word)
     input  logic              early,     // trimmed sampler decision, taken on the ref falling edge
@@ -56,7 +55,7 @@ module lms (
     assign g           = acc[11:2];
     assign gain        = acc[11:6];
     assign update      = run && small_n;
-    assign gain_update = update && gain_en && (trim_settled || hold_count == 10'd1023);
+    assign gain_update = update && (trim_settled || hold_count == 10'd1023);
     assign up          = gain_update && (sum_2 != 2'sd0) && (early != sum_2[1]);
     assign down        = gain_update && (sum_2 != 2'sd0) && (early == sum_2[1]);
     assign step     = {mu, 3'd0} >> shift;

@@ -18,11 +18,8 @@ module regs (
     output logic [9:0]  g_preset,
     output logic        band_ovr_en,
     output logic [4:0]  band_ovr,
-    output logic        zcal_en,         // find the DAC's zero trim at the first lock
-    output logic [6:0]  ztrim_w,         // zero trim used when zcal_en is low
 
-    input  logic [23:0] status,
-    input  logic [23:0] status2
+    input  logic [23:0] status
 );
 
     // ADDRESS MAP
@@ -36,8 +33,6 @@ module regs (
     localparam logic [3:0] A_G_PRESET   = 4'h7;
     localparam logic [3:0] A_BAND_OVR   = 4'h8;
     localparam logic [3:0] A_STATUS     = 4'h9;
-    localparam logic [3:0] A_STATUS2    = 4'hA;
-    localparam logic [3:0] A_ZTRIM      = 4'hB;
 
     // WRITE
     always_ff @(posedge clk or posedge rst) begin
@@ -52,8 +47,6 @@ module regs (
             g_preset    <= 10'd256;           // gain word 16, x1
             band_ovr_en <= 1'b0;
             band_ovr    <= 5'd0;
-            zcal_en     <= 1'b0;              // a warm start restores a stored trim
-            ztrim_w     <= 7'd64;             // no trim
         end else if (we) begin
             case (addr)
                 A_N_INT:      n_int      <= wdata[4:0];
@@ -65,7 +58,6 @@ module regs (
                 A_MU:         mu         <= wdata[3:0];
                 A_G_PRESET:   g_preset   <= wdata[9:0];
                 A_BAND_OVR:   {band_ovr_en, band_ovr} <= wdata[5:0];
-                A_ZTRIM:      {zcal_en, ztrim_w} <= wdata[7:0];
                 default: ;
             endcase
         end
@@ -87,8 +79,6 @@ module regs (
                 A_G_PRESET:   rdata <= {14'd0, g_preset};
                 A_BAND_OVR:   rdata <= {18'd0, band_ovr_en, band_ovr};
                 A_STATUS:     rdata <= status;
-                A_STATUS2:    rdata <= status2;
-                A_ZTRIM:      rdata <= {16'd0, zcal_en, ztrim_w};
                 default:      rdata <= '0;
             endcase
         end

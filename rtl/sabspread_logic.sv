@@ -25,15 +25,12 @@ module sabspread_logic #(
     output logic [3:0]        p,         // divider word, N = 16 + p
     output logic [5:0]        cdac_code,
     output logic [5:0]        cdac_gain,
-    output logic              cdac_en,   // DAC enable: low keeps its charge off node A
-    output logic [6:0]        cdac_ztrim, // DAC zero trim, 64 = none
     output logic signed [5:0] bb_trim,
     output logic              sel,       // retimer edge
 
     // STATUS
     output logic              locked,
-    output logic              cal_fail,
-    output logic              zero_fail
+    output logic              cal_fail
 );
 
     // REGISTERS
@@ -44,22 +41,17 @@ module sabspread_logic #(
     logic [3:0]  mu;
     logic [9:0]  g_preset, g;
     logic [4:0]  band_ovr;
-    logic        zcal_en;
-    logic [6:0]  ztrim_w;
     logic [1:0]  state;
-    logic [23:0] status, status2;
+    logic [23:0] status;
     logic        sel_fail, acq_fail;
-    logic        zero_done;
 
     assign status = {acq_fail, sel_fail, sel, bb_trim, cal_fail, locked, cdac_gain, band, state};
-    assign status2 = {15'd0, zero_fail, zero_done, cdac_ztrim};
 
     regs u_regs (
         .clk(clk_ref), .rst(rst), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
         .rdata(reg_rdata), .n_int(n_int), .frac(frac), .ssc_en(ssc_en), .ssc_top(ssc_top),
         .ssc_bottom(ssc_bottom), .ssc_step(ssc_step), .mu(mu), .g_preset(g_preset),
-        .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .zcal_en(zcal_en), .ztrim_w(ztrim_w), .status(status),
-        .status2(status2)
+        .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .status(status)
     );
 
     // SAMPLER DECISION
@@ -102,57 +94,12 @@ module sabspread_logic #(
         .locked(locked), .accum(accum)
     );
 
-    // ZERO TRIM
-    // With zcal_en set and a fraction or spread asked for, the band search compares at the
-    // fractional ratio, but the first lock is in integer mode at the ratio's nearest integer:
-    // the zero trim is found there (zcal.sv), and only then do the fraction, the spread and the
-    // LMS start. With zcal_en low (the reset value) the trim is the register's, as a warm start
-    // restores a trim found before, and the fraction starts at the release.
-    logic       frac_req, frac_go, centering, zcal_done, trim_ready, zcal_den;
-    logic [6:0] zcal_trim, ztrim_ref;
-
-    assign frac_req   = (frac != 24'd0) || ssc_en;
-    assign trim_ready = !zcal_en || zcal_done;
-    assign frac_go    = frac_req && (trim_ready || state == 2'd1);
-    assign zero_done  = zcal_en && zcal_done;
-
-    zcal u_zcal (
-        .clk(clk_ref), .rst(rst), .run(run && frac_req && zcal_en), .early(early_ref),
-        .centering(centering), .den(zcal_den), .ztrim(zcal_trim), .done(zcal_done),
-        .zero_fail(zero_fail)
-    );
-
-    // The register's trim reaches the DAC on the ref falling edge, as the calibrated one does.
-    always_ff @(negedge clk_ref or posedge rst) begin
-        if (rst)
-            ztrim_ref <= 7'd64;
-        else
-            ztrim_ref <= ztrim_w;
-    end
-
-    assign cdac_en    = zcal_den;
-    assign cdac_ztrim = zcal_en ? zcal_trim : ztrim_ref;
-
     // FRACTIONAL PATH
     // The modulator is cleared on the first div edge after every release: its own reset is
-    // synchronous and no div edge comes while the chain is held. The fraction's go-ahead comes
-    // from the reference domain: on the first div edge after a release it is taken directly,
-    // as it changes only with the state, while the chain is held; when the zero trim ends in a
-    // running loop it passes two div flops. The modulator and the residue start a fresh
-    // sequence on the div edge where it arrives.
-    logic       frac_on, fresh;
-    logic [1:0] frac_sync;
+    // synchronous and no div edge comes while the chain is held.
+    logic frac_on, fresh;
 
-    always_ff @(posedge clk_div or posedge rst) begin
-        if (rst)
-            frac_sync <= 2'b00;
-        else if (fresh)
-            frac_sync <= {frac_go, frac_go};
-        else
-            frac_sync <= {frac_sync[0], frac_go};
-    end
-
-    assign frac_on = frac_sync[1];
+    assign frac_on = (frac != 24'd0) || ssc_en;
 
     always_ff @(posedge clk_div or posedge div_hold) begin
         if (div_hold)
@@ -164,7 +111,7 @@ module sabspread_logic #(
     logic [23:0] k;
 
     tri_gen u_tri (
-        .clk(clk_div), .rst(rst), .ssc_en(ssc_en), .run(run && trim_ready), .frac(frac), .top(ssc_top),
+        .clk(clk_div), .rst(rst), .ssc_en(ssc_en), .run(run), .frac(frac), .top(ssc_top),
         .bottom(ssc_bottom), .step(ssc_step), .k(k)
     );
 
@@ -189,15 +136,11 @@ module sabspread_logic #(
     );
 
     // Until the first div edge after a release the modulator's outputs are not defined; the
-    // word then is n_int - 16, the value the modulator takes in its reset. While the fraction
-    // waits for the zero trim, the divider runs at the nearest integer: one more where the
-    // parked word is half a period or more.
+    // word then is n_int - 16, the value the modulator takes in its reset.
     logic [4:0] p_base, p_sum;
-    logic       p_round;
 
-    assign p_base  = fresh ? (n_int - 5'd16) : {1'b0, p_mash};
-    assign p_round = frac_req && !(fresh ? frac_go : frac_on) && k[23];
-    assign p_sum   = p_base + {4'd0, p_extra} + {4'd0, p_round};
+    assign p_base = fresh ? (n_int - 5'd16) : {1'b0, p_mash};
+    assign p_sum  = p_base + {4'd0, p_extra};
     assign p      = (n_int < 5'd16) ? 4'd0 : (p_sum > 5'd15) ? 4'd15 : p_sum[3:0];
 
     // The code is parked at zero charge while the pump is off, which also covers the residue's
@@ -217,8 +160,7 @@ module sabspread_logic #(
     end
 
     lms u_lms (
-        .clk(clk_ref), .rst(rst), .load(!run && !calibrated),
-        .run(run && frac_req && (trim_ready || centering)), .gain_en(trim_ready), .g_preset(g_preset),
+        .clk(clk_ref), .rst(rst), .load(!run && !calibrated), .run(run && frac_on), .g_preset(g_preset),
         .mu(mu), .early(early_ref), .r_small(r_small), .r_sum(r_sum), .g(g), .gain(cdac_gain),
         .bb_trim(bb_trim), .cal_fail(cal_fail)
     );

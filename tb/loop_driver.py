@@ -19,8 +19,7 @@ FRAC_ONE = 1 << 24
 OFFSET_PS = 2000                 # simulator time of plant time 0
 
 # REGISTER ADDRESSES
-(N_INT, FRAC, SSC_EN, SSC_TOP, SSC_BOTTOM, SSC_STEP, MU, G_PRESET, BAND_OVR, STATUS, STATUS2,
- ZTRIM) = range(12)
+N_INT, FRAC, SSC_EN, SSC_TOP, SSC_BOTTOM, SSC_STEP, MU, G_PRESET, BAND_OVR, STATUS = range(10)
 
 
 def params_record(**changes):
@@ -99,8 +98,7 @@ class LoopBench:
         self.h = {name: getattr(dut, name) for name in (
             "clk_ref", "clk_div", "rst", "reg_we", "reg_addr", "reg_wdata", "reg_rdata",
             "early", "cap", "bias_en", "preset", "preset_sel", "pump_en", "div_hold", "band", "p",
-            "cdac_code", "cdac_gain", "cdac_en", "cdac_ztrim", "bb_trim", "sel", "locked",
-            "cal_fail", "zero_fail")}
+            "cdac_code", "cdac_gain", "bb_trim", "sel", "locked", "cal_fail")}
         self.state = dut.u_seq.state
 
     # ---- simulator side ----
@@ -136,8 +134,7 @@ class LoopBench:
     def _read_rise(self):
         o = self.out
         for name in ("bias_en", "preset", "preset_sel", "pump_en", "div_hold", "band",
-                     "cdac_gain", "locked", "cal_fail", "p", "cdac_code", "sel", "cdac_en",
-                     "cdac_ztrim", "zero_fail"):
+                     "cdac_gain", "locked", "cal_fail", "p", "cdac_code", "sel"):
             o[name] = self._read(name)
         o["bb_trim"] = self.h["bb_trim"].value.to_signed()
         o["state"] = int(self.state.value)
@@ -152,8 +149,6 @@ class LoopBench:
         plant.band = min(o["band"] + self.band_offset, 31)
         plant.cdac_gain = o["cdac_gain"]
         plant.cdac_code = o["cdac_code"]
-        plant.cdac_en = bool(o["cdac_en"])
-        plant.cdac_ztrim = o["cdac_ztrim"]
         plant.bb_trim = o["bb_trim"]
         if o["div_hold"]:
             self.fb_since_release = 0
@@ -168,17 +163,14 @@ class LoopBench:
         await self._until(self.fall_at)
         h["clk_ref"].value = 0
         await self._until(self.now + 1)
-        for name in ("cdac_code", "cdac_en", "cdac_ztrim"):
-            self.out[name] = self._read(name)
+        self.out["cdac_code"] = self._read("cdac_code")
         self.plant.cdac_code = self.out["cdac_code"]
-        self.plant.cdac_en = bool(self.out["cdac_en"])
-        self.plant.cdac_ztrim = self.out["cdac_ztrim"]
         self.fall_at = None
 
     async def step(self):
         """Advance to the next plant edge and clock the logic with it; returns its kind."""
         if self.fall_at is not None:
-            # The plant takes the CDAC code, enable and trim at the first edge of a pair, so a falling reference
+            # The plant takes the CDAC code at the first edge of a pair, so a falling reference
             # edge that comes before the plant's next edge must reach the logic first.
             twin = clone(self.plant)
             kind, t = twin.next_event()

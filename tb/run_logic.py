@@ -9,7 +9,7 @@ import cocotb_tools.runner as runner_lib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
     "mash111", "residue", "regs", "seq", "race", "band_search", "lock_det", "tri_gen", "lms",
-    "zcal", "sabspread_logic")]
+    "sabspread_logic")]
 DIV_LAT = 2
 
 # (top, test module, RTL files, cases)
@@ -20,7 +20,7 @@ BENCHES = [
     ("sabspread_logic", "test_logic", RTL,
      ["cold_20_0", "cold_24_0", "cold_26_4", "cold_spread", "search_sweep", "lms_from_low",
       "lms_from_high", "lock_loss", "cal_fail", "edge_fall", "edge_rise", "edge_unsettled",
-      "retry_override", "acq_fail", "zero_high", "zero_low", "zero_beyond"]),
+      "retry_override", "acq_fail"]),
 ]
 
 

@@ -9,8 +9,6 @@ module tb_reset;
 
     logic [23:0]       reg_rdata;
     logic              bias_en, preset, preset_sel, pump_en, div_hold, sel, locked, cal_fail;
-    logic              cdac_en, zero_fail;
-    logic [6:0]        cdac_ztrim;
     logic [4:0]        band;
     logic [3:0]        p;
     logic [5:0]        cdac_code, cdac_gain;
@@ -21,15 +19,13 @@ module tb_reset;
         .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .early(early), .cap(cap), .bias_en(bias_en),
         .preset(preset), .preset_sel(preset_sel), .pump_en(pump_en), .div_hold(div_hold),
         .band(band), .p(p), .cdac_code(cdac_code), .cdac_gain(cdac_gain), .bb_trim(bb_trim),
-        .cdac_en(cdac_en), .cdac_ztrim(cdac_ztrim), .sel(sel), .locked(locked), .cal_fail(cal_fail),
-        .zero_fail(zero_fail)
+        .sel(sel), .locked(locked), .cal_fail(cal_fail)
     );
 
-    // every output of the logic, 68 bits (24 + 5 + 5 + 4 + 6 + 6 + 1 + 7 + 6 + 4)
-    logic [67:0] outputs;
+    // every output of the logic, 59 bits (24 + 5 + 5 + 4 + 6 + 6 + 6 + 3)
+    logic [58:0] outputs;
     assign outputs = {reg_rdata, bias_en, preset, preset_sel, pump_en, div_hold, band, p,
-                      cdac_code, cdac_gain, cdac_en, cdac_ztrim, bb_trim, sel, locked, cal_fail,
-                      zero_fail};
+                      cdac_code, cdac_gain, bb_trim, sel, locked, cal_fail};
 
     int fails = 0, samples = 0;
 

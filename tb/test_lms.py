@@ -158,7 +158,6 @@ async def lms_gating(dut):
     dut.rst.value = 1
     dut.load.value = 1
     dut.run.value = 0
-    dut.gain_en.value = 1
     dut.g_preset.value = 256
     dut.mu.value = 8
     dut.early.value = 0

@@ -235,69 +235,6 @@ async def cal_fail(dut):
     checks.close(dut)
 
 
-# ---- the CDAC's zero trim ----
-
-def ideal_trim(params):
-    """Trim code, unrounded, at which code 32 of the plant's DAC delivers no charge."""
-    codes = [z / 8 for z in range(0, 127 * 8 + 1)]
-    charges = [params.cdac_charge(32, 16) + params.cdac_trim_charge(z, 16) for z in codes]
-    best = min(range(len(codes)), key=lambda i: abs(charges[i]))
-    return codes[best]
-
-
-async def zero_case(dut, case, zero_lsb, want_fail):
-    """A DAC whose code 32 carries zero_lsb more LSB than the tt example: the zero trim, found
-    in integer mode at the first lock of a fractional ratio, must null it, or flag a zero
-    beyond its range; then the fraction and the LMS run."""
-    checks = Checks(case)
-    record = ld.params_record()
-    record["cdac_table"] = [q + zero_lsb * record["cdac_lsb"] for q in record["cdac_table"]]
-    writes, ratio = ratio_writes(24.1)
-    bench = await start(dut, record, [(ld.ZTRIM, 0x80 | 64)] + writes)
-    params = bench.params
-    ideal = ideal_trim(params)
-    await bench.run(int(LOCK_LIMIT * params.f_ref) + 200, stop=locked_now)
-    if not checks.check("lock", bool(bench.lock_times), "integer lock declared"):
-        checks.close(dut)
-        return
-    await bench.run(1500, stop=lambda b: int(dut.u_zcal.done.value) == 1)
-    done = int(dut.u_zcal.done.value) == 1
-    z = bench.out["cdac_ztrim"]
-    t_done = bench.freq_log[-1][0] * 1e6
-    checks.check("done", done, f"zero trim done at {t_done:.1f} us")
-    await bench.run(4)
-    z = bench.out["cdac_ztrim"]
-    flag = bench.out["zero_fail"]
-    if want_fail:
-        checks.check("zero_fail_set", flag == 1 and z in (0, 127),
-                     f"zero_fail {flag}, trim {z}, ideal {ideal:.1f} beyond the range")
-    else:
-        checks.check("trim", abs(z - ideal) <= 1.5 and flag == 0,
-                     f"trim {z} against {ideal:.1f}, zero_fail {flag}")
-        checks.check("dac_on", bench.out["cdac_en"] == 1, f"cdac_en {bench.out['cdac_en']}")
-        await bench.run(2000)
-        f_mean = bench.mean_freq(bench.freq_log[-256][0], bench.freq_log[-1][0])
-        ppm = (f_mean / bench.target(ratio) - 1) * 1e6
-        checks.check("frac_lock", bool(bench.out["locked"]) and abs(ppm) < PPM_LIMIT,
-                     f"locked {bench.out['locked']}, {ppm:+.1f} ppm at {ratio:.4f} after the trim")
-    checks.close(dut)
-
-
-@cocotb.test()
-async def zero_high(dut):
-    await zero_case(dut, "zero_high", 28.0, False)
-
-
-@cocotb.test()
-async def zero_low(dut):
-    await zero_case(dut, "zero_low", -28.0, False)
-
-
-@cocotb.test()
-async def zero_beyond(dut):
-    await zero_case(dut, "zero_beyond", 40.0, True)
-
-
 # ---- loss and regain of lock ----
 
 @cocotb.test()

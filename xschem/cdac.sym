@@ -39,22 +39,6 @@ L 4 80 -140 100 -140 {}
 T {a} 75 -146 0 1 0.2 0.2 {}
 L 4 80 -120 100 -120 {}
 T {samp} 75 -126 0 1 0.2 0.2 {}
-L 4 80 -40 100 -40 {}
-T {den} 75 -46 0 1 0.2 0.2 {}
-L 4 80 -20 100 -20 {}
-T {z0} 75 -26 0 1 0.2 0.2 {}
-L 4 80 0 100 0 {}
-T {z1} 75 -6 0 1 0.2 0.2 {}
-L 4 80 20 100 20 {}
-T {z2} 75 14 0 1 0.2 0.2 {}
-L 4 80 40 100 40 {}
-T {z3} 75 34 0 1 0.2 0.2 {}
-L 4 80 60 100 60 {}
-T {z4} 75 54 0 1 0.2 0.2 {}
-L 4 80 80 100 80 {}
-T {z5} 75 74 0 1 0.2 0.2 {}
-L 4 80 100 100 100 {}
-T {z6} 75 94 0 1 0.2 0.2 {}
 L 4 -100 120 -80 120 {}
 T {preset} -75 114 0 0 0.2 0.2 {}
 L 4 -100 140 -80 140 {}
@@ -67,7 +51,6 @@ P 4 5 -80 -160 80 -160 80 160 -80 160 -80 -160 {}
 T {@symname} -80 -220 0 0 0.3 0.3 {}
 T {@name} 80 -220 0 1 0.3 0.3 {}
 B 5 -102.5 -142.5 -97.5 -137.5 {name=win dir=in}
-B 5 97.5 -42.5 102.5 -37.5 {name=den dir=in}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=d0 dir=in}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=d1 dir=in}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=d2 dir=in}
@@ -80,13 +63,6 @@ B 5 -102.5 37.5 -97.5 42.5 {name=g2 dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=g3 dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=g4 dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=g5 dir=in}
-B 5 97.5 -22.5 102.5 -17.5 {name=z0 dir=in}
-B 5 97.5 -2.5 102.5 2.5 {name=z1 dir=in}
-B 5 97.5 17.5 102.5 22.5 {name=z2 dir=in}
-B 5 97.5 37.5 102.5 42.5 {name=z3 dir=in}
-B 5 97.5 57.5 102.5 62.5 {name=z4 dir=in}
-B 5 97.5 77.5 102.5 82.5 {name=z5 dir=in}
-B 5 97.5 97.5 102.5 102.5 {name=z6 dir=in}
 B 5 97.5 -142.5 102.5 -137.5 {name=a dir=inout}
 B 5 97.5 -122.5 102.5 -117.5 {name=samp dir=out}
 B 5 -102.5 117.5 -97.5 122.5 {name=preset dir=in}

@@ -115,14 +115,6 @@ N -300 1320 -260 1320 {lab=g2}
 N -100 1320 -60 1320 {lab=g3}
 N 100 1320 140 1320 {lab=g4}
 N 300 1320 340 1320 {lab=g5}
-N -1500 1440 -1460 1440 {lab=den}
-N -700 1440 -660 1440 {lab=z0}
-N -500 1440 -460 1440 {lab=z1}
-N -300 1440 -260 1440 {lab=z2}
-N -100 1440 -60 1440 {lab=z3}
-N 100 1440 140 1440 {lab=z4}
-N 300 1440 340 1440 {lab=z5}
-N 500 1440 540 1440 {lab=z6}
 C {devices/ipin.sym} -1560 -40 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -1500 1080 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} -1500 1320 0 0 {name=p33 lab=pump_en}
@@ -151,14 +143,6 @@ C {devices/ipin.sym} -300 1320 0 0 {name=p23 lab=g2}
 C {devices/ipin.sym} -100 1320 0 0 {name=p24 lab=g3}
 C {devices/ipin.sym} 100 1320 0 0 {name=p25 lab=g4}
 C {devices/ipin.sym} 300 1320 0 0 {name=p26 lab=g5}
-C {devices/ipin.sym} -1500 1440 0 0 {name=p35 lab=den}
-C {devices/ipin.sym} -700 1440 0 0 {name=p36 lab=z0}
-C {devices/ipin.sym} -500 1440 0 0 {name=p37 lab=z1}
-C {devices/ipin.sym} -300 1440 0 0 {name=p38 lab=z2}
-C {devices/ipin.sym} -100 1440 0 0 {name=p39 lab=z3}
-C {devices/ipin.sym} 100 1440 0 0 {name=p40 lab=z4}
-C {devices/ipin.sym} 300 1440 0 0 {name=p41 lab=z5}
-C {devices/ipin.sym} 500 1440 0 0 {name=p42 lab=z6}
 C {devices/opin.sym} 1100 210 0 0 {name=p27 lab=fb}
 C {devices/opin.sym} -1700 290 0 1 {name=p28 lab=early}
 C {devices/opin.sym} 1100 250 0 0 {name=p34 lab=cap}
@@ -196,14 +180,6 @@ C {devices/lab_pin.sym} -800 520 0 0 {name=l22 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} -800 540 0 0 {name=l23 sig_type=std_logic lab=iref_dac}
 C {devices/lab_pin.sym} -700 220 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -700 580 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -600 360 0 1 {name=l158 sig_type=std_logic lab=den}
-C {devices/lab_pin.sym} -600 380 0 1 {name=l159 sig_type=std_logic lab=z0}
-C {devices/lab_pin.sym} -600 400 0 1 {name=l160 sig_type=std_logic lab=z1}
-C {devices/lab_pin.sym} -600 420 0 1 {name=l161 sig_type=std_logic lab=z2}
-C {devices/lab_pin.sym} -600 440 0 1 {name=l162 sig_type=std_logic lab=z3}
-C {devices/lab_pin.sym} -600 460 0 1 {name=l163 sig_type=std_logic lab=z4}
-C {devices/lab_pin.sym} -600 480 0 1 {name=l164 sig_type=std_logic lab=z5}
-C {devices/lab_pin.sym} -600 500 0 1 {name=l165 sig_type=std_logic lab=z6}
 C {lf.sym} -250 -30 0 0 {name=xlf}
 C {devices/lab_pin.sym} -250 -80 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -250 20 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -403,19 +379,3 @@ C {devices/capa.sym} 140 1350 0 0 {name=Cw_g4 m=1 value="\{20f*cfac*wl\}"}
 C {devices/lab_pin.sym} 140 1380 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 340 1350 0 0 {name=Cw_g5 m=1 value="\{20f*cfac*wl\}"}
 C {devices/lab_pin.sym} 340 1380 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -1460 1470 0 0 {name=Cw_den m=1 value="\{20f*cfac*wl\}"}
-C {devices/lab_pin.sym} -1460 1500 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -660 1470 0 0 {name=Cw_z0 m=1 value="\{20f*cfac*wl\}"}
-C {devices/lab_pin.sym} -660 1500 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -460 1470 0 0 {name=Cw_z1 m=1 value="\{20f*cfac*wl\}"}
-C {devices/lab_pin.sym} -460 1500 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -260 1470 0 0 {name=Cw_z2 m=1 value="\{20f*cfac*wl\}"}
-C {devices/lab_pin.sym} -260 1500 0 1 {name=l169 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -60 1470 0 0 {name=Cw_z3 m=1 value="\{20f*cfac*wl\}"}
-C {devices/lab_pin.sym} -60 1500 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 140 1470 0 0 {name=Cw_z4 m=1 value="\{20f*cfac*wl\}"}
-C {devices/lab_pin.sym} 140 1500 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 340 1470 0 0 {name=Cw_z5 m=1 value="\{20f*cfac*wl\}"}
-C {devices/lab_pin.sym} 340 1500 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 540 1470 0 0 {name=Cw_z6 m=1 value="\{20f*cfac*wl\}"}
-C {devices/lab_pin.sym} 540 1500 0 1 {name=l173 sig_type=std_logic lab=vss}

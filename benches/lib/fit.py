@@ -478,16 +478,15 @@ def pump_noise(run, vmid, noise_f):
 def cdac_noise(run, level, word, noise_f):
     """One-sided noise current (A^2/Hz) of the CDAC into node A while its pulse is on: .noise
     at the on-state's operating point, code 32 and gain word `word`, node A held at `level`,
-    with the DAC's pulse latch held in its pulse state by sources on l and lb (with den high,
-    l high puts the code branches on node A, the feed on vbd and the dump path and vbd's
-    pull-up off). The trim word is the nominal zero, z = 64. The model weights it by the
-    pulse's duty, as it weights the pump's by the pump's."""
+    with the DAC's pulse latch held in its pulse state (l high: the code branches on node A
+    and vbd's pull-up off; lb low: the dump path off) by sources on those two nodes. The
+    model weights it by the pulse's duty, as it weights the pump's by the pump's."""
     lines = ["Vdd vdd 0 {vdd}", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
-             f"Va a 0 {level:.6f}", "Vpre preset 0 0", "Vwin win 0 0", "Vden den 0 {vdd}"]
-    for field, code, width in (("d", 32, 6), ("g", word, 6), ("z", CDAC_TRIM_ZERO, 7)):
+             f"Va a 0 {level:.6f}", "Vpre preset 0 0", "Vwin win 0 0"]
+    for field, code in (("d", 32), ("g", word)):
         lines += [f"V{field}{b} {field}{b} 0 " + ("{vdd}" if (code >> b) & 1 else "0")
-                  for b in range(width)]
-    lines += [CDAC_INSTANCE,
+                  for b in range(6)]
+    lines += ["Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset iref_dac vdd 0 cdac",
               "Cw_samp samp 0 {1f*cfac*wl}", "Vl xdac.l 0 {vdd}", "Vlb xdac.lb 0 0",
               CONSUMER["iref_cp"], ".options rshunt=1e9"] + BIAS_LINES
     # the source must be on at that operating point: its gate vbd well below vdd
@@ -541,34 +540,27 @@ CDAC_PLAN = [(32, 16), (32, 16), (0, 16), (63, 16), (0, 0), (63, 0), (0, 63), (6
 CDAC_CODES = (0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)   # 1: the first unit also pays vbd's gate charge
 CDAC_TABLE_RATIO = 24.1          # the model's jitter run; the table is taken at its lock point
 CDAC_LSB_PERIODS = 5 / 64        # ring periods of pump charge that one DAC code cancels
-CDAC_TRIM_ZERO = 64              # trim word of the nominal zero
-CDAC_TRIM_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
-CDAC_INSTANCE = ("Xdac win den d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 z0 z1 z2 z3 z4 z5 z6 a samp "
-                 "preset iref_dac vdd 0 cdac")
 
 
 def cdac_cycles(run, name, level, plan):
     """Charge into node A (held at `level`) in each reference cycle of `plan`, a list of
-    (d, g) codes or (d, g, z, den) steps (z = 64 and den high where not given); returns the
-    charges and the waveform."""
+    (d, g) codes; returns the charges and the waveform."""
     vdd, tr = run.vdd, 20e-12
-    plan = [tuple(step) + (CDAC_TRIM_ZERO, 1)[len(step) - 2:] for step in plan]
     win = [(0.0, 0.0)]
     for k in range(len(plan)):
         t = CDAC_T0 + k * CDAC_TREF
         win += [(t, 0.0), (t + tr, vdd), (t + tr + CDAC_WIN, vdd), (t + 2 * tr + CDAC_WIN, 0.0)]
     lines = ["Vdd vdd 0 {vdd}", f"Va a 0 {level:.6f}", "Vpre preset 0 0", f"Vwin win 0 {pwl(win)}"]
-    for field, key, width in (("d", 0, 6), ("g", 1, 6), ("z", 2, 7), ("den", 3, 1)):
-        for b in range(width):
-            node = field if field == "den" else f"{field}{b}"
+    for field, key in (("d", 0), ("g", 1)):
+        for b in range(6):
             level_bit = [vdd * ((step[key] >> b) & 1) for step in plan]
             pts = [(0.0, level_bit[0])]
             for k in range(1, len(plan)):
                 tc = CDAC_T0 + (k - 1) * CDAC_TREF + 4e-9
                 pts += [(tc, level_bit[k - 1]), (tc + tr, level_bit[k])]
-            lines.append(f"V{node} {node} 0 {pwl(pts)}")
-            lines.append(f"Cw_{node} {node} 0 {{20f*cfac*wl}}")
-    lines += [CDAC_INSTANCE,
+            lines.append(f"V{field}{b} {field}{b} 0 {pwl(pts)}")
+            lines.append(f"Cw_{field}{b} {field}{b} 0 {{20f*cfac*wl}}")
+    lines += ["Xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset iref_dac vdd 0 cdac",
               "Cw_samp samp 0 {1f*cfac*wl}",
               CONSUMER["iref_cp"]] + BIAS_LINES
     tstop = CDAC_T0 + len(plan) * CDAC_TREF
@@ -653,21 +645,6 @@ def cdac_table(run, level, word, codes=CDAC_CODES):
         raise FitError(f"cdac table: charge at 63 ({q[-1]:.3g} C) not above that at 0")
     return {"cdac_codes": codes, "cdac_table": q, "cdac_table_word": word,
             "cdac_table_level": level}
-
-
-def cdac_trim(run, level, word):
-    """Charge at code 32 at each trim word of CDAC_TRIM_CODES, and the mean charge of two
-    den-low pulses, with gain word `word` and node A held at `level`. The den-low pulses
-    alternate with den-high ones, as in the calibration."""
-    plan = ([(32, word, CDAC_TRIM_ZERO, 1)] + [(32, word, z, 1) for z in CDAC_TRIM_CODES]
-            + [(32, word, CDAC_TRIM_ZERO, 1), (32, word, CDAC_TRIM_ZERO, 0)] * 2)
-    q, _, _ = cdac_cycles(run, "cdac_trim", level, plan)
-    table = q[1:1 + len(CDAC_TRIM_CODES)]
-    off = [qk for qk, step in zip(q, plan) if step[3] == 0]
-    if not table[0] > table[-1]:
-        raise FitError(f"cdac trim: charge at z = 0 ({table[0]:.3g} C) not above that at 127")
-    return {"cdac_trim_codes": list(CDAC_TRIM_CODES), "cdac_trim_table": [float(v) for v in table],
-            "cdac_off": float(np.mean(off))}
 
 
 # SAMPLER
@@ -1171,9 +1148,6 @@ def fit(corner):
     notes.append(f"cdac_table: charge at codes {list(CDAC_CODES)} with gain word {word} (the LMS "
                  f"target at {f_table / 1e9:.4f} GHz), node A at {level:.4f} V (the lock point "
                  f"there)")
-    p.update(cdac_trim(run, level, word))
-    notes.append(f"cdac_trim_table: charge at code 32 at trim words {list(CDAC_TRIM_CODES)}, "
-                 f"cdac_off: mean of two den-low pulses, same word and level as cdac_table")
     p["sampler_offset"] = sampler_offset(run)
     p["sampler_lag"] = run.sampler_lag
     p["first_division"], p["div_delay"] = divider_timing(run)

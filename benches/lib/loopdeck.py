@@ -8,8 +8,7 @@ LOOP_NETLIST = ROOT / "build" / "netlist" / "sabspread.spice"
 F_REF = 125e6
 T_REF = 1.0 / F_REF
 PORTS = ("ref en pump_en preset preset_sel rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 "
-         "g0 g1 g2 g3 g4 g5 den z0 z1 z2 z3 z4 z5 z6 fb early cap outp outn vdd vss").split()
-TRIM_ZERO = 64                     # CDAC trim word of the nominal zero
+         "g0 g1 g2 g3 g4 g5 fb early cap outp outn vdd vss").split()
 
 
 R_LOGIC = 5e3                      # static bits: about the on-resistance of a 2-fin kit inverter
@@ -63,8 +62,7 @@ def smooth_reference(vdd, t_ref0):
 
 
 def logic_sources(vdd, band, p, d, g, sel):
-    """Static logic inputs (band, divider, CDAC code, gain and trim, sel) at their levels; the
-    CDAC is enabled and its trim at the nominal zero.
+    """Static logic inputs (band, divider, CDAC code and gain, sel) at their levels.
 
     p, d may be None when the RTL drives them in co-simulation."""
     lines = []
@@ -78,9 +76,6 @@ def logic_sources(vdd, band, p, d, g, sel):
             lines += static(f"d{k}", b * vdd)
     for k, b in enumerate(bits(g, 6)):
         lines += static(f"g{k}", b * vdd)
-    lines += static("den", vdd)
-    for k, b in enumerate(bits(TRIM_ZERO, 7)):
-        lines += static(f"z{k}", b * vdd)
     # sel also supplies the retimer's clock inverter, so it gets a driver, not a resistor
     lines += driven("sel", sel * vdd)
     return lines

@@ -5,14 +5,12 @@
 * 20 uA), so one LSB is 1.5625 fC at gain 1 and full scale +-32 LSB = +-2.5 VCO periods of
 * the 60 uA pump charge at 3.0 GHz. gain = 0.5 + 1.5 g/63 (x0.5 .. x2; this mapping is the
 * stand-in's own assumption). samp is low during the pulse and high otherwise (the S/H switch
-* closes after the pulse ends), and high while preset is high. The trim word z adds
-* (64 - z) / 2 LSB (z = 64 is zero), and den low takes the whole charge off a while samp keeps
-* its timing.
+* closes after the pulse ends), and high while preset is high.
 * The one-shot is XSPICE digital: a D flop (D = 1) clocked by win and cleared by its own
 * output delayed 1 ns; adc_bridge in at vdd/2, dac_bridge out with 20 ps ramps (samp 0..vdd
 * above vss; the internal pulse node ps 0..1 V). Every delay is set here.
 * The reference enters at ibias through a 10 kohm load from vdd whose current is sensed.
-.subckt cdac win den d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 z0 z1 z2 z3 z4 z5 z6 a samp preset ibias vdd vss
+.subckt cdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss
 Vsen vdd nd 0
 Rdio nd ibias 10k
 * one-shot: set by the rising edge of win, cleared 1 ns later
@@ -47,16 +45,7 @@ Bgc gc vss V=0.5*(1+tanh((V(g0,vss)-0.5*V(vdd,vss))/0.02))
 + +8*0.5*(1+tanh((V(g3,vss)-0.5*V(vdd,vss))/0.02))
 + +16*0.5*(1+tanh((V(g4,vss)-0.5*V(vdd,vss))/0.02))
 + +32*0.5*(1+tanh((V(g5,vss)-0.5*V(vdd,vss))/0.02))
-Bzc zc vss V=0.5*(1+tanh((V(z0,vss)-0.5*V(vdd,vss))/0.02))
-+ +2*0.5*(1+tanh((V(z1,vss)-0.5*V(vdd,vss))/0.02))
-+ +4*0.5*(1+tanh((V(z2,vss)-0.5*V(vdd,vss))/0.02))
-+ +8*0.5*(1+tanh((V(z3,vss)-0.5*V(vdd,vss))/0.02))
-+ +16*0.5*(1+tanh((V(z4,vss)-0.5*V(vdd,vss))/0.02))
-+ +32*0.5*(1+tanh((V(z5,vss)-0.5*V(vdd,vss))/0.02))
-+ +64*0.5*(1+tanh((V(z6,vss)-0.5*V(vdd,vss))/0.02))
-Bden dena vss V=0.5*(1+tanh((V(den,vss)-0.5*V(vdd,vss))/0.02))
 * DAC current into a during the pulse (soft compliance near both rails)
-Bdac vss a I=(V(code,vss)-32+0.5*(64-V(zc,vss)))*0.078125*I(Vsen)*(0.5+1.5*V(gc,vss)/63)
-+ *V(ps,vss)*V(dena,vss)
+Bdac vss a I=(V(code,vss)-32)*0.078125*I(Vsen)*(0.5+1.5*V(gc,vss)/63)*V(ps,vss)
 + *tanh(max(V(vdd,a),0)/0.05)*tanh(max(V(a,vss),0)/0.05)
 .ends cdac

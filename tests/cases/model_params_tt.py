@@ -33,8 +33,6 @@ CDAC_IN2 = 2.0e-23 * (1 + 1e6 / NOISE_F)
 # CDAC TABLE
 CDAC_LSB, CDAC_ZERO = 1.5625e-15, 0.83e-15
 CDAC_CODES = [0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63]
-# Zero trim: half an LSB a step, sinking as the code rises, zero at 64; the DAC off delivers nothing.
-TRIM_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
 
 record = {
     "about": ("Example input for tests, not a measurement: ring curves shaped to the project's "
@@ -65,9 +63,6 @@ record = {
     "cdac_codes": CDAC_CODES,
     "cdac_table": [float(f"{CDAC_ZERO + (c - 32) * CDAC_LSB:.6g}") for c in CDAC_CODES],
     "cdac_table_word": 16, "cdac_table_level": 0.31,
-    "cdac_trim_codes": TRIM_CODES,
-    "cdac_trim_table": [float(f"{CDAC_ZERO - (z - 64) * CDAC_LSB / 2:.6g}") for z in TRIM_CODES],
-    "cdac_off": 0.0,
 }
 
 path = pathlib.Path(__file__).with_suffix(".json")

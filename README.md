@@ -38,9 +38,8 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 The figures below come from the clean-clone `.ci/run` of commit 5456526 (empty HOME,
 2026-12-23, 08:55 to 10:53 UTC, SIGNOFF OPEN: every row met or on `signoff/pending`, all six
-planted faults caught). That run predates the CDAC's zero trim, its enable and the zero
-calibration in the logic (the commits after it); the clean-clone run of the merge that brings
-them in had not ended when this was written. Each cell is the value nearest the limit at that
+planted faults caught), and the design is that commit's: the commits after it change only the
+records. Each cell is the value nearest the limit at that
 corner, with wire loads doubled in brackets (those rows are reported, not gated), and the last
 two columns name the corner with the least margin at x1 and at x2. The table is made by
 benches/summary.py from the run's folders (`make record`), every figure is listed with its run
@@ -143,20 +142,11 @@ drain voltage at every code: its bow's share of the jitter (r18_dac_inl_jitter) 
 2a0980f), where the shared top device gave 1.39-2.82 ps. The model's jitter is 1.02-2.56 ps,
 worst at ff_hot, where the LMS ends three words above the charge-balance word (`lms`).
 
-The DAC has a 7-bit zero trim on its fixed source's feed (half an LSB a step, no added static
-current) and an enable, and the logic finds the trim in integer mode at the first lock when
-register ZTRIM bit 7 is set (rtl/zcal.sv, doc/logic.md "Zero trim"): the DAC off while the
-sampler centres, then a successive approximation with the DAC on one cycle in four, 640
-reference cycles in all, before the fraction, the spread and the LMS start; a zero beyond the
-trim's range raises `zero_fail`. The logic bench's cases from zeros near both ends of the range
-and beyond it pass in Icarus and Verilator, and the model bench's calibration runs use it. Its
-transistor steps are measured monotonic by cdac_charge (row `r22_trim_monotonic`); the whole
-run that holds it had not ended when this was written.
 
 Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at node A's low
 end at tt, ss_hot and ff_hot, the calibration under threshold mismatch (mismatch_cal: the LMS
 and the sampler trim fail at all three seeds at every corner, because mismatch moves the DAC's
-zero code by several LSB; the zero trim is now built, and the seeds' pumps are not matched), and the step
+zero code by several LSB and its zero trim is not in the design yet), and the step
 comparison's settling at ss_hot (the model's first-cycle correction is 2.7 times the run's
 there, doc/failures.md). The band-search race (r16_race_errors, met at every corner in its own
 runs) stays open because its bench runs outside the whole run, for its time (`signoff sim

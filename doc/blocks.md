@@ -171,9 +171,8 @@ The charge DAC cancels the modulator's quantization charge on node A. A 6-bit of
 d sets the charge (d = 32 is meant to give none) and a 6-bit code g sets the gain. The rise of
 win starts one pulse of fixed length. After the later of the pump and DAC pulses the block
 raises samp, which closes the loop filter's sample switch, and samp is also high while preset
-is high. A 7-bit offset-binary word z trims the charge at code 32, and den = 0 keeps the DAC's
-charge off node A while the pulse and samp keep their timing. The block takes its reference
-from ibias like the pump. Ports are in doc/interfaces.md.
+is high. The block takes its reference from ibias like the pump. Ports are in
+doc/interfaces.md.
 
 The DAC steers always-on units, as the pump steers its currents.
 
@@ -185,17 +184,11 @@ The DAC steers always-on units, as the pump steers its currents.
 - Between pulses every branch sinks from a dump node, which a PMOS pair and a 16:1 mirror hold
   at node A's level. In the pulse a branch whose bit is low sinks from node A, so node A loses
   (63 - d) units, and the other branches stay on the dump.
-- The PMOS diode vbd is fed in every pulse by seven binary segments of 1 to 64 fins on nref,
-  and a 1:1 PMOS copy sources the feed into node A. A segment feeds vbd while its trim bit is
-  low, so the source carries (127 - z)/2 units, 31.5 at z = 64. Between pulses a pull-up holds
-  vbd at vdd, a keeper holds the segments' common node at ground and every segment rests
-  starved.
-- A half-unit branch sinks from node A in every pulse (see Zero code).
-- The steering runs on la = l AND den. The path to the dump turns off as lab falls and on one
-  gate after la has fallen, so no branch meets node A and the dump at once. Only the switch on
-  la touches node A, so the code's edges between pulses do not reach it. With den low every
-  branch stays on the dump and the feed stays off through the pulse, while l still times the
-  pulse and samp.
+- A fixed 31.5 units feed the PMOS diode vbd in every pulse, and a 1:1 PMOS copy sources them
+  into node A. Between pulses a pull-up holds vbd at vdd.
+- The path to the dump turns off as lb falls and on one gate after l has fallen, so no branch
+  meets node A and the dump at once. Only the switch on l touches node A, so the code's edges
+  between pulses do not reach it.
 
 The pulse comes from a static latch. win sets it, and it clears once win is low and an RC
 timer (135 kOhm, 20 fF) has crossed an inverter's threshold, so the pulse lasts the RC time or
@@ -204,12 +197,9 @@ through a slow inverter, sets samp. A full-swing copy of samp's end empties the 
 every pulse starts from a discharged timer. Both timers are ideal R and C and so follow the
 passives' +-20 % over corners. samp is buffered for the filter's 16-fin switch.
 
-The block has 171 transistors (126 before the zero trim, 64 before the steered units). By its
-mirror ratios, at g = 16 the units draw 52.9 uA at all times and the dump's pair and mirror and
-the cascode replica about 19 uA more, about 50 uW at 0.7 V or 1.7 % of the loop's 2.95 mW at
-tt. Of that the trim adds only the half-unit branch, 0.42 uA (0.3 uW), because its segments
-carry current only in the pulse and z = 64 leaves the pulsed source at 31.5 units as before.
-The source's pulsed current rises by half a unit a step below z = 64 and falls above it. The loop bench
+The block has 126 transistors (64 before the steered units). By its mirror ratios, at g = 16
+the units draw 52.5 uA at all times and the dump's pair and mirror and the cascode replica
+about 19 uA more, about 50 uW at 0.7 V or 1.7 % of the loop's 2.95 mW at tt. The loop bench
 has not been run with this DAC, so the datasheet's power row does not include it yet.
 
 ### Zero code
@@ -217,30 +207,13 @@ has not been run with this DAC, so the datasheet's power row does not include it
 The source loses the gate charge of vbd in every pulse, because vbd starts each pulse at vdd
 and the pull-up returns that charge to vdd. It is the same charge at every code, so it sets an
 offset and not a bow. The source carries 31.5 units, so that with that charge lost it nets
-about the 31 units that code 32 sinks. The segments' own nodes, which vbd charges at the start
-of every pulse, add charge that the single feed did not, and the half-unit sink takes it back
-out. The lost charge is a device charge, while the LSB is a
+about the 31 units that code 32 sinks. The lost charge is a device charge, while the LSB is a
 current times the RC pulse, so their ratio still moves with process, temperature and the
 passives.
 
 At node A = 0.15 V the code tops run short of drain voltage, most at the hot corners, while
 the source does not, so code 32 moves positive at the window's bottom. At vdd - 0.2 V the
 source's top runs short and code 32 moves negative.
-
-### Zero trim
-
-Threshold mismatch moves code 32 by several LSB (design review R22), so the logic trims it. At
-z = 64 the source is the untrimmed one. Each step of z moves the charge at code 32 by half an
-LSB, down as z rises, from about +32 LSB at z = 0 to -31.5 LSB at z = 127. The segments hang on
-nref at the code units' density, so a step follows the gain word as the zero error does. The
-calibration toggles den every other reference cycle at code 32 and nulls the difference in the
-sampler's balance, so the charge with den low is the reference the trim is set against.
-
-We trim the source's feed rather than add a binary sink beside the code branches with the
-source raised by 32 units. At z = 64 such a sink puts 63 sinking units on node A at code 32
-instead of 31. The sinks run short of drain voltage at the bottom of the window while the PMOS
-source does not, so code 32's drift over the window nearly doubled, and 32 more units would
-have run at all times (doc/failures.md).
 
 ### Measurements
 
@@ -298,22 +271,6 @@ The sinks now conduct for the whole pulse, where before they waited for nref to 
 would account for it; it was not measured apart. The LMS word at
 lock moves down with it (the model's charge-balance word at ss_hot is 4.1 of 63, where x0.5 is
 the floor at word 0).
-
-### Measurements with the zero trim
-
-The figures above predate the trim. cdac_charge now also runs every trim word from 0 to 127 at
-code 32, gain word 16 and node A at vmid, one pulse each, and three den-low pulses between
-den-high ones, and it fails when the trim is not monotonic (row `r22_trim_monotonic`). Each
-mismatch seed also runs z = 0 and 127, and the bench prints the word that nulls the seed's
-code 32 from the seed's own step. The draws follow the devices in file order, so the added
-devices give each seed a different draw than before the trim.
-
-The figures below are from `signoff sim signoff/sabspread.toml cdac_charge --corner CORNER` and
-`signoff sim signoff/sabspread.toml samp_timing --corner CORNER --at wl=1` on RUNCOMMITS.
-
-TRIMTABLE
-
-TRIMTEXT
 
 ## lf
 

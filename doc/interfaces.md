@@ -25,7 +25,7 @@ The contract between blocks, benches and logic. Ports, polarity and budgets foll
 | `pfd` | `ref fb en up upb dn dnb win vdd vss` | up = ref leads; `win` = up OR dn; en = 0 holds both cells in reset |
 | `bbpd` | `ref fb early vdd vss` | early = 1 when fb leads ref |
 | `cp` | `up upb dn dnb a vpre preset ibias vdd vss` | `up` SINKS from `a` (vtune falls, ring faster); `dn` SOURCES |
-| `cdac` | `win den d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 z0 z1 z2 z3 z4 z5 z6 a samp preset ibias vdd vss` | offset binary: d = 32 is zero charge; zero trim z offset binary, z = 64 untrimmed, each step half an LSB, higher z less charge; den = 0 keeps the charge off a, samp unchanged; samp also high while preset is high |
+| `cdac` | `win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss` | offset binary: d = 32 is zero charge; samp also high while preset is high |
 | `lf` | `a samp vtune vdd vss` | samp = 1 closes node A onto the hold cap C3 |
 | `vco` | `vtune b0 b1 b2 b3 b4 ringp ringn tap vdd vss` | higher code = slower; vtune up = slower |
 | `div23_tspc` | `clk modin p rst modout out vdd vss` | first cell of the chain |
@@ -56,7 +56,7 @@ Polarity (R1), one table for blocks, model and RTL:
 
 Ports of the loop subcircuit, in order:
 `ref en pump_en preset preset_sel rst sel b0 b1 b2 b3 b4 p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 g0 g1 g2 g3
-g4 g5 den z0 z1 z2 z3 z4 z5 z6 fb early cap outp outn vdd vss`
+g4 g5 fb early cap outp outn vdd vss`
 
 | instance | block | connections (block port = loop net) |
 |---|---|---|
@@ -64,7 +64,7 @@ g4 g5 den z0 z1 z2 z3 z4 z5 z6 fb early cap outp outn vdd vss`
 | xpfd | pfd | ref=ref fb=fb en=pump_en up=up upb=upb dn=dn dnb=dnb win=win |
 | xbb | bbpd | ref=ref fb=fb early=early |
 | xcp | cp | up upb dn dnb a=a vpre=vpre preset=preset ibias=iref_cp |
-| xdac | cdac | win=win den=den d0..d5 g0..g5 z0..z6 a=a samp=samp preset=preset ibias=iref_dac |
+| xdac | cdac | win=win d0..d5 g0..g5 a=a samp=samp preset=preset ibias=iref_dac |
 | xlf | lf | a=a samp=samp vtune=vtune |
 | xvco | vco | vtune=vtune b0..b4 ringp=ringp ringn=ringn tap=tap |
 | xd1 | div23_tspc | clk=tap modin=mo2 p=p0 rst=rst modout=mo1 out=o1 |
@@ -89,7 +89,7 @@ lengths at 0.2 fF/um:
 | a (pump output 30 um + CDAC to pump 20 um) | 50 um | 10 fF |
 | vtune (control line) | 30 um | 6 fF |
 | iref_cp, iref_dac, vbn, vpre, vcm (bias lines) | 50 um | 10 fF each |
-| en, pump_en, preset, preset_sel, rst, sel, b0-4, p0-3, d0-5, g0-5, den, z0-6, early, cap (logic bits) | 100 um | 20 fF each |
+| en, pump_en, preset, preset_sel, rst, sel, b0-4, p0-3, d0-5, g0-5, early, cap (logic bits) | 100 um | 20 fF each |
 | up, upb, dn, dnb, win, samp, o1-o3, mo1-mo4 (abutting blocks; no stated length) | 5 um (estimate) | 1 fF each |
 
 Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of wire
@@ -113,8 +113,6 @@ Serializer load on each of outp and outn: 5 fF of gate `{5f*cfac}` and 10 fF of 
 - **CDAC code.** The code must hold from win's rise until the DAC pulse ends (the pulse width
   is printed by cdac_charge at every corner); the residue changes it on the reference falling
   edge.
-- **CDAC trim and enable.** z and den follow the same rule as the code. The loop benches hold
-  den high and z at 64.
 - **RTL reset.** mash111 and residue reset synchronously (fb and the reference falling edge);
   frac_top holds the divider bits and the code at their reset values from time zero until that
   reset has been clocked, and the whole logic (rtl/sabspread_logic.sv) does the same from its

@@ -200,11 +200,9 @@ This is the rule that model/logic.py mirrors (doc/model.md, LMS).
 | p | out | 4 | divider word, N = 16 + p, changes just after fb |
 | cdac_code | out | 6 | CDAC code, offset binary, changes on the reference falling edge |
 | cdac_gain | out | 6 | CDAC gain word, 16 = x1 |
-| cdac_en | out | 1 | CDAC enable: 0 keeps its pulse's charge off node A (zero trim calibration), changes on the reference falling edge |
-| cdac_ztrim | out | 7 | CDAC zero trim, offset binary, 64 = none, a step sinks half an LSB more, changes on the reference falling edge |
 | bb_trim | out | 6 | sampler threshold trim, signed, 1 ps a step |
 | sel | out | 1 | retimer edge, 1 = falling |
-| locked, cal_fail, zero_fail | out | 1, 1, 1 | status; zero_fail: the DAC's zero lies beyond the trim's range |
+| locked, cal_fail | out | 1, 1 | status |
 
 Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 
@@ -222,8 +220,6 @@ Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 | 0x7 | G_PRESET | 9:0 | 256 | LMS gain state until the first lock (word 16) |
 | 0x8 | BAND_OVR | 5, 4:0 | 0, 0 | bit 5 skips the search and uses bits 4:0 |
 | 0x9 | STATUS | 23:0 | | read only, below |
-| 0xa | STATUS2 | 23:0 | | read only: bits 6:0 the zero trim in use, 7 zero trim found, 8 zero_fail |
-| 0xb | ZTRIM | 7, 6:0 | 0, 64 | bit 7 (zcal_en) finds the zero trim at the first lock; bits 6:0 the trim used while it is low (a stored trim) |
 
 | STATUS bits | field |
 |---|---|
@@ -237,35 +233,6 @@ Parameter DIV_LAT (default 2): div edges from a p word to the fb edge it shapes.
 | 22 | sel_fail |
 | 23 | acq_fail |
 
-## Zero trim
-
-`zcal.sv`, design review R22. With `zcal_en` set (register ZTRIM bit 7, reset 0) and a fraction
-or spread asked for, the band search still compares at the fractional ratio, but the loop is
-released in integer mode at the ratio's nearest integer (the divider word one higher where the
-parked word is half a period or more), and at the first lock the zero trim is found before the
-fraction, the spread and the gain's LMS start:
-
-- The DAC is held off (`cdac_en` low) for 192 decisions while the sampler offset loop centres
-  the sampler on the loop's balance without the DAC, so the pump's and the sampler's own offsets
-  sit in the threshold. The offset loop then holds.
-- The DAC pulses at code 32 in one cycle of every four while a successive approximation sets the
-  seven trim bits from the top: each trial trim waits 32 decisions and counts the next 32. Fewer
-  than 16 early means the zero charge is positive (node A rises, the ring slows, fb closes late)
-  and keeps the trial's bit. One cycle in four, because the sampler reads a lead longer than the
-  fb pulse (about 330 ps) as late: a zero of 32 LSB, about 0.86 ns of pump charge, then moves fb
-  by a quarter of that.
-- A result at a rail is tried once more there; if the charge still points past the rail,
-  `zero_fail` is raised. The trim, `zero_fail` and a done bit are in STATUS2.
-- The fraction's go-ahead reaches the divider domain directly on the first div edge after a
-  release (it changes only while the chain is held) and through two div flops when the trim
-  ends in a running loop; the modulator and the residue start a fresh sequence there.
-
-The calibration takes 192 + 7 x 64 = 640 reference cycles (5.1 us) after the integer lock, so a
-cold start with it at a fractional ratio settles later than one without; with `zcal_en` low
-the register's trim is used and the fraction starts at the release, as a warm start that
-restores a stored trim. model/logic.py `ZeroCal` is the same rule, and the model bench's
-calibration runs set `zero_cal` (zcal_en).
-
 ## Benches
 
 `benches/logic.sh` (the `logic` command bench, `make logic` in rtl/) runs, in order: Verilator
@@ -274,7 +241,7 @@ lint of both tops and the MASH bench, the Python MASH self-test, Yosys read-in a
 comparison, the reset bench in Icarus, and the cocotb benches in Icarus and then Verilator. It
 prints `failures` (every failed check of both simulators) and `mash_mismatches`.
 
-The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have three block tests and seventeen
+The cocotb benches (`tb/run_logic.py`, cocotb from PyPI) have three block tests and fourteen
 closed-loop cases. The block tests drive `lms` with random flags and decisions against a
 cycle-by-cycle reference of its rules (the gating test), `lock_det` with ideal clocks, and
 `tri_gen` against the triangle of model/logic.py word by word. The
@@ -302,8 +269,6 @@ pipeline by that.
 | edge_fall, edge_rise | tt, 24.0, modout 23.4 ps (the chain at tt) or 150 ps after the rising tap edge | `sel` 1 or 0 before the band search starts and after it, no `sel_fail`, STATUS bits 22:21, the same choice in model/logic.py |
 | edge_unsettled | tt, 24.0, modout on the capture's flip, so `cap` is random | `sel_fail` set, `sel` kept at 1, the search still starts, the same in model/logic.py |
 | retry_override | tt, 24.0, override on band 0 (4.46 GHz at the window's top) | released on band 0, a time-out, a search, lock; the band spans the target, within 100 ppm, no loss, no `acq_fail`; the same bands and lock in model/logic.py |
-| zero_high, zero_low | tt with code 32's charge raised or lowered by 28 LSB, 24.1, ZTRIM 0x80 | integer lock, the trim found within 1.5 steps of the code that nulls code 32, no `zero_fail`, DAC on, then fractional lock within 100 ppm |
-| zero_beyond | tt with code 32's charge raised by 40 LSB, 24.1, ZTRIM 0x80 | the trim ends at a rail with `zero_fail` set |
 | acq_fail | tt with every band at half its frequency, 24.0 | four releases, `acq_fail` set, then in acquisition on the same band 16 us later with `acq_fail` kept and no lock; the same bands and `acq_fail` in model/logic.py |
 
 ## Results
