@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Charge per code, gain and pulse timing of the CDAC (`cdac_charge`)."""
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -11,6 +12,7 @@ import tempfile
 import numpy as np
 
 from samp_timing import mismatched_netlist  # the same draw as samp_timing's seeds (puts lib/ on the path)
+import bench  # noqa: E402
 import ringcurve  # noqa: E402
 
 TREF = 8e-9          # reference period, 125 MHz
@@ -66,7 +68,12 @@ def bit_source(name, node, bit, key, vdd, plan=PLAN):
     return f"V{name} {node} 0 {pwl(pts)}"
 
 
-def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
+# The edges are the PWL sources' (bench.PWL_OPTIONS); a deck that stops on a time step is run
+# again at the former 3 ps with ngspice's default tolerance (run_deck).
+STEPS = ((bench.PWL_OPTIONS, bench.PWL_MAXSTEP), ("", "3p"))
+
+
+def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN, step=STEPS[0]):
     lines = [f"* cdac_charge bench, node A held at {va:.4f} V",
              f".include {header}", f".include {netlist}",
              "Vsup vdd 0 {vdd}",
@@ -88,8 +95,9 @@ def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
     lines.append("xdac win d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 a samp preset ibias vdd vss cdac")
     # rshunt: 10 GOhm from every node to ground; without it the operating point fails at ss_cold
     # (found in these runs); it carries <= 74 pA a node, nothing against the uA being measured
-    lines += [".options method=trap reltol=5e-4 rshunt=1e10",
-              f".tran 1p {tstop:.4e} 0 3p",
+    options, maxstep = step
+    lines += [f".options method=trap reltol=5e-4 rshunt=1e10 {options}".rstrip(),
+              f".tran 1p {tstop:.4e} 0 {maxstep}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -100,7 +108,9 @@ def deck(header, netlist, va, vdd, outfile, tstop, plan=PLAN):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(workdir, name, text):
+def run_ngspice(workdir, name, text, step_stop_ok=False):
+    """One ngspice run; any failure fails the bench, except, with step_stop_ok, a transient that
+    stopped on a time step, for which it returns False (the caller reruns it)."""
     path = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     open(path, "w").write(text)
@@ -110,8 +120,19 @@ def run_ngspice(workdir, name, text):
     bad = [l for l in ringcurve.recovered(r.stdout + r.stderr).splitlines()
            if re.search(r"(?i)(error|abort|singular|timestep too small|no convergence)", l)
            and "ignored" not in l]
+    if bad and step_stop_ok and any("timestep too small" in l.lower() for l in bad):
+        os.replace(log, log + ".stopped")
+        return False
     if r.returncode != 0 or bad:
         fail(f"ngspice run {name} failed (rc {r.returncode}): {bad[:3]} - see {log}")
+    return True
+
+
+def run_deck(workdir, name, make_deck):
+    """make_deck(step) -> deck text, run at each of STEPS until one runs through."""
+    for k, step in enumerate(STEPS):
+        if run_ngspice(workdir, name, make_deck(step), step_stop_ok=k + 1 < len(STEPS)):
+            return
 
 
 def load(outfile):
@@ -173,7 +194,8 @@ def seed_current(workdir, header, netlist, seed, vmid, vdd, nominal):
         f.write(mismatched_netlist(text, seed))
     out = os.path.join(workdir, f"cdac_seed{seed}.txt")
     tstop = T0 + len(SEED_PLAN) * TREF
-    run_ngspice(workdir, f"cdac_seed{seed}", deck(header, cells, vmid, vdd, out, tstop, SEED_PLAN))
+    run_deck(workdir, f"cdac_seed{seed}",
+             lambda step: deck(header, cells, vmid, vdd, out, tstop, SEED_PLAN, step))
     w = load(out)
     t, ia = w["time"], w["i(va)"]
     k63 = [d for d, _, _, _ in SEED_PLAN].index(63)
@@ -218,10 +240,14 @@ def main():
     print(f"vdd {vdd:.3f} V, vmid {vmid:.4f} V, win {WIN_W*1e9:.2f} ns at 125 MHz, ibias 20 uA ideal")
     timing_done = False
     worst = {"offset_fc": 0.0, "inl_lsb": 0.0, "zero_lsb": 0.0, "carry_dnl_lsb": 0.0}
+    # the three node-A decks are independent: they run side by side, then are read in order
+    todo = [(tag, va, os.path.join(workdir, f"cdac_{tag}.txt")) for tag, va in vas]
+    todo = [job for job in todo if not (a.reuse and os.path.exists(job[2]))]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(todo))) as pool:
+        list(pool.map(lambda job: run_deck(workdir, f"cdac_{job[0]}", lambda step: deck(
+            header, netlist, job[1], vdd, job[2], tstop, step=step)), todo))
     for tag, va in vas:
         out = os.path.join(workdir, f"cdac_{tag}.txt")
-        if not (a.reuse and os.path.exists(out)):
-            run_ngspice(workdir, f"cdac_{tag}", deck(header, netlist, va, vdd, out, tstop))
         w = load(out)
         t, ia = w["time"], w["i(va)"]
         # charge INTO node A = current the holding source absorbs from node A

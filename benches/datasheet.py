@@ -528,7 +528,7 @@ def write(run, label, plots):
     wired = {port for *_, port, _ in pins}
     unwired = [name for name, direction, *_ in ports
                if direction == "output" and name not in wired and not name.startswith("reg_")
-               and name not in ("locked", "cal_fail")]
+               and name not in ("locked", "cal_fail", "bb_trim")]
     if unwired:
         out += ["", "Logic outputs with no pin on the drawn loop: " + ", ".join(unwired) + "."]
     out += ["", "### Logic (rtl/sabspread_logic.sv)", ""]

@@ -15,11 +15,18 @@ def spice_minutes():
     return (cpu.ru_utime + cpu.ru_stime) / 60
 
 
+def mismatch_wanted(corner):
+    """The mismatch seeds and the calibration runs feed mismatch_cal, bias_mismatch_bw,
+    bias_mismatch_peaking and the calibration figures, all rows at wire load 1; the
+    doubled-wire run feeds the locked *_wl2 rows, which the model's own figures give."""
+    return float(corner.wl) == 1.0
+
+
 def emit_calibration(tag, result):
     bench.emit(f"{tag}_word", result["word"])
     bench.emit(f"{tag}_word_ideal", result["word_ideal"])
     bench.emit(f"{tag}_trim", result["trim"])
-    bench.emit(f"{tag}_trim_ideal", result["trim_ideal"])
+    bench.emit(f"{tag}_offset_ps", result["offset"] * 1e12)
     bench.emit(f"{tag}_converged", int(result["gain_converged"] and result["trim_converged"]))
 
 
@@ -36,13 +43,6 @@ def main():
     path = corner.dir / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
 
-    # threshold mismatch in the bias, pump, CDAC and sampler
-    start, before = time.time(), spice_minutes()
-    seeds = [fit.mismatch_seed(corner, params, seed) for seed in fit.MISMATCH_SEEDS]
-    print(f"model: mismatch decks of {len(seeds)} seeds took {time.time() - start:.0f} s, "
-          f"ngspice {spice_minutes() - before:.2f} min of one core", file=sys.stderr, flush=True)
-    (corner.dir / "mismatch.json").write_text(json.dumps(seeds, indent=1) + "\n")
-
     # phase-domain model
     sys.path.insert(0, str(bench.ROOT))
     from model.calibration import CalibrationError, calibrate
@@ -53,6 +53,17 @@ def main():
         raise bench.BenchError("the model gave no figure")
     for name, value in figures:
         bench.emit(name, value)
+    if not mismatch_wanted(corner):
+        print(f"model: wire load {corner.wl:g}: no row reads the mismatch seeds or the "
+              "calibration runs here; not run", file=sys.stderr, flush=True)
+        return
+
+    # threshold mismatch in the bias, pump, CDAC and sampler
+    start, before = time.time(), spice_minutes()
+    seeds = [fit.mismatch_seed(corner, params, seed) for seed in fit.MISMATCH_SEEDS]
+    print(f"model: mismatch decks of {len(seeds)} seeds took {time.time() - start:.0f} s, "
+          f"ngspice {spice_minutes() - before:.2f} min of one core", file=sys.stderr, flush=True)
+    (corner.dir / "mismatch.json").write_text(json.dumps(seeds, indent=1) + "\n")
 
     # each seed's bandwidth and peaking at the nominal lock points
     found = dict(figures)

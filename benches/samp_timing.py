@@ -1,4 +1,5 @@
 """Sample timing of the loop filter's switch (`samp_timing`, design review R11)."""
+import concurrent.futures
 import pathlib
 import re
 import sys
@@ -7,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 from bench import Corner, run_ngspice, emit, main_guard, BenchError  # noqa: E402
+import bench  # noqa: E402
 import measure  # noqa: E402
 
 T_REF = 8e-9
@@ -47,7 +49,7 @@ def mismatched_netlist(text, seed):
     return "\n".join(out) + "\n"
 
 
-def deck(c, netlist, tag, step=2e-12):
+def deck(c, netlist, tag, step=2e-12, options=""):
     vdd = c.vdd
     vmid = vdd / 2 - 0.025
     ref, fb = clock_points(vdd)
@@ -87,7 +89,7 @@ Csamp samp 0 {{1f*cfac*wl}}
 * the PFD starts idle: both cells precharged, no pulse
 .ic v(a)={vmid:.4f} v(vtune)={vmid:.4f} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(upb)={vdd} v(xpfd.yd)={vdd}
 * rshunt: vtune hangs on the hold cap and an open switch for the operating point, as in the loop deck
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 rshunt=1e10
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 rshunt=1e10 {options}
 .tran 1p {t_stop:.4e} 0 {step:.3e}
 .control
 run
@@ -156,24 +158,28 @@ def analyse(c, w, tag):
     return min(high), max(overlap), min(after), min(pulses), max(left, default=float("nan"))
 
 
-def run_with_retries(c, netlist, tag):
-    """A stall ("timestep too small") is rerun with the largest step halved, twice at most.
+# Every edge is a PWL source's (bench.PWL_OPTIONS): the runs start at its largest step with the
+# charge tolerance that holds the steps small across the edges (at 10 ps, two of the three runs
+# at ff_cold and one at tt stalled on the bias block's inner node n1). A stall ("timestep too
+# small") is rerun with ngspice's default tolerance at 2 ps, where with 4 ps steps every run had
+# stalled at 42 ns, and then with the step halved, twice at most.
+STEPS = [(float(bench.PWL_MAXSTEP.rstrip("p")) * 1e-12, bench.PWL_OPTIONS),
+         (2e-12, ""), (1e-12, ""), (0.5e-12, "")]
 
-    With 4 ps steps every run stalled at 42 ns, so the runs start at 2 ps."""
-    step = 2e-12
-    for attempt in range(3):
-        (c.dir / f"{tag}.sp").write_text(deck(c, netlist, tag, step))
+
+def run_with_retries(c, netlist, tag):
+    for attempt, (step, options) in enumerate(STEPS):
+        (c.dir / f"{tag}.sp").write_text(deck(c, netlist, tag, step, options))
         try:
             run_ngspice(c.dir, f"{tag}.sp", log_name=f"{tag}_{attempt}.log", outputs=[f"{tag}.dat"])
             return
         except BenchError as exc:
-            if "timestep too small" not in str(exc).lower() or attempt == 2:
+            if not bench.stopped_on_step(exc) or attempt + 1 == len(STEPS):
                 raise
             where = re.search(r'time = ([0-9.eE+-]+).*?trouble with node "([^"]*)"', str(exc))
             at = f"at {float(where.group(1))*1e9:.1f} ns, node {where.group(2)}" if where else "see log"
-            print(f"{tag}: stalled with {step*1e12:.0f} ps steps ({at}), rerun with {step*0.5e12:.0f} ps",
-                  flush=True)
-            step /= 2
+            print(f"{tag}: stalled with {step*1e12:.0f} ps steps ({at}), rerun with "
+                  f"{STEPS[attempt + 1][0]*1e12:.1f} ps", flush=True)
 
 
 def main():
@@ -184,9 +190,11 @@ def main():
         path = c.dir / f"cells_seed{seed}.spice"
         path.write_text(mismatched_netlist(base, seed))
         runs.append((f"seed{seed}", str(path)))
+    # the three runs are independent: side by side, then read in order
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        list(pool.map(lambda run: run_with_retries(c, run[1], run[0]), runs))
     figures = []
     for tag, netlist in runs:
-        run_with_retries(c, netlist, tag)
         figures.append(analyse(c, measure.read_table(c.dir / f"{tag}.dat"), tag))
     emit("samp_high_ns", min(f[0] for f in figures) * 1e9)
     emit("overlap_ps", max(f[1] for f in figures) * 1e12)

@@ -118,7 +118,8 @@ built yet are on ``signoff/pending`` under the key given here.
        the ring and dividers behavioural and fitted to the ring's points at the corner, and ten
        reference cycles of the whole transistor loop (doc/benches.md).
      - ``make speed`` (benches/speed.py); rows ``tr_count`` and ``tr_sign``; the CI time of
-       the last whole run (README).
+       the last whole run (README): 170 minutes for commit b80ae02, over CI's 120, so R10
+       stays open on signoff/pending (``ci_time``).
    * - R11
      - The sample switch hung on a ratioed gate inside the CDAC. At ss_cold it never fired
        and the loop ran open (9086 ppm); with doubled wires at tt fb drifted 37 ps a cycle.
@@ -137,7 +138,7 @@ built yet are on ``signoff/pending`` under the key given here.
      - Code 32 gave +7 / +0.5 / -7 LSB over node A's window at tt. The pump parks the loop up
        to 200 ps from the sampler's decision point, so ``early`` carries no gain information.
      - medium
-     - Cascoded CDAC sources, then a small sampler trim (case C2). The code-sum mirror was
+     - Cascoded CDAC sources, then the phase offset loop (case C2). The code-sum mirror was
        halved, because the gate charge it loses in every pulse moves the zero over corners.
      - Row ``r12_zero_lsb`` (benches/cdac_charge.py at every corner): open at every corner,
        1.22 (ss_cold) to 1.68 LSB (ss_hot) with the halved mirror, against 0.95 (tt) to
@@ -267,16 +268,18 @@ built yet are on ``signoff/pending`` under the key given here.
        ``frac_tr_agreement``).
      - Rows ``tr_agreement`` (30 %) and ``tr_start`` (100 +- 10 ps) in the loop bench at
        every corner, and ``tr_agreement_wl2`` at tt; planted fault ``vtune_decoupling`` (1 nF
-       on vtune in the ring) fails ``tr_agreement_wl2`` (and failed ``tr_agreement`` at tt
-       with 98.4 % in the run of commit daf3c81); tests/test_cycles.py (a dead loop on a
-       drifting ring reads no correction and the wrong sign).
+       on vtune in the ring) failed ``tr_agreement`` at tt with 98.4 % in the run of commit
+       daf3c81, and the whole sign-off plants it against ``r1_polarity``, the shorter run;
+       tests/test_cycles.py (a dead loop on a drifting ring reads no correction and the
+       wrong sign).
    * - R22
      - The pump's and the CDAC's mirrors run in weak inversion, so under the stated threshold
        mismatch the pump's up/dn has a sigma of about 32 % and the CDAC's zero about 9 LSB,
        and calibration fails at every seed.
      - high
-     - None yet (a CDAC zero trim, a pump up/dn servo, then the sampler's trim).
-     - Row ``mismatch_cal`` (``signoff/pending``); pending ``cp_match``, ``sampler_trim``.
+     - None yet (a CDAC zero trim and a pump up/dn servo; the phase offset loop of case C2
+       covers only +-41 ps).
+     - Row ``mismatch_cal`` (``signoff/pending``); pending ``cp_match``.
    * - R23
      - The DAC's bow comes from its shared top device, and the linear attempt lost its code
        current under one mismatch sample at the cold corners.
@@ -320,13 +323,11 @@ built yet are on ``signoff/pending`` under the key given here.
      - A static charge offset makes ``early`` constant near the lock point; the update is then
        a constant times sgn(r[n-1]) and the LMS drifts.
      - medium
-     - A slow offset loop trims the sampler until ``early`` averages zero; the LMS uses the
-       trimmed decision, and the gain holds until the trim has settled (1024 running cycles
-       at most), because a ramping trim leaves ``early`` one-sided. The transistor sampler has
-       no trim input yet: a first trim design stopped the tt loop deck (doc/failures.md).
-     - The logic bench's LMS case with pump, CDAC and sampler offsets; the lms block test's
-       order check (the trim reaches its rail before the gain first moves); the model's
-       convergence figures and the cold start at ss_hot (row ``cold_start``).
+     - A slow offset loop adds a standing charge to the CDAC code (1/256 ring period a step)
+       until ``early`` averages zero on gated cycles, which moves the locked phase onto the
+       sampler's own threshold; the gain holds until it has settled.
+     - Row ``lms_word_error`` (model bench, every corner); the logic bench's LMS cases; the
+       model's trim tests (tests/test_model.py).
    * - C3
      - The sequencer is asked to choose the retimer edge but no block reports the chain delay.
      - low

@@ -63,7 +63,8 @@ set_max_delay -ignore_clock_latency 3000 -from [get_clocks clk_div] -to [get_clo
 set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
 
 # ref to div: the register words are static while the divider runs, run passes a synchroniser
-# and div_hold holds the chain, whose first edge comes 16 ring periods after the release. Every
-# such path is kept within one shortest div period.
+# and div_hold holds the chain, whose first edge comes 16 ring periods after the release. The
+# offset loop's trim is copied on the ref falling edge and taken straight into a div register,
+# about 3 ns later in lock. Every such path is kept within one shortest div period.
 set_max_delay -ignore_clock_latency 4400 -from [get_clocks clk_ref] -to [get_clocks clk_div]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_div]

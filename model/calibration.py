@@ -4,7 +4,6 @@ from model.logic import G_MAX, registers_for_ratio
 from model.loop import Loop
 from model.noise import ring_jitter_per_cycle
 from model.params import load_params
-from model.plant import TRIM_STEP
 
 RATIO = 24.1
 CYCLES = 25000                # 200 us from lock, the calibration time of design review R2
@@ -14,7 +13,9 @@ SMALL = 1 / 64                # residue gate of the LMS and the offset loop, per
 # The LMS settles a few words below the charge-balance word and wanders by several words over
 # the judged 50 us, both with the nominal blocks, so only a word further off than this fails.
 WORD_TOLERANCE = 6
-TRIM_TOLERANCE = 2            # the offset loop dithers by a step or two about its balance
+# The offset loop balances the sampler's gated decisions. Settled, their median fb - ref lies
+# within the LMS's own gate (1/64 period, 5.2 ps at 3.0 GHz) of the sampler's threshold.
+OFFSET_TOLERANCE = 5e-12
 
 
 class CalibrationError(ValueError):
@@ -35,9 +36,9 @@ def ideal_word(params, f0):
     return 16.0 + 47.0 * (factor - 1.0) / (p.cdac_gain_hi - 1.0)
 
 
-def ideal_trim(pairs, sampler_offset):
-    """Trim, unrounded and in steps, that puts the sampler's threshold at the median fb - ref
-    of the gated decisions, where the offset loop balances early against late.
+def gated_offset(pairs, sampler_offset):
+    """Median fb - ref of the gated decisions less the sampler's threshold (s): zero where the
+    sampler's decisions on gated cycles balance early against late.
 
     pairs holds rows of (ref time, fb - ref, residue in periods), as the logic logs them."""
     pairs = np.asarray(pairs, dtype=float)
@@ -47,17 +48,17 @@ def ideal_trim(pairs, sampler_offset):
         raise CalibrationError(f"sampler offset {sampler_offset!r}")
     gated = pairs[np.abs(pairs[:, 2]) < SMALL, 1]
     if gated.size < 64:
-        raise CalibrationError(f"{gated.size} gated decisions, too few to place the trim")
-    return (float(np.median(gated)) - sampler_offset) / TRIM_STEP
+        raise CalibrationError(f"{gated.size} gated decisions, too few to judge the offset")
+    return float(np.median(gated)) - sampler_offset
 
 
-def judge(words, trims, word_target, trim_target, cal_fail, trim_settled, trim_bits=6):
-    """Convergence of the gain word and the sampler trim over the judged window."""
+def judge(words, trims, word_target, offset, cal_fail, trim_settled, trim_bits=6):
+    """Convergence of the gain word and of the offset loop over the judged window."""
     words = np.asarray(words)
     trims = np.asarray(trims)
     if words.size == 0 or words.shape != trims.shape:
         raise CalibrationError("words and trims must be one value each per judged cycle")
-    if not (np.isfinite(word_target) and np.isfinite(trim_target)):
+    if not (np.isfinite(word_target) and np.isfinite(offset)):
         raise CalibrationError("a target is not finite")
     word_max = G_MAX >> 4
     trim_lo, trim_hi = -(1 << (trim_bits - 1)), (1 << (trim_bits - 1)) - 1
@@ -66,14 +67,15 @@ def judge(words, trims, word_target, trim_target, cal_fail, trim_settled, trim_b
     gain_ok = (not cal_fail and words.min() > 0 and words.max() < word_max
                and abs(word - word_target) <= WORD_TOLERANCE)
     trim_ok = (trim_settled and trims.min() > trim_lo and trims.max() < trim_hi
-               and abs(trim - trim_target) <= TRIM_TOLERANCE)
+               and abs(offset) <= OFFSET_TOLERANCE)
     return {"word": word, "trim": trim, "gain_converged": bool(gain_ok),
             "trim_converged": bool(trim_ok)}
 
 
 def calibrate(params, seed=1):
-    """The LMS and the sampler trim from their presets at RATIO for CYCLES, with the ring's own
-    timing noise; the last JUDGED cycles judged against the ideal word and trim."""
+    """The LMS and the offset loop from their presets at RATIO for CYCLES, with the ring's own
+    timing noise; the last JUDGED cycles judged against the ideal word and the sampler's
+    threshold."""
     p = load_params(params)
     regs = registers_for_ratio(RATIO)
     loop = Loop(p, regs, seed=seed, ring_jitter=ring_jitter_per_cycle(p, 1.0 / p.f_ref))
@@ -88,8 +90,8 @@ def calibrate(params, seed=1):
         raise CalibrationError("the loop left lock in the judged window")
     words = record.g >> 4
     word_target = ideal_word(p, RATIO * p.f_ref)
-    trim_target = ideal_trim(loop.logic.pair_log, p.sampler_offset)
-    out = judge(words, record.trim, word_target, trim_target, loop.logic.lms.cal_fail,
+    offset = gated_offset(loop.logic.pair_log, p.sampler_offset)
+    out = judge(words, record.trim, word_target, offset, loop.logic.lms.cal_fail,
                 loop.logic.lms.trim_settled, regs.trim_bits)
-    out.update(word_ideal=word_target, trim_ideal=trim_target)
+    out.update(word_ideal=word_target, offset=offset)
     return out

@@ -15,6 +15,9 @@ SETTLE_CYCLES = 1500          # 12 us from reset release, extended up to SETTLE_
 SETTLE_LIMIT = 5000
 SETTLE_HOLD = 2e-6            # settled state the record must show
 LMS_CYCLES = 25000            # 200 us of calibration
+# With the gain held, the phase offset loop still runs; it ramps to its balance in up to about
+# 3000 cycles from lock, and a record taken on the ramp would read it as in-band phase noise.
+OFFSET_CYCLES = 4000
 NOISE_CYCLES = 8192
 SSC_PERIODS = 4.5
 SSC_WINDOW = 0.5e-6
@@ -83,7 +86,7 @@ def jitter(params, seed=1, calibrate=True, g_preset=None):
     if calibrate:
         loop, _ = lms_run(params, g_preset, seed=seed)
     else:
-        loop, _ = lms_run(params, g_preset, cycles=1000, seed=seed, mu=0)
+        loop, _ = lms_run(params, g_preset, cycles=OFFSET_CYCLES, seed=seed, mu=0)
     loop.logic.pair_log = []
     loop.plant.sample_log = []
     loop.plant.cdac_log = []
@@ -187,7 +190,7 @@ def all_figures(params, seed=1):
     extra.append(("jitter_straight_dac_ps", straight["total"] * 1e12))
     extra.append(("jitter_straight_dac_quantization_ps", straight["quantization"] * 1e12))
     extra.append(("lms_word_jitter_run", jitter_loop.logic.lms.word))
-    extra.append(("bb_trim_jitter_run", jitter_loop.plant.bb_trim))
+    extra.append(("bb_trim_jitter_run", jitter_loop.logic.lms.trim))
 
     t, e, t_step = phase_step(p, 24.0, 100e-12, seed=seed)
     peak, settle = measure.step_response(t, e, t_step, tol=5e-12)
@@ -203,6 +206,7 @@ def all_figures(params, seed=1):
     held = int(round(16 * min(max(balance, 0.0), 63.0)))
     at_balance, _, _, _ = jitter(p, seed, calibrate=False, g_preset=held)
     extra.append(("charge_balance_word", balance))
+    extra.append(("lms_word_error", abs(jitter_loop.logic.lms.word - balance)))
     extra.append(("jitter_balance_word_ps", at_balance["total"] * 1e12))
     extra.append(("jitter_quantization_balance_word_ps", at_balance["quantization"] * 1e12))
 

@@ -21,8 +21,8 @@ class Registers:
     g_preset: int = 256              # gain word 16 (x1) in the top six bits
     band_override: int = -1          # -1: band from the search
     lms_regressor: str = "summed"    # "summed": R[n-2] with its dead zone; "previous": sgn r[n-1]
-    offset_gated: bool = True        # sampler offset loop sums only the LMS's gated cycles
-    offset_window: int = 4           # decisions summed by the sampler offset loop
+    offset_gated: bool = True        # phase offset loop sums only the LMS's gated cycles
+    offset_window: int = 4           # decisions summed by the phase offset loop
     offset_limit: int = 2            # |sum| above which the trim steps
     trim_bits: int = 6
     gear: bool = True                # step size halved by the block test
@@ -79,7 +79,9 @@ class Modulator:
     """model/mash.py run on the frac words the divider has seen, extended on demand.
 
     mash.run starts from reset, so a change of the word source keeps the words already used and
-    recomputes the run: the outputs already taken do not change.
+    recomputes the run: the outputs already taken do not change. The requantiser runs here,
+    one division at a time, because its input carries the offset loop's trim (`trim`), as in
+    residue.sv; with the trim at 0 its codes are mash.run's.
     """
 
     def __init__(self, regs):
@@ -90,6 +92,8 @@ class Modulator:
         self.source = lambda index0, count: np.full(count, parked_word(regs), dtype=np.int64)
         self.out = None
         self.k = 0
+        self.trim = 0
+        self.error = 0                  # requantiser feedback, 2^-W period
 
     def start_spread(self):
         regs = self.regs
@@ -114,7 +118,10 @@ class Modulator:
             self._extend(k)
         out = self.out
         self.k += 1
-        return (int(out["y"][k]), out["r"][k] / mash.M, int(out["d"][k]), int(out["sgn"][k]),
+        code = 32
+        if self.enable:
+            code, self.error = mash.requantise_step(int(out["r"][k]), self.error, self.trim)
+        return (int(out["y"][k]), out["r"][k] / mash.M, code, int(out["sgn"][k]),
                 bool(out["small"][k]), int(out["summed"][k]))
 
     def word(self, k):
@@ -149,7 +156,7 @@ class LockDetector:
             self.lock_count = count
 
 
-# LMS AND SAMPLER OFFSET LOOP
+# LMS AND PHASE OFFSET LOOP
 
 class Lms:
     FRACTION = 2                # accumulator bits below G
@@ -313,6 +320,7 @@ class Logic:
     def _release(self):
         """Divider released on this ref edge: fresh modulator and lengthened first divisions."""
         self.modulator = Modulator(self.regs)
+        self.modulator.trim = self.lms.trim
         self.div_index = 0
         self.fb_times = []
         self.fb_dropped = 0
@@ -343,7 +351,7 @@ class Logic:
             else:
                 regressor = self.summed_previous[1]
             self.lms.update(self.plant.early, small, regressor)
-            self.plant.bb_trim = self.lms.trim
+            self.modulator.trim = self.lms.trim
             self.plant.cdac_gain = self.lms.word
         self.sgn_previous = sgn
         self.summed_previous = (summed, self.summed_previous[0])

@@ -28,7 +28,7 @@ class Record:
         self.state[i] = logic.state
         self.g[i] = logic.lms.g
         self.band[i] = plant.band
-        self.trim[i] = plant.bb_trim
+        self.trim[i] = logic.lms.trim
         self.n += 1
 
     def cut(self):

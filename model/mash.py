@@ -76,6 +76,17 @@ def code_of(w):
     return min((hi * 205) >> 10, 63)
 
 
+TRIM_SHIFT = W - 8          # one bb_trim step: 1/256 VCO period
+
+
+def requantise_step(r, err, trim=0):
+    """One division of the requantiser with the offset loop's trim, as residue.sv computes it:
+    v = r + e - trim 2^(W-8); returns (code, new e)."""
+    v = r + err - (trim << TRIM_SHIFT)
+    c = code_of(v + HALF_OFS)
+    return c, v - (c - 32) * LSB
+
+
 def requantise(r):
     """6-bit offset-binary CDAC code with first-order error feedback.
 
@@ -87,10 +98,7 @@ def requantise(r):
     e = np.empty(r.size, dtype=np.int64)
     err = 0
     for k, rk in enumerate(r.tolist()):
-        v = rk + err
-        c = code_of(v + HALF_OFS)
-        err = v - (c - 32) * LSB
-        d[k] = c
+        d[k], err = requantise_step(rk, err)
         e[k] = err
     return d, e
 

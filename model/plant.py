@@ -6,7 +6,6 @@ from model.params import load_params
 
 INF = math.inf
 SAMPLE_DELAY = 50e-12   # samp one-shot after the later pulse ends
-TRIM_STEP = 1e-12       # sampler threshold per bb_trim step
 
 # RETIMER CAPTURE (retime_margin at tt)
 CHAIN_DELAY = 23.4e-12     # rising tap edge to modout's rising edge
@@ -40,7 +39,6 @@ class Plant:
         self.band = RESET_BAND
         self.cdac_code = 32
         self.cdac_gain = 16
-        self.bb_trim = 0
         self.ref_delay = 0.0       # extra reference delay (s): the phase-step input
         self.freq_scale = 1.0      # ring frequency multiplier: a frequency disturbance
         self.chain_delay = CHAIN_DELAY
@@ -285,8 +283,9 @@ class Plant:
             self.error = t_fb - t_ref
             self.pair_ref_time = t_ref
             # The sampler takes the level of fb, a pulse fb_width wide, on the reference edge:
-            # fb that leads by more than the pulse reads late, as a lag does.
-            threshold = self.p.sampler_offset + self.bb_trim * TRIM_STEP
+            # fb that leads by more than the pulse reads late, as a lag does. Its threshold is
+            # its own, as measured: the drawn sampler has no trim input.
+            threshold = self.p.sampler_offset
             self.early = 1 if threshold - self.p.fb_width < self.error < threshold else 0
             self.pairs += 1
 

@@ -14,6 +14,7 @@ LMS_RATIO = 24.1
 LMS_CYCLES = 25000            # 200 us from lock
 LMS_JITTER = 0.75e-12         # ring timing noise per reference period
 SWEEP_CYCLES = 4096
+OFFSET_CYCLES = 4000          # the phase offset loop's ramp from lock, before the record
 LMS_CASES = {
     "tt": {},
     "ring x0.72": {"ring": 0.72},
@@ -40,7 +41,7 @@ def quantization_jitter(params, word):
     """Quantization jitter (s) at 24.1 with the gain frozen at `word`."""
     loop = Loop(params, registers_for_ratio(LMS_RATIO, g_preset=word << 4, mu=0))
     loop.run_until_locked(4000)
-    loop.run(500)
+    loop.run(OFFSET_CYCLES)
     loop.logic.pair_log = []
     loop.plant.sample_log = []
     loop.run(SWEEP_CYCLES)
@@ -136,7 +137,7 @@ def trajectory(record, loop):
     marks = np.arange(0, record.n, 2500)
     return ([(round((record.t[i] - record.t[0]) * 1e6), int(record.g[i] >> 4), int(record.trim[i]))
              for i in marks]
-            + [(round((record.t[-1] - record.t[0]) * 1e6), loop.logic.lms.word, loop.plant.bb_trim)])
+            + [(round((record.t[-1] - record.t[0]) * 1e6), loop.logic.lms.word, loop.logic.lms.trim)])
 
 
 def main(argv):

@@ -47,7 +47,7 @@ module frac_top #(
     );
 
     residue #(.W(24), .DIV_LAT(DIV_LAT)) u_res (
-        .clk_div(fb), .clk_ref(ref_clk), .rst(rst), .enable(ENABLE), .q3(q3),
+        .clk_div(fb), .clk_ref(ref_clk), .rst(rst), .enable(ENABLE), .q3(q3), .bb_trim(6'sd0),
         .r_div(r_div), .d_div(d_div), .d(d_core), .r_sgn(r_sgn), .r_small(r_small),
         .r_sum(r_sum)
     );

@@ -1,4 +1,4 @@
-// Sign-sign LMS of the canceller gain on the summed residue, with the sampler offset loop.
+// Sign-sign LMS of the canceller gain on the summed residue, with the phase offset loop.
 `timescale 1ps/1ps
 module lms (
     input  logic              clk,       // reference clock
@@ -7,12 +7,12 @@ module lms (
     input  logic              run,       // locked, fraction or spread on
     input  logic [9:0]        g_preset,
     input  logic [3:0]        mu,        // step in eighths of a gain word (8: one word)
-    input  logic              early,     // trimmed sampler decision, taken on the ref falling edge
+    input  logic              early,     // sampler decision, taken on the ref falling edge
     input  logic              r_small,   // residue flags of the fb edge of this cycle
     input  logic signed [1:0] r_sum,     // sgn R, 0 below 1/8 period
     output logic [9:0]        g,
     output logic [5:0]        gain,      // CDAC gain word
-    output logic signed [5:0] bb_trim,
+    output logic signed [5:0] bb_trim,   // to the residue's requantiser: 1/256 period a step
     output logic              cal_fail
 );
 
@@ -128,8 +128,11 @@ module lms (
         end
     end
 
-    // SAMPLER OFFSET LOOP
-    // Summed over gated cycles only: elsewhere fb - ref is the residue.
+    // PHASE OFFSET LOOP
+    // The trim adds a standing charge to the DAC code, which moves the locked phase onto the
+    // sampler's own threshold: the pump's and the DAC's zero-phase charge would otherwise hold
+    // the gated decisions one-sided. Summed over gated cycles only, where fb - ref is not the
+    // residue.
     logic [1:0]        window;
     logic signed [3:0] score, score_next;
     logic signed [5:0] trim_next;

@@ -14,7 +14,11 @@
 //   v[k] = r[k] + e[k-1];  c[k] = round_half_up(v[k] / LSB) in -32..+31;  e[k] = v[k] - c[k] LSB
 //   d[k] = 32 + c[k]  (offset binary, 32 = zero charge)
 // so d - 32 = (r - (1 - z^-1) e) / LSB: the 6-bit rounding error is first-order high-passed.
-// With |r| < 2 and |e| <= LSB/2, d stays in 6..58 and never clamps (clamped anyway).
+// The offset loop's trim adds a standing charge: v[k] = r[k] + e[k-1] - bb_trim / 256 period,
+// so each trim step moves the locked phase by about 1/256 VCO period (1.3 ps at 3.0 GHz) and
+// the feedback carries its fraction of an LSB. A positive trim sinks, and fb comes earlier.
+// With |r| < 2, |e| <= LSB/2 and |trim| <= 1/8 period, d stays in 4..60 and never clamps
+// (clamped anyway).
 // Division by 5: d = floor(w / (5 * 2^(W-6))) with w = v + 32.5 LSB >= 0 is computed as
 // hi = floor(w / 2^(W-6)) (0..319), d = floor(hi * 205 / 1024), equal to floor(hi / 5) for
 // every hi in 0..319 (checked exhaustively in model/mash.py).
@@ -39,6 +43,7 @@ module residue #(
     input  logic                 rst,       // synchronous, active high (both domains)
     input  logic                 enable,    // 0 = integer mode: r = 0, d = 32
     input  logic [W-1:0]         q3,        // mash111.q3: A3[m] after div edge m
+    input  logic signed [5:0]    bb_trim,   // ref domain: the offset loop's trim, from lms
     output logic signed [W+1:0]  r_div,     // r[m-1] after div edge m (debug, bench)
     output logic [5:0]           d_div,     // code(r[m-1]) after div edge m
     output logic [5:0]           d,         // ref domain: code of the fb edge of this cycle
@@ -67,8 +72,27 @@ module residue #(
     assign sum_now = $signed({1'b0, h1}) - $signed({1'b0, q3});
     assign x_now   = (sum_now >= EIGHTH) ? 2'sd1 : ((sum_now <= -EIGHTH) ? -2'sd1 : 2'sd0);
 
+    // ---- offset loop's trim into the div domain ------------------------------------------------
+    // bb_trim changes on ref rising edges, which the div edges sit beside in lock, so it is
+    // copied on the ref falling edge and that copy is registered on the next div edge, about
+    // 4 ns later; the requantiser then reads a div-domain register.
+    logic signed [5:0]    trim_hold, trim_div;
+    logic signed [W+2:0]  trim_ofs;   // bb_trim / 256 period
+
+    always_ff @(negedge clk_ref) begin
+        if (rst) trim_hold <= '0;
+        else     trim_hold <= bb_trim;
+    end
+
+    always_ff @(posedge clk_div) begin
+        if (rst) trim_div <= '0;
+        else     trim_div <= trim_hold;
+    end
+
+    assign trim_ofs = (W+3)'(trim_div) <<< (W - 8);
+
     // ---- requantiser ---------------------------------------------------------------------------
-    logic signed [W+2:0]  v;          // r + e
+    logic signed [W+2:0]  v;          // r + e - trim
     logic [W+2:0]         w;          // v + 32.5 LSB, >= 0
     logic [8:0]           hi;         // floor(w / 2^(W-6)), 0..319
     logic [17:0]          prod;       // hi * 205
@@ -77,7 +101,7 @@ module residue #(
     logic signed [W+2:0]  cdelta;     // (code - 32) * LSB
     logic signed [EW-1:0] e_next;     // v - (code - 32) * LSB, in [-LSB/2, LSB/2)
 
-    assign v        = (W+3)'(r_now) + (W+3)'(e);
+    assign v        = (W+3)'(r_now) + (W+3)'(e) - trim_ofs;
     assign w        = $unsigned(v) + HALF_OFS;
     assign hi       = 9'(w >> (W - 6));
     assign prod     = 18'(hi) * 18'd205;

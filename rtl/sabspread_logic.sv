@@ -132,7 +132,7 @@ module sabspread_logic #(
 
     residue #(.W(24), .DIV_LAT(DIV_LAT)) u_res (
         .clk_div(clk_div), .clk_ref(clk_ref), .rst(fresh), .enable(frac_on), .q3(q3),
-        .r_div(r_div), .d_div(d_div), .d(d), .r_sgn(r_sgn), .r_small(r_small), .r_sum(r_sum)
+        .bb_trim(bb_trim), .r_div(r_div), .d_div(d_div), .d(d), .r_sgn(r_sgn), .r_small(r_small), .r_sum(r_sum)
     );
 
     // Until the first div edge after a release the modulator's outputs are not defined; the

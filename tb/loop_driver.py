@@ -149,7 +149,6 @@ class LoopBench:
         plant.band = min(o["band"] + self.band_offset, 31)
         plant.cdac_gain = o["cdac_gain"]
         plant.cdac_code = o["cdac_code"]
-        plant.bb_trim = o["bb_trim"]
         if o["div_hold"]:
             self.fb_since_release = 0
         if self.fb_since_release == 0:

@@ -59,7 +59,7 @@ module tb_mash;
     // The summed-residue sign is the LMS's; this bench does not check it.
     /* verilator lint_off PINCONNECTEMPTY */
     residue #(.DIV_LAT(DIV_LAT)) u_res (
-        .clk_div(clk_div), .clk_ref(clk_ref), .rst(rst), .enable(enable), .q3(q3),
+        .clk_div(clk_div), .clk_ref(clk_ref), .rst(rst), .enable(enable), .q3(q3), .bb_trim(6'sd0),
         .r_div(r_div), .d_div(d_div), .d(d), .r_sgn(r_sgn), .r_small(r_small), .r_sum()
     );
     /* verilator lint_on PINCONNECTEMPTY */

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 sys.path.insert(0, str(ROOT))
 import fit  # noqa: E402
-from model.calibration import CalibrationError, ideal_trim, ideal_word, judge  # noqa: E402
+from model.calibration import CalibrationError, gated_offset, ideal_word, judge  # noqa: E402
 from model.params import ParamsError  # noqa: E402
 
 PARAMS = json.loads((ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
@@ -199,14 +199,14 @@ def pairs(errors, residues):
     return [(k * 8e-9, e, r) for k, (e, r) in enumerate(zip(errors, residues))]
 
 
-def test_ideal_trim():
+def test_gated_offset():
     rng = np.random.default_rng(5)
     gated = rng.permutation(np.arange(101) * 1e-12 - 70e-12)          # median -20 ps
     outside = np.full(300, 400e-12)
     residues = np.concatenate([np.full(101, 0.01), np.full(300, 0.3)])
     log = pairs(np.concatenate([gated, outside]), residues)
-    assert ideal_trim(log, 6.5e-12) == pytest.approx(-26.5)
-    assert ideal_trim(log, -3e-12) == pytest.approx(-17.0)
+    assert gated_offset(log, 6.5e-12) == pytest.approx(-26.5e-12)
+    assert gated_offset(log, -3e-12) == pytest.approx(-17.0e-12)
 
 
 @pytest.mark.parametrize("log,offset", [
@@ -216,22 +216,25 @@ def test_ideal_trim():
     (pairs([1e-12] * 100, [0.0] * 100), float("nan")),
     ([], 0.0),
 ], ids=["none_gated", "nan", "two_columns", "nan_offset", "empty"])
-def test_ideal_trim_garbled(log, offset):
+def test_gated_offset_garbled(log, offset):
     with pytest.raises(CalibrationError):
-        ideal_trim(log, offset)
+        gated_offset(log, offset)
 
 
 def test_judge():
     words, trims = np.full(100, 17), np.full(100, -20)
-    ok = judge(words, trims, 20.0, -21.0, False, True)
+    ok = judge(words, trims, 20.0, -4e-12, False, True)
     assert ok == {"word": 17.0, "trim": -20.0, "gain_converged": True, "trim_converged": True}
-    assert not judge(words, trims, 23.5, -21.0, False, True)["gain_converged"]
-    assert not judge(words, trims, 20.0, -21.0, True, True)["gain_converged"]
-    assert not judge(np.r_[words[:-1], 63], trims, 17.0, -21.0, False, True)["gain_converged"]
-    assert not judge(words, trims, 20.0, -21.0, False, False)["trim_converged"]
-    assert not judge(words, np.full(100, -32), 20.0, -33.0, False, True)["trim_converged"]
-    assert not judge(words, np.full(100, 31), 20.0, 31.0, False, True)["trim_converged"]
-    assert not judge(words, trims, 20.0, -23.5, False, True)["trim_converged"]
+    assert judge(words, trims, 20.0, 4e-12, False, True)["trim_converged"]
+    assert not judge(words, trims, 23.5, -4e-12, False, True)["gain_converged"]
+    assert not judge(words, trims, 20.0, -4e-12, True, True)["gain_converged"]
+    assert not judge(np.r_[words[:-1], 63], trims, 17.0, -4e-12, False, True)["gain_converged"]
+    assert not judge(words, trims, 20.0, -4e-12, False, False)["trim_converged"]
+    assert not judge(words, np.full(100, -32), 20.0, 0.0, False, True)["trim_converged"]
+    assert not judge(words, np.full(100, 31), 20.0, 0.0, False, True)["trim_converged"]
+    # a gated offset past the tolerance, in both signs: the sampler's decisions are one-sided
+    assert not judge(words, trims, 20.0, -6e-12, False, True)["trim_converged"]
+    assert not judge(words, trims, 20.0, 6e-12, False, True)["trim_converged"]
 
 
 @pytest.mark.parametrize("args", [

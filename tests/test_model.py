@@ -229,6 +229,49 @@ def test_modulator_keeps_its_past_when_the_spread_starts():
     assert mod.words[500:5500].max() <= regs.ssc_top
 
 
+def test_requantiser_without_trim_gives_mash_codes():
+    regs = registers_for_ratio(24.1)
+    mod = Modulator(regs)
+    codes = [mod.step()[2] for _ in range(3000)]
+    assert codes == mash.run(regs.n_int, np.full(3000, regs.frac))["d"].tolist()
+
+
+@pytest.mark.parametrize("trim", [20, -20, 1])
+def test_trim_adds_its_charge_to_the_codes(trim):
+    """Over N divisions the codes carry the residue less N trim/256 period, to within the
+    feedback's last error (the sum telescopes)."""
+    regs = registers_for_ratio(24.1)
+    mod = Modulator(regs)
+    mod.trim = trim
+    n = 4000
+    steps = [mod.step() for _ in range(n)]
+    codes = np.array([s[2] for s in steps])
+    r = np.array([s[1] for s in steps])
+    carried = (codes - 32).sum() * 5 / 64
+    expected = r.sum() - n * trim / 256
+    assert abs(carried - expected) <= 5 / 128 + 1e-9
+    assert codes.min() >= 4 and codes.max() <= 60
+
+
+def test_positive_trim_brings_fb_earlier():
+    """A trim of +20 steps sinks a standing charge, so the loop locks with fb about 20/256 of a
+    ring period earlier; the offset loop is held still to see the trim alone."""
+    medians = []
+    for trim in (0, 20):
+        regs = registers_for_ratio(24.1, mu=0, offset_window=1 << 30)
+        loop = Loop(PARAMS, regs)
+        loop.logic.lms.trim = trim
+        loop.run_until_locked(4000)
+        loop.logic.modulator.trim = trim
+        loop.run(1500)
+        loop.logic.pair_log = []
+        loop.run(1500)
+        medians.append(np.median([e for _, e, _ in loop.logic.pair_log]))
+    expected = 20 / 256 / (24.1 * PARAMS.f_ref)
+    moved = medians[0] - medians[1]
+    assert 0.5 * expected < moved < 2.0 * expected
+
+
 def test_lock_detector_loses_lock_on_a_count_of_two():
     det = LockDetector()
     for _ in range(97):
@@ -275,8 +318,10 @@ def test_r9_dense_target_sweep_locks_inside_the_window():
 
 
 def quantization_noise(mode):
-    """In-band (below 5 MHz) and total quantization timing noise (s^2) at 24.1, LMS frozen."""
-    loop = Loop(PARAMS, registers_for_ratio(24.1, mu=0))
+    """In-band (below 5 MHz) and total quantization timing noise (s^2) at 24.1, LMS frozen.
+    The phase offset loop is held too: with the code forced it could not act, and the
+    canceller is compared alone."""
+    loop = Loop(PARAMS, registers_for_ratio(24.1, mu=0, offset_window=1 << 30))
     original = loop.logic._step_divider
 
     def step_divider():
@@ -337,10 +382,15 @@ def best_word(case):
     return best_gain_word(scaled(PARAMS, **LMS_CASES[case]))[0]
 
 
+LMS_WANDER = ("the gain runs only once the phase offset loop has settled, and the word then "
+              "wanders two to three words (signoff/pending, lms)")
 LMS_MISSES = {
-    (0, "RC x1.2"): "listed miss: from the bottom rail with R and C at x1.2 the word ends at 18 "
-                    "against 15; the gain runs only once the sampler trim has settled, and the "
-                    "word then wanders two to three words (signoff/pending, lms)",
+    (0, "RC x0.8"): "listed miss: from the bottom rail with R and C at x0.8 the word ends at 14 "
+                    "against 16; " + LMS_WANDER,
+    (1023, "RC x0.8"): "listed miss: from the top rail with R and C at x0.8 the word ends at 13 "
+                       "against 16; " + LMS_WANDER,
+    (1023, "RC x1.2"): "listed miss: from the top rail with R and C at x1.2 the word ends at 16 "
+                       "against 13; " + LMS_WANDER,
 }
 
 

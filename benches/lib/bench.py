@@ -13,6 +13,21 @@ class BenchError(RuntimeError):
     """A simulation that failed or cannot be read."""
 
 
+# Decks whose every edge comes from a PWL source (the pump, CDAC and sampler-timing decks): the
+# source's corners are breakpoints, at which ngspice restarts the step small, and a charge
+# tolerance of 1e-17 C, under the charge of the smallest nodes (ngspice's default is 1e-14 C),
+# lets the truncation-error control hold it small across the edge. The largest step then bounds
+# only the quiet part of a cycle. A deck that stops on a time step is run again at the step it
+# had before, with ngspice's default tolerance.
+PWL_OPTIONS = "chgtol=1e-17"
+PWL_MAXSTEP = "5p"
+
+
+def stopped_on_step(exc):
+    """Whether a BenchError is a transient that stopped with "timestep too small"."""
+    return "timestep too small" in str(exc).lower()
+
+
 class Corner:
     """The corner of this run, from signoff's environment."""
 

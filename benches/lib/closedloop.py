@@ -77,6 +77,17 @@ GUARD_FLOOR = 3e-3                 # sample guard: least node A - vtune distance
 T_OFF = 0.4e-6                     # frac's CDAC-off companion settling run: ripple and swing
 
 
+def transistor_wanted(c, frac):
+    """Whether this run's rows read the transistor run (and, in frac, the CDAC-off companion).
+
+    They do at wire load 1 (tr_count, tr_sign, tr_start, tr_agreement, power; frac_tr_count and
+    frac_tr_sign) and in the integer loop at tt with wire load 2 (tr_agreement_wl2, power_wl2).
+    Every other doubled-wire run feeds lock_wl2, ref_spur_wl2, settle_before_window_wl2 and
+    frac_lock_wl2, which the settling run gives, so it runs the settling run alone and leaves
+    its cores to the rest of the whole sign-off."""
+    return float(c.wl) == 1.0 or (not frac and c.name == "tt")
+
+
 def pick(c, f_target, refine=False):
     """Band and predicted vtune at this corner from the ring's curve (band search rule).
 
@@ -623,18 +634,21 @@ def run(mode):
     def settle_job(name, extra, t_stop, d, nmod_src):
         def job():
             first = settle.MAXSTEP_FF_COLD if c.name == "ff_cold" else settle.MAXSTEP
-            for maxstep in (first, settle.MAXSTEP_RETRY):
+            steps = [(first, None), (settle.MAXSTEP_RETRY, None)]
+            if not frac:     # the co-simulated runs keep their steps (not tried larger)
+                steps.insert(0, (settle.FAST_STEP, settle.FAST_TOLERANCE))
+            for k, (maxstep, tolerance) in enumerate(steps):
                 loopdeck.write(c.dir, f"{name}.sp", settle.deck(
                     c, name, band=band, vt0=vt, fit=fit, ratio=ratio, p=None if frac else 8,
                     d=d, g=G_WORD, t_stop=t_stop, t_ref0=t_ref0, save=save,
                     out=f"{name}.dat", extra=extra, nmod_source=nmod_src, maxstep=maxstep,
-                    **start))
+                    tolerance=tolerance, **start))
                 try:
                     return run_ngspice(c.dir, f"{name}.sp", outputs=[f"{name}.dat"])
                 except BenchError as exc:
-                    if "timestep too small" not in str(exc).lower() or maxstep != first:
+                    if "timestep too small" not in str(exc).lower() or k + 1 == len(steps):
                         raise
-                    (c.dir / f"{name}.log").rename(c.dir / f"{name}.log.step0")
+                    (c.dir / f"{name}.log").rename(c.dir / f"{name}.log.step{k}")
         return job
 
     name_s, name_off = f"{mode}_settle", f"{mode}_settle_cdac_off"
@@ -691,11 +705,16 @@ def run(mode):
                     raise
                 (c.dir / f"{name_t}.log").rename(c.dir / f"{name_t}.log.step{k}")
 
+    with_tr = transistor_wanted(c, frac)
+    if not with_tr:
+        print(f"{mode}: {c.name} at wire load {c.wl:g}: no row reads the transistor run or the "
+              "CDAC-off companion here; the settling run alone", file=sys.stderr, flush=True)
+        jobs.pop(name_off, None)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs) + 1) as ex:
         futures = {n: ex.submit(j) for n, j in jobs.items()}
-        fut_t = ex.submit(transistor_job)
+        fut_t = ex.submit(transistor_job) if with_tr else None
         logs = {n: f.result() for n, f in futures.items()}
-        job, log_t = fut_t.result()
+        job, log_t = fut_t.result() if with_tr else (None, None)
 
     w = read_run(c, name_s, t_settle, logs[name_s])
     if frac:
@@ -723,6 +742,8 @@ def run(mode):
                    delimiter=",", header="t_from_step_s,fb_minus_ref_s", comments="")
         for k, v in figures.items():
             emit(k, v)
+    if not with_tr:
+        return
     wt, _ = finish(c, job, log_t)
     figures, (correction, dv, drift) = cycle_figures(
         c, wt, None if frac else ratio, f_target, kvco, t_ref_tr, name=name_t, free=not frac)

@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -27,8 +28,7 @@ KICKS = 24
 KICK_SPACING = 5                 # ring periods between kicks
 KICK_CHARGE = 1e-15
 ISF_PHASES = 24                  # .noise bias points a period
-RING_TSTOP = 2.0e-9              # ring-curve run and start-up time of band 0, as in osc
-RING_TSETTLE = 0.8e-9
+RING_RUNS = 2                    # ngspice processes for the ring curves (ring_curves)
 
 
 class FitError(RuntimeError):
@@ -417,12 +417,21 @@ def _pump_pulses(run, level, lag):
         "Cl1 up 0 {1f*cfac*wl}", "Cl2 upb 0 {1f*cfac*wl}", "Cl3 dn 0 {1f*cfac*wl}",
         "Cl4 dnb 0 {1f*cfac*wl}", "Cl5 win 0 {1f*cfac*wl}",
         "Xcp up upb dn dnb a vmid_b preset iref_cp vdd 0 cp",
-        CONSUMER["iref_dac"]] + BIAS_LINES + [
-        # rshunt: at ff_cold the operating point with both PFD inputs low fails at fb without it
-        ".options method=trap reltol=1e-4 rshunt=1e10", f".tran 1p {tstop:.4e} 0 1p",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata pump_gain.txt v(ref) v(fb) i(Va)", ".endc", ".end"]
-    run.spice("pump_gain", lines, outputs=("pump_gain.txt",))
+        CONSUMER["iref_dac"]] + BIAS_LINES
+    # rshunt: at ff_cold the operating point with both PFD inputs low fails at fb without it.
+    # The edges are the PWL sources' (bench.PWL_OPTIONS); a stop reruns at the former 1 ps.
+    for options, maxstep in ((bench.PWL_OPTIONS, bench.PWL_MAXSTEP), ("", "1p")):
+        deck = lines + [
+            f".options method=trap reltol=1e-4 rshunt=1e10 {options}".rstrip(),
+            f".tran 1p {tstop:.4e} 0 {maxstep}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            "wrdata pump_gain.txt v(ref) v(fb) i(Va)", ".endc", ".end"]
+        try:
+            run.spice("pump_gain", deck, outputs=("pump_gain.txt",))
+            break
+        except bench.BenchError as exc:
+            if not bench.stopped_on_step(exc) or not options:
+                raise
     table = run.table("pump_gain.txt")
     names = [k for k in table if k != "time"]
     if len(names) != 3:
@@ -564,11 +573,12 @@ def cdac_cycles(run, name, level, plan):
               "Cw_samp samp 0 {1f*cfac*wl}",
               CONSUMER["iref_cp"]] + BIAS_LINES
     tstop = CDAC_T0 + len(plan) * CDAC_TREF
-    # rshunt as in cdac_charge: the operating point fails at ss_cold without it. A run that
-    # stops on a time step is run again at 2 ps (mismatch seed 2 at ff_cold stopped at the
-    # first pulse, on iref_dac, at 4 ps).
-    for maxstep in ("4p", "2p"):
-        deck = lines + [".options method=trap reltol=5e-4 rshunt=1e10",
+    # rshunt as in cdac_charge: the operating point fails at ss_cold without it. The edges are
+    # the PWL sources' (bench.PWL_OPTIONS). A run that stops on a time step is run again at
+    # 4 ps and then 2 ps with ngspice's default tolerance (mismatch seed 2 at ff_cold stopped at
+    # the first pulse, on iref_dac, at 4 ps).
+    for options, maxstep in ((bench.PWL_OPTIONS, bench.PWL_MAXSTEP), ("", "4p"), ("", "2p")):
+        deck = lines + [f".options method=trap reltol=5e-4 rshunt=1e10 {options}".rstrip(),
                         f".tran 1p {tstop:.4e} 0 {maxstep}", ".control", "set wr_singlescale",
                         "set wr_vecnames", "run", f"wrdata {name}.txt i(Va)", ".endc", ".end"]
         try:
@@ -576,7 +586,7 @@ def cdac_cycles(run, name, level, plan):
                       outputs=(f"{name}.txt",))
             break
         except bench.BenchError as exc:
-            if "timestep too small" not in str(exc).lower() or maxstep == "2p":
+            if not bench.stopped_on_step(exc) or maxstep == "2p":
                 raise
     table = run.table(f"{name}.txt")
     t, ia = table["time"], table[[k for k in table if k != "time"][0]]
@@ -719,7 +729,7 @@ MISMATCH_SEEDS = (1, 2, 3)
 SIGMA_1FIN = 0.035                # threshold sigma of a one-fin device (V), over sqrt(fins)
 # The seeds' decks are the fit's own, shortened to keep the three seeds within 2 minutes of
 # one core at every corner: the CDAC's first four cycles of CDAC_PLAN (code 32 twice, then 0
-# and 63 at gain 16), and one sampler pass in the trim's 1 ps steps around the nominal flip,
+# and 63 at gain 16), and one sampler pass in 1 ps steps around the nominal flip,
 # with the fit's whole search only where the flip lies outside it. The three seeds took 0.86 min
 # of one core in the model bench at tt.
 MISMATCH_CDAC_PLAN = CDAC_PLAN[:4]
@@ -920,12 +930,24 @@ def fb_pulse_width(run):
 # RING: CURVES, ISF AND NOISE
 
 def ring_curves(run, vtunes, bands=tuple(range(NBANDS))):
+    """Every (band, vtune) point, split over RING_RUNS ngspice processes side by side (every
+    RING_RUNS-th point to each, so fast and slow bands are shared out): the whole set is the
+    model bench's longest part (its ringfit logs' times)."""
     points = [(b, v) for b in bands for v in vtunes]
-    f = ringcurve.measure_points(str(run.corner.header), str(run.corner.netlist),
-                                 str(run.dir), points, load="loop", vdd=run.vdd,
-                                 tstop=RING_TSTOP, tsettle=RING_TSETTLE, name="ringfit",
-                                 retry_points=True)
-    f = np.asarray(f).reshape(len(bands), len(vtunes))
+    runs = RING_RUNS if len(points) >= 2 * RING_RUNS else 1
+
+    def measure_share(k):
+        return ringcurve.measure_points(str(run.corner.header), str(run.corner.netlist),
+                                        str(run.dir), points[k::runs], load="loop", vdd=run.vdd,
+                                        name="ringfit" if k == 0 else f"ringfit{k}",
+                                        retry_points=True, **ringcurve.SURVEY)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=runs) as pool:
+        shares = list(pool.map(measure_share, range(runs)))
+    f = np.empty(len(points))
+    for k, share in enumerate(shares):
+        f[k::runs] = share
+    f = f.reshape(len(bands), len(vtunes))
     if not np.all(np.isfinite(f)) or np.any(f <= 0):
         raise FitError("ring: a NaN or missing frequency")
     if np.any(np.diff(f, axis=1) >= 0):
@@ -1031,8 +1053,7 @@ def ring_local(run, points, v_lo, v_hi):
     flat = [(b, v) for b, vs in pairs for v in vs]
     f = ringcurve.measure_points(str(run.corner.header), str(run.corner.netlist),
                                  str(run.dir), flat, load="loop", vdd=run.vdd,
-                                 tstop=RING_TSTOP, tsettle=RING_TSETTLE, name="ringlocal",
-                                 retry_points=True)
+                                 name="ringlocal", retry_points=True, **ringcurve.SURVEY)
     f = np.asarray(f, float).reshape(len(pairs), 2)
     if not np.all(np.isfinite(f)) or np.any(f <= 0):
         raise FitError("ring: a NaN or missing frequency at a lock point")

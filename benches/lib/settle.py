@@ -18,6 +18,14 @@ MAXSTEP_RETRY = "2p"
 # reference driver's inner node) and was run again whole at 2 ps; it starts at 3 ps there
 # (doc/failures.md).
 MAXSTEP_FF_COLD = "3p"
+# Integer mode first tries a larger step under a charge tolerance of 1e-16 C and trtol = 1, so
+# that the truncation-error control sees the PFD's, the pump's and the reference driver's small
+# nodes and holds the step small across the edges: 1.2 us runs of the deck at every corner and
+# wire load with these settings ran through where larger steps with ngspice's defaults, or with
+# a tighter tolerance alone, stopped at the reference driver's nodes (doc/failures.md). A run
+# that stops falls back to the steps above.
+FAST_STEP = "8p"
+FAST_TOLERANCE = " chgtol=1e-16 trtol=1"
 
 
 def curve_fit(fine, local, vt):
@@ -127,7 +135,8 @@ def lock_vtune(fit, f_target):
 
 
 def deck(c, title, *, band, vt0, fit, ratio, p, d, g, t_stop, t_ref0, t_fb0, save, out,
-         extra=(), nmod_source=None, maxstep=MAXSTEP, t_en=None, start_modulus=None):
+         extra=(), nmod_source=None, maxstep=MAXSTEP, t_en=None, start_modulus=None,
+         tolerance=None):
     """A settling-run deck. nmod_source: lines that drive node nmod (default: the ratio).
     start_modulus: the modulus of the first divisions, where it is not the ratio; t_en: when
     pump_en rises (default a quarter period before the first reference edge)."""
@@ -137,7 +146,8 @@ def deck(c, title, *, band, vt0, fit, ratio, p, d, g, t_stop, t_ref0, t_fb0, sav
         theta0 = (-2 * math.pi * frequency(fit, vt0) / start_modulus * t_fb0) % (2 * math.pi)
     # at ff_cold the transistor loop's charge tolerance (loopdeck.CHGTOL_COLD): with ngspice's
     # default the run stopped on a time step at the first reference edge
-    tolerance = f" chgtol={loopdeck.CHGTOL_COLD:g}" if c.name == "ff_cold" else ""
+    if tolerance is None:
+        tolerance = f" chgtol={loopdeck.CHGTOL_COLD:g}" if c.name == "ff_cold" else ""
     vdd = c.vdd
     lines = [
         f"* sabspread settling run: {title}",

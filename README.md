@@ -36,30 +36,28 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 5456526 (empty HOME,
-2026-12-23, 08:55 to 10:53 UTC, SIGNOFF OPEN: every row met or on `signoff/pending`, all six
-planted faults caught), and the design is that commit's: the commits after it change only the
-records. Each cell is the value nearest the limit at that
-corner, with wire loads doubled in brackets (those rows are reported, not gated), and the last
-two columns name the corner with the least margin at x1 and at x2. The table is made by
-benches/summary.py from the run's folders (`make record`), every figure is listed with its run
-in doc/results.md, doc/margins.md gives each binding row's margin at x1 and x2, and
-doc/datasheet.md is generated from the same run. The bandwidth to ssc rows, r18 and
-mismatch_cal come from the phase-domain model fitted at the corner (model bench), the flow rows
-from OpenROAD, the others from transistor schematics.
+The figures below come from the clean-clone `.ci/run` of commit b80ae02 (empty HOME,
+2026-12-24 10:03 to 12:53 UTC, SIGNOFF OPEN, exit 0; `make record` wrote doc/results.md,
+doc/margins.md and doc/datasheet.md with the jitter budget by block from its run folders). The
+design is that of the phase offset loop (the sampler as drawn, `bb_trim` moving the locked
+phase through the CDAC code). Each cell is the value nearest the limit at that corner, with
+wire loads doubled in brackets (those rows are reported, not gated), and the last two columns
+name the corner with the least margin at x1 and at x2. The bandwidth to ssc rows, r18,
+mismatch_cal and lms_word_error come from the phase-domain model fitted at the corner (model
+bench), the flow rows from OpenROAD, the others from transistor schematics.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst x1 | worst x2 |
 |---|---|---|---|---|---|---|---|---|
 | range_low | <= 2.5 GHz | 1.21 (1.207) | 0.721 (0.7197) | 0.78 (0.7785) | 2.149 (2.145) | 1.952 (1.949) | ff_cold: 2.149 | ff_cold: 2.145 |
 | range_high | >= 3.3 GHz | 6.458 (6.366) | 3.866 (3.807) | 4.513 (4.444) | 10.8 (10.66) | 9.225 (9.108) | ss_hot: 3.866 | ss_hot: 3.807 |
 | band_overlap | >= 20 % | 49.88 (51.11) | 35.54 (37.16) | 51.83 (53.04) | 55.77 (56.83) | 44.34 (45.66) | ss_hot: 35.54 | ss_hot: 37.16 |
-| bandwidth | 2.5 to 10 MHz | 4.816..6.209 (4.388..5.751) | 5.255..6.063 (4.585..5.598) | 4.051..7.433 (4.162..8.555) | 4.619..6.971 (4.534..6.741) | 3.794..5.809 (3.436..5.05) | ff_hot: 3.794..5.809 | ff_hot: 3.436..5.05 |
-| peaking | <= 2 dB | 0.8331 (0.8806) | 1.318 (1.142) | 0.9405 (0.9247) | 1.009 (1.023) | 0.9817 (1.247) | ss_hot: 1.318 | ff_hot: 1.247 |
-| jitter | <= 5 ps | 1.297 (1.292) | 1.999 (2.016) | 1.446 (1.375) | 1.016 (1.068) | 2.563 (1.609) | ff_hot: 2.563 | ss_hot: 2.016 |
-| jitter_stretch | <= 4 ps | 1.297 | 1.999 | 1.446 | 1.016 | 2.563 | ff_hot: 2.563 |  |
-| cold_start | <= 5 us | 3.944 (3.904) | 4.304 (4.04) | 3.848 (3.968) | 3.608 (3.616) | 3.656 (3.592) | ss_hot: 4.304 | ss_hot: 4.04 |
-| ssc_deviation | 0 to 5000 ppm | 211..4696 (212.3..4691) | 214.8..4685 (204.3..4694) | 222.1..4678 (215.3..4685) | 217.1..4688 (221..4687) | 200..4699 (210..4690) | ff_hot: 200..4699 | ss_hot: 204.3..4694 |
-| ssc_peak_reduction | >= 12 dB | 17.66 (17.65) | 17.63 (17.67) | 17.63 (17.65) | 17.63 (17.63) | 17.68 (17.68) | ss_hot: 17.63 | ff_cold: 17.63 |
+| bandwidth | 2.5 to 10 MHz | 4.816..6.204 (4.388..5.739) | 5.241..6.063 (4.58..5.598) | 4.052..7.433 (4.162..8.538) | 4.619..6.971 (4.533..6.741) | 3.794..5.809 (3.427..5.05) | ff_hot: 3.794..5.809 | ff_hot: 3.427..5.05 |
+| peaking | <= 2 dB | 0.8331 (0.8806) | 1.318 (1.142) | 0.9403 (0.9247) | 1.009 (1.023) | 0.9817 (1.249) | ss_hot: 1.318 | ff_hot: 1.249 |
+| jitter | <= 5 ps | 1.44 (1.405) | 2.061 (2.124) | 1.477 (1.496) | 1.17 (1.183) | 1.39 (1.663) | ss_hot: 2.061 | ss_hot: 2.124 |
+| jitter_stretch | <= 4 ps | 1.44 | 2.061 | 1.477 | 1.17 | 1.39 | ss_hot: 2.061 |  |
+| cold_start | <= 5 us | 3.976 (3.936) | 4.424 (4.04) | 3.848 (4.032) | 3.608 (3.616) | 3.656 (3.592) | ss_hot: 4.424 | ss_hot: 4.04 |
+| ssc_deviation | 0 to 5000 ppm | 211.4..4687 (212.3..4686) | 218..4685 (203.1..4696) | 219.1..4678 (217..4684) | 220.2..4688 (218.7..4689) | 209.2..4694 (209.5..4691) | ff_hot: 209.2..4694 | ss_hot: 203.1..4696 |
+| ssc_peak_reduction | >= 12 dB | 17.65 (17.64) | 17.64 (17.64) | 17.62 (17.66) | 17.63 (17.62) | 17.67 (17.66) | ss_cold: 17.62 | ff_cold: 17.62 |
 | duty | 47 to 53 % | 49.44..50.61 (49.43..50.61) | 49.46..50.74 (49.44..50.76) | 49.45..50.59 (49.42..50.62) | 49.37..50.48 (49.38..50.48) | 49.38..50.6 (49.36..50.6) | ss_hot: 49.46..50.74 | ss_hot: 49.44..50.76 |
 | lock | <= 100 ppm | 4.164 (4.789) | 4.432 (5.643) | 5.106 (7.371) | 2.46 (3.271) | 4.084 (4.589) | ss_cold: 5.106 | ss_cold: 7.371 |
 | ref_spur | <= -35 dBc | -93.46 (-89.81) | -83.55 (-89.12) | -86.12 (-84.78) | -84.72 (-84.61) | -82.64 (-84.83) | ff_hot: -82.64 | ff_cold: -84.61 |
@@ -69,10 +67,10 @@ from OpenROAD, the others from transistor schematics.
 | frac_lock | <= 100 ppm | 2.829 (3.083) |  |  |  |  | tt: 2.829 | tt: 3.083 |
 | logic | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | mash_bit_exact | <= 0 | 0 |  |  |  |  | tt: 0 |  |
-| flow_setup | >= 0 ns | 1.328 |  |  |  |  | tt: 1.328 |  |
-| flow_hold | >= 0 ns | 0.0181 |  |  |  |  | tt: 0.0181 |  |
+| flow_setup | >= 0 ns | 1.336 |  |  |  |  | tt: 1.336 |  |
+| flow_hold | >= 0 ns | 0.0169 |  |  |  |  | tt: 0.0169 |  |
 | flow_violations | <= 0 | 0 |  |  |  |  | tt: 0 |  |
-| logic_power | printed (mW) | 3.8 |  |  |  |  |  |  |
+| logic_power | printed (mW) | 5.5 |  |  |  |  |  |  |
 | settle_before_window | >= 0 ns | 176 (144) | 168 (88) | 136 (32) | 224 (192) | 192 (176) | ss_cold: 136 | ss_cold: 32 |
 | tr_count | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | tr_sign | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
@@ -87,10 +85,11 @@ from OpenROAD, the others from transistor schematics.
 | r11_samp_clear | <= 0 ps | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt: 0 | tt: 0 |
 | r12_zero_lsb | <= 1 LSB | 1.248 | 2.358 | 0.5947 | 0.978 | 2.768 | ff_hot: 2.768 |  |
 | cdac_carry_dnl | <= 0.5 LSB | 0.1134 | 0.0937 | 0.0567 | 0.1685 | 0.2907 | ff_hot: 0.2907 |  |
-| r18_dac_inl_jitter | <= 1 ps | 0.009653 | 0.0242 | 0.0357 | 0.008543 | 0.02242 | ss_cold: 0.0357 |  |
+| r18_dac_inl_jitter | <= 1 ps | 0.01055 | 0.02295 | 0.03482 | 0.008644 | 0.02602 | ss_cold: 0.03482 |  |
 | mismatch_cal | <= 0 | 3 | 3 | 3 | 3 | 3 | tt: 3 |  |
-| bias_mismatch_bw | 2.5 to 10 MHz | 3.983..7.729 | 4.731..6.763 | 3.343..9.214 | 3.557..9.831 | 3.22..6.965 | ff_cold: 3.557..9.831 |  |
-| bias_mismatch_peaking | <= 2 dB | 0.9347 | 1.666 | 1.063 | 1.2 | 1.091 | ss_hot: 1.666 |  |
+| bias_mismatch_bw | 2.5 to 10 MHz | 3.983..7.723 | 4.717..6.763 | 3.344..9.214 | 3.557..9.831 | 3.22..6.965 | ff_cold: 3.557..9.831 |  |
+| bias_mismatch_peaking | <= 2 dB | 0.9347 | 1.666 | 1.062 | 1.2 | 1.091 | ss_hot: 1.666 |  |
+| lms_word_error | <= 6 words | 0.1371 | 2.099 | 6.814 | 1.105 | 0.3844 | ss_cold: 6.814 |  |
 
 **The closed-loop rows come from the specification's two-run form.** On these 2.0 GHz cores a
 0.7 us run of the whole transistor loop is projected at 38.5 minutes at tt (`make speed`:
@@ -111,8 +110,9 @@ ring and dividers first run free for 160 ns with the PFD held in reset, and the 
 released on fb's own edge, 100 ps late at the PFD (row `tr_start`). The correction and vtune's
 move over the ten cycles are taken net of the ring's drift, fitted on the free run, and must
 agree with the settling run's same cycles within 30 % (row `tr_agreement`), so the check fails
-on a loop whose gain is cut: the planted fault `vtune_decoupling` (1 nF on vtune inside the
-ring, which neither the ring's points nor the settling run see) fails it. lock, ref_spur, frac_lock and the step rows come from the settling
+on a loop whose gain is cut, such as the planted fault `vtune_decoupling` (1 nF on vtune inside
+the ring, which neither the ring's points nor the settling run see; the whole sign-off plants
+it against the shorter open-loop polarity row `r1_polarity`). lock, ref_spur, frac_lock and the step rows come from the settling
 run, power from the transistor run. At tt, ss_hot and ff_cold, and at tt with wire loads x2, the
 loop bench fits the model at the corner beside the settling run and replays the run's own step
 (86 to 97 ps against the loop's final offset) from lock on the same band: the peaks agree within
@@ -139,14 +139,23 @@ The CDAC steers always-on code units between node A and a dump held at node A's 
 branch on its own cascode, with a fixed source in every pulse, so every branch sees the same
 drain voltage at every code: its bow's share of the jitter (r18_dac_inl_jitter) is now
 0.0085-0.036 ps against 1 ps at the five corners (model bench in the `.ci/run` of commit
-2a0980f), where the shared top device gave 1.39-2.82 ps. The model's jitter is 1.02-2.56 ps,
-worst at ff_hot, where the LMS ends three words above the charge-balance word (`lms`).
+2a0980f), where the shared top device gave 1.39-2.82 ps.
+
+The drawn sampler has no threshold trim, so the logic's phase offset loop moves the locked
+phase onto the sampler's own threshold instead, through a standing charge in the CDAC code
+(1/256 of a ring period a step, +-41 ps, doc/logic.md). The sign-LMS then ends within 2.1 words
+of the charge-balance word at four corners and 6.8 words above it at ss_cold (row
+`lms_word_error`), and the model's jitter is 1.17-2.06 ps, worst at ss_hot (model bench in the clean-clone `.ci/run` of commit b80ae02).
+With the model's sampler held at its measured threshold and no such loop, the gain word railed
+and the jitter read 5.85-9.99 ps at tt, ss_hot and ff_hot (doc/failures.md).
 
 
 Not met, and on `signoff/pending` with the reason: the CDAC's zero code (r12) at node A's low
 end at tt, ss_hot and ff_hot, the calibration under threshold mismatch (mismatch_cal: the LMS
-and the sampler trim fail at all three seeds at every corner, because mismatch moves the DAC's
-zero code by several LSB and its zero trim is not in the design yet), and the step
+and the phase offset loop fail at all three seeds at every corner, because mismatch moves the DAC's
+zero code by several LSB and its zero trim is not in the design yet), the LMS's word at ss_cold
+(lms_word_error, 6.8 words from the charge-balance word against 6, with jitter no worse than
+with the gain held at that word), and the step
 comparison's settling at ss_hot (the model's first-cycle correction is 2.7 times the run's
 there, doc/failures.md). The band-search race (r16_race_errors, met at every corner in its own
 runs) stays open because its bench runs outside the whole run, for its time (`signoff sim
@@ -158,8 +167,7 @@ threshold mismatch on it with the pump, CDAC and sampler, printing each seed's b
 peaking (rows `bias_mismatch_bw`, `bias_mismatch_peaking`). The ring's band capacitors have
 bleed resistors, so the off switches' bottom plates no longer charge up for over 100 ns after
 the ring starts; the osc bench holds the drift from the loop bench's ring-point window to the
-settled ring to 20 ppm (row `ring_drift`). Not built yet: the sampler's
-threshold trim. The logic goes through Yosys and OpenROAD with the ASAP7 cells (doc/flow.md,
+settled ring to 20 ppm (row `ring_drift`). The logic goes through Yosys and OpenROAD with the ASAP7 cells (doc/flow.md,
 `doc/plots/logic_layout.png`); the kit's KLayout deck still finds 212 items on its layout that
 the router's own check does not (`flow_drc`). Six planted faults are caught, three in circuits,
 two in the logic and one in the flow's constraints (doc/benches.md, "Planted faults"), and
@@ -198,33 +206,38 @@ answer the design review (doc/design_review.rst).
 
 ## Simulation time (design review R10)
 
-Minutes of each bench run in the clean-clone `.ci/run` of commit 5456526 (wall time on 8 cores
+Minutes of each bench run in the clean-clone `.ci/run` of commit b80ae02 (wall time on 8 cores
 of 2.0 GHz, from its run folders' file times by benches/runtimes.py; wire loads x1 / x2). The
-whole run took 118 minutes on this machine, its spec checks 98.5 and the six planted faults
-19, against 92 minutes for the commit before it on the CI machine; two ngspice processes of
-another job shared the eight cores through most of it, so these minutes are upper figures.
-The flow's planted fault reruns the whole flow, on up to eight threads (doc/flow.md, "Wall
-time").
+whole run took 170 minutes on this machine: its spec checks 133 (7956 s) and the six planted
+faults 37 (2250 s), beside pytest's 14.5. That is over CI's 120 minutes, so this design's
+whole sign-off does not fit CI on this machine (signoff/pending, `ci_time`). Nothing else ran
+beside it. The eight slots hold up to three ngspice processes each (the loop bench's settling
+run, transistor run and step fit), so each job ran 1.5 to 2 times longer than alone; the faults
+run after every spec check, each with one worker, and cdac_bit_swap reruns cdac_charge at the
+five corners in a row. Since that run the PWL-driven decks and the ring survey take fewer time
+points (doc/failures.md, "A whole sign-off past CI's time, second pass"), and the model fits
+took 15.8 to 27.4 minutes of one core against 22.3 to 34.3; but the clean-clone run of commit
+cff980b, read while it ran and not finished, reached the doubled-wire osc runs at the same time
+as the run of b80ae02: the loop bench's settling and transistor runs set the length.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cdac_charge | 4 | 4 | 4 | 4 | 4 |
-| duty | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 |
-| flow | 14 |  |  |  |  |
-| frac | 24 / 17 |  |  |  |  |
-| logic | 5 |  |  |  |  |
-| loop | 32 / 27 | 32 / 27 | 32 / 27 | 42 / 25 | 31 / 19 |
-| model | 18 / 24 | 19 / 28 | 18 / 24 | 39 / 26 | 30 / 25 |
-| osc | 6 / 9 | 6 / 10 | 6 / 10 | 11 / 10 | 6 / 10 |
-| polarity | 2 |  |  |  |  |
-| samp_timing | 6 / 4 | 6 / 4 | 5 / 4 | 5 / 3 | 4 / 3 |
+| cdac_charge | 7 | 7 | 7 | 6 | 7 |
+| duty | 4 / 3 | 4 / 3 | 3 / 3 | 4 / 3 | 3 / 2 |
+| flow | 21 |  |  |  |  |
+| frac | 34 / 23 |  |  |  |  |
+| logic | 11 |  |  |  |  |
+| loop | 44 / 31 | 45 / 30 | 45 / 31 | 63 / 38 | 45 / 30 |
+| model | 26 / 22 | 27 / 26 | 26 / 22 | 45 / 21 | 34 / 20 |
+| osc | 15 / 10 | 14 / 10 | 15 / 13 | 25 / 15 | 15 / 13 |
+| polarity | 3 |  |  |  |  |
+| samp_timing | 8 / 6 | 8 / 6 | 7 / 6 | 7 / 6 | 6 / 7 |
 
-A loop or frac bench run holds two or three ngspice processes at once (the settling run, the
-transistor run and, in frac, the CDAC-off run), and at the step corners the step model's fit
-beside them. signoff queues its jobs in the order of the limits' rows, every doubled-wire run
-after the x1 runs and the project's own benches last, and the planted faults after every spec
-check. The eight slots are full for most of the spec part; the flow bench (9 minutes here)
-starts after the logic bench. The ff_cold model and loop runs (26 and 20 minutes) are the
-longest single jobs; the ff_cold settling run takes a 3 ps largest step (doc/failures.md). A
-0.7 us run of the whole transistor loop would take about 38.5 minutes of one core at tt
-(`make speed`).
+A loop or frac bench run holds two or three ngspice processes at once where a row reads its
+transistor run (every corner at wire load 1, and tt at wire load 2), and the settling run alone
+elsewhere; at the step corners the step model's fit runs beside them. signoff queues its jobs in
+the order of the limits' rows, every doubled-wire run after the x1 runs and the project's own
+benches last, and the planted faults after every spec check. The ff_cold loop and model runs
+(63 and 45 minutes) are the longest single jobs; the ff_cold settling run takes a 3 ps largest
+step (doc/failures.md). A 0.7 us run of the whole transistor loop would take about 38.5 minutes
+of one core at tt (`make speed`).

@@ -39,13 +39,20 @@ ringp, ringn and the tap. Before the blocks existed a load of stand-in capacitor
 the option is kept (`load="caps"`). The duty bench takes `load="buffer"`, the loop's loads
 without the divider and retimer on the tap.
 
-Band 0 runs 2.0 ns with a largest step of 2 ps and is measured from 0.8 ns. Slower bands run
-proportionally longer. With the loop's loads, 7 ps steps (band 31, tt) and 4 ps steps (band 31,
-ff_cold) stopped with "timestep too small", so steps are capped at 3 ps, and a point that still
-stops is run again at half and a quarter of its step. One check at tt (bands 0, 15 and 31 at
-both window ends) against a 0.5 ps step moved the frequency by -53 to -624 ppm, and against a
-6 ns run measured from 2.5 ns by +2 to +1599 ppm (the fast bands' start-up), under 0.2 % in
-all.
+By default band 0 runs 2.0 ns with a largest step of 2 ps and is measured from 0.8 ns. Slower
+bands run proportionally longer. With the loop's loads, 7 ps steps (band 31, tt) and 4 ps steps
+(band 31, ff_cold) stopped with "timestep too small" under ngspice's default charge tolerance,
+so steps are capped at 3 ps, and a point that still stops is run again at half and a quarter of
+its step. One check at tt (bands 0, 15 and 31 at both window ends) against a 0.5 ps step moved
+the frequency by -53 to -624 ppm, and against a 6 ns run measured from 2.5 ns by +2 to +1599 ppm
+(the fast bands' start-up), under 0.2 % in all. The loop benches' band picks keep these
+settings.
+
+The survey of every band (`ringcurve.SURVEY`: the osc bench's 64 points and the model fit's ring
+curves and lock points) runs with a charge tolerance of 1e-17 C, so that the truncation-error
+control sets the steps across the ring's and the divider's edges, and a 6 ps cap that then bounds
+only the quiet part of a period; the run lengths and windows are the defaults. A 0.8 ns window
+(1.6 ns runs) was tried and held only two tap edges of band 0 at the window's top at ss_hot.
 
 ## osc
 
@@ -186,11 +193,19 @@ the ring runs at 24.1, so fb starts late by the phase those divisions lose, the 
 off until the sixth, and fb meets the reference there; the modulator's first divisions then
 move fb by hundreds of ps. The run is 1.2 us (frac 0.7 us); the judged window is the last
 0.5 us, and in integer mode it must start after fb - ref has settled from the step
-(`settle_margin_ns`, row `settle_before_window`). The largest time step is 4 ps, as in the transistor loop; a run that stops on a time
-step is run again at 2 ps.
+(`settle_margin_ns`, row `settle_before_window`). The integer run first takes an 8 ps largest
+step with a charge tolerance of 1e-16 C and trtol = 1 (`settle.FAST_STEP`, `FAST_TOLERANCE`),
+under which the truncation-error control holds the step small across the PFD's, the pump's and
+the reference driver's edges; a run that stops falls back to 4 ps (3 ps at ff_cold) with the
+former tolerance, as in the transistor loop, and then to 2 ps. The fractional runs start at
+4 ps.
 
 **The transistor run** is the whole transistor loop (benches/lib/loopdeck.py) from the same band
 and vtune, with the ring kicked apart at the start and the divider's reset released at 2 ns.
+It runs where a row reads it: at every corner with wire load 1, and in the integer loop at tt
+with wire load 2 (`tr_agreement_wl2`, `power_wl2`). The other doubled-wire runs, and frac's run
+with wire load 2, feed only rows of the settling run, and run it alone (so does frac's CDAC-off
+companion, which runs at wire load 1 only).
 The loop deck drives the logic's ports the way the RTL would after the band search: the band,
 the divider bits for the ratio, the CDAC code and gain word 16 (x1), and sel = 1. Every logic
 input reaches the loop through a driver of the bench on its own supply (vdrv), so the loop's
@@ -353,6 +368,12 @@ A plain line, `share_left_pct`, gives the largest a - vtune difference left when
 percent of the difference when it rose, over the samples that start at least 10 mV apart. Below
 that the switch's own charge, a few tenths of a mV, dominates.
 
+Every edge of the deck is a PWL source's, so the three runs (side by side) take the PWL decks'
+settings (`bench.PWL_OPTIONS`, `bench.PWL_MAXSTEP`: a charge tolerance of 1e-17 C and a 5 ps
+largest step); a run that stalls is run again at 2 ps with ngspice's default tolerance, then at
+1 and 0.5 ps. The pump-gain and CDAC decks of the model fit and cdac_charge's decks take the
+same settings, with their former steps as the rerun.
+
 ## cdac_charge
 
 The CDAC alone, with node A held by an ideal source at 0.15 V, vmid and vdd - 0.20 V. The charge
@@ -436,14 +457,16 @@ named beside it must fail there while it passes on the design.
 | race_by_sampler | the band search decides each comparison from the sampler instead of the count | logic |
 | lms_sign | the LMS update takes the opposite sign | logic |
 | sdc_crossing_in_ns | the div to ref bound of the flow's SDC written in ns where the asap7 SDC is in ps | flow_setup (flow) |
-| vtune_decoupling | a 1 nF capacitor from vtune to ground inside the ring block, as a supply decoupling capacitor on the wrong net would be | tr_agreement_wl2 (loop, tt with wire loads x2) |
+| vtune_decoupling | a 1 nF capacitor from vtune to ground inside the ring block, as a supply decoupling capacitor on the wrong net would be | r1_polarity (polarity, tt) |
 
-The vtune fault cuts the loop gain a thousand-fold in the transistor loop alone: the ring's
-points are measured with vtune driven, and the settling run's ring is behavioural, so neither
-sees the capacitor, and the transistor run's correction and vtune move fall far short of the
-settling run's. A fault in the pump or the filter would not serve here, because both runs
-share those blocks and would agree; such a slip moves the model's bandwidth rows and the
-settling run's `settle_before_window` instead.
+The vtune fault cuts the loop gain a thousand-fold where the transistor ring hangs on the
+filter: the ring's points are measured with vtune driven, and the settling run's ring is
+behavioural, so neither sees the capacitor. The open-loop polarity run does (the filter
+charges the capacitor and the ring moves about a thousand times less), and so does the loop
+bench's transistor run, whose correction and vtune move fall far short of the settling run's
+(`tr_agreement`). The whole sign-off plants it against `r1_polarity`, a few minutes at tt; the
+`tr_agreement_wl2` loop run at tt took 20 to 25 minutes and was the longest part of the faults'
+phase, which runs after every spec check with one worker a fault.
 
 The CDAC fault also reaches the model, which fits its charge table from the same CDAC deck at
 nine codes. `make fault-model` runs the model bench at tt on a copy with the fault. In its runs

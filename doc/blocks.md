@@ -112,10 +112,10 @@ edge until the next one.
 
 An unclocked keeper and a clocked device at the bottom of stage 3 made the decision depend on
 the previous one by a few picoseconds (doc/failures.md, "Sampler hysteresis"). The decision
-point is set by the 3-fin input NMOS against the 4-fin evaluation stack. It is meant to sit
-near the PFD and pump's zero-charge offset (`zero_charge_lag_ps` of pfd_deadzone), so that the
-calibration's early decision and the pump's balance agree. No bench of `make` or CI measures the
-sampler's decision point yet.
+point is set by the 3-fin input NMOS against the 4-fin evaluation stack. The sampler has no
+trim. The logic's phase offset loop moves the locked phase onto its decision point instead, by a
+standing charge in the CDAC code (doc/logic.md, Gain calibration), so the point need not sit at
+the pump's zero-charge offset. The model bench's fit measures it (`sampler_offset`).
 
 ## cp
 

@@ -1142,8 +1142,10 @@ the gain word ended at 61, 8 and 3 against ideals of 9.5, 24.5 and 36.6 (doc/mod
   aimed at `tr_agreement`, a row at every corner. signoff reruns a fault's row at each of its
   corners with one worker, so the loop bench ran five times in a row, about 65 minutes after
   the 64 of the spec checks. The run of daf3c81 was stopped after the fault had failed the row
-  at tt (98.4 %). The fault now targets `tr_agreement_wl2`, the same row at tt with wire loads
-  x2, which the whole run already computes (4.8 % in that run).
+  at tt (98.4 %). The fault then targeted `tr_agreement_wl2`, the same row at tt with wire loads
+  x2 (4.8 % in that run); its 20-25 minute loop run was still the longest part of the faults'
+  phase when the whole CI passed 120 minutes, and the fault now targets the open-loop
+  polarity row `r1_polarity`, a run of a few minutes at tt.
 
 ## Ring drift after start (design review R25)
 
@@ -1244,3 +1246,95 @@ model's bandwidth rows saw the nominal pump current only.
   completed, and cdac_charge reads its logs through it; a search whose last method fails stays
   an error (tests/test_duty.py). Rerun with `signoff sim` of cdac_charge at ss_cold on a copy
   with the patch: carry DNL 32.0 LSB against 0.5, zero 16.5 LSB, so the fault is caught.
+
+## A sampler trim that only the model had
+
+- **Failure.** The model moved the sampler's threshold by `bb_trim` steps of 1 ps, but the drawn
+  sampler has no trim input and `bb_trim` had no pin on the loop. With the plant's threshold held
+  at the sampler's measured offset, as the circuit holds it, the model bench gave 5.85 ps of
+  jitter at tt, 9.99 at ss_hot and 7.63 at ff_hot against 5, the cold start at ratio 26.4 took
+  9.8 us at tt, and the gain word of the jitter run ended at 53-61 against charge-balance words
+  of 4.1-29.9, with the trim on its +31 rail at every corner (`signoff sim` of the model bench at
+  commit cc9b496, row `lms_word_error` 26.8-54.9 words against 6).
+- **Cause.** The pump's and the CDAC's charge at zero phase hold the locked loop 4-43 ps off the
+  sampler's threshold (`calibration_offset_ps` in the same runs), and the CDAC's part grows with
+  the gain word. The gated decisions were then one-sided and the sign-LMS walked the word up,
+  which moved the offset further.
+- **Fix.** The offset loop now moves the loop instead of the sampler. `residue` subtracts
+  `bb_trim` / 256 of a ring period from the requantiser's input, so the DAC carries a standing
+  charge, finer than its LSB through the error feedback, and the locked phase moves about 1.3 ps
+  a step onto the sampler's own threshold (+-41 ps over the 6-bit range). No transistor changes,
+  and integer mode keeps code 32. The model runs its requantiser one division at a time with the
+  same trim, and a sampler trim in transistors (first attempt above) is no longer needed.
+- **Runs with the gain held.** The frozen-gain jitter runs and the gain-word sweep of the study
+  took their record 500 or 1000 cycles after lock, while the offset loop was still ramping, and
+  read the ramp as in-band phase noise (the canceller's R1 test showed more in-band noise with
+  the canceller on than off). They now start their record 4000 cycles after lock, and the R1
+  test holds the offset loop still, because with the code forced it could not act.
+
+## A whole sign-off past CI's time
+
+- **Failure.** The CI run of commit 096cf5c did not finish in CI's 120 minutes. The clean-clone
+  `.ci/run` of commit b80ae02, with nothing else running on this machine's 8 cores, took 170
+  minutes: spec checks 7956 s, the six planted faults 2250 s.
+- **Cause.** The locked limits judge every binding row at five corners and again with wire loads
+  doubled, so the loop bench (settling run of 1.2 us at a 4 ps largest step) and the model bench
+  (the whole fit) each run ten times. The eight job slots hold up to three ngspice processes
+  each, and each job ran 1.5 to 2 times longer than alone (README, Simulation time). The faults
+  run after every spec check with one worker each.
+- **Fix so far.** Commit b80ae02: the doubled-wire runs leave out the transistor run, frac's
+  CDAC-off companion, the model's mismatch seeds and calibration runs and the osc drift run
+  wherever no row reads them; the model fit's 96 ring points run on two processes; the planted
+  fault `vtune_decoupling` is aimed at `r1_polarity` instead of the 20-25 minute loop run of
+  `tr_agreement_wl2`. After that run, cdac_charge runs its three node-A decks side by side,
+  since `cdac_bit_swap` reruns it at five corners in a row. About half of the run's processor
+  time still has to go (signoff/pending, `ci_time`).
+
+## A whole sign-off past CI's time, second pass
+
+- **Cause.** Through the spec checks of that run all eight cores were busy, so the run's length
+  is its processor time: what had to go was simulated time points, not waiting.
+- **Larger steps in the settling run.** Short reruns of the integer settling deck
+  outside CI with a larger largest step (6 to 16 ps) and a charge tolerance of 1e-15 to 1e-17 C,
+  with gear integration, with breakpoints before each reference edge, with an RC before the
+  reference driver or in series with fb, with a capacitor on the driver's inner node, and with
+  the driver's first inverter taken out, all stopped with "timestep too small" at some corner,
+  at the reference driver's inner node or at ref, just as an fb edge came, within the first
+  100 ns at ff_cold and after a few hundred ns at tt. Where they ran they took about half the
+  time points and fb - ref agreed with the 4 ps run within half a picosecond. One setting ran
+  through: a charge tolerance of 1e-16 C with trtol = 1 (the truncation-error control then also
+  sees the PFD's, pump's and driver's small nodes) at an 8 ps largest step. Reruns outside CI of
+  the ten integer settling decks of the b80ae02 run with it all ran their 1.2 us, with far fewer
+  time points, and fb - ref agreed with the 4 ps runs well inside the 5 ps settling band. The
+  integer settling run now tries it first and falls back to its former steps on a stop
+  (settle.FAST_STEP, FAST_TOLERANCE); the co-simulated fractional runs keep their steps. No
+  whole run has read the loop bench's figures with it yet.
+- **Decks driven by PWL sources.** The pulsed pump deck (1 ps steps), the CDAC decks of the fit
+  and of cdac_charge (4 and 3 ps) and samp_timing's runs (2 ps) get all their edges from PWL
+  sources, whose corners are breakpoints. With a charge tolerance of 1e-17 C the truncation-error
+  control holds the step small across each edge, and a 5 ps largest step then bounds only the
+  quiet part of a cycle (`bench.PWL_OPTIONS`, `bench.PWL_MAXSTEP`); a deck that stops reruns at
+  its former step. At 10 ps samp_timing's runs stalled on the bias block's inner node n1 (two of
+  three at ff_cold, `signoff sim`), at 5 ps none did at tt, ss_hot and ff_cold. In `signoff sim`
+  of the model bench at tt the pump deck took 30 s against 239 s in the run of commit b80ae02
+  and the whole fit 13.4 minutes of one core against 22.4; at ff_cold 22.6 against 34.3.
+  cdac_charge read zero_lsb 1.2474 and carry_dnl_lsb 0.1119 at tt against 1.2475 and 0.1134
+  (at a 10 ps step).
+- **Ring survey.** The osc bench's 64 points and the model fit's ring curves and lock points run
+  with the same charge tolerance and a 6 ps cap (`ringcurve.SURVEY`, doc/benches.md). The loop
+  benches' band picks keep ngspice's defaults, so that the settling run's behavioural ring and
+  the transistor run's ring are read alike. The survey first also cut each point's window to
+  0.8 ns after 0.8 ns of start-up at band 0; in the clean-clone `.ci/run` of commit adb05c8 the
+  osc and model benches at ss_hot then failed, "only 2 edges" of the tap in band 0's window at
+  the top of the control window, and the run was stopped. The points keep the 1.2 ns window.
+- **Flow.** A flow run with the core utilization at 30 % and the placement density at 0.45
+  (45 % and 0.60 in flow/config.mk) spent as much processor time in detailed routing; not kept.
+- **Outcome.** The clean-clone `.ci/run` of commit cff980b was read while it ran and stopped
+  78 minutes in, before its loop runs with doubled wires. Its model fits took 15.8 to
+  27.4 minutes of one core against 22.3 to 34.3 in the run of commit b80ae02, but it started
+  the doubled-wire osc runs 54 to 69 minutes in, as that run did (59 to 70): the five loop runs
+  with wire load 1, each a settling run, a transistor run and (at three corners) the step fit
+  side by side, hold the cores from about 21 minutes in, and their settling runs took 44
+  minutes each at tt and ss_hot, as before. The loop bench's settling and transistor runs set
+  the whole run's length, and the run is still over CI's 120 minutes (signoff/pending,
+  `ci_time`).

@@ -109,7 +109,7 @@ Each seed runs three of the fit's decks on the mismatched cells:
 |---|---|---|
 | `icp_up`, `icp_dn` | cp_match deck, pump fed by the bias block | none |
 | `cdac_zero`, `cdac_lsb` | CDAC deck at vmid | the first four cycles of its plan (code 32 twice, then 0 and 63, gain 16) |
-| `sampler_offset` | sampler and PFD deck | one pass in the trim's 1 ps steps over +-6 ps around the fit's flip, aimed with `sampler_lag`; the fit's two passes only where the flip lies outside |
+| `sampler_offset` | sampler and PFD deck | one pass in 1 ps steps over +-6 ps around the fit's flip, aimed with `sampler_lag`; the fit's two passes only where the flip lies outside |
 
 The seed's parameters are the fit's with these in place. The pump's pulsed gains are scaled
 with its DC currents. The CDAC table is moved by the seed's change of the code-32 charge and of
@@ -117,15 +117,20 @@ the slope at gain 16, scaled to the table's gain word as the model scales the wh
 pulsed pump deck and the table deck are not run for the seeds, because either would take more
 than the seeds' whole budget, so the pump's switch charge (`cp_q0`), the DAC's gain curve and
 its curvature stay nominal. The seeds' measurements are written to `mismatch.json` beside
-`params.json`. The model's use of them is in doc/model.md (Calibration under mismatch).
+`params.json`. The model's use of them is in doc/model.md (Calibration under mismatch). Their
+rows, and the calibration runs', are judged at wire load 1 only, so the bench with doubled
+wire loads runs neither (benches/model_fit.py, `mismatch_wanted`).
 
 ## Cost
 
-The bench prints the ngspice time of its fit (one thread, one core). In `signoff sim` runs of
-the `model` bench on this machine, shared with other runs: ss_cold 9.4 min (wire loads x1 and
-x2 alike), ff_hot 8.5 min, ff_cold 9.2 min with the wire loads doubled. The ring curves take
-about two thirds of it. At ff_cold a third of the ring-curve points stop with "timestep too
-small" at 3 ps steps and are rerun at half the step.
+The bench prints the ngspice time of its fit (one thread, one core). The ring curves run as two
+ngspice processes side by side, each with every second point (`RING_RUNS`), with the survey's
+settings (`ringcurve.SURVEY`, doc/benches.md); the pulsed pump deck and the CDAC decks with the
+PWL decks' settings (`bench.PWL_OPTIONS`, a 5 ps largest step). With them, `signoff sim` runs
+of the `model` bench on a machine shared with other runs took 13.4 minutes of one core for the
+fit at tt (the pump deck 30 s) and 22.6 at ff_cold, against 22.4 (239 s) and 34.3 in the
+clean-clone run of commit b80ae02 (doc/failures.md, "A whole sign-off past CI's time, second
+pass"). A ring point that stops with "timestep too small" is rerun at half its step.
 
 The mismatch decks of the three seeds took 0.86 min of one core at tt and 0.88 min with the
 wire loads doubled (53 and 55 s, commit 5039e84), and the seeds' calibration runs in the model

@@ -17,7 +17,7 @@ taken on its falling edge, half a period away from the fb edges of a locked loop
 | `tri_gen` | fb | fractional word: fixed, parked at mid-profile, or the triangle |
 | `mash111` | fb | MASH 1-1-1 (unchanged, bit-exact with model/mash.py) |
 | `residue` | fb, ref | residue, 6-bit CDAC code and LMS flags (unchanged) |
-| `lms` | ref | sign-sign gain calibration, sampler offset loop, cal_fail |
+| `lms` | ref | sign-sign gain calibration, phase offset loop, cal_fail |
 
 ## Start-up
 
@@ -153,13 +153,23 @@ accumulator moves by (MU x 8) >> s on each gated cycle with x not 0, up when e a
 (e = +1 when fb led ref), and G = A[11:2]. The step shift s runs from 0 to 5: two reversals of
 the sign of a 32-update block sum raise it, two blocks of one sign lower it.
 
-The sampler offset loop runs on gated cycles only, where fb - ref is the loop's phase and not the
-residue. It sums e over windows of four gated decisions and steps `bb_trim` (6-bit signed, 1 ps a
-step, saturating) down when the sum exceeds +2 and up when it is below -2. The gain holds until
-the trim has settled, that is until the trim has moved at most two steps over 16 windows, or for
-1024 running cycles at most; both restart when `run` falls. While the trim ramps through a large
-sampler offset (about 20 steps at ss_hot), e is one-sided and the gain would otherwise walk to a
-rail before the trim arrives. `cal_fail` is set
+The sampler has no trim of its own, so the phase offset loop moves the loop's locked phase onto
+the sampler's threshold instead. The pump's and the CDAC's charge at zero phase would otherwise
+hold fb tens of picoseconds off that threshold, the gated decisions would be one-sided and the
+gain would walk to a rail. The loop runs on gated cycles only, where fb - ref is the loop's phase
+and not the residue. It sums e over windows of four gated decisions and steps `bb_trim` (6-bit
+signed, saturating) down when the sum exceeds +2 and up when it is below -2. `residue` subtracts
+`bb_trim` / 256 of a ring period from the requantiser's input, so the DAC adds a standing charge
+that its error feedback carries to a fraction of an LSB, and each step moves the locked phase by
+about 1/256 of a ring period (1.3 ps at 3.0 GHz, +-41 ps over the range). A positive trim sinks,
+and fb comes earlier. `residue` takes `bb_trim` over on the reference falling edge, because the
+div edges sit beside the rising edges in lock. In integer mode the code stays at 32 and the trim
+does nothing.
+
+The gain holds until the trim has settled, that is until the trim has moved at most two steps
+over 16 windows, or for 1024 running cycles at most; both restart when `run` falls. While the
+trim ramps, e is one-sided and the gain would otherwise walk before the phase arrives.
+`cal_fail` is set
 when the gain word has been at 0 or 63 for 1024 consecutive updates and is cleared only by
 reset (a word, not G itself: the gear keeps stepping G near a rail).
 
@@ -172,6 +182,8 @@ This is the rule that model/logic.py mirrors (doc/model.md, LMS).
 - `run` reaches `tri_gen` through two flops on fb.
 - `early` is taken by one flop on the reference falling edge. Only the LMS and the offset loop
   use it.
+- `bb_trim` crosses into the div domain through one flop on the reference falling edge. It
+  changes at most once in four gated cycles.
 - `race` takes its Gray-coded fb count on the reference falling edge and fb divided by two on
   the rising edge. The count is off by one edge at most near an fb edge.
 - `cap` is taken by two flops on the reference rising edge. It is read only during the edge
@@ -200,7 +212,7 @@ This is the rule that model/logic.py mirrors (doc/model.md, LMS).
 | p | out | 4 | divider word, N = 16 + p, changes just after fb |
 | cdac_code | out | 6 | CDAC code, offset binary, changes on the reference falling edge |
 | cdac_gain | out | 6 | CDAC gain word, 16 = x1 |
-| bb_trim | out | 6 | sampler threshold trim, signed, 1 ps a step |
+| bb_trim | out | 6 | phase offset loop's trim, signed, 1/256 ring period a step (status; `residue` applies it to the CDAC code) |
 | sel | out | 1 | retimer edge, 1 = falling |
 | locked, cal_fail | out | 1, 1 | status |
 
@@ -279,16 +291,12 @@ From `bash benches/logic.sh` on the example tt parameters; both simulators give 
 |---|---|
 | lint, Yosys, MASH bench, reset bench | pass; mash_mismatches = 0; 12757 reset samples, none unknown |
 | block tests | pass: no gain move without a residue flag; the trim walks four steps in four windows of gated early decisions; with early held high the trim reaches its rail before the gain first moves; cal_fail after exactly 1024 rail updates and kept; lock on edge 96; 9998 triangle words equal to the model's |
-| cold starts, search_sweep, lock_loss, lms_from_low | pass |
-| lms_from_high | listed miss (tb/listed_misses.txt): the word ends at 20 after 200 us against an ideal 16.1 and a tolerance of 2 |
-| cal_fail | listed miss: the gain word ends at 63 but does not stay there for 1024 consecutive updates within 320 us, so cal_fail stays low |
+| cold starts, search_sweep, lock_loss | pass |
+| lms_from_low, lms_from_high | pass: the word ends at 16 after 200 us from both rails against an ideal 16.1, within 2 words from 165 and 184 us after lock, trim 3 and 2 |
+| cal_fail | pass: cal_fail at 301.0 us with the gain word at 63, kept |
 | edge_fall, edge_rise, edge_unsettled | pass: `sel` 1, 0 and 1 (with `sel_fail`) from the search's start on, as in model/logic.py; the search starts on reference edge 37 (45 when `cap` never settles) |
 | retry_override | pass: released on band 0, then after the time-out on band 10, lock at 11.18 us, -0.3 ppm; model/logic.py gives the same bands and the same lock time |
 | acq_fail | pass: four releases on band 0, `acq_fail` after 5098 cycles and kept, no lock; the same in model/logic.py |
 
-failures = 0 and listed_misses = 4 (the two cases in each simulator), from `bash
-benches/logic.sh` (`make -C rtl logic`) of commit fb91c45. The `cal_fail` case passed before the gain
-waited for the trim only because the untrimmed 6 ps offset drove the gain onto the rail; with a
-CDAC of almost no gain range there is no gradient, and the word wanders (4 to 63 in the model).
-A failure flag that does not rely on a rail is still to be designed (`lms` on signoff/pending).
-The whole bench takes about 8 minutes of one core.
+failures = 0 and listed_misses = 0 in both simulators, from `bash benches/logic.sh` with the
+phase offset loop acting on the CDAC code. The whole bench takes about 8 minutes of one core.

@@ -48,7 +48,8 @@ Between two events every state moves by its exact solution, so there is no time 
 - **Sampler.** A new edge pairs with the latest unpaired edge of the other input, as the PFD
   does. The sampler takes the level of fb on the reference edge, and fb is a pulse `fb_width`
   wide, so `early` is 1 only when fb - ref lies between t - `fb_width` and t, with
-  t = `sampler_offset` + `bb_trim` x 1 ps. fb that leads by more than its pulse reads late.
+  t = `sampler_offset`, the threshold the fit measures. The drawn sampler has no trim input,
+  so nothing moves t. fb that leads by more than its pulse reads late.
 
 Optional inputs for the benches are `ref_delay` (a reference phase step), `freq_scale` (a
 frequency disturbance) and `ring_jitter` (rms ring timing noise added at each sample, taken
@@ -82,12 +83,14 @@ A2[k] = A2[k-1] + A1[k]               mod 2^W    (carry c2[k])
 A3[k] = A3[k-1] + A2[k]               mod 2^W    (carry c3[k])
 y[k]  = c1[k] + c2[k] - c2[k-1] + c3[k] - 2 c3[k-1] + c3[k-2]             in -3..+4
 r[k]  = sum over j <= k of (y[j] - (frac[j] + dith[j]) / 2^W) = -(A3[k] - 2 A3[k-1] + A3[k-2]) / 2^W
-v[k]  = r[k] + e[k-1],  c[k] = round_half_up(v[k] / LSB),  e[k] = v[k] - c[k] LSB
+v[k]  = r[k] + e[k-1] - bb_trim / 256,  c[k] = round_half_up(v[k] / LSB),  e[k] = v[k] - c[k] LSB
 d[k]  = 32 + c[k],  LSB = 5/64 of a ring period
 ```
 
 r > 0 means that the fb edge closing division k comes r ring periods late, and the CDAC then
-sources (d > 32). After fb edge m the pins carry p = y[m-1] and d_div = d[m-1], and the
+sources (d > 32). The trim term is the phase offset loop's (LMS section); the model runs the
+requantiser one division at a time for it (`mash.requantise_step`), and with the trim at 0
+its codes are `mash.run`'s. After fb edge m the pins carry p = y[m-1] and d_div = d[m-1], and the
 reference-domain code in the cycle of fb edge n is d[n - 1 - DIV_LAT] (rtl/residue.sv).
 `tb/check_mash.py` runs the model over the inputs that each tb_mash trace states and compares
 every word: y, p, p_sat, dith, r and d_div at index k, and d, sgn and small in the reference
@@ -169,7 +172,8 @@ Extra figures: the band, vtune and Kvco at each ratio, the local and the chord K
 ratio-24 lock point (`kvco_local_ghz_v`, `kvco_chord_ghz_v`), the pump's pulsed charge gain
 (`cp_gain_fc_ps`, and each sign's) beside its DC current in the same unit (`icp_dc_fc_ps`),
 jitter by source, the LMS gain word
-and trim at the end of the jitter run, the 100 ps step's peak and settling at ratio 24 from the
+and trim at the end of the jitter run and the word's distance from the charge-balance word
+(`lms_word_error`, held to 6 words by a project row), the 100 ps step's peak and settling at ratio 24 from the
 model's own band, the jitter with the gain held at word 16 (x1), and the
 gain word after 200 us from each rail (with its convergence time when it ends within two words
 of 16).
@@ -263,17 +267,25 @@ depend on the gain are not, so edges with a small R[n-2] are left out.
 | accumulator A | 12 bits, G = A[11:2] (preset G_PRESET << 2) |
 | MU | 64 (one gain word a step), a power of two |
 | step shift s | 0 .. 5: +1 after two reversals of the sign of the 32-cycle block sum of e x, -1 after two blocks of one sign |
-| sampler trim | 6 bits signed, 1 ps a step (-32 .. +31 ps) |
+| phase trim | 6 bits signed, 1/256 ring period a step at the requantiser's input (1.3 ps at 3.0 GHz, -41 .. +40 ps) |
 | offset loop | gated cycles only, windows of 4 decisions, trim -1 when all 4 are early, +1 when all 4 are late |
 | cal_fail | gain word at 0 or 63 for 1024 consecutive gated cycles, cleared by reset only |
 
 The offset loop must run on the gated cycles. With p+ and p- the shares of x = +1 and -1 and
 m+ and m- the mean e after each, the mean step is p+ m+ - p- m-. With no gain error
-(m+ = m- = m) it is (p+ - p-) m, and at 24.1 the signs are not balanced, so a phase offset that
-the trim has not taken out moves the gain. The mean gated fb - ref moves with the gain, mainly by the CDAC's zero-code
-charge, so the trim must slew as fast as the gain moves it, and its range must cover the offset
-at every word on the way. A 5-bit 1 ps trim (+-16 ps) cannot. The sampler's trim must
-therefore be 6 bits (the transistor sampler has no trim input yet).
+(m+ = m- = m) it is (p+ - p-) m, and at 24.1 the signs are not balanced, so a phase offset
+between the locked loop and the sampler's threshold moves the gain. The mean gated fb - ref
+moves with the gain, mainly by the CDAC's zero-code charge, so the trim must slew as fast as the
+gain moves it, and its range must cover the offset at every word on the way.
+
+The sampler decides at its own threshold, so the trim moves the loop instead. It is subtracted
+from the requantiser's input, and the DAC then carries a standing charge of bb_trim / 256 of a
+ring period of pump charge (at the charge-balance word), which the pump cancels with a static
+phase offset of the same size. Each step moves the locked phase by about 1.3 ps at 3.0 GHz, and
+the error feedback spreads the step's fraction of an LSB over the following codes. With the
+sampler as drawn and no such loop, the pump's and the CDAC's zero-phase charge held fb 4 to
+43 ps off the threshold and the gain word went to 53-61 at every corner (model bench at commit
+cc9b496, doc/failures.md).
 
 The step shift is a cheap gear change. A reversing block sum means the gain is near its zero,
 so the step halves. Blocks of one sign mean it is travelling, so the step doubles back.
@@ -281,7 +293,9 @@ so the step halves. Blocks of one sign mean it is travelling, so the step double
 ### Results
 
 From `make model-study` on the example parameters, with 0.75 ps of ring noise a reference
-period:
+period, run while the model still moved the sampler's threshold by the trim. The study has not
+been rerun since the trim moved to the CDAC code, so these figures describe the rule, not the
+present loop:
 
 | figure | value |
 |---|---|
@@ -306,8 +320,9 @@ gives.
 From either rail the word comes within three words of the best word in 60 to 140 us. The
 200 us holds 1264 gated cycles at 24.1, and near the best word the mean step changes by about
 0.02 a word against a step spread of about one, so one run can place the word only to about a
-word. At seed 1 every case ends within one word of the best word, which
-`test_r2_lms_converges_from_both_rails` checks. Over seeds 1 to 4 at tt and ring x1.67, 8 of 16
+word. `test_r2_lms_converges_from_both_rails` checks one word at seed 1 in each case; with the
+phase offset loop on the CDAC code three of its ten cases end two or three words off (RC x0.8
+from both rails, RC x1.2 from the top) and are listed misses. Over seeds 1 to 4 at tt and ring x1.67, 8 of 16
 runs end within one word and all 16 within three. The jitter run of `make model-example`
 (ring noise from the example's L(f), about 1 ps a period) ends at word 10 from its preset of 16,
 with 1.10 ps of quantization jitter against 0.81 ps at word 15. A tighter figure needs more
@@ -363,33 +378,36 @@ ratio 20), 15 % under the nominal 3.39 MHz.
 ## Calibration under mismatch
 
 The bench runs the calibration again with each mismatch seed's pump, CDAC and sampler, fed by
-the seed's bias block (doc/fit.md, Threshold mismatch). `model/calibration.py` starts the LMS and the sampler trim from their
-presets (word 16, trim 0) at ratio 24.1 with the ring's timing noise, runs them for 200 us from
-lock and judges the last 50 us against two ideals:
+the seed's bias block (doc/fit.md, Threshold mismatch). `model/calibration.py` starts the LMS and the phase offset loop
+from their presets (word 16, trim 0) at ratio 24.1 with the ring's timing noise, runs them for
+200 us from lock and judges the last 50 us:
 
-- the gain word, unrounded, at which one code of the table's end-point slope carries 5/64 of a
-  ring period of the pump's mean DC current (the fit's rule for the table's word);
-- the trim, unrounded, that puts the sampler's threshold at the median fb - ref of the gated
-  decisions, where the offset loop balances early against late.
+- the gain word against the word, unrounded, at which one code of the table's end-point slope
+  carries 5/64 of a ring period of the pump's mean DC current (the fit's rule for the table's
+  word, the charge-balance word);
+- the median fb - ref of the gated decisions against the sampler's measured threshold, which
+  the offset loop must bring together.
 
 The gain has converged when `cal_fail` is clear, the word stays off both rails and its mean is
-within 6 words of the ideal. The trim has converged when the logic reports it settled, it stays
-off both rails and its mean is within 2 steps of the ideal. The bench prints the mean word and
-trim beside their ideals with the nominal blocks (`calibration_*`) and with each seed
-(`mismatch_s1_*` to `mismatch_s3_*`), and `mismatch_cal_failures`, the number of seeds where
-either has not converged.
+within 6 words of the charge-balance word. The offset loop has converged when the logic reports
+its trim settled, the trim stays off both rails and the gated median lies within 5 ps of the
+threshold. The bench prints the mean word and its ideal, the mean trim and the gated offset
+with the nominal blocks (`calibration_*`) and with each seed (`mismatch_s1_*` to
+`mismatch_s3_*`), and `mismatch_cal_failures`, the number of seeds where either has not
+converged.
 
-Results of `signoff sim signoff/sabspread.toml model --corner tt` at commit 5039e84, before the
-bias block was drawn, wire loads x1 (x2 in parentheses), the nominal currents, charge and offset from the run's params.json:
+Results of the model bench at tt in the clean-clone `.ci/run` of commit b80ae02, wire loads x1, the nominal currents,
+charge and offset from the run's params.json:
 
-| blocks | up / dn current (uA) | code-32 charge (fC) | sampler offset (ps) | word / ideal | trim / ideal | converged |
-|---|---|---|---|---|---|---|
-| nominal | 60.4 / 61.0 | -0.86 | 6.7 | 14.0 / 19.9 (15.9 / 19.5) | -19.2 / -19.5 (-20.7 / -20.9) | yes (yes) |
-| seed 1 | 41.6 / 56.7 | +5.03 | 7.3 | 61.0 / 9.5 (61.0 / 9.2) | +31 / +268 (+31 / +274) | no (no) |
-| seed 2 | 35.1 / 68.7 | -10.08 | 6.3 | 8.0 / 24.5 (7.0 / 24.1) | -32 / -84 (-32 / -79) | no (no) |
-| seed 3 | 79.0 / 79.9 | -5.52 | 6.3 | 3.0 / 36.6 (2.0 / 36.0) | -32 / -46 (-32 / -44) | no (no) |
+| blocks | up / dn current (uA) | code-32 charge (fC) | sampler offset (ps) | word / ideal | trim | gated offset (ps) | converged |
+|---|---|---|---|---|---|---|---|
+| nominal | 62.3 / 63.0 | +0.34 | 6.7 | 17.1 / 13.9 | +3.8 | -0.03 | yes |
+| seed 1 | 44.8 / 60.7 | +28.77 | 7.3 | 61.0 / 7.8 | +31 | +1338 | no |
+| seed 2 | 41.3 / 78.0 | -5.80 | 6.3 | 34.0 / 16.3 | -32 | -25.4 | no |
+| seed 3 | 79.1 / 80.0 | +19.44 | 6.3 | 61.0 / 29.6 | +31 | +499 | no |
 
-`mismatch_cal_failures` is 3 at both wire loads. In every seed the phase offset that the trim
-must cancel lies outside its 6-bit range, so the trim stays on a rail, the gated decisions are
+`mismatch_cal_failures` is 3. At seeds 1 and 3 the CDAC's code-32 charge (16 and 13 LSB) and at
+seed 2 the pump's up/dn mismatch hold the loop further from the sampler's threshold than the
+offset loop's 6-bit range reaches, so the trim stays on a rail, the gated decisions are
 one-sided and the gain word walks away from its ideal (the LMS section). The cause and the fix
 are in doc/failures.md (Calibration under threshold mismatch).
