@@ -28,6 +28,13 @@ def stopped_on_step(exc):
     return "timestep too small" in str(exc).lower()
 
 
+def failed_operating_point(exc):
+    """Whether a BenchError is a transient whose first time point failed: ngspice's
+    "Timestep too small; initial timepoint", which follows an operating point that did not
+    converge."""
+    return "initial timepoint" in str(exc).lower()
+
+
 class Corner:
     """The corner of this run, from signoff's environment."""
 

@@ -576,9 +576,16 @@ def cdac_cycles(run, name, level, plan):
     # rshunt as in cdac_charge: the operating point fails at ss_cold without it. The edges are
     # the PWL sources' (bench.PWL_OPTIONS). A run that stops on a time step is run again at
     # 4 ps and then 2 ps with ngspice's default tolerance (mismatch seed 2 at ff_cold stopped at
-    # the first pulse, on iref_dac, at 4 ps).
-    for options, maxstep in ((bench.PWL_OPTIONS, bench.PWL_MAXSTEP), ("", "4p"), ("", "2p")):
-        deck = lines + [f".options method=trap reltol=5e-4 rshunt=1e10 {options}".rstrip(),
+    # the first pulse, on iref_dac, at 4 ps). Where the operating point itself fails (ngspice's
+    # "initial timepoint": at ss_cold with wire loads x2, node A at 0.2211 V, the bias block's
+    # source stepping gave NaN at every step), the runs take rshunt = 1e9 Ohm, as the fit's
+    # other bias decks do: 0.2 nA at node A, 2e-18 C a cycle against the DAC's femtocoulombs.
+    ladder = [(bench.PWL_OPTIONS, bench.PWL_MAXSTEP), ("", "4p"), ("", "2p")]
+    shunt = "1e10"
+    k = 0
+    while True:
+        options, maxstep = ladder[k]
+        deck = lines + [f".options method=trap reltol=5e-4 rshunt={shunt} {options}".rstrip(),
                         f".tran 1p {tstop:.4e} 0 {maxstep}", ".control", "set wr_singlescale",
                         "set wr_vecnames", "run", f"wrdata {name}.txt i(Va)", ".endc", ".end"]
         try:
@@ -586,8 +593,12 @@ def cdac_cycles(run, name, level, plan):
                       outputs=(f"{name}.txt",))
             break
         except bench.BenchError as exc:
-            if not bench.stopped_on_step(exc) or maxstep == "2p":
+            if bench.failed_operating_point(exc) and shunt == "1e10":
+                shunt = "1e9"
+                continue
+            if not bench.stopped_on_step(exc) or k + 1 == len(ladder):
                 raise
+            k += 1
     table = run.table(f"{name}.txt")
     t, ia = table["time"], table[[k for k in table if k != "time"][0]]
     if t[-1] < 0.999 * tstop or not np.all(np.isfinite(ia)):
