@@ -118,8 +118,8 @@ built yet are on ``signoff/pending`` under the key given here.
        the ring and dividers behavioural and fitted to the ring's points at the corner, and ten
        reference cycles of the whole transistor loop (doc/benches.md).
      - ``make speed`` (benches/speed.py); rows ``tr_count`` and ``tr_sign``; the CI time of
-       the last whole run (README): 170 minutes for commit b80ae02, over CI's 120, so R10
-       stays open on signoff/pending (``ci_time``).
+       the last whole run (README, Simulation time): 76 minutes for commit 18d63e5, under
+       CI's 120.
    * - R11
      - The sample switch hung on a ratioed gate inside the CDAC. At ss_cold it never fired
        and the loop ran open (9086 ppm); with doubled wires at tt fb drifted 37 ps a cycle.

@@ -36,8 +36,8 @@ in `model/` (doc/model.md, fitted per corner by benches/lib/fit.py, doc/fit.md),
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit b80ae02 (empty HOME,
-2026-12-24 10:03 to 12:53 UTC, SIGNOFF OPEN, exit 0; `make record` wrote doc/results.md,
+The figures below come from the clean-clone `.ci/run` of commit 18d63e5 (empty HOME,
+2026-12-25 01:16 to 02:32 UTC, SIGNOFF OPEN, exit 0; `make record` wrote doc/results.md,
 doc/margins.md and doc/datasheet.md with the jitter budget by block from its run folders). The
 design is that of the phase offset loop (the sampler as drawn, `bb_trim` moving the locked
 phase through the CDAC code). Each cell is the value nearest the limit at that corner, with
@@ -48,22 +48,22 @@ bench), the flow rows from OpenROAD, the others from transistor schematics.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst x1 | worst x2 |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.5 GHz | 1.21 (1.207) | 0.721 (0.7197) | 0.78 (0.7785) | 2.149 (2.145) | 1.952 (1.949) | ff_cold: 2.149 | ff_cold: 2.145 |
-| range_high | >= 3.3 GHz | 6.458 (6.366) | 3.866 (3.807) | 4.513 (4.444) | 10.8 (10.66) | 9.225 (9.108) | ss_hot: 3.866 | ss_hot: 3.807 |
-| band_overlap | >= 20 % | 49.88 (51.11) | 35.54 (37.16) | 51.83 (53.04) | 55.77 (56.83) | 44.34 (45.66) | ss_hot: 35.54 | ss_hot: 37.16 |
-| bandwidth | 2.5 to 10 MHz | 4.816..6.204 (4.388..5.739) | 5.241..6.063 (4.58..5.598) | 4.052..7.433 (4.162..8.538) | 4.619..6.971 (4.533..6.741) | 3.794..5.809 (3.427..5.05) | ff_hot: 3.794..5.809 | ff_hot: 3.427..5.05 |
-| peaking | <= 2 dB | 0.8331 (0.8806) | 1.318 (1.142) | 0.9403 (0.9247) | 1.009 (1.023) | 0.9817 (1.249) | ss_hot: 1.318 | ff_hot: 1.249 |
-| jitter | <= 5 ps | 1.44 (1.405) | 2.061 (2.124) | 1.477 (1.496) | 1.17 (1.183) | 1.39 (1.663) | ss_hot: 2.061 | ss_hot: 2.124 |
-| jitter_stretch | <= 4 ps | 1.44 | 2.061 | 1.477 | 1.17 | 1.39 | ss_hot: 2.061 |  |
-| cold_start | <= 5 us | 3.976 (3.936) | 4.424 (4.04) | 3.848 (4.032) | 3.608 (3.616) | 3.656 (3.592) | ss_hot: 4.424 | ss_hot: 4.04 |
-| ssc_deviation | 0 to 5000 ppm | 211.4..4687 (212.3..4686) | 218..4685 (203.1..4696) | 219.1..4678 (217..4684) | 220.2..4688 (218.7..4689) | 209.2..4694 (209.5..4691) | ff_hot: 209.2..4694 | ss_hot: 203.1..4696 |
-| ssc_peak_reduction | >= 12 dB | 17.65 (17.64) | 17.64 (17.64) | 17.62 (17.66) | 17.63 (17.62) | 17.67 (17.66) | ss_cold: 17.62 | ff_cold: 17.62 |
+| range_low | <= 2.5 GHz | 1.209 (1.207) | 0.721 (0.7197) | 0.7799 (0.7785) | 2.149 (2.145) | 1.952 (1.948) | ff_cold: 2.149 | ff_cold: 2.145 |
+| range_high | >= 3.3 GHz | 6.461 (6.368) | 3.866 (3.807) | 4.514 (4.444) | 10.81 (10.67) | 9.229 (9.111) | ss_hot: 3.866 | ss_hot: 3.807 |
+| band_overlap | >= 20 % | 49.94 (51.17) | 35.54 (37.16) | 51.84 (53.05) | 55.74 (56.97) | 44.41 (45.68) | ss_hot: 35.54 | ss_hot: 37.16 |
+| bandwidth | 2.5 to 10 MHz | 4.814..6.203 (4.375..5.747) | 5.244..6.066 (4.559..5.598) | 4.055..7.435 (4.159..8.533) | 4.645..7.052 (4.501..6.748) | 3.419..5.254 (3.409..5.029) | ff_hot: 3.419..5.254 | ff_hot: 3.409..5.029 |
+| peaking | <= 2 dB | 0.8332 (0.8821) | 1.319 (1.142) | 0.9398 (0.9252) | 1.005 (1.026) | 1.248 (1.253) | ss_hot: 1.319 | ff_hot: 1.253 |
+| jitter | <= 5 ps | 1.426 (1.413) | 2.061 (2.124) | 1.59 (1.478) | 1.114 (1.193) | 1.661 (1.692) | ss_hot: 2.061 | ss_hot: 2.124 |
+| jitter_stretch | <= 4 ps | 1.426 | 2.061 | 1.59 | 1.114 | 1.661 | ss_hot: 2.061 |  |
+| cold_start | <= 5 us | 3.984 (3.936) | 4.424 (4.048) | 3.848 (4.008) | 3.608 (3.608) | 3.608 (3.584) | ss_hot: 4.424 | ss_hot: 4.048 |
+| ssc_deviation | 0 to 5000 ppm | 211.4..4687 (211.6..4689) | 218..4685 (203.1..4696) | 221.2..4680 (216..4684) | 220.2..4688 (221..4689) | 206.2..4692 (209.5..4691) | ff_hot: 206.2..4692 | ss_hot: 203.1..4696 |
+| ssc_peak_reduction | >= 12 dB | 17.65 (17.65) | 17.64 (17.64) | 17.62 (17.66) | 17.65 (17.62) | 17.66 (17.67) | ss_cold: 17.62 | ff_cold: 17.62 |
 | duty | 47 to 53 % | 49.44..50.61 (49.43..50.61) | 49.46..50.74 (49.44..50.76) | 49.45..50.59 (49.42..50.62) | 49.37..50.48 (49.38..50.48) | 49.38..50.6 (49.36..50.6) | ss_hot: 49.46..50.74 | ss_hot: 49.44..50.76 |
-| lock | <= 100 ppm | 4.164 (4.789) | 4.432 (5.643) | 5.106 (7.371) | 2.46 (3.271) | 4.084 (4.589) | ss_cold: 5.106 | ss_cold: 7.371 |
-| ref_spur | <= -35 dBc | -93.46 (-89.81) | -83.55 (-89.12) | -86.12 (-84.78) | -84.72 (-84.61) | -82.64 (-84.83) | ff_hot: -82.64 | ff_cold: -84.61 |
+| lock | <= 100 ppm | 4.368 (5.18) | 4.53 (5.831) | 4.948 (7.653) | 2.705 (2.975) | 4.311 (4.508) | ss_cold: 4.948 | ss_cold: 7.653 |
+| ref_spur | <= -35 dBc | -94.13 (-90) | -83.03 (-87.44) | -86.6 (-84.84) | -85.85 (-85.13) | -82.71 (-84.13) | ff_hot: -82.71 | ff_hot: -84.13 |
 | power | <= 40 mW | 3.008 (3.04) |  |  |  |  | tt: 3.008 | tt: 3.04 |
-| step_peak | <= 20 % | 2.202 (1.935) | 0.4236 |  | 3.026 |  | ff_cold: 3.026 | tt: 1.935 |
-| step_settle | <= 20 % | 13.85 (5.797) | 21.21 |  | 3.39 |  | ss_hot: 21.21 | tt: 5.797 |
+| step_peak | <= 20 % | 2.193 (1.904) | 0.4225 |  | 3.035 |  | ff_cold: 3.035 | tt: 1.904 |
+| step_settle | <= 20 % | 12.5 (8.451) | 20 |  | 3.39 |  | ss_hot: 20 | tt: 8.451 |
 | frac_lock | <= 100 ppm | 2.829 (3.083) |  |  |  |  | tt: 2.829 | tt: 3.083 |
 | logic | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | mash_bit_exact | <= 0 | 0 |  |  |  |  | tt: 0 |  |
@@ -71,25 +71,25 @@ bench), the flow rows from OpenROAD, the others from transistor schematics.
 | flow_hold | >= 0 ns | 0.0169 |  |  |  |  | tt: 0.0169 |  |
 | flow_violations | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | logic_power | printed (mW) | 5.5 |  |  |  |  |  |  |
-| settle_before_window | >= 0 ns | 176 (144) | 168 (88) | 136 (32) | 224 (192) | 192 (176) | ss_cold: 136 | ss_cold: 32 |
+| settle_before_window | >= 0 ns | 184 (128) | 176 (64) | 136 (16) | 224 (200) | 184 (168) | ss_cold: 136 | ss_cold: 16 |
 | tr_count | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | tr_sign | <= 0 | 0 | 0 | 0 | 0 | 0 | tt: 0 |  |
 | tr_start | -110 to -90 ps | -99.93 | -98.54 | -98.01 | -99.53 | -98.53 | ss_cold: -98.01 |  |
-| tr_agreement | <= 30 % | 6.929 (4.467) | 1.626 | 9.287 | 12.53 | 1.562 | ff_cold: 12.53 | tt: 4.467 |
-| tr_agreement_wl2 | <= 30 % |  |  |  |  |  | tt wl=2: 4.467 |  |
+| tr_agreement | <= 30 % | 6.774 (4.223) | 1.45 | 9.06 | 12.25 | 1.456 | ff_cold: 12.25 | tt: 4.223 |
+| tr_agreement_wl2 | <= 30 % |  |  |  |  |  | tt wl=2: 4.223 |  |
 | frac_tr_count | <= 0 | 0 |  |  |  |  | tt: 0 |  |
 | frac_tr_sign | <= 0 | 0 |  |  |  |  | tt: 0 |  |
-| ring_drift | <= 20 ppm | 1.31 | 5.07 | 1.99 | 0.16 | 2.93 | ss_hot: 5.07 |  |
+| ring_drift | <= 20 ppm | 1.46 | 5.07 | 1.63 | 0.4 | 2.72 | ss_hot: 5.07 |  |
 | r1_polarity | >= 0.5 MHz | 5.596 |  |  |  |  | tt: 5.596 |  |
-| r11_samp_ns | >= 0.5 ns | 1.626 (1.638) | 2.366 (2.384) | 1.554 (1.568) | 1.042 (1.05) | 1.6 (1.612) | ff_cold: 1.042 | ff_cold: 1.05 |
+| r11_samp_ns | >= 0.5 ns | 1.626 (1.637) | 2.365 (2.382) | 1.553 (1.57) | 1.043 (1.049) | 1.602 (1.61) | ff_cold: 1.043 | ff_cold: 1.049 |
 | r11_samp_clear | <= 0 ps | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt: 0 | tt: 0 |
-| r12_zero_lsb | <= 1 LSB | 1.248 | 2.358 | 0.5947 | 0.978 | 2.768 | ff_hot: 2.768 |  |
-| cdac_carry_dnl | <= 0.5 LSB | 0.1134 | 0.0937 | 0.0567 | 0.1685 | 0.2907 | ff_hot: 0.2907 |  |
-| r18_dac_inl_jitter | <= 1 ps | 0.01055 | 0.02295 | 0.03482 | 0.008644 | 0.02602 | ss_cold: 0.03482 |  |
+| r12_zero_lsb | <= 1 LSB | 1.247 | 2.358 | 0.5965 | 0.9783 | 2.766 | ff_hot: 2.766 |  |
+| cdac_carry_dnl | <= 0.5 LSB | 0.1117 | 0.0931 | 0.0558 | 0.1682 | 0.2881 | ff_hot: 0.2881 |  |
+| r18_dac_inl_jitter | <= 1 ps | 0.01081 | 0.02323 | 0.03624 | 0.007626 | 0.02594 | ss_cold: 0.03624 |  |
 | mismatch_cal | <= 0 | 3 | 3 | 3 | 3 | 3 | tt: 3 |  |
-| bias_mismatch_bw | 2.5 to 10 MHz | 3.983..7.723 | 4.717..6.763 | 3.344..9.214 | 3.557..9.831 | 3.22..6.965 | ff_cold: 3.557..9.831 |  |
-| bias_mismatch_peaking | <= 2 dB | 0.9347 | 1.666 | 1.062 | 1.2 | 1.091 | ss_hot: 1.666 |  |
-| lms_word_error | <= 6 words | 0.1371 | 2.099 | 6.814 | 1.105 | 0.3844 | ss_cold: 6.814 |  |
+| bias_mismatch_bw | 2.5 to 10 MHz | 3.982..7.723 | 4.72..6.766 | 3.347..9.217 | 3.576..9.933 | 2.907..6.334 | ff_cold: 3.576..9.933 |  |
+| bias_mismatch_peaking | <= 2 dB | 0.9347 | 1.667 | 1.062 | 1.195 | 1.381 | ss_hot: 1.667 |  |
+| lms_word_error | <= 6 words | 0.862 | 2.099 | 8.813 | 0.1003 | 2.379 | ss_cold: 8.813 |  |
 
 **The closed-loop rows come from the specification's two-run form.** On these 2.0 GHz cores a
 0.7 us run of the whole transistor loop is projected at 38.5 minutes at tt (`make speed`:
@@ -143,9 +143,10 @@ drain voltage at every code: its bow's share of the jitter (r18_dac_inl_jitter) 
 
 The drawn sampler has no threshold trim, so the logic's phase offset loop moves the locked
 phase onto the sampler's own threshold instead, through a standing charge in the CDAC code
-(1/256 of a ring period a step, +-41 ps, doc/logic.md). The sign-LMS then ends within 2.1 words
-of the charge-balance word at four corners and 6.8 words above it at ss_cold (row
-`lms_word_error`), and the model's jitter is 1.17-2.06 ps, worst at ss_hot (model bench in the clean-clone `.ci/run` of commit b80ae02).
+(1/256 of a ring period a step, +-41 ps, doc/logic.md). The sign-LMS then ends within 2.4 words
+of the charge-balance word at four corners and 8.8 words above it at ss_cold (row
+`lms_word_error`), and the model's jitter is 1.11-2.06 ps, worst at ss_hot (model bench in the
+clean-clone `.ci/run` of commit 18d63e5).
 With the model's sampler held at its measured threshold and no such loop, the gain word railed
 and the jitter read 5.85-9.99 ps at tt, ss_hot and ff_hot (doc/failures.md).
 
@@ -206,38 +207,33 @@ answer the design review (doc/design_review.rst).
 
 ## Simulation time (design review R10)
 
-Minutes of each bench run in the clean-clone `.ci/run` of commit b80ae02 (wall time on 8 cores
+Minutes of each bench run in the clean-clone `.ci/run` of commit 18d63e5 (wall time on 8 cores
 of 2.0 GHz, from its run folders' file times by benches/runtimes.py; wire loads x1 / x2). The
-whole run took 170 minutes on this machine: its spec checks 133 (7956 s) and the six planted
-faults 37 (2250 s), beside pytest's 14.5. That is over CI's 120 minutes, so this design's
-whole sign-off does not fit CI on this machine (signoff/pending, `ci_time`). Nothing else ran
-beside it. The eight slots hold up to three ngspice processes each (the loop bench's settling
-run, transistor run and step fit), so each job ran 1.5 to 2 times longer than alone; the faults
-run after every spec check, each with one worker, and cdac_bit_swap reruns cdac_charge at the
-five corners in a row. Since that run the PWL-driven decks and the ring survey take fewer time
-points (doc/failures.md, "A whole sign-off past CI's time, second pass"), and the model fits
-took 15.8 to 27.4 minutes of one core against 22.3 to 34.3; but the clean-clone run of commit
-cff980b, read while it ran and not finished, reached the doubled-wire osc runs at the same time
-as the run of b80ae02: the loop bench's settling and transistor runs set the length.
+whole run took 76 minutes on this machine with nothing else running: its spec checks 67
+(4004 s) and the six planted faults 9 (558 s), with pytest's 7 beside them. The integer
+settling run takes an 8 ps largest step with a 1e-16 C charge tolerance, the decks driven by
+PWL sources a 5 ps step with 1e-17 C, and the ring survey a 6 ps cap (doc/benches.md,
+doc/failures.md "A whole sign-off past CI's time, second pass"); the doubled-wire runs leave out
+what no row reads there.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| cdac_charge | 7 | 7 | 7 | 6 | 7 |
-| duty | 4 / 3 | 4 / 3 | 3 / 3 | 4 / 3 | 3 / 2 |
-| flow | 21 |  |  |  |  |
-| frac | 34 / 23 |  |  |  |  |
-| logic | 11 |  |  |  |  |
-| loop | 44 / 31 | 45 / 30 | 45 / 31 | 63 / 38 | 45 / 30 |
-| model | 26 / 22 | 27 / 26 | 26 / 22 | 45 / 21 | 34 / 20 |
-| osc | 15 / 10 | 14 / 10 | 15 / 13 | 25 / 15 | 15 / 13 |
-| polarity | 3 |  |  |  |  |
-| samp_timing | 8 / 6 | 8 / 6 | 7 / 6 | 7 / 6 | 6 / 7 |
+| cdac_charge | 2 | 2 | 2 | 2 | 1 |
+| duty | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 | 2 / 2 |
+| flow | 15 |  |  |  |  |
+| frac | 22 / 15 |  |  |  |  |
+| logic | 8 |  |  |  |  |
+| loop | 23 / 16 | 22 / 15 | 23 / 16 | 39 / 17 | 24 / 16 |
+| model | 13 / 12 | 12 / 11 | 13 / 10 | 23 / 13 | 17 / 10 |
+| osc | 7 / 6 | 7 / 5 | 7 / 6 | 12 / 10 | 8 / 9 |
+| polarity | 2 |  |  |  |  |
+| samp_timing | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 
 A loop or frac bench run holds two or three ngspice processes at once where a row reads its
 transistor run (every corner at wire load 1, and tt at wire load 2), and the settling run alone
 elsewhere; at the step corners the step model's fit runs beside them. signoff queues its jobs in
 the order of the limits' rows, every doubled-wire run after the x1 runs and the project's own
 benches last, and the planted faults after every spec check. The ff_cold loop and model runs
-(63 and 45 minutes) are the longest single jobs; the ff_cold settling run takes a 3 ps largest
-step (doc/failures.md). A 0.7 us run of the whole transistor loop would take about 38.5 minutes
+(39 and 23 minutes) are the longest single jobs; the ff_cold transistor run stopped on a time
+step at 4 ps, 111 ns in, and ran again whole at 3 ps. A 0.7 us run of the whole transistor loop would take about 38.5 minutes
 of one core at tt (`make speed`).

@@ -1307,8 +1307,11 @@ model's bandwidth rows saw the nominal pump current only.
   the ten integer settling decks of the b80ae02 run with it all ran their 1.2 us, with far fewer
   time points, and fb - ref agreed with the 4 ps runs well inside the 5 ps settling band. The
   integer settling run now tries it first and falls back to its former steps on a stop
-  (settle.FAST_STEP, FAST_TOLERANCE); the co-simulated fractional runs keep their steps. No
-  whole run has read the loop bench's figures with it yet.
+  (settle.FAST_STEP, FAST_TOLERANCE); the co-simulated fractional runs keep their steps. In
+  the clean-clone `.ci/run` of commit 18d63e5 all ten integer settling runs ran through at
+  8 ps, and the loop rows moved little against the 4 ps runs of commit b80ae02 (lock 2.7-4.9
+  against 2.5-5.1 ppm, the spur -82.7 to -94.1 against -82.6 to -93.5 dBc); the settling time at
+  ss_hot read 520 ns against 528, so step_settle came to 20.0 % there, on its limit.
 - **Decks driven by PWL sources.** The pulsed pump deck (1 ps steps), the CDAC decks of the fit
   and of cdac_charge (4 and 3 ps) and samp_timing's runs (2 ps) get all their edges from PWL
   sources, whose corners are breakpoints. With a charge tolerance of 1e-17 C the truncation-error
@@ -1329,12 +1332,25 @@ model's bandwidth rows saw the nominal pump current only.
   the top of the control window, and the run was stopped. The points keep the 1.2 ns window.
 - **Flow.** A flow run with the core utilization at 30 % and the placement density at 0.45
   (45 % and 0.60 in flow/config.mk) spent as much processor time in detailed routing; not kept.
-- **Outcome.** The clean-clone `.ci/run` of commit cff980b was read while it ran and stopped
-  78 minutes in, before its loop runs with doubled wires. Its model fits took 15.8 to
-  27.4 minutes of one core against 22.3 to 34.3 in the run of commit b80ae02, but it started
-  the doubled-wire osc runs 54 to 69 minutes in, as that run did (59 to 70): the five loop runs
-  with wire load 1, each a settling run, a transistor run and (at three corners) the step fit
-  side by side, hold the cores from about 21 minutes in, and their settling runs took 44
-  minutes each at tt and ss_hot, as before. The loop bench's settling and transistor runs set
-  the whole run's length, and the run is still over CI's 120 minutes (signoff/pending,
-  `ci_time`).
+- **Outcome.** The clean-clone `.ci/run` of commit cff980b, still at a 4 ps settling step, was
+  read while it ran and stopped 78 minutes in: its settling runs had taken 44 minutes each at
+  tt and ss_hot beside the transistor runs and step fits, which held the cores. With the 8 ps
+  settling step the clean-clone `.ci/run` of commit 18d63e5 took 76 minutes in all on this
+  machine with nothing else running: spec checks 4004 s, the six planted faults 558 s. Its
+  loop runs took 22-24 minutes at wire load 1 (39 at ff_cold, whose transistor run reran at
+  3 ps) and 15-17 with doubled wires, the model fits 8.8-16.6 minutes of one core, the osc runs
+  5-12 minutes and samp_timing and cdac_charge one to two (README, Simulation time).
+
+## A CDAC deck's operating point at ss_cold with doubled wires
+
+- **Failure.** In the clean-clone `.ci/run` of commit c48c9ca the model bench failed at ss_cold
+  with wire loads x2: the fit's cdac_table deck, node A held at 0.2211 V, stopped at ngspice's
+  first time point ("Timestep too small; initial timepoint: trouble with node iref_dac") at
+  every step of its ladder, after gmin and source stepping had both failed to find the
+  operating point. The bandwidth to ssc rows with doubled wires went unmeasured there.
+- **Cause.** With rshunt = 1e10 Ohm the bias block's operating point does not converge at that
+  corner and node A level; a smaller time step cannot help a failed operating point.
+- **Fix.** fit.cdac_cycles reruns a deck whose first time point fails with rshunt = 1e9 Ohm, as
+  the fit's other bias decks use (`bench.failed_operating_point`): 0.2 nA into node A, about
+  2e-18 C a cycle against the DAC's femtocoulombs. Source stepping then completes. In the
+  clean-clone `.ci/run` of commit 18d63e5 the model bench ran at every corner and wire load.

@@ -396,15 +396,15 @@ with the nominal blocks (`calibration_*`) and with each seed (`mismatch_s1_*` to
 `mismatch_s3_*`), and `mismatch_cal_failures`, the number of seeds where either has not
 converged.
 
-Results of the model bench at tt in the clean-clone `.ci/run` of commit b80ae02, wire loads x1, the nominal currents,
+Results of the model bench at tt in the clean-clone `.ci/run` of commit 18d63e5, wire loads x1, the nominal currents,
 charge and offset from the run's params.json:
 
 | blocks | up / dn current (uA) | code-32 charge (fC) | sampler offset (ps) | word / ideal | trim | gated offset (ps) | converged |
 |---|---|---|---|---|---|---|---|
-| nominal | 62.3 / 63.0 | +0.34 | 6.7 | 17.1 / 13.9 | +3.8 | -0.03 | yes |
-| seed 1 | 44.8 / 60.7 | +28.77 | 7.3 | 61.0 / 7.8 | +31 | +1338 | no |
-| seed 2 | 41.3 / 78.0 | -5.80 | 6.3 | 34.0 / 16.3 | -32 | -25.4 | no |
-| seed 3 | 79.1 / 80.0 | +19.44 | 6.3 | 61.0 / 29.6 | +31 | +499 | no |
+| nominal | 62.3 / 63.0 | +0.35 | 6.7 | 18.1 / 13.9 | +4.0 | -0.35 | yes |
+| seed 1 | 44.8 / 60.7 | +28.79 | 7.3 | 61.0 / 7.8 | +31 | +1339 | no |
+| seed 2 | 41.3 / 78.0 | -5.79 | 6.3 | 34.0 / 16.3 | -32 | -25.2 | no |
+| seed 3 | 79.1 / 80.0 | +19.46 | 6.3 | 61.0 / 29.6 | +31 | +499 | no |
 
 `mismatch_cal_failures` is 3. At seeds 1 and 3 the CDAC's code-32 charge (16 and 13 LSB) and at
 seed 2 the pump's up/dn mismatch hold the loop further from the sampler's threshold than the
