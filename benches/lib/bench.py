@@ -4,6 +4,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 OSDI = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
@@ -60,9 +61,16 @@ class Corner:
 
 
 def write_spiceinit(folder):
-    """ngspice start-up for a run folder: the BSIM-CMG OSDI model and one thread."""
-    pathlib.Path(folder, ".spiceinit").write_text(
-        f"osdi {OSDI}\nset num_threads=1\n")
+    """ngspice start-up for a run folder: the BSIM-CMG OSDI model and one thread.
+
+    Written whole to a file of its own and moved into place, because runs side by side in one
+    folder (the fit's two ring-curve runs) each write it while the other's ngspice may be
+    reading it: a file truncated in place once gave an ngspice without the OSDI model."""
+    folder = pathlib.Path(folder)
+    fd, tmp = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
+    with os.fdopen(fd, "w") as fh:
+        fh.write(f"osdi {OSDI}\nset num_threads=1\n")
+    os.replace(tmp, folder / ".spiceinit")
 
 
 _ERR = re.compile(r"(^Error|error:|aborted|Timestep too small|"

@@ -7,9 +7,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402  (run folders)
 import measure  # noqa: E402  (the project's waveform measurements)
 
-OSDI = os.path.join(os.environ["PDK_ROOT"], "asap7/models/osdi/bsimcmg.osdi")
 NBITS = 5
 CAPS_TAP = 3.0e-15    # stand-in: divider TSPC clock input + retimer clock input
 CAPS_RING = 3.0e-15   # stand-in: CML coupling capacitor in series with its input gate
@@ -62,9 +62,9 @@ def run_deck(deck, log, workdir):
         raise RingCurveError(f"cannot run ngspice: {exc}") from exc
 
 def write_spiceinit(workdir):
-    """The .spiceinit every run needs: the BSIM-CMG OSDI model and one thread."""
-    with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
-        fh.write(f"osdi {OSDI}\nset num_threads=1\n")
+    """The .spiceinit every run needs: the BSIM-CMG OSDI model and one thread, moved into place
+    whole (bench.write_spiceinit)."""
+    bench.write_spiceinit(workdir)
 
 
 def subckts_in(netlist):

@@ -1354,3 +1354,17 @@ model's bandwidth rows saw the nominal pump current only.
   the fit's other bias decks use (`bench.failed_operating_point`): 0.2 nA into node A, about
   2e-18 C a cycle against the DAC's femtocoulombs. Source stepping then completes. In the
   clean-clone `.ci/run` of commit 18d63e5 the model bench ran at every corner and wire load.
+
+## Two ring-curve runs writing one start-up file
+
+- **Failure.** In the clean-clone `.ci/run` of commit c8240b2 the model bench failed at ff_cold
+  with wire loads x2: the first of the fit's two ring-curve runs stopped at once with "Unknown
+  model type bsimcmg_va" and "Unable to find definition of model pmos_slvt", while the second,
+  started in the same second, ran through. The same design had run through at that corner in
+  the run of commit 18d63e5.
+- **Cause.** The two runs (`RING_RUNS`) share the fit's folder and each wrote its `.spiceinit`
+  by truncating the file in place, so one ngspice could read it empty and start without the
+  OSDI model.
+- **Fix.** `bench.write_spiceinit` writes the file whole under a name of its own and moves it
+  into place, and `ringcurve.write_spiceinit` calls it, so a reader sees either the old or the
+  new whole file.
